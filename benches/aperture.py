@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+"""Sense-amplifier aperture"""
+
+import argparse
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.sa_offset import (CELLS, EDGE, FIRST_EDGE, PERIOD, VCM_RATIO, decide, search,  # noqa: E402
+                               set_code, threshold)
+from putik import spice  # noqa: E402
+
+PULSE = 5e-12
+PULSE_EDGE = 1e-12
+MID_CODE = 32
+BASELINE = 1e-3
+OFFSET_SPAN = 0.01
+OFFSET_STEPS = 10
+LOG_LOW = -8.3
+LOG_HIGH = -1.4
+LOG_TOLERANCE = 1e-3
+AMPLITUDE_STEPS = 8
+RESOLVE_INPUT = 5e-3
+DELAYS = np.arange(-10e-12, 20.1e-12, 1.25e-12)
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def supply(header):
+    hit = re.search(r"^\.param\b[^\n]*?\bvdd\s*=\s*['{]?([0-9.eE+-]+)", header, re.M | re.I)
+    if not hit:
+        raise spice.SpiceError("the corner header sets no .param vdd")
+    return float(hit.group(1))
+
+
+def deck(header, cells, control, vdd):
+    """Amplifier at mid code with its SR latch, a DC input and one short pulse at delay tau."""
+    edge_mid = FIRST_EDGE + EDGE / 2
+    start = f"{{{edge_mid:.4e}+tau-{PULSE / 2:.4e}}}"
+    top = f"{{{edge_mid:.4e}+tau-{PULSE / 2 - PULSE_EDGE:.4e}}}"
+    back = f"{{{edge_mid:.4e}+tau+{PULSE / 2 - PULSE_EDGE:.4e}}}"
+    end = f"{{{edge_mid:.4e}+tau+{PULSE / 2:.4e}}}"
+
+    def source(sign):
+        base = f"{{vcm{sign}vdc/2}}"
+        peak = f"{{vcm{sign}(vdc+amp)/2}}"
+        return f"pwl(0 {base} {start} {base} {top} {peak} {back} {peak} {end} {base})"
+
+    codes = "".join(f"vc{bit} code{bit}_src 0 '{{c{bit}}}*vdd'\nrc{bit} code{bit}_src code{bit} '1k*rscale'\n"
+                    for bit in range(6))
+    width = PERIOD / 2 - EDGE
+    return f"""* sense-amplifier aperture
+{header}
+{"" if "wire_sa" in header else ".param wire_sa=1"}
+.param vcm='{VCM_RATIO:.6f}*vdd' vin=0 vdc=0 amp=0 tau=0
+.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0
+{cells}
+* supply, clock and inputs through 1 kohm
+vsup vdd_rx 0 {vdd}
+vck ck_src 0 pulse(0 {vdd} {FIRST_EDGE:.4e} {EDGE:.4e} {EDGE:.4e} {width:.4e} {PERIOD:.4e})
+rck ck_src ck '1k*rscale'
+vinp inp_src 0 {source('+')}
+vinn inn_src 0 {source('-')}
+* the offset search moves vin, the pulse runs ride on vdc
+vsp inp_dc inp_src 'vin/2'
+vsn inn_dc inn_src '-vin/2'
+rinp inp_dc inp '1k*rscale'
+rinn inn_dc inn '1k*rscale'
+cinp inp 0 '1f*cscale'
+cinn inn 0 '1f*cscale'
+{codes}
+* amplifier, DAC and SR latch, each net between blocks with 1 fF
+xsa inp inn ck tp tn outp outn vdd_rx 0 sa_strongarm
+xdac code0 code1 code2 code3 code4 code5 tp tn vdd_rx 0 trim_dac6
+xsr outn outp q q_n vdd_rx 0 sr_latch
+ctp tp 0 '1f*cscale'
+ctn tn 0 '1f*cscale'
+cop outp 0 '1f*cscale'
+con outn 0 '1f*cscale'
+cq q 0 '1f*cscale'
+cqn q_n 0 '1f*cscale'
+* deserialiser input stand-in
+nlq qb q 0 0 nmos_slvt nfin=2 l=20n
+nlqp qb q vdd_rx vdd_rx pmos_slvt nfin=2 l=20n
+nlqn qnb q_n 0 0 nmos_slvt nfin=2 l=20n
+nlqnp qnb q_n vdd_rx vdd_rx pmos_slvt nfin=2 l=20n
+* source stepping finds the operating point in a quarter of the iterations of gmin stepping
+.options noopiter gminsteps=0
+.control
+set noaskquit
+{chr(10).join(control)}
+quit
+.endc
+.end
+"""
+
+
+def amplitude_search(tag):
+    """Bisect the log of the pulse amplitude that flips the decision, a fixed count of steps."""
+    lines = [f"set lo = {LOG_LOW}", f"set hi = {LOG_HIGH}", f"repeat {AMPLITUDE_STEPS}",
+             "let mid = ($lo + $hi) / 2", "let ampv = exp(mid)", "set midv = \"$&mid\"", "set ampset = \"$&ampv\"",
+             "alterparam amp = $ampset"]
+    lines += decide(tag)
+    lines += ["if vote gt 0", "set hi = \"$midv\"", "else", "set lo = \"$midv\"", "end", "destroy all", "end",
+              f"echo {tag}_window $lo $hi"]
+    return lines
+
+
+def timing_reference(header, cells, folder, vdd):
+    """Delay from the source's clock and pulse to the amplifier's own pins, in seconds."""
+    control = set_code(MID_CODE) + ["alterparam amp = 0.05", "alterparam tau = 0", "reset",
+                                    f"tran 0.25p {FIRST_EDGE + EDGE + 60e-12:.4e}",
+                                    "wrdata timing.txt v(ck) v(inp) v(inn)"]
+    spice.run(deck(header, cells, control, vdd), folder, "aperture_timing")
+    time, waves = spice.read_wrdata(Path(folder) / "timing.txt", ["ck", "inp", "inn"])
+    above = np.flatnonzero(waves["ck"] >= vdd / 2)
+    if len(above) == 0 or above[0] == 0:
+        raise spice.SpiceError("the amplifier clock never crosses half the supply")
+    k = above[0]
+    clock_pin = time[k - 1] + (vdd / 2 - waves["ck"][k - 1]) * (time[k] - time[k - 1]) / (
+        waves["ck"][k] - waves["ck"][k - 1])
+    pulse = waves["inp"] - waves["inn"]
+    pulse = pulse - pulse[0]
+    if pulse.max() < 0.02:
+        raise spice.SpiceError("the reference pulse did not reach the amplifier inputs")
+    pulse_pin = np.trapezoid(time * pulse, time) / np.trapezoid(pulse, time)
+    edge_source = FIRST_EDGE + EDGE / 2
+    return pulse_pin - edge_source, clock_pin - edge_source
+
+
+def resolve_time(header, cells, folder):
+    """Clock edge to the falling output for a DC input of +-RESOLVE_INPUT, worst side, in seconds."""
+    vdd = supply(header)
+    edge = FIRST_EDGE + EDGE / 2
+    control = set_code(MID_CODE) + ["alterparam amp = 0"]
+    for name, sign, output in (("resolve_n", 1, "outn"), ("resolve_p", -1, "outp")):
+        control += [f"alterparam vdc = {sign * RESOLVE_INPUT}", "reset", f"tran 0.25p {edge + 100e-12:.4e}",
+                    f"meas tran {name} trig v(ck) val={vdd / 2} rise=1 targ v({output}) val={vdd / 2} fall=1",
+                    "destroy all"]
+    output = spice.run(deck(header, cells, control, vdd), folder, "aperture_resolve")
+    values = spice.measures(output)
+    if "resolve_n" not in values or "resolve_p" not in values:
+        raise spice.SpiceError("no resolve time in the log")
+    return max(values["resolve_n"], values["resolve_p"])
+
+
+def measure_aperture(header, cells, folder):
+    """Aperture of the amplifier at mid code with its SR latch load.
+
+    Returns a dict with offsets_ps (pulse time at the input pins less the clock's 50 % crossing
+    at the amplifier's ck pin), weights (normalised to a unit sum), centroid_ps and
+    width_ps (the span holding the central 80 % of the weight).
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = supply(header)
+    pulse_delay, clock_delay = timing_reference(header, cells, folder, vdd)
+
+    # find the threshold, then sit the DC input just below it and sweep the pulse
+    control = set_code(MID_CODE) + search("offset", -OFFSET_SPAN, OFFSET_SPAN, OFFSET_STEPS)
+    control += ["alterparam vin = 0", "let vdcv = ($lo + $hi) / 2 - " + f"{BASELINE:.4e}", "set vdcset = \"$&vdcv\"",
+                "alterparam vdc = $vdcset", "alterparam amp = 0"] + decide("baseline")
+    for index, tau in enumerate(DELAYS):
+        control += [f"alterparam tau = {tau:.4e}"] + amplitude_search(f"tau{index}")
+    output = spice.run(deck(header, cells, control, vdd), folder, "aperture")
+
+    if threshold(output, "offset", -OFFSET_SPAN, OFFSET_SPAN) is None:
+        raise spice.SpiceError(f"amplifier offset beyond +-{OFFSET_SPAN * 1e3:.0f} mV")
+    if not re.search(r"^baseline_vote 0\s*$", output, re.M):
+        raise spice.SpiceError("the DC input below the threshold did not give a 0 decision")
+
+    weights = pulse_weights(output, len(DELAYS))
+    step_ps = (DELAYS[1] - DELAYS[0]) * 1e12
+    log(f"aperture weights sum to {weights.sum() * step_ps:.3f} of the DC input")
+    offsets_ps = (DELAYS + pulse_delay - clock_delay) * 1e12
+    return summarise(offsets_ps, weights)
+
+
+def pulse_weights(output, count):
+    """Weight per ps of each delay: the DC input that one pulse balances, over its area."""
+    weights = []
+    for index in range(count):
+        hit = re.search(rf"^tau{index}_window\s+(\S+)\s+(\S+)\s*$", output, re.M)
+        if not hit:
+            raise spice.SpiceError(f"no amplitude result for delay {index}")
+        low, high = float(hit.group(1)), float(hit.group(2))
+        if not low < high:
+            raise spice.SpiceError(f"delay {index}: empty amplitude window")
+        if low <= LOG_LOW + LOG_TOLERANCE:
+            raise spice.SpiceError(f"delay {index}: the smallest pulse already flips the decision")
+        amplitude = np.exp((low + high) / 2)
+        weights.append(0.0 if high >= LOG_HIGH - LOG_TOLERANCE else BASELINE / (amplitude * PULSE * 1e12))
+    weights = np.array(weights)
+    if weights.sum() <= 0:
+        raise spice.SpiceError("no pulse delay moved the decision")
+    return weights
+
+
+def summarise(offsets_ps, weights):
+    """Unit-sum weights, their centroid and the span of their central 80 %."""
+    offsets_ps = np.asarray(offsets_ps, dtype=float)
+    weights = np.asarray(weights, dtype=float)
+    if offsets_ps.shape != weights.shape or offsets_ps.size < 2 or np.any(np.diff(offsets_ps) <= 0):
+        raise spice.SpiceError("aperture delays must rise and match the weights")
+    if np.any(weights < 0) or weights.sum() <= 0:
+        raise spice.SpiceError("aperture weights must be non-negative with a positive sum")
+    weights = weights / weights.sum()
+    cumulative = np.cumsum(weights)
+
+    def crossing(level):
+        k = int(np.searchsorted(cumulative, level))
+        if k == 0:
+            return offsets_ps[0]
+        share = (level - cumulative[k - 1]) / (cumulative[k] - cumulative[k - 1])
+        return offsets_ps[k - 1] + share * (offsets_ps[k] - offsets_ps[k - 1])
+
+    centroid = float(offsets_ps @ weights)
+    width = float(crossing(0.9) - crossing(0.1))
+    return {"offsets_ps": offsets_ps, "weights": weights, "centroid_ps": centroid, "width_ps": width}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None)
+    args = parser.parse_args()
+    if args.corner:
+        os.environ["SIGNOFF_CORNER"] = args.corner
+    corner = spice.corner_from_env()
+    if "SIGNOFF_HEADER" in os.environ:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "aperture"
+    else:
+        header = spice.header_for(corner["name"])
+        cells = "\n".join((ROOT / "build" / "cells" / f"{c}.spice").read_text() for c in CELLS)
+        folder = ROOT / "build" / "aperture" / corner["name"]
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"aperture at {corner['name']} in {folder}")
+
+    result = measure_aperture(header, cells, folder)
+    resolve = resolve_time(header, cells, folder)
+    for tau, weight in zip(result["offsets_ps"], result["weights"]):
+        log(f"{tau:6.1f} ps  {weight:.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"ngspice CPU time {used.ru_utime - started.ru_utime + used.ru_stime - started.ru_stime:.1f} s")
+    print(f"aperture_centroid_ps = {result['centroid_ps']:.2f}")
+    print(f"aperture_width_ps = {result['width_ps']:.2f}")
+    print(f"resolve_ps = {resolve * 1e12:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, OSError, ValueError) as exc:
+        log(f"aperture failed: {exc}")
+        sys.exit(1)

@@ -1,0 +1,161 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {clk_hyst_amp: hysteretic clock comparator} -400 -400 0 0 0.5 0.5 {}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=inp}
+C {ipin.sym} -400 -260 0 0 {name=p2 lab=inn}
+C {opin.sym} -400 -220 0 0 {name=p3 lab=ck_out}
+C {iopin.sym} -400 -180 0 0 {name=p4 lab=vdd_rxck}
+C {iopin.sym} -400 -140 0 0 {name=p5 lab=vss}
+T {AC coupling, so any coil common mode works} -60 -280 0 0 0.2 0.2 {}
+C {capa.sym} 0 -200 0 0 {name=Ccp value="'30f*cscale'" m=1}
+C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=inp}
+C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=gp}
+C {capa.sym} 0 -100 0 0 {name=Ccn value="'30f*cscale'" m=1}
+C {lab_pin.sym} 0 -130 0 0 {name=l3 lab=inn}
+C {lab_pin.sym} 0 -70 0 0 {name=l4 lab=gn}
+C {res.sym} 0 0 0 0 {name=Rbp value="'20k*rscale'" m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l5 lab=gp}
+C {lab_pin.sym} 0 30 0 0 {name=l6 lab=vb}
+C {res.sym} 0 100 0 0 {name=Rbn value="'20k*rscale'" m=1}
+C {lab_pin.sym} 0 70 0 0 {name=l7 lab=gn}
+C {lab_pin.sym} 0 130 0 0 {name=l8 lab=vb}
+T {input bias at 0.6 vdd keeps the tail saturated} 440 -280 0 0 0.2 0.2 {}
+C {res.sym} 500 -200 0 0 {name=Rtop value="'40k*rscale'" m=1}
+C {lab_pin.sym} 500 -230 0 0 {name=l9 lab=vdd_rxck}
+C {lab_pin.sym} 500 -170 0 0 {name=l10 lab=vb}
+C {res.sym} 500 -100 0 0 {name=Rbot value="'60k*rscale'" m=1}
+C {lab_pin.sym} 500 -130 0 0 {name=l11 lab=vb}
+C {lab_pin.sym} 500 -70 0 0 {name=l12 lab=vss}
+C {capa.sym} 500 0 0 0 {name=Cvb value="'50f*cscale'" m=1}
+C {lab_pin.sym} 500 -30 0 0 {name=l13 lab=vb}
+C {lab_pin.sym} 500 30 0 0 {name=l14 lab=vss}
+C {res.sym} 500 100 0 0 {name=Rref value="'10k*rscale'" m=1}
+C {lab_pin.sym} 500 70 0 0 {name=l15 lab=vdd_rxck}
+C {lab_pin.sym} 500 130 0 0 {name=l16 lab=vbn}
+C {sym/nfet.sym} 500 200 0 0 {name=Nref model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 520 170 0 0 {name=l17 lab=vbn}
+C {lab_pin.sym} 480 200 0 0 {name=l18 lab=vbn}
+C {lab_pin.sym} 520 230 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 520 200 0 0 {name=l20 lab=vss}
+T {input pair nfin=64: offset sigma 5 mV} 940 -280 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1000 -200 0 0 {name=Nin1 model=nmos_lvt nfin=64 l=20n}
+C {lab_pin.sym} 1020 -230 0 0 {name=l21 lab=o1n}
+C {lab_pin.sym} 980 -200 0 0 {name=l22 lab=gp}
+C {lab_pin.sym} 1020 -170 0 0 {name=l23 lab=tail}
+C {lab_pin.sym} 1020 -200 0 0 {name=l24 lab=vss}
+C {sym/nfet.sym} 1000 -100 0 0 {name=Nin2 model=nmos_lvt nfin=64 l=20n}
+C {lab_pin.sym} 1020 -130 0 0 {name=l25 lab=o1p}
+C {lab_pin.sym} 980 -100 0 0 {name=l26 lab=gn}
+C {lab_pin.sym} 1020 -70 0 0 {name=l27 lab=tail}
+C {lab_pin.sym} 1020 -100 0 0 {name=l28 lab=vss}
+C {sym/nfet.sym} 1000 0 0 0 {name=Ntail model=nmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 1020 -30 0 0 {name=l29 lab=tail}
+C {lab_pin.sym} 980 0 0 0 {name=l30 lab=vbn}
+C {lab_pin.sym} 1020 30 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 1020 0 0 0 {name=l32 lab=vss}
+T {loads: cross pair 8x diode sets the hysteresis} 1440 -280 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1500 -200 0 0 {name=Nld1 model=pmos_lvt nfin=6 l=20n}
+C {lab_pin.sym} 1520 -230 0 0 {name=l33 lab=o1n}
+C {lab_pin.sym} 1480 -200 0 0 {name=l34 lab=o1n}
+C {lab_pin.sym} 1520 -170 0 0 {name=l35 lab=vdd_rxck}
+C {lab_pin.sym} 1520 -200 0 0 {name=l36 lab=vdd_rxck}
+C {sym/pfet.sym} 1500 -100 0 0 {name=Nld2 model=pmos_lvt nfin=6 l=20n}
+C {lab_pin.sym} 1520 -130 0 0 {name=l37 lab=o1p}
+C {lab_pin.sym} 1480 -100 0 0 {name=l38 lab=o1p}
+C {lab_pin.sym} 1520 -70 0 0 {name=l39 lab=vdd_rxck}
+C {lab_pin.sym} 1520 -100 0 0 {name=l40 lab=vdd_rxck}
+C {sym/pfet.sym} 1500 0 0 0 {name=Nlx1 model=pmos_lvt nfin=48 l=20n}
+C {lab_pin.sym} 1520 -30 0 0 {name=l41 lab=o1n}
+C {lab_pin.sym} 1480 0 0 0 {name=l42 lab=o1p}
+C {lab_pin.sym} 1520 30 0 0 {name=l43 lab=vdd_rxck}
+C {lab_pin.sym} 1520 0 0 0 {name=l44 lab=vdd_rxck}
+C {sym/pfet.sym} 1500 100 0 0 {name=Nlx2 model=pmos_lvt nfin=48 l=20n}
+C {lab_pin.sym} 1520 70 0 0 {name=l45 lab=o1p}
+C {lab_pin.sym} 1480 100 0 0 {name=l46 lab=o1n}
+C {lab_pin.sym} 1520 130 0 0 {name=l47 lab=vdd_rxck}
+C {lab_pin.sym} 1520 100 0 0 {name=l48 lab=vdd_rxck}
+T {second stage to rail-to-rail, mirror loads nfin=2} 1940 -280 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2000 -200 0 0 {name=Ns1 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 2020 -230 0 0 {name=l49 lab=m2}
+C {lab_pin.sym} 1980 -200 0 0 {name=l50 lab=o1p}
+C {lab_pin.sym} 2020 -170 0 0 {name=l51 lab=tail2}
+C {lab_pin.sym} 2020 -200 0 0 {name=l52 lab=vss}
+C {sym/nfet.sym} 2000 -100 0 0 {name=Ns2 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 2020 -130 0 0 {name=l53 lab=o2}
+C {lab_pin.sym} 1980 -100 0 0 {name=l54 lab=o1n}
+C {lab_pin.sym} 2020 -70 0 0 {name=l55 lab=tail2}
+C {lab_pin.sym} 2020 -100 0 0 {name=l56 lab=vss}
+C {sym/nfet.sym} 2000 0 0 0 {name=Ntail2 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 2020 -30 0 0 {name=l57 lab=tail2}
+C {lab_pin.sym} 1980 0 0 0 {name=l58 lab=vbn}
+C {lab_pin.sym} 2020 30 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 2020 0 0 0 {name=l60 lab=vss}
+C {sym/pfet.sym} 2000 100 0 0 {name=Nm1 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 2020 70 0 0 {name=l61 lab=m2}
+C {lab_pin.sym} 1980 100 0 0 {name=l62 lab=m2}
+C {lab_pin.sym} 2020 130 0 0 {name=l63 lab=vdd_rxck}
+C {lab_pin.sym} 2020 100 0 0 {name=l64 lab=vdd_rxck}
+C {sym/pfet.sym} 2000 200 0 0 {name=Nm2 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 2020 170 0 0 {name=l65 lab=o2}
+C {lab_pin.sym} 1980 200 0 0 {name=l66 lab=m2}
+C {lab_pin.sym} 2020 230 0 0 {name=l67 lab=vdd_rxck}
+C {lab_pin.sym} 2020 200 0 0 {name=l68 lab=vdd_rxck}
+T {output buffer, nfin=4 drives the delay line} 2440 -280 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 2500 -200 0 0 {name=NIb1p model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 2520 -230 0 0 {name=l69 lab=o3}
+C {lab_pin.sym} 2480 -200 0 0 {name=l70 lab=o2}
+C {lab_pin.sym} 2520 -170 0 0 {name=l71 lab=vdd_rxck}
+C {lab_pin.sym} 2520 -200 0 0 {name=l72 lab=vdd_rxck}
+C {sym/nfet.sym} 2500 -100 0 0 {name=NIb1n model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 2520 -130 0 0 {name=l73 lab=o3}
+C {lab_pin.sym} 2480 -100 0 0 {name=l74 lab=o2}
+C {lab_pin.sym} 2520 -70 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 2520 -100 0 0 {name=l76 lab=vss}
+C {sym/pfet.sym} 2500 0 0 0 {name=NIb2p model=pmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 2520 -30 0 0 {name=l77 lab=ck_out}
+C {lab_pin.sym} 2480 0 0 0 {name=l78 lab=o3}
+C {lab_pin.sym} 2520 30 0 0 {name=l79 lab=vdd_rxck}
+C {lab_pin.sym} 2520 0 0 0 {name=l80 lab=vdd_rxck}
+C {sym/nfet.sym} 2500 100 0 0 {name=NIb2n model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 2520 70 0 0 {name=l81 lab=ck_out}
+C {lab_pin.sym} 2480 100 0 0 {name=l82 lab=o3}
+C {lab_pin.sym} 2520 130 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 2520 100 0 0 {name=l84 lab=vss}
+T {wire loads} -400 1120 0 0 0.2 0.2 {}
+C {capa.sym} -400 1200 0 0 {name=Cw1 value="'0.15f*cscale'" m=1}
+C {lab_pin.sym} -400 1170 0 0 {name=l85 lab=gp}
+C {lab_pin.sym} -400 1230 0 0 {name=l86 lab=vss}
+C {capa.sym} -300 1200 0 0 {name=Cw2 value="'0.15f*cscale'" m=1}
+C {lab_pin.sym} -300 1170 0 0 {name=l87 lab=gn}
+C {lab_pin.sym} -300 1230 0 0 {name=l88 lab=vss}
+C {capa.sym} -200 1200 0 0 {name=Cw3 value="'0.15f*cscale'" m=1}
+C {lab_pin.sym} -200 1170 0 0 {name=l89 lab=vb}
+C {lab_pin.sym} -200 1230 0 0 {name=l90 lab=vss}
+C {capa.sym} -100 1200 0 0 {name=Cw4 value="'0.15f*cscale'" m=1}
+C {lab_pin.sym} -100 1170 0 0 {name=l91 lab=vbn}
+C {lab_pin.sym} -100 1230 0 0 {name=l92 lab=vss}
+C {capa.sym} 0 1200 0 0 {name=Cw5 value="'0.15f*cscale'" m=1}
+C {lab_pin.sym} 0 1170 0 0 {name=l93 lab=o1n}
+C {lab_pin.sym} 0 1230 0 0 {name=l94 lab=vss}
+C {capa.sym} 100 1200 0 0 {name=Cw6 value="'0.15f*cscale'" m=1}
+C {lab_pin.sym} 100 1170 0 0 {name=l95 lab=tail}
+C {lab_pin.sym} 100 1230 0 0 {name=l96 lab=vss}
+C {capa.sym} 200 1200 0 0 {name=Cw7 value="'0.15f*cscale'" m=1}
+C {lab_pin.sym} 200 1170 0 0 {name=l97 lab=o1p}
+C {lab_pin.sym} 200 1230 0 0 {name=l98 lab=vss}
+C {capa.sym} 300 1200 0 0 {name=Cw8 value="'0.15f*cscale'" m=1}
+C {lab_pin.sym} 300 1170 0 0 {name=l99 lab=m2}
+C {lab_pin.sym} 300 1230 0 0 {name=l100 lab=vss}
+C {capa.sym} 400 1200 0 0 {name=Cw9 value="'0.15f*cscale'" m=1}
+C {lab_pin.sym} 400 1170 0 0 {name=l101 lab=tail2}
+C {lab_pin.sym} 400 1230 0 0 {name=l102 lab=vss}
+C {capa.sym} 500 1200 0 0 {name=Cw10 value="'0.15f*cscale'" m=1}
+C {lab_pin.sym} 500 1170 0 0 {name=l103 lab=o2}
+C {lab_pin.sym} 500 1230 0 0 {name=l104 lab=vss}
+C {capa.sym} 600 1200 0 0 {name=Cw11 value="'0.15f*cscale'" m=1}
+C {lab_pin.sym} 600 1170 0 0 {name=l105 lab=o3}
+C {lab_pin.sym} 600 1230 0 0 {name=l106 lab=vss}

@@ -1,0 +1,1 @@
+"""putik bench support: ngspice runs and the project's own measurements."""

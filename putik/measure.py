@@ -1,0 +1,181 @@
+"""Lane measurements: PRBS compare, pulse and margin at the sampling instant, energy per bit."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A measurement whose input is missing, short or garbled."""
+
+
+def prbs7(count, seed=0x7F):
+    """PRBS7 bits (x^7 + x^6 + 1), the first bit first."""
+    if not 1 <= seed <= 0x7F:
+        raise MeasureError("PRBS7 seed must be a nonzero 7-bit value")
+    state = seed
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return np.array(bits, dtype=int)
+
+
+def _check_wave(time, *waves):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise MeasureError("a waveform needs at least two time points")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must be finite and strictly increasing")
+    out = []
+    for wave in waves:
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape:
+            raise MeasureError("a waveform and its time axis differ in length")
+        if not np.all(np.isfinite(wave)):
+            raise MeasureError("a waveform holds a non-finite value")
+        out.append(wave)
+    return time, out
+
+
+def crossings(time, wave, level, edge):
+    """Times at which wave crosses level, rising ('rise') or falling ('fall'), interpolated."""
+    time, (wave,) = _check_wave(time, wave)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    above = wave > level
+    if edge == "rise":
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = wave[idx], wave[idx + 1]
+    return time[idx] + (level - v0) / (v1 - v0) * (time[idx + 1] - time[idx])
+
+
+def sample(time, wave, instants):
+    """Wave at given instants, linearly interpolated; instants must lie inside the record."""
+    time, (wave,) = _check_wave(time, wave)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError("a sampling instant lies outside the waveform")
+    return np.interp(instants, time, wave)
+
+
+def words_to_bits(words):
+    """Serial bits from 4-bit words given as rows (rxd0, rxd1, rxd2, rxd3), rxd0 first."""
+    words = np.asarray(words)
+    if words.ndim != 2 or words.shape[1] != 4:
+        raise MeasureError("words must be rows of four bits")
+    if not np.isin(words, (0, 1)).all():
+        raise MeasureError("word bits must be 0 or 1")
+    return words.reshape(-1).astype(int)
+
+
+def digitise(levels, vdd):
+    """Logic values of sampled levels; a level between 30 % and 70 % of vdd is an error."""
+    levels = np.asarray(levels, dtype=float)
+    if np.any((levels > 0.3 * vdd) & (levels < 0.7 * vdd)):
+        raise MeasureError("a sampled logic level lies between 30 % and 70 % of the supply")
+    return (levels >= 0.5 * vdd).astype(int)
+
+
+def align(sent, received, max_shift, min_bits):
+    """Best alignment of received against sent: received[i] is taken to carry sent[i + shift].
+
+    The received stream starts later than the sent one, so shift is never negative.
+    Returns (errors, bits, shift) over the overlap, at the shift with the fewest errors.
+    """
+    sent = np.asarray(sent, dtype=int)
+    received = np.asarray(received, dtype=int)
+    best = None
+    for shift in range(0, max_shift + 1):
+        overlap = min(len(received), len(sent) - shift)
+        if overlap < min_bits:
+            continue
+        errors = int(np.count_nonzero(received[:overlap] != sent[shift:shift + overlap]))
+        if best is None or errors < best[0]:
+            best = (errors, overlap, shift)
+    if best is None:
+        raise MeasureError(f"fewer than {min_bits} received bits overlap the sent ones")
+    return best
+
+
+def compare_prbs(sent, received, max_shift=64, min_bits=127):
+    """Errors and bits compared between a sent and a received stream, after alignment.
+
+    A received stream that never toggles is rejected, since it carries no data to align.
+    """
+    received = np.asarray(received, dtype=int)
+    if received.size == 0:
+        raise MeasureError("no received bits")
+    if np.all(received == received[0]):
+        raise MeasureError("the received stream is constant")
+    errors, bits, shift = align(sent, received, max_shift, min_bits)
+    return {"errors": errors, "bits": bits, "shift": shift}
+
+
+def pulse_at_sample(time, vdiff, instants, bits):
+    """Smallest value of the sent bit's sign times the differential input at each instant."""
+    bits = np.asarray(bits, dtype=int)
+    if len(bits) != len(instants) or len(bits) == 0:
+        raise MeasureError("one sent bit is needed for each sampling instant")
+    sign = 2 * bits - 1
+    values = sign * sample(time, vdiff, instants)
+    return float(values.min()), values
+
+
+def aperture_weighted(time, vdiff, instants, offsets, weights):
+    """Input weighted by the amplifier's aperture around each instant.
+
+    offsets are times relative to the instant and weights their aperture weights; the
+    weights are normalised to a unit sum, so a constant input reads as itself.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    weights = np.asarray(weights, dtype=float)
+    if offsets.shape != weights.shape or offsets.size == 0:
+        raise MeasureError("aperture offsets and weights differ in length or are empty")
+    total = weights.sum()
+    if not np.isfinite(total) or total <= 0:
+        raise MeasureError("aperture weights must have a positive sum")
+    weights = weights / total
+    instants = np.asarray(instants, dtype=float)
+    grid = instants[:, None] + offsets[None, :]
+    values = sample(time, vdiff, grid.reshape(-1)).reshape(grid.shape)
+    return values @ weights
+
+
+def margin_at_sample(time, vdiff, instants, bits, offsets, weights, offset_v):
+    """Smallest sampling margin: sign times (aperture-weighted input less the offset)."""
+    bits = np.asarray(bits, dtype=int)
+    if len(bits) != len(instants) or len(bits) == 0:
+        raise MeasureError("one sent bit is needed for each sampling instant")
+    weighted = aperture_weighted(time, vdiff, instants, offsets, weights)
+    values = (2 * bits - 1) * (weighted - offset_v)
+    return float(values.min()), values
+
+
+def energy_per_bit(time, current, volts, start, stop, bits):
+    """Energy drawn from one supply between start and stop, per bit, in joules.
+
+    current is the current delivered by the supply (positive when it powers the block).
+    """
+    time, (current,) = _check_wave(time, current)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("the energy window lies outside the waveform")
+    if bits <= 0:
+        raise MeasureError("the energy window must hold at least one bit")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    i = np.interp(t, time, current)
+    charge = np.trapezoid(i, t) if hasattr(np, "trapezoid") else np.trapz(i, t)
+    return float(volts * charge / bits)
+
+
+def worst(values, pick):
+    """The worst of named values: pick 'min' or 'max'; returns (name, value)."""
+    if not values:
+        raise MeasureError("no values to pick a worst from")
+    if pick not in ("min", "max"):
+        raise MeasureError(f"pick must be 'min' or 'max', not {pick!r}")
+    chooser = min if pick == "min" else max
+    name = chooser(values, key=lambda key: values[key])
+    return name, values[name]

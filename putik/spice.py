@@ -1,0 +1,149 @@
+"""ngspice runs for putik benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+OSDI = f"{PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi"
+MODELS = {p: f"{PDK_ROOT}/asap7/models/ngspice/7nm_{p.upper()}.pm" for p in ("tt", "ss", "ff")}
+
+# Corners as locked for sign-off
+CORNERS = {
+    "tt": dict(process="tt", vdd=0.700, temp=25, rscale=1.0, cscale=1.0),
+    "ss_cold": dict(process="ss", vdd=0.665, temp=0, rscale=1.2, cscale=1.2),
+    "ss_hot": dict(process="ss", vdd=0.665, temp=105, rscale=1.2, cscale=1.2),
+    "ff_cold": dict(process="ff", vdd=0.735, temp=0, rscale=0.8, cscale=0.8),
+    "ff_hot": dict(process="ff", vdd=0.735, temp=105, rscale=0.8, cscale=0.8),
+}
+
+ABORT_PATTERNS = [
+    r"simulation\(s\) aborted",
+    r"doAnalyses: TRAN:\s+Timestep too small",
+    r"timestep too small",
+    r"singular matrix.*no convergence",
+    r"^Error",
+    r"\berror:",
+    r"could not find a valid modelname",
+    r"unknown subckt",
+    r"Fatal",
+]
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that failed or aborted."""
+
+
+def header_for(corner, extra_params=None):
+    """Write the corner header that signoff would give, for runs outside signoff."""
+    c = CORNERS[corner]
+    lines = [
+        f"* {corner}",
+        f".include {MODELS[c['process']]}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+        f".param rscale={c['rscale']}",
+        f".param cscale={c['cscale']}",
+    ]
+    for key, value in (extra_params or {}).items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def corner_from_env():
+    """Corner settings from the signoff environment, or the typical corner."""
+    name = os.environ.get("SIGNOFF_CORNER", "tt")
+    if name not in CORNERS:
+        raise SpiceError(f"unknown corner {name!r}")
+    c = dict(CORNERS[name])
+    for key in ("vdd", "temp", "rscale", "cscale"):
+        env = os.environ.get(f"SIGNOFF_{key.upper()}")
+        if env:
+            c[key] = float(env)
+    c["name"] = name
+    return c
+
+
+def write_spiceinit(folder):
+    """Give a run folder its one-thread .spiceinit with the BSIM-CMG model."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    Path(folder, ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+
+
+def run(deck, folder, name="run", timeout=3600):
+    """Run one deck in batch mode; return its log text, raising on any abort or error."""
+    folder = Path(folder)
+    write_spiceinit(folder)
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    log_path = folder / f"{name}.log"
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from exc
+    log = proc.stdout + proc.stderr
+    log_path.write_text(log)
+    if proc.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited {proc.returncode}, see {log_path}")
+    for pattern in ABORT_PATTERNS:
+        hit = re.search(pattern, log, re.IGNORECASE | re.MULTILINE)
+        if hit:
+            line = log[max(0, hit.start() - 80):hit.end() + 80].strip()
+            raise SpiceError(f"{name}: ngspice reported a failure ({line!r}), see {log_path}")
+    return log
+
+
+def measures(log):
+    """Read `.meas` results from a log; a failed measure is an error, never a number."""
+    values = {}
+    for line in log.splitlines():
+        failed = re.match(r"\s*(\w+)\s*=?\s*failed", line, re.IGNORECASE) or "measure failed" in line.lower()
+        if failed:
+            raise SpiceError(f"measure failed: {line.strip()}")
+        hit = re.match(r"^(\w+)\s+=\s+([-+0-9.eE]+)", line)
+        if hit:
+            values[hit.group(1).lower()] = float(hit.group(2))
+    return values
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file of several vectors on one time axis."""
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"no waveform file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise SpiceError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    time = data[:, 0]
+    return time, {n: data[:, 2 * i + 1] for i, n in enumerate(names)}
+
+
+def read_table(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames: time and named vectors."""
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"no waveform file {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as exc:
+            raise SpiceError(f"{path}: unreadable waveform data ({exc})") from exc
+    if len(names) < 2 or data.shape[1] != len(names) or data.shape[0] < 2:
+        raise SpiceError(f"{path}: {data.shape[1]} columns under {len(names)} names")
+    return data[:, 0], {name.lower(): data[:, i] for i, name in enumerate(names) if i}
+
+
+def cell_netlists(names, folder="build/cells"):
+    """The netlists of named leaf cells, as built by make, joined."""
+    texts = []
+    for name in names:
+        path = Path(folder) / f"{name}.spice"
+        if not path.exists():
+            raise SpiceError(f"no netlist {path}: run make cells")
+        texts.append(path.read_text())
+    return "\n".join(texts)

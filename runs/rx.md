@@ -1,0 +1,49 @@
+# Receive data path runs
+
+Every figure below comes from the schematics of `rx_bias`, `sa_strongarm`, `trim_dac6` and `sr_latch` (their xschem netlists in `build/cells/`) simulated in ngspice with the ASAP7 models. None comes from a layout or from the model. The benches were run outside `signoff` from the project root, one corner at a time, with the headers that `putik/spice.py` writes. CPU seconds are those of the ngspice children as each bench reports them.
+
+## Bench `sa_offset`
+
+`python3 benches/sa_offset.py --corner C`, 24 seeds (1 to 24), with mismatch on every transistor of `sa_strongarm` (seed) and `trim_dac6` (seed + 1000). The DAC step and range come from the same run on the cells without mismatch.
+
+| Corner | raw_max_mv | trimmed_max_mv | samples | dac_step_mv | dac_range_mv | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 42.578 | 2.031 | 24 | 2.038 | 62.197 | 112.0 |
+| ss_cold | 48.047 | 1.719 | 24 | 1.983 | 59.600 | 117.9 |
+| ff_hot | 35.547 | 2.031 | 24 | 2.065 | 62.158 | 111.3 |
+
+The trimmed offset is resolved to 0.31 mV and the raw offset to 0.78 mV. The SAR keeps the largest magnitude that does not cross zero, so the residual is below one step rather than half a step. The step over the three corners drifts by 4.1 %, against the 3.3 % that a 2 mV step at the strongest corner and a 60 mV range at the weakest would allow, so the step at ff_hot is 3 % above its target and the range at ss_cold 0.7 % below its target.
+
+## Bench `aperture`
+
+`python3 benches/aperture.py --corner C`. The amplifier runs at DAC code 32 (sign 1, magnitude 0) with its SR latch and an inverter standing in for the deserialiser input. Its DC input sits 1 mV below the threshold, and a 5 ps differential pulse is swept from -10 to +20 ps in 1.25 ps steps, with the amplitude that flips the decision bisected 8 times on a log scale. The delays are referred to the pulse's centroid and the clock's 50 % crossing, both taken at the amplifier's own pins. The resolve time is the clock's 50 % crossing to the falling output's 50 % crossing with 5 mV of input, the slower of the two signs.
+
+| Corner | aperture_centroid_ps | aperture_width_ps (central 80 %) | resolve_ps | Weights over DC input | CPU s |
+|---|---|---|---|---|---|
+| tt | 2.07 | 5.80 | 20.53 | 0.804 | 50.3 |
+| ss_cold | 3.75 | 7.08 | 27.33 | 0.787 | 53.0 |
+| ff_hot | 0.95 | 5.41 | 17.03 | 0.798 | 50.1 |
+
+About a fifth of the DC input acts outside the swept pulse, through the tail node that charges from the inputs during precharge, so the weights sum to about 0.8 before they are normalised.
+
+## Other runs
+
+Resolve time with 5 mV of input, from `resolve_time` in `benches/aperture.py` on its own: 20.5 ps (tt), 27.3 ps (ss_cold), 29.6 ps (ss_hot), 15.2 ps (ff_cold) and 17.0 ps (ff_hot).
+
+Input capacitance of one `inp` pin from an AC run at 1 GHz with `ck` held static: 0.12 fF in precharge and 0.36 fF after a decision at tt (0.12 and 0.31 fF at ss_cold, 0.13 and 0.42 fF at ff_hot).
+
+At tt, one amplifier with its SR latch draws 10.9 µW at 4 GHz with a 50 mV input (2.7 fJ a decision). From static operating points `rx_bias` draws 16.3 µW and `trim_dac6` 7.9 to 8.3 µW, and vcm is 0.4667 V (two thirds of the supply). With two amplifiers, two DACs and one bias network the data receiver takes 6.8 fJ a bit at 8 Gb/s, before the deserialiser.
+
+A transient of the generated coil channel with `rx_bias` at 500 ohm a side and 10.5 fF on each receive terminal, driven by a voltage pulse of one half UI through 30 ohm a side (a rough stand-in for `hbridge`), gave an isolated peak of 198 to 201 mV at tt, ss_cold and ff_hot. One UI after the peak the falling-current lobe still reads -32 to -49 mV, and two UI after it -4 to -6 mV. Damping of 300 or 1000 ohm a side moved the value one UI after the peak by less than 20 %, because that lobe comes from the decay of the transmit current rather than from the receive coil's ringing.
+
+## Earlier attempt
+
+The first cut had an slvt input pair and a DAC scaled for a 245-unit network. It is recorded here because the trim drift (7.7 %) made it miss the range target. The input pair is now lvt, and the DAC network has 305 units.
+
+| Run | raw_max_mv | trimmed_max_mv | dac_step_mv | dac_range_mv | aperture_centroid_ps | aperture_width_ps | CPU s (offset, aperture) |
+|---|---|---|---|---|---|---|---|
+| tt | 37.109 | 2.031 | 1.933 | 57.060 | 1.58 | 5.41 | 105.3, 48.2 |
+| ss_cold | 44.922 | 1.719 | 1.845 | 55.205 | 3.00 | 6.40 | 114.4, 49.8 |
+| ff_hot | 34.766 | 1.719 | 1.995 | 59.365 | 0.55 | 5.19 | 108.5, 48.3 |
+
+Failures met on the way are described in `doc/failures/rx-*.md`.
