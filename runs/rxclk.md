@@ -32,7 +32,20 @@ The notes in `doc/failures/` (rxclk-hyst-window, rxclk-tail-headroom, rxclk-offs
 
 `python3 benches/r1_gate.py --corner tt`. `rx_clkbuf` drives `deser_2to4`, 3 fF of spine on each gated clock and a transistor stand-in for each StrongARM clock input. Two bench flops clocked by `ck_e` and `ck_o` stand in for the SR latches and feed a fixed-seed bit pattern to `qe` and `qo`. The gate is raised for two cycles at each of eight phases of `ck_in` (0 to 218.75 ps in steps of 31.25 ps), one phase in each window of eight cycles. A runt is a pulse that misses either rail or whose high time is outside 35 to 65 % of the period.
 
-R1_PLACEHOLDER
+| Figure | tt |
+|---|---|
+| ck2_edges_expected | 8 |
+| ck2_edges_min | 8 |
+| ck2_edges_max | 8 |
+| ck2_spacing_error_ps | 3.88 |
+| runt_pulses | 0 |
+| gate_segments_ok | 8 |
+| words_checked | 17 |
+| word_errors | 0 |
+| word_lag_cycles | 1 |
+| CPU s | 155.0 |
+
+The edge count is taken in each window of eight cycles, so 8 edges is exactly 2 GHz. The spacing error is the duty-cycle error of `ck2_rx`. Every clock stopped and restarted in all eight windows, and the 17 words read outside the gated cycles all matched the bench pattern at one fixed alignment, so no gate edge moved the word boundary.
 
 ## Cell timing, scratch testbench
 
@@ -47,3 +60,20 @@ These delays come from a scratch testbench in the run folder (the same loads as 
 | ff_hot | 38.2 | 36.2 | 24.6 | 38.2 | 22.0 to 24.2 | 47.5 |
 
 `ck_des` leads `ck_e` by 17 to 24 ps, so the capture falls after `qo` has settled and before `qe` changes. The average supply current of `rx_clkbuf` is 48 µA at tt and of `deser_2to4` 16 µA, both with the gate open for most of the run.
+
+## Word timing of deser_2to4
+
+`deser_2to4` captures `qe` and `qo` on each rising edge of `ck_des` and keeps the previous pair one stage behind. On each rising edge of `ck2_rx` it loads the two pairs into `rxd[3:0]`.
+
+| Bit | Source | Sampled before the loading edge of ck2_rx |
+|---|---|---|
+| rxd0 | even amplifier, older pair | 2.5 cycles (625 ps) |
+| rxd1 | odd amplifier, older pair | 2 cycles (500 ps) |
+| rxd2 | even amplifier, newer pair | 1.5 cycles (375 ps) |
+| rxd3 | odd amplifier, newer pair | 1 cycle (250 ps) |
+
+The even bits (`rxd0`, `rxd2`) come from the amplifier clocked by `ck_e` and the odd bits (`rxd1`, `rxd3`) from the one clocked by `ck_o`. A cycle is one period of `ck_in` (250 ps). `rxd` changes 20 to 45 ps after the rising edge of `ck2_rx`, so a word leaves the deserialiser between 270 ps (newest bit) and 670 ps (oldest bit) after its amplifier's clock edge. `ck2_rx` comes from a divider without reset, so which pairs form a word depends on its start-up phase, and the word alignment in the logic takes it out.
+
+## Duty cycle of ck_out
+
+The high time of `ck_out` in the `clock_path` runs (after 3 ns, against a 125.0 ps high time of the bench clock) is 131.7 ps at tt, 136.6 ps at ss_cold and 130.2 ps at ff_hot. The lobes themselves arrive unevenly, with 129.0, 130.1 and 128.0 ps from a positive lobe to the next negative one, and the negative lobes are larger than the positive ones. Fed equal lobes of the tt shape at exactly 125 ps spacing (scratch testbench, no mismatch), the amplifier's rising and falling delays differ by 0.1 ps at tt and 1.4 ps at ss_cold. Most of the duty-cycle error therefore enters before the amplifier, and the remainder comes from the offset of the sample against the unequal lobes.
