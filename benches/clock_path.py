@@ -11,8 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-from mismatch import apply_mismatch  # noqa: E402
+from benches.mismatch import apply_mismatch  # noqa: E402
+from putik.measure import MeasureError, crossings, prbs7  # noqa: E402
 from putik.spice import CORNERS, SpiceError, corner_from_env, header_for, read_wrdata, run  # noqa: E402
 
 UI = 125e-12
@@ -31,21 +31,6 @@ BIG_MV = 250.0
 
 def pwl(points, scale="vdd"):
     return " ".join(f"{t:.5e} '{v}*{scale}'" for t, v in points)
-
-
-def prbs7(count, state=0x7F):
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
-
-
-def crossings(t, v, level, rising=True):
-    above = v > level
-    idx = np.where((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
 def netlists(corner, folder):
@@ -176,13 +161,37 @@ wrdata thresholds.txt v(inp)-v(inn) v(ck_out)
     return deck, slots
 
 
+def checked_wave(t, wave):
+    """A waveform as arrays, refused unless finite on a strictly increasing time axis."""
+    t, wave = np.asarray(t, dtype=float), np.asarray(wave, dtype=float)
+    if t.ndim != 1 or t.size < 2 or wave.shape != t.shape:
+        raise MeasureError("a waveform needs two or more points on a time axis of its own length")
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(wave)) or np.any(np.diff(t) <= 0):
+        raise MeasureError("a waveform must be finite on a strictly increasing time axis")
+    return t, wave
+
+
+def checked_edges(times, signs):
+    """Edge times and signs as arrays, refused unless finite, in order and of sign 1 or -1."""
+    times, signs = np.asarray(times, dtype=float), np.asarray(signs)
+    if times.ndim != 1 or times.size == 0 or signs.shape != times.shape:
+        raise MeasureError("each edge needs one time and one sign")
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise MeasureError("edge times must be finite and increasing")
+    if not np.all(np.isin(signs, (1, -1))):
+        raise MeasureError("edge signs must be 1 or -1")
+    return times, signs
+
+
 def lobes(t, vdiff, edges_t, edges_sign):
     """Peak of each clock lobe, and the largest excursion of the other sign in the half UI after it."""
+    t, vdiff = checked_wave(t, vdiff)
+    edges_t, edges_sign = checked_edges(edges_t, edges_sign)
     peaks = []
     for te, sign in zip(edges_t, edges_sign):
         idx = np.where((t > te) & (t < te + PERIOD / 2 + 50e-12))[0]
         if len(idx) == 0:
-            raise SpiceError("no samples after a clock edge")
+            raise MeasureError("no samples after a clock edge")
         peaks.append(idx[np.argmax(sign * vdiff[idx])])
     lobe = np.array([s * vdiff[p] for p, s in zip(peaks, edges_sign)])
     opposite = []
@@ -190,6 +199,86 @@ def lobes(t, vdiff, edges_t, edges_sign):
         span = (t >= t[peak]) & (t <= t[peak] + UI / 2)
         opposite.append(float(np.max(-sign * vdiff[span])))
     return np.array(peaks), lobe, np.array(opposite)
+
+
+def edges_per_lobe(peak_times, signs, out_rises, out_falls):
+    """Whether every lobe gives one output edge of its own sign, and the delays of those edges.
+
+    An output edge belongs to a lobe from 60 ps before its peak to 60 ps before the next peak,
+    or to one UI after the last peak.
+    """
+    peak_times, signs = checked_edges(peak_times, signs)
+    out_rises, out_falls = np.asarray(out_rises, dtype=float), np.asarray(out_falls, dtype=float)
+    if out_rises.ndim != 1 or out_falls.ndim != 1:
+        raise MeasureError("output edges must be lists of times")
+    if not np.all(np.isfinite(out_rises)) or not np.all(np.isfinite(out_falls)):
+        raise MeasureError("output edge times must be finite")
+    out_edges = sorted([(x, 1) for x in out_rises] + [(x, -1) for x in out_falls])
+    ok = 1
+    matched = []
+    for j, (tp, sign) in enumerate(zip(peak_times, signs)):
+        until = peak_times[j + 1] if j + 1 < len(peak_times) else tp + UI
+        inside = [e for e in out_edges if tp - 60e-12 < e[0] < until - 60e-12]
+        if len(inside) != 1 or inside[0][1] != sign:
+            ok = 0
+        else:
+            matched.append(inside[0][0] - tp)
+    if not matched:
+        raise MeasureError("no output edge matched a lobe")
+    return ok, np.array(matched)
+
+
+def thresholds(t, vin, out, slots, mid):
+    """Lobe-peak thresholds in mV, keyed by sign, from the stepped-amplitude run.
+
+    Each threshold lies midway between the largest test lobe below the smallest that flips the
+    output and that smallest one.
+    """
+    t, vin = checked_wave(t, vin)
+    _, out = checked_wave(t, out)
+    if t[0] > UI or t[-1] < (len(slots) + 1) * UI:
+        raise MeasureError("the threshold run does not cover every amplitude slot")
+    levels = {1: [], -1: []}
+    for index, amplitude in enumerate(slots):
+        if abs(amplitude) == BIG_MV:
+            continue
+        sign = 1 if amplitude > 0 else -1
+        end = (index + 2) * UI - 2e-12
+        flipped = (np.interp(end, t, out) > mid) == (sign > 0)
+        window = (t > (index + 1) * UI) & (t < (index + 2) * UI)
+        peak = float(np.max(sign * vin[window])) * 1e3
+        if peak <= 0:
+            raise MeasureError(f"test lobe {index} has no peak of its own sign")
+        levels[sign].append((abs(amplitude), peak, flipped))
+    threshold = {}
+    for sign in (1, -1):
+        flips = [peak for _, peak, flipped in levels[sign] if flipped]
+        holds = [peak for _, peak, flipped in levels[sign] if not flipped]
+        if not flips or not holds:
+            raise MeasureError(f"threshold of sign {sign} not bracketed by the amplitude steps")
+        threshold[sign] = 0.5 * (min(flips) + max([h for h in holds if h < min(flips)] or [0.0]))
+    return threshold
+
+
+def margins(lobe, opposite, signs, threshold):
+    """Lobe margin and hold margin in mV, each the worse of both signs.
+
+    lobe and opposite are in volts, as lobes() gives them; threshold is in mV, keyed by sign.
+    """
+    lobe, opposite = np.asarray(lobe, dtype=float), np.asarray(opposite, dtype=float)
+    signs = np.asarray(signs)
+    if lobe.ndim != 1 or lobe.shape != opposite.shape or lobe.shape != signs.shape:
+        raise MeasureError("each lobe needs one peak, one opposite excursion and one sign")
+    if not np.all(np.isfinite(lobe)) or not np.all(np.isfinite(opposite)):
+        raise MeasureError("lobe peaks and excursions must be finite")
+    if not np.any(signs == 1) or not np.any(signs == -1) or not np.all(np.isin(signs, (1, -1))):
+        raise MeasureError("margins need lobes of both signs and no other sign")
+    if set(threshold) != {1, -1} or not all(np.isfinite(threshold[s]) for s in (1, -1)):
+        raise MeasureError("margins need a finite threshold of each sign")
+    lobe_mv, opposite_mv = lobe * 1e3, opposite * 1e3
+    lobe_margin = min(np.min(lobe_mv[signs > 0]) - threshold[1], np.min(lobe_mv[signs < 0]) - threshold[-1])
+    hold_margin = min(threshold[-1] - np.max(opposite_mv[signs > 0]), threshold[1] - np.max(opposite_mv[signs < 0]))
+    return float(lobe_margin), float(hold_margin)
 
 
 def main():
@@ -213,24 +302,14 @@ def main():
 
     # Pair each transmit clock edge with its lobe and its output edge
     mid = vdd / 2
-    rises, falls = crossings(t, w["ck4_in"], mid), crossings(t, w["ck4_in"], mid, False)
+    rises, falls = crossings(t, w["ck4_in"], mid, "rise"), crossings(t, w["ck4_in"], mid, "fall")
     edges = sorted([(x, 1) for x in rises] + [(x, -1) for x in falls])
     edges = [e for e in edges if e[0] > LEAD_UI * UI / 2 and e[0] < t[-1] - PERIOD]
     edges_t = np.array([e[0] for e in edges])
     edges_sign = np.array([e[1] for e in edges])
     peaks, lobe, opposite = lobes(t, w["vdiff"], edges_t, edges_sign)
-    out_edges = sorted([(x, 1) for x in crossings(t, w["ck_out"], mid)] + [(x, -1) for x in crossings(t, w["ck_out"], mid, False)])
-    ok = 1
-    matched = []
-    for j, (tp, sign) in enumerate(zip(t[peaks], edges_sign)):
-        until = t[peaks[j + 1]] if j + 1 < len(peaks) else tp + UI
-        inside = [e for e in out_edges if tp - 60e-12 < e[0] < until - 60e-12]
-        if len(inside) != 1 or inside[0][1] != sign:
-            ok = 0
-        elif inside:
-            matched.append(inside[0][0] - tp)
-    if not matched:
-        raise SpiceError("no output edge matched a lobe")
+    out_rises, out_falls = crossings(t, w["ck_out"], mid, "rise"), crossings(t, w["ck_out"], mid, "fall")
+    ok, matched = edges_per_lobe(t[peaks], edges_sign, out_rises, out_falls)
 
     # Measure the lobe-peak thresholds of the same sample
     shape_windows = [p for p, s in zip(peaks, edges_sign) if s > 0]
@@ -241,27 +320,11 @@ def main():
     run(deck, folder, "thresholds")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
     tt, wt = read_wrdata(folder / "thresholds.txt", ["vin", "out"])
-    levels = {1: [], -1: []}
-    for index, amplitude in enumerate(slots):
-        if abs(amplitude) == BIG_MV:
-            continue
-        sign = 1 if amplitude > 0 else -1
-        end = (index + 2) * UI - 2e-12
-        flipped = (np.interp(end, tt, wt["out"]) > mid) == (sign > 0)
-        window = (tt > (index + 1) * UI) & (tt < (index + 2) * UI)
-        levels[sign].append((abs(amplitude), float(np.max(sign * wt["vin"][window])) * 1e3, flipped))
-    threshold = {}
-    for sign in (1, -1):
-        flips = [peak for _, peak, flipped in levels[sign] if flipped]
-        holds = [peak for _, peak, flipped in levels[sign] if not flipped]
-        if not flips or not holds:
-            raise SpiceError(f"threshold of sign {sign} not bracketed by the amplitude steps")
-        threshold[sign] = 0.5 * (min(flips) + max([h for h in holds if h < min(flips)] or [0.0]))
+    threshold = thresholds(tt, wt["vin"], wt["out"], slots, mid)
 
     # Margins against the lobes and the opposite excursions
+    lobe_margin, hold_margin = margins(lobe, opposite, edges_sign, threshold)
     lobe_mv, opposite_mv = lobe * 1e3, opposite * 1e3
-    lobe_margin = min(np.min(lobe_mv[edges_sign > 0]) - threshold[1], np.min(lobe_mv[edges_sign < 0]) - threshold[-1])
-    hold_margin = min(threshold[-1] - np.max(opposite_mv[edges_sign > 0]), threshold[1] - np.max(opposite_mv[edges_sign < 0]))
 
     print(f"threshold_upper_mv = {threshold[1]:.1f}")
     print(f"threshold_lower_mv = {-threshold[-1]:.1f}")
@@ -279,6 +342,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except SpiceError as exc:
+    except (SpiceError, MeasureError) as exc:
         print(f"clock_path: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -42,6 +42,11 @@ def read_data(path):
 
 def crossings(time, wave, level, low, high):
     """Times of rising and falling crossings of level, each after a full swing."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.size < 2 or wave.shape != time.shape:
+        raise DelayError("a waveform needs two or more points on a time axis of its own length")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(wave)):
+        raise DelayError("a waveform holds a non-finite value")
     rises, falls = [], []
     state = None
     extreme_ok = False
@@ -114,6 +119,11 @@ def delays(data):
 
 def figures(rise, fall, period):
     """Step, range and duty figures in ps and percent."""
+    rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
+    if rise.shape != (CODES,) or fall.shape != (CODES,):
+        raise DelayError(f"figures need {CODES} rising and {CODES} falling delays")
+    if not np.all(np.isfinite(rise)) or not np.all(np.isfinite(fall)) or not (np.isfinite(period) and period > 0):
+        raise DelayError("delays must be finite and the period positive")
     steps = np.concatenate([np.diff(rise), np.diff(fall)])
     return {
         "step_max_ps": float(np.max(steps)) * 1e12,

@@ -11,6 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from putik.measure import MeasureError, crossings  # noqa: E402
 from putik.spice import CORNERS, SpiceError, corner_from_env, header_for, read_wrdata, run  # noqa: E402
 
 PERIOD = 250e-12
@@ -68,31 +69,81 @@ def step_points(values, times):
     return points
 
 
-def crossings(t, v, level, rising=True):
-    above = v > level
-    idx = np.where((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-
-
 def runt_count(t, v, vdd):
-    """Pulses that miss a rail or whose high time is off by more than 30 % of a half period."""
+    """Excursions that turn back before the far rail, and full pulses whose high time is off.
+
+    A full pulse runs from the low rail (10 % of vdd) to the high rail (90 %) and back; its high
+    time, between the 50 % crossings, must lie within 35 to 65 % of the period.
+    """
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise MeasureError(f"supply {vdd!r} is not a positive voltage")
     low, mid, high = 0.1 * vdd, 0.5 * vdd, 0.9 * vdd
-    count = abs(len(crossings(t, v, low)) - len(crossings(t, v, high)))
-    count += abs(len(crossings(t, v, low, False)) - len(crossings(t, v, high, False)))
-    rises, falls = crossings(t, v, mid), crossings(t, v, mid, False)
-    for r in rises:
-        later = falls[falls > r]
-        if len(later) and not 0.35 * PERIOD < later[0] - r < 0.65 * PERIOD:
+    mid_rises, mid_falls = crossings(t, v, mid, "rise"), crossings(t, v, mid, "fall")
+    if not len(mid_rises):
+        raise MeasureError("no pulse crosses half the supply")
+
+    # Order the rail crossings in time
+    rail = [(x, "low", edge) for edge in ("rise", "fall") for x in crossings(t, v, low, edge)]
+    rail += [(x, "high", edge) for edge in ("rise", "fall") for x in crossings(t, v, high, edge)]
+    rail.sort()
+
+    # Walk consecutive rail crossings
+    count = 0
+    rise = None
+    for (_, level, edge), (when, next_level, next_edge) in zip(rail[:-1], rail[1:]):
+        step = (level, edge, next_level, next_edge)
+        if step in (("low", "rise", "low", "fall"), ("high", "fall", "high", "rise")):
             count += 1
+        elif step == ("low", "rise", "high", "rise"):
+            rise = mid_rises[mid_rises < when][-1]
+        elif step == ("high", "fall", "low", "fall") and rise is not None:
+            width = mid_falls[mid_falls < when][-1] - rise
+            count += int(not 0.35 * PERIOD < width < 0.65 * PERIOD)
+            rise = None
     return count
 
 
 def cycles_with_pulse(rises, start, cycles):
     """Flag each clock cycle (from one ck_in rising edge to the next) that holds a rising edge."""
-    index = np.floor((np.asarray(rises) - start) / PERIOD).astype(int)
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or rises.size == 0 or not np.all(np.isfinite(rises)):
+        raise MeasureError("rising edges must be a non-empty list of finite times")
+    if not np.isfinite(start) or cycles < 1:
+        raise MeasureError("the cycles need a finite start and a positive count")
+    index = np.floor((rises - start) / PERIOD).astype(int)
     flags = np.zeros(cycles, dtype=bool)
     flags[index[(index >= 0) & (index < cycles)]] = True
     return flags
+
+
+def clock_edges(t, v, vdd):
+    """Rising and falling 50 % crossings of a clock, in time order."""
+    mid = vdd / 2
+    edges = np.sort(np.concatenate([crossings(t, v, mid, "rise"), crossings(t, v, mid, "fall")]))
+    if not len(edges):
+        raise MeasureError("the clock never crosses half the supply")
+    return edges
+
+
+def edges_per_window(edges, begins, length):
+    """Edges counted in each window from a begin time over a length."""
+    edges, begins = np.asarray(edges, dtype=float), np.asarray(begins, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError("edges must be a list of finite times")
+    if begins.ndim != 1 or begins.size == 0 or not np.all(np.isfinite(begins)) or not length > 0:
+        raise MeasureError("the windows need finite begin times and a positive length")
+    return [int(np.sum((edges >= begin) & (edges < begin + length))) for begin in begins]
+
+
+def spacing_error(edges, after):
+    """Largest deviation from one period of the spacing between edges after a given time."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError("edges must be a list of finite times")
+    spacing = np.diff(edges[edges > after])
+    if not len(spacing):
+        raise MeasureError("fewer than two edges to space")
+    return float(np.max(np.abs(spacing - PERIOD)))
 
 
 def deck(header, netlist, cycles, start, gate, data_e, data_o):
@@ -178,19 +229,14 @@ def main():
     print(f"r1_gate: simulated {cycles} cycles in {cpu:.0f} CPU s", flush=True)
 
     # Count ck2_rx edges in each segment window
-    ck2_edges = np.sort(np.concatenate([crossings(t, w["ck2_rx"], mid), crossings(t, w["ck2_rx"], mid, False)]))
-    counts = []
-    for first in segments:
-        begin = start + first * PERIOD
-        end = begin + SEGMENT_CYCLES * PERIOD
-        counts.append(int(np.sum((ck2_edges >= begin) & (ck2_edges < end))))
+    ck2_edges = clock_edges(t, w["ck2_rx"], vdd)
+    counts = edges_per_window(ck2_edges, [start + first * PERIOD for first in segments], SEGMENT_CYCLES * PERIOD)
     expected = SEGMENT_CYCLES
-    spacing = np.diff(ck2_edges[ck2_edges > start + PERIOD])
-    spacing_error = float(np.max(np.abs(spacing - PERIOD))) if len(spacing) else float("nan")
+    spacing = spacing_error(ck2_edges, start + PERIOD)
 
     # Check that the gated clocks stop and restart cleanly
     runts = sum(runt_count(t, w[n], vdd) for n in ("ck_e", "ck_o", "ck_des"))
-    running = {n: cycles_with_pulse(crossings(t, w[n], mid), start, cycles) for n in ("ck_e", "ck_o", "ck_des")}
+    running = {n: cycles_with_pulse(crossings(t, w[n], mid, "rise"), start, cycles) for n in ("ck_e", "ck_o", "ck_des")}
     segments_ok = 0
     for first in segments:
         span = slice(first, first + SEGMENT_CYCLES)
@@ -200,7 +246,7 @@ def main():
 
     # Check the words against the bench bits at one fixed alignment
     live = running["ck_e"] & running["ck_o"] & running["ck_des"]
-    word_times = crossings(t, w["ck2_rx"], mid)
+    word_times = crossings(t, w["ck2_rx"], mid, "rise")
     samples = [np.array([np.interp(tw + PERIOD / 2, t, w[f"rxd{b}"]) > mid for b in range(4)]) for tw in word_times]
     best = None
     for lag in range(5):
@@ -220,7 +266,7 @@ def main():
     print(f"ck2_edges_expected = {expected}")
     print(f"ck2_edges_min = {min(counts)}")
     print(f"ck2_edges_max = {max(counts)}")
-    print(f"ck2_spacing_error_ps = {spacing_error * 1e12:.2f}")
+    print(f"ck2_spacing_error_ps = {spacing * 1e12:.2f}")
     print(f"runt_pulses = {runts}")
     print(f"gate_segments_ok = {segments_ok}")
     print(f"words_checked = {best[1]}")
@@ -232,6 +278,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except SpiceError as exc:
+    except (SpiceError, MeasureError) as exc:
         print(f"r1_gate: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -151,3 +151,69 @@ def test_inverted_output_fails(tmp_path):
     print("an output that starts at the other level")
     path = write_case(tmp_path / "delay.data", linear(100, 3), linear(100, 3), invert=True)
     assert delay_post.main(["delay_post", str(path)]) == 1
+
+
+@pytest.mark.parametrize("rise_base, fall_base, expected", [(100, 102, 100), (104, 101, 101)])
+def test_shortest_delay_either_edge(tmp_path, rise_base, fall_base, expected):
+    print(f"rise from {rise_base} ps and fall from {fall_base} ps at code 0")
+    path = write_case(tmp_path / "delay.data", linear(rise_base, 3), linear(fall_base, 3))
+    fig = run_figures(path)
+    assert fig["delay_min_ps"] == pytest.approx(expected, abs=0.1)
+    assert fig["duty_shift_pct"] == pytest.approx(abs(fall_base - rise_base) / 250 * 100, abs=0.05)
+
+
+@pytest.mark.parametrize("rise_slope, fall_slope", [(3, 2), (2, 3)])
+def test_range_takes_the_shorter_edge(rise_slope, fall_slope):
+    print(f"rise slope {rise_slope} ps and fall slope {fall_slope} ps per code")
+    fig = delay_post.figures(linear(100, rise_slope) * 1e-12, linear(100, fall_slope) * 1e-12, PERIOD)
+    assert fig["range_ps"] == pytest.approx(126, abs=1e-6)
+    assert fig["step_max_ps"] == pytest.approx(3, abs=1e-6)
+    assert fig["step_min_ps"] == pytest.approx(2, abs=1e-6)
+
+
+def test_crossings_after_full_swings():
+    print("a clock with known 50 % crossings gives them as rises and falls")
+    time = np.arange(0, 1000e-12, STEP)
+    edges = [100e-12, 230e-12, 350e-12, 480e-12]
+    rises, falls = delay_post.crossings(time, edge_wave(time, edges), VDD / 2, 0.1 * VDD, 0.9 * VDD)
+    assert rises == pytest.approx([100e-12, 350e-12], abs=0.01e-12)
+    assert falls == pytest.approx([230e-12, 480e-12], abs=0.01e-12)
+
+
+def test_crossings_reject_short_swing():
+    print("a pulse that tops out at 70 % of the supply")
+    time = np.arange(0, 1000e-12, STEP)
+    wave = edge_wave(time, [100e-12, 230e-12, 350e-12, 480e-12])
+    wave[(time > 330e-12) & (time < 500e-12)] = np.minimum(wave[(time > 330e-12) & (time < 500e-12)], 0.7 * VDD)
+    with pytest.raises(delay_post.DelayError):
+        delay_post.crossings(time, wave, VDD / 2, 0.1 * VDD, 0.9 * VDD)
+
+
+def test_crossings_reject_garbled_wave():
+    print("crossings of a non-finite or mismatched wave")
+    time = np.arange(0, 1000e-12, STEP)
+    wave = edge_wave(time, [100e-12, 230e-12])
+    broken = wave.copy()
+    broken[150] = np.nan
+    with pytest.raises(delay_post.DelayError):
+        delay_post.crossings(time, broken, VDD / 2, 0.1 * VDD, 0.9 * VDD)
+    with pytest.raises(delay_post.DelayError):
+        delay_post.crossings(time, wave[:-1], VDD / 2, 0.1 * VDD, 0.9 * VDD)
+
+
+def test_output_before_input_fails():
+    print("an output edge ahead of its input edge")
+    time = np.arange(0, 1000e-12, STEP)
+    with pytest.raises(delay_post.DelayError):
+        delay_post.pair_delays(time, np.zeros_like(time), [200e-12, 400e-12], [150e-12, 450e-12])
+
+
+@pytest.mark.parametrize("rise, fall, period", [
+    (linear(100, 3)[:40] * 1e-12, linear(100, 3)[:40] * 1e-12, PERIOD),
+    (np.r_[linear(100, 3)[:63], np.nan] * 1e-12, linear(100, 3) * 1e-12, PERIOD),
+    (linear(100, 3) * 1e-12, linear(100, 3) * 1e-12, float("nan")),
+    (linear(100, 3) * 1e-12, linear(100, 3) * 1e-12, 0.0),
+])
+def test_figures_reject_garbled_delays(rise, fall, period):
+    with pytest.raises(delay_post.DelayError):
+        delay_post.figures(rise, fall, period)

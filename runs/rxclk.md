@@ -47,6 +47,10 @@ The notes in `doc/failures/` (rxclk-hyst-window, rxclk-tail-headroom, rxclk-offs
 
 The edge count is taken in each window of eight cycles, so 8 edges is exactly 2 GHz. The spacing error is the duty-cycle error of `ck2_rx`. Every clock stopped and restarted in all eight windows, and the 17 words read outside the gated cycles all matched the bench pattern at one fixed alignment, so no gate edge moved the word boundary.
 
+### Rerun with the shared edge measurements
+
+`r1_gate` now takes its crossings from `putik/measure.py` and counts each runt once: an excursion that turns back before the far rail counts one, and so does a full pulse whose high time is outside 35 to 65 % of the period. The earlier count gave two or more for a single runt, and runts toward opposite rails could cancel. A rerun at tt in a scratch folder matches every figure of the table above (ck2_edges_expected 8, ck2_edges_min 8, ck2_edges_max 8, ck2_spacing_error_ps 3.88, runt_pulses 0, gate_segments_ok 8, words_checked 17, word_errors 0, word_lag_cycles 1) and took 129.7 CPU s.
+
 ## Cell timing, scratch testbench
 
 These delays come from a scratch testbench in the run folder (the same loads as `r1_gate`, 24 cycles, 1 ps steps). Delays are taken between 50 % crossings. `ck_e` and `ck_des` are referred to the rising edge of `ck_in`, `ck_o` and `ck2_rx` to its falling edge, and `rxd` to the rising edge of `ck2_rx`.
