@@ -33,21 +33,40 @@ def pwl(points, scale="vdd"):
     return " ".join(f"{t:.5e} '{v}*{scale}'" for t, v in points)
 
 
-def netlists(corner, folder):
-    """Corner header, the transmit and bias cells, and the amplifier with its mismatch sample."""
+def netlists(corner):
+    """Corner header, the transmit and bias cells with the amplifier, and the channel."""
     if "SIGNOFF_HEADER" in os.environ:
         header = f".include {os.environ['SIGNOFF_HEADER']}"
         cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     else:
         header = header_for(corner)
         cells = "\n".join((ROOT / "build" / "cells" / f"{c}.spice").read_text() for c in TX_CELLS + (AMP,))
-    seed = int(os.environ.get("SIGNOFF_SEED", SEED))
-    sampled = folder / "cells_mismatch.spice"
-    sampled.write_text(apply_mismatch(cells, AMP, seed))
     channel = ROOT / "build" / "coil_channel.spice"
     if not channel.exists():
         raise SpiceError(f"no channel netlist {channel}, run make channel")
-    return header, f".include {sampled}\n.include {channel}", seed
+    return header, cells, channel
+
+
+def sampled(cells, seed, folder, channel=None):
+    """Include lines for the cells with the amplifier's mismatch sample of one seed."""
+    path = (folder / "cells_mismatch.spice").resolve()
+    path.write_text(apply_mismatch(cells, AMP, seed))
+    return f".include {path}" + (f"\n.include {channel}" if channel else "")
+
+
+def parse_seeds(text):
+    """Seeds from a list of numbers and ranges, such as 1-24,103."""
+    seeds = []
+    for part in text.split(","):
+        low, _, high = part.strip().partition("-")
+        try:
+            first, last = int(low), int(high or low)
+        except ValueError as exc:
+            raise argparse.ArgumentTypeError(f"bad seed list {text!r}") from exc
+        if first < 0 or last < first:
+            raise argparse.ArgumentTypeError(f"bad seed range {part!r}")
+        seeds += [s for s in range(first, last + 1) if s not in seeds]
+    return seeds
 
 
 def path_deck(header, cells, bits):
@@ -281,9 +300,49 @@ def margins(lobe, opposite, signs, threshold):
     return float(lobe_margin), float(hold_margin)
 
 
+def threshold_run(header, cells, seed, folder, grid, shape, mid):
+    """Lobe-peak thresholds in mV of one mismatch sample, and the CPU seconds they took."""
+    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    deck, slots = threshold_deck(header, sampled(cells, seed, folder), grid + 60e-12, shape)
+    run(deck, folder, "thresholds")
+    tt, wt = read_wrdata(folder / "thresholds.txt", ["vin", "out"])
+    return thresholds(tt, wt["vin"], wt["out"], slots, mid), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
+
+
+def screen(header, cells, seeds, folder, grid, shape, mid, lobe, opposite, edges_sign):
+    """Thresholds and margins of each seed against the lobes of one path run, and their spread."""
+    rows = []
+    unbracketed = []
+    for seed in seeds:
+        try:
+            threshold, cpu = threshold_run(header, cells, seed, folder, grid, shape, mid)
+        except MeasureError as exc:
+            unbracketed.append(seed)
+            print(f"seed {seed}: {exc}", flush=True)
+            continue
+        lobe_margin, hold_margin = margins(lobe, opposite, edges_sign, threshold)
+        rows.append((seed, threshold[1], -threshold[-1], lobe_margin, hold_margin))
+        print(f"seed {seed}: threshold_upper_mv = {threshold[1]:.1f}, threshold_lower_mv = {-threshold[-1]:.1f}, "
+              f"lobe_margin_mv = {lobe_margin:.1f}, hold_margin_mv = {hold_margin:.1f}, cpu_s = {cpu:.1f}", flush=True)
+    print(f"seeds_screened = {len(seeds)}")
+    print(f"seeds_unbracketed = {len(unbracketed)}")
+    if not rows:
+        return
+    upper = [r[1] for r in rows]
+    lower = [r[2] for r in rows]
+    worst = min(rows, key=lambda r: min(r[3], r[4]))
+    print(f"threshold_upper_mv_range = {min(upper):.1f} to {max(upper):.1f}")
+    print(f"threshold_lower_mv_range = {max(lower):.1f} to {min(lower):.1f}")
+    print(f"lobe_margin_min_mv = {min(r[3] for r in rows):.1f}")
+    print(f"hold_margin_min_mv = {min(r[4] for r in rows):.1f}")
+    print(f"worst_seed = {unbracketed[0] if unbracketed else worst[0]}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(CORNERS), help="corner when run outside signoff")
+    parser.add_argument("--seeds", type=parse_seeds,
+                        help="screen the thresholds of these mismatch seeds, such as 1-24,103, against one path run")
     args = parser.parse_args()
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner
@@ -291,12 +350,14 @@ def main():
     vdd = corner["vdd"]
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "clock_path" / corner["name"]))
     folder.mkdir(parents=True, exist_ok=True)
-    header, cells, seed = netlists(corner["name"], folder)
+    header, cells, channel = netlists(corner["name"])
+    seeds = args.seeds or [int(os.environ.get("SIGNOFF_SEED", SEED))]
+    seed = seeds[0]
     print(f"clock_path: corner {corner['name']}, mismatch seed {seed} on {AMP}, PRBS7 on the data bridge", flush=True)
 
     # Run the clock path with PRBS data
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run(path_deck(header, cells, prbs7(PRBS_UI)), folder, "clock_path")
+    run(path_deck(header, sampled(cells, seed, folder, channel), prbs7(PRBS_UI)), folder, "clock_path")
     t, w = read_wrdata(folder / "clock_path.txt", NAMES)
     print("clock_path: transient done", flush=True)
 
@@ -311,16 +372,25 @@ def main():
     out_rises, out_falls = crossings(t, w["ck_out"], mid, "rise"), crossings(t, w["ck_out"], mid, "fall")
     ok, matched = edges_per_lobe(t[peaks], edges_sign, out_rises, out_falls)
 
-    # Measure the lobe-peak thresholds of the same sample
+    # Take the mean shape of the positive lobes
     shape_windows = [p for p, s in zip(peaks, edges_sign) if s > 0]
     grid = np.arange(-60e-12, 60e-12, 1e-12)
     shape = np.mean([np.interp(grid, t - t[p], w["vdiff"]) / w["vdiff"][p] for p in shape_windows], axis=0)
     shape = np.clip(shape, 0, None) * (np.abs(grid) < 60e-12)
-    deck, slots = threshold_deck(header, cells, grid + 60e-12, shape)
-    run(deck, folder, "thresholds")
+
+    # Screen several seeds when asked
+    if args.seeds:
+        print(f"path_seed = {seed}")
+        print(f"path_edges_per_lobe_ok = {ok}")
+        print(f"lobe_min_mv = {np.min(lobe * 1e3):.1f}")
+        print(f"opposite_max_mv = {np.max(opposite * 1e3):.1f}", flush=True)
+        screen(header, cells, seeds, folder, grid, shape, mid, lobe, opposite, edges_sign)
+        print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began:.1f}")
+        return
+
+    # Measure the lobe-peak thresholds of the same sample
+    threshold, _ = threshold_run(header, cells, seed, folder, grid, shape, mid)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
-    tt, wt = read_wrdata(folder / "thresholds.txt", ["vin", "out"])
-    threshold = thresholds(tt, wt["vin"], wt["out"], slots, mid)
 
     # Margins against the lobes and the opposite excursions
     lobe_margin, hold_margin = margins(lobe, opposite, edges_sign, threshold)

@@ -24,11 +24,15 @@ TIME_MAX = "2p"
 # rshunt ties the delay line's switched-off load nets (1 pA at 1 TOhm), without which the
 # whole lane's operating point is singular; KLU ran the lane about 30 % faster than SPARSE
 OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12 klu"
-RESET_END = 1.0e-9
+# reset falls 100 ps after a ck4_in rising edge, inside the serialiser's 40 to 200 ps window
+RESET_END = 1.1e-9
 SETTLE = 3.0e-9
 WORDS = 42
 LONE_WORDS, LONE_WORD = 10, 7
 SEED_E, SEED_O, SEED_CLOCK = 101, 102, 103
+# driver strengths: data bridge at full strength, clock bridge at two of four segments
+DATA_SEGMENTS = (1, 1, 1, 1)
+CLOCK_SEGMENTS = (1, 1, 0, 0)
 SUPPLIES = ["vdd_txck", "vdd_ser", "vdd_pg", "vdd_drv", "vdd_ckdrv",
             "vdd_bias", "vdd_sa_e", "vdd_sa_o", "vdd_dac_e", "vdd_dac_o", "vdd_sr", "vdd_des",
             "vdd_ckbias", "vdd_ckamp", "vdd_dly", "vdd_ckbuf"]
@@ -157,9 +161,10 @@ def sources(vdd, codes, words, word_times, stop):
 
     # enables, strengths and codes
     lines.append(driven("en", "en", 1, vdd))
+    lines.append(driven("cken", "cken", 1, vdd))
     for seg in range(4):
-        lines.append(driven(f"seg{seg}", f"seg{seg}", 1, vdd))
-        lines.append(driven(f"ckseg{seg}", f"ckseg{seg}", 1, vdd))
+        lines.append(driven(f"seg{seg}", f"seg{seg}", DATA_SEGMENTS[seg], vdd))
+        lines.append(driven(f"ckseg{seg}", f"ckseg{seg}", CLOCK_SEGMENTS[seg], vdd))
     lines.append(driven("gate", "gate", 0, vdd))
     for prefix, code in (("trime", codes["trim_e"]), ("trimo", codes["trim_o"]), ("dly", codes["delay"])):
         for bit, value in enumerate(code_bits(code)):
@@ -178,7 +183,7 @@ Cly y vss '0.15f*cscale'
 .ends bench_load
 """
 
-TX_PORTS = ("txd0 txd1 txd2 txd3 ck4_in rst en seg0 seg1 seg2 seg3 ckseg0 ckseg1 ckseg2 ckseg3 "
+TX_PORTS = ("txd0 txd1 txd2 txd3 ck4_in rst en cken seg0 seg1 seg2 seg3 ckseg0 ckseg1 ckseg2 ckseg3 "
             "txc_p txc_n txk_p txk_n ck2_tx tx_word_clk vdd_txck vdd_ser vdd_pg vdd_drv vdd_ckdrv 0")
 RX_PORTS = ("rxc_p rxc_n rxk_p rxk_n gate trime0 trime1 trime2 trime3 trime4 trime5 "
             "trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 dly0 dly1 dly2 dly3 dly4 dly5 "

@@ -10,7 +10,7 @@ C {ipin.sym} -400 -270 0 0 {name=p2 lab=ck4_b}
 C {opin.sym} -400 -240 0 0 {name=p3 lab=win}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=vdd_drv}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=vss}
-T {chain from ck4, 3 inverters to the window start} -100 -60 0 0 0.2 0.2 {}
+T {chain from ck4, 3 nfin=1 inverters so that the window opens after dout settles} -100 -60 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 90 0 0 {name=NP1 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 20 60 0 1 {name=l1 lab=lead_t1}
 C {lab_pin.sym} -20 90 0 0 {name=l2 lab=ck4}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 1320 60 0 1 {name=l21 lab=lead_t3}
 C {lab_pin.sym} 1280 90 0 0 {name=l22 lab=lead_t2}
 C {lab_pin.sym} 1320 120 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1320 90 0 1 {name=l24 lab=vss}
-T {10 more inverters set the window width} -100 190 0 0 0.2 0.2 {}
+T {10 more inverters set the window width, about 50 ps at tt} -100 190 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 340 0 0 {name=NP4 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 20 310 0 1 {name=l25 lab=tail_t1}
 C {lab_pin.sym} -20 340 0 0 {name=l26 lab=lead_t3}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 800 630 0 1 {name=l101 lab=tail_t10}
 C {lab_pin.sym} 760 660 0 0 {name=l102 lab=tail_t9}
 C {lab_pin.sym} 800 690 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 800 660 0 1 {name=l104 lab=vss}
-T {chain from ck4_b, 3 inverters to the window start} -100 760 0 0 0.2 0.2 {}
+T {chain from ck4_b, 3 nfin=1 inverters so that the window opens after dout settles} -100 760 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 910 0 0 {name=NP14 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 20 880 0 1 {name=l105 lab=lead_c1}
 C {lab_pin.sym} -20 910 0 0 {name=l106 lab=ck4_b}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 1320 880 0 1 {name=l125 lab=lead_c3}
 C {lab_pin.sym} 1280 910 0 0 {name=l126 lab=lead_c2}
 C {lab_pin.sym} 1320 940 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1320 910 0 1 {name=l128 lab=vss}
-T {10 more inverters set the window width} -100 1010 0 0 0.2 0.2 {}
+T {10 more inverters set the window width, about 50 ps at tt} -100 1010 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 1160 0 0 {name=NP17 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 20 1130 0 1 {name=l129 lab=tail_c1}
 C {lab_pin.sym} -20 1160 0 0 {name=l130 lab=lead_c3}

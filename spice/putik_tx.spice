@@ -1,6 +1,6 @@
 * putik transmit slice
 
-.subckt putik_tx txd0 txd1 txd2 txd3 ck4_in rst en seg0 seg1 seg2 seg3 ckseg0 ckseg1 ckseg2 ckseg3
+.subckt putik_tx txd0 txd1 txd2 txd3 ck4_in rst en cken seg0 seg1 seg2 seg3 ckseg0 ckseg1 ckseg2 ckseg3
 + txc_p txc_n txk_p txk_n ck2_tx tx_word_clk
 + vdd_txck vdd_ser vdd_pg vdd_drv vdd_ckdrv vss
 
@@ -15,7 +15,8 @@ xpulse ck4 ck4_b win vdd_pg vss pulse_gen
 xdrv dout win en seg0 seg1 seg2 seg3 txc_p txc_n vdd_drv vss hbridge
 
 * clock bridge, its window held open for NRZ current
-xckdrv ck4 vdd_ckdrv en ckseg0 ckseg1 ckseg2 ckseg3 txk_p txk_n vdd_ckdrv vss hbridge
+* It has its own enable, because idle turns the data bridge off and keeps the clock running.
+xckdrv ck4 vdd_ckdrv cken ckseg0 ckseg1 ckseg2 ckseg3 txk_p txk_n vdd_ckdrv vss hbridge
 
 * wire loads between blocks
 cw_ck4 ck4 vss '1f*cscale'

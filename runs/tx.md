@@ -1,0 +1,88 @@
+# Transmit path runs
+
+Every figure below comes from the schematics of `tx_clkbuf`, `ser_4to1`, `pulse_gen` and `hbridge` (their xschem netlists in `build/cells/`) simulated in ngspice with the ASAP7 models. None comes from a layout or from the model. The runs were made outside `signoff`, one corner at a time, with the corner headers that `putik/spice.py` writes, a 1 ps time step and one thread. CPU seconds are those of the ngspice child of each run.
+
+## Testbenches
+
+The transmit-path testbench contains the four cells as they are connected in the lane: `tx_clkbuf` drives `ser_4to1`, `pulse_gen` and the `d` input of a clock `hbridge` (window tied high, segments `0011`), and `dout` and `win` drive a data `hbridge` at full strength (segments `1111`). The bridges drive the generated `coil_channel` (`build/coil_channel.spice`) through 0 V sources that sense the terminal current. Each receive terminal is loaded by 500 ohm to a 0.35 V common mode and 12 fF, each coil terminal by 10 fF and each net between blocks by 1 fF. The 4 GHz clock, `rst`, `txd[3:0]` and the enables come from sources with 15 ps edges through 1 kohm. The pulse generator has its own supply here, as in `spice/putik_tx.spice`, and its power is counted with the data bridge. `benches/tx.sp` is a short version of this testbench at `tt`.
+
+The word sequence is `0000 0000 0100 0000 1000 0100 0010 0001` followed by four words of PRBS7 (bits 60 to 75 of the sequence from the all-ones seed), `txd0` first. The isolated pulse is half the difference between the receive voltage after the lone 1 (bit 9) and the voltage four UI earlier, where every bit is 0. The power is averaged over eight words (4 ns), starting at the first bit of word 4.
+
+The serialiser testbench contains `tx_clkbuf` and `ser_4to1` only, with a transistor load of the bridge's `d` input on `dout` and an nfin=8 inverter on each clock phase. It measures the word timing with 32 `txd` transitions placed at different offsets from the `ck2_tx` edges, and the reset release with one run for each `rst` timing.
+
+## Word timing and reset
+
+The word `txd[3:0]` is taken on the rising edge of `ck2_tx`. The sampling point lies before that edge because `ck2_tx` is buffered from the internal clock, so `txd` must not change during a short window before the edge and may change at any time after it.
+
+| Corner | ck2_tx rise after ck4_in rise (ps) | Rising txd, taken / not taken (ps) | Falling txd, taken / not taken (ps) | First bit on dout after ck2_tx rise (ps) | CPU s |
+|---|---|---|---|---|---|
+| tt | 83.0 | -35.1 / -30.6 | -39.6 / -37.4 | 204 | 68 |
+| ss_hot | 114.4 | -44.6 / -35.6 | -51.4 / -42.3 | 185 | 69 |
+| ff_cold | 64.8 | -29.2 / -22.4 | -33.7 / -26.9 | 215 | 62 |
+
+Offsets are from the 50 % point of the `txd` source to the 50 % point of the `ck2_tx` rising edge, negative before it, in steps of 2.3 ps. "Taken" is the latest offset at which the edge took the new value, "not taken" the earliest at which it kept the old one. A rising `txd` is sampled 3 to 7 ps later than a falling one, because the master's p-type pass device closes on the internal `ck2` and the n-type one on its complement. The first bit is the 50 % point of `dout` as it enters `txd0` of the word, so `txd0` occupies `dout` from about 200 ps to 325 ps after the `ck2_tx` edge that took it. A separate run at `ss_hot` with three bits rising and one falling together, 32 ps before the `ck2_tx` edge, took the new value of one rising bit, so the boundary moves by a few picoseconds with the data pattern. A source that changes `txd` between 0 ps and 420 ps after a `ck2_tx` rising edge keeps about 20 ps of margin or more on both sides at these corners.
+
+| Corner | rst fall after ck4_in rise (ps) | First ck2_tx rise after ck4_in rise (ps) | Edge | CPU s |
+|---|---|---|---|---|
+| tt | -60, -30, -15, 0 | 82.3 to 83.2 | same | 70 |
+| tt | 15, 30, 60, 125, 200, 230 | 332.4 to 332.8 | next | 94 |
+| ss_hot | -20, 0 | 113.4, 115.3 | same | 31 |
+| ss_hot | 10, 20, 30, 45, 60, 230 | 363.4 to 364.1 | next | 98 |
+| ff_cold | -30, -15, 0 | 64.4 to 64.8 | same | 44 |
+| ff_cold | 10, 20, 30, 45, 230 | 314.4 to 314.7 | next | 77 |
+
+The release boundary lies between 0 and 10 ps after the `ck4_in` rising edge at `ss_hot` and `ff_cold`, and between 0 and 15 ps at `tt`. Every run on either side of it gave a clean divider start. You should hold `rst` high for at least one `ck4` period and release it between 40 ps and 200 ps after a rising edge of `ck4_in`, so `ck2_tx` and `tx_word_clk` first rise after the next rising edge of `ck4_in`.
+
+`tx_word_clk` rises 26 ps after `ck2_tx` on the same `ck4` edge at `tt` (38 ps at `ss_hot`, 19 ps at `ff_cold`), on the first `ck2_tx` rising edge after reset and every fourth one after it.
+
+## Transmit path at five corners
+
+Runs of the transmit-path testbench with the final cells. Times are from the 50 % point of the `ck4_in` edge. The open margin is the time from `dout` settling (its last 50 % crossing) to `win` rising, and the close margin is the time from `win` falling to the next `dout` change, each the smallest over the run.
+
+| Corner | Order | ck4 delay (ps) | ck4 skew (ps) | ck2_tx (ps) | tx_word_clk (ps) | win rises (ps) | win width (ps) | Open margin (ps) | Close margin (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | yes | 27.3 | 1.4 | 81.9 | 107.7 | 59.8 to 63.5 | 48.0 to 51.5 | 21.6 | 48.0 |
+| ss_cold | yes | 33.8 | 1.7 | 104.5 | 139.5 | 76.7 to 81.9 | 67.1 to 71.2 | 28.3 | 19.9 |
+| ss_hot | yes | 36.3 | 1.6 | 113.1 | 151.3 | 81.8 to 89.2 | 73.4 to 78.7 | 30.2 | 8.6 |
+| ff_cold | yes | 22.1 | 1.3 | 63.6 | 82.7 | 46.4 to 48.9 | 33.7 to 36.7 | 16.5 | 70.1 |
+| ff_hot | yes | 23.7 | 1.2 | 69.0 | 90.0 | 50.2 to 53.2 | 36.9 to 40.2 | 18.0 | 64.5 |
+
+The coil current is the data bridge's terminal current, which includes the current into the coil's own capacitance. The isolated pulse is taken at its peak, so it is an upper bound on the value at the amplifier's sampling instant. The smallest PRBS peak is the smallest first-lobe peak, times the bit's sign, over the PRBS words.
+
+| Corner | Current sign | Terminal current peak (mA) | Isolated current peak (mA) | Isolated pulse (mV) | Its time (ps) | Trailing lobe (mV) | Smallest PRBS peak (mV) | Clock terminal current (mA) | Clock lobes (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | yes | 3.88 | 2.91 | 175 | 120 | -168 | 166 | 2.22 | 226 / -244 |
+| ss_cold | yes | 2.99 | 2.79 | 145 | 150 | -164 | 138 | 1.65 | 206 / -215 |
+| ss_hot | yes | 2.69 | 2.55 | 123 | 160 | -141 | 112 | 1.49 | 191 / -198 |
+| ff_cold | yes | 4.32 | 3.26 | 206 | 95 | -159 | 194 | 3.05 | 263 / -291 |
+| ff_hot | yes | 4.23 | 3.00 | 195 | 102 | -158 | 185 | 2.77 | 249 / -276 |
+
+| Corner | vdd_drv, data bridge (uW) | pulse_gen (uW) | Data path (pJ/bit) | vdd_ckdrv, 2 segments (uW, pJ/bit) | vdd_ser (uW) | vdd_txck (uW) | Serialiser and clocks (pJ/bit) | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 800 | 29 | 0.104 | 1052, 0.132 | 17.0 | 18.2 | 0.0044 | 491 |
+| ss_cold | 914 | 26 | 0.117 | 751, 0.094 | 15.3 | 15.6 | 0.0039 | 484 |
+| ss_hot | 922 | 27 | 0.119 | 692, 0.086 | 16.3 | 16.4 | 0.0041 | 454 |
+| ff_cold | 703 | 32 | 0.092 | 1488, 0.186 | 19.0 | 21.4 | 0.0050 | 561 |
+| ff_hot | 731 | 33 | 0.095 | 1391, 0.174 | 20.5 | 22.8 | 0.0054 | 544 |
+
+The energy per bit is the power divided by 8 Gb/s. Against the budget at `tt`, the data bridge with the pulse generator uses 0.104 of 0.25 pJ/bit, the clock bridge at two segments 0.132 of 0.35, and the serialiser with the transmit clock buffers 0.0044 of 0.12.
+
+`ngspice -b benches/tx.sp` from the project root (`tt`, six words) gave a window from 60.3 ps to 111.1 ps after the `ck4_in` edge, a data terminal current of 3.17 mA and -3.88 mA at its extremes, receive lobes of 184 mV and -191 mV, and 837 uW on `vdd_drv` (bridge and pulse generator), 1052 uW on `vdd_ckdrv`, 16.8 uW on `vdd_ser` and 18.2 uW on `vdd_txck`. It took 173 CPU s.
+
+## Earlier attempts
+
+These runs used earlier versions of `pulse_gen` (and of the final mux in `ser_4to1`). They are kept because each one moved the design.
+
+| Run | Channel | Corner | Result | CPU s |
+|---|---|---|---|---|
+| Window 4 + 6 stacked inverters, gear method at 0.5 ps | stand-in | tt | Order right, window opens 96 ps after `ck4_in` and is 71 to 76 ps wide, too late and too wide | 691 |
+| Window 2 + 5 stacked inverters | stand-in | tt, ss_cold | An odd width chain inverted the second tap, windows of 36 and 55 ps, current of the wrong sign at the start of some bits at `ss_cold` | 346, 336 |
+| Window 3 + 5 stacked inverters | stand-in | tt, ss_cold | 62 to 64 ps wide at `tt` but 83 to 84 ps at `ss_cold`, still open when `dout` changes | 340, 333 |
+| Window 7 + 12 inverters | stand-in | tt, ss_cold | Margins 36 and 23 ps at `tt`, close margin -15.5 ps at `ss_cold` | 356, 348 |
+| Window 4 + 12 inverters | stand-in | tt, ss_cold | Close margin 2.2 ps at `ss_cold` | 314, 328 |
+| Window 4 + 11 inverters, full word sequence | stand-in | tt, ss_cold | Margins 19.9 and 40.8 ps, isolated pulse 162 mV at `tt`; margins 25.7 and 10.3 ps, 137 mV at `ss_cold` | 442, 432 |
+| Window 4 + 11 inverters | generated | tt, ss_cold | Isolated pulse 178 mV at `tt` and 136 mV at `ss_cold`, width 56 ps at `tt` | 484, 556 |
+| Window 4 + 11 inverters | generated | ss_hot | Close margin -2.0 ps, window 85 to 87 ps wide, and two wrong bits because the testbench changed `txd` 31 ps before the `ck2_tx` edge | 523 |
+| Window 4 + 11 inverters | generated | ff_cold | Open margin 15.2 ps, width 40 ps, isolated pulse 204 mV | 744 |
+
+The stand-in channel is a lumped pair of 4 nH and 2 nH coils with k of 0.3, used before the generated channel existed.
