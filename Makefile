@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/putik.toml
 
-.PHONY: all cells channel lane test pytest signoff clean
+.PHONY: all cells channel lane lane-wire2 test pytest signoff clean
 
 all: cells channel
 
@@ -28,6 +28,15 @@ build/coil/chosen.json build/coil_channel.spice &: $(wildcard coil/*.py)
 # the lane at the typical corner
 lane: all
 	signoff sim $(CONFIG) lane --corner tt
+
+# the lane at every corner with the amplifiers' and delay line's wire loads doubled
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+lane-wire2: all
+	@mkdir -p runs/wire2
+	for corner in $(CORNERS); do \
+	  python3 benches/lane.py --corner $$corner --wire-sa 2 --wire-dly 2 --dir build/wire2/$$corner \
+	    > runs/wire2/$$corner.txt 2>&1 || echo "lane failed at $$corner" >> runs/wire2/$$corner.txt; \
+	done
 
 test: all pytest signoff
 

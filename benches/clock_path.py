@@ -25,8 +25,9 @@ TX_CELLS = ("tx_clkbuf", "pulse_gen", "hbridge", "rx_bias")
 AMP = "clk_hyst_amp"
 NAMES = ["ck4_in", "vdiff", "ck_out"]
 STEP_MV = 3.0
-STEPS = 64
-BIG_MV = 250.0
+FIRST_STEP = 15
+STEPS = 128
+BIG_MV = 400.0
 
 
 def pwl(points, scale="vdd"):
@@ -146,7 +147,7 @@ def threshold_deck(header, cells, shape_t, shape_v):
     for sign in (1, -1):
         slots += [sign * BIG_MV, -sign * BIG_MV]
         for step in range(STEPS):
-            slots += [-sign * BIG_MV, sign * STEP_MV * (step + 5)]
+            slots += [-sign * BIG_MV, sign * STEP_MV * (step + FIRST_STEP)]
     t = np.arange(0, (len(slots) + 2) * UI, 1e-12)
     v = np.zeros_like(t)
     for index, amplitude in enumerate(slots):

@@ -29,6 +29,7 @@ RESET_END = 1.1e-9
 SETTLE = 3.0e-9
 WORDS = 42
 LONE_WORDS, LONE_WORD = 10, 7
+WIRE = {"sa": 1.0, "dly": 1.0}
 SEED_E, SEED_O, SEED_CLOCK = 101, 102, 103
 # driver strengths: data bridge at full strength, clock bridge at two of four segments
 DATA_SEGMENTS = (1, 1, 1, 1)
@@ -53,7 +54,10 @@ def setting():
     parser.add_argument("--words", type=int, default=WORDS)
     parser.add_argument("--cells", default=str(ROOT / "build" / "cells"), help="cell netlists outside signoff")
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
+    parser.add_argument("--wire-sa", type=float, default=1.0, help="scale of the amplifiers' wire loads")
+    parser.add_argument("--wire-dly", type=float, default=1.0, help="scale of the delay line's wire loads")
     args = parser.parse_args()
+    WIRE.update(sa=args.wire_sa, dly=args.wire_dly)
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner
     corner = spice.corner_from_env()
@@ -198,7 +202,6 @@ def lane_deck(header, cells, channel, vdd, codes, words, word_times, stop, misma
     parts = [
         "putik lane",
         header,
-        ".param wire_sa=1 wire_dly=1",
         cells,
         channel,
         BENCH_LOAD,
@@ -295,6 +298,8 @@ def sampling_instants(time, waves, vdd, start, centroid):
         clock_wave = waves["v(xrx.ck_e)" if name == "even" else "v(xrx.ck_o)"]
         edges = measure.crossings(time, clock_wave, vdd / 2, "rise") + centroid
         edges = edges[(edges > start) & (edges < time[-1] - 30e-12)]
+        if len(edges) < 4:
+            raise measure.MeasureError(f"the {name} amplifier's clock does not run after {start * 1e12:.0f} ps")
         rows += [(t, name) for t in edges]
     rows.sort()
     return np.array([t for t, _ in rows]), np.array([n for _, n in rows])
@@ -372,7 +377,7 @@ TABLE_PERIODS = 3
 def delay_deck(header, cells, vdd, codes):
     """The delay line with its next stage, its code stepped every few clock periods in one run."""
     dwell = TABLE_PERIODS * PERIOD
-    parts = ["putik lane delay table", header, ".param wire_dly=1", cells, BENCH_LOAD,
+    parts = ["putik lane delay table", header, cells, BENCH_LOAD,
              f"vsup vdd_rxck 0 {vdd}",
              f"vck ck_src 0 pulse(0 {vdd} {PERIOD / 4} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
              "rck ck_src ck_in '1k*rscale'",
@@ -485,6 +490,9 @@ GROUPS = {
 def main():
     args, corner, header, cells, channel, folder = setting()
     vdd = corner["vdd"]
+
+    # wire-load scales reach every deck, the block runs' too, through the header
+    header = header.rstrip("\n") + f"\n.param wire_sa={WIRE['sa']:g} wire_dly={WIRE['dly']:g}\n"
     cpu_start = child_cpu_seconds() + clock.process_time()
     log(f"corner {corner['name']}, run folder {folder}")
 

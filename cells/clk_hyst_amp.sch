@@ -23,6 +23,13 @@ C {lab_pin.sym} 0 30 0 0 {name=l6 lab=vb}
 C {res.sym} 0 100 0 0 {name=Rbn value="'20k*rscale'" m=1}
 C {lab_pin.sym} 0 70 0 0 {name=l7 lab=gn}
 C {lab_pin.sym} 0 130 0 0 {name=l8 lab=vb}
+T {gate dividers: hysteresis above the ringing with the lower cross ratio} -60 220 0 0 0.2 0.2 {}
+C {capa.sym} 0 300 0 0 {name=Cgp value="'28f*cscale'" m=1}
+C {lab_pin.sym} 0 270 0 0 {name=l107 lab=gp}
+C {lab_pin.sym} 0 330 0 0 {name=l108 lab=vss}
+C {capa.sym} 0 400 0 0 {name=Cgn value="'28f*cscale'" m=1}
+C {lab_pin.sym} 0 370 0 0 {name=l109 lab=gn}
+C {lab_pin.sym} 0 430 0 0 {name=l110 lab=vss}
 T {input bias at 0.6 vdd keeps the tail saturated} 440 -280 0 0 0.2 0.2 {}
 C {res.sym} 500 -200 0 0 {name=Rtop value="'40k*rscale'" m=1}
 C {lab_pin.sym} 500 -230 0 0 {name=l9 lab=vdd_rxck}
@@ -41,65 +48,65 @@ C {lab_pin.sym} 520 170 0 0 {name=l17 lab=vbn}
 C {lab_pin.sym} 480 200 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 520 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 520 200 0 0 {name=l20 lab=vss}
-T {input pair nfin=64: offset sigma 5 mV} 940 -280 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1000 -200 0 0 {name=Nin1 model=nmos_lvt nfin=64 l=20n}
+T {input pair nfin=128 at twice the current keeps the tail headroom} 940 -280 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 1000 -200 0 0 {name=Nin1 model=nmos_lvt nfin=128 l=20n}
 C {lab_pin.sym} 1020 -230 0 0 {name=l21 lab=o1n}
 C {lab_pin.sym} 980 -200 0 0 {name=l22 lab=gp}
 C {lab_pin.sym} 1020 -170 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 1020 -200 0 0 {name=l24 lab=vss}
-C {sym/nfet.sym} 1000 -100 0 0 {name=Nin2 model=nmos_lvt nfin=64 l=20n}
+C {sym/nfet.sym} 1000 -100 0 0 {name=Nin2 model=nmos_lvt nfin=128 l=20n}
 C {lab_pin.sym} 1020 -130 0 0 {name=l25 lab=o1p}
 C {lab_pin.sym} 980 -100 0 0 {name=l26 lab=gn}
 C {lab_pin.sym} 1020 -70 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 1020 -100 0 0 {name=l28 lab=vss}
-C {sym/nfet.sym} 1000 0 0 0 {name=Ntail model=nmos_lvt nfin=16 l=20n}
+C {sym/nfet.sym} 1000 0 0 0 {name=Ntail model=nmos_lvt nfin=32 l=20n}
 C {lab_pin.sym} 1020 -30 0 0 {name=l29 lab=tail}
 C {lab_pin.sym} 980 0 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 1020 30 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1020 0 0 0 {name=l32 lab=vss}
-T {loads: cross pair 8x diode sets the hysteresis} 1440 -280 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1500 -200 0 0 {name=Nld1 model=pmos_lvt nfin=6 l=20n}
+T {diode loads nfin=24: their offset sets the threshold spread; cross pair 4x diode} 1440 -280 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 1500 -200 0 0 {name=Nld1 model=pmos_lvt nfin=24 l=20n}
 C {lab_pin.sym} 1520 -230 0 0 {name=l33 lab=o1n}
 C {lab_pin.sym} 1480 -200 0 0 {name=l34 lab=o1n}
 C {lab_pin.sym} 1520 -170 0 0 {name=l35 lab=vdd_rxck}
 C {lab_pin.sym} 1520 -200 0 0 {name=l36 lab=vdd_rxck}
-C {sym/pfet.sym} 1500 -100 0 0 {name=Nld2 model=pmos_lvt nfin=6 l=20n}
+C {sym/pfet.sym} 1500 -100 0 0 {name=Nld2 model=pmos_lvt nfin=24 l=20n}
 C {lab_pin.sym} 1520 -130 0 0 {name=l37 lab=o1p}
 C {lab_pin.sym} 1480 -100 0 0 {name=l38 lab=o1p}
 C {lab_pin.sym} 1520 -70 0 0 {name=l39 lab=vdd_rxck}
 C {lab_pin.sym} 1520 -100 0 0 {name=l40 lab=vdd_rxck}
-C {sym/pfet.sym} 1500 0 0 0 {name=Nlx1 model=pmos_lvt nfin=48 l=20n}
+C {sym/pfet.sym} 1500 0 0 0 {name=Nlx1 model=pmos_lvt nfin=96 l=20n}
 C {lab_pin.sym} 1520 -30 0 0 {name=l41 lab=o1n}
 C {lab_pin.sym} 1480 0 0 0 {name=l42 lab=o1p}
 C {lab_pin.sym} 1520 30 0 0 {name=l43 lab=vdd_rxck}
 C {lab_pin.sym} 1520 0 0 0 {name=l44 lab=vdd_rxck}
-C {sym/pfet.sym} 1500 100 0 0 {name=Nlx2 model=pmos_lvt nfin=48 l=20n}
+C {sym/pfet.sym} 1500 100 0 0 {name=Nlx2 model=pmos_lvt nfin=96 l=20n}
 C {lab_pin.sym} 1520 70 0 0 {name=l45 lab=o1p}
 C {lab_pin.sym} 1480 100 0 0 {name=l46 lab=o1n}
 C {lab_pin.sym} 1520 130 0 0 {name=l47 lab=vdd_rxck}
 C {lab_pin.sym} 1520 100 0 0 {name=l48 lab=vdd_rxck}
-T {second stage to rail-to-rail, mirror loads nfin=2} 1940 -280 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2000 -200 0 0 {name=Ns1 model=nmos_lvt nfin=4 l=20n}
+T {second stage to rail-to-rail, pair nfin=8 and mirror nfin=4 against offset} 1940 -280 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 2000 -200 0 0 {name=Ns1 model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 2020 -230 0 0 {name=l49 lab=m2}
 C {lab_pin.sym} 1980 -200 0 0 {name=l50 lab=o1p}
 C {lab_pin.sym} 2020 -170 0 0 {name=l51 lab=tail2}
 C {lab_pin.sym} 2020 -200 0 0 {name=l52 lab=vss}
-C {sym/nfet.sym} 2000 -100 0 0 {name=Ns2 model=nmos_lvt nfin=4 l=20n}
+C {sym/nfet.sym} 2000 -100 0 0 {name=Ns2 model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 2020 -130 0 0 {name=l53 lab=o2}
 C {lab_pin.sym} 1980 -100 0 0 {name=l54 lab=o1n}
 C {lab_pin.sym} 2020 -70 0 0 {name=l55 lab=tail2}
 C {lab_pin.sym} 2020 -100 0 0 {name=l56 lab=vss}
-C {sym/nfet.sym} 2000 0 0 0 {name=Ntail2 model=nmos_lvt nfin=4 l=20n}
+C {sym/nfet.sym} 2000 0 0 0 {name=Ntail2 model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 2020 -30 0 0 {name=l57 lab=tail2}
 C {lab_pin.sym} 1980 0 0 0 {name=l58 lab=vbn}
 C {lab_pin.sym} 2020 30 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 2020 0 0 0 {name=l60 lab=vss}
-C {sym/pfet.sym} 2000 100 0 0 {name=Nm1 model=pmos_lvt nfin=2 l=20n}
+C {sym/pfet.sym} 2000 100 0 0 {name=Nm1 model=pmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 2020 70 0 0 {name=l61 lab=m2}
 C {lab_pin.sym} 1980 100 0 0 {name=l62 lab=m2}
 C {lab_pin.sym} 2020 130 0 0 {name=l63 lab=vdd_rxck}
 C {lab_pin.sym} 2020 100 0 0 {name=l64 lab=vdd_rxck}
-C {sym/pfet.sym} 2000 200 0 0 {name=Nm2 model=pmos_lvt nfin=2 l=20n}
+C {sym/pfet.sym} 2000 200 0 0 {name=Nm2 model=pmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 2020 170 0 0 {name=l65 lab=o2}
 C {lab_pin.sym} 1980 200 0 0 {name=l66 lab=m2}
 C {lab_pin.sym} 2020 230 0 0 {name=l67 lab=vdd_rxck}

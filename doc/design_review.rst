@@ -25,7 +25,7 @@ First review
      - Blocks idle exit
      - ``rx_clkbuf`` divides ahead of the gate and gives an ungated ``ck2_rx``. The gate is
        retimed in two stages and stops only the amplifier and capture clocks.
-     - @R1_RUN@
+     - Gate bench ``benches/r1_gate.py`` at tt: 8 ``ck2_rx`` edges at each of 8 gate phases, no runt pulse, and no gate edge moved the word boundary (``runs/rxclk.md``). The cocotb idle cases come with the logic (pending).
    * - R2
      - A delay range of one UI splits the error-free window across codes 0 and 63 at the fast
        corners, and the window's centre lands in the closed region.
@@ -33,7 +33,7 @@ First review
      - The delay line is designed for a step of 6 ps or less at the slowest corner and a range of
        185 ps or more at the fastest. The phase search takes the centre of the longest error-free
        run with a failing code at each end.
-     - @R2_RUN@
+     - Bench ``delay`` at five corners (``runs/delay.md``): largest step 5.62 ps at ss_hot, range 199.8 ps at ff_cold. At ss_cold the bench reads 6.90 ps at the carry from code 31 to 32, over the 6 ps target and within the 8 ps row. The model cases of the phase search come with the model (pending).
    * - R3
      - The dies reset apart with no back channel, so a late receiver trims on PRBS7 and a quiet
        channel read as zeros passes a self-synchronising check.
@@ -52,40 +52,40 @@ First review
        phase search.
      - Loses margin
      - A second quiet window in which both amplifiers are trimmed again at the chosen code.
-     - Model case, not built yet (pending). @R5_RUN@
+     - Model case, not built yet (pending). The lane prints the even and odd margins apart.
    * - R6
      - The pulse row measures the smallest pulse in the PRBS run, but the budget summed ISI and
        crosstalk into an isolated pulse.
      - Blocks pulse row
      - The budget is restated on the measured figure, with an isolated pulse of 90 mV or more at
        the slow corners.
-     - @R6_RUN@
+     - Bench ``lane``: a one-bit run beside the PRBS run at every corner, printing ``isolated_pulse_mv`` beside ``pulse_min_mv``.
    * - R7
      - A StrongARM integrates its input for 10 to 20 ps after its clock edge, so a sample at the
        edge reads 11 to 17 % off.
      - Loses margin and agreement
      - The aperture is measured per corner with a 5 ps pulse swept across the edge, and pulse and
        margin are taken at its centroid.
-     - @R7_RUN@
+     - ``benches/aperture.py``, run inside the lane bench at each corner. The centroid is 1 to 4 ps after the clock's 50 % crossing (``runs/rx.md``), far less than the review's 10 to 20 ps. The lane runs at the model's code and ±1 to 3 codes come with the model (pending).
    * - R8
      - With pulsed clock current each clock lobe has a trailing lobe of the other sign, and the
        hysteresis window closes at a 100 mV pulse.
      - Blocks PRBS rows
      - The clock bridge holds its window open and drives NRZ current, so each edge gives one lobe.
        The coil pitch is 300 µm.
-     - @R8_RUN@
+     - ``benches/clock_path.py`` at five corners with one mismatch sample (``runs/rxclk.md``), printing both threshold margins and checking one output edge per lobe.
    * - R9
      - Block runs of 8 CPU minutes a corner, paid by two benches at five corners, double the CI
        time.
      - Blocks CI on 2 cores
      - Block runs near 2 CPU minutes a corner, the long model run in the model bench only, faults
        aimed at short benches.
-     - @R9_RUN@
+     - CPU seconds of every bench run are in ``runs/``. The lane costs about 5 CPU seconds a bit, five times the plan (``runs/lane.md``). The CI run under ``taskset -c 0,1`` is not made yet (pending).
    * - R10
      - A DAC step of 2 mV over ±60 mV leaves only 3.3 % of drift across corners.
      - Minor
      - The step is specified at the strongest corner and the range at the weakest.
-     - @R10_RUN@
+     - Bench ``sa_offset`` prints the DAC's step and range at each corner: 2.065 mV at ff_hot (3 % over) and 59.6 mV at ss_cold (0.7 % short) (``runs/rx.md``). The finding holds and stays pending.
 
 Second review
 -------------

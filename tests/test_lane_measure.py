@@ -84,6 +84,13 @@ def test_sampling_instants_alternate_and_carry_the_centroid():
     assert np.allclose(np.diff(instants) / PS, 125, atol=0.5)
 
 
+def test_sampling_instants_need_both_clocks_running():
+    time = np.arange(0, 2000, 0.25) * PS
+    waves = {"v(xrx.ck_e)": square(time, 250 * PS, 10 * PS), "v(xrx.ck_o)": np.zeros_like(time)}
+    with pytest.raises(MeasureError):
+        lane.sampling_instants(time, waves, 0.7, 500 * PS, 12 * PS)
+
+
 def test_received_bits_read_rxd0_first_at_ck2_falling_edges():
     time = np.arange(0, 5500, 0.5) * PS
     words = [[1, 0, 0, 0], [1, 1, 0, 1], [0, 0, 1, 0], [0, 1, 1, 1], [1, 0, 1, 1], [0, 1, 0, 0],
