@@ -21,9 +21,10 @@ PERIOD = 2 * UI
 EDGE = 15e-12
 # a 2 ps step limit moved edges by under 1 ps against 1 ps steps, at half the CPU time
 TIME_MAX = "2p"
-# rshunt ties the delay line's switched-off load nets (1 pA at 1 TOhm), without which the
-# whole lane's operating point is singular; KLU ran the lane about 30 % faster than SPARSE
-OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12 klu"
+# rshunt ties the delay line's switched-off load nets and the latches to ground through
+# 100 MOhm (7 nA at the supply), without which the whole lane's operating point fails at the
+# cold corners; KLU ran the lane about 30 % faster than SPARSE
+OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e8 klu"
 # reset falls 100 ps after a ck4_in rising edge, inside the serialiser's 40 to 200 ps window
 RESET_END = 1.1e-9
 SETTLE = 3.0e-9
@@ -31,9 +32,10 @@ WORDS = 42
 LONE_WORDS, LONE_WORD = 10, 7
 WIRE = {"sa": 1.0, "dly": 1.0}
 SEED_E, SEED_O, SEED_CLOCK = 101, 102, 103
-# driver strengths: data bridge at full strength, clock bridge at two of four segments
+# driver strengths: both bridges at full strength, since the clock lobes at two of four
+# segments fall to the clock amplifier's upper threshold at the slow corners
 DATA_SEGMENTS = (1, 1, 1, 1)
-CLOCK_SEGMENTS = (1, 1, 0, 0)
+CLOCK_SEGMENTS = (1, 1, 1, 1)
 SUPPLIES = ["vdd_txck", "vdd_ser", "vdd_pg", "vdd_drv", "vdd_ckdrv",
             "vdd_bias", "vdd_sa_e", "vdd_sa_o", "vdd_dac_e", "vdd_dac_o", "vdd_sr", "vdd_des",
             "vdd_ckbias", "vdd_ckamp", "vdd_dly", "vdd_ckbuf"]

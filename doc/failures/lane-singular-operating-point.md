@@ -5,7 +5,9 @@ the load net floats, and the whole lane's operating point failed through gmin an
 with a singular matrix at those nets. Each block had converged on its own because its smaller
 matrix tolerated the floating nets.
 
-Fix: the lane's decks set `.options rshunt=1e12`, which ties every net to ground through
-1 TOhm (1 pA at the supply). The operating point then converges with dynamic gmin stepping in
-about 30 CPU seconds. A keeper on each load net would remove the need, and is left for the
+Fix: the lane's decks set `.options rshunt`, which ties every net to ground through a large
+resistor. At 1 TOhm the operating point converged at tt, ss_hot and ff_hot but still failed at
+ss_cold and ff_cold, and at 1 GOhm it still failed at ss_cold. At 100 MOhm (7 nA at the supply,
+a droop under 1 mV on a 1 fF dynamic node within one UI) it converges at all five corners in
+about 20 to 30 CPU seconds. A keeper on each load net would remove the need, and is left for the
 delay line's next revision.
