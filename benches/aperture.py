@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.sa_offset import (CELLS, EDGE, FIRST_EDGE, PERIOD, VCM_RATIO, decide, search,  # noqa: E402
+from benches.sa_offset import (AMPLIFIER, CELLS, EDGE, FIRST_EDGE, PERIOD, VCM_RATIO, decide, search,  # noqa: E402
                                set_code, threshold)
 from putik import spice  # noqa: E402
 
@@ -78,24 +78,7 @@ rinn inn_dc inn '1k*rscale'
 cinp inp 0 '1f*cscale'
 cinn inn 0 '1f*cscale'
 {codes}
-* amplifier, DAC and SR latch, each net between blocks with 1 fF
-xsa inp inn ck tp tn outp outn vdd_rx 0 sa_strongarm
-xdac code0 code1 code2 code3 code4 code5 tp tn vdd_rx 0 trim_dac6
-xsr outn outp q q_n vdd_rx 0 sr_latch
-ctp tp 0 '1f*cscale'
-ctn tn 0 '1f*cscale'
-cop outp 0 '1f*cscale'
-con outn 0 '1f*cscale'
-cq q 0 '1f*cscale'
-cqn q_n 0 '1f*cscale'
-* deserialiser input stand-in
-nlq qb q 0 0 nmos_slvt nfin=2 l=20n
-nlqp qb q vdd_rx vdd_rx pmos_slvt nfin=2 l=20n
-nlqn qnb q_n 0 0 nmos_slvt nfin=2 l=20n
-nlqnp qnb q_n vdd_rx vdd_rx pmos_slvt nfin=2 l=20n
-* source stepping finds the operating point in a quarter of the iterations of gmin stepping
-.options noopiter gminsteps=0
-.control
+{AMPLIFIER}.control
 set noaskquit
 {chr(10).join(control)}
 quit

@@ -438,14 +438,22 @@ def delay_table(header, cells, folder, vdd):
 
 
 def pulse_response(time, waves, lone_after):
-    """Pulse response of a lone 1 in a stream of 0s: half its step over the same waveform 2 UI earlier.
+    """Pulse response of a lone 1 in a stream of 0s, over the 2 UI from its first rise.
 
-    The all-zero stream repeats every UI, so the waveform 2 UI earlier is the baseline.
+    The all-zero stream repeats every UI, so the waveform 2 UI earlier is the baseline. Past
+    2 UI that baseline holds the lone bit itself, whose trailing lobe then shows as a second
+    positive peak that can be the larger one, so the response is cut there.
     """
     vdiff = waves["v(rxc_p)"] - waves["v(rxc_n)"]
     keep = time > lone_after
-    baseline = np.interp(time[keep] - 2 * UI, time, vdiff)
-    return time[keep], 0.5 * (vdiff[keep] - baseline)
+    when = time[keep]
+    response = 0.5 * (vdiff[keep] - np.interp(when - 2 * UI, time, vdiff))
+    size = np.max(np.abs(response))
+    if not np.isfinite(size) or size <= 0:
+        raise measure.MeasureError("the one-bit run shows no pulse")
+    first = int(np.argmax(np.abs(response) > 0.25 * size))
+    inside = (when >= when[first]) & (when < when[first] + 2 * UI)
+    return when[inside], response[inside]
 
 
 def wrapped(offset):

@@ -106,6 +106,26 @@ def sar():
     return lines
 
 
+AMPLIFIER = """* amplifier, its trim DAC and its SR latch, each net between blocks with 1 fF
+xsa inp inn ck tp tn outp outn vdd_rx 0 sa_strongarm
+xdac code0 code1 code2 code3 code4 code5 tp tn vdd_rx 0 trim_dac6
+xsr outn outp q q_n vdd_rx 0 sr_latch
+ctp tp 0 '1f*cscale'
+ctn tn 0 '1f*cscale'
+cop outp 0 '1f*cscale'
+con outn 0 '1f*cscale'
+cq q 0 '1f*cscale'
+cqn q_n 0 '1f*cscale'
+* deserialiser input stand-in
+nlq qb q 0 0 nmos_slvt nfin=2 l=20n
+nlqp qb q vdd_rx vdd_rx pmos_slvt nfin=2 l=20n
+nlqn qnb q_n 0 0 nmos_slvt nfin=2 l=20n
+nlqnp qnb q_n vdd_rx vdd_rx pmos_slvt nfin=2 l=20n
+* source stepping finds the operating point in a quarter of the iterations of gmin stepping
+.options noopiter gminsteps=0
+"""
+
+
 def deck(header, cells, corner, control):
     vdd = corner["vdd"]
     code_sources = "".join(
@@ -128,24 +148,7 @@ rinn inn_src inn '1k*rscale'
 cinp inp 0 '1f*cscale'
 cinn inn 0 '1f*cscale'
 {code_sources}
-* amplifier, its trim DAC and its SR latch, each net between blocks with 1 fF
-xsa inp inn ck tp tn outp outn vdd_rx 0 sa_strongarm
-xdac code0 code1 code2 code3 code4 code5 tp tn vdd_rx 0 trim_dac6
-xsr outn outp q q_n vdd_rx 0 sr_latch
-ctp tp 0 '1f*cscale'
-ctn tn 0 '1f*cscale'
-cop outp 0 '1f*cscale'
-con outn 0 '1f*cscale'
-cq q 0 '1f*cscale'
-cqn q_n 0 '1f*cscale'
-* deserialiser input stand-in
-nlq qb q 0 0 nmos_slvt nfin=2 l=20n
-nlqp qb q vdd_rx vdd_rx pmos_slvt nfin=2 l=20n
-nlqn qnb q_n 0 0 nmos_slvt nfin=2 l=20n
-nlqnp qnb q_n vdd_rx vdd_rx pmos_slvt nfin=2 l=20n
-* source stepping finds the operating point in a quarter of the iterations of gmin stepping
-.options noopiter gminsteps=0
-.control
+{AMPLIFIER}.control
 set noaskquit
 {chr(10).join(control)}
 quit

@@ -54,18 +54,40 @@ def test_place_sample_rejects_a_bad_table_or_no_pulse():
         lane.place_sample(instants, owners, when, -response, linear_delays(), 32)
 
 
-def test_pulse_response_takes_half_the_step_over_the_baseline():
+def lone_bit_waves(lead, trail):
     time = np.arange(0, 3000, 0.5) * PS
     baseline = -0.05 * np.abs(np.sin(np.pi * time / (125 * PS)))
-    lone = 0.16 * np.exp(-0.5 * ((time - 2000 * PS) / (15 * PS)) ** 2)
-    waves = {"v(rxc_p)": baseline + lone, "v(rxc_n)": np.zeros_like(time)}
+    lone = 2 * lead * np.exp(-0.5 * ((time - 2000 * PS) / (15 * PS)) ** 2)
+    lone -= 2 * trail * np.exp(-0.5 * ((time - 2060 * PS) / (15 * PS)) ** 2)
+    return time, baseline + lone
+
+
+def test_pulse_response_takes_half_the_step_over_the_baseline():
+    time, vdiff = lone_bit_waves(0.08, 0.0)
+    waves = {"v(rxc_p)": vdiff, "v(rxc_n)": np.zeros_like(time)}
     when, response = lane.pulse_response(time, waves, 1000 * PS)
     peak = int(np.argmax(response))
     assert response[peak] == pytest.approx(0.08, rel=1e-3)
     assert when[peak] == pytest.approx(2000 * PS, abs=1 * PS)
-    flipped = {"v(rxc_p)": np.zeros_like(time), "v(rxc_n)": baseline + lone}
+    flipped = {"v(rxc_p)": np.zeros_like(time), "v(rxc_n)": vdiff}
     when, response = lane.pulse_response(time, flipped, 1000 * PS)
     assert np.interp(2000 * PS, when, response) == pytest.approx(-0.08, rel=1e-3)
+
+
+def test_pulse_response_ignores_the_trailing_lobe_echo():
+    time, vdiff = lone_bit_waves(0.08, 0.1)
+    waves = {"v(rxc_p)": vdiff, "v(rxc_n)": np.zeros_like(time)}
+    when, response = lane.pulse_response(time, waves, 1000 * PS)
+    peak = int(np.argmax(response))
+    assert when[peak] == pytest.approx(2000 * PS, abs=1 * PS)
+    assert response[peak] == pytest.approx(0.08, rel=2e-2)
+
+
+def test_pulse_response_needs_a_pulse():
+    time = np.arange(0, 3000, 0.5) * PS
+    waves = {"v(rxc_p)": np.zeros_like(time), "v(rxc_n)": np.zeros_like(time)}
+    with pytest.raises(MeasureError):
+        lane.pulse_response(time, waves, 1000 * PS)
 
 
 # clocks and words

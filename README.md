@@ -19,7 +19,19 @@ The transmitter serialises 4-bit words at 2 GHz and pushes one current pulse per
 
 Every figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads) unless it says model. Nothing is drawn yet, so no figure comes from an extracted layout. Each names the run that made it; the records are in `runs/`.
 
-@RESULTS@
+The rows below are the specification's, as `signoff run signoff/putik.toml` judges them. The
+lane figures come from the sign-off run of record (@RUN@), whose `build/signoff/putik/report.json`
+holds every figure at every corner; the other figures come from the bench runs named in `runs/`.
+
+| Row | Limit | Typical | Worst over the corners | Run | Source |
+|---|---|---|---|---|---|
+@ROWS@
+
+The plan's budgets against the lane at the typical corner (@TTRUN@):
+
+| Budget | Plan | Lane, tt |
+|---|---|---|
+@BUDGET@
 
 ## Getting started
 
