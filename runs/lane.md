@@ -16,6 +16,9 @@ its ngspice children. None comes from a layout or from the model.
 | 5 | tt | placement on both amplifiers, KLU solver, 42 words | 0 / 163 | 125.3 | 120.5 / 142.7 | 0.377 | 872 | met, delay code 58 |
 | 5 | ss_cold | same | none | | | | 372 | stopped: the receive clock never ran, because `clk_hyst_amp` with its mismatch sample (seed 103) stuck low after one edge; the nominal cell toggled on every lobe (12 edges in 3 ns) |
 
+| 6 | all five | clock bridge at full strength, `rshunt=1e8`, reset at 100 ps after a clock edge | see below | | | | about 1,080 each | run as benches outside signoff: ss_cold and ss_hot gave 63 errors of 128, because the one-bit run took the trailing lobe's echo (larger than the leading lobe at the slow corners) for the pulse peak and placed the sample 60 ps late |
+| 7 | all five | pulse response cut before the trailing lobe's echo | 0 / 166 at every corner | 28.8 (ss_hot) | see below | 0.390 (tt) | 1,059 to 1,105 | the sign-off run of record; `pulse_at_sample` missed at ss_hot, first attempt on that row |
+
 Run 5 at tt split its CPU time as follows: aperture 50 s, two trim searches 10 s, word clock
 15 s, delay table 40 s, one-bit run about 200 s, PRBS run of 168 bits about 560 s.
 
@@ -34,3 +37,29 @@ Run 5 at tt split its CPU time as follows: aperture 50 s, two trim searches 10 s
 | offsets raw even / odd | 8.98 / 8.98 mV |
 | offsets after trim even / odd | 0.16 / 1.72 mV |
 | aperture centroid | 2.07 ps |
+
+## Run 7, the sign-off run of record
+
+`signoff run signoff/putik.toml` from `.ci/run` on a clean clone, 8 cores, 1,346 s of wall time
+for the whole CI run. Every figure below is from `build/signoff/putik/spec/lane/CORNER/command.log`
+of that run, on the schematics.
+
+| Corner | errors / bits | pulse_min_mv | isolated_pulse_mv | isolated peak (mV) | margin even / odd (mV) | delay code | energy pJ/bit | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 166 | 96.7 | 162.9 | 166.8 | 142.4 / 118.7 | 25 | 0.390 | 1077 |
+| ss_cold | 0 / 166 | 76.6 | 120.9 | 134.8 | 57.3 / 118.5 | 7 | 0.334 | 1085 |
+| ss_hot | 0 / 166 | 28.8 | 92.8 | 116.2 | 14.1 / 97.0 | 2 | 0.326 | 1059 |
+| ff_cold | 0 / 166 | 124.0 | 182.0 | 192.3 | 168.5 / 139.5 | 42 | 0.458 | 1105 |
+| ff_hot | 0 / 167 | 149.5 | 178.9 | 181.7 | 141.2 / 151.4 | 1 | 0.454 | 1083 |
+
+Energy at tt by block (pJ/bit): serialiser and transmit clock buffers 0.005, data bridge and
+pulse generator 0.106, clock bridge 0.221, bias, amplifiers, DACs, latches and deserialiser
+0.010, clock amplifier, delay line and receive clock buffers 0.048.
+
+At ss_hot the even amplifier samples 20 ps after the pulse peak (`doc/eye_ss_hot.png`), and its
+instant follows the odd one's by 113 ps and precedes the next by 137 ps. The one-bit run had
+predicted 107 mV for the even amplifier at the chosen code, against a margin of 14 mV in the
+PRBS run. The cause of that gap is not found yet. Two candidates are the delay table, whose
+rising and falling delays are averaged although `ck_e` follows the rising edge and `ck_o` the
+falling one, and the choice of code 2 at the low end of the range. The delay codes at ss_hot
+(2) and ff_hot (1) leave no room for drift after training.

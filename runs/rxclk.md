@@ -28,6 +28,42 @@ Every run checked 134 lobes. A negative `opposite_max_mv` means that no excursio
 
 The notes in `doc/failures/` (rxclk-hyst-window, rxclk-tail-headroom, rxclk-offset-gain) give the causes.
 
+## clk_hyst_amp with mismatch (lane fault at ss_cold, seed 103)
+
+The lane at ss_cold held `ck_out` low after one edge with the mismatch sample of seed 103 on `clk_hyst_amp_mm`. The cause and the change are in `doc/failures/rxclk-mismatch.md`. The cell now has diode loads of 24 fins and a cross pair of 96 (ratio 4), an input pair of 128 fins on a tail of 32, a second stage of 8 fins with a mirror of 4 and a tail of 8, and 28 fF from each gate to ground. Its device lines keep their order, so seed 103 draws the lane's sample. Every figure below is from the schematic in the `clock_path` bench, run outside `signoff` from the project root in a scratch folder, at most two at once.
+
+`python3 benches/clock_path.py --corner C --seeds 1-24,103` runs the clock path once with the first seed and then the threshold run of each listed seed against the lobes of that path, and prints every seed and the spread. Without `--seeds` the bench runs as before on `SIGNOFF_SEED` or seed 1. The threshold run now forces each test lobe with a 400 mV lobe at the source (about 218 mV at the pins, near the smallest real lobe) instead of 250 mV (136 mV), and steps from 45 to 426 mV by 3 mV. A larger forcing lobe gives lower thresholds for the same sample, so the table of the earlier cell above does not compare directly with these.
+
+### Threshold screen over 25 seeds
+
+| Corner | threshold_upper_mv | threshold_lower_mv | lobe_margin_min_mv | hold_margin_min_mv | Worst seed | CPU s |
+|---|---|---|---|---|---|---|
+| ss_cold | 47.0 to 166.9 | −41.6 to −153.6 | 69.2 | −3.0 | 13 | 2033.6 |
+| ss_hot | 59.1 to 185.9 | −54.2 to −172.9 | 36.1 | 7.5 | 13 | 2560.9 |
+
+The path runs for the screen read a smallest lobe of 236.3 mV and an opposite excursion of up to 48.6 mV at ss_cold, and 222.0 and 46.7 mV at ss_hot. At ss_cold the first pass stepped only to 330 mV and left seeds 6, 8, 13, 23 and 103 unbracketed, so seeds 6, 8, 13 and 23 were rerun with the full sweep and seed 103 comes from its own bench run. Its CPU figure adds both passes. Two of the 25 seeds miss the hold margin at ss_cold: seed 13 (−3.0 mV, upper threshold 166.9 mV, lower −41.6 mV) and seed 6 (−1.8 mV, upper 47.0 mV, lower −153.6 mV). Seed 13 is also the worst at ss_hot.
+
+### Full bench, seed 103 and seed 13
+
+| Seed | Corner | threshold_upper_mv | threshold_lower_mv | lobe_min_mv | opposite_max_mv | lobe_margin_mv | hold_margin_mv | edges_per_lobe_ok | amp_delay_ps | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 103 | tt | 137.2 | −61.5 | 278.5 | 32.4 | 141.3 | 31.1 | 1 | 16.3 | 275.7 |
+| 103 | ss_cold | 155.7 | −68.4 | 236.6 | 48.5 | 81.0 | 23.3 | 1 | 27.1 | 229.4 |
+| 103 | ss_hot | 171.9 | −87.8 | 222.2 | 47.8 | 50.3 | 40.0 | 1 | 30.2 | 261.3 |
+| 103 | ff_cold | 115.4 | −45.6 | 317.5 | −9.3 | 202.1 | 54.9 | 1 | 9.7 | 340.7 |
+| 103 | ff_hot | 134.3 | −64.4 | 307.3 | 2.4 | 173.0 | 63.8 | 1 | 11.3 | 433.0 |
+| 13 | tt | 149.0 | −39.8 | 278.5 | 32.4 | 129.5 | 9.4 | 1 | 15.8 | 437.6 |
+| 13 | ss_cold | 168.6 | −41.2 | 236.6 | 48.4 | 68.0 | −3.9 | 1 | 26.6 | 416.6 |
+| 13 | ss_hot | stuck low | | | | | | 0 | | about 250 |
+| 13 | ff_cold | 127.3 | −32.0 | 317.6 | −9.2 | 190.3 | 41.3 | 1 | 8.7 | 433.9 |
+| 13 | ff_hot | 146.3 | −40.6 | 307.4 | 2.5 | 161.1 | 40.0 | 1 | 10.9 | 413.4 |
+
+Every completed run checked 134 lobes. With seed 103 the amplifier gives one edge per lobe at all five corners, with a lobe margin of 50.3 mV or more and a hold margin of 23.3 mV or more. With seed 13 at ss_hot it toggles once at 0.31 ns and then holds `ck_out` low, which is the lane's fault again, although its threshold run put the positive threshold at 185.9 mV against lobes of 222.0 mV. The bench stops there with "no output edge matched a lobe" and prints no CPU figure, so the one given is the path transient's run time. At ss_cold, seed 13 still gives one edge per lobe, but its hold margin is negative.
+
+### Supply current
+
+A scratch testbench (schematic, tt) fed the amplifier 40 alternating lobes of 400 mV, with the bench's stand-in for `dly_line` on `ck_out`. The average current from `vdd_rxck` is 445 µA (312 µW) against 241 µA (168 µW) for the earlier cell, because the first stage now runs at twice the current. The clock amplifier, delay line and receive clock buffers share about 1.4 mW, and no run has yet recorded the delay line's share.
+
 ## Bench `r1_gate` (design review R1)
 
 `python3 benches/r1_gate.py --corner tt`. `rx_clkbuf` drives `deser_2to4`, 3 fF of spine on each gated clock and a transistor stand-in for each StrongARM clock input. Two bench flops clocked by `ck_e` and `ck_o` stand in for the SR latches and feed a fixed-seed bit pattern to `qe` and `qo`. The gate is raised for two cycles at each of eight phases of `ck_in` (0 to 218.75 ps in steps of 31.25 ps), one phase in each window of eight cycles. A runt is a pulse that misses either rail or whose high time is outside 35 to 65 % of the period.
