@@ -73,7 +73,7 @@ First review
      - Blocks PRBS rows
      - The clock bridge holds its window open and drives NRZ current, so each edge gives one lobe.
        The coil pitch is 300 µm.
-     - ``benches/clock_path.py`` at five corners with one mismatch sample (``runs/rxclk.md``), printing both threshold margins and checking one output edge per lobe.
+     - ``benches/clock_path.py`` at five corners with one mismatch sample (``runs/rxclk.md``), printing both threshold margins and checking one output edge per lobe. The lane's sample passes at every corner, but a screen over 25 seeds finds seed 13 stuck at ss_hot and two negative hold margins at ss_cold, so the finding stays pending for the clock amplifier's offset.
    * - R9
      - Block runs of 8 CPU minutes a corner, paid by two benches at five corners, double the CI
        time.

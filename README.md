@@ -135,6 +135,7 @@ test-coil-table2-fem             listed miss: the solver sits 1.36 to 1.56 times
 review-R2                        the delay line's largest step reads 6.90 ps at ss_cold (a carry read high by the stepped bench), over the 6 ps design target and within the 8 ps row
 review-R9                        the lane costs about 1,080 CPU seconds a corner (6.5 CPU seconds a bit) against the plan's 1 second a bit, and the CI run under taskset -c 0,1 is not made yet
 review-R10                       the trim DAC's step is 2.065 mV at ff_hot (target 2 mV or less) and its range 59.6 mV at ss_cold (target 60 mV or more)
+review-R8                        clk_hyst_amp over 25 mismatch seeds: seed 13 sticks low after one edge at ss_hot, and seeds 6 and 13 have hold margins of -1.8 and -3.9 mV at ss_cold (runs/rxclk.md); sizing alone cannot cover the spread, so an offset trim on the clock amplifier or more load area with more current is needed
 ```
 
 ## Design documents
