@@ -19,9 +19,7 @@ The transmitter serialises 4-bit words at 2 GHz and pushes one current pulse per
 
 Every figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads) unless it says model. Nothing is drawn yet, so no figure comes from an extracted layout. Each names the run that made it; the records are in `runs/`.
 
-The rows below are the specification's, as `signoff run signoff/putik.toml` judges them. The
-lane figures come from the sign-off run of record (run 7 in `runs/lane.md`, from `.ci/run` on a clean clone), whose `build/signoff/putik/report.json`
-holds every figure at every corner; the other figures come from the bench runs named in `runs/`.
+The rows below are the specification's, as `signoff run signoff/putik.toml` judges them. Every figure in the table comes from one sign-off run, run 7 in `runs/lane.md`, made by `.ci/run` on a clean clone. Its `build/signoff/putik/report.json` holds every figure at every corner, and the Run column names the bench that printed it.
 
 | Row | Limit | Typical | Worst over the corners | Run | Source |
 |---|---|---|---|---|---|
