@@ -41,7 +41,7 @@ Run 5 at tt split its CPU time as follows: aperture 50 s, two trim searches 10 s
 ## Run 7, the sign-off run of record
 
 `signoff run signoff/putik.toml` from `.ci/run` on a clean clone, 8 cores, 1,346 s of wall time
-for the whole CI run. Every figure below is from `build/signoff/putik/spec/lane/CORNER/command.log`
+for the whole CI run. A second whole run on the next commit gave the same figures in 1,116 s. Every figure below is from `build/signoff/putik/spec/lane/CORNER/command.log`
 of that run, on the schematics.
 
 | Corner | errors / bits | pulse_min_mv | isolated_pulse_mv | isolated peak (mV) | margin even / odd (mV) | delay code | energy pJ/bit | CPU s |
