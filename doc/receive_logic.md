@@ -39,6 +39,6 @@ reach the user as data.
 ## Sampling phase in data mode
 
 The receive clock path delays the clock by about 300 ps, and that delay moves by about 30 ps over
-the supply range (`runs/review_s4.md`). The phase trained at one supply and temperature must
+the supply range (`runs/review_s4.md`, schematic). The phase trained at one supply and temperature must
 hold at the other, so the logic needs phase tracking in data mode, or the data path a matched
 delay. Runs that train at one extreme and test at the other, for each process, must show it.

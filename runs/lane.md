@@ -16,7 +16,7 @@ its ngspice children. None comes from a layout or from the model.
 | 5 | tt | placement on both amplifiers, KLU solver, 42 words | 0 / 163 | 125.3 | 120.5 / 142.7 | 0.377 | 872 | met, delay code 58 |
 | 5 | ss_cold | same | none | | | | 372 | stopped: the receive clock never ran, because `clk_hyst_amp` with its mismatch sample (seed 103) stuck low after one edge; the nominal cell toggled on every lobe (12 edges in 3 ns) |
 
-| 6 | all five | clock bridge at full strength, `rshunt=1e8`, reset at 100 ps after a clock edge | see below | | | | about 1,080 each | run as benches outside signoff: ss_cold and ss_hot gave 63 errors of 128, because the one-bit run took the trailing lobe's echo (larger than the leading lobe at the slow corners) for the pulse peak and placed the sample 60 ps late |
+| 6 | all five | clock bridge at full strength, `rshunt=1e8`, reset at 100 ps after a clock edge; before these changes the operating point failed at ss_cold and ff_cold with `rshunt=1e12`, and with the clock bridge at two segments the receive clock stopped at ss_cold and ss_hot | see below | | | | about 1,080 each | run as benches outside signoff: ss_cold and ss_hot gave 63 errors of 128, because the one-bit run took the trailing lobe's echo (larger than the leading lobe at the slow corners) for the pulse peak and placed the sample 60 ps late |
 | 7 | all five | pulse response cut before the trailing lobe's echo | 0 / 166 at every corner | 28.8 (ss_hot) | see below | 0.390 (tt) | 1,059 to 1,105 | the sign-off run of record; `pulse_at_sample` missed at ss_hot, first attempt on that row |
 
 Run 5 at tt split its CPU time as follows: aperture 50 s, two trim searches 10 s, word clock

@@ -1,6 +1,6 @@
 # Receive clock lost at the slow corners
 
-With the clock bridge at two of its four segments, the lane's receive clock ran at tt, ff_cold
+With the clock bridge at two of its four segments, the lane's receive clock (runs/lane.md, schematic, between runs 5 and 6) ran at tt, ff_cold
 and ff_hot but stopped after one edge at ss_cold and ss_hot: both the even and the odd
 amplifier's clocks had no edge after 3 ns. At two segments the positive clock lobe is about 206
 mV at ss_cold and 191 mV at ss_hot (`runs/tx.md`), while the clock amplifier with its mismatch

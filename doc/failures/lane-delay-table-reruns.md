@@ -1,6 +1,6 @@
 # Delay table from repeated transients
 
-The lane measured its delay table first with one transient per code in a `.control` loop, with
+In run 1 of `runs/lane.md` (schematic, tt) the lane measured its delay table first with one transient per code in a `.control` loop, with
 `alter` on the code sources between runs. Several codes failed at the initial time point, because
 each new transient recomputed the operating point of the delay line and the receive clock
 buffers, whose divider and floating load nets do not always converge.

@@ -1,6 +1,6 @@
 # Sampling placed for one amplifier only
 
-The first lane run placed the sampling instant with the delay code that put the nearest
+Run 4 of `runs/lane.md` (schematic, tt) placed the sampling instant with the delay code that put the nearest
 instant on the isolated pulse's peak. At tt the odd amplifier then sampled at the peak and the
 even one 15 ps after it, on the falling slope, because the rising edges of `ck_e` and `ck_o` are
 110 ps apart, not 125 ps. The run was error-free, but the even margin was 43 mV against 148 mV

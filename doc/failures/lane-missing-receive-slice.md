@@ -1,6 +1,6 @@
 # Lane deck without its receive slice
 
-The first whole-lane deck stopped with `no such vector xrx.ck_e`. The deck generator included the
+The whole-lane deck of run 2 in `runs/lane.md` stopped with `no such vector xrx.ck_e`. The deck generator included the
 `putik_rx` subcircuit but never instantiated it, so ngspice simulated the transmitter and the
 channel alone and the saved receive nodes did not exist.
 

@@ -1,7 +1,8 @@
 # Singular operating point of the whole lane
 
 The delay line switches its load capacitors to ground through slvt switches. With a code bit at 0
-the load net floats, and the whole lane's operating point failed through gmin and source stepping
+the load net floats, and the whole lane's operating point failed (run 3 of `runs/lane.md`, and
+the cold corners of run 6, schematic) through gmin and source stepping
 with a singular matrix at those nets. Each block had converged on its own because its smaller
 matrix tolerated the floating nets.
 

@@ -1,0 +1,8 @@
+# Design failure notes
+
+Each note gives one failure met while a block was designed, its cause and its fix. The figures
+in the notes come from ngspice runs on the schematics (the `coil-*` notes from the channel
+model), made in the block's own scratch benches while it was designed. Those runs are recorded,
+with their CPU time, as failed attempts in the block's record: `runs/coil.md`, `runs/delay.md`,
+`runs/rx.md`, `runs/rxclk.md`, `runs/tx.md` and `runs/lane.md` (whose numbered runs the
+`lane-*` notes name).
