@@ -143,7 +143,15 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
 
 
-def sources(vdd, codes, words, word_times, stop):
+def clock_and_reset(vdd):
+    """The bench's 4 GHz clock and reset, the same in every deck so the word clock's phase holds."""
+    return [f"vck ck4_src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+            "rck ck4_src ck4_in '1k*rscale'",
+            f"vrst rst_src 0 pwl(0 {vdd} {RESET_END} {vdd} {RESET_END + EDGE} 0)",
+            "rrst rst_src rst '1k*rscale'"]
+
+
+def sources(vdd, codes, words, word_times):
     """Every bench source of the lane: supplies, clock, reset, words and codes."""
     lines = []
 
@@ -151,13 +159,8 @@ def sources(vdd, codes, words, word_times, stop):
     for supply in SUPPLIES:
         lines.append(f"v{supply} {supply} 0 {vdd}")
 
-    # clock, 4 GHz with real edges
-    lines.append(f"vck ck4_src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
-    lines.append("rck ck4_src ck4_in '1k*rscale'")
-
-    # reset
-    lines.append(f"vrst rst_src 0 pwl(0 {vdd} {RESET_END} {vdd} {RESET_END + EDGE} 0)")
-    lines.append("rrst rst_src rst '1k*rscale'")
+    # clock with real edges, and reset
+    lines += clock_and_reset(vdd)
 
     # words, txd0 first on the line
     for bit in range(4):
@@ -222,7 +225,7 @@ def lane_deck(header, cells, channel, vdd, codes, words, word_times, stop, misma
         parts.append(f"xload_{node} {node} vdd_load 0 bench_load")
     parts.append(f"vdd_load vdd_load 0 {vdd}")
 
-    parts.append(sources(vdd, codes, words, word_times, stop))
+    parts.append(sources(vdd, codes, words, word_times))
     saved = SAVED + [f"i(v{supply})" for supply in SUPPLIES]
     parts += [
         OPTIONS,
@@ -247,11 +250,7 @@ def tx_clock_deck(header, cells, vdd, stop):
              "cw4 ck2_tx 0 '1f*cscale'", "cw5 tx_word_clk 0 '1f*cscale'",
              "xl1 dout vdd_txck 0 bench_load", "xl2 ck2_tx vdd_txck 0 bench_load",
              "xl3 tx_word_clk vdd_txck 0 bench_load",
-             f"vtxck vdd_txck 0 {vdd}", f"vser vdd_ser 0 {vdd}",
-             f"vck ck4_src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
-             "rck ck4_src ck4_in '1k*rscale'",
-             f"vrst rst_src 0 pwl(0 {vdd} {RESET_END} {vdd} {RESET_END + EDGE} 0)",
-             "rrst rst_src rst '1k*rscale'"]
+             f"vtxck vdd_txck 0 {vdd}", f"vser vdd_ser 0 {vdd}"] + clock_and_reset(vdd)
     for bit in range(4):
         parts.append(driven(f"txd{bit}", f"txd{bit}", 0, vdd))
     parts += [OPTIONS, ".save v(ck2_tx) v(tx_word_clk)", ".control",
@@ -341,7 +340,6 @@ def run_lane(header, cells, channel, corner, folder, codes, words, name, word_cl
     word_times = first_rise - period / 2 + period * np.arange(len(words))
     stop = word_times[-1] + period + 2.0e-9
     deck = lane_deck(header, cells, channel, vdd, codes, words, word_times, stop)
-    started = clock.process_time()
     spice.run(deck, folder, name)
     log(f"{name}: {len(words) * 4} bits simulated")
     time, waves = spice.read_table(folder / "lane.txt")
