@@ -14,7 +14,8 @@ def describe(spiral, stack=Stack()):
     return dict(
         inner_um=spiral.inner_um,
         fill_factor=spiral.fill_factor,
-        l_nh=channel.lumped_inductance("rxc") * 1e9,
+        l_nh=channel.dc_inductance("rxc") * 1e9,
+        l_internal_nh=channel.internal_inductance("rxc") * 1e9,
         r_dc_ohm=channel.dc_resistance("rxc"),
         fsr_with_load_ghz=fsr / 1e9 if fsr else 0.0,
     )

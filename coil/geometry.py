@@ -136,9 +136,16 @@ class Spiral:
     def uniform(self):
         return Spiral(self.outer_um, self.turns, self.width_um, self.spacing_um, rules=self.rules)
 
+    def drawn(self):
+        """Sizes as drawn on the grid, each turn's width and each space listed outer turn first."""
+        return dict(outer_um=float(self.outer_um), inner_um=round(float(self.inner_um), 6),
+                    widths_um=[round(float(w), 6) for w in self.widths],
+                    spacings_um=[round(float(s), 6) for s in self.spacings])
+
     def as_dict(self):
         return dict(outer_um=self.outer_um, turns=int(self.turns), width_um=self.width_um,
-                    spacing_um=self.spacing_um, chi_w=round(self.chi_w, 6), chi_s=round(self.chi_s, 6))
+                    spacing_um=self.spacing_um, chi_w=round(self.chi_w, 6), chi_s=round(self.chi_s, 6),
+                    drawn=self.drawn())
 
     @classmethod
     def from_dict(cls, values):

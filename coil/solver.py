@@ -251,6 +251,7 @@ class Channel:
     resistance: list = field(default_factory=list)
     ladder: list = field(default_factory=list)
     capacitors: list = field(default_factory=list)
+    internal: list = field(default_factory=list)
     ladder_error: float = 0.0
 
     @property
@@ -261,13 +262,22 @@ class Channel:
         return [i for i, b in enumerate(self.branch_names) if b.rsplit("_", 1)[0] == name]
 
     def lumped_inductance(self, first, second=None):
+        """Sum of the coupled turn inductors, without the internal part held in the skin ladders."""
         rows = self.branches_of(first)
         cols = self.branches_of(second or first)
         return float(self.inductance[np.ix_(rows, cols)].sum())
 
+    def internal_inductance(self, name):
+        """Low-frequency inductance of a coil's skin ladders, which the skin effect takes away."""
+        return float(sum(self.internal[i] for i in self.branches_of(name)))
+
+    def dc_inductance(self, name):
+        """Whole low-frequency inductance of a coil, as its netlist presents it."""
+        return self.lumped_inductance(name) + self.internal_inductance(name)
+
     def coupling(self, first, second):
         mutual = self.lumped_inductance(first, second)
-        return mutual / np.sqrt(self.lumped_inductance(first) * self.lumped_inductance(second))
+        return mutual / np.sqrt(self.dc_inductance(first) * self.dc_inductance(second))
 
     def dc_resistance(self, name):
         return float(sum(self.resistance[i] for i in self.branches_of(name)))
@@ -331,10 +341,13 @@ def build_channel(coils, stack=Stack(), eddy=True):
             channel.capacitors.append((node, "vss", c))
     channel.ladder_error = worst
 
-    # the ladder's low-frequency inductance is taken off the turn's own term
+    # The bar formula already holds the internal inductance, and the skin
+    # ladder adds it again below its corners, so it is taken off the turn's
+    # own term and kept in channel.internal.
     for b, fractions in enumerate(channel.ladder):
-        internal = sum(r / (2 * np.pi * f) for r, f in zip(fractions, LADDER_CORNERS_HZ))
+        internal = float(sum(r / (2 * np.pi * f) for r, f in zip(fractions, LADDER_CORNERS_HZ)))
         channel.inductance[b, b] -= internal
+        channel.internal.append(internal)
 
     check_passive(channel.inductance)
     return channel

@@ -54,23 +54,31 @@ def ring_path(spiral, centre_x):
     return DrawPath(vertices, codes)
 
 
+def sizes(values):
+    return ", ".join(f"{value:g}" for value in values)
+
+
 def plot_pair(record, path):
     tx, rx = spirals(record)
-    figure, axes = plt.subplots(figsize=(7, 3.8), dpi=100)
+    figure, axes = plt.subplots(figsize=(7, 4.4), dpi=100)
     gap = 40.0
     for spiral, centre, colour, name in ((tx, 0.0, "tab:orange", "transmit (logic die)"),
                                          (rx, max(tx.outer_um, rx.outer_um) + gap, "tab:blue",
                                           "receive (SRAM die)")):
         axes.add_patch(PathPatch(ring_path(spiral, centre), facecolor=colour, edgecolor="none"))
-        axes.text(centre, -spiral.outer_um / 2 - 12, f"{name}\n{spiral.turns} turns, w {spiral.width_um:g} um, "
-                  f"s {spiral.spacing_um:g} um\nchi_w {spiral.chi_w:+.1f}, chi_s {spiral.chi_s:+.1f}",
-                  ha="center", va="top", fontsize=8)
+        drawn = spiral.drawn()
+        label = [name,
+                 f"{spiral.turns} turns, outer {drawn['outer_um']:g} um, inner {drawn['inner_um']:g} um",
+                 f"widths {sizes(drawn['widths_um'])} um from the outer turn",
+                 f"spaces {sizes(drawn['spacings_um'])} um",
+                 f"chi_w {spiral.chi_w:+.1f}, chi_s {spiral.chi_s:+.1f}"]
+        axes.text(centre, -spiral.outer_um / 2 - 12, "\n".join(label), ha="center", va="top", fontsize=8)
     span = max(tx.outer_um, rx.outer_um)
     axes.set_xlim(-span / 2 - 10, span * 1.5 + gap + 10)
-    axes.set_ylim(-span / 2 - 60, span / 2 + 10)
+    axes.set_ylim(-span / 2 - 85, span / 2 + 10)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
-    axes.set_title("Chosen coil pair, drawn from the channel model's geometry (build/coil/chosen.json)",
+    axes.set_title("Chosen coil pair as drawn on the 0.5 um grid (build/coil/chosen.json)",
                    fontsize=10)
     figure.tight_layout()
     figure.savefig(path)
@@ -82,8 +90,10 @@ def main(argv=None):
     parser.add_argument("--chosen", default=str(ROOT / "build/coil/chosen.json"))
     parser.add_argument("--dir", default=str(ROOT / "build/coil/plot"), help="run folder for the AC run")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the two plots")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
+    out = Path(args.out)
     try:
         record = read_chosen(args.chosen)
         folder.mkdir(parents=True, exist_ok=True)
@@ -94,9 +104,10 @@ def main(argv=None):
     except (ChosenError, SpiceError, OSError, ValueError) as exc:
         print(f"plot_channel: {exc}", file=sys.stderr)
         return 1
-    plot_loss(freqs, traces, ROOT / "doc/channel_loss.png", args.corner)
-    plot_pair(record, ROOT / "doc/coil_pair.png")
-    print("wrote doc/channel_loss.png and doc/coil_pair.png")
+    out.mkdir(parents=True, exist_ok=True)
+    plot_loss(freqs, traces, out / "channel_loss.png", args.corner)
+    plot_pair(record, out / "coil_pair.png")
+    print(f"wrote {out / 'channel_loss.png'} and {out / 'coil_pair.png'}")
     return 0
 
 

@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 import numpy as np
@@ -13,13 +14,15 @@ from scipy.integrate import dblquad
 
 from coil import link
 from coil.chosen import ChosenError, read_chosen, write_chosen
-from coil.geometry import GeometryError, Rules, Spiral
+from coil.geometry import GRID_UM, GeometryError, Rules, Spiral
 from coil.netlist import PORTS, write_netlist
 from coil.optimise import chosen_record, netlist_from_record
 from coil.solver import MU0, Stack, build_channel, fit_ladder, neumann_parallel, skin_ratio
 from putik.spice import measures, run
 
 ROOT = Path(__file__).resolve().parent.parent
+BUILT_CHOSEN = ROOT / "build/coil/chosen.json"
+BUILT_NETLIST = ROOT / "build/coil_channel.spice"
 TABLE2 = tomllib.loads((ROOT / "tests/cases/coil_table2.toml").read_text())
 PAPER_RULES = Rules(grid_um=0.1, min_width_um=0.5, min_spacing_um=0.5, max_outer_um=400.0)
 TX = Spiral(200, 4, 6, 2)
@@ -272,7 +275,8 @@ def test_missing_chosen_fails(tmp_path):
         read_chosen(tmp_path / "absent.json")
 
 
-@pytest.mark.parametrize("damage", ["garbled", "truncated", "no_rx", "bad_figure", "bad_geometry", "list"])
+@pytest.mark.parametrize("damage", ["garbled", "truncated", "no_rx", "bad_figure", "bad_geometry", "list",
+                                    "drawn_off_formula", "drawn_short", "drawn_garbled", "no_drawn"])
 def test_damaged_chosen_fails(record, tmp_path, damage):
     text = json.dumps(record)
     data = json.loads(text)
@@ -291,8 +295,143 @@ def test_damaged_chosen_fails(record, tmp_path, damage):
         text = json.dumps(data)
     elif damage == "list":
         text = json.dumps([data])
+    elif damage == "drawn_off_formula":
+        data["tx"]["drawn"]["widths_um"][0] += GRID_UM
+        text = json.dumps(data)
+    elif damage == "drawn_short":
+        data["rx"]["drawn"]["spacings_um"].pop()
+        text = json.dumps(data)
+    elif damage == "drawn_garbled":
+        data["rx"]["drawn"]["inner_um"] = "wide"
+        text = json.dumps(data)
+    elif damage == "no_drawn":
+        del data["uniform"]["rx"]["drawn"]
+        text = json.dumps(data)
     path = tmp_path / "chosen.json"
     path.write_text(text)
     with pytest.raises(ChosenError) as info:
         read_chosen(path)
     print(f"{damage}: {info.value}")
+
+
+# drawn geometry in chosen.json
+def graduation_on_grid(mean_um, chi, count, turns):
+    """Equation 5 centred on the mean, each offset rounded half away from zero to the grid."""
+    drawn = []
+    for i in range(count):
+        offset = turns * chi * (i / (count - 1) - 0.5) if count > 1 else 0.0
+        steps = (Decimal(repr(abs(offset))) / Decimal(repr(GRID_UM))).quantize(Decimal(1), ROUND_HALF_UP)
+        drawn.append(mean_um + np.copysign(float(steps) * GRID_UM, offset))
+    return drawn
+
+
+def check_drawn_entry(entry):
+    drawn = entry["drawn"]
+    turns = entry["turns"]
+    widths = graduation_on_grid(entry["width_um"], entry["chi_w"], turns, turns)
+    spacings = graduation_on_grid(entry["spacing_um"], entry["chi_s"], turns - 1, turns)
+
+    # every drawn size on the grid
+    for value in drawn["widths_um"] + drawn["spacings_um"] + [drawn["outer_um"], drawn["inner_um"]]:
+        assert abs(value / GRID_UM - round(value / GRID_UM)) < 1e-9, f"{value} um is off the grid"
+
+    # drawn turns follow the rounded graduation
+    assert drawn["widths_um"] == pytest.approx(widths, abs=1e-9)
+    assert drawn["spacings_um"] == pytest.approx(spacings, abs=1e-9)
+    assert drawn["outer_um"] == entry["outer_um"]
+    assert drawn["inner_um"] == pytest.approx(entry["outer_um"] - 2 * (sum(widths) + sum(spacings)), abs=1e-9)
+
+
+def test_graduation_rounds_to_known_turns():
+    tx = Spiral(200, 5, 12, 1.5, chi_w=0.3, chi_s=0.1)
+    rx = Spiral(200, 3, 1, 21, chi_w=0.0, chi_s=0.2)
+    print(f"tx widths {tx.widths}, spaces {tx.spacings}; rx widths {rx.widths}, spaces {rx.spacings}")
+    assert tx.drawn()["widths_um"] == [11.0, 11.5, 12.0, 12.5, 13.0]
+    assert tx.drawn()["spacings_um"] == [1.0, 1.5, 1.5, 2.0]
+    assert tx.drawn()["inner_um"] == 68.0
+    assert rx.drawn()["spacings_um"] == [20.5, 21.5]
+    assert rx.drawn()["inner_um"] == 110.0
+
+
+@pytest.mark.parametrize("args", [(200, 5, 12.0, 1.5, 0.3, 0.1), (200, 3, 1.0, 21.0, 0.0, 0.2),
+                                  (200, 4, 5.0, 2.0, -0.2, 0.3), (160, 6, 4.0, 3.0, 0.1, -0.3)])
+def test_drawn_turns_follow_the_graduation(args, tmp_path):
+    spiral = Spiral(*args)
+    _, record = chosen_record(0.5, spiral, RX, spiral.uniform(), RX, Stack())
+    path = tmp_path / "chosen.json"
+    write_chosen(path, record)
+    entry = read_chosen(path)["tx"]
+    print(f"{args}: widths {entry['drawn']['widths_um']}, spaces {entry['drawn']['spacings_um']}")
+    check_drawn_entry(entry)
+
+
+def test_built_record_draws_on_the_grid():
+    record = read_chosen(BUILT_CHOSEN)
+    for entry in (record["tx"], record["rx"], record["uniform"]["tx"], record["uniform"]["rx"]):
+        print(f"{entry['turns']} turns: widths {entry['drawn']['widths_um']}, "
+              f"spaces {entry['drawn']['spacings_um']}, inner {entry['drawn']['inner_um']} um")
+        check_drawn_entry(entry)
+
+
+# inductance in chosen.json against its netlist
+LOW_FREQUENCY_HZ = 1e6
+
+
+def netlist_inductance(netlist_path, coil, folder):
+    """Inductance at a coil's terminals in an ngspice AC run of the netlist, other coils open.
+
+    The capacitors are scaled near zero, because with them each coil's own
+    resistance adds -C R^2 to the reactance, a tenth of the receive coil's.
+    """
+    terminals = "txc_p txc_n txk_p txk_n rxc_p rxc_n rxk_p rxk_n"
+    leaks = [f"Rleak_{node} {node} 0 1e9" for node in terminals.split()]
+    deck = "\n".join([
+        "* coil inductance at low frequency",
+        ".param rscale=1 cscale=1e-9",
+        f".include {netlist_path}",
+        f"Xchannel {terminals} 0 coil_channel",
+        *leaks,
+        f"Iport {coil}_n {coil}_p dc 0 ac 1",
+        ".control",
+        f"ac lin 1 {LOW_FREQUENCY_HZ:g} {LOW_FREQUENCY_HZ:g}",
+        f"let z = v({coil}_p) - v({coil}_n)",
+        f"wrdata z_{coil}.txt z",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    folder.mkdir(parents=True, exist_ok=True)
+    run(deck, folder, f"inductance_{coil}")
+    table = np.loadtxt(folder / f"z_{coil}.txt", ndmin=2)
+    assert table.shape == (1, 3), f"expected one AC point, got {table.shape}"
+    assert table[0, 0] == pytest.approx(LOW_FREQUENCY_HZ)
+    return table[0, 2] / (2 * np.pi * LOW_FREQUENCY_HZ)
+
+
+def test_reported_inductance_matches_the_netlist(record, tmp_path):
+    path = tmp_path / "chosen.json"
+    write_chosen(path, record)
+    netlist_from_record(read_chosen(path), tmp_path / "coil_channel.spice", path)
+    for coil, key in (("txc", "l_tx_nh"), ("rxc", "l_rx_nh")):
+        spice = netlist_inductance(tmp_path / "coil_channel.spice", coil, tmp_path / coil) * 1e9
+        without_internal = record["figures"][key] - record["figures"][key.replace("_nh", "_internal_nh")]
+        print(f"{coil}: netlist {spice:.4f} nH, record {record['figures'][key]:.4f} nH, "
+              f"without the internal part {without_internal:.4f} nH")
+        assert record["figures"][key] == pytest.approx(spice, rel=0.01)
+
+        # Check that the test coils' internal parts exceed the tolerance, so
+        # a record without them fails here.
+        assert without_internal != pytest.approx(spice, rel=0.01)
+
+
+def test_built_inductance_matches_the_built_netlist(tmp_path):
+    record = read_chosen(BUILT_CHOSEN)
+    assert BUILT_NETLIST.is_file(), f"no {BUILT_NETLIST} (run make channel)"
+    figures = record["figures"]
+    for coil, side in (("txc", "tx"), ("rxc", "rx")):
+        spice = netlist_inductance(BUILT_NETLIST, coil, tmp_path / coil) * 1e9
+        reported = figures[f"l_{side}_nh"]
+        without_internal = reported - figures[f"l_{side}_internal_nh"]
+        print(f"{coil}: netlist {spice:.4f} nH, record {reported:.4f} nH, "
+              f"without the internal part {without_internal:.4f} nH")
+        assert reported == pytest.approx(spice, rel=0.01)
+        assert 0 < figures[f"l_{side}_internal_nh"] < 0.2 * reported
