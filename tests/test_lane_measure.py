@@ -9,87 +9,6 @@ from putik.measure import MeasureError
 PS = 1e-12
 
 
-# sampling placement
-
-def linear_delays(step_ps=3.0, start_ps=100.0):
-    return (start_ps + step_ps * np.arange(64)) * PS
-
-
-def pulse_at(peak_ps, width_ps=20.0):
-    when = np.arange(0, 4000, 0.5) * PS
-    return when, 0.1 * np.exp(-0.5 * ((when - peak_ps * PS) / (width_ps * PS)) ** 2)
-
-
-def test_place_sample_puts_both_amplifiers_on_the_peak():
-    instants = np.arange(1000, 2000, 125) * PS
-    owners = np.array(["even", "odd"] * 4)
-    when, response = pulse_at(1180)
-    code, read = lane.place_sample(instants, owners, when, response, linear_delays(), 32)
-    assert code == 50
-    assert read["even"] == pytest.approx(0.1, rel=2e-3)
-    assert read["odd"] == pytest.approx(0.1, rel=2e-3)
-
-
-def test_place_sample_splits_a_duty_error_between_the_amplifiers():
-    instants = np.array([1000, 1110, 1250, 1360, 1500, 1610]) * PS
-    owners = np.array(["even", "odd"] * 3)
-    when, response = pulse_at(1180)
-    code, read = lane.place_sample(instants, owners, when, response, linear_delays(), 32)
-    assert read["even"] == pytest.approx(read["odd"], rel=0.05)
-    assert code in (10, 11, 12, 52, 53, 54)
-    swapped = np.array(["odd", "even"] * 3)
-    code_swapped, read_swapped = lane.place_sample(instants, swapped, when, response, linear_delays(), 32)
-    assert read_swapped["even"] == pytest.approx(read_swapped["odd"], rel=0.05)
-
-
-def test_place_sample_rejects_a_bad_table_or_no_pulse():
-    instants = np.arange(1000, 2000, 125) * PS
-    owners = np.array(["even", "odd"] * 4)
-    when, response = pulse_at(1180)
-    with pytest.raises(MeasureError):
-        lane.place_sample(instants, owners, when, response, linear_delays()[::-1], 32)
-    with pytest.raises(MeasureError):
-        lane.place_sample(instants, owners, when, response, linear_delays()[:40], 32)
-    with pytest.raises(MeasureError):
-        lane.place_sample(instants, owners, when, -response, linear_delays(), 32)
-
-
-def lone_bit_waves(lead, trail):
-    time = np.arange(0, 3000, 0.5) * PS
-    baseline = -0.05 * np.abs(np.sin(np.pi * time / (125 * PS)))
-    lone = 2 * lead * np.exp(-0.5 * ((time - 2000 * PS) / (15 * PS)) ** 2)
-    lone -= 2 * trail * np.exp(-0.5 * ((time - 2060 * PS) / (15 * PS)) ** 2)
-    return time, baseline + lone
-
-
-def test_pulse_response_takes_half_the_step_over_the_baseline():
-    time, vdiff = lone_bit_waves(0.08, 0.0)
-    waves = {"v(rxc_p)": vdiff, "v(rxc_n)": np.zeros_like(time)}
-    when, response = lane.pulse_response(time, waves, 1000 * PS)
-    peak = int(np.argmax(response))
-    assert response[peak] == pytest.approx(0.08, rel=1e-3)
-    assert when[peak] == pytest.approx(2000 * PS, abs=1 * PS)
-    flipped = {"v(rxc_p)": np.zeros_like(time), "v(rxc_n)": vdiff}
-    when, response = lane.pulse_response(time, flipped, 1000 * PS)
-    assert np.interp(2000 * PS, when, response) == pytest.approx(-0.08, rel=1e-3)
-
-
-def test_pulse_response_ignores_the_trailing_lobe_echo():
-    time, vdiff = lone_bit_waves(0.08, 0.1)
-    waves = {"v(rxc_p)": vdiff, "v(rxc_n)": np.zeros_like(time)}
-    when, response = lane.pulse_response(time, waves, 1000 * PS)
-    peak = int(np.argmax(response))
-    assert when[peak] == pytest.approx(2000 * PS, abs=1 * PS)
-    assert response[peak] == pytest.approx(0.08, rel=2e-2)
-
-
-def test_pulse_response_needs_a_pulse():
-    time = np.arange(0, 3000, 0.5) * PS
-    waves = {"v(rxc_p)": np.zeros_like(time), "v(rxc_n)": np.zeros_like(time)}
-    with pytest.raises(MeasureError):
-        lane.pulse_response(time, waves, 1000 * PS)
-
-
 # clocks and words
 
 def square(time, period, delay, vdd=0.7):
@@ -147,12 +66,48 @@ def test_pulse_figures_split_even_and_odd_margins():
     levels = np.where(sent == 1, 0.06, -0.06) + np.where(owners == "odd", -0.02, 0.0)
     vdiff = np.interp(time, instants, levels)
     waves = {"v(rxc_p)": vdiff, "v(rxc_n)": np.zeros_like(time)}
-    pulse, margins, errors = lane.pulse_figures(time, waves, sent, instants, owners,
+    pulse, margins, errors, span = lane.pulse_figures(time, waves, sent, instants, owners,
                                                 (np.array([0.0]), np.array([1.0])), {"even": 0.0, "odd": 0.0})
     assert errors == 0
     assert pulse == pytest.approx(0.04)
     assert margins["even"] == pytest.approx(0.06)
     assert margins["odd"] == pytest.approx(0.04)
+    assert span == (0, 80)
+
+
+def test_margin_error_takes_the_worse_amplifier():
+    lane_margins = {"even": 0.100, "odd": 0.050}
+    assert lane.margin_error_pct({"even": 0.110, "odd": 0.050}, lane_margins) == pytest.approx(10.0)
+    assert lane.margin_error_pct({"even": 0.100, "odd": 0.040}, lane_margins) == pytest.approx(20.0)
+    assert lane.margin_error_pct({"even": 0.090, "odd": 0.060}, lane_margins) == pytest.approx(20.0)
+    assert lane.margin_error_pct({"even": 0.060, "odd": 0.090}, {"even": 0.090, "odd": 0.060}) == \
+        pytest.approx(50.0)
+
+
+def test_margin_error_is_relative_to_the_transistors():
+    assert lane.margin_error_pct({"even": 0.2, "odd": 0.1}, {"even": 0.1, "odd": 0.1}) == pytest.approx(100.0)
+    assert lane.margin_error_pct({"even": 0.1, "odd": 0.1}, {"even": 0.2, "odd": 0.1}) == pytest.approx(50.0)
+    assert lane.margin_error_pct({"even": 0.05, "odd": 0.1}, {"even": -0.05, "odd": 0.1}) == pytest.approx(200.0)
+
+
+def test_margin_error_needs_both_amplifiers():
+    with pytest.raises(MeasureError):
+        lane.margin_error_pct({"even": 0.1}, {"even": 0.1, "odd": 0.1})
+    with pytest.raises(MeasureError):
+        lane.margin_error_pct({"even": 0.1, "odd": float("nan")}, {"even": 0.1, "odd": 0.1})
+    with pytest.raises(MeasureError):
+        lane.margin_error_pct({"even": 0.1, "odd": 0.1}, {"even": 0.0, "odd": 0.1})
+
+
+def test_line_room_counts_to_the_nearer_end():
+    assert lane.line_room(2) == 2
+    assert lane.line_room(61) == 2
+    assert lane.line_room(31) == 31
+    assert lane.line_room(0) == 0
+    with pytest.raises(MeasureError):
+        lane.line_room(64)
+    with pytest.raises(MeasureError):
+        lane.line_room(-1)
 
 
 def test_energies_count_delivered_current_as_positive():
@@ -161,3 +116,59 @@ def test_energies_count_delivered_current_as_positive():
     result = lane.energies(time, waves, 0.7, 1e-9, 2e-9)
     assert result["vdd_drv"] == pytest.approx(0.7e-3 * 1e-9 / 8)
     assert all(value > 0 for value in result.values())
+
+
+# model figures over the lane's span
+
+class FlatLink:
+    """A stand-in link: each amplifier reads 100 mV of the bit's sign, 60 mV at one bit."""
+
+    def __init__(self, weak_bit, offsets):
+        self.weak_bit = weak_bit
+        self.offsets = offsets
+
+    def amplifier_inputs(self, bits, codes, weighted=True):
+        symbols = 2.0 * np.asarray(bits) - 1.0
+        out = {}
+        for parity, name in ((0, "even"), (1, "odd")):
+            decided = np.arange(parity, len(bits), 2)
+            volts = 0.1 * symbols[decided]
+            volts[decided == self.weak_bit] *= 0.6
+            out[name] = (decided, volts if weighted else 1.5 * volts)
+        return out
+
+    def offset(self, name, codes):
+        return self.offsets[name]
+
+
+def test_model_figures_read_only_the_lanes_span():
+    sent = np.array([1, 0, 1, 1, 0, 0, 1, 0] * 10)
+    link = FlatLink(weak_bit=16 + 30, offsets={"even": 0.01, "odd": -0.02})
+    margins, pulse = lane.model_figures(link, sent, (20, 40), None)
+    assert margins["even"] == pytest.approx(0.06 - 0.01)
+    assert margins["odd"] == pytest.approx(0.1 - 0.02)
+    assert pulse == pytest.approx(0.09)
+    margins, pulse = lane.model_figures(link, sent, (40, 30), None)
+    assert margins["even"] == pytest.approx(0.1 - 0.01)
+    assert pulse == pytest.approx(0.15)
+
+
+def test_model_figures_take_the_offset_with_its_sign():
+    # the lead of zeros is even, so the even amplifier decides only ones inside the span
+    sent = np.array([1, 0] * 40)
+    link = FlatLink(weak_bit=-1, offsets={"even": 0.03, "odd": 0.0})
+    margins, _ = lane.model_figures(link, sent, (0, 80), None)
+    assert margins["even"] == pytest.approx(0.07)
+    link = FlatLink(weak_bit=-1, offsets={"even": -0.03, "odd": 0.0})
+    margins, _ = lane.model_figures(link, sent, (0, 80), None)
+    assert margins["even"] == pytest.approx(0.13)
+    assert margins["odd"] == pytest.approx(0.1)
+
+
+def test_model_figures_reject_a_span_outside_the_stream():
+    sent = np.array([0, 1] * 20)
+    link = FlatLink(weak_bit=-1, offsets={"even": 0.0, "odd": 0.0})
+    with pytest.raises(MeasureError):
+        lane.model_figures(link, sent, (30, 20), None)
+    with pytest.raises(MeasureError):
+        lane.model_figures(link, sent, (-1, 10), None)

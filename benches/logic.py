@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+"""putik logic bench"""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import params as model_params  # noqa: E402
+from model.link import UI, Codes, LinkModel  # noqa: E402
+from tb.eyes import PRBS7, centre_near, choose, model_bad  # noqa: E402
+from tb.run import build, child_cpu_s, run_case  # noqa: E402
+
+CELLS = ["tx_clkbuf", "ser_4to1", "pulse_gen", "hbridge", "rx_bias", "sa_strongarm", "trim_dac6",
+         "sr_latch", "deser_2to4", "clk_hyst_amp", "dly_line", "rx_clkbuf"]
+WORKERS = 2
+R2_CODES = (0, 1, 31, 62, 63)
+L3_CODES = (9, 54)
+RETRIM_CODE = 14
+CROSSTALK_V = 8e-3
+RESIDUAL_V = 1e-3
+DAC_STEP_V = 2e-3
+SKEW_PS = 20
+
+
+def log(message):
+    print(f"# logic: {message}", flush=True)
+
+
+# parameters
+
+def block_params(folder, params_path):
+    """The tt parameters: the given file, or the bench's own block runs."""
+    if params_path:
+        log(f"parameters from {params_path} (no block runs)")
+        return model_params.load(params_path), Path(params_path).resolve()
+    from model.blocks import measure_blocks
+    from putik import spice
+    corner = spice.corner_from_env()
+    if os.environ.get("SIGNOFF_HEADER"):
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        header = spice.header_for(corner["name"])
+        cells = spice.cell_netlists(CELLS, ROOT / "build" / "cells")
+    channel = ROOT / "build" / "coil_channel.spice"
+    if not channel.exists():
+        raise FileNotFoundError("no build/coil_channel.spice: run make channel")
+    log(f"block runs for the model at {corner['name']}")
+    measure_blocks(header, cells, channel.read_text(), corner, folder / "blocks")
+    return model_params.load(folder / "blocks" / "params.json"), folder / "blocks" / "params.json"
+
+
+def delay_step_s(params):
+    rise = np.asarray(params["delay"]["even"]["rise"])
+    return float((rise[-1] - rise[0]) / (len(rise) - 1))
+
+
+def eye_centre(params):
+    """The even amplifier's eye centre in delay codes, from noiseless margins at the best trims."""
+    model = LinkModel(params, noise_mv=0)
+    trims = [int(np.argmin(np.abs(np.asarray(params["offset"][name])))) for name in ("even", "odd")]
+    bits = np.tile(PRBS7, 2)
+    margins = [model.margins(bits, (trims[0], trims[1], code, code))["even"] for code in range(64)]
+    best = int(np.argmax(margins))
+    return best, margins
+
+
+def eye_moved_to(params, code):
+    """Clock overrides that put the even eye centre on the given delay code."""
+    centre, _ = eye_centre(params)
+    shift = (centre - code) * delay_step_s(params)
+    return {"clock": {"rise": params["clock"]["rise"] + shift, "fall": params["clock"]["fall"] + shift}}
+
+
+def eye_separation(params):
+    """Odd eye centre less even eye centre, in seconds, at the trims nearest zero offset."""
+    model = LinkModel(params)
+    trims = [int(np.argmin(np.abs(np.asarray(params["offset"][name])))) for name in ("even", "odd")]
+    bad = model_bad(model, trims)
+    chosen = choose(bad)
+    if chosen is None:
+        raise RuntimeError("the model shows no eye to move")
+    even, odd = (centre_near(bad[name], code) for name, code in zip(("even", "odd"), chosen))
+    return (odd - even) * delay_step_s(params)
+
+
+def eyes_apart(params, separation):
+    """Overrides that move the odd bits' pulse until the eye centres lie the given time apart."""
+    odd = params["pulse"]["odd"]
+    shift = separation - eye_separation(params)
+    for _ in range(3):
+        moved = {"pulse": {"odd": dict(odd, start=odd["start"] + shift)}}
+        error = separation - eye_separation(model_params.merged(params, moved))
+        if abs(error) < 0.5 * delay_step_s(params):
+            break
+        shift += error
+    return moved
+
+
+def offsets_with(raw_e, raw_o, step=DAC_STEP_V):
+    codes = np.arange(64)
+    sign = np.where(codes & 32, 1.0, -1.0)
+    return {"even": (raw_e + sign * (codes & 31) * step).tolist(),
+            "odd": (raw_o + sign * (codes & 31) * step).tolist()}
+
+
+def quiet_crosstalk(params):
+    entry = params["crosstalk"]
+    return {"crosstalk": dict(entry, volts=[0.0] * len(entry["volts"]))}
+
+
+def crosstalk_against_mid(params, moved):
+    """Crosstalk that is +8 mV at the mid-code instant and near -8 mV one half of 125 ps later."""
+    merged = model_params.merged(params, moved)
+    model = LinkModel(merged, noise_mv=0)
+    instant = model.clock_edge("even", Codes(0, 0, 32, 32)) + model.centroid("even")
+    entry = params["crosstalk"]
+    time_s = entry["start"] + entry["step"] * np.arange(len(entry["volts"]))
+    volts = CROSSTALK_V * np.cos(2 * math.pi * (time_s - instant) / UI)
+    return {"crosstalk": dict(entry, volts=volts.tolist())}
+
+
+# cases
+
+def case_list(params, params_path):
+    base = {"params": str(params_path)}
+    cases = []
+
+    # bring-up and latency over every slip and both divider phases
+    for extra in range(16):
+        for start in (0, 1):
+            cases.append(dict(base, name=f"latency_bits{extra:02d}_divider{start}", kind="data", extra_bits=extra,
+                              divider_start=start, local_phase_ps=250 * (extra % 8)))
+
+    # coupling too weak for the clock amplifier
+    clock = params["clock"]
+    cases.append(dict(base, name="weak_coupling", kind="weak",
+                      overrides={"coupling": 0.5 * clock["threshold"] / clock["lobe"]}))
+
+    # receiver released apart from the transmitter
+    for words in (-300, 0, 300, 600):
+        expect = "flagged:restart" if words >= 600 else "trained"
+        cases.append(dict(base, name=f"rx_release_{words:+d}", kind="data", rx_release_words=words, expect=expect))
+    cases.append(dict(base, name="rx_reset_in_data", kind="rx_reset"))
+    cases.append(dict(base, name="zero_channel", kind="zero_channel"))
+
+    # residuals of opposite sign while waiting for PRBS7
+    residual = 10 * DAC_STEP_V + RESIDUAL_V
+    cases.append(dict(base, name="residuals_opposite", kind="data", noise_mv=1.0,
+                      overrides={"offset": offsets_with(residual, -residual), **quiet_crosstalk(params)}))
+
+    # eye centre across the line
+    step_ps = delay_step_s(params) * 1e12
+    for code in R2_CODES:
+        cases.append(dict(base, name=f"eye_code{code:02d}", kind="eye", eye_code=code,
+                          overrides=eye_moved_to(params, code)))
+    for code in L3_CODES:
+        cases.append(dict(base, name=f"eye_near_end{code:02d}", kind="eye", eye_code=code,
+                          overrides=eye_moved_to(params, code)))
+
+    # crosstalk of opposite sign at mid code and at the chosen code
+    moved = eye_moved_to(params, RETRIM_CODE)
+    cases.append(dict(base, name="crosstalk_retrim", kind="retrim", min_gain_mv=CROSSTALK_V * 1e3,
+                      overrides={**moved, **crosstalk_against_mid(params, moved)}))
+
+    # even and odd eyes 20 ps apart
+    cases.append(dict(base, name="even_odd_20ps", kind="skew", step_ps=step_ps,
+                      overrides=eyes_apart(params, SKEW_PS * 1e-12)))
+
+    # idle and wake
+    for phase in range(8):
+        cases.append(dict(base, name=f"idle_phase{phase}", kind="idles", extra_bits=2 * phase,
+                          idle_lengths=list(range(1, 10))))
+    cases.append(dict(base, name="idle_late_sniff", kind="idles", late_sniff=True, idle_lengths=[4, 9, 14, 19]))
+    cases.append(dict(base, name="idle_sniff_phases", kind="idles", idle_lengths=list(range(10, 18))))
+    cases.append(dict(base, name="idle_words_in_data", kind="idle_words"))
+    leaning = -(10 * DAC_STEP_V + RESIDUAL_V)
+    cases.append(dict(base, name="idle_no_false_wake", kind="false_wake", noise_mv=1.0, idle_words=1000,
+                      overrides={"offset": offsets_with(leaning, leaning), **quiet_crosstalk(params)}))
+    return cases
+
+
+def run_one(spec, folder, build_dir):
+    start = time.time()
+    try:
+        result = run_case(spec, folder / spec["name"], build_dir)
+    except Exception as error:  # noqa: BLE001
+        return {"name": spec["name"], "crashed": str(error)}
+    result["wall_s"] = time.time() - start
+    return result
+
+
+# reset test
+
+def reset_test(folder, sources=None):
+    """Hold reset, release it, and count the outputs that were X or Z."""
+    sources = sources or [ROOT / "rtl" / "putik_tx.sv", ROOT / "rtl" / "putik_rx.sv", ROOT / "tb" / "reset_test.sv"]
+    image = folder / "reset_test.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True,
+                   capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    (folder / "reset_test.log").write_text(run.stdout)
+    found = re.search(r"^reset_unknown_outputs = (\d+)$", run.stdout, re.M)
+    if not found:
+        raise RuntimeError("the reset test printed no count")
+    return int(found.group(1))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--params", default=None, help="a parameter file in place of the block runs")
+    parser.add_argument("--dir", default=None, help="run folder outside signoff")
+    parser.add_argument("--only", default=None, help="run the cases whose names hold this text")
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "build" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    clock = time.time()
+    cpu_start = child_cpu_s() + time.process_time()
+
+    params, params_path = block_params(folder, args.params)
+    log(f"parameters: {params['source']}")
+
+    # reset test
+    unknown = reset_test(folder)
+    log(f"reset test: {unknown} unknown outputs")
+
+    # cocotb cases
+    build_dir = build(folder)
+    cases = case_list(params, params_path)
+    if args.only:
+        cases = [case for case in cases if args.only in case["name"]]
+    log(f"{len(cases)} cases on {WORKERS} workers")
+    results = []
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(run_one, case, folder, build_dir) for case in cases]
+        for future in futures:
+            result = future.result()
+            results.append(result)
+            verdict = "crashed" if "crashed" in result else ("pass" if result.get("passed") else "FAIL")
+            log(f"{result['name']}: {verdict} {result.get('why', result.get('crashed', ''))}")
+    (folder / "results.json").write_text(json.dumps(results, indent=1) + "\n")
+
+    crashed = [r["name"] for r in results if "crashed" in r]
+    failures = sum(1 for r in results if not r.get("passed"))
+    latency = [r.get("latency_words") for r in results if r["name"].startswith("latency_")]
+    exits = [r.get("idle_exit_words") for r in results if r["name"].startswith("idle_") and "exits" in r]
+    weak = [r.get("weak_coupling_flagged") for r in results if r["name"] == "weak_coupling"]
+    cpu = child_cpu_s() + time.process_time() - cpu_start
+    log(f"{len(results)} cases, {failures} failed, {time.time() - clock:.0f} s wall")
+
+    print(f"cases = {len(results)}")
+    print(f"failures = {failures}")
+    if latency and None not in latency:
+        print(f"latency_words = {max(latency):.3f}")
+    if exits and None not in exits:
+        print(f"idle_exit_words = {max(exits):.3f}")
+    if weak and weak[0] is not None:
+        print(f"weak_coupling_flagged = {weak[0]}")
+    print(f"reset_unknown_outputs = {unknown}")
+    print(f"cpu_s = {cpu:.0f}")
+
+    # a crash or a missing figure fails the bench
+    missing = [name for name, values in (("latency_words", latency), ("idle_exit_words", exits),
+                                         ("weak_coupling_flagged", weak))
+               if not values or None in values]
+    if crashed or (missing and not args.only):
+        log(f"crashed: {crashed}, missing: {missing}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,628 @@
+"""Block runs for the link model"""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from model.params import AMPLIFIERS, CODES, save, validate
+from putik import decks, measure, spice
+from putik.decks import BENCH_LOAD, EDGE, PERIOD, UI, clock_and_reset, code_bits, driven, pwl_bits
+
+ROOT = Path(__file__).resolve().parent.parent
+OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e8 klu"
+TIME_MAX = "2p"
+
+# link run: the frame starts at the ck4_in rising edge before the first ck2_tx edge after reset
+FRAME = 1.25e-9 + EDGE / 2
+WORD_LEAD = 170e-12
+DRIVER_ON = 0.0
+LONE = {"even": (3, 0), "odd": (5, 1)}
+LOOKBACK = 2 * PERIOD
+RESPONSE = (200e-12, 750e-12)
+SUPPLY_STEP = 0.035
+STEP_PERIODS = 3
+STEP_START = 750e-12
+LINE_STEP_PERIODS = 4
+
+# delay run: the code changes this long before the edge that measures it enters the line
+CODE_LEAD = 40e-12
+DELAY_FIRST = 0.5e-9
+# a weighted sum that misses a measured code by more than this fails the run
+SUPERPOSITION_LIMIT = 10e-12
+
+# amplifier runs
+VCM_RATIO = 2 / 3
+NOISE_BAND = (1e6, 1e12)
+
+TX_PORTS = ("txd0 txd1 txd2 txd3 ck4_in rst en cken seg0 seg1 seg2 seg3 ckseg0 ckseg1 ckseg2 ckseg3 "
+            "txc_p txc_n txk_p txk_n ck2_tx tx_word_clk vdd_txck vdd_ser vdd_pg vdd_drv vdd_ckdrv 0")
+
+
+def log(message):
+    print(f"# blocks: {message}", flush=True)
+
+
+def with_wire(header, wire):
+    """The header with the wire-load scales set once."""
+    wire = {"sa": 1.0, "dly": 1.0, **(wire or {})}
+    for key in ("sa", "dly"):
+        if not re.search(rf"\bwire_{key}\s*=", header):
+            header = header.rstrip("\n") + f"\n.param wire_{key}={wire[key]:g}\n"
+    return header
+
+
+def transient(stop, saved, table, max_step=TIME_MAX):
+    return [OPTIONS, ".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran 1p {stop:.4e} 0 {max_step}", f"wrdata {table} {' '.join(saved)}", ".endc", ".end"]
+
+
+# driver into channel, with the clock amplifier
+
+def link_deck(header, cells, channel, vdd):
+    """Transmit slice, channel, data coil loads and the clock amplifier, with one lone 1 of each parity."""
+    parts = ["putik model block run: driver into channel", header, cells, channel, BENCH_LOAD,
+             (ROOT / "spice" / "putik_tx.spice").read_text(),
+             f"xtx {TX_PORTS} putik_tx",
+             "xch txc_p txc_n txk_p txk_n rxc_p rxc_n rxk_p rxk_n 0 coil_channel"]
+
+    # data coil: bias, both amplifiers held in precharge, their DACs at code 0
+    parts += ["xbiasd rxc_p rxc_n vcm_data vdd_rx 0 rx_bias",
+              "xsae rxc_p rxc_n ck_hold tp_e tn_e oute_p oute_n vdd_rx 0 sa_strongarm_e",
+              "xsao rxc_p rxc_n ck_hold tp_o tn_o outo_p outo_n vdd_rx 0 sa_strongarm_o",
+              "xdace trim0 trim0 trim0 trim0 trim0 trim0 tp_e tn_e vdd_rx 0 trim_dac6_e",
+              "xdaco trim0 trim0 trim0 trim0 trim0 trim0 tp_o tn_o vdd_rx 0 trim_dac6_o",
+              driven("hold", "ck_hold", 0, vdd), driven("trim", "trim0", 0, vdd)]
+    for node in ("oute_p", "oute_n", "outo_p", "outo_n", "tp_e", "tn_e", "tp_o", "tn_o", "vcm_data", "vcm_clock"):
+        parts.append(f"cw_{node} {node} 0 '1f*cscale'")
+
+    # clock coil into the clock amplifier, loaded by two delay-line inputs
+    parts += ["xbiask rxk_p rxk_n vcm_clock vdd_rx 0 rx_bias",
+              "xckamp rxk_p rxk_n ck_rx vdd_ckamp 0 clk_hyst_amp_mm",
+              "cw_ck_rx ck_rx 0 '1f*cscale'",
+              "xlde ck_rx vdd_rx 0 bench_load", "xldo ck_rx vdd_rx 0 bench_load"]
+    for node in ("txc_p", "txc_n", "txk_p", "txk_n", "rxc_p", "rxc_n", "rxk_p", "rxk_n"):
+        parts.append(f"ct_{node} {node} 0 '10f*cscale'")
+    parts += ["cw_ck2 ck2_tx 0 '1f*cscale'", "xl2 ck2_tx vdd_rx 0 bench_load",
+              "cw_word tx_word_clk 0 '1f*cscale'", "xlw tx_word_clk vdd_rx 0 bench_load"]
+
+    # supplies, the clock amplifier's stepped while the lone bits pass for its supply sensitivity
+    for supply in ("vdd_txck", "vdd_ser", "vdd_pg", "vdd_drv", "vdd_ckdrv", "vdd_rx"):
+        parts.append(f"v{supply} {supply} 0 {vdd}")
+    low, high = vdd - SUPPLY_STEP, vdd + SUPPLY_STEP
+    plateau = STEP_PERIODS * PERIOD
+    first, second, back = (FRAME + STEP_START + k * plateau for k in (0, 1, 2))
+    parts.append(f"vvdd_ckamp vdd_ckamp 0 pwl(0 {vdd} {first:.4e} {vdd} {first + 30e-12:.4e} {low} "
+                 f"{second:.4e} {low} {second + 30e-12:.4e} {high} {back:.4e} {high} {back + 30e-12:.4e} {vdd})")
+
+    # clock, reset, enables and words
+    parts += clock_and_reset(vdd)
+    parts.append(pwl_bits("en", "en", [0.0, FRAME + DRIVER_ON], [0, 1], vdd))
+    parts.append(driven("cken", "cken", 1, vdd))
+    for seg in range(4):
+        parts.append(driven(f"seg{seg}", f"seg{seg}", 1, vdd))
+        parts.append(driven(f"ckseg{seg}", f"ckseg{seg}", 1, vdd))
+    words = np.zeros((8, 4), dtype=int)
+    for word, bit in LONE.values():
+        words[word, bit] = 1
+    times = FRAME - WORD_LEAD + 2 * PERIOD * np.arange(len(words))
+    for bit in range(4):
+        parts.append(pwl_bits(f"txd{bit}", f"txd{bit}", [0.0] + list(times), [0] + list(words[:, bit]), vdd))
+
+    saved = ["v(ck4_in)", "v(ck2_tx)", "v(rxc_p)", "v(rxc_n)", "v(rxk_p)", "v(rxk_n)", "v(ck_rx)"]
+    stop = launch("odd") + RESPONSE[1] + 20e-12
+    return "\n".join(parts + transient(stop, saved, "link.txt")) + "\n"
+
+
+def launch(name):
+    word, bit = LONE[name]
+    return FRAME + word * 2 * PERIOD + bit * UI
+
+
+def pulse_response(time, vdiff, name, step=0.5e-12):
+    """One lone bit's response from its nominal launch: half its difference from the all-zero
+    stream one lookback earlier, on a fixed grid."""
+    start = launch(name)
+    grid = np.arange(round((RESPONSE[1] - RESPONSE[0]) / step)) * step + RESPONSE[0]
+    now = measure.sample(time, vdiff, start + grid)
+    before = measure.sample(time, vdiff, start + grid - LOOKBACK)
+    volts = 0.5 * (now - before)
+    size = float(np.max(np.abs(volts)))
+    leading = volts[np.argmax(np.abs(volts) > 0.5 * size)]
+    if size <= 0 or leading <= 0:
+        raise measure.MeasureError(f"the lone {name} bit shows no leading positive lobe")
+    ends = np.concatenate([volts[:20], volts[-20:]])
+    if np.max(np.abs(ends)) > 0.05 * size:
+        raise measure.MeasureError(f"the lone {name} bit's response runs past its window")
+    return {"start": RESPONSE[0], "step": step, "volts": volts.tolist()}
+
+
+def crosstalk(time, vdiff, step=0.5e-12):
+    """The clock's crosstalk on the data coil over one period, with the data bridge off."""
+    grid = np.arange(round(PERIOD / step)) * step
+    folds = [measure.sample(time, vdiff, FRAME + k * PERIOD + grid) for k in (-2, -1)]
+    if np.max(np.abs(folds[0] - folds[1])) > 0.2 * np.max(np.abs(folds[0])) + 1e-3:
+        raise measure.MeasureError("the clock crosstalk does not repeat from one period to the next")
+    return {"start": 0.0, "step": step, "volts": (0.5 * (folds[0] + folds[1])).tolist()}
+
+
+def edge_delay(sources, outputs, after, before, shortest=50e-12):
+    """Median delay from each source edge to the first output edge at least `shortest` later."""
+    delays = []
+    for edge in sources[(sources > after) & (sources < before)]:
+        later = outputs[outputs > edge + shortest]
+        if len(later) == 0:
+            raise measure.MeasureError(f"no output edge follows the source edge at {edge * 1e12:.0f} ps")
+        delays.append(later[0] - edge)
+    if len(delays) < 2:
+        raise measure.MeasureError("too few edges to measure a delay")
+    delays = np.array(delays)
+    if np.ptp(delays) > 10e-12:
+        raise measure.MeasureError(f"edge delays spread over {np.ptp(delays) * 1e12:.1f} ps")
+    return float(np.median(delays))
+
+
+def clock_arrival(time, waves, vdd):
+    """ck_rx after the ck4_in source edges, and the clock amplifier's delay per volt of supply."""
+    source = waves["v(ck4_in)"]
+    output = waves["v(ck_rx)"]
+    arrival = {}
+    for edge in ("rise", "fall"):
+        src = measure.crossings(time, source, vdd / 2, edge)
+        out = measure.crossings(time, output, vdd / 2, edge)
+        arrival[edge] = edge_delay(src, out, FRAME - 2 * PERIOD, FRAME + STEP_START - PERIOD)
+
+    # rising delay at the low and high supply steps
+    src = measure.crossings(time, source, vdd / 2, "rise")
+    out = measure.crossings(time, output, vdd / 2, "rise")
+    first, plateau = FRAME + STEP_START, STEP_PERIODS * PERIOD
+    low = edge_delay(src, out, first + 60e-12, first + plateau - 150e-12)
+    high = edge_delay(src, out, first + plateau + 60e-12, first + 2 * plateau - 150e-12)
+    return arrival, (low - high) / (2 * SUPPLY_STEP)
+
+
+def clock_lobe(time, waves):
+    """The smaller of the clock coil's positive and negative peaks over the steady stretch."""
+    keep = (time > FRAME - 2 * PERIOD) & (time < FRAME + STEP_START)
+    vdiff = waves["v(rxk_p)"][keep] - waves["v(rxk_n)"][keep]
+    return float(min(vdiff.max(), -vdiff.min()))
+
+
+def run_link(header, cells, channel, vdd, folder):
+    spice.run(link_deck(header, cells, channel, vdd), folder, "link")
+    time, waves = spice.read_table(Path(folder) / "link.txt")
+    vdiff = waves["v(rxc_p)"] - waves["v(rxc_n)"]
+    pulses = {name: pulse_response(time, vdiff, name) for name in AMPLIFIERS}
+    arrival, clock_slope = clock_arrival(time, waves, vdd)
+    ck2 = measure.crossings(time, waves["v(ck2_tx)"], vdd / 2, "rise")
+    ck2 = ck2[ck2 > FRAME]
+    if len(ck2) == 0 or ck2[0] > FRAME + PERIOD:
+        raise measure.MeasureError("ck2_tx does not rise within a period of the frame's start")
+    return {"pulse": pulses, "crosstalk": crosstalk(time, vdiff), "arrival": arrival,
+            "clock_slope": clock_slope, "lobe": clock_lobe(time, waves), "ck2_tx": float(ck2[0] - FRAME),
+            "time": time, "waves": waves}
+
+
+# delay lines and receive clock buffers
+
+def dwell_periods(wire_dly):
+    """Periods each code is held: both edges enter after the change and leave before the next."""
+    return 3 if wire_dly <= 1 else 4
+
+
+def code_plan():
+    """Codes of the even and odd lines in each dwell. Every change only switches loads on, since
+    a load switched off a few hundred picoseconds earlier still weighs more than one long off.
+    Both start at 0; code 39 checks the weighted sum."""
+    even = [0, 1, 3, 7, 39]
+    odd = [0, 15, 31, 63, 63]
+    return even, odd
+
+
+def delay_deck(header, cells, vdd, wire_dly):
+    """Both delay lines from a buffered bench clock into rx_clkbuf, whose outputs carry the
+    amplifiers' and deserialiser's clock inputs, each code changed just before a rising edge
+    and held until both edges have left; then the supply stepped at code 32.
+
+    A sweep of all 64 codes held this way cost 131 CPU s at tt, so the lines are measured at
+    their binary weights and at one more code that checks the weighted sum."""
+    dwell = dwell_periods(wire_dly) * PERIOD
+    plans = code_plan()
+    stop = DELAY_FIRST + len(plans[0]) * dwell
+    parts = ["putik model block run: delay lines and receive clock buffers", header, cells,
+             f"vck ck_src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+             "rck ck_src ck_in '1k*rscale'",
+             "* the clock amplifier's two output inverters",
+             "Nb1p ck_mid ck_in vdd_rx vdd_rx pmos_lvt nfin=2 l=20n",
+             "Nb1n ck_mid ck_in 0 0 nmos_lvt nfin=2 l=20n",
+             "Nb2p ck_rx ck_mid vdd_rx vdd_rx pmos_lvt nfin=4 l=20n",
+             "Nb2n ck_rx ck_mid 0 0 nmos_lvt nfin=4 l=20n",
+             "xdlye ck_rx dlye0 dlye1 dlye2 dlye3 dlye4 dlye5 ck_dlye vdd_dly 0 dly_line",
+             "xdlyo ck_rx dlyo0 dlyo1 dlyo2 dlyo3 dlyo4 dlyo5 ck_dlyo vdd_dly 0 dly_line",
+             "xckbuf ck_dlye ck_dlyo gate ck_e ck_o ck_des ck2_rx vdd_ckbuf 0 rx_clkbuf",
+             driven("gate", "gate", 0, vdd)]
+
+    # clock pins of the amplifiers (tail and precharge gates) and the deserialiser's clock inverters
+    for pin in ("ck_e", "ck_o"):
+        parts += [f"Nt_{pin} 0 {pin} 0 0 nmos_slvt nfin=8 l=20n",
+                  f"Np_{pin} vdd_rx {pin} vdd_rx vdd_rx pmos_slvt nfin=8 l=20n"]
+    for pin in ("ck_des", "ck2_rx"):
+        parts += [f"Nn_{pin} 0 {pin} 0 0 nmos_lvt nfin=2 l=20n",
+                  f"Np_{pin} vdd_rx {pin} vdd_rx vdd_rx pmos_lvt nfin=2 l=20n"]
+    for node in ("ck_rx", "ck_dlye", "ck_dlyo", "ck2_rx"):
+        parts.append(f"cw_{node} {node} 0 '1f*cscale'")
+    for node in ("ck_e", "ck_o", "ck_des"):
+        parts.append(f"cs_{node} {node} 0 '3f*cscale'")
+
+    # codes, each changed CODE_LEAD before a rising edge, then both at 32 for the supply steps
+    times = [DELAY_FIRST + k * dwell - CODE_LEAD for k in range(len(plans[0]))] + [stop - CODE_LEAD]
+    for prefix, plan in (("dlye", plans[0]), ("dlyo", plans[1])):
+        for bit in range(6):
+            levels = [code_bits(code)[bit] for code in plan] + [code_bits(32)[bit]]
+            parts.append(pwl_bits(f"{prefix}{bit}", f"{prefix}{bit}", times, levels, vdd))
+
+    # supplies, the lines' and buffers' stepped after the sweep
+    parts.append(f"vvdd_rx vdd_rx 0 {vdd}")
+    low, high = vdd - SUPPLY_STEP, vdd + SUPPLY_STEP
+    first, second, end = (stop + k * LINE_STEP_PERIODS * PERIOD for k in (0, 1, 2))
+    for supply in ("vdd_dly", "vdd_ckbuf"):
+        parts.append(f"v{supply} {supply} 0 pwl(0 {vdd} {first:.4e} {vdd} {first + 30e-12:.4e} {low} "
+                     f"{second:.4e} {low} {second + 30e-12:.4e} {high} {end:.4e} {high})")
+    saved = ["v(ck_rx)", "v(ck_dlye)", "v(ck_dlyo)", "v(ck_e)", "v(ck_o)", "v(ck_des)", "v(ck2_rx)"]
+    # the delay bench found a 4 ps step limit moves the line's range by under 1 ps against 2 ps
+    return "\n".join(parts + transient(end + PERIOD, saved, "delay.txt", max_step="4p")) + "\n"
+
+
+def first_after(edges, t):
+    later = edges[edges > t]
+    if len(later) == 0:
+        raise measure.MeasureError(f"no edge after {t * 1e12:.0f} ps")
+    return float(later[0])
+
+
+def held_delay(inputs, outputs, applied, until):
+    """Delay of the first input edge after a code change, which must leave the line before the
+    next change so that it saw only its own code. Edges pair in order, since a delay can be
+    longer than a period."""
+    inputs, outputs = np.asarray(inputs), np.asarray(outputs)
+    outputs = outputs[outputs > inputs[0]]
+    later = np.flatnonzero(inputs > applied)
+    if len(later) == 0 or later[0] >= len(outputs):
+        raise measure.MeasureError(f"no edge enters the line after {applied * 1e12:.0f} ps")
+    entered, left = inputs[later[0]], outputs[later[0]]
+    if not 0 < left - entered < 3 * PERIOD:
+        raise measure.MeasureError(f"the edge at {entered * 1e12:.0f} ps pairs with no output edge")
+    if left > until:
+        return None
+    return float(left - entered)
+
+
+def swept_delays(edges, line, wire_dly):
+    """One line's rising and falling delay in each dwell of the sweep."""
+    dwell = dwell_periods(wire_dly) * PERIOD
+    count = len(code_plan()[0])
+    out = {}
+    for edge in ("rise", "fall"):
+        values = []
+        for k in range(count):
+            change = DELAY_FIRST + k * dwell - CODE_LEAD
+            value = held_delay(edges["ck_rx"][edge], edges[line][edge], change, change + dwell)
+            if value is None:
+                raise measure.MeasureError(f"a {edge} edge left {line} after the next code change")
+            values.append(value)
+        out[edge] = np.array(values)
+    return out
+
+
+def weighted_delays(delay):
+    """Delay at every code from the delays at codes 0, 1, 3, 7, 15, 31 and 63, each bit's weight
+    being the step that switches its load on."""
+    weights = [delay[(2 << bit) - 1] - delay[(1 << bit) - 1] for bit in range(6)]
+    if min(weights) <= 0:
+        raise measure.MeasureError("a delay-line bit does not add delay")
+    return np.array([delay[0] + sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in range(CODES)])
+
+
+def delay_tables(time, waves, vdd, wire_dly):
+    """Both lines' rising and falling delay at every code from their binary weights, and the
+    receive buffers' delays.
+
+    The lines are one schematic with equal loads, so the weights of either line serve both,
+    moved by their difference at code 0.
+    """
+    names = ("ck_rx", "ck_dlye", "ck_dlyo", "ck_e", "ck_o", "ck_des", "ck2_rx")
+    edges = {name: {edge: measure.crossings(time, waves[f"v({name})"], vdd / 2, edge) for edge in ("rise", "fall")}
+             for name in names}
+    measured = {"even": swept_delays(edges, "ck_dlye", wire_dly), "odd": swept_delays(edges, "ck_dlyo", wire_dly)}
+    plans = dict(zip(AMPLIFIERS, code_plan()))
+    tables, worst = {}, 0.0
+    for edge in ("rise", "fall"):
+        skew = measured["odd"][edge][0] - measured["even"][edge][0]
+        if abs(skew) > 5e-12:
+            raise measure.MeasureError(f"the two lines differ by {skew * 1e12:.1f} ps at code 0")
+
+        # delays on the even line's scale, then each bit's weight
+        delay = {}
+        for name, plan in plans.items():
+            for code, value in zip(plan, measured[name][edge]):
+                delay.setdefault(code, value - (skew if name == "odd" else 0.0))
+        table = weighted_delays(delay)
+        worst = max(worst, abs(table[39] - delay[39]))
+        tables.setdefault("even", {})[edge] = table.tolist()
+        tables.setdefault("odd", {})[edge] = (table + skew).tolist()
+    if worst > SUPERPOSITION_LIMIT:
+        raise measure.MeasureError(f"the lines' binary weights miss code 39 by {worst * 1e12:.1f} ps")
+    for name in AMPLIFIERS:
+        for edge in ("rise", "fall"):
+            values = np.array(tables[name][edge])
+            if np.any(values <= 0) or np.any(np.diff(values) < -2e-12):
+                raise measure.MeasureError(f"the {name} line's {edge} delay is not positive and rising")
+
+    # receive buffers over the sweep
+    stop = DELAY_FIRST + len(code_plan()[0]) * dwell_periods(wire_dly) * PERIOD
+    sweep = (DELAY_FIRST, stop)
+    buffer = {"ck_e": edge_delay(edges["ck_dlye"]["rise"], edges["ck_e"]["rise"], *sweep, shortest=5e-12),
+              "ck_o": edge_delay(edges["ck_dlyo"]["fall"], edges["ck_o"]["rise"], *sweep, shortest=5e-12),
+              "ck_des": edge_delay(edges["ck_dlye"]["rise"], edges["ck_des"]["rise"], *sweep, shortest=5e-12)}
+    toggles = edges["ck_dlye"]["fall"]
+    rises = edges["ck2_rx"]["rise"]
+    rises = rises[(rises > sweep[0]) & (rises < sweep[1])]
+    if len(rises) < 4:
+        raise measure.MeasureError("ck2_rx does not run in the delay sweep")
+    buffer["ck2_rx"] = float(np.median([r - toggles[toggles < r - 5e-12][-1] for r in rises]))
+
+    # line and buffer delay per volt of supply at code 32
+    expected = tables["even"]["rise"][32] + buffer["ck_e"]
+    sources, outputs = edges["ck_rx"]["rise"], edges["ck_e"]["rise"]
+    plateau = LINE_STEP_PERIODS * PERIOD
+    low = edge_delay(sources, outputs, stop + 60e-12, stop + plateau - expected, shortest=expected - 100e-12)
+    high = edge_delay(sources, outputs, stop + plateau + 60e-12, stop + 2 * plateau - expected,
+                      shortest=expected - 100e-12)
+    return tables, buffer, (low - high) / (2 * SUPPLY_STEP), worst
+
+
+def run_delay(header, cells, vdd, wire_dly, folder):
+    spice.run(delay_deck(header, cells, vdd, wire_dly), folder, "delay")
+    time, waves = spice.read_table(Path(folder) / "delay.txt")
+    return delay_tables(time, waves, vdd, wire_dly)
+
+
+# amplifier offset against trim code, the DAC at its binary weights
+
+def offset_plan():
+    """Codes whose thresholds set the table: magnitude 0, each magnitude bit alone with the sign
+    set, and the full negative code as a check on the other sign."""
+    return [0] + [32 | 1 << bit for bit in range(5)] + [31]
+
+
+def run_offsets(header, cells, corner, seed, folder):
+    """Offset against trim code of one mismatch sample, which repeats the lane's draw for the seed."""
+    from benches import sa_offset
+    from benches.mismatch import apply_mismatch
+    text = apply_mismatch(apply_mismatch(cells, "sa_strongarm", seed), "trim_dac6", sa_offset.DAC_SEED_BASE + seed)
+
+    # magnitude 0 first, then each code in a window about its expected threshold
+    span = (-0.06, 0.06, 9)
+    control = sa_offset.set_code(0) + sa_offset.search("code0", *span)
+    output = spice.run(sa_offset.deck(header, text, corner, control), folder, f"offset{seed}_zero")
+    base = sa_offset.threshold(output, "code0", *span[:2])
+    if base is None:
+        raise spice.SpiceError(f"seed {seed}: offset at trim code 0 beyond +-60 mV")
+
+    control, windows = [], {}
+    for code in offset_plan()[1:]:
+        weight = (code & 31) * 2.0e-3
+        centre = base + (weight if code & 32 else -weight)
+        windows[code] = (centre - 0.5 * weight - 3e-3, centre + 0.5 * weight + 3e-3, 6)
+        control += sa_offset.set_code(code) + sa_offset.search(f"code{code}", *windows[code])
+    output = spice.run(sa_offset.deck(header, text, corner, control), folder, f"offset{seed}_bits")
+    thresholds = {0: base}
+    for code, (low, high, _) in windows.items():
+        thresholds[code] = sa_offset.threshold(output, f"code{code}", low, high)
+        if thresholds[code] is None:
+            raise spice.SpiceError(f"seed {seed}: trim code {code} moved the offset outside "
+                                   f"{low * 1e3:.1f} to {high * 1e3:.1f} mV")
+    return offset_table(thresholds)
+
+
+def offset_table(thresholds):
+    """Offset at every code from the sign-set binary weights. The sign only swaps the DAC's two
+    outputs, so the other sign takes the same weights, scaled to meet its measured full code."""
+    weights = [thresholds[32 | 1 << bit] - thresholds[0] for bit in range(5)]
+    if min(weights) <= 0:
+        raise measure.MeasureError("a trim bit with the sign set does not raise the offset")
+    scale = (thresholds[0] - thresholds[31]) / sum(weights)
+    if not 0.8 < scale < 1.25:
+        raise measure.MeasureError(f"the two signs' full codes differ by a factor {scale:.2f}")
+    table = []
+    for code in range(CODES):
+        moved = sum(w for bit, w in enumerate(weights) if code >> bit & 1)
+        table.append(thresholds[0] + (moved if code & 32 else -scale * moved))
+    return table
+
+
+# amplifier input noise
+
+def noise_deck(header, cells, vdd):
+    """The even amplifier held at the start of its integration for an ngspice .noise run.
+
+    With ck high the precharge devices are off and the input pair's drains would run to
+    ground at DC, so each drain is held at the level where the latch pair begins to conduct,
+    through a 0 V sense source to one ideal supply. The drains' noise currents then flow in
+    the sense sources, and two CCVS turn them into the output. KLU breaks .noise, so the
+    sparse solver is used.
+    """
+    copy = decks.subckt_copy(cells, "sa_strongarm_e", "sa_noise")
+    copy = re.sub(r"^(\.subckt\s+sa_noise\b[^\n]*)", r"\1 sense_p sense_n", copy, flags=re.M | re.I)
+    held = "\n".join(["vsense_p drain_p hold 0", "vsense_n drain_n hold 0",
+                      f"vhold hold vss {0.55 * vdd:.4f}",
+                      "hsense_p sense_p vss vsense_p 1k", "hsense_n sense_n vss vsense_n 1k"])
+    copy = re.sub(r"^\.ends\b[^\n]*", held + "\n.ends sa_noise", copy, flags=re.M | re.I)
+    low, high = NOISE_BAND
+    return "\n".join([
+        "putik model block run: amplifier input noise", header, cells, copy,
+        f"vsup vdd_rx 0 {vdd}", f"vck ck 0 {vdd}",
+        f"vinp inp 0 dc {VCM_RATIO * vdd:.4f} ac 1", f"vinn inn 0 {VCM_RATIO * vdd:.4f}",
+        "xsa inp inn ck tp tn outp outn vdd_rx 0 sense_p sense_n sa_noise",
+        "xdac trim0 trim0 trim0 trim0 trim0 trim0 tp tn vdd_rx 0 trim_dac6_e",
+        "vtrim trim0 0 0",
+        "cop outp 0 '1f*cscale'", "con outn 0 '1f*cscale'", "ctp tp 0 '1f*cscale'", "ctn tn 0 '1f*cscale'",
+        ".options sparse",
+        ".control", f"noise v(sense_p, sense_n) vinp dec 20 {low:.3e} {high:.3e}",
+        "setplot noise1", "wrdata noise.txt inoise_spectrum", ".endc", ".end"]) + "\n"
+
+
+def input_noise(frequency, density, offsets, weights):
+    """rms input noise of a decision: the input noise density filtered by the aperture."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 10 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)):
+        raise measure.MeasureError("the noise spectrum is short or garbled")
+    weights = np.asarray(weights, dtype=float) / np.sum(weights)
+    offsets = np.asarray(offsets, dtype=float)
+
+    # spread each weight over its own step, so the sampled aperture has no comb response
+    step = float(np.median(np.diff(offsets)))
+    response = np.abs(np.exp(-2j * np.pi * frequency[:, None] * offsets[None, :]) @ weights)
+    response *= np.abs(np.sinc(frequency * step))
+    return float(np.sqrt(np.trapezoid(density ** 2 * response ** 2, frequency)))
+
+
+def run_noise(header, cells, vdd, aperture, folder):
+    spice.run(noise_deck(header, cells, vdd), folder, "noise")
+    path = Path(folder) / "noise.txt"
+    if not path.exists():
+        raise spice.SpiceError("the noise run wrote no spectrum")
+    data = np.loadtxt(path, ndmin=2)
+    return input_noise(data[:, 0], data[:, 1], aperture["offsets"], aperture["weights"])
+
+
+# clock amplifier threshold against the lobe
+
+def threshold_deck(header, cells, vdd, time, vp, vn, scales):
+    """The clock amplifier alone on the measured clock coil voltages, their difference scaled."""
+    keep = (time > FRAME - 2 * PERIOD) & (time < FRAME + 4 * PERIOD)
+    start = time[keep][0]
+    points = [(t - start, p, n) for t, p, n in zip(time[keep], vp[keep], vn[keep])][::2]
+
+    # The lobes ramp up over two periods from the operating point, and the solver options are
+    # those of the clock-path bench, since with gear and KLU the operating point failed at ss_hot.
+    mode = " ".join(f"{t:.4e} {(p + n) / 2:.5f}" for t, p, n in points)
+    half = " ".join(f"{t:.4e} {min(t / (2 * PERIOD), 1.0) * (p - n) / 2:.5f}" for t, p, n in points)
+    control = []
+    for index, scale in enumerate(scales):
+        control += [f"alterparam lobe = {scale:.4f}", "reset", f"tran 1p {points[-1][0]:.4e} 0 2p",
+                    f"wrdata threshold{index}.txt v(ck_rx)", "destroy all"]
+    return "\n".join([
+        "putik model block run: clock amplifier against the lobe", header, cells, BENCH_LOAD,
+        ".param lobe=1",
+        f"vmode mode 0 pwl({mode})", f"vhalf half 0 pwl({half})",
+        "einp inp mode half 0 {lobe}", "einn inn mode half 0 {-lobe}",
+        f"vsup vdd_ckamp 0 {vdd}",
+        "xckamp inp inn ck_rx vdd_ckamp 0 clk_hyst_amp_mm", "cw ck_rx 0 '1f*cscale'",
+        "xlde ck_rx vdd_ckamp 0 bench_load", "xldo ck_rx vdd_ckamp 0 bench_load",
+        ".options rshunt=1e9", ".control"] + control + [".endc", ".end"]) + "\n"
+
+
+def lobe_threshold(header, cells, vdd, time, waves, folder):
+    """Smallest share of the measured lobe at which the clock amplifier still toggles on every lobe."""
+    scales = [1.0, 0.8, 0.6, 0.45, 0.3]
+    spice.run(threshold_deck(header, cells, vdd, time, waves["v(rxk_p)"], waves["v(rxk_n)"], scales),
+              folder, "threshold")
+    running = []
+    for index, scale in enumerate(scales):
+        t, out = spice.read_wrdata(Path(folder) / f"threshold{index}.txt", ["ck_rx"])
+        rises = measure.crossings(t, out["ck_rx"], vdd / 2, "rise")
+        falls = measure.crossings(t, out["ck_rx"], vdd / 2, "fall")
+        late = t[-1] - 4 * PERIOD
+        running.append(np.sum(rises > late) >= 3 and np.sum(falls > late) >= 3)
+    if not running[0]:
+        raise measure.MeasureError("the clock amplifier does not toggle on the full lobe")
+    # the threshold lies between the last share that toggles and the first that does not
+    last = max(i for i, ok in enumerate(running) if all(running[:i + 1]))
+    below = scales[last + 1] if last + 1 < len(scales) else 0.0
+    return 0.5 * (scales[last] + below)
+
+
+# all block runs at one corner
+
+def measure_blocks(header, cells, channel, corner, folder, seeds=None, wire=None):
+    """Every block run at one corner; writes folder/params.json and returns the parameters."""
+    from benches.aperture import measure_aperture
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(corner["vdd"])
+    seeds = {"even": decks.SEED_E, "odd": decks.SEED_O, "clock": decks.SEED_CLOCK, **(seeds or {})}
+    header = with_wire(header, wire)
+    wire_dly = float(re.search(r"\bwire_dly\s*=\s*([0-9.eE+-]+)", header).group(1))
+    cells_mm = decks.with_mismatch(cells, seeds["even"], seeds["odd"], seeds["clock"])
+    cpu = {}
+
+    # driver into channel and the clock's arrival
+    start = spice_cpu()
+    link = run_link(header, cells_mm, channel, vdd, folder)
+    cpu["link"] = spice_cpu() - start
+    log(f"pulse peaks {max(link['pulse']['even']['volts']) * 1e3:.1f} / "
+        f"{max(link['pulse']['odd']['volts']) * 1e3:.1f} mV, ck_rx rises {link['arrival']['rise'] * 1e12:.1f} ps "
+        f"after ck4_in, {cpu['link']:.0f} CPU s")
+
+    # clock amplifier's threshold share of the lobe
+    start = spice_cpu()
+    share = lobe_threshold(header, cells_mm, vdd, link["time"], link["waves"], folder)
+    cpu["threshold"] = spice_cpu() - start
+    log(f"clock amplifier threshold at {share:.2f} of the {link['lobe'] * 1e3:.0f} mV lobe, "
+        f"{cpu['threshold']:.0f} CPU s")
+
+    # delay lines and buffers
+    start = spice_cpu()
+    tables, buffer, line_slope, miss = run_delay(header, cells_mm, vdd, wire_dly, folder)
+    cpu["delay"] = spice_cpu() - start
+    log(f"even line rises {tables['even']['rise'][0] * 1e12:.1f} to {tables['even']['rise'][-1] * 1e12:.1f} ps, "
+        f"weighted sum within {miss * 1e12:.2f} ps at code 39, {cpu['delay']:.0f} CPU s")
+
+    # aperture, offsets and noise
+    start = spice_cpu()
+    aperture = measure_aperture(header, cells, folder / "aperture")
+    shared = {"offsets": (np.asarray(aperture["offsets_ps"]) * 1e-12).tolist(),
+              "weights": np.asarray(aperture["weights"]).tolist()}
+    cpu["aperture"] = spice_cpu() - start
+    start = spice_cpu()
+    offsets = {name: run_offsets(header, cells, corner, seeds[name], folder) for name in AMPLIFIERS}
+    cpu["offset"] = spice_cpu() - start
+    start = spice_cpu()
+    noise = run_noise(header, cells_mm, vdd, shared, folder)
+    cpu["noise"] = spice_cpu() - start
+    log(f"aperture centroid {aperture['centroid_ps']:.1f} ps, noise {noise * 1e3:.2f} mV rms, "
+        f"{cpu['aperture']:.0f} + {cpu['offset']:.0f} + {cpu['noise']:.0f} CPU s")
+
+    params = {
+        "corner": corner.get("name", "unnamed"),
+        "source": "block runs in ngspice on the schematics (model/blocks.py)",
+        "vdd": vdd,
+        "coupling": 1.0,
+        # the bridges' segments are taken as equal current steps; only full strength is simulated
+        "strength_gain": [0.0, 0.25, 0.5, 0.75, 1.0],
+        "ck2_tx": link["ck2_tx"],
+        "pulse": link["pulse"],
+        "crosstalk": link["crosstalk"],
+        "clock": {"rise": link["arrival"]["rise"], "fall": link["arrival"]["fall"],
+                  "lobe": link["lobe"], "threshold": link["lobe"] * share},
+        "delay": tables,
+        "buffer": buffer,
+        "aperture": {name: shared for name in AMPLIFIERS},
+        "offset": offsets,
+        "timing": {"resolve": 35e-12, "setup": 8e-12, "clock_to_q": 20e-12},
+        "noise_v_rms": noise,
+        "supply_s_per_v": link["clock_slope"] + line_slope,
+        "checks": {"delay_weighted_sum_miss_s": miss},
+        "cpu_s": cpu,
+    }
+    validate(params)
+    save(params, folder / "params.json")
+    return params
+
+
+def spice_cpu():
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

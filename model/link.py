@@ -1,0 +1,426 @@
+"""Bit-by-bit link model"""
+
+import bisect
+import itertools
+from typing import NamedTuple
+
+import numpy as np
+from scipy.special import log_ndtr, logsumexp
+
+from model.params import AMPLIFIERS, CODES, PERIOD, UI, ParamsError, validate
+
+RJ_RMS = 1.5e-12
+SUPPLY_NOISE_RMS = 5e-3
+MID_CODE = 32
+# taps past this count join the BER estimate as Gaussian variance instead of being enumerated
+ENUMERATED_TAPS = 12
+SLOPE_STEP = 0.25e-12
+
+
+class Codes(NamedTuple):
+    trim_e: int
+    trim_o: int
+    dly_e: int
+    dly_o: int
+
+
+def as_codes(codes):
+    if isinstance(codes, dict):
+        codes = [codes[name] for name in Codes._fields]
+    codes = Codes(*(int(value) for value in codes))
+    for name, value in zip(Codes._fields, codes):
+        if not 0 <= value < CODES:
+            raise ValueError(f"{name} = {value} lies outside 0 to {CODES - 1}")
+    return codes
+
+
+def as_bits(bits):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 2 or bits.size % 2:
+        raise ValueError("a bit stream must be one-dimensional with an even count of bits")
+    if not np.isin(bits, (0, 1)).all():
+        raise ValueError("bits must be 0 or 1")
+    return bits.astype(int)
+
+
+class Table:
+    """A sampled waveform, zero outside its span, or repeating when periodic."""
+
+    def __init__(self, entry, periodic=False):
+        self.volts = np.asarray(entry["volts"], dtype=float)
+        self.time = float(entry["start"]) + float(entry["step"]) * np.arange(len(self.volts))
+        self.periodic = periodic
+        if periodic and abs(len(self.volts) * float(entry["step"]) - PERIOD) > 0.01 * float(entry["step"]):
+            raise ParamsError("the crosstalk table must cover exactly one 4 GHz period")
+
+    def __call__(self, t):
+        if self.periodic:
+            return np.interp(t, self.time, self.volts, period=PERIOD)
+        return np.interp(t, self.time, self.volts, left=0.0, right=0.0)
+
+
+class Cursors(NamedTuple):
+    """Input at one amplifier's instant of period 0 from bit 2j + taps[i], and from the clock."""
+    taps: np.ndarray
+    volts: np.ndarray
+    crosstalk: float
+
+    @property
+    def main(self):
+        return int(self.taps[int(np.argmax(self.volts))])
+
+
+class LinkModel:
+
+    def __init__(self, params, noise_mv=None, seed=1, extra_bits=0):
+        self.params = validate(params)
+        if not 0 <= int(extra_bits) <= 15:
+            raise ValueError("extra_bits must lie in 0 to 15")
+        self.extra_bits = int(extra_bits)
+        self.noise_v = params["noise_v_rms"] if noise_mv is None else float(noise_mv) * 1e-3
+        self.random = noise_mv is None or float(noise_mv) != 0
+        self.rng = np.random.default_rng(seed)
+        self.data_strength = 4
+        self.clock_strength = 4
+
+        # tables
+        self.pulse = {name: Table(params["pulse"][name]) for name in AMPLIFIERS}
+        self.crosstalk_table = Table(params["crosstalk"], periodic=True)
+        self.delay = {name: {edge: np.asarray(params["delay"][name][edge]) for edge in ("rise", "fall")}
+                      for name in AMPLIFIERS}
+        self.offset_table = {name: np.asarray(params["offset"][name]) for name in AMPLIFIERS}
+        self.apertures = {}
+        for name in AMPLIFIERS:
+            offsets = np.asarray(params["aperture"][name]["offsets"], dtype=float)
+            weights = np.asarray(params["aperture"][name]["weights"], dtype=float)
+            self.apertures[name] = (offsets, weights / weights.sum())
+        self.cache = {}
+        self.slope_cache = {}
+
+        # word framing: the divider has no reset, so take the phase that puts ck2_rx near the
+        # middle of the ck2_tx cycle at mid code; the edge that presents a call keeps its index
+        self.divider_phase = 0
+        lag = self.word_edge(0, MID_CODE) - self.params["ck2_tx"]
+        if not UI <= lag % (2 * PERIOD) < 3 * UI:
+            self.divider_phase = 1
+            lag += PERIOD
+        self.rx_clock_lag_ps = float(lag % (2 * PERIOD)) * 1e12
+        self.word_offset = int(round((self.rx_clock_lag_ps * 1e-12 - lag) / (2 * PERIOD)))
+        self.reset_pipeline()
+
+    # drivers and coupling
+
+    def gain(self, strength):
+        if not 0 <= int(strength) <= 4:
+            raise ValueError(f"driver strength {strength} lies outside 0 to 4")
+        return self.params["coupling"] * self.params["strength_gain"][int(strength)]
+
+    @property
+    def clock_runs(self):
+        lobe = self.params["clock"]["lobe"] * self.gain(self.clock_strength)
+        return bool(lobe >= self.params["clock"]["threshold"])
+
+    # receive clock path
+
+    def even_line_rise(self, j, dly_e):
+        return j * PERIOD + self.params["clock"]["rise"] + self.delay["even"]["rise"][dly_e]
+
+    def even_line_fall(self, j, dly_e):
+        return j * PERIOD + UI + self.params["clock"]["fall"] + self.delay["even"]["fall"][dly_e]
+
+    def odd_line_rise(self, j, dly_o):
+        return j * PERIOD + self.params["clock"]["rise"] + self.delay["odd"]["rise"][dly_o]
+
+    def odd_line_fall(self, j, dly_o):
+        return j * PERIOD + UI + self.params["clock"]["fall"] + self.delay["odd"]["fall"][dly_o]
+
+    def clock_edge(self, name, codes):
+        """The amplifier's clock edge at its pin in period 0: ck_e rising, or ck_o rising."""
+        buffer = self.params["buffer"]
+        if name == "even":
+            return self.even_line_rise(0, codes.dly_e) + buffer["ck_e"]
+        return self.odd_line_fall(0, codes.dly_o) + buffer["ck_o"]
+
+    def capture_edge(self, j, codes):
+        return self.even_line_rise(j, codes.dly_e) + self.params["buffer"]["ck_des"]
+
+    def word_edge(self, r, dly_e):
+        """ck2_rx rising edge r: the divider toggles on the even line's falling edges."""
+        return self.even_line_fall(2 * r + self.divider_phase, dly_e) + self.params["buffer"]["ck2_rx"]
+
+    def centroid(self, name):
+        offsets, weights = self.apertures[name]
+        return float(offsets @ weights)
+
+    # channel
+
+    def bit_pulse(self, tap, t):
+        """Input at time t from bit 2j + tap of +1, with the data strength and coupling."""
+        parity = "even" if tap % 2 == 0 else "odd"
+        return self.gain(self.data_strength) * self.pulse[parity](t - (tap + self.extra_bits) * UI)
+
+    def clock_crosstalk(self, t):
+        return self.gain(self.clock_strength) * self.crosstalk_table(t)
+
+    def taps_near(self, times):
+        """Taps whose pulses reach any of the given times."""
+        starts = [table.time[0] for table in self.pulse.values()]
+        ends = [table.time[-1] for table in self.pulse.values()]
+        low = int(np.floor((np.min(times) - max(ends)) / UI)) - self.extra_bits - 1
+        high = int(np.ceil((np.max(times) - min(starts)) / UI)) - self.extra_bits + 1
+        return np.arange(low, high + 1)
+
+    # amplifier
+
+    def cursors(self, name, codes, weighted=True, shift=0.0):
+        """Aperture-weighted cursors, or those at the aperture centroid alone."""
+        edge = self.clock_edge(name, codes) + shift
+        offsets, weights = self.apertures[name]
+        if weighted:
+            times = edge + offsets
+        else:
+            times, weights = np.array([edge + self.centroid(name)]), np.array([1.0])
+        taps = self.taps_near(times)
+        volts = np.array([self.bit_pulse(tap, times) @ weights for tap in taps])
+        keep = np.abs(volts) > 1e-9
+        if not keep.any():
+            keep[:] = True
+        first, last = np.flatnonzero(keep)[[0, -1]]
+        return Cursors(taps[first:last + 1], volts[first:last + 1], float(self.clock_crosstalk(times) @ weights))
+
+    def paths(self, codes):
+        key = (codes, self.data_strength, self.clock_strength)
+        if key not in self.cache:
+            self.cache[key] = {name: self.cursors(name, codes) for name in AMPLIFIERS}
+        return self.cache[key]
+
+    def slopes(self, name, codes):
+        """Rate of change of each cursor and of the crosstalk with the sampling instant, in V/s."""
+        key = (codes, self.data_strength, self.clock_strength, name)
+        if key not in self.slope_cache:
+            path = self.paths(codes)[name]
+            early = self.cursors(name, codes, shift=-SLOPE_STEP)
+            late = self.cursors(name, codes, shift=SLOPE_STEP)
+
+            def on_taps(other):
+                return np.array([other.volts[other.taps == tap][0] if tap in other.taps else 0.0 for tap in path.taps])
+            self.slope_cache[key] = ((on_taps(late) - on_taps(early)) / (2 * SLOPE_STEP),
+                                     (late.crosstalk - early.crosstalk) / (2 * SLOPE_STEP))
+        return self.slope_cache[key]
+
+    @property
+    def supply_jitter(self):
+        return float(self.params["supply_s_per_v"] * SUPPLY_NOISE_RMS)
+
+    @property
+    def jitter(self):
+        """rms sampling-time jitter of each decision: random plus the supply noise through the clock path."""
+        return float(np.hypot(RJ_RMS, self.supply_jitter)) if self.random else 0.0
+
+    def offset(self, name, codes):
+        return self.offset_v(name, codes.trim_e if name == "even" else codes.trim_o)
+
+    def offset_v(self, name, code):
+        """The amplifier's input offset at a trim code: it decides 1 above it."""
+        if not 0 <= int(code) < CODES:
+            raise ValueError(f"trim code {code} lies outside 0 to {CODES - 1}")
+        return float(self.offset_table[name][int(code)])
+
+    def aperture(self, name="even"):
+        """The aperture for a waveform measurement: offsets_s run from the sampling instant,
+        which is the clock edge plus centroid_s, so instant plus offset is the edge's own offset."""
+        offsets, weights = self.apertures[name]
+        centroid = float(offsets @ weights)
+        return {"offsets_s": offsets - centroid, "weights": weights.copy(), "centroid_s": centroid}
+
+    # long runs, driver on and ungated
+
+    def amplifier_inputs(self, bits, codes, weighted=True, rates=False):
+        """For each amplifier: the bits it decides and its input at each, the stream repeating;
+        with rates, also the input's rate of change with the sampling instant."""
+        bits = as_bits(bits)
+        codes = as_codes(codes)
+        symbols = 2.0 * bits - 1.0
+        out = {}
+        for name in AMPLIFIERS:
+            path = self.paths(codes)[name] if weighted else self.cursors(name, codes, weighted=False)
+            decided = np.arange(path.main % 2, len(bits), 2)
+            index = (decided[:, None] - path.main + path.taps[None, :]) % len(bits)
+            out[name] = (decided, symbols[index] @ path.volts + path.crosstalk)
+            if rates:
+                slope, crosstalk_slope = self.slopes(name, codes)
+                out[name] += (symbols[index] @ slope + crosstalk_slope,)
+        return out
+
+    def run(self, bits, codes):
+        """Decisions for each bit of a repeating stream, with the amplifier's noise and the clock
+        path's jitter; -1 where neither amplifier takes the bit."""
+        codes = as_codes(codes)
+        inputs = self.amplifier_inputs(bits, codes, rates=True)
+        decisions = np.full(len(bits), -1, dtype=int)
+        for name, (decided, volts, rate) in inputs.items():
+            if self.random:
+                volts = volts + self.noise_v * self.rng.standard_normal(len(volts))
+                volts = volts + rate * self.jitter * self.rng.standard_normal(len(volts))
+            decisions[decided] = (volts - self.offset(name, codes) > 0).astype(int)
+        return decisions
+
+    def margins(self, bits, codes):
+        codes = as_codes(codes)
+        bits = as_bits(bits)
+        result = {}
+        for name, (decided, volts) in self.amplifier_inputs(bits, codes).items():
+            sign = 2 * bits[decided] - 1
+            result[name] = float(np.min(sign * (volts - self.offset(name, codes))))
+        return result
+
+    def pulse_min(self, bits, codes):
+        bits = as_bits(bits)
+        values = [np.min((2 * bits[decided] - 1) * volts)
+                  for decided, volts in self.amplifier_inputs(bits, codes, weighted=False).values()]
+        return float(min(values))
+
+    # error rate estimate
+
+    def ber_log10(self, codes):
+        codes = as_codes(codes)
+        jitter = float(np.hypot(RJ_RMS, self.supply_jitter))
+        per_amplifier = {}
+        for name in AMPLIFIERS:
+            per_amplifier[name] = self.amplifier_error_log(name, codes, jitter)
+        total = logsumexp(list(per_amplifier.values())) - np.log(2)
+        return {
+            "ber_log10": float(total / np.log(10)),
+            "ber_log10_even": float(per_amplifier["even"] / np.log(10)),
+            "ber_log10_odd": float(per_amplifier["odd"] / np.log(10)),
+            "noise_mv_rms": self.noise_v * 1e3,
+            "rj_ps_rms": RJ_RMS * 1e12,
+            "supply_jitter_ps_rms": self.supply_jitter * 1e12,
+            "supply_noise_mv_rms": SUPPLY_NOISE_RMS * 1e3,
+            "supply_ps_per_mv": self.params["supply_s_per_v"] * 1e9,
+            "jitter_ps_rms": jitter * 1e12,
+        }
+
+    def amplifier_error_log(self, name, codes, jitter):
+        """Natural log of one amplifier's error probability: Gaussian tails over every ISI pattern."""
+        path = self.paths(codes)[name]
+        slope, slope_crosstalk = self.slopes(name, codes)
+
+        # enumerate the largest taps, the rest as variance
+        main = int(np.argmax(path.volts))
+        others = [i for i in np.argsort(-np.abs(path.volts)) if i != main]
+        enumerated, folded = others[:ENUMERATED_TAPS], others[ENUMERATED_TAPS:]
+        residual = float(np.sum(path.volts[folded] ** 2) + np.sum((slope[folded] * jitter) ** 2))
+        patterns = np.array(list(itertools.product((-1.0, 1.0), repeat=len(enumerated))))
+        if not enumerated:
+            patterns = np.zeros((1, 0))
+
+        # margin and its spread for each pattern and each sent bit
+        logs = []
+        for sign in (-1.0, 1.0):
+            volts = sign * path.volts[main] + patterns @ path.volts[enumerated] + path.crosstalk
+            margin = sign * (volts - self.offset(name, codes))
+            rate = sign * slope[main] + patterns @ slope[enumerated] + slope_crosstalk
+            sigma = np.sqrt(self.noise_v ** 2 + (rate * jitter) ** 2 + residual)
+            with np.errstate(divide="ignore"):
+                logs.append(np.where(sigma > 0, log_ndtr(-margin / np.where(sigma > 0, sigma, 1.0)),
+                                     np.where(margin > 0, -np.inf, 0.0)))
+        logs = np.concatenate(logs)
+        return float(logsumexp(logs) - np.log(len(logs)))
+
+    # bit by bit, one call per ck2_tx rising edge
+
+    def reset_pipeline(self):
+        self.calls = 0
+        self.pad = 64
+        self.symbols = np.zeros(4096)
+        self.sent = 0
+        self.next_event = {"even": 0, "odd": 0, "capture": 0}
+        self.latch = {"even": 0, "odd": 0}
+        self.captured = [0, 0, 0, 0]       # ae, ao, be, bo
+        self.word = [0, 0, 0, 0]
+        self.gate_times, self.gate_levels = [-1.0], [False]
+
+    def send(self, txd, driver_on):
+        """Append one word's symbols, txd0 first; a bridge that is off sends nothing."""
+        need = self.pad + self.sent + 4 + 64
+        if need > len(self.symbols):
+            self.symbols = np.concatenate([self.symbols, np.zeros(len(self.symbols))])
+        for bit in txd:
+            if bit not in (0, 1):
+                raise ValueError(f"txd bits must be 0 or 1, not {txd}")
+            self.symbols[self.pad + self.sent] = (2.0 * bit - 1.0) if driver_on else 0.0
+            self.sent += 1
+
+    def gate_at(self, t):
+        return self.gate_levels[bisect.bisect_right(self.gate_times, t) - 1]
+
+    @staticmethod
+    def last_before(t, first_edge):
+        return first_edge + np.floor((t - first_edge) / PERIOD - 1e-9) * PERIOD
+
+    def enabled(self, kind, source_edge, codes):
+        """Whether a gated clock pulse runs: the gate is retimed on ck_in_e rising, then on
+        ck_in_e falling, and for the odd enable once more on ck_in_o rising."""
+        t = source_edge
+        if kind == "odd":
+            t = self.last_before(t, self.odd_line_rise(0, codes.dly_o))
+        t = self.last_before(t, self.even_line_fall(0, codes.dly_e))
+        t = self.last_before(t, self.even_line_rise(0, codes.dly_e))
+        return not self.gate_at(t)
+
+    def decide(self, name, j, codes, path):
+        start = self.pad + 2 * j + int(path.taps[0])
+        window = self.symbols[max(start, 0):start + len(path.taps)]
+        if start < 0:
+            window = np.concatenate([np.zeros(-start), window])
+        volts = window @ path.volts + path.crosstalk - self.offset(name, codes)
+        if self.random:
+            slope, crosstalk_slope = self.slopes(name, codes)
+            volts += self.noise_v * self.rng.standard_normal()
+            volts += (window @ slope + crosstalk_slope) * self.jitter * self.rng.standard_normal()
+        return int(volts > 0)
+
+    def nibble(self, txd, driver_on, codes, gated):
+        codes = as_codes(codes)
+        timing = self.params["timing"]
+        call = self.calls
+        self.calls += 1
+        self.send(txd, driver_on)
+        self.gate_times.append(call * 2 * PERIOD + self.params["ck2_tx"])
+        self.gate_levels.append(bool(gated))
+        if not self.clock_runs:
+            return list(self.word)
+        edge = call + self.word_offset
+        if edge < 0:
+            return list(self.word)
+        word_sample = self.word_edge(edge, codes.dly_e) - timing["setup"]
+        paths = self.paths(codes)
+        buffer = self.params["buffer"]
+
+        # decisions and captures in time order, up to the last capture the word edge sees
+        while True:
+            j = self.next_event["capture"]
+            capture = self.capture_edge(j, codes)
+            if capture + timing["clock_to_q"] > word_sample:
+                break
+            even_edge = self.clock_edge("even", codes) + self.next_event["even"] * PERIOD
+            odd_edge = self.clock_edge("odd", codes) + self.next_event["odd"] * PERIOD
+            events = [(even_edge + timing["resolve"], "even"), (odd_edge + timing["resolve"], "odd"),
+                      (capture - timing["setup"], "capture")]
+            when, kind = min(events)
+            index = self.next_event[kind]
+            self.next_event[kind] += 1
+            if kind == "capture":
+                if self.enabled("capture", capture - buffer["ck_des"], codes):
+                    ae, ao = self.captured[0], self.captured[1]
+                    self.captured = [self.latch["even"], self.latch["odd"], ae, ao]
+            else:
+                source = (even_edge - buffer["ck_e"]) if kind == "even" else (odd_edge - buffer["ck_o"])
+                if self.enabled(kind, source, codes):
+                    self.latch[kind] = self.decide(kind, index, codes, paths[kind])
+
+        # word register: rxd0 earliest
+        ae, ao, be, bo = self.captured
+        self.word = [be, bo, ae, ao]
+        return list(self.word)

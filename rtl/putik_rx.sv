@@ -1,0 +1,741 @@
+// putik receive logic
+
+module putik_rx #(
+  parameter logic [15:0] ALIGN_WORD = 16'h0B3D,
+  parameter logic [15:0] START_WORD = 16'hD2B4,
+  parameter logic [63:0] IDLE_SEQUENCE = 64'h0E1B_96E1_C3A5_5A3C,
+  // The DAC steps about 2 mV a code, so 15 codes move a threshold about 30 mV.
+  parameter int WAKE_OFFSET_CODES = 15,
+  parameter int SETTLE_WORDS = 4,
+  parameter int CHECK_WORDS = 16,
+  parameter int GATE_HOLD_WORDS = 2,
+  parameter int SNIFF_HOLDOFF_WORDS = 6,
+  parameter int TRIM_LIMIT = 1024,
+  parameter int PRBS_LIMIT = 4096,
+  parameter int SWEEP_LIMIT = 3072,
+  parameter int RETRIM_LIMIT = 6144,
+  parameter int ALIGN_LIMIT = 1024
+) (
+  input  logic        ck2_rx,
+  input  logic [3:0]  rxd,
+  output logic        rx_word_clk,
+  output logic [15:0] rx_word,
+  output logic        rx_valid,
+  output logic        gate,
+
+  output logic [5:0]  trim_e,
+  output logic [5:0]  trim_o,
+  output logic [5:0]  dly_e,
+  output logic [5:0]  dly_o,
+
+  input  logic        clk_local,
+  input  logic        rst_n,
+  output logic [7:0]  status
+);
+
+  localparam logic [2:0] CMD_MEASURE = 3'd1;
+  localparam logic [2:0] CMD_CHECK   = 3'd2;
+  localparam logic [2:0] CMD_WATCH   = 3'd3;
+  localparam logic [2:0] CMD_QUIET   = 3'd4;
+  localparam logic [2:0] CMD_ALIGN   = 3'd5;
+
+  // status bits
+  localparam int TRAINED        = 0;
+  localparam int RESTART        = 1;
+  localparam int TRIM_TIMEOUT   = 2;
+  localparam int PRBS_TIMEOUT   = 3;
+  localparam int SWEEP_TIMEOUT  = 4;
+  localparam int NO_EYE         = 5;
+  localparam int RETRIM_TIMEOUT = 6;
+  localparam int ALIGN_TIMEOUT  = 7;
+
+  // handshake between control and datapath
+  logic        request;
+  logic [2:0]  command;
+  logic        acknowledge;
+  logic [6:0]  ones_e, ones_o;
+  logic [7:0]  errors_e, errors_o;
+  logic        wake_offset;
+
+  // nibble slips from the word domain
+  logic        slip_toggle;
+  logic [1:0]  slip_count;
+
+  // 4:16 gearbox on ck2_rx
+
+  logic        ck2_rst_n, ck2_sync;
+  logic [1:0]  nibble_count;
+  logic [11:0] assemble;
+  logic [15:0] word_hold;
+  logic        slip_seen;
+  logic [1:0]  slips_left;
+  logic        word_clock;
+
+  always_ff @(posedge ck2_rx or negedge rst_n)
+    if (!rst_n) {ck2_rst_n, ck2_sync} <= 2'b00;
+    else        {ck2_rst_n, ck2_sync} <= {ck2_sync, 1'b1};
+
+  // The word register loads one ck2_rx cycle before rx_word_clk rises, so the word domain
+  // samples it with a whole ck2_rx period of setup and three of hold.
+  always_ff @(posedge ck2_rx or negedge ck2_rst_n)
+    if (!ck2_rst_n) begin
+      nibble_count <= '0;
+      assemble     <= '0;
+      word_hold    <= '0;
+      slip_seen    <= 1'b0;
+      slips_left   <= '0;
+      word_clock   <= 1'b0;
+    end else begin
+      assemble  <= {rxd, assemble[11:4]};
+      slip_seen <= slip_toggle;
+
+      if (slip_toggle != slip_seen)
+        slips_left <= slip_count;
+      else if (slips_left != 0)
+        slips_left <= slips_left - 1'b1;
+
+      if (slips_left == 0) begin
+        nibble_count <= nibble_count + 1'b1;
+        word_clock   <= nibble_count == 2'd0 || nibble_count == 2'd1;
+        if (nibble_count == 2'd3) word_hold <= {rxd, assemble};
+      end
+    end
+
+  assign rx_word_clk = word_clock;
+
+  // datapath on rx_word_clk
+
+  logic        word_rst_n, word_sync;
+  logic [15:0] previous;
+  logic [1:0]  shift;
+  logic [15:0] aligned;
+  logic [7:0]  even_bits, odd_bits;
+  logic [3:0]  even_ones, odd_ones;
+  logic [6:0]  history_e, history_o;
+  logic [6:0]  history_e_next, history_o_next;
+  logic [2:0]  zeros_e, zeros_o;
+  logic [2:0]  zeros_e_next, zeros_o_next;
+  logic [3:0]  fails_e, fails_o;
+  logic        match_found;
+  logic [3:0]  match_at;
+
+  always_ff @(posedge rx_word_clk or negedge rst_n)
+    if (!rst_n) {word_rst_n, word_sync} <= 2'b00;
+    else        {word_rst_n, word_sync} <= {word_sync, 1'b1};
+
+  // split the amplifiers
+  always_comb
+    for (int i = 0; i < 8; i++) begin
+      even_bits[i] = word_hold[2 * i];
+      odd_bits[i]  = word_hold[2 * i + 1];
+    end
+
+  function automatic logic [3:0] ones_of(input logic [7:0] bits);
+    ones_of = '0;
+    for (int i = 0; i < 8; i++) ones_of += {3'b000, bits[i]};
+  endfunction
+
+  assign even_ones = ones_of(even_bits);
+  assign odd_ones  = ones_of(odd_bits);
+
+  // Check one amplifier's bits against x^7 + x^6 + 1. A run of seven zeros counts as an error
+  // too, because PRBS7 never holds one and a quiet channel would otherwise lock the checker.
+  task automatic check_bits(input logic [7:0] bits, input logic [6:0] history_in,
+                            input logic [2:0] zeros_in, output logic [6:0] history_out,
+                            output logic [2:0] zeros_out, output logic [3:0] fails);
+    logic [6:0] history;
+    logic [2:0] zeros;
+    history = history_in;
+    zeros   = zeros_in;
+    fails   = '0;
+    for (int i = 0; i < 8; i++) begin
+      zeros = bits[i] ? 3'd0 : ((zeros == 3'd7) ? 3'd7 : zeros + 1'b1);
+      if ((bits[i] != (history[6] ^ history[5])) || zeros == 3'd7) fails += 1'b1;
+      history = {history[5:0], bits[i]};
+    end
+    history_out = history;
+    zeros_out   = zeros;
+  endtask
+
+  always_comb begin
+    check_bits(even_bits, history_e, zeros_e, history_e_next, zeros_e_next, fails_e);
+    check_bits(odd_bits, history_o, zeros_o, history_o_next, zeros_o_next, fails_o);
+  end
+
+  // shift by 0 to 3 bits into the previous word
+  always_comb begin
+    logic [31:0] stream;
+    stream  = {word_hold, previous};
+    aligned = stream[16 - shift +: 16];
+  end
+
+  // find the alignment word at any of 16 places
+  always_comb begin
+    logic [31:0] stream;
+    stream      = {word_hold, previous};
+    match_found = 1'b0;
+    match_at    = '0;
+    for (int j = 15; j >= 0; j--)
+      if (stream[j +: 16] == ALIGN_WORD) begin
+        match_found = 1'b1;
+        match_at    = j[3:0];
+      end
+  end
+
+  function automatic logic is_idle(input logic [15:0] word, input logic [1:0] index);
+    is_idle = (word == IDLE_SEQUENCE[16 * index +: 16]);
+  endfunction
+
+  typedef enum logic [3:0] {
+    W_READY, W_SETTLE, W_MEASURE, W_CHECK, W_WATCH, W_QUIET,
+    W_SEARCH, W_SLIP, W_VERIFY, W_LOCKED, W_DATA, W_SLEEP, W_WAKE
+  } word_state_t;
+
+  word_state_t word_state;
+  logic        request_meta, request_sync, request_seen;
+  logic [2:0]  active;
+  logic [5:0]  words;
+  logic [3:0]  lock_at;
+  logic [1:0]  lock_count;
+  logic [1:0]  idle_match;
+  logic [1:0]  sniff;
+
+  // take a command
+  always_ff @(posedge rx_word_clk or negedge word_rst_n)
+    if (!word_rst_n) {request_seen, request_sync, request_meta} <= 3'b000;
+    else             {request_seen, request_sync, request_meta} <= {request_sync, request_meta, request};
+
+  always_ff @(posedge rx_word_clk or negedge word_rst_n)
+    if (!word_rst_n) begin
+      word_state  <= W_READY;
+      active      <= '0;
+      words       <= '0;
+      previous    <= '0;
+      shift       <= '0;
+      history_e   <= '0;
+      history_o   <= '0;
+      zeros_e     <= '0;
+      zeros_o     <= '0;
+      ones_e      <= '0;
+      ones_o      <= '0;
+      errors_e    <= '0;
+      errors_o    <= '0;
+      acknowledge <= 1'b0;
+      slip_toggle <= 1'b0;
+      slip_count  <= '0;
+      lock_at     <= '0;
+      lock_count  <= '0;
+      idle_match  <= '0;
+      sniff       <= '0;
+      rx_word     <= '0;
+      rx_valid    <= 1'b0;
+      gate        <= 1'b0;
+      wake_offset <= 1'b0;
+    end else begin
+      previous  <= word_hold;
+      history_e <= history_e_next;
+      history_o <= history_o_next;
+      zeros_e   <= zeros_e_next;
+      zeros_o   <= zeros_o_next;
+      rx_word   <= aligned;
+      words     <= words + 1'b1;
+
+      case (word_state)
+        W_READY:
+          if (request_sync != request_seen) begin
+            active     <= command;
+            words      <= '0;
+            word_state <= W_SETTLE;
+          end
+
+        W_SETTLE:
+          if (words == SETTLE_WORDS - 1) begin
+            words    <= '0;
+            ones_e   <= '0;
+            ones_o   <= '0;
+            errors_e <= '0;
+            errors_o <= '0;
+            case (active)
+              CMD_MEASURE: word_state <= W_MEASURE;
+              CMD_CHECK:   word_state <= W_CHECK;
+              CMD_WATCH:   word_state <= W_WATCH;
+              CMD_QUIET:   word_state <= W_QUIET;
+              CMD_ALIGN: begin
+                shift      <= '0;
+                lock_count <= '0;
+                word_state <= W_SEARCH;
+              end
+              default:     word_state <= W_READY;
+            endcase
+          end
+
+        // count ones over 64 decisions of each amplifier
+        W_MEASURE: begin
+          ones_e <= ones_e + even_ones;
+          ones_o <= ones_o + odd_ones;
+          if (words == 6'd7) begin
+            acknowledge <= !acknowledge;
+            word_state  <= W_READY;
+          end
+        end
+
+        // count checker errors, saturating
+        W_CHECK: begin
+          errors_e <= (errors_e + fails_e < errors_e) ? 8'hFF : errors_e + fails_e;
+          errors_o <= (errors_o + fails_o < errors_o) ? 8'hFF : errors_o + fails_o;
+          if (words == CHECK_WORDS - 1) begin
+            acknowledge <= !acknowledge;
+            word_state  <= W_READY;
+          end
+        end
+
+        // wait for the first decision of 1
+        W_WATCH:
+          if (word_hold != 0) begin
+            acknowledge <= !acknowledge;
+            word_state  <= W_READY;
+          end
+
+        // wait for four quiet words in a row
+        W_QUIET: begin
+          if (word_hold != 0) words <= '0;
+          else if (words == 6'd3) begin
+            acknowledge <= !acknowledge;
+            word_state  <= W_READY;
+          end
+        end
+
+        // hold one place of the alignment word for three words
+        W_SEARCH: begin
+          if (!match_found) lock_count <= '0;
+          else if (lock_count == 0 || match_at != lock_at) begin
+            lock_at    <= match_at;
+            lock_count <= 2'd1;
+          end else if (lock_count == 2'd2) begin
+            slip_count  <= 2'((5'(match_at) + 5'd3) >> 2);
+            shift       <= 2'(4'd4 - match_at);
+            slip_toggle <= !slip_toggle;
+            words       <= '0;
+            word_state  <= W_SLIP;
+          end else
+            lock_count <= lock_count + 1'b1;
+        end
+
+        // wait out the slips, then check the aligned word twice
+        W_SLIP:
+          if (words == 6'd2) begin
+            words      <= '0;
+            word_state <= W_VERIFY;
+          end
+
+        W_VERIFY:
+          if (aligned != ALIGN_WORD) begin
+            lock_count <= '0;
+            shift      <= '0;
+            word_state <= W_SEARCH;
+          end else if (words == 6'd1)
+            word_state <= W_LOCKED;
+
+        // the first word that is not the alignment word is data
+        W_LOCKED:
+          if (aligned != ALIGN_WORD) begin
+            rx_valid    <= 1'b1;
+            idle_match  <= is_idle(aligned, 2'd0) ? 2'd1 : 2'd0;
+            acknowledge <= !acknowledge;
+            word_state  <= W_DATA;
+          end
+
+        // drop valid on the fourth idle word in a row
+        W_DATA: begin
+          rx_valid <= 1'b1;
+          if (is_idle(aligned, idle_match)) begin
+            idle_match <= idle_match + 1'b1;
+            if (idle_match == 2'd3) begin
+              rx_valid    <= 1'b0;
+              gate        <= 1'b1;
+              wake_offset <= 1'b1;
+              sniff       <= '0;
+              words       <= '0;
+              word_state  <= W_SLEEP;
+            end
+          end else
+            idle_match <= is_idle(aligned, 2'd0) ? 2'd1 : 2'd0;
+        end
+
+        // Open the clocks for two words in every four. The word boundary can fall anywhere in
+        // the ungated span, and two words hold one whole aligned word wherever it falls.
+        W_SLEEP: begin
+          rx_valid <= 1'b0;
+          sniff    <= sniff + 1'b1;
+          if (words == 6'h3F) words <= words;
+          gate <= (words < GATE_HOLD_WORDS) || !(sniff == 2'd3 || sniff == 2'd0);
+
+          // Judge words only once the wake offset and a fresh sniff have reached them, because a
+          // word sampled before the offset lands can read a quiet channel as ones.
+          if (words >= SNIFF_HOLDOFF_WORDS && aligned == 16'hFFFF) begin
+            gate        <= 1'b0;
+            wake_offset <= 1'b0;
+            word_state  <= W_WAKE;
+          end
+        end
+
+        // the first word after the ones must be the start word
+        W_WAKE: begin
+          rx_valid <= 1'b0;
+          if (aligned != 16'hFFFF) begin
+            idle_match <= '0;
+            if (aligned == START_WORD) word_state <= W_DATA;
+            else begin
+              gate        <= 1'b1;
+              wake_offset <= 1'b1;
+              sniff       <= '0;
+              words       <= '0;
+              word_state  <= W_SLEEP;
+            end
+          end
+        end
+
+        default: word_state <= W_READY;
+      endcase
+    end
+
+  // control on clk_local
+
+  logic        local_rst_n, local_sync;
+  logic        ack_meta, ack_sync, ack_seen;
+  logic        offset_meta, offset_sync;
+  logic        done;
+
+  always_ff @(posedge clk_local or negedge rst_n)
+    if (!rst_n) {local_rst_n, local_sync} <= 2'b00;
+    else        {local_rst_n, local_sync} <= {local_sync, 1'b1};
+
+  always_ff @(posedge clk_local or negedge local_rst_n)
+    if (!local_rst_n) {ack_seen, ack_sync, ack_meta, offset_sync, offset_meta} <= '0;
+    else begin
+      {ack_seen, ack_sync, ack_meta} <= {ack_sync, ack_meta, acknowledge};
+      {offset_sync, offset_meta}     <= {offset_meta, wake_offset};
+    end
+
+  assign done = ack_sync != ack_seen;
+
+  function automatic logic [5:0] toward_zero(input logic [5:0] code);
+    logic signed [6:0] value;
+    value = code[5] ? -$signed({2'b00, code[4:0]}) : $signed({2'b00, code[4:0]});
+    value = value - $signed(7'(WAKE_OFFSET_CODES));
+    if (value < -7'sd31) value = -7'sd31;
+    toward_zero = (value < 0) ? {1'b1, 5'(-value)} : {1'b0, 5'(value)};
+  endfunction
+
+  typedef enum logic [4:0] {
+    C_START, C_HIGH, C_LOW, C_SAR, C_WAIT_PRBS, C_SWEEP, C_SEARCH,
+    C_QUIET, C_RETRIM, C_ALIGN, C_TRAINED, C_HALT
+  } control_state_t;
+
+  control_state_t control_state;
+  logic [12:0] timer;
+  logic [12:0] limit;
+  logic [5:0]  held_e, held_o;
+  logic [5:0]  trial_e, trial_o;
+  logic [2:0]  sar_bit;
+  logic        second_trim;
+  logic [2:0]  step_wait;
+  logic [63:0] bad_e, bad_o;
+  logic [6:0]  code;
+  logic [7:0]  flags;
+
+  // search state
+  logic        search_odd, search_choose;
+  logic        in_run, run_bounded;
+  logic [5:0]  run_start;
+  logic [6:0]  longest;
+  logic [5:0]  best_centre, best_score, even_centre;
+  logic        best_found;
+  logic [5:0]  centre;
+  logic [5:0]  score;
+  logic [6:0]  run_length;
+  logic        failing;
+  logic [5:0]  next_e, next_o, probe;
+
+  assign status = flags;
+
+  // step time-outs
+  always_comb
+    case (control_state)
+      C_START, C_HIGH, C_LOW: limit = 13'(TRIM_LIMIT);
+      C_SAR:                  limit = second_trim ? 13'(RETRIM_LIMIT) : 13'(TRIM_LIMIT);
+      C_WAIT_PRBS:            limit = 13'(PRBS_LIMIT);
+      C_SWEEP, C_SEARCH:      limit = 13'(SWEEP_LIMIT);
+      C_QUIET, C_RETRIM:      limit = 13'(RETRIM_LIMIT);
+      C_ALIGN:                limit = 13'(ALIGN_LIMIT);
+      default:                limit = '1;
+    endcase
+
+  // next SAR trial
+  always_comb begin
+    next_e = trial_e;
+    next_o = trial_o;
+    if (sar_bit == 3'd5) begin
+      next_e[5] = ones_e > 7'd32;
+      next_o[5] = ones_o > 7'd32;
+    end else begin
+      if ((ones_e > 7'd32) != trial_e[5]) next_e[sar_bit] = 1'b0;
+      if ((ones_o > 7'd32) != trial_o[5]) next_o[sar_bit] = 1'b0;
+    end
+    probe = (sar_bit == 3'd0) ? 6'd0 : 6'd1 << (sar_bit - 1'b1);
+  end
+
+  // run of error-free codes ending here
+  always_comb begin
+    failing    = (code == 7'd64) || (search_odd ? bad_o[code[5:0]] : bad_e[code[5:0]]);
+    run_length = code - {1'b0, run_start};
+    centre     = 6'((code - 7'd1 + {1'b0, run_start}) >> 1);
+    if (search_odd)
+      score = (centre > even_centre) ? centre - even_centre : even_centre - centre;
+    else
+      score = (centre < 6'd63 - centre) ? centre : 6'd63 - centre;
+  end
+
+  always_ff @(posedge clk_local or negedge local_rst_n)
+    if (!local_rst_n) begin
+      control_state <= C_START;
+      timer         <= '0;
+      request       <= 1'b0;
+      command       <= '0;
+      trim_e        <= 6'd31;
+      trim_o        <= 6'd31;
+      dly_e         <= 6'd32;
+      dly_o         <= 6'd32;
+      held_e        <= '0;
+      held_o        <= '0;
+      trial_e       <= '0;
+      trial_o       <= '0;
+      sar_bit       <= '0;
+      second_trim   <= 1'b0;
+      step_wait     <= '0;
+      bad_e         <= '0;
+      bad_o         <= '0;
+      code          <= '0;
+      flags         <= '0;
+      search_odd    <= 1'b0;
+      search_choose <= 1'b0;
+      in_run        <= 1'b0;
+      run_bounded   <= 1'b0;
+      run_start     <= '0;
+      longest       <= '0;
+      best_centre   <= '0;
+      best_score    <= '0;
+      even_centre   <= '0;
+      best_found    <= 1'b0;
+    end else begin
+      timer <= timer + 1'b1;
+      if (timer == limit && control_state != C_TRAINED && control_state != C_HALT) begin
+        case (control_state)
+          C_START, C_HIGH, C_LOW: flags[TRIM_TIMEOUT] <= 1'b1;
+          C_SAR:       flags[second_trim ? RETRIM_TIMEOUT : TRIM_TIMEOUT] <= 1'b1;
+          C_WAIT_PRBS: flags[PRBS_TIMEOUT] <= 1'b1;
+          C_SWEEP, C_SEARCH: flags[SWEEP_TIMEOUT] <= 1'b1;
+          C_QUIET, C_RETRIM: flags[RETRIM_TIMEOUT] <= 1'b1;
+          C_ALIGN:     flags[ALIGN_TIMEOUT] <= 1'b1;
+          default: ;
+        endcase
+        control_state <= C_HALT;
+      end else
+      case (control_state)
+        // check that the extreme trims read all ones and all zeros
+        C_START: begin
+          trim_e  <= 6'd31;
+          trim_o  <= 6'd31;
+          command <= CMD_MEASURE;
+          request <= !request;
+          control_state <= C_HIGH;
+        end
+
+        C_HIGH:
+          if (done) begin
+            if (ones_e != 7'd64 || ones_o != 7'd64) begin
+              flags[RESTART] <= 1'b1;
+              control_state  <= C_HALT;
+            end else begin
+              trim_e  <= 6'd63;
+              trim_o  <= 6'd63;
+              request <= !request;
+              control_state <= C_LOW;
+            end
+          end
+
+        C_LOW:
+          if (done) begin
+            if (ones_e != 7'd0 || ones_o != 7'd0) begin
+              flags[RESTART] <= 1'b1;
+              control_state  <= C_HALT;
+            end else begin
+              trial_e <= '0;
+              trial_o <= '0;
+              trim_e  <= '0;
+              trim_o  <= '0;
+              sar_bit <= 3'd5;
+              request <= !request;
+              timer   <= '0;
+              control_state <= C_SAR;
+            end
+          end
+
+        // sign from the zero code, then keep each magnitude bit while the decision holds the sign
+        C_SAR:
+          if (done) begin
+            if (sar_bit == 3'd0) begin
+              held_e <= next_e;
+              held_o <= next_o;
+              trim_e <= toward_zero(next_e);
+              trim_o <= toward_zero(next_o);
+              timer  <= '0;
+              if (second_trim) begin
+                trim_e  <= next_e;
+                trim_o  <= next_o;
+                command <= CMD_ALIGN;
+                request <= !request;
+                control_state <= C_ALIGN;
+              end else begin
+                dly_e     <= '0;
+                dly_o     <= '0;
+                step_wait <= '0;
+                command   <= CMD_WATCH;
+                request   <= !request;
+                control_state <= C_WAIT_PRBS;
+              end
+            end else begin
+              trial_e <= next_e | probe;
+              trial_o <= next_o | probe;
+              trim_e  <= next_e | probe;
+              trim_o  <= next_o | probe;
+              sar_bit <= sar_bit - 1'b1;
+              request <= !request;
+            end
+          end
+
+        // step both lines across the whole range every eight words until a one is seen
+        C_WAIT_PRBS:
+          if (done) begin
+            trim_e  <= held_e;
+            trim_o  <= held_o;
+            dly_e   <= '0;
+            dly_o   <= '0;
+            code    <= '0;
+            command <= CMD_CHECK;
+            request <= !request;
+            timer   <= '0;
+            control_state <= C_SWEEP;
+          end else begin
+            step_wait <= step_wait + 1'b1;
+            if (step_wait == 3'd7) begin
+              dly_e <= dly_e + 6'd4;
+              dly_o <= dly_o + 6'd4;
+            end
+          end
+
+        // run both checkers at every code of both lines
+        C_SWEEP:
+          if (done) begin
+            bad_e[code[5:0]] <= errors_e != 0;
+            bad_o[code[5:0]] <= errors_o != 0;
+            if (code == 7'd63) begin
+              code          <= '0;
+              search_odd    <= 1'b0;
+              search_choose <= 1'b0;
+              in_run        <= 1'b0;
+              longest       <= '0;
+              best_found    <= 1'b0;
+              control_state <= C_SEARCH;
+            end else begin
+              code    <= code + 1'b1;
+              dly_e   <= code[5:0] + 1'b1;
+              dly_o   <= code[5:0] + 1'b1;
+              request <= !request;
+            end
+          end
+
+        // Walk the codes twice for each amplifier, first for the longest run with a failing code
+        // at each end, then for the run to keep among those at least three quarters as long.
+        C_SEARCH: begin
+          if (!failing) begin
+            if (!in_run) begin
+              in_run      <= 1'b1;
+              run_start   <= code[5:0];
+              run_bounded <= code != 0;
+            end
+          end else if (in_run) begin
+            in_run <= 1'b0;
+            if (run_bounded && code != 7'd64) begin
+              if (!search_choose) begin
+                if (run_length > longest) longest <= run_length;
+              end else if ({run_length, 2'b00} >= longest * 3) begin
+                if (!best_found || (search_odd ? score < best_score : score > best_score)) begin
+                  best_found  <= 1'b1;
+                  best_score  <= score;
+                  best_centre <= centre;
+                end
+              end
+            end
+          end
+
+          if (code != 7'd64) code <= code + 1'b1;
+          else begin
+            code   <= '0;
+            in_run <= 1'b0;
+            if (!search_choose) begin
+              if (longest == 0) begin
+                flags[NO_EYE] <= 1'b1;
+                control_state <= C_HALT;
+              end
+              search_choose <= 1'b1;
+              best_found    <= 1'b0;
+            end else if (!search_odd) begin
+              even_centre   <= best_centre;
+              dly_e         <= best_centre;
+              search_odd    <= 1'b1;
+              search_choose <= 1'b0;
+              longest       <= '0;
+            end else begin
+              dly_o   <= best_centre;
+              trim_e  <= toward_zero(held_e);
+              trim_o  <= toward_zero(held_o);
+              command <= CMD_QUIET;
+              request <= !request;
+              timer   <= '0;
+              control_state <= C_QUIET;
+            end
+          end
+        end
+
+        // trim again at the chosen codes once the second quiet window starts
+        C_QUIET:
+          if (done) begin
+            second_trim <= 1'b1;
+            trial_e <= '0;
+            trial_o <= '0;
+            trim_e  <= '0;
+            trim_o  <= '0;
+            sar_bit <= 3'd5;
+            command <= CMD_MEASURE;
+            request <= !request;
+            control_state <= C_SAR;
+          end
+
+        C_ALIGN:
+          if (done) begin
+            flags[TRAINED] <= 1'b1;
+            control_state  <= C_TRAINED;
+          end
+
+        // move the held codes towards 0 while the link idles
+        C_TRAINED: begin
+          trim_e <= offset_sync ? toward_zero(held_e) : held_e;
+          trim_o <= offset_sync ? toward_zero(held_o) : held_o;
+        end
+
+        default: ;
+      endcase
+    end
+
+endmodule

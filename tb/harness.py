@@ -1,0 +1,237 @@
+"""putik link harness"""
+
+import csv
+import random
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.link import LinkModel  # noqa: E402
+
+WORD_PS = 2000
+CK2_PS = 500
+# clk_local runs 0.05 % slow against the word clocks, so its phase walks through theirs
+LOCAL_PS = 2001
+IDLE_WORDS = (0x5A3C, 0xC3A5, 0x96E1, 0x0E1B)
+START_WORD = 0xD2B4
+FLAGS = ("trained", "restart", "trim_timeout", "prbs_timeout", "sweep_timeout", "no_eye",
+         "retrim_timeout", "align_timeout")
+COMMANDS = {1: "measure", 2: "check", 3: "watch", 4: "quiet", 5: "align"}
+# word clocks from release to trained or flagged, with room for a receiver released 600 late
+BRING_UP_WORDS = 9000
+
+
+def flags_of(status):
+    return {name: bool(status >> bit & 1) for bit, name in enumerate(FLAGS)}
+
+
+def log(message):
+    print(f"# logic: {message}", flush=True)
+
+
+class Link:
+    """putik_tx and putik_rx joined through the link model, one nibble a ck2_tx edge."""
+
+    def __init__(self, dut, params, noise_mv=None, seed=1, extra_bits=0):
+        self.dut = dut
+        self.model = LinkModel(params, noise_mv=noise_mv, seed=seed, extra_bits=extra_bits)
+        self.random = random.Random(seed)
+        self.strengths = (None, None)
+        self.zero_channel = False
+        self.trace = []
+        self.sent = []
+        self.expected = []
+        self.received = []
+        self.mismatches = 0
+        self.stale_idle = 0
+        self.source_on = False
+        self.wake_times = []
+        self.first_valid_after = {}
+        self.verbose = False
+
+    # clocks, resets and the model
+
+    async def start(self, divider_start=0, rx_release_words=0, local_phase_ps=0):
+        dut = self.dut
+        dut.rst_tx_n.value = 0
+        dut.rst_rx_n.value = 0
+        dut.divider_start.value = divider_start
+        dut.rx_lag_ps.value = float(self.model.rx_clock_lag_ps)
+        dut.rx_clock_run.value = int(self.model.clock_runs)
+        cocotb.start_soon(Clock(dut.ck2_tx, CK2_PS, unit="ps", impl="gpi").start())
+        await Timer(local_phase_ps + 1, unit="ps")
+        cocotb.start_soon(Clock(dut.clk_local, LOCAL_PS, unit="ps", impl="gpi").start())
+        cocotb.start_soon(self.drive())
+        cocotb.start_soon(self.watch_handshake())
+        await Timer(20, unit="ns")
+
+        # release the dies in the order asked
+        first, second = (dut.rst_tx_n, dut.rst_rx_n) if rx_release_words >= 0 else (dut.rst_rx_n, dut.rst_tx_n)
+        await FallingEdge(dut.ck2_tx)
+        first.value = 1
+        if rx_release_words:
+            await Timer(abs(rx_release_words) * WORD_PS, unit="ps")
+        second.value = 1
+        self.released_ps = cocotb.utils.get_sim_time("ps")
+
+    async def drive(self):
+        dut, model = self.dut, self.model
+        while True:
+            await FallingEdge(dut.ck2_tx)
+            state = int(dut.link_state.value)
+            txd = [state >> i & 1 for i in range(4)]
+            codes = (state >> 4 & 63, state >> 10 & 63, state >> 16 & 63, state >> 22 & 63)
+            data_seg, clock_seg = state >> 28 & 15, state >> 32 & 15
+            data_on, clock_on, gated = state >> 36 & 1, state >> 37 & 1, state >> 38 & 1
+
+            # map the segment enables onto the model's strengths
+            strengths = (bin(data_seg).count("1"), bin(clock_seg).count("1") if clock_on else 0)
+            if strengths != self.strengths:
+                self.strengths = strengths
+                model.data_strength, model.clock_strength = strengths
+                dut.rx_clock_run.value = int(model.clock_runs)
+
+            rxd = model.nibble(txd, bool(data_on), codes, bool(gated))
+            if self.zero_channel:
+                rxd = [0, 0, 0, 0]
+            dut.rxd_early.value = rxd[0] | rxd[1] << 1 | rxd[2] << 2 | rxd[3] << 3
+
+    async def watch_handshake(self):
+        """Record each calibration step as the datapath answers it."""
+        rx = self.dut.rx
+        while True:
+            await rx.acknowledge.value_change
+            await ReadOnly()
+            row = {
+                "time_ns": round(cocotb.utils.get_sim_time("ps") / 1000, 1),
+                "step": COMMANDS.get(int(rx.active.value), "?"),
+                "trim_e": int(rx.trim_e.value), "trim_o": int(rx.trim_o.value),
+                "dly_e": int(rx.dly_e.value), "dly_o": int(rx.dly_o.value),
+                "ones_e": int(rx.ones_e.value), "ones_o": int(rx.ones_o.value),
+                "errors_e": int(rx.errors_e.value), "errors_o": int(rx.errors_o.value),
+                "held_e": int(rx.held_e.value), "held_o": int(rx.held_o.value),
+            }
+            self.trace.append(row)
+
+    def write_trace(self, path):
+        fields = ["time_ns", "step", "trim_e", "trim_o", "dly_e", "dly_o", "ones_e", "ones_o",
+                  "errors_e", "errors_o", "held_e", "held_o"]
+        with open(path, "w", newline="") as handle:
+            writer = csv.DictWriter(handle, fieldnames=fields)
+            writer.writeheader()
+            writer.writerows(self.trace)
+
+    # bring-up
+
+    def status(self):
+        return int(self.dut.status.value)
+
+    def codes(self):
+        dut = self.dut
+        return {name: int(getattr(dut, name).value) for name in ("trim_e", "trim_o", "dly_e", "dly_o")}
+
+    async def bring_up(self, words=BRING_UP_WORDS):
+        """Wait until the receiver is trained or flags, and return its status."""
+        for _ in range(words // 64):
+            await Timer(64 * WORD_PS, unit="ps")
+            status = self.status()
+            if status:
+                return status
+        return self.status()
+
+    # user words and the scoreboard
+
+    async def source(self, words=None):
+        """Offer a new random word at every tx_word_clk edge that takes one."""
+        dut = self.dut
+        self.source_on = True
+        await RisingEdge(dut.tx_ready)
+        while True:
+            await FallingEdge(dut.tx.tx_word_clk)
+            if self.source_on and int(dut.tx_ready.value):
+                word = self.next_word()
+                dut.tx_data.value = word
+                taken = cocotb.utils.get_sim_time("ps") + WORD_PS // 2
+                self.sent.append((word, taken))
+                self.expected.append((word, taken))
+
+    def next_word(self):
+        if getattr(self, "planned", None):
+            return self.planned.pop(0)
+        return self.random.getrandbits(16)
+
+    async def sink(self):
+        """Check every valid receive word in order against the words sent."""
+        dut = self.dut
+        idle_run = 0
+        await RisingEdge(dut.rx_valid)
+        while True:
+            await ReadOnly()
+            idle_run = self.check_word(idle_run)
+            await RisingEdge(dut.rx_word_clk)
+
+    def check_word(self, idle_run):
+        """Score one receive word and return the count of idle words seen in a row."""
+        dut = self.dut
+        now = cocotb.utils.get_sim_time("ps")
+        if self.verbose:
+            log(f"{now / 1000:.1f} ns: rx {int(dut.rx_word.value):04x} valid {int(dut.rx_valid.value)} "
+                f"gate {int(dut.gate.value)} state {int(dut.rx.word_state.value)} "
+                f"trims {int(dut.trim_e.value)}/{int(dut.trim_o.value)} tx state {int(dut.tx.state.value)}")
+        if not int(dut.rx_valid.value):
+            return idle_run
+        word = int(dut.rx_word.value)
+
+        # the next word sent
+        if self.expected and word == self.expected[0][0]:
+            _, taken = self.expected.pop(0)
+            self.received.append((word, taken, now))
+            for index, exit_ps in enumerate(self.wake_times):
+                if index not in self.first_valid_after and now > exit_ps:
+                    self.first_valid_after[index] = now
+            return 0
+
+        # the first three words of the idle sequence leave valid before the fourth is seen
+        if idle_run < 3 and word == IDLE_WORDS[idle_run]:
+            self.stale_idle += 1
+            return idle_run + 1
+
+        self.mismatches += 1
+        if self.mismatches <= 5:
+            expected = " ".join(f"{w:04x}" for w, _ in self.expected[:4]) or "nothing"
+            log(f"mismatch at {now / 1000:.1f} ns: received {word:04x}, expected {expected}")
+        return 0
+
+    def latencies(self):
+        return [(seen - taken) / WORD_PS for _, taken, seen in self.received]
+
+    async def idle(self, words):
+        """Hold tx_idle for the given count of quiet word clocks, then record the exit."""
+        dut = self.dut
+        await self.request_idle()
+        while int(dut.tx.state.value) != 6:
+            await FallingEdge(dut.tx.tx_word_clk)
+        for _ in range(words - 1):
+            await FallingEdge(dut.tx.tx_word_clk)
+        dut.tx_idle.value = 0
+
+        # the first wake word is taken one edge after the schedule leaves idle
+        await RisingEdge(dut.tx.tx_word_clk)
+        await RisingEdge(dut.tx.tx_word_clk)
+        self.wake_times.append(cocotb.utils.get_sim_time("ps"))
+
+    async def request_idle(self):
+        """Raise tx_idle just after a word edge, so the source sees tx_ready fall before it offers."""
+        await RisingEdge(self.dut.tx.tx_word_clk)
+        self.dut.tx_idle.value = 1
+
+    def exit_words(self):
+        return [(self.first_valid_after[i] - t) / WORD_PS if i in self.first_valid_after else None
+                for i, t in enumerate(self.wake_times)]

@@ -1,0 +1,54 @@
+"""putik link simulation runs"""
+
+import json
+import os
+import resource
+import sys
+from pathlib import Path
+
+from cocotb_tools.runner import get_runner
+
+ROOT = Path(__file__).resolve().parent.parent
+# the runner hands sys.path to the simulator's Python, which must find the case module
+for path in (ROOT, ROOT / "tb"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
+
+SOURCES = [ROOT / "rtl" / "putik_tx.sv", ROOT / "rtl" / "putik_rx.sv", ROOT / "tb" / "tb_top.sv"]
+
+
+class SimulationError(RuntimeError):
+    """A link simulation that did not run to its end."""
+
+
+def child_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def build(folder):
+    """Compile the testbench top into folder/sim_build."""
+    runner = get_runner("icarus")
+    folder = Path(folder).resolve()
+    runner.build(sources=SOURCES, hdl_toplevel="tb_top", build_dir=folder / "sim_build",
+                 build_args=["-g2012"], always=False, log_file=folder / "build.log")
+    return folder / "sim_build"
+
+
+def run_case(spec, folder, build_dir):
+    """Run one case in its own folder and return the result the case wrote."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    spec = dict(spec, out=str(folder / "result.json"))
+    spec.setdefault("trace", str(folder / "trace.csv"))
+    out = Path(spec["out"])
+    if out.exists():
+        out.unlink()
+    environment = {"PUTIK_CASE": json.dumps(spec), "PYTHONPATH": os.pathsep.join(
+        [str(ROOT), str(ROOT / "tb"), os.environ.get("PYTHONPATH", "")])}
+    runner = get_runner("icarus")
+    runner.test(test_module="test_link", hdl_toplevel="tb_top", hdl_toplevel_lang="verilog", build_dir=build_dir, test_dir=folder,
+                extra_env=environment, log_file=folder / "sim.log")
+    if not out.exists():
+        raise SimulationError(f"case {spec['name']} wrote no result (see {folder / 'sim.log'})")
+    return json.loads(out.read_text())

@@ -1,0 +1,60 @@
+// putik link testbench top
+`timescale 1ps/1fs
+
+module tb_top;
+
+  logic        ck2_tx;
+  logic        clk_local;
+  logic        rst_tx_n;
+  logic        rst_rx_n;
+  logic [1:0]  divider_start = 2'd0;
+  real         rx_lag_ps = 0.0;
+  logic        rx_clock_run = 1'b0;
+  logic [3:0]  rxd_early = 4'd0;
+  logic [3:0]  rxd = 4'd0;
+
+  logic [15:0] tx_data = 16'd0;
+  logic        tx_idle = 1'b0;
+  logic        reg_write = 1'b0;
+  logic [1:0]  reg_address = 2'd0;
+  logic [2:0]  reg_data = 3'd0;
+
+  logic [1:0]  divider;
+  logic        ck2_rx_delayed = 1'b0;
+
+  wire         tx_word_clk = divider[1];
+  wire         ck2_rx = ck2_rx_delayed & rx_clock_run;
+  wire         tx_ready;
+  wire  [3:0]  txd;
+  wire         data_en, clock_en;
+  wire  [3:0]  data_seg, clock_seg;
+  wire         rx_word_clk;
+  wire  [15:0] rx_word;
+  wire         rx_valid, gate;
+  wire  [5:0]  trim_e, trim_o, dly_e, dly_o;
+  wire  [7:0]  status;
+
+  // everything the link model reads at one ck2_tx edge
+  wire  [38:0] link_state = {gate, clock_en, data_en, clock_seg, data_seg, dly_o, dly_e, trim_o, trim_e, txd};
+
+  // divide ck2_tx as the serialiser does from its reset
+  always @(posedge ck2_tx or negedge rst_tx_n)
+    if (!rst_tx_n) divider <= divider_start;
+    else           divider <= divider + 1'b1;
+
+  // The forwarded clock and the deserialiser's nibbles follow ck2_tx by the model's lag, and
+  // each nibble is driven half a ck2_rx period after the edge that presents it.
+  always @(ck2_tx) ck2_rx_delayed <= #(rx_lag_ps) ck2_tx;
+  always @(rxd_early) rxd <= #(rx_lag_ps + 500.0) rxd_early;
+
+  putik_tx tx (
+    .tx_word_clk, .ck2_tx, .rst_n(rst_tx_n), .tx_data, .tx_idle, .tx_ready,
+    .reg_write, .reg_address, .reg_data, .txd, .data_en, .data_seg, .clock_seg, .clock_en
+  );
+
+  putik_rx rx (
+    .ck2_rx, .rxd, .rx_word_clk, .rx_word, .rx_valid, .gate,
+    .trim_e, .trim_o, .dly_e, .dly_o, .clk_local, .rst_n(rst_rx_n), .status
+  );
+
+endmodule

@@ -1,0 +1,139 @@
+"""Tests of the logic bench's pieces"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import logic  # noqa: E402
+from model import params as model_params  # noqa: E402
+from tb.eyes import PRBS7, centre_near, choice_from_trace, choose, runs_of  # noqa: E402
+
+
+def sar(offsets, volts=0.0):
+    """The receiver's SAR on a table of thresholds: sign from code 0, then each magnitude bit."""
+    sign = int(volts > offsets[0])
+    code = sign << 5
+    for bit in range(4, -1, -1):
+        trial = code | 1 << bit
+        if int(volts > offsets[trial]) == sign:
+            code = trial
+    return code
+
+
+def test_prbs7_and_its_decimation():
+    bits = PRBS7 * 4
+    assert len(PRBS7) == 127 and sum(PRBS7) == 64
+    assert "0" * 7 not in "".join(map(str, bits)) and "0" * 6 in "".join(map(str, bits))
+    for parity in (0, 1):
+        half = bits[parity::2]
+        assert all(half[n] == half[n - 6] ^ half[n - 7] for n in range(7, len(half)))
+
+
+def test_runs_bounded_only_inside_the_line():
+    good = [True, True, False, True, True, True, False, False, True]
+    assert runs_of(good) == [(0, 1, False), (3, 5, True), (8, 8, False)]
+    assert runs_of([False] * 4) == []
+
+
+def flags(good_runs):
+    """Failing-code flags that pass only inside the given (first, last) runs."""
+    return [not any(first <= code <= last for first, last in good_runs) for code in range(64)]
+
+
+def test_choice_takes_centre_and_the_run_further_from_the_ends():
+    # a run touching code 0 never qualifies, and equal runs go to the one further from the ends
+    assert choose({"even": flags([(0, 20), (30, 40)]), "odd": flags([(31, 41)])}) == (35, 36)
+    assert choose({"even": flags([(4, 14), (42, 52)]), "odd": flags([(5, 15), (43, 53)])}) == (47, 48)
+    assert choose({"even": flags([(42, 52), (4, 14)]), "odd": flags([(43, 53), (5, 15)])}) == (47, 48)
+
+    # a run under three quarters of the longest is dropped even when further from the ends
+    assert choose({"even": flags([(2, 17), (25, 34)]), "odd": flags([(3, 18)])}) == (9, 10)
+
+    # the odd run nearest the even code, in both orders
+    assert choose({"even": flags([(25, 35)]), "odd": flags([(5, 15), (28, 38)])}) == (30, 33)
+    assert choose({"even": flags([(25, 35)]), "odd": flags([(28, 38), (50, 60)])}) == (30, 33)
+    assert choose({"even": flags([(0, 63)]), "odd": flags([(20, 30)])}) is None
+
+
+def test_centre_of_the_run_nearest_a_code():
+    bad = flags([(5, 12), (20, 27), (50, 60)])
+    assert centre_near(bad, 25) == 23.5
+    assert centre_near(bad, 15) == 8.5
+    assert centre_near(bad, 40) == 55.0
+    assert centre_near(flags([(0, 10)]), 5) is None
+
+
+def test_choice_from_a_trace_needs_every_code():
+    rows = [{"step": "check", "dly_e": code, "errors_e": int(not 20 <= code <= 30),
+             "errors_o": int(not 22 <= code <= 34)} for code in range(64)]
+    assert choice_from_trace(rows) == (25, 28)
+    with pytest.raises(ValueError):
+        choice_from_trace(rows[:-1])
+
+
+def test_residual_variants_land_one_millivolt_from_zero():
+    residual = 10 * logic.DAC_STEP_V + logic.RESIDUAL_V
+    offsets = logic.offsets_with(residual, -residual)
+    even, odd = (np.asarray(offsets[name]) for name in ("even", "odd"))
+    assert even[sar(even)] == pytest.approx(1e-3, abs=1e-9)
+    assert odd[sar(odd)] == pytest.approx(-1e-3, abs=1e-9)
+    assert sar(even) >> 5 == 0 and sar(odd) >> 5 == 1
+
+
+def test_eye_moves_to_the_code_asked():
+    params = model_params.synthetic()
+    for code in (12, 45):
+        moved = model_params.merged(params, logic.eye_moved_to(params, code))
+        _, margins = logic.eye_centre(moved)
+        _, before = logic.eye_centre(params)
+
+        # an eye centre sits on the code asked, where none sat before
+        assert margins[code] >= 0.95 * max(margins)
+        assert before[code] < 0.9 * max(before)
+
+
+def reset_sources(tmp_path, drop_reset):
+    rx = (ROOT / "rtl" / "putik_rx.sv").read_text()
+    if drop_reset:
+        line = "      rx_valid    <= 1'b0;\n      gate        <= 1'b0;\n"
+        assert line in rx
+        rx = rx.replace(line, "      gate        <= 1'b0;\n", 1)
+    path = tmp_path / "putik_rx.sv"
+    path.write_text(rx)
+    return [ROOT / "rtl" / "putik_tx.sv", path, ROOT / "tb" / "reset_test.sv"]
+
+
+def test_reset_test_counts_unknown_outputs(tmp_path):
+    assert logic.reset_test(tmp_path, reset_sources(tmp_path, drop_reset=False)) == 0
+    assert logic.reset_test(tmp_path, reset_sources(tmp_path, drop_reset=True)) == 1
+
+
+def test_reset_test_without_a_count_fails(tmp_path, monkeypatch):
+    real = subprocess.run
+
+    def garbled(command, **kwargs):
+        if command[0] == "vvp":
+            return subprocess.CompletedProcess(command, 0, stdout="reset_unknown_outputs = \n", stderr="")
+        return real(command, **kwargs)
+
+    monkeypatch.setattr(logic.subprocess, "run", garbled)
+    with pytest.raises(RuntimeError):
+        logic.reset_test(tmp_path)
+
+
+def test_weak_coupling_times_out_and_flags(tmp_path):
+    from tb.run import build, run_case
+    params = model_params.synthetic()
+    path = tmp_path / "synthetic.json"
+    model_params.save(params, path)
+    weak = 0.5 * params["clock"]["threshold"] / params["clock"]["lobe"]
+    spec = {"name": "weak", "kind": "weak", "params": str(path), "overrides": {"coupling": weak}}
+    result = run_case(spec, tmp_path / "weak", build(tmp_path))
+    assert result["passed"] and result["weak_coupling_flagged"] == 1
+    assert result["flags"]["trim_timeout"] and not result["trained"]

@@ -1,0 +1,157 @@
+"""Block-run reader tests"""
+
+import numpy as np
+import pytest
+
+from model import blocks
+from putik.measure import MeasureError
+
+PS = 1e-12
+PERIOD = 250 * PS
+
+
+def square(time, delay, period=PERIOD):
+    return np.where(((time - delay) % period) < period / 2, 0.7, 0.0)
+
+
+# delay lines
+
+def test_held_delay_pairs_an_edge_longer_than_a_period():
+    # a delay of 310 ps, longer than the 250 ps period, must not read as 60 ps
+    inputs = np.arange(20) * PERIOD + 10 * PS
+    outputs = inputs + 310 * PS
+    delay = blocks.held_delay(inputs, outputs, applied=5 * PERIOD - 40 * PS, until=7 * PERIOD)
+    assert delay == pytest.approx(310 * PS)
+
+
+def test_held_delay_rejects_an_edge_that_leaves_after_the_next_code():
+    inputs = np.arange(20) * PERIOD + 10 * PS
+    outputs = inputs + 310 * PS
+    assert blocks.held_delay(inputs, outputs, applied=5 * PERIOD - 40 * PS, until=5 * PERIOD + 200 * PS) is None
+
+
+def test_weighted_delays_add_each_bit():
+    weights = [3.5, 7, 14, 28, 56, 112]
+    delay = {(1 << bits) - 1: (140 + sum(weights[:bits])) * PS for bits in range(7)}
+    table = blocks.weighted_delays(delay)
+    assert table[0] == pytest.approx(140 * PS)
+    assert table[5] == pytest.approx(140 * PS + 3.5 * PS + 14 * PS)
+    assert table[39] == pytest.approx(140 * PS + (3.5 + 7 + 14 + 112) * PS)
+    assert table[63] == pytest.approx(140 * PS + sum(weights) * PS)
+
+
+def test_weighted_delays_reject_a_bit_that_removes_delay():
+    delay = {0: 140 * PS, 1: 143 * PS, 3: 150 * PS, 7: 148 * PS, 15: 170 * PS, 31: 200 * PS, 63: 260 * PS}
+    with pytest.raises(MeasureError):
+        blocks.weighted_delays(delay)
+
+
+def test_edge_delay_takes_the_median_and_rejects_a_spread():
+    sources = np.arange(10) * PERIOD
+    assert blocks.edge_delay(sources, sources + 95 * PS, 0, 9 * PERIOD) == pytest.approx(95 * PS)
+    jittered = sources + 95 * PS + np.where(np.arange(10) == 4, 20 * PS, 0.0)
+    with pytest.raises(MeasureError):
+        blocks.edge_delay(sources, jittered, 0, 9 * PERIOD)
+    with pytest.raises(MeasureError):
+        blocks.edge_delay(sources, np.array([]), 0, 9 * PERIOD)
+
+
+# pulses and crosstalk
+
+def lobe(t, at, peak, width=10 * PS):
+    return peak * np.exp(-0.5 * ((t - at) / width) ** 2)
+
+
+def link_wave(even_peak, odd_peak):
+    """An all-zero stream that repeats every period, plus one lone bit of each parity."""
+    time = np.arange(0, 7e-9, 0.5 * PS)
+    base = 0.02 * np.sin(2 * np.pi * time / PERIOD) - lobe(time % PERIOD, 120 * PS, 0.01)
+    wave = base.copy()
+    for name, peak in (("even", even_peak), ("odd", odd_peak)):
+        start = blocks.launch(name)
+        shape = lobe(time, start + 360 * PS, peak) - lobe(time, start + 405 * PS, 0.9 * peak)
+        wave += 2 * shape
+    return time, wave
+
+
+def test_pulse_response_reads_each_lone_bit_from_its_launch():
+    time, wave = link_wave(0.150, 0.120)
+    for name, peak in (("even", 0.150), ("odd", 0.120)):
+        table = blocks.pulse_response(time, wave, name)
+        volts = np.array(table["volts"])
+        at = table["start"] + np.argmax(volts) * table["step"]
+        print(f"{name}: peak {volts.max() * 1e3:.2f} mV at {at / PS:.1f} ps")
+        assert volts.max() == pytest.approx(peak, rel=0.02)
+        assert at == pytest.approx(360 * PS, abs=1 * PS)
+
+
+def test_pulse_response_rejects_a_pulse_of_the_wrong_sign():
+    time, wave = link_wave(-0.150, 0.120)
+    with pytest.raises(MeasureError):
+        blocks.pulse_response(time, wave, "even")
+
+
+def test_pulse_response_rejects_a_short_record():
+    time, wave = link_wave(0.150, 0.120)
+    keep = time < blocks.launch("odd")
+    with pytest.raises(MeasureError):
+        blocks.pulse_response(time[keep], wave[keep], "odd")
+
+
+def test_crosstalk_folds_one_period_and_rejects_a_drift():
+    time = np.arange(0, 3e-9, 0.5 * PS)
+    wave = 0.008 * np.sin(2 * np.pi * (time - blocks.FRAME) / PERIOD)
+    table = blocks.crosstalk(time, wave)
+    volts = np.array(table["volts"])
+    assert len(volts) * table["step"] == pytest.approx(PERIOD)
+    assert volts[int(round(62.5 * PS / table["step"]))] == pytest.approx(0.008, rel=1e-3)
+    drifting = wave * (1 + 3 * (time - blocks.FRAME) / 1e-9)
+    with pytest.raises(MeasureError):
+        blocks.crosstalk(time, drifting)
+
+
+# amplifier
+
+def test_offset_table_adds_the_binary_weights_and_scales_the_other_sign():
+    thresholds = {0: 0.020, 31: 0.020 - 0.0019 * 31}
+    for bit in range(5):
+        thresholds[32 | 1 << bit] = 0.020 + 0.0020 * (1 << bit)
+    table = blocks.offset_table(thresholds)
+    assert table[0] == pytest.approx(0.020)
+    assert table[32 | 13] == pytest.approx(0.020 + 0.0020 * 13)
+    assert table[63] == pytest.approx(0.020 + 0.0020 * 31)
+    assert table[13] == pytest.approx(0.020 - 0.0019 * 13)
+    assert table[31] == pytest.approx(thresholds[31])
+
+
+def test_offset_table_rejects_a_bit_that_moves_the_wrong_way():
+    thresholds = {0: 0.020, 31: 0.020 - 0.0019 * 31}
+    for bit in range(5):
+        thresholds[32 | 1 << bit] = 0.020 + 0.0020 * (1 << bit)
+    thresholds[32 | 4] = 0.020 - 0.008
+    with pytest.raises(MeasureError):
+        blocks.offset_table(thresholds)
+
+
+def test_input_noise_of_white_noise_through_a_rectangular_aperture():
+    # 10 nV/rtHz through a 10 ps window integrates over 1 / (2 x 10 ps) = 50 GHz
+    frequency = np.logspace(6, 13.5, 4000)
+    density = np.full_like(frequency, 10e-9)
+    offsets = np.arange(8) * 1.25 * PS
+    weights = np.ones(8)
+    sigma = blocks.input_noise(frequency, density, offsets, weights)
+    assert sigma == pytest.approx(10e-9 * np.sqrt(50e9), rel=0.03)
+
+    # a window twice as long halves the noise power
+    wide = blocks.input_noise(frequency, density, np.arange(16) * 1.25 * PS, np.ones(16))
+    assert wide == pytest.approx(sigma / np.sqrt(2), rel=0.03)
+
+
+def test_input_noise_rejects_a_garbled_spectrum():
+    frequency = np.logspace(6, 12, 50)
+    density = np.full_like(frequency, 10e-9)
+    density[7] = np.nan
+    with pytest.raises(MeasureError):
+        blocks.input_noise(frequency, density, [0.0, 1 * PS], [1.0, 1.0])
+    with pytest.raises(MeasureError):
+        blocks.input_noise(frequency[:5], density[:5], [0.0, 1 * PS], [1.0, 1.0])

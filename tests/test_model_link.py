@@ -1,0 +1,282 @@
+"""Link model tests"""
+
+import json
+
+import numpy as np
+import pytest
+from scipy.stats import norm
+
+from model import params as model_params
+from model.link import Codes, LinkModel
+from model.params import PERIOD, UI, ParamsError
+from putik.measure import prbs7
+
+PS = 1e-12
+STEP = 0.5 * PS
+CODES = Codes(trim_e=0, trim_o=0, dly_e=32, dly_o=32)
+
+
+def plateaus(edge, levels, width=20 * PS):
+    """A pulse table that is flat at levels[m] around edge + m * UI, zero elsewhere."""
+    time = np.arange(round(4 * PERIOD / STEP)) * STEP
+    volts = np.zeros_like(time)
+    for m, level in enumerate(levels):
+        volts[np.abs(time - edge - m * UI) <= width / 2] = level
+    return {"start": 0.0, "step": STEP, "volts": volts.tolist()}
+
+
+def aligned(**overrides):
+    """Synthetic parameters with the odd instant exactly one UI after the even one, no
+    crosstalk, zero offsets and an aperture of one point on the clock edge."""
+    flat = [150 * PS] * 64
+    base = model_params.synthetic(
+        clock={"rise": 100 * PS, "fall": 100 * PS},
+        delay={name: {"rise": flat, "fall": flat} for name in ("even", "odd")},
+        buffer={"ck_e": 40 * PS, "ck_o": 40 * PS},
+        crosstalk={"start": 0.0, "step": STEP, "volts": [0.0] * round(PERIOD / STEP)},
+        offset={"even": [0.0] * 64, "odd": [0.0] * 64},
+        aperture={name: {"offsets": [0.0, 1 * PS], "weights": [1.0, 0.0]} for name in ("even", "odd")},
+        noise_v_rms=0.0)
+    return model_params.merged(base, overrides)
+
+
+EVEN_EDGE = 100 * PS + 150 * PS + 40 * PS
+
+
+def test_known_pulse_and_isi_give_the_known_margin():
+    pulse = plateaus(EVEN_EDGE, [0.100, 0.020])
+    params = aligned(pulse={"even": pulse, "odd": pulse}, offset={"even": [0.005] * 64, "odd": [-0.003] * 64})
+    model = LinkModel(params)
+    bits = prbs7(254)
+    margins = model.margins(bits, CODES)
+    print(f"margins {margins}")
+
+    # a 1 after a 0 reads 100 - 20 mV against +5 mV, a 0 after a 1 reads -80 mV against -3 mV
+    assert margins["even"] == pytest.approx(0.075, abs=1e-6)
+    assert margins["odd"] == pytest.approx(0.077, abs=1e-6)
+    assert model.pulse_min(bits, CODES) == pytest.approx(0.080, abs=1e-6)
+    assert np.array_equal(model.run(bits, CODES), bits)
+
+
+def test_offset_is_taken_at_the_trim_code():
+    pulse = plateaus(EVEN_EDGE, [0.100])
+    offset = [0.0] * 64
+    offset[40] = 0.030
+    model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, offset={"even": offset}))
+    bits = prbs7(254)
+    assert model.margins(bits, CODES)["even"] == pytest.approx(0.100, abs=1e-6)
+    assert model.margins(bits, CODES._replace(trim_e=40))["even"] == pytest.approx(0.070, abs=1e-6)
+    assert model.margins(bits, CODES._replace(trim_e=40))["odd"] == pytest.approx(0.100, abs=1e-6)
+
+
+def test_swapped_sign_is_caught():
+    pulse = plateaus(EVEN_EDGE, [0.100])
+    negative = plateaus(EVEN_EDGE, [-0.100])
+    bits = prbs7(254)
+    model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}))
+    assert np.array_equal(model.run(bits, CODES), bits)
+    flipped = LinkModel(aligned(pulse={"even": negative, "odd": negative}))
+    assert np.all(flipped.margins(bits, CODES)["even"] < 0)
+
+
+def test_even_and_odd_bits_take_their_own_pulses():
+    # even bits leave 100 mV, odd bits 60 mV; each amplifier sees the other's bits as ISI
+    even = plateaus(EVEN_EDGE, [0.100, 0.010])
+    odd = plateaus(EVEN_EDGE, [0.060, 0.004])
+    model = LinkModel(aligned(pulse={"even": even, "odd": odd}))
+    bits = prbs7(254)
+    margins = model.margins(bits, CODES)
+    assert model.paths(CODES)["even"].main == 0
+    assert model.paths(CODES)["odd"].main == 1
+    assert margins["even"] == pytest.approx(0.100 - 0.004, abs=1e-6)
+    assert margins["odd"] == pytest.approx(0.060 - 0.010, abs=1e-6)
+
+
+def test_aperture_weights_the_input_about_the_edge():
+    # a ramp of 1 mV/ps through the instant: the weighted input is its value at the centroid
+    time = np.arange(round(4 * PERIOD / STEP)) * STEP
+    ramp = np.where(np.abs(time - EVEN_EDGE) < 40 * PS, 0.100 + (time - EVEN_EDGE) / PS * 1e-3, 0.0)
+    pulse = {"start": 0.0, "step": STEP, "volts": ramp.tolist()}
+    aperture = {"offsets": [-2 * PS, 4 * PS, 10 * PS, 16 * PS], "weights": [0.1, 0.2, 0.3, 0.4]}
+    model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, aperture={"even": aperture}))
+    centroid = 0.1 * -2 + 0.2 * 4 + 0.3 * 10 + 0.4 * 16
+    assert model.centroid("even") == pytest.approx(centroid * PS)
+    weighted = model.paths(CODES)["even"].volts[model.paths(CODES)["even"].taps == 0][0]
+    assert weighted == pytest.approx(0.100 + centroid * 1e-3, abs=1e-6)
+    point = model.cursors("even", CODES, weighted=False)
+    assert point.volts[point.taps == 0][0] == pytest.approx(0.100 + centroid * 1e-3, abs=1e-6)
+
+    # doubling the aperture's offsets moves the input by the centroid again
+    doubled = {"offsets": [2 * x for x in aperture["offsets"]], "weights": aperture["weights"]}
+    wide = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, aperture={"even": doubled}))
+    path = wide.paths(CODES)["even"]
+    assert path.volts[path.taps == 0][0] == pytest.approx(0.100 + 2 * centroid * 1e-3, abs=1e-6)
+
+
+def test_ber_of_a_gaussian_case():
+    pulse = plateaus(EVEN_EDGE, [0.010])
+    model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, noise_v_rms=1e-3))
+    estimate = model.ber_log10(CODES)
+    print(f"estimate {estimate}")
+    assert estimate["ber_log10"] == pytest.approx(np.log10(norm.sf(10)), abs=1e-3)
+
+    # an offset of 2 mV on both: half the bits see 8 mV and half 12 mV
+    shifted = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, noise_v_rms=1e-3,
+                                offset={"even": [0.002] * 64, "odd": [0.002] * 64}))
+    expected = np.log10((norm.sf(8) + norm.sf(12)) / 2)
+    assert shifted.ber_log10(CODES)["ber_log10"] == pytest.approx(expected, abs=1e-3)
+    assert estimate["rj_ps_rms"] == 1.5
+    assert estimate["supply_jitter_ps_rms"] == pytest.approx(5 * estimate["supply_ps_per_mv"])
+
+
+def test_ber_counts_jitter_on_a_slope():
+    # a ramp of 1 mV/ps with no amplifier noise: sigma is the slope times the total jitter
+    time = np.arange(round(4 * PERIOD / STEP)) * STEP
+    ramp = np.where(np.abs(time - EVEN_EDGE) < 40 * PS, 0.010 + (time - EVEN_EDGE) / PS * 1e-3, 0.0)
+    pulse = {"start": 0.0, "step": STEP, "volts": ramp.tolist()}
+    model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, supply_s_per_v=0.4e-9))
+    estimate = model.ber_log10(CODES)
+    jitter = np.hypot(1.5, 2.0)
+    assert estimate["jitter_ps_rms"] == pytest.approx(jitter)
+    assert estimate["ber_log10"] == pytest.approx(np.log10(norm.sf(10 / jitter)), abs=1e-3)
+
+
+def test_nibble_puts_even_decisions_in_rxd0_and_rxd2():
+    # the even amplifier holds a large offset, so it decides 0 on every bit
+    pulse = plateaus(EVEN_EDGE, [0.100])
+    model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, offset={"even": [0.5] * 64}))
+    stream = prbs7(400)
+    words = [model.nibble(list(stream[4 * k:4 * k + 4]), True, CODES, False) for k in range(100)]
+    words = np.array(words[10:])
+    assert not words[:, 0].any() and not words[:, 2].any()
+    assert words[:, 1].any() and words[:, 3].any()
+
+
+def test_nibble_stream_follows_the_sent_stream():
+    model = LinkModel(model_params.synthetic(), noise_mv=0)
+    codes = Codes(12, 9, 31, 30)
+    stream = prbs7(4 * 300)
+    received = np.array([model.nibble(list(stream[4 * k:4 * k + 4]), True, codes, False)
+                         for k in range(300)]).reshape(-1)
+    shifts = [s for s in range(16) if np.array_equal(received[s + 40:1000], stream[40:1000 - s])]
+    print(f"received stream lags by {shifts} bits")
+    assert len(shifts) == 1
+
+    # extra bits add to that lag
+    later = LinkModel(model_params.synthetic(), noise_mv=0, extra_bits=3)
+    received = np.array([later.nibble(list(stream[4 * k:4 * k + 4]), True, codes, False)
+                         for k in range(300)]).reshape(-1)
+    base = shifts[0] + 3
+    assert np.array_equal(received[base + 40:1000], stream[40:1000 - base])
+
+
+def test_gate_holds_rxd_and_ck2_rx_runs_on():
+    model = LinkModel(model_params.synthetic(), noise_mv=0)
+    codes = Codes(12, 9, 31, 30)
+    stream = prbs7(4 * 200)
+    words = []
+    for k in range(200):
+        gated = 100 <= k < 120
+        words.append(model.nibble(list(stream[4 * k:4 * k + 4]), True, codes, gated))
+    held = words[104:121]
+    assert all(word == held[0] for word in held)
+    assert words[130] != words[131] or words[131] != words[132]
+
+
+def test_driver_off_reads_the_offsets_sign():
+    model = LinkModel(model_params.synthetic(), noise_mv=0)
+    # trim codes that leave the even threshold 20 mV up and the odd one 20 mV down
+    up = 32 | 0
+    down = 0 | 2
+    codes = Codes(up, down, 31, 30)
+    words = np.array([model.nibble([1, 1, 1, 1], False, codes, False) for _ in range(40)][10:])
+    assert not words[:, [0, 2]].any()
+    assert words[:, [1, 3]].all()
+
+
+def test_clock_runs_only_with_enough_lobe():
+    assert LinkModel(model_params.synthetic()).clock_runs
+    weak = LinkModel(model_params.synthetic(coupling=0.3))
+    assert not weak.clock_runs
+    assert weak.nibble([1, 0, 1, 0], True, Codes(0, 0, 32, 32), False) == [0, 0, 0, 0]
+    model = LinkModel(model_params.synthetic())
+    model.clock_strength = 1
+    assert not model.clock_runs
+
+
+def test_run_is_fast_and_error_free_when_placed():
+    model = LinkModel(model_params.synthetic(), seed=2)
+    bits = np.random.default_rng(5).integers(0, 2, 10 ** 6)
+    decisions = model.run(bits, Codes(12, 9, 31, 30))
+    assert np.count_nonzero(decisions != bits) == 0
+
+
+# parameter files
+
+def test_parameters_round_trip(tmp_path):
+    path = tmp_path / "params.json"
+    model_params.save(model_params.synthetic(), path)
+    assert model_params.load(path)["corner"] == "synthetic"
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ParamsError):
+        model_params.load(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("garble", ["truncated", "no_delay", "short_table", "nan_offset", "not_json"])
+def test_garbled_parameter_file_fails(tmp_path, garble):
+    params = json.loads(json.dumps(model_params.synthetic()))
+    text = None
+    if garble == "truncated":
+        text = json.dumps(params)[:-200]
+    elif garble == "no_delay":
+        del params["delay"]
+    elif garble == "short_table":
+        params["delay"]["odd"]["fall"] = params["delay"]["odd"]["fall"][:63]
+    elif garble == "nan_offset":
+        params["offset"]["even"][5] = "nan"
+    else:
+        text = "corner = tt\n"
+    path = tmp_path / "params.json"
+    path.write_text(text if text is not None else json.dumps(params))
+    with pytest.raises(ParamsError):
+        model_params.load(path)
+
+
+def test_long_run_errors_follow_the_estimate():
+    # 5 mV on a 1 mV/ps ramp with 2.5 ps of jitter and no amplifier noise: Q(2) of the bits fail
+    time = np.arange(round(4 * PERIOD / STEP)) * STEP
+    ramp = np.where(np.abs(time - EVEN_EDGE) < 40 * PS, 0.005 + (time - EVEN_EDGE) / PS * 1e-3, 0.0)
+    pulse = {"start": 0.0, "step": STEP, "volts": ramp.tolist()}
+    model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, supply_s_per_v=0.4e-9), seed=3)
+    bits = np.random.default_rng(4).integers(0, 2, 200_000)
+    errors = np.count_nonzero(model.run(bits, CODES) != bits)
+    expected = len(bits) * norm.sf(5 / np.hypot(1.5, 2.0))
+    print(f"{errors} errors against {expected:.0f} expected")
+    assert errors == pytest.approx(expected, rel=0.1)
+    assert 10 ** model.ber_log10(CODES)["ber_log10"] == pytest.approx(expected / len(bits), rel=0.01)
+
+
+def test_pulse_min_takes_the_smaller_amplifier_in_either_order():
+    big, small = plateaus(EVEN_EDGE, [0.100]), plateaus(EVEN_EDGE, [0.060])
+    bits = prbs7(254)
+    first = LinkModel(aligned(pulse={"even": big, "odd": small}))
+    second = LinkModel(aligned(pulse={"even": small, "odd": big}))
+    assert first.pulse_min(bits, CODES) == pytest.approx(0.060, abs=1e-6)
+    assert second.pulse_min(bits, CODES) == pytest.approx(0.060, abs=1e-6)
+
+
+def test_aperture_matches_the_lane_s_weighting():
+    # the lane weights its waveform about edge + centroid with the offsets the model hands it
+    from putik.measure import aperture_weighted
+    time = np.arange(round(4 * PERIOD / STEP)) * STEP
+    ramp = np.where(np.abs(time - EVEN_EDGE) < 40 * PS, 0.100 + (time - EVEN_EDGE) / PS * 1e-3, 0.0)
+    pulse = {"start": 0.0, "step": STEP, "volts": ramp.tolist()}
+    aperture = {"offsets": [-2 * PS, 4 * PS, 10 * PS, 16 * PS], "weights": [0.1, 0.2, 0.3, 0.4]}
+    model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, aperture={"even": aperture}))
+    handed = model.aperture("even")
+    instant = EVEN_EDGE + handed["centroid_s"]
+    lane = aperture_weighted(time, ramp, [instant], handed["offsets_s"], handed["weights"])[0]
+    path = model.paths(CODES)["even"]
+    assert lane == pytest.approx(path.volts[path.taps == 0][0], abs=1e-6)

@@ -1,0 +1,125 @@
+# Transmit and receive logic
+
+The logic of the slice is two SystemVerilog blocks. `putik_tx` (`rtl/putik_tx.sv`) sits on the logic die and runs on `tx_word_clk`, which the serialiser divides from the 4 GHz clock, so the transmit side has no clock crossing. `putik_rx` (`rtl/putik_rx.sv`) sits on the SRAM die. Its datapath runs on the receive word clock `rx_word_clk` (`ck2_rx`/4), and its control runs on the die's own 500 MHz `clk_local`, which shares no reference with the word clocks. Neither die can talk back, so the transmitter keeps a fixed schedule after each stack reset and the receiver follows it from what it sees.
+
+Both blocks are synthesisable. You can check them with Yosys:
+
+```
+yosys -p "read_slang rtl/putik_tx.sv; synth -top putik_tx"
+yosys -p "read_slang rtl/putik_rx.sv; synth -top putik_rx"
+```
+
+Bit 0 of every 16-bit word is the first bit on the line, and `txd[0]` and `rxd[0]` are the first bits of their nibbles.
+
+## Transmit block
+
+| `putik_tx` port | Direction | Clock | Meaning |
+|---|---|---|---|
+| `tx_word_clk` | in | | Word clock from the serialiser (`ck2_tx`/4) |
+| `ck2_tx` | in | | 2 GHz clock from the serialiser |
+| `rst_n` | in | | Stack reset, asserted low |
+| `tx_data[15:0]` | in | `tx_word_clk` | User word, taken at each edge where `tx_ready` is high |
+| `tx_idle` | in | `tx_word_clk` | Asks for idle while high |
+| `tx_ready` | out | `tx_word_clk` | The next edge takes `tx_data` |
+| `reg_write`, `reg_address[1:0]`, `reg_data[2:0]` | in | `tx_word_clk` | Register write port |
+| `txd[3:0]` | out | `ck2_tx` | Nibble to the serialiser |
+| `data_en` | out | `ck2_tx` | Data bridge enable, changes with the first nibble of a word |
+| `data_seg[3:0]`, `clock_seg[3:0]` | out | `tx_word_clk` | Segment enables of the data and clock bridges (thermometer) |
+| `clock_en` | out | `tx_word_clk` | Clock bridge enable |
+
+| Register | Address | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| Data strength | 0 | 2:0 | 4 | Data bridge segments on, 0 to 4 (larger values read as 4) |
+| Clock strength | 1 | 2:0 | 4 | Clock bridge segments on, 0 to 4 |
+| Enables | 2 | 0 | 1 | Data bridge enable (ANDed with the schedule's own enable) |
+| | | 1 | 1 | Clock bridge enable |
+
+The 16:4 gearbox loads a word on the first `ck2_tx` edge after each `tx_word_clk` edge and then shifts out the other three nibbles. A user word taken at a `tx_word_clk` edge therefore reaches `txd` half a word clock later.
+
+## Schedule
+
+| Step | Word clocks | Line | Receiver |
+|---|---|---|---|
+| Quiet | 512 | Driver off, clock running | Checks the extreme trims, then trims both amplifiers at delay code 32 |
+| PRBS7 | 4096 | x^7 + x^6 + 1, seeded with all ones | Waits for the first decisions of 1, then sweeps all 64 delay codes |
+| Quiet | 256 | Driver off | Trims both amplifiers again at the chosen delay codes |
+| Alignment | 64 | Alignment word `0x0B3D` | Finds the word boundary, then waits for the first other word |
+| Data | | User words | `rx_valid` high |
+
+The alignment word has 16 distinct rotations, so it marks one bit place. The first user word must not equal it, because the receiver takes the first word that differs as data.
+
+## Receive block
+
+| `putik_rx` port | Direction | Clock | Meaning |
+|---|---|---|---|
+| `rxd[3:0]`, `ck2_rx` | in | `ck2_rx` | Deserialiser nibbles and the ungated divided clock |
+| `rx_word_clk` | out | | Receive word clock, `ck2_rx`/4 |
+| `rx_word[15:0]`, `rx_valid` | out | `rx_word_clk` | User words, valid after alignment and after each wake's start word |
+| `gate` | out | `rx_word_clk` | High to stop the amplifier and capture clocks |
+| `trim_e[5:0]`, `trim_o[5:0]` | out | held | Trim DAC codes, sign in bit 5 (set raises the threshold), magnitude in bits 4 to 0 |
+| `dly_e[5:0]`, `dly_o[5:0]` | out | held | Delay line codes of the even and odd amplifiers |
+| `clk_local` | in | | Control clock, 500 MHz |
+| `rst_n` | in | | Stack reset, asserted low |
+| `status[7:0]` | out | `clk_local` | Trained, and one flag for each failure or time-out |
+
+The datapath contains the 4:16 gearbox, the word alignment, the calibration counters, one PRBS7 checker for each amplifier, the idle detection and the sniff. The control contains the sequencer, the step time-outs and the status register. Control and datapath meet through a request and acknowledge pair of toggles, each synchronised by two flops, and the command and its results are held still while a toggle crosses. The wake offset request from the datapath is a level with its own two-flop synchroniser. Received words never cross to `clk_local`, so no FIFO can slip.
+
+### Calibration
+
+Every decision count is a majority of 64 decisions of each amplifier (eight words), taken after the datapath has let four words pass since the request.
+
+1. The receiver sets both trims to their extremes (code 31 pulls the threshold down by 31 steps, code 63 pushes it up by 31 steps) at delay code 32. The decisions must read all ones and then all zeros, or else the channel was not quiet and `restart` is set.
+2. Both trims are found by SAR, the sign from the zero code and then each magnitude bit from the most significant down, kept while the decision still matches the sign.
+3. Both trims are moved 15 codes towards deciding 0, which is about 30 mV at the DAC's step of about 2 mV. A quiet channel then reads constant zeros whatever the residuals' signs. Both delay codes step by 4 codes every 8 clock cycles over the whole line while the datapath waits for the first decision of 1, which marks PRBS7.
+4. The trims are restored, and both delay codes sweep 0 to 63 together. At each code the two checkers count errors over 16 words (128 decisions of each amplifier). A checker runs x^7 + x^6 + 1 over its own amplifier's bits, since every second bit of PRBS7 is PRBS7 again, and counts a run of seven zeros as an error to reject the all-zero lock.
+5. For each amplifier the search keeps the error-free runs with a failing code at each end and at least three quarters as long as the longest such run. The even amplifier takes the centre of the run that lies furthest from both ends of the line. The odd amplifier takes the centre of its run nearest the even code, which puts its instant nearest one UI after the even one. With no such run, `no_eye` is set.
+6. With the chosen delay codes set and the trims moved towards 0 again, the datapath waits for four words of zeros (the second quiet window), and both amplifiers are trimmed again by SAR.
+7. The datapath looks for the alignment word at all 16 places of the last two raw words. After the same place is seen in three words in a row, it slips the gearbox's nibble counter by 0 to 3 nibbles and shifts the word by 0 to 3 bits into the previous word, checks two aligned words, and raises `rx_valid` with the first word that is not the alignment word.
+
+Each step has a time-out on `clk_local`. With the forwarded clock absent, or too weak to flip the clock amplifier, no receive word arrives, and the first step times out.
+
+| Status bit | Name | Set when |
+|---|---|---|
+| 0 | `trained` | Alignment found and data flowing |
+| 1 | `restart` | The extreme trims did not read all ones and all zeros (a receiver released after PRBS7 began, or reset alone in data mode). The link needs a stack reset |
+| 2 | `trim_timeout` | The first trim did not finish within 1024 cycles (no receive words) |
+| 3 | `prbs_timeout` | No decision of 1 within 4096 cycles of the first trim |
+| 4 | `sweep_timeout` | The sweep and search did not finish within 3072 cycles |
+| 5 | `no_eye` | An amplifier has no error-free run with a failing code at each end |
+| 6 | `retrim_timeout` | The second quiet window or its trim did not finish within 6144 cycles |
+| 7 | `align_timeout` | No alignment within 1024 cycles of the second trim |
+
+Calibration stops at the first flag. You restart it with a stack reset.
+
+## Idle and wake
+
+| Word | Value | Meaning |
+|---|---|---|
+| Idle sequence | `0x5A3C`, `0xC3A5`, `0x96E1`, `0x0E1B` | Sent in this order when `tx_idle` rises, then the data driver turns off |
+| Wake | `0xFFFF`, eight times | Sent when `tx_idle` falls |
+| Start | `0xD2B4` | Follows the wake, then user data resumes |
+
+User data must not contain the four idle words in order. Random data matches them once in 2^64 words. The receiver only enters idle on the fourth word of the sequence, so the first three idle words leave `rx_valid` high as ordinary words, and `rx_valid` drops on the fourth.
+
+In idle the receiver raises `gate` and asks the control to move each held trim code 15 codes towards deciding 0 (the wake offset), because trimmed amplifiers with residuals leaning to 1 read a quiet channel as ones. For its first two words `gate` stays high while the offset reaches the DACs. After that the clocks run for two words in every four (the sniff). Two words are needed because the word boundary can fall anywhere in the ungated span, and two words always hold one whole aligned word. Words are judged from the sixth word after entry. A whole aligned word of ones lowers `gate` and restores the held codes. The first word after the ones must be the start word, and `rx_valid` rises with the word after it. Any other word sends the receiver back to idle. The forwarded clock, `ck2_rx` and both gearboxes keep running, so idle exit needs no training.
+
+## Verification
+
+The testbench (`tb/`) drives both blocks in Icarus through cocotb and the link model at full 16-bit width. On every `ck2_tx` edge it passes `txd`, `data_en`, the codes and `gate` to the model and drives the model's nibble on `rxd` at the matching `ck2_rx` edge, with `ck2_rx` lagging `ck2_tx` by the model's lag. `tb/train.py` runs the bring-up alone and returns the codes, the flags and a CSV trace of the calibration steps, for the model and lane benches.
+
+The logic bench (`benches/logic.py`) runs its own block runs for the model at the typical corner, the reset test in Icarus and every cocotb case, two at a time. It prints `failures`, `latency_words`, `idle_exit_words`, `weak_coupling_flagged`, `reset_unknown_outputs`, `cases` and `cpu_s`. Outside sign-off you can give it a parameter file written by `model/blocks.py` in place of the block runs, and run only the cases whose names contain some text:
+
+```
+python3 benches/logic.py --params params.json --dir build/logic --only idle
+```
+
+| Figure | How it is taken |
+|---|---|
+| `latency_words` | From the `tx_word_clk` edge that takes a user word to the `rx_word_clk` edge that presents it, worst over 16 slip offsets (0 to 15 extra bits of line delay in the model) and both start phases of the transmit word divider |
+| `idle_exit_words` | From the `tx_word_clk` edge that takes the first wake word to the `rx_word_clk` edge of the first valid word after it, worst over every idle case |
+| `weak_coupling_flagged` | 1 when the case with the clock lobe below the clock amplifier's threshold ends untrained with `trim_timeout` |
+| `reset_unknown_outputs` | Outputs of both blocks that hold X or Z at any check during the held reset or the 200 `clk_local` cycles after its release |
+
+The idle cases with idles of 1 to 9 word clocks run at eight line delays two bits apart, which moves the wake's arrival over eight 4 GHz phases of the receive word clock.
+
+The results of each run are recorded in `runs/logic.md`.

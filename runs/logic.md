@@ -1,0 +1,65 @@
+# Logic runs
+
+Every figure below comes from the link model driven by the logic in Icarus 13 through cocotb 2.1. None comes from a transistor run of the logic, and nothing is drawn. The model's parameters come either from `model.params.synthetic()` (made-up shapes, no simulation) or from the block runs of `model/blocks.py` at tt on the schematics, as each run says. CPU seconds include every child process (Icarus, the Python in it and ngspice). The bench ran two cases at a time.
+
+## Synthesis
+
+| Block | Command | Result |
+|---|---|---|
+| `putik_tx` | `yosys -p "read_slang rtl/putik_tx.sv; synth -top putik_tx"` | 0 warnings, no latch |
+| `putik_rx` | `yosys -p "read_slang rtl/putik_rx.sv; synth -top putik_rx"` | 0 warnings, no latch, about 2,800 generic cells and 420 flops |
+
+## Training alone
+
+| Run | Parameters | Result | Codes (trim_e, trim_o, dly_e, dly_o) | CPU s |
+|---|---|---|---|---|
+| T1 | synthetic | trained, status 0x01 | 15, 44, 34, 33 | 16.7 |
+
+## Logic bench
+
+Runs L1 and L2 used `python3 benches/logic.py --params FILE` with the synthetic set. Runs L3 to L6 used the same command with the parameter file of one tt block run of `model/blocks.py` (block runs of 186 CPU seconds, not counted below), because the bench's own block runs stopped in run L3a.
+
+| Run | Parameters | Change against the run before | Cases | Failures | `latency_words` | `idle_exit_words` | `weak_coupling_flagged` | `reset_unknown_outputs` | CPU s | Wall s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| L1 | synthetic | first run | 61 | 0 | 3.368 | 12.368 | 1 | 0 | 981 | 470 |
+| L2 | synthetic | `rx_word_clk` rises one `ck2_rx` cycle after the word register loads instead of two | 61 | 0 | 3.118 | 12.118 | 1 | 0 | 1018 | 485 |
+| L3a | tt, own block runs | bench's own block runs | | | | | | | | |
+| L3 | tt | parameters from a block-run file | 61 | 0 | 3.337 | 12.087 | 1 | 0 | 1050 | 502 |
+| L4 | tt | clocks in the simulator, scoreboard started with the first valid word | 61 | 1 | 3.337 | 12.087 | 1 | 0 | 995 | 471 |
+| L5 | tt | eye cases judged on the sweep's own counts and the model's error-rate estimate | 61 | 1 | 3.337 | 12.087 | 1 | 0 | 1038 | 495 |
+| L6 | tt | skew case built with the eye centres 20 ps apart and judged against their separation | 61 | 0 | 3.337 | 12.087 | 1 | 0 | 1089 | 530 |
+| L7 | tt, own block runs | `signoff sim signoff/putik.toml logic --corner tt`, the same code as L6 | 61 | 0 | 3.337 | 12.087 | 1 | 0 | 1585 | 1134 |
+
+Run L3a stopped before any case, in the aperture timing run of the block runs (ngspice: "Timestep too small; initial timepoint: trouble with node ck_line"), with the aperture bench as it then stood in the working tree. Run L7 made its own block runs at tt through sign-off, with the aperture bench as it stood later. They took about 650 CPU seconds, of which the aperture run took 488, and sign-off judged the rows `latency`, `idle_exit`, `logic_bench`, `weak_coupling_flag` and `reset_unknowns` met. Run L4's failure was `eye_near_end54`, whose check took the model's eye without its sampling jitter (doc/failures/logic-eye-check-jitter.md). Run L5's failure was `even_odd_20ps`. Its odd pulse was moved 20 ps on top of a separation of 12 ps that the tt model already has, the odd run was cut by one failing code near its edge, and the chosen codes moved apart by 13.7 ps where the check asked for 20 ps within one step. The case was rebuilt so that the model's eye centres lie 20 ps apart, and it passed with seeds 1 to 4 (17.2 to 20.6 ps against 20.6 ps) before run L6.
+
+### Cases
+
+The figures are those of run L6 unless the row says otherwise.
+
+| Case | Result | Figures |
+|---|---|---|
+| `latency_bits00_divider0` to `latency_bits15_divider1` (32 runs) | pass | 2.337 words for 0 to 2 extra bits, 2.587 for 3 to 6, 2.837 for 7 to 10, 3.087 for 11 to 14, 3.337 for 15, equal for both divider phases; codes 3, 4, 22, 27 at 0 extra bits |
+| `weak_coupling` | pass | clock lobe below the threshold, no `ck2_rx`, status 0x04 (`trim_timeout`) |
+| `rx_release_-300`, `_+0`, `_+300` | pass | trained, data clean |
+| `rx_release_+600` | pass | status 0x02 (`restart`), released inside PRBS7 |
+| `rx_reset_in_data` | pass | trained, then status 0x02 after the receiver-only reset |
+| `zero_channel` | pass | 64 of 64 codes rejected by both checkers, status 0x20 (`no_eye`) |
+| `residuals_opposite` | pass | residuals +1 and -1 mV, 1 mV noise, trained, data clean |
+| `eye_code00`, `01`, `31`, `62`, `63` | pass | chosen codes 37/39, 38/40, 33/34, 26/29, 27/30, each equal to the rules' choice on the sweep's counts and within one code of the model's |
+| `eye_near_end09`, `54` | pass | chosen 46/49 and 18/20, the runs further from the ends |
+| `crosstalk_retrim` | pass | smallest margin 128.2 mV after one trim, 143.1 mV after two (even 138.6 to 152.7, odd 128.2 to 143.1), codes 15/19 |
+| `even_odd_20ps` | pass | chosen 22/28, 20.6 ps apart against eye centres 20.6 ps apart |
+| `idle_phase0` to `idle_phase7` (idles of 1 to 9 words) | pass | worst exit 11.34, 11.34, 11.59, 11.59, 11.84, 11.84, 12.09, 12.09 words, scoreboard clean |
+| `idle_late_sniff` | pass | worst exit 11.34 words |
+| `idle_sniff_phases` (idles of 10 to 17 words) | pass | worst exit 11.34 words |
+| `idle_words_in_data` | pass | no entry to idle, every word delivered |
+| `idle_no_false_wake` | pass | residuals +1 mV on both, 1 mV noise, 0 wakes in 1,000 idle words |
+
+Runs L1 and L2 passed the same cases on the synthetic set, with the eye cases judged by the earlier check (noiseless margins above three times the amplifier noise).
+
+## Planted fault
+
+| Run | Fault | Parameters | Cases | Failures | CPU s |
+|---|---|---|---|---|---|
+| F1 | `tests/faults/putik_rx_search_takes_first_code.patch` on a copy, eye cases only | synthetic | 7 | 7 | 111 |
+| F2 | the same | tt block-run file | 7 | 7 (and 145 to 250 word mismatches in six of them) | 128 |

@@ -1,0 +1,98 @@
+# Link model runs
+
+The link model (`model/link.py`) takes its parameters from block runs in ngspice on the
+schematics (`model/blocks.py`), so every pulse, delay, offset and noise figure below is from the
+schematic, and every error count, margin and bit error rate is from the model on those
+parameters. Nothing is drawn, so no figure comes from an extracted layout. The runs were made
+outside `signoff`, one corner at a time, with the corner headers that `putik/spice.py` writes,
+the cell netlists in `build/cells` and one thread a run. CPU seconds are those of the bench and
+its ngspice and Icarus children.
+
+## Block runs
+
+| Block run | What it gives the model | Deck |
+|---|---|---|
+| Link | Each parity's pulse response from its nominal launch, the clock crosstalk over one period, `ck_rx` after the `ck4_in` edges, the clock lobe, the clock amplifier's delay per volt | `putik_tx`, channel, data-coil bias with both amplifiers held in precharge, clock-coil bias and `clk_hyst_amp_mm`, one lone 1 of each parity |
+| Threshold | The share of the lobe below which the clock amplifier stops toggling | `clk_hyst_amp_mm` alone on the link run's clock coil voltages, scaled |
+| Delay | Both lines' rising and falling delays at every code from their binary weights, the receive buffers' delays, the lines' and buffers' delay per volt | Two `dly_line` copies into `rx_clkbuf`, its outputs on the amplifiers' and deserialiser's clock inputs |
+| Aperture | Aperture weights and centroid | `benches/aperture.measure_aperture` |
+| Offset | Each amplifier's offset at every trim code from the DAC's binary weights | `benches/sa_offset` deck on seeds 101 and 102 (DAC seeds 1101 and 1102) |
+| Noise | The even amplifier's input noise, filtered by the aperture | ngspice `.noise`, sparse solver, the drains held at 0.55 of the supply with the clock high |
+
+Every deck uses the lane's 4 GHz `ck4_in` source and reset, so a bit's launch and each sampling
+instant sit on the lane's time axis. The amplifiers, DACs and clock amplifier are the lane's
+mismatched copies.
+
+## Bench `model`, five corners
+
+Each row is one run of `python3 benches/model.py --corner C`: block runs, training by the logic
+in Icarus on the model (`tb/train.py`), then 10⁶ random bits in the model with the trained codes.
+The long run and the estimate carry the amplifier's noise from the `.noise` run and 1.5 ps rms of
+random jitter plus the clock path's supply sensitivity times 5 mV rms of supply noise.
+
+Block runs, all five corners (the same runs as the table below; CPU seconds of ngspice):
+
+| Corner | Pulse peaks even / odd (mV) | `ck_rx` after `ck4_in` (ps) | Clock lobe (mV), threshold share | Even line, codes 0 to 63 (ps) | Weighted sum at code 39 (ps off) | Aperture centroid (ps) | Noise (mV rms) | Link / threshold / delay / aperture / offset / noise CPU s | Block runs CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 169.0 / 167.6 | 92.4 | 273, 0.70 | 140.1 to 356.3 | 2.05 | 2.1 | 2.57 | 96.8 / 4.7 / 38.6 / 41.0 / 16.8 / 0.2 | 198.1 |
+| ss_cold | 131.5 / 130.2 | 118.8 | 241, 0.90 | 189.9 to 419.7 | 1.76 | 3.7 | 2.35 | 103.0 / 6.8 / 38.5 / 45.8 / 16.6 / 0.2 | 210.9 |
+| ss_hot | 116.4 / 116.4 | 128.0 | 229, 0.90 | 204.9 to 452.9 | 1.56 | 3.2 | 3.01 | 89.6 / 5.6 / 37.8 / 46.0 / 17.1 / 0.1 | 196.2 |
+| ff_cold | 192.3 / 191.1 | 71.7 | 310, 0.53 | 101.1 to 302.3 | 3.41 | 1.1 | 2.36 | 93.0 / 5.7 / 44.4 / 41.4 / 15.7 / 0.2 | 200.4 |
+| ff_hot | 182.7 / 180.9 | 76.8 | 300, 0.53 | 109.6 to 325.4 | 2.91 | 1.0 | 3.00 | 98.3 / 6.1 / 43.9 / 36.2 / 18.8 / 0.2 | 203.5 |
+
+The threshold share is the fraction of the measured clock lobe below which the clock amplifier
+(seed 103) stops toggling, taken midway between the scales 1.0, 0.8, 0.6, 0.45 and 0.3. At both
+slow corners it toggles at the full lobe and not at 0.8 of it.
+
+The bench's figures (model on the block runs above):
+
+| Corner | errors / bits | ber_log10 | Margin even / odd (mV) | pulse_min (mV) | Supply (ps/mV) | Supply jitter (ps rms) | trim e / o | dly e / o | Effective offset e / o (mV) | CPU s blocks / training / bench | Outcome |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 10⁶ | −16.72 | 147.1 / 147.6 | 149.8 | 0.490 | 2.45 | 4 / 4 | 22 / 26 | 1.28 / 1.38 | 199.1 / 17.5 / 220.4 | pass |
+| ss_cold | 0 / 10⁶ | −19.67 | 114.1 / 117.3 | 109.0 | 0.784 | 3.92 | 9 / 32 | 35 / 39 | 1.07 / −1.61 | 211.7 / 16.6 / 232.2 | pass |
+| ss_hot | 0 / 10⁶ | −25.47 | 100.4 / 102.7 | 92.9 | 0.770 | 3.85 | 10 / 33 | 28 / 32 | 2.45 / −1.69 | 197.1 / 16.8 / 216.8 | pass |
+| ff_cold | 0 / 10⁶ | −33.37 | 176.0 / 166.8 | 167.1 | 0.281 | 1.40 | 6 / 1 | 40 / 43 | 2.63 / 1.40 | 201.2 / 16.8 / 222.2 | pass |
+| ff_hot | 0 / 10⁶ | −24.87 | 159.4 / 164.7 | 161.4 | 0.299 | 1.50 | 6 / 1 | 35 / 35 | 0.99 / 1.08 | 204.5 / 17.7 / 225.9 | pass |
+
+The margins are the smallest over the 10⁶ bits with no noise. The effective offset is the offset
+at the trained trim code less the clock crosstalk that the amplifier sees at its trained delay
+code, so it is what a quiet channel must overcome. The estimate adds 1.5 ps rms of random jitter
+to the supply jitter in the table. The block runs take 196 to 212 CPU s a corner, over the three
+minutes planned for them, and the whole bench 217 to 232 CPU s, within its four minutes. Of the
+block runs, the link run takes about half. An earlier ff_cold run with a finer threshold search
+and seven search steps a trim bit took 241.7 CPU s, just over four minutes.
+
+The working copy of `benches/aperture.py` failed at its first transient at every try (`Timestep
+too small` at the initial time point on `ck_line`, the node that now feeds `rx_clkbuf`), so the
+aperture in these runs came from the committed `benches/aperture.py`, which clocks the amplifier
+straight from the bench source. The bench was started through a wrapper in the run folder that
+loads that version in its place. No run was made under `signoff`.
+
+## Planted fault
+
+`tests/faults/pulse_gen_even_window_spine_load.patch` puts 3 fF on one node of the chain that
+closes the even data window. The patched schematic, netlisted again with xschem, gave at ss_hot
+257 errors in 10⁶ bits, ber_log10 −3.61, an even margin of 37.7 mV against 104.1 mV for the odd amplifier, a smallest pulse of 34.6 mV, and trained codes 0 / 33 / 23 / 32 (190.2 CPU s of block runs, 210.4 CPU s in all). The block runs gave pulse peaks of 116.1 mV (even) and 102.7 mV (odd), against 116.4 mV for both without the fault. The clean run at ss_hot gave 0 errors (table above). The fault was run at ss_hot only.
+
+## Earlier attempts
+
+All at tt unless stated, schematic, model bench or its block runs alone.
+
+| Run | Result | CPU s | Outcome |
+|---|---|---|---|
+| Link run of 7.9 ns (lookback 1 ns) | Pulse peaks 169.6 / 166.3 mV, `ck_rx` 95.9 ps after `ck4_in` | 119.0 | too slow, run shortened |
+| Delay lines, all 64 codes held three periods, codes split between the two lines | Even line 139.3 to 356.3 ps, lines within 0.1 ps | 131.6 | too slow, replaced by binary weights |
+| Link run of 5.7 ns | Same pulses | 86.6 | shortened again to 4.6 ns |
+| First whole block run | Delay run stopped: the supply plateaus of three periods held too few edges | about 115 | plateaus of four periods |
+| Delay weights, loads switched off between codes | Missed code 63 by 5.46 ps, fell 1.8 ps from code 15 to 16 | 29.9 | failure note `model-delay-weights-switch-off` |
+| Delay weights, loads only switched on | Missed code 39 by 2.05 ps | 33.0 | kept |
+| Block runs with the working copy's aperture bench | `aperture_timing` stopped at its first time point (`ck_line`) | about 130 | committed aperture bench used |
+| Amplifier runs alone | Aperture centroid 2.07 ps, width 5.80 ps; raw offsets 9.26 / 8.79 mV; noise 2.57 mV rms | 36.8 + 18.5 + 0.25 | kept |
+| Training in Icarus on the tt parameters | Codes 3 / 4 / 23 / 25, trained, no flag | 16.6 | |
+| Bench, model run without jitter | 0 errors, margins 156.0 / 155.4 mV, ber_log10 −41.4 | 222.6 | the long run now carries the clock path's jitter |
+| Bench at ss_hot | Stopped: the crosstalk grew from 9.7 to 17.3 mV over three periods | 78.4 | failure note `model-crosstalk-settling` |
+| Bench at ss_hot | Stopped: clock amplifier stuck low in the threshold run | 92.6 | failure note `model-clock-threshold-operating-point` |
+| Bench at ss_hot and ss_cold, model run without jitter | 0 errors; ber_log10 −24.7 and −9.39 | 201.6, 228.8 | superseded |
+| Bench at ff_cold, finer threshold search | 0 errors, ber_log10 −33.36 | 241.7 | over four minutes, searches shortened |
+| Fault exploration at ss_hot: 1.5 fF on `tail_t5`, faulted link run on the clean ss_hot parameters | Trained, 0 errors, margins 105.4 / 46.2 mV, ber_log10 −14.3 | 81.1 + 15.3 | too mild |
+| Same with 3 fF | Trained, 271 errors, margins 37.7 / 104.1 mV, ber_log10 −3.59 | 84.3 + 16.8 | taken as the planted fault |
