@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/putik.toml
 
-.PHONY: all cells channel lane lane-wire2 test pytest signoff clean
+.PHONY: all cells channel lane lane-wire2 test pytest signoff check-search clean
 
 all: cells channel
 
@@ -45,6 +45,10 @@ pytest:
 
 signoff: all
 	signoff run $(CONFIG)
+
+# the phase search's eye cases on the model's made-up parameters, a short check of the logic
+check-search:
+	$(PYTHON) benches/logic.py --synthetic --only eye --strict --dir build/check-search
 
 clean:
 	rm -rf build

@@ -223,12 +223,18 @@ def main():
     parser.add_argument("--params", default=None, help="a parameter file in place of the block runs")
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
     parser.add_argument("--only", default=None, help="run the cases whose names hold this text")
+    parser.add_argument("--synthetic", action="store_true", help="the model's made-up parameters, no block runs")
+    parser.add_argument("--strict", action="store_true", help="exit non-zero when a case fails")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     clock = time.time()
     cpu_start = child_cpu_s() + time.process_time()
 
+    # made-up parameters for a quick check of the logic alone
+    if args.synthetic:
+        args.params = folder / "synthetic.json"
+        model_params.save(model_params.synthetic(), args.params)
     params, params_path = block_params(folder, args.params)
     log(f"parameters: {params['source']}")
 
@@ -277,6 +283,9 @@ def main():
                if not values or None in values]
     if crashed or (missing and not args.only):
         log(f"crashed: {crashed}, missing: {missing}")
+        return 1
+    if args.strict and failures:
+        print(f"logic check failed: {failures} of {len(results)} cases", flush=True)
         return 1
     return 0
 
