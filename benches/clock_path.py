@@ -109,10 +109,13 @@ Xch txc_p txc_n txk_p txk_n rxc_p rxc_n rxk_p rxk_n 0 coil_channel
 Xbiasd rxc_p rxc_n vcm_d vdd_rx 0 rx_bias
 Xbiask rxk_p rxk_n vcm_k vdd_rx 0 rx_bias
 Xamp rxk_p rxk_n ck_out vdd_rxck 0 clk_hyst_amp
-* dly_line input stand-in
+* input stand-ins of the two delay lines
 Nlp ld ck_out vdd_rxck vdd_rxck pmos_lvt nfin=2 l=20n
 Nln ld ck_out 0 0 nmos_lvt nfin=2 l=20n
 Cld ld 0 '1f*cscale'
+Nlpo ldo ck_out vdd_rxck vdd_rxck pmos_lvt nfin=2 l=20n
+Nlno ldo ck_out 0 0 nmos_lvt nfin=2 l=20n
+Cldo ldo 0 '1f*cscale'
 * wire and terminal loads
 Cck4 ck4_in 0 '1f*cscale'
 Cck4a ck4 0 '1f*cscale'
@@ -169,6 +172,8 @@ Cn inn 0 '10f*cscale'
 Xamp inp inn ck_out vdd_rxck 0 clk_hyst_amp
 Nlp ld ck_out vdd_rxck vdd_rxck pmos_lvt nfin=2 l=20n
 Nln ld ck_out 0 0 nmos_lvt nfin=2 l=20n
+Nlpo ldo ck_out vdd_rxck vdd_rxck pmos_lvt nfin=2 l=20n
+Nlno ldo ck_out 0 0 nmos_lvt nfin=2 l=20n
 Cout ck_out 0 '1f*cscale'
 .options rshunt=1e9
 .tran 1p {t[-1]:.5e}

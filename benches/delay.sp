@@ -36,17 +36,20 @@ Rcode5 code5_src code5 '1k*rscale'
 
 Xdly ck_in code0 code1 code2 code3 code4 code5 ck_out vdd_rxck 0 dly_line
 
-* receive clock buffer input stand-in
-Cspine ck_out 0 '3f*cscale'
-NPL1 load1 ck_out vdd_bench vdd_bench pmos_lvt nfin=2 l=20n
-NNL1 load1 ck_out 0 0 nmos_lvt nfin=2 l=20n
-NPL2 load2 ck_out vdd_bench vdd_bench pmos_lvt nfin=2 l=20n
-NNL2 load2 ck_out 0 0 nmos_lvt nfin=2 l=20n
-NPL3 load3 ck_out vdd_bench vdd_bench pmos_lvt nfin=2 l=20n
-NNL3 load3 ck_out 0 0 nmos_lvt nfin=2 l=20n
-Cload1 load1 0 '1f*cscale'
-Cload2 load2 0 '1f*cscale'
-Cload3 load3 0 '1f*cscale'
+* receive clock buffer input: the line drives one nfin=3 inverter over 1 fF of wire, and that
+* inverter drives the buffers' two nfin=2 inverters
+* The 1.5 fF and 0.5 fF stand for the flop clocks and the gating NANDs that those two inverters drive.
+* With bare 0.15 fF wire loads there the transient stopped on a time step too small at ff_cold.
+Cwire ck_out 0 '1f*cscale'
+NPL1 ckb1 ck_out vdd_bench vdd_bench pmos_lvt nfin=3 l=20n
+NNL1 ckb1 ck_out 0 0 nmos_lvt nfin=3 l=20n
+Cckb1 ckb1 0 '0.15f*cscale'
+NPL2 load2 ckb1 vdd_bench vdd_bench pmos_lvt nfin=2 l=20n
+NNL2 load2 ckb1 0 0 nmos_lvt nfin=2 l=20n
+NPL3 load3 ckb1 vdd_bench vdd_bench pmos_lvt nfin=2 l=20n
+NNL3 load3 ckb1 0 0 nmos_lvt nfin=2 l=20n
+Cload2 load2 0 '1.5f*cscale'
+Cload3 load3 0 '0.5f*cscale'
 
 .csparam stop_time={stop_time}
 .csparam half_supply={vdd/2}

@@ -21,7 +21,10 @@ SEGMENT_CYCLES = 8
 GATE_CYCLES = 2
 PHASES = 8
 SEED = 7
-NAMES = ["ck_in", "gate", "ck_e", "ck_o", "ck_des", "ck2_rx", "rxd0", "rxd1", "rxd2", "rxd3"]
+# The odd line lags the even one, as two delay codes trained on skewed pulses leave it
+ODD_SHIFT = 20e-12
+BUFFER_PORTS = "ck_in_e ck_in_o gate ck_e ck_o ck_des ck2_rx vdd_rxck 0"
+NAMES = ["ck_in_e", "ck_in_o", "gate", "ck_e", "ck_o", "ck_des", "ck2_rx", "rxd0", "rxd1", "rxd2", "rxd3"]
 
 # Bench flop for the SR latch outputs, so that qe and qo follow the gated amplifier clocks
 STANDIN = """.subckt bench_dff d ck q vdd vss
@@ -104,7 +107,7 @@ def runt_count(t, v, vdd):
 
 
 def cycles_with_pulse(rises, start, cycles):
-    """Flag each clock cycle (from one ck_in rising edge to the next) that holds a rising edge."""
+    """Flag each clock cycle (from one ck_in_e rising edge to the next) that holds a rising edge."""
     rises = np.asarray(rises, dtype=float)
     if rises.ndim != 1 or rises.size == 0 or not np.all(np.isfinite(rises)):
         raise MeasureError("rising edges must be a non-empty list of finite times")
@@ -153,9 +156,12 @@ def deck(header, netlist, cycles, start, gate, data_e, data_o):
 {STANDIN}
 Vck vdd_rxck 0 'vdd'
 Vrx vdd_rx 0 'vdd'
-Vsrc ck_src 0 PWL({pwl(clock_points(cycles, start))})
-Rck ck_src ck_in '1k*rscale'
-Cck ck_in 0 '1f*cscale'
+Vsrce cke_src 0 PWL({pwl(clock_points(cycles, start))})
+Rcke cke_src ck_in_e '1k*rscale'
+Ccke ck_in_e 0 '1f*cscale'
+Vsrco cko_src 0 PWL({pwl(clock_points(cycles, start + ODD_SHIFT))})
+Rcko cko_src ck_in_o '1k*rscale'
+Ccko ck_in_o 0 '1f*cscale'
 Vgs gate_src 0 PWL({pwl(gate)})
 Rgs gate_src gate '1k*rscale'
 Cgs gate 0 '1f*cscale'
@@ -163,7 +169,7 @@ Vde de_src 0 PWL({pwl(data_e)})
 Rde de_src de '1k*rscale'
 Vdo do_src 0 PWL({pwl(data_o)})
 Rdo do_src do '1k*rscale'
-Xbuf ck_in gate ck_e ck_o ck_des ck2_rx vdd_rxck 0 rx_clkbuf
+Xbuf {BUFFER_PORTS} rx_clkbuf
 Xdes qe qo ck_des ck2_rx rxd0 rxd1 rxd2 rxd3 vdd_rx 0 deser_2to4
 Xlate de ck_e qe vdd_rx 0 bench_dff
 Xlato do ck_o qo vdd_rx 0 bench_dff
@@ -202,7 +208,8 @@ def main():
     else:
         header = header_for(corner["name"])
         netlist = "\n".join(f".include {ROOT / 'build' / 'cells' / c}.spice" for c in ("rx_clkbuf", "deser_2to4"))
-    print(f"r1_gate: corner {corner['name']}, gate toggled at {PHASES} phases of ck_in", flush=True)
+    print(f"r1_gate: corner {corner['name']}, gate toggled at {PHASES} phases of ck_in_e, "
+          f"ck_in_o {ODD_SHIFT * 1e12:.0f} ps behind", flush=True)
 
     # Build the clock, the gate at eight phases and the bench bits
     start = 100e-12

@@ -65,12 +65,12 @@ def setting():
 
 # control script pieces
 
-def decide(tag):
+def decide(tag, first_edge=FIRST_EDGE, read_delay=READ_DELAY):
     """Run one transient and leave the decision (1: inp above threshold) in vote."""
-    stop = FIRST_EDGE + EDGE / 2 + (DECISIONS - 1) * PERIOD + READ_DELAY + 5e-12
+    stop = first_edge + EDGE / 2 + (DECISIONS - 1) * PERIOD + read_delay + 5e-12
     lines = ["reset", f"tran {TIME_STEP:.3e} {stop:.4e}", "let vdiff_q = v(q) - v(q_n)"]
     for k in range(DECISIONS):
-        at = FIRST_EDGE + EDGE / 2 + k * PERIOD + READ_DELAY
+        at = first_edge + EDGE / 2 + k * PERIOD + read_delay
         lines.append(f"meas tran q{k} find vdiff_q at={at:.4e}")
     votes = " + ".join(f"(q{k} gt 0)" for k in range(DECISIONS))
     lines += [f"let vote = ({votes}) gt {DECISIONS / 2}",
@@ -78,12 +78,12 @@ def decide(tag):
     return lines
 
 
-def search(tag, low, high, steps):
+def search(tag, low, high, steps, **timing):
     """Bisect the input threshold between low and high with a fixed count of steps."""
     lines = [f"set lo = {low}", f"set hi = {high}"]
     lines += [f"repeat {steps}", "let mid = ($lo + $hi) / 2", "set midv = \"$&mid\"",
               "alterparam vin = $midv"]
-    lines += decide(tag)
+    lines += decide(tag, **timing)
     lines += ["if vote gt 0", "set hi = \"$midv\"", "else", "set lo = \"$midv\"", "end",
               "destroy all", "end", f"echo {tag}_window $lo $hi"]
     return lines
@@ -116,11 +116,11 @@ cop outp 0 '1f*cscale'
 con outn 0 '1f*cscale'
 cq q 0 '1f*cscale'
 cqn q_n 0 '1f*cscale'
-* deserialiser input stand-in
-nlq qb q 0 0 nmos_slvt nfin=2 l=20n
-nlqp qb q vdd_rx vdd_rx pmos_slvt nfin=2 l=20n
-nlqn qnb q_n 0 0 nmos_slvt nfin=2 l=20n
-nlqnp qnb q_n vdd_rx vdd_rx pmos_slvt nfin=2 l=20n
+* deserialiser input on q and its dummy on q_n, both as the receive slice has them while the master holds
+nlqn q 0 0 0 nmos_lvt nfin=1 l=20n
+nlqp q vdd_rx vdd_rx vdd_rx pmos_lvt nfin=1 l=20n
+nlqnn q_n 0 0 0 nmos_lvt nfin=1 l=20n
+nlqnp q_n vdd_rx vdd_rx vdd_rx pmos_lvt nfin=1 l=20n
 * source stepping finds the operating point in a quarter of the iterations of gmin stepping
 .options noopiter gminsteps=0
 """

@@ -126,6 +126,10 @@ print p_drv_uw p_ckdrv_uw p_ser_uw p_txck_uw
 .meas tran win_open trig v(ck4_in) val='vdd/2' rise=7 targ v(win) val='vdd/2' rise=13
 .meas tran win_close trig v(ck4_in) val='vdd/2' rise=7 targ v(win) val='vdd/2' fall=13
 
+* measure the odd window after the next falling edge and the spacing of the two openings
+.meas tran win_odd_open trig v(ck4_in) val='vdd/2' fall=7 targ v(win) val='vdd/2' rise=14
+.meas tran win_spacing trig v(win) val='vdd/2' rise=13 targ v(win) val='vdd/2' rise=14
+
 * measure the coil current and receive voltage over words 2 to 5
 .meas tran itx_max max i(vitx) from=1.75n to=3.75n
 .meas tran itx_min min i(vitx) from=1.75n to=3.75n

@@ -41,9 +41,12 @@ C {capa.sym} 500 0 0 0 {name=Cvb value="'50f*cscale'" m=1}
 C {lab_pin.sym} 500 -30 0 0 {name=l13 lab=vb}
 C {lab_pin.sym} 500 30 0 0 {name=l14 lab=vss}
 C {res.sym} 500 100 0 0 {name=Rref value="'10k*rscale'" m=1}
+T {Rref 10k: about 27 uA at tt, 20 uA at ss_hot and 37 uA at ff_cold; it drops only 0.27 V, so the current follows supply and rscale} 560 80 0 0 0.15 0.15 {}
 C {lab_pin.sym} 500 70 0 0 {name=l15 lab=vdd_rxck}
 C {lab_pin.sym} 500 130 0 0 {name=l16 lab=vbn}
 C {sym/nfet.sym} 500 200 0 0 {name=Nref model=nmos_lvt nfin=2 l=20n}
+T {Nref nfin=2: diode at 0.43 V, mirrored 1:16 into the input tail (350 uA at tt) and 1:4 into the second stage (66 uA)} 560 190 0 0 0.15 0.15 {}
+T {the input tail sits at 0.15 V, so it gives 13 times the reference rather than 16} 560 215 0 0 0.15 0.15 {}
 C {lab_pin.sym} 520 170 0 0 {name=l17 lab=vbn}
 C {lab_pin.sym} 480 200 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 520 230 0 0 {name=l19 lab=vss}

@@ -16,6 +16,7 @@ C {opin.sym} -400 -20 0 0 {name=p8 lab=rxd3}
 C {iopin.sym} -400 20 0 0 {name=p9 lab=vdd_rx}
 C {iopin.sym} -400 60 0 0 {name=p10 lab=vss}
 T {local capture clocks, nfin=2 for four flops} -60 -280 0 0 0.2 0.2 {}
+T {ck_des arrives buffered on the 3 fF spine, so two local stages suffice to drive 16 pass gates} -60 -255 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 0 -200 0 0 {name=NIc1p model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=dck_b}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=ck_des}
@@ -37,6 +38,7 @@ C {lab_pin.sym} -20 100 0 0 {name=l14 lab=dck_b}
 C {lab_pin.sym} 20 130 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l16 lab=vss}
 T {capture the latest pair, minimum flops} 440 -280 0 0 0.2 0.2 {}
+T {nfin=1 input pass gate: the smallest load on the SR latch, and 250 ps a cycle leaves ample setup} 440 -255 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 500 -200 0 0 {name=Nfaet1n model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 520 -230 0 0 {name=l17 lab=fae_m}
 C {lab_pin.sym} 480 -200 0 0 {name=l18 lab=dck_b}
@@ -198,6 +200,7 @@ C {lab_pin.sym} 480 2900 0 0 {name=l142 lab=dck}
 C {lab_pin.sym} 520 2930 0 0 {name=l143 lab=fao_sf}
 C {lab_pin.sym} 520 2900 0 0 {name=l144 lab=vdd_rx}
 T {hold the previous pair, minimum flops} 940 -280 0 0 0.2 0.2 {}
+T {each flop drives only the next flop's nfin=1 pass gate} 940 -255 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 1000 -200 0 0 {name=Nfbet1n model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1020 -230 0 0 {name=l145 lab=fbe_m}
 C {lab_pin.sym} 980 -200 0 0 {name=l146 lab=dck_b}
@@ -359,6 +362,7 @@ C {lab_pin.sym} 980 2900 0 0 {name=l270 lab=dck}
 C {lab_pin.sym} 1020 2930 0 0 {name=l271 lab=fbo_sf}
 C {lab_pin.sym} 1020 2900 0 0 {name=l272 lab=vdd_rx}
 T {local word clocks, nfin=2 for four flops} 1440 -280 0 0 0.2 0.2 {}
+T {ck2_rx also leaves the slice for the logic, so local stages keep the word flops off that net} 1440 -255 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 1500 -200 0 0 {name=NIw1p model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1520 -230 0 0 {name=l273 lab=wck_b}
 C {lab_pin.sym} 1480 -200 0 0 {name=l274 lab=ck2_rx}

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {rx_clkbuf: receive clock buffers, divider and glitch-free gate} -400 -400 0 0 0.5 0.5 {}
-C {ipin.sym} -400 -300 0 0 {name=p1 lab=ck_in}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=ck_in_e}
+C {ipin.sym} -400 -280 0 0 {name=p9 lab=ck_in_o}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=gate}
 C {opin.sym} -400 -220 0 0 {name=p3 lab=ck_e}
 C {opin.sym} -400 -180 0 0 {name=p4 lab=ck_o}
@@ -13,18 +14,18 @@ C {opin.sym} -400 -140 0 0 {name=p5 lab=ck_des}
 C {opin.sym} -400 -100 0 0 {name=p6 lab=ck2_rx}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vdd_rxck}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=vss}
-T {input inverter, fans out to three phases} -60 -280 0 0 0.2 0.2 {}
+T {even line input} -60 -280 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 -200 0 0 {name=NI1p model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=ckb1}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=ck_in}
+C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=ck_in_e}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=vdd_rxck}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd_rxck}
 C {sym/nfet.sym} 0 -100 0 0 {name=NI1n model=nmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=ckb1}
-C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=ck_in}
+C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=ck_in_e}
 C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=vss}
-T {flop clocks, nfin=2 for four flops} 440 -280 0 0 0.2 0.2 {}
+T {even flop clocks, nfin=2 for three flops} 440 -280 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 500 -200 0 0 {name=NIc1p model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 520 -230 0 0 {name=l9 lab=ckf}
 C {lab_pin.sym} 480 -200 0 0 {name=l10 lab=ckb1}
@@ -45,7 +46,7 @@ C {lab_pin.sym} 520 70 0 0 {name=l21 lab=ckf_b}
 C {lab_pin.sym} 480 100 0 0 {name=l22 lab=ckf}
 C {lab_pin.sym} 520 130 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 520 100 0 0 {name=l24 lab=vss}
-T {divide by 2 on ck_in falling, ungated} 940 -280 0 0 0.2 0.2 {}
+T {divide by 2 on ck_in_e falling, ungated} 940 -280 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1000 -200 0 0 {name=Nfdivt1n model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1020 -230 0 0 {name=l25 lab=fdiv_m}
 C {lab_pin.sym} 980 -200 0 0 {name=l26 lab=ckf}
@@ -146,7 +147,8 @@ C {lab_pin.sym} 1020 1670 0 0 {name=l101 lab=ck2_rx}
 C {lab_pin.sym} 980 1700 0 0 {name=l102 lab=div_b}
 C {lab_pin.sym} 1020 1730 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 1020 1700 0 0 {name=l104 lab=vss}
-T {retime gate: rise, fall, rise} 1440 -280 0 0 0.2 0.2 {}
+T {retime gate: ck_in_e rise, ck_in_e fall, then ck_in_o rise for the odd enable} 1440 -280 0 0 0.2 0.2 {}
+T {The lines run at any phase to each other, so the third flop is a synchroniser and ck_o may stop or restart one cycle away from ck_e.} 1440 -255 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 1500 -200 0 0 {name=Nfg1t1n model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1520 -230 0 0 {name=l105 lab=fg1_m}
 C {lab_pin.sym} 1480 -200 0 0 {name=l106 lab=ckf_b}
@@ -309,12 +311,12 @@ C {lab_pin.sym} 1520 2930 0 0 {name=l231 lab=fg2_sf}
 C {lab_pin.sym} 1520 2900 0 0 {name=l232 lab=vdd_rxck}
 C {sym/nfet.sym} 1500 3000 0 0 {name=Nfg3t1n model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1520 2970 0 0 {name=l233 lab=fg3_m}
-C {lab_pin.sym} 1480 3000 0 0 {name=l234 lab=ckf_b}
+C {lab_pin.sym} 1480 3000 0 0 {name=l234 lab=ckof_b}
 C {lab_pin.sym} 1520 3030 0 0 {name=l235 lab=g2}
 C {lab_pin.sym} 1520 3000 0 0 {name=l236 lab=vss}
 C {sym/pfet.sym} 1500 3100 0 0 {name=Nfg3t1p model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1520 3070 0 0 {name=l237 lab=fg3_m}
-C {lab_pin.sym} 1480 3100 0 0 {name=l238 lab=ckf}
+C {lab_pin.sym} 1480 3100 0 0 {name=l238 lab=ckof}
 C {lab_pin.sym} 1520 3130 0 0 {name=l239 lab=g2}
 C {lab_pin.sym} 1520 3100 0 0 {name=l240 lab=vdd_rxck}
 C {sym/pfet.sym} 1500 3200 0 0 {name=Nfg3i1p model=pmos_lvt nfin=1 l=20n}
@@ -339,22 +341,22 @@ C {lab_pin.sym} 1520 3530 0 0 {name=l255 lab=vss}
 C {lab_pin.sym} 1520 3500 0 0 {name=l256 lab=vss}
 C {sym/nfet.sym} 1500 3600 0 0 {name=Nfg3t2n model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1520 3570 0 0 {name=l257 lab=fg3_m}
-C {lab_pin.sym} 1480 3600 0 0 {name=l258 lab=ckf}
+C {lab_pin.sym} 1480 3600 0 0 {name=l258 lab=ckof}
 C {lab_pin.sym} 1520 3630 0 0 {name=l259 lab=fg3_mf}
 C {lab_pin.sym} 1520 3600 0 0 {name=l260 lab=vss}
 C {sym/pfet.sym} 1500 3700 0 0 {name=Nfg3t2p model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1520 3670 0 0 {name=l261 lab=fg3_m}
-C {lab_pin.sym} 1480 3700 0 0 {name=l262 lab=ckf_b}
+C {lab_pin.sym} 1480 3700 0 0 {name=l262 lab=ckof_b}
 C {lab_pin.sym} 1520 3730 0 0 {name=l263 lab=fg3_mf}
 C {lab_pin.sym} 1520 3700 0 0 {name=l264 lab=vdd_rxck}
 C {sym/nfet.sym} 1500 3800 0 0 {name=Nfg3t3n model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1520 3770 0 0 {name=l265 lab=fg3_s}
-C {lab_pin.sym} 1480 3800 0 0 {name=l266 lab=ckf}
+C {lab_pin.sym} 1480 3800 0 0 {name=l266 lab=ckof}
 C {lab_pin.sym} 1520 3830 0 0 {name=l267 lab=fg3_mb}
 C {lab_pin.sym} 1520 3800 0 0 {name=l268 lab=vss}
 C {sym/pfet.sym} 1500 3900 0 0 {name=Nfg3t3p model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1520 3870 0 0 {name=l269 lab=fg3_s}
-C {lab_pin.sym} 1480 3900 0 0 {name=l270 lab=ckf_b}
+C {lab_pin.sym} 1480 3900 0 0 {name=l270 lab=ckof_b}
 C {lab_pin.sym} 1520 3930 0 0 {name=l271 lab=fg3_mb}
 C {lab_pin.sym} 1520 3900 0 0 {name=l272 lab=vdd_rxck}
 C {sym/pfet.sym} 1500 4000 0 0 {name=Nfg3i2p model=pmos_lvt nfin=1 l=20n}
@@ -379,12 +381,12 @@ C {lab_pin.sym} 1520 4330 0 0 {name=l287 lab=vss}
 C {lab_pin.sym} 1520 4300 0 0 {name=l288 lab=vss}
 C {sym/nfet.sym} 1500 4400 0 0 {name=Nfg3t4n model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1520 4370 0 0 {name=l289 lab=fg3_s}
-C {lab_pin.sym} 1480 4400 0 0 {name=l290 lab=ckf_b}
+C {lab_pin.sym} 1480 4400 0 0 {name=l290 lab=ckof_b}
 C {lab_pin.sym} 1520 4430 0 0 {name=l291 lab=fg3_sf}
 C {lab_pin.sym} 1520 4400 0 0 {name=l292 lab=vss}
 C {sym/pfet.sym} 1500 4500 0 0 {name=Nfg3t4p model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1520 4470 0 0 {name=l293 lab=fg3_s}
-C {lab_pin.sym} 1480 4500 0 0 {name=l294 lab=ckf}
+C {lab_pin.sym} 1480 4500 0 0 {name=l294 lab=ckof}
 C {lab_pin.sym} 1520 4530 0 0 {name=l295 lab=fg3_sf}
 C {lab_pin.sym} 1520 4500 0 0 {name=l296 lab=vdd_rxck}
 C {sym/pfet.sym} 1500 4600 0 0 {name=NIep model=pmos_lvt nfin=1 l=20n}
@@ -519,16 +521,16 @@ C {lab_pin.sym} 2520 270 0 0 {name=l397 lab=ck_des}
 C {lab_pin.sym} 2480 300 0 0 {name=l398 lab=nd1}
 C {lab_pin.sym} 2520 330 0 0 {name=l399 lab=vss}
 C {lab_pin.sym} 2520 300 0 0 {name=l400 lab=vss}
-T {odd phase, always-on pass gate matches the even inverter} 2940 -280 0 0 0.2 0.2 {}
+T {odd phase from ck_in_o falling, always-on pass gate matches the even inverter} 2940 -280 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 3000 -200 0 0 {name=NTon model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 3020 -230 0 0 {name=l401 lab=ckb1o}
 C {lab_pin.sym} 2980 -200 0 0 {name=l402 lab=vdd_rxck}
-C {lab_pin.sym} 3020 -170 0 0 {name=l403 lab=ckb1}
+C {lab_pin.sym} 3020 -170 0 0 {name=l403 lab=ckob1}
 C {lab_pin.sym} 3020 -200 0 0 {name=l404 lab=vss}
 C {sym/pfet.sym} 3000 -100 0 0 {name=NTop model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 3020 -130 0 0 {name=l405 lab=ckb1o}
 C {lab_pin.sym} 2980 -100 0 0 {name=l406 lab=vss}
-C {lab_pin.sym} 3020 -70 0 0 {name=l407 lab=ckb1}
+C {lab_pin.sym} 3020 -70 0 0 {name=l407 lab=ckob1}
 C {lab_pin.sym} 3020 -100 0 0 {name=l408 lab=vdd_rxck}
 C {sym/pfet.sym} 3000 0 0 0 {name=NGopa model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 3020 -30 0 0 {name=l409 lab=no1}
@@ -739,3 +741,44 @@ C {lab_pin.sym} 0 1470 0 0 {name=l554 lab=vss}
 C {capa.sym} 100 1440 0 0 {name=Cw46 value="'0.15f*cscale'" m=1}
 C {lab_pin.sym} 100 1410 0 0 {name=l555 lab=no5}
 C {lab_pin.sym} 100 1470 0 0 {name=l556 lab=vss}
+T {odd line input, nfin=3 and the same two gate loads as the even input} -60 200 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 0 300 0 0 {name=NI1op model=pmos_lvt nfin=3 l=20n}
+C {lab_pin.sym} 20 270 0 1 {name=l557 lab=ckob1}
+C {lab_pin.sym} -20 300 0 0 {name=l558 lab=ck_in_o}
+C {lab_pin.sym} 20 330 0 1 {name=l559 lab=vdd_rxck}
+C {lab_pin.sym} 20 300 0 1 {name=l560 lab=vdd_rxck}
+C {sym/nfet.sym} 0 400 0 0 {name=NI1on model=nmos_lvt nfin=3 l=20n}
+C {lab_pin.sym} 20 370 0 1 {name=l561 lab=ckob1}
+C {lab_pin.sym} -20 400 0 0 {name=l562 lab=ck_in_o}
+C {lab_pin.sym} 20 430 0 1 {name=l563 lab=vss}
+C {lab_pin.sym} 20 400 0 1 {name=l564 lab=vss}
+T {odd flop clock: nfin=2 matches the even line's load, nfin=1 for one flop} 440 200 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 500 300 0 0 {name=NIoc1p model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 520 270 0 1 {name=l565 lab=ckof}
+C {lab_pin.sym} 480 300 0 0 {name=l566 lab=ckob1}
+C {lab_pin.sym} 520 330 0 1 {name=l567 lab=vdd_rxck}
+C {lab_pin.sym} 520 300 0 1 {name=l568 lab=vdd_rxck}
+C {sym/nfet.sym} 500 400 0 0 {name=NIoc1n model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 520 370 0 1 {name=l569 lab=ckof}
+C {lab_pin.sym} 480 400 0 0 {name=l570 lab=ckob1}
+C {lab_pin.sym} 520 430 0 1 {name=l571 lab=vss}
+C {lab_pin.sym} 520 400 0 1 {name=l572 lab=vss}
+C {sym/pfet.sym} 500 500 0 0 {name=NIoc2p model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 520 470 0 1 {name=l573 lab=ckof_b}
+C {lab_pin.sym} 480 500 0 0 {name=l574 lab=ckof}
+C {lab_pin.sym} 520 530 0 1 {name=l575 lab=vdd_rxck}
+C {lab_pin.sym} 520 500 0 1 {name=l576 lab=vdd_rxck}
+C {sym/nfet.sym} 500 600 0 0 {name=NIoc2n model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 520 570 0 1 {name=l577 lab=ckof_b}
+C {lab_pin.sym} 480 600 0 0 {name=l578 lab=ckof}
+C {lab_pin.sym} 520 630 0 1 {name=l579 lab=vss}
+C {lab_pin.sym} 520 600 0 1 {name=l580 lab=vss}
+C {capa.sym} 200 1440 0 0 {name=Cw47 value="'0.15f*cscale'" m=1}
+C {lab_pin.sym} 200 1410 0 0 {name=l581 lab=ckob1}
+C {lab_pin.sym} 200 1470 0 0 {name=l582 lab=vss}
+C {capa.sym} 300 1440 0 0 {name=Cw48 value="'0.15f*cscale'" m=1}
+C {lab_pin.sym} 300 1410 0 0 {name=l583 lab=ckof}
+C {lab_pin.sym} 300 1470 0 0 {name=l584 lab=vss}
+C {capa.sym} 400 1440 0 0 {name=Cw49 value="'0.15f*cscale'" m=1}
+C {lab_pin.sym} 400 1410 0 0 {name=l585 lab=ckof_b}
+C {lab_pin.sym} 400 1470 0 0 {name=l586 lab=vss}

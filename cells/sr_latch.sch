@@ -6,6 +6,9 @@ S {}
 E {}
 T {NAND set-reset latch} -400 -700 0 0 0.4 0.4 {}
 T {nfin=2/2: drives the deserialiser input and 1 fF of wire} -300 -420 0 0 0.2 0.2 {}
+T {slvt: the latch adds the least delay between the decision and the capture at 0.665 V} -300 -395 0 0 0.15 0.15 {}
+T {series NMOS nfin=2, equal to the PMOS: the second output falls through the two-high stack once the first has risen} -300 -355 0 0 0.15 0.15 {}
+T {q and q_n must carry equal loads, because an unequal latch load gives the amplifier a history offset} -300 -335 0 0 0.15 0.15 {}
 C {ipin.sym} -700 -400 0 0 {name=p1 lab=s_n}
 C {ipin.sym} -700 -340 0 0 {name=p2 lab=r_n}
 C {opin.sym} -700 -280 0 0 {name=p3 lab=q}

@@ -10,13 +10,14 @@ C {opin.sym} -400 -270 0 0 {name=p2 lab=ck4}
 C {opin.sym} -400 -240 0 0 {name=p3 lab=ck4_b}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=vdd_txck}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=vss}
-T {input inverter nfin=2, light load on the 1k source} -100 -60 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 90 0 0 {name=NP1 model=pmos_lvt nfin=2 l=20n}
+T {input inverter, light load on the 1k source} -100 -60 0 0 0.2 0.2 {}
+T {pull-up nfin=4 over pull-down nfin=3, with the nfin=5 ck4_b pull-up: ck4 and ck4_b rise within 1 ps of half a period apart from tt to the slow and fast corners} -100 -35 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 0 90 0 0 {name=NP1 model=pmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 20 60 0 1 {name=l1 lab=ck_a}
 C {lab_pin.sym} -20 90 0 0 {name=l2 lab=ck4_in}
 C {lab_pin.sym} 20 120 0 1 {name=l3 lab=vdd_txck}
 C {lab_pin.sym} 20 90 0 1 {name=l4 lab=vdd_txck}
-C {sym/nfet.sym} 260 90 0 0 {name=NN1 model=nmos_lvt nfin=2 l=20n}
+C {sym/nfet.sym} 260 90 0 0 {name=NN1 model=nmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 280 60 0 1 {name=l5 lab=ck_a}
 C {lab_pin.sym} 240 90 0 0 {name=l6 lab=ck4_in}
 C {lab_pin.sym} 280 120 0 1 {name=l7 lab=vss}
@@ -64,6 +65,8 @@ C {lab_pin.sym} 760 590 0 0 {name=l38 lab=ck_x_b}
 C {lab_pin.sym} 800 620 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 800 590 0 1 {name=l40 lab=vss}
 T {output inverters nfin=6 for about 10 fF of ck4 loads} -100 690 0 0 0.2 0.2 {}
+T {ck4_b pull-up nfin=5: ck4_b carries no clock bridge, so a lighter pull-up rises with ck4} -100 715 0 0 0.15 0.15 {}
+T {The two windows of pulse_gen open on the rising edges of ck4 and ck4_b, so these two edges set their spacing.} -100 735 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 0 840 0 0 {name=NP6 model=pmos_lvt nfin=6 l=20n}
 C {lab_pin.sym} 20 810 0 1 {name=l41 lab=ck4}
 C {lab_pin.sym} -20 840 0 0 {name=l42 lab=ck_x}
@@ -74,7 +77,7 @@ C {lab_pin.sym} 280 810 0 1 {name=l45 lab=ck4}
 C {lab_pin.sym} 240 840 0 0 {name=l46 lab=ck_x}
 C {lab_pin.sym} 280 870 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 280 840 0 1 {name=l48 lab=vss}
-C {sym/pfet.sym} 520 840 0 0 {name=NP7 model=pmos_lvt nfin=6 l=20n}
+C {sym/pfet.sym} 520 840 0 0 {name=NP7 model=pmos_lvt nfin=5 l=20n}
 C {lab_pin.sym} 540 810 0 1 {name=l49 lab=ck4_b}
 C {lab_pin.sym} 500 840 0 0 {name=l50 lab=ck_x_b}
 C {lab_pin.sym} 540 870 0 1 {name=l51 lab=vdd_txck}

@@ -2,7 +2,7 @@
 
 .subckt putik_rx rxc_p rxc_n rxk_p rxk_n gate
 + trime0 trime1 trime2 trime3 trime4 trime5 trimo0 trimo1 trimo2 trimo3 trimo4 trimo5
-+ dly0 dly1 dly2 dly3 dly4 dly5 rxd0 rxd1 rxd2 rxd3 ck2_rx
++ dlye0 dlye1 dlye2 dlye3 dlye4 dlye5 dlyo0 dlyo1 dlyo2 dlyo3 dlyo4 dlyo5 rxd0 rxd1 rxd2 rxd3 ck2_rx
 + vdd_bias vdd_sa_e vdd_sa_o vdd_dac_e vdd_dac_o vdd_sr vdd_des
 + vdd_ckbias vdd_ckamp vdd_dly vdd_ckbuf vss
 
@@ -18,11 +18,22 @@ xsre oute_n oute_p qe qe_n vdd_sr vss sr_latch
 xsro outo_n outo_p qo qo_n vdd_sr vss sr_latch
 xdes qe qo ck_des ck2_rx rxd0 rxd1 rxd2 rxd3 vdd_des vss deser_2to4
 
+* latch output dummies
+* Each q_n gets the load of a deserialiser input while its master holds, so the latch and the
+* amplifier's buffers see equal loads on both sides and the amplifier keeps no memory of its last decision.
+nqen_n qe_n vss vss vss nmos_lvt nfin=1 l=20n
+nqen_p qe_n vdd_des vdd_des vdd_des pmos_lvt nfin=1 l=20n
+nqon_n qo_n vss vss vss nmos_lvt nfin=1 l=20n
+nqon_p qo_n vdd_des vdd_des vdd_des pmos_lvt nfin=1 l=20n
+
 * forwarded clock
 xbiask rxk_p rxk_n vcm_clock vdd_ckbias vss rx_bias
 xckamp rxk_p rxk_n ck_rx vdd_ckamp vss clk_hyst_amp
-xdly ck_rx dly0 dly1 dly2 dly3 dly4 dly5 ck_dly vdd_dly vss dly_line
-xckbuf ck_dly gate ck_e ck_o ck_des ck2_rx vdd_ckbuf vss rx_clkbuf
+
+* one delay line for each amplifier, both fed from the clock amplifier
+xdlye ck_rx dlye0 dlye1 dlye2 dlye3 dlye4 dlye5 ck_dlye vdd_dly vss dly_line
+xdlyo ck_rx dlyo0 dlyo1 dlyo2 dlyo3 dlyo4 dlyo5 ck_dlyo vdd_dly vss dly_line
+xckbuf ck_dlye ck_dlyo gate ck_e ck_o ck_des ck2_rx vdd_ckbuf vss rx_clkbuf
 
 * wire loads between blocks
 cw_oute_p oute_p vss '1f*cscale'
@@ -35,10 +46,13 @@ cw_tpo tp_o vss '1f*cscale'
 cw_tno tn_o vss '1f*cscale'
 cw_qe qe vss '1f*cscale'
 cw_qo qo vss '1f*cscale'
+cw_qen qe_n vss '1f*cscale'
+cw_qon qo_n vss '1f*cscale'
 cw_vcmd vcm_data vss '1f*cscale'
 cw_vcmk vcm_clock vss '1f*cscale'
 cw_ckrx ck_rx vss '1f*cscale'
-cw_ckdly ck_dly vss '1f*cscale'
+cw_ckdlye ck_dlye vss '1f*cscale'
+cw_ckdlyo ck_dlyo vss '1f*cscale'
 cw_ck2 ck2_rx vss '1f*cscale'
 
 * receive clock spine

@@ -1,11 +1,14 @@
 """Receive clock gate measurements"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches import r1_gate
 from putik.measure import MeasureError
 
+ROOT = Path(__file__).resolve().parents[1]
 VDD = 0.7
 PERIOD = r1_gate.PERIOD
 RAMP = 10e-12
@@ -188,3 +191,26 @@ def test_ck2_edge_measurements_reject_garbled_input():
         r1_gate.spacing_error([1e-10], 0.0)
     with pytest.raises(MeasureError):
         r1_gate.spacing_error([1e-10, np.nan, 6e-10], 0.0)
+
+
+# bench wiring
+
+def test_bench_drives_both_lines_with_the_odd_one_late():
+    print("the deck clocks ck_in_e and ck_in_o from two sources, the odd one shifted")
+    deck = r1_gate.deck("* header", "* cells", 4, 100e-12, [(0, 0)], [(0, 0)], [(0, 0)])
+    assert f"Xbuf {r1_gate.BUFFER_PORTS} rx_clkbuf" in deck
+    even = next(line for line in deck.splitlines() if line.startswith("Vsrce"))
+    odd = next(line for line in deck.splitlines() if line.startswith("Vsrco"))
+    first_rise = [float(line.split("PWL(")[1].split()[2]) for line in (even, odd)]
+    assert first_rise[1] - first_rise[0] == pytest.approx(r1_gate.ODD_SHIFT, abs=1e-15)
+    assert r1_gate.ODD_SHIFT > 0
+
+
+def test_bench_ports_match_the_netlisted_cell():
+    print("rx_clkbuf's netlisted port order against the bench's instance")
+    netlist = ROOT / "build" / "cells" / "rx_clkbuf.spice"
+    assert netlist.exists(), "run make cells first"
+    ports = next(line.split()[2:] for line in netlist.read_text().splitlines() if line.startswith(".subckt"))
+    bench = r1_gate.BUFFER_PORTS.split()
+    assert len(ports) == len(bench)
+    assert [p for p in ports if p not in ("vdd_rxck", "vss")] == bench[:-2]

@@ -135,3 +135,26 @@ def test_supply_from_header_forms():
     assert aperture.supply(".param vdd=0.735 rscale=0.8 cscale=0.8\n") == pytest.approx(0.735)
     with pytest.raises(SpiceError):
         aperture.supply(".param vddx=0.7\n")
+
+
+def test_rising_crossing_after_a_time():
+    print("a clock with two rising edges: the crossing after 300 ps is the second one")
+    time = np.arange(0, 600e-12, 1e-12)
+    wave = 0.7 * (((time > 100e-12) & (time < 200e-12)) | (time > 400e-12))
+    wave = np.convolve(wave, np.ones(10) / 10, mode="same")
+    first = aperture.rising_crossing(time, wave, 0.35, 0.0)
+    second = aperture.rising_crossing(time, wave, 0.35, 300e-12)
+    assert first == pytest.approx(100e-12, abs=1.5e-12)
+    assert second == pytest.approx(400e-12, abs=1.5e-12)
+    assert aperture.rising_crossing(time, wave, 0.56, 300e-12) > second
+    with pytest.raises(SpiceError):
+        aperture.rising_crossing(time, wave, 0.35, 450e-12)
+
+
+def test_aperture_deck_clocks_through_the_buffers():
+    print("the amplifier's ck comes from rx_clkbuf's ck_e, and the pulse follows the shift")
+    deck = aperture.deck("* header", "* cells", ["echo"], 0.7, shift=50e-12)
+    assert "xbuf ck_line ck_line gate ck ck_o ck_des ck2_rx vdd_ckbuf 0 rx_clkbuf" in deck
+    assert "xsa inp inn ck " in deck
+    centre = aperture.MEASURED_EDGE + aperture.EDGE / 2 + 50e-12
+    assert f"{centre:.4e}+tau-" in deck

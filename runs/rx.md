@@ -14,6 +14,16 @@ Every figure below comes from the schematics of `rx_bias`, `sa_strongarm`, `trim
 
 The trimmed offset is resolved to 0.31 mV and the raw offset to 0.78 mV. The SAR keeps the largest magnitude that does not cross zero, so the residual is below one step rather than half a step. The step over the three corners drifts by 4.1 %, against the 3.3 % that a 2 mV step at the strongest corner and a 60 mV range at the weakest would allow, so the step at ff_hot is 3 % above its target and the range at ss_cold 0.7 % below its target.
 
+## Latch loads alike on both outputs
+
+In the receive slice each SR latch drove the deserialiser's input pass gate from `q` and nothing from `q_n`, while the offset bench loaded both with an nfin=2 inverter. The slice is what the silicon has, and an unequal latch load gives the amplifier a history offset (`doc/failures/rx-latch-load-history.md`), so the circuit was changed and the bench follows it. `spice/putik_rx.spice` now gives `qe_n` and `qo_n` 1 fF of wire and a dummy made of the same nfin=1 pass-gate devices as the deserialiser's input, held off, which is how the deserialiser's input looks while its master holds during a decision. `benches/sa_offset.py` (and with it `benches/aperture.py`) loads `q` and `q_n` with 1 fF and that same pair of devices.
+
+| Corner | raw_max_mv | trimmed_max_mv | samples | dac_step_mv | dac_range_mv | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 42.578 | 2.031 | 24 | 2.038 | 62.197 | 104.2 |
+
+The figures are those of the earlier bench to the last digit, because each threshold comes from single decisions out of reset, which leave the latch no earlier decision to remember. The history offset itself was not measured again, and the other corners were not rerun.
+
 ## Bench `aperture`
 
 `python3 benches/aperture.py --corner C`. The amplifier runs at DAC code 32 (sign 1, magnitude 0) with its SR latch and an inverter standing in for the deserialiser input. Its DC input sits 1 mV below the threshold, and a 5 ps differential pulse is swept from -10 to +20 ps in 1.25 ps steps, with the amplitude that flips the decision bisected 8 times on a log scale. The delays are referred to the pulse's centroid and the clock's 50 % crossing, both taken at the amplifier's own pins. The resolve time is the clock's 50 % crossing to the falling output's 50 % crossing with 5 mV of input, the slower of the two signs.
@@ -25,6 +35,17 @@ The trimmed offset is resolved to 0.31 mV and the raw offset to 0.78 mV. The SAR
 | ff_hot | 0.95 | 5.41 | 17.03 | 0.798 | 50.1 |
 
 About a fifth of the DC input acts outside the swept pulse, through the tail node that charges from the inputs during precharge, so the weights sum to about 0.8 before they are normalised.
+
+### Aperture with the receive clock edge
+
+The amplifier is now clocked through `rx_clkbuf`, as in the slice: the bench clock (15 ps edges through 1 kohm) drives both inputs of `rx_clkbuf` with `gate` low, and `ck_e` drives the amplifier's `ck` with the 3 fF spine. The first clock edge only sets the gate's retime flops, so the amplifier is measured on the second, and the pulse sweep is centred on the clock's 50 % crossing at the amplifier's pin. The latch is read 205 ps after the measured source edge, after the amplifier has reset. The deck sets `rshunt=1e9`, as the gate bench does, for the operating point of the buffers' flops. `python3 benches/aperture.py --corner C` runs it, and these runs were made through the same functions from the scratch folder.
+
+| Corner | Clock at the pin after the source (ps) | Clock rise, 20 to 80 % (ps) | aperture_centroid_ps | aperture_width_ps | resolve_ps | Weights over DC input | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 47.3 | 13.0 | 2.53 | 6.09 | 20.64 | 0.807 | 525.3 |
+| ss_hot | 68.4 | 21.4 | 3.36 | 8.93 | 30.37 | 0.795 | 495.0 |
+
+Against the 9.3 ps edge of the bench source, the slower edge moves the centroid at tt from 2.07 ps to 2.53 ps and widens the aperture from 5.80 ps to 6.09 ps. The latch loads changed in the same runs, so no run separates the two causes. At ss_hot the edge at the pin is 21.4 ps, and the aperture is 8.93 ps wide around a centroid of 3.36 ps. The earlier bench was not run at ss_hot, so there is no figure there to compare. The run costs ten times the CPU time of the earlier bench, because every transient now starts one clock period earlier and carries the buffers. The other corners (ss_cold, ff_cold, ff_hot) were not run.
 
 ## Other runs
 

@@ -117,3 +117,51 @@ The even bits (`rxd0`, `rxd2`) come from the amplifier clocked by `ck_e` and the
 ## Duty cycle of ck_out
 
 The high time of `ck_out` in the `clock_path` runs (after 3 ns, against a 125.0 ps high time of the bench clock) is 131.7 ps at tt, 136.6 ps at ss_cold and 130.2 ps at ff_hot. The lobes themselves arrive unevenly, with 129.0, 130.1 and 128.0 ps from a positive lobe to the next negative one, and the negative lobes are larger than the positive ones. Fed equal lobes of the tt shape at exactly 125 ps spacing (scratch testbench, no mismatch), the amplifier's rising and falling delays differ by 0.1 ps at tt and 1.4 ps at ss_cold. Most of the duty-cycle error therefore enters before the amplifier, and the remainder comes from the offset of the sample against the unequal lobes.
+
+## rx_clkbuf with one input for each delay line
+
+`rx_clkbuf` now takes the even amplifier's clock from `ck_in_e` and the odd one's from `ck_in_o`, each the output of its own `dly_line`. The port order is `ck_in_e ck_in_o gate ck_e ck_o ck_des ck2_rx vdd_rxck vss`.
+
+| Output | Taken from | Gated |
+|---|---|---|
+| `ck_e` | rising edges of `ck_in_e` | yes, by the enable retimed on `ck_in_e` |
+| `ck_des` | rising edges of `ck_in_e`, two stages ahead of `ck_e` | yes, as `ck_e` |
+| `ck2_rx` | divided by 2 on the falling edges of `ck_in_e` | no |
+| `ck_o` | falling edges of `ck_in_o` | yes, by the enable retimed on `ck_in_o` |
+
+The gate is retimed in two stages on the even line, on the rising and then the falling edge of `ck_in_e`, and the second stage enables `ck_e` and `ck_des`. A third flop takes that enable on the rising edge of `ck_in_o` and enables `ck_o`. Each enable therefore changes only while its own clock output is low. The two lines run at any phase to each other, so the third flop is a synchroniser, and `ck_o` can stop or restart one 4 GHz cycle away from `ck_e`. The odd input has its own nfin=3 inverter, with an nfin=2 clock inverter for the third flop and the always-on pass gate as its load, which matches the even input's two nfin=2 inverters.
+
+### Bench `r1_gate` with two clock inputs
+
+`python3 benches/r1_gate.py --corner C`, run with `SIGNOFF_DIR` set to a scratch folder. The bench now drives `ck_in_e` and `ck_in_o` from two sources (4 GHz through 1 kohm, 15 ps edges), with `ck_in_o` 20 ps behind `ck_in_e`, as two delay codes trained on skewed pulses leave them. The gate is raised at eight phases of `ck_in_e`. Everything else is as before.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| ck2_edges_expected | 8 | 8 |
+| ck2_edges_min | 8 | 8 |
+| ck2_edges_max | 8 | 8 |
+| ck2_spacing_error_ps | 2.93 | 3.72 |
+| runt_pulses | 0 | 0 |
+| gate_segments_ok | 8 | 8 |
+| words_checked | 17 | 17 |
+| word_errors | 0 | 0 |
+| word_lag_cycles | 1 | 1 |
+| CPU s | 166.2 | 167.1 |
+
+Every clock stopped and restarted cleanly in all eight windows, and no gate edge moved the word boundary. The other three corners were not run.
+
+### Cell timing from the same run
+
+These delays were read from the waveforms of the `r1_gate` runs above, between 50 % crossings at the pins.
+
+| Delay | tt (ps) | ss_hot (ps) |
+|---|---|---|
+| `ck_in_e` rising to `ck_e` rising | 44.2 | 64.4 |
+| `ck_in_o` falling to `ck_o` rising | 43.5 | 63.5 |
+| `ck_in_e` rising to `ck_des` rising | 28.1 | 40.7 |
+| `ck_in_e` falling to `ck2_rx` rising | 43.8 | 61.9 to 62.1 |
+| `ck_in_e` falling to `ck2_rx` falling | 40.9 to 41.3 | 58.4 to 58.8 |
+| `ck2_rx` rising to `rxd` changing | 27.8 to 30.7 | 41.4 to 44.9 |
+
+The even path is about 3 ps faster than in the table above, because the even input no longer drives the odd pass gate. Each `ck2_rx` edge follows a falling edge of `ck_in_e`, so `ck2_rx` lies a quarter of its period after the rising `ck_e` edge that it follows, whatever the odd line does. The word timing of `deser_2to4` is unchanged: `rxd0` and `rxd2` come from `ck_e`, `rxd1` and `rxd3` from `ck_o`, and the odd decisions reach the deserialiser at a fixed place as long as each odd instant lies about one UI after its even one.
+

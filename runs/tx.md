@@ -69,6 +69,57 @@ The energy per bit is the power divided by 8 Gb/s. Against the budget at `tt`, t
 
 `ngspice -b benches/tx.sp` from the project root (`tt`, six words) gave a window from 60.3 ps to 111.1 ps after the `ck4_in` edge, a data terminal current of 3.17 mA and -3.88 mA at its extremes, receive lobes of 184 mV and -191 mV, and 837 uW on `vdd_drv` (bridge and pulse generator), 1052 uW on `vdd_ckdrv`, 16.8 uW on `vdd_ser` and 18.2 uW on `vdd_txck`. It took 173 CPU s.
 
+## Windows on one edge direction
+
+Each window of `pulse_gen` now opens and closes on the rising edge of one clock phase: the even window (after a rising `ck4_in` edge) on `ck4`, the odd one on `ck4_b`. A window opens at the second inverter of its chain and closes at the thirteenth, and the two windows join in a NAND of NANDs whose output pull-down is split into two stacks in opposite order. The phase splitter `tx_clkbuf` was resized with it (input inverter pull-up nfin=4 over pull-down nfin=3, `ck4_b` pull-up nfin=5), because its `ck4_b` rose up to 7 ps late (`doc/failures/tx-window-phase-skew.md`).
+
+These runs use the transient of `benches/tx.sp` (six words, 4.5 ns, 1 ps step) with the corner header that `putik/spice.py` writes and the waveforms of `ck4_in`, `win`, `dout`, `ck4` and `ck4_b` written out. They were run from the scratch folder with a short script that reads the waveforms. Times are from the 50 % point of the `ck4_in` edge before the window, over the 25 or 26 windows after 1.3 ns. The spacing is from one window's opening to the next one's, and the open and close margins are defined as in the table above.
+
+| Corner | Even to odd (ps) | Odd to even (ps) | Even opens (ps) | Odd opens (ps) | Width (ps) | Open margin, even / odd (ps) | Close margin, even / odd (ps) | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 123.95 to 124.92 | 125.14 to 126.08 | 51.9 to 52.4 | 51.2 to 52.1 | 50.0 | 21.3 / 18.5 | 52.6 / 54.3 | 243.0 |
+| ss_hot | 124.64 to 125.94 | 124.10 to 125.51 | 71.1 to 71.8 | 71.1 to 72.4 | 75.8 to 76.0 | 29.3 / 25.6 | 19.1 / 19.5 | 242.5 |
+| ff_cold | 123.69 to 124.52 | 125.53 to 126.32 | 40.7 to 41.1 | 39.7 to 40.5 | 35.2 | 16.3 / 14.3 | 72.2 / 74.2 | 244.4 |
+| ss_cold | 124.21 to 125.27 | 124.80 to 125.90 | 66.2 to 66.8 | 65.8 to 66.8 | 69.5 to 69.7 | 27.2 / 23.9 | 27.1 / 28.4 | 294.9 |
+| ff_hot | 123.67 to 124.65 | 125.41 to 126.35 | 44.0 to 44.5 | 43.0 to 43.9 | 38.5 | 17.8 / 15.6 | 67.5 / 69.4 | 287.8 |
+
+The spacing lies within 1.35 ps of 125 ps at all five corners (skew -0.5 ps at tt, +0.3 ps at ss_hot, -0.8 ps at ff_cold, -0.2 ps at ss_cold and -0.8 ps at ff_hot), and the spacing of the window centres within 0.1 ps of the spacing of the openings. Both margins stay positive, the smallest being 14.3 ps before an odd window opens at ff_cold and 19.1 ps after an even one closes at ss_hot.
+
+| Corner | Data terminal current (mA) | Receive voltage (mV) | vdd_drv (uW) | vdd_ckdrv (uW) | vdd_ser (uW) | vdd_txck (uW) |
+|---|---|---|---|---|---|---|
+| tt | 3.20 / -3.85 | 183.7 / -191.1 | 844 | 1051 | 16.8 | 17.4 |
+| ss_hot | 2.68 / -2.63 | 141.1 / -140.8 | 951 | 688 | 16.1 | 15.5 |
+| ff_cold | 4.00 / -4.32 | 209.3 / -227.0 | 756 | 1489 | 18.6 | 20.4 |
+| ss_cold | 2.99 / -2.92 | 167.2 / -162.3 | 951 | 748 | 15.1 | 15.0 |
+| ff_hot | 3.56 / -4.11 | 196.5 / -213.6 | 778 | 1391 | 20.2 | 21.4 |
+
+From the same waveforms, `ck4` rises 21.1 ps (tt), 27.2 ps (ss_hot), 17.4 ps (ff_cold), 25.7 ps (ss_cold) and 18.4 ps (ff_hot) after a rising `ck4_in` edge, and `ck4_b` 20.7, 27.8, 16.7, 25.7 and 17.8 ps after a falling one. The stronger input inverter made `ck4` about 4 to 6 ps earlier than in the tables above, so the word timing and reset tables, which were not rerun, lean late by that much.
+
+At tt these match the earlier `benches/tx.sp` run to within 1 % in the terminal current, the receive lobes and the power of both bridges and the serialiser, while `vdd_txck` fell from 18.2 to 17.4 uW. `benches/tx.sp` now also measures the odd window's opening and the spacing of the two openings. Its run at tt with these cells (from the scratch folder, 300.3 CPU s) gave `win_open` 52.1 ps, `win_close` 102.1 ps, `win_odd_open` 51.3 ps and `win_spacing` 124.2 ps, with the same currents, lobes and powers as the tt row above. The eight-word testbench of the tables above (isolated pulse, PRBS words) was not rerun with these cells.
+
+### Sizing runs
+
+Each run is the same transient cut to 2.6 ns (10 windows), on the new `pulse_gen`, with `tx_clkbuf` changed as listed. The skew is the odd window's opening after its `ck4_in` edge less the even one's, each taken at the middle of its range.
+
+| tx_clkbuf | Corner | Even to odd (ps) | Odd to even (ps) | Skew (ps) | CPU s |
+|---|---|---|---|---|---|
+| as before (4.5 ns run) | tt | 127.23 to 128.09 | 122.00 to 122.78 | +2.7 | 264.6 |
+| as before (4.5 ns run) | ss_hot | 131.06 to 132.25 | 117.84 to 119.02 | +6.7 | 306.3 |
+| input pull-up nfin=3 | tt | 121.16 to 121.95 | 128.36 to 128.84 | -3.4 | 125.1 |
+| input pull-up nfin=3 | ss_hot | 121.17 to 122.36 | 127.84 to 128.89 | -3.3 | 134.3 |
+| input pull-up nfin=3, ck_x_b pull-down nfin=1 | tt | 126.62 to 127.58 | 122.49 to 123.47 | +2.1 | 142.6 |
+| input pull-up nfin=3, ck_x_b pull-down nfin=1 | ss_hot | 129.32 to 130.58 | 119.56 to 120.91 | +4.8 | 128.7 |
+| input pull-up nfin=3, ck4_b pull-up nfin=5 | tt | 122.06 to 122.98 | 127.34 to 127.96 | -2.5 | 118.3 |
+| input pull-up nfin=3, ck4_b pull-up nfin=4 | tt | 123.40 to 124.52 | 125.82 to 126.66 | -1.1 | 120.9 |
+| input pull-up nfin=3, ck4_b pull-up nfin=4 | ss_hot | 124.96 to 126.49 | 123.72 to 125.29 | +0.6 | 124.3 |
+| input pull-up nfin=3, ck4_b pull-up nfin=4 | ff_cold | 122.84 to 123.83 | 126.23 to 127.17 | -1.7 | 123.1 |
+| as the line above, ck4 pull-up nfin=7 | ff_cold | 123.54 to 124.48 | 125.57 to 126.46 | -1.0 | 126.6 |
+| as the line above, ck4 pull-up nfin=7 | ss_hot | 126.54 to 127.99 | 122.22 to 123.71 | +2.2 | 124.1 |
+| input nfin=4 over nfin=3, ck4_b pull-up nfin=5 (chosen) | ff_cold | 123.69 to 124.52 | 125.53 to 126.30 | -0.9 | 148.0 |
+| input nfin=4 over nfin=3, ck4_b pull-up nfin=5 (chosen) | ss_hot | 124.64 to 125.94 | 124.26 to 125.51 | +0.2 | 132.6 |
+
+With the earlier `tx_clkbuf`, `ck4` rose 25.2 ps (tt) and 32.2 ps (ss_hot) after a rising `ck4_in` edge, and `ck4_b` 28.4 ps and 39.2 ps after a falling one, read from the first two runs' waveforms.
+
 ## Earlier attempts
 
 These runs used earlier versions of `pulse_gen` (and of the final mux in `ser_4to1`). They are kept because each one moved the design.
