@@ -13,8 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.sa_offset import (AMPLIFIER, CELLS, EDGE, FIRST_EDGE, PERIOD, VCM_RATIO, decide, search,  # noqa: E402
-                               set_code, threshold)
+from benches import sa_offset  # noqa: E402
+from benches.sa_offset import AMPLIFIER, EDGE, FIRST_EDGE, PERIOD, READ_DELAY, VCM_RATIO, set_code, threshold  # noqa: E402
 from putik import spice  # noqa: E402
 
 PULSE = 5e-12
@@ -29,6 +29,19 @@ LOG_TOLERANCE = 1e-3
 AMPLITUDE_STEPS = 8
 RESOLVE_INPUT = 5e-3
 DELAYS = np.arange(-10e-12, 20.1e-12, 1.25e-12)
+CELLS = sa_offset.CELLS
+MEASURED_EDGE = FIRST_EDGE
+# Read the latch 70 ps later than the offset bench does, because the buffers delay the clock by up to 70 ps.
+LATCH_READ = READ_DELAY + 70e-12
+TIMING = {"first_edge": MEASURED_EDGE, "read_delay": LATCH_READ}
+
+
+def decide(tag):
+    return sa_offset.decide(tag, **TIMING)
+
+
+def search(tag, low, high, steps):
+    return sa_offset.search(tag, low, high, steps, **TIMING)
 
 
 def log(message):
@@ -42,9 +55,55 @@ def supply(header):
     return float(hit.group(1))
 
 
-def deck(header, cells, control, vdd):
-    """Amplifier at mid code with its SR latch, a DC input and one short pulse at delay tau."""
-    edge_mid = FIRST_EDGE + EDGE / 2
+# A copy of rx_clkbuf's even path (input inverter, gating NAND held open, four inverters and
+# the ck_e driver) gives the amplifier the slice's clock edge. The whole rx_clkbuf with its
+# divider and retime flops cost ten times the CPU time of every transient here.
+REPLICA = """.subckt even_clock_replica ck_in ck_e vdd vss
+NI1p ckb1 ck_in vdd vdd pmos_lvt nfin=3 l=20n
+NI1n ckb1 ck_in vss vss nmos_lvt nfin=3 l=20n
+* the divider's first inverter, as the load that ckb1 carries in rx_clkbuf
+NIc1p ckf ckb1 vdd vdd pmos_lvt nfin=2 l=20n
+NIc1n ckf ckb1 vss vss nmos_lvt nfin=2 l=20n
+NI2ep ck1e ckb1 vdd vdd pmos_lvt nfin=2 l=20n
+NI2en ck1e ckb1 vss vss nmos_lvt nfin=2 l=20n
+* the capture clock's gating NAND, as the second load on ck1e
+NGdpa nd1 ck1e vdd vdd pmos_lvt nfin=2 l=20n
+NGdna nd1 ck1e gd_x vss nmos_lvt nfin=2 l=20n
+NGdnb gd_x vdd vss vss nmos_lvt nfin=2 l=20n
+NGepa ne1 ck1e vdd vdd pmos_lvt nfin=2 l=20n
+NGepb ne1 vdd vdd vdd pmos_lvt nfin=2 l=20n
+NGena ne1 ck1e ge_x vss nmos_lvt nfin=2 l=20n
+NGenb ge_x vdd vss vss nmos_lvt nfin=2 l=20n
+NIe1p ne2 ne1 vdd vdd pmos_lvt nfin=1 l=20n
+NIe1n ne2 ne1 vss vss nmos_lvt nfin=1 l=20n
+NIe2p ne3 ne2 vdd vdd pmos_lvt nfin=1 l=20n
+NIe2n ne3 ne2 vss vss nmos_lvt nfin=1 l=20n
+NIe3p ne4 ne3 vdd vdd pmos_lvt nfin=1 l=20n
+NIe3n ne4 ne3 vss vss nmos_lvt nfin=1 l=20n
+NIe4p ne5 ne4 vdd vdd pmos_lvt nfin=2 l=20n
+NIe4n ne5 ne4 vss vss nmos_lvt nfin=2 l=20n
+NIe5p ck_e ne5 vdd vdd pmos_lvt nfin=5 l=20n
+NIe5n ck_e ne5 vss vss nmos_lvt nfin=4 l=20n
+Cw1 ckb1 vss '0.15f*cscale'
+Cw2 ckf vss '0.15f*cscale'
+Cw3 ck1e vss '0.15f*cscale'
+Cw4 ne1 vss '0.15f*cscale'
+Cw5 ge_x vss '0.15f*cscale'
+Cw10 nd1 vss '0.15f*cscale'
+Cw11 gd_x vss '0.15f*cscale'
+Cw6 ne2 vss '0.15f*cscale'
+Cw7 ne3 vss '0.15f*cscale'
+Cw8 ne4 vss '0.15f*cscale'
+Cw9 ne5 vss '0.15f*cscale'
+.ends even_clock_replica
+"""
+
+def deck(header, cells, control, vdd, shift=0.0):
+    """Amplifier at mid code clocked through rx_clkbuf's even path, a DC input and one short pulse at delay tau.
+
+    The pulse sits at the measured source edge plus shift plus tau.
+    """
+    edge_mid = MEASURED_EDGE + EDGE / 2 + shift
     start = f"{{{edge_mid:.4e}+tau-{PULSE / 2:.4e}}}"
     top = f"{{{edge_mid:.4e}+tau-{PULSE / 2 - PULSE_EDGE:.4e}}}"
     back = f"{{{edge_mid:.4e}+tau+{PULSE / 2 - PULSE_EDGE:.4e}}}"
@@ -64,10 +123,15 @@ def deck(header, cells, control, vdd):
 .param vcm='{VCM_RATIO:.6f}*vdd' vin=0 vdc=0 amp=0 tau=0
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0
 {cells}
-* supply, clock and inputs through 1 kohm
+* supplies, clock and inputs through 1 kohm
 vsup vdd_rx 0 {vdd}
+vbuf vdd_ckbuf 0 {vdd}
 vck ck_src 0 pulse(0 {vdd} {FIRST_EDGE:.4e} {EDGE:.4e} {EDGE:.4e} {width:.4e} {PERIOD:.4e})
-rck ck_src ck '1k*rscale'
+rck ck_src ck_line '1k*rscale'
+cck ck_line 0 '1f*cscale'
+* receive clock path to the amplifier: rx_clkbuf's even output stages with the gate open
+xbuf ck_line ck vdd_ckbuf 0 even_clock_replica
+cse ck 0 '3f*cscale'
 vinp inp_src 0 {source('+')}
 vinn inn_src 0 {source('-')}
 * the offset search moves vin, the pulse runs ride on vdc
@@ -78,6 +142,7 @@ rinn inn_dc inn '1k*rscale'
 cinp inp 0 '1f*cscale'
 cinn inn 0 '1f*cscale'
 {codes}
+{REPLICA}
 {AMPLIFIER}.control
 set noaskquit
 {chr(10).join(control)}
@@ -98,36 +163,49 @@ def amplitude_search(tag):
     return lines
 
 
+def rising_crossing(time, wave, level, after):
+    """First upward crossing of a level after a given time, interpolated."""
+    above = np.flatnonzero((wave[1:] >= level) & (wave[:-1] < level) & (time[1:] > after))
+    if len(above) == 0:
+        raise spice.SpiceError(f"no rising crossing of {level:.3f} V after {after * 1e12:.0f} ps")
+    k = above[0] + 1
+    return time[k - 1] + (level - wave[k - 1]) * (time[k] - time[k - 1]) / (wave[k] - wave[k - 1])
+
+
 def timing_reference(header, cells, folder, vdd):
-    """Delay from the source's clock and pulse to the amplifier's own pins, in seconds."""
+    """Delays from the source's clock edge and pulse to the amplifier's own pins, and the clock's rise time.
+
+    Returns (pulse delay, clock delay, 20 to 80 % rise time) in seconds.
+    """
     control = set_code(MID_CODE) + ["alterparam amp = 0.05", "alterparam tau = 0", "reset",
-                                    f"tran 0.25p {FIRST_EDGE + EDGE + 60e-12:.4e}",
+                                    f"tran 0.25p {MEASURED_EDGE + EDGE + 100e-12:.4e}",
                                     "wrdata timing.txt v(ck) v(inp) v(inn)"]
     spice.run(deck(header, cells, control, vdd), folder, "aperture_timing")
     time, waves = spice.read_wrdata(Path(folder) / "timing.txt", ["ck", "inp", "inn"])
-    above = np.flatnonzero(waves["ck"] >= vdd / 2)
-    if len(above) == 0 or above[0] == 0:
-        raise spice.SpiceError("the amplifier clock never crosses half the supply")
-    k = above[0]
-    clock_pin = time[k - 1] + (vdd / 2 - waves["ck"][k - 1]) * (time[k] - time[k - 1]) / (
-        waves["ck"][k] - waves["ck"][k - 1])
-    pulse = waves["inp"] - waves["inn"]
+    edge_source = MEASURED_EDGE + EDGE / 2
+    clock_pin = rising_crossing(time, waves["ck"], vdd / 2, MEASURED_EDGE)
+    rise = (rising_crossing(time, waves["ck"], 0.8 * vdd, MEASURED_EDGE)
+            - rising_crossing(time, waves["ck"], 0.2 * vdd, MEASURED_EDGE))
+
+    # take the pulse's centroid near the source pulse, away from the first edge's kickback
+    near = np.abs(time - edge_source) < 25e-12
+    pulse = waves["inp"][near] - waves["inn"][near]
     pulse = pulse - pulse[0]
     if pulse.max() < 0.02:
         raise spice.SpiceError("the reference pulse did not reach the amplifier inputs")
-    pulse_pin = np.trapezoid(time * pulse, time) / np.trapezoid(pulse, time)
-    edge_source = FIRST_EDGE + EDGE / 2
-    return pulse_pin - edge_source, clock_pin - edge_source
+    pulse_pin = np.trapezoid(time[near] * pulse, time[near]) / np.trapezoid(pulse, time[near])
+    return pulse_pin - edge_source, clock_pin - edge_source, rise
 
 
 def resolve_time(header, cells, folder):
     """Clock edge to the falling output for a DC input of +-RESOLVE_INPUT, worst side, in seconds."""
     vdd = supply(header)
-    edge = FIRST_EDGE + EDGE / 2
+    edge = MEASURED_EDGE + EDGE / 2
     control = set_code(MID_CODE) + ["alterparam amp = 0"]
     for name, sign, output in (("resolve_n", 1, "outn"), ("resolve_p", -1, "outp")):
-        control += [f"alterparam vdc = {sign * RESOLVE_INPUT}", "reset", f"tran 0.25p {edge + 100e-12:.4e}",
-                    f"meas tran {name} trig v(ck) val={vdd / 2} rise=1 targ v({output}) val={vdd / 2} fall=1",
+        control += [f"alterparam vdc = {sign * RESOLVE_INPUT}", "reset", f"tran 0.25p {edge + 180e-12:.4e}",
+                    f"meas tran {name} trig v(ck) val={vdd / 2} rise=1 td={MEASURED_EDGE:.4e} "
+                    f"targ v({output}) val={vdd / 2} fall=1 td={MEASURED_EDGE:.4e}",
                     "destroy all"]
     output = spice.run(deck(header, cells, control, vdd), folder, "aperture_resolve")
     values = spice.measures(output)
@@ -137,7 +215,7 @@ def resolve_time(header, cells, folder):
 
 
 def measure_aperture(header, cells, folder):
-    """Aperture of the amplifier at mid code with its SR latch load.
+    """Aperture of the amplifier at mid code with its SR latch load, clocked through rx_clkbuf's even path.
 
     Returns a dict with offsets_ps (pulse time at the input pins less the clock's 50 % crossing
     at the amplifier's ck pin), weights (normalised to a unit sum), centroid_ps and
@@ -146,7 +224,11 @@ def measure_aperture(header, cells, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = supply(header)
-    pulse_delay, clock_delay = timing_reference(header, cells, folder, vdd)
+    pulse_delay, clock_delay, rise = timing_reference(header, cells, folder, vdd)
+    log(f"amplifier clock {clock_delay * 1e12:.1f} ps after the source edge, 20 to 80 % rise {rise * 1e12:.1f} ps")
+
+    # centre the sweep on the clock edge at the amplifier's pins
+    shift = round((clock_delay - pulse_delay) / 0.25e-12) * 0.25e-12
 
     # find the threshold, then sit the DC input just below it and sweep the pulse
     control = set_code(MID_CODE) + search("offset", -OFFSET_SPAN, OFFSET_SPAN, OFFSET_STEPS)
@@ -154,7 +236,7 @@ def measure_aperture(header, cells, folder):
                 "alterparam vdc = $vdcset", "alterparam amp = 0"] + decide("baseline")
     for index, tau in enumerate(DELAYS):
         control += [f"alterparam tau = {tau:.4e}"] + amplitude_search(f"tau{index}")
-    output = spice.run(deck(header, cells, control, vdd), folder, "aperture")
+    output = spice.run(deck(header, cells, control, vdd, shift), folder, "aperture")
 
     if threshold(output, "offset", -OFFSET_SPAN, OFFSET_SPAN) is None:
         raise spice.SpiceError(f"amplifier offset beyond +-{OFFSET_SPAN * 1e3:.0f} mV")
@@ -164,7 +246,7 @@ def measure_aperture(header, cells, folder):
     weights = pulse_weights(output, len(DELAYS))
     step_ps = (DELAYS[1] - DELAYS[0]) * 1e12
     log(f"aperture weights sum to {weights.sum() * step_ps:.3f} of the DC input")
-    offsets_ps = (DELAYS + pulse_delay - clock_delay) * 1e12
+    offsets_ps = (DELAYS + shift + pulse_delay - clock_delay) * 1e12
     return summarise(offsets_ps, weights)
 
 

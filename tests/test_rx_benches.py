@@ -1,5 +1,7 @@
 """Offset and aperture bench tests"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -152,9 +154,23 @@ def test_rising_crossing_after_a_time():
 
 
 def test_aperture_deck_clocks_through_the_buffers():
-    print("the amplifier's ck comes from rx_clkbuf's ck_e, and the pulse follows the shift")
+    print("the amplifier's ck comes from the copy of rx_clkbuf's even path, and the pulse follows the shift")
     deck = aperture.deck("* header", "* cells", ["echo"], 0.7, shift=50e-12)
-    assert "xbuf ck_line ck_line gate ck ck_o ck_des ck2_rx vdd_ckbuf 0 rx_clkbuf" in deck
+    assert "xbuf ck_line ck vdd_ckbuf 0 even_clock_replica" in deck
+    assert ".subckt even_clock_replica ck_in ck_e vdd vss" in deck
+    assert "NIe5p ck_e ne5 vdd vdd pmos_lvt nfin=5 l=20n" in deck
     assert "xsa inp inn ck " in deck
     centre = aperture.MEASURED_EDGE + aperture.EDGE / 2 + 50e-12
     assert f"{centre:.4e}+tau-" in deck
+
+
+def test_aperture_clock_copy_matches_rx_clkbuf():
+    print("each device of the copied even clock path has the model and size it has in rx_clkbuf")
+    netlist = Path(__file__).resolve().parents[1] / "build" / "cells" / "rx_clkbuf.spice"
+    cell = {line.split()[0]: line.split() for line in netlist.read_text().splitlines() if line.startswith("N")}
+    copied = [line.split() for line in aperture.REPLICA.splitlines() if line.startswith("N")]
+    assert len(copied) >= 16
+    for device in copied:
+        name = device[0]
+        assert name in cell, name
+        assert device[5:] == cell[name][5:], name

@@ -47,6 +47,17 @@ The amplifier is now clocked through `rx_clkbuf`, as in the slice: the bench clo
 
 Against the 9.3 ps edge of the bench source, the slower edge moves the centroid at tt from 2.07 ps to 2.53 ps and widens the aperture from 5.80 ps to 6.09 ps. The latch loads changed in the same runs, so no run separates the two causes. At ss_hot the edge at the pin is 21.4 ps, and the aperture is 8.93 ps wide around a centroid of 3.36 ps. The earlier bench was not run at ss_hot, so there is no figure there to compare. The run costs ten times the CPU time of the earlier bench, because every transient now starts one clock period earlier and carries the buffers. The other corners (ss_cold, ff_cold, ff_hot) were not run.
 
+### Aperture through a copy of the even clock path
+
+The bench above costs about 500 CPU seconds, most of it in `rx_clkbuf`'s divider and retime flops, and the model's block runs pay it at every corner. The amplifier is now clocked through a copy of `rx_clkbuf`'s even path alone (input inverter, the gating NAND held open, four inverters and the `ck_e` driver, with the divider's first inverter and the capture clock's NAND as the loads they see in the cell), so the first clock edge is measured and the latch is read 150 ps after the source edge. The edge at the amplifier's pin is the same to the tenth of a picosecond.
+
+| Corner | Clock at the pin after the source (ps) | Clock rise, 20 to 80 % (ps) | aperture_centroid_ps | aperture_width_ps | resolve_ps | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 47.3 | 13.0 | 2.74 | 6.04 | 20.85 | 69.7 |
+| ss_cold | 62.9 | 18.4 | 4.26 | 7.60 | 27.90 | 69.9 |
+
+A run at ss_hot with the latch read at 205 ps gave 68.4 ps, 21.4 ps, a centroid of 3.51 ps and a width of 8.78 ps in 115.4 CPU seconds. The centroid at tt moves by 0.21 ps against the whole `rx_clkbuf`.
+
 ## Other runs
 
 Resolve time with 5 mV of input, from `resolve_time` in `benches/aperture.py` on its own: 20.5 ps (tt), 27.3 ps (ss_cold), 29.6 ps (ss_hot), 15.2 ps (ff_cold) and 17.0 ps (ff_hot).
