@@ -20,6 +20,8 @@ from putik.decks import (BENCH_LOAD, EDGE, PERIOD, RESET_END, UI, clock_and_rese
 
 # a 2 ps step limit moved edges by under 1 ps against 1 ps steps, at half the CPU time
 TIME_MAX = "2p"
+# rshunt stays: the receive slice's operating point fails at tt, ss_cold and ff_cold without it,
+# even with the delay lines' switched-off loads held by leakers (the cause is not found)
 OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e8 klu"
 SETTLE = 3.0e-9
 WORDS = 36

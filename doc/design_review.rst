@@ -25,7 +25,7 @@ First review
      - Blocks idle exit
      - ``rx_clkbuf`` divides ahead of the gate and gives an ungated ``ck2_rx``. The gate is
        retimed in two stages and stops only the amplifier and capture clocks.
-     - Gate bench ``benches/r1_gate.py`` at tt: 8 ``ck2_rx`` edges at each of 8 gate phases, no runt pulse, and no gate edge moved the word boundary (``runs/rxclk.md``). The cocotb idle cases come with the logic (pending).
+     - Gate bench ``benches/r1_gate.py`` at tt with the two-line ``rx_clkbuf`` (``runs/rxclk.md``). Logic bench cases ``idle_phase0`` to ``idle_phase7``: idles of 1 to 9 word clocks with the release at eight phases, in-order scoreboard clean (``runs/logic.md``, model).
    * - R2
      - A delay range of one UI splits the error-free window across codes 0 and 63 at the fast
        corners, and the window's centre lands in the closed region.
@@ -33,26 +33,27 @@ First review
      - The delay line is designed for a step of 6 ps or less at the slowest corner and a range of
        185 ps or more at the fastest. The phase search takes the centre of the longest error-free
        run with a failing code at each end.
-     - Bench ``delay`` at five corners (``runs/delay.md``): largest step 5.62 ps at ss_hot, range 199.8 ps at ff_cold. At ss_cold the bench reads 6.90 ps at the carry from code 31 to 32, over the 6 ps target and within the 8 ps row. The model cases of the phase search come with the model (pending).
+     - Bench ``delay`` at five corners (``runs/delay.md``). Logic bench cases ``eye_code00``, ``01``, ``31``, ``62`` and ``63``: each chosen code follows the search rule on the sweep's own error counts (``runs/logic.md``, model). The sweep of the clock path's fixed delay over one UI at ff_hot is not run.
    * - R3
      - The dies reset apart with no back channel, so a late receiver trims on PRBS7 and a quiet
        channel read as zeros passes a self-synchronising check.
      - Blocks bring-up
      - One stack reset releases the receiver no later than the transmitter. Calibration checks
-       the extreme codes, and the checker rejects the all-zero lock.
-     - Logic bench, not built yet (pending).
+       the extreme codes, each checker rejects the all-zero lock, and a receiver-only reset in
+       data mode flags a restart. PRBS7 is marked as S2 says, not by transition density.
+     - Logic bench cases ``rx_release_-300``, ``+0``, ``+300`` (trained), ``rx_release_+600`` and ``rx_reset_in_data`` (restart flag), ``zero_channel`` (no-eye flag) (``runs/logic.md``, model).
    * - R4
      - The latency table left out the slip wait, the FIFO's worst phase and a transmit crossing.
      - Blocks latency
-     - ``putik_tx`` runs on ``tx_word_clk``, alignment slips the nibble counter, and the FIFO
-       pointers are set from the sampled write phase.
-     - Logic latency case, not built yet (pending).
+     - ``putik_tx`` runs on ``tx_word_clk`` and alignment slips the nibble counter. Words leave on
+       the receive word clock, so no FIFO remains (S1).
+     - Logic bench cases ``latency_bits00_divider0`` to ``latency_bits15_divider1``: worst 3.337 word clocks against 4 (``runs/logic.md``, run L7, model with logic).
    * - R5
      - A trim at mid code also cancels the clock crosstalk there, leaving up to 16 mV after the
        phase search.
      - Loses margin
      - A second quiet window in which both amplifiers are trimmed again at the chosen code.
-     - Model case, not built yet (pending). The lane prints the even and odd margins apart.
+     - Logic bench case ``crosstalk_retrim``: smallest margin 128.2 mV after one trim and 143.1 mV after two (``runs/logic.md``, model). The lane and model benches print the even and odd margins apart.
    * - R6
      - The pulse row measures the smallest pulse in the PRBS run, but the budget summed ISI and
        crosstalk into an isolated pulse.
@@ -107,7 +108,7 @@ Second review
      - Received words are delivered on the receive word clock, and ``clk_local`` keeps the
        sequencer and time-outs. If the user needs ``clk_local``, it must share the transmitter's
        reference and the FIFO gap is sized for a stated wander.
-     - Logic bench case with a 100 ppm offset, not built yet (pending).
+     - ``putik_rx`` delivers ``rx_word`` and ``rx_valid`` on ``rx_word_clk``, and every logic bench case runs ``clk_local`` 500 ppm slow against the word clocks. A separate 100 ppm case was not written, since no user data crosses to ``clk_local``.
    * - S2
      - After the first trim a residual of +1 mV on one amplifier and −1 mV on the other reads a
        quiet channel as 1010, so the start of PRBS7 shows as a fall in transition density, not a
@@ -116,7 +117,7 @@ Second review
      - While waiting for PRBS7, both amplifiers are offset by about 20 mV through their trim
        codes so that a quiet channel reads constant, and decisions of the other sign mark the
        start, with delay codes tried across one UI.
-     - Logic bench case with residuals of opposite sign, not built yet (pending).
+     - Logic bench case ``residuals_opposite``: residuals of +1 and -1 mV with 1 mV of noise, trained and data clean (``runs/logic.md``, model). The offset is about 30 mV.
    * - S3
      - Idle gates the receiver, and nothing tells it when the transmitter leaves idle, so it
        stays gated or loses the first words.
@@ -124,7 +125,7 @@ Second review
      - An idle input on each die, the receiver ungated a stated number of words before the
        transmitter resumes, a short start marker on exit and a receive-valid output held low until
        it arrives.
-     - Logic bench case with the dies leaving idle apart, not built yet (pending).
+     - Four reserved idle words, a sniff one word in four with the wake offset, eight wake words and a start word. Logic bench case ``idle_late_sniff``: worst exit 11.34 word clocks (``runs/logic.md``, model).
    * - S4
      - The sampling phase is trained once. A supply change of 10 % moves the clock path's
        300 ps of delay by about 30 ps, half the error-free window, with no retraining.

@@ -269,8 +269,9 @@ def delay_deck(header, cells, vdd, wire_dly):
         parts.append(f"v{supply} {supply} 0 pwl(0 {vdd} {first:.4e} {vdd} {first + 30e-12:.4e} {low} "
                      f"{second:.4e} {low} {second + 30e-12:.4e} {high} {end:.4e} {high})")
     saved = ["v(ck_rx)", "v(ck_dlye)", "v(ck_dlyo)", "v(ck_e)", "v(ck_o)", "v(ck_des)", "v(ck2_rx)"]
-    # the delay bench found a 4 ps step limit moves the line's range by under 1 ps against 2 ps
-    return "\n".join(parts + transient(end + PERIOD, saved, "delay.txt", max_step="4p")) + "\n"
+    # Keep the lane's 2 ps step limit. A 4 ps limit kept the line's range but made the line and
+    # buffer about 4 ps slower than in the lane, which moved every sampling instant late.
+    return "\n".join(parts + transient(end + PERIOD, saved, "delay.txt")) + "\n"
 
 
 def first_after(edges, t):

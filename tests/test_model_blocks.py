@@ -1,8 +1,11 @@
 """Block-run reader tests"""
 
+import re
+
 import numpy as np
 import pytest
 
+from benches import lane
 from model import blocks
 from putik.measure import MeasureError
 
@@ -54,6 +57,30 @@ def test_edge_delay_takes_the_median_and_rejects_a_spread():
         blocks.edge_delay(sources, jittered, 0, 9 * PERIOD)
     with pytest.raises(MeasureError):
         blocks.edge_delay(sources, np.array([]), 0, 9 * PERIOD)
+
+
+def step_limit(deck):
+    """The largest time step of a deck's transient, in seconds."""
+    found = re.findall(r"^tran\s+\S+\s+\S+\s+\S+\s+([0-9.]+)p\s*$", deck, flags=re.M)
+    if len(found) != 1:
+        raise ValueError("the deck has no single transient with a step limit")
+    return float(found[0]) * PS
+
+
+def test_block_runs_step_like_the_lane():
+    # a 4 ps limit made the line and buffer about 4 ps slower than the lane's 2 ps steps
+    lane_step = float(lane.TIME_MAX.rstrip("p")) * PS
+    decks = {"delay": blocks.delay_deck("", "", 0.7, 1.0),
+             "link": blocks.link_deck("", "", "", 0.7)}
+    for name, deck in decks.items():
+        print(f"{name}: step limit {step_limit(deck) / PS:.1f} ps, lane {lane_step / PS:.1f} ps")
+        assert step_limit(deck) == pytest.approx(lane_step)
+
+
+def test_step_limit_rejects_a_deck_without_a_transient():
+    with pytest.raises(ValueError):
+        step_limit("putik model block run\n.end\n")
+    assert step_limit("tran 1p 4.0e-09 0 4p\n") == pytest.approx(4 * PS)
 
 
 # pulses and crosstalk
