@@ -133,3 +133,78 @@ Second review
      - Runs that train at one supply and temperature extreme and test at the other, and either
        phase tracking in data mode or a matched delay in the data path.
      - Train-and-test runs across extremes, not built yet (pending).
+
+Review after the first lane
+---------------------------
+
+The first transistor lane was read as a designer would (its decks, netlists and waveforms, with
+short lane decks at tt), and the revised plan was reviewed once more by reading. The findings
+and the runs that cover them follow. Where a later fix replaces an earlier one (R3's mark of
+PRBS7 by transition density, R4's FIFO), the text above gives the fix now in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Even and odd data pulses leave 128 to 133 ps apart and the receive clock's instants sit
+       113 to 121 ps apart, so at ss_hot the even amplifier samples 18 ps after its own peak.
+     - Blocks pulse row at ss_hot
+     - One delay line for each amplifier, each trained on its own amplifier's errors. Both
+       window chains of ``pulse_gen`` start from the same edge direction, and ``tx_clkbuf``'s
+       phases were rebalanced.
+     - ``benches/tx.sp`` testbench: window spacing 123.7 to 126.4 ps at five corners (``runs/tx.md``). Bench ``lane``: ``pulse_min_mv`` at every corner on the logic's codes (LANE_L1).
+   * - L2
+     - The lane's delay table was read while the code changed, 5 to 14 ps high.
+     - Loses margin
+     - The model's block run holds each code until the edge has left the line and keeps rising
+       and falling delays apart.
+     - ``model/blocks.py`` delay run, and its tests in ``tests/test_model_blocks.py`` (``runs/model.md``).
+   * - L3
+     - The chosen code went to the end of the line at ss_hot and ff_hot, with no room for drift.
+     - Loses margin
+     - Where runs qualify one UI apart, the search takes the one further from the line's ends.
+       The lane prints each code's room to the nearer end.
+     - Logic bench cases ``eye_near_end09`` and ``eye_near_end54`` (``runs/logic.md``, model). Bench ``lane``: ``room_dly_e`` and ``room_dly_o`` (LANE_L3).
+   * - L4
+     - The sampling instant moves 26 ps over the supply range and 18 ps over temperature.
+     - Fails after a supply or temperature change
+     - Crossing runs that train at one extreme and run at the other, and a replica-oscillator
+       drift tracker where they fail.
+     - Not built yet. The same case as S4, which stays pending.
+   * - L5
+     - The lane's clock amplifier sample is the seed it was sized on.
+     - R8 not evidenced
+     - A threshold trim or a slow duty-cycle loop on the clock amplifier, and a lane sample
+       that the cell was never sized on.
+     - Not built yet. The same case as R8, which stays pending.
+   * - F1
+     - One checker over both parities gives both amplifiers the same run and code.
+     - Blocks the per-amplifier placement
+     - One PRBS7 checker for each amplifier's bits.
+     - Logic bench case ``even_odd_20ps``: chosen codes 20.6 ps apart for eye centres 20.6 ps apart (``runs/logic.md``, model).
+   * - F2
+     - A single in-band idle word appears in random data once in 65,536 words.
+     - Wrong data
+     - Four reserved idle words in sequence.
+     - Logic bench case ``idle_words_in_data``: no entry to idle (``runs/logic.md``, model).
+   * - F3
+     - Held trims with residuals leaning to 1 read a quiet channel as ones, so the sniff wakes.
+     - Idle never gates
+     - The wake offset of 15 codes towards 0 during idle, and a whole sniffed word of ones to wake.
+     - Logic bench case ``idle_no_false_wake``: 0 wakes in 1,000 idle words with +1 mV residuals and 1 mV of noise (``runs/logic.md``, model).
+   * - F4
+     - Five wake words can restart the clocks inside the start word.
+     - Blocks idle exit
+     - Eight wake words, the start word first after the ones.
+     - Logic bench case ``idle_sniff_phases``: idles of 10 to 17 words over every sniff phase (``runs/logic.md``, model).
+   * - F5
+     - The lane's CPU budget assumed an unmeasured speed-up.
+     - Breaks CI on 2 cores
+     - The model's block runs replace the lane's one-bit run, and the lane runs 144 bits.
+     - CPU split of every bench in ``runs/`` and the whole CI run's CPU and wall time in ``runs/ci.md`` (LANE_F5).
