@@ -24,7 +24,8 @@ TIME_MAX = "2p"
 # even with the delay lines' switched-off loads held by leakers (the cause is not found)
 OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e8 klu"
 SETTLE = 3.0e-9
-WORDS = 36
+# 160 bits leave at least 136 to compare where the receive clock starts late (5.4 ns at ss_hot)
+WORDS = 40
 WIRE = {"sa": 1.0, "dly": 1.0}
 LINE_END = 63
 # driver strengths: both bridges at full strength, since the clock lobes at two of four
@@ -224,6 +225,15 @@ def received_bits(time, waves, vdd, start):
     return measure.words_to_bits(words)
 
 
+def clock_start(time, waves, vdd):
+    """Time from which ck2_rx runs steadily: its first falling edge after the last gap."""
+    strobes = measure.crossings(time, waves["v(ck2_rx)"], vdd / 2, "fall")
+    if len(strobes) < 4:
+        raise measure.MeasureError("ck2_rx has too few edges in the lane run")
+    gaps = np.flatnonzero(np.abs(np.diff(strobes) - 2 * PERIOD) > 0.1 * PERIOD)
+    return float(strobes[gaps[-1] + 1] if len(gaps) else strobes[0])
+
+
 def sampling_instants(time, waves, vdd, start, centroid):
     """Sampling instants of both amplifiers, at their aperture centroid, in time order."""
     rows = []
@@ -406,6 +416,7 @@ def main():
         "errors": result["errors"],
         "bits": result["bits"],
         "bits_simulated": len(sent),
+        "rx_clock_start_ns": clock_start(time, waves, vdd) * 1e9,
         "pulse_min_mv": pulse * 1e3,
         "margin_even_mv": margins["even"] * 1e3,
         "margin_odd_mv": margins["odd"] * 1e3,

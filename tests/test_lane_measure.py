@@ -47,6 +47,22 @@ def test_received_bits_read_rxd0_first_at_ck2_falling_edges():
     assert list(lane.received_bits(time, waves, 0.7, 0.0)[:4]) != [1, 0, 0, 0]
 
 
+def test_clock_start_is_the_edge_after_the_last_gap():
+    time = np.arange(0, 8000, 0.5) * PS
+    clock = square(time, 500 * PS, 100 * PS)
+    clock[(time > 1500 * PS) & (time < 4100 * PS)] = 0.0
+    waves = {"v(ck2_rx)": clock}
+    assert lane.clock_start(time, waves, 0.7) / PS == pytest.approx(4350, abs=1)
+    steady = {"v(ck2_rx)": square(time, 500 * PS, 100 * PS)}
+    assert lane.clock_start(time, steady, 0.7) / PS == pytest.approx(350, abs=1)
+
+
+def test_clock_start_needs_a_running_clock():
+    time = np.arange(0, 3000, 0.5) * PS
+    with pytest.raises(MeasureError):
+        lane.clock_start(time, {"v(ck2_rx)": np.zeros_like(time)}, 0.7)
+
+
 def test_received_bits_need_a_running_word_clock():
     time = np.arange(0, 3000, 0.5) * PS
     waves = {"v(ck2_rx)": np.zeros_like(time)}
