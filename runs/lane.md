@@ -3,7 +3,10 @@
 Every figure below comes from the whole transistor lane (schematics of every leaf cell, the
 generated coil channel) in ngspice with the ASAP7 models, run as `python3 benches/lane.py
 --corner C` outside signoff unless a row says otherwise. CPU seconds are those of the bench and
-its ngspice children. None comes from a layout or from the model.
+its ngspice children. None comes from a layout. From run 8 on, the bench first makes the model's
+block runs, trains `putik_tx` and `putik_rx` in Icarus on the model, and runs the lane on the
+codes that the logic found; the `model_*` figures and `margin_error_pct` compare the model's
+figures with the transistors' over the same sent bits.
 
 ## Attempts
 
@@ -63,3 +66,19 @@ PRBS run. The cause of that gap is not found yet. Two candidates are the delay t
 rising and falling delays are averaged although `ck_e` follows the rising edge and `ck_o` the
 falling one, and the choice of code 2 at the low end of the range. The delay codes at ss_hot
 (2) and ff_hot (1) leave no room for drift after training.
+
+## Runs on the logic's codes
+
+Runs 8 and 9 use one delay line for each amplifier, the transmit windows started from one edge
+direction, and no one-bit run. The model's margins are taken over the same sent bits as the
+lane's.
+
+| Run | Corner | Change against the run before | errors / bits | pulse_min_mv | margins even / odd (mV) | model margins even / odd (mV) | margin_error_pct | codes trim e/o, dly e/o | CPU s (blocks, train, lane) | Outcome |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 8 | tt | two delay lines, block runs and training in the bench, 152 bits | 0 / 150 | 103.7 | 105.7 / 155.1 | 148.8 / 145.1 | 40.9 | 4/4, 22/26 | 680, 18, 833 | `model_agreement` missed: the model's delay block run stepped at 4 ps, where the lane steps at 2 ps, and read the line and buffers about 4 ps slow, so the logic placed the even amplifier off its peak (doc/failures/model-delay-step-limit.md); the aperture block run cost 515 CPU s |
+| 9 | tt | the model's delay block run at the lane's 2 ps step, 144 bits | 0 / 142 | 143.8 | 151.3 / 142.1 | 153.1 / 148.9 | 4.8 | 3/4, 24/27 | 497, 16, 705 | met |
+| 9 | ss_hot | same | 62 / 129 | 87.2 | 88.1 / 86.3 | 102.1 / 101.6 | 17.7 | 11/33, 29/33 | 450, 17, 714 | both latches agreed with the input's sign at every instant, but the receive clock skipped edges until 5.3 ns, so too few bits overlapped (doc/failures/lane-receive-clock-start.md); the lane now sends 160 bits |
+
+Run 9 was made with the aperture bench that clocks the amplifier through the whole `rx_clkbuf`
+(about 330 to 350 CPU s of its block runs); the bench now uses a copy of its even path (70 CPU s,
+`runs/rx.md`).

@@ -96,3 +96,65 @@ All at tt unless stated, schematic, model bench or its block runs alone.
 | Bench at ff_cold, finer threshold search | 0 errors, ber_log10 −33.36 | 241.7 | over four minutes, searches shortened |
 | Fault exploration at ss_hot: 1.5 fF on `tail_t5`, faulted link run on the clean ss_hot parameters | Trained, 0 errors, margins 105.4 / 46.2 mV, ber_log10 −14.3 | 81.1 + 15.3 | too mild |
 | Same with 3 fF | Trained, 271 errors, margins 37.7 / 104.1 mV, ber_log10 −3.59 | 84.3 + 16.8 | taken as the planted fault |
+
+## Clock timing against the lane
+
+The first lane run at tt with the model of the five-corner table gave a `margin_error_pct` of
+40.9. The model's clock edges at the amplifiers came about 5 ps (even) and 4 ps (odd) later
+than the lane's, because the delay run stepped at 4 ps where the lane steps at 2 ps (failure
+note `model-delay-step-limit`). The delay run now steps at 2 ps. The block-run tables above
+were made before that change.
+
+Short runs at tt on the schematic, each with the lane's mismatch samples, trim codes 4 / 4 and
+delay codes 22 / 26:
+
+| Run | Result | CPU s |
+|---|---|---|
+| Link run, data bridge on from the start, clock amplifier supply held | Pulses unmoved (0.00 ps), `ck_rx` 91.77 ps after `ck4_in` against 92.13 ps | 81.4 |
+| Same, whole receive slice, both amplifiers clocked at 4 GHz | Pulses unmoved (0.00 ps), peaks 169.3 / 167.3 mV; `ck_rx` to `ck_e` 255.86 ps, to `ck_o` 268.92 ps, against the model's 260.96 and 273.93 ps | 156.3 |
+| Link run, clock amplifier into both delay lines | `ck_rx` 91.87 ps after `ck4_in` | 115.6 |
+| Delay deck, codes and supplies held from the start, 4 ps steps | `ck_rx` to `ck_e` 259.94 ps, to `ck_o` 272.90 ps | 23.7 |
+| Delay deck, codes and supplies held from the start, 2 ps steps | `ck_rx` to `ck_e` 255.73 ps, to `ck_o` 268.92 ps | 46.1 |
+
+With the earlier parameters moved by these differences, the model's margins on the first lane
+run's bits and codes became 110.0 mV (even) and 154.0 mV (odd) against the lane's 105.7 and
+155.1 mV (4.1 %), from a reading of that run's waveforms without a new simulation.
+
+Lane runs with the new delay run (`python3 benches/lane.py --corner C`, schematic for the lane,
+model for the model columns):
+
+| Corner | Trained trim e / o, dly e / o | errors / bits | pulse_min (mV) | Margin even / odd (mV) | Model margin even / odd (mV) | margin_error_pct | Model pulse_min (mV) | CPU s blocks / training / lane / all | Outcome |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, before the change | 4 / 4, 22 / 26 | 0 / 150 | 103.7 | 105.7 / 155.1 | 148.8 / 145.1 | 40.9 | 147.7 | 1,530 in all | model agreement missed |
+| tt | 3 / 4, 24 / 27 | 0 / 142 | 143.8 | 151.3 / 142.1 | 153.1 / 148.9 | 4.8 | 151.3 | 496.6 / 16.4 / 705.0 / 1,218.1 | model agreement met |
+| ss_hot | 11 / 33, 29 / 33 | 62 / 129 | 87.2 | 88.1 / 86.3 | 102.1 / 101.6 | 17.7 | 92.9 | 449.5 / 16.8 / 714.4 / 1,180.7 | model agreement met, PRBS check failed |
+
+The new model puts the clock edges at tt with delay codes 22 / 26 1.1 ps later (even) and
+0.3 ps earlier (odd) than the receive slice in the link deck does. The 1.1 ps left on the even
+side comes from the table's binary weights, which are switched on just before the measured
+edge while the lane holds its codes.
+
+The ss_hot errors come from the receive clock's start. `ck_e` rose at 1.80 and 2.02 ns, then
+not until 4.28 and 5.28 ns, and ran steadily from there. The deserialiser's first word after the
+3 ns settling time was wrong in two bits, and the received stream was short enough that the
+true alignment (19 bits) lay outside the shifts that leave 127 bits to compare. At that shift
+2 of 125 bits differ, both in the first word. The latch outputs `qe` and `qo`, read 240 ps after
+each amplifier's clock edge, matched the sent bits in all 121 decisions.
+
+Block runs at tt now take 87.0 (link), 3.7 (threshold), 45.3 (delay), 346.1 (aperture), 13.0
+(offset) and 0.2 (noise) CPU s, and at ss_hot 63.6, 3.1, 40.1, 326.0, 15.4 and 0.1 CPU s. The
+delay run costs about 11 CPU s more at tt than at 4 ps steps. Without the aperture run the block
+runs take 149 CPU s at tt and 148 CPU s at ss_hot. The aperture run alone keeps them over three
+minutes.
+
+Model bench runs with the new delay run (`python3 benches/model.py --corner C`, model on
+schematic block runs). They took their aperture from the aperture bench as it stood after the
+lane runs above, which gave centroids of 2.7 ps (tt) and 3.5 ps (ss_hot) in 93 and 94 CPU s.
+
+| Corner | errors / bits | ber_log10 | Margin even / odd (mV) | pulse_min (mV) | trim e / o | dly e / o | Supply jitter (ps rms) | CPU s blocks / training / bench | Outcome |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 10⁶ | −18.52 | 152.6 / 148.1 | 150.4 | 3 / 4 | 24 / 27 | 2.38 | 272.3 / 17.2 / 294.5 | pass |
+| ss_hot | 0 / 10⁶ | −49.04 | 102.2 / 101.5 | 92.7 | 11 / 33 | 29 / 33 | 3.80 | 250.9 / 18.6 / 273.8 | pass |
+
+The trained codes are those of the lane runs at both corners. The other three corners were
+not run again.
