@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/putik.toml
 
-.PHONY: all cells channel lane lane-wire2 test pytest signoff check-search clean
+.PHONY: all cells channel lane lane-wire2 test pytest signoff check-search check-model clean
 
 all: cells channel
 
@@ -49,6 +49,10 @@ signoff: all
 # the phase search's eye cases on the model's made-up parameters, a short check of the logic
 check-search:
 	$(PYTHON) benches/logic.py --synthetic --only eye --strict --dir build/check-search
+
+# the model bench at ss_hot, where the data pulse has the least room, a short check of the circuits
+check-model: all
+	$(PYTHON) benches/model.py --corner ss_hot --strict --dir build/check-model
 
 clean:
 	rm -rf build

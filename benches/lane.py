@@ -404,7 +404,11 @@ def main():
     model_codes = Codes(**codes)
     aperture = link.aperture()
     offsets_v = {name: link.offset_v(name, codes[f"trim_{name[0]}"]) for name in ("even", "odd")}
-    received = received_bits(time, waves, vdd, SETTLE)
+    # compare from the first word after the receive clock runs steadily; the word at its first
+    # edge holds the deserialiser's last capture from before a gap
+    started = clock_start(time, waves, vdd)
+    window = max(SETTLE, started + 2 * PERIOD)
+    received = received_bits(time, waves, vdd, window)
     result = measure.compare_prbs(sent, received)
     instants, owners = sampling_instants(time, waves, vdd, SETTLE, aperture["centroid_s"])
     pulse, margins, _, span = pulse_figures(time, waves, sent, instants, owners,
@@ -416,7 +420,8 @@ def main():
         "errors": result["errors"],
         "bits": result["bits"],
         "bits_simulated": len(sent),
-        "rx_clock_start_ns": clock_start(time, waves, vdd) * 1e9,
+        "rx_clock_start_ns": started * 1e9,
+        "compare_from_ns": window * 1e9,
         "pulse_min_mv": pulse * 1e3,
         "margin_even_mv": margins["even"] * 1e3,
         "margin_odd_mv": margins["odd"] * 1e3,

@@ -32,6 +32,7 @@ def setting():
     parser.add_argument("--bits", type=int, default=BITS)
     parser.add_argument("--cells", default=str(ROOT / "build" / "cells"), help="cell netlists outside signoff")
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
+    parser.add_argument("--strict", action="store_true", help="exit non-zero when the long run has errors")
     args = parser.parse_args()
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner
@@ -123,6 +124,9 @@ def main():
         "cpu_s": cpu_seconds() - start,
     }
     report(figures)
+    if args.strict and errors:
+        print(f"model check failed: {errors} errors in {args.bits} bits", flush=True)
+        sys.exit(1)
 
 
 if __name__ == "__main__":
