@@ -82,3 +82,30 @@ lane's.
 Run 9 was made with the aperture bench that clocks the amplifier through the whole `rx_clkbuf`
 (about 330 to 350 CPU s of its block runs); the bench now uses a copy of its even path (70 CPU s,
 `runs/rx.md`).
+
+## Run 10, the sign-off run of record
+
+`.ci/run` on a clean clone of commit 53f7f02 with the locked limits beside it and an empty HOME,
+8 cores (the whole run's time is in `runs/ci.md`). Every figure below is from
+`build/signoff/putik/spec/lane/CORNER/command.log` of that run, on the schematics, and the model
+figures from the model of the same run's block runs. At ss_hot the receive clock ran steadily only
+from 5.38 ns, and the run read 2 errors in 141 bits, both in the first word after the clock's
+gap, which holds the deserialiser's last capture from before it. Each amplifier's latch agreed
+with the sign of its input at every instant. The comparison now starts one word after the clock
+runs steadily (`doc/failures/lane-receive-clock-start.md`); read again from the same run's
+waveforms that way, ss_hot gives 0 errors in 137 bits, and the other corners are unchanged.
+
+| Corner | errors / bits | pulse_min_mv | margins even / odd (mV) | model margins even / odd (mV) | margin_error_pct | codes trim e/o, dly e/o | energy pJ/bit | CPU s (blocks, train, lane, all) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 158 | 142.2 | 151.1 / 140.7 | 152.6 / 148.1 | 5.2 | 3/4, 24/27 | 0.399 | 296, 16, 930, 1,241 |
+| ss_cold | 0 / 157 | 107.3 | 98.8 / 103.1 | 113.1 / 117.6 | 14.5 | 9/32, 36/40 | 0.345 | 290, 16, 957, 1,263 |
+| ss_hot | 0 / 137 (run: 2 / 141) | 86.4 | 88.6 / 86.0 | 102.2 / 101.5 | 18.0 | 11/33, 29/33 | 0.334 | 271, 17, 912, 1,200 |
+| ff_cold | 0 / 158 | 177.5 | 174.9 / 174.4 | 173.9 / 175.6 | 0.7 | 6/1, 41/43 | 0.471 | 282, 18, 962, 1,262 |
+| ff_hot | 0 / 158 | 135.7 | 165.7 / 138.5 | 168.1 / 164.5 | 18.8 | 6/1, 35/36 | 0.472 | 287, 17, 921, 1,226 |
+
+`pulse_at_sample` is met at every corner on the logic's codes, 86.4 mV at ss_hot against 28.8 mV
+in run 7, and no delay code sits within 20 codes of either end of its line. `model_agreement` is
+met at every corner, with the least room at ff_hot (18.8 %, the odd amplifier, whose transistor
+margin of 138.5 mV falls 26 mV short of the model's) and ss_hot (18.0 %). The lane costs 1,200
+to 1,263 CPU seconds a corner under the whole run's load, over the 18 minutes (1,080 s) that the
+plan allows, and the PRBS run alone 912 to 962 s for 160 bits (5.7 to 6.0 CPU seconds a bit).
