@@ -92,7 +92,7 @@ python3 benches/model.py --corner ss_hot      # block runs, training and 10^6 bi
 python3 benches/logic.py --params build/model/tt/blocks/params.json --only idle
 ```
 
-A whole `.ci/run` on 8 cores takes about 50 minutes of wall time and about 200 CPU minutes (`runs/ci.md`).
+A whole `.ci/run` on 8 cores took 42 minutes of wall time and 208 CPU minutes in run 10 (`runs/ci.md`).
 
 ## Folders
 
@@ -141,7 +141,7 @@ lane-wire2                       the lane with wire_sa and wire_dly at 2 at ever
 review-S4                        holds: the receive clock path moves 25 to 30 ps over the supply range (runs/review_s4.md) against a pulse about 26 ps wide at half height; no train-at-one-extreme crossing runs and no drift tracker yet (finding L4 is the same case)
 review-R8                        clk_hyst_amp over 25 mismatch seeds: seed 13 sticks low after one edge at ss_hot, and seeds 6 and 13 have hold margins of -1.8 and -3.9 mV at ss_cold (runs/rxclk.md); the lane's seed 103 is the one the cell was sized on (finding L5) and at ss_hot it skips clock edges for the first 5.3 ns of the lane (doc/failures/lane-receive-clock-start.md); an offset trim or a duty-cycle loop on the clock amplifier is needed
 review-R10                       the trim DAC's step is 2.065 mV at ff_hot (target 2 mV or less) and its range 59.6 mV at ss_cold (target 60 mV or more)
-review-R9                        the CI run under taskset -c 0,1 is not made; the whole run's CPU and wall time on 8 cores are in runs/ci.md
+review-R9                        the lane costs 1,200 to 1,263 CPU s a corner and the model bench 310 to 323 s in run 10 (runs/lane.md, runs/ci.md), against 1,080 and 240 s in the plan (finding F5); run 10 took 208 CPU minutes against 200, and with the model fault moved to one corner the next run is estimated near 193; the CI run under taskset -c 0,1 is not made
 review-R2                        the sweep of the clock path's fixed delay over one UI in 5 ps steps at ff_hot, printing the chosen code's distance from the eye centre, is not run; the logic bench's eye cases at codes 0, 1, 31, 62 and 63 pass
 review-R7                        the lane at ss_cold on the model's delay codes and 1 to 3 codes either side, where the best transistor margin must fall on the model's code, is not run
 test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times below the FEM inductances of the coil paper's Table II on all seven coils (strict xfail in tests/test_coil.py); it agrees with the paper's equation 6 within 8 %, and the cause is not found

@@ -74,6 +74,8 @@ loads that version in its place. No run was made under `signoff`.
 closes the even data window. The patched schematic, netlisted again with xschem, gave at ss_hot
 257 errors in 10⁶ bits, ber_log10 −3.61, an even margin of 37.7 mV against 104.1 mV for the odd amplifier, a smallest pulse of 34.6 mV, and trained codes 0 / 33 / 23 / 32 (190.2 CPU s of block runs, 210.4 CPU s in all). The block runs gave pulse peaks of 116.1 mV (even) and 102.7 mV (odd), against 116.4 mV for both without the fault. The clean run at ss_hot gave 0 errors (table above). The fault was run at ss_hot only.
 
+After the delay block run's step was fixed, `make check-model` (the model bench at ss_hot with `--strict`) on a patched copy gave 1,647 errors in 10⁶ bits, an even margin of 40.6 mV against 103.0 mV for the odd amplifier, and failed as it must (286 s of wall time, 289 CPU s). The clean bench at ss_hot gave 0 errors in run 10. In run 10 the same fault was judged on the `model_errors` row at five corners, and was not counted, because with the fault the training timed out at ff_cold (status 0x80, alignment) and the bench gave no value there. The fault is now aimed at the model bench at ss_hot alone.
+
 ## Earlier attempts
 
 All at tt unless stated, schematic, model bench or its block runs alone.
