@@ -2,7 +2,6 @@
 """putik lane bench"""
 
 import argparse
-import os
 import re
 import resource
 import sys
@@ -15,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from putik import measure, spice  # noqa: E402
-from putik.decks import (BENCH_LOAD, EDGE, PERIOD, RESET_END, UI, clock_and_reset, code_bits,  # noqa: E402
+from putik.decks import (BENCH_LOAD, EDGE, PERIOD, RESET_END, UI, bench_inputs, clock_and_reset, code_bits,  # noqa: E402
                          driven, pwl_bits, with_mismatch)
 
 # a 2 ps step limit moved edges by under 1 ps against 1 ps steps, at half the CPU time
@@ -56,22 +55,8 @@ def setting():
     parser.add_argument("--wire-dly", type=float, default=1.0, help="scale of the delay lines' wire loads")
     args = parser.parse_args()
     WIRE.update(sa=args.wire_sa, dly=args.wire_dly)
-    if args.corner:
-        os.environ["SIGNOFF_CORNER"] = args.corner
-    corner = spice.corner_from_env()
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        header = spice.header_for(corner["name"])
-        cells = spice.cell_netlists(CELLS, args.cells)
-        folder = Path(args.dir) if args.dir else ROOT / "build" / "lane" / corner["name"]
-    folder.mkdir(parents=True, exist_ok=True)
-    channel = ROOT / "build" / "coil_channel.spice"
-    if not channel.exists():
-        raise spice.SpiceError("no build/coil_channel.spice: run make channel")
-    return args, corner, header, cells, channel.read_text(), folder
+    corner, header, cells, channel, folder = bench_inputs(args, CELLS, "lane")
+    return args, corner, header, cells, channel, folder
 
 
 def rx_top(mismatched):

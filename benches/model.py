@@ -2,7 +2,6 @@
 """putik model bench"""
 
 import argparse
-import os
 import resource
 import sys
 import time as clock
@@ -14,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from putik import measure, spice  # noqa: E402
+from putik.decks import bench_inputs  # noqa: E402
 
 BITS = 1_000_000
 RUN_SEED = 1
@@ -34,22 +34,8 @@ def setting():
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
     parser.add_argument("--strict", action="store_true", help="exit non-zero when the long run has errors")
     args = parser.parse_args()
-    if args.corner:
-        os.environ["SIGNOFF_CORNER"] = args.corner
-    corner = spice.corner_from_env()
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        header = spice.header_for(corner["name"])
-        cells = spice.cell_netlists(CELLS, args.cells)
-        folder = Path(args.dir) if args.dir else ROOT / "build" / "model" / corner["name"]
-    folder.mkdir(parents=True, exist_ok=True)
-    channel = ROOT / "build" / "coil_channel.spice"
-    if not channel.exists():
-        raise spice.SpiceError("no build/coil_channel.spice: run make channel")
-    return args, corner, header, cells, channel.read_text(), folder
+    corner, header, cells, channel, folder = bench_inputs(args, CELLS, "model")
+    return args, corner, header, cells, channel, folder
 
 
 def cpu_seconds():

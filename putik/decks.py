@@ -80,3 +80,28 @@ def with_mismatch(cells, seed_e=SEED_E, seed_o=SEED_O, seed_clock=SEED_CLOCK):
     extra.append(apply_mismatch(subckt_copy(cells, "clk_hyst_amp", "clk_hyst_amp_mm"), "clk_hyst_amp_mm",
                                 seed_clock))
     return cells + "\n" + "\n".join(extra) + "\n"
+
+
+def bench_inputs(args, cell_names, bench):
+    """Corner, header, cell netlists, run folder and channel of a command bench.
+
+    Under signoff they come from its environment; outside it from the corner and folders given
+    on the command line (args.corner, args.cells, args.dir).
+    """
+    import os
+    if args.corner:
+        os.environ["SIGNOFF_CORNER"] = args.corner
+    corner = spice.corner_from_env()
+    if os.environ.get("SIGNOFF_HEADER"):
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        header = spice.header_for(corner["name"])
+        cells = spice.cell_netlists(cell_names, args.cells)
+        folder = Path(args.dir) if args.dir else ROOT / "build" / bench / corner["name"]
+    folder.mkdir(parents=True, exist_ok=True)
+    channel = ROOT / "build" / "coil_channel.spice"
+    if not channel.exists():
+        raise spice.SpiceError("no build/coil_channel.spice: run make channel")
+    return corner, header, cells, channel.read_text(), folder
