@@ -4,5 +4,6 @@ Each note gives one failure met while a block was designed, its cause and its fi
 in the notes come from ngspice runs on the schematics (the `coil-*` notes from the channel
 model), made in the block's own scratch benches while it was designed. Those runs are recorded,
 with their CPU time, as failed attempts in the block's record: `runs/coil.md`, `runs/delay.md`,
-`runs/rx.md`, `runs/rxclk.md`, `runs/tx.md` and `runs/lane.md` (whose numbered runs the
-`lane-*` notes name).
+`runs/rx.md`, `runs/rxclk.md`, `runs/tx.md`, `runs/model.md` (the `model-*` notes, model and
+schematic), `runs/logic.md` (the `logic-*` notes, model with logic) and `runs/lane.md` (whose
+numbered runs the `lane-*` notes name).
