@@ -67,21 +67,21 @@ First review
      - Loses margin and agreement
      - The aperture is measured per corner with a 5 ps pulse swept across the edge, and pulse and
        margin are taken at its centroid.
-     - ``benches/aperture.py``, now clocked through a copy of ``rx_clkbuf``'s even path, run in the model's block runs at each corner. The centroid is 2 to 4.3 ps after the clock's 50 % crossing (``runs/rx.md``), far less than the review's 10 to 20 ps. The lane and the model weight the input alike, and their margins agree within 18.8 % at every corner (run 10). The lane at the model's code and ±1 to 3 codes is not run (pending).
+     - ``benches/aperture.py``, now clocked through a copy of ``rx_clkbuf``'s even path, run in the model's block runs at each corner. The centroid is 2 to 4.3 ps after the clock's 50 % crossing (``runs/rx.md``), far less than the review's 10 to 20 ps. The lane and the model weight the input alike, and their margins agree within 18.8 % at every corner (run 11). The lane at the model's code and ±1 to 3 codes is not run (pending).
    * - R8
      - With pulsed clock current each clock lobe has a trailing lobe of the other sign, and the
        hysteresis window closes at a 100 mV pulse.
      - Blocks PRBS rows
      - The clock bridge holds its window open and drives NRZ current, so each edge gives one lobe.
        The coil pitch is 300 µm.
-     - ``benches/clock_path.py`` at five corners with one mismatch sample (``runs/rxclk.md``), printing both threshold margins and checking one output edge per lobe. The lane's sample passes at every corner, though at ss_hot it skips clock edges for the first 5.3 ns of the lane (run 10), and a screen over 25 seeds finds seed 13 stuck at ss_hot and two negative hold margins at ss_cold, so the finding stays pending for the clock amplifier's offset.
+     - ``benches/clock_path.py`` at five corners with one mismatch sample (``runs/rxclk.md``), printing both threshold margins and checking one output edge per lobe. The lane's sample passes at every corner, though at ss_hot it skips clock edges for the first 5.3 ns of the lane (runs 10 and 11), and a screen over 25 seeds finds seed 13 stuck at ss_hot and two negative hold margins at ss_cold, so the finding stays pending for the clock amplifier's offset.
    * - R9
      - Block runs of 8 CPU minutes a corner, paid by two benches at five corners, double the CI
        time.
      - Blocks CI on 2 cores
      - Block runs near 2 CPU minutes a corner, the long model run in the model bench only, faults
        aimed at short benches.
-     - CPU seconds of every bench run are in ``runs/``, and the whole CI run's in ``runs/ci.md``: 208 CPU minutes and 42 minutes of wall time in run 10. The lane costs about 6 CPU seconds a bit (``runs/lane.md``). The CI run under ``taskset -c 0,1`` is not made yet (pending).
+     - CPU seconds of every bench run are in ``runs/``, and the whole CI run's in ``runs/ci.md``: 173 CPU minutes and 32 minutes of wall time in run 11. The lane costs about 5.5 CPU seconds a bit (``runs/lane.md``). The CI run under ``taskset -c 0,1`` is not made yet (pending).
    * - R10
      - A DAC step of 2 mV over ±60 mV leaves only 3.3 % of drift across corners.
      - Minor
@@ -158,7 +158,7 @@ PRBS7 by transition density, R4's FIFO), the text above gives the fix now in the
      - One delay line for each amplifier, each trained on its own amplifier's errors. Both
        window chains of ``pulse_gen`` start from the same edge direction, and ``tx_clkbuf``'s
        phases were rebalanced.
-     - ``benches/tx.sp`` testbench: window spacing 123.7 to 126.4 ps at five corners (``runs/tx.md``). Bench ``lane`` on the logic's codes, run 10 (``runs/lane.md``, schematic): ``pulse_min_mv`` 86.4 mV at ss_hot (28.8 mV in run 7) and 107.3 mV or more at the other corners.
+     - ``benches/tx.sp`` testbench: window spacing 123.7 to 126.4 ps at five corners (``runs/tx.md``). Bench ``lane`` on the logic's codes, run 11 (``runs/lane.md``, schematic): ``pulse_min_mv`` 86.4 mV at ss_hot (28.8 mV in run 7) and 107.3 mV or more at the other corners.
    * - L2
      - The lane's delay table was read while the code changed, 5 to 14 ps high.
      - Loses margin
@@ -170,7 +170,7 @@ PRBS7 by transition density, R4's FIFO), the text above gives the fix now in the
      - Loses margin
      - Where runs qualify one UI apart, the search takes the one further from the line's ends.
        The lane prints each code's room to the nearer end.
-     - Logic bench cases ``eye_near_end09`` and ``eye_near_end54`` (``runs/logic.md``, model). Bench ``lane``, run 10: every chosen code lies 20 codes or more from both ends of its line (``runs/lane.md``, model with logic).
+     - Logic bench cases ``eye_near_end09`` and ``eye_near_end54`` (``runs/logic.md``, model). Bench ``lane``, run 11: every chosen code lies 20 codes or more from both ends of its line (``runs/lane.md``, model with logic).
    * - L4
      - The sampling instant moves 26 ps over the supply range and 18 ps over temperature.
      - Fails after a supply or temperature change
@@ -207,4 +207,4 @@ PRBS7 by transition density, R4's FIFO), the text above gives the fix now in the
      - The lane's CPU budget assumed an unmeasured speed-up.
      - Breaks CI on 2 cores
      - The model's block runs replace the lane's one-bit run, and the lane runs 144 bits.
-     - CPU split of every bench in ``runs/`` and the whole CI run's CPU and wall time in ``runs/ci.md``. Run 10 took 208 CPU minutes, and the lane 1,200 to 1,263 CPU seconds a corner against 1,080, so the finding stays pending with R9.
+     - CPU split of every bench in ``runs/`` and the whole CI run's CPU and wall time in ``runs/ci.md``. Run 11 took 173 CPU minutes, and the lane 1,074 to 1,145 CPU seconds a corner against 1,080, so the finding stays pending with R9.

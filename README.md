@@ -20,7 +20,7 @@ The link trains itself. After one stack reset, `putik_tx` sends quiet, PRBS7, qu
 
 ## Results
 
-Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. Nothing is drawn yet, so no figure comes from an extracted layout. The figures come from one sign-off run, run 10 in `runs/lane.md`: `.ci/run` on a clean clone of commit 53f7f02, whose `build/signoff/putik/report.json` holds every figure at every corner. The lane's comparison at ss_hot was then read again from that run's waveforms with the comparison window that starts after the receive clock runs (`doc/failures/lane-receive-clock-start.md`), and that reading is given here.
+Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. Nothing is drawn yet, so no figure comes from an extracted layout. The figures come from one sign-off run, run 11 in `runs/lane.md`: `.ci/run` on a clean clone of commit 14421e4, which ended `SIGNOFF OPEN` with every miss on the pending list, and whose `build/signoff/putik/report.json` holds every figure at every corner.
 
 | Row | Limit | Typical | Worst over the corners | Bench | Source |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Every transistor figure below comes from ngspice on the schematics (xschem netli
 
 The lane carries 160 bits of PRBS7 at every corner, more than one whole period, and compares at least 137 of them without error. The short run proves no low error rate, because ngspice's devices are silent in transient. The bit error rate is a model estimate. It integrates Gaussian tails over the ISI distribution with the amplifier's input noise from an ngspice `.noise` run (2.3 to 3.0 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.29 to 0.78 ps/mV) times 5 mV rms of supply noise.
 
-The trained codes and the margins at each corner (run 10):
+The trained codes and the margins at each corner (run 11):
 
 | Corner | trim even / odd | delay even / odd | Room to the line's end | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The trained codes and the margins at each corner (run 10):
 | ff_cold | 6 / 1 | 41 / 43 | 22 / 20 | 174.9 / 174.4 | 173.9 / 175.6 | 0.471 |
 | ff_hot | 6 / 1 | 35 / 36 | 28 / 27 | 165.7 / 138.5 | 168.1 / 164.5 | 0.472 |
 
-The plan's energy budgets against the lane at the typical corner (run 10):
+The plan's energy budgets against the lane at the typical corner (run 11):
 
 | Budget | Plan | Lane, tt |
 |---|---|---|
@@ -92,7 +92,7 @@ python3 benches/model.py --corner ss_hot      # block runs, training and 10^6 bi
 python3 benches/logic.py --params build/model/tt/blocks/params.json --only idle
 ```
 
-A whole `.ci/run` on 8 cores took 42 minutes of wall time and 208 CPU minutes in run 10 (`runs/ci.md`).
+A whole `.ci/run` on 8 cores took 32 minutes of wall time and 173 CPU minutes in run 11 (`runs/ci.md`).
 
 ## Folders
 
@@ -141,7 +141,7 @@ lane-wire2                       the lane with wire_sa and wire_dly at 2 at ever
 review-S4                        holds: the receive clock path moves 25 to 30 ps over the supply range (runs/review_s4.md) against a pulse about 26 ps wide at half height; no train-at-one-extreme crossing runs and no drift tracker yet (finding L4 is the same case)
 review-R8                        clk_hyst_amp over 25 mismatch seeds: seed 13 sticks low after one edge at ss_hot, and seeds 6 and 13 have hold margins of -1.8 and -3.9 mV at ss_cold (runs/rxclk.md); the lane's seed 103 is the one the cell was sized on (finding L5) and at ss_hot it skips clock edges for the first 5.3 ns of the lane (doc/failures/lane-receive-clock-start.md); an offset trim or a duty-cycle loop on the clock amplifier is needed
 review-R10                       the trim DAC's step is 2.065 mV at ff_hot (target 2 mV or less) and its range 59.6 mV at ss_cold (target 60 mV or more)
-review-R9                        the lane costs 1,200 to 1,263 CPU s a corner and the model bench 310 to 323 s in run 10 (runs/lane.md, runs/ci.md), against 1,080 and 240 s in the plan (finding F5); run 10 took 208 CPU minutes against 200, and with the model fault moved to one corner the next run is estimated near 193; the CI run under taskset -c 0,1 is not made
+review-R9                        the lane costs 1,074 to 1,145 CPU s a corner and the model bench 258 to 275 s in run 11 (runs/lane.md, runs/ci.md), against 1,080 and 240 s in the plan (finding F5); the whole run took 173 CPU minutes and 32 minutes of wall time on 8 cores; the CI run under taskset -c 0,1 is not made
 review-R2                        the sweep of the clock path's fixed delay over one UI in 5 ps steps at ff_hot, printing the chosen code's distance from the eye centre, is not run; the logic bench's eye cases at codes 0, 1, 31, 62 and 63 pass
 review-R7                        the lane at ss_cold on the model's delay codes and 1 to 3 codes either side, where the best transistor margin must fall on the model's code, is not run
 test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times below the FEM inductances of the coil paper's Table II on all seven coils (strict xfail in tests/test_coil.py); it agrees with the paper's equation 6 within 8 %, and the cause is not found
@@ -154,5 +154,5 @@ model-capture-timing             the model's capture timing (amplifier resolve 3
 - `doc/design_review.rst`: the findings of the plan's reviews, with the fix and the run that covers each.
 - `doc/failures/`: one short note for each design failure met on the way, with its cause and fix.
 - `doc/channel_loss.png`, `doc/coil_pair.png`: the channel's transfer and crosstalk, and the chosen coil pair with its drawn turns, both from the channel model (`doc/plot_channel.py`).
-- `doc/eye_tt.png`, `doc/eye_ss_hot.png`: the amplifier input over two UI in the PRBS run of run 10, schematic (`doc/plot_eye.py` on the lane's run folder).
-- `doc/training_tt.png`: the logic's trim steps and delay sweep with the even and odd checkers' errors, on the model at tt in run 10 (`doc/plot_training.py` on the lane's training trace).
+- `doc/eye_tt.png`, `doc/eye_ss_hot.png`: the amplifier input over two UI in the PRBS run of run 11, schematic (`doc/plot_eye.py` on the lane's run folder).
+- `doc/training_tt.png`: the logic's trim steps and delay sweep with the even and odd checkers' errors, on the model at tt in run 11 (`doc/plot_training.py` on the lane's training trace).

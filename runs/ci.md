@@ -8,6 +8,7 @@ CPU time is user plus system time of every child process, and it rises when all 
 | Run | Commit | Wall (s) | CPU (s) | CPU (min) | Outcome |
 |---|---|---|---|---|---|
 | 10 | 53f7f02 | 2,525 | 12,490 | 208 | SIGNOFF FAIL: `prbs_errors` read 2 errors at ss_hot from the first word after the receive clock's start-up gap, and the model fault at five corners was not counted, because its training timed out at ff_cold and gave no value there |
+| 11 | 14421e4 | 1,912 | 10,377 | 173 | SIGNOFF OPEN, exit 0: lock passed, faults 3 of 3 caught, spec 19 of 24 rows met and the 5 flow rows on the pending list; pytest 258 passed and 7 listed misses |
 
 ## Split of run 10
 
@@ -26,7 +27,20 @@ CPU time is user plus system time of every child process, and it rises when all 
 | `delay` | about 70 | 60 |
 | `coil` | about 2 | 12 |
 
-The model fault now runs the model bench at ss_hot alone (`make check-model`), once on the clean
-copy and once with the fault, in place of the model bench at five corners, which takes about 900
-CPU seconds off the run and brings it near 193 CPU minutes. That figure is an estimate until the
-next whole run. The run under `taskset -c 0,1` is not made.
+## Split of run 11
+
+| Part | Wall (s) |
+|---|---|
+| `spec`: every bench at every corner, side by side | 1,427 |
+| `faults`: the delay line's swapped pins at five corners, `make check-model` and `make check-search`, each on a clean and a faulted copy | 448 |
+
+| Bench | CPU s a corner | Budget |
+|---|---|---|
+| `lane` (block runs, training, 160 bits) | 1,074 to 1,145 | 1,080 |
+| `model` (block runs, training, 10⁶ bits) | 258 to 275 | 240 |
+| `logic` (own tt block runs, 61 cases, reset test), once | 1,250 | |
+
+The model fault runs the model bench at ss_hot alone (`make check-model`), once on the clean copy
+and once with the fault, in place of the model bench at five corners. Run 11 took 173 CPU
+minutes, so a machine of 2 cores would need about 87 minutes of wall time if it kept both busy;
+the run under `taskset -c 0,1` is not made.

@@ -83,7 +83,7 @@ Run 9 was made with the aperture bench that clocks the amplifier through the who
 (about 330 to 350 CPU s of its block runs); the bench now uses a copy of its even path (70 CPU s,
 `runs/rx.md`).
 
-## Run 10, the sign-off run of record
+## Run 10
 
 `.ci/run` on a clean clone of commit 53f7f02 with the locked limits beside it and an empty HOME,
 8 cores (the whole run's time is in `runs/ci.md`). Every figure below is from
@@ -109,3 +109,23 @@ met at every corner, with the least room at ff_hot (18.8 %, the odd amplifier, w
 margin of 138.5 mV falls 26 mV short of the model's) and ss_hot (18.0 %). The lane costs 1,200
 to 1,263 CPU seconds a corner under the whole run's load, over the 18 minutes (1,080 s) that the
 plan allows, and the PRBS run alone 912 to 962 s for 160 bits (5.7 to 6.0 CPU seconds a bit).
+
+## Run 11, the sign-off run of record
+
+`.ci/run` on a clean clone of commit 14421e4 (the comparison window that starts one word after
+the receive clock runs, and the model fault aimed at the model bench at ss_hot), 8 cores, ended
+`SIGNOFF OPEN` with exit 0 (`runs/ci.md`). Every figure of the table in run 10 came out the same
+to the last printed digit, the trained codes too, except these:
+
+| Corner | errors / bits | compare from (ns) | CPU s (blocks, train, lane, all) |
+|---|---|---|---|
+| tt | 0 / 158 | 3.00 | 280, 16, 836, 1,133 |
+| ss_cold | 0 / 157 | 3.00 | 266, 17, 862, 1,145 |
+| ss_hot | 0 / 137 | 5.88 | 251, 16, 806, 1,074 |
+| ff_cold | 0 / 158 | 3.00 | 254, 16, 875, 1,145 |
+| ff_hot | 0 / 158 | 3.00 | 261, 18, 862, 1,141 |
+
+Every binding row of the lane is met at every corner: no errors, 137 bits or more compared,
+`pulse_at_sample` 86.4 mV at worst (ss_hot), `energy_per_bit` 0.399 pJ at tt and
+`model_agreement` 18.8 % at worst (ff_hot). The lane still costs more than the plan's 18 CPU
+minutes a corner at four corners, by up to 65 s.
