@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches.mismatch import apply_mismatch  # noqa: E402
 from putik.measure import MeasureError, crossings, prbs7  # noqa: E402
-from putik.spice import CORNERS, SpiceError, corner_from_env, header_for, read_wrdata, run  # noqa: E402
+from putik.spice import ALL_CORNERS, SpiceError, corner_from_env, header_for, read_wrdata, run  # noqa: E402
 
 UI = 125e-12
 PERIOD = 2 * UI
@@ -346,7 +346,7 @@ def screen(header, cells, seeds, folder, grid, shape, mid, lobe, opposite, edges
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS), help="corner when run outside signoff")
+    parser.add_argument("--corner", choices=sorted(ALL_CORNERS), help="corner when run outside signoff")
     parser.add_argument("--seeds", type=parse_seeds,
                         help="screen the thresholds of these mismatch seeds, such as 1-24,103, against one path run")
     args = parser.parse_args()

@@ -18,7 +18,7 @@ from coil.chosen import ChosenError, read_chosen, spirals  # noqa: E402
 from coil.geometry import GeometryError  # noqa: E402
 from coil.optimise import figures, netlist_from_record  # noqa: E402
 from coil.solver import Stack  # noqa: E402
-from putik.spice import CORNERS, SpiceError, cell_netlists, corner_from_env, header_for, run  # noqa: E402
+from putik.spice import ALL_CORNERS, SpiceError, cell_netlists, corner_from_env, header_for, run  # noqa: E402
 
 RECEIVER_CELLS = ("rx_bias", "sa_strongarm", "trim_dac6")
 
@@ -29,9 +29,9 @@ AGREEMENT_DB = 0.2
 def corner_settings(name):
     if os.environ.get("SIGNOFF_CORNER"):
         return corner_from_env()
-    if name not in CORNERS:
-        raise SpiceError(f"unknown corner {name!r}, choose one of {', '.join(CORNERS)}")
-    return dict(CORNERS[name], name=name)
+    if name not in ALL_CORNERS:
+        raise SpiceError(f"unknown corner {name!r}, choose one of {', '.join(ALL_CORNERS)}")
+    return dict(ALL_CORNERS[name], name=name)
 
 
 def corner_header(corner):

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from putik.measure import MeasureError, crossings  # noqa: E402
-from putik.spice import CORNERS, SpiceError, corner_from_env, header_for, read_wrdata, run  # noqa: E402
+from putik.spice import ALL_CORNERS, SpiceError, corner_from_env, header_for, read_wrdata, run  # noqa: E402
 
 PERIOD = 250e-12
 EDGE = 15e-12
@@ -195,7 +195,7 @@ wrdata r1_gate.txt {' '.join(f'v({n})' for n in NAMES)}
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS), help="corner when run outside signoff")
+    parser.add_argument("--corner", choices=sorted(ALL_CORNERS), help="corner when run outside signoff")
     args = parser.parse_args()
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner

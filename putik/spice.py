@@ -20,6 +20,25 @@ CORNERS = {
     "ff_hot": dict(process="ff", vdd=0.735, temp=105, rscale=0.8, cscale=0.8),
 }
 
+# Crossings of the specification's ranges, run outside sign-off
+CROSSINGS = {
+    # process against the other end of supply and temperature
+    "tt_low_hot": dict(process="tt", vdd=0.665, temp=105, rscale=1.0, cscale=1.0),
+    "tt_high_cold": dict(process="tt", vdd=0.735, temp=0, rscale=1.0, cscale=1.0),
+    "ss_high_cold": dict(process="ss", vdd=0.735, temp=0, rscale=1.2, cscale=1.2),
+    "ff_low_hot": dict(process="ff", vdd=0.665, temp=105, rscale=0.8, cscale=0.8),
+    # passives against the transistors
+    "ss_cold_rc_fast": dict(process="ss", vdd=0.665, temp=0, rscale=0.8, cscale=0.8),
+    "ss_hot_rc_fast": dict(process="ss", vdd=0.665, temp=105, rscale=0.8, cscale=0.8),
+    "ff_cold_rc_slow": dict(process="ff", vdd=0.735, temp=0, rscale=1.2, cscale=1.2),
+    "ff_hot_rc_slow": dict(process="ff", vdd=0.735, temp=105, rscale=1.2, cscale=1.2),
+    "tt_r_high_c_low": dict(process="tt", vdd=0.700, temp=25, rscale=1.2, cscale=0.8),
+    "ss_cold_r_high_c_low": dict(process="ss", vdd=0.665, temp=0, rscale=1.2, cscale=0.8),
+    "ff_hot_r_high_c_low": dict(process="ff", vdd=0.735, temp=105, rscale=1.2, cscale=0.8),
+}
+
+ALL_CORNERS = {**CORNERS, **CROSSINGS}
+
 ABORT_PATTERNS = [
     r"simulation\(s\) aborted",
     r"doAnalyses: TRAN:\s+Timestep too small",
@@ -39,7 +58,7 @@ class SpiceError(RuntimeError):
 
 def header_for(corner, extra_params=None):
     """Write the corner header that signoff would give, for runs outside signoff."""
-    c = CORNERS[corner]
+    c = ALL_CORNERS[corner]
     lines = [
         f"* {corner}",
         f".include {MODELS[c['process']]}",
@@ -56,9 +75,9 @@ def header_for(corner, extra_params=None):
 def corner_from_env():
     """Corner settings from the signoff environment, or the typical corner."""
     name = os.environ.get("SIGNOFF_CORNER", "tt")
-    if name not in CORNERS:
+    if name not in ALL_CORNERS:
         raise SpiceError(f"unknown corner {name!r}")
-    c = dict(CORNERS[name])
+    c = dict(ALL_CORNERS[name])
     for key in ("vdd", "temp", "rscale", "cscale"):
         env = os.environ.get(f"SIGNOFF_{key.upper()}")
         if env:
