@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/putik.toml
 
-.PHONY: all cells channel lane lane-wire2 test pytest signoff check-search check-model clean
+.PHONY: all cells channel lane lane-wire2 r2-sweep test pytest signoff check-search check-model clean
 
 all: cells channel
 
@@ -37,6 +37,10 @@ lane-wire2: all
 	  python3 benches/lane.py --corner $$corner --wire-sa 2 --wire-dly 2 --dir build/wire2/$$corner \
 	    > runs/wire2/$$corner.txt 2>&1 || echo "lane failed at $$corner" >> runs/wire2/$$corner.txt; \
 	done
+
+# the phase search with the clock path's fixed delay swept over one UI at ff_hot, on the model
+r2-sweep: all
+	SIGNOFF_CORNER=ff_hot $(PYTHON) benches/logic.py --clock-sweep --dir build/r2-sweep
 
 test: all pytest signoff
 

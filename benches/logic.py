@@ -26,6 +26,7 @@ CELLS = ["tx_clkbuf", "ser_4to1", "pulse_gen", "hbridge", "rx_bias", "sa_stronga
          "sr_latch", "deser_2to4", "clk_hyst_amp", "dly_line", "rx_clkbuf"]
 WORKERS = 2
 R2_CODES = (0, 1, 31, 62, 63)
+SWEEP_STEP_PS = 5
 L3_CODES = (9, 54)
 RETRIM_CODE = 14
 CROSSTALK_V = 8e-3
@@ -192,6 +193,19 @@ def case_list(params, params_path):
     return cases
 
 
+def clock_sweep_list(params, params_path):
+    """Eye cases with the clock path's fixed delay moved over one UI in 5 ps steps."""
+    step_ps = delay_step_s(params) * 1e12
+    clock = params["clock"]
+    cases = []
+    for shift_ps in range(0, int(UI * 1e12), SWEEP_STEP_PS):
+        shift = shift_ps * 1e-12
+        cases.append({"params": str(params_path), "name": f"clock_shift_{shift_ps:03d}ps", "kind": "eye",
+                      "step_ps": step_ps,
+                      "overrides": {"clock": {"rise": clock["rise"] + shift, "fall": clock["fall"] + shift}}})
+    return cases
+
+
 def run_one(spec, folder, build_dir):
     start = time.time()
     try:
@@ -225,6 +239,8 @@ def main():
     parser.add_argument("--only", default=None, help="run the cases whose names hold this text")
     parser.add_argument("--synthetic", action="store_true", help="the model's made-up parameters, no block runs")
     parser.add_argument("--strict", action="store_true", help="exit non-zero when a case fails")
+    parser.add_argument("--clock-sweep", action="store_true",
+                        help="only the eye cases with the clock path's fixed delay swept over one UI")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -244,7 +260,7 @@ def main():
 
     # cocotb cases
     build_dir = build(folder)
-    cases = case_list(params, params_path)
+    cases = clock_sweep_list(params, params_path) if args.clock_sweep else case_list(params, params_path)
     if args.only:
         cases = [case for case in cases if args.only in case["name"]]
     log(f"{len(cases)} cases on {WORKERS} workers")
@@ -275,13 +291,20 @@ def main():
     if weak and weak[0] is not None:
         print(f"weak_coupling_flagged = {weak[0]}")
     print(f"reset_unknown_outputs = {unknown}")
+    if args.clock_sweep:
+        offsets = [abs(r[key]) for r in results for key in ("centre_off_even_ps", "centre_off_odd_ps") if key in r]
+        placed = sum(1 for r in results if "centre_off_even_ps" in r and "centre_off_odd_ps" in r)
+        print(f"clock_sweep_cases = {len(results)}")
+        print(f"clock_sweep_placed = {placed}")
+        if offsets:
+            print(f"clock_sweep_worst_centre_off_ps = {max(offsets):.2f}")
     print(f"cpu_s = {cpu:.0f}")
 
     # a crash or a missing figure fails the bench
     missing = [name for name, values in (("latency_words", latency), ("idle_exit_words", exits),
                                          ("weak_coupling_flagged", weak))
                if not values or None in values]
-    if crashed or (missing and not args.only):
+    if crashed or (missing and not (args.only or args.clock_sweep)):
         log(f"crashed: {crashed}, missing: {missing}")
         return 1
     if args.strict and failures:

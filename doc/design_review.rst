@@ -33,7 +33,7 @@ First review
      - The delay line is designed for a step of 6 ps or less at the slowest corner and a range of
        185 ps or more at the fastest. The phase search takes the centre of the longest error-free
        run with a failing code at each end.
-     - Bench ``delay`` at five corners (``runs/delay.md``): largest step 5.50 ps at ss_hot, range 199.3 ps at ff_cold, both design targets met. Logic bench cases ``eye_code00``, ``01``, ``31``, ``62`` and ``63``: each chosen code follows the search rule on the sweep's own error counts (``runs/logic.md``, model). The sweep of the clock path's fixed delay over one UI at ff_hot is not run.
+     - Bench ``delay`` at five corners (``runs/delay.md``): largest step 5.50 ps at ss_hot, range 199.3 ps at ff_cold, both design targets met. Logic bench cases ``eye_code00``, ``01``, ``31``, ``62`` and ``63``: each chosen code follows the search rule on the sweep's own error counts (``runs/logic.md``, model). ``make r2-sweep``: the clock path's fixed delay swept over one UI in 5 ps steps at ff_hot, 25 of 25 cases trained with clean data, each chosen code at most 3.43 ps (one step) from the centre of its error-free run (``runs/logic.md``, run R2-1, model with logic).
    * - R3
      - The dies reset apart with no back channel, so a late receiver trims on PRBS7 and a quiet
        channel read as zeros passes a self-synchronising check.

@@ -182,10 +182,21 @@ async def eye(link, spec):
     clean = await drain(link, result)
     placed = result["trained"] and placement(link, result, sweep_trims(link))
     result["passed"] = bool(result["trained"] and clean and placed)
-    result["why"] = (f"eye moved to code {spec.get('eye_code')}, chosen {result['dly_e']}/{result['dly_o']}, "
+    moved = f"eye moved to code {spec['eye_code']}, " if "eye_code" in spec else ""
+    result["why"] = (f"{moved}chosen {result['dly_e']}/{result['dly_o']}, "
                      f"by the rules {result.get('rule_dly_e')}/{result.get('rule_dly_o')}, "
                      f"model {result.get('expected_dly_e')}/{result.get('expected_dly_o')}, "
                      f"{link.mismatches} mismatches")
+
+    # distance of each chosen code from the centre of its error-free run
+    if result["trained"] and spec.get("step_ps"):
+        bad = model_bad(link.model, sweep_trims(link))
+        for name, key in (("even", "dly_e"), ("odd", "dly_o")):
+            centre = centre_near(bad[name], result[key])
+            if centre is not None:
+                result[f"centre_off_{name}_ps"] = (result[key] - centre) * spec["step_ps"]
+        result["why"] += (f", off the run's centre by {result.get('centre_off_even_ps', float('nan')):.1f} / "
+                          f"{result.get('centre_off_odd_ps', float('nan')):.1f} ps")
     return result
 
 

@@ -63,3 +63,20 @@ Runs L1 and L2 passed the same cases on the synthetic set, with the eye cases ju
 |---|---|---|---|---|---|
 | F1 | `tests/faults/putik_rx_search_takes_first_code.patch` on a copy, eye cases only | synthetic | 7 | 7 | 111 |
 | F2 | the same | tt block-run file | 7 | 7 (and 145 to 250 word mismatches in six of them) | 128 |
+
+## Clock path's fixed delay over one UI at ff_hot (review R2)
+
+Run R2-1: `make r2-sweep` (`SIGNOFF_CORNER=ff_hot python3 benches/logic.py --clock-sweep --dir build/r2-sweep`) on the design of run 11. The bench made the model's block runs at ff_hot, then ran one eye case for each shift of the clock path's fixed delay from 0 to 120 ps in 5 ps steps (25 cases), each a whole training in Icarus followed by 200 data words checked by the scoreboard. The distance is that of each chosen code from the centre of the error-free run it lies in, both taken from the model's own error estimate at the sweep's trims. The delay step of the even line at ff_hot is 3.43 ps.
+
+| Shift (ps) | Chosen even / odd | Model's choice | Off the centre even / odd (ps) |
+|---|---|---|---|
+| 0 | 35 / 36 | 35 / 36 | −1.7 / −1.7 |
+| 20 | 29 / 31 | 30 / 31 | −3.4 / −1.7 |
+| 40 | 24 / 27 | 24 / 26 | −1.7 / 1.7 |
+| 60 | 19 / 20 | 19 / 19 | −1.7 / 1.7 |
+| 75 | 14 / 15 | 14 / 16 | −1.7 / −3.4 |
+| 80 | 48 / 51 | 48 / 51 | −1.7 / −1.7 |
+| 100 | 43 / 44 | 42 / 44 | 1.7 / −1.7 |
+| 120 | 36 / 38 | 36 / 38 | −1.7 / −1.7 |
+
+All 25 cases passed with clean data (`clock_sweep_placed = 25`). The worst distance from the centre is 3.43 ps (`clock_sweep_worst_centre_off_ps`), one delay step, and most cases sit half a step early because the receiver rounds the centre of an even-length run down. Between 75 and 80 ps of shift the choice jumps by one UI, from codes 14/15 to 48/51, to keep room at both ends of the line. The whole run took 751 CPU s (block runs and 25 cases on two workers). The table shows 8 of the 25 rows; `build/r2-sweep/results.json` holds them all.
