@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from coil import link  # noqa: E402
-from coil.ac import ac_deck, read_ac  # noqa: E402
+from coil.ac import ac_deck, at, read_ac  # noqa: E402
 from coil.chosen import ChosenError, read_chosen, spirals  # noqa: E402
 from coil.optimise import netlist_from_record  # noqa: E402
 from putik.spice import SpiceError, header_for, run  # noqa: E402
@@ -25,19 +25,38 @@ from putik.spice import SpiceError, header_for, run  # noqa: E402
 BAND_HZ = (0.1e9, 40e9)
 
 
-def plot_loss(freqs, traces, path, corner):
+def plot_loss(freqs, traces, record, path, corner):
     keep = (freqs >= BAND_HZ[0] * 0.999) & (freqs <= BAND_HZ[1] * 1.001)
     f = freqs[keep] / 1e9
-    figure, axes = plt.subplots(figsize=(7, 4), dpi=100)
-    axes.semilogx(f, 20 * np.log10(np.abs(traces["data"][keep])), label="data pair, txc to rxc")
-    axes.semilogx(f, 20 * np.log10(np.abs(traces["clock"][keep])), label="crosstalk, txk to rxc")
-    axes.axvline(link.NYQUIST_HZ / 1e9, color="grey", linestyle=":", linewidth=1)
+    figure, axes = plt.subplots(figsize=(6.4, 3.8), dpi=90)
+    for run, label in (("data", "data pair, txc to rxc"), ("clock", "clock coil into data coil, txk to rxc")):
+        axes.semilogx(f, 20 * np.log10(np.abs(traces[run][keep])), label=label)
+
+    # mark both traces and their separation at the Nyquist frequency
+    nyquist = link.NYQUIST_HZ
+    data_db = 20 * np.log10(at(freqs, traces["data"], nyquist))
+    clock_db = 20 * np.log10(at(freqs, traces["clock"], nyquist))
+    print(f"at {nyquist / 1e9:g} GHz: data {data_db:.2f} dB, clock into data {clock_db:.2f} dB, "
+          f"separation {data_db - clock_db:.1f} dB", flush=True)
+    axes.axvline(nyquist / 1e9, color="grey", linestyle=":", linewidth=1)
+    for value in (data_db, clock_db):
+        axes.plot([nyquist / 1e9], [value], "o", color="black", markersize=3)
+        axes.annotate(f"{value:.1f} dB", (nyquist / 1e9, value), textcoords="offset points", xytext=(5, 5),
+                      fontsize=8)
+    axes.annotate("", (nyquist / 1e9 * 0.8, clock_db), (nyquist / 1e9 * 0.8, data_db),
+                  arrowprops={"arrowstyle": "<->", "linewidth": 0.8})
+    axes.text(nyquist / 1e9 * 0.75, (data_db + clock_db) / 2, f"{data_db - clock_db:.1f} dB",
+              ha="right", va="center", fontsize=8)
+
+    figures = record["figures"]
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("receive voltage per source volt (dB)")
     axes.set_title(f"Channel model, AC run of the coil bench deck ({corner})\n"
-                   f"{link.TX_SOURCE_OHM:g} ohm source, receiver's load on both receive coils", fontsize=10)
+                   f"{link.TX_SOURCE_OHM:g} ohm source, receiver's load on both receive coils, "
+                   f"k data {figures['k_data']:.3f}, k clock to data {figures['k_clock_data']:+.4f}",
+                   fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(loc="lower right", fontsize=9)
+    axes.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -105,7 +124,7 @@ def main(argv=None):
         print(f"plot_channel: {exc}", file=sys.stderr)
         return 1
     out.mkdir(parents=True, exist_ok=True)
-    plot_loss(freqs, traces, out / "channel_loss.png", args.corner)
+    plot_loss(freqs, traces, record, out / "channel_loss.png", args.corner)
     plot_pair(record, out / "coil_pair.png")
     print(f"wrote {out / 'channel_loss.png'} and {out / 'coil_pair.png'}")
     return 0

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -11,58 +12,125 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+FIELDS = ("time_ns", "step", "trim_e", "trim_o", "dly_e", "dly_o", "ones_e", "ones_o", "errors_e", "errors_o")
+AMPLIFIERS = (("e", "even", "o", "C0"), ("o", "odd", "s", "C1"))
+PHASES = ("extreme checks", "first trim at code 32", "second trim at the chosen codes")
+
+
+class TraceError(ValueError):
+    """A training trace that is missing, short or garbled."""
 
 
 def read_trace(path):
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows or "step" not in rows[0]:
-        raise SystemExit(f"{path} holds no training trace")
-    return rows
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as exc:
+        raise TraceError(f"cannot read {path} ({exc})") from exc
+    if not rows or any(field not in rows[0] for field in FIELDS):
+        raise TraceError(f"{path} holds no training trace")
+    try:
+        return [{key: row[key] if key == "step" else int(float(row[key])) for key in FIELDS} for row in rows]
+    except (TypeError, ValueError) as exc:
+        raise TraceError(f"{path}: unreadable row ({exc})") from exc
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("trace", help="train_trace.csv written by tb/train.py")
-    parser.add_argument("--label", required=True, help="run named in the title, for example 'lane, tt'")
+def threshold_steps(code):
+    """A trim code as DAC steps of threshold shift: bit 5 set raises the threshold."""
+    magnitude = code & 31
+    return magnitude if code & 32 else -magnitude
+
+
+def trim_steps(rows):
+    """The trim measurements in order, each with its phase: the two extreme checks, the first
+    SAR at mid delay code, then the second SAR after the quiet window."""
+    steps = []
+    second = False
+    for row in rows:
+        if row["step"] == "quiet":
+            second = True
+        if row["step"] != "measure":
+            continue
+        if second:
+            phase = 2
+        else:
+            phase = 0 if len(steps) < 2 else 1
+        steps.append((phase, row))
+    if len(steps) < 3 or not any(phase == 2 for phase, _ in steps):
+        raise TraceError("the trace holds no second trim, so training did not reach the quiet window")
+    return steps
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Plot the logic's trim searches and delay sweep.")
+    parser.add_argument("trace", help="train_trace.csv of a model or lane run (RUN/train/train_trace.csv)")
+    parser.add_argument("--label", required=True, help="run named in the title, for example 'model bench, tt'")
     parser.add_argument("--out", default=str(ROOT / "doc" / "training_tt.png"))
-    args = parser.parse_args()
-    rows = read_trace(args.trace)
-    print(f"plotting {len(rows)} calibration steps from {args.trace}")
-
-    # split the trace into trims and the delay sweep
-    trims = [row for row in rows if row["step"] == "measure"]
+    args = parser.parse_args(argv)
+    try:
+        rows = read_trace(args.trace)
+        steps = trim_steps(rows)
+    except TraceError as exc:
+        print(f"plot_training: {exc}", file=sys.stderr)
+        return 1
     sweep = [row for row in rows if row["step"] == "check"]
     last = rows[-1]
+    print(f"plotting {len(steps)} trim steps and {len(sweep)} sweep codes from {args.trace}")
+    if len(sweep) != 64:
+        print(f"plot_training: the sweep holds {len(sweep)} codes, not 64", file=sys.stderr)
+        return 1
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6))
+    figure, (codes_axis, ones_axis, sweep_axis) = plt.subplots(
+        3, 1, figsize=(6.4, 7.2), gridspec_kw={"height_ratios": [1.1, 1, 1.3]})
+    index = range(len(steps))
 
-    # trim searches, one point per majority of 64
-    for name, marker in (("e", "o"), ("o", "s")):
-        top.plot(range(len(trims)), [int(row[f"ones_{name}"]) for row in trims], marker=marker,
-                 label=f"{'even' if name == 'e' else 'odd'} amplifier")
-    top.axhline(32, color="grey", linewidth=0.8)
-    top.set_xlabel("trim step (extreme checks, first SAR, second SAR at the chosen codes)")
-    top.set_ylabel("decisions of 1 in 64")
-    top.legend(fontsize=8)
+    # shade the three trim phases
+    for axis in (codes_axis, ones_axis):
+        for phase in range(3):
+            members = [i for i, (p, _) in enumerate(steps) if p == phase]
+            if members:
+                axis.axvspan(members[0] - 0.5, members[-1] + 0.5, color=f"0.{9 - phase}", alpha=0.5, linewidth=0)
+    for phase in range(3):
+        members = [i for i, (p, _) in enumerate(steps) if p == phase]
+        if members:
+            codes_axis.text((members[0] + members[-1]) / 2, 36, PHASES[phase], ha="center", fontsize=7)
+
+    # trial codes of each SAR step
+    for key, name, marker, colour in AMPLIFIERS:
+        shifts = [threshold_steps(row[f"trim_{key}"]) for _, row in steps]
+        final = int(last[f"trim_{key}"])
+        codes_axis.plot(index, shifts, marker=marker, color=colour, markersize=4, linewidth=1,
+                        label=f"{name}, trained code {final} ({threshold_steps(final):+d} steps)")
+    codes_axis.set_ylim(-36, 42)
+    codes_axis.set_ylabel("trial threshold shift\n(DAC steps)")
+    codes_axis.legend(fontsize=7, loc="lower right")
+
+    # decisions of 1 at each step
+    for key, name, marker, colour in AMPLIFIERS:
+        ones_axis.plot(index, [row[f"ones_{key}"] for _, row in steps], marker=marker, color=colour,
+                       markersize=4, linewidth=1, label=f"{name} amplifier")
+    ones_axis.axhline(32, color="grey", linewidth=0.8)
+    ones_axis.set_xlabel("trim step")
+    ones_axis.set_ylabel("decisions of 1 in 64")
 
     # delay sweep against both checkers
-    codes = [int(row["dly_e"]) for row in sweep]
-    for name, marker in (("e", "o"), ("o", "s")):
-        top_label = "even" if name == "e" else "odd"
-        bottom.plot(codes, [int(row[f"errors_{name}"]) for row in sweep], marker=marker, markersize=3,
-                    label=f"{top_label} checker, chosen code {last[f'dly_{name}']}")
-        bottom.axvline(int(last[f"dly_{name}"]), linestyle="--", linewidth=0.8,
-                       color="C0" if name == "e" else "C1")
-    bottom.set_xlabel("delay code")
-    bottom.set_ylabel("errors in 128 decisions")
-    bottom.legend(fontsize=8)
+    for key, name, marker, colour in AMPLIFIERS:
+        chosen = int(last[f"dly_{key}"])
+        sweep_axis.plot([row[f"dly_{key}"] for row in sweep], [row[f"errors_{key}"] for row in sweep],
+                        marker=marker, markersize=3, color=colour, linewidth=1,
+                        label=f"{name} checker, chosen code {chosen}")
+        sweep_axis.axvline(chosen, linestyle="--", linewidth=0.8, color=colour)
+    sweep_axis.set_xlabel("delay code, both lines")
+    sweep_axis.set_ylabel("errors in 128 decisions")
+    sweep_axis.legend(fontsize=7, loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=2, frameon=False)
 
     figure.suptitle(f"Training on the link model ({args.label})", fontsize=10)
     figure.tight_layout()
-    figure.savefig(args.out, dpi=90)
+    figure.savefig(args.out, dpi=80)
+    plt.close(figure)
     print(f"wrote {args.out}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -160,3 +160,15 @@ lane runs above, which gave centroids of 2.7 ps (tt) and 3.5 ps (ss_hot) in 93 a
 
 The trained codes are those of the lane runs at both corners. The other three corners were
 not run again.
+
+## Datasheet runs
+
+Five runs of the model bench on commit eded5c3 (the design of run 11), one corner at a time outside sign-off, `python3 benches/model.py --corner C --dir build/helpers/datasheet/model_C`. Their parameter files and training traces feed `doc/bathtub.png`, `doc/margin_scan.png` and `doc/training_tt.png`. Every run had 0 errors in 10⁶ bits and trained to the codes of run 11. CPU seconds are user plus system of the whole bench.
+
+| Corner | ber_log10 | Margin even / odd (mV) | trim e / o, dly e / o | CPU s |
+|---|---|---|---|---|
+| tt | −18.52 | 152.6 / 148.1 | 3 / 4, 24 / 27 | 320 |
+| ss_cold | −17.60 | 113.1 / 117.6 | 9 / 32, 36 / 40 | 322 |
+| ss_hot | −49.04 | 102.2 / 101.5 | 11 / 33, 29 / 33 | 289 |
+| ff_cold | −46.93 | 173.9 / 175.6 | 6 / 1, 41 / 43 | 305 |
+| ff_hot | −67.54 | 168.1 / 164.5 | 6 / 1, 35 / 36 | 300 |
