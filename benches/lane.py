@@ -320,6 +320,21 @@ def run_lane(header, cells, channel, corner, folder, codes, words, name, word_cl
     return time, waves, word_times, stop
 
 
+def delay_sweep(header, cells, folder):
+    """All 64 codes of one delay line at the lane's wire loads, on the delay bench's own deck."""
+    from benches import delay_post
+    title, _, body = (ROOT / "benches" / "delay.sp").read_text().partition("\n")
+    body, count = re.subn(r"^\.param wire_dly=\S+$", f".param wire_dly={WIRE['dly']:g}", body, flags=re.M)
+    if count != 1:
+        raise spice.SpiceError("the delay deck sets no single .param wire_dly")
+    spice.run("\n".join([title, header, cells, body]), folder, "delay")
+    try:
+        rise, fall, period = delay_post.delays(delay_post.read_data(folder / "delay.data"))
+        return delay_post.figures(rise, fall, period)
+    except delay_post.DelayError as exc:
+        raise measure.MeasureError(f"delay sweep: {exc}") from exc
+
+
 def child_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -389,13 +404,16 @@ def main():
     model_codes = Codes(**codes)
     aperture = link.aperture()
     offsets_v = {name: link.offset_v(name, codes[f"trim_{name[0]}"]) for name in ("even", "odd")}
-    # compare from the first word after the receive clock runs steadily; the word at its first
-    # edge holds the deserialiser's last capture from before a gap
+    # Compare from the first word whose four bits were all decided after the receive clock runs
+    # steadily. A word leaves up to 670 ps after its oldest decision, so the words read in the
+    # first three clock periods can still hold a decision from before a gap.
     started = clock_start(time, waves, vdd)
-    window = max(SETTLE, started + 2 * PERIOD)
+    window = max(SETTLE, started + 3 * PERIOD)
     received = received_bits(time, waves, vdd, window)
     result = measure.compare_prbs(sent, received)
-    instants, owners = sampling_instants(time, waves, vdd, SETTLE, aperture["centroid_s"])
+
+    # take sampling instants from the same steady start, so no edge inside a gap is read as a bit
+    instants, owners = sampling_instants(time, waves, vdd, max(SETTLE, started), aperture["centroid_s"])
     pulse, margins, _, span = pulse_figures(time, waves, sent, instants, owners,
                                             (aperture["offsets_s"], aperture["weights"]), offsets_v)
     model_margins, model_pulse = model_figures(link, sent, span, model_codes)
@@ -432,6 +450,16 @@ def main():
         "cpu_s": cpu_seconds() - cpu["start"],
     })
     report(figures)
+
+    # Sweep the delay line's 64 codes when its wire loads differ from the delay bench's own, so
+    # the step and range are printed at the loads that the lane ran on. The lane's figures are
+    # printed first, so a failed sweep still leaves them in the log.
+    if WIRE["dly"] != 1.0:
+        log(f"delay line over all 64 codes at wire_dly {WIRE['dly']:g}")
+        start = cpu_seconds()
+        sweep = delay_sweep(header, cells, folder / "delay")
+        report({**{f"delay_{key}": value for key, value in sweep.items()},
+                "cpu_delay_s": cpu_seconds() - start})
 
 
 if __name__ == "__main__":

@@ -1,0 +1,91 @@
+# Lane at doubled wire loads
+
+The datasheet reports how the lane's margins move when the wire loads inside the sense amplifiers and the delay lines double. Every 0.15 fF load inside `sa_strongarm` (7 nets) is scaled by `wire_sa`, and every one inside `dly_line` (82 capacitors) by `wire_dly`. Both are set to 2 here and stay at 1 everywhere else.
+
+`benches/lane.py --wire-sa 2 --wire-dly 2` appends both parameters to its corner header, so the same loads reach every deck of the run: the model's block runs (driver into channel, clock amplifier threshold, delay lines, aperture, offset against trim code and input noise), the training of `putik_tx` and `putik_rx` in Icarus on that model, and the whole transistor lane on the codes that the logic found. With `wire_dly` other than 1, the bench then steps one delay line over all 64 codes on the delay bench's own deck (`benches/delay.sp` with its `wire_dly` set to the lane's, read by `benches/delay_post.py`) and prints its step, range and CPU time as `delay_*` figures, after the lane's own figures so that a failed sweep still leaves them in the output. Every figure below is from ngspice on the schematics, and every model figure from the link model on block runs of those schematics at the same corner and loads. Nothing is drawn, so no figure comes from an extracted layout.
+
+## Running it
+
+| Command | What it does |
+|---|---|
+| `make lane-wire2` | Runs the lane at all five corners into `build/wire2/CORNER`, writes each output to `runs/wire2/CORNER.txt` ending with `lane exit status N`, and then writes the tables below |
+| `python3 benches/wire2_table.py runs/wire2 --update runs/wire2.md` | Writes the tables again from the five outputs |
+| `python3 benches/wire2_table.py runs/wire2 --corners tt ss_hot` | Prints the tables of some corners only |
+
+A corner costs about 21 CPU minutes (1,300 CPU s in the trial), one ngspice process at a time, so you should expect about two hours of wall time for the five corners one after the other. The table script fails on an output that it cannot read (a figure that is not a number, a figure given twice, a missing file). A corner whose lane failed or whose output ends early is written as failed with its reason.
+
+## Trial on the design of run 11
+
+The lane ran at tt and at ss_hot on commit eded5c3, whose cells, decks, logic and model are those of run 11 (`runs/lane.md`). Each was run from the worktree's root, one after the other, while other benches shared the machine's 8 cores (load about 9):
+
+```
+python3 benches/lane.py --corner tt --wire-sa 2 --wire-dly 2 --dir build/helpers/wire2/tt
+python3 benches/lane.py --corner ss_hot --wire-sa 2 --wire-dly 2 --dir build/helpers/wire2/ss_hot
+```
+
+Both exited 0. tt took 1,288 CPU s (25 minutes of wall time) and ss_hot 1,305 CPU s (23 minutes). Their outputs are `runs/wire2/tt.txt` and `runs/wire2/ss_hot.txt`. The trial ran outside make, so the exit status line was added to each in the form that the make target writes. Run 11's figures come from `runs/lane.md` and the README. Run 11 kept its delay figures only at tt and as the worst corner.
+
+<!-- wire2 table -->
+Each cell with an arrow gives run 11's figure at normal loads, then the figure at doubled loads. Where run 11 kept no figure for the corner, the cell holds the doubled loads' figure alone.
+
+| Corner | Outcome | errors / bits | Pulse (mV) | Margin even (mV) | Margin odd (mV) | Model margin even / odd (mV) | Model error (%) | Energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|---|
+| tt | exited 0 | 0 / 157 | 142.2 → 149.7 | 151.1 → 148.0 | 140.7 → 149.2 | 143.2 / 153.9 | 5.2 → 3.2 | 0.399 → 0.407 |
+| ss_hot | exited 0 | 1 / 136 | 86.4 → -96.9 | 88.6 → 55.8 | 86.0 → -82.5 | 99.1 / 101.1 | 18.0 → 222.5 | 0.334 → 0.338 |
+
+| Corner | Trim even / odd | Delay even / odd | Room even / odd | Offset at trim even / odd (mV) | Largest step (ps) | Smallest step (ps) | Range (ps) | Delay at code 0 (ps) | CPU s (blocks, train, lane, delay) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 / 4 → 6 / 2 | 24 / 27 → 52 / 54 | 24 / 27 → 11 / 9 | -2.25 / 2.79 | 4.73 → 4.76 | 1.68 → 1.41 | 216.0 → 186.0 | 189.2 | 310, 16, 878, 84 |
+| ss_hot | 11 / 33 → 34 / 9 | 29 / 33 → 48 / 52 | 29 / 30 → 15 / 11 | 12.40 / -11.40 | 5.50 → 5.57 | 1.98 | 203.1 | 283.8 | 289, 18, 911, 87 |
+
+| Row | Limit | Run 11 | Doubled loads | Corner | Met |
+|---|---|---|---|---|---|
+| PRBS7 errors | 0 | 0 | 1 | ss_hot | no |
+| PRBS7 bits compared | 127 or more | 137 | 136 | ss_hot | yes |
+| Pulse at the sampling instant (mV) | 50 or more | 86.4 | -96.9 | ss_hot | no |
+| Sampling margin, both amplifiers (mV) |  | 86.0 | -82.5 | ss_hot |  |
+| Model against transistors on margin (%) | 20 or less | 18.0 | 222.5 | ss_hot | no |
+| Offset at the trained trim code (mV) |  |  | 12.40 | ss_hot |  |
+| Delay codes to the line's nearer end |  | 24 | 9 | tt |  |
+| Energy per bit, typical (pJ) | 1.2 or less | 0.399 | 0.407 | tt | yes |
+| Largest delay step (ps) | 8 or less | 5.50 | 5.57 | ss_hot | yes |
+| Smallest delay step (ps) | 0 or more |  | 1.41 | tt | yes |
+| Delay range (ps) | 130 or more |  | 186.0 | tt | yes |
+<!-- end wire2 table -->
+
+### tt
+
+Every row of the lane is met at tt with doubled loads. The pulse at the sampling instant rises from 142.2 to 149.7 mV, the two margins move by −3.1 and +8.5 mV, and the model agrees within 3.2 %. Energy rises by 0.008 pJ a bit, nearly all of it in the clock amplifier, delay lines and receive buffers (0.056 to 0.064 pJ).
+
+The delay line is slower and shorter. Its delay at code 0 is 189.2 ps, its range falls from 216.0 to 186.0 ps, and the largest step stays at 4.76 ps. The extra fixed delay moves the even amplifier's first eye to codes 6 to 13 in the model's sweep, one UI before a second eye at codes 48 to 56. The phase search takes the eye whose centre lies further from the line's ends (the second), so the trained codes move from 24 and 27 to 52 and 54, and their room to the line's end falls from 24 and 27 codes to 11 and 9 codes (about 27 ps). That room is about the 26 ps that the sampling instant moves over the supply range at tt (design review finding L4), so the doubled loads leave the trained code almost no room for drift.
+
+### ss_hot
+
+The lane exited 0 at ss_hot, but three rows are missed as printed: 1 error in 136 compared bits, a pulse of −96.9 mV and a model error of 222.5 %. The same run's waveforms were read again with scratch scripts in the run folder.
+
+| Reading of the ss_hot waveforms | errors / bits | Pulse (mV) | Margin even / odd (mV) | Model margin even / odd (mV) | Model error (%) |
+|---|---|---|---|---|---|
+| As printed (instants from 3 ns, words from one word after the clock runs) | 1 / 136 | −96.9 | 55.8 / −82.5 | 99.1 / 101.1 | 222.5 |
+| Instants from the receive clock's steady start | | 83.8 | 70.7 / 85.5 | 99.1 / 101.1 | 40.2 |
+| Words from two words after the clock runs | 0 / 132 | | | | |
+
+The receive clock skipped edges until 5.50 ns (5.38 ns in run 10 at normal loads), and each amplifier was clocked once inside the gap. The bench took those two edges as sampling instants, and the odd decision among them set the printed pulse, the odd margin and the one received error (`doc/failures/wire2-gap-instants.md`). After the gap, the input at every sampling instant had the sign of its sent bit.
+
+With the gap left out, the pulse (83.8 mV) meets its limit, but the model still misses its own (40.2 %), because the even amplifier's input lies about 20 mV below the model's. The model leaves out the data coil's level while the driver is on, which is 21.5 mV below its reading at the even amplifier's phase and 12.5 mV above it at the odd one's (`doc/failures/wire2-driven-coil-level.md`). The same term at normal loads, read at the phases of run 11's codes, is +11.0 and −19.7 mV. The doubled loads add 83 ps to the delay line at code 0, so each amplifier takes the eye one UI later, the two swap phases, and the even amplifier now samples where the level is low.
+
+The trained delay codes at ss_hot are 48 and 52 (room 15 and 11), and the trim codes 34 and 9. Their offsets in the model's table (12.4 and −11.4 mV) cancel the clock crosstalk at the chosen phases with the driver off. The delay line's largest step is 5.57 ps and its range 203.1 ps.
+
+### Runs that placed the ss_hot findings
+
+These scratch runs were made at ss_hot with doubled loads unless a row says otherwise, one at a time, in the run folder.
+
+| Run | Figures | CPU s |
+|---|---|---|
+| The trial's lane deck with the data driver off (`en` low), 9 ns, amplifiers clocked | input at the even and odd instants 12.5 and −11.3 mV, against 13.3 and −11.1 mV of crosstalk in the model | not recorded (362 s of wall time) |
+| The same with the amplifiers' clocks gated (`gate` high) | 12.5 and −11.3 mV, with no amplifier clock edge | not recorded |
+| The model's block runs at normal loads (`wire_sa` and `wire_dly` at 1) | even line 201.8 to 451.2 ps against 285.0 to 490.1 ps at doubled loads, phases of run 11's codes 14.4 and 142.1 ps against 143.6 and 14.2 ps | 291 (304 s of wall time) |
+| `delay_sweep` of the lane bench alone at tt, before the trial | 4.76 ps largest step, 1.41 ps smallest, 186.0 ps range, the same as in the trial | 105 |
+
+## Five corners
+
+The run of record at five corners is `make lane-wire2`, made at the end on the design of that time. It is not made yet.
