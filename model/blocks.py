@@ -24,6 +24,8 @@ SUPPLY_STEP = 0.035
 STEP_PERIODS = 3
 STEP_START = 750e-12
 LINE_STEP_PERIODS = 4
+# the driven all-zero stretch must repeat within this rms from one period to the next
+DRIVEN_REPEAT = 2e-3
 
 # delay run: the code changes this long before the edge that measures it enters the line
 CODE_LEAD = 40e-12
@@ -146,6 +148,45 @@ def crosstalk(time, vdiff, step=0.5e-12):
     return {"start": 0.0, "step": step, "volts": (0.5 * (folds[0] + folds[1])).tolist()}
 
 
+def zero_stream(pulses, step):
+    """The sum of lone-bit pulses that an all-zero stream means over one period, bit 0 launched at 0."""
+    grid = np.arange(round(PERIOD / step)) * step
+    total = np.zeros_like(grid)
+    reach = max(entry["start"] + entry["step"] * len(entry["volts"]) for entry in pulses.values())
+    for bit in range(-int(np.ceil(reach / UI)) - 1, 2):
+        entry = pulses["even" if bit % 2 == 0 else "odd"]
+        table = entry["start"] + entry["step"] * np.arange(len(entry["volts"]))
+        total -= np.interp(grid - bit * UI, table, entry["volts"], left=0.0, right=0.0)
+    return total
+
+
+def driven_level(time, vdiff, pulses, crosstalk_table, step=0.5e-12):
+    """The data coil's level over one period with the data bridge on, beyond what its lone-bit
+    pulses and the clock crosstalk with the bridge off explain, from the all-zero stretch."""
+    first = FRAME + DRIVER_ON + RESPONSE[1]
+    last = launch("even") + RESPONSE[0]
+    periods = range(int(np.ceil((first - FRAME) / PERIOD - 1e-9)), int(np.floor((last - FRAME) / PERIOD + 1e-9)))
+    if len(periods) < 2:
+        raise measure.MeasureError("the driven all-zero stretch holds fewer than two whole periods")
+    if time[-1] < FRAME + (periods[-1] + 1) * PERIOD:
+        raise measure.MeasureError("the record ends inside the driven all-zero stretch")
+
+    # fold the stretch and check that it repeats
+    grid = np.arange(round(PERIOD / step)) * step
+    folds = np.array([measure.sample(time, vdiff, FRAME + k * PERIOD + grid) for k in periods])
+    mean = folds.mean(axis=0)
+    spread = float(np.sqrt(np.max(np.mean((folds - mean) ** 2, axis=1))))
+    if spread > DRIVEN_REPEAT:
+        raise measure.MeasureError(f"the driven all-zero stretch does not repeat from one period to the next "
+                                   f"({spread * 1e3:.2f} mV rms)")
+
+    # take away the zeros' pulses and the undriven crosstalk
+    if abs(crosstalk_table["step"] - step) > 1e-18 or len(crosstalk_table["volts"]) != len(grid):
+        raise measure.MeasureError("the crosstalk table is not on the driven level's grid")
+    level = mean - zero_stream(pulses, step) - np.asarray(crosstalk_table["volts"])
+    return {"start": 0.0, "step": step, "volts": level.tolist()}
+
+
 def edge_delay(sources, outputs, after, before, shortest=50e-12):
     """Median delay from each source edge to the first output edge at least `shortest` later."""
     delays = []
@@ -198,7 +239,9 @@ def run_link(header, cells, channel, vdd, folder):
     ck2 = ck2[ck2 > FRAME]
     if len(ck2) == 0 or ck2[0] > FRAME + PERIOD:
         raise measure.MeasureError("ck2_tx does not rise within a period of the frame's start")
-    return {"pulse": pulses, "crosstalk": crosstalk(time, vdiff), "arrival": arrival,
+    undriven = crosstalk(time, vdiff)
+    return {"pulse": pulses, "crosstalk": undriven, "driven": driven_level(time, vdiff, pulses, undriven),
+            "arrival": arrival,
             "clock_slope": clock_slope, "lobe": clock_lobe(time, waves), "ck2_tx": float(ck2[0] - FRAME),
             "time": time, "waves": waves}
 
@@ -606,6 +649,7 @@ def measure_blocks(header, cells, channel, corner, folder, seeds=None, wire=None
         "ck2_tx": link["ck2_tx"],
         "pulse": link["pulse"],
         "crosstalk": link["crosstalk"],
+        "driven": link["driven"],
         "clock": {"rise": link["arrival"]["rise"], "fall": link["arrival"]["fall"],
                   "lobe": link["lobe"], "threshold": link["lobe"] * share},
         "delay": tables,

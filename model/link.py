@@ -60,10 +60,12 @@ class Table:
 
 
 class Cursors(NamedTuple):
-    """Input at one amplifier's instant of period 0 from bit 2j + taps[i], and from the clock."""
+    """Input at one amplifier's instant of period 0 from bit 2j + taps[i], from the clock, and the
+    data coil's own level while its driver is on."""
     taps: np.ndarray
     volts: np.ndarray
     crosstalk: float
+    driven: float = 0.0
 
     @property
     def main(self):
@@ -86,6 +88,7 @@ class LinkModel:
         # tables
         self.pulse = {name: Table(params["pulse"][name]) for name in AMPLIFIERS}
         self.crosstalk_table = Table(params["crosstalk"], periodic=True)
+        self.driven_table = Table(params["driven"], periodic=True)
         self.delay = {name: {edge: np.asarray(params["delay"][name][edge]) for edge in ("rise", "fall")}
                       for name in AMPLIFIERS}
         self.offset_table = {name: np.asarray(params["offset"][name]) for name in AMPLIFIERS}
@@ -96,6 +99,7 @@ class LinkModel:
             self.apertures[name] = (offsets, weights / weights.sum())
         self.cache = {}
         self.slope_cache = {}
+        self.driven_slope_cache = {}
 
         # word framing: the divider has no reset, so take the phase that puts ck2_rx near the
         # middle of the ck2_tx cycle at mid code; the edge that presents a call keeps its index
@@ -162,6 +166,12 @@ class LinkModel:
     def clock_crosstalk(self, t):
         return self.gain(self.clock_strength) * self.crosstalk_table(t)
 
+    def driven_level(self, t):
+        """The data coil's level with its driver on, beyond the pulses and the clock crosstalk."""
+        # Scale with the data bridge's gain, since the level is only there with that bridge on.
+        # Only full strength is simulated.
+        return self.gain(self.data_strength) * self.driven_table(t)
+
     def taps_near(self, times):
         """Taps whose pulses reach any of the given times."""
         starts = [table.time[0] for table in self.pulse.values()]
@@ -186,7 +196,8 @@ class LinkModel:
         if not keep.any():
             keep[:] = True
         first, last = np.flatnonzero(keep)[[0, -1]]
-        return Cursors(taps[first:last + 1], volts[first:last + 1], float(self.clock_crosstalk(times) @ weights))
+        return Cursors(taps[first:last + 1], volts[first:last + 1], float(self.clock_crosstalk(times) @ weights),
+                       float(self.driven_level(times) @ weights))
 
     def paths(self, codes):
         key = (codes, self.data_strength, self.clock_strength)
@@ -207,6 +218,15 @@ class LinkModel:
             self.slope_cache[key] = ((on_taps(late) - on_taps(early)) / (2 * SLOPE_STEP),
                                      (late.crosstalk - early.crosstalk) / (2 * SLOPE_STEP))
         return self.slope_cache[key]
+
+    def driven_slope(self, name, codes):
+        """Rate of change of the driven level with the sampling instant, in V/s."""
+        key = (codes, self.data_strength, name)
+        if key not in self.driven_slope_cache:
+            early = self.cursors(name, codes, shift=-SLOPE_STEP)
+            late = self.cursors(name, codes, shift=SLOPE_STEP)
+            self.driven_slope_cache[key] = (late.driven - early.driven) / (2 * SLOPE_STEP)
+        return self.driven_slope_cache[key]
 
     @property
     def supply_jitter(self):
@@ -246,10 +266,10 @@ class LinkModel:
             path = self.paths(codes)[name] if weighted else self.cursors(name, codes, weighted=False)
             decided = np.arange(path.main % 2, len(bits), 2)
             index = (decided[:, None] - path.main + path.taps[None, :]) % len(bits)
-            out[name] = (decided, symbols[index] @ path.volts + path.crosstalk)
+            out[name] = (decided, symbols[index] @ path.volts + path.crosstalk + path.driven)
             if rates:
                 slope, crosstalk_slope = self.slopes(name, codes)
-                out[name] += (symbols[index] @ slope + crosstalk_slope,)
+                out[name] += (symbols[index] @ slope + crosstalk_slope + self.driven_slope(name, codes),)
         return out
 
     def run(self, bits, codes):
@@ -305,6 +325,7 @@ class LinkModel:
         """Natural log of one amplifier's error probability: Gaussian tails over every ISI pattern."""
         path = self.paths(codes)[name]
         slope, slope_crosstalk = self.slopes(name, codes)
+        slope_crosstalk += self.driven_slope(name, codes)
 
         # enumerate the largest taps, the rest as variance
         main = int(np.argmax(path.volts))
@@ -318,7 +339,7 @@ class LinkModel:
         # margin and its spread for each pattern and each sent bit
         logs = []
         for sign in (-1.0, 1.0):
-            volts = sign * path.volts[main] + patterns @ path.volts[enumerated] + path.crosstalk
+            volts = sign * path.volts[main] + patterns @ path.volts[enumerated] + path.crosstalk + path.driven
             margin = sign * (volts - self.offset(name, codes))
             rate = sign * slope[main] + patterns @ slope[enumerated] + slope_crosstalk
             sigma = np.sqrt(self.noise_v ** 2 + (rate * jitter) ** 2 + residual)
@@ -334,6 +355,7 @@ class LinkModel:
         self.calls = 0
         self.pad = 64
         self.symbols = np.zeros(4096)
+        self.driving = np.zeros(4096)
         self.sent = 0
         self.next_event = {"even": 0, "odd": 0, "capture": 0}
         self.latch = {"even": 0, "odd": 0}
@@ -346,10 +368,12 @@ class LinkModel:
         need = self.pad + self.sent + 4 + 64
         if need > len(self.symbols):
             self.symbols = np.concatenate([self.symbols, np.zeros(len(self.symbols))])
+            self.driving = np.concatenate([self.driving, np.zeros(len(self.driving))])
         for bit in txd:
             if bit not in (0, 1):
                 raise ValueError(f"txd bits must be 0 or 1, not {txd}")
             self.symbols[self.pad + self.sent] = (2.0 * bit - 1.0) if driver_on else 0.0
+            self.driving[self.pad + self.sent] = 1.0 if driver_on else 0.0
             self.sent += 1
 
     def gate_at(self, t):
@@ -375,8 +399,20 @@ class LinkModel:
         if start < 0:
             window = np.concatenate([np.zeros(-start), window])
         volts = window @ path.volts + path.crosstalk - self.offset(name, codes)
+
+        # add the driven level in the share that the bits about the instant were driven
+        # Each bit counts by the size of its cursor, so the level fades in and out with the
+        # driver's own pulses rather than stepping on one bit.
+        driving = self.driving[max(start, 0):start + len(path.taps)]
+        if start < 0:
+            driving = np.concatenate([np.zeros(-start), driving])
+        size = np.abs(path.volts)
+        share = float(driving @ size / size.sum()) if size.sum() > 0 else 0.0
+        volts += share * path.driven
+
         if self.random:
             slope, crosstalk_slope = self.slopes(name, codes)
+            crosstalk_slope += share * self.driven_slope(name, codes)
             volts += self.noise_v * self.rng.standard_normal()
             volts += (window @ slope + crosstalk_slope) * self.jitter * self.rng.standard_normal()
         return int(volts > 0)

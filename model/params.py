@@ -30,6 +30,7 @@ REQUIRED = {
     "ck2_tx": float,
     "pulse": dict,
     "crosstalk": dict,
+    "driven": dict,
     "clock": dict,
     "delay": dict,
     "buffer": dict,
@@ -92,7 +93,11 @@ def validate(params):
     # pulses, crosstalk and clock
     for name in AMPLIFIERS:
         _table(params["pulse"].get(name), f"pulse.{name}")
-    _table(params["crosstalk"], "crosstalk")
+    for key in ("crosstalk", "driven"):
+        _table(params[key], key)
+        span = len(params[key]["volts"]) * params[key]["step"]
+        if abs(span - PERIOD) > 0.01 * params[key]["step"]:
+            raise ParamsError(f"{key} must cover exactly one 4 GHz period, not {span * 1e12:.2f} ps")
     for key in ("rise", "fall", "lobe", "threshold"):
         _number(params["clock"].get(key), f"clock.{key}")
 
@@ -238,6 +243,8 @@ def synthetic(**overrides):
         "ck2_tx": 83e-12,
         "pulse": pulses,
         "crosstalk": {"start": 0.0, "step": step, "volts": crosstalk.tolist()},
+        # no driven level: the made-up pulses are exact mirrors and the clock does not load the data coil
+        "driven": {"start": 0.0, "step": step, "volts": [0.0] * len(period_time)},
         "clock": {"rise": 149e-12, "fall": 143e-12, "lobe": 0.22, "threshold": 0.09},
         "delay": delay,
         "buffer": {"ck_e": 40e-12, "ck_o": 42e-12, "ck_des": 22e-12, "ck2_rx": 55e-12},

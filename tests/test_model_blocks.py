@@ -137,6 +137,106 @@ def test_crosstalk_folds_one_period_and_rejects_a_drift():
         blocks.crosstalk(time, drifting)
 
 
+# driven level
+
+EVEN_PHASE = 40 * PS
+
+
+def known_level(phase, sign=1.0):
+    """+11 mV at the even phase and -20 mV one UI later, a cosine over the period."""
+    return sign * (-0.0045 + 0.0155 * np.cos(2 * np.pi * (phase - EVEN_PHASE) / PERIOD))
+
+
+def driven_wave(sign=1.0, stop=4.7e-9):
+    """Clock crosstalk throughout, then from the frame a driven all-zero stream with one lone 1
+    of each parity and a known level."""
+    time = np.arange(0, stop, 0.5 * PS)
+    wave = 0.008 * np.sin(2 * np.pi * (time - blocks.FRAME) / PERIOD)
+    wave += np.where(time >= blocks.FRAME, known_level((time - blocks.FRAME) % PERIOD, sign), 0.0)
+    lone = {round(blocks.launch(name) / PS) for name in ("even", "odd")}
+    for bit in range(40):
+        start = blocks.FRAME + bit * 125 * PS
+        peak = 0.150 if bit % 2 == 0 else 0.120
+        symbol = 1.0 if round(start / PS) in lone else -1.0
+        wave += symbol * (lobe(time, start + 360 * PS, peak) - lobe(time, start + 405 * PS, 0.9 * peak))
+    return time, wave
+
+
+def measured_level(time, wave):
+    pulses = {name: blocks.pulse_response(time, wave, name) for name in ("even", "odd")}
+    return blocks.driven_level(time, wave, pulses, blocks.crosstalk(time, wave))
+
+
+def level_at(table, phase):
+    grid = table["start"] + table["step"] * np.arange(len(table["volts"]))
+    return float(np.interp(phase, grid, table["volts"], period=PERIOD))
+
+
+def test_driven_level_recovers_the_known_level_at_each_phase():
+    table = measured_level(*driven_wave())
+    assert len(table["volts"]) * table["step"] == pytest.approx(PERIOD)
+    for phase, expected in ((EVEN_PHASE, 0.011), (EVEN_PHASE + 125 * PS, -0.020)):
+        found = level_at(table, phase)
+        print(f"level at {phase / PS:.0f} ps: {found * 1e3:.2f} mV, expected {expected * 1e3:.1f} mV")
+        assert found == pytest.approx(expected, abs=0.5e-3)
+    grid = np.arange(len(table["volts"])) * table["step"]
+    assert np.max(np.abs(np.array(table["volts"]) - known_level(grid))) < 0.5e-3
+
+
+def test_driven_level_shows_a_swapped_sign():
+    table = measured_level(*driven_wave(sign=-1.0))
+    assert level_at(table, EVEN_PHASE) == pytest.approx(-0.011, abs=0.5e-3)
+    assert level_at(table, EVEN_PHASE + 125 * PS) == pytest.approx(0.020, abs=0.5e-3)
+
+
+def test_zero_stream_is_minus_the_pulses_of_both_parities():
+    # flat pulses of 100 mV (even) and 60 mV (odd), each two UI long, sum to minus 160 mV
+    step = 0.5 * PS
+    flat = {"start": 200 * PS, "step": step, "volts": [0.0] + [0.1] * 499 + [0.0]}
+    odd = {"start": 200 * PS, "step": step, "volts": [0.0] + [0.06] * 499 + [0.0]}
+    total = blocks.zero_stream({"even": flat, "odd": odd}, step)
+    assert len(total) == round(PERIOD / step)
+    assert np.median(total) == pytest.approx(-0.160, abs=1e-6)
+
+
+def test_driven_level_rejects_a_short_record():
+    time, wave = driven_wave()
+    keep = time < blocks.FRAME + 1.2e-9
+    with pytest.raises(MeasureError):
+        measured_level(time[keep], wave[keep])
+
+
+def test_driven_level_rejects_a_stretch_under_two_periods(monkeypatch):
+    time, wave = driven_wave()
+    pulses = {name: blocks.pulse_response(time, wave, name) for name in ("even", "odd")}
+    undriven = blocks.crosstalk(time, wave)
+    monkeypatch.setattr(blocks, "DRIVER_ON", 0.5e-9)
+    with pytest.raises(MeasureError):
+        blocks.driven_level(time, wave, pulses, undriven)
+
+
+def test_driven_level_rejects_a_drifting_or_garbled_stretch():
+    time, wave = driven_wave()
+    pulses = {name: blocks.pulse_response(time, wave, name) for name in ("even", "odd")}
+    undriven = blocks.crosstalk(time, wave)
+
+    # a level that grows by 10 mV over the stretch does not repeat
+    ramp = np.clip((time - blocks.FRAME - 0.75e-9) / 0.75e-9, 0.0, 1.0) * 0.010
+    with pytest.raises(MeasureError):
+        blocks.driven_level(time, wave + ramp, pulses, undriven)
+
+    # a hole in the record
+    broken = wave.copy()
+    broken[np.argmin(np.abs(time - blocks.FRAME - 1.0e-9))] = np.nan
+    with pytest.raises(MeasureError):
+        blocks.driven_level(time, broken, pulses, undriven)
+
+    # a crosstalk table on another grid
+    coarse = {"start": 0.0, "step": 1 * PS, "volts": undriven["volts"][::2]}
+    with pytest.raises(MeasureError):
+        blocks.driven_level(time, wave, pulses, coarse)
+
+
 # amplifier
 
 def test_offset_table_adds_the_binary_weights_and_scales_the_other_sign():

@@ -79,6 +79,82 @@ def test_swapped_sign_is_caught():
     assert np.all(flipped.margins(bits, CODES)["even"] < 0)
 
 
+def driven_table(even, odd, width=40 * PS):
+    """A driven level of `even` about the even instant's phase and `odd` about the odd one's."""
+    phase = np.arange(round(PERIOD / STEP)) * STEP
+    volts = np.zeros_like(phase)
+    for level, at in ((even, EVEN_EDGE % PERIOD), (odd, (EVEN_EDGE + UI) % PERIOD)):
+        volts[np.abs(phase - at) <= width / 2] = level
+    return {"start": 0.0, "step": STEP, "volts": volts.tolist()}
+
+
+def test_driven_level_adds_at_each_amplifier_s_phase():
+    pulse = plateaus(EVEN_EDGE, [0.100])
+    model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, driven=driven_table(0.010, -0.020)))
+    assert model.paths(CODES)["even"].driven == pytest.approx(0.010)
+    assert model.paths(CODES)["odd"].driven == pytest.approx(-0.020)
+
+    # ones read 110 and 80 mV, zeros -90 and -120 mV
+    bits = prbs7(254)
+    margins = model.margins(bits, CODES)
+    print(f"margins with the driven level {margins}")
+    assert margins["even"] == pytest.approx(0.090, abs=1e-6)
+    assert margins["odd"] == pytest.approx(0.080, abs=1e-6)
+    assert model.pulse_min(bits, CODES) == pytest.approx(0.080, abs=1e-6)
+    inputs = model.amplifier_inputs(np.ones(8, dtype=int), CODES)
+    assert np.allclose(inputs["even"][1], 0.110) and np.allclose(inputs["odd"][1], 0.080)
+
+
+def test_driven_level_moves_the_ber_like_an_offset():
+    # +2 mV of driven level on a 10 mV pulse is the case of a -2 mV offset
+    pulse = plateaus(EVEN_EDGE, [0.010])
+    model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, noise_v_rms=1e-3,
+                              driven=driven_table(0.002, 0.002)))
+    expected = np.log10((norm.sf(8) + norm.sf(12)) / 2)
+    assert model.ber_log10(CODES)["ber_log10"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_driven_level_only_while_the_driver_is_on():
+    # a level of +150 mV outweighs a zero's -100 mV, and the offsets are 20 mV either way
+    pulse = plateaus(EVEN_EDGE, [0.100])
+    flat = {"start": 0.0, "step": STEP, "volts": [0.150] * round(PERIOD / STEP)}
+    model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, driven=flat,
+                              offset={"even": [0.020] * 64, "odd": [-0.020] * 64}))
+    driver = [False] * 30 + [True] * 30 + [False] * 30
+    words = np.array([model.nibble([0, 0, 0, 0], on, CODES, False) for on in driver])
+
+    # driver off reads each offset's sign, driver on reads the level through the zeros
+    print(f"words with the driver off, on, off: {words[25].tolist()}, {words[55].tolist()}, {words[85].tolist()}")
+    for k in (range(20, 30), range(80, 90)):
+        assert not words[list(k)][:, [0, 2]].any() and words[list(k)][:, [1, 3]].all()
+    assert words[40:60].all()
+
+    # the same stream without the level reads zeros with the driver on
+    plain = LinkModel(aligned(pulse={"even": pulse, "odd": pulse},
+                              offset={"even": [0.020] * 64, "odd": [-0.020] * 64}))
+    words = np.array([plain.nibble([0, 0, 0, 0], on, CODES, False) for on in driver])
+    assert not words[40:60].any()
+
+
+def test_driven_level_is_zero_in_the_made_up_set():
+    params = model_params.synthetic()
+    assert len(params["driven"]["volts"]) * params["driven"]["step"] == pytest.approx(PERIOD)
+    assert not np.any(params["driven"]["volts"])
+
+
+@pytest.mark.parametrize("garble", ["missing", "short", "nan"])
+def test_garbled_driven_level_fails(garble):
+    params = json.loads(json.dumps(model_params.synthetic()))
+    if garble == "missing":
+        del params["driven"]
+    elif garble == "short":
+        params["driven"]["volts"] = params["driven"]["volts"][:-10]
+    else:
+        params["driven"]["volts"][3] = float("nan")
+    with pytest.raises(ParamsError):
+        model_params.validate(params)
+
+
 def test_even_and_odd_bits_take_their_own_pulses():
     # even bits leave 100 mV, odd bits 60 mV; each amplifier sees the other's bits as ISI
     even = plateaus(EVEN_EDGE, [0.100, 0.010])

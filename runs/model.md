@@ -172,3 +172,94 @@ Five runs of the model bench on commit eded5c3 (the design of run 11), one corne
 | ss_hot | −49.04 | 102.2 / 101.5 | 11 / 33, 29 / 33 | 289 |
 | ff_cold | −46.93 | 173.9 / 175.6 | 6 / 1, 41 / 43 | 305 |
 | ff_hot | −67.54 | 168.1 / 164.5 | 6 / 1, 35 / 36 | 300 |
+
+## Driven level of the data coil
+
+The link run's stretch of zeros with the data driver on, from 750 ps after the driver is enabled
+to 200 ps after the even lone bit's launch (three periods), is now folded into one period. Less
+the zeros' lone-bit pulses and the crosstalk with the driver off, it gives the `driven` table of
+the parameters (`model/blocks.py`). The model adds it at each amplifier's instant wherever the
+data driver is on, and leaves it out of the quiet windows, trims and idle words. The folds
+repeated within 0.98 mV rms at every corner, against the 2 mV at which the measurement fails.
+
+### On the datasheet block runs
+
+No ngspice run was made for this part, and the short reading scripts took about 2 CPU s each.
+The five link runs of the datasheet runs above (schematic, design of run 11) were read again
+with the new measurement, which gave the stored pulse and crosstalk tables unchanged. The model's margins were then taken on run 11's trained codes over
+the bits that the lane compared, the way the lane bench does it. Run 11 did not record where its
+compared span begins, so every start was tried, and the starts that give run 11's model margins
+to within 0.06 mV without the new term all give the same figures with it. The lane margins are
+run 11's (schematic).
+
+| Corner | Level over the period (mV) | Level at the even / odd instant (mV) | Lane margin even / odd (mV) | Model margin before (mV) | Model margin with the level (mV) | Error before (%) | Error with the level (%) |
+|---|---|---|---|---|---|---|---|
+| tt | −23.5 to 26.7 | −12.6 / −7.8 | 151.1 / 140.7 | 152.6 / 148.1 | 140.1 / 140.2 | 5.2 | 7.3 |
+| ss_cold | −24.8 to 16.8 | 5.5 / −17.3 | 98.8 / 103.1 | 113.1 / 117.6 | 109.0 / 104.7 | 14.5 | 10.3 |
+| ss_hot | −22.9 to 22.8 | 10.8 / −18.6 | 88.6 / 86.0 | 102.2 / 101.5 | 92.5 / 86.3 | 18.0 | 4.4 |
+| ff_cold | −25.2 to 14.9 | −16.8 / −17.6 | 174.9 / 174.4 | 173.9 / 175.6 | 157.1 / 158.0 | 0.7 | 10.2 |
+| ff_hot | −22.4 to 18.0 | −13.8 / −4.6 | 165.7 / 138.5 | 168.1 / 164.5 | 154.2 / 159.9 | 18.7 | 15.5 |
+
+The worst error over the corners falls from 18.7 to 15.5 %. The ff_hot row gives 18.7 % where
+run 11 printed 18.8 %, because the table's margins are rounded.
+
+The level's slope at the instant enters the error rate estimate through the jitter, and there it
+weighs more than the level itself. At tt it is −2.7 mV/ps at the even instant, beside −4.4 mV/ps
+for the main cursor. The estimate on run 11's codes (model, same block runs):
+
+| Corner | ber_log10 before | ber_log10 with the level | Even amplifier with the level but not its slope |
+|---|---|---|---|
+| tt | −18.52 | −10.05 | −19.07 |
+| ss_cold | −17.60 | −11.53 | −15.92 |
+| ss_hot | −49.04 | −18.86 | |
+| ff_cold | −46.93 | −23.30 | |
+| ff_hot | −67.54 | −27.92 | |
+
+Training in Icarus on the same parameters with the level (`tb/train.py`, then 10⁶ bits in the
+model, about 22 CPU s a corner):
+
+| Corner | trim e / o, dly e / o | errors / bits | Margin even / odd (mV) | ber_log10 |
+|---|---|---|---|---|
+| tt | 3 / 3, 24 / 26 | 0 / 10⁶ | 140.1 / 154.2 | −10.35 |
+| ss_cold | 9 / 32, 36 / 40 | 0 / 10⁶ | 109.0 / 104.7 | −11.53 |
+| ss_hot | 12 / 33, 30 / 33 | 0 / 10⁶ | 96.3 / 86.3 | −16.85 |
+| ff_cold | 6 / 1, 41 / 43 | 0 / 10⁶ | 157.1 / 158.0 | −23.30 |
+| ff_hot | 6 / 1, 35 / 37 | 0 / 10⁶ | 154.2 / 155.6 | −27.92 |
+
+With the level, the estimate misses the specification's limit of −12 at tt and ss_cold. The even
+amplifier sets it at both corners.
+
+### Against the doubled-load lanes
+
+The two lane runs of the trial on the design of run 11 in "Lane at doubled wire loads"
+(schematic, `wire_sa` and `wire_dly` at 2) were read again
+without a new simulation. Their own block runs gave the level, and the instants were taken from
+the receive clock's steady start.
+
+| Corner | Level at the even / odd instant (mV) | Lane margin even / odd (mV) | Model before (mV) | Model with the level (mV) | Error before (%) | Error with the level (%) |
+|---|---|---|---|---|---|---|
+| tt | −9.8 / −5.0 | 148.0 / 149.2 | 143.2 / 153.9 | 133.4 / 148.9 | 3.2 | 9.9 |
+| ss_hot | −19.4 / 10.9 | 70.7 / 85.5 | 99.1 / 101.1 | 81.4 / 91.3 | 40.2 | 15.2 |
+
+Both lanes send zeros with the driver on before their first word. From 1.76 ns on, that stretch
+matches the link run's folded stretch within 1.2 mV rms at tt and 0.7 mV rms at ss_hot, so the
+level is in the lane's input as well. At ss_hot every class of bit in the lane then agrees with
+the model within 7 mV on average. At tt the odd amplifier agrees within 2 mV, and the even
+amplifier's zeros within 7 mV, but its ones read 14 to 16 mV above the model after a zero and
+after a one alike. That part is not a level. The lane's slope at those instants for ones
+(−6.2 mV/ps) is nearer the model's without the level's slope (−6.1 mV/ps) than with it
+(−7.9 mV/ps), while at the other three amplifier and bit classes at tt the slope with the level
+is the nearer one. The cause of the tt ones is not found.
+
+### Bench `model` at ss_hot
+
+`python3 benches/model.py --corner ss_hot --dir build/helpers/model/model_ss_hot`, block runs
+in ngspice on the schematics, training and 10⁶ bits in the model with the level:
+
+| errors / bits | ber_log10 | Margin even / odd (mV) | pulse_min (mV) | trim e / o | dly e / o | Effective offset e / o (mV) | CPU s blocks / training / bench |
+|---|---|---|---|---|---|---|---|
+| 0 / 10⁶ | −16.85 | 96.3 / 86.3 | 97.0 | 12 / 33 | 30 / 33 | 0.79 / −1.70 | 266.2 / 20.0 / 289.1 |
+
+The noise was 2.77 mV rms, the aperture centroid 3.5 ps and the supply sensitivity
+0.760 ps/mV. The trained codes moved by one code on the even amplifier's trim and delay from
+run 11's. No lane was run on them, and no other corner of the bench was run.
