@@ -47,6 +47,20 @@ lane-wire2: all
 r2-sweep: all
 	SIGNOFF_CORNER=ff_hot $(PYTHON) benches/logic.py --clock-sweep --dir build/r2-sweep
 
+# crossing runs: train on the model at one end of supply and temperature, run at the other
+.PHONY: drift
+DRIFT_RUNS := tt_low_hot:tt_high_cold tt_high_cold:tt_low_hot ss_hot:ss_high_cold ss_high_cold:ss_hot \
+	ff_low_hot:ff_cold ff_cold:ff_low_hot
+drift: all
+	@mkdir -p build/drift
+	@failed=0; for pair in $(DRIFT_RUNS); do \
+	  train=$${pair%%:*}; run=$${pair##*:}; \
+	  echo "drift: train at $$train, run at $$run"; \
+	  $(PYTHON) benches/drift.py --train $$train --run $$run --strict \
+	    > build/drift/$$train-to-$$run.txt 2>&1 || { echo "drift: $$train to $$run failed"; failed=1; }; \
+	  grep -E '^(errors|pulse_min_mv|move_worst_ps|cpu_s) = ' build/drift/$$train-to-$$run.txt; \
+	done; exit $$failed
+
 test: all pytest signoff
 
 pytest:

@@ -19,14 +19,18 @@ UI = 125e-12
 PERIOD = 2 * UI
 EDGE = 15e-12
 LEAD_UI = 16
-PRBS_UI = 127
 SEED = 1
 TX_CELLS = ("tx_clkbuf", "pulse_gen", "hbridge", "rx_bias")
 AMP = "clk_hyst_amp"
-NAMES = ["ck4_in", "vdiff", "ck_out"]
-STEP_MV = 3.0
-FIRST_STEP = 15
-STEPS = 128
+NAMES = ["ck4_in", "vdiff", "ck_out", "duty_hi", "duty_lo"]
+LOOP_NODES = ("duty_hi", "duty_lo")
+# the duty-cycle loop starts saturated from the operating point, and its filters settle within about 3 ns
+SETTLE = 3e-9
+CHECK_PERIODS = 6
+# test lobes at the source, 30 to 435 mV, reach about 0.55 of that at the pins
+STEP_MV = 15.0
+FIRST_STEP = 2
+STEPS = 28
 BIG_MV = 400.0
 
 
@@ -48,11 +52,44 @@ def netlists(corner):
     return header, cells, channel
 
 
-def sampled(cells, seed, folder, channel=None):
-    """Include lines for the cells with the amplifier's mismatch sample of one seed."""
-    path = (folder / "cells_mismatch.spice").resolve()
-    path.write_text(apply_mismatch(cells, AMP, seed))
+def sampled(cells, seed, folder, channel=None, levels=None):
+    """Include lines for the cells with the amplifier's mismatch sample of one seed.
+
+    With levels, the amplifier's duty-cycle loop is held at them.
+    """
+    text = apply_mismatch(cells, AMP, seed)
+    if levels is not None:
+        text = held_loop(text, AMP, levels)
+    path = (folder / ("cells_held.spice" if levels is not None else "cells_mismatch.spice")).resolve()
+    path.write_text(text)
     return f".include {path}" + (f"\n.include {channel}" if channel else "")
+
+
+def held_loop(text, subckt, levels):
+    """The netlist with the loop's filter nodes of one subcircuit held at fixed levels.
+
+    levels maps each filter node to volts. The first capacitor from each node to vss becomes a
+    source at its level, and any further one, such as a wire load, is dropped.
+    """
+    if set(levels) != set(LOOP_NODES) or not all(np.isfinite(levels[n]) for n in LOOP_NODES):
+        raise MeasureError(f"the held loop needs a finite level on each of {', '.join(LOOP_NODES)}")
+    lines = text.splitlines()
+    inside = False
+    found = {node: 0 for node in LOOP_NODES}
+    for number, line in enumerate(lines):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
+            inside = True
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("c") and len(words) >= 4 and words[2] == "vss" and words[1] in levels:
+            node = words[1]
+            lines[number] = f"Vhold_{node} {node} vss {levels[node]:.6f}" if not found[node] else None
+            found[node] += 1
+    if not all(found.values()):
+        raise MeasureError(f"{subckt} has no filter capacitor on a loop node: {found}")
+    return "\n".join(line for line in lines if line is not None) + "\n"
 
 
 def parse_seeds(text):
@@ -70,10 +107,14 @@ def parse_seeds(text):
     return seeds
 
 
+def path_cycles():
+    return int(np.ceil((SETTLE + CHECK_PERIODS * PERIOD) / PERIOD)) + 1
+
+
 def path_deck(header, cells, bits):
     """Clock bridge and PRBS data bridge through the channel into the bias and the amplifier."""
     start = LEAD_UI * UI
-    cycles = (len(bits) + LEAD_UI) // 2 + 1
+    cycles = path_cycles()
     clock = [(0, 0)]
     for k in range(cycles):
         t = 50e-12 + k * PERIOD
@@ -134,11 +175,11 @@ Crkn rxk_n 0 '10f*cscale'
 Cvd vcm_d 0 '1f*cscale'
 Cvk vcm_k 0 '1f*cscale'
 Cout ck_out 0 '1f*cscale'
-.options rshunt=1e9
-.tran 1p {stop:.5e}
+.options method=gear reltol=1e-3 rshunt=1e9 klu
+.tran 1p {stop:.5e} 0 2p
 .control
 run
-wrdata clock_path.txt v(ck4_in) v(rxk_p)-v(rxk_n) v(ck_out)
+wrdata clock_path.txt v(ck4_in) v(rxk_p)-v(rxk_n) v(ck_out) v(xamp.duty_hi) v(xamp.duty_lo)
 .endc
 .end
 """
@@ -253,6 +294,47 @@ def edges_per_lobe(peak_times, signs, out_rises, out_falls):
     return ok, np.array(matched)
 
 
+def steady_from(peak_times, signs, out_rises, out_falls):
+    """The first lobe peak from which every lobe to the end gives one output edge of its own sign.
+
+    Returns infinity when the last lobe misses its edge.
+    """
+    peak_times, signs = checked_edges(peak_times, signs)
+    start = np.inf
+    for j in range(len(peak_times) - 1, -1, -1):
+        try:
+            ok, _ = edges_per_lobe(peak_times[j:], signs[j:], out_rises, out_falls)
+        except MeasureError:
+            ok = 0
+        if not ok:
+            break
+        start = peak_times[j]
+    return float(start)
+
+
+def loop_level(t, wave, start, stop):
+    """Time average of a waveform from start to stop, for the duty-cycle loop's filter nodes."""
+    t, wave = checked_wave(t, wave)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError("the averaging window lies outside the record")
+    grid = np.linspace(start, stop, 2001)
+    values = np.interp(grid, t, wave)
+    return float(np.sum(0.5 * (values[1:] + values[:-1])) / (len(grid) - 1))
+
+
+def high_time(out_rises, out_falls, start, stop):
+    """Mean high time of the output between start and stop, from each rising edge to the next falling one."""
+    out_rises, out_falls = np.asarray(out_rises, dtype=float), np.asarray(out_falls, dtype=float)
+    widths = []
+    for rise in out_rises[(out_rises >= start) & (out_rises < stop)]:
+        later = out_falls[out_falls > rise]
+        if len(later) and later[0] <= stop:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise MeasureError("no whole high pulse in the window")
+    return float(np.mean(widths))
+
+
 def thresholds(t, vin, out, slots, mid):
     """Lobe-peak thresholds in mV, keyed by sign, from the stepped-amplitude run.
 
@@ -306,113 +388,134 @@ def margins(lobe, opposite, signs, threshold):
     return float(lobe_margin), float(hold_margin)
 
 
-def threshold_run(header, cells, seed, folder, grid, shape, mid):
-    """Lobe-peak thresholds in mV of one mismatch sample, and the CPU seconds they took."""
-    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    deck, slots = threshold_deck(header, sampled(cells, seed, folder), grid + 60e-12, shape)
+def threshold_run(header, cells, seed, folder, grid, shape, mid, levels):
+    """Lobe-peak thresholds in mV of one mismatch sample with its loop held at levels."""
+    deck, slots = threshold_deck(header, sampled(cells, seed, folder, levels=levels), grid + 60e-12, shape)
     run(deck, folder, "thresholds")
     tt, wt = read_wrdata(folder / "thresholds.txt", ["vin", "out"])
-    return thresholds(tt, wt["vin"], wt["out"], slots, mid), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
+    return thresholds(tt, wt["vin"], wt["out"], slots, mid)
 
 
-def screen(header, cells, seeds, folder, grid, shape, mid, lobe, opposite, edges_sign):
-    """Thresholds and margins of each seed against the lobes of one path run, and their spread."""
-    rows = []
-    unbracketed = []
-    for seed in seeds:
-        try:
-            threshold, cpu = threshold_run(header, cells, seed, folder, grid, shape, mid)
-        except MeasureError as exc:
-            unbracketed.append(seed)
-            print(f"seed {seed}: {exc}", flush=True)
-            continue
-        lobe_margin, hold_margin = margins(lobe, opposite, edges_sign, threshold)
-        rows.append((seed, threshold[1], -threshold[-1], lobe_margin, hold_margin))
-        print(f"seed {seed}: threshold_upper_mv = {threshold[1]:.1f}, threshold_lower_mv = {-threshold[-1]:.1f}, "
-              f"lobe_margin_mv = {lobe_margin:.1f}, hold_margin_mv = {hold_margin:.1f}, cpu_s = {cpu:.1f}", flush=True)
-    print(f"seeds_screened = {len(seeds)}")
-    print(f"seeds_unbracketed = {len(unbracketed)}")
-    if not rows:
-        return
-    upper = [r[1] for r in rows]
-    lower = [r[2] for r in rows]
-    worst = min(rows, key=lambda r: min(r[3], r[4]))
-    print(f"threshold_upper_mv_range = {min(upper):.1f} to {max(upper):.1f}")
-    print(f"threshold_lower_mv_range = {max(lower):.1f} to {min(lower):.1f}")
-    print(f"lobe_margin_min_mv = {min(r[3] for r in rows):.1f}")
-    print(f"hold_margin_min_mv = {min(r[4] for r in rows):.1f}")
-    print(f"worst_seed = {unbracketed[0] if unbracketed else worst[0]}")
+def path_run(header, cells, channel, seed, folder, mid):
+    """The clock path with one mismatch sample: lobes, output edges and the loop's settled levels."""
+    run(path_deck(header, sampled(cells, seed, folder, channel), prbs7(2 * path_cycles())), folder, "clock_path")
+    t, w = read_wrdata(folder / "clock_path.txt", NAMES)
+
+    # Pair each transmit clock edge with its lobe
+    rises, falls = crossings(t, w["ck4_in"], mid, "rise"), crossings(t, w["ck4_in"], mid, "fall")
+    edges = sorted([(x, 1) for x in rises] + [(x, -1) for x in falls])
+    edges = [e for e in edges if e[0] < t[-1] - PERIOD]
+    edges_t = np.array([e[0] for e in edges])
+    edges_sign = np.array([e[1] for e in edges])
+    peaks, lobe, opposite = lobes(t, w["vdiff"], edges_t, edges_sign)
+    out_rises, out_falls = crossings(t, w["ck_out"], mid, "rise"), crossings(t, w["ck_out"], mid, "fall")
+
+    # Check only the lobes after the loop has settled
+    steady = steady_from(t[peaks], edges_sign, out_rises, out_falls)
+    checked = t[peaks] > SETTLE
+    if np.sum(checked) < 2 * CHECK_PERIODS - 2:
+        raise MeasureError("too few lobes after the settling time")
+    ok, matched = edges_per_lobe(t[peaks][checked], edges_sign[checked], out_rises, out_falls)
+    window = (t[peaks][checked][0], t[peaks][checked][-1])
+    levels = {node: loop_level(t, w[node], *window) for node in LOOP_NODES}
+    high = high_time(out_rises, out_falls, *window) if ok else np.nan
+
+    # Take the mean shape of the checked positive lobes
+    grid = np.arange(-60e-12, 60e-12, 1e-12)
+    shape = np.mean([np.interp(grid, t - t[p], w["vdiff"]) / w["vdiff"][p]
+                     for p, s, c in zip(peaks, edges_sign, checked) if s > 0 and c], axis=0)
+    shape = np.clip(shape, 0, None) * (np.abs(grid) < 60e-12)
+    return dict(ok=ok, matched=matched, steady=steady, levels=levels, high=high, grid=grid, shape=shape,
+                lobe=lobe[checked], opposite=opposite[checked], signs=edges_sign[checked])
+
+
+def one_seed(header, cells, channel, seed, folder, mid):
+    """Path run and threshold run of one seed: its figures, or the reason it failed."""
+    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    figures = {"seed": seed}
+    try:
+        path = path_run(header, cells, channel, seed, folder, mid)
+        figures.update(edges_per_lobe_ok=path["ok"], steady_ns=path["steady"] * 1e9,
+                       lobe_min_mv=float(np.min(path["lobe"]) * 1e3), lobe_max_mv=float(np.max(path["lobe"]) * 1e3),
+                       opposite_max_mv=float(np.max(path["opposite"]) * 1e3), lobes_checked=len(path["lobe"]),
+                       amp_delay_ps=float(np.median(path["matched"]) * 1e12), high_time_ps=path["high"] * 1e12,
+                       duty_hi_v=path["levels"]["duty_hi"], duty_lo_v=path["levels"]["duty_lo"])
+        threshold = threshold_run(header, cells, seed, folder, path["grid"], path["shape"], mid, path["levels"])
+        lobe_margin, hold_margin = margins(path["lobe"], path["opposite"], path["signs"], threshold)
+        figures.update(threshold_upper_mv=threshold[1], threshold_lower_mv=-threshold[-1],
+                       lobe_margin_mv=lobe_margin, hold_margin_mv=hold_margin)
+    except (MeasureError, SpiceError) as exc:
+        figures["failure"] = str(exc)
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
+    return figures
+
+
+def number(key, value):
+    if not isinstance(value, float):
+        return str(value)
+    return f"{value:.4f}" if key.endswith("_v") else f"{value:.1f}"
+
+
+def passed(figures):
+    return ("failure" not in figures and figures.get("edges_per_lobe_ok") == 1
+            and figures.get("lobe_margin_mv", 0) > 0 and figures.get("hold_margin_mv", 0) > 0)
+
+
+def summary(rows):
+    """Counts over the seeds, the smallest margins and the seed with the smallest margin of either kind."""
+    done = [r for r in rows if "lobe_margin_mv" in r and "hold_margin_mv" in r]
+    figures = {"seeds_run": len(rows), "seeds_failed": sum(not passed(r) for r in rows),
+               "seeds_stuck": sum(r.get("edges_per_lobe_ok") != 1 for r in rows)}
+    if done:
+        worst = min(done, key=lambda r: min(r["lobe_margin_mv"], r["hold_margin_mv"]))
+        figures.update(lobe_margin_min_mv=min(r["lobe_margin_mv"] for r in done),
+                       hold_margin_min_mv=min(r["hold_margin_mv"] for r in done), worst_seed=worst["seed"])
+    return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(ALL_CORNERS), help="corner when run outside signoff")
-    parser.add_argument("--seeds", type=parse_seeds,
-                        help="screen the thresholds of these mismatch seeds, such as 1-24,103, against one path run")
+    parser.add_argument("--seeds", type=parse_seeds, help="run each of these mismatch seeds, such as 1-24")
     args = parser.parse_args()
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner
     corner = corner_from_env()
-    vdd = corner["vdd"]
+    mid = corner["vdd"] / 2
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "clock_path" / corner["name"]))
     folder.mkdir(parents=True, exist_ok=True)
     header, cells, channel = netlists(corner["name"])
     seeds = args.seeds or [int(os.environ.get("SIGNOFF_SEED", SEED))]
-    seed = seeds[0]
-    print(f"clock_path: corner {corner['name']}, mismatch seed {seed} on {AMP}, PRBS7 on the data bridge", flush=True)
+    print(f"clock_path: corner {corner['name']}, {AMP} seeds {', '.join(map(str, seeds))}, "
+          f"PRBS7 on the data bridge", flush=True)
 
-    # Run the clock path with PRBS data
-    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run(path_deck(header, sampled(cells, seed, folder, channel), prbs7(PRBS_UI)), folder, "clock_path")
-    t, w = read_wrdata(folder / "clock_path.txt", NAMES)
-    print("clock_path: transient done", flush=True)
+    # Run each seed in its own folder
+    rows = []
+    for seed in seeds:
+        seed_folder = folder / f"seed{seed}" if len(seeds) > 1 else folder
+        seed_folder.mkdir(parents=True, exist_ok=True)
+        figures = one_seed(header, cells, channel, seed, seed_folder, mid)
+        rows.append(figures)
+        if len(seeds) > 1:
+            text = ", ".join(f"{k} = {number(k, v)}" for k, v in figures.items() if k != "seed")
+            print(f"seed {seed}: {text}", flush=True)
 
-    # Pair each transmit clock edge with its lobe and its output edge
-    mid = vdd / 2
-    rises, falls = crossings(t, w["ck4_in"], mid, "rise"), crossings(t, w["ck4_in"], mid, "fall")
-    edges = sorted([(x, 1) for x in rises] + [(x, -1) for x in falls])
-    edges = [e for e in edges if e[0] > LEAD_UI * UI / 2 and e[0] < t[-1] - PERIOD]
-    edges_t = np.array([e[0] for e in edges])
-    edges_sign = np.array([e[1] for e in edges])
-    peaks, lobe, opposite = lobes(t, w["vdiff"], edges_t, edges_sign)
-    out_rises, out_falls = crossings(t, w["ck_out"], mid, "rise"), crossings(t, w["ck_out"], mid, "fall")
-    ok, matched = edges_per_lobe(t[peaks], edges_sign, out_rises, out_falls)
-
-    # Take the mean shape of the positive lobes
-    shape_windows = [p for p, s in zip(peaks, edges_sign) if s > 0]
-    grid = np.arange(-60e-12, 60e-12, 1e-12)
-    shape = np.mean([np.interp(grid, t - t[p], w["vdiff"]) / w["vdiff"][p] for p in shape_windows], axis=0)
-    shape = np.clip(shape, 0, None) * (np.abs(grid) < 60e-12)
-
-    # Screen several seeds when asked
-    if args.seeds:
-        print(f"path_seed = {seed}")
-        print(f"path_edges_per_lobe_ok = {ok}")
-        print(f"lobe_min_mv = {np.min(lobe * 1e3):.1f}")
-        print(f"opposite_max_mv = {np.max(opposite * 1e3):.1f}", flush=True)
-        screen(header, cells, seeds, folder, grid, shape, mid, lobe, opposite, edges_sign)
-        print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began:.1f}")
+    # Print one seed's figures
+    if len(seeds) == 1:
+        figures = rows[0]
+        for key, value in figures.items():
+            if key not in ("seed", "failure"):
+                print(f"{key} = {number(key, value)}")
+        if "failure" in figures:
+            raise MeasureError(figures["failure"])
         return
 
-    # Measure the lobe-peak thresholds of the same sample
-    threshold, _ = threshold_run(header, cells, seed, folder, grid, shape, mid)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began
-
-    # Margins against the lobes and the opposite excursions
-    lobe_margin, hold_margin = margins(lobe, opposite, edges_sign, threshold)
-    lobe_mv, opposite_mv = lobe * 1e3, opposite * 1e3
-
-    print(f"threshold_upper_mv = {threshold[1]:.1f}")
-    print(f"threshold_lower_mv = {-threshold[-1]:.1f}")
-    print(f"lobe_min_mv = {np.min(lobe_mv):.1f}")
-    print(f"lobe_max_mv = {np.max(lobe_mv):.1f}")
-    print(f"opposite_max_mv = {np.max(opposite_mv):.1f}")
-    print(f"lobe_margin_mv = {lobe_margin:.1f}")
-    print(f"hold_margin_mv = {hold_margin:.1f}")
-    print(f"lobes_checked = {len(lobe)}")
-    print(f"edges_per_lobe_ok = {ok}")
-    print(f"amp_delay_ps = {np.median(matched) * 1e12:.1f}")
-    print(f"cpu_s = {cpu:.1f}")
+    # Summarise the seeds
+    for key, value in summary(rows).items():
+        print(f"{key} = {number(key, value)}")
+    print(f"cpu_s = {sum(r['cpu_s'] for r in rows):.1f}")
+    if any(not passed(r) for r in rows):
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -53,7 +53,10 @@ def setting():
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
     parser.add_argument("--wire-sa", type=float, default=1.0, help="scale of the amplifiers' wire loads")
     parser.add_argument("--wire-dly", type=float, default=1.0, help="scale of the delay lines' wire loads")
+    parser.add_argument("--train-corner", default=None, help="train the logic on the model at this corner")
     args = parser.parse_args()
+    if args.train_corner is not None and args.train_corner not in spice.ALL_CORNERS:
+        parser.error(f"unknown training corner {args.train_corner}")
     WIRE.update(sa=args.wire_sa, dly=args.wire_dly)
     corner, header, cells, channel, folder = bench_inputs(args, CELLS, "lane")
     return args, corner, header, cells, channel, folder
@@ -372,12 +375,22 @@ def main():
 
     # wire-load scales reach every deck, the block runs' too, through the header
     header = header.rstrip("\n") + f"\n.param wire_sa={WIRE['sa']:g} wire_dly={WIRE['dly']:g}\n"
-    log(f"corner {corner['name']}, run folder {folder}")
+    log(f"corner {corner['name']}, run folder {folder}, clock amplifier seed {sys.modules['putik.decks'].SEED_CLOCK}")
 
     # block runs for the model
     log("block runs for the model")
     params = measure_blocks(header, cells, channel, corner, folder / "blocks")
     params_path = folder / "blocks" / "params.json"
+
+    # Train on another corner's block runs when asked. The comparison keeps the lane corner's
+    # own block runs, so the model and the transistors see the same devices.
+    if args.train_corner and args.train_corner != corner["name"]:
+        log(f"block runs at {args.train_corner} for training")
+        train_corner = dict(spice.ALL_CORNERS[args.train_corner], name=args.train_corner)
+        train_header = spice.header_for(args.train_corner).rstrip("\n") + \
+            f"\n.param wire_sa={WIRE['sa']:g} wire_dly={WIRE['dly']:g}\n"
+        measure_blocks(train_header, cells, channel, train_corner, folder / "train_blocks")
+        params_path = folder / "train_blocks" / "params.json"
     cpu["blocks"] = cpu_seconds()
 
     # training by the logic on the model

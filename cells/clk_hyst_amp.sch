@@ -135,6 +135,36 @@ C {lab_pin.sym} 2520 70 0 0 {name=l81 lab=ck_out}
 C {lab_pin.sym} 2480 100 0 0 {name=l82 lab=o3}
 C {lab_pin.sym} 2520 130 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 2520 100 0 0 {name=l84 lab=vss}
+T {duty-cycle loop: ck_out and o3 averaged over about 0.5 ns} 2940 -280 0 0 0.2 0.2 {}
+C {res.sym} 3000 -200 0 0 {name=Rdh value="'50k*rscale'" m=1}
+C {lab_pin.sym} 3000 -230 0 0 {name=l111 lab=ck_out}
+C {lab_pin.sym} 3000 -170 0 0 {name=l112 lab=duty_hi}
+C {capa.sym} 3000 -100 0 0 {name=Cdh value="'10f*cscale'" m=1}
+C {lab_pin.sym} 3000 -130 0 0 {name=l113 lab=duty_hi}
+C {lab_pin.sym} 3000 -70 0 0 {name=l114 lab=vss}
+C {res.sym} 3000 0 0 0 {name=Rdl value="'50k*rscale'" m=1}
+C {lab_pin.sym} 3000 -30 0 0 {name=l115 lab=o3}
+C {lab_pin.sym} 3000 30 0 0 {name=l116 lab=duty_lo}
+C {capa.sym} 3000 100 0 0 {name=Cdl value="'10f*cscale'" m=1}
+C {lab_pin.sym} 3000 70 0 0 {name=l117 lab=duty_lo}
+C {lab_pin.sym} 3000 130 0 0 {name=l118 lab=vss}
+T {Rdh, Rdl 50k with Cdh, Cdl 10f: 0.5 ns, so the filters settle from the rails within 3 ns at ss, with about 45 mV of ripple either way} 3060 -150 0 0 0.15 0.15 {}
+T {trim pair: ck_out high too long pulls gp down, low too long pulls gn down, through Rbp or Rbn} 3440 -280 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 3500 -200 0 0 {name=Ntp model=nmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 3520 -230 0 0 {name=l119 lab=gp}
+C {lab_pin.sym} 3480 -200 0 0 {name=l120 lab=duty_hi}
+C {lab_pin.sym} 3520 -170 0 0 {name=l121 lab=trim_tail}
+C {lab_pin.sym} 3520 -200 0 0 {name=l122 lab=vss}
+C {sym/nfet.sym} 3500 -100 0 0 {name=Ntn model=nmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 3520 -130 0 0 {name=l123 lab=gn}
+C {lab_pin.sym} 3480 -100 0 0 {name=l124 lab=duty_lo}
+C {lab_pin.sym} 3520 -70 0 0 {name=l125 lab=trim_tail}
+C {lab_pin.sym} 3520 -100 0 0 {name=l126 lab=vss}
+C {res.sym} 3500 0 0 0 {name=Rtt value="'300k*rscale'" m=1}
+C {lab_pin.sym} 3500 -30 0 0 {name=l127 lab=trim_tail}
+C {lab_pin.sym} 3500 30 0 0 {name=l128 lab=vss}
+T {Rtt 300k: about 1.2 uA with the output stuck, which moves the gates 24 mV apart at tt, too little to flip a quiet input} 3560 -10 0 0 0.15 0.15 {}
+T {Ntp, Ntn slvt nfin=8: they conduct with their gates at vdd/2, and at 8 fins their offset moves the duty target by about 2 ps} 3560 -60 0 0 0.15 0.15 {}
 T {wire loads} -400 1120 0 0 0.2 0.2 {}
 C {capa.sym} -400 1200 0 0 {name=Cw1 value="'0.15f*cscale'" m=1}
 C {lab_pin.sym} -400 1170 0 0 {name=l85 lab=gp}
@@ -169,3 +199,12 @@ C {lab_pin.sym} 500 1230 0 0 {name=l104 lab=vss}
 C {capa.sym} 600 1200 0 0 {name=Cw11 value="'0.15f*cscale'" m=1}
 C {lab_pin.sym} 600 1170 0 0 {name=l105 lab=o3}
 C {lab_pin.sym} 600 1230 0 0 {name=l106 lab=vss}
+C {capa.sym} 700 1200 0 0 {name=Cw12 value="'0.15f*cscale'" m=1}
+C {lab_pin.sym} 700 1170 0 0 {name=l129 lab=duty_hi}
+C {lab_pin.sym} 700 1230 0 0 {name=l130 lab=vss}
+C {capa.sym} 800 1200 0 0 {name=Cw13 value="'0.15f*cscale'" m=1}
+C {lab_pin.sym} 800 1170 0 0 {name=l131 lab=duty_lo}
+C {lab_pin.sym} 800 1230 0 0 {name=l132 lab=vss}
+C {capa.sym} 900 1200 0 0 {name=Cw14 value="'0.15f*cscale'" m=1}
+C {lab_pin.sym} 900 1170 0 0 {name=l133 lab=trim_tail}
+C {lab_pin.sym} 900 1230 0 0 {name=l134 lab=vss}

@@ -26,6 +26,10 @@ STEP_START = 750e-12
 LINE_STEP_PERIODS = 4
 # the driven all-zero stretch must repeat within this rms from one period to the next
 DRIVEN_REPEAT = 2e-3
+# the clock amplifier's duty-cycle loop moves its edges for about 5 ns after the start, so the
+# clock's arrival is read after that, once the supply is back at its nominal value
+ARRIVAL_START = 5.5e-9
+ARRIVAL_PERIODS = 4
 
 # delay run: the code changes this long before the edge that measures it enters the line
 CODE_LEAD = 40e-12
@@ -112,7 +116,7 @@ def link_deck(header, cells, channel, vdd):
         parts.append(pwl_bits(f"txd{bit}", f"txd{bit}", [0.0] + list(times), [0] + list(words[:, bit]), vdd))
 
     saved = ["v(ck4_in)", "v(ck2_tx)", "v(rxc_p)", "v(rxc_n)", "v(rxk_p)", "v(rxk_n)", "v(ck_rx)"]
-    stop = launch("odd") + RESPONSE[1] + 20e-12
+    stop = max(launch("odd") + RESPONSE[1] + 20e-12, ARRIVAL_START + (ARRIVAL_PERIODS + 1) * PERIOD)
     return "\n".join(parts + transient(stop, saved, "link.txt")) + "\n"
 
 
@@ -211,7 +215,7 @@ def clock_arrival(time, waves, vdd):
     for edge in ("rise", "fall"):
         src = measure.crossings(time, source, vdd / 2, edge)
         out = measure.crossings(time, output, vdd / 2, edge)
-        arrival[edge] = edge_delay(src, out, FRAME - 2 * PERIOD, FRAME + STEP_START - PERIOD)
+        arrival[edge] = edge_delay(src, out, ARRIVAL_START, ARRIVAL_START + ARRIVAL_PERIODS * PERIOD)
 
     # rising delay at the low and high supply steps
     src = measure.crossings(time, source, vdd / 2, "rise")

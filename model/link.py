@@ -84,8 +84,20 @@ class LinkModel:
         self.rng = np.random.default_rng(seed)
         self.data_strength = 4
         self.clock_strength = 4
+        self.load_tables(self.params)
 
-        # tables
+        # word framing: the divider has no reset, so take the phase that puts ck2_rx near the
+        # middle of the ck2_tx cycle at mid code; the edge that presents a call keeps its index
+        self.divider_phase = 0
+        lag = self.word_edge(0, MID_CODE) - self.params["ck2_tx"]
+        if not UI <= lag % (2 * PERIOD) < 3 * UI:
+            self.divider_phase = 1
+            lag += PERIOD
+        self.rx_clock_lag_ps = float(lag % (2 * PERIOD)) * 1e12
+        self.word_offset = int(round((self.rx_clock_lag_ps * 1e-12 - lag) / (2 * PERIOD)))
+        self.reset_pipeline()
+
+    def load_tables(self, params):
         self.pulse = {name: Table(params["pulse"][name]) for name in AMPLIFIERS}
         self.crosstalk_table = Table(params["crosstalk"], periodic=True)
         self.driven_table = Table(params["driven"], periodic=True)
@@ -101,16 +113,26 @@ class LinkModel:
         self.slope_cache = {}
         self.driven_slope_cache = {}
 
-        # word framing: the divider has no reset, so take the phase that puts ck2_rx near the
-        # middle of the ck2_tx cycle at mid code; the edge that presents a call keeps its index
-        self.divider_phase = 0
-        lag = self.word_edge(0, MID_CODE) - self.params["ck2_tx"]
-        if not UI <= lag % (2 * PERIOD) < 3 * UI:
-            self.divider_phase = 1
-            lag += PERIOD
-        self.rx_clock_lag_ps = float(lag % (2 * PERIOD)) * 1e12
-        self.word_offset = int(round((self.rx_clock_lag_ps * 1e-12 - lag) / (2 * PERIOD)))
-        self.reset_pipeline()
+    def move_to(self, params):
+        """Take another corner's parameters in the middle of a run, as supply and temperature
+        drift. The word framing stays as it was set at the start, as the divider has no reset."""
+        self.params = validate(params)
+        self.load_tables(self.params)
+
+    def ring_period(self, code):
+        """Period of the replica ring at a delay code, from the ring's own block run when the
+        parameters hold one, or else from the even line's rising and falling delays and the
+        ck_e buffer once for each edge."""
+        if not 0 <= int(code) < CODES:
+            raise ValueError(f"ring code {code} lies outside 0 to {CODES - 1}")
+        ring = self.params.get("ring")
+        if ring is not None:
+            periods = ring.get("period") if isinstance(ring, dict) else None
+            if not isinstance(periods, list) or len(periods) != CODES:
+                raise ParamsError("ring.period must hold one period for each code")
+            return float(periods[int(code)])
+        line = self.delay["even"]
+        return float(line["rise"][int(code)] + line["fall"][int(code)] + 2 * self.params["buffer"]["ck_e"])
 
     # drivers and coupling
 
@@ -460,3 +482,53 @@ class LinkModel:
         ae, ao, be, bo = self.captured
         self.word = [be, bo, ae, ao]
         return list(self.word)
+
+
+# drift between two corners
+
+def blended(first, second, fraction):
+    """Parameters a fraction of the way from one corner's block runs to another's.
+
+    Delays, offsets and levels move linearly. Each pulse is shifted to the interpolated peak
+    time before the two shapes are mixed, because mixing two pulses 16 ps apart would give a
+    wide double hump that neither corner has.
+    """
+    fraction = float(fraction)
+    if not 0.0 <= fraction <= 1.0:
+        raise ValueError(f"fraction {fraction} lies outside 0 to 1")
+    first, second = validate(first), validate(second)
+
+    def mix(a, b, where):
+        if isinstance(a, dict):
+            if set(a) != set(b):
+                raise ParamsError(f"{where} holds different keys at the two corners")
+            return {key: mix(a[key], b[key], f"{where}.{key}") for key in a}
+        if isinstance(a, (list, tuple)):
+            if len(a) != len(b):
+                raise ParamsError(f"{where} differs in length at the two corners")
+            return [mix(x, y, where) for x, y in zip(a, b)]
+        if isinstance(a, bool) or isinstance(a, str) or not isinstance(a, (int, float)):
+            return a if fraction < 0.5 else b
+        return (1.0 - fraction) * float(a) + fraction * float(b)
+
+    out = {key: mix(first[key], second[key], key) for key in REQUIRED_NUMERIC}
+    if "ring" in first and "ring" in second:
+        out["ring"] = mix(first["ring"], second["ring"], "ring")
+    elif "ring" in first or "ring" in second:
+        raise ParamsError("only one of the two corners has the replica ring's periods")
+    out = {**first, **out, "corner": f"{first['corner']} to {second['corner']} at {fraction:.3f}"}
+
+    # pulses on the first corner's grid, each shape moved to the blended peak
+    out["pulse"] = {}
+    for name in AMPLIFIERS:
+        a, b = Table(first["pulse"][name]), Table(second["pulse"][name])
+        shift = b.time[int(np.argmax(b.volts))] - a.time[int(np.argmax(a.volts))]
+        grid = a.time
+        volts = ((1.0 - fraction) * np.interp(grid - fraction * shift, a.time, a.volts, left=0.0, right=0.0)
+                 + fraction * np.interp(grid + (1.0 - fraction) * shift, b.time, b.volts, left=0.0, right=0.0))
+        out["pulse"][name] = {"start": float(grid[0]), "step": float(grid[1] - grid[0]), "volts": volts.tolist()}
+    return validate(out)
+
+
+REQUIRED_NUMERIC = ("vdd", "coupling", "strength_gain", "ck2_tx", "crosstalk", "clock", "delay", "buffer",
+                    "aperture", "offset", "timing", "noise_v_rms", "supply_s_per_v")

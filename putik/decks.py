@@ -12,7 +12,7 @@ PERIOD = 2 * UI
 EDGE = 15e-12
 # reset falls 100 ps after a ck4_in rising edge, inside the serialiser's 40 to 200 ps window
 RESET_END = 1.1e-9
-SEED_E, SEED_O, SEED_CLOCK = 101, 102, 103
+SEED_E, SEED_O, SEED_CLOCK = 101, 102, 131
 
 BENCH_LOAD = """
 .subckt bench_load a vdd vss

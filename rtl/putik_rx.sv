@@ -14,7 +14,10 @@ module putik_rx #(
   parameter int PRBS_LIMIT = 4096,
   parameter int SWEEP_LIMIT = 3072,
   parameter int RETRIM_LIMIT = 6144,
-  parameter int ALIGN_LIMIT = 1024
+  parameter int ALIGN_LIMIT = 1024,
+  parameter int RING_WINDOW_WORDS = 256,
+  parameter int RING_SETTLE_WORDS = 2,
+  parameter int TRACK_INTERVAL = 256
 ) (
   input  logic        ck2_rx,
   input  logic [3:0]  rxd,
@@ -27,6 +30,10 @@ module putik_rx #(
   output logic [5:0]  trim_o,
   output logic [5:0]  dly_e,
   output logic [5:0]  dly_o,
+
+  input  logic        ring_ck,
+  output logic        ring_en,
+  output logic [5:0]  ring_code,
 
   input  logic        clk_local,
   input  logic        rst_n,
@@ -399,10 +406,59 @@ module putik_rx #(
       endcase
     end
 
+  // replica ring window on rx_word_clk
+
+  logic        ring_request;
+  logic        ring_request_meta, ring_request_sync, ring_request_seen;
+  logic        ring_acknowledge;
+  logic        ring_busy;
+  logic        ring_clear;
+  logic [9:0]  ring_words;
+  logic [11:0] ring_count;
+
+  // The count is cleared one word before the ring starts, and is held from the end of the
+  // window until the next request, so the control domain reads it while it cannot change.
+  always_ff @(posedge rx_word_clk or negedge word_rst_n)
+    if (!word_rst_n) begin
+      {ring_request_seen, ring_request_sync, ring_request_meta} <= 3'b000;
+      ring_acknowledge <= 1'b0;
+      ring_busy        <= 1'b0;
+      ring_clear       <= 1'b1;
+      ring_words       <= '0;
+      ring_en          <= 1'b0;
+    end else begin
+      {ring_request_seen, ring_request_sync, ring_request_meta} <= {ring_request_sync, ring_request_meta, ring_request};
+      if (!ring_busy) begin
+        if (ring_request_sync != ring_request_seen) begin
+          ring_busy  <= 1'b1;
+          ring_clear <= 1'b1;
+          ring_words <= '0;
+        end
+      end else begin
+        ring_words <= ring_words + 1'b1;
+        if (ring_words == 10'd0) begin
+          ring_clear <= 1'b0;
+          ring_en    <= 1'b1;
+        end
+        if (ring_words == 10'(RING_WINDOW_WORDS)) ring_en <= 1'b0;
+        if (ring_words == 10'(RING_WINDOW_WORDS + RING_SETTLE_WORDS)) begin
+          ring_acknowledge <= !ring_acknowledge;
+          ring_busy        <= 1'b0;
+        end
+      end
+    end
+
+  // count ring edges
+  always_ff @(posedge ring_ck or posedge ring_clear)
+    if (ring_clear) ring_count <= '0;
+    else            ring_count <= ring_count + 1'b1;
+
   // control on clk_local
 
   logic        local_rst_n, local_sync;
   logic        ack_meta, ack_sync, ack_seen;
+  logic        ring_ack_meta, ring_ack_sync, ring_ack_seen;
+  logic        ring_done;
   logic        offset_meta, offset_sync;
   logic        done;
 
@@ -411,13 +467,17 @@ module putik_rx #(
     else        {local_rst_n, local_sync} <= {local_sync, 1'b1};
 
   always_ff @(posedge clk_local or negedge local_rst_n)
-    if (!local_rst_n) {ack_seen, ack_sync, ack_meta, offset_sync, offset_meta} <= '0;
-    else begin
+    if (!local_rst_n) begin
+      {ack_seen, ack_sync, ack_meta, offset_sync, offset_meta} <= '0;
+      {ring_ack_seen, ring_ack_sync, ring_ack_meta} <= '0;
+    end else begin
       {ack_seen, ack_sync, ack_meta} <= {ack_sync, ack_meta, acknowledge};
       {offset_sync, offset_meta}     <= {offset_meta, wake_offset};
+      {ring_ack_seen, ring_ack_sync, ring_ack_meta} <= {ring_ack_sync, ring_ack_meta, ring_acknowledge};
     end
 
-  assign done = ack_sync != ack_seen;
+  assign done      = ack_sync != ack_seen;
+  assign ring_done = ring_ack_sync != ring_ack_seen;
 
   function automatic logic [5:0] toward_zero(input logic [5:0] code);
     logic signed [6:0] value;
@@ -458,6 +518,83 @@ module putik_rx #(
   logic [5:0]  next_e, next_o, probe;
 
   assign status = flags;
+
+  // drift tracker on the replica ring
+
+  typedef enum logic [2:0] {T_OFF, T_STEP, T_REFERENCE, T_WAIT, T_MEASURE} track_state_t;
+
+  track_state_t track_state;
+  logic [11:0] ring_reference, ring_step, ring_band, ring_difference;
+  logic [11:0] track_wait;
+  logic        track_up, track_down;
+
+  assign ring_difference = (ring_count > ring_step) ? ring_count - ring_step : ring_step - ring_count;
+
+  // Count the ring one code off the trained code, then at it, so that half the change of one
+  // code sets the dead band. From then on a ring that runs faster than at training means the
+  // receive clock path has sped up, and both delay codes step up by one, and the other way.
+  always_ff @(posedge clk_local or negedge local_rst_n)
+    if (!local_rst_n) begin
+      track_state    <= T_OFF;
+      ring_request   <= 1'b0;
+      ring_code      <= 6'd32;
+      ring_reference <= '0;
+      ring_step      <= '0;
+      ring_band      <= '0;
+      track_wait     <= '0;
+      track_up       <= 1'b0;
+      track_down     <= 1'b0;
+    end else begin
+      track_up   <= 1'b0;
+      track_down <= 1'b0;
+      case (track_state)
+        T_OFF: begin
+          ring_code <= dly_e;
+          if (control_state == C_TRAINED) begin
+            ring_code    <= (dly_e == 6'd63) ? dly_e - 1'b1 : dly_e + 1'b1;
+            ring_request <= !ring_request;
+            track_state  <= T_STEP;
+          end
+        end
+
+        T_STEP:
+          if (ring_done) begin
+            ring_step    <= ring_count;
+            ring_code    <= dly_e;
+            ring_request <= !ring_request;
+            track_state  <= T_REFERENCE;
+          end
+
+        T_REFERENCE:
+          if (ring_done) begin
+            ring_reference <= ring_count;
+            ring_band      <= (ring_difference < 12'd2) ? 12'd1 : ring_difference >> 1;
+            track_wait     <= '0;
+            track_state    <= T_WAIT;
+          end
+
+        T_WAIT: begin
+          track_wait <= track_wait + 1'b1;
+          if (track_wait == 12'(TRACK_INTERVAL - 1)) begin
+            ring_code    <= dly_e;
+            ring_request <= !ring_request;
+            track_state  <= T_MEASURE;
+          end
+        end
+
+        T_MEASURE:
+          if (ring_done) begin
+            if (ring_count > ring_reference + ring_band && dly_e != 6'd63 && dly_o != 6'd63)
+              track_up <= 1'b1;
+            else if (ring_count + ring_band < ring_reference && dly_e != 6'd0 && dly_o != 6'd0)
+              track_down <= 1'b1;
+            track_wait  <= '0;
+            track_state <= T_WAIT;
+          end
+
+        default: track_state <= T_OFF;
+      endcase
+    end
 
   // step time-outs
   always_comb
@@ -656,7 +793,10 @@ module putik_rx #(
           end
 
         // Walk the codes twice for each amplifier, first for the longest run with a failing code
-        // at each end, then for the run to keep among those at least three quarters as long.
+        // at each end, then for the run to keep among those at least three quarters as long. The
+        // odd amplifier keeps the run nearest the even code among those at least half as long,
+        // because a run one UI away breaks the deserialiser's framing, and noise can split the
+        // near run into shorter pieces than the far one.
         C_SEARCH: begin
           if (!failing) begin
             if (!in_run) begin
@@ -669,7 +809,7 @@ module putik_rx #(
             if (run_bounded && code != 7'd64) begin
               if (!search_choose) begin
                 if (run_length > longest) longest <= run_length;
-              end else if ({run_length, 2'b00} >= longest * 3) begin
+              end else if (search_odd ? {run_length, 1'b0} >= longest : {run_length, 2'b00} >= longest * 3) begin
                 if (!best_found || (search_odd ? score < best_score : score > best_score)) begin
                   best_found  <= 1'b1;
                   best_score  <= score;
@@ -728,10 +868,17 @@ module putik_rx #(
             control_state  <= C_TRAINED;
           end
 
-        // move the held codes towards 0 while the link idles
+        // move the held codes towards 0 while the link idles, and follow the tracker
         C_TRAINED: begin
           trim_e <= offset_sync ? toward_zero(held_e) : held_e;
           trim_o <= offset_sync ? toward_zero(held_o) : held_o;
+          if (track_up) begin
+            dly_e <= dly_e + 1'b1;
+            dly_o <= dly_o + 1'b1;
+          end else if (track_down) begin
+            dly_e <= dly_e - 1'b1;
+            dly_o <= dly_o - 1'b1;
+          end
         end
 
         default: ;

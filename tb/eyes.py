@@ -28,14 +28,14 @@ def runs_of(good):
 
 def choose(bad):
     """The receiver's choice from failing-code flags of both lines: (even, odd), or None."""
-    def candidates(name):
+    def candidates(name, share):
         runs = [r for r in runs_of([not b for b in bad[name]]) if r[2]]
         if not runs:
             return []
         longest = max(end - start + 1 for start, end, _ in runs)
-        return [(start + end) // 2 for start, end, _ in runs if 4 * (end - start + 1) >= 3 * longest]
+        return [(start + end) // 2 for start, end, _ in runs if (end - start + 1) >= share * longest]
 
-    even, odd = candidates("even"), candidates("odd")
+    even, odd = candidates("even", 3 / 4), candidates("odd", 1 / 2)
     if not even or not odd:
         return None
     even_code = max(even, key=lambda c: min(c, 63 - c))

@@ -55,6 +55,7 @@ class Link:
         self.wake_times = []
         self.first_valid_after = {}
         self.verbose = False
+        self.ring_half_ps = None
 
     # clocks, resets and the model
 
@@ -99,9 +100,17 @@ class Link:
                 dut.rx_clock_run.value = int(model.clock_runs)
 
             rxd = model.nibble(txd, bool(data_on), codes, bool(gated))
+            self.set_ring(int(dut.ring_code.value))
             if self.zero_channel:
                 rxd = [0, 0, 0, 0]
             dut.rxd_early.value = rxd[0] | rxd[1] << 1 | rxd[2] << 2 | rxd[3] << 3
+
+    def set_ring(self, code):
+        """Run the replica ring at the model's period for its code."""
+        half = round(0.5e12 * self.model.ring_period(code), 3)
+        if half != self.ring_half_ps:
+            self.ring_half_ps = half
+            self.dut.ring_half_ps.value = half
 
     async def watch_handshake(self):
         """Record each calibration step as the datapath answers it."""

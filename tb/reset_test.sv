@@ -10,18 +10,21 @@ module reset_test;
   logic [1:0]  divider;
   logic [3:0]  rxd = 4'd0;
   int          unknown = 0;
-  logic [14:0] seen = '0;
+  logic [16:0] seen = '0;
+  logic        ring_ck = 1'b0;
 
   wire         tx_word_clk = divider[1];
   wire         tx_ready, data_en, clock_en, rx_word_clk, rx_valid, gate;
   wire  [3:0]  txd, data_seg, clock_seg;
   wire  [15:0] rx_word;
-  wire  [5:0]  trim_e, trim_o, dly_e, dly_o;
+  wire  [5:0]  trim_e, trim_o, dly_e, dly_o, ring_code;
+  wire         ring_en;
   wire  [7:0]  status;
 
   always #250 ck2_tx = !ck2_tx;
   always @(ck2_tx) ck2_rx <= #137 ck2_tx;
   always #1001 clk_local = !clk_local;
+  always #270 ring_ck = ring_en && !ring_ck;
 
   always @(posedge ck2_tx or negedge rst_n)
     if (!rst_n) divider <= 2'd0;
@@ -35,7 +38,7 @@ module reset_test;
 
   putik_rx rx (
     .ck2_rx, .rxd, .rx_word_clk, .rx_word, .rx_valid, .gate,
-    .trim_e, .trim_o, .dly_e, .dly_o, .clk_local, .rst_n, .status
+    .trim_e, .trim_o, .dly_e, .dly_o, .ring_ck, .ring_en, .ring_code, .clk_local, .rst_n, .status
   );
 
   // note each output that holds X or Z, once
@@ -63,6 +66,8 @@ module reset_test;
     check(12, "dly_e", {10'd0, dly_e});
     check(13, "dly_o", {10'd0, dly_o});
     check(14, "status", {8'd0, status});
+    check(15, "ring_en", {15'd0, ring_en});
+    check(16, "ring_code", {10'd0, ring_code});
   endtask
 
   // hold reset with the clocks running, release it, then check every output

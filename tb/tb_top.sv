@@ -33,6 +33,10 @@ module tb_top;
   wire         rx_valid, gate;
   wire  [5:0]  trim_e, trim_o, dly_e, dly_o;
   wire  [7:0]  status;
+  wire         ring_en;
+  wire  [5:0]  ring_code;
+  real         ring_half_ps = 270.0;
+  logic        ring_ck = 1'b0;
 
   // everything the link model reads at one ck2_tx edge
   wire  [38:0] link_state = {gate, clock_en, data_en, clock_seg, data_seg, dly_o, dly_e, trim_o, trim_e, txd};
@@ -47,6 +51,12 @@ module tb_top;
   always @(ck2_tx) ck2_rx_delayed <= #(rx_lag_ps) ck2_tx;
   always @(rxd_early) rxd <= #(rx_lag_ps + 500.0) rxd_early;
 
+  // replica ring at the half period that the model sets, running while enabled
+  always begin
+    #(ring_half_ps);
+    ring_ck = ring_en && !ring_ck;
+  end
+
   putik_tx tx (
     .tx_word_clk, .ck2_tx, .rst_n(rst_tx_n), .tx_data, .tx_idle, .tx_ready,
     .reg_write, .reg_address, .reg_data, .txd, .data_en, .data_seg, .clock_seg, .clock_en
@@ -54,7 +64,7 @@ module tb_top;
 
   putik_rx rx (
     .ck2_rx, .rxd, .rx_word_clk, .rx_word, .rx_valid, .gate,
-    .trim_e, .trim_o, .dly_e, .dly_o, .clk_local, .rst_n(rst_rx_n), .status
+    .trim_e, .trim_o, .dly_e, .dly_o, .ring_ck, .ring_en, .ring_code, .clk_local, .rst_n(rst_rx_n), .status
   );
 
 endmodule

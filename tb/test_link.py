@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from eyes import PRBS7, centre_near, choice_from_trace, expected_codes, model_bad  # noqa: E402
 from harness import IDLE_WORDS, WORD_PS, Link, flags_of, log  # noqa: E402
 from model import params as model_params  # noqa: E402
+from model.link import blended  # noqa: E402
 
 DATA_WORDS = 200
 SWEEP_STATE, SLEEP_STATE, WAKE_STATE = 5, 11, 12
@@ -346,6 +347,61 @@ async def false_wake(link, spec):
     return result
 
 
+# drift of supply and temperature after training, followed by the tracker
+
+async def drift_steps(link, first, second, steps, step_words, log_rows):
+    """Move the model from one corner to the other in even steps, a step every step_words."""
+    for k in range(1, steps + 1):
+        fraction = k / steps
+        link.model.move_to(blended(first, second, fraction))
+        await words(link, step_words)
+        row = {"time_us": round(cocotb.utils.get_sim_time("ps") / 1e6, 3), "fraction": round(fraction, 4),
+               "corner": second["corner"], **{key: int(getattr(link.dut, key).value) for key in ("dly_e", "dly_o")}}
+        log_rows.append(row)
+        if k % 10 == 0 or k == steps:
+            log(f"drift to {second['corner']} at {fraction:.2f}: codes {row['dly_e']}/{row['dly_o']}, "
+                f"{link.mismatches} mismatches")
+
+
+async def drift(link, spec):
+    result = await start_with_data(link, spec)
+    first = link.model.params
+    second = model_params.load(spec["drift_params"])
+    steps, step_words = spec.get("steps", 40), spec.get("step_words", 1000)
+    rows = []
+    if result["trained"]:
+        result["trained_dly_e"], result["trained_dly_o"] = result["dly_e"], result["dly_o"]
+
+        # let the tracker take its reference at the training corner
+        await words(link, spec.get("settle_words", 2000))
+
+        # drift out during data, then hold
+        await drift_steps(link, first, second, steps, step_words, rows)
+        await words(link, spec.get("hold_words", 2000))
+        result["drifted_codes"] = link.codes()
+
+        # drift back while the link idles, then leave idle
+        counts = {"sleep": 0, "wake": 0}
+        cocotb.start_soon(sleep_count(link, counts))
+        back = cocotb.start_soon(drift_steps(link, second, first, steps, step_words, rows))
+        await link.idle(steps * step_words + spec.get("hold_words", 2000))
+        await back
+        await words(link, spec.get("gap_words", 200))
+        result["returned_codes"] = link.codes()
+        result.update(sleeps=counts["sleep"], wakes=counts["wake"])
+    clean = await drain(link, result)
+    result["track"] = rows
+    exits = link.exit_words()
+    result["idle_exit_words"] = exits[0] if exits else None
+    woke = bool(exits) and exits[0] is not None and exits[0] <= 32
+    result["passed"] = bool(result["trained"] and clean and woke)
+    result["why"] = (f"codes {result.get('trained_dly_e')}/{result.get('trained_dly_o')} trained, "
+                     f"{result.get('drifted_codes', {}).get('dly_e')}/{result.get('drifted_codes', {}).get('dly_o')} "
+                     f"after the drift, {link.mismatches} mismatches, {len(link.received)} words, "
+                     f"idle exit {result['idle_exit_words']}")
+    return result
+
+
 CASES = {"train": train, "data": data, "weak": weak, "rx_reset": rx_reset, "zero_channel": zero_channel,
          "eye": eye, "skew": skew, "retrim": retrim, "idles": idles, "idle_words": idle_words,
-         "false_wake": false_wake}
+         "false_wake": false_wake, "drift": drift}

@@ -146,13 +146,14 @@ def stepped_run(upper_mv, lower_mv):
     return time, vin, out, slots
 
 
-@pytest.mark.parametrize("upper, lower", [(88.0, 97.0), (97.0, 88.0)])
-def test_thresholds_of_known_comparator(upper, lower):
-    print(f"comparator flipping above {upper} mV and below -{lower} mV, lobes stepped by 3 mV")
+@pytest.mark.parametrize("upper, lower, expected_upper, expected_lower", [(88.0, 97.0, 82.5, 97.5),
+                                                                          (97.0, 88.0, 97.5, 82.5)])
+def test_thresholds_of_known_comparator(upper, lower, expected_upper, expected_lower):
+    print(f"comparator flipping above {upper} mV and below -{lower} mV, lobes stepped by 15 mV from 30 mV")
     time, vin, out, slots = stepped_run(upper, lower)
     threshold = clock_path.thresholds(time, vin, out, slots, 0.35)
-    assert threshold[1] == pytest.approx(upper + 0.5, abs=1e-6)
-    assert threshold[-1] == pytest.approx(lower + 0.5, abs=1e-6)
+    assert threshold[1] == pytest.approx(expected_upper, abs=1e-6)
+    assert threshold[-1] == pytest.approx(expected_lower, abs=1e-6)
 
 
 def test_thresholds_reject_garbled_input():
@@ -236,3 +237,146 @@ def test_edges_per_lobe_rejects_garbled_input():
         clock_path.edges_per_lobe(peaks, signs * 2, rises, falls)
     with pytest.raises(MeasureError):
         clock_path.edges_per_lobe(peaks, signs[:-1], rises, falls)
+
+
+# lobes that settle
+
+def test_steady_from_the_first_lobe_that_keeps_its_edge():
+    print("lobes 0 to 2 give no output edge, every later lobe gives its own")
+    peaks, signs = lobe_peaks()
+    rises, falls = output_edges(peaks[3:], signs[3:], np.full(LOBES - 3, 25e-12))
+    assert clock_path.steady_from(peaks, signs, rises, falls) == pytest.approx(peaks[3], abs=1e-18)
+    rises, falls = output_edges(peaks, signs, np.full(LOBES, 25e-12))
+    assert clock_path.steady_from(peaks, signs, rises, falls) == pytest.approx(peaks[0], abs=1e-18)
+
+
+def test_steady_from_is_infinite_when_the_last_lobe_misses():
+    print("the last lobe gives no output edge")
+    peaks, signs = lobe_peaks()
+    rises, falls = output_edges(peaks[:-1], signs[:-1], np.full(LOBES - 1, 25e-12))
+    assert clock_path.steady_from(peaks, signs, rises, falls) == np.inf
+
+
+def test_steady_from_rejects_garbled_input():
+    peaks, signs = lobe_peaks()
+    rises, falls = output_edges(peaks, signs, np.full(LOBES, 25e-12))
+    with pytest.raises(MeasureError):
+        clock_path.steady_from(peaks[::-1], signs, rises, falls)
+    with pytest.raises(MeasureError):
+        clock_path.steady_from(peaks, signs * 3, rises, falls)
+
+
+# the duty-cycle loop's levels and the output's high time
+
+def square(duty, periods=10, period=250e-12, high=0.7):
+    """A square wave sampled densely near its edges and sparsely between them."""
+    time, wave = [], []
+    for k in range(periods):
+        start = k * period
+        for t, v in ((start, high), (start + duty * period - 1e-13, high), (start + duty * period, 0.0),
+                     (start + period - 1e-13, 0.0)):
+            time.append(t)
+            wave.append(v)
+        dense = start + duty * period + np.linspace(1e-12, 5e-12, 40)
+        time += list(dense)
+        wave += [0.0] * len(dense)
+    order = np.argsort(time)
+    return np.asarray(time)[order], np.asarray(wave)[order]
+
+
+@pytest.mark.parametrize("duty", [0.3, 0.7])
+def test_loop_level_is_a_time_average(duty):
+    print(f"square wave of duty {duty}, sampled unevenly, averaged over eight whole periods")
+    time, wave = square(duty)
+    level = clock_path.loop_level(time, wave, 250e-12, 2250e-12)
+    assert level == pytest.approx(0.7 * duty, abs=2e-3)
+
+
+def test_loop_level_rejects_garbled_input():
+    print("averaging window outside the record, or a non-finite sample")
+    time, wave = square(0.3)
+    with pytest.raises(MeasureError):
+        clock_path.loop_level(time, wave, 0.0, time[-1] + 1e-12)
+    with pytest.raises(MeasureError):
+        clock_path.loop_level(time, wave, 500e-12, 250e-12)
+    broken = wave.copy()
+    broken[5] = np.nan
+    with pytest.raises(MeasureError):
+        clock_path.loop_level(time, broken, 250e-12, 2250e-12)
+
+
+def test_high_time_of_known_edges():
+    print("rising edges every 250 ps, each high for 131 ps")
+    rises = 100e-12 + 250e-12 * np.arange(8)
+    falls = rises + 131e-12
+    assert clock_path.high_time(rises, falls, 0.0, 2.1e-9) == pytest.approx(131e-12, abs=1e-18)
+    with pytest.raises(MeasureError):
+        clock_path.high_time(rises, falls, 3e-9, 4e-9)
+
+
+NETLIST = """.subckt clk_hyst_amp inp inn ck_out vdd_rxck vss
+Rdh ck_out duty_hi '100k*rscale' m=1
+Cdh duty_hi vss '10f*cscale' m=1
+Rdl o3 duty_lo '100k*rscale' m=1
+Cdl duty_lo vss '10f*cscale' m=1
+Cw12 duty_hi vss '0.15f*cscale' m=1
+Cw13 gp vss '0.15f*cscale' m=1
+.ends
+.subckt other a duty_hi vss
+Cx duty_hi vss '1f*cscale'
+.ends
+"""
+
+
+def test_held_loop_replaces_only_the_filter_capacitors():
+    print("filter nodes of clk_hyst_amp held at 0.31 and 0.35 V, its wire load on one dropped, the other cell untouched")
+    text = clock_path.held_loop(NETLIST, "clk_hyst_amp", {"duty_hi": 0.31, "duty_lo": 0.35})
+    lines = text.splitlines()
+    assert "Vhold_duty_hi duty_hi vss 0.310000" in lines
+    assert "Vhold_duty_lo duty_lo vss 0.350000" in lines
+    assert not any(line.startswith(("Cdh", "Cdl", "Cw12")) for line in lines)
+    assert "Cw13 gp vss '0.15f*cscale' m=1" in lines
+    assert "Cx duty_hi vss '1f*cscale'" in lines
+    assert "Rdh ck_out duty_hi '100k*rscale' m=1" in lines
+
+
+def test_held_loop_rejects_a_missing_capacitor_or_level():
+    print("a cell without its filter capacitor, a missing level and a non-finite level")
+    levels = {"duty_hi": 0.31, "duty_lo": 0.35}
+    with pytest.raises(MeasureError):
+        clock_path.held_loop(NETLIST.replace("Cdl duty_lo", "Cdl duty_x"), "clk_hyst_amp", levels)
+    with pytest.raises(MeasureError):
+        clock_path.held_loop(NETLIST, "clk_hyst_amp", {"duty_hi": 0.31})
+    with pytest.raises(MeasureError):
+        clock_path.held_loop(NETLIST, "clk_hyst_amp", {"duty_hi": 0.31, "duty_lo": np.nan})
+    with pytest.raises(MeasureError):
+        clock_path.held_loop(NETLIST, "no_such_cell", levels)
+
+
+# summary over seeds
+
+def seed_row(seed, lobe_margin, hold_margin, ok=1):
+    return {"seed": seed, "edges_per_lobe_ok": ok, "lobe_margin_mv": lobe_margin, "hold_margin_mv": hold_margin}
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]])
+def test_summary_picks_the_seed_with_the_smallest_margin(order):
+    print(f"three seeds in the order {order}: the worst has the smallest hold margin, not the smallest lobe margin")
+    rows = [seed_row(3, 90.0, 60.0), seed_row(7, 120.0, 41.0), seed_row(9, 80.0, 55.0)]
+    figures = clock_path.summary([rows[i] for i in order])
+    assert figures["worst_seed"] == 7
+    assert figures["lobe_margin_min_mv"] == pytest.approx(80.0)
+    assert figures["hold_margin_min_mv"] == pytest.approx(41.0)
+    assert figures["seeds_failed"] == 0 and figures["seeds_stuck"] == 0
+
+
+def test_summary_counts_failed_and_stuck_seeds():
+    print("one seed stuck in its path run, one missing an edge, one with a negative hold margin")
+    rows = [seed_row(1, 90.0, 60.0), {"seed": 2, "failure": "no output edge matched a lobe"},
+            seed_row(3, 100.0, 50.0, ok=0), seed_row(4, 95.0, -1.5),
+            {"seed": 5, "edges_per_lobe_ok": 1, "failure": "threshold of sign 1 not bracketed by the amplitude steps"}]
+    figures = clock_path.summary(rows)
+    assert figures["seeds_run"] == 5
+    assert figures["seeds_failed"] == 4
+    assert figures["seeds_stuck"] == 2
+    assert figures["worst_seed"] == 4

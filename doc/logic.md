@@ -72,7 +72,7 @@ Every decision count is a majority of 64 decisions of each amplifier (eight word
 2. Both trims are found by SAR, the sign from the zero code and then each magnitude bit from the most significant down, kept while the decision still matches the sign.
 3. Both trims are moved 15 codes towards deciding 0, which is about 30 mV at the DAC's step of about 2 mV. A quiet channel then reads constant zeros whatever the residuals' signs. Both delay codes step by 4 codes every 8 clock cycles over the whole line while the datapath waits for the first decision of 1, which marks PRBS7.
 4. The trims are restored, and both delay codes sweep 0 to 63 together. At each code the two checkers count errors over 16 words (128 decisions of each amplifier). A checker runs x^7 + x^6 + 1 over its own amplifier's bits, since every second bit of PRBS7 is PRBS7 again, and counts a run of seven zeros as an error to reject the all-zero lock.
-5. For each amplifier the search keeps the error-free runs with a failing code at each end and at least three quarters as long as the longest such run. The even amplifier takes the centre of the run that lies furthest from both ends of the line. The odd amplifier takes the centre of its run nearest the even code, which puts its instant nearest one UI after the even one. With no such run, `no_eye` is set.
+5. For each amplifier the search keeps the error-free runs with a failing code at each end. The even amplifier keeps those at least three quarters as long as its longest run and takes the centre of the one that lies furthest from both ends of the line. The odd amplifier keeps those at least half as long as its longest run and takes the centre of the one nearest the even code, which puts its instant nearest one UI after the even one. A run one UI away would break the deserialiser's framing, and noise near the edge of a narrow eye can split the near run into pieces shorter than the far one, so the odd amplifier's bar is lower. With no such run, `no_eye` is set.
 6. With the chosen delay codes set and the trims moved towards 0 again, the datapath waits for four words of zeros (the second quiet window), and both amplifiers are trimmed again by SAR.
 7. The datapath looks for the alignment word at all 16 places of the last two raw words. After the same place is seen in three words in a row, it slips the gearbox's nibble counter by 0 to 3 nibbles and shifts the word by 0 to 3 bits into the previous word, checks two aligned words, and raises `rx_valid` with the first word that is not the alignment word.
 

@@ -165,3 +165,87 @@ These delays were read from the waveforms of the `r1_gate` runs above, between 5
 
 The even path is about 3 ps faster than in the table above, because the even input no longer drives the odd pass gate. Each `ck2_rx` edge follows a falling edge of `ck_in_e`, so `ck2_rx` lies a quarter of its period after the rising `ck_e` edge that it follows, whatever the odd line does. The word timing of `deser_2to4` is unchanged: `rxd0` and `rxd2` come from `ck_e`, `rxd1` and `rxd3` from `ck_o`, and the odd decisions reach the deserialiser at a fixed place as long as each odd instant lies about one UI after its even one.
 
+## Duty-cycle loop in clk_hyst_amp (design review R8, finding L5)
+
+`clk_hyst_amp` now holds its own duty cycle, and through it the balance of its two thresholds. Rdh and Cdh average `ck_out`, and Rdl and Cdl average its complement `o3`, each over 0.5 ns at tt. The two averages (`duty_hi`, `duty_lo`) drive a source-coupled slvt pair, Ntp and Ntn, whose tail is Rtt and whose drains sit on the input gates `gp` and `gn`. When `ck_out` stays high longer than low, Ntp draws more of the tail current from `gp` through Rbp, which raises the positive threshold and lowers the negative one until the high and low times match again. Because the lobes alternate in sign, a threshold offset shows up as a duty-cycle error, so the loop takes out most of the offset of the diode loads that set the spread over seeds. A stuck output steers the whole tail current to one gate and lowers the threshold of the lobe that the output waits for. The ports, the logic and the lane's netlists are unchanged.
+
+| Device | Value | Reason |
+|---|---|---|
+| Rdh, Rdl | 50 kohm | with 10 fF, 0.5 ns at tt and 0.72 ns at ss, so the filters settle from the rails within 3 ns |
+| Cdh, Cdl | 10 fF | as above |
+| Ntp, Ntn | nmos_slvt, 8 fins | they conduct with their gates at half the supply, and at 8 fins their offset moves the duty target by about 2 ps |
+| Rtt | 300 kohm | about 1.2 µA with the output stuck, which moves the gates 24 mV apart at tt, too little to flip the output with a quiet coil |
+
+The gate nodes settle more slowly than the filters, because the pair's current reaches them through Rbp against about 60 fF.
+
+### Bench `clock_path` with the loop
+
+`python3 benches/clock_path.py --corner C --seeds 1-24` now runs each seed on its own: a path run and a threshold run, in a folder of its own. The path run is as before (clock bridge, PRBS7 on the data bridge, channel, both `rx_bias`, `clk_hyst_amp` with the seed's mismatch sample, inverters standing in for `dly_line`), but 4.8 ns long, with `method=gear`, `reltol=1e-3`, KLU and a 2 ps largest step. Against the 1 ps steps of the earlier bench, a scratch run of the first loop at tt (seed 1, 4.3 ns) read the same delays within 0.5 ps for 52 instead of 85 CPU s. The loop starts saturated from the operating point, so only the lobes after 3 ns (13 of them) are checked for one output edge of their own sign, and `steady_ns` gives the first lobe from which every lobe to the end of the run gets its edge. `high_time_ps` is the mean high time of `ck_out` over the checked lobes, and `duty_hi_v` and `duty_lo_v` are the filter nodes' time averages over the same stretch.
+
+The thresholds move while the loop acts. A test lobe that does not flip the output leaves it in one state for two UI, and a live loop would answer by moving the threshold under test. The threshold run therefore holds the loop: in the bench's copy of the cell the filter capacitors are replaced by sources at the levels that the path run settled to, so the pair draws the settled current and the gates sit where the loop put them. The thresholds are then the lobe-peak thresholds of the settled amplifier, found as before against the path run's mean positive lobe shape, with a 400 mV forcing lobe and 1 ps steps. The loop's ripple is left out of the held run. It is about 45 mV either way at the filter nodes, and the gate nodes integrate the pair's current, so the gates see far less. The test lobes now run from 30 to 435 mV at the source in 15 mV steps (about 16 to 237 mV at the pins, in steps of about 8 mV), so each threshold is known within about 4 mV, and a threshold above about 237 mV cannot be bracketed and counts as a failure. The lobe margin and the hold margin are as before.
+
+Without `--seeds`, the bench runs `SIGNOFF_SEED` or seed 1 and prints the same figures as plain lines. A seed fails when its path or threshold run fails, when a checked lobe misses its edge, or when either margin is not positive, and the bench then exits non-zero.
+
+### Sweep over 24 seeds
+
+Each corner's seeds ran in chunks of four, `SIGNOFF_DIR=build/helpers/rxclk/sweep/C_A-B python3 benches/clock_path.py --corner C --seeds A-B`, three or four chunks at once on a machine shared with other runs. The CPU seconds are those of the ngspice children, summed over the seeds.
+
+| Corner | Seeds run | Failed | Stuck | threshold_upper_mv | threshold_lower_mv | lobe_margin_min_mv | hold_margin_min_mv | Worst seed (lobe, hold) | high_time_ps | amp_delay_ps | steady_ns, largest | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 to 24 (24) | 0 | 0 | 76.3 to 118.8 | −67.5 to −127.5 | 153.2 | 41.6 | 16 (153.5, 41.6) | 121.2 to 127.6 | 13.3 to 18.4 | 0.3 | 1831 |
+| ss_cold | 1 to 24 (24) | 0 | 0 | 80.5 to 137.9 | −73.0 to −152.4 | 100.2 | 31.3 | 16 (114.7, 31.3) | 119.4 to 126.4 | 20.5 to 29.0 | 1.3 | 2017 |
+| ss_hot | 1 to 24 (24) | 0 | 0 | 88.7 to 146.2 | −88.5 to −146.3 | 77.4 | 39.8 | 18 (91.8, 39.8) | 118.0 to 132.2 | 25.1 to 30.6 | 1.6 | 2032 |
+| ff_cold | 1 to 24 (24) | 1 | 0 | 63.2 to 104.2 | −53.0 to −103.9 | 202.8 | 60.1 | 14 (224.6, 60.1) | 121.1 to 127.7 | 6.2 to 9.6 | 0.2 | 1956 |
+| ff_hot | 1 to 24 (24) | 0 | 0 | 74.1 to 114.4 | −73.3 to −114.5 | 184.8 | 70.0 | 6 (224.9, 70.0) | 121.2 to 127.2 | 8.8 to 11.4 | 0.2 | 2135 |
+
+No seed stuck, and every checked lobe gave one output edge of its own sign, at every corner run. Both slow corners, where the earlier cell failed, ran all 24 seeds. There the smallest lobe margin is 77.4 mV (ss_hot, seed 7) and the smallest hold margin 31.3 mV (ss_cold, seed 16). Seeds 6 and 13, whose hold margins were −1.8 and −3.9 mV at ss_cold, now read 34.8 and 46.0 mV, and seed 13, which stuck low at ss_hot, gives one edge per lobe from the first lobe with margins of 84.3 and 54.6 mV. The positive threshold spans 80.5 to 137.9 mV at ss_cold, against 47.0 to 166.9 mV for the earlier cell over 25 seeds, a factor of 1.7 instead of 3.5. The earlier screen measured every seed against one path run with 3 mV steps, so the two sets compare only roughly. `steady_ns` is 1.6 ns at most, so every seed toggles on every lobe long before its loop has settled. The amplifier's delay from the lobe peak stays near the earlier figures (25.1 to 30.6 ps at ss_hot, against 30.2 ps for seed 103 on the earlier cell), and the high time of `ck_out` lies within 7.2 ps of 125 ps for every seed run. What remains of the duty-cycle error comes from the pair's offset and the loop's finite gain.
+
+The sweep ran the threshold run with a 2 ps largest step. At ff_cold the threshold run of seed 4 aborted with "Timestep too small" at 110.6 ps, a failure that the table counts. Run again from the same path record with 1 ps steps (scratch, 22.4 CPU s), it read thresholds of 104.0 and −73.4 mV, a lobe margin of 203.2 mV and a hold margin of 80.4 mV, so the bench's threshold run now takes 1 ps steps. The 120 seed runs cost 9,970 CPU s (2.8 hours), 83 s a seed on average, against about 155 s for a seed of the earlier bench, so they still take more than the 2 CPU hours planned for them.
+
+Seeds 21 to 24 at ff_cold and ff_hot ran last, in chunks of two, after that change. All 120 seed runs are in the table, and the worst seed over all five corners is seed 16 at ss_cold, with a lobe margin of 114.7 mV and a hold margin of 31.3 mV.
+
+### Model at tt and lane at ss_hot on seed 131
+
+`SEED_CLOCK` in `putik/decks.py` is now 131, a seed on which the cell was never sized, and the lane prints it in its first log line. Both benches were run outside `signoff` from the worktree's root, `python3 benches/model.py --corner tt --dir build/helpers/rxclk/model_tt` and `python3 benches/lane.py --corner ss_hot --dir build/helpers/rxclk/lane_ss_hot`, on the schematics.
+
+The first runs on the loop read the clock's arrival in the model's link run from 0.76 to 1.76 ns, as before. The model at tt passed (0 errors in 10⁶ bits, margins 154.8 and 153.4 mV, `ck_rx` 87.5 ps after `ck4_in`, 0.466 ps/mV, 347 CPU s), but the lane at ss_hot trained on such a model read margins of 37.1 and 61.1 mV against the model's 99.4 and 99.4 mV, so `margin_error_pct` was 168 and `pulse_min_mv` 43.9 (1,301 CPU s, 0 errors in 159 bits). The loop was still moving the amplifier's edges when the model read them (`doc/failures/rxclk-loop-model-arrival.md`). The link run in `model/blocks.py` now runs to 6.75 ns and reads the arrival over four periods from 5.5 ns, and nothing else in the block runs changed. At ss_hot this moved `ck_rx` from 123.0 to 113.9 ps after `ck4_in` and took the link run from 111 to 131 CPU s.
+
+With the later arrival, the final runs read:
+
+| Figure | Model, tt | Lane, ss_hot | Lane, ss_hot, run 11 (seed 103, earlier cell) |
+|---|---|---|---|
+| errors / bits | 0 / 10⁶ | 0 / 159 | 0 / 137 |
+| `rx_clock_start_ns` | | 1.15 | 5.38 (edges skipped before it) |
+| `pulse_min_mv` | 153.9 | 88.3 | 86.4 |
+| Margin even / odd (mV) | 154.7 / 151.2 | 93.1 / 76.1 | 88.6 / 86.0 |
+| Model margin even / odd (mV) | | 100.2 / 95.5 | 102.2 / 101.5 |
+| `margin_error_pct` | | 25.5 | 18.0 |
+| `ber_log10` | −25.4 | | |
+| `ck_rx` after `ck4_in` (ps) | 83.1 | 113.9 | |
+| Supply sensitivity (ps/mV) | 0.466 | | |
+| trim e / o, dly e / o | 3 / 4, 26 / 26 | 12 / 33, 33 / 33 | 11 / 33, 29 / 33 |
+| `energy_pj_per_bit` (clock receiver's share) | | 0.338 (0.047) | 0.334 |
+| CPU s (blocks, training, all) | 348, 17, 368 | 319, 19, 1,241 (PRBS run 902) | 251, 16, 1,074 (PRBS run 806) |
+
+At ss_hot the receive clock now runs steadily from 1.15 ns, so the lane compares from 3 ns and 159 bits, and the pulse at the sampling instant is 88.3 mV against the specification's limit of 50 mV. The odd amplifier's transistor margin, however, falls 19.4 mV short of the model's, so `margin_error_pct` reads 25.5 against the limit of 20, where run 11 read 18.0 with both amplifiers about 14 mV short. The link run's `ck_rx` edges settle by 5 ns (114.0 ps rising, 119.4 ps falling), and `ck_e` and `ck_o` in the lane settle by 5 ns as well, so the model now reads the settled clock. The cause of the larger odd shortfall is not found. The model at tt gives the same supply sensitivity as before the later arrival (0.466 ps/mV), against 0.490 ps/mV for seed 103 on the earlier cell in the model bench's record.
+
+### Failed attempts
+
+Every run below was made outside `signoff` from the worktree's root, on the schematics, in scratch folders. The first loop had Rdh and Rdl at 100 kohm (1 ns at tt), Ntp and Ntn at 2 fins and Rtt at 200 kohm.
+
+| Attempt | Corner, seed | Result | CPU s |
+|---|---|---|---|
+| Earlier bench on the earlier cell (no loop), path run of 18 ns at 1 ps steps | ss_hot, 13 | stopped before its end to free the cores, no figures | about 270 |
+| First loop, scratch path run of 7.3 ns with the solver options above | ss_hot, 13 | one output edge per lobe from the first lobe (the earlier cell stuck low here), filter nodes 3.5 mV apart at the end | 84.4 |
+| Same | ss_cold, 13 | one output edge per lobe from the first lobe | 81.9 |
+| First loop, scratch path run of 4.3 ns, with and without the solver options | tt, 1 | delays 89.3 and 81.2 ps against 88.8 and 81.1 ps with 1 ps steps | 51.7 against 85.0 |
+| First loop, bench with a 7.3 ns path run | ss_cold 13, ss_cold 6, ss_hot 13 | path runs passed (high times 125.5, 123.3 and 124.9 ps), threshold runs failed: the held copy also replaced the wire-load capacitors on the filter nodes, and after that fix the first test lobe of 8 mV had no peak of its own sign behind the forcing lobe | 84.8, 93.7, 87.5 |
+| Same, threshold runs again from the path records with 5 mV steps from 20 mV | ss_cold 13 | thresholds 97.8 and −112.1 mV, lobe margin 140.2 mV, hold margin 52.0 mV (the earlier cell read 168.6, −41.2, 68.0 and −3.9) | 53.8 |
+| Same | ss_hot 13 | thresholds 120.2 and −125.0 mV, lobe margin 103.3 mV, hold margin 75.4 mV | 40.6 |
+| Trim pair's drains on `o1p` and `o1n` with a tail mirrored from `vbn`, scratch path run | ss_hot, 13 | the deck did not run (the scratch script doubled the transient's arguments), not run again | 0 |
+| First loop, quiet clock coil (the amplifier alone, inputs at a fixed common mode through 500 ohm), 20 ns | tt, ff_cold, ff_hot with no mismatch, ff_cold seeds 6 and 13, ss_cold seed 6 | no free-running output: at most one edge, then the output held with the gates 32 to 36 mV apart | not recorded |
+| First loop, bench sweep with a 4.8 ns path run and test lobes of 30 to 250 mV at the source | ss_hot 1, 5, 9 | one edge per lobe, but the filter nodes were still 86, 13 and 36 mV apart and the high times 129.2, 119.8 and 117.8 ps (`doc/failures/rxclk-loop-settling.md`). Every threshold run failed to bracket one sign, because 250 mV at the source is only about 136 mV at the pins | 76.7, 73.7, 73.9 |
+| Final cell, same bench | ss_hot 1, ss_hot 5 | filter nodes 3.8 and 1.3 mV apart, high times 125.9 and 123.3 ps, one sign unbracketed for the same reason | 78.8, 75.9 |
+| Same | tt, seed 0 | thresholds 100.4 and −100.4 mV, lobe margin 171.7 mV, hold margin 68.4 mV, high time 124.9 ps | 83.6 |
+| Final cell, quiet clock coil as above, 20 ns | tt, ff_cold with no mismatch, ff_cold seeds 6 and 13, ss_cold seed 6 | no output edge, the gates held 23.1 to 25.6 mV apart | 1.4 to 2.1 each |
+| Model bench at tt on the first loop | tt | stopped after its link and threshold runs to keep to three runs at once (`ck_rx` 90.2 ps after `ck4_in`, threshold share 0.70) | about 120 |
