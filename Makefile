@@ -29,7 +29,7 @@ build/coil/chosen.json build/coil_channel.spice &: $(wildcard coil/*.py)
 lane: all
 	signoff sim $(CONFIG) lane --corner tt
 
-# the lane at every corner with the amplifiers' and delay line's wire loads doubled, then its tables
+# the lane at every corner with the amplifiers' and delay line's wire loads doubled, corners side by side, then its tables
 # Every corner runs even when one fails, and each output ends with the lane's exit status, so
 # that the table reads a failed corner as failed instead of losing it.
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
@@ -37,10 +37,10 @@ lane-wire2: all
 	@mkdir -p runs/wire2
 	for corner in $(CORNERS); do \
 	  echo "lane-wire2: $$corner"; \
-	  $(PYTHON) benches/lane.py --corner $$corner --wire-sa 2 --wire-dly 2 --dir build/wire2/$$corner \
+	  ( $(PYTHON) benches/lane.py --corner $$corner --wire-sa 2 --wire-dly 2 --dir build/wire2/$$corner \
 	    > runs/wire2/$$corner.txt 2>&1; \
-	  echo "lane exit status $$?" >> runs/wire2/$$corner.txt; \
-	done
+	    echo "lane exit status $$?" >> runs/wire2/$$corner.txt ) & \
+	done; wait
 	$(PYTHON) benches/wire2_table.py runs/wire2 --update runs/wire2.md
 
 # the phase search with the clock path's fixed delay swept over one UI at ff_hot, on the model

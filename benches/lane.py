@@ -51,6 +51,8 @@ def setting():
     parser.add_argument("--words", type=int, default=WORDS)
     parser.add_argument("--cells", default=str(ROOT / "build" / "cells"), help="cell netlists outside signoff")
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
+    parser.add_argument("--code-offset", type=int, default=0,
+                        help="move both trained delay codes by this many codes before the transistor run")
     parser.add_argument("--wire-sa", type=float, default=1.0, help="scale of the amplifiers' wire loads")
     parser.add_argument("--wire-dly", type=float, default=1.0, help="scale of the delay lines' wire loads")
     parser.add_argument("--train-corner", default=None, help="train the logic on the model at this corner")
@@ -401,6 +403,13 @@ def main():
                                    f"flags {trained['flags']}")
     codes = {key: int(trained[key]) for key in ("trim_e", "trim_o", "dly_e", "dly_o")}
     log("trained codes " + ", ".join(f"{key} {value}" for key, value in codes.items()))
+
+    # move the delay codes off the trained ones when asked, to place the model's code among its neighbours
+    if args.code_offset:
+        for key in ("dly_e", "dly_o"):
+            codes[key] = int(codes[key]) + args.code_offset
+            line_room(codes[key])
+        log(f"delay codes moved by {args.code_offset:+d} to {codes['dly_e']} / {codes['dly_o']}")
     cpu["train"] = cpu_seconds()
 
     # PRBS run on the transistors
@@ -453,6 +462,7 @@ def main():
         figures[f"code_{key}"] = value
     figures["room_dly_e"] = line_room(codes["dly_e"])
     figures["room_dly_o"] = line_room(codes["dly_o"])
+    figures["code_offset"] = args.code_offset
     figures.update({
         "offset_trimmed_even_mv": offsets_v["even"] * 1e3,
         "offset_trimmed_odd_mv": offsets_v["odd"] * 1e3,
