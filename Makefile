@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/putik.toml
 
-.PHONY: all cells channel lane lane-wire2 r2-sweep test pytest signoff check-search check-model clean
+.PHONY: all cells channel lane lane-wire2 clock-seeds r2-sweep test pytest signoff check-search check-model clean
 
 all: cells channel
 
@@ -42,6 +42,16 @@ lane-wire2: all
 	    echo "lane exit status $$?" >> runs/wire2/$$corner.txt ) & \
 	done; wait
 	$(PYTHON) benches/wire2_table.py runs/wire2 --update runs/wire2.md
+
+# the forwarded clock path over 24 mismatch seeds of the clock amplifier at every corner
+clock-seeds: all
+	@mkdir -p build/clock-seeds
+	@failed=0; for corner in $(CORNERS); do \
+	  echo "clock-seeds: $$corner"; \
+	  SIGNOFF_DIR=build/clock-seeds/$$corner $(PYTHON) benches/clock_path.py --corner $$corner --seeds 1-24 \
+	    > build/clock-seeds/$$corner.txt 2>&1 || { echo "clock-seeds: $$corner failed"; failed=1; }; \
+	  grep -E '^(seeds_failed|lobe_margin_min_mv|hold_margin_min_mv|worst_seed) = ' build/clock-seeds/$$corner.txt; \
+	done; exit $$failed
 
 # the phase search with the clock path's fixed delay swept over one UI at ff_hot, on the model
 r2-sweep: all

@@ -74,7 +74,7 @@ First review
      - Blocks PRBS rows
      - The clock bridge holds its window open and drives NRZ current, so each edge gives one lobe.
        The coil pitch is 300 µm.
-     - ``benches/clock_path.py`` at five corners with one mismatch sample (``runs/rxclk.md``), printing both threshold margins and checking one output edge per lobe. The lane's sample passes at every corner, though at ss_hot it skips clock edges for the first 5.3 ns of the lane (runs 10 and 11), and a screen over 25 seeds finds seed 13 stuck at ss_hot and two negative hold margins at ss_cold, so the finding stays pending for the clock amplifier's offset.
+     - ``benches/clock_path.py`` over seeds 1 to 24 at all five corners, after ``clk_hyst_amp`` got a duty-cycle loop on its output (``runs/rxclk.md``, schematic): no stuck seed, one output edge per lobe, smallest lobe margin 77.4 mV (ss_hot, seed 7) and smallest hold margin 31.3 mV (ss_cold, seed 16). Before the loop, seed 13 stuck at ss_hot and seeds 6 and 13 had negative hold margins at ss_cold. The lane's clock amplifier now carries seed 131, on which the cell was never sized, and at ss_hot its clock runs steadily from 1.15 ns instead of 5.38 ns.
    * - R9
      - Block runs of 8 CPU minutes a corner, paid by two benches at five corners, double the CI
        time.
@@ -86,7 +86,7 @@ First review
      - A DAC step of 2 mV over ±60 mV leaves only 3.3 % of drift across corners.
      - Minor
      - The step is specified at the strongest corner and the range at the weakest.
-     - Bench ``sa_offset`` prints the DAC's step and range at each corner: 2.065 mV at ff_hot (3 % over) and 59.6 mV at ss_cold (0.7 % short) (``runs/rx.md``). The finding holds and stays pending.
+     - Bench ``sa_offset`` prints the DAC's step and range at each corner: 2.065 mV at ff_hot (3 % over) and 59.6 mV at ss_cold (0.7 % short) (``runs/rx.md``). Three recorded attempts on ``trim_dac6`` reached a range-to-step ratio of 29.0, 29.7 and 29.8 against 30 and were undone. The DAC's ladder follows ``vdd_rx``, so at the crossed corners the step spreads by 12 % (``runs/crossings.md``). The finding stays pending.
 
 Second review
 -------------
@@ -132,7 +132,7 @@ Second review
      - Loses margin, may block data mode
      - Runs that train at one supply and temperature extreme and test at the other, and either
        phase tracking in data mode or a matched delay in the data path.
-     - Train-and-test runs across extremes, not built yet (pending).
+     - ``make drift`` (``runs/drift.md``, model with logic): all six crossings fail on the trained codes, because the delay line and receive buffers move 38 to 80 ps between the ends of supply and temperature. A replica-ring tracker (``ring_osc``, ``putik_rx``) holds the tt and ff pairs in the model with the logic, but not the ss pair. The sign-off bench ``drift`` runs the ss pair with the tracker. The lane at ss_hot on codes trained at ss and 0.735 V, 0 °C reads 62 errors in 133 bits (schematic). The finding stays pending.
 
 Review after the first lane
 ---------------------------
@@ -176,13 +176,13 @@ PRBS7 by transition density, R4's FIFO), the text above gives the fix now in the
      - Fails after a supply or temperature change
      - Crossing runs that train at one extreme and run at the other, and a replica-oscillator
        drift tracker where they fail.
-     - Not built yet. The same case as S4, which stays pending.
+     - The same case as S4.
    * - L5
      - The lane's clock amplifier sample is the seed it was sized on.
      - R8 not evidenced
      - A threshold trim or a slow duty-cycle loop on the clock amplifier, and a lane sample
        that the cell was never sized on.
-     - Not built yet. The same case as R8, which stays pending.
+     - The same case as R8.
    * - F1
      - One checker over both parities gives both amplifiers the same run and code.
      - Blocks the per-amplifier placement
