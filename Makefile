@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/putik.toml
 
-.PHONY: all cells channel lane lane-wire2 clock-seeds r2-sweep test pytest signoff check-search check-model clean
+.PHONY: all cells channel lane lane-wire2 clock-seeds crossings r2-sweep test pytest signoff check-search check-model clean
 
 all: cells channel
 
@@ -70,6 +70,25 @@ drift: all
 	    > build/drift/$$train-to-$$run.txt 2>&1 || { echo "drift: $$train to $$run failed"; failed=1; }; \
 	  grep -E '^(errors|pulse_min_mv|move_worst_ps|cpu_s) = ' build/drift/$$train-to-$$run.txt; \
 	done; exit $$failed
+
+# every block's shortest bench at the crossed corners, outside sign-off, into build/crossings
+# The clock path runs after every other bench, because its cell is being redesigned.
+CROSSING_CORNERS := ff_low_hot ss_high_cold ss_cold_rc_fast ss_hot_rc_fast ff_cold_rc_slow \
+  ff_hot_rc_slow tt_r_high_c_low ss_cold_r_high_c_low ff_hot_r_high_c_low
+CROSSING_BENCHES := coil tx delay sa_offset aperture r1_gate model
+crossings: $(CROSSING_CORNERS:%=crossed-clock-%)
+	$(PYTHON) benches/crossings.py summary --dir build/crossings
+
+crossed-blocks-%: all
+	@mkdir -p build/crossings/$*
+	@for bench in $(CROSSING_BENCHES); do \
+	  $(PYTHON) benches/crossings.py run --corner $* --bench $$bench --dir build/crossings/$* \
+	    || echo "crossings: $$bench failed at $*, going on"; \
+	done
+
+crossed-clock-%: | $(CROSSING_CORNERS:%=crossed-blocks-%)
+	@$(PYTHON) benches/crossings.py run --corner $* --bench clock_path --dir build/crossings/$* \
+	  || echo "crossings: clock_path failed at $*, going on"
 
 test: all pytest signoff
 

@@ -5,5 +5,6 @@ in the notes come from ngspice runs on the schematics (the `coil-*` notes from t
 model), made in the block's own scratch benches while it was designed. Those runs are recorded,
 with their CPU time, as failed attempts in the block's record: `runs/coil.md`, `runs/delay.md`,
 `runs/rx.md`, `runs/rxclk.md`, `runs/tx.md`, `runs/model.md` (the `model-*` notes, model and
-schematic), `runs/logic.md` (the `logic-*` notes, model with logic) and `runs/lane.md` (whose
-numbered runs the `lane-*` notes name).
+schematic), `runs/logic.md` (the `logic-*` notes, model with logic), `runs/lane.md` (whose
+numbered runs the `lane-*` notes name), `runs/wire2.md` (the `wire2-*` notes), `runs/crossings.md`
+(the `crossing-*` notes) and `runs/drift.md` (the `drift-*` notes).

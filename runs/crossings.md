@@ -1,0 +1,223 @@
+# Crossed corner runs
+
+The locked corners pair the slow process with the low supply and slow passives, and the fast process with the high supply and fast passives. The specification's ranges (0.7 V ±5 %, 0 to 105 °C, passives ±20 %) also allow the crossings below, which `putik/spice.py` lists in `CROSSINGS`. Each block's shortest bench was run once at nine of them, outside `signoff`. Every figure below comes from ngspice on the schematics (the xschem netlists in `build/cells/` with their wire loads) with the ASAP7 models, except the model bench's error counts, margins and bit error rates, which come from the link model on block runs of those schematics. Nothing is drawn, so no figure comes from an extracted layout.
+
+| Crossing | Process | vdd (V) | Temperature (°C) | rscale | cscale |
+|---|---|---|---|---|---|
+| ff_low_hot | ff | 0.665 | 105 | 0.8 | 0.8 |
+| ss_high_cold | ss | 0.735 | 0 | 1.2 | 1.2 |
+| ss_cold_rc_fast | ss | 0.665 | 0 | 0.8 | 0.8 |
+| ss_hot_rc_fast | ss | 0.665 | 105 | 0.8 | 0.8 |
+| ff_cold_rc_slow | ff | 0.735 | 0 | 1.2 | 1.2 |
+| ff_hot_rc_slow | ff | 0.735 | 105 | 1.2 | 1.2 |
+| tt_r_high_c_low | tt | 0.700 | 25 | 1.2 | 0.8 |
+| ss_cold_r_high_c_low | ss | 0.665 | 0 | 1.2 | 0.8 |
+| ff_hot_r_high_c_low | ff | 0.735 | 105 | 1.2 | 0.8 |
+
+## How the benches were run
+
+`make -j2 crossings` runs the benches below at every crossing into `build/crossings/CROSSING/`, one bench after the other within a crossing and two crossings at once. The clock path bench runs only after every other bench has finished at every crossing. A bench that fails is noted in its log and the loop goes on. `python3 benches/crossings.py summary` then reads every log and writes `build/crossings/summary.md`. A log that is missing, unfinished or holds a figure line that is no number fails. Each log ends with the bench's exit code and its CPU seconds (user and system time of the bench and all its children, as `benches/crossings.py run` measures them).
+
+| Bench | Blocks | How it is run | Judged against |
+|---|---|---|---|
+| `coil` | channel into `rx_bias`, `sa_strongarm`, `trim_dac6` | `benches/coil.py --corner C --dir D` | `coil_self_resonance` |
+| `tx` | `tx_clkbuf`, `ser_4to1`, `pulse_gen`, `hbridge` | `benches/tx.sp` with the crossing's header in place of its typical one and its waveforms written out (`benches/crossings.py deck-tx`) | the window's open and close margins above 0, the plan's energy budgets |
+| `delay` | `dly_line` | `benches/delay.sp` as `signoff` assembles it (title, corner header, cell, deck), then `delay_post` (`benches/crossings.py deck-delay`) | `delay_step`, `delay_monotonic`, `delay_range`, and the line's targets of 6 ps and 185 ps |
+| `sa_offset` | `sa_strongarm`, `trim_dac6`, `sr_latch` | `benches/sa_offset.py`, 24 seeds, fed the header and cells as files | `sa_offset_trimmed`, `sa_samples`, the DAC's targets of 2 mV a step and 60 mV of range |
+| `aperture` | `sa_strongarm`, `sr_latch` | `benches/aperture.py`, fed as above | the model's fixed resolve time of 35 ps |
+| `r1_gate` | `rx_clkbuf`, `deser_2to4` | `benches/r1_gate.py --corner C` | 8 `ck2_rx` edges in every window, no runt, 8 clean gate segments, no word error |
+| `model` | every block | `benches/model.py --corner C --dir D`, 10⁶ bits | `model_errors`, `model_bits`, `ber_estimate` (stretch) |
+| `clock_path` | `clk_hyst_amp` with the transmit cells and `rx_bias` | `benches/clock_path.py --corner C`, seed 1 | one edge per lobe, lobe and hold margins above 0 |
+
+The open margin is the time from the last 50 % crossing of `dout` to the window's rise, and the close margin the time from the window's fall to the next crossing of `dout`, each the smallest over the windows after 1.3 ns. The tx deck's energies are its supply powers over 2 ns of data divided by 8 Gb/s, with the pulse generator counted in the data bridge.
+
+The clock path and model figures are on the `clk_hyst_amp` of run 11, before the duty-cycle loop. They must be run again on the new cell.
+
+## Results
+
+Every table below is `build/crossings/summary.md` as `python3 benches/crossings.py summary` wrote it. A result lists every row that the bench missed, and a miss of a stretch row follows a pass.
+
+### Each bench over the crossings
+
+#### coil
+
+| Crossing | rx_fsr_ghz | eta_gain_pct | s21_db_4g | CPU s | Result |
+|---|---|---|---|---|---|
+| ff_low_hot | 32.0 | 0.253 | -13.5 | 3 | pass |
+| ss_high_cold | 26.0 | 1.063 | -14.9 | 2 | pass |
+| ss_cold_rc_fast | 32.1 | 0.253 | -13.5 | 2 | pass |
+| ss_hot_rc_fast | 32.1 | 0.253 | -13.5 | 3 | pass |
+| ff_cold_rc_slow | 25.9 | 1.063 | -14.9 | 2 | pass |
+| ff_hot_rc_slow | 25.9 | 1.063 | -14.9 | 3 | pass |
+| tt_r_high_c_low | 31.8 | 1.033 | -15.1 | 3 | pass |
+| ss_cold_r_high_c_low | 31.9 | 1.033 | -15.1 | 3 | pass |
+| ff_hot_r_high_c_low | 31.8 | 1.033 | -15.1 | 3 | pass |
+
+#### tx
+
+| Crossing | win_open_ps | win_width_ps | win_spacing_ps | open_margin_ps | close_margin_ps | vrx_max_mv | vrx_min_mv | data_pj_per_bit | clock_pj_per_bit | CPU s | Result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_low_hot | 48.1 | 42.4 | 124.0 | 16.8 | 61.8 | 170.3 | -185.7 | 0.081 | 0.134 | 260 | pass |
+| ss_high_cold | 59.5 | 61.8 | 124.4 | 21.6 | 37.8 | 196.5 | -196.5 | 0.139 | 0.124 | 273 | pass |
+| ss_cold_rc_fast | 58.7 | 56.0 | 124.2 | 20.8 | 43.8 | 170.7 | -160.8 | 0.089 | 0.099 | 346 | pass |
+| ss_hot_rc_fast | 63.2 | 61.0 | 124.6 | 22.7 | 37.0 | 150.1 | -144.7 | 0.089 | 0.091 | 309 | pass |
+| ff_cold_rc_slow | 45.2 | 42.6 | 124.0 | 15.9 | 63.0 | 223.0 | -231.0 | 0.125 | 0.183 | 316 | pass |
+| ff_hot_rc_slow | 48.8 | 46.5 | 124.1 | 17.3 | 57.5 | 205.6 | -215.1 | 0.128 | 0.171 | 324 | pass |
+| tt_r_high_c_low | 49.2 | 44.9 | 124.1 | 17.3 | 59.0 | 185.6 | -200.3 | 0.090 | 0.134 | 312 | pass |
+| ss_cold_r_high_c_low | 58.7 | 56.0 | 124.2 | 20.8 | 43.8 | 177.6 | -169.3 | 0.088 | 0.098 | 310 | pass |
+| ff_hot_r_high_c_low | 44.2 | 38.5 | 123.9 | 15.6 | 67.4 | 205.5 | -222.8 | 0.097 | 0.173 | 302 | pass |
+
+#### delay
+
+| Crossing | step_max_ps | step_min_ps | range_ps | delay_min_ps | CPU s | Result |
+|---|---|---|---|---|---|---|
+| ff_low_hot | 5.224 | 1.783 | 226.9 | 118.7 | 90 | pass |
+| ss_high_cold | 4.377 | 1.615 | 212.9 | 165.5 | 85 | pass |
+| ss_cold_rc_fast | 5.301 | 2.054 | 247.1 | 154.6 | 106 | pass |
+| ss_hot_rc_fast | 5.891 | 2.542 | 266.1 | 167.2 | 106 | pass |
+| ff_cold_rc_slow | 4.350 | 1.239 | 189.8 | 117.0 | 108 | pass |
+| ff_hot_rc_slow | 4.859 | 1.579 | 203.0 | 127.1 | 100 | pass |
+| tt_r_high_c_low | 4.888 | 1.585 | 222.6 | 124.4 | 110 | pass |
+| ss_cold_r_high_c_low | 5.342 | 2.083 | 247.4 | 154.2 | 95 | pass |
+| ff_hot_r_high_c_low | 5.106 | 1.624 | 213.8 | 108.4 | 94 | pass |
+
+#### sa_offset
+
+| Crossing | raw_max_mv | trimmed_max_mv | dac_step_mv | dac_range_mv | CPU s | Result |
+|---|---|---|---|---|---|---|
+| ff_low_hot | 38.7 | 2.031 | 1.931 | 58.6 | 114 | FAIL: target trim DAC range: dac_range_mv 58.643 |
+| ss_high_cold | 44.1 | 2.031 | 2.136 | 64.5 | 119 | FAIL: target trim DAC step: dac_step_mv 2.136 |
+| ss_cold_rc_fast | 48.0 | 1.719 | 2.019 | 60.4 | 121 | FAIL: target trim DAC step: dac_step_mv 2.019 |
+| ss_hot_rc_fast | 44.1 | 1.719 | 1.905 | 58.2 | 116 | FAIL: target trim DAC range: dac_range_mv 58.232 |
+| ff_cold_rc_slow | 39.5 | 2.031 | 2.112 | 64.8 | 116 | FAIL: target trim DAC step: dac_step_mv 2.112 |
+| ff_hot_rc_slow | 37.1 | 2.344 | 2.083 | 63.1 | 119 | FAIL: target trim DAC step: dac_step_mv 2.083 |
+| tt_r_high_c_low | 42.6 | 1.719 | 2.048 | 63.2 | 100 | FAIL: target trim DAC step: dac_step_mv 2.048 |
+| ss_cold_r_high_c_low | 48.0 | 2.031 | 2.038 | 60.6 | 110 | FAIL: target trim DAC step: dac_step_mv 2.038 |
+| ff_hot_r_high_c_low | 36.3 | 1.719 | 2.083 | 63.0 | 97 | FAIL: target trim DAC step: dac_step_mv 2.083 |
+
+#### aperture
+
+| Crossing | aperture_centroid_ps | aperture_width_ps | resolve_ps | CPU s | Result |
+|---|---|---|---|---|---|
+| ff_low_hot | 2.260 | 5.670 | 18.9 | 104 | pass |
+| ss_high_cold | 3.190 | 7.130 | 24.8 | 108 | pass |
+| ss_cold_rc_fast | 3.690 | 6.030 | 23.6 | 107 | pass |
+| ss_hot_rc_fast | 3.150 | 6.970 | 25.9 | 108 | pass |
+| ff_cold_rc_slow | 2.270 | 6.170 | 17.8 | 112 | pass |
+| ff_hot_rc_slow | 1.970 | 6.780 | 20.0 | 112 | pass |
+| tt_r_high_c_low | 2.650 | 5.800 | 19.3 | 89 | pass |
+| ss_cold_r_high_c_low | 3.750 | 6.340 | 23.7 | 90 | pass |
+| ff_hot_r_high_c_low | 1.970 | 5.790 | 17.4 | 96 | pass |
+
+#### r1_gate
+
+| Crossing | ck2_edges_min | ck2_edges_max | ck2_spacing_error_ps | runt_pulses | word_errors | CPU s | Result |
+|---|---|---|---|---|---|---|---|
+| ff_low_hot | 8 | 8 | 2.730 | 0 | 0 | 233 | pass |
+| ss_high_cold | 8 | 8 | 3.140 | 0 | 0 | 233 | pass |
+| ss_cold_rc_fast | 8 | 8 | 3.510 | 0 | 0 | 224 | pass |
+| ss_hot_rc_fast | 8 | 8 | 3.620 | 0 | 0 | 220 | pass |
+| ff_cold_rc_slow | 8 | 8 | 2.380 | 0 | 0 | 228 | pass |
+| ff_hot_rc_slow | 8 | 8 | 2.450 | 0 | 0 | 231 | pass |
+| tt_r_high_c_low | 8 | 8 | 2.920 | 0 | 0 | 174 | pass |
+| ss_cold_r_high_c_low | 8 | 8 | 3.510 | 0 | 0 | 210 | pass |
+| ff_hot_r_high_c_low | 8 | 8 | 2.420 | 0 | 0 | 178 | pass |
+
+#### model
+
+| Crossing | errors | bits | ber_log10 | margin_even_mv | margin_odd_mv | code_trim_e | code_trim_o | code_dly_e | code_dly_o | CPU s | Result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_low_hot | 0 | 1000000 | -40.9 | 145.6 | 141.5 | 6 | 2 | 29 | 31 | 299 | pass |
+| ss_high_cold | 0 | 1000000 | -17.3 | 142.6 | 153.4 | 9 | 0 | 50 | 52 | 305 | pass |
+| ss_cold_rc_fast | 0 | 1000000 | -12.7 | 129.9 | 124.1 | 5 | 2 | 46 | 49 | 321 | pass |
+| ss_hot_rc_fast | - | - | - | - | - | - | - | - | - | 317 | FAIL: bench exited 1 |
+| ff_cold_rc_slow | 0 | 1000000 | -32.7 | 177.7 | 166.5 | 6 | 0 | 35 | 36 | 310 | pass |
+| ff_hot_rc_slow | 0 | 1000000 | -36.0 | 167.7 | 156.5 | 6 | 0 | 30 | 31 | 284 | pass |
+| tt_r_high_c_low | 0 | 1000000 | -85.1 | 158.9 | 160.0 | 4 | 2 | 26 | 29 | 309 | pass |
+| ss_cold_r_high_c_low | 0 | 1000000 | -9.338 | 139.4 | 127.8 | 5 | 2 | 44 | 48 | 331 | pass, stretch ber_estimate: ber_log10 -9.33753 |
+| ff_hot_r_high_c_low | 0 | 1000000 | -22.6 | 168.2 | 172.2 | 6 | 1 | 35 | 35 | 288 | pass |
+
+#### clock_path
+
+| Crossing | threshold_upper_mv | threshold_lower_mv | lobe_min_mv | lobe_margin_mv | hold_margin_mv | edges_per_lobe_ok | amp_delay_ps | CPU s | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_low_hot | 84.5 | -100.3 | 271.3 | 186.8 | 74 | 1 | 13.6 | 359 | pass |
+| ss_high_cold | 95.2 | -107.9 | 276.8 | 181.6 | 46.2 | 1 | 18.5 | 297 | pass |
+| ss_cold_rc_fast | 100.2 | -114.3 | 232.2 | 132 | 60 | 1 | 20.2 | 340 | pass |
+| ss_hot_rc_fast | 119.7 | -134 | 219.8 | 100.1 | 80.1 | 1 | 23 | 334 | pass |
+| ff_cold_rc_slow | 61.6 | -74.5 | 327.7 | 266.1 | 73.8 | 1 | 10.7 | 557 | pass |
+| ff_hot_rc_slow | 80.7 | -96.3 | 316.8 | 236.2 | 75.4 | 1 | 12.3 | 563 | pass |
+| tt_r_high_c_low | 94.7 | -109.2 | 285.7 | 191 | 63.8 | 1 | 16.4 | 521 | pass |
+| ss_cold_r_high_c_low | 106 | -120.9 | 242.3 | 136.3 | 60.4 | 1 | 23 | 452 | pass |
+| ff_hot_r_high_c_low | 89 | -103.5 | 322.6 | 233.6 | 77 | 1 | 12.3 | 570 | pass |
+
+### Worst over the crossings
+
+| Bench | Row | Bound | Worst | At |
+|---|---|---|---|---|
+| coil | limit coil_self_resonance | >= 20 | 25.9 | ff_hot_rc_slow |
+| tx | target window opens after dout settles | >= 0 | 15.6 | ff_hot_r_high_c_low |
+| tx | target window closes before dout moves | >= 0 | 37.0 | ss_hot_rc_fast |
+| tx | target data bridge budget | <= 0.25 | 0.139 | ss_high_cold |
+| tx | target clock bridge budget | <= 0.35 | 0.183 | ff_cold_rc_slow |
+| tx | target serialiser budget | <= 0.12 | 0.006 | ff_hot_rc_slow |
+| delay | limit delay_step | <= 8 | 5.891 | ss_hot_rc_fast |
+| delay | limit delay_monotonic | >= 0 | 1.239 | ff_cold_rc_slow |
+| delay | limit delay_range | >= 130 | 189.8 | ff_cold_rc_slow |
+| delay | target largest step | <= 6 | 5.891 | ss_hot_rc_fast |
+| delay | target range | >= 185 | 189.8 | ff_cold_rc_slow |
+| sa_offset | limit sa_offset_trimmed | <= 12 | 2.344 | ff_hot_rc_slow |
+| sa_offset | limit sa_samples | >= 24 | 24 | ff_low_hot |
+| sa_offset | target trim DAC step | <= 2 | 2.136 | ss_high_cold |
+| sa_offset | target trim DAC range | >= 60 | 58.2 | ss_hot_rc_fast |
+| aperture | target model resolve time | <= 35 | 25.9 | ss_hot_rc_fast |
+| r1_gate | target fewest ck2_rx edges | = 8 | 8 | ff_low_hot |
+| r1_gate | target most ck2_rx edges | = 8 | 8 | ff_low_hot |
+| r1_gate | target runt pulses | = 0 | 0 | ff_low_hot |
+| r1_gate | target gate segments | = 8 | 8 | ff_low_hot |
+| r1_gate | target word errors | = 0 | 0 | ff_low_hot |
+| model | limit model_errors | <= 0 | 0 | ff_low_hot |
+| model | limit model_bits | >= 1e+06 | 1000000 | ff_low_hot |
+| model | stretch ber_estimate | <= -12 | -9.338 | ss_cold_r_high_c_low |
+| clock_path | target one edge per lobe | = 1 | 1 | ff_low_hot |
+| clock_path | target lobe margin | >= 0 | 100.1 | ss_hot_rc_fast |
+| clock_path | target hold margin | >= 0 | 46.2 | ss_high_cold |
+
+CPU seconds over every bench and crossing: 14299
+
+## What failed
+
+The model bench failed at ss_hot_rc_fast. Its block runs finished, but the logic's training stopped with `align_timeout` (status 0x80), so the bench printed no figure and made no long run. The training trace shows that the odd amplifier took delay code 13 while the even one took 38, which puts both instants on the same bits. The sweep had split the odd amplifier's eye near code 38 with 3 errors at code 44, and the search dropped both pieces as too short (`doc/failures/crossing-odd-eye-split.md`). The fix belongs to the phase search in `putik_rx` and was not made.
+
+The trim DAC misses one of its own targets at every crossing, by up to 6.8 % on the step (2.136 mV at ss_high_cold) and 3 % on the range (58.2 mV at ss_hot_rc_fast), because its step follows the supply (`doc/failures/crossing-trim-step-supply.md`). The offset after trim, which is the specification's row, stays at 2.4 mV or less. `trim_dac6` was not changed.
+
+The model's error-rate estimate, a stretch row that gates nothing, reads 10^−9.34 at ss_cold_r_high_c_low against 10^−12, and 10^−12.68 at ss_cold_rc_fast, although both long runs were free of errors with margins of 124 mV or more. Both crossings pair the slow process at the low supply with small capacitors, and the clock path's supply sensitivity there (0.67 and 0.73 ps/mV) gives 3.4 and 3.7 ps rms of supply jitter. The estimate at each delay code, from the same block runs in the link model, shows how narrow the eye is at ss_cold_r_high_c_low. The even amplifier reaches 10^−147 at its trained code 44 but only 10^−10.8 one code to either side, and the odd amplifier's best code (47) reaches 10^−10.6, with 10^−9.0 at its trained code 48. The locked ss_cold corner, with larger capacitors, gave 10^−17.6 in run 11, and the reason for the difference was not found in this session. The case belongs with the pending review finding S4 on the clock path's supply sensitivity, and no failure note was written for it.
+
+No other bench missed a row or a target at the crossings where it ran.
+
+## Checks on the link model
+
+These runs took the block runs of a model bench (`build/crossings/CROSSING/model/blocks/params.json`) into the link model alone, from a short Python session, with no ngspice run. The table is on the block runs of the failed bench at ss_hot_rc_fast. The long runs took 2.2 CPU s, and the estimates at each delay code for ss_cold_r_high_c_low, quoted above, 0.1 CPU s.
+
+| Codes trim e / o, dly e / o | Errors in 10⁶ bits | Undecided bits | Noiseless margin even / odd (mV) | ber_log10 |
+|---|---|---|---|---|
+| 7 / 5, 38 / 41 | 0 | 0 | 118.7 / 113.2 | −119.6 |
+| 7 / 5, 38 / 13 | 500,000 | 500,000 | 118.7 / 112.4 | −15.6 |
+
+The first row is the odd eye that the search dropped, the second the codes it chose. At trim codes 2 and 5 the noiseless odd margin at code 44 is 65.4 mV, with an error-rate estimate of 10^−3.3, so the 3 errors there came from noise and sampling jitter.
+
+## Checks of the runner
+
+The delay deck as `benches/crossings.py deck-delay` assembles it was run once at tt, in `build/helpers/crossings/tt/delay`, and gave a largest step of 4.725 ps, a smallest step of 1.679 ps, a range of 215.95 ps, 136.74 ps at code 0 and a duty shift of 0.67 %, the figures of `signoff sim` at tt in `runs/delay.md` to the last digit (94.8 CPU s). The transmit deck was not run at tt with the runner, so its margins were not compared with the tt row of `runs/tx.md`. At ff_low_hot the window's opening and width read from the written waveforms (48.14 ps and 42.42 ps) equal the deck's own `.meas` results.
+
+## Runs of record and CPU time
+
+All runs were made in one session on a shared machine of 8 cores, at most two ngspice runs at once, with one thread each. The machine carried other work, so the CPU seconds of a bench often run above those in the blocks' own records (r1_gate took 174 to 233 CPU s here against 130 to 155 s there).
+
+| Run | What was run | CPU s | Outcome |
+|---|---|---|---|
+| 1 | `make -j2 crossings`: coil, tx, delay, sa_offset, aperture, r1_gate and model at all nine crossings, then clock_path at every crossing, and the summary | see the tables | the model bench failed at ss_hot_rc_fast, every other bench ran; the summary exited 1 |
+| 2 | `python3 benches/crossings.py run --corner ss_cold_r_high_c_low --bench clock_path --dir build/crossings/ss_cold_r_high_c_low`, by hand on a free slot while the last crossing's block benches ran | 452.5 | ran, its log is the one in the table |
+| 3 | the clock path at ss_cold_r_high_c_low again, started by `make` after run 2 | not counted | stopped by hand after a minute, since run 2 had made it, and run 2's log put back |
+| 4 | `python3 benches/crossings.py deck-delay --corner tt --dir build/helpers/crossings/tt/delay` | 94.8 | equal to the tt record of `signoff sim` |
+| 5 | the link model on the block runs of ss_hot_rc_fast and ss_cold_r_high_c_low, Python only | 2.3 | see the checks above |
