@@ -23,8 +23,9 @@ TIME_MAX = "2p"
 # even with the delay lines' switched-off loads held by leakers (the cause is not found)
 OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e8 klu"
 SETTLE = 3.0e-9
-# 160 bits leave at least 136 to compare where the receive clock starts late (5.4 ns at ss_hot)
-WORDS = 40
+# 144 bits leave about 142 to compare once the clock amplifier's loop starts the receive clock
+# within 1.6 ns, more than one PRBS7 period and the 136 bits of the CPU budget
+WORDS = 36
 WIRE = {"sa": 1.0, "dly": 1.0}
 LINE_END = 63
 # driver strengths: both bridges at full strength, since the clock lobes at two of four
