@@ -30,27 +30,33 @@ Each cell with an arrow gives run 11's figure at normal loads, then the figure a
 
 | Corner | Outcome | errors / bits | Pulse (mV) | Margin even (mV) | Margin odd (mV) | Model margin even / odd (mV) | Model error (%) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|
-| tt | exited 0 | 0 / 157 | 142.2 → 149.7 | 151.1 → 148.0 | 140.7 → 149.2 | 143.2 / 153.9 | 5.2 → 3.2 | 0.399 → 0.407 |
-| ss_hot | exited 0 | 1 / 136 | 86.4 → -96.9 | 88.6 → 55.8 | 86.0 → -82.5 | 99.1 / 101.1 | 18.0 → 222.5 | 0.334 → 0.338 |
+| tt | exited 0 | 0 / 156 | 142.2 → 143.3 | 151.1 → 137.2 | 140.7 → 143.4 | 144.3 / 149.8 | 5.2 → 5.2 | 0.399 → 0.402 |
+| ss_cold | exited 0 | 0 / 159 | 107.3 → 106.4 | 98.8 → 106.5 | 103.1 → 93.5 | 112.2 / 99.3 | 14.5 → 6.1 | 0.345 → 0.348 |
+| ss_hot | exited 0 | 0 / 159 | 86.4 → 87.6 | 88.6 → 85.1 | 86.0 → 85.6 | 95.7 / 88.4 | 18.0 → 12.4 | 0.334 → 0.338 |
+| ff_cold | exited 0 | 0 / 156 | 177.5 → 175.1 | 174.9 → 175.2 | 174.4 → 167.1 | 164.9 / 149.3 | 0.7 → 10.7 | 0.471 → 0.477 |
+| ff_hot | exited 0 | 0 / 156 | 135.7 → 153.3 | 165.7 → 160.7 | 138.5 → 155.1 | 159.2 / 158.6 | 18.8 → 2.2 | 0.472 → 0.476 |
 
 | Corner | Trim even / odd | Delay even / odd | Room even / odd | Offset at trim even / odd (mV) | Largest step (ps) | Smallest step (ps) | Range (ps) | Delay at code 0 (ps) | CPU s (blocks, train, lane, delay) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3 / 4 → 6 / 2 | 24 / 27 → 52 / 54 | 24 / 27 → 11 / 9 | -2.25 / 2.79 | 4.73 → 4.76 | 1.68 → 1.41 | 216.0 → 186.0 | 189.2 | 310, 16, 878, 84 |
-| ss_hot | 11 / 33 → 34 / 9 | 29 / 33 → 48 / 52 | 29 / 30 → 15 / 11 | 12.40 / -11.40 | 5.50 → 5.57 | 1.98 | 203.1 | 283.8 | 289, 18, 911, 87 |
+| tt | 3 / 4 → 3 / 3 | 24 / 27 → 13 / 12 | 24 / 27 → 13 / 12 | 2.82 / -0.49 | 4.73 → 4.76 | 1.68 → 1.41 | 216.0 → 186.0 | 189.2 | 375, 19, 859, 88 |
+| ss_cold | 9 / 32 → 10 / 33 | 36 / 40 → 22 / 23 | 27 / 23 → 22 / 23 | -7.52 / 10.34 | 5.21 | 1.61 | 188.5 | 263.3 | 378, 19, 860, 89 |
+| ss_hot | 11 / 33 → 12 / 33 | 29 / 33 → 15 / 13 | 29 / 30 → 15 / 13 | -11.85 / 10.80 | 5.50 → 5.57 | 1.98 | 203.1 | 283.8 | 357, 21, 866, 85 |
+| ff_cold | 6 / 1 → 6 / 1 | 41 / 43 → 36 / 36 | 22 / 20 → 27 / 27 | -1.37 / 4.93 | 4.51 | 0.93 → 1.10 | 199.3 → 180.6 | 131.6 | 373, 20, 900, 84 |
+| ff_hot | 6 / 1 → 6 / 1 | 35 / 36 → 29 / 28 | 28 / 27 → 29 / 28 | -1.61 / 4.88 | 4.38 | 1.47 | 192.5 | 143.7 | 369, 21, 876, 84 |
 
 | Row | Limit | Run 11 | Doubled loads | Corner | Met |
 |---|---|---|---|---|---|
-| PRBS7 errors | 0 | 0 | 1 | ss_hot | no |
-| PRBS7 bits compared | 127 or more | 137 | 136 | ss_hot | yes |
-| Pulse at the sampling instant (mV) | 50 or more | 86.4 | -96.9 | ss_hot | no |
-| Sampling margin, both amplifiers (mV) |  | 86.0 | -82.5 | ss_hot |  |
-| Model against transistors on margin (%) | 20 or less | 18.0 | 222.5 | ss_hot | no |
-| Offset at the trained trim code (mV) |  |  | 12.40 | ss_hot |  |
-| Delay codes to the line's nearer end |  | 24 | 9 | tt |  |
-| Energy per bit, typical (pJ) | 1.2 or less | 0.399 | 0.407 | tt | yes |
+| PRBS7 errors | 0 | 0 | 0 | tt | yes |
+| PRBS7 bits compared | 127 or more | 137 | 156 | tt | yes |
+| Pulse at the sampling instant (mV) | 50 or more | 86.4 | 87.6 | ss_hot | yes |
+| Sampling margin, both amplifiers (mV) |  | 86.0 | 85.1 | ss_hot |  |
+| Model against transistors on margin (%) | 20 or less | 18.8 | 12.4 | ss_hot | yes |
+| Offset at the trained trim code (mV) |  |  | 11.85 | ss_hot |  |
+| Delay codes to the line's nearer end |  | 20 | 12 | tt |  |
+| Energy per bit, typical (pJ) | 1.2 or less | 0.399 | 0.402 | tt | yes |
 | Largest delay step (ps) | 8 or less | 5.50 | 5.57 | ss_hot | yes |
-| Smallest delay step (ps) | 0 or more |  | 1.41 | tt | yes |
-| Delay range (ps) | 130 or more |  | 186.0 | tt | yes |
+| Smallest delay step (ps) | 0 or more | 0.93 | 1.10 | ff_cold | yes |
+| Delay range (ps) | 130 or more | 199.3 | 180.6 | ff_cold | yes |
 <!-- end wire2 table -->
 
 ### tt
