@@ -67,7 +67,7 @@ First review
      - Loses margin and agreement
      - The aperture is measured per corner with a 5 ps pulse swept across the edge, and pulse and
        margin are taken at its centroid.
-     - ``benches/aperture.py``, now clocked through a copy of ``rx_clkbuf``'s even path, run in the model's block runs at each corner. The centroid is 2 to 4.3 ps after the clock's 50 % crossing (``runs/rx.md``), far less than the review's 10 to 20 ps. The lane and the model weight the input alike, and their margins agree within 18.8 % at every corner (run 11). The lane at the model's code and ±1 to 3 codes is not run (pending).
+     - ``benches/aperture.py``, now clocked through a copy of ``rx_clkbuf``'s even path, run in the model's block runs at each corner. The centroid is 2 to 4.3 ps after the clock's 50 % crossing (``runs/rx.md``), far less than the review's 10 to 20 ps. The lane and the model weight the input alike, and their margins agree within 18.8 % at every corner (run 11). The lane at ss_cold on the trained codes and 1 to 3 codes either side (``runs/lane.md``, schematic and model): each amplifier's best transistor margin falls within one code of the model's best, and the odd amplifier's on the trained code in both.
    * - R8
      - With pulsed clock current each clock lobe has a trailing lobe of the other sign, and the
        hysteresis window closes at a 100 mV pulse.

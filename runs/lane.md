@@ -129,3 +129,19 @@ Every binding row of the lane is met at every corner: no errors, 137 bits or mor
 `pulse_at_sample` 86.4 mV at worst (ss_hot), `energy_per_bit` 0.399 pJ at tt and
 `model_agreement` 18.8 % at worst (ff_hot). The lane still costs more than the plan's 18 CPU
 minutes a corner at four corners, by up to 65 s.
+
+## Trained codes and their neighbours at ss_cold (review R7)
+
+Seven lanes at ss_cold on commit 1c58798's design (the clock amplifier with its duty-cycle loop on seed 131, the model with the driven coil level, 160 bits), `python3 benches/lane.py --corner ss_cold --code-offset N --dir build/final/r7_N` for N from −3 to 3. Each lane made its own block runs and training, which gave the same codes every time (trim 8 / 32, delay 39 / 40), and then moved both delay codes by N before the transistor run. The model's margins are over the same bits at the same moved codes. All seven ran side by side with other runs (load about 16), so their CPU figures (1,253 to 1,280 s) are high. Figures are schematic, and model on block runs of the schematics.
+
+| N | Delay even / odd | errors / bits | Pulse (mV) | Margin even / odd, lane (mV) | Margin even / odd, model (mV) |
+|---|---|---|---|---|---|
+| −3 | 36 / 37 | 0 / 159 | 3.7 | 3.0 / 52.5 | 23.0 / 69.4 |
+| −2 | 37 / 38 | 0 / 159 | 38.4 | 35.9 / 88.1 | 56.4 / 92.4 |
+| −1 | 38 / 39 | 0 / 159 | 72.2 | 67.1 / 98.1 | 85.5 / 101.5 |
+| 0 | 39 / 40 | 0 / 159 | 98.0 | 92.5 / 101.6 | 104.2 / 104.6 |
+| +1 | 40 / 41 | 0 / 159 | 102.9 | 110.7 / 93.4 | 116.8 / 99.4 |
+| +2 | 41 / 42 | 0 / 159 | 87.2 | 110.8 / 78.6 | 110.7 / 86.8 |
+| +3 | 42 / 43 | 0 / 159 | 66.4 | 99.8 / 59.8 | 97.2 / 66.1 |
+
+The transistors and the model put each amplifier's best margin on the same code within one step. The odd amplifier's best is at the trained code in both (101.6 and 104.6 mV). The even amplifier's best is at +1 in the model (116.8 mV) and at +1 or +2 in the transistors (110.7 and 110.8 mV). The smaller of the two margins is best at the trained code in the model (104.2 mV) and at +1 in the transistors (93.4 mV against 92.5 mV at the trained code, 0.9 mV apart). The trained code is the centre of the error-free run, which at ss_cold lies one code before the even amplifier's best margin in both. The margin error grows at N of −2 and −3 only because the even margin there approaches zero.

@@ -263,3 +263,21 @@ in ngspice on the schematics, training and 10⁶ bits in the model with the leve
 The noise was 2.77 mV rms, the aperture centroid 3.5 ps and the supply sensitivity
 0.760 ps/mV. The trained codes moved by one code on the even amplifier's trim and delay from
 run 11's. No lane was run on them, and no other corner of the bench was run.
+
+## Final design, five corners
+
+The model bench at every locked corner on commit 1c58798's design (clock amplifier with its duty-cycle loop on seed 131, the driven coil level in the model, the odd phase search keeping the run nearest the even code), `python3 benches/model.py --corner C --dir build/final/model_C`, five at once on a machine that other runs also loaded. Model on block runs of the schematics.
+
+| Corner | errors / bits | ber_log10 | Margin even / odd (mV) | pulse_min (mV) | trim e / o | dly e / o | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 0 / 10⁶ | −12.92 | 150.7 / 145.3 | 147.3 | 3 / 4 | 26 / 26 | 323 |
+| ss_cold | 1 / 10⁶ | −7.00 | 104.2 / 104.6 | 110.6 | 8 / 32 | 39 / 40 | 343 |
+| ss_hot | 0 / 10⁶ | −14.24 | 96.2 / 87.7 | 95.0 | 12 / 33 | 33 / 32 | 303 |
+| ff_cold | 0 / 10⁶ | −19.58 | 160.9 / 146.5 | 152.0 | 6 / 1 | 43 / 43 | 315 |
+| ff_hot | 0 / 10⁶ | −24.32 | 158.1 / 155.5 | 162.2 | 6 / 1 | 36 / 36 | 346 |
+
+At ss_cold the long run makes one error and the estimate is 10^−7.0, which misses both the specification's `model_errors` row (0) and the stretch row (1e−12). Against run 11 (−17.6 at ss_cold), the estimate fell because the model now adds the data coil's driven level and its slope at the sampling instant, and the sampling jitter (1.5 ps rms random, plus 0.78 ps/mV of the clock path times 5 mV rms of supply noise at ss_cold) turns both slopes into noise. The trained even code lies one code before the model's best even margin (`runs/lane.md`, review R7 runs), on the rising side of the pulse. Both rows are listed in `signoff/pending`.
+
+## Lane at ss_hot on the final design
+
+`python3 benches/lane.py --corner ss_hot --dir build/final/lane_ss_hot` on the same commit, 160 bits, schematic: 0 errors in 159 bits, the receive clock steady from 1.15 ns, pulse 98.0 mV, margins 93.1 / 86.5 mV against the model's 96.2 / 87.7 mV, `margin_error_pct` 3.3, trained codes 12 / 33 and 33 / 32, 0.338 pJ/bit, 1,252 CPU s under load (block runs 349, training 22, PRBS run 881).
