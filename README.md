@@ -6,6 +6,8 @@ The transmitter serialises 4-bit words at 2 GHz and pushes one current pulse per
 
 The link trains itself. After one stack reset, `putik_tx` sends quiet, PRBS7, quiet and alignment words on a fixed schedule, and `putik_rx` trims both amplifiers' offsets, finds each amplifier's sampling phase on its own PRBS7 checker, trims again at the chosen phases and aligns the words (`doc/logic.md`). The bit-by-bit link model in `model/` takes its parameters from block runs of the transistor cells at the same corner, and the logic is trained on it in Icarus. The transistor lane then runs on the codes that the logic found.
 
+The clock amplifier holds its own duty cycle with a slow loop on its output, which takes out most of its threshold offset and frees an output that mismatch has left stuck. After training, the receiver counts a replica ring of the delay line's and receive buffers' cells on the receive word clock about every microsecond, in data and in idle, and steps both delay codes when the count leaves its band, so the sampling instant can follow supply and temperature (`runs/drift.md`).
+
 ```
  logic die (transmit)                                          SRAM die (receive)
 
@@ -79,6 +81,16 @@ Two commands do all the set-up and work on a fresh machine, from the project's r
 | `make lane` | Netlists the cells, optimises the coils and writes the channel, then makes the model's block runs, trains the logic on the model and runs the transistor lane at the typical corner, printing its figures |
 | `make test` | The project's own tests (pytest), then `signoff run signoff/putik.toml`, whole |
 
+Longer sweeps are make targets whose results are recorded in `runs/`:
+
+| Command | What it runs | Record |
+|---|---|---|
+| `make lane-wire2` | The lane at every corner with the amplifiers' and delay lines' wire loads doubled, the corners side by side | `runs/wire2.md` |
+| `make clock-seeds` | The forwarded clock path over 24 mismatch seeds of the clock amplifier at every corner | `runs/rxclk.md` |
+| `make crossings` | Each block's shortest bench at nine crossings of supply, temperature, process and passives | `runs/crossings.md` |
+| `make drift` | Training on the model at one end of supply and temperature and a long model run at the other, for each process | `runs/drift.md` |
+| `make r2-sweep` | The phase search with the clock path's fixed delay swept over one UI at ff_hot | `runs/logic.md` |
+
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with OSDI, xschem, Icarus Verilog 13, and Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb 2.1 (`.ci/run` installs the Python packages). The ASAP7 kit is read from `$PDK_ROOT/asap7`.
 
 `signoff` is the project's sign-off. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in the pending list below, and `SIGNOFF FAIL` means a check failed that is not listed.
@@ -120,7 +132,8 @@ A whole `.ci/run` on 8 cores took 32 minutes of wall time and 173 CPU minutes in
 | `sa_offset` | command, every corner | 24 fixed mismatch seeds on the amplifier and its DAC, raw offset, SAR trim and residual: `raw_max_mv`, `trimmed_max_mv`, `samples`, DAC step and range |
 | `model` | command, every corner | The model's block runs, training by the logic in Icarus on the model, then 10⁶ bits in the model: `errors`, `bits`, `ber_log10` with its assumed noise and jitter, each amplifier's margin |
 | `logic` | command, no corners | Its own tt block runs, 61 cocotb cases of the logic around the model and the Icarus reset test: `failures`, `latency_words`, `idle_exit_words`, `weak_coupling_flagged`, `reset_unknown_outputs` |
-| `lane` | command, every corner | The model's block runs, training by the logic on the model, then the whole transistor lane with 160 bits of PRBS7 on the trained codes and the bit comparison |
+| `lane` | command, every corner | The model's block runs, training by the logic on the model, then the whole transistor lane with 144 bits of PRBS7 on the trained codes and the bit comparison |
+| `drift` | command, no corners | Block runs at ss with 0.735 V and 0 °C and at ss_hot, training at the first, the logic's drift case with the replica-ring tracker from the first to the second during data and back during idle, then 10⁶ model bits at the second on the tracked codes: `tracked_errors`, `tracked_word_mismatches` |
 
 The lane bench prints `errors`, `bits`, `pulse_min_mv` (the smallest value of the sent bit's sign times the differential input at each amplifier's aperture centroid), the even and odd sampling margins (the input weighted by the amplifier's aperture, less its offset at the trained trim code) beside the model's over the same bits, `margin_error_pct` (the worse amplifier's model margin against its transistor margin), the trained codes and each delay code's room to the nearer end of its line, `energy_pj_per_bit` and each block's share of it, and its CPU time split into block runs, training and lane.
 
@@ -155,4 +168,6 @@ model-capture-timing             the model's capture timing (amplifier resolve 3
 - `doc/failures/`: one short note for each design failure met on the way, with its cause and fix.
 - `doc/channel_loss.png`, `doc/coil_pair.png`: the channel's transfer and crosstalk, and the chosen coil pair with its drawn turns, both from the channel model (`doc/plot_channel.py`).
 - `doc/eye_tt.png`, `doc/eye_ss_hot.png`: the amplifier input over two UI in the PRBS run of run 11, schematic (`doc/plot_eye.py` on the lane's run folder).
-- `doc/training_tt.png`: the logic's trim steps and delay sweep with the even and odd checkers' errors, on the model at tt in run 11 (`doc/plot_training.py` on the lane's training trace).
+- `doc/datasheet.md`: the slice's ports, modes, registers and results at every corner, with the doubled wire loads.
+- `doc/training_tt.png`: the logic's trim steps and delay sweep with the even and odd checkers' errors, on the model at tt (`doc/plot_training.py` on a model bench's training trace).
+- `doc/bathtub.png`, `doc/margin_scan.png`: the model's error-rate estimate against sampling instant, and each amplifier's margin against delay code (`doc/plot_bathtub.py`, `doc/plot_margin_scan.py` on model bench runs).

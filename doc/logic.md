@@ -57,7 +57,10 @@ The alignment word has 16 distinct rotations, so it marks one bit place. The fir
 | `rx_word[15:0]`, `rx_valid` | out | `rx_word_clk` | User words, valid after alignment and after each wake's start word |
 | `gate` | out | `rx_word_clk` | High to stop the amplifier and capture clocks |
 | `trim_e[5:0]`, `trim_o[5:0]` | out | held | Trim DAC codes, sign in bit 5 (set raises the threshold), magnitude in bits 4 to 0 |
-| `dly_e[5:0]`, `dly_o[5:0]` | out | held | Delay line codes of the even and odd amplifiers |
+| `dly_e[5:0]`, `dly_o[5:0]` | out | held | Delay line codes of the even and odd amplifiers, moved by the drift tracker after training |
+| `ring_ck` | in | | Replica ring output (`ring_osc`), counted on its rising edges |
+| `ring_en` | out | `rx_word_clk` | Runs the replica ring for one count window |
+| `ring_code[5:0]` | out | `clk_local` | Delay code of the ring's line, `dly_e` except during the first count |
 | `clk_local` | in | | Control clock, 500 MHz |
 | `rst_n` | in | | Stack reset, asserted low |
 | `status[7:0]` | out | `clk_local` | Trained, and one flag for each failure or time-out |
@@ -90,6 +93,10 @@ Each step has a time-out on `clk_local`. With the forwarded clock absent, or too
 | 7 | `align_timeout` | No alignment within 1024 cycles of the second trim |
 
 Calibration stops at the first flag. You restart it with a stack reset.
+
+### Drift tracking
+
+Once the link is trained, the tracker counts the replica ring over 256 word clocks (512 ns) one code above the trained `dly_e` (below it at code 63) and then at `dly_e`. The second count is the reference, and half the difference of the two is the dead band. From then on the ring is counted at the present `dly_e` every 256 `clk_local` cycles, in data and in idle. A count above the reference by more than the band means that the delay line and buffers have sped up, and both `dly_e` and `dly_o` step up by one code. A count below it steps both down. The codes stop at 0 and 63. The window is timed on `rx_word_clk`, which comes from the transmit die's clock, so its length does not change with the receive die's supply and temperature. The count crosses to `clk_local` by a toggle handshake and is read while the ring is stopped. The parameters `RING_WINDOW_WORDS`, `RING_SETTLE_WORDS` and `TRACK_INTERVAL` set the window, the hand-over delay and the interval.
 
 ## Idle and wake
 

@@ -31,11 +31,11 @@ The locked corners pair the slow process with the low supply and slow passives, 
 
 The open margin is the time from the last 50 % crossing of `dout` to the window's rise, and the close margin the time from the window's fall to the next crossing of `dout`, each the smallest over the windows after 1.3 ns. The tx deck's energies are its supply powers over 2 ns of data divided by 8 Gb/s, with the pulse generator counted in the data bridge.
 
-The clock path and model figures are on the `clk_hyst_amp` of run 11, before the duty-cycle loop. They must be run again on the new cell.
+The clock path and model figures in the Results section are on the design of run 11, before the duty-cycle loop in `clk_hyst_amp`. They are superseded by the section "Crossings on the final design", which ran both benches again.
 
 ## Results
 
-Every table below is `build/crossings/summary.md` as `python3 benches/crossings.py summary` wrote it. A result lists every row that the bench missed, and a miss of a stretch row follows a pass.
+Every table below is `build/crossings/summary.md` as `python3 benches/crossings.py summary` wrote it. A result lists every row that the bench missed, and a miss of a stretch row follows a pass. The model and clock_path tables, and their rows in the worst table, are on run 11's design and are kept as history.
 
 ### Each bench over the crossings
 
@@ -125,6 +125,8 @@ Every table below is `build/crossings/summary.md` as `python3 benches/crossings.
 
 #### model
 
+Superseded by the section "Crossings on the final design".
+
 | Crossing | errors | bits | ber_log10 | margin_even_mv | margin_odd_mv | code_trim_e | code_trim_o | code_dly_e | code_dly_o | CPU s | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | ff_low_hot | 0 | 1000000 | -40.9 | 145.6 | 141.5 | 6 | 2 | 29 | 31 | 299 | pass |
@@ -138,6 +140,8 @@ Every table below is `build/crossings/summary.md` as `python3 benches/crossings.
 | ff_hot_r_high_c_low | 0 | 1000000 | -22.6 | 168.2 | 172.2 | 6 | 1 | 35 | 35 | 288 | pass |
 
 #### clock_path
+
+Superseded by the section "Crossings on the final design".
 
 | Crossing | threshold_upper_mv | threshold_lower_mv | lobe_min_mv | lobe_margin_mv | hold_margin_mv | edges_per_lobe_ok | amp_delay_ps | CPU s | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -185,19 +189,87 @@ Every table below is `build/crossings/summary.md` as `python3 benches/crossings.
 
 CPU seconds over every bench and crossing: 14299
 
+## Crossings on the final design
+
+The clock path and model benches were run again at the nine crossings on the final design. Against run 11's design, `clk_hyst_amp` holds its duty cycle with a loop (review R8), the model's block runs use clock amplifier seed 131, the model carries the data coil's level while the driver is on (`driven` in `model/blocks.py`), and the odd amplifier's phase search in `putik_rx` keeps every run at least half as long as its longest and takes the one nearest the even code. Each bench was run as one command, three at once, into `build/crossings2/CROSSING/`:
+
+```
+python3 benches/crossings.py run --corner CROSSING --bench clock_path --dir build/crossings2/CROSSING
+python3 benches/crossings.py run --corner CROSSING --bench model --dir build/crossings2/CROSSING
+```
+
+All 18 runs exited 0, and every log ends with its exit code and CPU seconds. The model bench prints its errors as a figure, so its exit code does not depend on them. Other runs shared the machine, with a load of about 16 on its 8 cores, so the CPU seconds run high. The clock path bench now makes a 4.8 ns path run and a threshold run with the loop held, for seed 1 ("Receive clock path runs", section "Bench clock_path with the loop"), so it took 76 to 103 CPU s against 297 to 570 s on run 11's design. The results below apply the runner's rules (`judge` in `benches/crossings.py`) to these logs from a Python session, and no summary file was written for this folder. The clock path figures come from ngspice on the schematics, and the model bench's from the link model on block runs of the schematics.
+
+### model
+
+| Crossing | errors / bits | ber_log10 | Margin even / odd (mV) | pulse_min_mv | trim e / o | dly e / o | Supply jitter (ps rms) | CPU s | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_low_hot | 0 / 10⁶ | −9.23 | 110.7 / 137.0 | 111.9 | 5 / 2 | 32 / 31 | 2.02 | 362 | pass, stretch ber_estimate: ber_log10 −9.23 |
+| ss_high_cold | 0 / 10⁶ | −23.7 | 133.2 / 149.8 | 145.2 | 32 / 5 | 16 / 15 | 2.45 | 382 | pass |
+| ss_cold_rc_fast | 0 / 10⁶ | −12.7 | 115.7 / 128.7 | 122.2 | 2 / 4 | 17 / 16 | 3.22 | 394 | pass |
+| ss_hot_rc_fast | 2 / 10⁶ | −5.74 | 87.5 / 112.0 | 84.7 | 6 / 1 | 42 / 40 | 3.01 | 381 | FAIL: limit model_errors: errors 2; stretch ber_estimate: ber_log10 −5.74 |
+| ff_cold_rc_slow | 0 / 10⁶ | −52.3 | 176.0 / 171.1 | 181.4 | 7 / 1 | 38 / 37 | 1.71 | 364 | pass |
+| ff_hot_rc_slow | 0 / 10⁶ | −8.55 | 130.5 / 164.0 | 138.6 | 2 / 1 | 33 / 31 | 1.66 | 346 | pass, stretch ber_estimate: ber_log10 −8.55 |
+| tt_r_high_c_low | 0 / 10⁶ | −23.1 | 153.5 / 155.0 | 159.4 | 4 / 2 | 29 / 28 | 2.21 | 326 | pass |
+| ss_cold_r_high_c_low | 0 / 10⁶ | −6.81 | 130.9 / 125.4 | 129.9 | 3 / 4 | 16 / 15 | 3.31 | 348 | pass, stretch ber_estimate: ber_log10 −6.81 |
+| ff_hot_r_high_c_low | 0 / 10⁶ | −38.1 | 169.8 / 168.2 | 173.9 | 6 / 1 | 36 / 35 | 1.51 | 336 | pass |
+
+The margins and the smallest pulse are those of the long run without noise. The supply jitter is the clock path's supply sensitivity times 5 mV rms, and the model adds 1.5 ps rms of random jitter to it.
+
+The logic trained at every crossing, including ss_hot_rc_fast, where run 11's design stopped with `align_timeout`. There the odd amplifier took delay code 40 next to the even amplifier's 42. The long run at ss_hot_rc_fast, however, made 2 errors in 10⁶ bits, with an estimate of 10^−5.7. Both noiseless margins are positive (87.5 and 112.0 mV), so the errors come from the noise and jitter that the model adds (3.1 mV rms at the amplifier's input, 1.5 ps rms of random jitter and 3.0 ps rms of supply jitter). The other eight crossings made no error.
+
+The stretch estimate misses 10^−12 at four crossings: ff_low_hot (−9.2), ff_hot_rc_slow (−8.5), ss_cold_r_high_c_low (−6.8) and ss_hot_rc_fast (−5.7). ss_cold_rc_fast meets it narrowly at −12.7. On run 11's design only ss_cold_r_high_c_low missed, and ff_low_hot and ff_hot_rc_slow read −40.9 and −36.0. The misses do not follow the supply jitter alone, because ff_low_hot and ff_hot_rc_slow carry 2.0 and 1.7 ps rms of it while ss_high_cold meets the row with 2.5 ps rms. No run in this session separates the causes.
+
+At ss_high_cold, ss_cold_rc_fast and ss_cold_r_high_c_low the trained delay codes moved from 44 to 52 on run 11's design to 15 to 17, which leaves 15 to 17 codes to the line's near end.
+
+### clock_path
+
+| Crossing | threshold upper / lower (mV) | lobe_min_mv | lobe_margin_mv | hold_margin_mv | edges_per_lobe_ok | steady_ns | amp_delay_ps | high_time_ps | CPU s | Result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_low_hot | 84.1 / −84.0 | 264.6 | 180.6 | 72.9 | 1 | 0.1 | 12.8 | 125.0 | 99 | pass |
+| ss_high_cold | 86.9 / −115.2 | 273.6 | 186.8 | 39.2 | 1 | 0.3 | 17.4 | 122.2 | 84 | pass |
+| ss_cold_rc_fast | 95.3 / −105.4 | 227.2 | 131.9 | 54.4 | 1 | 0.3 | 20.5 | 124.5 | 90 | pass |
+| ss_hot_rc_fast | 116.8 / −116.8 | 215.3 | 98.5 | 78.1 | 1 | 0.5 | 23.8 | 124.4 | 86 | pass |
+| ff_cold_rc_slow | 62.4 / −84.0 | 322.3 | 260.0 | 81.0 | 1 | 0.2 | 10.1 | 122.9 | 103 | pass |
+| ff_hot_rc_slow | 100.4 / −71.5 | 311.2 | 210.8 | 81.5 | 1 | 0.1 | 12.7 | 127.5 | 93 | pass |
+| tt_r_high_c_low | 90.2 / −98.5 | 277.9 | 187.7 | 59.0 | 1 | 0.2 | 16.2 | 124.7 | 79 | pass |
+| ss_cold_r_high_c_low | 101.1 / −109.6 | 235.8 | 134.7 | 55.8 | 1 | 0.3 | 23.2 | 124.4 | 79 | pass |
+| ff_hot_r_high_c_low | 97.6 / −81.0 | 314.0 | 216.4 | 73.6 | 1 | 0.1 | 12.1 | 125.8 | 76 | pass |
+
+The clock path passes at every crossing. Every checked lobe (12 or 13 after 3 ns) gave one output edge of its own sign, and every lobe did so from 0.5 ns at the latest. The smallest lobe margin is 98.5 mV at ss_hot_rc_fast and the smallest hold margin 39.2 mV at ss_high_cold, against 100.1 and 46.2 mV on run 11's design. The high time of `ck_out` lies between 122.2 and 127.5 ps.
+
+### Worst over the crossings on the final design
+
+| Bench | Row | Bound | Worst | At |
+|---|---|---|---|---|
+| model | limit model_errors | <= 0 | 2 | ss_hot_rc_fast |
+| model | limit model_bits | >= 1e+06 | 1000000 | ff_low_hot |
+| model | stretch ber_estimate | <= −12 | −5.738 | ss_hot_rc_fast |
+| clock_path | target one edge per lobe | = 1 | 1 | ff_low_hot |
+| clock_path | target lobe margin | >= 0 | 98.5 | ss_hot_rc_fast |
+| clock_path | target hold margin | >= 0 | 39.2 | ss_high_cold |
+
+The two benches took 4,030 CPU s over the nine crossings (3,241 s for the model bench and 789 s for the clock path).
+
 ## What failed
 
-The model bench failed at ss_hot_rc_fast. Its block runs finished, but the logic's training stopped with `align_timeout` (status 0x80), so the bench printed no figure and made no long run. The training trace shows that the odd amplifier took delay code 13 while the even one took 38, which puts both instants on the same bits. The sweep had split the odd amplifier's eye near code 38 with 3 errors at code 44, and the search dropped both pieces as too short (`doc/failures/crossing-odd-eye-split.md`). The fix belongs to the phase search in `putik_rx` and was not made.
+On the final design, the model bench fails at ss_hot_rc_fast with 2 errors in 10⁶ bits and an estimate of 10^−5.7, although its logic now trains there. The noiseless margins are 87.5 and 112.0 mV, so the errors come from the model's noise and jitter on a narrow eye. No fix was made in this session.
+
+On run 11's design the same bench failed at ss_hot_rc_fast in training. Its block runs finished, but the logic's training stopped with `align_timeout` (status 0x80), so the bench printed no figure and made no long run. The training trace shows that the odd amplifier took delay code 13 while the even one took 38, which puts both instants on the same bits. The sweep had split the odd amplifier's eye near code 38 with 3 errors at code 44, and the search dropped both pieces as too short (failure note "Odd amplifier trained one UI away at ss_hot_rc_fast"). The phase search in `putik_rx` now keeps the odd amplifier's runs at least half as long as its longest and takes the one nearest the even code, and with it the bench trains at this crossing (delay codes 42 and 40).
+
+The model's error-rate estimate, a stretch row that gates nothing, misses 10^−12 at four crossings on the final design: 10^−9.2 at ff_low_hot, 10^−8.5 at ff_hot_rc_slow, 10^−6.8 at ss_cold_r_high_c_low and 10^−5.7 at ss_hot_rc_fast. The cause was not found, and the misses do not follow the clock path's supply jitter alone (see "Crossings on the final design").
+
+On run 11's design the estimate read 10^−9.34 at ss_cold_r_high_c_low against 10^−12, and 10^−12.68 at ss_cold_rc_fast, although both long runs were free of errors with margins of 124 mV or more. Both crossings pair the slow process at the low supply with small capacitors, and the clock path's supply sensitivity there (0.67 and 0.73 ps/mV) gives 3.4 and 3.7 ps rms of supply jitter. The estimate at each delay code, from the same block runs in the link model, shows how narrow the eye is at ss_cold_r_high_c_low. The even amplifier reaches 10^−147 at its trained code 44 but only 10^−10.8 one code to either side, and the odd amplifier's best code (47) reaches 10^−10.6, with 10^−9.0 at its trained code 48. The locked ss_cold corner, with larger capacitors, gave 10^−17.6 in run 11, and the reason for the difference was not found in this session. The case belongs with the pending review finding S4 on the clock path's supply sensitivity, and no failure note was written for it.
 
 The trim DAC misses one of its own targets at every crossing, by up to 6.8 % on the step (2.136 mV at ss_high_cold) and 3 % on the range (58.2 mV at ss_hot_rc_fast), because its step follows the supply (`doc/failures/crossing-trim-step-supply.md`). The offset after trim, which is the specification's row, stays at 2.4 mV or less. `trim_dac6` was not changed.
 
-The model's error-rate estimate, a stretch row that gates nothing, reads 10^−9.34 at ss_cold_r_high_c_low against 10^−12, and 10^−12.68 at ss_cold_rc_fast, although both long runs were free of errors with margins of 124 mV or more. Both crossings pair the slow process at the low supply with small capacitors, and the clock path's supply sensitivity there (0.67 and 0.73 ps/mV) gives 3.4 and 3.7 ps rms of supply jitter. The estimate at each delay code, from the same block runs in the link model, shows how narrow the eye is at ss_cold_r_high_c_low. The even amplifier reaches 10^−147 at its trained code 44 but only 10^−10.8 one code to either side, and the odd amplifier's best code (47) reaches 10^−10.6, with 10^−9.0 at its trained code 48. The locked ss_cold corner, with larger capacitors, gave 10^−17.6 in run 11, and the reason for the difference was not found in this session. The case belongs with the pending review finding S4 on the clock path's supply sensitivity, and no failure note was written for it.
+No other bench missed a row or a target at the crossings where it ran. The clock path passes at every crossing on the final design.
 
-No other bench missed a row or a target at the crossings where it ran.
+The misses stand in the sign-off's pending list as `crossing-ss_hot_rc_fast`, `crossing-ber-estimate` and `crossing-trim-dac`.
 
 ## Checks on the link model
 
-These runs took the block runs of a model bench (`build/crossings/CROSSING/model/blocks/params.json`) into the link model alone, from a short Python session, with no ngspice run. The table is on the block runs of the failed bench at ss_hot_rc_fast. The long runs took 2.2 CPU s, and the estimates at each delay code for ss_cold_r_high_c_low, quoted above, 0.1 CPU s.
+These runs took the block runs of a model bench (`build/crossings/CROSSING/model/blocks/params.json`) into the link model alone, from a short Python session, with no ngspice run. The table is on the block runs of the failed bench at ss_hot_rc_fast in run 1, on run 11's design. The long runs took 2.2 CPU s, and the estimates at each delay code for ss_cold_r_high_c_low, quoted above, 0.1 CPU s.
 
 | Codes trim e / o, dly e / o | Errors in 10⁶ bits | Undecided bits | Noiseless margin even / odd (mV) | ber_log10 |
 |---|---|---|---|---|
@@ -212,7 +284,7 @@ The delay deck as `benches/crossings.py deck-delay` assembles it was run once at
 
 ## Runs of record and CPU time
 
-All runs were made in one session on a shared machine of 8 cores, at most two ngspice runs at once, with one thread each. The machine carried other work, so the CPU seconds of a bench often run above those in the blocks' own records (r1_gate took 174 to 233 CPU s here against 130 to 155 s there).
+Runs 1 to 5 were made in one session on a shared machine of 8 cores, at most two ngspice runs at once, with one thread each. The machine carried other work, so the CPU seconds of a bench often run above those in the blocks' own records (r1_gate took 174 to 233 CPU s here against 130 to 155 s there). Run 6 was made later on the final design, three benches at once, while the machine carried a load of about 16.
 
 | Run | What was run | CPU s | Outcome |
 |---|---|---|---|
@@ -221,3 +293,4 @@ All runs were made in one session on a shared machine of 8 cores, at most two ng
 | 3 | the clock path at ss_cold_r_high_c_low again, started by `make` after run 2 | not counted | stopped by hand after a minute, since run 2 had made it, and run 2's log put back |
 | 4 | `python3 benches/crossings.py deck-delay --corner tt --dir build/helpers/crossings/tt/delay` | 94.8 | equal to the tt record of `signoff sim` |
 | 5 | the link model on the block runs of ss_hot_rc_fast and ss_cold_r_high_c_low, Python only | 2.3 | see the checks above |
+| 6 | `python3 benches/crossings.py run --corner C --bench B --dir build/crossings2/C` for the clock_path and model benches at all nine crossings, three at once, on the final design | 4,030 | All 18 runs exited 0. The model bench fails at ss_hot_rc_fast with 2 errors, and the stretch estimate misses at four crossings |

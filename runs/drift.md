@@ -228,6 +228,20 @@ same mismatch counts), so they do not come from the tracker. With the tracker as
 tt block runs of its run of record. The reset test reads 0 unknown outputs with the ring's
 ports.
 
+## Sign-off bench drift on the final design
+
+`signoff sim signoff/putik.toml drift` runs the worst pair with the tracker and the ring cell, `python3 benches/drift.py --train ss_high_cold --run ss_hot --tracker --ring`, with the cells from the sign-off's netlists and its own block runs, two at once. It ran on the final design, with the duty-cycle loop in `clk_hyst_amp`, clock amplifier seed 131, the data coil's level while the driver is on in the model, and the odd phase search that takes the run nearest the even code. The output is `build/signoff/putik.sim.drift/spec/drift/tt/command.log`, filed under tt because the bench writes its own corner headers. Every figure is from the model and the logic on block runs of the schematics. Other runs shared the machine, with a load of about 16 on its 8 cores, so the CPU seconds run high.
+
+| Run | Train at | Run at | Tracker | Word mismatches / words | Idle exit (words) | dly e / o trained, held at B, back at A | `tracked_errors` / bits | Margin even / odd at B (mV) | `tracked_pulse_min_mv` | CPU s block runs / case / all | Outcome |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| S1 | ss_high_cold | ss_hot | interval 256, ring cell | 0 / 44,460 | 11.35 | 16 / 15, 2 / 1, 16 / 15 | 0 / 10⁶ | 84.3 / 98.9 | 94.1 | 1,002 / 278 / 1,302 | passes |
+
+The logic trained at ss_high_cold to trim codes 32 / 5 and delay codes 16 / 15. On those codes without the tracker, the crossing still fails. The long run at ss_hot made 500,418 errors in 10⁶ bits, with margins of −131.3 and −112.3 mV, because the sampling instants moved against their pulses by up to +56.3 ps (+79.9 ps on the earlier design).
+
+With the tracker the pair passes. The drift case lost no word in 44,460 while the model moved to ss_hot during data and back during idle, the codes returned to 16 / 15, and the long run at ss_hot on the held codes made no error. On the earlier design this direction failed in T6, R1 and R2, each with one wrong bit in the drift case at 54.9 µs, and T6 also with 4,367 errors in the long run, so the ss pair that failed there passes here. The other direction, trained at ss_hot and run at ss_high_cold, which failed in T5 with 1 error, was not run on the final design. The tt and ff pairs with the tracker (T7 to T10) were not run again on it either.
+
+The tracker stepped both codes down by 14, to 2 and 1, which leaves one or two codes of room at the line's end. The codes stop at 0, so a move one or two codes larger than this one would leave the tracker no code to step to.
+
 ## Failed attempts
 
 | Run | Command | Result | CPU s |

@@ -227,7 +227,9 @@ With the later arrival, the final runs read:
 | `energy_pj_per_bit` (clock receiver's share) | | 0.338 (0.047) | 0.334 |
 | CPU s (blocks, training, all) | 348, 17, 368 | 319, 19, 1,241 (PRBS run 902) | 251, 16, 1,074 (PRBS run 806) |
 
-At ss_hot the receive clock now runs steadily from 1.15 ns, so the lane compares from 3 ns and 159 bits, and the pulse at the sampling instant is 88.3 mV against the specification's limit of 50 mV. The odd amplifier's transistor margin, however, falls 19.4 mV short of the model's, so `margin_error_pct` reads 25.5 against the limit of 20, where run 11 read 18.0 with both amplifiers about 14 mV short. The link run's `ck_rx` edges settle by 5 ns (114.0 ps rising, 119.4 ps falling), and `ck_e` and `ck_o` in the lane settle by 5 ns as well, so the model now reads the settled clock. The cause of the larger odd shortfall is not found. The model at tt gives the same supply sensitivity as before the later arrival (0.466 ps/mV), against 0.490 ps/mV for seed 103 on the earlier cell in the model bench's record.
+At ss_hot the receive clock now runs steadily from 1.15 ns, so the lane compares from 3 ns and 159 bits, and the pulse at the sampling instant is 88.3 mV against the specification's limit of 50 mV. The odd amplifier's transistor margin, however, falls 19.4 mV short of the model's, so `margin_error_pct` reads 25.5 against the limit of 20, where run 11 read 18.0 with both amplifiers about 14 mV short. The link run's `ck_rx` edges settle by 5 ns (114.0 ps rising, 119.4 ps falling), and `ck_e` and `ck_o` in the lane settle by 5 ns as well, so the model now reads the settled clock. The cause of the larger odd shortfall was not found in that run. The model at tt gives the same supply sensitivity as before the later arrival (0.466 ps/mV), against 0.490 ps/mV for seed 103 on the earlier cell in the model bench's record.
+
+The lane at ss_hot on seed 131 was run once more after the model gained the data coil's level while the driver is on (`driven` in `model/blocks.py`) and the odd phase search began to take the run nearest the even code, `python3 benches/lane.py --corner ss_hot --dir build/final/lane_ss_hot` (output `build/final/lane_ss_hot.txt`). It reads 0 errors in 159 bits and a pulse of 98.0 mV, with margins of 93.1 and 86.5 mV against the model's 96.2 and 87.7 mV, so `margin_error_pct` is 3.3, within the limit of 20. The logic trained trim codes 12 / 33 and delay codes 33 / 32. Against the run above, the model's odd margin fell from 95.5 to 87.7 mV and the lane's rose from 76.1 to 86.5 mV on the odd code one lower, which closes the odd shortfall. The run took 1,252 CPU s (block runs 349, training 22, PRBS run 881) on a machine under a load of about 16.
 
 ### Failed attempts
 

@@ -8,22 +8,19 @@ The datasheet reports how the lane's margins move when the wire loads inside the
 
 | Command | What it does |
 |---|---|
-| `make lane-wire2` | Runs the lane at all five corners into `build/wire2/CORNER`, writes each output to `runs/wire2/CORNER.txt` ending with `lane exit status N`, and then writes the tables below |
+| `make lane-wire2` | Runs the lane at all five corners side by side into `build/wire2/CORNER`, writes each output to `runs/wire2/CORNER.txt` ending with `lane exit status N`, and then writes the tables below |
 | `python3 benches/wire2_table.py runs/wire2 --update runs/wire2.md` | Writes the tables again from the five outputs |
 | `python3 benches/wire2_table.py runs/wire2 --corners tt ss_hot` | Prints the tables of some corners only |
 
-A corner costs about 21 CPU minutes (1,300 CPU s in the trial), one ngspice process at a time, so you should expect about two hours of wall time for the five corners one after the other. The table script fails on an output that it cannot read (a figure that is not a number, a figure given twice, a missing file). A corner whose lane failed or whose output ends early is written as failed with its reason.
+The make target starts the five corners at once, and each corner runs one ngspice process at a time, so the target takes five cores while it runs. A corner costs about 22 CPU minutes (1,244 to 1,292 CPU s for the block runs, training and lane, and 84 to 89 s for the delay sweep, on a loaded machine). The five corners took about 50 minutes of wall time side by side. The table script fails on an output that it cannot read (a figure that is not a number, a figure given twice, a missing file). A corner whose lane failed or whose output ends early is written as failed with its reason.
 
-## Trial on the design of run 11
+## Five corners on the final design
 
-The lane ran at tt and at ss_hot on commit eded5c3, whose cells, decks, logic and model are those of run 11 (`runs/lane.md`). Each was run from the worktree's root, one after the other, while other benches shared the machine's 8 cores (load about 9):
+`make lane-wire2` ran on the design of commit 1c58798: `clk_hyst_amp` with its duty-cycle loop, clock amplifier seed 131, the model with the data coil's level while the driver is on, the odd phase search that takes the run nearest the even code, and the lane's sampling instants taken from the receive clock's steady start. The lane bench then had 40 words, so every corner simulated 160 bits. The five corners ran side by side while other runs shared the machine, with a load of about 16 on its 8 cores, so the CPU seconds run high. Every lane exited 0, and the table script read all five outputs.
 
-```
-python3 benches/lane.py --corner tt --wire-sa 2 --wire-dly 2 --dir build/helpers/wire2/tt
-python3 benches/lane.py --corner ss_hot --wire-sa 2 --wire-dly 2 --dir build/helpers/wire2/ss_hot
-```
+Every corner is free of errors over 156 to 159 compared bits. The pulse at the sampling instant is 87.6 mV or more (ss_hot), and the model agrees with the transistors on margin within 12.4 % (ss_hot). Every row that has a limit is met at doubled loads. The receive clock ran steadily from 1.15 ns at the latest, so the gap that misled the trial at ss_hot does not appear.
 
-Both exited 0. tt took 1,288 CPU s (25 minutes of wall time) and ss_hot 1,305 CPU s (23 minutes). Their outputs are `runs/wire2/tt.txt` and `runs/wire2/ss_hot.txt`. The trial ran outside make, so the exit status line was added to each in the form that the make target writes. Run 11's figures come from `runs/lane.md` and the README. Run 11 kept its delay figures only at tt and as the worst corner.
+The arrow tables compare with run 11, the design before these changes, so each arrow mixes the effect of the doubled loads with that of the design changes. Run 11's figures come from "Lane runs" and the README, and run 11 kept its delay figures only at tt and as the worst corner. The figures of the final design at normal loads are those of run 12 in "Lane runs". The first table gives the lane's outcome and margins, the second the trained codes, the offsets at the trained trim codes, the delay line's sweep at `wire_dly` 2 and the CPU seconds, and the third each row's worst over the corners against its limit.
 
 <!-- wire2 table -->
 Each cell with an arrow gives run 11's figure at normal loads, then the figure at doubled loads. Where run 11 kept no figure for the corner, the cell holds the doubled loads' figure alone.
@@ -59,6 +56,19 @@ Each cell with an arrow gives run 11's figure at normal loads, then the figure a
 | Delay range (ps) | 130 or more | 199.3 | 180.6 | ff_cold | yes |
 <!-- end wire2 table -->
 
+## Trial on the design of run 11
+
+This trial is superseded by the five corners on the final design above and is kept as the record of the ss_hot findings. The tables above no longer hold its figures.
+
+The lane ran at tt and at ss_hot on commit eded5c3, whose cells, decks, logic and model are those of run 11 (`runs/lane.md`). Each was run from the worktree's root, one after the other, while other benches shared the machine's 8 cores (load about 9):
+
+```
+python3 benches/lane.py --corner tt --wire-sa 2 --wire-dly 2 --dir build/helpers/wire2/tt
+python3 benches/lane.py --corner ss_hot --wire-sa 2 --wire-dly 2 --dir build/helpers/wire2/ss_hot
+```
+
+Both exited 0. tt took 1,288 CPU s (25 minutes of wall time) and ss_hot 1,305 CPU s (23 minutes). Their outputs were kept as `runs/wire2/tt.txt` and `runs/wire2/ss_hot.txt` in commit 317a4ae, and the five-corner run has since replaced them. The trial ran outside make, so the exit status line was added to each in the form that the make target writes.
+
 ### tt
 
 Every row of the lane is met at tt with doubled loads. The pulse at the sampling instant rises from 142.2 to 149.7 mV, the two margins move by −3.1 and +8.5 mV, and the model agrees within 3.2 %. Energy rises by 0.008 pJ a bit, nearly all of it in the clock amplifier, delay lines and receive buffers (0.056 to 0.064 pJ).
@@ -92,6 +102,3 @@ These scratch runs were made at ss_hot with doubled loads unless a row says othe
 | The model's block runs at normal loads (`wire_sa` and `wire_dly` at 1) | even line 201.8 to 451.2 ps against 285.0 to 490.1 ps at doubled loads, phases of run 11's codes 14.4 and 142.1 ps against 143.6 and 14.2 ps | 291 (304 s of wall time) |
 | `delay_sweep` of the lane bench alone at tt, before the trial | 4.76 ps largest step, 1.41 ps smallest, 186.0 ps range, the same as in the trial | 105 |
 
-## Five corners
-
-The run of record at five corners is `make lane-wire2`, made at the end on the design of that time. It is not made yet.
