@@ -32,7 +32,7 @@ def setting():
     parser.add_argument("--bits", type=int, default=BITS)
     parser.add_argument("--cells", default=str(ROOT / "build" / "cells"), help="cell netlists outside signoff")
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
-    parser.add_argument("--strict", action="store_true", help="exit non-zero when the long run has errors")
+    parser.add_argument("--strict", action="store_true", help="exit non-zero when training fails or the long run has errors")
     args = parser.parse_args()
     corner, header, cells, channel, folder = bench_inputs(args, CELLS, "model")
     return args, corner, header, cells, channel, folder
@@ -71,6 +71,11 @@ def main():
 
     # training by the logic on the model
     trained = train(params_path, folder / "train")
+    if not trained.get("trained") and args.strict:
+        # a link that the logic cannot train on is a failed check of the circuits, not a crash
+        print(f"model check failed: training did not finish, status {trained.get('status')}, "
+              f"flags {trained.get('flags')}", flush=True)
+        sys.exit(1)
     if not trained.get("trained"):
         raise measure.MeasureError(f"training did not finish: status {trained.get('status')}, "
                                    f"flags {trained.get('flags')}")

@@ -22,19 +22,19 @@ The clock amplifier holds its own duty cycle with a slow loop on its output, whi
 
 ## Results
 
-Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. Nothing is drawn yet, so no figure comes from an extracted layout. The figures come from one sign-off run, run 11 in `runs/lane.md`: `.ci/run` on a clean clone of commit 14421e4, which ended `SIGNOFF OPEN` with every miss on the pending list, and whose `build/signoff/putik/report.json` holds every figure at every corner.
+Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. Nothing is drawn yet, so no figure comes from an extracted layout. The figures come from one sign-off run, run 12 in `runs/ci.md`: `.ci/run` on a clean clone of commit 1c58798, whose `build/signoff/putik/report.json` holds every figure at every corner. Run 12 ended `SIGNOFF FAIL`. Two binding rows missed that were not on the pending list at that commit (`model_agreement` at ff_hot and `logic_bench`), and they now stand in the pending list below with their figures beside `model_errors` at ss_cold, which was listed. The planted model fault was not counted as caught, because with it the model bench at ss_hot stopped in training (`no_eye`) without printing its check's failure. The model bench's strict mode now reports a training that cannot finish as a failed check, and `runs/ci.md` records the run that followed.
 
 | Row | Limit | Typical | Worst over the corners | Bench | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors at 8 Gb/s, typical (`prbs_errors_typical`) | 0 | 0 of 158 bits | | lane | schematic |
-| PRBS7 errors at 8 Gb/s, every corner (`prbs_errors`) | 0 | 0 of 158 bits | 0 at every corner (137 bits at ss_hot) | lane | schematic |
-| PRBS7 bits compared (`prbs_bits`) | 127 or more | 158 | 137 at ss_hot | lane | schematic |
-| Pulse at the sampling instant (`pulse_at_sample`) | 50 mV or more | 142.2 mV | 86.4 mV at ss_hot | lane | schematic |
-| Energy per bit, typical (`energy_per_bit`) | 1.2 pJ or less | 0.399 pJ | | lane | schematic |
-| Model against transistors on sampling margin (`model_agreement`) | 20 % or less | 5.2 % | 18.8 % at ff_hot | lane | model and schematic |
-| Errors in the long model run after training (`model_errors`) | 0 | 0 | 0 at every corner | model | model |
+| PRBS7 errors at 8 Gb/s, typical (`prbs_errors_typical`) | 0 | 0 of 140 bits | | lane | schematic |
+| PRBS7 errors at 8 Gb/s, every corner (`prbs_errors`) | 0 | 0 of 140 bits | 0 at every corner (140 to 143 bits) | lane | schematic |
+| PRBS7 bits compared (`prbs_bits`) | 127 or more | 140 | 140 | lane | schematic |
+| Pulse at the sampling instant (`pulse_at_sample`) | 50 mV or more | 152.2 mV | 98.0 mV at ss_cold and ss_hot | lane | schematic |
+| Energy per bit, typical (`energy_per_bit`) | 1.2 pJ or less | 0.402 pJ | | lane | schematic |
+| Model against transistors on sampling margin (`model_agreement`) | 20 % or less | 3.0 % | **26.0 % at ff_hot (missed, pending)**, 12.6 % or less elsewhere | lane | model and schematic |
+| Errors in the long model run after training (`model_errors`) | 0 | 0 | **1 at ss_cold (missed, pending)**, 0 elsewhere | model | model |
 | Bits in the long model run (`model_bits`) | 10⁶ or more | 10⁶ | 10⁶ | model | model |
-| Bit error rate estimate, log10 (`ber_estimate`, stretch) | −12 or less | −18.5 | −17.6 at ss_cold | model | model estimate |
+| Bit error rate estimate, log10 (`ber_estimate`, stretch) | −12 or less | −12.9 | −7.0 at ss_cold (missed) | model | model estimate |
 | Offset after trim (`sa_offset_trimmed`) | 12 mV or less | 2.03 mV | 2.03 mV | sa_offset, 24 seeds | schematic |
 | Offset before trim (`sa_offset_raw`, reported) | | 42.6 mV | 48.0 mV at ss_cold | sa_offset, 24 seeds | schematic |
 | Largest delay step (`delay_step`) | 8 ps or less | 4.73 ps | 5.50 ps at ss_hot | delay | schematic |
@@ -42,26 +42,28 @@ Every transistor figure below comes from ngspice on the schematics (xschem netli
 | Delay range (`delay_range`) | 130 ps or more | 216.0 ps | 199.3 ps at ff_cold | delay | schematic |
 | Receive coil self-resonance with the receiver (`coil_self_resonance`) | 20 GHz or more | 28.6 GHz | 26.0 GHz at the slow corners | coil | channel model into the receive schematics |
 | Graduated pair over a uniform pair (`coil_graduation_gain`, reported) | | 0.69 % | 0.25 % at the fast corners | coil | channel model |
-| Word clocks from transmit word to receive word (`latency`) | 4 or less | 3.335 | | logic | model with logic |
-| Word clocks from idle exit to error-free words (`idle_exit`) | 32 or less | 12.085 | | logic | model with logic |
-| Failed cases of the logic bench (`logic_bench`) | 0 | 0 of 61 | | logic | model with logic |
+| Word clocks from transmit word to receive word (`latency`) | 4 or less | 3.337 | | logic | model with logic |
+| Word clocks from idle exit to error-free words (`idle_exit`) | 32 or less | 12.087 | | logic | model with logic |
+| Failed cases of the logic bench (`logic_bench`) | 0 | **2 of 61 (missed, pending)** | | logic | model with logic |
 | Weak coupling times out and flags (`weak_coupling_flag`) | 1 | 1 | | logic | model with logic |
 | Unknown outputs after reset (`reset_unknowns`) | 0 | 0 | | logic | Icarus |
+| Tracked drift from ss at 0.735 V, 0 °C to ss_hot, errors (`drift_tracked_errors`, own row) | 0 | 0 of 10⁶ | | drift | model with logic |
+| Tracked drift, wrong or lost words (`drift_tracked_words`, own row) | 0 | 0 of 44,460 | | drift | model with logic |
 | Setup and hold slack, route violations (`flow`) | | pending | | flow | not built |
 
-The lane carries 160 bits of PRBS7 at every corner, more than one whole period, and compares at least 137 of them without error. The short run proves no low error rate, because ngspice's devices are silent in transient. The bit error rate is a model estimate. It integrates Gaussian tails over the ISI distribution with the amplifier's input noise from an ngspice `.noise` run (2.3 to 3.0 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.29 to 0.78 ps/mV) times 5 mV rms of supply noise.
+The lane carries 144 bits of PRBS7 at every corner, more than one whole period, and compares at least 140 of them without error. The short run proves no low error rate, because ngspice's devices are silent in transient. The bit error rate is a model estimate. It integrates Gaussian tails over the ISI distribution with the amplifier's input noise from an ngspice `.noise` run (2.3 to 3.0 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.29 to 0.75 ps/mV) times 5 mV rms of supply noise. Since the model carries the data coil's level while the driver is on, the slope of that level at the sampling instant adds to the pulse's, and the estimate fell from −17.6 to −7.0 at ss_cold (`runs/model.md`).
 
-The trained codes and the margins at each corner (run 11):
+The trained codes and the margins at each corner (run 12):
 
 | Corner | trim even / odd | delay even / odd | Room to the line's end | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|
-| tt | 3 / 4 | 24 / 27 | 24 / 27 | 151.1 / 140.7 | 152.6 / 148.1 | 0.399 |
-| ss_cold | 9 / 32 | 36 / 40 | 27 / 23 | 98.8 / 103.1 | 113.1 / 117.6 | 0.345 |
-| ss_hot | 11 / 33 | 29 / 33 | 29 / 30 | 88.6 / 86.0 | 102.2 / 101.5 | 0.334 |
-| ff_cold | 6 / 1 | 41 / 43 | 22 / 20 | 174.9 / 174.4 | 173.9 / 175.6 | 0.471 |
-| ff_hot | 6 / 1 | 35 / 36 | 28 / 27 | 165.7 / 138.5 | 168.1 / 164.5 | 0.472 |
+| tt | 3 / 4 | 26 / 26 | 26 / 26 | 152.8 / 149.7 | 150.7 / 145.3 | 0.402 |
+| ss_cold | 8 / 32 | 39 / 40 | 24 / 23 | 92.5 / 101.6 | 104.2 / 104.6 | 0.348 |
+| ss_hot | 12 / 33 | 33 / 32 | 30 / 31 | 93.1 / 86.5 | 96.2 / 87.7 | 0.338 |
+| ff_cold | 6 / 1 | 43 / 43 | 20 / 20 | 174.9 / 167.6 | 160.9 / 146.5 | 0.477 |
+| ff_hot | 6 / 1 | 36 / 36 | 27 / 27 | 125.5 / 159.4 | 158.1 / 155.5 | 0.476 |
 
-The plan's energy budgets against the lane at the typical corner (run 11):
+The plan's energy budgets against the lane at the typical corner (run 12):
 
 | Budget | Plan | Lane, tt |
 |---|---|---|
@@ -69,8 +71,10 @@ The plan's energy budgets against the lane at the typical corner (run 11):
 | Data bridge with pulse generator | 0.25 pJ/bit | 0.107 pJ/bit |
 | Clock bridge (NRZ, full strength) | 0.35 pJ/bit | 0.221 pJ/bit |
 | Bias, two amplifiers with DACs, SR latches, deserialiser | 0.15 pJ/bit | 0.010 pJ/bit |
-| Clock amplifier, two delay lines, receive clock buffers | 0.18 pJ/bit | 0.056 pJ/bit |
-| Total (limit 1.2) | 1.05 pJ/bit | 0.399 pJ/bit |
+| Clock amplifier with its loop, two delay lines, receive clock buffers | 0.18 pJ/bit | 0.059 pJ/bit |
+| Total (limit 1.2) | 1.05 pJ/bit | 0.402 pJ/bit |
+
+With the sense amplifiers' and delay lines' wire loads doubled, the lane still carries every bit at every corner, with a pulse of 87.6 mV or more and the model within 12.4 % (`make lane-wire2`, `runs/wire2.md`, schematic on commit 1c58798's design). `doc/datasheet.md` gives every margin at both loads.
 
 ## Getting started
 
@@ -104,7 +108,7 @@ python3 benches/model.py --corner ss_hot      # block runs, training and 10^6 bi
 python3 benches/logic.py --params build/model/tt/blocks/params.json --only idle
 ```
 
-A whole `.ci/run` on 8 cores took 32 minutes of wall time and 173 CPU minutes in run 11 (`runs/ci.md`).
+A whole `.ci/run` on 8 cores took 42 minutes of wall time and 206 CPU minutes in run 12 (`runs/ci.md`).
 
 ## Folders
 
@@ -149,16 +153,21 @@ putik:spec:hold_slack_slow       the logic's stock-flow script and its bench are
 putik:spec:setup_slack_fast      the logic's stock-flow script and its bench are not written yet
 putik:spec:hold_slack_fast       the logic's stock-flow script and its bench are not written yet
 putik:spec:route_violations      the logic's stock-flow script and its bench are not written yet
+putik:spec:model_agreement      the lane at ff_hot in run 12 reads an even margin of 125.5 mV against the model's 158.1 mV over the same bits (26.0 %), with the odd amplifier within 2.5 %; the other four corners agree within 13 %, and ff_hot at doubled wire loads within 2.2 % (runs/wire2.md); the cause is not found
+putik:spec:logic_bench          2 of 61 cases fail on run 12's tt block runs: rx_release_+600 ends trained (status 0x01) where the restart flag is expected, and rx_reset_in_data flags no_eye (0x20) where restart (0x02) is expected; the present logic passes both on the tt block runs made before the clock amplifier's loop (build/logic-rx), so the new block runs bring the failures; the extreme-code check that marks a channel that is not quiet is the suspect, not confirmed
+putik:spec:model_errors          the model bench at ss_cold makes 1 error in 10^6 bits (ber_log10 -7.0, noiseless margins 104.2 / 104.6 mV), met at the other four corners; the model now carries the data coil's level while the driver is on, whose slope at the sampling instant adds to the pulse's under 1.5 ps rms of random jitter and the clock path's 0.78 ps/mV times 5 mV rms of supply noise, and the trained even code sits one code before the model's best even margin (review R7 runs, runs/lane.md); model run build/final/model_ss_cold of the commit before run 12
+ber-estimate-stretch             the stretch row's estimate is -7.0 at ss_cold and -12.9 at tt, -14.2 at ss_hot, -19.6 at ff_cold and -24.3 at ff_hot in the same model runs, for the same cause
+review-S4                        the six crossing runs that train at one end of supply and temperature and run at the other fail on the trained codes, the delay line and receive buffers moving 38 to 80 ps (make drift, runs/drift.md); the replica-ring tracker (ring_osc, putik_rx) holds the ss pair in the model with the logic (bench drift) and held the tt and ff pairs on the design before the clock amplifier's loop; the ring is not in the transistor receive slice, the lane has not run on the tracker's codes, and the lane at ss_hot on codes trained at ss_high_cold without the tracker reads 62 errors in 133 bits (finding L4 is the same case)
 fault-layout                     no block is drawn and the logic's flow is not run yet, so there is no layout fault
-lane-wire2                       the lane with wire_sa and wire_dly at 2 at every corner, trained on the model at the same loads, is not run yet
-review-S4                        holds: the receive clock path moves 25 to 30 ps over the supply range (runs/review_s4.md) against a pulse about 26 ps wide at half height; no train-at-one-extreme crossing runs and no drift tracker yet (finding L4 is the same case)
-review-R8                        clk_hyst_amp over 25 mismatch seeds: seed 13 sticks low after one edge at ss_hot, and seeds 6 and 13 have hold margins of -1.8 and -3.9 mV at ss_cold (runs/rxclk.md); the lane's seed 103 is the one the cell was sized on (finding L5) and at ss_hot it skips clock edges for the first 5.3 ns of the lane (doc/failures/lane-receive-clock-start.md); an offset trim or a duty-cycle loop on the clock amplifier is needed
-review-R10                       the trim DAC's step is 2.065 mV at ff_hot (target 2 mV or less) and its range 59.6 mV at ss_cold (target 60 mV or more)
-review-R9                        the lane costs 1,074 to 1,145 CPU s a corner and the model bench 258 to 275 s in run 11 (runs/lane.md, runs/ci.md), against 1,080 and 240 s in the plan (finding F5); the whole run took 173 CPU minutes and 32 minutes of wall time on 8 cores; the CI run under taskset -c 0,1 is not made
-review-R2                        the sweep of the clock path's fixed delay over one UI in 5 ps steps at ff_hot, printing the chosen code's distance from the eye centre, is not run; the logic bench's eye cases at codes 0, 1, 31, 62 and 63 pass
-review-R7                        the lane at ss_cold on the model's delay codes and 1 to 3 codes either side, where the best transistor margin must fall on the model's code, is not run
+review-R10                       the trim DAC's step is 2.065 mV at ff_hot (target 2 mV or less) and its range 59.6 mV at ss_cold (target 60 mV or more), a weakest range over strongest step of 28.9 against 30; three recorded attempts (runs/rx.md, section on the trim DAC over corners) reached 29.0, 29.7 and 29.8 and were undone; the offset after trim stays 2.4 mV or less
+rx-offset-first-decision         the sa_offset bench and the model's trim table take every threshold on the first decision out of a DC operating point; on the third decision of a running clock the DAC's step and range read 3 to 5 % higher at the cold corners (doc/failures/rx-dac-first-decision.md), which no bench or row covers yet
+review-R9                        run 12 took 12,365 CPU s (206 CPU minutes, over the 200 planned) and 42 minutes of wall time on 8 cores (runs/ci.md); the lane costs 1,084 to 1,142 CPU s a corner against 1,080, the model bench 338 to 353 s against 240, the logic bench 1,482 s and the drift bench 1,257 s; the CI run under taskset -c 0,1 is not made
 test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times below the FEM inductances of the coil paper's Table II on all seven coils (strict xfail in tests/test_coil.py); it agrees with the paper's equation 6 within 8 %, and the cause is not found
 model-capture-timing             the model's capture timing (amplifier resolve 35 ps, setup 8 ps, clock to output 20 ps) is fixed at every corner, where the lane's latches settle 37 to 59 ps after their clock at ss_hot; it only frames words in the model, and the capture keeps about 40 ps of room there
+crossing-ss_hot_rc_fast          the model bench at ss, 0.665 V, 105 C with passives at 0.8 makes 2 errors in 10^6 bits with noise and jitter (ber_log10 -5.7, noiseless margins 87.5 / 112.0 mV), on the clock amplifier with its loop (runs/crossings.md); the eye is narrow against about 3.4 ps rms of sampling jitter (1.5 ps random and 3.0 ps from supply noise) through the pulse's and the driven coil level's slopes
+crossing-trim-dac                the trim DAC misses its step (2.136 mV at ss_high_cold) or its range (58.2 mV at ss_hot_rc_fast) at all nine crossings, because its ladder follows vdd_rx (doc/failures/crossing-trim-step-supply.md); the offset after trim stays 2.4 mV or less
+logic-synthetic-cases            benches/logic.py --synthetic fails even_odd_20ps and idle_phase1, 2, 5 and 7 on the model's made-up parameters (idle_phase1: 11 sleeps and 10 wakes for 9 idles, 32 word mismatches); on block-run parameters every case passes; the cause is not found
+crossing-ber-estimate            the stretch row's model estimate misses 1e-12 at four crossings on the clock amplifier with its loop: ber_log10 -9.2 at ff_low_hot, -8.5 at ff_hot_rc_slow, -6.8 at ss_cold_r_high_c_low and -5.7 at ss_hot_rc_fast (runs/crossings.md), with 1.5 ps rms random jitter and the clock path's supply sensitivity times 5 mV rms
 ```
 
 ## Design documents

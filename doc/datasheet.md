@@ -1,6 +1,6 @@
 # putik data slice
 
-putik carries one lane of 8 Gb/s from a logic die down to an SRAM die stacked face to back below it, with no through-silicon via. The receive coil lies 40 µm below the transmit coil. The transmitter on the logic die pushes one current pulse per bit, with the bit's polarity, into a square spiral whose turn widths and spaces are graduated from turn to turn. The receive coil on the SRAM die sees the derivative of that current, and two StrongARM sense amplifiers sample it at half rate, each on its own delay line, from a 4 GHz clock that is forwarded over a second coil pair. The logic on each die trains the link after one stack reset, so your own logic only sends and takes 16-bit words. The slice is a pre-layout design on the ASAP7 predictive FinFET models at 0.7 V ±5 %, from 0 to 105 °C. Nothing is drawn yet, so every figure below comes from the schematics or from the link model, never from an extracted layout.
+putik carries one lane of 8 Gb/s from a logic die down to an SRAM die stacked face to back below it, with no through-silicon via. The receive coil lies 40 µm below the transmit coil. The transmitter on the logic die pushes one current pulse per bit, with the bit's polarity, into a square spiral whose turn widths and spaces are graduated from turn to turn. The receive coil on the SRAM die sees the derivative of that current, and two StrongARM sense amplifiers sample it at half rate, each on its own delay line, from a 4 GHz clock that is forwarded over a second coil pair. The logic on each die trains the link after one stack reset, so your own logic only sends and takes 16-bit words. The clock amplifier holds its own duty cycle with a slow loop on its output. After training, the receiver counts a replica ring of the delay line and receive buffers and steps both delay codes when the count drifts, so the sampling instants follow supply and temperature. The slice is a pre-layout design on the ASAP7 predictive FinFET models at 0.7 V ±5 %, from 0 to 105 °C. Nothing is drawn yet, so every figure below comes from the schematics or from the link model, never from an extracted layout.
 
 ## Operating conditions
 
@@ -99,12 +99,17 @@ Each block has its own supply pin, so that its share of the energy can be measur
 | `rx_word[15:0]`, `rx_valid` | out | `rx_word_clk` | User words, valid after alignment and after each wake's start word |
 | `gate` | out | `rx_word_clk` | Gates the amplifier and capture clocks in idle |
 | `trim_e[5:0]`, `trim_o[5:0]` | out | held | Trim DAC codes |
-| `dly_e[5:0]`, `dly_o[5:0]` | out | held | Delay line codes |
+| `dly_e[5:0]`, `dly_o[5:0]` | out | held | Delay line codes, stepped by the drift tracker after training |
+| `ring_ck` | in | | Replica ring output, counted on its rising edges |
+| `ring_en` | out | `rx_word_clk` | Runs the replica ring for one count window |
+| `ring_code[5:0]` | out | `clk_local` | Delay code of the ring's line, `dly_e` except during the first count |
 | `clk_local` | in | | Control clock, 500 MHz |
 | `rst_n` | in | | Stack reset, asserted low |
 | `status[7:0]` | out | `clk_local` | Status bits |
 
-A user word taken at a `tx_word_clk` edge reaches `rx_word` within 4 word clocks (3.335 at the worst line delay and divider phase on the model).
+The replica ring is the leaf cell `ring_osc`, a copy of `dly_line` followed by a copy of the even path of `rx_clkbuf` into one amplifier's clock load, closed through a NAND with its enable `en`. Its code pins `code0` to `code5` take `ring_code`, `en` takes `ring_en`, and its output drives `ring_ck`. The ring is not yet in the transistor receive slice, so `putik_rx` has no ring pins, no lane run contains it, and the tracker has run only in the model with the logic (see Limitations).
+
+A user word taken at a `tx_word_clk` edge reaches `rx_word` within 4 word clocks (3.337 at the worst line delay and divider phase on the model in run 12).
 
 ## Modes
 
@@ -120,8 +125,9 @@ Neither die can talk back, so the transmitter follows a fixed schedule after eac
 | Data | User words | | `rx_valid` high from the first word that is not the alignment word |
 | Idle | The four idle words, then the data bridge off | while `tx_idle` is high | Drops `rx_valid` on the fourth idle word and gates its clocks, listening for a wake in two words of every four |
 | Wake | Eight words of all ones and the start word | 9 | Ungates on a whole word of ones, restores the codes, and raises `rx_valid` with the word after the start word |
+| Tracking | Anything, from the end of training on | | Counts the replica ring about every 1.1 µs, in data and in idle, and steps both delay codes when the count leaves its band |
 
-The forwarded clock, `ck2_rx` and both gearboxes keep running in idle, and the codes are held, so leaving idle needs no training. The first valid word follows the first wake word within 32 word clocks (12.085 on the model).
+The forwarded clock, `ck2_rx` and both gearboxes keep running in idle, and the trim codes are held, so leaving idle needs no training. The first valid word follows the first wake word within 32 word clocks (12.087 on the model in run 12).
 
 ### Training steps
 
@@ -133,11 +139,15 @@ Every decision count is a majority of 64 decisions of each amplifier. Each step 
 | 2 | Finds both trims by successive approximation: the sign from code 0, then each magnitude bit from the top | 1024 | `trim_timeout` |
 | 3 | Moves both trims 15 codes (about 30 mV) towards deciding 0 and steps both delay codes by 4 every 8 cycles until a decision of 1 marks PRBS7 | 4096 | `prbs_timeout` |
 | 4 | Restores the trims and sweeps both lines over codes 0 to 63, counting each amplifier's PRBS7 errors over 128 decisions at each code | 3072, shared with step 5 | `sweep_timeout` |
-| 5 | Takes the centre of an error-free run with a failing code at each end for each amplifier, the odd one nearest one UI after the even one | Shared with step 4 | `no_eye` |
+| 5 | Keeps each amplifier's error-free runs with a failing code at each end. The even amplifier takes the centre of the run furthest from the line's ends among those at least three quarters as long as its longest. The odd amplifier takes the centre of the run nearest the even code among those at least half as long as its longest | Shared with step 4 | `no_eye` |
 | 6 | Waits for the second quiet window and trims both amplifiers again at the chosen codes | 6144 | `retrim_timeout` |
 | 7 | Finds the alignment word at one of 16 places in three words in a row and slips the gearbox to it | 1024 | `align_timeout` |
 
-With the forwarded clock absent, or too weak to flip the clock amplifier, no receive word arrives and step 2 times out.
+With the forwarded clock absent, or too weak to flip the clock amplifier, no receive word arrives and step 2 times out. The odd amplifier's lower bar keeps its instant one UI after the even one. Noise near the edge of a narrow eye can split the near run into pieces shorter than a run one UI further on, and that far run would break the deserialiser's framing.
+
+### Drift tracking
+
+Tracking starts when training ends and runs until the next stack reset. The tracker first counts the ring over 256 word clocks (512 ns) one code above the trained `dly_e` (one below at code 63) and then at `dly_e`. The second count is the reference, and half the difference of the two is the dead band. From then on the ring is counted at the present `dly_e` 256 `clk_local` cycles after the end of each count, which is about every 1.1 µs. A count above the reference by more than the band means that the delay line and buffers have sped up, so both `dly_e` and `dly_o` step up by one code, and a count below it steps both down. The codes stop at 0 and 63. The count window is timed on `rx_word_clk`, which comes from the transmit die, so its length does not change with the receive die's supply and temperature. The trim codes are not tracked.
 
 ## Registers
 
@@ -157,7 +167,7 @@ Keep both strengths at 4. Every result below was taken at full strength, and at 
 | Bit | Name | Set when |
 |---|---|---|
 | 0 | `trained` | Alignment is found and data flows |
-| 1 | `restart` | The extreme trims did not read all ones and all zeros, because the receiver was released after PRBS7 began or was reset alone in data. The link needs a stack reset |
+| 1 | `restart` | The extreme trims did not read all ones and all zeros, because the receiver was released after PRBS7 began or was reset alone in data. The link needs a stack reset. Run 12 did not set it in either case (see Limitations) |
 | 2 | `trim_timeout` | The first trim did not finish, because no receive words arrive |
 | 3 | `prbs_timeout` | No decision of 1 came after the first trim |
 | 4 | `sweep_timeout` | The sweep and search did not finish |
@@ -167,12 +177,12 @@ Keep both strengths at 4. Every result below was taken at full strength, and at 
 
 ### Codes
 
-The receive logic drives the codes and holds them while the link runs. In idle each DAC gets its held trim code moved 15 codes towards deciding 0 (the wake offset), because a trimmed amplifier whose residual leans to 1 reads a quiet channel as ones.
+The receive logic drives the codes. It holds the trim codes while the link runs, and the drift tracker steps both delay codes together by one code at a time. In idle each DAC gets its held trim code moved 15 codes towards deciding 0 (the wake offset), because a trimmed amplifier whose residual leans to 1 reads a quiet channel as ones.
 
 | Code | Bits | Encoding | Step and range (schematic) |
 |---|---|---|---|
-| `trim_e`, `trim_o` | 5:0 | Sign in bit 5 (set raises the threshold), magnitude in bits 4:0. Code 31 lowers the threshold by 31 steps and code 63 raises it by 31 | Step 1.98 to 2.07 mV, range ±59.6 mV or more (offset bench at tt, ss_cold and ff_hot) |
-| `dly_e`, `dly_o` | 5:0 | Binary, larger codes delay more | Largest step 5.50 ps or less, range 199.3 ps or more |
+| `trim_e`, `trim_o` | 5:0 | Sign in bit 5 (set raises the threshold), magnitude in bits 4:0. Code 31 lowers the threshold by 31 steps and code 63 raises it by 31 | Step 1.979 to 2.065 mV, range ±59.6 mV or more (offset bench at every corner, run 12) |
+| `dly_e`, `dly_o` | 5:0 | Binary, larger codes delay more | Largest step 5.50 ps or less, range 199.3 ps or more (delay bench at every corner, run 12) |
 
 ### Reserved words
 
@@ -213,16 +223,16 @@ The coils are the project's own, on an assumed stack, because ASAP7 defines no t
 
 ## Results
 
-Every result is from run 11, the sign-off run of record (`.ci/run` on a clean clone of commit 14421e4), unless a table names another run. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The lane carries 160 bits of PRBS7 at every corner. A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
+Every result is from run 12, the sign-off run of record (`.ci/run` on a clean clone of commit 1c58798), unless a table names another run. Run 12 ended `SIGNOFF FAIL`. Two rows of the specification that the pending list does not hold were missed, the model against the lane at ff_hot and the logic bench, and the fault stage failed one planted fault, a load on the pulse generator's even window, because with the fault in place the model bench stopped in training with `no_eye` instead of reporting its own check. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The lane simulates 144 bits of PRBS7 at every corner and compares every bit from 3 ns into the run, once the receive clock runs steadily. A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
 
 ### Against the specification's limits
 
 | Figure | Limit | tt | Worst over the corners | Source |
 |---|---|---|---|---|
-| PRBS7 errors at 8 Gb/s | 0 | 0 of 158 bits | 0 at every corner (137 bits at ss_hot) | Lane, schematic |
-| Pulse at the sampling instant | 50 mV or more | 142.2 mV | 86.4 mV at ss_hot | Lane, schematic |
-| Energy per bit | 1.2 pJ or less at tt | 0.399 pJ | | Lane, schematic |
-| Model against lane on sampling margin | 20 % or less | 5.2 % | 18.8 % at ff_hot | Lane and model |
+| PRBS7 errors at 8 Gb/s | 0 | 0 of 140 bits | 0 at every corner (140 to 143 bits) | Lane, schematic |
+| Pulse at the sampling instant | 50 mV or more | 152.2 mV | 98.0 mV at ss_hot | Lane, schematic |
+| Energy per bit | 1.2 pJ or less at tt | 0.402 pJ | | Lane, schematic |
+| Model against lane on sampling margin | 20 % or less | 3.0 % | 26.0 % at ff_hot, missed | Lane and model |
 | Offset after trim, 24 mismatch seeds | 12 mV or less | 2.03 mV | 2.03 mV | Offset bench, schematic |
 | Offset before trim, 24 mismatch seeds | reported | 42.6 mV | 48.0 mV at ss_cold | Offset bench, schematic |
 | Largest delay step | 8 ps or less | 4.73 ps | 5.50 ps at ss_hot | Delay bench, schematic |
@@ -230,16 +240,18 @@ Every result is from run 11, the sign-off run of record (`.ci/run` on a clean cl
 | Delay range | 130 ps or more | 216.0 ps | 199.3 ps at ff_cold | Delay bench, schematic |
 | Receive coil self-resonance | 20 GHz or more | 28.6 GHz | 26.0 GHz at the slow corners | Channel model into the receive schematics |
 | Graduated pair over a uniform pair | reported | 0.69 % | 0.25 % at the fast corners | Channel model |
-| Errors in 10^6 bits after training | 0 | 0 | 0 at every corner | Model |
-| Bit error rate estimate, log10 | −12 or less (stretch) | −18.5 | −17.6 at ss_cold | Model estimate |
-| Word clocks from transmit word to receive word | 4 or less | 3.335 | | Model with logic |
-| Word clocks from idle exit to error-free words | 32 or less | 12.085 | | Model with logic |
-| Failed cases of the logic testbench | 0 | 0 of 61 | | Model with logic |
+| Errors in 10^6 bits after training | 0 | 0 | 1 at ss_cold, missed | Model |
+| Bit error rate estimate, log10 | −12 or less (stretch) | −12.9 | −7.0 at ss_cold, missed | Model estimate |
+| Errors in 10^6 bits at ss_hot after drift from ss at 0.735 V and 0 °C, with the tracker | 0 | 0 of 10^6 bits | | Model with logic |
+| Wrong or lost words during that drift and back | 0 | 0 of 44,460 words | | Model with logic |
+| Word clocks from transmit word to receive word | 4 or less | 3.337 | | Model with logic |
+| Word clocks from idle exit to error-free words | 32 or less | 12.087 | | Model with logic |
+| Failed cases of the logic testbench | 0 | 2 of 61, missed | | Model with logic |
 | Weak coupling times out and flags | flagged | flagged | | Model with logic |
 | Unknown outputs after reset | 0 | 0 | | Icarus |
 | Setup and hold slack, route violations | | not run | | |
 
-The estimate integrates Gaussian tails over the ISI distribution. It takes the amplifier's input noise from an ngspice `.noise` run (2.3 to 3.0 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.29 to 0.78 ps/mV) times 5 mV rms of supply noise.
+The drift and logic benches run once, with their own block runs, and are listed under tt. The estimate integrates Gaussian tails over the ISI distribution. It takes the amplifier's input noise from an ngspice `.noise` run (2.25 to 3.01 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.29 to 0.75 ps/mV) times 5 mV rms of supply noise. Every miss is described under Limitations.
 
 ### Lane at each corner
 
@@ -247,13 +259,13 @@ The logic trained on the model at each corner, and the transistor lane then ran 
 
 | Corner | Errors / bits | Pulse (mV) | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Model against lane | Trim even / odd | Delay even / odd | Room even / odd | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 158 | 142.2 | 151.1 / 140.7 | 152.6 / 148.1 | 5.2 % | 3 / 4 | 24 / 27 | 24 / 27 | 0.399 |
-| ss_cold | 0 / 157 | 107.3 | 98.8 / 103.1 | 113.1 / 117.6 | 14.5 % | 9 / 32 | 36 / 40 | 27 / 23 | 0.345 |
-| ss_hot | 0 / 137 | 86.4 | 88.6 / 86.0 | 102.2 / 101.5 | 18.0 % | 11 / 33 | 29 / 33 | 29 / 30 | 0.334 |
-| ff_cold | 0 / 158 | 177.5 | 174.9 / 174.4 | 173.9 / 175.6 | 0.7 % | 6 / 1 | 41 / 43 | 22 / 20 | 0.471 |
-| ff_hot | 0 / 158 | 135.7 | 165.7 / 138.5 | 168.1 / 164.5 | 18.8 % | 6 / 1 | 35 / 36 | 28 / 27 | 0.472 |
+| tt | 0 / 140 | 152.2 | 152.8 / 149.7 | 150.7 / 145.3 | 3.0 % | 3 / 4 | 26 / 26 | 26 / 26 | 0.402 |
+| ss_cold | 0 / 143 | 98.0 | 92.5 / 101.6 | 104.2 / 104.6 | 12.6 % | 8 / 32 | 39 / 40 | 24 / 23 | 0.348 |
+| ss_hot | 0 / 143 | 98.0 | 93.1 / 86.5 | 96.2 / 87.7 | 3.3 % | 12 / 33 | 33 / 32 | 30 / 31 | 0.338 |
+| ff_cold | 0 / 140 | 175.0 | 174.9 / 167.6 | 160.9 / 146.5 | 12.6 % | 6 / 1 | 43 / 43 | 20 / 20 | 0.477 |
+| ff_hot | 0 / 140 | 127.0 | 125.5 / 159.4 | 158.1 / 155.5 | 26.0 % | 6 / 1 | 36 / 36 | 27 / 27 | 0.476 |
 
-At ss_hot the receive clock runs steadily only from about 5.4 ns into the lane, because the clock amplifier's mismatch sample toggles on the full clock lobe but not at 0.8 of it while the lobes build up. The comparison there starts at 5.88 ns, one word after the clock runs, and so covers 137 bits.
+The receive clock ran steadily from 0.49 to 1.15 ns into the lane, so every corner compares 140 bits or more. Every lane trained to the same codes as the model bench at its corner.
 
 ### Energy at tt
 
@@ -263,22 +275,88 @@ At ss_hot the receive clock runs steadily only from about 5.4 ns into the lane, 
 | Data bridge with pulse generator | 0.107 | 0.25 |
 | Clock bridge, NRZ at full strength | 0.221 | 0.35 |
 | Bias, two amplifiers with DACs, SR latches, deserialiser | 0.010 | 0.15 |
-| Clock amplifier, two delay lines, receive clock buffers | 0.056 | 0.18 |
-| Total | 0.399 | 1.05 |
+| Clock amplifier, two delay lines, receive clock buffers | 0.059 | 0.18 |
+| Total | 0.402 | 1.05 |
 
-The clock bridge takes more than half of the energy. A later array of 16 lanes shares one forwarded clock, so that share per bit would fall sixteenfold.
+The clock bridge takes more than half of the energy. A later array of 16 lanes shares one forwarded clock, so that share per bit would fall sixteenfold. The replica ring is not in the lane, so its energy is not counted.
+
+### Link model at each corner
+
+The model bench makes its own block runs on the schematics, trains the logic in Icarus on the model and sends 10^6 random bits through the model with its noise and jitter. The margins and the smallest pulse are those of the long run without noise.
+
+| Corner | Errors / bits | log10 BER estimate | Margin even / odd (mV) | Smallest pulse (mV) | Noise (mV rms) | Supply sensitivity (ps/mV) | Supply jitter (ps rms) | Trim even / odd | Delay even / odd |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 10^6 | −12.92 | 150.7 / 145.3 | 147.3 | 2.50 | 0.466 | 2.33 | 3 / 4 | 26 / 26 |
+| ss_cold | 1 / 10^6 | −7.00 | 104.2 / 104.6 | 110.6 | 2.25 | 0.747 | 3.73 | 8 / 32 | 39 / 40 |
+| ss_hot | 0 / 10^6 | −14.24 | 96.2 / 87.7 | 95.0 | 2.77 | 0.717 | 3.58 | 12 / 33 | 33 / 32 |
+| ff_cold | 0 / 10^6 | −19.58 | 160.9 / 146.5 | 152.0 | 2.37 | 0.287 | 1.43 | 6 / 1 | 43 / 43 |
+| ff_hot | 0 / 10^6 | −24.32 | 158.1 / 155.5 | 162.2 | 3.01 | 0.287 | 1.43 | 6 / 1 | 36 / 36 |
+
+### Logic
+
+The logic bench makes its own block runs at tt and runs 61 cocotb cases of both logic blocks around the model in Icarus, and the reset test.
+
+| Figure | Limit | Run 12 | Source |
+|---|---|---|---|
+| Failed cases | 0 | 2 of 61, missed | Model with logic |
+| Word clocks from transmit word to receive word, worst over 16 line delays and both divider phases | 4 or less | 3.337 | Model with logic |
+| Word clocks from idle exit to the first valid word, worst over every idle case | 32 or less | 12.087 | Model with logic |
+| Weak coupling ends untrained with `trim_timeout` | flagged | flagged | Model with logic |
+| Unknown outputs after reset | 0 | 0 | Icarus |
+
+The two failed cases are those in which the receiver leaves reset apart from the transmitter. Released 600 word clocks after the transmitter, inside PRBS7, the receiver trained (status 0x01) where `restart` is expected. Reset alone while data flowed, it stopped with `no_eye` (status 0x20) where `restart` is expected. The other 59 cases pass, among them every latency, eye and idle case and the receiver released 300 word clocks before or after the transmitter.
+
+### Drift tracking
+
+The drift bench makes block runs on the slow process at 0.735 V and 0 °C and at ss_hot, with the replica ring's own block run at both. It trains the logic on the model at the first corner, moves the model to ss_hot in 40 steps while data flows, holds it there, moves it back while the link idles, and then leaves idle. It then sends 10^6 bits through the model at ss_hot on the delay codes that the tracker held there.
+
+| Figure | Run 12 |
+|---|---|
+| Trained codes, trim even / odd | 32 / 5 |
+| Delay codes even / odd, trained, held at ss_hot, back at the first corner | 16 / 15, 2 / 1, 16 / 15 |
+| Wrong or lost words | 0 of 44,460 |
+| Word clocks from idle exit to the first valid word | 11.35 |
+| Errors at ss_hot on the held codes | 0 of 10^6 |
+| Margin even / odd at ss_hot on the held codes (mV) | 84.3 / 98.9 |
+| Smallest pulse at ss_hot on the held codes (mV) | 94.1 |
+| Errors at ss_hot on the trained codes, without the tracker | 500,418 of 10^6 |
+| Move of the sampling instant against its pulse, even / odd (ps) | 55.8 / 56.3 |
+
+All figures are from the model and the logic on block runs of the schematics.
 
 ### Delay line at each corner
-
-These are the delay bench runs of the delay records, made through sign-off one corner at a time on the line as it stands. Run 11 gave the same figures wherever the summary above names them.
 
 | Corner | Largest step (ps) | Smallest step (ps) | Range (ps) | Delay at code 0 (ps) |
 |---|---|---|---|---|
 | tt | 4.73 | 1.68 | 216.0 | 136.7 |
-| ss_cold | 5.05 | 1.96 | 230.5 | 185.2 |
+| ss_cold | 5.05 | 1.96 | 230.5 | 185.1 |
 | ss_hot | 5.50 | 2.45 | 247.7 | 200.8 |
-| ff_cold | 4.82 | 0.93 | 199.3 | 99.8 |
+| ff_cold | 4.82 | 0.93 | 199.3 | 99.7 |
 | ff_hot | 5.14 | 1.61 | 213.6 | 108.5 |
+
+The delay bench steps one line over all 64 codes in one transient on the schematic, with the line's own wire loads at `wire_dly` 1.
+
+### Offset and trim DAC at each corner
+
+The offset bench trims the amplifier with its DAC over 24 fixed mismatch seeds by successive approximation, as the logic does.
+
+| Corner | Offset before trim (mV) | Offset after trim (mV) | DAC step (mV) | DAC range (mV) |
+|---|---|---|---|---|
+| tt | 42.6 | 2.03 | 2.038 | 62.2 |
+| ss_cold | 48.0 | 1.72 | 1.983 | 59.6 |
+| ss_hot | 44.9 | 1.72 | 1.979 | 59.7 |
+| ff_cold | 36.3 | 2.03 | 2.054 | 62.1 |
+| ff_hot | 35.5 | 2.03 | 2.065 | 62.2 |
+
+### Coils at each corner
+
+The coil bench runs the solver at the corner's spread and an AC run of the channel model into the receive schematics, which load the receive coil for its self-resonance.
+
+| Corner | Receive coil self-resonance with the receiver (GHz) | Graduated pair over a uniform pair | Transfer at 4 GHz (dB) | Clock coil into data coil at 4 GHz (dB) |
+|---|---|---|---|---|
+| tt | 28.6 | 0.69 % | −14.22 | −46.9 |
+| ss_cold, ss_hot | 26.0 | 1.06 % | −14.92 | −47.2 |
+| ff_cold, ff_hot | 32.0 | 0.25 % | −13.52 | −46.7 |
 
 ### Plots
 
@@ -286,24 +364,14 @@ These are the delay bench runs of the delay records, made through sign-off one c
 |---|---|---|
 | Channel transfer and crosstalk | AC run of the coil bench deck at tt on the chosen pair | Channel model |
 | Chosen coil pair | The chosen pair's record | Channel model |
-| Amplifier input over two UI at tt and ss_hot | Run 11, lane | Schematic |
-| Training trace | Datasheet run at tt | Model with logic |
-| Bathtub | Datasheet runs at tt, ss_cold and ss_hot | Model estimate on schematic block runs |
-| Margin scan | Datasheet runs at tt and ss_hot | Model on schematic block runs |
+| Amplifier input over two UI at tt and ss_hot | Run 12, lane at tt and ss_hot | Schematic |
+| Training trace | Run 12, model bench at tt | Model with logic |
+| Bathtub | Run 12, model bench at tt, ss_cold and ss_hot | Model estimate on schematic block runs |
+| Margin scan | Run 12, model bench at tt and ss_hot | Model on schematic block runs |
 
-The datasheet runs are five runs of the model bench on commit eded5c3, one corner at a time outside sign-off (`python3 benches/model.py --corner C`). Each made its own block runs on the schematics, trained the logic in Icarus on the model and sent 10^6 bits through the model. Every one trained to the codes of run 11, and the estimates at tt and ss_cold equal those of run 11.
+The bathtub moves one amplifier's sampling instant at a time and repeats the model's estimate there. The estimate carries the jitter through the slope of the input, so away from the pulse peak the jitter dominates the 2.25 to 2.77 mV of amplifier noise at these corners. Each curve's legend gives the width over which it stays below 10^−12 around its lowest point, 5.3 to 7.4 ps. Five of the six trained instants sit within 3 ps of their lowest points. The even amplifier at ss_cold sits 5 ps before its lowest point, at 10^−6.7, which sets that corner's estimate of 10^−7.0. The margin scan holds the trims at their trained codes and steps both lines together. In both corners plotted, each trained code sits on the largest margin of its eye or one code from it.
 
-| Corner | Errors / bits | log10 BER estimate | Margin even / odd (mV) | Noise (mV rms) | Supply jitter (ps rms) | Trim even / odd | Delay even / odd | CPU s |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 10^6 | −18.52 | 152.6 / 148.1 | 2.50 | 2.38 | 3 / 4 | 24 / 27 | 320 |
-| ss_cold | 0 / 10^6 | −17.60 | 113.1 / 117.6 | 2.25 | 3.90 | 9 / 32 | 36 / 40 | 322 |
-| ss_hot | 0 / 10^6 | −49.04 | 102.2 / 101.5 | 2.77 | 3.80 | 11 / 33 | 29 / 33 | 289 |
-| ff_cold | 0 / 10^6 | −46.93 | 173.9 / 175.6 | 2.37 | 1.49 | 6 / 1 | 41 / 43 | 305 |
-| ff_hot | 0 / 10^6 | −67.54 | 168.1 / 164.5 | 3.01 | 1.47 | 6 / 1 | 35 / 36 | 300 |
-
-The bathtub moves one amplifier's sampling instant at a time and repeats the model's estimate there. The estimate carries the jitter through the slope of the input, so away from the pulse peak the jitter dominates the 2.3 to 3.0 mV of amplifier noise. The estimate stays below 10^−12 over only 6.9 to 9.8 ps around the trained instants, against 25 to 30 ps of drift in the receive clock path over the supply range (see Limitations). The margin scan holds the trims at their trained codes and steps both lines together. In both corners plotted, each trained code sits on its amplifier's largest margin or one code from it.
-
-You can draw the plots again from any model or lane run folder, for example those that sign-off writes:
+You can draw the plots again from any model or lane run folder, for example those that sign-off writes under `build/signoff/putik/spec/BENCH/CORNER`:
 
 | Plot | Command |
 |---|---|
@@ -311,7 +379,7 @@ You can draw the plots again from any model or lane run folder, for example thos
 | Training trace | `python3 doc/plot_training.py RUN/train/train_trace.csv --label "..."` |
 | Bathtub | `python3 doc/plot_bathtub.py RUN_TT/blocks/params.json RUN_SS_COLD/blocks/params.json RUN_SS_HOT/blocks/params.json --label "..."` |
 | Margin scan | `python3 doc/plot_margin_scan.py RUN_TT/blocks/params.json RUN_SS_HOT/blocks/params.json --label "..."` |
-| Amplifier input | `python3 doc/plot_eye.py RUN --centroid-ps C --label "..." --out doc/eye_CORNER.png` on a lane run folder |
+| Amplifier input | `python3 doc/plot_eye.py RUN --vdd V --centroid-ps C --label "..." --out doc/eye_CORNER.png` on a lane run folder, with the corner's supply and the run's `aperture_centroid_ps` (2.74 ps at tt and 3.51 ps at ss_hot in run 12) |
 
 ![Amplifier input at tt](eye_tt.png)
 
@@ -325,42 +393,52 @@ You can draw the plots again from any model or lane run folder, for example thos
 
 ### Doubled wire loads
 
-This table shows how each margin moves when the internal wire loads of both sense amplifiers and both delay lines double (`wire_sa` and `wire_dly` at 2). The logic is trained on the model at the same loads, and the whole lane runs again at every corner (`make lane-wire2`). The normal column is run 11, except for two rows. The delay row comes from the delay bench runs of the table above. The offset row is the offset of the lane's own amplifiers at their trained trim codes, from the offset block runs of the datasheet runs, which trained to the codes of run 11. It holds the share of the trim that cancels the clock crosstalk at the chosen delay code (about 12 mV at ss_hot), so it is larger than the residual of the offset bench.
+This table shows how each margin moves when the internal wire loads of both sense amplifiers and both delay lines double (`wire_sa` and `wire_dly` at 2). The logic is trained on the model at the same loads, and the whole lane runs again at every corner (`make lane-wire2`). The normal column is run 12. The doubled column is the five-corner run of the doubled-loads record ("Lane at doubled wire loads", section "Five corners on the final design"), on the same design (commit 1c58798) with 160 bits of PRBS7 a corner. Its delay row comes from the delay bench's deck at `wire_dly` 2, which the same lane runs stepped over all 64 codes. The offset row is the offset of the lane's own amplifiers at their trained trim codes. It holds the share of the trim that cancels the clock crosstalk at the chosen delay code (about 12 mV at ss_hot), so it is larger than the residual of the offset bench.
 
 | Corner | Figure | Normal loads | Doubled loads |
 |---|---|---|---|
-| tt | Pulse at the sampling instant (mV) | 142.2 | not run yet |
-| tt | Margin even / odd (mV) | 151.1 / 140.7 | not run yet |
-| tt | Offset at the trained trim code, even / odd (mV) | 2.8 / −0.7 | not run yet |
-| tt | Largest delay step / range (ps) | 4.73 / 216.0 | not run yet |
-| tt | Energy (pJ/bit) | 0.399 | not run yet |
-| tt | Model against lane (%) | 5.2 | not run yet |
-| ss_cold | Pulse at the sampling instant (mV) | 107.3 | not run yet |
-| ss_cold | Margin even / odd (mV) | 98.8 / 103.1 | not run yet |
-| ss_cold | Offset at the trained trim code, even / odd (mV) | −7.0 / 7.9 | not run yet |
-| ss_cold | Largest delay step / range (ps) | 5.05 / 230.5 | not run yet |
-| ss_cold | Energy (pJ/bit) | 0.345 | not run yet |
-| ss_cold | Model against lane (%) | 14.5 | not run yet |
-| ss_hot | Pulse at the sampling instant (mV) | 86.4 | not run yet |
-| ss_hot | Margin even / odd (mV) | 88.6 / 86.0 | not run yet |
-| ss_hot | Offset at the trained trim code, even / odd (mV) | −11.6 / 11.4 | not run yet |
-| ss_hot | Largest delay step / range (ps) | 5.50 / 247.7 | not run yet |
-| ss_hot | Energy (pJ/bit) | 0.334 | not run yet |
-| ss_hot | Model against lane (%) | 18.0 | not run yet |
-| ff_cold | Pulse at the sampling instant (mV) | 177.5 | not run yet |
-| ff_cold | Margin even / odd (mV) | 174.9 / 174.4 | not run yet |
-| ff_cold | Offset at the trained trim code, even / odd (mV) | −0.5 / 4.7 | not run yet |
-| ff_cold | Largest delay step / range (ps) | 4.82 / 199.3 | not run yet |
-| ff_cold | Energy (pJ/bit) | 0.471 | not run yet |
-| ff_cold | Model against lane (%) | 0.7 | not run yet |
-| ff_hot | Pulse at the sampling instant (mV) | 135.7 | not run yet |
-| ff_hot | Margin even / odd (mV) | 165.7 / 138.5 | not run yet |
-| ff_hot | Offset at the trained trim code, even / odd (mV) | −0.5 / 4.5 | not run yet |
-| ff_hot | Largest delay step / range (ps) | 5.14 / 213.6 | not run yet |
-| ff_hot | Energy (pJ/bit) | 0.472 | not run yet |
-| ff_hot | Model against lane (%) | 18.8 | not run yet |
+| tt | Errors / bits | 0 / 140 | 0 / 156 |
+| tt | Pulse at the sampling instant (mV) | 152.2 | 143.3 |
+| tt | Margin even / odd (mV) | 152.8 / 149.7 | 137.2 / 143.4 |
+| tt | Offset at the trained trim code, even / odd (mV) | 2.8 / −0.7 | 2.8 / −0.5 |
+| tt | Delay codes even / odd | 26 / 26 | 13 / 12 |
+| tt | Largest delay step / range (ps) | 4.73 / 216.0 | 4.76 / 186.0 |
+| tt | Energy (pJ/bit) | 0.402 | 0.402 |
+| tt | Model against lane (%) | 3.0 | 5.2 |
+| ss_cold | Errors / bits | 0 / 143 | 0 / 159 |
+| ss_cold | Pulse at the sampling instant (mV) | 98.0 | 106.4 |
+| ss_cold | Margin even / odd (mV) | 92.5 / 101.6 | 106.5 / 93.5 |
+| ss_cold | Offset at the trained trim code, even / odd (mV) | −4.8 / 7.9 | −7.5 / 10.3 |
+| ss_cold | Delay codes even / odd | 39 / 40 | 22 / 23 |
+| ss_cold | Largest delay step / range (ps) | 5.05 / 230.5 | 5.21 / 188.5 |
+| ss_cold | Energy (pJ/bit) | 0.348 | 0.348 |
+| ss_cold | Model against lane (%) | 12.6 | 6.1 |
+| ss_hot | Errors / bits | 0 / 143 | 0 / 159 |
+| ss_hot | Pulse at the sampling instant (mV) | 98.0 | 87.6 |
+| ss_hot | Margin even / odd (mV) | 93.1 / 86.5 | 85.1 / 85.6 |
+| ss_hot | Offset at the trained trim code, even / odd (mV) | −12.8 / 11.4 | −11.8 / 10.8 |
+| ss_hot | Delay codes even / odd | 33 / 32 | 15 / 13 |
+| ss_hot | Largest delay step / range (ps) | 5.50 / 247.7 | 5.57 / 203.1 |
+| ss_hot | Energy (pJ/bit) | 0.338 | 0.338 |
+| ss_hot | Model against lane (%) | 3.3 | 12.4 |
+| ff_cold | Errors / bits | 0 / 140 | 0 / 156 |
+| ff_cold | Pulse at the sampling instant (mV) | 175.0 | 175.1 |
+| ff_cold | Margin even / odd (mV) | 174.9 / 167.6 | 175.2 / 167.1 |
+| ff_cold | Offset at the trained trim code, even / odd (mV) | −0.5 / 4.7 | −1.4 / 4.9 |
+| ff_cold | Delay codes even / odd | 43 / 43 | 36 / 36 |
+| ff_cold | Largest delay step / range (ps) | 4.82 / 199.3 | 4.51 / 180.6 |
+| ff_cold | Energy (pJ/bit) | 0.477 | 0.477 |
+| ff_cold | Model against lane (%) | 12.6 | 10.7 |
+| ff_hot | Errors / bits | 0 / 140 | 0 / 156 |
+| ff_hot | Pulse at the sampling instant (mV) | 127.0 | 153.3 |
+| ff_hot | Margin even / odd (mV) | 125.5 / 159.4 | 160.7 / 155.1 |
+| ff_hot | Offset at the trained trim code, even / odd (mV) | −0.5 / 4.5 | −1.6 / 4.9 |
+| ff_hot | Delay codes even / odd | 36 / 36 | 29 / 28 |
+| ff_hot | Largest delay step / range (ps) | 5.14 / 213.6 | 4.38 / 192.5 |
+| ff_hot | Energy (pJ/bit) | 0.476 | 0.476 |
+| ff_hot | Model against lane (%) | 26.0 | 2.2 |
 
-The lane does not print the delay line's step and range, so the doubled figures of that row need the delay bench with `wire_dly` at 2, which `make lane-wire2` does not run.
+Every row with a limit is met at doubled loads, with a pulse of 87.6 mV or more and the model within 12.4 % of the lane. The smallest margin falls from 86.5 to 85.1 mV, both at ss_hot. The doubled loads slow the delay line's fixed part (189.2 ps at code 0 at tt, against 136.7 ps) and shorten its range by 19 to 45 ps, so the logic trains to smaller delay codes. At tt and ss_hot the trained codes then sit 12 to 15 codes from the start of the line. That is about the 14 codes that the tracker stepped down in the drift bench at normal loads, and the tracker stops at code 0. Energy is within 0.001 pJ/bit of the normal loads' at every corner.
 
 ## Limitations
 
@@ -368,8 +446,12 @@ These items are open at this revision.
 
 | Item | State |
 |---|---|
-| Drift after training | The receive clock path moves 25 to 30 ps over the supply range, against a pulse about 26 ps wide at half height. A link trained at one end of the supply range can fail at the other. No crossing run and no drift tracker exist yet |
-| Clock amplifier mismatch | Over 25 mismatch seeds, one seed sticks low after one edge at ss_hot and two have negative hold margins at ss_cold. The clock amplifier needs an offset trim or a duty-cycle loop |
-| Trim DAC targets | The step is 2.065 mV at ff_hot against a target of 2 mV, and the range 59.6 mV at ss_cold against a target of 60 mV. Both limits of the specification are met |
+| Model against lane at ff_hot | In run 12 the lane at ff_hot reads 26.0 % against the specification's limit of 20 %. The even amplifier's transistor margin is 125.5 mV against the model's 158.1 mV, and the smallest pulse 127.0 mV against the model's 162.2 mV, on the same codes (trim 6 / 1, delay 36 / 36). The lane at doubled loads on the same design read 2.2 % at ff_hot on codes 29 / 28. The cause is not found |
+| Errors in the long model run at ss_cold | The model bench at ss_cold makes 1 error in 10^6 bits, against a limit of 0, with noiseless margins of 104.2 and 104.6 mV. The model carries the data coil's level while the driver is on, and the sampling jitter (1.5 ps rms random and 3.7 ps rms from the supply) turns that level's slope and the pulse's slope into noise at the sampling instant. The trained even code sits one code before the model's best even margin, on the rising side of the pulse. The other four corners make no error |
+| Bit error rate estimate | The stretch estimate is 10^−7.0 at ss_cold, for the same cause, against 10^−12. tt reads 10^−12.9, ss_hot 10^−14.2 and the fast corners 10^−19.6 and 10^−24.3. At tt, ss_cold and ss_hot each amplifier's estimate stays below 10^−12 over only 5.3 to 7.4 ps of sampling instant |
+| Drift after training | Without the tracker, a link trained at one end of supply and temperature fails at the other, because the delay line and receive buffers move the sampling instant against a pulse about 26 ps wide at half height. The move was 38 to 80 ps over the six crossings of the drift record ("Drift after training"), made before the clock amplifier's loop, and 56 ps for the slow-process pair in run 12. With the tracker, the model with the logic holds the slow-process pair from 0.735 V and 0 °C to ss_hot and back (no word lost in 44,460 and no error in 10^6 bits at ss_hot in run 12). The tracker stepped both codes down by 14 on that drift, to 2 and 1, which leaves one or two codes before the line's start. The reverse direction and the typical and fast pairs have not run with the tracker on this design. The ring is not in the transistor receive slice, and no lane has run on the tracker's codes |
+| Crossed corners | At nine crossings of supply, temperature, process and passives on this design, the clock path passes everywhere. The model bench makes 2 errors in 10^6 bits at the slow process, 0.665 V and 105 °C with passives at 0.8 (estimate 10^−5.7, noiseless margins 87.5 and 112.0 mV). The stretch estimate misses 10^−12 at four crossings (10^−9.2 to 10^−5.7). The trim DAC misses its own step or range target at all nine, because its ladder follows the receive supply, while the offset after trim stays at 2.4 mV or less |
+| Trim DAC targets | The step is 2.065 mV at ff_hot against a target of 2 mV, and the range 59.6 mV at ss_cold against a target of 60 mV. Both limits of the specification are met. The offset bench takes every threshold on the first decision after a DC operating point, and on the third decision of a running clock the step and range read 3 to 5 % higher at the cold corners |
+| Receiver reset apart from the transmitter | In run 12 two cases of the logic bench fail. A receiver released 600 word clocks after the transmitter, inside PRBS7, trains instead of setting `restart`, and a receiver reset alone while data flows stops with `no_eye` instead of `restart`. Both cases passed in the logic record's earlier runs on an earlier design ("Logic runs", section "Logic bench"), and the cause is not found. Release the receiver no later than the transmitter, and reset both dies together |
 | Logic timing | The logic has not been through the kit's place-and-route flow, so setup and hold slack and route violations are not known |
 | Layout | No block is drawn, so no figure comes from an extracted layout |

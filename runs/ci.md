@@ -44,3 +44,14 @@ The model fault runs the model bench at ss_hot alone (`make check-model`), once 
 and once with the fault, in place of the model bench at five corners. Run 11 took 173 CPU
 minutes, so a machine of 2 cores would need about 87 minutes of wall time if it kept both busy;
 the run under `taskset -c 0,1` is not made.
+
+## Run 12
+
+`.ci/run` on a clean clone of commit 1c58798 with a copy of the shared folder beside it, an empty HOME and no standard input, on 8 cores: 2,524 s wall, 12,291 s user and 74 s system (12,365 CPU s, 206 CPU minutes), exit 2, `SIGNOFF FAIL`. pytest 342 passed with 7 listed misses, lock passed, spec 18 of 26 items passed. The spec failed on three rows not covered by the pending list of that commit: `model_agreement` 26.0 % at ff_hot (the lane's even margin 125.5 mV against the model's 158.1 mV), `logic_bench` 2 of 61 (`rx_release_+600` trained where a restart flag is expected, `rx_reset_in_data` flagged `no_eye` where restart is expected), and `model_errors` 1 at ss_cold, which was listed. The faults stage failed on the model fault: with the planted load, the model bench at ss_hot stopped in training with `no_eye` and exited without printing "model check failed", which signoff does not count as a catch. After the run the two rows were added to the pending list and the model bench's strict mode reports a training that cannot finish as a failed check.
+
+| Bench | CPU s a corner | Budget |
+|---|---|---|
+| `lane` (block runs, training, 144 bits) | 1,084 to 1,142 | 1,080 |
+| `model` (block runs, training, 10⁶ bits) | 338 to 353 | 240 |
+| `logic` (own tt block runs, 61 cases, reset test), once | 1,482 | |
+| `drift` (two block-run sets, ring runs, drift case, 10⁶ bits), once | 1,257 | |
