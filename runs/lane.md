@@ -145,3 +145,17 @@ Seven lanes at ss_cold on commit 1c58798's design (the clock amplifier with its 
 | +3 | 42 / 43 | 0 / 159 | 66.4 | 99.8 / 59.8 | 97.2 / 66.1 |
 
 The transistors and the model put each amplifier's best margin on the same code within one step. The odd amplifier's best is at the trained code in both (101.6 and 104.6 mV). The even amplifier's best is at +1 in the model (116.8 mV) and at +1 or +2 in the transistors (110.7 and 110.8 mV). The smaller of the two margins is best at the trained code in the model (104.2 mV) and at +1 in the transistors (93.4 mV against 92.5 mV at the trained code, 0.9 mV apart). The trained code is the centre of the error-free run, which at ss_cold lies one code before the even amplifier's best margin in both. The margin error grows at N of −2 and −3 only because the even margin there approaches zero.
+
+## Run 12
+
+The lane bench in run 12 (`.ci/run` on a clean clone of commit 1c58798, `runs/ci.md`), 144 bits, schematic and model on block runs of the schematics, clock amplifier with its duty-cycle loop on seed 131, the model with the driven coil level.
+
+| Corner | errors / bits | Pulse (mV) | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Model error (%) | trim e / o, dly e / o | Room e / o | Energy (pJ/bit) | CPU s (blocks, lane, all) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 140 | 152.2 | 152.8 / 149.7 | 150.7 / 145.3 | 3.0 | 3/4, 26/26 | 26 / 26 | 0.402 | 301, 771, 1,085 |
+| ss_cold | 0 / 143 | 98.0 | 92.5 / 101.6 | 104.2 / 104.6 | 12.6 | 8/32, 39/40 | 24 / 23 | 0.348 | 304, 768, 1,086 |
+| ss_hot | 0 / 143 | 98.0 | 93.1 / 86.5 | 96.2 / 87.7 | 3.3 | 12/33, 33/32 | 30 / 31 | 0.338 | 296, 773, 1,084 |
+| ff_cold | 0 / 140 | 175.0 | 174.9 / 167.6 | 160.9 / 146.5 | 12.6 | 6/1, 43/43 | 20 / 20 | 0.477 | 298, 832, 1,142 |
+| ff_hot | 0 / 140 | 127.0 | 125.5 / 159.4 | 158.1 / 155.5 | 26.0 | 6/1, 36/36 | 27 / 27 | 0.476 | 294, 796, 1,105 |
+
+At ff_hot the lane's even margin sits 32.6 mV under the model's, which misses `model_agreement` (listed); the odd amplifier agrees within 2.5 %. The same corner at doubled wire loads, on other codes (29 / 28), agreed within 2.2 % (`runs/wire2.md`). The cause is not found.
