@@ -154,7 +154,7 @@ putik:spec:setup_slack_fast      the logic's stock-flow script and its bench are
 putik:spec:hold_slack_fast       the logic's stock-flow script and its bench are not written yet
 putik:spec:route_violations      the logic's stock-flow script and its bench are not written yet
 putik:spec:model_agreement      the lane at ff_hot in run 12 reads an even margin of 125.5 mV against the model's 158.1 mV over the same bits (26.0 %), with the odd amplifier within 2.5 %; the other four corners agree within 13 %, and ff_hot at doubled wire loads within 2.2 % (runs/wire2.md); read again from run 12's waveforms, the lane's aperture-weighted even input averages 156.6 mV on ones and -144.4 mV on zeros against the model's 172.3 and -178.1 mV, smaller on both, which points at the even sampling instant or the even line's delay at code 36 rather than at an offset; the cause is not found
-putik:spec:logic_bench          2 of 61 cases fail on run 12's tt block runs: rx_release_+600 ends trained (status 0x01) where the restart flag is expected, and rx_reset_in_data flags no_eye (0x20) where restart (0x02) is expected; the present logic passes both on the tt block runs made before the clock amplifier's loop (build/logic-rx), so the new block runs bring the failures; the extreme-code check that marks a channel that is not quiet is the suspect, not confirmed
+putik:spec:logic_bench          2 of 61 cases fail on run 12's tt block runs: rx_release_+600 ends trained (status 0x01) where the restart flag is expected, and rx_reset_in_data flags no_eye (0x20) where restart (0x02) is expected; the present logic passes both on the tt block runs made before the clock amplifier's loop (build/logic-rx), so the new block runs bring the failures; the trace of rx_release_+600 on run 12's tt block runs shows the cause: at mid delay code both amplifiers sample between pulses, where PRBS7 stays inside the trim's +-62 mV, so the extreme-code check reads 64 and 0 ones and does not mark the channel as active; a second check at a delay code about half a UI away would see the pulses
 putik:spec:model_errors          the model bench at ss_cold makes 1 error in 10^6 bits (ber_log10 -7.0, noiseless margins 104.2 / 104.6 mV), met at the other four corners; the model now carries the data coil's level while the driver is on, whose slope at the sampling instant adds to the pulse's under 1.5 ps rms of random jitter and the clock path's 0.78 ps/mV times 5 mV rms of supply noise, and the trained even code sits one code before the model's best even margin (review R7 runs, runs/lane.md); model run build/final/model_ss_cold of the commit before run 12
 ber-estimate-stretch             the stretch row's estimate is -7.0 at ss_cold and -12.9 at tt, -14.2 at ss_hot, -19.6 at ff_cold and -24.3 at ff_hot in the same model runs, for the same cause
 review-S4                        the six crossing runs that train at one end of supply and temperature and run at the other fail on the trained codes, the delay line and receive buffers moving 38 to 80 ps (make drift, runs/drift.md); the replica-ring tracker (ring_osc, putik_rx) holds the ss pair in the model with the logic (bench drift) and held the tt and ff pairs on the design before the clock amplifier's loop; the ring is not in the transistor receive slice, the lane has not run on the tracker's codes, and the lane at ss_hot on codes trained at ss_high_cold without the tracker reads 62 errors in 133 bits (finding L4 is the same case)
