@@ -81,7 +81,7 @@ First review
      - Blocks CI on 2 cores
      - Block runs near 2 CPU minutes a corner, the long model run in the model bench only, faults
        aimed at short benches.
-     - CPU seconds of every bench run are in ``runs/``, and the whole CI run's in ``runs/ci.md``: 173 CPU minutes and 32 minutes of wall time in run 11. The lane costs about 5.5 CPU seconds a bit (``runs/lane.md``). The CI run under ``taskset -c 0,1`` is not made yet (pending).
+     - CPU seconds of every bench run are in ``runs/``, and the whole CI run's in ``runs/ci.md``: 206 CPU minutes and 42 minutes of wall time in run 12, over the 200 planned, after the drift bench (1,257 CPU s) joined the sign-off run. The CI run under ``taskset -c 0,1`` is not made yet (pending).
    * - R10
      - A DAC step of 2 mV over ±60 mV leaves only 3.3 % of drift across corners.
      - Minor
@@ -207,4 +207,4 @@ PRBS7 by transition density, R4's FIFO), the text above gives the fix now in the
      - The lane's CPU budget assumed an unmeasured speed-up.
      - Breaks CI on 2 cores
      - The model's block runs replace the lane's one-bit run, and the lane runs 144 bits.
-     - CPU split of every bench in ``runs/`` and the whole CI run's CPU and wall time in ``runs/ci.md``. Run 11 took 173 CPU minutes, and the lane 1,074 to 1,145 CPU seconds a corner against 1,080, so the finding stays pending with R9.
+     - CPU split of every bench in ``runs/`` and the whole CI run's CPU and wall time in ``runs/ci.md``. Run 12 took 206 CPU minutes, and the lane 1,084 to 1,142 CPU seconds a corner against 1,080, so the finding stays pending with R9.
