@@ -176,7 +176,7 @@ crossing-ber-estimate            the stretch row's model estimate misses 1e-12 a
 - `doc/design_review.rst`: the findings of the plan's reviews, with the fix and the run that covers each.
 - `doc/failures/`: one short note for each design failure met on the way, with its cause and fix.
 - `doc/channel_loss.png`, `doc/coil_pair.png`: the channel's transfer and crosstalk, and the chosen coil pair with its drawn turns, both from the channel model (`doc/plot_channel.py`).
-- `doc/eye_tt.png`, `doc/eye_ss_hot.png`: the amplifier input over two UI in the PRBS run of run 11, schematic (`doc/plot_eye.py` on the lane's run folder).
+- `doc/eye_tt.png`, `doc/eye_ss_hot.png`: the amplifier input over two UI in the PRBS run of run 12, schematic (`doc/plot_eye.py` on the lane's run folder).
 - `doc/datasheet.md`: the slice's ports, modes, registers and results at every corner, with the doubled wire loads.
-- `doc/training_tt.png`: the logic's trim steps and delay sweep with the even and odd checkers' errors, on the model at tt (`doc/plot_training.py` on a model bench's training trace).
-- `doc/bathtub.png`, `doc/margin_scan.png`: the model's error-rate estimate against sampling instant, and each amplifier's margin against delay code (`doc/plot_bathtub.py`, `doc/plot_margin_scan.py` on model bench runs).
+- `doc/training_tt.png`: the logic's trim steps and delay sweep with the even and odd checkers' errors, on the model at tt in run 12 (`doc/plot_training.py` on the model bench's training trace).
+- `doc/bathtub.png`, `doc/margin_scan.png`: the model's error-rate estimate against sampling instant, and each amplifier's margin against delay code, from run 12's model bench runs (`doc/plot_bathtub.py`, `doc/plot_margin_scan.py`).
