@@ -163,7 +163,7 @@ not run again.
 
 ## Datasheet runs
 
-Five runs of the model bench on commit eded5c3 (the design of run 11), one corner at a time outside sign-off, `python3 benches/model.py --corner C --dir build/helpers/datasheet/model_C`. Their parameter files and training traces feed `doc/bathtub.png`, `doc/margin_scan.png` and `doc/training_tt.png`. Every run had 0 errors in 10⁶ bits and trained to the codes of run 11. CPU seconds are user plus system of the whole bench.
+Five runs of the model bench on commit eded5c3 (the design of run 11), one corner at a time outside sign-off, `python3 benches/model.py --corner C --dir build/helpers/datasheet/model_C`. Their parameter files and training traces fed the first `doc/bathtub.png`, `doc/margin_scan.png` and `doc/training_tt.png`, which are now drawn from run 12's model bench folders. Every run had 0 errors in 10⁶ bits and trained to the codes of run 11. CPU seconds are user plus system of the whole bench.
 
 | Corner | ber_log10 | Margin even / odd (mV) | trim e / o, dly e / o | CPU s |
 |---|---|---|---|---|
