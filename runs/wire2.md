@@ -20,7 +20,7 @@ The make target starts the five corners at once, and each corner runs one ngspic
 
 Every corner is free of errors over 156 to 159 compared bits. The pulse at the sampling instant is 87.6 mV or more (ss_hot), and the model agrees with the transistors on margin within 12.4 % (ss_hot). Every row that has a limit is met at doubled loads. The receive clock ran steadily from 1.15 ns at the latest, so the gap that misled the trial at ss_hot does not appear.
 
-The arrow tables compare with run 11, the design before these changes, so each arrow mixes the effect of the doubled loads with that of the design changes. Run 11's figures come from "Lane runs" and the README, and run 11 kept its delay figures only at tt and as the worst corner. The figures of the final design at normal loads are those of run 12 in "Lane runs". The first table gives the lane's outcome and margins, the second the trained codes, the offsets at the trained trim codes, the delay line's sweep at `wire_dly` 2 and the CPU seconds, and the third each row's worst over the corners against its limit.
+The arrow tables compare with run 11, the design before these changes, so each arrow mixes the effect of the doubled loads with that of the design changes. Run 11's figures come from "Lane runs" and the README, and run 11 kept its delay figures only at tt and as the worst corner. The figures of the final design at normal loads are those of run 12 in "Lane runs" (`runs/lane.md`) and in the datasheet's table of doubled wire loads. The first table gives the lane's outcome and margins, the second the trained codes, the offsets at the trained trim codes, the delay line's sweep at `wire_dly` 2 and the CPU seconds, and the third each row's worst over the corners against its limit.
 
 <!-- wire2 table -->
 Each cell with an arrow gives run 11's figure at normal loads, then the figure at doubled loads. Where run 11 kept no figure for the corner, the cell holds the doubled loads' figure alone.
