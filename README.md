@@ -22,7 +22,7 @@ The clock amplifier holds its own duty cycle with a slow loop on its output, whi
 
 ## Results
 
-Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. Nothing is drawn yet, so no figure comes from an extracted layout. The figures come from one sign-off run, run 12 in `runs/ci.md`: `.ci/run` on a clean clone of commit 1c58798, whose `build/signoff/putik/report.json` holds every figure at every corner. Run 12 ended `SIGNOFF FAIL`. Two binding rows missed that were not on the pending list at that commit (`model_agreement` at ff_hot and `logic_bench`), and they now stand in the pending list below with their figures beside `model_errors` at ss_cold, which was listed. The planted model fault was not counted as caught, because with it the model bench at ss_hot stopped in training (`no_eye`) without printing its check's failure. The model bench's strict mode now reports a training that cannot finish as a failed check, and `runs/ci.md` records the run that followed.
+Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. Nothing is drawn yet, so no figure comes from an extracted layout. The figures come from one sign-off run, run 12 in `runs/ci.md`: `.ci/run` on a clean clone of commit 1c58798, whose `build/signoff/putik/report.json` holds every figure at every corner. Run 12 ended `SIGNOFF FAIL`. Two binding rows missed that were not on the pending list at that commit (`model_agreement` at ff_hot and `logic_bench`), and they now stand in the pending list below with their figures beside `model_errors` at ss_cold, which was listed. The planted model fault was not counted as caught, because with it the model bench at ss_hot stopped in training (`no_eye`) without printing its check's failure. The model bench's strict mode now reports a training that cannot finish as a failed check, `runs/ci.md` records the run that followed, run 13 on commit 132f2a8, which ended `SIGNOFF OPEN` with exit 0, faults 3 of 3 caught and every figure equal to run 12's.
 
 | Row | Limit | Typical | Worst over the corners | Bench | Source |
 |---|---|---|---|---|---|
@@ -108,7 +108,7 @@ python3 benches/model.py --corner ss_hot      # block runs, training and 10^6 bi
 python3 benches/logic.py --params build/model/tt/blocks/params.json --only idle
 ```
 
-A whole `.ci/run` on 8 cores took 42 minutes of wall time and 206 CPU minutes in run 12 (`runs/ci.md`).
+A whole `.ci/run` on 8 cores took 38 minutes of wall time and 197 CPU minutes in run 13 (`runs/ci.md`).
 
 ## Folders
 
@@ -161,7 +161,7 @@ review-S4                        the six crossing runs that train at one end of 
 fault-layout                     no block is drawn and the logic's flow is not run yet, so there is no layout fault
 review-R10                       the trim DAC's step is 2.065 mV at ff_hot (target 2 mV or less) and its range 59.6 mV at ss_cold (target 60 mV or more), a weakest range over strongest step of 28.9 against 30; three recorded attempts (runs/rx.md, section on the trim DAC over corners) reached 29.0, 29.7 and 29.8 and were undone; the offset after trim stays 2.4 mV or less
 rx-offset-first-decision         the sa_offset bench and the model's trim table take every threshold on the first decision out of a DC operating point; on the third decision of a running clock the DAC's step and range read 3 to 5 % higher at the cold corners (doc/failures/rx-dac-first-decision.md), which no bench or row covers yet
-review-R9                        run 12 took 12,365 CPU s (206 CPU minutes, over the 200 planned) and 42 minutes of wall time on 8 cores (runs/ci.md); the lane costs 1,084 to 1,142 CPU s a corner against 1,080, the model bench 338 to 353 s against 240, the logic bench 1,482 s and the drift bench 1,257 s; the CI run under taskset -c 0,1 is not made
+review-R9                        run 13 took 11,812 CPU s (197 CPU minutes) and 38 minutes of wall time on 8 cores, run 12 206 CPU minutes (runs/ci.md); the lane costs 1,084 to 1,142 CPU s a corner against 1,080, the model bench 338 to 353 s against 240, the logic bench 1,482 s and the drift bench 1,257 s; the CI run under taskset -c 0,1 is not made
 test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times below the FEM inductances of the coil paper's Table II on all seven coils (strict xfail in tests/test_coil.py); it agrees with the paper's equation 6 within 8 %, and the cause is not found
 model-capture-timing             the model's capture timing (amplifier resolve 35 ps, setup 8 ps, clock to output 20 ps) is fixed at every corner, where the lane's latches settle 37 to 59 ps after their clock at ss_hot; it only frames words in the model, and the capture keeps about 40 ps of room there
 crossing-ss_hot_rc_fast          the model bench at ss, 0.665 V, 105 C with passives at 0.8 makes 2 errors in 10^6 bits with noise and jitter (ber_log10 -5.7, noiseless margins 87.5 / 112.0 mV), on the clock amplifier with its loop (runs/crossings.md); the eye is narrow against about 3.4 ps rms of sampling jitter (1.5 ps random and 3.0 ps from supply noise) through the pulse's and the driven coil level's slopes

@@ -55,3 +55,7 @@ the run under `taskset -c 0,1` is not made.
 | `model` (block runs, training, 10⁶ bits) | 338 to 353 | 240 |
 | `logic` (own tt block runs, 61 cases, reset test), once | 1,482 | |
 | `drift` (two block-run sets, ring runs, drift case, 10⁶ bits), once | 1,257 | |
+
+## Run 13, the sign-off run of record
+
+`.ci/run` on a clean clone of commit 132f2a8 in the same way as run 12: 2,285 s wall, 11,742 s user and 70 s system (11,812 CPU s, 197 CPU minutes), exit 0, `SIGNOFF OPEN`. pytest 342 passed with 7 listed misses, lock passed, spec 18 of 26 items passed with every failure on the pending list (`model_agreement` at ff_hot, `logic_bench`, `model_errors` at ss_cold and the five flow rows), faults 3 of 3 caught. Every spec figure equals run 12's. The commits after it change only the pending list's wording, records and documents.
