@@ -49,12 +49,12 @@ def trim_steps(rows):
     for row in rows:
         if row["step"] == "quiet":
             second = True
-        if row["step"] != "measure":
+        if row["step"] not in ("scan", "measure"):
             continue
         if second:
             phase = 2
         else:
-            phase = 0 if len(steps) < 2 else 1
+            phase = 0 if row["step"] == "scan" else 1
         steps.append((phase, row))
     if len(steps) < 3 or not any(phase == 2 for phase, _ in steps):
         raise TraceError("the trace holds no second trim, so training did not reach the quiet window")

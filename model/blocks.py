@@ -34,8 +34,9 @@ ARRIVAL_PERIODS = 4
 # delay run: the code changes this long before the edge that measures it enters the line
 CODE_LEAD = 40e-12
 DELAY_FIRST = 0.5e-9
-# a weighted sum that misses a measured code by more than this fails the run
+# a delay table that misses a measured check code by more than this fails the run
 SUPERPOSITION_LIMIT = 10e-12
+CHECK_CODES = (33, 35, 39)
 
 # amplifier runs
 VCM_RATIO = 2 / 3
@@ -260,9 +261,10 @@ def dwell_periods(wire_dly):
 def code_plan():
     """Codes of the even and odd lines in each dwell. Every change only switches loads on, since
     a load switched off a few hundred picoseconds earlier still weighs more than one long off.
-    Both start at 0; code 39 checks the weighted sum."""
-    even = [0, 1, 3, 7, 39]
-    odd = [0, 15, 31, 63, 63]
+    Both start at 0. The even line climbs the lower half's binary weights; the odd line takes
+    the upper half's ends, 32 and 63, and codes 33, 35 and 39, which check the table."""
+    even = [0, 1, 3, 7, 15, 31]
+    odd = [0, 32, 33, 35, 39, 63]
     return even, odd
 
 
@@ -272,7 +274,8 @@ def delay_deck(header, cells, vdd, wire_dly):
     and held until both edges have left; then the supply stepped at code 32.
 
     A sweep of all 64 codes held this way cost 131 CPU s at tt, so the lines are measured at
-    their binary weights and at one more code that checks the weighted sum."""
+    the lower half's binary weights, at both ends of the upper half and at three codes that
+    check the table."""
     dwell = dwell_periods(wire_dly) * PERIOD
     plans = code_plan()
     stop = DELAY_FIRST + len(plans[0]) * dwell
@@ -362,18 +365,39 @@ def swept_delays(edges, line, wire_dly):
     return out
 
 
-def weighted_delays(delay):
-    """Delay at every code from the delays at codes 0, 1, 3, 7, 15, 31 and 63, each bit's weight
-    being the step that switches its load on."""
-    weights = [delay[(2 << bit) - 1] - delay[(1 << bit) - 1] for bit in range(6)]
+def weighted_delays(delay, bits=6):
+    """Delay at every code of a bits-wide code from the delays at codes 0, 1, 3, 7, 15, ...,
+    each bit's weight being the step that switches its load on."""
+    weights = [delay[(2 << bit) - 1] - delay[(1 << bit) - 1] for bit in range(bits)]
     if min(weights) <= 0:
         raise measure.MeasureError("a delay-line bit does not add delay")
-    return np.array([delay[0] + sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in range(CODES)])
+    return np.array([delay[0] + sum(w for bit, w in enumerate(weights) if code >> bit & 1)
+                     for code in range(1 << bits)])
+
+
+def halves_delays(delay):
+    """Delay at every code from the lower half's binary weights (codes 0, 1, 3, 7, 15 and 31)
+    and the upper half's ends (32 and 63).
+
+    The lower half is the weighted sum. The upper half takes the lower half's shape scaled to
+    its own span, d(32 + c) = d(32) + (d(63) - d(32)) (d(c) - d(0)) / (d(31) - d(0)), because the
+    most significant bit's load weighs less with the lower loads off than with them on: the
+    weighted sum of all six bits put codes 32 to 40 up to 6 ps late at the fast corners, against
+    the delay bench's 64 codes (doc/failures/model-delay-table-superposition.md)."""
+    missing = [code for code in (0, 1, 3, 7, 15, 31, 32, 63) if code not in delay]
+    if missing:
+        raise measure.MeasureError(f"the delay table needs the line's delay at codes {missing}")
+    lower = weighted_delays({code: delay[code] for code in (0, 1, 3, 7, 15, 31)}, bits=5)
+    span = lower[-1] - lower[0]
+    if delay[63] <= delay[32]:
+        raise measure.MeasureError("the line's upper half does not add delay")
+    upper = delay[32] + (delay[63] - delay[32]) * (lower - lower[0]) / span
+    return np.concatenate([lower, upper])
 
 
 def delay_tables(time, waves, vdd, wire_dly):
-    """Both lines' rising and falling delay at every code from their binary weights, and the
-    receive buffers' delays.
+    """Both lines' rising and falling delay at every code from the lower half's binary weights
+    and the upper half's ends, and the receive buffers' delays.
 
     The lines are one schematic with equal loads, so the weights of either line serve both,
     moved by their difference at code 0.
@@ -394,12 +418,12 @@ def delay_tables(time, waves, vdd, wire_dly):
         for name, plan in plans.items():
             for code, value in zip(plan, measured[name][edge]):
                 delay.setdefault(code, value - (skew if name == "odd" else 0.0))
-        table = weighted_delays(delay)
-        worst = max(worst, abs(table[39] - delay[39]))
+        table = halves_delays(delay)
+        worst = max(worst, *(abs(table[code] - delay[code]) for code in CHECK_CODES))
         tables.setdefault("even", {})[edge] = table.tolist()
         tables.setdefault("odd", {})[edge] = (table + skew).tolist()
     if worst > SUPERPOSITION_LIMIT:
-        raise measure.MeasureError(f"the lines' binary weights miss code 39 by {worst * 1e12:.1f} ps")
+        raise measure.MeasureError(f"the lines' table misses a check code by {worst * 1e12:.1f} ps")
     for name in AMPLIFIERS:
         for edge in ("rise", "fall"):
             values = np.array(tables[name][edge])
@@ -626,7 +650,7 @@ def measure_blocks(header, cells, channel, corner, folder, seeds=None, wire=None
     tables, buffer, line_slope, miss = run_delay(header, cells_mm, vdd, wire_dly, folder)
     cpu["delay"] = spice_cpu() - start
     log(f"even line rises {tables['even']['rise'][0] * 1e12:.1f} to {tables['even']['rise'][-1] * 1e12:.1f} ps, "
-        f"weighted sum within {miss * 1e12:.2f} ps at code 39, {cpu['delay']:.0f} CPU s")
+        f"table within {miss * 1e12:.2f} ps at codes 33, 35 and 39, {cpu['delay']:.0f} CPU s")
 
     # aperture, offsets and noise
     start = spice_cpu()

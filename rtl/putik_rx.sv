@@ -8,6 +8,7 @@ module putik_rx #(
   parameter int WAKE_OFFSET_CODES = 15,
   parameter int SETTLE_WORDS = 4,
   parameter int CHECK_WORDS = 16,
+  parameter int SCAN_WORDS = 16,
   parameter int GATE_HOLD_WORDS = 2,
   parameter int SNIFF_HOLDOFF_WORDS = 6,
   parameter int TRIM_LIMIT = 1024,
@@ -45,6 +46,7 @@ module putik_rx #(
   localparam logic [2:0] CMD_WATCH   = 3'd3;
   localparam logic [2:0] CMD_QUIET   = 3'd4;
   localparam logic [2:0] CMD_ALIGN   = 3'd5;
+  localparam logic [2:0] CMD_SCAN    = 3'd6;
 
   // status bits
   localparam int TRAINED        = 0;
@@ -60,7 +62,7 @@ module putik_rx #(
   logic        request;
   logic [2:0]  command;
   logic        acknowledge;
-  logic [6:0]  ones_e, ones_o;
+  logic [7:0]  ones_e, ones_o;
   logic [7:0]  errors_e, errors_o;
   logic        wake_offset;
 
@@ -263,7 +265,7 @@ module putik_rx #(
             errors_e <= '0;
             errors_o <= '0;
             case (active)
-              CMD_MEASURE: word_state <= W_MEASURE;
+              CMD_MEASURE, CMD_SCAN: word_state <= W_MEASURE;
               CMD_CHECK:   word_state <= W_CHECK;
               CMD_WATCH:   word_state <= W_WATCH;
               CMD_QUIET:   word_state <= W_QUIET;
@@ -276,11 +278,11 @@ module putik_rx #(
             endcase
           end
 
-        // count ones over 64 decisions of each amplifier
+        // count ones over 64 decisions of each amplifier, or over SCAN_WORDS words for a scan
         W_MEASURE: begin
-          ones_e <= ones_e + even_ones;
-          ones_o <= ones_o + odd_ones;
-          if (words == 6'd7) begin
+          ones_e <= ones_e + 8'(even_ones);
+          ones_o <= ones_o + 8'(odd_ones);
+          if (words == ((active == CMD_SCAN) ? 6'(SCAN_WORDS - 1) : 6'd7)) begin
             acknowledge <= !acknowledge;
             word_state  <= W_READY;
           end
@@ -613,11 +615,11 @@ module putik_rx #(
     next_e = trial_e;
     next_o = trial_o;
     if (sar_bit == 3'd5) begin
-      next_e[5] = ones_e > 7'd32;
-      next_o[5] = ones_o > 7'd32;
+      next_e[5] = ones_e > 8'd32;
+      next_o[5] = ones_o > 8'd32;
     end else begin
-      if ((ones_e > 7'd32) != trial_e[5]) next_e[sar_bit] = 1'b0;
-      if ((ones_o > 7'd32) != trial_o[5]) next_o[sar_bit] = 1'b0;
+      if ((ones_e > 8'd32) != trial_e[5]) next_e[sar_bit] = 1'b0;
+      if ((ones_o > 8'd32) != trial_o[5]) next_o[sar_bit] = 1'b0;
     end
     probe = (sar_bit == 3'd0) ? 6'd0 : 6'd1 << (sar_bit - 1'b1);
   end
@@ -679,34 +681,46 @@ module putik_rx #(
         control_state <= C_HALT;
       end else
       case (control_state)
-        // check that the extreme trims read all ones and all zeros
+        // Check that the extreme trims read all ones and all zeros while both lines step 4 codes
+        // a cycle, so that the scan crosses the whole line and samples on the pulses of an active
+        // channel as well as between them. The odd line runs 2 codes behind the even one.
         C_START: begin
           trim_e  <= 6'd31;
           trim_o  <= 6'd31;
-          command <= CMD_MEASURE;
+          dly_e   <= 6'd0;
+          dly_o   <= 6'd62;
+          command <= CMD_SCAN;
           request <= !request;
           control_state <= C_HIGH;
         end
 
         C_HIGH:
           if (done) begin
-            if (ones_e != 7'd64 || ones_o != 7'd64) begin
+            if (ones_e != 8'(8 * SCAN_WORDS) || ones_o != 8'(8 * SCAN_WORDS)) begin
               flags[RESTART] <= 1'b1;
               control_state  <= C_HALT;
             end else begin
               trim_e  <= 6'd63;
               trim_o  <= 6'd63;
+              dly_e   <= 6'd0;
+              dly_o   <= 6'd62;
               request <= !request;
               control_state <= C_LOW;
             end
+          end else begin
+            dly_e <= dly_e + 6'd4;
+            dly_o <= dly_o + 6'd4;
           end
 
         C_LOW:
           if (done) begin
-            if (ones_e != 7'd0 || ones_o != 7'd0) begin
+            if (ones_e != 8'd0 || ones_o != 8'd0) begin
               flags[RESTART] <= 1'b1;
               control_state  <= C_HALT;
             end else begin
+              dly_e   <= 6'd32;
+              dly_o   <= 6'd32;
+              command <= CMD_MEASURE;
               trial_e <= '0;
               trial_o <= '0;
               trim_e  <= '0;
@@ -716,6 +730,9 @@ module putik_rx #(
               timer   <= '0;
               control_state <= C_SAR;
             end
+          end else begin
+            dly_e <= dly_e + 6'd4;
+            dly_o <= dly_o + 6'd4;
           end
 
         // sign from the zero code, then keep each magnitude bit while the decision holds the sign

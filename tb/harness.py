@@ -23,7 +23,7 @@ IDLE_WORDS = (0x5A3C, 0xC3A5, 0x96E1, 0x0E1B)
 START_WORD = 0xD2B4
 FLAGS = ("trained", "restart", "trim_timeout", "prbs_timeout", "sweep_timeout", "no_eye",
          "retrim_timeout", "align_timeout")
-COMMANDS = {1: "measure", 2: "check", 3: "watch", 4: "quiet", 5: "align"}
+COMMANDS = {1: "measure", 2: "check", 3: "watch", 4: "quiet", 5: "align", 6: "scan"}
 # word clocks from release to trained or flagged, with room for a receiver released 600 late
 BRING_UP_WORDS = 9000
 

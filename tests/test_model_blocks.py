@@ -49,6 +49,35 @@ def test_weighted_delays_reject_a_bit_that_removes_delay():
         blocks.weighted_delays(delay)
 
 
+def test_halves_delays_scale_the_lower_shape_into_the_upper_half():
+    # lower half: 140 ps plus binary weights; upper half from 250 ps, twice the lower span
+    weights = [3, 6, 12, 24, 48]
+    lower = {(1 << bits) - 1: (140 + sum(weights[:bits])) * PS for bits in range(6)}
+    delay = {**lower, 32: 250 * PS, 63: (250 + 2 * sum(weights)) * PS}
+    table = blocks.halves_delays(delay)
+    assert len(table) == 64
+    assert table[5] == pytest.approx((140 + 3 + 12) * PS)
+    assert table[31] == pytest.approx((140 + 93) * PS)
+    assert table[32] == pytest.approx(250 * PS)
+    assert table[37] == pytest.approx((250 + 2 * (3 + 12)) * PS)
+    assert table[63] == pytest.approx((250 + 186) * PS)
+
+
+def test_halves_delays_equal_the_weighted_sum_on_a_linear_line():
+    weights = [3.5, 7, 14, 28, 56, 112]
+    delay = {(1 << bits) - 1: (140 + sum(weights[:bits])) * PS for bits in range(7)}
+    delay[32] = (140 + 112) * PS
+    assert blocks.halves_delays(delay) == pytest.approx(blocks.weighted_delays(delay))
+
+
+def test_halves_delays_reject_a_missing_code_or_an_upper_half_without_delay():
+    delay = {0: 140 * PS, 1: 143 * PS, 3: 150 * PS, 7: 160 * PS, 15: 180 * PS, 31: 220 * PS, 63: 330 * PS}
+    with pytest.raises(MeasureError):
+        blocks.halves_delays(delay)
+    with pytest.raises(MeasureError):
+        blocks.halves_delays({**delay, 32: 335 * PS})
+
+
 def test_edge_delay_takes_the_median_and_rejects_a_spread():
     sources = np.arange(10) * PERIOD
     assert blocks.edge_delay(sources, sources + 95 * PS, 0, 9 * PERIOD) == pytest.approx(95 * PS)

@@ -169,7 +169,7 @@ def test_threshold_steps_follow_the_sign_bit():
 
 
 def test_trim_steps_split_extremes_first_and_second_trim(tmp_path):
-    rows = ["1,measure,31,31,32,32,64,64,0,0,0,0", "2,measure,63,63,32,32,0,0,0,0,0,0",
+    rows = ["1,scan,31,31,24,22,128,128,0,0,0,0", "2,scan,63,63,24,22,0,0,0,0,0,0",
             "3,measure,0,0,32,32,10,60,0,0,0,0", "4,measure,16,48,32,32,64,0,0,0,0,0",
             "5,watch,43,43,60,60,0,0,0,0,4,4", "6,check,4,4,0,0,0,0,128,128,4,4",
             "7,quiet,43,43,24,27,0,0,0,0,4,4", "8,measure,0,0,24,27,30,40,0,0,4,4"]
@@ -182,7 +182,7 @@ def test_trim_steps_split_extremes_first_and_second_trim(tmp_path):
 
 def test_trace_without_second_trim_or_garbled_fails(tmp_path):
     path = tmp_path / "trace.csv"
-    path.write_text(TRACE_HEADER + "1,measure,31,31,32,32,64,64,0,0,0,0\n2,measure,63,63,32,32,0,0,0,0,0,0\n"
+    path.write_text(TRACE_HEADER + "1,scan,31,31,24,22,128,128,0,0,0,0\n2,scan,63,63,24,22,0,0,0,0,0,0\n"
                     "3,measure,0,0,32,32,10,60,0,0,0,0\n")
     with pytest.raises(plot_training.TraceError):
         plot_training.trim_steps(plot_training.read_trace(path))

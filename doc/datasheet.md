@@ -131,11 +131,11 @@ The forwarded clock, `ck2_rx` and both gearboxes keep running in idle, and the t
 
 ### Training steps
 
-Every decision count is a majority of 64 decisions of each amplifier. Each step has its own time-out on `clk_local`, and calibration stops at the first flag. You restart it with a stack reset.
+Every trim decision is a majority of 64 decisions of each amplifier. Each step has its own time-out on `clk_local`, and calibration stops at the first flag. You restart it with a stack reset.
 
 | Step | Receiver action | Time-out (`clk_local` cycles) | Flag on failure |
 |---|---|---|---|
-| 1 | Sets both trims to their extremes at delay code 32 and expects all ones, then all zeros | Shared with step 2 | `restart` |
+| 1 | Sets both trims to their extremes and expects all ones, then all zeros, over 128 decisions of each amplifier while both delay codes step by 4 every cycle across the line | Shared with step 2 | `restart` |
 | 2 | Finds both trims by successive approximation: the sign from code 0, then each magnitude bit from the top | 1024 | `trim_timeout` |
 | 3 | Moves both trims 15 codes (about 30 mV) towards deciding 0 and steps both delay codes by 4 every 8 cycles until a decision of 1 marks PRBS7 | 4096 | `prbs_timeout` |
 | 4 | Restores the trims and sweeps both lines over codes 0 to 63, counting each amplifier's PRBS7 errors over 128 decisions at each code | 3072, shared with step 5 | `sweep_timeout` |

@@ -14,7 +14,7 @@ its ngspice and Icarus children.
 |---|---|---|
 | Link | Each parity's pulse response from its nominal launch, the clock crosstalk over one period, `ck_rx` after the `ck4_in` edges, the clock lobe, the clock amplifier's delay per volt | `putik_tx`, channel, data-coil bias with both amplifiers held in precharge, clock-coil bias and `clk_hyst_amp_mm`, one lone 1 of each parity |
 | Threshold | The share of the lobe below which the clock amplifier stops toggling | `clk_hyst_amp_mm` alone on the link run's clock coil voltages, scaled |
-| Delay | Both lines' rising and falling delays at every code from their binary weights, the receive buffers' delays, the lines' and buffers' delay per volt | Two `dly_line` copies into `rx_clkbuf`, its outputs on the amplifiers' and deserialiser's clock inputs |
+| Delay | Both lines' rising and falling delays at every code from the lower half's binary weights and the upper half's ends (six dwells; before run 14 from six binary weights, doc/failures/model-delay-table-superposition.md), the receive buffers' delays, the lines' and buffers' delay per volt | Two `dly_line` copies into `rx_clkbuf`, its outputs on the amplifiers' and deserialiser's clock inputs |
 | Aperture | Aperture weights and centroid | `benches/aperture.measure_aperture` |
 | Offset | Each amplifier's offset at every trim code from the DAC's binary weights | `benches/sa_offset` deck on seeds 101 and 102 (DAC seeds 1101 and 1102) |
 | Noise | The even amplifier's input noise, filtered by the aperture | ngspice `.noise`, sparse solver, the drains held at 0.55 of the supply with the clock high |
