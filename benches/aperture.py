@@ -28,7 +28,10 @@ LOG_HIGH = -1.4
 LOG_TOLERANCE = 1e-3
 AMPLITUDE_STEPS = 8
 RESOLVE_INPUT = 5e-3
-DELAYS = np.arange(-10e-12, 20.1e-12, 1.25e-12)
+# Pulse delays 2.5 ps apart, each pulse 5 ps wide, so neighbouring pulses overlap. Taking every
+# second delay of the 1.25 ps grid moved the model's margins by 0.3 mV or less and its input
+# noise by 0.6 % or less at five corners, and halves the sweep's CPU (runs/model.md).
+DELAYS = np.arange(-10e-12, 20.1e-12, 2.5e-12)
 CELLS = sa_offset.CELLS
 MEASURED_EDGE = FIRST_EDGE
 # Read the latch 70 ps later than the offset bench does, because the buffers delay the clock by up to 70 ps.

@@ -57,12 +57,28 @@ def setting():
     parser.add_argument("--wire-sa", type=float, default=1.0, help="scale of the amplifiers' wire loads")
     parser.add_argument("--wire-dly", type=float, default=1.0, help="scale of the delay lines' wire loads")
     parser.add_argument("--train-corner", default=None, help="train the logic on the model at this corner")
+    parser.add_argument("--codes", default=None,
+                        help="trim_e,trim_o,dly_e,dly_o in place of the logic's training, for example the "
+                             "codes that the drift tracker held")
     args = parser.parse_args()
+    if args.codes is not None:
+        args.codes = given_codes(args.codes, parser)
     if args.train_corner is not None and args.train_corner not in spice.ALL_CORNERS:
         parser.error(f"unknown training corner {args.train_corner}")
     WIRE.update(sa=args.wire_sa, dly=args.wire_dly)
     corner, header, cells, channel, folder = bench_inputs(args, CELLS, "lane")
     return args, corner, header, cells, channel, folder
+
+
+def given_codes(text, parser):
+    """Four codes from 'trim_e,trim_o,dly_e,dly_o', each 0 to 63."""
+    parts = text.split(",")
+    if len(parts) != 4 or not all(part.strip().isdigit() for part in parts):
+        parser.error(f"--codes needs four codes trim_e,trim_o,dly_e,dly_o, not {text!r}")
+    values = [int(part) for part in parts]
+    if any(value > LINE_END for value in values):
+        parser.error(f"--codes {text!r} holds a code above {LINE_END}")
+    return dict(zip(("trim_e", "trim_o", "dly_e", "dly_o"), values))
 
 
 def rx_top(mismatched):
@@ -397,13 +413,17 @@ def main():
     cpu["blocks"] = cpu_seconds()
 
     # training by the logic on the model
-    log("training putik_tx and putik_rx in Icarus on the model")
-    trained = train(params_path, folder / "train")
-    if not trained["trained"]:
-        raise measure.MeasureError(f"training did not finish: status {trained['status']:#04x}, "
-                                   f"flags {trained['flags']}")
-    codes = {key: int(trained[key]) for key in ("trim_e", "trim_o", "dly_e", "dly_o")}
-    log("trained codes " + ", ".join(f"{key} {value}" for key, value in codes.items()))
+    if args.codes is not None:
+        codes = dict(args.codes)
+        log("codes given, no training: " + ", ".join(f"{key} {value}" for key, value in codes.items()))
+    else:
+        log("training putik_tx and putik_rx in Icarus on the model")
+        trained = train(params_path, folder / "train")
+        if not trained["trained"]:
+            raise measure.MeasureError(f"training did not finish: status {trained['status']:#04x}, "
+                                       f"flags {trained['flags']}")
+        codes = {key: int(trained[key]) for key in ("trim_e", "trim_o", "dly_e", "dly_o")}
+        log("trained codes " + ", ".join(f"{key} {value}" for key, value in codes.items()))
 
     # move the delay codes off the trained ones when asked, to place the model's code among its neighbours
     if args.code_offset:

@@ -1,5 +1,7 @@
 """Lane bench measurement tests"""
 
+import argparse
+
 import numpy as np
 import pytest
 
@@ -188,3 +190,15 @@ def test_model_figures_reject_a_span_outside_the_stream():
         lane.model_figures(link, sent, (30, 20), None)
     with pytest.raises(MeasureError):
         lane.model_figures(link, sent, (-1, 10), None)
+
+
+def test_given_codes_keep_their_order():
+    parser = argparse.ArgumentParser()
+    assert lane.given_codes("6,1,38,37", parser) == {"trim_e": 6, "trim_o": 1, "dly_e": 38, "dly_o": 37}
+    assert lane.given_codes("1,6,37,38", parser) == {"trim_e": 1, "trim_o": 6, "dly_e": 37, "dly_o": 38}
+
+
+@pytest.mark.parametrize("text", ["6,1,38", "6,1,38,37,2", "6,x,38,37", "6,1,38,64", "", "6,1,-3,37"])
+def test_given_codes_refuse_a_garbled_list(text):
+    with pytest.raises(SystemExit):
+        lane.given_codes(text, argparse.ArgumentParser())

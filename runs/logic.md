@@ -80,3 +80,18 @@ Run R2-1: `make r2-sweep` (`SIGNOFF_CORNER=ff_hot python3 benches/logic.py --clo
 | 120 | 36 / 38 | 36 / 38 | −1.7 / −1.7 |
 
 All 25 cases passed with clean data (`clock_sweep_placed = 25`). The worst distance from the centre is 3.43 ps (`clock_sweep_worst_centre_off_ps`), one delay step, and most cases sit half a step early because the receiver rounds the centre of an even-length run down. Between 75 and 80 ps of shift the choice jumps by one UI, from codes 14/15 to 48/51, to keep room at both ends of the line. The whole run took 751 CPU s (block runs and 25 cases on two workers). The table shows 8 of the 25 rows; `build/r2-sweep/results.json` holds them all.
+
+## Restart check by a scan (`logic_bench` after run 13)
+
+Run 12 and run 13 failed 2 of 61 cases on their own tt block runs: `rx_release_+600` trained where `restart` is expected, and `rx_reset_in_data` stopped with `no_eye`. The trace of `rx_release_+600` showed the extreme trims reading 64 ones and 0 ones at delay code 32 with PRBS7 running (doc/failures/logic-restart-check-between-pulses.md).
+
+Attempt A1, analysis on the model (noiseless, PRBS7, the extreme trims 31 and 63): for the block-run parameter files of run 12's model, lane and logic benches at the five corners, the doubled-load lanes and the nine crossings (22 files), the codes at which either amplifier reads a decision against the quiet value. Those codes come in windows about 8 to 12 codes wide, and the blind stretches between them reach 19 codes at ff_hot with doubled loads. No pair of codes, and no four codes split between the even and odd lines in two measurements, reads an active channel in every file with 3 codes of room on either side; so a second check at one more code, as the failure note proposed, was not taken.
+
+Attempt A2, the change kept: while the extreme trims are set, the datapath counts ones over 16 words (128 decisions of each amplifier) and the control steps both delay codes by 4 every `clk_local` cycle, the odd line 2 codes behind the even one, so each amplifier crosses the whole line (`CMD_SCAN` in `rtl/putik_rx.sv`). An emulation on the model of that scan (one code per word, every PRBS7 phase and every fourth starting code, the same 22 files) missed no active channel. The scan adds about 32 ns before the trim: on run 12's tt block runs, the first SAR of `rx_release_+300` ends at 923.7 ns against 891.7 ns, inside the quiet window.
+
+| Run | Parameters | Cases | Failures | CPU s |
+|---|---|---|---|---|
+| A2-1 | run 12's tt block runs (`rx_` cases only) | 5 | 0 (`rx_release_+600` status 0x02, `rx_reset_in_data` status 0x02) | 87 |
+| A2-2 | run 12's tt block runs, every case (`benches/logic.py --params ... --strict`) | 61 | 0; latency 3.337 words, idle exit 12.087 words | 1,197 |
+
+Before the change, the same `rx_` cases on the same file failed the two cases (111 CPU s). The analysis and the emulation were scripts run outside the project's benches and not kept; the runs A2-1 and A2-2 are the logic bench itself.

@@ -281,3 +281,34 @@ At ss_cold the long run makes one error and the estimate is 10^−7.0, which mis
 ## Lane at ss_hot on the final design
 
 `python3 benches/lane.py --corner ss_hot --dir build/final/lane_ss_hot` on the same commit, 160 bits, schematic: 0 errors in 159 bits, the receive clock steady from 1.15 ns, pulse 98.0 mV, margins 93.1 / 86.5 mV against the model's 96.2 / 87.7 mV, `margin_error_pct` 3.3, trained codes 12 / 33 and 33 / 32, 0.338 pJ/bit, 1,252 CPU s under load (block runs 349, training 22, PRBS run 881).
+
+## Delay table by halves (`model_agreement` and `model_errors` after run 13)
+
+Run 13 left two model rows unmet: `model_agreement` 26.0 % at ff_hot (the lane's even margin 125.5 mV against the model's 158.1 mV) and `model_errors` 1 in 10⁶ at ss_cold (estimate 10^−7.0).
+
+Attempt M1, diagnosis on run 12's ff_hot lane waveforms (schematic) and its block-run parameters (model), by scripts run outside the project's benches and not kept. Moving every lane sampling instant by the same shift, and the model's clock edges alike, over the same bits:
+
+| Shift (ps) | −4 | −2 | 0 | +2 | +4 | +6 | +8 |
+|---|---|---|---|---|---|---|---|
+| Lane even / odd (mV) | 74.6 / 113.8 | 100.1 / 138.4 | 125.5 / 159.4 | 148.7 / 165.8 | 165.2 / 162.2 | 165.8 / 152.2 | 157.8 / 136.4 |
+| Model even / odd (mV) | 124.5 / 157.5 | 147.2 / 159.8 | 158.1 / 155.5 | 159.2 / 145.8 | 154.3 / 132.4 | 144.5 / 117.8 | 130.5 / 103.3 |
+
+The lane's best margins lie about 4 ps later than the model's on both amplifiers, and the trained even instant sat on the steep side of the lane's eye. The even margins were low on every bit (125.5 to 130.1 mV on the six worst, spread from 4.8 to 19.8 ns), so the cause is steady, not the clock's start. The delay bench's 64 codes at ff_hot in run 12 put code 36 4.6 ps (rising) and 5.1 ps (falling) below the model's table above code 0, and code 32 6.1 ps below: the six binary weights took the top bit's weight with the five lower loads on (doc/failures/model-delay-table-superposition.md). With the delay bench's tables in place of the model's, the same bits agree within 0.8 % (tt), 8.1 % (ss_cold), 2.3 % (ss_hot), 5.1 % (ff_cold) and 7.9 % (ff_hot), against 3.0, 12.6, 3.3, 12.6 and 26.0 % on the model's own tables.
+
+Attempt M2, the change kept: the block run measures the lower half's binary weights on the even line and the upper half's ends on the odd line, and the table scales the lower half's shape into the upper half (`halves_delays` in `model/blocks.py`, six dwells). Against the delay bench's codes it is within 2.6 ps in the upper half at every corner. Block run alone at ff_hot and tt (`model.blocks.run_delay`, one at a time): table within 1.91 and 0.84 ps at the check codes 33, 35 and 39; against the delay bench's codes, code 36 within 0.27 and 0.73 ps, the worst code (24) 4.7 and 2.9 ps; 79 and 83 CPU s, against about 65 for five dwells.
+
+Runs on commit 970662f, `python3 benches/model.py --corner C --strict` and `python3 benches/lane.py --corner C`, each in its own folder under a scratch directory, up to eleven runs at once on 8 cores (CPU seconds inflated by the load). Model on block runs of the schematics; lane on the schematics with its amplifiers' mismatch sample.
+
+| Corner | Model errors / bits | ber_log10 | Model margin e / o (mV) | Lane errors / bits | Lane margin e / o (mV) | `margin_error_pct` | Lane pulse (mV) | dly e / o | CPU s model / lane |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 10⁶ | −12.28 | 150.5 / 144.0 | 0 / 140 | 152.8 / 149.7 | 3.8 | 152.2 | 26 / 26 | 359 / 1,160 |
+| ss_cold | 0 / 10⁶ | −21.87 | 113.4 / 104.7 | 0 / 143 | 107.0 / 101.5 | 6.1 | 111.4 | 40 / 40 | 378 / 1,217 |
+| ss_hot | 0 / 10⁶ | −47.36 | 95.5 / 89.1 | 0 / 143 | 94.4 / 86.5 | 3.1 | 98.0 | 33 / 32 | 349 / 1,142 |
+| ff_cold | 0 / 10⁶ | −39.15 | 169.5 / 161.1 | 0 / 140 | 177.6 / 167.6 | 4.6 | 175.0 | 43 / 43 | 357 / 1,197 |
+| ff_hot | 0 / 10⁶ | −31.16 | 159.2 / 159.9 | 0 / 140 | 162.5 / 164.7 | 2.9 | 165.3 | 38 / 37 | 351 / 1,194 |
+
+At ff_hot the training now takes codes 38 / 37 and the lane's even margin rises from 125.5 to 162.5 mV. At ss_cold the even code moves from 39 to 40, the model's noiseless even margin from 104.2 to 113.4 mV, and the long run makes no error. The planted model fault (`make check-model` on a copy with `tests/faults/pulse_gen_even_window_spine_load.patch`) still ends in "model check failed" (training stops with `no_eye`).
+
+### Aperture sweep at 2.5 ps
+
+The halves table adds one dwell to each delay block run, about 10 CPU s, and run 13 had taken 197 of the 200 CPU minutes that a CI run may use (review R9). The aperture block run measured 25 pulse delays 1.25 ps apart, each by a bisection of eight transients; with the 5 ps test pulse, delays 2.5 ps apart still overlap. Reading every second delay of the 1.25 ps sweeps of the five model runs above (model, schematic block runs) moved the noiseless margins at the trained codes by 0.3 mV or less (ff_hot even 159.18 to 159.47 mV, the largest) and the aperture-filtered input noise by 0.6 % or less (ff_hot 3.005 to 2.986 mV rms), so `benches/aperture.py` now sweeps 13 delays 2.5 ps apart.
