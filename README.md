@@ -153,21 +153,16 @@ putik:spec:hold_slack_slow       the logic's stock-flow script and its bench are
 putik:spec:setup_slack_fast      the logic's stock-flow script and its bench are not written yet
 putik:spec:hold_slack_fast       the logic's stock-flow script and its bench are not written yet
 putik:spec:route_violations      the logic's stock-flow script and its bench are not written yet
-putik:spec:model_agreement      the lane at ff_hot in run 12 reads an even margin of 125.5 mV against the model's 158.1 mV over the same bits (26.0 %), with the odd amplifier within 2.5 %; the other four corners agree within 13 %, and ff_hot at doubled wire loads within 2.2 % (runs/wire2.md); read again from run 12's waveforms, the lane's aperture-weighted even input averages 156.6 mV on ones and -144.4 mV on zeros against the model's 172.3 and -178.1 mV, smaller on both, which points at the even sampling instant or the even line's delay at code 36 rather than at an offset; the cause is not found
-putik:spec:logic_bench          2 of 61 cases fail on run 12's tt block runs: rx_release_+600 ends trained (status 0x01) where the restart flag is expected, and rx_reset_in_data flags no_eye (0x20) where restart (0x02) is expected; the present logic passes both on the tt block runs made before the clock amplifier's loop (build/logic-rx), so the new block runs bring the failures; the trace of rx_release_+600 on run 12's tt block runs shows the cause: at mid delay code both amplifiers sample between pulses, where PRBS7 stays inside the trim's +-62 mV, so the extreme-code check reads 64 and 0 ones and does not mark the channel as active; a second check at a delay code about half a UI away would see the pulses
-putik:spec:model_errors          the model bench at ss_cold makes 1 error in 10^6 bits (ber_log10 -7.0, noiseless margins 104.2 / 104.6 mV), met at the other four corners; the model now carries the data coil's level while the driver is on, whose slope at the sampling instant adds to the pulse's under 1.5 ps rms of random jitter and the clock path's 0.78 ps/mV times 5 mV rms of supply noise, and the trained even code sits one code before the model's best even margin (review R7 runs, runs/lane.md); model run build/final/model_ss_cold of the commit before run 12
-ber-estimate-stretch             the stretch row's estimate is -7.0 at ss_cold and -12.9 at tt, -14.2 at ss_hot, -19.6 at ff_cold and -24.3 at ff_hot in the same model runs, for the same cause
-review-S4                        the six crossing runs that train at one end of supply and temperature and run at the other fail on the trained codes, the delay line and receive buffers moving 38 to 80 ps (make drift, runs/drift.md); the replica-ring tracker (ring_osc, putik_rx) holds the ss pair in the model with the logic (bench drift) and held the tt and ff pairs on the design before the clock amplifier's loop; the ring is not in the transistor receive slice, the lane has not run on the tracker's codes, and the lane at ss_hot on codes trained at ss_high_cold without the tracker reads 62 errors in 133 bits (finding L4 is the same case)
+review-S4                        the six crossing runs that train at one end of supply and temperature and run at the other fail on the trained codes, the delay line and receive buffers moving 38 to 80 ps (make drift, runs/drift.md); the replica-ring tracker (ring_osc, putik_rx) holds the ss pair in the model with the logic (bench drift) and held the tt and ff pairs on the design before the clock amplifier's loop; the lane at ss_hot on the tracker's codes (trims 32 / 5, delay codes 2 / 1) reads 0 errors in 144 bits with a pulse of 85.7 mV and margins 76.5 / 93.1 mV, within 10.1 % of the model (runs/drift.md), against 62 errors in 133 bits on the codes trained at ss_high_cold without the tracker (finding L4 is the same case); it stays open because the ring is not in the transistor receive slice, the tracker's codes leave 1 to 2 codes of room at the line's end for this pair, and the tt and ff pairs were not run with the tracker on the final design
 fault-layout                     no block is drawn and the logic's flow is not run yet, so there is no layout fault
 review-R10                       the trim DAC's step is 2.065 mV at ff_hot (target 2 mV or less) and its range 59.6 mV at ss_cold (target 60 mV or more), a weakest range over strongest step of 28.9 against 30; three recorded attempts (runs/rx.md, section on the trim DAC over corners) reached 29.0, 29.7 and 29.8 and were undone; the offset after trim stays 2.4 mV or less
 rx-offset-first-decision         the sa_offset bench and the model's trim table take every threshold on the first decision out of a DC operating point; on the third decision of a running clock the DAC's step and range read 3 to 5 % higher at the cold corners (doc/failures/rx-dac-first-decision.md), which no bench or row covers yet
 review-R9                        run 13 took 11,812 CPU s (197 CPU minutes) and 38 minutes of wall time on 8 cores, run 12 206 CPU minutes (runs/ci.md); the lane costs 1,084 to 1,142 CPU s a corner against 1,080, the model bench 338 to 353 s against 240, the logic bench 1,482 s and the drift bench 1,257 s; the CI run under taskset -c 0,1 is not made
 test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times below the FEM inductances of the coil paper's Table II on all seven coils (strict xfail in tests/test_coil.py); it agrees with the paper's equation 6 within 8 %, and the cause is not found
 model-capture-timing             the model's capture timing (amplifier resolve 35 ps, setup 8 ps, clock to output 20 ps) is fixed at every corner, where the lane's latches settle 37 to 59 ps after their clock at ss_hot; it only frames words in the model, and the capture keeps about 40 ps of room there
-crossing-ss_hot_rc_fast          the model bench at ss, 0.665 V, 105 C with passives at 0.8 makes 2 errors in 10^6 bits with noise and jitter (ber_log10 -5.7, noiseless margins 87.5 / 112.0 mV), on the clock amplifier with its loop (runs/crossings.md); the eye is narrow against about 3.4 ps rms of sampling jitter (1.5 ps random and 3.0 ps from supply noise) through the pulse's and the driven coil level's slopes
 crossing-trim-dac                the trim DAC misses its step (2.136 mV at ss_high_cold) or its range (58.2 mV at ss_hot_rc_fast) at all nine crossings, because its ladder follows vdd_rx (doc/failures/crossing-trim-step-supply.md); the offset after trim stays 2.4 mV or less
-logic-synthetic-cases            benches/logic.py --synthetic fails even_odd_20ps and idle_phase1, 2, 5 and 7 on the model's made-up parameters (idle_phase1: 11 sleeps and 10 wakes for 9 idles, 32 word mismatches); on block-run parameters every case passes; the cause is not found
-crossing-ber-estimate            the stretch row's model estimate misses 1e-12 at four crossings on the clock amplifier with its loop: ber_log10 -9.2 at ff_low_hot, -8.5 at ff_hot_rc_slow, -6.8 at ss_cold_r_high_c_low and -5.7 at ss_hot_rc_fast (runs/crossings.md), with 1.5 ps rms random jitter and the clock path's supply sensitivity times 5 mV rms
+logic-synthetic-cases            benches/logic.py --synthetic --only idle_phase fails all eight idle_phase cases on the model's made-up parameters since the restart check became a scan (the other synthetic cases, even_odd_20ps among them, not rerun): the link trains at delay codes 35 / 33 (34 / 33 before), two idle exits pass, and then 196 to 197 of 327 words mismatch; the eye cases (make check-search) pass, and on block-run parameters every case passes; the cause is not found
+crossing-ber-estimate            the stretch row's model estimate misses 1e-12 at two crossings on the halves delay table: ber_log10 -9.90 at ff_low_hot and -8.47 at ss_cold_r_high_c_low, with no error in 10^6 bits at either (runs/crossings.md, section on the halves delay table); the estimate takes 1.5 ps rms of random jitter and the clock path's supply sensitivity times 5 mV rms, 2.0 and 3.3 ps rms there
 ```
 
 ## Design documents

@@ -253,6 +253,8 @@ The two benches took 4,030 CPU s over the nine crossings (3,241 s for the model 
 
 ## What failed
 
+The model bench's part of this section is superseded by "Model bench at the crossings on the halves delay table" above: there ss_hot_rc_fast makes no error, and the stretch estimate misses at ff_low_hot and ss_cold_r_high_c_low only.
+
 On the final design, the model bench fails at ss_hot_rc_fast with 2 errors in 10⁶ bits and an estimate of 10^−5.7, although its logic now trains there. The noiseless margins are 87.5 and 112.0 mV, so the errors come from the model's noise and jitter on a narrow eye. No fix was made in this session.
 
 On run 11's design the same bench failed at ss_hot_rc_fast in training. Its block runs finished, but the logic's training stopped with `align_timeout` (status 0x80), so the bench printed no figure and made no long run. The training trace shows that the odd amplifier took delay code 13 while the even one took 38, which puts both instants on the same bits. The sweep had split the odd amplifier's eye near code 38 with 3 errors at code 44, and the search dropped both pieces as too short (failure note "Odd amplifier trained one UI away at ss_hot_rc_fast"). The phase search in `putik_rx` now keeps the odd amplifier's runs at least half as long as its longest and takes the one nearest the even code, and with it the bench trains at this crossing (delay codes 42 and 40).
@@ -266,6 +268,24 @@ The trim DAC misses one of its own targets at every crossing, by up to 6.8 % on 
 No other bench missed a row or a target at the crossings where it ran. The clock path passes at every crossing on the final design.
 
 The misses stand in the sign-off's pending list as `crossing-ss_hot_rc_fast`, `crossing-ber-estimate` and `crossing-trim-dac`.
+
+## Model bench at the crossings on the halves delay table
+
+After run 13 the model's delay table changed (the lower half's binary weights and the upper half's ends, doc/failures/model-delay-table-superposition.md), and the aperture block run went from 1.25 to 2.5 ps between pulse delays. The model bench was run once more at the nine crossings on commit 970662f and its successor, `python3 benches/crossings.py run --corner CROSSING --bench model --dir DIR`, five and then four at once, with other runs on the machine. The first five rows below used the 1.25 ps aperture sweep (25 delays), the last four the 2.5 ps sweep (13 delays). Model on block runs of the schematics.
+
+| Crossing | errors / bits | ber_log10 | Margin even / odd (mV) | pulse_min_mv | trim e / o | dly e / o | Supply jitter (ps rms) | Aperture delays | CPU s | Result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_low_hot | 0 / 10⁶ | −9.90 | 115.4 / 115.2 | 116.3 | 5 / 2 | 33 / 32 | 2.02 | 25 | 360 | pass, stretch ber_estimate: ber_log10 −9.90 |
+| ss_high_cold | 0 / 10⁶ | −26.8 | 134.7 / 150.2 | 146.9 | 32 / 5 | 16 / 15 | 2.44 | 25 | 366 | pass |
+| ss_cold_rc_fast | 0 / 10⁶ | −13.6 | 116.3 / 129.9 | 123.1 | 2 / 4 | 17 / 16 | 3.21 | 25 | 377 | pass |
+| ss_hot_rc_fast | 0 / 10⁶ | −17.2 | 119.4 / 106.0 | 112.9 | 6 / 1 | 41 / 41 | 3.01 | 25 | 366 | pass |
+| ff_cold_rc_slow | 0 / 10⁶ | −50.1 | 174.8 / 171.4 | 181.5 | 8 / 1 | 39 / 38 | 1.69 | 25 | 364 | pass |
+| ff_hot_rc_slow | 0 / 10⁶ | −12.5 | 144.2 / 164.0 | 151.1 | 3 / 1 | 34 / 31 | 1.67 | 13 | 283 | pass |
+| tt_r_high_c_low | 0 / 10⁶ | −17.1 | 153.3 / 145.3 | 151.9 | 4 / 2 | 29 / 29 | 2.21 | 13 | 280 | pass |
+| ss_cold_r_high_c_low | 0 / 10⁶ | −8.47 | 131.1 / 130.5 | 134.9 | 3 / 4 | 16 / 15 | 3.30 | 13 | 286 | pass, stretch ber_estimate: ber_log10 −8.47 |
+| ff_hot_r_high_c_low | 0 / 10⁶ | −21.1 | 168.7 / 167.4 | 174.3 | 6 / 2 | 37 / 37 | 1.51 | 13 | 280 | pass |
+
+Every crossing now runs free of errors: at ss_hot_rc_fast the even code moved from 42 to 41 and the odd from 40 to 41, and the noiseless margins rose from 87.5 / 112.0 to 119.4 / 106.0 mV. The stretch estimate still misses 10^−12 at ff_low_hot (10^−9.90) and ss_cold_r_high_c_low (10^−8.47), and now passes at ff_hot_rc_slow and ss_hot_rc_fast.
 
 ## Checks on the link model
 

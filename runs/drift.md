@@ -213,7 +213,20 @@ Schematic, 160 bits of PRBS7, no tracker.
 
 The transistors fail as the model does. The odd amplifier's worst bit lies 92 mV on the wrong
 side of its threshold, and the even amplifier's margin is −5 mV. The lane took 29.7 minutes of wall
-time. It was not run on the tracker's codes.
+time. It was not run on the tracker's codes then.
+
+The lane bench now takes given codes in place of training (`--codes`). On commit e909d05 it ran the whole transistor lane at ss_hot on the codes that the tracker held in run S2 (trims 32 / 5 from the training at ss_high_cold, delay codes 2 / 1), `python3 benches/lane.py --corner ss_hot --codes 32,5,2,1`, with its own block runs at ss_hot for the comparison. Schematic, 144 bits of PRBS7, the ring not in the transistor slice.
+
+| Figure | Lane (schematic) | Model at ss_hot |
+|---|---|---|
+| `errors` / `bits` | 0 / 144 | |
+| `pulse_min_mv` | 85.7 | |
+| Margin even / odd (mV) | 76.5 / 93.1 | 84.3 / 98.8 |
+| `margin_error_pct` | 10.1 | |
+| `energy_pj_per_bit` | 0.333 | |
+| CPU s (all, PRBS run) | 1,080, 792 | |
+
+The transistors read the tracker's codes as the model does, within the specification's limit of 20 % on the margin.
 
 ## Logic bench with the tracker
 
@@ -241,6 +254,16 @@ The logic trained at ss_high_cold to trim codes 32 / 5 and delay codes 16 / 15. 
 With the tracker the pair passes. The drift case lost no word in 44,460 while the model moved to ss_hot during data and back during idle, the codes returned to 16 / 15, and the long run at ss_hot on the held codes made no error. On the earlier design this direction failed in T6, R1 and R2, each with one wrong bit in the drift case at 54.9 µs, and T6 also with 4,367 errors in the long run, so the ss pair that failed there passes here. The other direction, trained at ss_hot and run at ss_high_cold, which failed in T5 with 1 error, was not run on the final design. The tt and ff pairs with the tracker (T7 to T10) were not run again on it either.
 
 The tracker stepped both codes down by 14, to 2 and 1, which leaves one or two codes of room at the line's end. The codes stop at 0, so a move one or two codes larger than this one would leave the tracker no code to step to.
+
+## Drift bench on the halves delay table
+
+`python3 benches/drift.py --train ss_high_cold --run ss_hot --tracker --ring` on commit 970662f, after the model's delay table changed to the lower half's binary weights and the upper half's ends (doc/failures/model-delay-table-superposition.md), in its own scratch folder with other runs on the machine. Model and logic on block runs of the schematics.
+
+| Run | Train at | Run at | Tracker | Word mismatches / words | Idle exit (words) | dly e / o trained, held at B | `tracked_errors` / bits | Margin even / odd at B (mV) | `tracked_pulse_min_mv` | CPU s block runs / case / all | Outcome |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| S2 | ss_high_cold | ss_hot | interval 256, ring cell | 0 / 44,460 | 11.35 | 16 / 15, 2 / 1 | 0 / 10⁶ | 84.3 / 98.9 | 94.1 | 922 / 222 / 1,165 | passes |
+
+The trained and held codes are those of S1, and on the trained codes without the tracker the long run at ss_hot again made 500,418 errors in 10⁶ bits (largest move +56.1 ps). The new table leaves this pair's codes unchanged because they lie in the lower half, where the table is the weighted sum as before.
 
 ## Failed attempts
 

@@ -312,3 +312,15 @@ At ff_hot the training now takes codes 38 / 37 and the lane's even margin rises 
 ### Aperture sweep at 2.5 ps
 
 The halves table adds one dwell to each delay block run, about 10 CPU s, and run 13 had taken 197 of the 200 CPU minutes that a CI run may use (review R9). The aperture block run measured 25 pulse delays 1.25 ps apart, each by a bisection of eight transients; with the 5 ps test pulse, delays 2.5 ps apart still overlap. Reading every second delay of the 1.25 ps sweeps of the five model runs above (model, schematic block runs) moved the noiseless margins at the trained codes by 0.3 mV or less (ff_hot even 159.18 to 159.47 mV, the largest) and the aperture-filtered input noise by 0.6 % or less (ff_hot 3.005 to 2.986 mV rms), so `benches/aperture.py` now sweeps 13 delays 2.5 ps apart.
+
+On commit e909d05 (the same design with the aperture swept at 2.5 ps), the model and lane benches at the five corners again, each in its own scratch folder, ten at once with other runs on the machine:
+
+| Corner | Model errors / bits | ber_log10 | Model margin e / o (mV) | Lane errors / bits | Lane margin e / o (mV) | `margin_error_pct` | Lane pulse (mV) | dly e / o | CPU s model / lane (block runs) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 10⁶ | −12.74 | 150.7 / 143.8 | 0 / 140 | 152.7 / 149.6 | 3.9 | 152.2 | 26 / 26 | 321 / 1,050 (236) |
+| ss_cold | 0 / 10⁶ | −26.55 | 113.5 / 104.7 | 0 / 143 | 106.9 / 101.4 | 6.1 | 111.4 | 40 / 40 | 331 / 1,085 (239) |
+| ss_hot | 0 / 10⁶ | −49.78 | 95.4 / 89.1 | 0 / 143 | 94.3 / 86.4 | 3.1 | 98.0 | 33 / 32 | 313 / 1,053 (225) |
+| ff_cold | 0 / 10⁶ | −38.07 | 169.5 / 161.0 | 0 / 140 | 177.5 / 167.7 | 4.5 | 175.0 | 43 / 43 | 319 / 1,090 (224) |
+| ff_hot | 0 / 10⁶ | −31.02 | 159.5 / 159.8 | 0 / 140 | 162.6 / 164.6 | 2.9 | 165.3 | 38 / 37 | 320 / 1,080 (233) |
+
+Every code is the same as on the 1.25 ps sweep, the margins move by 0.3 mV or less, and the lane's block runs fall from about 330 to about 230 CPU s. The estimate now lies below 10^−12 at every corner, the closest at tt (10^−12.74).
