@@ -11,6 +11,7 @@ module putik_rx #(
   parameter int SCAN_WORDS = 16,
   parameter int GATE_HOLD_WORDS = 2,
   parameter int SNIFF_HOLDOFF_WORDS = 6,
+  parameter int WAKE_LIMIT_WORDS = 12,
   parameter int TRIM_LIMIT = 1024,
   parameter int PRBS_LIMIT = 4096,
   parameter int SWEEP_LIMIT = 3072,
@@ -384,23 +385,24 @@ module putik_rx #(
           if (words >= SNIFF_HOLDOFF_WORDS && aligned == 16'hFFFF) begin
             gate        <= 1'b0;
             wake_offset <= 1'b0;
+            words       <= '0;
             word_state  <= W_WAKE;
           end
         end
 
-        // the first word after the ones must be the start word
+        // Wait for the start word, and sleep again if it has not come within the limit. The first
+        // wake words are still decided with the wake offset, so a stray zero among them is no reason to sleep.
         W_WAKE: begin
           rx_valid <= 1'b0;
-          if (aligned != 16'hFFFF) begin
+          if (aligned == START_WORD) begin
             idle_match <= '0;
-            if (aligned == START_WORD) word_state <= W_DATA;
-            else begin
-              gate        <= 1'b1;
-              wake_offset <= 1'b1;
-              sniff       <= '0;
-              words       <= '0;
-              word_state  <= W_SLEEP;
-            end
+            word_state <= W_DATA;
+          end else if (words == 6'(WAKE_LIMIT_WORDS - 1)) begin
+            gate        <= 1'b1;
+            wake_offset <= 1'b1;
+            sniff       <= '0;
+            words       <= '0;
+            word_state  <= W_SLEEP;
           end
         end
 

@@ -124,7 +124,7 @@ Neither die can talk back, so the transmitter follows a fixed schedule after eac
 | Alignment | Alignment word `0x0B3D` | 64 | Finds the word boundary |
 | Data | User words | | `rx_valid` high from the first word that is not the alignment word |
 | Idle | The four idle words, then the data bridge off | while `tx_idle` is high | Drops `rx_valid` on the fourth idle word and gates its clocks, listening for a wake in two words of every four |
-| Wake | Eight words of all ones and the start word | 9 | Ungates on a whole word of ones, restores the codes, and raises `rx_valid` with the word after the start word |
+| Wake | Eight words of all ones and the start word | 9 | Ungates on a whole word of ones, restores the codes, waits up to 12 words for the start word, and raises `rx_valid` with the word after it |
 | Tracking | Anything, from the end of training on | | Counts the replica ring about every 1.1 µs, in data and in idle, and steps both delay codes when the count leaves its band |
 
 The forwarded clock, `ck2_rx` and both gearboxes keep running in idle, and the trim codes are held, so leaving idle needs no training. The first valid word follows the first wake word within 32 word clocks (12.087 on the model in run 12).

@@ -108,7 +108,7 @@ Once the link is trained, the tracker counts the replica ring over 256 word cloc
 
 User data must not contain the four idle words in order. Random data matches them once in 2^64 words. The receiver only enters idle on the fourth word of the sequence, so the first three idle words leave `rx_valid` high as ordinary words, and `rx_valid` drops on the fourth.
 
-In idle the receiver raises `gate` and asks the control to move each held trim code 15 codes towards deciding 0 (the wake offset), because trimmed amplifiers with residuals leaning to 1 read a quiet channel as ones. For its first two words `gate` stays high while the offset reaches the DACs. After that the clocks run for two words in every four (the sniff). Two words are needed because the word boundary can fall anywhere in the ungated span, and two words always hold one whole aligned word. Words are judged from the sixth word after entry. A whole aligned word of ones lowers `gate` and restores the held codes. The first word after the ones must be the start word, and `rx_valid` rises with the word after it. Any other word sends the receiver back to idle. The forwarded clock, `ck2_rx` and both gearboxes keep running, so idle exit needs no training.
+In idle the receiver raises `gate` and asks the control to move each held trim code 15 codes towards deciding 0 (the wake offset), because trimmed amplifiers with residuals leaning to 1 read a quiet channel as ones. For its first two words `gate` stays high while the offset reaches the DACs. After that the clocks run for two words in every four (the sniff). Two words are needed because the word boundary can fall anywhere in the ungated span, and two words always hold one whole aligned word. Words are judged from the sixth word after entry. A whole aligned word of ones lowers `gate` and restores the held codes. The receiver then waits for the start word, and `rx_valid` rises with the word after it. If the start word has not come within 12 words, the receiver goes back to idle. A stray decision among the wake ones therefore does not lose the burst that follows, because the first wake words are still decided with the wake offset on (doc/failures/logic-wake-stray-zero.md). The forwarded clock, `ck2_rx` and both gearboxes keep running, so idle exit needs no training.
 
 ## Verification
 
