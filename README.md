@@ -161,7 +161,7 @@ review-R9                        run 13 took 11,812 CPU s (197 CPU minutes) and 
 test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times below the FEM inductances of the coil paper's Table II on all seven coils (strict xfail in tests/test_coil.py); it agrees with the paper's equation 6 within 8 %, and the cause is not found
 model-capture-timing             the model's capture timing (amplifier resolve 35 ps, setup 8 ps, clock to output 20 ps) is fixed at every corner, where the lane's latches settle 37 to 59 ps after their clock at ss_hot; it only frames words in the model, and the capture keeps about 40 ps of room there
 crossing-trim-dac                the trim DAC misses its step (2.136 mV at ss_high_cold) or its range (58.2 mV at ss_hot_rc_fast) at all nine crossings, because its ladder follows vdd_rx (doc/failures/crossing-trim-step-supply.md); the offset after trim stays 2.4 mV or less
-logic-synthetic-cases            benches/logic.py --synthetic --only idle_phase fails all eight idle_phase cases on the model's made-up parameters since the restart check became a scan (the other synthetic cases, even_odd_20ps among them, not rerun): the link trains at delay codes 35 / 33 (34 / 33 before), two idle exits pass, and then 196 to 197 of 327 words mismatch; the eye cases (make check-search) pass, and on block-run parameters every case passes; the cause is not found
+logic-synthetic-cases            benches/logic.py --synthetic fails 1 of 61 cases, even_odd_20ps (align_timeout at codes 24 / 33): on the model's made-up parameters the bench's eyes_apart settles the odd pulse about 2 UI less 30 ps away instead of 20 ps, so the case tests no 20 ps skew there; it passes on block-run parameters (runs/logic.md, section on the wake wait); the bench's search for the shift is not mended
 crossing-ber-estimate            the stretch row's model estimate misses 1e-12 at two crossings on the halves delay table: ber_log10 -9.90 at ff_low_hot and -8.47 at ss_cold_r_high_c_low, with no error in 10^6 bits at either (runs/crossings.md, section on the halves delay table); the estimate takes 1.5 ps rms of random jitter and the clock path's supply sensitivity times 5 mV rms, 2.0 and 3.3 ps rms there
 ```
 

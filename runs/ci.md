@@ -59,3 +59,7 @@ the run under `taskset -c 0,1` is not made.
 ## Run 13, the sign-off run of record
 
 `.ci/run` on a clean clone of commit 132f2a8 in the same way as run 12: 2,285 s wall, 11,742 s user and 70 s system (11,812 CPU s, 197 CPU minutes), exit 0, `SIGNOFF OPEN`. pytest 342 passed with 7 listed misses, lock passed, spec 18 of 26 items passed with every failure on the pending list (`model_agreement` at ff_hot, `logic_bench`, `model_errors` at ss_cold and the five flow rows), faults 3 of 3 caught. Every spec figure equals run 12's. The commits after it change only the pending list's wording, records and documents.
+
+## Run 14, stopped
+
+`.ci/run` on a clean clone of commit eea63c8, in the same way as run 13, was stopped by hand after 645 s of wall time (1,112 CPU s, exit 2 from the kill, no verdict), while `signoff run` was in the spec stage. A diagnosis of the logic bench's synthetic cases had just found that a stray zero among the wake ones loses the following burst (doc/failures/logic-wake-stray-zero.md), and the receive logic was changed before the run of record. No figure of run 14 is used.

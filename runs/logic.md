@@ -95,3 +95,17 @@ Attempt A2, the change kept: while the extreme trims are set, the datapath count
 | A2-2 | run 12's tt block runs, every case (`benches/logic.py --params ... --strict`) | 61 | 0; latency 3.337 words, idle exit 12.087 words | 1,197 |
 
 Before the change, the same `rx_` cases on the same file failed the two cases (111 CPU s). The analysis and the emulation were scripts run outside the project's benches and not kept; the runs A2-1 and A2-2 are the logic bench itself.
+
+## Wake wait (synthetic cases after the scan)
+
+With the restart scan in place, `benches/logic.py --synthetic --only idle_phase` failed all eight `idle_phase` cases: the link trained at delay codes 35 / 33 and, after two good idle exits, read 196 to 197 of 327 words against the scoreboard. A diagnosis on the made-up parameters (debug prints in a scratch copy of the testbench, model with logic) found one even decision at 10,619.75 ns reading a 1 as 0 while the wake offset was still on (noiseless margin 32.2 mV against about 10 mV rms of noise and jitter at code 35). The receiver in `W_WAKE` went back to sleep on that word and slept through the next burst, and every later word, though correct, counted as a mismatch in the in-order scoreboard (doc/failures/logic-wake-stray-zero.md). The receiver now waits up to 12 words for the start word (`WAKE_LIMIT_WORDS`).
+
+| Run | Logic | Parameters | Cases | Failures | CPU s |
+|---|---|---|---|---|---|
+| W0 | before the wake wait (commit e909d05) | synthetic, `--only idle_phase` | 8 | 8, 196 to 197 word mismatches each | 168 |
+| W1 | before the wake wait | synthetic, every case | 61 | 10: `idle_phase0` to `7`, `idle_sniff_phases` (101 mismatches) and `even_odd_20ps` | 1,226 |
+| W2 | with the wake wait (commit 8eda3df) | synthetic, every case | 61 | 1: `even_odd_20ps` (`align_timeout`, codes 24 / 33) | 1,111 |
+| W3 | with the wake wait | own tt block runs, every case (`SIGNOFF_CORNER=tt`, `--strict`) | 61 | 0; latency 3.335 words, idle exit 12.085 words, 0 unknown outputs after reset | 1,414 |
+| W4 | with the wake wait and `tests/faults/putik_rx_search_takes_first_code.patch` on a copy | synthetic, eye cases (`make check-search`) | 7 | 7, "logic check failed" | 133 |
+
+W1 was run in a scratch worktree by the diagnosis. In W2 the remaining failure is the bench's own: on the made-up parameters `eyes_apart` in `benches/logic.py` settles the odd pulse about 2 UI less 30 ps away instead of 20 ps, so the case tests no 20 ps skew there; it passes on block-run parameters (W3). The drift bench with the wake wait, `python3 benches/drift.py --train ss_high_cold --run ss_hot --tracker --ring`, again lost no word in 44,460 and made no error in 10⁶ bits at ss_hot on the held codes 2 / 1 (1,120 CPU s).
