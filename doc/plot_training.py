@@ -111,7 +111,7 @@ def main(argv=None):
                        markersize=4, linewidth=1, label=f"{name} amplifier")
     ones_axis.axhline(32, color="grey", linewidth=0.8)
     ones_axis.set_xlabel("trim step")
-    ones_axis.set_ylabel("decisions of 1 in 64")
+    ones_axis.set_ylabel("decisions of 1\n(of 128 in a scan,\n64 in a trim step)")
 
     # delay sweep against both checkers
     for key, name, marker, colour in AMPLIFIERS:

@@ -22,19 +22,19 @@ The clock amplifier holds its own duty cycle with a slow loop on its output, whi
 
 ## Results
 
-Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. Nothing is drawn yet, so no figure comes from an extracted layout. The figures come from one sign-off run, run 12 in `runs/ci.md`: `.ci/run` on a clean clone of commit 1c58798, whose `build/signoff/putik/report.json` holds every figure at every corner. Run 12 ended `SIGNOFF FAIL`. Two binding rows missed that were not on the pending list at that commit (`model_agreement` at ff_hot and `logic_bench`), and they now stand in the pending list below with their figures beside `model_errors` at ss_cold, which was listed. The planted model fault was not counted as caught, because with it the model bench at ss_hot stopped in training (`no_eye`) without printing its check's failure. The model bench's strict mode now reports a training that cannot finish as a failed check, `runs/ci.md` records the run that followed, run 13 on commit 132f2a8, which ended `SIGNOFF OPEN` with exit 0, faults 3 of 3 caught and every figure equal to run 12's.
+Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. Nothing is drawn yet, so no figure comes from an extracted layout. The figures come from one sign-off run, run 15 in `runs/ci.md`: `.ci/run` on a clean clone of commit 4971ce0, whose `build/signoff/putik/report.json` holds every figure at every corner. Run 15 ended `SIGNOFF OPEN` with exit 0, faults 3 of 3 caught, and every failure in it stands on the pending list below, which holds the stock flow's rows and the project's own open items.
 
 | Row | Limit | Typical | Worst over the corners | Bench | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors at 8 Gb/s, typical (`prbs_errors_typical`) | 0 | 0 of 140 bits | | lane | schematic |
 | PRBS7 errors at 8 Gb/s, every corner (`prbs_errors`) | 0 | 0 of 140 bits | 0 at every corner (140 to 143 bits) | lane | schematic |
 | PRBS7 bits compared (`prbs_bits`) | 127 or more | 140 | 140 | lane | schematic |
-| Pulse at the sampling instant (`pulse_at_sample`) | 50 mV or more | 152.2 mV | 98.0 mV at ss_cold and ss_hot | lane | schematic |
+| Pulse at the sampling instant (`pulse_at_sample`) | 50 mV or more | 152.2 mV | 98.0 mV at ss_hot | lane | schematic |
 | Energy per bit, typical (`energy_per_bit`) | 1.2 pJ or less | 0.402 pJ | | lane | schematic |
-| Model against transistors on sampling margin (`model_agreement`) | 20 % or less | 3.0 % | **26.0 % at ff_hot (missed, pending)**, 12.6 % or less elsewhere | lane | model and schematic |
-| Errors in the long model run after training (`model_errors`) | 0 | 0 | **1 at ss_cold (missed, pending)**, 0 elsewhere | model | model |
+| Model against transistors on sampling margin (`model_agreement`) | 20 % or less | 3.9 % | 6.1 % at ss_cold | lane | model and schematic |
+| Errors in the long model run after training (`model_errors`) | 0 | 0 | 0 at every corner | model | model |
 | Bits in the long model run (`model_bits`) | 10⁶ or more | 10⁶ | 10⁶ | model | model |
-| Bit error rate estimate, log10 (`ber_estimate`, stretch) | −12 or less | −12.9 | −7.0 at ss_cold (missed) | model | model estimate |
+| Bit error rate estimate, log10 (`ber_estimate`, stretch) | −12 or less | −12.7 | −12.7 at tt | model | model estimate |
 | Offset after trim (`sa_offset_trimmed`) | 12 mV or less | 2.03 mV | 2.03 mV | sa_offset, 24 seeds | schematic |
 | Offset before trim (`sa_offset_raw`, reported) | | 42.6 mV | 48.0 mV at ss_cold | sa_offset, 24 seeds | schematic |
 | Largest delay step (`delay_step`) | 8 ps or less | 4.73 ps | 5.50 ps at ss_hot | delay | schematic |
@@ -42,28 +42,28 @@ Every transistor figure below comes from ngspice on the schematics (xschem netli
 | Delay range (`delay_range`) | 130 ps or more | 216.0 ps | 199.3 ps at ff_cold | delay | schematic |
 | Receive coil self-resonance with the receiver (`coil_self_resonance`) | 20 GHz or more | 28.6 GHz | 26.0 GHz at the slow corners | coil | channel model into the receive schematics |
 | Graduated pair over a uniform pair (`coil_graduation_gain`, reported) | | 0.69 % | 0.25 % at the fast corners | coil | channel model |
-| Word clocks from transmit word to receive word (`latency`) | 4 or less | 3.337 | | logic | model with logic |
-| Word clocks from idle exit to error-free words (`idle_exit`) | 32 or less | 12.087 | | logic | model with logic |
-| Failed cases of the logic bench (`logic_bench`) | 0 | **2 of 61 (missed, pending)** | | logic | model with logic |
+| Word clocks from transmit word to receive word (`latency`) | 4 or less | 3.335 | | logic | model with logic |
+| Word clocks from idle exit to error-free words (`idle_exit`) | 32 or less | 12.085 | | logic | model with logic |
+| Failed cases of the logic bench (`logic_bench`) | 0 | 0 of 61 | | logic | model with logic |
 | Weak coupling times out and flags (`weak_coupling_flag`) | 1 | 1 | | logic | model with logic |
 | Unknown outputs after reset (`reset_unknowns`) | 0 | 0 | | logic | Icarus |
 | Tracked drift from ss at 0.735 V, 0 °C to ss_hot, errors (`drift_tracked_errors`, own row) | 0 | 0 of 10⁶ | | drift | model with logic |
 | Tracked drift, wrong or lost words (`drift_tracked_words`, own row) | 0 | 0 of 44,460 | | drift | model with logic |
 | Setup and hold slack, route violations (`flow`) | | pending | | flow | not built |
 
-The lane carries 144 bits of PRBS7 at every corner, more than one whole period, and compares at least 140 of them without error. The short run proves no low error rate, because ngspice's devices are silent in transient. The bit error rate is a model estimate. It integrates Gaussian tails over the ISI distribution with the amplifier's input noise from an ngspice `.noise` run (2.3 to 3.0 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.29 to 0.75 ps/mV) times 5 mV rms of supply noise. Since the model carries the data coil's level while the driver is on, the slope of that level at the sampling instant adds to the pulse's, and the estimate fell from −17.6 to −7.0 at ss_cold (`runs/model.md`).
+The lane carries 144 bits of PRBS7 at every corner, more than one whole period, and compares at least 140 of them without error. The short run proves no low error rate, because ngspice's devices are silent in transient. The bit error rate is a model estimate. It integrates Gaussian tails over the ISI distribution with the amplifier's input noise from an ngspice `.noise` run (2.2 to 3.0 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.28 to 0.75 ps/mV) times 5 mV rms of supply noise. The model's delay table scales the lower half's binary weights into the upper half, which placed the training on the lane's eye at ff_hot and ended the error at ss_cold of runs 12 and 13 (`runs/model.md`, section on the halves delay table).
 
-The trained codes and the margins at each corner (run 12):
+The trained codes and the margins at each corner (run 15):
 
 | Corner | trim even / odd | delay even / odd | Room to the line's end | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|
-| tt | 3 / 4 | 26 / 26 | 26 / 26 | 152.8 / 149.7 | 150.7 / 145.3 | 0.402 |
-| ss_cold | 8 / 32 | 39 / 40 | 24 / 23 | 92.5 / 101.6 | 104.2 / 104.6 | 0.348 |
-| ss_hot | 12 / 33 | 33 / 32 | 30 / 31 | 93.1 / 86.5 | 96.2 / 87.7 | 0.338 |
-| ff_cold | 6 / 1 | 43 / 43 | 20 / 20 | 174.9 / 167.6 | 160.9 / 146.5 | 0.477 |
-| ff_hot | 6 / 1 | 36 / 36 | 27 / 27 | 125.5 / 159.4 | 158.1 / 155.5 | 0.476 |
+| tt | 3 / 4 | 26 / 26 | 26 / 26 | 152.7 / 149.6 | 150.7 / 143.8 | 0.402 |
+| ss_cold | 10 / 32 | 40 / 40 | 23 / 23 | 106.9 / 101.4 | 113.5 / 104.7 | 0.348 |
+| ss_hot | 11 / 33 | 33 / 32 | 30 / 31 | 94.3 / 86.4 | 95.4 / 89.1 | 0.338 |
+| ff_cold | 8 / 1 | 43 / 43 | 20 / 20 | 177.5 / 167.7 | 169.5 / 161.0 | 0.477 |
+| ff_hot | 6 / 1 | 38 / 37 | 25 / 26 | 162.6 / 164.6 | 159.5 / 159.8 | 0.477 |
 
-The plan's energy budgets against the lane at the typical corner (run 12):
+The plan's energy budgets against the lane at the typical corner (run 15):
 
 | Budget | Plan | Lane, tt |
 |---|---|---|
@@ -74,7 +74,7 @@ The plan's energy budgets against the lane at the typical corner (run 12):
 | Clock amplifier with its loop, two delay lines, receive clock buffers | 0.18 pJ/bit | 0.059 pJ/bit |
 | Total (limit 1.2) | 1.05 pJ/bit | 0.402 pJ/bit |
 
-With the sense amplifiers' and delay lines' wire loads doubled, the lane still carries every bit at every corner, with a pulse of 87.6 mV or more and the model within 12.4 % (`make lane-wire2`, `runs/wire2.md`, schematic on commit 1c58798's design). `doc/datasheet.md` gives every margin at both loads.
+With the sense amplifiers' and delay lines' wire loads doubled, the lane still carries every bit at every corner, with a pulse of 87.6 mV or more and the model within 12.2 % (`make lane-wire2`'s command, `runs/wire2.md`, section on the halves delay table, schematic). `doc/datasheet.md` gives every margin at both loads.
 
 ## Getting started
 
@@ -108,7 +108,7 @@ python3 benches/model.py --corner ss_hot      # block runs, training and 10^6 bi
 python3 benches/logic.py --params build/model/tt/blocks/params.json --only idle
 ```
 
-A whole `.ci/run` on 8 cores took 38 minutes of wall time and 197 CPU minutes in run 13 (`runs/ci.md`).
+A whole `.ci/run` on 8 cores took 38 minutes of wall time and 189 CPU minutes in run 15 (`runs/ci.md`).
 
 ## Folders
 
@@ -157,7 +157,7 @@ review-S4                        the six crossing runs that train at one end of 
 fault-layout                     no block is drawn and the logic's flow is not run yet, so there is no layout fault
 review-R10                       the trim DAC's step is 2.065 mV at ff_hot (target 2 mV or less) and its range 59.6 mV at ss_cold (target 60 mV or more), a weakest range over strongest step of 28.9 against 30; three recorded attempts (runs/rx.md, section on the trim DAC over corners) reached 29.0, 29.7 and 29.8 and were undone; the offset after trim stays 2.4 mV or less
 rx-offset-first-decision         the sa_offset bench and the model's trim table take every threshold on the first decision out of a DC operating point; on the third decision of a running clock the DAC's step and range read 3 to 5 % higher at the cold corners (doc/failures/rx-dac-first-decision.md), which no bench or row covers yet
-review-R9                        run 13 took 11,812 CPU s (197 CPU minutes) and 38 minutes of wall time on 8 cores, run 12 206 CPU minutes (runs/ci.md); the lane costs 1,084 to 1,142 CPU s a corner against 1,080, the model bench 338 to 353 s against 240, the logic bench 1,482 s and the drift bench 1,257 s; the CI run under taskset -c 0,1 is not made
+review-R9                        run 15 took 11,351 CPU s (189 CPU minutes) and 38 minutes of wall time on 8 cores (runs/ci.md); the lane costs 979 to 1,038 CPU s a corner against 1,080, the model bench 252 to 292 s against 240, the logic bench 1,383 s and the drift bench 1,176 s; the CI run under taskset -c 0,1 is not made, so the wall time on 2 cores is not measured
 test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times below the FEM inductances of the coil paper's Table II on all seven coils (strict xfail in tests/test_coil.py); it agrees with the paper's equation 6 within 8 %, and the cause is not found
 model-capture-timing             the model's capture timing (amplifier resolve 35 ps, setup 8 ps, clock to output 20 ps) is fixed at every corner, where the lane's latches settle 37 to 59 ps after their clock at ss_hot; it only frames words in the model, and the capture keeps about 40 ps of room there
 crossing-trim-dac                the trim DAC misses its step (2.136 mV at ss_high_cold) or its range (58.2 mV at ss_hot_rc_fast) at all nine crossings, because its ladder follows vdd_rx (doc/failures/crossing-trim-step-supply.md); the offset after trim stays 2.4 mV or less
@@ -171,7 +171,7 @@ crossing-ber-estimate            the stretch row's model estimate misses 1e-12 a
 - `doc/design_review.rst`: the findings of the plan's reviews, with the fix and the run that covers each.
 - `doc/failures/`: one short note for each design failure met on the way, with its cause and fix.
 - `doc/channel_loss.png`, `doc/coil_pair.png`: the channel's transfer and crosstalk, and the chosen coil pair with its drawn turns, both from the channel model (`doc/plot_channel.py`).
-- `doc/eye_tt.png`, `doc/eye_ss_hot.png`: the amplifier input over two UI in the PRBS run of run 12, schematic (`doc/plot_eye.py` on the lane's run folder).
+- `doc/eye_tt.png`, `doc/eye_ss_hot.png`: the amplifier input over two UI in the PRBS run of run 15, schematic (`doc/plot_eye.py` on the lane's run folder).
 - `doc/datasheet.md`: the slice's ports, modes, registers and results at every corner, with the doubled wire loads.
-- `doc/training_tt.png`: the logic's trim steps and delay sweep with the even and odd checkers' errors, on the model at tt in run 12 (`doc/plot_training.py` on the model bench's training trace).
-- `doc/bathtub.png`, `doc/margin_scan.png`: the model's error-rate estimate against sampling instant, and each amplifier's margin against delay code, from run 12's model bench runs (`doc/plot_bathtub.py`, `doc/plot_margin_scan.py`).
+- `doc/training_tt.png`: the logic's trim steps and delay sweep with the even and odd checkers' errors, on the model at tt in run 15 (`doc/plot_training.py` on the model bench's training trace).
+- `doc/bathtub.png`, `doc/margin_scan.png`: the model's error-rate estimate against sampling instant, and each amplifier's margin against delay code, from run 15's model bench runs (`doc/plot_bathtub.py`, `doc/plot_margin_scan.py`).

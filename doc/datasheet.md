@@ -109,7 +109,7 @@ Each block has its own supply pin, so that its share of the energy can be measur
 
 The replica ring is the leaf cell `ring_osc`, a copy of `dly_line` followed by a copy of the even path of `rx_clkbuf` into one amplifier's clock load, closed through a NAND with its enable `en`. Its code pins `code0` to `code5` take `ring_code`, `en` takes `ring_en`, and its output drives `ring_ck`. The ring is not yet in the transistor receive slice, so `putik_rx` has no ring pins, no lane run contains it, and the tracker has run only in the model with the logic (see Limitations).
 
-A user word taken at a `tx_word_clk` edge reaches `rx_word` within 4 word clocks (3.337 at the worst line delay and divider phase on the model in run 12).
+A user word taken at a `tx_word_clk` edge reaches `rx_word` within 4 word clocks (3.335 at the worst line delay and divider phase on the model in run 15).
 
 ## Modes
 
@@ -127,7 +127,7 @@ Neither die can talk back, so the transmitter follows a fixed schedule after eac
 | Wake | Eight words of all ones and the start word | 9 | Ungates on a whole word of ones, restores the codes, waits up to 12 words for the start word, and raises `rx_valid` with the word after it |
 | Tracking | Anything, from the end of training on | | Counts the replica ring about every 1.1 µs, in data and in idle, and steps both delay codes when the count leaves its band |
 
-The forwarded clock, `ck2_rx` and both gearboxes keep running in idle, and the trim codes are held, so leaving idle needs no training. The first valid word follows the first wake word within 32 word clocks (12.087 on the model in run 12).
+The forwarded clock, `ck2_rx` and both gearboxes keep running in idle, and the trim codes are held, so leaving idle needs no training. The first valid word follows the first wake word within 32 word clocks (12.085 on the model in run 15).
 
 ### Training steps
 
@@ -167,7 +167,7 @@ Keep both strengths at 4. Every result below was taken at full strength, and at 
 | Bit | Name | Set when |
 |---|---|---|
 | 0 | `trained` | Alignment is found and data flows |
-| 1 | `restart` | The extreme trims did not read all ones and all zeros, because the receiver was released after PRBS7 began or was reset alone in data. The link needs a stack reset. Run 12 did not set it in either case (see Limitations) |
+| 1 | `restart` | The extreme trims did not read all ones and all zeros, because the receiver was released after PRBS7 began or was reset alone in data. The link needs a stack reset |
 | 2 | `trim_timeout` | The first trim did not finish, because no receive words arrive |
 | 3 | `prbs_timeout` | No decision of 1 came after the first trim |
 | 4 | `sweep_timeout` | The sweep and search did not finish |
@@ -181,8 +181,8 @@ The receive logic drives the codes. It holds the trim codes while the link runs,
 
 | Code | Bits | Encoding | Step and range (schematic) |
 |---|---|---|---|
-| `trim_e`, `trim_o` | 5:0 | Sign in bit 5 (set raises the threshold), magnitude in bits 4:0. Code 31 lowers the threshold by 31 steps and code 63 raises it by 31 | Step 1.979 to 2.065 mV, range ±59.6 mV or more (offset bench at every corner, run 12) |
-| `dly_e`, `dly_o` | 5:0 | Binary, larger codes delay more | Largest step 5.50 ps or less, range 199.3 ps or more (delay bench at every corner, run 12) |
+| `trim_e`, `trim_o` | 5:0 | Sign in bit 5 (set raises the threshold), magnitude in bits 4:0. Code 31 lowers the threshold by 31 steps and code 63 raises it by 31 | Step 1.979 to 2.065 mV, range ±59.6 mV or more (offset bench at every corner, run 15) |
+| `dly_e`, `dly_o` | 5:0 | Binary, larger codes delay more | Largest step 5.50 ps or less, range 199.3 ps or more (delay bench at every corner, run 15) |
 
 ### Reserved words
 
@@ -223,7 +223,7 @@ The coils are the project's own, on an assumed stack, because ASAP7 defines no t
 
 ## Results
 
-Every result is from run 12, the sign-off run of record (`.ci/run` on a clean clone of commit 1c58798), unless a table names another run. Run 12 ended `SIGNOFF FAIL`. Two rows of the specification that the pending list does not hold were missed, the model against the lane at ff_hot and the logic bench, and the fault stage failed one planted fault, a load on the pulse generator's even window, because with the fault in place the model bench stopped in training with `no_eye` instead of reporting its own check. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The lane simulates 144 bits of PRBS7 at every corner and compares every bit from 3 ns into the run, once the receive clock runs steadily. A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
+Every result is from run 15, the sign-off run of record (`.ci/run` on a clean clone of commit 4971ce0), unless a table names another run. Run 15 ended `SIGNOFF OPEN` with exit 0, with every failure on the pending list, which holds only the stock flow's rows. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The lane simulates 144 bits of PRBS7 at every corner and compares every bit from 3 ns into the run, once the receive clock runs steadily. A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
 
 ### Against the specification's limits
 
@@ -232,7 +232,7 @@ Every result is from run 12, the sign-off run of record (`.ci/run` on a clean cl
 | PRBS7 errors at 8 Gb/s | 0 | 0 of 140 bits | 0 at every corner (140 to 143 bits) | Lane, schematic |
 | Pulse at the sampling instant | 50 mV or more | 152.2 mV | 98.0 mV at ss_hot | Lane, schematic |
 | Energy per bit | 1.2 pJ or less at tt | 0.402 pJ | | Lane, schematic |
-| Model against lane on sampling margin | 20 % or less | 3.0 % | 26.0 % at ff_hot, missed | Lane and model |
+| Model against lane on sampling margin | 20 % or less | 3.9 % | 6.1 % at ss_cold | Lane and model |
 | Offset after trim, 24 mismatch seeds | 12 mV or less | 2.03 mV | 2.03 mV | Offset bench, schematic |
 | Offset before trim, 24 mismatch seeds | reported | 42.6 mV | 48.0 mV at ss_cold | Offset bench, schematic |
 | Largest delay step | 8 ps or less | 4.73 ps | 5.50 ps at ss_hot | Delay bench, schematic |
@@ -240,18 +240,18 @@ Every result is from run 12, the sign-off run of record (`.ci/run` on a clean cl
 | Delay range | 130 ps or more | 216.0 ps | 199.3 ps at ff_cold | Delay bench, schematic |
 | Receive coil self-resonance | 20 GHz or more | 28.6 GHz | 26.0 GHz at the slow corners | Channel model into the receive schematics |
 | Graduated pair over a uniform pair | reported | 0.69 % | 0.25 % at the fast corners | Channel model |
-| Errors in 10^6 bits after training | 0 | 0 | 1 at ss_cold, missed | Model |
-| Bit error rate estimate, log10 | −12 or less (stretch) | −12.9 | −7.0 at ss_cold, missed | Model estimate |
+| Errors in 10^6 bits after training | 0 | 0 | 0 at every corner | Model |
+| Bit error rate estimate, log10 | −12 or less (stretch) | −12.7 | −12.7 at tt | Model estimate |
 | Errors in 10^6 bits at ss_hot after drift from ss at 0.735 V and 0 °C, with the tracker | 0 | 0 of 10^6 bits | | Model with logic |
 | Wrong or lost words during that drift and back | 0 | 0 of 44,460 words | | Model with logic |
-| Word clocks from transmit word to receive word | 4 or less | 3.337 | | Model with logic |
-| Word clocks from idle exit to error-free words | 32 or less | 12.087 | | Model with logic |
-| Failed cases of the logic testbench | 0 | 2 of 61, missed | | Model with logic |
+| Word clocks from transmit word to receive word | 4 or less | 3.335 | | Model with logic |
+| Word clocks from idle exit to error-free words | 32 or less | 12.085 | | Model with logic |
+| Failed cases of the logic testbench | 0 | 0 of 61 | | Model with logic |
 | Weak coupling times out and flags | flagged | flagged | | Model with logic |
 | Unknown outputs after reset | 0 | 0 | | Icarus |
 | Setup and hold slack, route violations | | not run | | |
 
-The drift and logic benches run once, with their own block runs, and are listed under tt. The estimate integrates Gaussian tails over the ISI distribution. It takes the amplifier's input noise from an ngspice `.noise` run (2.25 to 3.01 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.29 to 0.75 ps/mV) times 5 mV rms of supply noise. Every miss is described under Limitations.
+The drift and logic benches run once, with their own block runs, and are listed under tt. The estimate integrates Gaussian tails over the ISI distribution. It takes the amplifier's input noise from an ngspice `.noise` run (2.24 to 3.00 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.28 to 0.75 ps/mV) times 5 mV rms of supply noise. The open items are described under Limitations.
 
 ### Lane at each corner
 
@@ -259,11 +259,11 @@ The logic trained on the model at each corner, and the transistor lane then ran 
 
 | Corner | Errors / bits | Pulse (mV) | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Model against lane | Trim even / odd | Delay even / odd | Room even / odd | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 140 | 152.2 | 152.8 / 149.7 | 150.7 / 145.3 | 3.0 % | 3 / 4 | 26 / 26 | 26 / 26 | 0.402 |
-| ss_cold | 0 / 143 | 98.0 | 92.5 / 101.6 | 104.2 / 104.6 | 12.6 % | 8 / 32 | 39 / 40 | 24 / 23 | 0.348 |
-| ss_hot | 0 / 143 | 98.0 | 93.1 / 86.5 | 96.2 / 87.7 | 3.3 % | 12 / 33 | 33 / 32 | 30 / 31 | 0.338 |
-| ff_cold | 0 / 140 | 175.0 | 174.9 / 167.6 | 160.9 / 146.5 | 12.6 % | 6 / 1 | 43 / 43 | 20 / 20 | 0.477 |
-| ff_hot | 0 / 140 | 127.0 | 125.5 / 159.4 | 158.1 / 155.5 | 26.0 % | 6 / 1 | 36 / 36 | 27 / 27 | 0.476 |
+| tt | 0 / 140 | 152.2 | 152.7 / 149.6 | 150.7 / 143.8 | 3.9 % | 3 / 4 | 26 / 26 | 26 / 26 | 0.402 |
+| ss_cold | 0 / 143 | 111.4 | 106.9 / 101.4 | 113.5 / 104.7 | 6.1 % | 10 / 32 | 40 / 40 | 23 / 23 | 0.348 |
+| ss_hot | 0 / 143 | 98.0 | 94.3 / 86.4 | 95.4 / 89.1 | 3.1 % | 11 / 33 | 33 / 32 | 30 / 31 | 0.338 |
+| ff_cold | 0 / 140 | 175.0 | 177.5 / 167.7 | 169.5 / 161.0 | 4.5 % | 8 / 1 | 43 / 43 | 20 / 20 | 0.477 |
+| ff_hot | 0 / 140 | 165.3 | 162.6 / 164.6 | 159.5 / 159.8 | 2.9 % | 6 / 1 | 38 / 37 | 25 / 26 | 0.477 |
 
 The receive clock ran steadily from 0.49 to 1.15 ns into the lane, so every corner compares 140 bits or more. Every lane trained to the same codes as the model bench at its corner.
 
@@ -286,31 +286,33 @@ The model bench makes its own block runs on the schematics, trains the logic in 
 
 | Corner | Errors / bits | log10 BER estimate | Margin even / odd (mV) | Smallest pulse (mV) | Noise (mV rms) | Supply sensitivity (ps/mV) | Supply jitter (ps rms) | Trim even / odd | Delay even / odd |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 10^6 | −12.92 | 150.7 / 145.3 | 147.3 | 2.50 | 0.466 | 2.33 | 3 / 4 | 26 / 26 |
-| ss_cold | 1 / 10^6 | −7.00 | 104.2 / 104.6 | 110.6 | 2.25 | 0.747 | 3.73 | 8 / 32 | 39 / 40 |
-| ss_hot | 0 / 10^6 | −14.24 | 96.2 / 87.7 | 95.0 | 2.77 | 0.717 | 3.58 | 12 / 33 | 33 / 32 |
-| ff_cold | 0 / 10^6 | −19.58 | 160.9 / 146.5 | 152.0 | 2.37 | 0.287 | 1.43 | 6 / 1 | 43 / 43 |
-| ff_hot | 0 / 10^6 | −24.32 | 158.1 / 155.5 | 162.2 | 3.01 | 0.287 | 1.43 | 6 / 1 | 36 / 36 |
+| tt | 0 / 10^6 | −12.74 | 150.7 / 143.8 | 145.7 | 2.49 | 0.466 | 2.33 | 3 / 4 | 26 / 26 |
+| ss_cold | 0 / 10^6 | −26.55 | 113.5 / 104.7 | 115.0 | 2.24 | 0.746 | 3.73 | 10 / 32 | 40 / 40 |
+| ss_hot | 0 / 10^6 | −49.78 | 95.4 / 89.1 | 102.2 | 2.76 | 0.719 | 3.59 | 11 / 33 | 33 / 32 |
+| ff_cold | 0 / 10^6 | −38.07 | 169.5 / 161.0 | 167.8 | 2.36 | 0.284 | 1.42 | 8 / 1 | 43 / 43 |
+| ff_hot | 0 / 10^6 | −31.02 | 159.5 / 159.8 | 162.7 | 3.00 | 0.287 | 1.43 | 6 / 1 | 38 / 37 |
+
+The model's delay table scales the lower half's binary weights into the upper half, which puts the training at ff_hot on the lane's even eye (failure note "Model's delay table from six binary weights"). Run 12, on the earlier table, read 26.0 % against the lane at ff_hot and 1 error in 10^6 bits at ss_cold.
 
 ### Logic
 
 The logic bench makes its own block runs at tt and runs 61 cocotb cases of both logic blocks around the model in Icarus, and the reset test.
 
-| Figure | Limit | Run 12 | Source |
+| Figure | Limit | Run 15 | Source |
 |---|---|---|---|
-| Failed cases | 0 | 2 of 61, missed | Model with logic |
-| Word clocks from transmit word to receive word, worst over 16 line delays and both divider phases | 4 or less | 3.337 | Model with logic |
-| Word clocks from idle exit to the first valid word, worst over every idle case | 32 or less | 12.087 | Model with logic |
+| Failed cases | 0 | 0 of 61 | Model with logic |
+| Word clocks from transmit word to receive word, worst over 16 line delays and both divider phases | 4 or less | 3.335 | Model with logic |
+| Word clocks from idle exit to the first valid word, worst over every idle case | 32 or less | 12.085 | Model with logic |
 | Weak coupling ends untrained with `trim_timeout` | flagged | flagged | Model with logic |
 | Unknown outputs after reset | 0 | 0 | Icarus |
 
-The two failed cases are those in which the receiver leaves reset apart from the transmitter. Released 600 word clocks after the transmitter, inside PRBS7, the receiver trained (status 0x01) where `restart` is expected. Reset alone while data flowed, it stopped with `no_eye` (status 0x20) where `restart` is expected. The other 59 cases pass, among them every latency, eye and idle case and the receiver released 300 word clocks before or after the transmitter.
+A receiver released 600 word clocks after the transmitter, inside PRBS7, and a receiver reset alone while data flows both set `restart`, because the check at the extreme trims scans both delay lines and so samples on the pulses of an active channel (run 12 missed both cases with a check at one delay code). A receiver released 300 word clocks before or after the transmitter trains.
 
 ### Drift tracking
 
 The drift bench makes block runs on the slow process at 0.735 V and 0 °C and at ss_hot, with the replica ring's own block run at both. It trains the logic on the model at the first corner, moves the model to ss_hot in 40 steps while data flows, holds it there, moves it back while the link idles, and then leaves idle. It then sends 10^6 bits through the model at ss_hot on the delay codes that the tracker held there.
 
-| Figure | Run 12 |
+| Figure | Run 15 |
 |---|---|
 | Trained codes, trim even / odd | 32 / 5 |
 | Delay codes even / odd, trained, held at ss_hot, back at the first corner | 16 / 15, 2 / 1, 16 / 15 |
@@ -364,12 +366,12 @@ The coil bench runs the solver at the corner's spread and an AC run of the chann
 |---|---|---|
 | Channel transfer and crosstalk | AC run of the coil bench deck at tt on the chosen pair | Channel model |
 | Chosen coil pair | The chosen pair's record | Channel model |
-| Amplifier input over two UI at tt and ss_hot | Run 12, lane at tt and ss_hot | Schematic |
-| Training trace | Run 12, model bench at tt | Model with logic |
-| Bathtub | Run 12, model bench at tt, ss_cold and ss_hot | Model estimate on schematic block runs |
-| Margin scan | Run 12, model bench at tt and ss_hot | Model on schematic block runs |
+| Amplifier input over two UI at tt and ss_hot | Run 15, lane at tt and ss_hot | Schematic |
+| Training trace | Run 15, model bench at tt | Model with logic |
+| Bathtub | Run 15, model bench at tt, ss_cold and ss_hot | Model estimate on schematic block runs |
+| Margin scan | Run 15, model bench at tt and ss_hot | Model on schematic block runs |
 
-The bathtub moves one amplifier's sampling instant at a time and repeats the model's estimate there. The estimate carries the jitter through the slope of the input, so away from the pulse peak the jitter dominates the 2.25 to 2.77 mV of amplifier noise at these corners. Each curve's legend gives the width over which it stays below 10^−12 around its lowest point, 5.3 to 7.4 ps. Five of the six trained instants sit within 3 ps of their lowest points. The even amplifier at ss_cold sits 5 ps before its lowest point, at 10^−6.7, which sets that corner's estimate of 10^−7.0. The margin scan holds the trims at their trained codes and steps both lines together. In both corners plotted, each trained code sits on the largest margin of its eye or one code from it.
+The bathtub moves one amplifier's sampling instant at a time and repeats the model's estimate there. The estimate carries the jitter through the slope of the input, so away from the pulse peak the jitter dominates the 2.25 to 2.77 mV of amplifier noise at these corners. Each curve's legend gives the width over which it stays below 10^−12 around its lowest point, 5.0 to 7.2 ps. Every trained instant sits within 3 ps of its lowest point. The odd amplifier at tt sits 3 ps after its lowest point, at 10^−12.4, which sets that corner's estimate of 10^−12.7. The margin scan holds the trims at their trained codes and steps both lines together. In both corners plotted, each trained code is one code from the largest margin of its eye, or holds a margin within 3 mV of the largest anywhere on the line, which can lie in the eye one UI away.
 
 You can draw the plots again from any model or lane run folder, for example those that sign-off writes under `build/signoff/putik/spec/BENCH/CORNER`:
 
@@ -379,7 +381,7 @@ You can draw the plots again from any model or lane run folder, for example thos
 | Training trace | `python3 doc/plot_training.py RUN/train/train_trace.csv --label "..."` |
 | Bathtub | `python3 doc/plot_bathtub.py RUN_TT/blocks/params.json RUN_SS_COLD/blocks/params.json RUN_SS_HOT/blocks/params.json --label "..."` |
 | Margin scan | `python3 doc/plot_margin_scan.py RUN_TT/blocks/params.json RUN_SS_HOT/blocks/params.json --label "..."` |
-| Amplifier input | `python3 doc/plot_eye.py RUN --vdd V --centroid-ps C --label "..." --out doc/eye_CORNER.png` on a lane run folder, with the corner's supply and the run's `aperture_centroid_ps` (2.74 ps at tt and 3.51 ps at ss_hot in run 12) |
+| Amplifier input | `python3 doc/plot_eye.py RUN --vdd V --centroid-ps C --label "..." --out doc/eye_CORNER.png` on a lane run folder, with the corner's supply and the run's `aperture_centroid_ps` (2.74 ps at tt and 3.51 ps at ss_hot in run 15) |
 
 ![Amplifier input at tt](eye_tt.png)
 
@@ -393,52 +395,52 @@ You can draw the plots again from any model or lane run folder, for example thos
 
 ### Doubled wire loads
 
-This table shows how each margin moves when the internal wire loads of both sense amplifiers and both delay lines double (`wire_sa` and `wire_dly` at 2). The logic is trained on the model at the same loads, and the whole lane runs again at every corner (`make lane-wire2`). The normal column is run 12. The doubled column is the five-corner run of the doubled-loads record ("Lane at doubled wire loads", section "Five corners on the final design"), on the same design (commit 1c58798) with 160 bits of PRBS7 a corner. Its delay row comes from the delay bench's deck at `wire_dly` 2, which the same lane runs stepped over all 64 codes. The offset row is the offset of the lane's own amplifiers at their trained trim codes. It holds the share of the trim that cancels the clock crosstalk at the chosen delay code (about 12 mV at ss_hot), so it is larger than the residual of the offset bench.
+This table shows how each margin moves when the internal wire loads of both sense amplifiers and both delay lines double (`wire_sa` and `wire_dly` at 2). The logic is trained on the model at the same loads, and the whole lane runs again at every corner (the command of `make lane-wire2`). The normal column is run 15. The doubled column is the five-corner run of the doubled-loads record ("Lane at doubled wire loads", section "Five corners on the halves delay table"), on the same model, training and circuits with 144 bits of PRBS7 a corner. Its delay row comes from the delay bench's deck at `wire_dly` 2, which the same lane runs stepped over all 64 codes. The offset row is the offset of the lane's own amplifiers at their trained trim codes. It holds the share of the trim that cancels the clock crosstalk at the chosen delay code (about 12 mV at ss_hot), so it is larger than the residual of the offset bench.
 
 | Corner | Figure | Normal loads | Doubled loads |
 |---|---|---|---|
-| tt | Errors / bits | 0 / 140 | 0 / 156 |
-| tt | Pulse at the sampling instant (mV) | 152.2 | 143.3 |
-| tt | Margin even / odd (mV) | 152.8 / 149.7 | 137.2 / 143.4 |
+| tt | Errors / bits | 0 / 140 | 0 / 140 |
+| tt | Pulse at the sampling instant (mV) | 152.2 | 146.2 |
+| tt | Margin even / odd (mV) | 152.7 / 149.6 | 151.0 / 143.4 |
 | tt | Offset at the trained trim code, even / odd (mV) | 2.8 / −0.7 | 2.8 / −0.5 |
-| tt | Delay codes even / odd | 26 / 26 | 13 / 12 |
+| tt | Delay codes even / odd | 26 / 26 | 12 / 12 |
 | tt | Largest delay step / range (ps) | 4.73 / 216.0 | 4.76 / 186.0 |
 | tt | Energy (pJ/bit) | 0.402 | 0.402 |
-| tt | Model against lane (%) | 3.0 | 5.2 |
-| ss_cold | Errors / bits | 0 / 143 | 0 / 159 |
-| ss_cold | Pulse at the sampling instant (mV) | 98.0 | 106.4 |
-| ss_cold | Margin even / odd (mV) | 92.5 / 101.6 | 106.5 / 93.5 |
-| ss_cold | Offset at the trained trim code, even / odd (mV) | −4.8 / 7.9 | −7.5 / 10.3 |
-| ss_cold | Delay codes even / odd | 39 / 40 | 22 / 23 |
+| tt | Model against lane (%) | 3.9 | 2.1 |
+| ss_cold | Errors / bits | 0 / 143 | 0 / 143 |
+| ss_cold | Pulse at the sampling instant (mV) | 111.4 | 106.2 |
+| ss_cold | Margin even / odd (mV) | 106.9 / 101.4 | 114.2 / 93.4 |
+| ss_cold | Offset at the trained trim code, even / odd (mV) | −8.6 / 7.9 | −9.6 / 10.3 |
+| ss_cold | Delay codes even / odd | 40 / 40 | 23 / 23 |
 | ss_cold | Largest delay step / range (ps) | 5.05 / 230.5 | 5.21 / 188.5 |
 | ss_cold | Energy (pJ/bit) | 0.348 | 0.348 |
-| ss_cold | Model against lane (%) | 12.6 | 6.1 |
-| ss_hot | Errors / bits | 0 / 143 | 0 / 159 |
+| ss_cold | Model against lane (%) | 6.1 | 6.9 |
+| ss_hot | Errors / bits | 0 / 143 | 0 / 143 |
 | ss_hot | Pulse at the sampling instant (mV) | 98.0 | 87.6 |
-| ss_hot | Margin even / odd (mV) | 93.1 / 86.5 | 85.1 / 85.6 |
-| ss_hot | Offset at the trained trim code, even / odd (mV) | −12.8 / 11.4 | −11.8 / 10.8 |
+| ss_hot | Margin even / odd (mV) | 94.3 / 86.4 | 85.1 / 85.5 |
+| ss_hot | Offset at the trained trim code, even / odd (mV) | −11.6 / 11.4 | −11.8 / 10.8 |
 | ss_hot | Delay codes even / odd | 33 / 32 | 15 / 13 |
 | ss_hot | Largest delay step / range (ps) | 5.50 / 247.7 | 5.57 / 203.1 |
 | ss_hot | Energy (pJ/bit) | 0.338 | 0.338 |
-| ss_hot | Model against lane (%) | 3.3 | 12.4 |
-| ff_cold | Errors / bits | 0 / 140 | 0 / 156 |
-| ff_cold | Pulse at the sampling instant (mV) | 175.0 | 175.1 |
-| ff_cold | Margin even / odd (mV) | 174.9 / 167.6 | 175.2 / 167.1 |
-| ff_cold | Offset at the trained trim code, even / odd (mV) | −0.5 / 4.7 | −1.4 / 4.9 |
+| ss_hot | Model against lane (%) | 3.1 | 12.2 |
+| ff_cold | Errors / bits | 0 / 140 | 0 / 140 |
+| ff_cold | Pulse at the sampling instant (mV) | 175.0 | 175.3 |
+| ff_cold | Margin even / odd (mV) | 177.5 / 167.7 | 175.0 / 167.3 |
+| ff_cold | Offset at the trained trim code, even / odd (mV) | −3.3 / 4.7 | −1.4 / 4.9 |
 | ff_cold | Delay codes even / odd | 43 / 43 | 36 / 36 |
 | ff_cold | Largest delay step / range (ps) | 4.82 / 199.3 | 4.51 / 180.6 |
 | ff_cold | Energy (pJ/bit) | 0.477 | 0.477 |
-| ff_cold | Model against lane (%) | 12.6 | 10.7 |
-| ff_hot | Errors / bits | 0 / 140 | 0 / 156 |
-| ff_hot | Pulse at the sampling instant (mV) | 127.0 | 153.3 |
-| ff_hot | Margin even / odd (mV) | 125.5 / 159.4 | 160.7 / 155.1 |
+| ff_cold | Model against lane (%) | 4.5 | 4.6 |
+| ff_hot | Errors / bits | 0 / 140 | 0 / 140 |
+| ff_hot | Pulse at the sampling instant (mV) | 165.3 | 167.5 |
+| ff_hot | Margin even / odd (mV) | 162.6 / 164.6 | 164.9 / 164.0 |
 | ff_hot | Offset at the trained trim code, even / odd (mV) | −0.5 / 4.5 | −1.6 / 4.9 |
-| ff_hot | Delay codes even / odd | 36 / 36 | 29 / 28 |
+| ff_hot | Delay codes even / odd | 38 / 37 | 30 / 29 |
 | ff_hot | Largest delay step / range (ps) | 5.14 / 213.6 | 4.38 / 192.5 |
-| ff_hot | Energy (pJ/bit) | 0.476 | 0.476 |
-| ff_hot | Model against lane (%) | 26.0 | 2.2 |
+| ff_hot | Energy (pJ/bit) | 0.477 | 0.477 |
+| ff_hot | Model against lane (%) | 2.9 | 4.4 |
 
-Every row with a limit is met at doubled loads, with a pulse of 87.6 mV or more and the model within 12.4 % of the lane. The smallest margin falls from 86.5 to 85.1 mV, both at ss_hot. The doubled loads slow the delay line's fixed part (189.2 ps at code 0 at tt, against 136.7 ps) and shorten its range by 19 to 45 ps, so the logic trains to smaller delay codes. At tt and ss_hot the trained codes then sit 12 to 15 codes from the start of the line. That is about the 14 codes that the tracker stepped down in the drift bench at normal loads, and the tracker stops at code 0. Energy is within 0.001 pJ/bit of the normal loads' at every corner.
+Every row with a limit is met at doubled loads, with a pulse of 87.6 mV or more and the model within 12.2 % of the lane. The smallest margin falls from 86.4 to 85.1 mV, both at ss_hot. The doubled loads slow the delay line's fixed part (189.2 ps at code 0 at tt, against 136.7 ps) and shorten its range by 19 to 45 ps, so the logic trains to smaller delay codes. At tt and ss_hot the trained codes then sit 12 to 15 codes from the start of the line. That is about the 14 codes that the tracker stepped down in the drift bench at normal loads, and the tracker stops at code 0. Energy is within 0.001 pJ/bit of the normal loads' at every corner.
 
 ## Limitations
 
@@ -446,12 +448,9 @@ These items are open at this revision.
 
 | Item | State |
 |---|---|
-| Model against lane at ff_hot | In run 12 the lane at ff_hot reads 26.0 % against the specification's limit of 20 %. The even amplifier's transistor margin is 125.5 mV against the model's 158.1 mV, and the smallest pulse 127.0 mV against the model's 162.2 mV, on the same codes (trim 6 / 1, delay 36 / 36). The lane at doubled loads on the same design read 2.2 % at ff_hot on codes 29 / 28. The cause is not found |
-| Errors in the long model run at ss_cold | The model bench at ss_cold makes 1 error in 10^6 bits, against a limit of 0, with noiseless margins of 104.2 and 104.6 mV. The model carries the data coil's level while the driver is on, and the sampling jitter (1.5 ps rms random and 3.7 ps rms from the supply) turns that level's slope and the pulse's slope into noise at the sampling instant. The trained even code sits one code before the model's best even margin, on the rising side of the pulse. The other four corners make no error |
-| Bit error rate estimate | The stretch estimate is 10^−7.0 at ss_cold, for the same cause, against 10^−12. tt reads 10^−12.9, ss_hot 10^−14.2 and the fast corners 10^−19.6 and 10^−24.3. At tt, ss_cold and ss_hot each amplifier's estimate stays below 10^−12 over only 5.3 to 7.4 ps of sampling instant |
-| Drift after training | Without the tracker, a link trained at one end of supply and temperature fails at the other, because the delay line and receive buffers move the sampling instant against a pulse about 26 ps wide at half height. The move was 38 to 80 ps over the six crossings of the drift record ("Drift after training"), made before the clock amplifier's loop, and 56 ps for the slow-process pair in run 12. With the tracker, the model with the logic holds the slow-process pair from 0.735 V and 0 °C to ss_hot and back (no word lost in 44,460 and no error in 10^6 bits at ss_hot in run 12). The tracker stepped both codes down by 14 on that drift, to 2 and 1, which leaves one or two codes before the line's start. The reverse direction and the typical and fast pairs have not run with the tracker on this design. The ring is not in the transistor receive slice, and no lane has run on the tracker's codes |
-| Crossed corners | At nine crossings of supply, temperature, process and passives on this design, the clock path passes everywhere. The model bench makes 2 errors in 10^6 bits at the slow process, 0.665 V and 105 °C with passives at 0.8 (estimate 10^−5.7, noiseless margins 87.5 and 112.0 mV). The stretch estimate misses 10^−12 at four crossings (10^−9.2 to 10^−5.7). The trim DAC misses its own step or range target at all nine, because its ladder follows the receive supply, while the offset after trim stays at 2.4 mV or less |
+| Bit error rate estimate | The stretch estimate lies below 10^−12 at every corner in run 15, closest at tt (10^−12.7). At two crossings of the crossings record it does not (10^−9.9 at the fast process, 0.665 V and 105 °C, and 10^−8.5 at the slow process, 0 °C, 0.665 V, R high and C low), with no error in 10^6 model bits at either |
+| Drift after training | Without the tracker, a link trained at one end of supply and temperature fails at the other, because the delay line and receive buffers move the sampling instant against a pulse about 26 ps wide at half height. The move was 38 to 80 ps over the six crossings of the drift record ("Drift after training"), made before the clock amplifier's loop, and 56 ps for the slow-process pair in run 15. With the tracker, the model with the logic holds the slow-process pair from 0.735 V and 0 °C to ss_hot and back (no word lost in 44,460 and no error in 10^6 bits at ss_hot in run 15). The tracker stepped both codes down by 14 on that drift, to 2 and 1, which leaves one or two codes before the line's start. The reverse direction and the typical and fast pairs have not run with the tracker on this design. The transistor lane at ss_hot on the tracker's codes (delay 2 / 1, trims 32 / 5) reads no error in 144 bits, with a pulse of 85.7 mV and the model within 10.1 % (drift record, section "Transistor lane at the worst pair"). The ring is not in the transistor receive slice |
+| Crossed corners | At nine crossings of supply, temperature, process and passives, the clock path passes everywhere, and on the model's present delay table the model bench makes no error in 10^6 bits at any of them (crossings record, section "Model bench at the crossings on the halves delay table"). The stretch estimate misses 10^−12 at two crossings (10^−9.9 and 10^−8.5). The trim DAC misses its own step or range target at all nine, because its ladder follows the receive supply, while the offset after trim stays at 2.4 mV or less |
 | Trim DAC targets | The step is 2.065 mV at ff_hot against a target of 2 mV, and the range 59.6 mV at ss_cold against a target of 60 mV. Both limits of the specification are met. The offset bench takes every threshold on the first decision after a DC operating point, and on the third decision of a running clock the step and range read 3 to 5 % higher at the cold corners |
-| Receiver reset apart from the transmitter | In run 12 two cases of the logic bench fail. A receiver released 600 word clocks after the transmitter, inside PRBS7, trains instead of setting `restart`, and a receiver reset alone while data flows stops with `no_eye` instead of `restart`. Both cases passed in the logic record's earlier runs on an earlier design ("Logic runs", section "Logic bench"), and the cause is not found. Release the receiver no later than the transmitter, and reset both dies together |
 | Logic timing | The logic has not been through the kit's place-and-route flow, so setup and hold slack and route violations are not known |
 | Layout | No block is drawn, so no figure comes from an extracted layout |

@@ -63,3 +63,16 @@ the run under `taskset -c 0,1` is not made.
 ## Run 14, stopped
 
 `.ci/run` on a clean clone of commit eea63c8, in the same way as run 13, was stopped by hand after 645 s of wall time (1,112 CPU s, exit 2 from the kill, no verdict), while `signoff run` was in the spec stage. A diagnosis of the logic bench's synthetic cases had just found that a stray zero among the wake ones loses the following burst (doc/failures/logic-wake-stray-zero.md), and the receive logic was changed before the run of record. No figure of run 14 is used.
+
+## Run 15, the sign-off run of record
+
+`.ci/run` on a clean clone of commit 4971ce0 with a copy of the shared folder beside it, an empty HOME and no standard input, on 8 cores: 2,279 s wall, 11,285 s user and 66 s system (11,351 CPU s, 189 CPU minutes), exit 0, `SIGNOFF OPEN`. pytest 352 passed with 7 listed misses, lock passed, spec 21 of 26 items passed with the five stock-flow rows failing, all on the pending list, faults 3 of 3 caught. The spec stage took 1,642 s of wall time and the fault stage 603 s. A diagnosis of the logic's synthetic cases ran beside it for its first minutes on at most 2 cores.
+
+| Bench | CPU s a corner | Budget |
+|---|---|---|
+| `lane` (block runs, training, 144 bits) | 979 to 1,038 | 1,080 |
+| `model` (block runs, training, 10⁶ bits) | 252 to 292 | 240 |
+| `logic` (own tt block runs, 61 cases, reset test), once | 1,383 | |
+| `drift` (two block-run sets, ring runs, drift case, 10⁶ bits), once | 1,176 | |
+
+Against run 13, the delay block run has one more dwell (about 10 CPU s), and the aperture block run sweeps 13 pulse delays instead of 25 (about 80 CPU s less), so each set of block runs costs about 70 CPU s less.

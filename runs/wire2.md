@@ -14,6 +14,44 @@ The datasheet reports how the lane's margins move when the wire loads inside the
 
 The make target starts the five corners at once, and each corner runs one ngspice process at a time, so the target takes five cores while it runs. A corner costs about 22 CPU minutes (1,244 to 1,292 CPU s for the block runs, training and lane, and 84 to 89 s for the delay sweep, on a loaded machine). The five corners took about 50 minutes of wall time side by side. The table script fails on an output that it cannot read (a figure that is not a number, a figure given twice, a missing file). A corner whose lane failed or whose output ends early is written as failed with its reason.
 
+## Five corners on the halves delay table
+
+After run 13 the model's delay table changed to the lower half's binary weights and the upper half's ends, the aperture block run to 2.5 ps between delays, and the logic's restart check to a scan (commit e909d05 for the lanes' model and training, with the wake wait of commit 8eda3df in the logic making no difference to training). The five lanes ran side by side with the make target's command, `python3 benches/lane.py --corner C --wire-sa 2 --wire-dly 2 --dir DIR`, into a scratch folder, with logic and drift benches on the machine at the same time; their outputs are kept in `runs/wire2-halves/`. The tables below are `python3 benches/wire2_table.py` on those outputs, whose normal-load reference is run 11, fixed in the script. Schematic lanes, model on block runs of the schematics at the doubled loads.
+
+Each cell with an arrow gives run 11's figure at normal loads, then the figure at doubled loads. Where run 11 kept no figure for the corner, the cell holds the doubled loads' figure alone.
+
+| Corner | Outcome | errors / bits | Pulse (mV) | Margin even (mV) | Margin odd (mV) | Model margin even / odd (mV) | Model error (%) | Energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|---|
+| tt | exited 0 | 0 / 140 | 142.2 → 146.2 | 151.1 → 151.0 | 140.7 → 143.4 | 150.3 / 146.4 | 5.2 → 2.1 | 0.399 → 0.402 |
+| ss_cold | exited 0 | 0 / 143 | 107.3 → 106.2 | 98.8 → 114.2 | 103.1 → 93.4 | 114.8 / 99.9 | 14.5 → 6.9 | 0.345 → 0.348 |
+| ss_hot | exited 0 | 0 / 143 | 86.4 → 87.6 | 88.6 → 85.1 | 86.0 → 85.5 | 95.5 / 87.9 | 18.0 → 12.2 | 0.334 → 0.338 |
+| ff_cold | exited 0 | 0 / 140 | 177.5 → 175.3 | 174.9 → 175.0 | 174.4 → 167.3 | 166.9 / 161.7 | 0.7 → 4.6 | 0.471 → 0.477 |
+| ff_hot | exited 0 | 0 / 140 | 135.7 → 167.5 | 165.7 → 164.9 | 138.5 → 164.0 | 157.7 / 156.8 | 18.8 → 4.4 | 0.472 → 0.477 |
+
+| Corner | Trim even / odd | Delay even / odd | Room even / odd | Offset at trim even / odd (mV) | Largest step (ps) | Smallest step (ps) | Range (ps) | Delay at code 0 (ps) | CPU s (blocks, train, lane, delay) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 / 4 → 3 / 3 | 24 / 27 → 12 / 12 | 24 / 27 → 12 / 12 | 2.82 / -0.49 | 4.73 → 4.76 | 1.68 → 1.41 | 216.0 → 186.0 | 189.2 | 300, 14, 789, 83 |
+| ss_cold | 9 / 32 → 11 / 33 | 36 / 40 → 23 / 23 | 27 / 23 → 23 / 23 | -9.59 / 10.34 | 5.21 | 1.61 | 188.5 | 263.3 | 299, 18, 791, 78 |
+| ss_hot | 11 / 33 → 12 / 33 | 29 / 33 → 15 / 13 | 29 / 30 → 15 / 13 | -11.85 / 10.80 | 5.50 → 5.57 | 1.98 | 203.1 | 283.8 | 289, 17, 784, 79 |
+| ff_cold | 6 / 1 → 6 / 1 | 41 / 43 → 36 / 36 | 22 / 20 → 27 / 27 | -1.37 / 4.93 | 4.51 | 0.93 → 1.10 | 199.3 → 180.6 | 131.6 | 297, 15, 808, 83 |
+| ff_hot | 6 / 1 → 6 / 1 | 35 / 36 → 30 / 29 | 28 / 27 → 30 / 29 | -1.61 / 4.88 | 4.38 | 1.47 | 192.5 | 143.7 | 299, 14, 801, 79 |
+
+| Row | Limit | Run 11 | Doubled loads | Corner | Met |
+|---|---|---|---|---|---|
+| PRBS7 errors | 0 | 0 | 0 | tt | yes |
+| PRBS7 bits compared | 127 or more | 137 | 140 | tt | yes |
+| Pulse at the sampling instant (mV) | 50 or more | 86.4 | 87.6 | ss_hot | yes |
+| Sampling margin, both amplifiers (mV) |  | 86.0 | 85.1 | ss_hot |  |
+| Model against transistors on margin (%) | 20 or less | 18.8 | 12.2 | ss_hot | yes |
+| Offset at the trained trim code (mV) |  |  | 11.85 | ss_hot |  |
+| Delay codes to the line's nearer end |  | 20 | 12 | tt |  |
+| Energy per bit, typical (pJ) | 1.2 or less | 0.399 | 0.402 | tt | yes |
+| Largest delay step (ps) | 8 or less | 5.50 | 5.57 | ss_hot | yes |
+| Smallest delay step (ps) | 0 or more | 0.93 | 1.10 | ff_cold | yes |
+| Delay range (ps) | 130 or more | 199.3 | 180.6 | ff_cold | yes |
+
+Every row with a limit is met at doubled loads, with a pulse of 87.6 mV or more and the model within 12.2 % of the lane. Against the normal loads of the same design (run 15 in `doc/datasheet.md`), the doubled loads train to delay codes 12 to 30 codes lower, since the line's fixed delay grows and its range shrinks.
+
 ## Five corners on the final design
 
 `make lane-wire2` ran on the design of commit 1c58798: `clk_hyst_amp` with its duty-cycle loop, clock amplifier seed 131, the model with the data coil's level while the driver is on, the odd phase search that takes the run nearest the even code, and the lane's sampling instants taken from the receive clock's steady start. The lane bench then had 40 words, so every corner simulated 160 bits. The five corners ran side by side while other runs shared the machine, with a load of about 16 on its 8 cores, so the CPU seconds run high. Every lane exited 0, and the table script read all five outputs.
