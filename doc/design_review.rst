@@ -81,7 +81,7 @@ First review
      - Blocks CI on 2 cores
      - Block runs near 2 CPU minutes a corner, the long model run in the model bench only, faults
        aimed at short benches.
-     - CPU seconds of every bench run are in ``runs/``, and the whole CI run's in ``runs/ci.md``: 206 CPU minutes and 42 minutes of wall time in run 12, over the 200 planned, after the drift bench (1,257 CPU s) joined the sign-off run. The CI run under ``taskset -c 0,1`` is not made yet (pending).
+     - CPU seconds of every bench run are in ``runs/``, and the whole CI run's in ``runs/ci.md``: 189 CPU minutes and 38 minutes of wall time in run 15, after the aperture block run went to 13 pulse delays (run 12 took 206). The model bench still costs 252 to 292 CPU s a corner against 240, and the CI run under ``taskset -c 0,1`` is not made yet (pending).
    * - R10
      - A DAC step of 2 mV over ±60 mV leaves only 3.3 % of drift across corners.
      - Minor
@@ -132,7 +132,7 @@ Second review
      - Loses margin, may block data mode
      - Runs that train at one supply and temperature extreme and test at the other, and either
        phase tracking in data mode or a matched delay in the data path.
-     - ``make drift`` (``runs/drift.md``, model with logic): all six crossings fail on the trained codes, because the delay line and receive buffers move 38 to 80 ps between the ends of supply and temperature. A replica-ring tracker (``ring_osc``, ``putik_rx``) holds the tt and ff pairs in the model with the logic, but not the ss pair. The sign-off bench ``drift`` runs the ss pair with the tracker. The lane at ss_hot on codes trained at ss and 0.735 V, 0 °C reads 62 errors in 133 bits (schematic). The finding stays pending.
+     - ``make drift`` (``runs/drift.md``, model with logic): all six crossings fail on the trained codes, because the delay line and receive buffers move 38 to 80 ps between the ends of supply and temperature. A replica-ring tracker (``ring_osc``, ``putik_rx``) holds the ss pair in the sign-off bench ``drift`` (model with logic), and held the tt and ff pairs on an earlier design. The lane at ss_hot on codes trained at ss and 0.735 V, 0 °C reads 62 errors in 133 bits, and on the codes that the tracker held 0 errors in 144 bits with a pulse of 85.7 mV (schematic). The ring is not in the transistor slice, so the finding stays pending.
 
 Review after the first lane
 ---------------------------
@@ -207,4 +207,4 @@ PRBS7 by transition density, R4's FIFO), the text above gives the fix now in the
      - The lane's CPU budget assumed an unmeasured speed-up.
      - Breaks CI on 2 cores
      - The model's block runs replace the lane's one-bit run, and the lane runs 144 bits.
-     - CPU split of every bench in ``runs/`` and the whole CI run's CPU and wall time in ``runs/ci.md``. Run 12 took 206 CPU minutes, and the lane 1,084 to 1,142 CPU seconds a corner against 1,080, so the finding stays pending with R9.
+     - CPU split of every bench in ``runs/`` and the whole CI run's CPU and wall time in ``runs/ci.md``. Run 15 took 189 CPU minutes, and the lane 979 to 1,038 CPU seconds a corner against 1,080. The model bench's 252 to 292 CPU s against 240 keep the finding pending with R9.

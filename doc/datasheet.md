@@ -223,7 +223,7 @@ The coils are the project's own, on an assumed stack, because ASAP7 defines no t
 
 ## Results
 
-Every result is from run 15, the sign-off run of record (`.ci/run` on a clean clone of commit 4971ce0), unless a table names another run. Run 15 ended `SIGNOFF OPEN` with exit 0, with every failure on the pending list, which holds only the stock flow's rows. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The lane simulates 144 bits of PRBS7 at every corner and compares every bit from 3 ns into the run, once the receive clock runs steadily. A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
+Every result is from run 15, the sign-off run of record (`.ci/run` on a clean clone of commit 4971ce0), unless a table names another run. Run 15 ended `SIGNOFF OPEN` with exit 0. Its only failures were the five rows of the stock flow, which is not run yet and stands on the pending list. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The lane simulates 144 bits of PRBS7 at every corner and compares every bit from 3 ns into the run, once the receive clock runs steadily. A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
 
 ### Against the specification's limits
 
