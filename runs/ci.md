@@ -62,7 +62,7 @@ the run under `taskset -c 0,1` is not made.
 
 ## Run 14, stopped
 
-`.ci/run` on a clean clone of commit eea63c8, in the same way as run 13, was stopped by hand after 645 s of wall time (1,112 CPU s, exit 2 from the kill, no verdict), while `signoff run` was in the spec stage. A diagnosis of the logic bench's synthetic cases had just found that a stray zero among the wake ones loses the following burst (doc/failures/logic-wake-stray-zero.md), and the receive logic was changed before the run of record. No figure of run 14 is used.
+`.ci/run` on a clean clone of commit eea63c8, in the same way as run 13, was stopped after 645 s of wall time (1,112 CPU s, exit 2 from the kill, no verdict), while `signoff run` was in the spec stage. A diagnosis of the logic bench's synthetic cases had just found that a stray zero among the wake ones loses the following burst (doc/failures/logic-wake-stray-zero.md), and the receive logic was changed before the run of record. No figure of run 14 is used.
 
 ## Run 15, the sign-off run of record
 
