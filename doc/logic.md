@@ -71,7 +71,7 @@ The datapath contains the 4:16 gearbox, the word alignment, the calibration coun
 
 Every trim decision is a majority of 64 decisions of each amplifier (eight words), taken after the datapath has let four words pass since the request.
 
-1. The receiver sets both trims to their extremes (code 31 pulls the threshold down by 31 steps, code 63 pushes it up by 31 steps) and scans: while the datapath counts 16 words (128 decisions of each amplifier), both delay codes step by 4 codes every clock cycle, the odd line 2 codes behind the even one, so the scan crosses the whole line. The decisions must read all ones and then all zeros, or else the channel was not quiet and `restart` is set. A check at one delay code is not enough: at mid code both amplifiers can sample between the pulses of PRBS7, where the input stays inside the trims' ±62 mV (doc/failures/logic-restart-check-between-pulses.md). Both lines then return to code 32 for the trim.
+1. The receiver sets both trims to their extremes (code 31 pulls the threshold down by 31 steps, code 63 pushes it up by 31 steps) and scans: while the datapath counts 16 words (128 decisions of each amplifier), both delay codes step by 4 codes every clock cycle, the odd line 2 codes behind the even one, so the scan crosses the whole line. The decisions must read all ones and then all zeros, or else the channel was not quiet and `restart` is set. A check at one delay code is not enough: at mid code both amplifiers can sample between the pulses of PRBS7, where the input stays inside the trims' ±62 mV (doc/failures/logic-restart-check-between-pulses.md). Both lines then return to code 32 for the trim. Note that a delay code changed while the line carries the clock, here and in step 3, is simulated only in the model, where the change is instant; no transistor run has stepped the line's code under a running clock.
 2. Both trims are found by SAR, the sign from the zero code and then each magnitude bit from the most significant down, kept while the decision still matches the sign.
 3. Both trims are moved 15 codes towards deciding 0, which is about 30 mV at the DAC's step of about 2 mV. A quiet channel then reads constant zeros whatever the residuals' signs. Both delay codes step by 4 codes every 8 clock cycles over the whole line while the datapath waits for the first decision of 1, which marks PRBS7.
 4. The trims are restored, and both delay codes sweep 0 to 63 together. At each code the two checkers count errors over 16 words (128 decisions of each amplifier). A checker runs x^7 + x^6 + 1 over its own amplifier's bits, since every second bit of PRBS7 is PRBS7 again, and counts a run of seven zeros as an error to reject the all-zero lock.

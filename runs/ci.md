@@ -75,4 +75,4 @@ the run under `taskset -c 0,1` is not made.
 | `logic` (own tt block runs, 61 cases, reset test), once | 1,383 | |
 | `drift` (two block-run sets, ring runs, drift case, 10⁶ bits), once | 1,176 | |
 
-Against run 13, the delay block run has one more dwell (about 10 CPU s), and the aperture block run sweeps 13 pulse delays instead of 25 (about 80 CPU s less), so each set of block runs costs about 70 CPU s less.
+Against run 13, the delay block run has one more dwell (about 10 CPU s), and the aperture block run sweeps 13 pulse delays instead of 25 (about 80 CPU s less), so each set of block runs costs about 70 CPU s less. On a CI machine of 2 cores the run would need at least 95 minutes of wall time (189 CPU minutes over two cores kept busy), inside the 120 allowed but with little room; no run under `taskset -c 0,1` was made, so that figure is not measured (review R9, pending).
