@@ -108,7 +108,7 @@ python3 benches/model.py --corner ss_hot      # block runs, training and 10^6 bi
 python3 benches/logic.py --params build/model/tt/blocks/params.json --only idle
 ```
 
-A whole `.ci/run` on 8 cores took 38 minutes of wall time and 189 CPU minutes in run 15 (`runs/ci.md`).
+A whole `.ci/run` on 8 cores took 38 minutes of wall time and 189 CPU minutes in run 15, and 42 minutes and 212 CPU minutes for the same work in run 16 (`runs/ci.md`).
 
 ## Folders
 
@@ -157,7 +157,7 @@ review-S4                        the six crossing runs that train at one end of 
 fault-layout                     no block is drawn and the logic's flow is not run yet, so there is no layout fault
 review-R10                       the trim DAC's step is 2.065 mV at ff_hot (target 2 mV or less) and its range 59.6 mV at ss_cold (target 60 mV or more), a weakest range over strongest step of 28.9 against 30; three recorded attempts (runs/rx.md, section on the trim DAC over corners) reached 29.0, 29.7 and 29.8 and were undone; the offset after trim stays 2.4 mV or less
 rx-offset-first-decision         the sa_offset bench and the model's trim table take every threshold on the first decision out of a DC operating point; on the third decision of a running clock the DAC's step and range read 3 to 5 % higher at the cold corners (doc/failures/rx-dac-first-decision.md), which no bench or row covers yet
-review-R9                        run 15 took 11,351 CPU s (189 CPU minutes) and 38 minutes of wall time on 8 cores (runs/ci.md); the lane costs 979 to 1,038 CPU s a corner against 1,080, the model bench 252 to 292 s against 240, the logic bench 1,383 s and the drift bench 1,176 s; the CI run under taskset -c 0,1 is not made, so the wall time on 2 cores is not measured
+review-R9                        the same work took 11,351 CPU s (189 CPU minutes, 38 minutes of wall time) in run 15 and 12,742 CPU s (212 CPU minutes, 42 minutes) in run 16 on 8 cores (runs/ci.md), so the run is over or at the 200-minute budget with no margin; in run 16 the lane costs 1,145 to 1,204 CPU s a corner against 1,080 and the model bench 332 to 349 s against 240, the logic bench 1,521 s and the drift bench 1,280 s; the CI run under taskset -c 0,1 is not made, so the wall time on 2 cores (at least 106 minutes by CPU time) is not measured
 test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times below the FEM inductances of the coil paper's Table II on all seven coils (strict xfail in tests/test_coil.py); it agrees with the paper's equation 6 within 8 %, and the cause is not found
 model-capture-timing             the model's capture timing (amplifier resolve 35 ps, setup 8 ps, clock to output 20 ps) is fixed at every corner, where the lane's latches settle 37 to 59 ps after their clock at ss_hot; it only frames words in the model, and the capture keeps about 40 ps of room there
 crossing-trim-dac                the trim DAC misses its step (2.136 mV at ss_high_cold) or its range (58.2 mV at ss_hot_rc_fast) at all nine crossings, because its ladder follows vdd_rx (doc/failures/crossing-trim-step-supply.md); the offset after trim stays 2.4 mV or less

@@ -76,3 +76,16 @@ the run under `taskset -c 0,1` is not made.
 | `drift` (two block-run sets, ring runs, drift case, 10⁶ bits), once | 1,176 | |
 
 Against run 13, the delay block run has one more dwell (about 10 CPU s), and the aperture block run sweeps 13 pulse delays instead of 25 (about 80 CPU s less), so each set of block runs costs about 70 CPU s less. On a CI machine of 2 cores the run would need at least 95 minutes of wall time (189 CPU minutes over two cores kept busy), inside the 120 allowed but with little room; no run under `taskset -c 0,1` was made, so that figure is not measured (review R9, pending).
+
+## Run 16, on the final commit
+
+`.ci/run` on a clean clone of commit a5ad265 (run 15's design with records, documents, plots and the training plot's axis label changed after it), in a fresh temporary folder with a copy of the shared folder beside it, an empty HOME and no standard input, on 8 cores with nothing else running: 2,512 s wall, 12,664 s user and 78 s system (12,742 CPU s, 212 CPU minutes), exit 0, `SIGNOFF OPEN`. pytest 352 passed with 7 listed misses, lock passed, spec 21 of 26 with only the five stock-flow rows failing, faults 3 of 3 caught. Every figure in `values.csv` equals run 15's.
+
+| Bench | CPU s a corner, run 16 | Run 15 |
+|---|---|---|
+| `lane` | 1,145 to 1,204 | 979 to 1,038 |
+| `model` | 332 to 349 | 252 to 292 |
+| `logic`, once | 1,521 | 1,383 |
+| `drift`, once | 1,280 | 1,176 |
+
+The same work on the same machine took about 12 % more CPU time than in run 15, so the CPU seconds of a run vary by that much here. Run 16 is over the 200 CPU minutes that a CI run may use, and on 2 cores it would need at least 106 minutes of wall time, inside the 120 allowed but with little room. Review R9 stays pending with both runs' figures.
