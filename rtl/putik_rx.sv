@@ -85,8 +85,9 @@ module putik_rx #(
     if (!rst_n) {ck2_rst_n, ck2_sync} <= 2'b00;
     else        {ck2_rst_n, ck2_sync} <= {ck2_sync, 1'b1};
 
-  // The word register loads one ck2_rx cycle before rx_word_clk rises, so the word domain
-  // samples it with a whole ck2_rx period of setup and three of hold.
+  // The word register loads two ck2_rx cycles before rx_word_clk rises, so the word domain
+  // samples it with two ck2_rx periods of setup and two of hold. One period was too short for
+  // the checkers behind it on the slow library.
   always_ff @(posedge ck2_rx or negedge ck2_rst_n)
     if (!ck2_rst_n) begin
       nibble_count <= '0;
@@ -106,7 +107,7 @@ module putik_rx #(
 
       if (slips_left == 0) begin
         nibble_count <= nibble_count + 1'b1;
-        word_clock   <= nibble_count == 2'd0 || nibble_count == 2'd1;
+        word_clock   <= nibble_count == 2'd1 || nibble_count == 2'd2;
         if (nibble_count == 2'd3) word_hold <= {rxd, assemble};
       end
     end
@@ -452,10 +453,25 @@ module putik_rx #(
       end
     end
 
-  // count ring edges
+  // Count ring edges, the low three bits at the ring's rate and the rest on a registered carry,
+  // because a 12-bit ripple of half adders is slower than the ring. The upper bits then change
+  // on one ring edge in eight, which the constraints allow for.
+  logic [2:0] ring_low;
+  logic [8:0] ring_high;
+  logic       ring_carry;
+
   always_ff @(posedge ring_ck or posedge ring_clear)
-    if (ring_clear) ring_count <= '0;
-    else            ring_count <= ring_count + 1'b1;
+    if (ring_clear) begin
+      ring_low   <= '0;
+      ring_high  <= '0;
+      ring_carry <= 1'b0;
+    end else begin
+      ring_low   <= ring_low + 1'b1;
+      ring_carry <= ring_low == 3'd6;
+      if (ring_carry) ring_high <= ring_high + 1'b1;
+    end
+
+  assign ring_count = {ring_high, ring_low};
 
   // control on clk_local
 
