@@ -25,9 +25,9 @@ channel: build/coil/chosen.json build/coil_channel.spice
 build/coil/chosen.json build/coil_channel.spice &: $(wildcard coil/*.py)
 	$(PYTHON) -m coil.optimise --out build/coil/chosen.json --spice build/coil_channel.spice
 
-# the lane at the typical corner
+# the lane at the typical corner through signoff, its progress shown as it runs
 lane: all
-	signoff sim $(CONFIG) lane --corner tt
+	@benches/follow_sim.sh $(CONFIG) lane tt
 
 # the lane at every corner with the amplifiers' and delay line's wire loads doubled, corners side by side, then its tables
 # Every corner runs even when one fails, and each output ends with the lane's exit status, so

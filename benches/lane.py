@@ -327,6 +327,17 @@ def energies(time, waves, vdd, start, stop):
 
 # one lane run
 
+def simulated_time(name, stop, share=0.1):
+    """A progress report for a transient, one line each time another share of it is done."""
+    reached = [0.0]
+
+    def report(time):
+        if time >= reached[0] + share * stop:
+            reached[0] = time
+            log(f"{name}: {time * 1e9:.1f} of {stop * 1e9:.1f} ns simulated")
+    return report
+
+
 def run_lane(header, cells, channel, corner, folder, codes, words, name, word_clock):
     """Simulate the lane with the given words and codes; return time and waves."""
     vdd = corner["vdd"]
@@ -335,7 +346,7 @@ def run_lane(header, cells, channel, corner, folder, codes, words, name, word_cl
     word_times = first_rise - period / 2 + period * np.arange(len(words))
     stop = word_times[-1] + period + 2.0e-9
     deck = lane_deck(header, cells, channel, vdd, codes, words, word_times, stop)
-    spice.run(deck, folder, name)
+    spice.run(deck, folder, name, progress=simulated_time(name, stop))
     log(f"{name}: {len(words) * 4} bits simulated")
     time, waves = spice.read_table(folder / "lane.txt")
     (folder / "lane.txt").rename(folder / f"{name}.txt")

@@ -17,4 +17,9 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.6
 export HOLD_SLACK_MARGIN = 10
 
+# Buffer the inputs alone. A buffer on the rx_word_clk port makes the clock tree builder take
+# the word clock's net as buffered already, and it leaves the 135 word-domain registers on the
+# divider's bare output.
+export BUFFER_PORTS_ARGS = -inputs
+
 export POST_FINAL_REPORT_TCL = $(PUTIK_ROOT)/flow/corner_slack.tcl

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +39,9 @@ CROSSINGS = {
 }
 
 ALL_CORNERS = {**CORNERS, **CROSSINGS}
+
+# ngspice's running report of the simulated time, on stderr
+REFERENCE = re.compile(rb"Reference value\s*:\s*([-+0-9.eE]+)")
 
 ABORT_PATTERNS = [
     r"simulation\(s\) aborted",
@@ -92,22 +96,65 @@ def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
 
 
-def run(deck, folder, name="run", timeout=3600):
-    """Run one deck in batch mode; return its log text, raising on any abort or error."""
+def drain(stream, chunks, progress):
+    """Keep every chunk of one of ngspice's streams and pass on each simulated time in it."""
+    pending = b""
+    for chunk in iter(lambda: stream.read1(4096), b""):
+        chunks.append(chunk)
+        *lines, pending = re.split(rb"[\r\n]", pending + chunk)
+        for line in lines:
+            hit = REFERENCE.search(line)
+            if hit:
+                progress(float(hit.group(1)))
+
+
+def streamed(command, folder, timeout, progress):
+    """Run ngspice and hand each simulated time that it reports to progress; return its exit
+    code, its output as text and whether it ran out of time."""
+    proc = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    fired = []
+    watchdog = threading.Timer(timeout, lambda: (fired.append(True), proc.kill()))
+    output, errors = [], []
+    readers = [threading.Thread(target=drain, args=(proc.stdout, output, progress)),
+               threading.Thread(target=drain, args=(proc.stderr, errors, progress))]
+    watchdog.start()
+    for reader in readers:
+        reader.start()
+    try:
+        for reader in readers:
+            reader.join()
+        returncode = proc.wait()
+    finally:
+        watchdog.cancel()
+
+    # read it as text mode would, with every line end a newline
+    text = b"".join(output + errors).decode(errors="replace")
+    return returncode, text.replace("\r\n", "\n").replace("\r", "\n"), bool(fired)
+
+
+def run(deck, folder, name="run", timeout=3600, progress=None):
+    """Run one deck in batch mode; return its log text, raising on any abort or error. With
+    progress, each simulated time that ngspice reports is passed to it as the run goes."""
     folder = Path(folder)
     write_spiceinit(folder)
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = folder / f"{name}.log"
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from exc
-    log = proc.stdout + proc.stderr
+    command = ["ngspice", "-b", deck_path.name]
+    if progress is None:
+        try:
+            proc = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired as exc:
+            raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from exc
+        returncode, log = proc.returncode, proc.stdout + proc.stderr
+    else:
+        returncode, log, timed_out = streamed(command, folder, timeout, progress)
+        if timed_out:
+            log_path.write_text(log)
+            raise SpiceError(f"{name}: ngspice timed out after {timeout} s")
     log_path.write_text(log)
-    if proc.returncode != 0:
-        raise SpiceError(f"{name}: ngspice exited {proc.returncode}, see {log_path}")
+    if returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited {returncode}, see {log_path}")
     for pattern in ABORT_PATTERNS:
         hit = re.search(pattern, log, re.IGNORECASE | re.MULTILINE)
         if hit:

@@ -77,42 +77,51 @@ module putik_rx #(
   logic [1:0]  nibble_count;
   logic [11:0] assemble;
   logic [15:0] word_hold;
-  logic        slip_seen;
-  logic [1:0]  slips_left;
-  logic        word_clock;
+  logic        slip_sample, slip_seen;
+  logic [1:0]  slip_count_sample, slips_left;
+  logic        word_clock_n;
 
   always_ff @(posedge ck2_rx or negedge rst_n)
     if (!rst_n) {ck2_rst_n, ck2_sync} <= 2'b00;
     else        {ck2_rst_n, ck2_sync} <= {ck2_sync, 1'b1};
 
   // The word register loads two ck2_rx cycles before rx_word_clk rises, so the word domain
-  // samples it with two ck2_rx periods of setup and two of hold. One period was too short for
-  // the checkers behind it on the slow library.
+  // samples it with two ck2_rx periods of setup and two of hold.
   always_ff @(posedge ck2_rx or negedge ck2_rst_n)
     if (!ck2_rst_n) begin
       nibble_count <= '0;
       assemble     <= '0;
       word_hold    <= '0;
+      slip_sample  <= 1'b0;
+      slip_count_sample <= '0;
       slip_seen    <= 1'b0;
       slips_left   <= '0;
-      word_clock   <= 1'b0;
+      word_clock_n <= 1'b1;
     end else begin
       assemble  <= {rxd, assemble[11:4]};
-      slip_seen <= slip_toggle;
 
-      if (slip_toggle != slip_seen)
-        slips_left <= slip_count;
+      // Sample the slip request before it is used, because the word clock reaches its
+      // registers late through the divider and its tree, which leaves no time for logic.
+      slip_sample       <= slip_toggle;
+      slip_count_sample <= slip_count;
+      slip_seen         <= slip_sample;
+
+      if (slip_sample != slip_seen)
+        slips_left <= slip_count_sample;
       else if (slips_left != 0)
         slips_left <= slips_left - 1'b1;
 
       if (slips_left == 0) begin
         nibble_count <= nibble_count + 1'b1;
-        word_clock   <= nibble_count == 2'd1 || nibble_count == 2'd2;
+        word_clock_n <= nibble_count == 2'd3 || nibble_count == 2'd0;
         if (nibble_count == 2'd3) word_hold <= {rxd, assemble};
       end
     end
 
-  assign rx_word_clk = word_clock;
+  // Keep the word clock low-true in its register. High-true it would equal the nibble counter's
+  // top bit, synthesis would merge the two, and a clock that also feeds logic stops the clock
+  // tree builder.
+  assign rx_word_clk = !word_clock_n;
 
   // datapath on rx_word_clk
 
@@ -141,9 +150,11 @@ module putik_rx #(
       odd_bits[i]  = word_hold[2 * i + 1];
     end
 
+  // Count ones in a balanced tree, since a chain of adders is too slow behind the word register.
   function automatic logic [3:0] ones_of(input logic [7:0] bits);
-    ones_of = '0;
-    for (int i = 0; i < 8; i++) ones_of += {3'b000, bits[i]};
+    logic [1:0] pairs [4];
+    for (int i = 0; i < 4; i++) pairs[i] = {1'b0, bits[2 * i]} + {1'b0, bits[2 * i + 1]};
+    ones_of = 4'({1'b0, pairs[0]} + {1'b0, pairs[1]}) + 4'({1'b0, pairs[2]} + {1'b0, pairs[3]});
   endfunction
 
   assign even_ones = ones_of(even_bits);
@@ -151,21 +162,31 @@ module putik_rx #(
 
   // Check one amplifier's bits against x^7 + x^6 + 1. A run of seven zeros counts as an error
   // too, because PRBS7 never holds one and a quiet channel would otherwise lock the checker.
+  // Every bit is judged at once from the history and the word, to keep the path short.
   task automatic check_bits(input logic [7:0] bits, input logic [6:0] history_in,
                             input logic [2:0] zeros_in, output logic [6:0] history_out,
                             output logic [2:0] zeros_out, output logic [3:0] fails);
-    logic [6:0] history;
-    logic [2:0] zeros;
-    history = history_in;
-    zeros   = zeros_in;
-    fails   = '0;
+    logic [14:0] stream;
+    logic [7:0]  failed;
+    logic        quiet;
+
+    // oldest bit first
+    for (int k = 0; k < 7; k++) stream[k] = history_in[6 - k];
+    stream[14:7] = bits;
+
     for (int i = 0; i < 8; i++) begin
-      zeros = bits[i] ? 3'd0 : ((zeros == 3'd7) ? 3'd7 : zeros + 1'b1);
-      if ((bits[i] != (history[6] ^ history[5])) || zeros == 3'd7) fails += 1'b1;
-      history = {history[5:0], bits[i]};
+      quiet = (i >= 6) ? stream[i + 1 +: 7] == 7'd0
+                       : (bits & 8'((1 << (i + 1)) - 1)) == 8'd0 && 32'(zeros_in) >= 6 - i;
+      failed[i] = (bits[i] != (stream[i] ^ stream[i + 1])) || quiet;
     end
-    history_out = history;
-    zeros_out   = zeros;
+    fails = ones_of(failed);
+
+    for (int k = 0; k < 7; k++) history_out[6 - k] = stream[k + 8];
+
+    // zeros since the last one, held at 7
+    zeros_out = 3'd7;
+    for (int i = 0; i < 8; i++)
+      if (bits[i]) zeros_out = 3'(7 - i);
   endtask
 
   always_comb begin
