@@ -156,12 +156,24 @@ quit
 
 
 def amplitude_search(tag):
-    """Bisect the log of the pulse amplitude that flips the decision, a fixed count of steps."""
+    """Bisect the log of the pulse amplitude that flips the decision, a fixed count of steps.
+
+    The largest amplitude that the bisection can try is tried first. About half the delays lie
+    outside the aperture and do not flip there, and for those the bisection would end in the top
+    window without a flip, so that window is taken without the other steps.
+    """
+    bisection = [f"set lo = {LOG_LOW}", f"set hi = {LOG_HIGH}", f"repeat {AMPLITUDE_STEPS}",
+                 "let mid = ($lo + $hi) / 2", "let ampv = exp(mid)", "set midv = \"$&mid\"",
+                 "set ampset = \"$&ampv\"", "alterparam amp = $ampset"]
+    bisection += decide(tag)
+    bisection += ["if vote gt 0", "set hi = \"$midv\"", "else", "set lo = \"$midv\"", "end", "destroy all", "end"]
+
+    # top window first
     lines = [f"set lo = {LOG_LOW}", f"set hi = {LOG_HIGH}", f"repeat {AMPLITUDE_STEPS}",
-             "let mid = ($lo + $hi) / 2", "let ampv = exp(mid)", "set midv = \"$&mid\"", "set ampset = \"$&ampv\"",
-             "alterparam amp = $ampset"]
-    lines += decide(tag)
-    lines += ["if vote gt 0", "set hi = \"$midv\"", "else", "set lo = \"$midv\"", "end", "destroy all", "end",
+             "let mid = ($lo + $hi) / 2", "set midv = \"$&mid\"", "set lo = \"$midv\"", "end",
+             "let ampv = exp(mid)", "set ampset = \"$&ampv\"", "alterparam amp = $ampset"]
+    lines += decide(f"{tag}_top")
+    lines += ["if vote gt 0", "destroy all"] + bisection + ["else", "destroy all", "end",
               f"echo {tag}_window $lo $hi"]
     return lines
 
