@@ -571,7 +571,7 @@ def run_noise(header, cells, vdd, aperture, folder):
 
 # clock amplifier threshold against the lobe
 
-def threshold_deck(header, cells, vdd, time, vp, vn, scales):
+def threshold_deck(header, cells, vdd, time, vp, vn, scale, index):
     """The clock amplifier alone on the measured clock coil voltages, their difference scaled."""
     keep = (time > FRAME - 2 * PERIOD) & (time < FRAME + 4 * PERIOD)
     start = time[keep][0]
@@ -581,10 +581,8 @@ def threshold_deck(header, cells, vdd, time, vp, vn, scales):
     # those of the clock-path bench, since with gear and KLU the operating point failed at ss_hot.
     mode = " ".join(f"{t:.4e} {(p + n) / 2:.5f}" for t, p, n in points)
     half = " ".join(f"{t:.4e} {min(t / (2 * PERIOD), 1.0) * (p - n) / 2:.5f}" for t, p, n in points)
-    control = []
-    for index, scale in enumerate(scales):
-        control += [f"alterparam lobe = {scale:.4f}", "reset", f"tran 1p {points[-1][0]:.4e} 0 2p",
-                    f"wrdata threshold{index}.txt v(ck_rx)", "destroy all"]
+    control = [f"alterparam lobe = {scale:.4f}", "reset", f"tran 1p {points[-1][0]:.4e} 0 2p",
+               f"wrdata threshold{index}.txt v(ck_rx)", "destroy all"]
     return "\n".join([
         "putik model block run: clock amplifier against the lobe", header, cells, BENCH_LOAD,
         ".param lobe=1",
@@ -599,15 +597,20 @@ def threshold_deck(header, cells, vdd, time, vp, vn, scales):
 def lobe_threshold(header, cells, vdd, time, waves, folder):
     """Smallest share of the measured lobe at which the clock amplifier still toggles on every lobe."""
     scales = [1.0, 0.8, 0.6, 0.45, 0.3]
-    spice.run(threshold_deck(header, cells, vdd, time, waves["v(rxk_p)"], waves["v(rxk_n)"], scales),
-              folder, "threshold")
     running = []
+
+    # run the shares one at a time and stop at the first that does not toggle, since smaller
+    # shares cannot move the threshold
     for index, scale in enumerate(scales):
+        spice.run(threshold_deck(header, cells, vdd, time, waves["v(rxk_p)"], waves["v(rxk_n)"], scale, index),
+                  folder, f"threshold{index}")
         t, out = spice.read_wrdata(Path(folder) / f"threshold{index}.txt", ["ck_rx"])
         rises = measure.crossings(t, out["ck_rx"], vdd / 2, "rise")
         falls = measure.crossings(t, out["ck_rx"], vdd / 2, "fall")
         late = t[-1] - 4 * PERIOD
         running.append(np.sum(rises > late) >= 3 and np.sum(falls > late) >= 3)
+        if not running[-1]:
+            break
     if not running[0]:
         raise measure.MeasureError("the clock amplifier does not toggle on the full lobe")
     # the threshold lies between the last share that toggles and the first that does not
