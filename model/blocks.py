@@ -116,6 +116,10 @@ def link_deck(header, cells, channel, vdd):
     for bit in range(4):
         parts.append(pwl_bits(f"txd{bit}", f"txd{bit}", [0.0] + list(times), [0] + list(words[:, bit]), vdd))
 
+    # Go straight to source stepping. Gmin stepping fails on this deck at every corner and took
+    # 7 to 14 CPU s before source stepping found the same operating point.
+    parts.append(".options noopiter gminsteps=0")
+
     saved = ["v(ck4_in)", "v(ck2_tx)", "v(rxc_p)", "v(rxc_n)", "v(rxk_p)", "v(rxk_n)", "v(ck_rx)"]
     stop = max(launch("odd") + RESPONSE[1] + 20e-12, ARRIVAL_START + (ARRIVAL_PERIODS + 1) * PERIOD)
     return "\n".join(parts + transient(stop, saved, "link.txt")) + "\n"
