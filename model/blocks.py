@@ -120,8 +120,10 @@ def link_deck(header, cells, channel, vdd):
     # 7 to 14 CPU s before source stepping found the same operating point.
     parts.append(".options noopiter gminsteps=0")
 
+    # end half a period after the arrival window, room for ck_rx to follow the last ck4_in edge
+    # read by up to 240 ps (120 ps at ss_hot)
     saved = ["v(ck4_in)", "v(ck2_tx)", "v(rxc_p)", "v(rxc_n)", "v(rxk_p)", "v(rxk_n)", "v(ck_rx)"]
-    stop = max(launch("odd") + RESPONSE[1] + 20e-12, ARRIVAL_START + (ARRIVAL_PERIODS + 1) * PERIOD)
+    stop = max(launch("odd") + RESPONSE[1] + 20e-12, ARRIVAL_START + (ARRIVAL_PERIODS + 0.5) * PERIOD)
     return "\n".join(parts + transient(stop, saved, "link.txt")) + "\n"
 
 
@@ -324,8 +326,9 @@ def delay_deck(header, cells, vdd, wire_dly):
                      f"{second:.4e} {low} {second + 30e-12:.4e} {high} {end:.4e} {high})")
     saved = ["v(ck_rx)", "v(ck_dlye)", "v(ck_dlyo)", "v(ck_e)", "v(ck_o)", "v(ck_des)", "v(ck2_rx)"]
     # Keep the lane's 2 ps step limit. A 4 ps limit kept the line's range but made the line and
-    # buffer about 4 ps slower than in the lane, which moved every sampling instant late.
-    return "\n".join(parts + transient(end + PERIOD, saved, "delay.txt")) + "\n"
+    # buffer about 4 ps slower than in the lane, which moved every sampling instant late. The run
+    # stops a quarter period after the second plateau, because no later edge is read.
+    return "\n".join(parts + transient(end + PERIOD / 4, saved, "delay.txt")) + "\n"
 
 
 def first_after(edges, t):
