@@ -158,9 +158,10 @@ quit
 def amplitude_search(tag):
     """Bisect the log of the pulse amplitude that flips the decision, a fixed count of steps.
 
-    The largest amplitude that the bisection can try is tried first. About half the delays lie
-    outside the aperture and do not flip there, and for those the bisection would end in the top
-    window without a flip, so that window is taken without the other steps.
+    While the control variable outside is 1, the largest amplitude that the bisection can try is
+    tried first. A delay outside the aperture does not flip there, and its bisection would end in
+    the top window without a flip, so that window is taken without the other steps. The first
+    delay that flips sets outside to 0.
     """
     bisection = [f"set lo = {LOG_LOW}", f"set hi = {LOG_HIGH}", f"repeat {AMPLITUDE_STEPS}",
                  "let mid = ($lo + $hi) / 2", "let ampv = exp(mid)", "set midv = \"$&mid\"",
@@ -168,13 +169,13 @@ def amplitude_search(tag):
     bisection += decide(tag)
     bisection += ["if vote gt 0", "set hi = \"$midv\"", "else", "set lo = \"$midv\"", "end", "destroy all", "end"]
 
-    # top window first
-    lines = [f"set lo = {LOG_LOW}", f"set hi = {LOG_HIGH}", f"repeat {AMPLITUDE_STEPS}",
+    # top window first while outside
+    lines = ["if $outside eq 1", f"set lo = {LOG_LOW}", f"set hi = {LOG_HIGH}", f"repeat {AMPLITUDE_STEPS}",
              "let mid = ($lo + $hi) / 2", "set midv = \"$&mid\"", "set lo = \"$midv\"", "end",
              "let ampv = exp(mid)", "set ampset = \"$&ampv\"", "alterparam amp = $ampset"]
     lines += decide(f"{tag}_top")
-    lines += ["if vote gt 0", "destroy all"] + bisection + ["else", "destroy all", "end",
-              f"echo {tag}_window $lo $hi"]
+    lines += ["if vote gt 0", "set outside = 0", "destroy all"] + bisection + ["else", "destroy all", "end"]
+    lines += ["else"] + bisection + ["end", f"echo {tag}_window $lo $hi"]
     return lines
 
 
@@ -249,8 +250,13 @@ def measure_aperture(header, cells, folder):
     control = set_code(MID_CODE) + search("offset", -OFFSET_SPAN, OFFSET_SPAN, OFFSET_STEPS)
     control += ["alterparam vin = 0", "let vdcv = ($lo + $hi) / 2 - " + f"{BASELINE:.4e}", "set vdcset = \"$&vdcv\"",
                 "alterparam vdc = $vdcset", "alterparam amp = 0"] + decide("baseline")
-    for index, tau in enumerate(DELAYS):
-        control += [f"alterparam tau = {tau:.4e}"] + amplitude_search(f"tau{index}")
+
+    # sweep the delays from each end inwards, so that only the tails try the top window first
+    middle = len(DELAYS) // 2
+    for side in (range(middle), range(len(DELAYS) - 1, middle - 1, -1)):
+        control.append("set outside = 1")
+        for index in side:
+            control += [f"alterparam tau = {DELAYS[index]:.4e}"] + amplitude_search(f"tau{index}")
     output = spice.run(deck(header, cells, control, vdd, shift), folder, "aperture")
 
     if threshold(output, "offset", -OFFSET_SPAN, OFFSET_SPAN) is None:
