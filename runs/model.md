@@ -324,3 +324,73 @@ On commit e909d05 (the same design with the aperture swept at 2.5 ps), the model
 | ff_hot | 0 / 10⁶ | −31.02 | 159.5 / 159.8 | 0 / 140 | 162.6 / 164.6 | 2.9 | 165.3 | 38 / 37 | 320 / 1,080 (233) |
 
 Every code is the same as on the 1.25 ps sweep, the margins move by 0.3 mV or less, and the lane's block runs fall from about 330 to about 230 CPU s. The estimate now lies below 10^−12 at every corner, the closest at tt (10^−12.74).
+
+## Block-run CPU time
+
+A CI run makes the block runs about 15 times, so their ngspice time was cut without changing a
+circuit, a seed, a check or any figure in `params.json`. On commit 8db7c53 at tt, `rusage` in
+copies of the decks showed where the time goes. The link run is about half of it. Its 3,794 time
+points sit at the lane's 2 ps step limit and spend 90 % of their time in device evaluation, and
+its operating point took about 10 CPU s, because dynamic and true gmin stepping fail before
+source stepping converges. The delay run is about a quarter, nearly all transient. The aperture
+run made 115 decisions, 48 of them at delays outside the aperture that never flip, and the
+threshold run made five transients where two or three decide the share.
+
+| Commit | Change | What it saves |
+|---|---|---|
+| 18f7aa3, 2e6955a | The aperture's delays are swept from each end inwards. While they still lie outside the aperture, the bisection's largest amplitude is tried first, and when it does not flip, the top window is taken without the other seven steps | 115 to 75 decisions at tt, 115 to 96 at ss_hot |
+| b314a22 | The threshold run makes one ngspice run a share and stops at the first share that does not toggle | 5 to 3 transients at tt, 5 to 2 at ss_hot |
+| fcf94de | The link deck goes straight to source stepping (`.options noopiter gminsteps=0`) | Operating point from 7.0 to 13.9 CPU s down to 1.0 to 1.4 CPU s |
+| a41d394 | The link record ends at 6.625 ns instead of 6.75 ns, the delay record 62.5 ps instead of 250 ps after its second supply plateau | 1.9 % and 2.6 % of the two transients |
+
+The aperture change relies on the decision rising with the pulse amplitude, which the bisection
+already assumes. The link deck's operating point was checked at tt, ss_cold, ss_hot, ff_cold,
+ff_hot and ss_high_cold with both option sets, and every node voltage was identical. The
+records were cut after the last edge read, with at least 120 ps to spare at ss_hot. A coarser
+step in the link or delay run was not tried, since `test_block_runs_step_like_the_lane` holds
+both at the lane's 2 ps. The threshold run keeps its stock operating point, because that point
+sets the clock amplifier's state (`doc/failures/model-clock-threshold-operating-point.md`).
+
+### Runs
+
+Every run was made outside `signoff` with the corner headers of `putik/spice.py`, one thread an
+ngspice run and at most two runs at once, while other jobs loaded the machine. The same offset
+runs took 8.8 to 17.3 CPU s from one run to the next, so before and after are best compared on
+the pairs that ran side by side (rows 5 and 6, 8 and 9). The block runs alone were started with
+a short script that calls `model.blocks.measure_blocks` as `benches/model.py` does. CPU seconds
+are those of ngspice (link / threshold / delay / aperture / offset / noise).
+
+| Row | Run | Commit | Corner | CPU s by run | Block runs CPU s |
+|---|---|---|---|---|---|
+| 1 | Block runs, beside row 2 | 8db7c53 | tt | 147.5 / 7.0 / 61.7 / 49.8 / 16.1 / 0.2 | 282.4 |
+| 2 | Block runs, beside row 1 | 8db7c53 | ss_hot | 140.1 / 8.1 / 64.5 / 42.7 / 17.3 / 0.1 | 272.9 |
+| 3 | Block runs, beside row 4 | a41d394 | tt | 73.6 / 3.5 / 42.4 / 20.8 / 8.8 / 0.1 | 149.3 |
+| 4 | Block runs, beside row 3 | a41d394 | ss_hot | 71.4 / 2.3 / 36.3 / 25.7 / 9.6 / 0.1 | 145.4 |
+| 5 | Block runs, beside row 6 | 8db7c53 | tt | 98.4 / 5.3 / 42.5 / 29.3 / 8.8 / 0.2 | 184.5 |
+| 6 | Block runs, beside row 5 | a41d394 | tt | 83.0 / 3.3 / 42.1 / 19.8 / 12.8 / 0.1 | 161.3 |
+| 7 | `python3 benches/model.py --corner ss_hot` | 8db7c53 | ss_hot | 99.1 / 6.9 / 46.3 / 31.0 / 10.1 / 0.1 | 194.1 |
+| 8 | `python3 benches/model.py --corner ss_hot`, beside row 9 | 8db7c53 | ss_hot | 88.8 / 5.4 / 40.6 / 31.4 / 10.0 / 0.1 | 176.7 |
+| 9 | `python3 benches/model.py --corner ss_hot`, beside row 8 | a41d394 | ss_hot | 80.0 / 2.2 / 39.1 / 28.1 / 10.7 / 0.1 | 160.8 |
+| 10 | Block runs, beside row 11 | 2e6955a | tt | 81.6 / 2.9 / 47.9 / 22.9 / 11.4 / 0.1 | 166.9 |
+| 11 | Block runs, beside row 10 | 2e6955a | ss_hot | 77.6 / 2.1 / 43.8 / 38.3 / 14.6 / 0.1 | 176.6 |
+| 12 | `python3 benches/model.py --corner ss_hot` | 2e6955a | ss_hot | 79.0 / 2.3 / 38.9 / 25.1 / 10.2 / 0.1 | 156.2 |
+
+Side by side, the block runs fell from 184.5 to 161.3 CPU s at tt and from 176.7 to 160.8 CPU s
+at ss_hot, before commit 2e6955a took another 5 aperture decisions at tt and 8 at ss_hot (about
+0.25 CPU s each). Rows 10 and 11 ran under a heavier load than rows 3 and 4.
+
+Every field of `params.json` was compared with the reference at both corners (rows 1 and 2
+against rows 3, 4, 10 and 11, and the rows before and after the change in each pair), 46 figures
+with the pulse peak times and the aperture centroids. The largest change of every figure is
+zero, and apart from `cpu_s` the files are identical, those of the model bench (rows 7, 8, 9
+and 12) as well.
+
+The model bench printed the same figures on both commits (rows 7 to 9 and 12).
+
+| errors / bits | ber_log10 | Margin even / odd (mV) | pulse_min (mV) | Noise (mV rms) | Supply (ps/mV) | trim e / o | dly e / o | Effective offset e / o (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 0 / 10⁶ | −49.78 | 95.42 / 89.09 | 102.22 | 2.761 | 0.719 | 11 / 33 | 33 / 32 | 1.27 / −1.08 |
+
+The whole bench took 191.9 CPU s before (row 8) and 177.7 CPU s after (row 9), and 177.2 CPU s
+on the final commit (row 12). `python3 -m pytest -q tests/test_model_blocks.py` passed (24 tests)
+on commit 2e6955a.
