@@ -116,8 +116,14 @@ def link_deck(header, cells, channel, vdd):
     for bit in range(4):
         parts.append(pwl_bits(f"txd{bit}", f"txd{bit}", [0.0] + list(times), [0] + list(words[:, bit]), vdd))
 
+    # Go straight to source stepping. Gmin stepping fails on this deck at every corner and took
+    # 7 to 14 CPU s before source stepping found the same operating point.
+    parts.append(".options noopiter gminsteps=0")
+
+    # end half a period after the arrival window, room for ck_rx to follow the last ck4_in edge
+    # read by up to 240 ps (120 ps at ss_hot)
     saved = ["v(ck4_in)", "v(ck2_tx)", "v(rxc_p)", "v(rxc_n)", "v(rxk_p)", "v(rxk_n)", "v(ck_rx)"]
-    stop = max(launch("odd") + RESPONSE[1] + 20e-12, ARRIVAL_START + (ARRIVAL_PERIODS + 1) * PERIOD)
+    stop = max(launch("odd") + RESPONSE[1] + 20e-12, ARRIVAL_START + (ARRIVAL_PERIODS + 0.5) * PERIOD)
     return "\n".join(parts + transient(stop, saved, "link.txt")) + "\n"
 
 
@@ -320,8 +326,9 @@ def delay_deck(header, cells, vdd, wire_dly):
                      f"{second:.4e} {low} {second + 30e-12:.4e} {high} {end:.4e} {high})")
     saved = ["v(ck_rx)", "v(ck_dlye)", "v(ck_dlyo)", "v(ck_e)", "v(ck_o)", "v(ck_des)", "v(ck2_rx)"]
     # Keep the lane's 2 ps step limit. A 4 ps limit kept the line's range but made the line and
-    # buffer about 4 ps slower than in the lane, which moved every sampling instant late.
-    return "\n".join(parts + transient(end + PERIOD, saved, "delay.txt")) + "\n"
+    # buffer about 4 ps slower than in the lane, which moved every sampling instant late. The run
+    # stops a quarter period after the second plateau, because no later edge is read.
+    return "\n".join(parts + transient(end + PERIOD / 4, saved, "delay.txt")) + "\n"
 
 
 def first_after(edges, t):
@@ -571,7 +578,7 @@ def run_noise(header, cells, vdd, aperture, folder):
 
 # clock amplifier threshold against the lobe
 
-def threshold_deck(header, cells, vdd, time, vp, vn, scales):
+def threshold_deck(header, cells, vdd, time, vp, vn, scale, index):
     """The clock amplifier alone on the measured clock coil voltages, their difference scaled."""
     keep = (time > FRAME - 2 * PERIOD) & (time < FRAME + 4 * PERIOD)
     start = time[keep][0]
@@ -581,10 +588,8 @@ def threshold_deck(header, cells, vdd, time, vp, vn, scales):
     # those of the clock-path bench, since with gear and KLU the operating point failed at ss_hot.
     mode = " ".join(f"{t:.4e} {(p + n) / 2:.5f}" for t, p, n in points)
     half = " ".join(f"{t:.4e} {min(t / (2 * PERIOD), 1.0) * (p - n) / 2:.5f}" for t, p, n in points)
-    control = []
-    for index, scale in enumerate(scales):
-        control += [f"alterparam lobe = {scale:.4f}", "reset", f"tran 1p {points[-1][0]:.4e} 0 2p",
-                    f"wrdata threshold{index}.txt v(ck_rx)", "destroy all"]
+    control = [f"alterparam lobe = {scale:.4f}", "reset", f"tran 1p {points[-1][0]:.4e} 0 2p",
+               f"wrdata threshold{index}.txt v(ck_rx)", "destroy all"]
     return "\n".join([
         "putik model block run: clock amplifier against the lobe", header, cells, BENCH_LOAD,
         ".param lobe=1",
@@ -599,15 +604,20 @@ def threshold_deck(header, cells, vdd, time, vp, vn, scales):
 def lobe_threshold(header, cells, vdd, time, waves, folder):
     """Smallest share of the measured lobe at which the clock amplifier still toggles on every lobe."""
     scales = [1.0, 0.8, 0.6, 0.45, 0.3]
-    spice.run(threshold_deck(header, cells, vdd, time, waves["v(rxk_p)"], waves["v(rxk_n)"], scales),
-              folder, "threshold")
     running = []
+
+    # run the shares one at a time and stop at the first that does not toggle, since smaller
+    # shares cannot move the threshold
     for index, scale in enumerate(scales):
+        spice.run(threshold_deck(header, cells, vdd, time, waves["v(rxk_p)"], waves["v(rxk_n)"], scale, index),
+                  folder, f"threshold{index}")
         t, out = spice.read_wrdata(Path(folder) / f"threshold{index}.txt", ["ck_rx"])
         rises = measure.crossings(t, out["ck_rx"], vdd / 2, "rise")
         falls = measure.crossings(t, out["ck_rx"], vdd / 2, "fall")
         late = t[-1] - 4 * PERIOD
         running.append(np.sum(rises > late) >= 3 and np.sum(falls > late) >= 3)
+        if not running[-1]:
+            break
     if not running[0]:
         raise measure.MeasureError("the clock amplifier does not toggle on the full lobe")
     # the threshold lies between the last share that toggles and the first that does not
