@@ -1,0 +1,45 @@
+# Flow runs
+
+`flow/run.sh` takes `putik_tx` and `putik_rx` through the kit's stock OpenROAD flow (ORFS on ASAP7, `$FLOW_HOME/Makefile`) side by side, each into its own work folder. Synthesis reads the RTL with the slang front end on the slow library (`CORNER = WC`), and the flow repairs timing at both library corners (`CORNERS = slow fast` on the WC and BC NLDM libraries). The constraints are `flow/putik_tx.sdc` and `flow/putik_rx.sdc`, in ps, with a 5 % derate on every cell and net. A hook after the final report (`flow/corner_slack.tcl`) writes the worst setup and hold slack at each library corner from the flow's own timing session on the extracted parasitics, and the `flow` bench (`benches/flow.py`) reads that report, the router's violation count and the final cell count and area. Every slack below is OpenSTA on the flow's OpenRCX extraction of the routed block, so it is an extracted-layout figure of the logic. Nothing of the analog slice is drawn.
+
+CPU seconds are user plus system time of every stage, from the flow's own logs. Runs made beside other jobs on the same 8 cores read higher than on an idle machine.
+
+## Clocks and exceptions
+
+| Block | Clock | Period (ps) | Where |
+|---|---|---|---|
+| `putik_tx` | `ck2_tx` | 500 | port, from the serialiser |
+| `putik_tx` | `tx_word_clk` | 2000 | port, synchronous to `ck2_tx` |
+| `putik_rx` | `ck2_rx` | 500 | port, from the deserialiser |
+| `putik_rx` | `rx_word_clk` | 2000 | generated, divide by 4, on the divider register's output |
+| `putik_rx` | `clk_local` | 2000 | port, asynchronous |
+| `putik_rx` | `ring_ck` | 250 | port, asynchronous; the ring's shortest period is 274 ps |
+
+The receive block's three clock groups (`ck2_rx` with `rx_word_clk`, `clk_local`, `ring_ck`) are asynchronous, because every crossing between them goes through a toggle or level synchroniser whose data is held still while it crosses. Two multicycle exceptions follow the design: the word register `word_hold` has two `ck2_rx` periods of setup into the word domain and its hold check sits at the next load, and the ring counter's upper bits have eight ring periods. The stack reset is a false path.
+
+The replica ring's period at code 0 comes from the ring cell's block run at ff_cold (`drift.run_ring`, schematic, 7 codes held 6.5 ns each, about 160 CPU s): 274.1 ps at code 0 and 675.6 ps at code 63. The delay line is fastest at ff_cold of the five corners (101.1 ps at code 0 against 109.6 ps at ff_hot, block runs in `runs/model.md`), so no other corner gives a faster ring.
+
+## Design runs
+
+| Run | What changed | Outcome | CPU s |
+|---|---|---|---|
+| F1 | first run of both blocks, the word clock on the inverter after its divider | `putik_tx` met every figure (below); `putik_rx` stopped in clock-tree synthesis with a segmentation fault | tx 484 |
+| F1b | clock-tree synthesis alone on F1's placed `putik_rx`, once without the word clock and once with it on the divider register's QN | both built their trees; with the word clock, 76 setup violations (worst −518 ps, `word_hold` into the checkers, doc/failures/flow-word-register-setup.md), 105 hold violations (worst −144 ps), and the ring counter −387 ps (doc/failures/flow-ring-counter.md) | 430 for the second |
+| F2 | word clock two `ck2_rx` periods after the word register, ring counter on a registered carry | synthesis merged the divider with the nibble counter's top bit, and clock-tree synthesis stopped with a segmentation fault; on F2's placement it stopped again with the clock not inverted and as a plain clock on that pin (doc/failures/flow-cts-divider-clock.md) | |
+| F3 | low-true divider register | the tree builder skipped the word clock behind the port's buffer, 135 registers on the divider's bare output, −646 ps (doc/failures/flow-word-clock-port-buffer.md); stopped after clock-tree synthesis | |
+| F3b | inputs buffered alone | word clock tree built; −24.8 ps after clock-tree synthesis (slip request into `ck2_rx`), −59.3 ps after global routing (`word_hold` into the error counts); stopped | |
+| F4 | checkers judge every bit at once and count in a tree, slip request sampled in `ck2_rx` | `putik_rx` met every figure (below) | rx 1,908 on 3 cores beside other jobs |
+| FT | F1's `putik_tx` with the planted fault, the `ck2_tx` period written in ns | setup −323.5 ps slow and −204.0 ps fast, hold 63.2 and 28.6 ps, 0 violations: the fault is caught by `setup_slack_slow` | 502 on 2 cores |
+
+The logic bench ran on each change of the receive logic, on the parameter file of one tt block run (`benches/logic.py --params FILE`, model with logic): run G1 on F3's logic and run G2 on F4's, each 61 cases with 0 failed, `latency_words` 3.585 (3.335 before the word clock moved), `idle_exit_words` 12.335, `weak_coupling_flagged` 1 and `reset_unknown_outputs` 0, in 860 and 1,037 CPU s beside the flow runs.
+
+## Results of run F4 and F1
+
+| Block | Setup slow (ps) | Hold slow (ps) | Setup fast (ps) | Hold fast (ps) | Route violations | Cells | Cell area (µm²) | Wall s | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| `putik_tx` | 145.2 | 54.0 | 291.7 | 24.8 | 0 | 584 | 68.2 | 296 | 484 |
+| `putik_rx` | 6.9 | 31.1 | 137.3 | 28.3 | 0 | 4,654 | 554.0 | 876 | 1,908 |
+
+The slow corner's setup slack of `putik_rx` is its tightest figure. The path runs from `word_hold` through the shift into the previous word to the checkers' error counts, inside the two `ck2_rx` periods that the word register gives it.
+
+Detailed routing takes most of the CPU time of `putik_rx`: 1,398 of its 1,908 CPU s in F4, of which the first two passes of the router took 16 minutes between them (821 violations after the first, 96 after the second, 0 after the fourth). Global routing with its timing repair took 177 CPU s, and each of the 19 stages reads both libraries again, about 6 CPU s each.
