@@ -2,6 +2,7 @@
 
 import bisect
 import itertools
+import math
 from typing import NamedTuple
 
 import numpy as np
@@ -112,6 +113,7 @@ class LinkModel:
         self.cache = {}
         self.slope_cache = {}
         self.driven_slope_cache = {}
+        self.step_cache = {}
 
     def move_to(self, params):
         """Take another corner's parameters in the middle of a run, as supply and temperature
@@ -384,6 +386,8 @@ class LinkModel:
         self.captured = [0, 0, 0, 0]       # ae, ao, be, bo
         self.word = [0, 0, 0, 0]
         self.gate_times, self.gate_levels = [-1.0], [False]
+        self.ungated_from = -1.0
+        self.step_codes = None
 
     def send(self, txd, driver_on):
         """Append one word's symbols, txd0 first; a bridge that is off sends nothing."""
@@ -394,89 +398,132 @@ class LinkModel:
         for bit in txd:
             if bit not in (0, 1):
                 raise ValueError(f"txd bits must be 0 or 1, not {txd}")
-            self.symbols[self.pad + self.sent] = (2.0 * bit - 1.0) if driver_on else 0.0
-            self.driving[self.pad + self.sent] = 1.0 if driver_on else 0.0
-            self.sent += 1
+        start, stop = self.pad + self.sent, self.pad + self.sent + len(txd)
+        if driver_on:
+            self.symbols[start:stop] = [2.0 * bit - 1.0 for bit in txd]
+            self.driving[start:stop] = 1.0
+        else:
+            self.symbols[start:stop] = 0.0
+            self.driving[start:stop] = 0.0
+        self.sent += len(txd)
 
-    def gate_at(self, t):
-        return self.gate_levels[bisect.bisect_right(self.gate_times, t) - 1]
+    def step_plan(self, codes):
+        """What a nibble needs at one set of codes and the present strengths: the clock edges of
+        period 0, the edges that retime the gate for each kind of event, and each amplifier's
+        cursors with their sizes and offset."""
+        key = (codes, self.data_strength, self.clock_strength)
+        if key not in self.step_cache:
+            # The gate is retimed on ck_in_e rising, then on ck_in_e falling, and for the odd
+            # enable once more on ck_in_o rising, so the edges are listed back from the pulse.
+            fall, rise = self.even_line_fall(0, codes.dly_e), self.even_line_rise(0, codes.dly_e)
+            retime = {"capture": (fall, rise), "even": (fall, rise),
+                      "odd": (self.odd_line_rise(0, codes.dly_o), fall, rise)}
+            amplifiers = {}
+            for name, path in self.paths(codes).items():
+                size = np.abs(path.volts)
+                amplifiers[name] = {"name": name, "codes": codes, "path": path, "first_tap": int(path.taps[0]),
+                                    "count": len(path.taps), "size": size, "size_sum": size.sum(),
+                                    "offset": self.offset(name, codes), "slopes": None}
+            self.step_cache[key] = {"even": self.clock_edge("even", codes), "odd": self.clock_edge("odd", codes),
+                                    "line_rise": self.delay["even"]["rise"][codes.dly_e], "retime": retime,
+                                    "amplifiers": amplifiers, "jitter": self.jitter}
+        return self.step_cache[key]
 
-    @staticmethod
-    def last_before(t, first_edge):
-        return first_edge + np.floor((t - first_edge) / PERIOD - 1e-9) * PERIOD
-
-    def enabled(self, kind, source_edge, codes):
-        """Whether a gated clock pulse runs: the gate is retimed on ck_in_e rising, then on
-        ck_in_e falling, and for the odd enable once more on ck_in_o rising."""
+    def enabled(self, source_edge, retime):
+        """Whether a gated clock pulse runs: the gate level at its first retiming edge."""
+        # The retimings move the instant back by less than one period each, so eight periods
+        # after the last gated span the gate is low and the edges need not be worked out.
+        if source_edge - 8 * PERIOD >= self.ungated_from:
+            return True
         t = source_edge
-        if kind == "odd":
-            t = self.last_before(t, self.odd_line_rise(0, codes.dly_o))
-        t = self.last_before(t, self.even_line_fall(0, codes.dly_e))
-        t = self.last_before(t, self.even_line_rise(0, codes.dly_e))
-        return not self.gate_at(t)
+        for first_edge in retime:
+            t = first_edge + math.floor((t - first_edge) / PERIOD - 1e-9) * PERIOD
+        return not self.gate_levels[bisect.bisect_right(self.gate_times, t) - 1]
 
-    def decide(self, name, j, codes, path):
-        start = self.pad + 2 * j + int(path.taps[0])
-        window = self.symbols[max(start, 0):start + len(path.taps)]
-        if start < 0:
-            window = np.concatenate([np.zeros(-start), window])
-        volts = window @ path.volts + path.crosstalk - self.offset(name, codes)
+    def decide(self, j, amplifier, jitter):
+        path, count = amplifier["path"], amplifier["count"]
+        start = self.pad + 2 * j + amplifier["first_tap"]
+        if start >= 0:
+            window = self.symbols[start:start + count]
+            driving = self.driving[start:start + count]
+        else:
+            window = np.concatenate([np.zeros(-start), self.symbols[0:start + count]])
+            driving = np.concatenate([np.zeros(-start), self.driving[0:start + count]])
+        volts = window.dot(path.volts) + path.crosstalk - amplifier["offset"]
 
         # add the driven level in the share that the bits about the instant were driven
         # Each bit counts by the size of its cursor, so the level fades in and out with the
         # driver's own pulses rather than stepping on one bit.
-        driving = self.driving[max(start, 0):start + len(path.taps)]
-        if start < 0:
-            driving = np.concatenate([np.zeros(-start), driving])
-        size = np.abs(path.volts)
-        share = float(driving @ size / size.sum()) if size.sum() > 0 else 0.0
+        size, size_sum = amplifier["size"], amplifier["size_sum"]
+        share = float(driving.dot(size) / size_sum) if size_sum > 0 else 0.0
         volts += share * path.driven
 
         if self.random:
-            slope, crosstalk_slope = self.slopes(name, codes)
-            crosstalk_slope += share * self.driven_slope(name, codes)
+            if amplifier["slopes"] is None:
+                name, codes = amplifier["name"], amplifier["codes"]
+                amplifier["slopes"] = self.slopes(name, codes) + (self.driven_slope(name, codes),)
+            slope, crosstalk_slope, driven_slope = amplifier["slopes"]
+            crosstalk_slope += share * driven_slope
             volts += self.noise_v * self.rng.standard_normal()
-            volts += (window @ slope + crosstalk_slope) * self.jitter * self.rng.standard_normal()
+            volts += (window.dot(slope) + crosstalk_slope) * jitter * self.rng.standard_normal()
         return int(volts > 0)
 
     def nibble(self, txd, driver_on, codes, gated):
-        codes = as_codes(codes)
+        # check the codes only when they change
+        if not (isinstance(codes, tuple) and codes == self.step_codes):
+            self.step_codes = as_codes(codes)
+        codes = self.step_codes
         timing = self.params["timing"]
         call = self.calls
         self.calls += 1
         self.send(txd, driver_on)
-        self.gate_times.append(call * 2 * PERIOD + self.params["ck2_tx"])
+        gate_time = call * 2 * PERIOD + self.params["ck2_tx"]
+        self.gate_times.append(gate_time)
         self.gate_levels.append(bool(gated))
+        if gated:
+            self.ungated_from = math.inf
+        elif self.ungated_from == math.inf:
+            self.ungated_from = gate_time
         if not self.clock_runs:
             return list(self.word)
         edge = call + self.word_offset
         if edge < 0:
             return list(self.word)
         word_sample = self.word_edge(edge, codes.dly_e) - timing["setup"]
-        paths = self.paths(codes)
+
+        # edge times summed in the same order as the clock path methods sum them
+        plan = self.step_plan(codes)
+        even, odd = plan["amplifiers"]["even"], plan["amplifiers"]["odd"]
+        retime, jitter = plan["retime"], plan["jitter"]
+        rise, line_rise = self.params["clock"]["rise"], plan["line_rise"]
         buffer = self.params["buffer"]
+        ck_des, ck_e, ck_o = buffer["ck_des"], buffer["ck_e"], buffer["ck_o"]
+        resolve, setup, clock_to_q = timing["resolve"], timing["setup"], timing["clock_to_q"]
+        captures, evens, odds = self.next_event["capture"], self.next_event["even"], self.next_event["odd"]
 
         # decisions and captures in time order, up to the last capture the word edge sees
+        # At equal times the capture goes first, then the even amplifier, as a sort on (time, kind) would.
         while True:
-            j = self.next_event["capture"]
-            capture = self.capture_edge(j, codes)
-            if capture + timing["clock_to_q"] > word_sample:
+            capture = captures * PERIOD + rise + line_rise + ck_des
+            if capture + clock_to_q > word_sample:
                 break
-            even_edge = self.clock_edge("even", codes) + self.next_event["even"] * PERIOD
-            odd_edge = self.clock_edge("odd", codes) + self.next_event["odd"] * PERIOD
-            events = [(even_edge + timing["resolve"], "even"), (odd_edge + timing["resolve"], "odd"),
-                      (capture - timing["setup"], "capture")]
-            when, kind = min(events)
-            index = self.next_event[kind]
-            self.next_event[kind] += 1
-            if kind == "capture":
-                if self.enabled("capture", capture - buffer["ck_des"], codes):
+            even_edge = plan["even"] + evens * PERIOD
+            odd_edge = plan["odd"] + odds * PERIOD
+            even_when, odd_when, capture_when = even_edge + resolve, odd_edge + resolve, capture - setup
+            if capture_when <= even_when and capture_when <= odd_when:
+                captures += 1
+                if self.enabled(capture - ck_des, retime["capture"]):
                     ae, ao = self.captured[0], self.captured[1]
                     self.captured = [self.latch["even"], self.latch["odd"], ae, ao]
+            elif even_when <= odd_when:
+                evens += 1
+                if self.enabled(even_edge - ck_e, retime["even"]):
+                    self.latch["even"] = self.decide(evens - 1, even, jitter)
             else:
-                source = (even_edge - buffer["ck_e"]) if kind == "even" else (odd_edge - buffer["ck_o"])
-                if self.enabled(kind, source, codes):
-                    self.latch[kind] = self.decide(kind, index, codes, paths[kind])
+                odds += 1
+                if self.enabled(odd_edge - ck_o, retime["odd"]):
+                    self.latch["odd"] = self.decide(odds - 1, odd, jitter)
+        self.next_event = {"even": evens, "odd": odds, "capture": captures}
 
         # word register: rxd0 earliest
         ae, ao, be, bo = self.captured
