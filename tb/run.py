@@ -46,6 +46,11 @@ def run_case(spec, folder, build_dir):
         out.unlink()
     environment = {"PUTIK_CASE": json.dumps(spec), "PYTHONPATH": os.pathsep.join(
         [str(ROOT), str(ROOT / "tb"), os.environ.get("PYTHONPATH", "")])}
+
+    # The cases hold no assert, so cocotb need not rewrite the modules that the simulator imports,
+    # which costs a parse of each at every start when Python writes no bytecode. One BLAS thread
+    # keeps idle threads from spinning beside a case that only does small products.
+    environment.update(COCOTB_REWRITE_ASSERTION_FILES="", OPENBLAS_NUM_THREADS="1")
     runner = get_runner("icarus")
     runner.test(test_module="test_link", hdl_toplevel="tb_top", hdl_toplevel_lang="verilog", build_dir=build_dir, test_dir=folder,
                 extra_env=environment, log_file=folder / "sim.log")
