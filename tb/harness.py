@@ -7,6 +7,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
+from cocotb.handle import Immediate
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,6 +57,8 @@ class Link:
         self.first_valid_after = {}
         self.verbose = False
         self.ring_half_ps = None
+        self.ring_code = None
+        self.ring_params = None
 
     # clocks, resets and the model
 
@@ -84,9 +87,11 @@ class Link:
 
     async def drive(self):
         dut, model = self.dut, self.model
+        link_state, ring_code, rxd_early = dut.link_state, dut.ring_code, dut.rxd_early
+        falling = FallingEdge(dut.ck2_tx)
         while True:
-            await FallingEdge(dut.ck2_tx)
-            state = int(dut.link_state.value)
+            await falling
+            state = int(link_state.value)
             txd = [state >> i & 1 for i in range(4)]
             codes = (state >> 4 & 63, state >> 10 & 63, state >> 16 & 63, state >> 22 & 63)
             data_seg, clock_seg = state >> 28 & 15, state >> 32 & 15
@@ -100,13 +105,19 @@ class Link:
                 dut.rx_clock_run.value = int(model.clock_runs)
 
             rxd = model.nibble(txd, bool(data_on), codes, bool(gated))
-            self.set_ring(int(dut.ring_code.value))
+            self.set_ring(int(ring_code.value))
             if self.zero_channel:
                 rxd = [0, 0, 0, 0]
-            dut.rxd_early.value = rxd[0] | rxd[1] << 1 | rxd[2] << 2 | rxd[3] << 3
+
+            # Write rxd_early at once rather than in the ReadWrite phase, to save a callback on
+            # every edge. Only a delayed assignment reads it, so the nibble reaches rxd as before.
+            rxd_early.value = Immediate(rxd[0] | rxd[1] << 1 | rxd[2] << 2 | rxd[3] << 3)
 
     def set_ring(self, code):
         """Run the replica ring at the model's period for its code."""
+        if code == self.ring_code and self.model.params is self.ring_params:
+            return
+        self.ring_code, self.ring_params = code, self.model.params
         half = round(0.5e12 * self.model.ring_period(code), 3)
         if half != self.ring_half_ps:
             self.ring_half_ps = half
