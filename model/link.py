@@ -6,7 +6,6 @@ import math
 from typing import NamedTuple
 
 import numpy as np
-from scipy.special import log_ndtr, logsumexp
 
 from model.params import AMPLIFIERS, CODES, PERIOD, UI, ParamsError, validate
 
@@ -113,6 +112,7 @@ class LinkModel:
         self.cache = {}
         self.slope_cache = {}
         self.driven_slope_cache = {}
+        self.shifted_cache = {}
         self.step_cache = {}
 
     def move_to(self, params):
@@ -234,8 +234,7 @@ class LinkModel:
         key = (codes, self.data_strength, self.clock_strength, name)
         if key not in self.slope_cache:
             path = self.paths(codes)[name]
-            early = self.cursors(name, codes, shift=-SLOPE_STEP)
-            late = self.cursors(name, codes, shift=SLOPE_STEP)
+            early, late = self.shifted(name, codes)
 
             def on_taps(other):
                 return np.array([other.volts[other.taps == tap][0] if tap in other.taps else 0.0 for tap in path.taps])
@@ -247,10 +246,17 @@ class LinkModel:
         """Rate of change of the driven level with the sampling instant, in V/s."""
         key = (codes, self.data_strength, name)
         if key not in self.driven_slope_cache:
-            early = self.cursors(name, codes, shift=-SLOPE_STEP)
-            late = self.cursors(name, codes, shift=SLOPE_STEP)
+            early, late = self.shifted(name, codes)
             self.driven_slope_cache[key] = (late.driven - early.driven) / (2 * SLOPE_STEP)
         return self.driven_slope_cache[key]
+
+    def shifted(self, name, codes):
+        """Cursors with the sampling instant one slope step early and one late."""
+        key = (codes, self.data_strength, self.clock_strength, name)
+        if key not in self.shifted_cache:
+            self.shifted_cache[key] = (self.cursors(name, codes, shift=-SLOPE_STEP),
+                                       self.cursors(name, codes, shift=SLOPE_STEP))
+        return self.shifted_cache[key]
 
     @property
     def supply_jitter(self):
@@ -327,6 +333,9 @@ class LinkModel:
     # error rate estimate
 
     def ber_log10(self, codes):
+        # scipy takes a third of a second to load, so only the error rate estimate loads it
+        from scipy.special import logsumexp
+
         codes = as_codes(codes)
         jitter = float(np.hypot(RJ_RMS, self.supply_jitter))
         per_amplifier = {}
@@ -347,6 +356,8 @@ class LinkModel:
 
     def amplifier_error_log(self, name, codes, jitter):
         """Natural log of one amplifier's error probability: Gaussian tails over every ISI pattern."""
+        from scipy.special import log_ndtr, logsumexp
+
         path = self.paths(codes)[name]
         slope, slope_crosstalk = self.slopes(name, codes)
         slope_crosstalk += self.driven_slope(name, codes)
