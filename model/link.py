@@ -426,17 +426,20 @@ class LinkModel:
         if key not in self.step_cache:
             # The gate is retimed on ck_in_e rising, then on ck_in_e falling, and for the odd
             # enable once more on ck_in_o rising, so the edges are listed back from the pulse.
-            fall, rise = self.even_line_fall(0, codes.dly_e), self.even_line_rise(0, codes.dly_e)
+            # Times are held as Python floats, which sum and compare faster than numpy scalars
+            # and round the same.
+            fall, rise = float(self.even_line_fall(0, codes.dly_e)), float(self.even_line_rise(0, codes.dly_e))
             retime = {"capture": (fall, rise), "even": (fall, rise),
-                      "odd": (self.odd_line_rise(0, codes.dly_o), fall, rise)}
+                      "odd": (float(self.odd_line_rise(0, codes.dly_o)), fall, rise)}
             amplifiers = {}
             for name, path in self.paths(codes).items():
                 size = np.abs(path.volts)
                 amplifiers[name] = {"name": name, "codes": codes, "path": path, "first_tap": int(path.taps[0]),
-                                    "count": len(path.taps), "size": size, "size_sum": size.sum(),
+                                    "count": len(path.taps), "size": size, "size_sum": float(size.sum()),
                                     "offset": self.offset(name, codes), "slopes": None}
-            self.step_cache[key] = {"even": self.clock_edge("even", codes), "odd": self.clock_edge("odd", codes),
-                                    "line_rise": self.delay["even"]["rise"][codes.dly_e], "retime": retime,
+            self.step_cache[key] = {"even": float(self.clock_edge("even", codes)),
+                                    "odd": float(self.clock_edge("odd", codes)),
+                                    "line_rise": float(self.delay["even"]["rise"][codes.dly_e]), "retime": retime,
                                     "amplifiers": amplifiers, "jitter": self.jitter}
         return self.step_cache[key]
 
@@ -460,13 +463,13 @@ class LinkModel:
         else:
             window = np.concatenate([np.zeros(-start), self.symbols[0:start + count]])
             driving = np.concatenate([np.zeros(-start), self.driving[0:start + count]])
-        volts = window.dot(path.volts) + path.crosstalk - amplifier["offset"]
+        volts = float(window.dot(path.volts)) + path.crosstalk - amplifier["offset"]
 
         # add the driven level in the share that the bits about the instant were driven
         # Each bit counts by the size of its cursor, so the level fades in and out with the
         # driver's own pulses rather than stepping on one bit.
         size, size_sum = amplifier["size"], amplifier["size_sum"]
-        share = float(driving.dot(size) / size_sum) if size_sum > 0 else 0.0
+        share = float(driving.dot(size)) / size_sum if size_sum > 0 else 0.0
         volts += share * path.driven
 
         if self.random:
@@ -476,8 +479,8 @@ class LinkModel:
             slope, crosstalk_slope, driven_slope = amplifier["slopes"]
             crosstalk_slope += share * driven_slope
             volts += self.noise_v * self.rng.standard_normal()
-            volts += (window.dot(slope) + crosstalk_slope) * jitter * self.rng.standard_normal()
-        return int(volts > 0)
+            volts += (float(window.dot(slope)) + crosstalk_slope) * jitter * self.rng.standard_normal()
+        return 1 if volts > 0 else 0
 
     def nibble(self, txd, driver_on, codes, gated):
         # check the codes only when they change
@@ -500,7 +503,7 @@ class LinkModel:
         edge = call + self.word_offset
         if edge < 0:
             return list(self.word)
-        word_sample = self.word_edge(edge, codes.dly_e) - timing["setup"]
+        word_sample = float(self.word_edge(edge, codes.dly_e)) - timing["setup"]
 
         # edge times summed in the same order as the clock path methods sum them
         plan = self.step_plan(codes)
@@ -510,6 +513,7 @@ class LinkModel:
         buffer = self.params["buffer"]
         ck_des, ck_e, ck_o = buffer["ck_des"], buffer["ck_e"], buffer["ck_o"]
         resolve, setup, clock_to_q = timing["resolve"], timing["setup"], timing["clock_to_q"]
+        even_first, odd_first = plan["even"], plan["odd"]
         captures, evens, odds = self.next_event["capture"], self.next_event["even"], self.next_event["odd"]
 
         # decisions and captures in time order, up to the last capture the word edge sees
@@ -518,8 +522,8 @@ class LinkModel:
             capture = captures * PERIOD + rise + line_rise + ck_des
             if capture + clock_to_q > word_sample:
                 break
-            even_edge = plan["even"] + evens * PERIOD
-            odd_edge = plan["odd"] + odds * PERIOD
+            even_edge = even_first + evens * PERIOD
+            odd_edge = odd_first + odds * PERIOD
             even_when, odd_when, capture_when = even_edge + resolve, odd_edge + resolve, capture - setup
             if capture_when <= even_when and capture_when <= odd_when:
                 captures += 1
