@@ -87,7 +87,7 @@ class Link:
 
     async def drive(self):
         dut, model = self.dut, self.model
-        link_state, ring_code, rxd_early = dut.link_state, dut.ring_code, dut.rxd_early
+        link_state, rxd_early = dut.link_state, dut.rxd_early
         falling = FallingEdge(dut.ck2_tx)
         while True:
             await falling
@@ -96,6 +96,7 @@ class Link:
             codes = (state >> 4 & 63, state >> 10 & 63, state >> 16 & 63, state >> 22 & 63)
             data_seg, clock_seg = state >> 28 & 15, state >> 32 & 15
             data_on, clock_on, gated = state >> 36 & 1, state >> 37 & 1, state >> 38 & 1
+            ring_code = state >> 39 & 63
 
             # map the segment enables onto the model's strengths
             strengths = (bin(data_seg).count("1"), bin(clock_seg).count("1") if clock_on else 0)
@@ -105,7 +106,7 @@ class Link:
                 dut.rx_clock_run.value = int(model.clock_runs)
 
             rxd = model.nibble(txd, bool(data_on), codes, bool(gated))
-            self.set_ring(int(ring_code.value))
+            self.set_ring(ring_code)
             if self.zero_channel:
                 rxd = [0, 0, 0, 0]
 

@@ -39,7 +39,8 @@ module tb_top;
   logic        ring_ck = 1'b0;
 
   // everything the link model reads at one ck2_tx edge
-  wire  [38:0] link_state = {gate, clock_en, data_en, clock_seg, data_seg, dly_o, dly_e, trim_o, trim_e, txd};
+  wire  [44:0] link_state = {ring_code, gate, clock_en, data_en, clock_seg, data_seg, dly_o, dly_e, trim_o, trim_e,
+                              txd};
 
   // divide ck2_tx as the serialiser does from its reset
   always @(posedge ck2_tx or negedge rst_tx_n)
