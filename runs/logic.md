@@ -109,3 +109,22 @@ With the restart scan in place, `benches/logic.py --synthetic --only idle_phase`
 | W4 | with the wake wait and `tests/faults/putik_rx_search_takes_first_code.patch` on a copy | synthetic, eye cases (`make check-search`) | 7 | 7, "logic check failed" | 133 |
 
 W1 was run in a scratch worktree by the diagnosis. In W2 the remaining failure is the bench's own: on the made-up parameters `eyes_apart` in `benches/logic.py` settles the odd pulse about 2 UI less 30 ps away instead of 20 ps, so the case tests no 20 ps skew there; it passes on block-run parameters (W3). The drift bench with the wake wait, `python3 benches/drift.py --train ss_high_cold --run ss_hot --tracker --ring`, again lost no word in 44,460 and made no error in 10⁶ bits at ss_hot on the held codes 2 / 1 (1,120 CPU s).
+
+## Harness CPU time
+
+A case spent most of its time in the link model's per-nibble step, called from Python at every `ck2_tx` edge, and about 3.6 CPU s in starting the simulator's Python. The start-up went to cocotb rewriting every module it imported for assertions (each parsed afresh, as Python here writes no bytecode) and to idle OpenBLAS threads spinning. The model step now works out its edge times, cursor sizes and offsets once per set of codes, keeps them as Python floats, and skips the gate retiming well after the last gated span. The cases run with `COCOTB_REWRITE_ASSERTION_FILES` empty and one BLAS thread, the drive loop reads one handle an edge (`link_state` now carries `ring_code`), and it writes `rxd_early` at once instead of in the ReadWrite phase. The RTL, the checks, the cases and the seeds are as they were.
+
+Every run below used `params_tt.json`, the parameter file of one tt block run of `model/blocks.py` made by `python3 benches/logic.py --only reset` at commit 8db7c53 (block runs of about 280 CPU s, not counted below). "Before" is commit 8db7c53 and "after" is commit c3276ab. The machine was shared with other jobs throughout, so the CPU seconds of the two back-to-back runs (H3 and H4) are the fairer pair.
+
+| Run | Command | Code | Cases | Failures | CPU s | Wall s |
+|---|---|---|---|---|---|---|
+| H1 | `python3 benches/logic.py --params params_tt.json` | before | 61 | 0 | 1,010 | 483 |
+| H2 | the same | after | 61 | 0 | 415 | 211 |
+| H3 | the same | before | 61 | 0 | 1,214 | 588 |
+| H4 | the same, straight after H3 | after | 61 | 0 | 498 | 253 |
+| H5 | `python3 tb/train.py FOLDER params_tt.json` | before | 1 | 0 | 17.9 | 17 |
+| H6 | the same | after | 1 | 0 | 6.8 | 7 |
+| H7 | drift case alone, 8 steps of 250 words to a tt file with delays 3 % longer | before | 1 | 0 | 43.3 | 44 |
+| H8 | the same | after | 1 | 0 | 16.4 | 17 |
+
+All four bench runs printed `latency_words = 3.585`, `idle_exit_words = 12.335`, `weak_coupling_flagged = 1` and `reset_unknown_outputs = 0`. The results were compared and were identical: every case's `results.json` entry, `trace.csv` and logged lines in H2 and H4 against H1, and the printed figures and per-case lines of the bench. Training trained in both runs to codes 3, 4, 26, 26 with an identical trace. The drift case returned identical results, track and trace (codes 26 / 26 trained, 24 / 24 after the drift). `python3 -m pytest -q tests/test_logic.py tests/test_model_link.py` passed its 40 tests before and after.
