@@ -119,9 +119,9 @@ Every run below used `params_tt.json`, the parameter file of one tt block run of
 | Run | Command | Code | Cases | Failures | CPU s | Wall s |
 |---|---|---|---|---|---|---|
 | H1 | `python3 benches/logic.py --params params_tt.json` | before | 61 | 0 | 1,010 | 483 |
-| H2 | the same | after | 61 | 0 | 415 | 211 |
-| H3 | the same | before | 61 | 0 | 1,214 | 588 |
-| H4 | the same, straight after H3 | after | 61 | 0 | 498 | 253 |
+| H2 | the same | after | 61 | 0 | 415 | 210 |
+| H3 | the same | before | 61 | 0 | 1,214 | 587 |
+| H4 | the same, straight after H3 | after | 61 | 0 | 498 | 252 |
 | H5 | `python3 tb/train.py FOLDER params_tt.json` | before | 1 | 0 | 17.9 | 17 |
 | H6 | the same | after | 1 | 0 | 6.8 | 7 |
 | H7 | drift case alone, 8 steps of 250 words to a tt file with delays 3 % longer | before | 1 | 0 | 43.3 | 44 |
