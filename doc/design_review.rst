@@ -208,3 +208,82 @@ PRBS7 by transition density, R4's FIFO), the text above gives the fix now in the
      - Breaks CI on 2 cores
      - The model's block runs replace the lane's one-bit run, and the lane runs 144 bits.
      - CPU split of every bench in ``runs/`` and the whole CI run's CPU and wall time in ``runs/ci.md``. Run 15 took 189 CPU minutes and run 16 212 for the same work, with the lane at 979 to 1,204 CPU seconds a corner over the two against 1,080, so the finding stays pending with R9.
+
+Review of the trained lane
+--------------------------
+
+The sign-off run of record was rerun on a clean clone and read again, lane decks, waveforms and
+the receive logic on the model, and a later section of the plan on the loss of the forwarded
+clock was reviewed by reading. T3 is closed by text and T5 is worked on. The others are not
+built yet, and each stands in the pending list under its ID.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A forwarded clock stopped for ten word clocks in data mode splices two words with
+       ``rx_valid`` high, and a lost pulse moves the word boundary for good with no flag.
+     - Wrong data
+     - A monitor of the forwarded clock on ``clk_local``, framing checked on every idle and
+       wake, and a status bit for each.
+     - Not built yet (pending ``review-T1``).
+   * - T2
+     - The model reads the clock amplifier's threshold from a start-up run, before its
+       duty-cycle loop settles, 10 to 20 % off a settled cell.
+     - Misjudges weak coupling
+     - A settled threshold beside the start-up one in the block runs.
+     - Not built yet (pending ``review-T2``).
+   * - T3
+     - The lane's margin takes the amplifier's threshold from the block run, so the agreement
+       row compares waveform and timing only.
+     - Agreement row blind to the running threshold
+     - README and datasheet say how the margin is formed.
+     - README, section on the benches, and the datasheet's table of the lane at each corner.
+   * - T4
+     - The lane compares before the clock amplifier's loop settles and saves no clock-path node.
+     - Minor
+     - Compare from the settled loop, print the lobe margin and the capture's setup time.
+     - Not built yet (pending ``review-T4``).
+   * - T5
+     - The CI run cost 166 to 212 CPU minutes before the stock flow was added.
+     - May break CI on 2 cores
+     - The logic harness and the model's block runs do the same work in less CPU time with
+       identical results, and the flow runs both blocks side by side.
+     - Whole CI run's CPU and wall time in ``runs/ci.md``. Still pending with R9 (``review-R9``).
+   * - T6
+     - The model turns jitter into voltage through the slope at the pulse peak, so its long run
+       and its error-rate estimate hardly see jitter.
+     - Error rate overstated
+     - Each decision's instant moved by its drawn jitter, and the estimate integrated over it.
+     - Not built yet (pending ``review-T6``).
+   * - C1
+     - A count monitor that flags any short window alarms every 4 µs at 500 ppm.
+     - Loses data
+     - Count in the word domain, Gray code across, flag at N−3 or fewer.
+     - Not built yet (pending ``review-C1``).
+   * - C2
+     - Short stops go unseen, and an asynchronous hold changes ``rx_valid`` mid-cycle.
+     - Wrong data
+     - The hold enters ``rx_valid``'s register as a synchronous input.
+     - Not built yet (pending ``review-C2``).
+   * - C3
+     - A lost lobe moves the boundary by 2 bits, and a slip in idle is never corrected.
+     - Loses the next burst
+     - The start word searched at every shift on every wake exit.
+     - Not built yet (pending ``review-C3``).
+   * - C4
+     - The drift tracker times its window on the clock that was lost.
+     - Misplaces both sampling phases
+     - Each window also timed on ``clk_local`` and discarded when off.
+     - Not built yet (pending ``review-C4``).
+   * - C5
+     - A clock loss during the phase sweep splits the error-free run.
+     - Trains off centre
+     - A monitor flag fails the step, and a failing code between passing ones is measured again.
+     - Not built yet (pending ``review-C5``).

@@ -139,7 +139,7 @@ A whole `.ci/run` on 8 cores took 38 minutes of wall time and 189 CPU minutes in
 | `lane` | command, every corner | The model's block runs, training by the logic on the model, then the whole transistor lane with 144 bits of PRBS7 on the trained codes and the bit comparison |
 | `drift` | command, no corners | Block runs at ss with 0.735 V and 0 °C and at ss_hot, training at the first, the logic's drift case with the replica-ring tracker from the first to the second during data and back during idle, then 10⁶ model bits at the second on the tracked codes: `tracked_errors`, `tracked_word_mismatches` |
 
-The lane bench prints `errors`, `bits`, `pulse_min_mv` (the smallest value of the sent bit's sign times the differential input at each amplifier's aperture centroid), the even and odd sampling margins (the input weighted by the amplifier's aperture, less its offset at the trained trim code) beside the model's over the same bits, `margin_error_pct` (the worse amplifier's model margin against its transistor margin), the trained codes and each delay code's room to the nearer end of its line, `energy_pj_per_bit` and each block's share of it, and its CPU time split into block runs, training and lane.
+The lane bench prints `errors`, `bits`, `pulse_min_mv` (the smallest value of the sent bit's sign times the differential input at each amplifier's aperture centroid), the even and odd sampling margins (the input weighted by the amplifier's aperture, less its offset at the trained trim code) beside the model's over the same bits, `margin_error_pct` (the worse amplifier's model margin against its transistor margin), the trained codes and each delay code's room to the nearer end of its line, `energy_pj_per_bit` and each block's share of it, and its CPU time split into block runs, training and lane. The offset in the margin is the one that the model's block run measured for the lane's own mismatch sample at the trained trim code, and the model uses the same offset, so `margin_error_pct` compares the input waveform and its timing, not the amplifier's threshold on a running clock.
 
 Two planted faults in the project's own checks come with the parts they guard, beside the delay line's swapped code pins: a 3 fF load on the chain that closes the even data window, which `make check-model` (the model bench at ss_hot) catches with errors in the long model run, and a phase search that keeps the first error-free code, which `make check-search` (the logic's eye cases on the model's made-up parameters) catches.
 

@@ -255,7 +255,7 @@ The drift and logic benches run once, with their own block runs, and are listed 
 
 ### Lane at each corner
 
-The logic trained on the model at each corner, and the transistor lane then ran on the codes that it found. The margin is the amplifier's input weighted by its aperture, less its offset at the trained trim code, at its worst over the compared bits. The model column gives the model's margin over the same bits. Room is each delay code's distance to the nearer end of its line.
+The logic trained on the model at each corner, and the transistor lane then ran on the codes that it found. The margin is the amplifier's input weighted by its aperture, less its offset at the trained trim code, at its worst over the compared bits. That offset is the one the model's block run measured for the lane's own mismatch sample at that trim code, on the first decision after a DC operating point, and the model takes the same offset. The model column gives the model's margin over the same bits, so the agreement between the two compares the input waveform and its timing, not the amplifier's threshold on a running clock. Room is each delay code's distance to the nearer end of its line.
 
 | Corner | Errors / bits | Pulse (mV) | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Model against lane | Trim even / odd | Delay even / odd | Room even / odd | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|---|
