@@ -3,7 +3,10 @@
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${FLOW_WORK:-$root/build/flow}
-cores=${FLOW_CORES:-$(nproc)}
+# Signoff gives each bench one thread through OMP_NUM_THREADS, which nproc honours, so count
+# the machine's cores and let each block's routers use up to four of them.
+cores=${FLOW_CORES:-$(nproc --all)}
+[ "$cores" -gt 4 ] && cores=4
 blocks=${*:-putik_tx putik_rx}
 
 # run the blocks side by side, each into its own folder
