@@ -10,6 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.image as image  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -28,7 +29,7 @@ def main():
     args = parser.parse_args()
     work = Path(args.work)
 
-    figure, axes = plt.subplots(1, len(flow.BLOCKS), figsize=(8.0, 4.4), dpi=100)
+    figure, axes = plt.subplots(1, len(flow.BLOCKS), figsize=(8.0, 4.6), dpi=90)
     for axis, block in zip(axes, flow.BLOCKS):
         picture = work / block / "reports" / "asap7" / block / "base" / PICTURE
         if not picture.is_file():
@@ -41,10 +42,13 @@ def main():
                        f"hold {figures['hold_slack_fast_ns'] * 1e3:.0f} ps fast", fontsize=8)
         print(f"{block}: {picture}", flush=True)
 
-    figure.suptitle(f"Routed logic, stock flow on the kit's standard cells ({args.run}, extracted layout)",
-                    fontsize=9)
-    figure.tight_layout()
+    figure.suptitle(f"Routed logic from the stock flow, each block scaled to fit ({args.run})", fontsize=9)
+    figure.tight_layout(rect=(0, 0, 1, 0.93))
     figure.savefig(args.out)
+
+    # keep the committed picture small
+    with Image.open(args.out) as picture:
+        picture.convert("RGB").quantize(colors=64).save(args.out, optimize=True)
     print(f"wrote {args.out}", flush=True)
 
 

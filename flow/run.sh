@@ -4,9 +4,9 @@ set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${FLOW_WORK:-$root/build/flow}
 # Signoff gives each bench one thread through OMP_NUM_THREADS, which nproc honours, so count
-# the machine's cores and let each block's routers use up to four of them.
+# the machine's cores and let each block's routers use up to two of them.
 cores=${FLOW_CORES:-$(nproc --all)}
-[ "$cores" -gt 4 ] && cores=4
+[ "$cores" -gt 2 ] && cores=2
 blocks=${*:-putik_tx putik_rx}
 
 # run the blocks side by side, each into its own folder

@@ -4,7 +4,7 @@ putik is a through-die inductive-coupling data slice for a logic die stacked fac
 
 The transmitter serialises 4-bit words at 2 GHz and pushes one current pulse per bit, with the bit's polarity, into a graduated-width square spiral. The receive coil sees the derivative of that current, and two StrongARM sense amplifiers sample it at half rate on the forwarded clock, each through its own delay line. The coils are the project's own: turn width and spacing change from turn to turn, and the optimiser in `coil/` picks them for the largest transfer efficiency under a 20 GHz self-resonance bound.
 
-The link trains itself. After one stack reset, `putik_tx` sends quiet, PRBS7, quiet and alignment words on a fixed schedule, and `putik_rx` trims both amplifiers' offsets, finds each amplifier's sampling phase on its own PRBS7 checker, trims again at the chosen phases and aligns the words (`doc/logic.md`). The bit-by-bit link model in `model/` takes its parameters from block runs of the transistor cells at the same corner, and the logic is trained on it in Icarus. The transistor lane then runs on the codes that the logic found.
+The link trains itself. After one stack reset, `putik_tx` sends quiet, PRBS7, quiet and alignment words on a fixed schedule, and `putik_rx` trims both amplifiers' offsets, finds each amplifier's sampling phase on its own PRBS7 checker, trims again at the chosen phases and aligns the words (`doc/logic.md`). The bit-by-bit link model in `model/` takes its parameters from block runs of the transistor cells at the same corner, and the logic is trained on it in Icarus. The transistor lane then runs on the codes that the logic found. Both logic blocks go through the kit's stock OpenROAD flow to a routed layout (`flow/`, `doc/layout.png`), timed at the slow and fast libraries with a 5 % derate.
 
 The clock amplifier holds its own duty cycle with a slow loop on its output, which takes out most of its threshold offset and frees an output that mismatch has left stuck. After training, the receiver counts a replica ring of the delay line's and receive buffers' cells on the receive word clock about every microsecond, in data and in idle, and steps both delay codes when the count leaves its band, so the sampling instant can follow supply and temperature (`runs/drift.md`).
 
@@ -82,7 +82,7 @@ Two commands do all the set-up and work on a fresh machine, from the project's r
 
 | Command | What it does |
 |---|---|
-| `make lane` | Netlists the cells, optimises the coils and writes the channel, then makes the model's block runs, trains the logic on the model and runs the transistor lane at the typical corner, printing its figures |
+| `make lane` | Netlists the cells, optimises the coils and writes the channel, then runs the lane bench through `signoff sim` at the typical corner: the model's block runs, the logic's training on the model and the transistor lane, whose simulated time it reports as it goes. It ends with one line naming the rows met, missed or not measured, and fails when the bench failed or a row was missed or not measured |
 | `make test` | The project's own tests (pytest), then `signoff run signoff/putik.toml`, whole |
 
 Longer sweeps are make targets whose results are recorded in `runs/`:
@@ -95,7 +95,7 @@ Longer sweeps are make targets whose results are recorded in `runs/`:
 | `make drift` | Training on the model at one end of supply and temperature and a long model run at the other, for each process | `runs/drift.md` |
 | `make r2-sweep` | The phase search with the clock path's fixed delay swept over one UI at ff_hot | `runs/logic.md` |
 
-The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with OSDI, xschem, Icarus Verilog 13, and Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb 2.1 (`.ci/run` installs the Python packages). The ASAP7 kit is read from `$PDK_ROOT/asap7`.
+The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with OSDI, xschem, Icarus Verilog 13, Yosys with `read_slang`, OpenROAD and KLayout, the kit's stock OpenROAD flow scripts at `$FLOW_HOME`, and Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb 2.1 (`.ci/run` installs the Python packages). The ASAP7 kit is read from `$PDK_ROOT/asap7`.
 
 `signoff` is the project's sign-off. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in the pending list below, and `SIGNOFF FAIL` means a check failed that is not listed.
 
@@ -117,6 +117,7 @@ A whole `.ci/run` on 8 cores took 38 minutes of wall time and 189 CPU minutes in
 | `cells/` | Leaf cells as xschem schematics, one block a file, with the project's device symbols in `cells/sym/` |
 | `spice/` | Hand-written levels above the leaf cells (`putik_tx`, `putik_rx`) |
 | `rtl/` | Transmit and receive logic in SystemVerilog (`putik_tx`, `putik_rx`) |
+| `flow/` | The stock-flow script, each block's flow configuration and constraints, and the flow's per-corner slack report |
 | `model/` | Bit-by-bit link model and the block runs that give its parameters |
 | `tb/` | cocotb testbench of the logic around the model, the training run and the reset test |
 | `coil/` | Coil solver, optimiser and channel netlist generator |
@@ -138,10 +139,11 @@ A whole `.ci/run` on 8 cores took 38 minutes of wall time and 189 CPU minutes in
 | `logic` | command, no corners | Its own tt block runs, 61 cocotb cases of the logic around the model and the Icarus reset test: `failures`, `latency_words`, `idle_exit_words`, `weak_coupling_flagged`, `reset_unknown_outputs` |
 | `lane` | command, every corner | The model's block runs, training by the logic on the model, then the whole transistor lane with 144 bits of PRBS7 on the trained codes and the bit comparison |
 | `drift` | command, no corners | Block runs at ss with 0.735 V and 0 °C and at ss_hot, training at the first, the logic's drift case with the replica-ring tracker from the first to the second during data and back during idle, then 10⁶ model bits at the second on the tracked codes: `tracked_errors`, `tracked_word_mismatches` |
+| `flow` | command, no corners | `flow/run.sh` on `putik_tx` and `putik_rx` side by side, then the flow's own reports: `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns` (worst of both blocks at each library corner, OpenSTA on the flow's extraction), `route_violations`, and each block's cells, cell area and slack |
 
 The lane bench prints `errors`, `bits`, `pulse_min_mv` (the smallest value of the sent bit's sign times the differential input at each amplifier's aperture centroid), the even and odd sampling margins (the input weighted by the amplifier's aperture, less its offset at the trained trim code) beside the model's over the same bits, `margin_error_pct` (the worse amplifier's model margin against its transistor margin), the trained codes and each delay code's room to the nearer end of its line, `energy_pj_per_bit` and each block's share of it, and its CPU time split into block runs, training and lane. The offset in the margin is the one that the model's block run measured for the lane's own mismatch sample at the trained trim code, and the model uses the same offset, so `margin_error_pct` compares the input waveform and its timing, not the amplifier's threshold on a running clock.
 
-Two planted faults in the project's own checks come with the parts they guard, beside the delay line's swapped code pins: a 3 fF load on the chain that closes the even data window, which `make check-model` (the model bench at ss_hot) catches with errors in the long model run, and a phase search that keeps the first error-free code, which `make check-search` (the logic's eye cases on the model's made-up parameters) catches.
+Four planted faults come with the parts they guard, each a patch in `tests/faults/` that sign-off applies to a copy of the project. The delay line's swapped code pins fail `delay_monotonic`. A 3 fF load on the chain that closes the even data window is caught by `make check-model` (the model bench at ss_hot) with errors in the long model run. A phase search that keeps the first error-free code is caught by `make check-search` (the logic's eye cases on the model's made-up parameters). The serialiser clock's period written in ns in `flow/putik_tx.sdc`, where the kit's constraints are in ps, fails `setup_slack_slow` in a second run of the flow bench.
 
 ## Pending
 
@@ -174,4 +176,6 @@ crossing-ber-estimate            the stretch row's model estimate misses 1e-12 a
 - `doc/eye_tt.png`, `doc/eye_ss_hot.png`: the amplifier input over two UI in the PRBS run of run 15, schematic (`doc/plot_eye.py` on the lane's run folder).
 - `doc/datasheet.md`: the slice's ports, modes, registers and results at every corner, with the doubled wire loads.
 - `doc/training_tt.png`: the logic's trim steps and delay sweep with the even and odd checkers' errors, on the model at tt in run 15 (`doc/plot_training.py` on the model bench's training trace).
+- `doc/layout.png`: both logic blocks as the stock flow routed them, from the flow's own pictures (`doc/plot_layout.py` on the flow bench's folder).
+- `runs/flow.md`: the flow runs, their clocks and exceptions, slack, cells, area and CPU time.
 - `doc/bathtub.png`, `doc/margin_scan.png`: the model's error-rate estimate against sampling instant, and each amplifier's margin against delay code, from run 15's model bench runs (`doc/plot_bathtub.py`, `doc/plot_margin_scan.py`).

@@ -110,6 +110,20 @@ User data must not contain the four idle words in order. Random data matches the
 
 In idle the receiver raises `gate` and asks the control to move each held trim code 15 codes towards deciding 0 (the wake offset), because trimmed amplifiers with residuals leaning to 1 read a quiet channel as ones. For its first two words `gate` stays high while the offset reaches the DACs. After that the clocks run for two words in every four (the sniff). Two words are needed because the word boundary can fall anywhere in the ungated span, and two words always hold one whole aligned word. Words are judged from the sixth word after entry. A whole aligned word of ones lowers `gate` and restores the held codes. The receiver then waits for the start word, and `rx_valid` rises with the word after it. If the start word has not come within 12 words, the receiver goes back to idle. A stray decision among the wake ones therefore does not lose the burst that follows, because the first wake words are still decided with the wake offset on (doc/failures/logic-wake-stray-zero.md). The forwarded clock, `ck2_rx` and both gearboxes keep running, so idle exit needs no training.
 
+## Implementation
+
+Both blocks go through the kit's stock OpenROAD flow with `flow/run.sh`, which the `flow` bench runs and reads (`runs/flow.md`). The constraints are in ps, with a 5 % derate, and the flow repairs and reports timing at the slow and fast libraries.
+
+| Block | Clock | Period | Note |
+|---|---|---|---|
+| `putik_tx` | `ck2_tx`, `tx_word_clk` | 500 ps, 2 ns | Synchronous, both from the serialiser's dividers |
+| `putik_rx` | `ck2_rx` | 500 ps | From the deserialiser |
+| `putik_rx` | `rx_word_clk` | 2 ns | Generated from `ck2_rx` by the register `word_clock_n` |
+| `putik_rx` | `clk_local` | 2 ns | Asynchronous to the word clocks |
+| `putik_rx` | `ring_ck` | 250 ps | Asynchronous; the ring's shortest period is 274 ps |
+
+The gearbox loads `word_hold` two `ck2_rx` cycles before `rx_word_clk` rises and again two cycles after, so the checkers, counters and alignment behind it have two `ck2_rx` periods. The constraints say so with a multicycle path. The word clock is kept low-true in its own register, because a high-true divider would equal the nibble counter's top bit, and synthesis would merge the two into a clock that also feeds logic, which stops the clock tree builder. The slip request from the word domain is sampled in the `ck2_rx` domain before it is used. The replica ring's count runs its low three bits at the ring's rate and the upper nine on a registered carry, which change on one ring edge in eight. Each of these was a failure of the first flow runs (doc/failures/flow-*.md).
+
 ## Verification
 
 The testbench (`tb/`) drives both blocks in Icarus through cocotb and the link model at full 16-bit width. On every `ck2_tx` edge it passes `txd`, `data_en`, the codes and `gate` to the model and drives the model's nibble on `rxd` at the matching `ck2_rx` edge, with `ck2_rx` lagging `ck2_tx` by the model's lag. `tb/train.py` runs the bring-up alone and returns the codes, the flags and a CSV trace of the calibration steps, for the model and lane benches.

@@ -29,6 +29,7 @@ The replica ring's period at code 0 comes from the ring cell's block run at ff_c
 | F3 | low-true divider register | the tree builder skipped the word clock behind the port's buffer, 135 registers on the divider's bare output, −646 ps (doc/failures/flow-word-clock-port-buffer.md); stopped after clock-tree synthesis | |
 | F3b | inputs buffered alone | word clock tree built; −24.8 ps after clock-tree synthesis (slip request into `ck2_rx`), −59.3 ps after global routing (`word_hold` into the error counts); stopped | |
 | F4 | checkers judge every bit at once and count in a tree, slip request sampled in `ck2_rx` | `putik_rx` met every figure (below) | rx 1,908 on 3 cores beside other jobs |
+| F5 | `signoff sim signoff/putik.toml flow` on a clean clone with an empty HOME, both blocks through the bench with up to four router threads each | every flow row met, each figure equal to F1's and F4's (below) | 2,819 in all, 885 s wall |
 | FT | F1's `putik_tx` with the planted fault, the `ck2_tx` period written in ns | setup −323.5 ps slow and −204.0 ps fast, hold 63.2 and 28.6 ps, 0 violations: the fault is caught by `setup_slack_slow` | 502 on 2 cores |
 
 The logic bench ran on each change of the receive logic, on the parameter file of one tt block run (`benches/logic.py --params FILE`, model with logic): run G1 on F3's logic and run G2 on F4's, each 61 cases with 0 failed, `latency_words` 3.585 (3.335 before the word clock moved), `idle_exit_words` 12.335, `weak_coupling_flagged` 1 and `reset_unknown_outputs` 0, in 860 and 1,037 CPU s beside the flow runs.
@@ -43,3 +44,5 @@ The logic bench ran on each change of the receive logic, on the parameter file o
 The slow corner's setup slack of `putik_rx` is its tightest figure. The path runs from `word_hold` through the shift into the previous word to the checkers' error counts, inside the two `ck2_rx` periods that the word register gives it.
 
 Detailed routing takes most of the CPU time of `putik_rx`: 1,398 of its 1,908 CPU s in F4, of which the first two passes of the router took 16 minutes between them (821 violations after the first, 96 after the second, 0 after the fourth). Global routing with its timing repair took 177 CPU s, and each of the 19 stages reads both libraries again, about 6 CPU s each.
+
+Run F5 took 2,819 CPU s for both blocks with four threads each, against 2,392 for F1's `putik_tx` and F4's `putik_rx` with eight and three. The extra threads cost CPU time without shortening the rx router's first pass much, so `flow/run.sh` now gives each block two. Two more placements of `putik_rx` were tried for a cheaper router, at 30 % and 22 % utilisation (densities 0.45 and 0.35), and at 50 % (density 0.7) and with the global router's layer adjustment raised from 0.25 to 0.5. The first router pass took 8 to 11 CPU minutes in each and left 698 to 838 violations, against 8 minutes and 821 in F4, so none was kept, and each was stopped there.
