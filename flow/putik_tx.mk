@@ -1,20 +1,3 @@
 # putik_tx through the stock flow
-export PLATFORM    = asap7
 export DESIGN_NAME = putik_tx
-export DESIGN_NICKNAME = putik_tx
-
-export VERILOG_FILES = $(PUTIK_ROOT)/rtl/putik_tx.sv
-export SDC_FILE      = $(PUTIK_ROOT)/flow/putik_tx.sdc
-export SYNTH_HDL_FRONTEND = slang
-
-# synthesise on the slow library, repair at both ends
-export CORNER  = WC
-export CORNERS = slow fast
-export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
-export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
-
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.6
-export HOLD_SLACK_MARGIN = 10
-
-export POST_FINAL_REPORT_TCL = $(PUTIK_ROOT)/flow/corner_slack.tcl
+include $(PUTIK_ROOT)/flow/common.mk
