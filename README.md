@@ -49,9 +49,13 @@ Every transistor figure below comes from ngspice on the schematics (xschem netli
 | Unknown outputs after reset (`reset_unknowns`) | 0 | 0 | | logic | Icarus |
 | Tracked drift from ss at 0.735 V, 0 °C to ss_hot, errors (`drift_tracked_errors`, own row) | 0 | 0 of 10⁶ | | drift | model with logic |
 | Tracked drift, wrong or lost words (`drift_tracked_words`, own row) | 0 | 0 of 44,460 | | drift | model with logic |
-| Setup and hold slack, route violations (`flow`) | | pending | | flow | not built |
+| Setup slack at the slow library, 5 % derate (`setup_slack_slow`) | 0 or more | | 0.007 ns (`putik_rx`; `putik_tx` 0.145 ns) | flow | extracted layout of the logic |
+| Hold slack at the slow library (`hold_slack_slow`) | 0 or more | | 0.031 ns (`putik_rx`; `putik_tx` 0.054 ns) | flow | extracted layout of the logic |
+| Setup slack at the fast library (`setup_slack_fast`) | 0 or more | | 0.137 ns (`putik_rx`; `putik_tx` 0.292 ns) | flow | extracted layout of the logic |
+| Hold slack at the fast library (`hold_slack_fast`) | 0 or more | | 0.025 ns (`putik_tx`; `putik_rx` 0.028 ns) | flow | extracted layout of the logic |
+| Detailed-routing violations (`route_violations`) | 0 | | 0 in both blocks | flow | router |
 
-The lane carries 144 bits of PRBS7 at every corner, more than one whole period, and compares at least 140 of them without error. The short run proves no low error rate, because ngspice's devices are silent in transient. The bit error rate is a model estimate. It integrates Gaussian tails over the ISI distribution with the amplifier's input noise from an ngspice `.noise` run (2.2 to 3.0 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.28 to 0.75 ps/mV) times 5 mV rms of supply noise. The model's delay table scales the lower half's binary weights into the upper half, which placed the training on the lane's eye at ff_hot and ended the error at ss_cold of runs 12 and 13 (`runs/model.md`, section on the halves delay table).
+The lane carries 144 bits of PRBS7 at every corner, more than one whole period, and compares at least 140 of them without error. The short run proves no low error rate, because ngspice's devices are silent in transient. The bit error rate is a model estimate. It integrates Gaussian tails over the ISI distribution with the amplifier's input noise from an ngspice `.noise` run (2.2 to 3.0 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.28 to 0.75 ps/mV) times 5 mV rms of supply noise. It carries that jitter into voltage through the input's slope at the sampling instant, which sits near the pulse peak where the slope is small, so it understates the jitter. Moving the model's own cursors over the jitter's distribution instead, the design review (finding T6) found about 10^−5.6 at ss_cold, 10^−7.4 at ss_hot and 10^−11.6 at tt. That correction is not built yet and stands in the pending list. The model's delay table scales the lower half's binary weights into the upper half, which placed the training on the lane's eye at ff_hot and ended the error at ss_cold of runs 12 and 13 (`runs/model.md`, section on the halves delay table).
 
 The trained codes and the margins at each corner (run 15):
 

@@ -308,6 +308,22 @@ The logic bench makes its own block runs at tt and runs 61 cocotb cases of both 
 
 A receiver released 600 word clocks after the transmitter, inside PRBS7, and a receiver reset alone while data flows both set `restart`, because the check at the extreme trims scans both delay lines and so samples on the pulses of an active channel (run 12 missed both cases with a check at one delay code). A receiver released 300 word clocks before or after the transmitter trains.
 
+### Logic implementation
+
+Both logic blocks go through the kit's stock OpenROAD flow (`flow/run.sh`, bench `flow`). The constraints are in ps with a 5 % derate, the flow repairs timing at the slow and fast libraries, and OpenSTA reads the flow's own extraction of the routed block, so these are extracted-layout figures of the logic. `doc/layout.png` shows both routed blocks.
+
+| Figure | Limit | `putik_tx` | `putik_rx` | Source |
+|---|---|---|---|---|
+| Setup slack, slow library (ns) | 0 or more | 0.145 | 0.007 | Extracted layout |
+| Hold slack, slow library (ns) | 0 or more | 0.054 | 0.031 | Extracted layout |
+| Setup slack, fast library (ns) | 0 or more | 0.292 | 0.137 | Extracted layout |
+| Hold slack, fast library (ns) | 0 or more | 0.025 | 0.028 | Extracted layout |
+| Detailed-routing violations | 0 | 0 | 0 | Router |
+| Cells | | 584 | 4,654 | Flow |
+| Cell area (µm²) | | 68.2 | 554.0 | Flow |
+
+The receive block's tightest path runs from the word register through the checkers into their error counts, within the two `ck2_rx` periods that the gearbox gives it (see the logic guide, section on the implementation).
+
 ### Drift tracking
 
 The drift bench makes block runs on the slow process at 0.735 V and 0 °C and at ss_hot, with the replica ring's own block run at both. It trains the logic on the model at the first corner, moves the model to ss_hot in 40 steps while data flows, holds it there, moves it back while the link idles, and then leaves idle. It then sends 10^6 bits through the model at ss_hot on the delay codes that the tracker held there.
@@ -448,9 +464,8 @@ These items are open at this revision.
 
 | Item | State |
 |---|---|
-| Bit error rate estimate | The stretch estimate lies below 10^−12 at every corner in run 15, closest at tt (10^−12.7). At two crossings of the crossings record it does not (10^−9.9 at the fast process, 0.665 V and 105 °C, and 10^−8.5 at the slow process, 0 °C, 0.665 V, R high and C low), with no error in 10^6 model bits at either |
+| Bit error rate estimate | The stretch estimate lies below 10^−12 at every corner in run 15, closest at tt (10^−12.7). At two crossings of the crossings record it does not (10^−9.9 at the fast process, 0.665 V and 105 °C, and 10^−8.5 at the slow process, 0 °C, 0.665 V, R high and C low), with no error in 10^6 model bits at either. The estimate carries jitter into voltage through the input's slope at the sampling instant, which sits near the pulse peak where the slope is small. The design review (finding T6) moved the model's own cursors over the jitter's distribution instead and found about 10^−5.6 at ss_cold, 10^−7.4 at ss_hot and 10^−11.6 at tt, so the estimate is optimistic by many decades at the slow corners. That correction is not built yet |
 | Drift after training | Without the tracker, a link trained at one end of supply and temperature fails at the other, because the delay line and receive buffers move the sampling instant against a pulse about 26 ps wide at half height. The move was 38 to 80 ps over the six crossings of the drift record ("Drift after training"), made before the clock amplifier's loop, and 56 ps for the slow-process pair in run 15. With the tracker, the model with the logic holds the slow-process pair from 0.735 V and 0 °C to ss_hot and back (no word lost in 44,460 and no error in 10^6 bits at ss_hot in run 15). The tracker stepped both codes down by 14 on that drift, to 2 and 1, which leaves one or two codes before the line's start. The reverse direction and the typical and fast pairs have not run with the tracker on this design. The transistor lane at ss_hot on the tracker's codes (delay 2 / 1, trims 32 / 5) reads no error in 144 bits, with a pulse of 85.7 mV and the model within 10.1 % (drift record, section "Transistor lane at the worst pair"). The ring is not in the transistor receive slice |
 | Crossed corners | At nine crossings of supply, temperature, process and passives, the clock path passes everywhere, and on the model's present delay table the model bench makes no error in 10^6 bits at any of them (crossings record, section "Model bench at the crossings on the halves delay table"). The stretch estimate misses 10^−12 at two crossings (10^−9.9 and 10^−8.5). The trim DAC misses its own step or range target at all nine, because its ladder follows the receive supply, while the offset after trim stays at 2.4 mV or less |
 | Trim DAC targets | The step is 2.065 mV at ff_hot against a target of 2 mV, and the range 59.6 mV at ss_cold against a target of 60 mV. Both limits of the specification are met. The offset bench takes every threshold on the first decision after a DC operating point, and on the third decision of a running clock the step and range read 3 to 5 % higher at the cold corners |
-| Logic timing | The logic has not been through the kit's place-and-route flow, so setup and hold slack and route violations are not known |
-| Layout | No block is drawn, so no figure comes from an extracted layout |
+| Layout | No analog block is drawn, so no figure of the slice comes from an extracted layout. The logic blocks are placed and routed by the stock flow, and their slack comes from its extraction. Their layouts are checked by the router's own design-rule count only. No LVS is run on them, because the flow's LVS target fails as installed |
