@@ -81,7 +81,7 @@ First review
      - Blocks CI on 2 cores
      - Block runs near 2 CPU minutes a corner, the long model run in the model bench only, faults
        aimed at short benches.
-     - CPU seconds of every bench run are in ``runs/``, and the whole CI run's in ``runs/ci.md``: 189 CPU minutes and 38 minutes of wall time in run 15, after the aperture block run went to 13 pulse delays (run 12 took 206), and 212 CPU minutes for the same work in run 16. The model bench still costs 252 to 292 CPU s a corner against 240, and the CI run under ``taskset -c 0,1`` is not made yet (pending).
+     - CPU seconds of every bench run are in ``runs/``, and the whole CI run's in ``runs/ci.md``: 189 CPU minutes and 38 minutes of wall time in run 15, after the aperture block run went to 13 pulse delays (run 12 took 206), and 212 CPU minutes for the same work in run 16. Run 17 added the stock flow and its planted fault and took 249 CPU minutes and 57 minutes of wall time. The model bench now costs 213 to 248 CPU s a corner against 240. The run is over the budget, and the CI run under ``taskset -c 0,1`` is not made yet (pending).
    * - R10
      - A DAC step of 2 mV over ±60 mV leaves only 3.3 % of drift across corners.
      - Minor
@@ -207,7 +207,7 @@ PRBS7 by transition density, R4's FIFO), the text above gives the fix now in the
      - The lane's CPU budget assumed an unmeasured speed-up.
      - Breaks CI on 2 cores
      - The model's block runs replace the lane's one-bit run, and the lane runs 144 bits.
-     - CPU split of every bench in ``runs/`` and the whole CI run's CPU and wall time in ``runs/ci.md``. Run 15 took 189 CPU minutes and run 16 212 for the same work, with the lane at 979 to 1,204 CPU seconds a corner over the two against 1,080, so the finding stays pending with R9.
+     - CPU split of every bench in ``runs/`` and the whole CI run's CPU and wall time in ``runs/ci.md``. Run 17, with the stock flow, took 249 CPU minutes, with the lane at 882 to 989 CPU seconds a corner against 1,080, so the finding stays pending with R9.
 
 Review of the trained lane
 --------------------------
@@ -255,7 +255,7 @@ built yet, and each stands in the pending list under its ID.
      - May break CI on 2 cores
      - The logic harness and the model's block runs do the same work in less CPU time with
        identical results, and the flow runs both blocks side by side.
-     - Whole CI run's CPU and wall time in ``runs/ci.md``. Still pending with R9 (``review-R9``).
+     - Whole CI run's CPU and wall time in ``runs/ci.md``: run 17 took 249 CPU minutes, 43 of them in the flow bench and 48 in its rerun with the planted fault. Still pending with R9 (``review-R9``).
    * - T6
      - The model turns jitter into voltage through the slope at the pulse peak, so its long run
        and its error-rate estimate hardly see jitter.

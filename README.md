@@ -22,7 +22,7 @@ The clock amplifier holds its own duty cycle with a slow loop on its output, whi
 
 ## Results
 
-Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. Nothing is drawn yet, so no figure comes from an extracted layout. The figures come from one sign-off run, run 15 in `runs/ci.md`: `.ci/run` on a clean clone of commit 4971ce0, whose `build/signoff/putik/report.json` holds every figure at every corner. Run 15 ended `SIGNOFF OPEN` with exit 0, faults 3 of 3 caught, and every failure in it stands on the pending list below, which holds the stock flow's rows and the project's own open items.
+Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. No analog block is drawn, so no figure of the slice comes from an extracted layout. The logic's slack comes from the stock flow's own extraction of its routed layout. The figures come from one sign-off run, run 17 in `runs/ci.md`: `.ci/run` on a clean clone of commit dd58ec2, whose `build/signoff/putik/report.json` holds every figure at every corner. Run 17 ended `SIGNOFF PASS`, with every row met and faults 4 of 4 caught. Every figure of the slice equals that of run 15, the run before the flow. The pending list below holds the project's own open items.
 
 | Row | Limit | Typical | Worst over the corners | Bench | Source |
 |---|---|---|---|---|---|
@@ -42,13 +42,13 @@ Every transistor figure below comes from ngspice on the schematics (xschem netli
 | Delay range (`delay_range`) | 130 ps or more | 216.0 ps | 199.3 ps at ff_cold | delay | schematic |
 | Receive coil self-resonance with the receiver (`coil_self_resonance`) | 20 GHz or more | 28.6 GHz | 26.0 GHz at the slow corners | coil | channel model into the receive schematics |
 | Graduated pair over a uniform pair (`coil_graduation_gain`, reported) | | 0.69 % | 0.25 % at the fast corners | coil | channel model |
-| Word clocks from transmit word to receive word (`latency`) | 4 or less | 3.335 | | logic | model with logic |
-| Word clocks from idle exit to error-free words (`idle_exit`) | 32 or less | 12.085 | | logic | model with logic |
+| Word clocks from transmit word to receive word (`latency`) | 4 or less | 3.585 | | logic | model with logic |
+| Word clocks from idle exit to error-free words (`idle_exit`) | 32 or less | 12.335 | | logic | model with logic |
 | Failed cases of the logic bench (`logic_bench`) | 0 | 0 of 61 | | logic | model with logic |
 | Weak coupling times out and flags (`weak_coupling_flag`) | 1 | 1 | | logic | model with logic |
 | Unknown outputs after reset (`reset_unknowns`) | 0 | 0 | | logic | Icarus |
 | Tracked drift from ss at 0.735 V, 0 °C to ss_hot, errors (`drift_tracked_errors`, own row) | 0 | 0 of 10⁶ | | drift | model with logic |
-| Tracked drift, wrong or lost words (`drift_tracked_words`, own row) | 0 | 0 of 44,460 | | drift | model with logic |
+| Tracked drift, wrong or lost words (`drift_tracked_words`, own row) | 0 | 0 of 44,459 | | drift | model with logic |
 | Setup slack at the slow library, 5 % derate (`setup_slack_slow`) | 0 or more | | 0.007 ns (`putik_rx`; `putik_tx` 0.145 ns) | flow | extracted layout of the logic |
 | Hold slack at the slow library (`hold_slack_slow`) | 0 or more | | 0.031 ns (`putik_rx`; `putik_tx` 0.054 ns) | flow | extracted layout of the logic |
 | Setup slack at the fast library (`setup_slack_fast`) | 0 or more | | 0.137 ns (`putik_rx`; `putik_tx` 0.292 ns) | flow | extracted layout of the logic |
@@ -57,7 +57,7 @@ Every transistor figure below comes from ngspice on the schematics (xschem netli
 
 The lane carries 144 bits of PRBS7 at every corner, more than one whole period, and compares at least 140 of them without error. The short run proves no low error rate, because ngspice's devices are silent in transient. The bit error rate is a model estimate. It integrates Gaussian tails over the ISI distribution with the amplifier's input noise from an ngspice `.noise` run (2.2 to 3.0 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.28 to 0.75 ps/mV) times 5 mV rms of supply noise. It carries that jitter into voltage through the input's slope at the sampling instant, which sits near the pulse peak where the slope is small, so it understates the jitter. Moving the model's own cursors over the jitter's distribution instead, the design review (finding T6) found about 10^−5.6 at ss_cold, 10^−7.4 at ss_hot and 10^−11.6 at tt. That correction is not built yet and stands in the pending list. The model's delay table scales the lower half's binary weights into the upper half, which placed the training on the lane's eye at ff_hot and ended the error at ss_cold of runs 12 and 13 (`runs/model.md`, section on the halves delay table).
 
-The trained codes and the margins at each corner (run 15):
+The trained codes and the margins at each corner (run 17, equal to run 15):
 
 | Corner | trim even / odd | delay even / odd | Room to the line's end | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ The trained codes and the margins at each corner (run 15):
 | ff_cold | 8 / 1 | 43 / 43 | 20 / 20 | 177.5 / 167.7 | 169.5 / 161.0 | 0.477 |
 | ff_hot | 6 / 1 | 38 / 37 | 25 / 26 | 162.6 / 164.6 | 159.5 / 159.8 | 0.477 |
 
-The plan's energy budgets against the lane at the typical corner (run 15):
+The plan's energy budgets against the lane at the typical corner (run 17):
 
 | Budget | Plan | Lane, tt |
 |---|---|---|
@@ -112,7 +112,7 @@ python3 benches/model.py --corner ss_hot      # block runs, training and 10^6 bi
 python3 benches/logic.py --params build/model/tt/blocks/params.json --only idle
 ```
 
-A whole `.ci/run` on 8 cores took 38 minutes of wall time and 189 CPU minutes in run 15, and 42 minutes and 212 CPU minutes for the same work in run 16 (`runs/ci.md`).
+A whole `.ci/run` on 8 cores took 57 minutes of wall time and 249 CPU minutes in run 17 (`runs/ci.md`), of which the stock flow took 43 CPU minutes in the spec stage and 48 again in the fault stage. That is over the 200 CPU minutes that a CI run on 2 cores can afford, and stands in the pending list as review R9.
 
 ## Folders
 
@@ -147,28 +147,33 @@ A whole `.ci/run` on 8 cores took 38 minutes of wall time and 189 CPU minutes in
 
 The lane bench prints `errors`, `bits`, `pulse_min_mv` (the smallest value of the sent bit's sign times the differential input at each amplifier's aperture centroid), the even and odd sampling margins (the input weighted by the amplifier's aperture, less its offset at the trained trim code) beside the model's over the same bits, `margin_error_pct` (the worse amplifier's model margin against its transistor margin), the trained codes and each delay code's room to the nearer end of its line, `energy_pj_per_bit` and each block's share of it, and its CPU time split into block runs, training and lane. The offset in the margin is the one that the model's block run measured for the lane's own mismatch sample at the trained trim code, and the model uses the same offset, so `margin_error_pct` compares the input waveform and its timing, not the amplifier's threshold on a running clock.
 
-Four planted faults come with the parts they guard, each a patch in `tests/faults/` that sign-off applies to a copy of the project. The delay line's swapped code pins fail `delay_monotonic`. A 3 fF load on the chain that closes the even data window is caught by `make check-model` (the model bench at ss_hot) with errors in the long model run. A phase search that keeps the first error-free code is caught by `make check-search` (the logic's eye cases on the model's made-up parameters). The serialiser clock's period written in ns in `flow/putik_tx.sdc`, where the kit's constraints are in ps, fails `setup_slack_slow` in a second run of the flow bench.
+Four planted faults come with the parts they guard, each a patch in `tests/faults/` that sign-off applies to a copy of the project. The delay line's swapped code pins fail `delay_monotonic`. A 3 fF load on the chain that closes the even data window is caught by `make check-model` (the model bench at ss_hot), whose training finds no eye in run 17 (errors in the long model run in earlier runs). A phase search that keeps the first error-free code is caught by `make check-search` (the logic's eye cases on the model's made-up parameters). The serialiser clock's period written in ns in `flow/putik_tx.sdc`, where the kit's constraints are in ps, fails `setup_slack_slow` in a second run of the flow bench.
 
 ## Pending
 
-`signoff/pending` holds every row not yet met and every part of the specification not built yet. CI prints it at the end of every run. At this revision it reads:
+`signoff/pending` holds every row not yet met and every part of the specification or its reviews not built yet. CI prints it at the end of every run. At this revision every row of the specification is met and every part of it is built. The list holds the project's own open items: the review findings still open, the crossing and trim DAC findings, the CI run's CPU time, and two finds in the logic bench and the RTL. It reads:
 
 ```
-putik:spec:setup_slack_slow      the logic's stock-flow script and its bench are not written yet
-putik:spec:hold_slack_slow       the logic's stock-flow script and its bench are not written yet
-putik:spec:setup_slack_fast      the logic's stock-flow script and its bench are not written yet
-putik:spec:hold_slack_fast       the logic's stock-flow script and its bench are not written yet
-putik:spec:route_violations      the logic's stock-flow script and its bench are not written yet
 review-S4                        the six crossing runs that train at one end of supply and temperature and run at the other fail on the trained codes, the delay line and receive buffers moving 38 to 80 ps (make drift, runs/drift.md); the replica-ring tracker (ring_osc, putik_rx) holds the ss pair in the model with the logic (bench drift) and held the tt and ff pairs on the design before the clock amplifier's loop; the lane at ss_hot on the tracker's codes (trims 32 / 5, delay codes 2 / 1) reads 0 errors in 144 bits with a pulse of 85.7 mV and margins 76.5 / 93.1 mV, within 10.1 % of the model (runs/drift.md), against 62 errors in 133 bits on the codes trained at ss_high_cold without the tracker (finding L4 is the same case); it stays open because the ring is not in the transistor receive slice, the tracker's codes leave 1 to 2 codes of room at the line's end for this pair, and the tt and ff pairs were not run with the tracker on the final design
-fault-layout                     no block is drawn and the logic's flow is not run yet, so there is no layout fault
 review-R10                       the trim DAC's step is 2.065 mV at ff_hot (target 2 mV or less) and its range 59.6 mV at ss_cold (target 60 mV or more), a weakest range over strongest step of 28.9 against 30; three recorded attempts (runs/rx.md, section on the trim DAC over corners) reached 29.0, 29.7 and 29.8 and were undone; the offset after trim stays 2.4 mV or less
 rx-offset-first-decision         the sa_offset bench and the model's trim table take every threshold on the first decision out of a DC operating point; on the third decision of a running clock the DAC's step and range read 3 to 5 % higher at the cold corners (doc/failures/rx-dac-first-decision.md), which no bench or row covers yet
-review-R9                        the same work took 11,351 CPU s (189 CPU minutes, 38 minutes of wall time) in run 15 and 12,742 CPU s (212 CPU minutes, 42 minutes) in run 16 on 8 cores (runs/ci.md), so the run is over or at the 200-minute budget with no margin; in run 16 the lane costs 1,145 to 1,204 CPU s a corner against 1,080 and the model bench 332 to 349 s against 240, the logic bench 1,521 s and the drift bench 1,280 s; the CI run under taskset -c 0,1 is not made, so the wall time on 2 cores (at least 106 minutes by CPU time) is not measured
+review-R9                        run 17 took 14,927 CPU s (249 CPU minutes, 57 minutes of wall time) on 8 cores (runs/ci.md), over the 200-minute budget, so a 2-core machine would need at least 125 minutes against the 120 allowed; the stock flow takes 2,551 CPU s in the spec stage and 2,879 s again in the fault stage, where the planted SDC fault reruns the whole flow bench, most of it in the detailed router on putik_rx; the logic harness and the block runs were cut by about 1,300 CPU s with identical results, and placements at 22, 30 and 50 % utilisation and a higher global-routing layer adjustment did not make the router cheaper (runs/flow.md); the CI run under taskset -c 0,1 is not made
 test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times below the FEM inductances of the coil paper's Table II on all seven coils (strict xfail in tests/test_coil.py); it agrees with the paper's equation 6 within 8 %, and the cause is not found
 model-capture-timing             the model's capture timing (amplifier resolve 35 ps, setup 8 ps, clock to output 20 ps) is fixed at every corner, where the lane's latches settle 37 to 59 ps after their clock at ss_hot; it only frames words in the model, and the capture keeps about 40 ps of room there
 crossing-trim-dac                the trim DAC misses its step (2.136 mV at ss_high_cold) or its range (58.2 mV at ss_hot_rc_fast) at all nine crossings, because its ladder follows vdd_rx (doc/failures/crossing-trim-step-supply.md); the offset after trim stays 2.4 mV or less
 logic-synthetic-cases            benches/logic.py --synthetic fails 1 of 61 cases, even_odd_20ps (align_timeout at codes 24 / 33): on the model's made-up parameters the bench's eyes_apart settles the odd pulse about 2 UI less 30 ps away instead of 20 ps, so the case tests no 20 ps skew there; it passes on block-run parameters (runs/logic.md, section on the wake wait); the bench's search for the shift is not mended
 crossing-ber-estimate            the stretch row's model estimate misses 1e-12 at two crossings on the halves delay table: ber_log10 -9.90 at ff_low_hot and -8.47 at ss_cold_r_high_c_low, with no error in 10^6 bits at either (runs/crossings.md, section on the halves delay table); the estimate takes 1.5 ps rms of random jitter and the clock path's supply sensitivity times 5 mV rms, 2.0 and 3.3 ps rms there
+review-T1                        a stopped or shortened forwarded clock in data mode delivers wrong words with rx_valid high and no flag; the clock monitor, framing checks and their status bits are not built yet
+review-T2                        the model's clock-amplifier threshold comes from a start-up run before the duty-cycle loop settles; the settled threshold is not measured yet
+review-T4                        the lane compares from 3 ns, before the clock amplifier's loop settles, and saves no clock-path node, so the lobe margin and the capture's setup time are not printed yet
+review-T6                        the model carries jitter into voltage through the slope at the pulse peak; the instant is not moved by the drawn jitter yet, so the long run and the error-rate estimate understate jitter (the review's own calculation gives about 10^-5.6 at ss_cold and 10^-7.4 at ss_hot)
+review-C1                        the forwarded-clock monitor with a Gray-coded count and its 500 ppm case is not built yet
+review-C2                        the monitor's hold into rx_valid's output register and the guide's detection latency are not built yet
+review-C3                        the start word is not searched at every shift on each wake exit yet
+review-C4                        the drift tracker does not yet time its window on clk_local or discard a window with a monitor flag
+review-C5                        a monitor flag does not yet fail a training step, and a failing delay code between passing ones is not measured again
+logic-even-odd-skew              on the tt block-run parameters the case even_odd_20ps puts the eye centres 15.5 ps apart, not 20 ps, because eyes_apart in benches/logic.py returns its last move after three tries without converging; the case passes (codes 17.2 ps apart), but tests no 20 ps skew there (found while the harness's CPU time was cut, runs/logic.md)
+logic-icarus-sensitivity         Icarus 13 reports that the always blocks at rtl/putik_tx.sv lines 92 and 93 and rtl/putik_rx.sv lines 213, 660, 661 and 668 are sensitive to all bits of a vector that they select from with a loop index, so they run again on any change of it; this costs simulation time only and is not mended
 ```
 
 ## Design documents

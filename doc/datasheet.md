@@ -109,7 +109,7 @@ Each block has its own supply pin, so that its share of the energy can be measur
 
 The replica ring is the leaf cell `ring_osc`, a copy of `dly_line` followed by a copy of the even path of `rx_clkbuf` into one amplifier's clock load, closed through a NAND with its enable `en`. Its code pins `code0` to `code5` take `ring_code`, `en` takes `ring_en`, and its output drives `ring_ck`. The ring is not yet in the transistor receive slice, so `putik_rx` has no ring pins, no lane run contains it, and the tracker has run only in the model with the logic (see Limitations).
 
-A user word taken at a `tx_word_clk` edge reaches `rx_word` within 4 word clocks (3.335 at the worst line delay and divider phase on the model in run 15).
+A user word taken at a `tx_word_clk` edge reaches `rx_word` within 4 word clocks (3.585 at the worst line delay and divider phase on the model in run 17).
 
 ## Modes
 
@@ -127,7 +127,7 @@ Neither die can talk back, so the transmitter follows a fixed schedule after eac
 | Wake | Eight words of all ones and the start word | 9 | Ungates on a whole word of ones, restores the codes, waits up to 12 words for the start word, and raises `rx_valid` with the word after it |
 | Tracking | Anything, from the end of training on | | Counts the replica ring about every 1.1 µs, in data and in idle, and steps both delay codes when the count leaves its band |
 
-The forwarded clock, `ck2_rx` and both gearboxes keep running in idle, and the trim codes are held, so leaving idle needs no training. The first valid word follows the first wake word within 32 word clocks (12.085 on the model in run 15).
+The forwarded clock, `ck2_rx` and both gearboxes keep running in idle, and the trim codes are held, so leaving idle needs no training. The first valid word follows the first wake word within 32 word clocks (12.335 on the model in run 17).
 
 ### Training steps
 
@@ -223,7 +223,7 @@ The coils are the project's own, on an assumed stack, because ASAP7 defines no t
 
 ## Results
 
-Every result is from run 15, the sign-off run of record (`.ci/run` on a clean clone of commit 4971ce0), unless a table names another run. Run 15 ended `SIGNOFF OPEN` with exit 0. Its only failures were the five rows of the stock flow, which is not run yet and stands on the pending list. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The lane simulates 144 bits of PRBS7 at every corner and compares every bit from 3 ns into the run, once the receive clock runs steadily. A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
+Every result is from run 17, the sign-off run of record (`.ci/run` on a clean clone of commit dd58ec2), unless a table names another run. Run 17 ended `SIGNOFF PASS`, with every row met and the four planted faults caught. Every figure of the slice equals that of run 15, the run before the logic went through the stock flow. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The logic's slack comes from the stock flow's own extraction of its routed layout. The lane simulates 144 bits of PRBS7 at every corner and compares every bit from 3 ns into the run, once the receive clock runs steadily. A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
 
 ### Against the specification's limits
 
@@ -243,15 +243,19 @@ Every result is from run 15, the sign-off run of record (`.ci/run` on a clean cl
 | Errors in 10^6 bits after training | 0 | 0 | 0 at every corner | Model |
 | Bit error rate estimate, log10 | −12 or less (stretch) | −12.7 | −12.7 at tt | Model estimate |
 | Errors in 10^6 bits at ss_hot after drift from ss at 0.735 V and 0 °C, with the tracker | 0 | 0 of 10^6 bits | | Model with logic |
-| Wrong or lost words during that drift and back | 0 | 0 of 44,460 words | | Model with logic |
-| Word clocks from transmit word to receive word | 4 or less | 3.335 | | Model with logic |
-| Word clocks from idle exit to error-free words | 32 or less | 12.085 | | Model with logic |
+| Wrong or lost words during that drift and back | 0 | 0 of 44,459 words | | Model with logic |
+| Word clocks from transmit word to receive word | 4 or less | 3.585 | | Model with logic |
+| Word clocks from idle exit to error-free words | 32 or less | 12.335 | | Model with logic |
 | Failed cases of the logic testbench | 0 | 0 of 61 | | Model with logic |
 | Weak coupling times out and flags | flagged | flagged | | Model with logic |
 | Unknown outputs after reset | 0 | 0 | | Icarus |
-| Setup and hold slack, route violations | | not run | | |
+| Setup slack at the slow library, 5 % derate | 0 or more | | 0.007 ns (`putik_rx`) | Extracted layout of the logic |
+| Hold slack at the slow library | 0 or more | | 0.031 ns (`putik_rx`) | Extracted layout of the logic |
+| Setup slack at the fast library | 0 or more | | 0.137 ns (`putik_rx`) | Extracted layout of the logic |
+| Hold slack at the fast library | 0 or more | | 0.025 ns (`putik_tx`) | Extracted layout of the logic |
+| Detailed-routing violations | 0 | | 0 | Router |
 
-The drift and logic benches run once, with their own block runs, and are listed under tt. The estimate integrates Gaussian tails over the ISI distribution. It takes the amplifier's input noise from an ngspice `.noise` run (2.24 to 3.00 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.28 to 0.75 ps/mV) times 5 mV rms of supply noise. The open items are described under Limitations.
+The drift and logic benches run once, with their own block runs, and are listed under tt. The flow bench runs once and gives the worse of the two logic blocks at each library corner. The estimate integrates Gaussian tails over the ISI distribution. It takes the amplifier's input noise from an ngspice `.noise` run (2.24 to 3.00 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.28 to 0.75 ps/mV) times 5 mV rms of supply noise. The open items are described under Limitations.
 
 ### Lane at each corner
 
@@ -298,11 +302,11 @@ The model's delay table scales the lower half's binary weights into the upper ha
 
 The logic bench makes its own block runs at tt and runs 61 cocotb cases of both logic blocks around the model in Icarus, and the reset test.
 
-| Figure | Limit | Run 15 | Source |
+| Figure | Limit | Run 17 | Source |
 |---|---|---|---|
 | Failed cases | 0 | 0 of 61 | Model with logic |
-| Word clocks from transmit word to receive word, worst over 16 line delays and both divider phases | 4 or less | 3.335 | Model with logic |
-| Word clocks from idle exit to the first valid word, worst over every idle case | 32 or less | 12.085 | Model with logic |
+| Word clocks from transmit word to receive word, worst over 16 line delays and both divider phases | 4 or less | 3.585 | Model with logic |
+| Word clocks from idle exit to the first valid word, worst over every idle case | 32 or less | 12.335 | Model with logic |
 | Weak coupling ends untrained with `trim_timeout` | flagged | flagged | Model with logic |
 | Unknown outputs after reset | 0 | 0 | Icarus |
 
@@ -328,14 +332,14 @@ The receive block's tightest path runs from the word register through the checke
 
 The drift bench makes block runs on the slow process at 0.735 V and 0 °C and at ss_hot, with the replica ring's own block run at both. It trains the logic on the model at the first corner, moves the model to ss_hot in 40 steps while data flows, holds it there, moves it back while the link idles, and then leaves idle. It then sends 10^6 bits through the model at ss_hot on the delay codes that the tracker held there.
 
-| Figure | Run 15 |
+| Figure | Run 17 |
 |---|---|
 | Trained codes, trim even / odd | 32 / 5 |
 | Delay codes even / odd, trained, held at ss_hot, back at the first corner | 16 / 15, 2 / 1, 16 / 15 |
-| Wrong or lost words | 0 of 44,460 |
-| Word clocks from idle exit to the first valid word | 11.35 |
+| Wrong or lost words | 0 of 44,459 |
+| Word clocks from idle exit to the first valid word | 11.60 |
 | Errors at ss_hot on the held codes | 0 of 10^6 |
-| Margin even / odd at ss_hot on the held codes (mV) | 84.3 / 98.9 |
+| Margin even / odd at ss_hot on the held codes (mV) | 84.3 / 98.8 |
 | Smallest pulse at ss_hot on the held codes (mV) | 94.1 |
 | Errors at ss_hot on the trained codes, without the tracker | 500,418 of 10^6 |
 | Move of the sampling instant against its pulse, even / odd (ps) | 55.8 / 56.3 |

@@ -89,3 +89,22 @@ Against run 13, the delay block run has one more dwell (about 10 CPU s), and the
 | `drift`, once | 1,280 | 1,176 |
 
 The same work on the same machine took about 12 % more CPU time than in run 15, so the CPU seconds of a run vary by that much here. Run 16 is over the 200 CPU minutes that a CI run may use, and on 2 cores it would need at least 106 minutes of wall time, inside the 120 allowed but with little room. Review R9 stays pending with both runs' figures.
+
+## Run 17, the sign-off run of record
+
+`.ci/run` on a clean clone of commit dd58ec2 with a copy of the shared folder beside it, an empty HOME and no standard input, on 8 cores with nothing else running for most of it: 3,432 s wall, 14,673 s user and 254 s system (14,927 CPU s, 249 CPU minutes), exit 0, `SIGNOFF PASS`. pytest 368 passed with 7 listed misses, lock passed, spec 26 of 26 items passed in 1,998 s, faults 4 of 4 caught in 1,397 s. Every figure of the slice equals run 15's. The logic's latency moved from 3.335 to 3.585 word clocks and its idle exit from 12.085 to 12.335, because the receive word clock now rises two `ck2_rx` periods after the word register (`runs/flow.md`). The stock flow's rows are met: setup slack 0.00692 ns and hold slack 0.03114 ns at the slow library, setup 0.13732 ns and hold 0.02476 ns at the fast one, 0 routing violations.
+
+Three earlier starts are not counted. Two on commit 0cf252e were stopped within 30 s, the first because it ran with a reduced environment and the second to take in the shared flow settings. One on commit 92186b2 failed after 39 s in its pytest stage, where three flow-bench tests found no router log case, because git ignored the file and it was not committed.
+
+| Bench | CPU s a corner, run 17 | Run 15 |
+|---|---|---|
+| `lane` | 882 to 989 | 979 to 1,038 |
+| `model` | 213 to 248 | 252 to 292 |
+| `logic`, once | 842 | 1,383 |
+| `drift`, once | 905 | 1,176 |
+| `flow`, once | 2,551 | |
+| `flow` again with the planted fault, once | 2,879 | |
+
+The logic harness and the model's block runs now do the same work in less CPU time with identical results (`runs/logic.md`, section on the harness's CPU time, and `runs/model.md`, section on the block runs' CPU time), which saved about 1,300 CPU s against run 15. The stock flow added 5,430 CPU s, half of it in the fault stage, where the planted fault reruns the whole flow bench. Most of each flow run is the detailed router on `putik_rx` (about 1,400 CPU s, `runs/flow.md`). The run is over the 200 CPU minutes that a CI run may use. On a machine of 2 cores it would need at least 125 minutes of wall time, more than the 120 allowed, so review R9 stays pending. No run under `taskset -c 0,1` was made.
+
+`make lane` on a fresh clone of the same commit with an empty HOME, as a new user would run it: 958 s wall and 946 CPU s. It printed the netlisting and channel steps, the block runs, the training, the trained codes and the lane's simulated time every 2 ns, and ended with `lane at tt: met prbs_errors_typical prbs_errors prbs_bits pulse_at_sample energy_per_bit model_agreement; missed none; not measured none`, exit 0.

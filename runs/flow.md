@@ -46,3 +46,7 @@ The slow corner's setup slack of `putik_rx` is its tightest figure. The path run
 Detailed routing takes most of the CPU time of `putik_rx`: 1,398 of its 1,908 CPU s in F4, of which the first two passes of the router took 16 minutes between them (821 violations after the first, 96 after the second, 0 after the fourth). Global routing with its timing repair took 177 CPU s, and each of the 19 stages reads both libraries again, about 6 CPU s each.
 
 Run F5 took 2,819 CPU s for both blocks with four threads each, against 2,392 for F1's `putik_tx` and F4's `putik_rx` with eight and three. The extra threads cost CPU time without shortening the rx router's first pass much, so `flow/run.sh` now gives each block two. Two more placements of `putik_rx` were tried for a cheaper router, at 30 % and 22 % utilisation (densities 0.45 and 0.35), and at 50 % (density 0.7) and with the global router's layer adjustment raised from 0.25 to 0.5. The first router pass took 8 to 11 CPU minutes in each and left 698 to 838 violations, against 8 minutes and 821 in F4, so none was kept, and each was stopped there.
+
+## In the sign-off run of record
+
+Run 17 (`runs/ci.md`) ran the flow bench twice. In the spec stage it met every flow row with the figures of F4 and F5 for both blocks, in 2,551 CPU s with two router threads a block. In the fault stage the copy with the serialiser clock's period written in ns gave setup slack −0.323 ns at the slow library and −0.204 ns at the fast one for `putik_tx`, so `setup_slack_slow` failed as it must, in 2,879 CPU s and 1,394 s of wall time. `putik_rx` gave the same figures in both.
