@@ -32,6 +32,11 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime + clock.process_time()
 
 
+def report(figures, prefix=""):
+    for key, value in figures.items():
+        print(f"{prefix}{key} = {value:.6g}" if isinstance(value, float) else f"{prefix}{key} = {value}", flush=True)
+
+
 def corner_slack(path):
     """Worst setup and hold slack at each library corner, in ns, from the flow's corner report."""
     path = Path(path)
@@ -130,13 +135,9 @@ def main():
         return 1
 
     for block, figures in per_block.items():
-        short = block.removeprefix("putik_")
-        for key, value in figures.items():
-            print(f"{short}_{key} = {value:.6g}" if isinstance(value, float) else f"{short}_{key} = {value}")
-    for key, value in worst(per_block).items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
-    print(f"wall_s = {clock.time() - start:.1f}", flush=True)
+        report(figures, prefix=block.removeprefix("putik_") + "_")
+    report(worst(per_block))
+    report({"cpu_s": round(cpu_seconds(), 1), "wall_s": round(clock.time() - start, 1)})
     return 0
 
 

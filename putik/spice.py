@@ -40,7 +40,7 @@ CROSSINGS = {
 
 ALL_CORNERS = {**CORNERS, **CROSSINGS}
 
-# ngspice's running report of the simulated time, on stderr
+# ngspice's running report of the simulated time, on stdout or stderr
 REFERENCE = re.compile(rb"Reference value\s*:\s*([-+0-9.eE]+)")
 
 ABORT_PATTERNS = [

@@ -185,6 +185,6 @@ logic-icarus-sensitivity         Icarus 13 reports that the always blocks at rtl
 - `doc/eye_tt.png`, `doc/eye_ss_hot.png`: the amplifier input over two UI in the PRBS run of run 15, schematic (`doc/plot_eye.py` on the lane's run folder).
 - `doc/datasheet.md`: the slice's ports, modes, registers and results at every corner, with the doubled wire loads.
 - `doc/training_tt.png`: the logic's trim steps and delay sweep with the even and odd checkers' errors, on the model at tt in run 15 (`doc/plot_training.py` on the model bench's training trace).
-- `doc/layout.png`: both logic blocks as the stock flow routed them, from the flow's own pictures (`doc/plot_layout.py` on the flow bench's folder).
+- `doc/layout.png`: both logic blocks as the stock flow routed them in flow run F5, whose figures equal run 17's, from the flow's own pictures (`doc/plot_layout.py` on the flow bench's folder).
 - `runs/flow.md`: the flow runs, their clocks and exceptions, slack, cells, area and CPU time.
 - `doc/bathtub.png`, `doc/margin_scan.png`: the model's error-rate estimate against sampling instant, and each amplifier's margin against delay code, from run 15's model bench runs (`doc/plot_bathtub.py`, `doc/plot_margin_scan.py`).

@@ -108,3 +108,5 @@ Three earlier starts are not counted. Two on commit 0cf252e were stopped within 
 The logic harness and the model's block runs now do the same work in less CPU time with identical results (`runs/logic.md`, section on the harness's CPU time, and `runs/model.md`, section on the block runs' CPU time), which saved about 1,300 CPU s against run 15. The stock flow added 5,430 CPU s, half of it in the fault stage, where the planted fault reruns the whole flow bench. Most of each flow run is the detailed router on `putik_rx` (about 1,400 CPU s, `runs/flow.md`). The run is over the 200 CPU minutes that a CI run may use. On a machine of 2 cores it would need at least 125 minutes of wall time, more than the 120 allowed, so review R9 stays pending. No run under `taskset -c 0,1` was made.
 
 `make lane` on a fresh clone of the same commit with an empty HOME, as a new user would run it: 958 s wall and 946 CPU s. It printed the netlisting and channel steps, the block runs, the training, the trained codes and the lane's simulated time every 2 ns, and ended with `lane at tt: met prbs_errors_typical prbs_errors prbs_bits pulse_at_sample energy_per_bit model_agreement; missed none; not measured none`, exit 0.
+
+After run 17, `benches/flow.py` prints its figures through one small `report` function in place of two inline loops, and a comment in `putik/spice.py` was corrected. Read again with `--read-only` on run 17's flow folder, the bench printed the same figures, and pytest passed (368 passed, 7 listed misses). No whole `.ci/run` was made on that commit.
