@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/putik.toml
 
-.PHONY: all cells channel lane lane-wire2 clock-seeds crossings r2-sweep test pytest signoff check-search check-model clean
+.PHONY: all cells channel lane lane-wire2 clock-seeds crossings r2-sweep test pytest signoff check-search check-model check-flow-tx clean
 
 all: cells channel
 
@@ -105,6 +105,10 @@ check-search:
 # the model bench at ss_hot, where the data pulse has the least room, a short check of the circuits
 check-model: all
 	$(PYTHON) benches/model.py --corner ss_hot --strict --dir build/check-model
+
+# the transmit block alone through the stock flow, a short check of its constraints
+check-flow-tx:
+	$(PYTHON) benches/flow.py --blocks putik_tx --strict --dir build/check-flow-tx
 
 clean:
 	rm -rf build

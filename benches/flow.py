@@ -108,6 +108,15 @@ def worst(per_block):
     return figures
 
 
+def misses(figures):
+    """Rows that the figures miss: any negative slack, any violation left."""
+    missed = [f"{key} {figures[key]:.5f} ns" for key in sorted(figures)
+              if key.endswith("_slack_slow_ns") or key.endswith("_slack_fast_ns") if figures[key] < 0]
+    if figures["route_violations"] > 0:
+        missed.append(f"route_violations {figures['route_violations']}")
+    return missed
+
+
 def run_flow(work, blocks):
     """Each block through the stock flow, side by side."""
     environment = dict(os.environ, FLOW_WORK=str(work))
@@ -120,6 +129,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
     parser.add_argument("--read-only", action="store_true", help="read an earlier run's reports")
+    parser.add_argument("--blocks", nargs="+", choices=BLOCKS, default=BLOCKS, help="blocks to take through the flow")
+    parser.add_argument("--strict", action="store_true", help="exit non-zero when a slack or violation row is missed")
     args = parser.parse_args()
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow_bench").resolve()
     work = folder / "flow"
@@ -127,9 +138,9 @@ def main():
 
     try:
         if not args.read_only:
-            log(f"stock flow of {' and '.join(BLOCKS)} into {work}")
-            run_flow(work, BLOCKS)
-        per_block = {block: block_figures(work, block) for block in BLOCKS}
+            log(f"stock flow of {' and '.join(args.blocks)} into {work}")
+            run_flow(work, args.blocks)
+        per_block = {block: block_figures(work, block) for block in args.blocks}
     except FlowError as error:
         print(f"flow bench failed: {error}", file=sys.stderr, flush=True)
         return 1
@@ -138,6 +149,10 @@ def main():
         report(figures, prefix=block.removeprefix("putik_") + "_")
     report(worst(per_block))
     report({"cpu_s": round(cpu_seconds(), 1), "wall_s": round(clock.time() - start, 1)})
+    missed = misses(worst(per_block))
+    if args.strict and missed:
+        print(f"flow check failed: {', '.join(missed)}", flush=True)
+        return 1
     return 0
 
 

@@ -471,6 +471,7 @@ def main():
     pulse, margins, _, span = pulse_figures(time, waves, sent, instants, owners,
                                             (aperture["offsets_s"], aperture["weights"]), offsets_v)
     model_margins, model_pulse = model_figures(link, sent, span, model_codes)
+    timing = LinkModel(params).timing_figures(model_codes)
     per_supply = energies(time, waves, vdd, SETTLE, word_times[-1])
 
     figures = {
@@ -487,6 +488,7 @@ def main():
         "margin_error_pct": margin_error_pct(model_margins, margins),
         "model_pulse_min_mv": model_pulse * 1e3,
         "energy_pj_per_bit": sum(per_supply.values()) * 1e12,
+        **timing,
     }
     for group, supplies in GROUPS.items():
         figures[f"energy_{group}_pj"] = sum(per_supply[s] for s in supplies) * 1e12

@@ -92,6 +92,7 @@ def main():
     quiet = LinkModel(params, noise_mv=0.0)
     margins = quiet.margins(bits, codes)
     estimate = link.ber_log10(codes)
+    timing = link.timing_figures(codes)
 
     figures = {
         "errors": errors,
@@ -104,6 +105,10 @@ def main():
         "rj_ps_rms": estimate["rj_ps_rms"],
         "supply_jitter_ps_rms": estimate["supply_jitter_ps_rms"],
         "supply_ps_per_mv": estimate["supply_ps_per_mv"],
+        "jitter_ps_rms": estimate["jitter_ps_rms"],
+        "ber_log10_even": estimate["ber_log10_even"],
+        "ber_log10_odd": estimate["ber_log10_odd"],
+        **timing,
         "code_trim_e": codes.trim_e,
         "code_trim_o": codes.trim_o,
         "code_dly_e": codes.dly_e,

@@ -41,8 +41,7 @@ class PhaseLink(LinkModel):
     def error_log10(self, name, codes, shift):
         """log10 of the amplifier's error rate with its sampling instant moved by shift."""
         self.moved, self.shift = name, float(shift)
-        self.cache.clear()
-        self.slope_cache.clear()
+        self.clear_caches()
         jitter = float(np.hypot(RJ_RMS, self.supply_jitter))
         return self.amplifier_error_log(name, codes, jitter) / np.log(10)
 
@@ -79,8 +78,7 @@ def bathtub(link, name, codes, shifts):
 
     # put the instant back for later estimates
     link.moved = None
-    link.cache.clear()
-    link.slope_cache.clear()
+    link.clear_caches()
     return curve
 
 

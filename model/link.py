@@ -14,7 +14,12 @@ SUPPLY_NOISE_RMS = 5e-3
 MID_CODE = 32
 # taps past this count join the BER estimate as Gaussian variance instead of being enumerated
 ENUMERATED_TAPS = 12
-SLOPE_STEP = 0.25e-12
+# Sampling-instant shifts on which the cursors are held for the jitter, and the widest span of
+# the jitter's distribution, in its own sigmas, that the estimate integrates before it takes
+# the rest as errors.
+SHIFT_STEP = 0.5e-12
+SHIFT_SPAN = 100e-12
+JITTER_SIGMAS = 14.0
 
 
 class Codes(NamedTuple):
@@ -41,6 +46,88 @@ def as_bits(bits):
     if not np.isin(bits, (0, 1)).all():
         raise ValueError("bits must be 0 or 1")
     return bits.astype(int)
+
+
+def tail_log(margin, sigma):
+    """Natural log of the chance that Gaussian noise of sigma takes a margin below zero."""
+    from scipy.special import log_ndtr
+
+    if sigma > 0:
+        return log_ndtr(-margin / sigma)
+    return np.where(margin > 0, -np.inf, 0.0)
+
+
+def integral_log(x):
+    """Natural log of the integral of the normal CDF from minus infinity to x, x Phi(x) + phi(x)."""
+    from scipy.special import erfcx, log_ndtr
+
+    x = np.asarray(x, dtype=float)
+    out = np.empty_like(x)
+    near = x > -5
+    out[near] = np.log(x[near] * np.exp(log_ndtr(x[near])) + np.exp(-0.5 * x[near] ** 2) / np.sqrt(2 * np.pi))
+
+    # far tail: phi(x) (1 - |x| Phi(x) / phi(x)), with the series where the bracket cancels
+    u = -x[~near]
+    ratio = np.sqrt(np.pi / 2) * erfcx(u / np.sqrt(2))
+    bracket = np.where(u < 1e3, 1 - u * np.where(u < 1e3, ratio, 0.0), 1 / u ** 2 - 3 / u ** 4)
+    out[~near] = -0.5 * u ** 2 - 0.5 * np.log(2 * np.pi) + np.log(bracket)
+    return out
+
+
+def cell_tail_log(margin_start, margin_end, sigma_start, sigma_end):
+    """Natural log of the noise's tail averaged over a cell in which the margin in sigmas runs
+    linearly from its start to its end value. With no noise it is the share of the cell in
+    which the margin is below zero."""
+    from scipy.special import log_ndtr
+
+    margin_start, margin_end = np.broadcast_arrays(margin_start, margin_end)
+    quiet = np.broadcast_to(((np.asarray(sigma_start) <= 0) | (np.asarray(sigma_end) <= 0))[:, None],
+                            margin_start.shape)
+    out = np.empty(margin_start.shape)
+
+    # no noise: the share of the cell below zero
+    start, end = margin_start[quiet], margin_end[quiet]
+    crossing = np.where(start != end, start / np.where(start != end, start - end, 1.0), 0.0)
+    share = np.where((start <= 0) & (end <= 0), 1.0,
+                     np.where((start > 0) & (end > 0), 0.0,
+                              np.where(start > 0, 1.0 - crossing, crossing)))
+    with np.errstate(divide="ignore"):
+        out[quiet] = np.log(np.clip(share, 0.0, 1.0))
+
+    # noise: the average of Phi(-a) over a linear run of a is a difference of its integral
+    noisy = ~quiet
+    if noisy.any():
+        scale_start = np.where(np.asarray(sigma_start) > 0, sigma_start, 1.0)[:, None]
+        scale_end = np.where(np.asarray(sigma_end) > 0, sigma_end, 1.0)[:, None]
+        a = np.broadcast_to(-margin_start / scale_start, margin_start.shape)[noisy]
+        b = np.broadcast_to(-margin_end / scale_end, margin_start.shape)[noisy]
+        high, low = np.maximum(a, b), np.minimum(a, b)
+        width = high - low
+        flat = width < 1e-3
+        result = log_ndtr(0.5 * (high + low))
+        steep = ~flat
+        if steep.any():
+            top, bottom = integral_log(high[steep]), integral_log(low[steep])
+            result[steep] = top + np.log1p(-np.exp(bottom - top)) - np.log(width[steep])
+        out[noisy] = result
+    return out
+
+
+def gaussian_mass_log(start, end):
+    """Natural log of the standard normal's probability between start and end."""
+    from scipy.special import log_ndtr
+
+    start, end = np.asarray(start, dtype=float), np.asarray(end, dtype=float)
+
+    # work on the side of zero where the tail is small, by symmetry
+    left = end <= 0
+    upper = np.where(left, end, -start)
+    lower = np.where(left, start, -end)
+    across = (start < 0) & (end > 0)
+    with np.errstate(divide="ignore"):
+        far = log_ndtr(upper) + np.log1p(-np.exp(log_ndtr(lower) - log_ndtr(upper)))
+        middle = np.log(np.exp(log_ndtr(end)) - np.exp(log_ndtr(start)))
+    return np.where(across, middle, far)
 
 
 class Table:
@@ -70,6 +157,23 @@ class Cursors(NamedTuple):
     @property
     def main(self):
         return int(self.taps[int(np.argmax(self.volts))])
+
+
+class ShiftGrid(NamedTuple):
+    """Cursors, crosstalk and driven level of one amplifier on a grid of sampling-instant shifts,
+    one row a shift, on one set of taps."""
+    shifts: np.ndarray
+    taps: np.ndarray
+    volts: np.ndarray
+    crosstalk: np.ndarray
+    driven: np.ndarray
+
+    def at(self, shift):
+        """Row index and weight of the next row for each shift, linear between rows."""
+        place = (np.asarray(shift, dtype=float) - self.shifts[0]) / SHIFT_STEP
+        place = np.clip(place, 0.0, len(self.shifts) - 1.0)
+        index = np.minimum(place.astype(int), len(self.shifts) - 2)
+        return index, place - index
 
 
 class LinkModel:
@@ -109,10 +213,12 @@ class LinkModel:
             offsets = np.asarray(params["aperture"][name]["offsets"], dtype=float)
             weights = np.asarray(params["aperture"][name]["weights"], dtype=float)
             self.apertures[name] = (offsets, weights / weights.sum())
+        self.clear_caches()
+
+    def clear_caches(self):
         self.cache = {}
-        self.slope_cache = {}
-        self.driven_slope_cache = {}
-        self.shifted_cache = {}
+        self.grid_cache = {}
+        self.error_cache = {}
         self.step_cache = {}
 
     def move_to(self, params):
@@ -229,38 +335,33 @@ class LinkModel:
             self.cache[key] = {name: self.cursors(name, codes) for name in AMPLIFIERS}
         return self.cache[key]
 
-    def slopes(self, name, codes):
-        """Rate of change of each cursor and of the crosstalk with the sampling instant, in V/s."""
+    def grid(self, name, codes):
+        """The amplifier's aperture-weighted cursors with its instant moved over the shift grid."""
         key = (codes, self.data_strength, self.clock_strength, name)
-        if key not in self.slope_cache:
-            path = self.paths(codes)[name]
-            early, late = self.shifted(name, codes)
+        if key not in self.grid_cache:
+            count = int(round(SHIFT_SPAN / SHIFT_STEP))
+            shifts = np.arange(-count, count + 1) * SHIFT_STEP
+            offsets, weights = self.apertures[name]
+            times = self.clock_edge(name, codes) + shifts[:, None] + offsets[None, :]
+            taps = self.taps_near(times)
+            volts = np.stack([self.bit_pulse(tap, times) @ weights for tap in taps], axis=1)
 
-            def on_taps(other):
-                return np.array([other.volts[other.taps == tap][0] if tap in other.taps else 0.0 for tap in path.taps])
-            self.slope_cache[key] = ((on_taps(late) - on_taps(early)) / (2 * SLOPE_STEP),
-                                     (late.crosstalk - early.crosstalk) / (2 * SLOPE_STEP))
-        return self.slope_cache[key]
+            # keep the taps that reach the instant at some shift
+            keep = np.abs(volts).max(axis=0) > 1e-9
+            if not keep.any():
+                keep[:] = True
+            first, last = np.flatnonzero(keep)[[0, -1]]
+            self.grid_cache[key] = ShiftGrid(shifts, taps[first:last + 1], volts[:, first:last + 1],
+                                             self.clock_crosstalk(times) @ weights,
+                                             self.driven_level(times) @ weights)
+        return self.grid_cache[key]
 
-    def driven_slope(self, name, codes):
-        """Rate of change of the driven level with the sampling instant, in V/s."""
-        key = (codes, self.data_strength, name)
-        if key not in self.driven_slope_cache:
-            early, late = self.shifted(name, codes)
-            self.driven_slope_cache[key] = (late.driven - early.driven) / (2 * SLOPE_STEP)
-        return self.driven_slope_cache[key]
-
-    def shifted(self, name, codes):
-        """Cursors with the sampling instant one slope step early and one late."""
-        key = (codes, self.data_strength, self.clock_strength, name)
-        if key not in self.shifted_cache:
-            self.shifted_cache[key] = (self.cursors(name, codes, shift=-SLOPE_STEP),
-                                       self.cursors(name, codes, shift=SLOPE_STEP))
-        return self.shifted_cache[key]
+    def supply_jitter_at(self, supply_noise):
+        return float(self.params["supply_s_per_v"] * supply_noise)
 
     @property
     def supply_jitter(self):
-        return float(self.params["supply_s_per_v"] * SUPPLY_NOISE_RMS)
+        return self.supply_jitter_at(SUPPLY_NOISE_RMS)
 
     @property
     def jitter(self):
@@ -285,9 +386,8 @@ class LinkModel:
 
     # long runs, driver on and ungated
 
-    def amplifier_inputs(self, bits, codes, weighted=True, rates=False):
-        """For each amplifier: the bits it decides and its input at each, the stream repeating;
-        with rates, also the input's rate of change with the sampling instant."""
+    def amplifier_inputs(self, bits, codes, weighted=True):
+        """For each amplifier: the bits it decides and its input at each, the stream repeating."""
         bits = as_bits(bits)
         codes = as_codes(codes)
         symbols = 2.0 * bits - 1.0
@@ -297,22 +397,40 @@ class LinkModel:
             decided = np.arange(path.main % 2, len(bits), 2)
             index = (decided[:, None] - path.main + path.taps[None, :]) % len(bits)
             out[name] = (decided, symbols[index] @ path.volts + path.crosstalk + path.driven)
-            if rates:
-                slope, crosstalk_slope = self.slopes(name, codes)
-                out[name] += (symbols[index] @ slope + crosstalk_slope + self.driven_slope(name, codes),)
         return out
 
-    def run(self, bits, codes):
-        """Decisions for each bit of a repeating stream, with the amplifier's noise and the clock
-        path's jitter; -1 where neither amplifier takes the bit."""
+    def run(self, bits, codes, chunk=65536):
+        """Decisions for each bit of a repeating stream, with the amplifier's noise and each
+        decision's instant moved by its own draw of the clock path's jitter; -1 where neither
+        amplifier takes the bit."""
         codes = as_codes(codes)
-        inputs = self.amplifier_inputs(bits, codes, rates=True)
+        if not self.random:
+            decisions = np.full(len(as_bits(bits)), -1, dtype=int)
+            for name, (decided, volts) in self.amplifier_inputs(bits, codes).items():
+                decisions[decided] = (volts - self.offset(name, codes) > 0).astype(int)
+            return decisions
+
+        bits = as_bits(bits)
+        symbols = 2.0 * bits - 1.0
         decisions = np.full(len(bits), -1, dtype=int)
-        for name, (decided, volts, rate) in inputs.items():
-            if self.random:
-                volts = volts + self.noise_v * self.rng.standard_normal(len(volts))
-                volts = volts + rate * self.jitter * self.rng.standard_normal(len(volts))
-            decisions[decided] = (volts - self.offset(name, codes) > 0).astype(int)
+        for name in AMPLIFIERS:
+            grid = self.grid(name, codes)
+            main = self.paths(codes)[name].main
+            decided = np.arange(main % 2, len(bits), 2)
+            noise = self.noise_v * self.rng.standard_normal(len(decided))
+            row, weight = grid.at(self.jitter * self.rng.standard_normal(len(decided)))
+
+            # input at each decision's own instant, a block of decisions at a time
+            volts = np.empty(len(decided))
+            for first in range(0, len(decided), chunk):
+                part = slice(first, first + chunk)
+                index = (decided[part, None] - main + grid.taps[None, :]) % len(bits)
+                cursors = ((1.0 - weight[part, None]) * grid.volts[row[part]]
+                           + weight[part, None] * grid.volts[row[part] + 1])
+                volts[part] = np.einsum("ij,ij->i", symbols[index], cursors)
+            level = grid.crosstalk + grid.driven
+            volts += (1.0 - weight) * level[row] + weight * level[row + 1]
+            decisions[decided] = (volts + noise - self.offset(name, codes) > 0).astype(int)
         return decisions
 
     def margins(self, bits, codes):
@@ -332,12 +450,12 @@ class LinkModel:
 
     # error rate estimate
 
-    def ber_log10(self, codes):
+    def ber_log10(self, codes, supply_noise=SUPPLY_NOISE_RMS):
         # scipy takes a third of a second to load, so only the error rate estimate loads it
         from scipy.special import logsumexp
 
         codes = as_codes(codes)
-        jitter = float(np.hypot(RJ_RMS, self.supply_jitter))
+        jitter = float(np.hypot(RJ_RMS, self.supply_jitter_at(supply_noise)))
         per_amplifier = {}
         for name in AMPLIFIERS:
             per_amplifier[name] = self.amplifier_error_log(name, codes, jitter)
@@ -348,41 +466,135 @@ class LinkModel:
             "ber_log10_odd": float(per_amplifier["odd"] / np.log(10)),
             "noise_mv_rms": self.noise_v * 1e3,
             "rj_ps_rms": RJ_RMS * 1e12,
-            "supply_jitter_ps_rms": self.supply_jitter * 1e12,
-            "supply_noise_mv_rms": SUPPLY_NOISE_RMS * 1e3,
+            "supply_jitter_ps_rms": self.supply_jitter_at(supply_noise) * 1e12,
+            "supply_noise_mv_rms": supply_noise * 1e3,
             "supply_ps_per_mv": self.params["supply_s_per_v"] * 1e9,
             "jitter_ps_rms": jitter * 1e12,
         }
 
     def amplifier_error_log(self, name, codes, jitter):
-        """Natural log of one amplifier's error probability: Gaussian tails over every ISI pattern."""
+        """Natural log of one amplifier's error probability, over every ISI pattern, both sent
+        values and the instant's shift by jitter. Between grid rows the margin is linear, as in
+        the long run, so each cell's error is the noise's tail averaged over the cell in closed
+        form and weighted by the jitter's probability of landing there. Shifts past the
+        integrated span count as errors."""
         from scipy.special import log_ndtr, logsumexp
 
-        path = self.paths(codes)[name]
-        slope, slope_crosstalk = self.slopes(name, codes)
-        slope_crosstalk += self.driven_slope(name, codes)
+        grid = self.grid(name, codes)
+        centre = len(grid.shifts) // 2
+        margins, sigma = self.pattern_margins(name, codes)
+        if jitter <= 0:
+            return float(logsumexp(tail_log(margins[centre], sigma[centre])) - np.log(margins.shape[1]))
 
-        # enumerate the largest taps, the rest as variance
-        main = int(np.argmax(path.volts))
-        others = [i for i in np.argsort(-np.abs(path.volts)) if i != main]
-        enumerated, folded = others[:ENUMERATED_TAPS], others[ENUMERATED_TAPS:]
-        residual = float(np.sum(path.volts[folded] ** 2) + np.sum((slope[folded] * jitter) ** 2))
-        patterns = np.array(list(itertools.product((-1.0, 1.0), repeat=len(enumerated))))
-        if not enumerated:
-            patterns = np.zeros((1, 0))
+        # cells a fraction of the jitter wide, out to the span the jitter can reach
+        split = max(1, int(np.ceil(8 * SHIFT_STEP / jitter)))
+        reach = min(int(np.ceil(JITTER_SIGMAS * jitter / SHIFT_STEP)), centre)
+        rows = np.arange(centre - reach, centre + reach + 1)
+        fraction = np.arange(split) / split
+        place = (rows[:-1, None] + fraction[None, :]).reshape(-1)
+        place = np.append(place, rows[-1])
+        low = np.minimum(place.astype(int), len(grid.shifts) - 2)
+        weight = (place - low)[:, None]
+        fine = (1 - weight) * margins[low] + weight * margins[low + 1]
+        fine_sigma = np.sqrt((1 - weight[:, 0]) * sigma[low] ** 2 + weight[:, 0] * sigma[low + 1] ** 2)
+        shifts = grid.shifts[0] + place * SHIFT_STEP
 
-        # margin and its spread for each pattern and each sent bit
-        logs = []
-        for sign in (-1.0, 1.0):
-            volts = sign * path.volts[main] + patterns @ path.volts[enumerated] + path.crosstalk + path.driven
-            margin = sign * (volts - self.offset(name, codes))
-            rate = sign * slope[main] + patterns @ slope[enumerated] + slope_crosstalk
-            sigma = np.sqrt(self.noise_v ** 2 + (rate * jitter) ** 2 + residual)
-            with np.errstate(divide="ignore"):
-                logs.append(np.where(sigma > 0, log_ndtr(-margin / np.where(sigma > 0, sigma, 1.0)),
-                                     np.where(margin > 0, -np.inf, 0.0)))
-        logs = np.concatenate(logs)
-        return float(logsumexp(logs) - np.log(len(logs)))
+        # each cell's error, and the jitter's mass in it
+        cell = cell_tail_log(fine[:-1], fine[1:], fine_sigma[:-1], fine_sigma[1:])
+        mass = gaussian_mass_log(shifts[:-1] / jitter, shifts[1:] / jitter)
+        outside = np.log(2.0) + log_ndtr(-shifts[-1] / jitter)
+        inside = logsumexp(cell + mass[:, None]) - np.log(margins.shape[1])
+        return float(np.logaddexp(inside, outside))
+
+    def pattern_margins(self, name, codes):
+        """Margin of each ISI pattern and sent value at each grid row, and the noise that each
+        row's margin sees, the taps past the enumerated ones taken as Gaussian variance."""
+        key = (codes, self.data_strength, self.clock_strength, name, self.noise_v)
+        if key not in self.error_cache:
+            grid = self.grid(name, codes)
+
+            # enumerate the largest taps at the unmoved instant
+            centre = grid.volts[len(grid.shifts) // 2]
+            main = int(np.argmax(centre))
+            others = [i for i in np.argsort(-np.abs(centre)) if i != main]
+            enumerated, folded = others[:ENUMERATED_TAPS], others[ENUMERATED_TAPS:]
+            patterns = np.array(list(itertools.product((-1.0, 1.0), repeat=len(enumerated))))
+            if not enumerated:
+                patterns = np.zeros((1, 0))
+
+            isi = grid.volts[:, enumerated] @ patterns.T
+            level = (grid.crosstalk + grid.driven - self.offset(name, codes))[:, None]
+            main_volts = grid.volts[:, [main]]
+            margins = np.concatenate([main_volts - isi - level, main_volts + isi + level], axis=1)
+            sigma = np.sqrt(self.noise_v ** 2 + np.sum(grid.volts[:, folded] ** 2, axis=1))
+            self.error_cache[key] = (margins, sigma)
+        return self.error_cache[key]
+
+    def eye(self, name, codes):
+        """The worst-pattern eye about the amplifier's instant, noise and jitter aside: the
+        earliest and latest shifts, in seconds, that still leave a margin over its offset."""
+        grid = self.grid(name, codes)
+        centre = len(grid.shifts) // 2
+        main = int(np.argmax(grid.volts[centre]))
+        isi = np.abs(grid.volts).sum(axis=1) - np.abs(grid.volts[:, main])
+        level = np.abs(grid.crosstalk + grid.driven - self.offset(name, codes))
+        margin = grid.volts[:, main] - isi - level
+        if margin[centre] <= 0:
+            return 0.0, 0.0
+
+        def edge(step):
+            row = centre
+            while 0 <= row + step < len(margin) and margin[row + step] > 0:
+                row += step
+            if not 0 <= row + step < len(margin):
+                raise ValueError(f"the {name} eye reaches past the shift grid's {SHIFT_SPAN * 1e12:.0f} ps")
+            inside, outside = margin[row], margin[row + step]
+            return grid.shifts[row] + step * SHIFT_STEP * inside / (inside - outside)
+
+        return float(edge(-1)), float(edge(1))
+
+    def eye_width(self, name, codes):
+        early, late = self.eye(name, codes)
+        return late - early
+
+    def eye_widths(self, codes):
+        """Each amplifier's worst-pattern eye width, and the narrower of the two."""
+        codes = as_codes(codes)
+        widths = {name: self.eye_width(name, codes) for name in AMPLIFIERS}
+        widths["worst"] = min(widths[name] for name in AMPLIFIERS)
+        return widths
+
+    def timing_figures(self, codes):
+        """Each amplifier's worst-pattern eye about its instant, in ps, and the supply noise in
+        mV rms at which the estimate reaches 1e-12."""
+        codes = as_codes(codes)
+        figures = {}
+        for name in AMPLIFIERS:
+            early, late = self.eye(name, codes)
+            figures[f"eye_early_{name}_ps"] = early * 1e12
+            figures[f"eye_late_{name}_ps"] = late * 1e12
+            figures[f"eye_width_{name}_ps"] = (late - early) * 1e12
+        figures["eye_width_ps"] = min(figures[f"eye_width_{name}_ps"] for name in AMPLIFIERS)
+        figures["supply_noise_tolerance_mv"] = self.supply_noise_tolerance(codes) * 1e3
+        return figures
+
+    def supply_noise_tolerance(self, codes, target_log10=-12.0, highest=50e-3, steps=40):
+        """The supply noise, rms in volts, at which the estimate reaches the target: 0 where it
+        misses the target with no supply noise, and highest where it still meets it there."""
+        codes = as_codes(codes)
+
+        def excess(supply_noise):
+            return self.ber_log10(codes, supply_noise)["ber_log10"] - target_log10
+
+        if excess(0.0) >= 0:
+            return 0.0
+        if excess(highest) < 0:
+            return highest
+        low, high = 0.0, highest
+        for _ in range(steps):
+            middle = 0.5 * (low + high)
+            low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+        return 0.5 * (low + high)
 
     # bit by bit, one call per ck2_tx rising edge
 
@@ -436,7 +648,7 @@ class LinkModel:
                 size = np.abs(path.volts)
                 amplifiers[name] = {"name": name, "codes": codes, "path": path, "first_tap": int(path.taps[0]),
                                     "count": len(path.taps), "size": size, "size_sum": float(size.sum()),
-                                    "offset": self.offset(name, codes), "slopes": None}
+                                    "offset": self.offset(name, codes), "moved": None}
             self.step_cache[key] = {"even": float(self.clock_edge("even", codes)),
                                     "odd": float(self.clock_edge("odd", codes)),
                                     "line_rise": float(self.delay["even"]["rise"][codes.dly_e]), "retime": retime,
@@ -454,32 +666,48 @@ class LinkModel:
             t = first_edge + math.floor((t - first_edge) / PERIOD - 1e-9) * PERIOD
         return not self.gate_levels[bisect.bisect_right(self.gate_times, t) - 1]
 
-    def decide(self, j, amplifier, jitter):
-        path, count = amplifier["path"], amplifier["count"]
-        start = self.pad + 2 * j + amplifier["first_tap"]
+    def window(self, j, first_tap, count):
+        """Symbols and driver states of the bits from 2j + first_tap on."""
+        start = self.pad + 2 * j + first_tap
         if start >= 0:
-            window = self.symbols[start:start + count]
-            driving = self.driving[start:start + count]
-        else:
-            window = np.concatenate([np.zeros(-start), self.symbols[0:start + count]])
-            driving = np.concatenate([np.zeros(-start), self.driving[0:start + count]])
-        volts = float(window.dot(path.volts)) + path.crosstalk - amplifier["offset"]
+            return self.symbols[start:start + count], self.driving[start:start + count]
+        return (np.concatenate([np.zeros(-start), self.symbols[0:start + count]]),
+                np.concatenate([np.zeros(-start), self.driving[0:start + count]]))
 
-        # add the driven level in the share that the bits about the instant were driven
-        # Each bit counts by the size of its cursor, so the level fades in and out with the
-        # driver's own pulses rather than stepping on one bit.
-        size, size_sum = amplifier["size"], amplifier["size_sum"]
-        share = float(driving.dot(size)) / size_sum if size_sum > 0 else 0.0
-        volts += share * path.driven
+    def moved(self, amplifier):
+        """The amplifier's shift grid, laid out for decisions one at a time."""
+        if amplifier["moved"] is None:
+            grid = self.grid(amplifier["name"], amplifier["codes"])
+            size = np.abs(grid.volts[len(grid.shifts) // 2])
+            amplifier["moved"] = {"first_tap": int(grid.taps[0]), "count": len(grid.taps), "rows": list(grid.volts),
+                                  "size": size, "size_sum": float(size.sum()), "crosstalk": grid.crosstalk.tolist(),
+                                  "driven": grid.driven.tolist(), "first_shift": float(grid.shifts[0]),
+                                  "last_row": len(grid.shifts) - 2}
+        return amplifier["moved"]
 
-        if self.random:
-            if amplifier["slopes"] is None:
-                name, codes = amplifier["name"], amplifier["codes"]
-                amplifier["slopes"] = self.slopes(name, codes) + (self.driven_slope(name, codes),)
-            slope, crosstalk_slope, driven_slope = amplifier["slopes"]
-            crosstalk_slope += share * driven_slope
-            volts += self.noise_v * self.rng.standard_normal()
-            volts += (float(window.dot(slope)) + crosstalk_slope) * jitter * self.rng.standard_normal()
+    def decide(self, j, amplifier, jitter):
+        # Each bit counts by the size of its cursor in the share of the driven level, so the
+        # level fades in and out with the driver's own pulses rather than stepping on one bit.
+        if not self.random:
+            path = amplifier["path"]
+            window, driving = self.window(j, amplifier["first_tap"], amplifier["count"])
+            size, size_sum = amplifier["size"], amplifier["size_sum"]
+            share = float(driving.dot(size)) / size_sum if size_sum > 0 else 0.0
+            volts = float(window.dot(path.volts)) + path.crosstalk + share * path.driven - amplifier["offset"]
+            return 1 if volts > 0 else 0
+
+        # input at the instant moved by this decision's own jitter
+        grid = self.moved(amplifier)
+        noise = self.noise_v * self.rng.standard_normal()
+        place = (jitter * self.rng.standard_normal() - grid["first_shift"]) / SHIFT_STEP
+        row = min(max(int(place), 0), grid["last_row"])
+        weight = min(max(place - row, 0.0), 1.0)
+        window, driving = self.window(j, grid["first_tap"], grid["count"])
+        size_sum = grid["size_sum"]
+        share = float(driving.dot(grid["size"])) / size_sum if size_sum > 0 else 0.0
+        early = float(window.dot(grid["rows"][row])) + grid["crosstalk"][row] + share * grid["driven"][row]
+        late = float(window.dot(grid["rows"][row + 1])) + grid["crosstalk"][row + 1] + share * grid["driven"][row + 1]
+        volts = early + weight * (late - early) + noise - amplifier["offset"]
         return 1 if volts > 0 else 0
 
     def nibble(self, txd, driver_on, codes, gated):

@@ -129,6 +129,8 @@ def validate(params):
         _number(params["timing"].get(key), f"timing.{key}")
     if params["noise_v_rms"] < 0:
         raise ParamsError("noise_v_rms must not be negative")
+    if params["supply_s_per_v"] < 0:
+        raise ParamsError("supply_s_per_v must not be negative")
     return params
 
 

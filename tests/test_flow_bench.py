@@ -107,3 +107,18 @@ def test_worst_takes_least_slack_and_adds_violations(order):
     assert figures["setup_slack_fast_ns"] == pytest.approx(0.110)
     assert figures["hold_slack_fast_ns"] == pytest.approx(0.012)
     assert figures["route_violations"] == 2
+
+
+def test_misses_name_each_failing_row():
+    figures = {"setup_slack_slow_ns": -0.323, "hold_slack_slow_ns": 0.0, "setup_slack_fast_ns": 0.137,
+               "hold_slack_fast_ns": 0.025, "route_violations": 0}
+    print(flow.misses(figures))
+    assert flow.misses(figures) == ["setup_slack_slow_ns -0.32300 ns"]
+    assert flow.misses(dict(figures, setup_slack_slow_ns=0.007)) == []
+    assert flow.misses(dict(figures, hold_slack_fast_ns=-0.001, route_violations=2)) == [
+        "hold_slack_fast_ns -0.00100 ns", "setup_slack_slow_ns -0.32300 ns", "route_violations 2"]
+
+
+def test_misses_without_a_figure_fail():
+    with pytest.raises(KeyError):
+        flow.misses({"setup_slack_slow_ns": 0.1})

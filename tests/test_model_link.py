@@ -41,6 +41,16 @@ def aligned(**overrides):
 
 
 EVEN_EDGE = 100 * PS + 150 * PS + 40 * PS
+# a plateau this wide lies flat wherever the jitter can move the instant
+WIDE = 100 * PS
+
+
+def triangle(peak, half_width, height=0.100):
+    """A pulse table that falls linearly from height at peak through zero half_width either
+    side, and on to -height, so no instant within twice half_width of the peak is a tie."""
+    time = np.arange(round(4 * PERIOD / STEP)) * STEP
+    volts = np.where(np.abs(time - peak) < 2 * half_width, height * (1 - np.abs(time - peak) / half_width), 0.0)
+    return {"start": 0.0, "step": STEP, "volts": volts.tolist()}
 
 
 def test_known_pulse_and_isi_give_the_known_margin():
@@ -107,7 +117,7 @@ def test_driven_level_adds_at_each_amplifier_s_phase():
 
 def test_driven_level_moves_the_ber_like_an_offset():
     # +2 mV of driven level on a 10 mV pulse is the case of a -2 mV offset
-    pulse = plateaus(EVEN_EDGE, [0.010])
+    pulse = plateaus(EVEN_EDGE, [0.010], width=WIDE)
     model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, noise_v_rms=1e-3,
                               driven=driven_table(0.002, 0.002)))
     expected = np.log10((norm.sf(8) + norm.sf(12)) / 2)
@@ -190,7 +200,7 @@ def test_aperture_weights_the_input_about_the_edge():
 
 
 def test_ber_of_a_gaussian_case():
-    pulse = plateaus(EVEN_EDGE, [0.010])
+    pulse = plateaus(EVEN_EDGE, [0.010], width=WIDE)
     model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, noise_v_rms=1e-3))
     estimate = model.ber_log10(CODES)
     print(f"estimate {estimate}")
@@ -280,11 +290,107 @@ def test_clock_runs_only_with_enough_lobe():
     assert not model.clock_runs
 
 
-def test_run_is_fast_and_error_free_when_placed():
+def test_run_on_the_made_up_parameters_follows_the_estimate():
     model = LinkModel(model_params.synthetic(), seed=2)
+    codes = Codes(12, 9, 31, 30)
     bits = np.random.default_rng(5).integers(0, 2, 10 ** 6)
-    decisions = model.run(bits, Codes(12, 9, 31, 30))
-    assert np.count_nonzero(decisions != bits) == 0
+    errors = int(np.count_nonzero(model.run(bits, codes) != bits))
+    expected = len(bits) * 10 ** model.ber_log10(codes)["ber_log10"]
+    print(f"{errors} errors against {expected:.1f} expected")
+    assert abs(errors - expected) <= 4 * np.sqrt(expected) + 1
+
+
+# jitter as a shift of the sampling instant
+
+def test_triangle_at_its_peak_gives_the_closed_form_rate():
+    # no noise and no ISI: a decision fails when the jitter moves it more than 10 ps off the peak
+    pulse = triangle(EVEN_EDGE, 10 * PS)
+    model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, supply_s_per_v=0.4e-9), seed=7)
+    estimate = model.ber_log10(CODES)
+    expected = 2 * norm.sf(10 / np.hypot(1.5, 2.0))
+    print(f"estimate {estimate['ber_log10']:.4f} against {np.log10(expected):.4f}")
+    assert estimate["jitter_ps_rms"] == pytest.approx(2.5)
+    assert estimate["ber_log10"] == pytest.approx(np.log10(expected), abs=1e-3)
+
+    # the long run draws the same shifts
+    bits = np.random.default_rng(8).integers(0, 2, 10 ** 6)
+    errors = int(np.count_nonzero(model.run(bits, CODES) != bits))
+    print(f"{errors} errors in {len(bits)} bits against {len(bits) * expected:.1f}")
+    assert abs(errors - len(bits) * expected) <= 4 * np.sqrt(len(bits) * expected)
+
+    # twice the supply sensitivity
+    doubled = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, supply_s_per_v=0.8e-9))
+    expected = 2 * norm.sf(10 / np.hypot(1.5, 4.0))
+    assert doubled.ber_log10(CODES)["ber_log10"] == pytest.approx(np.log10(expected), abs=1e-3)
+
+
+def test_triangle_with_noise_follows_the_long_run():
+    pulse = triangle(EVEN_EDGE, 10 * PS, height=0.010)
+    model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, noise_v_rms=2e-3, supply_s_per_v=0.4e-9),
+                      seed=9)
+    bits = np.random.default_rng(10).integers(0, 2, 10 ** 6)
+    errors = int(np.count_nonzero(model.run(bits, CODES) != bits))
+    expected = len(bits) * 10 ** model.ber_log10(CODES)["ber_log10"]
+    print(f"{errors} errors against {expected:.1f} expected")
+    assert expected > 100
+    assert abs(errors - expected) <= 4 * np.sqrt(expected)
+
+
+def test_nibble_draws_the_instant_like_the_long_run():
+    pulse = triangle(EVEN_EDGE, 10 * PS)
+    model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, supply_s_per_v=0.8e-9), seed=11)
+    stream = np.random.default_rng(12).integers(0, 2, 4 * 20000)
+    received = np.array([model.nibble(list(stream[4 * k:4 * k + 4]), True, CODES, False)
+                         for k in range(20000)]).reshape(-1)
+    lags = [s for s in range(16) if np.mean(received[s + 400:] == stream[400:len(stream) - s]) > 0.9]
+    assert len(lags) == 1
+    errors = int(np.count_nonzero(received[lags[0] + 400:] != stream[400:len(stream) - lags[0]]))
+    decisions = len(stream) - 400 - lags[0]
+    expected = decisions * 2 * norm.sf(10 / np.hypot(1.5, 4.0))
+    print(f"{errors} errors in {decisions} decisions against {expected:.1f}")
+    assert abs(errors - expected) <= 4 * np.sqrt(expected)
+
+
+def test_eye_edges_keep_their_side():
+    # the peak lies 3 ps after the instant, so the eye runs from 7 ps early to 13 ps late
+    pulse = triangle(EVEN_EDGE + 3 * PS, 10 * PS)
+    model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}))
+    early, late = model.eye("even", CODES)
+    print(f"eye {early / PS:.3f} to {late / PS:.3f} ps")
+    assert early == pytest.approx(-7 * PS, abs=0.01 * PS)
+    assert late == pytest.approx(13 * PS, abs=0.01 * PS)
+    grid = model.grid("even", CODES)
+    assert grid.shifts[np.argmax(grid.volts[:, grid.taps == 0])] == pytest.approx(3 * PS)
+
+    # an offset of half the peak halves the eye
+    offset = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, offset={"even": [0.050] * 64}))
+    assert offset.eye_width("even", CODES) == pytest.approx(10 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("narrow", ["even", "odd"])
+def test_narrowest_eye_in_either_order(narrow):
+    pulses = {"even": triangle(EVEN_EDGE, 10 * PS), "odd": triangle(EVEN_EDGE, 10 * PS)}
+    pulses[narrow] = triangle(EVEN_EDGE, 6 * PS)
+    widths = LinkModel(aligned(pulse=pulses)).eye_widths(CODES)
+    print(widths)
+    assert widths[narrow] == pytest.approx(12 * PS, abs=0.01 * PS)
+    assert widths["worst"] == widths[narrow]
+    assert widths["odd" if narrow == "even" else "even"] == pytest.approx(20 * PS, abs=0.01 * PS)
+
+
+def test_supply_noise_tolerance_of_a_triangle():
+    # 2 Q(14 ps / sigma) is 1e-12 at 1.963 ps of jitter, 1.267 ps beyond the random part
+    pulse = triangle(EVEN_EDGE, 14 * PS)
+    model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, supply_s_per_v=0.4e-9))
+    sigma = 14 / norm.isf(0.5e-12)
+    expected = np.sqrt(sigma ** 2 - 1.5 ** 2) / 0.4 * 1e-3
+    tolerance = model.supply_noise_tolerance(CODES)
+    print(f"tolerance {tolerance * 1e3:.3f} mV against {expected * 1e3:.3f} mV")
+    assert tolerance == pytest.approx(expected, rel=0.01)
+
+    # 10 ps misses 1e-12 on the random jitter alone
+    narrow = LinkModel(aligned(pulse={"even": triangle(EVEN_EDGE, 10 * PS), "odd": pulse}))
+    assert narrow.supply_noise_tolerance(CODES) == 0.0
 
 
 # parameter files
@@ -300,7 +406,9 @@ def test_missing_parameter_file_fails(tmp_path):
         model_params.load(tmp_path / "none.json")
 
 
-@pytest.mark.parametrize("garble", ["truncated", "no_delay", "short_table", "nan_offset", "not_json"])
+@pytest.mark.parametrize("garble", ["truncated", "no_delay", "short_table", "nan_offset", "not_json",
+                                    "no_supply_sensitivity", "text_supply_sensitivity",
+                                    "negative_supply_sensitivity"])
 def test_garbled_parameter_file_fails(tmp_path, garble):
     params = json.loads(json.dumps(model_params.synthetic()))
     text = None
@@ -312,6 +420,12 @@ def test_garbled_parameter_file_fails(tmp_path, garble):
         params["delay"]["odd"]["fall"] = params["delay"]["odd"]["fall"][:63]
     elif garble == "nan_offset":
         params["offset"]["even"][5] = "nan"
+    elif garble == "no_supply_sensitivity":
+        del params["supply_s_per_v"]
+    elif garble == "text_supply_sensitivity":
+        params["supply_s_per_v"] = "0.7 ps/mV"
+    elif garble == "negative_supply_sensitivity":
+        params["supply_s_per_v"] = -0.7e-9
     else:
         text = "corner = tt\n"
     path = tmp_path / "params.json"

@@ -20,8 +20,9 @@ LINE_START = 150 * PS
 LINE_STEP = 2 * PS
 
 
-def plateau(centre, level, width=10 * PS):
-    """A pulse table flat at level within width of centre, zero elsewhere."""
+def plateau(centre, level, width=24 * PS):
+    """A pulse table flat at level within width of centre, zero elsewhere. The 1.5 ps of random
+    jitter reaches 12 ps out about once in 10^15 decisions, so the default plateau is flat for it."""
     time = np.arange(round(4 * PERIOD / STEP)) * STEP
     volts = np.where(np.abs(time - centre) <= width / 2, level, 0.0)
     return {"start": 0.0, "step": STEP, "volts": volts.tolist()}
@@ -37,7 +38,7 @@ def odd_pulse_time(code):
     return even_instant(code)
 
 
-def params(even_centre, odd_centre, offset_even=0.0, offset_odd=0.0, noise=NOISE):
+def params(even_centre, odd_centre, offset_even=0.0, offset_odd=0.0, noise=NOISE, width=24 * PS):
     """A line of 2 ps a code, no crosstalk, fixed offsets and an aperture of one point on the edge."""
     line = (LINE_START + LINE_STEP * np.arange(64)).tolist()
     base = model_params.synthetic(
@@ -49,8 +50,8 @@ def params(even_centre, odd_centre, offset_even=0.0, offset_odd=0.0, noise=NOISE
         aperture={name: {"offsets": [0.0, 1 * PS], "weights": [1.0, 0.0]} for name in ("even", "odd")},
         noise_v_rms=noise,
         supply_s_per_v=0.0)
-    return model_params.merged(base, {"pulse": {"even": plateau(even_centre, 0.100),
-                                                "odd": plateau(odd_centre, 0.100)}})
+    return model_params.merged(base, {"pulse": {"even": plateau(even_centre, 0.100, width),
+                                                "odd": plateau(odd_centre, 0.100, width)}})
 
 
 # bathtub
@@ -144,7 +145,8 @@ def test_read_run_refuses_missing_or_garbled_parameters(tmp_path):
 # margin scan
 
 def test_margin_scan_finds_each_amplifier_on_its_own_code():
-    link = plot_margin_scan.LinkModel(params(even_instant(20), odd_pulse_time(40), 0.005, -0.003), noise_mv=0.0)
+    link = plot_margin_scan.LinkModel(params(even_instant(20), odd_pulse_time(40), 0.005, -0.003, width=10 * PS),
+                                      noise_mv=0.0)
     bits = np.random.default_rng(1).integers(0, 2, 256)
     scan = plot_margin_scan.margin_scan(link, Codes(0, 0, 0, 0), bits)
     print(f"even {np.round(scan['even'] * 1e3, 1)}")
