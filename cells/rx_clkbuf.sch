@@ -15,12 +15,12 @@ C {opin.sym} -400 -100 0 0 {name=p6 lab=ck2_rx}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vdd_rxck}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=vss}
 T {even line input} -60 -280 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 -200 0 0 {name=NI1p model=pmos_lvt nfin=3 l=20n}
+C {sym/pfet.sym} 0 -200 0 0 {name=NI1p model=pmos_slvt nfin=3 l=20n}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=ckb1}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=ck_in_e}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=vdd_rxck}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd_rxck}
-C {sym/nfet.sym} 0 -100 0 0 {name=NI1n model=nmos_lvt nfin=3 l=20n}
+C {sym/nfet.sym} 0 -100 0 0 {name=NI1n model=nmos_slvt nfin=3 l=20n}
 C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=ckb1}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=ck_in_e}
 C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=vss}
@@ -410,194 +410,195 @@ C {lab_pin.sym} 1480 4900 0 0 {name=l310 lab=g3}
 C {lab_pin.sym} 1520 4930 0 0 {name=l311 lab=vss}
 C {lab_pin.sym} 1520 4900 0 0 {name=l312 lab=vss}
 T {even phase, last stage nfin=5 for SA clock and 3 fF spine} 1940 -280 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2000 -200 0 0 {name=NI2ep model=pmos_lvt nfin=2 l=20n}
+T {Every stage from a line input to ck_e, ck_o and ck_des is slvt, which takes about two fifths off its delay per mV of supply. The flops and the divider stay lvt.} 1940 -255 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 2000 -200 0 0 {name=NI2ep model=pmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 2020 -230 0 0 {name=l313 lab=ck1e}
 C {lab_pin.sym} 1980 -200 0 0 {name=l314 lab=ckb1}
 C {lab_pin.sym} 2020 -170 0 0 {name=l315 lab=vdd_rxck}
 C {lab_pin.sym} 2020 -200 0 0 {name=l316 lab=vdd_rxck}
-C {sym/nfet.sym} 2000 -100 0 0 {name=NI2en model=nmos_lvt nfin=2 l=20n}
+C {sym/nfet.sym} 2000 -100 0 0 {name=NI2en model=nmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 2020 -130 0 0 {name=l317 lab=ck1e}
 C {lab_pin.sym} 1980 -100 0 0 {name=l318 lab=ckb1}
 C {lab_pin.sym} 2020 -70 0 0 {name=l319 lab=vss}
 C {lab_pin.sym} 2020 -100 0 0 {name=l320 lab=vss}
-C {sym/pfet.sym} 2000 0 0 0 {name=NGepa model=pmos_lvt nfin=2 l=20n}
+C {sym/pfet.sym} 2000 0 0 0 {name=NGepa model=pmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 2020 -30 0 0 {name=l321 lab=ne1}
 C {lab_pin.sym} 1980 0 0 0 {name=l322 lab=ck1e}
 C {lab_pin.sym} 2020 30 0 0 {name=l323 lab=vdd_rxck}
 C {lab_pin.sym} 2020 0 0 0 {name=l324 lab=vdd_rxck}
-C {sym/pfet.sym} 2000 100 0 0 {name=NGepb model=pmos_lvt nfin=2 l=20n}
+C {sym/pfet.sym} 2000 100 0 0 {name=NGepb model=pmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 2020 70 0 0 {name=l325 lab=ne1}
 C {lab_pin.sym} 1980 100 0 0 {name=l326 lab=en_e}
 C {lab_pin.sym} 2020 130 0 0 {name=l327 lab=vdd_rxck}
 C {lab_pin.sym} 2020 100 0 0 {name=l328 lab=vdd_rxck}
-C {sym/nfet.sym} 2000 200 0 0 {name=NGena model=nmos_lvt nfin=2 l=20n}
+C {sym/nfet.sym} 2000 200 0 0 {name=NGena model=nmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 2020 170 0 0 {name=l329 lab=ne1}
 C {lab_pin.sym} 1980 200 0 0 {name=l330 lab=ck1e}
 C {lab_pin.sym} 2020 230 0 0 {name=l331 lab=Ge_x}
 C {lab_pin.sym} 2020 200 0 0 {name=l332 lab=vss}
-C {sym/nfet.sym} 2000 300 0 0 {name=NGenb model=nmos_lvt nfin=2 l=20n}
+C {sym/nfet.sym} 2000 300 0 0 {name=NGenb model=nmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 2020 270 0 0 {name=l333 lab=Ge_x}
 C {lab_pin.sym} 1980 300 0 0 {name=l334 lab=en_e}
 C {lab_pin.sym} 2020 330 0 0 {name=l335 lab=vss}
 C {lab_pin.sym} 2020 300 0 0 {name=l336 lab=vss}
-C {sym/pfet.sym} 2000 400 0 0 {name=NIe1p model=pmos_lvt nfin=1 l=20n}
+C {sym/pfet.sym} 2000 400 0 0 {name=NIe1p model=pmos_slvt nfin=1 l=20n}
 C {lab_pin.sym} 2020 370 0 0 {name=l337 lab=ne2}
 C {lab_pin.sym} 1980 400 0 0 {name=l338 lab=ne1}
 C {lab_pin.sym} 2020 430 0 0 {name=l339 lab=vdd_rxck}
 C {lab_pin.sym} 2020 400 0 0 {name=l340 lab=vdd_rxck}
-C {sym/nfet.sym} 2000 500 0 0 {name=NIe1n model=nmos_lvt nfin=1 l=20n}
+C {sym/nfet.sym} 2000 500 0 0 {name=NIe1n model=nmos_slvt nfin=1 l=20n}
 C {lab_pin.sym} 2020 470 0 0 {name=l341 lab=ne2}
 C {lab_pin.sym} 1980 500 0 0 {name=l342 lab=ne1}
 C {lab_pin.sym} 2020 530 0 0 {name=l343 lab=vss}
 C {lab_pin.sym} 2020 500 0 0 {name=l344 lab=vss}
-C {sym/pfet.sym} 2000 600 0 0 {name=NIe2p model=pmos_lvt nfin=1 l=20n}
+C {sym/pfet.sym} 2000 600 0 0 {name=NIe2p model=pmos_slvt nfin=1 l=20n}
 C {lab_pin.sym} 2020 570 0 0 {name=l345 lab=ne3}
 C {lab_pin.sym} 1980 600 0 0 {name=l346 lab=ne2}
 C {lab_pin.sym} 2020 630 0 0 {name=l347 lab=vdd_rxck}
 C {lab_pin.sym} 2020 600 0 0 {name=l348 lab=vdd_rxck}
-C {sym/nfet.sym} 2000 700 0 0 {name=NIe2n model=nmos_lvt nfin=1 l=20n}
+C {sym/nfet.sym} 2000 700 0 0 {name=NIe2n model=nmos_slvt nfin=1 l=20n}
 C {lab_pin.sym} 2020 670 0 0 {name=l349 lab=ne3}
 C {lab_pin.sym} 1980 700 0 0 {name=l350 lab=ne2}
 C {lab_pin.sym} 2020 730 0 0 {name=l351 lab=vss}
 C {lab_pin.sym} 2020 700 0 0 {name=l352 lab=vss}
-C {sym/pfet.sym} 2000 800 0 0 {name=NIe3p model=pmos_lvt nfin=1 l=20n}
+C {sym/pfet.sym} 2000 800 0 0 {name=NIe3p model=pmos_slvt nfin=1 l=20n}
 C {lab_pin.sym} 2020 770 0 0 {name=l353 lab=ne4}
 C {lab_pin.sym} 1980 800 0 0 {name=l354 lab=ne3}
 C {lab_pin.sym} 2020 830 0 0 {name=l355 lab=vdd_rxck}
 C {lab_pin.sym} 2020 800 0 0 {name=l356 lab=vdd_rxck}
-C {sym/nfet.sym} 2000 900 0 0 {name=NIe3n model=nmos_lvt nfin=1 l=20n}
+C {sym/nfet.sym} 2000 900 0 0 {name=NIe3n model=nmos_slvt nfin=1 l=20n}
 C {lab_pin.sym} 2020 870 0 0 {name=l357 lab=ne4}
 C {lab_pin.sym} 1980 900 0 0 {name=l358 lab=ne3}
 C {lab_pin.sym} 2020 930 0 0 {name=l359 lab=vss}
 C {lab_pin.sym} 2020 900 0 0 {name=l360 lab=vss}
-C {sym/pfet.sym} 2000 1000 0 0 {name=NIe4p model=pmos_lvt nfin=2 l=20n}
+C {sym/pfet.sym} 2000 1000 0 0 {name=NIe4p model=pmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 2020 970 0 0 {name=l361 lab=ne5}
 C {lab_pin.sym} 1980 1000 0 0 {name=l362 lab=ne4}
 C {lab_pin.sym} 2020 1030 0 0 {name=l363 lab=vdd_rxck}
 C {lab_pin.sym} 2020 1000 0 0 {name=l364 lab=vdd_rxck}
-C {sym/nfet.sym} 2000 1100 0 0 {name=NIe4n model=nmos_lvt nfin=2 l=20n}
+C {sym/nfet.sym} 2000 1100 0 0 {name=NIe4n model=nmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 2020 1070 0 0 {name=l365 lab=ne5}
 C {lab_pin.sym} 1980 1100 0 0 {name=l366 lab=ne4}
 C {lab_pin.sym} 2020 1130 0 0 {name=l367 lab=vss}
 C {lab_pin.sym} 2020 1100 0 0 {name=l368 lab=vss}
-C {sym/pfet.sym} 2000 1200 0 0 {name=NIe5p model=pmos_lvt nfin=5 l=20n}
+C {sym/pfet.sym} 2000 1200 0 0 {name=NIe5p model=pmos_slvt nfin=5 l=20n}
 C {lab_pin.sym} 2020 1170 0 0 {name=l369 lab=ck_e}
 C {lab_pin.sym} 1980 1200 0 0 {name=l370 lab=ne5}
 C {lab_pin.sym} 2020 1230 0 0 {name=l371 lab=vdd_rxck}
 C {lab_pin.sym} 2020 1200 0 0 {name=l372 lab=vdd_rxck}
-C {sym/nfet.sym} 2000 1300 0 0 {name=NIe5n model=nmos_lvt nfin=4 l=20n}
+C {sym/nfet.sym} 2000 1300 0 0 {name=NIe5n model=nmos_slvt nfin=4 l=20n}
 C {lab_pin.sym} 2020 1270 0 0 {name=l373 lab=ck_e}
 C {lab_pin.sym} 1980 1300 0 0 {name=l374 lab=ne5}
 C {lab_pin.sym} 2020 1330 0 0 {name=l375 lab=vss}
 C {lab_pin.sym} 2020 1300 0 0 {name=l376 lab=vss}
 T {capture clock, four stages ahead of ck_e} 2440 -280 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2500 -200 0 0 {name=NGdpa model=pmos_lvt nfin=2 l=20n}
+C {sym/pfet.sym} 2500 -200 0 0 {name=NGdpa model=pmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 2520 -230 0 0 {name=l377 lab=nd1}
 C {lab_pin.sym} 2480 -200 0 0 {name=l378 lab=ck1e}
 C {lab_pin.sym} 2520 -170 0 0 {name=l379 lab=vdd_rxck}
 C {lab_pin.sym} 2520 -200 0 0 {name=l380 lab=vdd_rxck}
-C {sym/pfet.sym} 2500 -100 0 0 {name=NGdpb model=pmos_lvt nfin=2 l=20n}
+C {sym/pfet.sym} 2500 -100 0 0 {name=NGdpb model=pmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 2520 -130 0 0 {name=l381 lab=nd1}
 C {lab_pin.sym} 2480 -100 0 0 {name=l382 lab=en_e}
 C {lab_pin.sym} 2520 -70 0 0 {name=l383 lab=vdd_rxck}
 C {lab_pin.sym} 2520 -100 0 0 {name=l384 lab=vdd_rxck}
-C {sym/nfet.sym} 2500 0 0 0 {name=NGdna model=nmos_lvt nfin=2 l=20n}
+C {sym/nfet.sym} 2500 0 0 0 {name=NGdna model=nmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 2520 -30 0 0 {name=l385 lab=nd1}
 C {lab_pin.sym} 2480 0 0 0 {name=l386 lab=ck1e}
 C {lab_pin.sym} 2520 30 0 0 {name=l387 lab=Gd_x}
 C {lab_pin.sym} 2520 0 0 0 {name=l388 lab=vss}
-C {sym/nfet.sym} 2500 100 0 0 {name=NGdnb model=nmos_lvt nfin=2 l=20n}
+C {sym/nfet.sym} 2500 100 0 0 {name=NGdnb model=nmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 2520 70 0 0 {name=l389 lab=Gd_x}
 C {lab_pin.sym} 2480 100 0 0 {name=l390 lab=en_e}
 C {lab_pin.sym} 2520 130 0 0 {name=l391 lab=vss}
 C {lab_pin.sym} 2520 100 0 0 {name=l392 lab=vss}
-C {sym/pfet.sym} 2500 200 0 0 {name=NId3p model=pmos_lvt nfin=4 l=20n}
+C {sym/pfet.sym} 2500 200 0 0 {name=NId3p model=pmos_slvt nfin=4 l=20n}
 C {lab_pin.sym} 2520 170 0 0 {name=l393 lab=ck_des}
 C {lab_pin.sym} 2480 200 0 0 {name=l394 lab=nd1}
 C {lab_pin.sym} 2520 230 0 0 {name=l395 lab=vdd_rxck}
 C {lab_pin.sym} 2520 200 0 0 {name=l396 lab=vdd_rxck}
-C {sym/nfet.sym} 2500 300 0 0 {name=NId3n model=nmos_lvt nfin=3 l=20n}
+C {sym/nfet.sym} 2500 300 0 0 {name=NId3n model=nmos_slvt nfin=3 l=20n}
 C {lab_pin.sym} 2520 270 0 0 {name=l397 lab=ck_des}
 C {lab_pin.sym} 2480 300 0 0 {name=l398 lab=nd1}
 C {lab_pin.sym} 2520 330 0 0 {name=l399 lab=vss}
 C {lab_pin.sym} 2520 300 0 0 {name=l400 lab=vss}
 T {odd phase from ck_in_o falling, always-on pass gate matches the even inverter} 2940 -280 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 3000 -200 0 0 {name=NTon model=nmos_lvt nfin=2 l=20n}
+C {sym/nfet.sym} 3000 -200 0 0 {name=NTon model=nmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 3020 -230 0 0 {name=l401 lab=ckb1o}
 C {lab_pin.sym} 2980 -200 0 0 {name=l402 lab=vdd_rxck}
 C {lab_pin.sym} 3020 -170 0 0 {name=l403 lab=ckob1}
 C {lab_pin.sym} 3020 -200 0 0 {name=l404 lab=vss}
-C {sym/pfet.sym} 3000 -100 0 0 {name=NTop model=pmos_lvt nfin=2 l=20n}
+C {sym/pfet.sym} 3000 -100 0 0 {name=NTop model=pmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 3020 -130 0 0 {name=l405 lab=ckb1o}
 C {lab_pin.sym} 2980 -100 0 0 {name=l406 lab=vss}
 C {lab_pin.sym} 3020 -70 0 0 {name=l407 lab=ckob1}
 C {lab_pin.sym} 3020 -100 0 0 {name=l408 lab=vdd_rxck}
-C {sym/pfet.sym} 3000 0 0 0 {name=NGopa model=pmos_lvt nfin=2 l=20n}
+C {sym/pfet.sym} 3000 0 0 0 {name=NGopa model=pmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 3020 -30 0 0 {name=l409 lab=no1}
 C {lab_pin.sym} 2980 0 0 0 {name=l410 lab=ckb1o}
 C {lab_pin.sym} 3020 30 0 0 {name=l411 lab=vdd_rxck}
 C {lab_pin.sym} 3020 0 0 0 {name=l412 lab=vdd_rxck}
-C {sym/pfet.sym} 3000 100 0 0 {name=NGopb model=pmos_lvt nfin=2 l=20n}
+C {sym/pfet.sym} 3000 100 0 0 {name=NGopb model=pmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 3020 70 0 0 {name=l413 lab=no1}
 C {lab_pin.sym} 2980 100 0 0 {name=l414 lab=en_o}
 C {lab_pin.sym} 3020 130 0 0 {name=l415 lab=vdd_rxck}
 C {lab_pin.sym} 3020 100 0 0 {name=l416 lab=vdd_rxck}
-C {sym/nfet.sym} 3000 200 0 0 {name=NGona model=nmos_lvt nfin=2 l=20n}
+C {sym/nfet.sym} 3000 200 0 0 {name=NGona model=nmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 3020 170 0 0 {name=l417 lab=no1}
 C {lab_pin.sym} 2980 200 0 0 {name=l418 lab=ckb1o}
 C {lab_pin.sym} 3020 230 0 0 {name=l419 lab=Go_x}
 C {lab_pin.sym} 3020 200 0 0 {name=l420 lab=vss}
-C {sym/nfet.sym} 3000 300 0 0 {name=NGonb model=nmos_lvt nfin=2 l=20n}
+C {sym/nfet.sym} 3000 300 0 0 {name=NGonb model=nmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 3020 270 0 0 {name=l421 lab=Go_x}
 C {lab_pin.sym} 2980 300 0 0 {name=l422 lab=en_o}
 C {lab_pin.sym} 3020 330 0 0 {name=l423 lab=vss}
 C {lab_pin.sym} 3020 300 0 0 {name=l424 lab=vss}
-C {sym/pfet.sym} 3000 400 0 0 {name=NIo1p model=pmos_lvt nfin=1 l=20n}
+C {sym/pfet.sym} 3000 400 0 0 {name=NIo1p model=pmos_slvt nfin=1 l=20n}
 C {lab_pin.sym} 3020 370 0 0 {name=l425 lab=no2}
 C {lab_pin.sym} 2980 400 0 0 {name=l426 lab=no1}
 C {lab_pin.sym} 3020 430 0 0 {name=l427 lab=vdd_rxck}
 C {lab_pin.sym} 3020 400 0 0 {name=l428 lab=vdd_rxck}
-C {sym/nfet.sym} 3000 500 0 0 {name=NIo1n model=nmos_lvt nfin=1 l=20n}
+C {sym/nfet.sym} 3000 500 0 0 {name=NIo1n model=nmos_slvt nfin=1 l=20n}
 C {lab_pin.sym} 3020 470 0 0 {name=l429 lab=no2}
 C {lab_pin.sym} 2980 500 0 0 {name=l430 lab=no1}
 C {lab_pin.sym} 3020 530 0 0 {name=l431 lab=vss}
 C {lab_pin.sym} 3020 500 0 0 {name=l432 lab=vss}
-C {sym/pfet.sym} 3000 600 0 0 {name=NIo2p model=pmos_lvt nfin=1 l=20n}
+C {sym/pfet.sym} 3000 600 0 0 {name=NIo2p model=pmos_slvt nfin=1 l=20n}
 C {lab_pin.sym} 3020 570 0 0 {name=l433 lab=no3}
 C {lab_pin.sym} 2980 600 0 0 {name=l434 lab=no2}
 C {lab_pin.sym} 3020 630 0 0 {name=l435 lab=vdd_rxck}
 C {lab_pin.sym} 3020 600 0 0 {name=l436 lab=vdd_rxck}
-C {sym/nfet.sym} 3000 700 0 0 {name=NIo2n model=nmos_lvt nfin=1 l=20n}
+C {sym/nfet.sym} 3000 700 0 0 {name=NIo2n model=nmos_slvt nfin=1 l=20n}
 C {lab_pin.sym} 3020 670 0 0 {name=l437 lab=no3}
 C {lab_pin.sym} 2980 700 0 0 {name=l438 lab=no2}
 C {lab_pin.sym} 3020 730 0 0 {name=l439 lab=vss}
 C {lab_pin.sym} 3020 700 0 0 {name=l440 lab=vss}
-C {sym/pfet.sym} 3000 800 0 0 {name=NIo3p model=pmos_lvt nfin=1 l=20n}
+C {sym/pfet.sym} 3000 800 0 0 {name=NIo3p model=pmos_slvt nfin=1 l=20n}
 C {lab_pin.sym} 3020 770 0 0 {name=l441 lab=no4}
 C {lab_pin.sym} 2980 800 0 0 {name=l442 lab=no3}
 C {lab_pin.sym} 3020 830 0 0 {name=l443 lab=vdd_rxck}
 C {lab_pin.sym} 3020 800 0 0 {name=l444 lab=vdd_rxck}
-C {sym/nfet.sym} 3000 900 0 0 {name=NIo3n model=nmos_lvt nfin=1 l=20n}
+C {sym/nfet.sym} 3000 900 0 0 {name=NIo3n model=nmos_slvt nfin=1 l=20n}
 C {lab_pin.sym} 3020 870 0 0 {name=l445 lab=no4}
 C {lab_pin.sym} 2980 900 0 0 {name=l446 lab=no3}
 C {lab_pin.sym} 3020 930 0 0 {name=l447 lab=vss}
 C {lab_pin.sym} 3020 900 0 0 {name=l448 lab=vss}
-C {sym/pfet.sym} 3000 1000 0 0 {name=NIo4p model=pmos_lvt nfin=2 l=20n}
+C {sym/pfet.sym} 3000 1000 0 0 {name=NIo4p model=pmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 3020 970 0 0 {name=l449 lab=no5}
 C {lab_pin.sym} 2980 1000 0 0 {name=l450 lab=no4}
 C {lab_pin.sym} 3020 1030 0 0 {name=l451 lab=vdd_rxck}
 C {lab_pin.sym} 3020 1000 0 0 {name=l452 lab=vdd_rxck}
-C {sym/nfet.sym} 3000 1100 0 0 {name=NIo4n model=nmos_lvt nfin=2 l=20n}
+C {sym/nfet.sym} 3000 1100 0 0 {name=NIo4n model=nmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 3020 1070 0 0 {name=l453 lab=no5}
 C {lab_pin.sym} 2980 1100 0 0 {name=l454 lab=no4}
 C {lab_pin.sym} 3020 1130 0 0 {name=l455 lab=vss}
 C {lab_pin.sym} 3020 1100 0 0 {name=l456 lab=vss}
-C {sym/pfet.sym} 3000 1200 0 0 {name=NIo5p model=pmos_lvt nfin=5 l=20n}
+C {sym/pfet.sym} 3000 1200 0 0 {name=NIo5p model=pmos_slvt nfin=5 l=20n}
 C {lab_pin.sym} 3020 1170 0 0 {name=l457 lab=ck_o}
 C {lab_pin.sym} 2980 1200 0 0 {name=l458 lab=no5}
 C {lab_pin.sym} 3020 1230 0 0 {name=l459 lab=vdd_rxck}
 C {lab_pin.sym} 3020 1200 0 0 {name=l460 lab=vdd_rxck}
-C {sym/nfet.sym} 3000 1300 0 0 {name=NIo5n model=nmos_lvt nfin=4 l=20n}
+C {sym/nfet.sym} 3000 1300 0 0 {name=NIo5n model=nmos_slvt nfin=4 l=20n}
 C {lab_pin.sym} 3020 1270 0 0 {name=l461 lab=ck_o}
 C {lab_pin.sym} 2980 1300 0 0 {name=l462 lab=no5}
 C {lab_pin.sym} 3020 1330 0 0 {name=l463 lab=vss}
@@ -742,12 +743,12 @@ C {capa.sym} 100 1440 0 0 {name=Cw46 value="'0.15f*cscale'" m=1}
 C {lab_pin.sym} 100 1410 0 0 {name=l555 lab=no5}
 C {lab_pin.sym} 100 1470 0 0 {name=l556 lab=vss}
 T {odd line input, nfin=3 and the same two gate loads as the even input} -60 200 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 300 0 0 {name=NI1op model=pmos_lvt nfin=3 l=20n}
+C {sym/pfet.sym} 0 300 0 0 {name=NI1op model=pmos_slvt nfin=3 l=20n}
 C {lab_pin.sym} 20 270 0 1 {name=l557 lab=ckob1}
 C {lab_pin.sym} -20 300 0 0 {name=l558 lab=ck_in_o}
 C {lab_pin.sym} 20 330 0 1 {name=l559 lab=vdd_rxck}
 C {lab_pin.sym} 20 300 0 1 {name=l560 lab=vdd_rxck}
-C {sym/nfet.sym} 0 400 0 0 {name=NI1on model=nmos_lvt nfin=3 l=20n}
+C {sym/nfet.sym} 0 400 0 0 {name=NI1on model=nmos_slvt nfin=3 l=20n}
 C {lab_pin.sym} 20 370 0 1 {name=l561 lab=ckob1}
 C {lab_pin.sym} -20 400 0 0 {name=l562 lab=ck_in_o}
 C {lab_pin.sym} 20 430 0 1 {name=l563 lab=vss}
