@@ -117,3 +117,7 @@ are described under the failures in the documentation.
 | Blocks of 8 nodes, 14-fin units, lvt switch | bench, `ss_hot`, `ff_cold`, `tt`, `ss_cold` | Largest step 7.46 ps at `ss_hot` and 8.34 ps at `ss_cold` |
 | Same, each code opened by a 50 ps preset of all loads | bench, `ss_cold` | Rising steps alternated between about 6.5 ps and 0.5 ps on even and odd codes |
 | Blocks of 8 nodes, 13-fin units, 2-fin slvt switch | bench, `ss_cold` | Largest step 7.25 ps |
+
+## Chain on slvt
+
+The delay bench on the line with an slvt chain and 16-fin and 32-fin load units, tried to lower the clock path's delay per mV of supply, is recorded with that work in `runs/rxclk.md` (section "Supply sensitivity of the clock path"). Every row of the specification holds at all five corners.

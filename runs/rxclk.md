@@ -251,3 +251,149 @@ Every run below was made outside `signoff` from the worktree's root, on the sche
 | Same | tt, seed 0 | thresholds 100.4 and −100.4 mV, lobe margin 171.7 mV, hold margin 68.4 mV, high time 124.9 ps | 83.6 |
 | Final cell, quiet clock coil as above, 20 ns | tt, ff_cold with no mismatch, ff_cold seeds 6 and 13, ss_cold seed 6 | no output edge, the gates held 23.1 to 25.6 mV apart | 1.4 to 2.1 each |
 | Model bench at tt on the first loop | tt | stopped after its link and threshold runs to keep to three runs at once (`ck_rx` 90.2 ps after `ck4_in`, threshold share 0.70) | about 120 |
+
+## Supply sensitivity of the clock path
+
+The link model turns the clock path's delay per mV of supply into sampling jitter, and at the slow corners of run 17 that figure (0.746 ps/mV at ss_cold, 0.719 at ss_hot) gave 3.7 ps rms of supply jitter against a pulse about 26 ps wide at half height. These runs split the figure between the clock amplifier, the delay line and the receive clock buffers, and then try two changes that lower it. Every run was made outside `signoff` on the schematics, one thread a run and at most two at once, with the corner headers of `putik/spice.py`.
+
+### How the split is measured
+
+The clock amplifier's share is the model's own link run (`run_link` in `model/blocks.py`, mismatch seed 131), in which only `vdd_ckamp` steps by ±35 mV while lone bits pass. The line's and buffers' shares come from a scratch testbench built from the model's delay run. It holds one copy of that run's path for each code: the bench clock through 1 kohm, the two output inverters of the clock amplifier on a held supply, both `dly_line` copies at the same fixed code, and `rx_clkbuf` with the model's pin loads on `ck_e`, `ck_o`, `ck_des` and `ck2_rx`. After 1.5 ns the lines' supply steps by −35 mV and +35 mV for five periods each, and then the buffers' supply does the same. The line's share is the change of the rising `ck_rx` to rising `ck_e` delay (even) and of the falling `ck_rx` to rising `ck_o` delay (odd) over the lines' steps, and the buffers' share is the change over the buffers' steps. Both are central differences over ±35 mV, as in the model. The model's figure is the clock amplifier's share plus the line and buffers at code 32.
+
+### Split on the run 17 schematics
+
+Every figure is in ps/mV. The buffers' share is that of the even path, with the odd path's in parentheses.
+
+| Corner | Clock amplifier | Line, code 0 | 16 | 32 | 36 | 40 | 48 | 63 | Buffers | Model's figure | Run 17 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.058 | 0.209 | 0.275 | 0.338 | 0.343 | 0.358 | 0.385 | 0.438 | 0.070 (0.087) | 0.466 | 0.466 |
+| ss_cold | 0.101 | 0.354 | 0.447 | 0.528 | 0.544 | 0.566 | 0.604 | 0.668 | 0.120 (0.143) | 0.749 | 0.746 |
+| ss_hot | 0.094 | 0.346 | 0.429 | 0.506 | 0.521 | 0.542 | 0.580 | 0.635 | 0.115 (0.144) | 0.715 | 0.719 |
+
+| Corner | Line delay, code 0 (ps) | code 63 (ps) | Buffers, even path (ps) | `ck_rx` after `ck4_in` (ps) |
+|---|---|---|---|---|
+| tt | 137.0 | 354.0 | 46.2 | 83.1 |
+| ss_cold | 186.5 | 417.4 | 61.7 | 106.5 |
+| ss_hot | 201.5 | 450.2 | 67.5 | 113.9 |
+
+The line carries 71 to 73 % of the figure at every corner, and its fixed part alone (code 0) 45 to 48 %. At ss_cold the fixed part moves 1.90 ps per mV for each ns of delay and the switched loads 1.36, likely because the MOS capacitors' charge below half the swing grows with the supply and partly cancels the faster drive. The line's share rises with the code by 0.0050 ps/mV a code at ss_cold. At the code that the logic trains at ss_cold (40), the path moves 0.783 ps/mV: 13 % from the clock amplifier, 72 % from the line and 15 % from the buffers.
+
+The sampling phase is set by the data's arrival, so removing fixed delay from the line only moves the trained code up and trades fixed delay for load delay. Each ps traded saves 0.54 fs/mV, so the 29 ps that trial 1 takes off the fixed part saves only about 0.016 ps/mV in this way. The delay per mV for each ns of delay of the devices themselves is the larger lever. An inverter chain on the same loads (eight stages, nfin=2, one 13-fin lvt MOS capacitor a node) gives these figures:
+
+| Chain, load a node | ss_cold, ps a stage | ss_cold, per V | tt, ps a stage | tt, per V |
+|---|---|---|---|---|
+| lvt, none | 4.73 | 1.90 | 3.64 | 1.47 |
+| lvt, 13-fin lvt capacitor | 9.97 | 1.67 | 8.23 | 1.28 |
+| slvt, none | 3.92 | 1.29 | 3.12 | 0.97 |
+| slvt, 13-fin lvt capacitor | 8.05 | 1.04 | 6.86 | 0.75 |
+| slvt, 16-fin lvt capacitor | 9.00 | 1.02 | 7.72 | 0.73 |
+| slvt nfin=1, 13-fin lvt capacitor | 13.66 | 1.03 | 11.54 | 0.74 |
+| lvt, 13-fin rvt capacitor | 9.44 | 1.60 | 7.77 | 1.18 |
+| lvt, 13-fin slvt capacitor | 10.46 | 1.76 | 8.66 | 1.36 |
+
+The per V column is the stage's delay per mV over its delay. A 16-fin capacitor on the slvt chain adds the same delay a unit as the 13-fin one on the lvt chain (5.08 against 5.24 ps at ss_cold, 4.60 against 4.59 ps at tt, 4.11 against 4.02 ps at ff_cold), so the line's range holds with 16-fin and 32-fin units. The capacitor's own flavour moves the figure by 8 % or less.
+
+### Trial 1: the line's chain on slvt
+
+All 20 chain inverters of `dly_line` are slvt at their old sizes, the 13-fin units are 16 fins with 4-fin switches and the 26-fin units 32 fins with 8-fin switches. The replica ring's copy of the line in `ring_osc` has the same changes.
+
+| Corner | Line, code 0 | 32 | 40 | 48 | 63 | Line delay, code 0 to 63 (ps) | Model's figure |
+|---|---|---|---|---|---|---|---|
+| tt | 0.128 | 0.183 | 0.189 | 0.205 | 0.221 | 119.7 to 344.0 | 0.312 |
+| ss_cold | 0.210 | 0.295 | 0.309 | 0.328 | 0.359 | 157.7 to 390.8 | 0.516 |
+| ss_hot | 0.206 | 0.289 | 0.304 | 0.327 | 0.346 | 172.4 to 427.5 | 0.502 |
+
+The tt run held codes 0, 22, 32, 40, 48 and 63 (line 0.163 ps/mV at 22). The line's share at code 32 falls by 44 % at ss_cold, 43 % at ss_hot and 46 % at tt.
+
+The delay bench (`benches/delay.sp`, `benches/delay_post.py`) on the changed line:
+
+| Corner | step_max_ps | step_min_ps | range_ps | delay at code 0 (ps) | duty shift (%) | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 5.110 | 1.496 | 222.26 | 120.13 | 0.837 | 93.4 |
+| ss_cold | 5.417 | 1.735 | 232.03 | 156.77 | 0.967 | 102.3 |
+| ss_hot | 5.835 | 2.200 | 253.34 | 172.30 | 0.771 | 99.6 |
+| ff_cold | 5.051 | 1.018 | 208.18 | 90.62 | 0.964 | 109.2 |
+| ff_hot | 5.171 | 1.506 | 225.49 | 98.77 | 0.850 | 99.1 |
+
+Every row of the specification holds (largest step 8 ps or less, smallest 0 or more, range 130 ps or more), and so do the design targets: the largest step at ss_hot is 5.84 ps (6 ps or less, 5.50 ps before) and the range at ff_cold 208.2 ps (185 ps or more, 199.3 ps before). The model's delay run (`run_delay`) misses its check codes by 1.49 ps at ss_cold and 2.18 ps at ff_cold, within its 10 ps.
+
+### Trial 2: the buffers' clock stages on slvt
+
+Every stage of `rx_clkbuf` from a line input to `ck_e`, `ck_o` and `ck_des` is slvt at its old size: both input inverters, `NI2e`, the three gating NANDs, the odd pass gate and the inverter chains `NIe1` to `NIe5`, `NIo1` to `NIo5` and `NId3`. The flops, their clock inverters and the divider stay lvt. The replica ring's copy of the even path has the same change. The line is that of trial 1.
+
+| Corner | Buffers, even (odd) (ps/mV) | Trial 1 (ps/mV) | `ck_e` / `ck_o` / `ck_des` / `ck2_rx` (ps) | Trial 1 (ps) |
+|---|---|---|---|---|
+| tt | 0.043 (0.057) | 0.070 (0.086) | 39.3 (`ck_e` only) | 46.0 |
+| ss_cold | 0.070 (0.089) | 0.121 (0.143) | 50.8 / 49.5 / 31.1 / 56.5 | 61.5 / 60.3 / 37.6 / 57.6 |
+| ss_hot | 0.070 (0.091) | 0.120 (0.143) | 56.0 (`ck_e` only) | 67.1 |
+| ff_cold | | | 30.0 / 28.9 / 17.9 / 32.2 | 34.0 / 32.9 / 20.3 / 32.7 |
+
+The trial 1 columns are the same testbenches with run 17's buffers, at code 40. The ss_cold and ff_cold delays come from the model's delay run, and the `ck_e` delays at tt and ss_hot from the split testbench at code 40. `ck_des` still leads `ck_e`, by 19.7 ps at ss_cold and 12.1 ps at ff_cold (23.9 and 13.7 ps before). `r1_gate` passes at tt and ss_hot with the same figures as before (8 `ck2_rx` edges in every window, no runt, 8 gate segments, 17 words without error, lag 1 cycle), with `ck2_spacing_error_ps` 2.94 and 3.73 (2.93 and 3.72 before).
+
+### Both trials together
+
+| Corner | Clock amplifier | Line, code 32 | Buffers | Model's figure | Run 17 | Supply jitter (ps rms) | Run 17 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.058 | 0.183 | 0.043 | 0.283 | 0.466 | 1.41 | 2.33 |
+| ss_cold | 0.101 | 0.295 | 0.070 | 0.463 | 0.746 | 2.31 | 3.73 |
+| ss_hot | 0.094 | 0.289 | 0.070 | 0.453 | 0.719 | 2.27 | 3.59 |
+
+The model's figure and the jitter are those of the model bench on both trials (`python3 benches/model.py --corner C`), and the other columns come from the split runs, whose sum at tt is 0.284 ps/mV. Where the path's total delay equals that of run 17's trained codes, ss_cold moves about 0.50 ps/mV against 0.78 before. At the codes that the logic trains on the trials (below) it moves about 0.43 ps/mV.
+
+| Corner | Cells | supply_ps_per_mv | trim e / o | dly e / o | Margin even / odd (mV) | pulse_min (mV) | ber_log10 | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | run 17 | 0.746 | 10 / 32 | 40 / 40 | 113.5 / 104.7 | 115.0 | −26.55 | 315.5 |
+| ss_cold | both trials | 0.463 | 33 / 8 | 18 / 17 | 97.5 / 118.1 | 111.1 | −24.03 | 282.6 |
+| ss_hot | run 17 | 0.719 | 11 / 33 | 33 / 32 | 95.4 / 89.1 | 102.2 | −49.78 | 302.3 |
+| ss_hot | both trials | 0.453 | 11 / 33 | 42 / 42 | 95.5 / 82.9 | 96.1 | −29.01 | 261.1 |
+| tt | run 17 (datasheet) | 0.466 | 3 / 4 | 26 / 26 | 150.7 / 143.8 | 145.7 | −12.74 | |
+| tt | both trials | 0.283 | 3 / 4 | 33 / 32 | 142.7 / 149.0 | 148.2 | −18.74 | 282.9 |
+| ff_cold | run 17 (datasheet) | 0.284 | 8 / 1 | 43 / 43 | 169.5 / 161.0 | 167.8 | −38.07 | |
+| ff_cold | both trials | 0.165 | 8 / 1 | 46 / 45 | 169.3 / 166.9 | 169.1 | −51.74 | 272.1 |
+
+Every long run has no error in 10⁶ bits. The run 17 rows at ss_cold and ss_hot were run again on the run 17 netlists and match the record to the last digit, and those at tt and ff_cold are taken from the datasheet. The trained codes move up by 9 and 10 at ss_hot, 7 and 6 at tt and 3 and 2 at ff_cold, as the fixed delay that the trials remove predicts. The room to the nearer end of the line falls to 17 codes at ff_cold and ss_cold and 21 at ss_hot (20, 23 and 30 before). At tt, whose estimate set the stretch row in run 17 (−12.7), the estimate rises to −18.74. At ss_cold the logic trains at codes 18 and 17, where the whole path is about 120 ps shorter than at run 17's codes, close to one UI, and the trims become 33 and 8 (10 and 32 in run 17). The cause of the trim change was not looked into.
+
+The error rate estimate falls at both corners, although the jitter is lower, because the estimate depends steeply on where the trained code puts the sampling instant within the pulse. One code either side of a trained code changes it by 10 to 180 decades. Each amplifier's best code within four of its trained code gives these estimates:
+
+| Corner | Cells | Even, code and ber_log10 | Odd, code and ber_log10 |
+|---|---|---|---|
+| ss_cold | run 17 | 40, −26.2 | 40, −77.9 |
+| ss_cold | both trials | 17, −202.3 | 17, −53.0 |
+| ss_hot | run 17 | 33, −49.5 | 32, −61.0 |
+| ss_hot | both trials | 42, −85.4 | 41, −59.8 |
+
+At their best codes the trials give the better worse amplifier at both corners (−53.0 against −26.2 at ss_cold, −59.8 against −49.5 at ss_hot). The trained codes miss that best code by one on one amplifier at each corner (`doc/failures/rxclk-supply-trial-error-rate.md`).
+
+### Power
+
+A copy of the path at code 40 at tt (two lines and one `rx_clkbuf`) draws, averaged over five periods:
+
+| Cells | `vdd_dly` (µA) | `vdd_ckbuf` (µA) | CPU s |
+|---|---|---|---|
+| run 17 | 213.4 | 61.7 | 76.9 |
+| Trial 1 | 259.3 | 62.1 | 83.6 |
+| Both trials | 259.4 | 64.2 | 82.5 |
+
+The 48.5 µA more at 0.7 V is 34 µW, or 4.2 fJ a bit at 8 Gb/s, mostly the larger load units. The lane's energy per bit at tt (0.402 pJ in run 17, limit 1.2 pJ) would rise to about 0.406 pJ. The lane was not run on the trials.
+
+### CPU time
+
+| Run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Link run, run 17 schematics | 126.0 | 118.2 | 95.3 | | |
+| Split, run 17 schematics, seven codes | 494.1 | 507.0 | 504.1 | | |
+| Split, trial 1, five codes (six at tt) | 525.1 | 438.2 | 443.5 | | |
+| Delay bench, trial 1 | 93.4 | 102.3 | 99.6 | 109.2 | 99.1 |
+| Model's delay run, trial 1 | | 79.0 | | 81.3 | |
+| Split, both trials, code 40 | 82.5 | 77.5 | 73.7 | | |
+| Split, run 17 schematics and trial 1, code 40 (power) | 76.9, 83.6 | | | | |
+| Model's delay run, both trials | | 78.7 | | 70.3 | |
+| `r1_gate`, both trials | 205.6 | | 227.9 | | |
+| Model bench, run 17 schematics | | 315.5 | 302.3 | | |
+| Model bench, both trials | 282.9 | 282.6 | 261.1 | 272.1 | |
+
+The chain comparison took about 1.4 CPU s a run (4.2 CPU s for one chain's three supplies, 39 runs at each of ss_cold and tt and 12 at ff_cold, and 3 more to time one chain).
+
+### Not run
+
+The lane, the drift bench with the replica ring, `clock_path`, `sa_offset` and the crossings were not run on the trials. The trials move the trained delay codes (by 9 and 10 at ss_hot, to about one UI earlier at ss_cold), so the room to the line's ends and the drift tracker's steps change, and the drift bench should run on them before they are adopted.
