@@ -394,3 +394,19 @@ The model bench printed the same figures on both commits (rows 7 to 9 and 12).
 The whole bench took 191.9 CPU s before (row 8) and 177.7 CPU s after (row 9), and 177.2 CPU s
 on the final commit (row 12). `python3 -m pytest -q tests/test_model_blocks.py` passed (24 tests)
 on commit 2e6955a.
+
+## Jitter as a shift of the sampling instant (review T6)
+
+Up to run 17 the model carried the clock path's jitter through the input's slope at the sampling instant (`doc/failures/model-jitter-slope-at-peak.md`). Each decision of the long run and of the training now takes the cursors at its own drawn instant, and the estimate integrates over the jitter's distribution. The assumed noise and jitter are unchanged: the amplifier's `.noise` figure, 1.5 ps rms of random jitter, and the measured supply sensitivity times 5 mV rms of supply noise.
+
+Run J1 is `python3 benches/model.py --corner C --dir /work/trial/m14/C` on commit b917b4f at every locked corner, four at a time beside other runs. Model on block runs of the schematics. The eye is each amplifier's worst-pattern eye about its trained instant, without noise or jitter. The tolerance is the rms supply noise at which the estimate reaches 10⁻¹².
+
+| Corner | errors / bits | ber_log10 (even / odd) | Jitter (ps rms) | Eye even (ps) | Eye odd (ps) | Supply noise tolerance (mV rms) | trim e / o | dly e / o | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 10⁶ | −13.56 (−13.40 / −13.83) | 2.77 | −22.2 to +20.4 | −24.2 to +20.7 | 5.51 | 3 / 4 | 27 / 26 | 248 |
+| ss_cold | 0 / 10⁶ | −7.00 (−6.83 / −7.29) | 4.02 | −19.8 to +20.6 | −20.4 to +29.4 | 3.34 | 11 / 32 | 41 / 40 | 250 |
+| ss_hot | 0 / 10⁶ | −7.55 (−7.26 / −8.84) | 3.90 | −20.0 to +22.3 | −24.2 to +23.4 | 3.40 | 11 / 33 | 33 / 33 | 262 |
+| ff_cold | 0 / 10⁶ | −15.62 (−15.32 / −17.46) | 2.06 | −16.5 to +19.9 | −17.6 to +17.9 | 6.63 | 8 / 1 | 43 / 43 | 249 |
+| ff_hot | 0 / 10⁶ | −13.89 (−16.75 / −13.59) | 2.07 | −17.5 to +20.7 | −15.5 to +22.1 | 5.94 | 6 / 1 | 38 / 37 | 222 |
+
+`model_errors` holds at every corner. The stretch estimate misses 10⁻¹² at both slow corners, by about five decades. There the trained instants already sit within 1 ps of the middle of the even eye, which is only about 40 ps wide, while the jitter is 4.0 ps rms, so the eye is five sigma of jitter either side. The training moved ss_cold's even code from 40 to 41 and tt's from 26 to 27 against run 17, because its eye check now sees the jitter too. The estimate would reach 10⁻¹² at ss_cold with 3.3 mV rms of supply noise, or with the stated 5 mV at a supply sensitivity of about 0.50 ps/mV in place of 0.75.

@@ -353,16 +353,18 @@ The model's figure and the jitter are those of the model bench on both trials (`
 
 Every long run has no error in 10⁶ bits. The run 17 rows at ss_cold and ss_hot were run again on the run 17 netlists and match the record to the last digit, and those at tt and ff_cold are taken from the datasheet. The trained codes move up by 9 and 10 at ss_hot, 7 and 6 at tt and 3 and 2 at ff_cold, as the fixed delay that the trials remove predicts. The room to the nearer end of the line falls to 17 codes at ff_cold and ss_cold and 21 at ss_hot (20, 23 and 30 before). At tt, whose estimate set the stretch row in run 17 (−12.7), the estimate rises to −18.74. At ss_cold the logic trains at codes 18 and 17, where the whole path is about 120 ps shorter than at run 17's codes, close to one UI, and the trims become 33 and 8 (10 and 32 in run 17). The cause of the trim change was not looked into.
 
-The error rate estimate falls at both corners, although the jitter is lower, because the estimate depends steeply on where the trained code puts the sampling instant within the pulse. One code either side of a trained code changes it by 10 to 180 decades. Each amplifier's best code within four of its trained code gives these estimates:
+The `ber_log10` column above comes from the model before the jitter correction of review T6, which carried the jitter through the input's slope at the sampling instant. That estimate hardly saw the jitter and moved by 10 to 180 decades for one delay code either side of a trained code, so it cannot judge a change of the clock path.
 
-| Corner | Cells | Even, code and ber_log10 | Odd, code and ber_log10 |
-|---|---|---|---|
-| ss_cold | run 17 | 40, −26.2 | 40, −77.9 |
-| ss_cold | both trials | 17, −202.3 | 17, −53.0 |
-| ss_hot | run 17 | 33, −49.5 | 32, −61.0 |
-| ss_hot | both trials | 42, −85.4 | 41, −59.8 |
+Run J2 judges both trials on the corrected model (`runs/model.md`, section on jitter as a shift of the instant). It takes the block-run parameters of the four model bench runs above, trains the logic on the corrected model and runs 10⁶ bits (a script outside the project that calls `tb/train.py`, `LinkModel.run` and `LinkModel.timing_figures` of commit b917b4f). Model on block runs of the schematics.
 
-At their best codes the trials give the better worse amplifier at both corners (−53.0 against −26.2 at ss_cold, −59.8 against −49.5 at ss_hot). The trained codes miss that best code by one on one amplifier at each corner (`doc/failures/rxclk-supply-trial-error-rate.md`).
+| Corner | errors / bits | trim e / o | dly e / o | Jitter (ps rms) | Eye even (ps) | Eye odd (ps) | ber_log10 (even / odd) | Run J1, run 17's cells |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 10⁶ | 2 / 4 | 34 / 32 | 2.06 | −23.6 to +19.1 | −23.3 to +21.7 | −20.29 (−19.98 / −25.25) | −13.56 |
+| ss_cold | 0 / 10⁶ | 33 / 9 | 18 / 18 | 2.76 | −22.9 to +25.2 | −22.7 to +17.2 | −10.26 (−16.81 / −9.96) | −7.00 |
+| ss_hot | 0 / 10⁶ | 11 / 33 | 42 / 41 | 2.72 | −20.1 to +22.2 | −19.6 to +28.0 | −12.80 (−12.80 / −12.79) | −7.55 |
+| ff_cold | 0 / 10⁶ | 8 / 0 | 45 / 44 | 1.71 | −14.8 to +21.6 | −13.5 to +22.8 | −15.25 (−17.51 / −14.95) | −15.62 |
+
+Both trials gain about 5 decades at ss_hot and 3 at ss_cold, where the odd amplifier's instant sits 2.8 ps late of the middle of its worst-pattern eye. The trials were adopted (attempt 2 in `runs/model.md`).
 
 ### Power
 
