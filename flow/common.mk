@@ -18,3 +18,7 @@ export HOLD_SLACK_MARGIN = 10
 
 # worst slack at each library corner, written after the final report
 export POST_FINAL_REPORT_TCL = $(PUTIK_ROOT)/flow/corner_slack.tcl
+
+# Route on the access points that global routing stored. The stock detailed router computes
+# them again, about 150 CPU s for putik_rx, and finds the same ones when nothing moved since.
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
