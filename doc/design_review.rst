@@ -260,8 +260,15 @@ built yet, and each stands in the pending list under its ID.
      - The model turns jitter into voltage through the slope at the pulse peak, so its long run
        and its error-rate estimate hardly see jitter.
      - Error rate overstated
-     - Each decision's instant moved by its drawn jitter, and the estimate integrated over it.
-     - Not built yet (pending ``review-T6``).
+     - Each decision's instant moved by its drawn jitter, and the estimate integrated over it;
+       the delay line's chain and the receive buffers' clock stages on slvt for timing margin.
+     - ``tests/test_model_link.py``: a triangular pulse sampled at its peak against the closed
+       form in the estimate, the long run and the bit-by-bit path, twice the supply
+       sensitivity, the eye's sides, the narrower eye in either order, the supply noise
+       tolerance, and a missing, garbled or negative supply sensitivity. Bench ``model`` at
+       every corner (run 18, model): no error in 10⁶ bits anywhere, and the stretch estimate,
+       the eye widths and the supply noise tolerance printed. The stretch estimate misses
+       10⁻¹² at ss_cold after three attempts (``runs/model.md``), listed in the pending list.
    * - C1
      - A count monitor that flags any short window alarms every 4 µs at 500 ppm.
      - Loses data

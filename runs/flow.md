@@ -50,3 +50,23 @@ Run F5 took 2,819 CPU s for both blocks with four threads each, against 2,392 fo
 ## In the sign-off run of record
 
 Run 17 (`runs/ci.md`) ran the flow bench twice. In the spec stage it met every flow row with the figures of F4 and F5 for both blocks, in 2,551 CPU s with two router threads a block. In the fault stage the copy with the serialiser clock's period written in ns gave setup slack −0.323 ns at the slow library and −0.204 ns at the fast one for `putik_tx`, so `setup_slack_slow` failed as it must, in 2,879 CPU s and 1,394 s of wall time. `putik_rx` gave the same figures in both.
+
+## Router CPU time after run 17
+
+The trials below were made from run 17's design and settings, one stage at a time from run 17's own stage results where the setting allowed it, on a machine loaded with 5 to 9 other jobs on 8 cores. CPU seconds are user plus system from the stage logs, and on this machine they move by up to about 30 % between runs of identical work under such load, so only stages with identical results are compared.
+
+| Trial | Setting | What ran | Outcome |
+|---|---|---|---|
+| T1 | One router thread | `putik_rx` detailed routing from run 17's global routing | Pin access 178 CPU s and iteration 0 563 CPU s with the same 821 violations as run 17; stopped |
+| T2 | `MAX_ROUTING_LAYER = M5` on the make command line | `putik_rx` from run 17's clock tree | No effect, because the layer range is set in the floorplan stage and stored in the database; stopped |
+| T3 | `-no_pin_access` | `putik_rx` detailed routing from run 17's global routing | Pin access 0 s, track assignment and iteration 0's 821 violations identical; stopped |
+| T4 | One site of cell padding in placement, `-no_pin_access`, one thread | `putik_rx`, whole flow | 1,944 CPU s, setup slack at the slow library down to 2.75 ps, router passes 10 to 15 % dearer; not kept |
+| T5 | As T4 | `putik_tx`, whole flow | 417 CPU s against 467 |
+| T6 | `-droute_end_iter 1` to keep iteration 0's report | `putik_rx` detailed routing | The limit is inclusive, so iteration 1 ran too; stopped without a report |
+| T7 | `-droute_end_iter 0` | `putik_tx` detailed routing | Iteration 0 in 66 CPU s with 87 markers, 51 of them connectivity rechecks on six nets |
+| T8 | `MAX_ROUTING_LAYER = M5` from the floorplan | `putik_tx`, whole flow | 413 CPU s, 52 markers after iteration 0 against 87, not cheaper |
+| Final | `-no_pin_access` (commit 8245e9c), bench with one core a block | Both blocks, `benches/flow.py` | Every figure equal to run 17's, 2,582 CPU s under load against 2,551 |
+
+Each block's pin access runs twice in the stock flow, once in global routing and again in detailed routing, and the second finds the same access points when nothing has moved in between. `flow/common.mk` now passes `-no_pin_access` to the detailed router with the stock flow's other router arguments, which saves about 150 CPU s on `putik_rx` and 50 on `putik_tx` where the results are identical (T1 against T3). Note that setting the router's arguments replaces the stock list, so any router variable set later must be added to that line. A buffer that timing repair adds after global routing has no stored access points. In T4 two were added and the block still routed to 0 violations.
+
+The rx router's first pass makes 821 markers spread over about 100 routing tiles: 302 connectivity rechecks on M2 to M4, 291 end-of-line keep-outs mostly on M2 where pins are reached, 104 spacing, 72 shorts and 48 end-of-line spacing. The next two passes reroute every net in a tile with a marker, so they cost about as much as the first. The earlier trial that raised the global router's layer adjustment from 0.25 to 0.5 (above) may not have taken effect, because the platform's global-routing script sets the adjustment itself. Per-layer adjustments, aspect ratio and port placement were not tried.

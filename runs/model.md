@@ -410,3 +410,14 @@ Run J1 is `python3 benches/model.py --corner C --dir /work/trial/m14/C` on commi
 | ff_hot | 0 / 10⁶ | −13.89 (−16.75 / −13.59) | 2.07 | −17.5 to +20.7 | −15.5 to +22.1 | 5.94 | 6 / 1 | 38 / 37 | 222 |
 
 `model_errors` holds at every corner. The stretch estimate misses 10⁻¹² at both slow corners, by about five decades. There the trained instants already sit within 1 ps of the middle of the even eye, which is only about 40 ps wide, while the jitter is 4.0 ps rms, so the eye is five sigma of jitter either side. The training moved ss_cold's even code from 40 to 41 and tt's from 26 to 27 against run 17, because its eye check now sees the jitter too. The estimate would reach 10⁻¹² at ss_cold with 3.3 mV rms of supply noise, or with the stated 5 mV at a supply sensitivity of about 0.50 ps/mV in place of 0.75.
+
+### Attempts at the stretch estimate at the slow corners
+
+The stretch row asks for 10⁻¹² or less at every corner with the stated noise and jitter. These are the attempts made on the circuits and the training, each judged on the corrected model at every corner it names.
+
+| Attempt | Change | tt | ss_cold | ss_hot | ff_cold | ff_hot | Record |
+|---|---|---|---|---|---|---|---|
+| 1 | None to the circuits: the phase search itself runs on the corrected model (run J1) | −13.56 | −7.00 | −7.55 | −15.62 | −13.89 | this section |
+| 2 | Delay line chain and the receive buffers' clock stages on slvt, 0.46 in place of 0.75 ps/mV at the slow corners (run J2) | −20.29 | −10.26 | −12.80 | −15.25 | | `runs/rxclk.md`, section on the clock path's supply sensitivity |
+
+In attempt 1 the training already places each instant within 1 ps of the middle of the even eye at ss_cold, so the phase search has nothing left to give there. In attempt 2 the odd amplifier at ss_cold limits the corner. Its worst-pattern eye runs from −22.7 to +17.2 ps about its trained instant (code 18), and one code earlier (code 17, about 3.7 ps) it would read −11.7. The delay line's step at ss_cold is too coarse to centre the instant within 1 ps.
