@@ -120,6 +120,42 @@ Each run is the same transient cut to 2.6 ns (10 windows), on the new `pulse_gen
 
 With the earlier `tx_clkbuf`, `ck4` rose 25.2 ps (tt) and 32.2 ps (ss_hot) after a rising `ck4_in` edge, and `ck4_b` 28.4 ps and 39.2 ps after a falling one, read from the first two runs' waveforms.
 
+## Gate drivers and the width of the received pulse
+
+The received data pulse is about M di/dt of the coil current, so its width follows the speed of the switch edges. At ss_cold the worst-pattern eye of the odd amplifier was only 39.9 ps wide, and the stretch estimate read 10^−10.26 against 10^−12, while the margins were near 100 mV against 2.2 mV rms of amplifier noise. The gate drivers of every `hbridge` segment were therefore cut from nfin=4/6 (pull-down / pull-up) to nfin=1/2, which slows the switch edges and trades pulse height for width. The clock bridge is the same cell, so its edges are slowed as well. Its lobe at the clock amplifier grew from 241 to 248 mV at ss_cold and `ck_rx` rose 1.6 ps later.
+
+Every row below is `python3 benches/model.py --corner C --cells CELLS --dir FOLDER` on the netlists that `make cells` wrote for that trial, 10⁶ bits, one thread, two runs at once. Model on block runs of the schematics. The baseline is commit 405e59b. The peak is the lone bit's response in the link block run, and its width is taken at half the peak. The eye is each amplifier's worst-pattern eye about its trained instant, without noise or jitter.
+
+| Trial | Change | Peak even (mV) | Width at half (ps) | Eye even (ps) | Eye odd (ps) | ber_log10 (even / odd) | pulse_min (mV) | Margin even / odd (mV) | errors | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| baseline | none | 131.5 | 27.0 | −22.9 to +25.2 | −22.7 to +17.2 | −10.26 (−16.81 / −9.96) | 102.9 | 97.5 / 112.0 | 0 | 289 |
+| A | gate drivers nfin=2/3 | 120.7 | 29.0 | −25.2 to +23.5 | −21.4 to +22.9 | −15.06 (−16.94 / −14.76) | 101.1 | 86.2 / 105.7 | 0 | 287 |
+| B | gate drivers nfin=1/2 (kept) | 102.0 | 34.0 | −23.2 to +26.2 | −21.2 to +27.6 | −14.85 (−17.00 / −14.55) | 97.0 | 84.9 / 92.9 | 0 | 266 |
+| C | pull-downs only, nfin=2/6 (slower turn-on) | 123.9 | 28.0 | −22.0 to +25.3 | −19.4 to +25.3 | −12.81 (−15.83 / −12.51) | 114.7 | 101.2 / 109.6 | 0 | 246 |
+| D | pull-ups only, nfin=4/3 (slower turn-off) | 131.5 | 27.0 | −22.7 to +27.6 | −22.7 to +18.4 | −11.36 (−16.32 / −11.06) | 99.8 | 96.5 / 108.0 | 0 | 286 |
+| E | window 13 stages in place of 11 | 138.6 | 25.5 | −20.6 to +27.8 | −23.8 to +20.9 | −13.87 (−13.81 / −13.94) | 129.8 | 122.8 / 120.7 | 0 | 293 |
+| F | B and E together | 93.8 | 37.5 | −21.3 to +30.8 | −31.3 to +28.8 | −14.75 (−14.48 / −15.60) | 72.6 | 67.0 / 79.2 | 0 | 240 |
+
+The estimate at the trained codes moves by several decades with the delay code, so the eye width judges the change better than the estimate does. Taken from the same block runs at each delay code, the odd amplifier's best estimate at ss_cold is 10^−11.70 on the baseline, 10^−14.76 with A and 10^−18.27 with B. With B its codes one step to either side still give 10^−11.05 and 10^−18.27, against 10^−11.70 and 10^−7.20 on the baseline. The turn-on edge carries most of the gain (C against D). The longer window (E) raises the peak and moves the trailing lobe later, where it costs the next bit less, but leaves the positive lobe no wider at half height. Its window closes two stages later, while the close margin at ss_hot was 19.1 ps with 11 stages. The transmit-path testbench was not run on it, so it was not kept.
+
+Trials A and B at the other corners, each against its own baseline run:
+
+| Corner | Cells | Peak even (mV) | Width at half (ps) | Eye even (ps) | Eye odd (ps) | ber_log10 (even / odd) | pulse_min (mV) | Margin even / odd (mV) | dly e / o | errors | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | baseline | 169.0 | 24.0 | −23.6 to +19.1 | −23.3 to +21.7 | −20.29 (−19.98 / −25.25) | 124.9 | 119.0 / 149.0 | 34 / 32 | 0 | 252 |
+| tt | A | 156.8 | 26.0 | −23.7 to +20.5 | −24.0 to +23.5 | −23.23 (−22.93 / −28.66) | 125.8 | 119.0 / 140.8 | 34 / 32 | 0 | 256 |
+| tt | B | 131.9 | 30.0 | −21.2 to +21.6 | −24.4 to +22.7 | −24.19 (−23.90 / −25.67) | 117.1 | 110.2 / 120.3 | 34 / 33 | 0 | 274 |
+| ss_hot | baseline | 116.4 | 27.5 | −20.1 to +22.2 | −19.6 to +28.0 | −12.80 (−12.80 / −12.79) | 102.1 | 95.5 / 89.8 | 42 / 41 | 0 | 255 |
+| ss_hot | A | 103.9 | 30.5 | −19.9 to +28.3 | −23.5 to +27.8 | −12.36 (−12.06 / −17.29) | 86.1 | 86.6 / 73.8 | 42 / 42 | 0 | 239 |
+| ss_hot | B | 82.3 | 38.0 | −20.7 to +30.4 | −24.2 to +29.7 | −14.03 (−13.73 / −17.72) | 70.8 | 70.1 / 62.7 | 44 / 43 | 0 | 253 |
+| ff_cold | baseline | 192.3 | 24.0 | −14.8 to +21.6 | −13.5 to +22.8 | −15.25 (−17.51 / −14.95) | 159.7 | 168.0 / 160.8 | 45 / 44 | 0 | 266 |
+| ff_cold | A | 184.2 | 24.0 | −14.9 to +22.0 | −15.5 to +20.6 | −17.98 (−17.70 / −19.10) | 155.7 | 156.4 / 158.2 | 45 / 45 | 0 | 266 |
+| ff_cold | B | 169.1 | 22.5 | −15.8 to +19.0 | −13.4 to +20.2 | −14.93 (−19.03 / −14.63) | 118.9 | 132.7 / 122.5 | 46 / 45 | 0 | 288 |
+
+At ff_cold the window is only about 35 ps wide, and the slower turn-on moves the positive lobe about 6 ps later into the trailing lobe of the window's close, so B narrows the worst eye there from 36.2 to 33.6 ps. The estimate stays below 10^−12 at every corner run. A keeps more height and leaves ff_cold as it was, but gains less at the slow corners and reads 10^−12.36 at ss_hot, where its even amplifier trains one code early of its best (10^−16.51). B was kept because the slow corners set the timing limit. ff_hot was not run.
+
+The pulse at the sampling instant falls most at ss_hot, to 70.8 mV in the model, and the lane's `pulse_at_sample` row needs 50 mV there. The lane was not run on B, so that row and `energy_per_bit` are not measured. Weaker gate drivers charge less of their own capacitance, but the slower switch gates can lengthen the time in which both switches of one bridge side conduct, and the clock bridge, which switches on every bit, carries the same change. The two bridges took 0.236 pJ/bit at tt in the transmit-path table above, so even a rise of half in both would keep the lane near 0.52 pJ/bit against the 1.2 pJ limit.
+
 ## Earlier attempts
 
 These runs used earlier versions of `pulse_gen` (and of the final mux in `ser_4to1`). They are kept because each one moved the design.
