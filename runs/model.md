@@ -418,6 +418,10 @@ The stretch row asks for 10⁻¹² or less at every corner with the stated noise
 | Attempt | Change | tt | ss_cold | ss_hot | ff_cold | ff_hot | Record |
 |---|---|---|---|---|---|---|---|
 | 1 | None to the circuits: the phase search itself runs on the corrected model (run J1) | −13.56 | −7.00 | −7.55 | −15.62 | −13.89 | this section |
-| 2 | Delay line chain and the receive buffers' clock stages on slvt, 0.46 in place of 0.75 ps/mV at the slow corners (run J2) | −20.29 | −10.26 | −12.80 | −15.25 | | `runs/rxclk.md`, section on the clock path's supply sensitivity |
+| 2 | Delay line chain and the receive buffers' clock stages on slvt, 0.46 in place of 0.75 ps/mV at the slow corners (run J2) | −20.29 | −10.26 | −12.80 | −15.25 | −18.69 | `runs/rxclk.md`, section on the clock path's supply sensitivity |
+| 3 | Attempt 2 with the bridge's gate drivers at nfin=1/2 in place of 4/6, for slower switch edges and a wider received pulse | −24.19 | −14.85 | −14.03 | −14.93 | −14.64 | `runs/tx.md`, section on the gate drivers and the width of the received pulse |
 
-In attempt 1 the training already places each instant within 1 ps of the middle of the even eye at ss_cold, so the phase search has nothing left to give there. In attempt 2 the odd amplifier at ss_cold limits the corner. Its worst-pattern eye runs from −22.7 to +17.2 ps about its trained instant (code 18), and one code earlier (code 17, about 3.7 ps) it would read −11.7. The delay line's step at ss_cold is too coarse to centre the instant within 1 ps.
+In attempt 1 the training already places each instant within 1 ps of the middle of the even eye at ss_cold, so the phase search has nothing left to give there. The ff_hot figure of attempt 2 is `python3 benches/model.py --corner ff_hot` on commit 405e59b. In attempt 2 the odd amplifier at ss_cold limits the corner. Its worst-pattern eye runs from −22.7 to +17.2 ps about its trained instant (code 18), and one code earlier (code 17, about 3.7 ps) it would read −11.7. The delay line's step at ss_cold is too coarse to centre the instant within 1 ps.
+
+Attempt 3 takes the voltage margin, which is about 100 mV against 2.2 mV rms of amplifier noise at ss_cold, and spends it on width. The received voltage follows the coil current's rate of change, so slower bridge switch edges give a lower and wider pulse: at ss_cold the lone pulse's peak falls from 131.5 to 102.0 mV and its width at half height grows from 27.0 to 34.0 ps, and the narrower worst-pattern eye widens from 39.9 to 48.8 ps. The turn-on edge carries most of the gain. A window of 13 stages in place of 11 was not kept, because the window's close at ss_hot had only 19.1 ps of room in the transmit path's runs. With attempt 3 the estimate meets 10⁻¹² at every corner. The tt, ss_cold, ss_hot and ff_cold figures come from the trial's own model bench runs on the bridge change alone (`runs/tx.md`), and ff_hot from `python3 benches/model.py --corner ff_hot` after the merge. At ff_cold the eye narrows from 36.2 to 33.6 ps, because the later pulse meets the window's closing lobe, and the estimate stays at −14.93.
+
