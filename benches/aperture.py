@@ -62,31 +62,31 @@ def supply(header):
 # the ck_e driver) gives the amplifier the slice's clock edge. The whole rx_clkbuf with its
 # divider and retime flops cost ten times the CPU time of every transient here.
 REPLICA = """.subckt even_clock_replica ck_in ck_e vdd vss
-NI1p ckb1 ck_in vdd vdd pmos_lvt nfin=3 l=20n
-NI1n ckb1 ck_in vss vss nmos_lvt nfin=3 l=20n
+NI1p ckb1 ck_in vdd vdd pmos_slvt nfin=3 l=20n
+NI1n ckb1 ck_in vss vss nmos_slvt nfin=3 l=20n
 * the divider's first inverter, as the load that ckb1 carries in rx_clkbuf
 NIc1p ckf ckb1 vdd vdd pmos_lvt nfin=2 l=20n
 NIc1n ckf ckb1 vss vss nmos_lvt nfin=2 l=20n
-NI2ep ck1e ckb1 vdd vdd pmos_lvt nfin=2 l=20n
-NI2en ck1e ckb1 vss vss nmos_lvt nfin=2 l=20n
+NI2ep ck1e ckb1 vdd vdd pmos_slvt nfin=2 l=20n
+NI2en ck1e ckb1 vss vss nmos_slvt nfin=2 l=20n
 * the capture clock's gating NAND, as the second load on ck1e
-NGdpa nd1 ck1e vdd vdd pmos_lvt nfin=2 l=20n
-NGdna nd1 ck1e gd_x vss nmos_lvt nfin=2 l=20n
-NGdnb gd_x vdd vss vss nmos_lvt nfin=2 l=20n
-NGepa ne1 ck1e vdd vdd pmos_lvt nfin=2 l=20n
-NGepb ne1 vdd vdd vdd pmos_lvt nfin=2 l=20n
-NGena ne1 ck1e ge_x vss nmos_lvt nfin=2 l=20n
-NGenb ge_x vdd vss vss nmos_lvt nfin=2 l=20n
-NIe1p ne2 ne1 vdd vdd pmos_lvt nfin=1 l=20n
-NIe1n ne2 ne1 vss vss nmos_lvt nfin=1 l=20n
-NIe2p ne3 ne2 vdd vdd pmos_lvt nfin=1 l=20n
-NIe2n ne3 ne2 vss vss nmos_lvt nfin=1 l=20n
-NIe3p ne4 ne3 vdd vdd pmos_lvt nfin=1 l=20n
-NIe3n ne4 ne3 vss vss nmos_lvt nfin=1 l=20n
-NIe4p ne5 ne4 vdd vdd pmos_lvt nfin=2 l=20n
-NIe4n ne5 ne4 vss vss nmos_lvt nfin=2 l=20n
-NIe5p ck_e ne5 vdd vdd pmos_lvt nfin=5 l=20n
-NIe5n ck_e ne5 vss vss nmos_lvt nfin=4 l=20n
+NGdpa nd1 ck1e vdd vdd pmos_slvt nfin=2 l=20n
+NGdna nd1 ck1e gd_x vss nmos_slvt nfin=2 l=20n
+NGdnb gd_x vdd vss vss nmos_slvt nfin=2 l=20n
+NGepa ne1 ck1e vdd vdd pmos_slvt nfin=2 l=20n
+NGepb ne1 vdd vdd vdd pmos_slvt nfin=2 l=20n
+NGena ne1 ck1e ge_x vss nmos_slvt nfin=2 l=20n
+NGenb ge_x vdd vss vss nmos_slvt nfin=2 l=20n
+NIe1p ne2 ne1 vdd vdd pmos_slvt nfin=1 l=20n
+NIe1n ne2 ne1 vss vss nmos_slvt nfin=1 l=20n
+NIe2p ne3 ne2 vdd vdd pmos_slvt nfin=1 l=20n
+NIe2n ne3 ne2 vss vss nmos_slvt nfin=1 l=20n
+NIe3p ne4 ne3 vdd vdd pmos_slvt nfin=1 l=20n
+NIe3n ne4 ne3 vss vss nmos_slvt nfin=1 l=20n
+NIe4p ne5 ne4 vdd vdd pmos_slvt nfin=2 l=20n
+NIe4n ne5 ne4 vss vss nmos_slvt nfin=2 l=20n
+NIe5p ck_e ne5 vdd vdd pmos_slvt nfin=5 l=20n
+NIe5n ck_e ne5 vss vss nmos_slvt nfin=4 l=20n
 Cw1 ckb1 vss '0.15f*cscale'
 Cw2 ckf vss '0.15f*cscale'
 Cw3 ck1e vss '0.15f*cscale'

@@ -151,11 +151,11 @@ Xbiasd rxc_p rxc_n vcm_d vdd_rx 0 rx_bias
 Xbiask rxk_p rxk_n vcm_k vdd_rx 0 rx_bias
 Xamp rxk_p rxk_n ck_out vdd_rxck 0 clk_hyst_amp
 * input stand-ins of the two delay lines
-Nlp ld ck_out vdd_rxck vdd_rxck pmos_lvt nfin=2 l=20n
-Nln ld ck_out 0 0 nmos_lvt nfin=2 l=20n
+Nlp ld ck_out vdd_rxck vdd_rxck pmos_slvt nfin=2 l=20n
+Nln ld ck_out 0 0 nmos_slvt nfin=2 l=20n
 Cld ld 0 '1f*cscale'
-Nlpo ldo ck_out vdd_rxck vdd_rxck pmos_lvt nfin=2 l=20n
-Nlno ldo ck_out 0 0 nmos_lvt nfin=2 l=20n
+Nlpo ldo ck_out vdd_rxck vdd_rxck pmos_slvt nfin=2 l=20n
+Nlno ldo ck_out 0 0 nmos_slvt nfin=2 l=20n
 Cldo ldo 0 '1f*cscale'
 * wire and terminal loads
 Cck4 ck4_in 0 '1f*cscale'
@@ -211,10 +211,10 @@ Rn sn inn '1k*rscale'
 Cp inp 0 '10f*cscale'
 Cn inn 0 '10f*cscale'
 Xamp inp inn ck_out vdd_rxck 0 clk_hyst_amp
-Nlp ld ck_out vdd_rxck vdd_rxck pmos_lvt nfin=2 l=20n
-Nln ld ck_out 0 0 nmos_lvt nfin=2 l=20n
-Nlpo ldo ck_out vdd_rxck vdd_rxck pmos_lvt nfin=2 l=20n
-Nlno ldo ck_out 0 0 nmos_lvt nfin=2 l=20n
+Nlp ld ck_out vdd_rxck vdd_rxck pmos_slvt nfin=2 l=20n
+Nln ld ck_out 0 0 nmos_slvt nfin=2 l=20n
+Nlpo ldo ck_out vdd_rxck vdd_rxck pmos_slvt nfin=2 l=20n
+Nlno ldo ck_out 0 0 nmos_slvt nfin=2 l=20n
 Cout ck_out 0 '1f*cscale'
 .options rshunt=1e9
 .tran 1p {t[-1]:.5e}

@@ -158,7 +158,7 @@ def test_aperture_deck_clocks_through_the_buffers():
     deck = aperture.deck("* header", "* cells", ["echo"], 0.7, shift=50e-12)
     assert "xbuf ck_line ck vdd_ckbuf 0 even_clock_replica" in deck
     assert ".subckt even_clock_replica ck_in ck_e vdd vss" in deck
-    assert "NIe5p ck_e ne5 vdd vdd pmos_lvt nfin=5 l=20n" in deck
+    assert "NIe5p ck_e ne5 vdd vdd pmos_slvt nfin=5 l=20n" in deck
     assert "xsa inp inn ck " in deck
     centre = aperture.MEASURED_EDGE + aperture.EDGE / 2 + 50e-12
     assert f"{centre:.4e}+tau-" in deck

@@ -65,33 +65,33 @@ Each cell with an arrow gives run 11's figure at normal loads, then the figure a
 
 | Corner | Outcome | errors / bits | Pulse (mV) | Margin even (mV) | Margin odd (mV) | Model margin even / odd (mV) | Model error (%) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|
-| tt | exited 0 | 0 / 156 | 142.2 → 143.3 | 151.1 → 137.2 | 140.7 → 143.4 | 144.3 / 149.8 | 5.2 → 5.2 | 0.399 → 0.402 |
-| ss_cold | exited 0 | 0 / 159 | 107.3 → 106.4 | 98.8 → 106.5 | 103.1 → 93.5 | 112.2 / 99.3 | 14.5 → 6.1 | 0.345 → 0.348 |
-| ss_hot | exited 0 | 0 / 159 | 86.4 → 87.6 | 88.6 → 85.1 | 86.0 → 85.6 | 95.7 / 88.4 | 18.0 → 12.4 | 0.334 → 0.338 |
-| ff_cold | exited 0 | 0 / 156 | 177.5 → 175.1 | 174.9 → 175.2 | 174.4 → 167.1 | 164.9 / 149.3 | 0.7 → 10.7 | 0.471 → 0.477 |
-| ff_hot | exited 0 | 0 / 156 | 135.7 → 153.3 | 165.7 → 160.7 | 138.5 → 155.1 | 159.2 / 158.6 | 18.8 → 2.2 | 0.472 → 0.476 |
+| tt | exited 0 | 0 / 140 | 142.2 → 113.1 | 151.1 → 114.0 | 140.7 → 110.0 | 111.3 / 115.0 | 5.2 → 4.6 | 0.399 → 0.396 |
+| ss_cold | exited 0 | 0 / 143 | 107.3 → 91.6 | 98.8 → 86.4 | 103.1 → 79.7 | 90.0 / 83.5 | 14.5 → 4.7 | 0.345 → 0.334 |
+| ss_hot | exited 0 | 0 / 143 | 86.4 → 70.8 | 88.6 → 69.2 | 86.0 → 59.1 | 70.8 / 60.2 | 18.0 → 2.3 | 0.334 → 0.327 |
+| ff_cold | exited 0 | 0 / 140 | 177.5 → 130.1 | 174.9 → 125.3 | 174.4 → 153.0 | 133.0 / 146.8 | 0.7 → 6.2 | 0.471 → 0.482 |
+| ff_hot | exited 0 | 0 / 140 | 135.7 → 131.8 | 165.7 → 135.1 | 138.5 → 131.1 | 129.8 / 130.1 | 18.8 → 3.9 | 0.472 → 0.481 |
 
 | Corner | Trim even / odd | Delay even / odd | Room even / odd | Offset at trim even / odd (mV) | Largest step (ps) | Smallest step (ps) | Range (ps) | Delay at code 0 (ps) | CPU s (blocks, train, lane, delay) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3 / 4 → 3 / 3 | 24 / 27 → 13 / 12 | 24 / 27 → 13 / 12 | 2.82 / -0.49 | 4.73 → 4.76 | 1.68 → 1.41 | 216.0 → 186.0 | 189.2 | 375, 19, 859, 88 |
-| ss_cold | 9 / 32 → 10 / 33 | 36 / 40 → 22 / 23 | 27 / 23 → 22 / 23 | -7.52 / 10.34 | 5.21 | 1.61 | 188.5 | 263.3 | 378, 19, 860, 89 |
-| ss_hot | 11 / 33 → 12 / 33 | 29 / 33 → 15 / 13 | 29 / 30 → 15 / 13 | -11.85 / 10.80 | 5.50 → 5.57 | 1.98 | 203.1 | 283.8 | 357, 21, 866, 85 |
-| ff_cold | 6 / 1 → 6 / 1 | 41 / 43 → 36 / 36 | 22 / 20 → 27 / 27 | -1.37 / 4.93 | 4.51 | 0.93 → 1.10 | 199.3 → 180.6 | 131.6 | 373, 20, 900, 84 |
-| ff_hot | 6 / 1 → 6 / 1 | 35 / 36 → 29 / 28 | 28 / 27 → 29 / 28 | -1.61 / 4.88 | 4.38 | 1.47 | 192.5 | 143.7 | 369, 21, 876, 84 |
+| tt | 3 / 4 → 3 / 4 | 24 / 27 → 23 / 22 | 24 / 27 → 23 / 22 | 2.82 / -1.08 | 4.73 → 4.71 | 1.68 → 1.29 | 216.0 → 196.6 | 164.0 | 269, 11, 811, 102 |
+| ss_cold | 9 / 32 → 12 / 33 | 36 / 40 → 42 / 42 | 27 / 23 → 21 / 21 | -10.65 / 10.34 | 5.46 | 1.52 | 196.7 | 221.0 | 285, 11, 819, 100 |
+| ss_hot | 11 / 33 → 10 / 33 | 29 / 33 → 31 / 30 | 29 / 30 → 31 / 30 | -8.69 / 10.80 | 5.50 → 5.61 | 2.06 | 214.7 | 241.6 | 270, 11, 822, 98 |
+| ff_cold | 6 / 1 → 8 / 2 | 41 / 43 → 40 / 41 | 22 / 20 → 23 / 22 | -3.82 / 3.03 | 5.01 | 0.93 → 1.14 | 199.3 → 192.0 | 117.4 | 273, 11, 858, 104 |
+| ff_hot | 6 / 1 → 6 / 2 | 35 / 36 → 34 / 33 | 28 / 27 → 29 / 30 | -1.61 / 2.87 | 4.79 | 1.53 | 207.9 | 128.3 | 267, 11, 839, 106 |
 
 | Row | Limit | Run 11 | Doubled loads | Corner | Met |
 |---|---|---|---|---|---|
 | PRBS7 errors | 0 | 0 | 0 | tt | yes |
-| PRBS7 bits compared | 127 or more | 137 | 156 | tt | yes |
-| Pulse at the sampling instant (mV) | 50 or more | 86.4 | 87.6 | ss_hot | yes |
-| Sampling margin, both amplifiers (mV) |  | 86.0 | 85.1 | ss_hot |  |
-| Model against transistors on margin (%) | 20 or less | 18.8 | 12.4 | ss_hot | yes |
-| Offset at the trained trim code (mV) |  |  | 11.85 | ss_hot |  |
-| Delay codes to the line's nearer end |  | 20 | 12 | tt |  |
-| Energy per bit, typical (pJ) | 1.2 or less | 0.399 | 0.402 | tt | yes |
-| Largest delay step (ps) | 8 or less | 5.50 | 5.57 | ss_hot | yes |
-| Smallest delay step (ps) | 0 or more | 0.93 | 1.10 | ff_cold | yes |
-| Delay range (ps) | 130 or more | 199.3 | 180.6 | ff_cold | yes |
+| PRBS7 bits compared | 127 or more | 137 | 140 | tt | yes |
+| Pulse at the sampling instant (mV) | 50 or more | 86.4 | 70.8 | ss_hot | yes |
+| Sampling margin, both amplifiers (mV) |  | 86.0 | 59.1 | ss_hot |  |
+| Model against transistors on margin (%) | 20 or less | 18.8 | 6.2 | ff_cold | yes |
+| Offset at the trained trim code (mV) |  |  | 10.80 | ss_hot |  |
+| Delay codes to the line's nearer end |  | 20 | 21 | ss_cold |  |
+| Energy per bit, typical (pJ) | 1.2 or less | 0.399 | 0.396 | tt | yes |
+| Largest delay step (ps) | 8 or less | 5.50 | 5.61 | ss_hot | yes |
+| Smallest delay step (ps) | 0 or more | 0.93 | 1.14 | ff_cold | yes |
+| Delay range (ps) | 130 or more | 199.3 | 192.0 | ff_cold | yes |
 <!-- end wire2 table -->
 
 ## Trial on the design of run 11
