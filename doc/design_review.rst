@@ -207,15 +207,15 @@ PRBS7 by transition density, R4's FIFO), the text above gives the fix now in the
      - The lane's CPU budget assumed an unmeasured speed-up.
      - Breaks CI on 2 cores
      - The model's block runs replace the lane's one-bit run, and the lane runs 144 bits.
-     - CPU split of every bench in ``runs/`` and the whole CI run's CPU and wall time in ``runs/ci.md``. Run 17, with the stock flow, took 249 CPU minutes, with the lane at 882 to 989 CPU seconds a corner against 1,080, so the finding stays pending with R9.
+     - CPU split of every bench in ``runs/`` and the whole CI run's CPU and wall time in ``runs/ci.md``. Run 18, with the stock flow, took 234 CPU minutes, with the lane at 1,048 to 1,102 CPU seconds a corner against 1,080, so the finding stays pending with R9.
 
 Review of the trained lane
 --------------------------
 
 The sign-off run of record was rerun on a clean clone and read again, lane decks, waveforms and
 the receive logic on the model, and a later section of the plan on the loss of the forwarded
-clock was reviewed by reading. T3 is closed by text and T5 is worked on. The others are not
-built yet, and each stands in the pending list under its ID.
+clock was reviewed by reading. T3 is closed by text, T6 is built, and T5 is worked on. The
+others are not built yet, and each stands in the pending list under its ID.
 
 .. list-table::
    :header-rows: 1
@@ -254,8 +254,9 @@ built yet, and each stands in the pending list under its ID.
      - The CI run cost 166 to 212 CPU minutes before the stock flow was added.
      - May break CI on 2 cores
      - The logic harness and the model's block runs do the same work in less CPU time with
-       identical results, and the flow runs both blocks side by side.
-     - Whole CI run's CPU and wall time in ``runs/ci.md``: run 17 took 249 CPU minutes, 43 of them in the flow bench and 48 in its rerun with the planted fault. Still pending with R9 (``review-R9``).
+       identical results, the flow runs both blocks side by side, and the SDC fault reruns the
+       transmit block's flow alone.
+     - Whole CI run's CPU and wall time and each bench's split in ``runs/ci.md``: run 18 took 234 CPU minutes and 48 minutes of wall time, 42 CPU minutes of it in the flow bench and 90 in the five lanes. The planted SDC fault is now caught by the flow on ``putik_tx`` alone, and the detailed router skips its second pin access. Still over the 180 CPU minutes asked, so it stays pending with R9 (``review-R9``); no run under ``taskset -c 0,1`` was made.
    * - T6
      - The model turns jitter into voltage through the slope at the pulse peak, so its long run
        and its error-rate estimate hardly see jitter.

@@ -22,28 +22,28 @@ The clock amplifier holds its own duty cycle with a slow loop on its output, whi
 
 ## Results
 
-Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. No analog block is drawn, so no figure of the slice comes from an extracted layout. The logic's slack comes from the stock flow's own extraction of its routed layout. The figures come from one sign-off run, run 17 in `runs/ci.md`: `.ci/run` on a clean clone of commit dd58ec2, whose `build/signoff/putik/report.json` holds every figure at every corner. Run 17 ended `SIGNOFF PASS`, with every row met and faults 4 of 4 caught. Every figure of the slice equals that of run 15, the run before the flow. The pending list below holds the project's own open items.
+Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. No analog block is drawn, so no figure of the slice comes from an extracted layout. The logic's slack comes from the stock flow's own extraction of its routed layout. The figures come from one sign-off run, run 18 in `runs/ci.md`: `.ci/run` on a clean clone of commit e14fedb, whose `build/signoff/putik/report.json` holds every figure at every corner. Run 18 ended `SIGNOFF PASS`, with every row met and faults 4 of 4 caught. The stretch row `ber_estimate` gates nothing and misses at ss_cold. The pending list below holds the project's own open items.
 
 | Row | Limit | Typical | Worst over the corners | Bench | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors at 8 Gb/s, typical (`prbs_errors_typical`) | 0 | 0 of 140 bits | | lane | schematic |
-| PRBS7 errors at 8 Gb/s, every corner (`prbs_errors`) | 0 | 0 of 140 bits | 0 at every corner (140 to 143 bits) | lane | schematic |
-| PRBS7 bits compared (`prbs_bits`) | 127 or more | 140 | 140 | lane | schematic |
-| Pulse at the sampling instant (`pulse_at_sample`) | 50 mV or more | 152.2 mV | 98.0 mV at ss_hot | lane | schematic |
-| Energy per bit, typical (`energy_per_bit`) | 1.2 pJ or less | 0.402 pJ | | lane | schematic |
-| Model against transistors on sampling margin (`model_agreement`) | 20 % or less | 3.9 % | 6.1 % at ss_cold | lane | model and schematic |
+| PRBS7 errors at 8 Gb/s, typical (`prbs_errors_typical`) | 0 | 0 of 144 bits | | lane | schematic |
+| PRBS7 errors at 8 Gb/s, every corner (`prbs_errors`) | 0 | 0 of 144 bits | 0 at every corner (140 to 144 bits) | lane | schematic |
+| PRBS7 bits compared (`prbs_bits`) | 127 or more | 144 | 140 at the fast corners | lane | schematic |
+| Pulse at the sampling instant (`pulse_at_sample`) | 50 mV or more | 120.6 mV | 70.4 mV at ss_hot | lane | schematic |
+| Energy per bit, typical (`energy_per_bit`) | 1.2 pJ or less | 0.396 pJ | | lane | schematic |
+| Model against transistors on sampling margin (`model_agreement`) | 20 % or less | 2.9 % | 11.8 % at ff_hot | lane | model and schematic |
 | Errors in the long model run after training (`model_errors`) | 0 | 0 | 0 at every corner | model | model |
 | Bits in the long model run (`model_bits`) | 10⁶ or more | 10⁶ | 10⁶ | model | model |
-| Bit error rate estimate, log10 (`ber_estimate`, stretch) | −12 or less | −12.7 | −12.7 at tt | model | model estimate |
+| Bit error rate estimate, log10 (`ber_estimate`, stretch) | −12 or less | −24.6 | −11.5 at ss_cold, missed (pending) | model | model estimate |
 | Offset after trim (`sa_offset_trimmed`) | 12 mV or less | 2.03 mV | 2.03 mV | sa_offset, 24 seeds | schematic |
 | Offset before trim (`sa_offset_raw`, reported) | | 42.6 mV | 48.0 mV at ss_cold | sa_offset, 24 seeds | schematic |
-| Largest delay step (`delay_step`) | 8 ps or less | 4.73 ps | 5.50 ps at ss_hot | delay | schematic |
-| Smallest delay step (`delay_monotonic`) | 0 or more | 1.68 ps | 0.93 ps at ff_cold | delay | schematic |
-| Delay range (`delay_range`) | 130 ps or more | 216.0 ps | 199.3 ps at ff_cold | delay | schematic |
+| Largest delay step (`delay_step`) | 8 ps or less | 5.11 ps | 5.84 ps at ss_hot | delay | schematic |
+| Smallest delay step (`delay_monotonic`) | 0 or more | 1.50 ps | 1.02 ps at ff_cold | delay | schematic |
+| Delay range (`delay_range`) | 130 ps or more | 222.3 ps | 208.2 ps at ff_cold | delay | schematic |
 | Receive coil self-resonance with the receiver (`coil_self_resonance`) | 20 GHz or more | 28.6 GHz | 26.0 GHz at the slow corners | coil | channel model into the receive schematics |
 | Graduated pair over a uniform pair (`coil_graduation_gain`, reported) | | 0.69 % | 0.25 % at the fast corners | coil | channel model |
-| Word clocks from transmit word to receive word (`latency`) | 4 or less | 3.585 | | logic | model with logic |
-| Word clocks from idle exit to error-free words (`idle_exit`) | 32 or less | 12.335 | | logic | model with logic |
+| Word clocks from transmit word to receive word (`latency`) | 4 or less | 3.578 | | logic | model with logic |
+| Word clocks from idle exit to error-free words (`idle_exit`) | 32 or less | 12.328 | | logic | model with logic |
 | Failed cases of the logic bench (`logic_bench`) | 0 | 0 of 61 | | logic | model with logic |
 | Weak coupling times out and flags (`weak_coupling_flag`) | 1 | 1 | | logic | model with logic |
 | Unknown outputs after reset (`reset_unknowns`) | 0 | 0 | | logic | Icarus |
@@ -55,28 +55,28 @@ Every transistor figure below comes from ngspice on the schematics (xschem netli
 | Hold slack at the fast library (`hold_slack_fast`) | 0 or more | | 0.025 ns (`putik_tx`; `putik_rx` 0.028 ns) | flow | extracted layout of the logic |
 | Detailed-routing violations (`route_violations`) | 0 | | 0 in both blocks | flow | router |
 
-The lane carries 144 bits of PRBS7 at every corner, more than one whole period, and compares at least 140 of them without error. The short run proves no low error rate, because ngspice's devices are silent in transient. The bit error rate is a model estimate. It integrates Gaussian tails over the ISI distribution with the amplifier's input noise from an ngspice `.noise` run (2.2 to 3.0 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.28 to 0.75 ps/mV) times 5 mV rms of supply noise. It carries that jitter into voltage through the input's slope at the sampling instant, which sits near the pulse peak where the slope is small, so it understates the jitter. Moving the model's own cursors over the jitter's distribution instead, the design review (finding T6) found about 10^−5.6 at ss_cold, 10^−7.4 at ss_hot and 10^−11.6 at tt. That correction is not built yet and stands in the pending list. The model's delay table scales the lower half's binary weights into the upper half, which placed the training on the lane's eye at ff_hot and ended the error at ss_cold of runs 12 and 13 (`runs/model.md`, section on the halves delay table).
+The lane carries 144 bits of PRBS7 at every corner, more than one whole period, and compares at least 140 of them without error. The short run proves no low error rate, because ngspice's devices are silent in transient. The bit error rate is a model estimate. Each decision's sampling instant moves by its own draw of the clock path's jitter, and the estimate integrates the amplifier noise's tail over every ISI pattern and over the jitter's distribution. It takes the amplifier's input noise from an ngspice `.noise` run (2.3 to 3.0 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.16 to 0.46 ps/mV) times 5 mV rms of supply noise, 1.7 to 2.8 ps rms in all. The timing margin sets it: each amplifier's worst-pattern eye is 34 to 54 ps wide about its trained instant. The estimate meets 10^−12 at four corners (10^−14.2 to 10^−24.6) and reads 10^−11.5 at ss_cold, where the phase search left the odd amplifier's instant 6 ps before the middle of its eye (pending list). The supply noise at which the estimate would reach 10^−12 is 4.8 mV rms at ss_cold and 5.8 to 9.5 mV rms elsewhere. The delay line's chain and the receive buffers' clock stages are on slvt devices, and the bridge's switch edges are slowed to widen the received pulse, both for timing margin (`runs/model.md`, section on jitter as a shift of the instant).
 
-The trained codes and the margins at each corner (run 17, equal to run 15):
+The trained codes and the margins at each corner (run 18):
 
 | Corner | trim even / odd | delay even / odd | Room to the line's end | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|
-| tt | 3 / 4 | 26 / 26 | 26 / 26 | 152.7 / 149.6 | 150.7 / 143.8 | 0.402 |
-| ss_cold | 10 / 32 | 40 / 40 | 23 / 23 | 106.9 / 101.4 | 113.5 / 104.7 | 0.348 |
-| ss_hot | 11 / 33 | 33 / 32 | 30 / 31 | 94.3 / 86.4 | 95.4 / 89.1 | 0.338 |
-| ff_cold | 8 / 1 | 43 / 43 | 20 / 20 | 177.5 / 167.7 | 169.5 / 161.0 | 0.477 |
-| ff_hot | 6 / 1 | 38 / 37 | 25 / 26 | 162.6 / 164.6 | 159.5 / 159.8 | 0.477 |
+| tt | 2 / 4 | 34 / 33 | 29 / 30 | 113.5 / 123.5 | 110.2 / 120.4 | 0.396 |
+| ss_cold | 33 / 8 | 20 / 18 | 20 / 18 | 83.9 / 81.4 | 85.0 / 89.3 | 0.327 |
+| ss_hot | 10 / 32 | 44 / 43 | 19 / 20 | 69.2 / 62.1 | 70.4 / 62.9 | 0.327 |
+| ff_cold | 8 / 1 | 46 / 45 | 17 / 18 | 144.3 / 132.6 | 133.8 / 123.7 | 0.482 |
+| ff_hot | 6 / 1 | 40 / 39 | 23 / 24 | 134.6 / 126.6 | 132.9 / 111.6 | 0.482 |
 
-The plan's energy budgets against the lane at the typical corner (run 17):
+The plan's energy budgets against the lane at the typical corner (run 18):
 
 | Budget | Plan | Lane, tt |
 |---|---|---|
 | Serialiser and transmit clock buffers | 0.12 pJ/bit | 0.005 pJ/bit |
-| Data bridge with pulse generator | 0.25 pJ/bit | 0.107 pJ/bit |
-| Clock bridge (NRZ, full strength) | 0.35 pJ/bit | 0.221 pJ/bit |
+| Data bridge with pulse generator | 0.25 pJ/bit | 0.088 pJ/bit |
+| Clock bridge (NRZ, full strength) | 0.35 pJ/bit | 0.228 pJ/bit |
 | Bias, two amplifiers with DACs, SR latches, deserialiser | 0.15 pJ/bit | 0.010 pJ/bit |
-| Clock amplifier with its loop, two delay lines, receive clock buffers | 0.18 pJ/bit | 0.059 pJ/bit |
-| Total (limit 1.2) | 1.05 pJ/bit | 0.402 pJ/bit |
+| Clock amplifier with its loop, two delay lines, receive clock buffers | 0.18 pJ/bit | 0.065 pJ/bit |
+| Total (limit 1.2) | 1.05 pJ/bit | 0.396 pJ/bit |
 
 With the sense amplifiers' and delay lines' wire loads doubled, the lane still carries every bit at every corner, with a pulse of 87.6 mV or more and the model within 12.2 % (`make lane-wire2`'s command, `runs/wire2.md`, section on the halves delay table, schematic). `doc/datasheet.md` gives every margin at both loads.
 
@@ -112,7 +112,7 @@ python3 benches/model.py --corner ss_hot      # block runs, training and 10^6 bi
 python3 benches/logic.py --params build/model/tt/blocks/params.json --only idle
 ```
 
-A whole `.ci/run` on 8 cores took 57 minutes of wall time and 249 CPU minutes in run 17 (`runs/ci.md`), of which the stock flow took 43 CPU minutes in the spec stage and 48 again in the fault stage. That is over the 200 CPU minutes that a CI run on 2 cores can afford, and stands in the pending list as review R9.
+A whole `.ci/run` on 8 cores took 48 minutes of wall time and 234 CPU minutes in run 18 (`runs/ci.md`), of which the five lanes took 90 CPU minutes and the stock flow 42. That is over the 200 CPU minutes that a CI run on 2 cores can afford, and stands in the pending list as review R9.
 
 ## Folders
 
@@ -139,34 +139,34 @@ A whole `.ci/run` on 8 cores took 57 minutes of wall time and 249 CPU minutes in
 | `coil` | command, every corner | Solver at the corner's spread and an AC run of the channel into the real receive cells: `rx_fsr_ghz`, `eta_gain_pct`, loss and crosstalk at 4 GHz |
 | `delay` | deck, every corner | `dly_line` over all 64 codes in one stepped transient: `step_max_ps`, `step_min_ps`, `range_ps` |
 | `sa_offset` | command, every corner | 24 fixed mismatch seeds on the amplifier and its DAC, raw offset, SAR trim and residual: `raw_max_mv`, `trimmed_max_mv`, `samples`, DAC step and range |
-| `model` | command, every corner | The model's block runs, training by the logic in Icarus on the model, then 10⁶ bits in the model: `errors`, `bits`, `ber_log10` with its assumed noise and jitter, each amplifier's margin |
+| `model` | command, every corner | The model's block runs, training by the logic in Icarus on the model, then 10⁶ bits in the model: `errors`, `bits`, `ber_log10` with its assumed noise and jitter, each amplifier's margin, its worst-pattern eye (`eye_width_ps` and each edge) and `supply_noise_tolerance_mv` |
 | `logic` | command, no corners | Its own tt block runs, 61 cocotb cases of the logic around the model and the Icarus reset test: `failures`, `latency_words`, `idle_exit_words`, `weak_coupling_flagged`, `reset_unknown_outputs` |
 | `lane` | command, every corner | The model's block runs, training by the logic on the model, then the whole transistor lane with 144 bits of PRBS7 on the trained codes and the bit comparison |
 | `drift` | command, no corners | Block runs at ss with 0.735 V and 0 °C and at ss_hot, training at the first, the logic's drift case with the replica-ring tracker from the first to the second during data and back during idle, then 10⁶ model bits at the second on the tracked codes: `tracked_errors`, `tracked_word_mismatches` |
 | `flow` | command, no corners | `flow/run.sh` on `putik_tx` and `putik_rx` side by side, then the flow's own reports: `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns` (worst of both blocks at each library corner, OpenSTA on the flow's extraction), `route_violations`, and each block's cells, cell area and slack |
 
-The lane bench prints `errors`, `bits`, `pulse_min_mv` (the smallest value of the sent bit's sign times the differential input at each amplifier's aperture centroid), the even and odd sampling margins (the input weighted by the amplifier's aperture, less its offset at the trained trim code) beside the model's over the same bits, `margin_error_pct` (the worse amplifier's model margin against its transistor margin), the trained codes and each delay code's room to the nearer end of its line, `energy_pj_per_bit` and each block's share of it, and its CPU time split into block runs, training and lane. The offset in the margin is the one that the model's block run measured for the lane's own mismatch sample at the trained trim code, and the model uses the same offset, so `margin_error_pct` compares the input waveform and its timing, not the amplifier's threshold on a running clock.
+The lane bench prints `errors`, `bits`, `pulse_min_mv` (the smallest value of the sent bit's sign times the differential input at each amplifier's aperture centroid), the even and odd sampling margins (the input weighted by the amplifier's aperture, less its offset at the trained trim code) beside the model's over the same bits, `margin_error_pct` (the worse amplifier's model margin against its transistor margin), the trained codes and each delay code's room to the nearer end of its line, `energy_pj_per_bit` and each block's share of it, the model's eye widths and supply noise tolerance at the trained codes, and its CPU time split into block runs, training and lane. The offset in the margin is the one that the model's block run measured for the lane's own mismatch sample at the trained trim code, and the model uses the same offset, so `margin_error_pct` compares the input waveform and its timing, not the amplifier's threshold on a running clock.
 
-Four planted faults come with the parts they guard, each a patch in `tests/faults/` that sign-off applies to a copy of the project. The delay line's swapped code pins fail `delay_monotonic`. A 3 fF load on the chain that closes the even data window is caught by `make check-model` (the model bench at ss_hot), whose training finds no eye in run 17 (errors in the long model run in earlier runs). A phase search that keeps the first error-free code is caught by `make check-search` (the logic's eye cases on the model's made-up parameters). The serialiser clock's period written in ns in `flow/putik_tx.sdc`, where the kit's constraints are in ps, fails `setup_slack_slow` in a second run of the flow bench.
+Four planted faults come with the parts they guard, each a patch in `tests/faults/` that sign-off applies to a copy of the project. The delay line's swapped code pins fail `delay_monotonic`. A 3 fF load on the chain that closes the even data window is caught by `make check-model` (the model bench at ss_hot), whose training finds no eye in run 18 (errors in the long model run in earlier runs). A phase search that keeps the first error-free code is caught by `make check-search` (the logic's eye cases on the model's made-up parameters). The serialiser clock's period written in ns in `flow/putik_tx.sdc`, where the kit's constraints are in ps, is caught by `make check-flow-tx`, the flow bench on `putik_tx` alone, which fails on its negative setup slack at the slow library. The fault touches only the transmit block's constraints, so the receive block's flow, the dearer of the two, is not run again for it.
 
 ## Pending
 
 `signoff/pending` holds every row not yet met and every part of the specification or its reviews not built yet. CI prints it at the end of every run. At this revision every row of the specification is met and every part of it is built. The list holds the project's own open items: the review findings still open, the crossing and trim DAC findings, the CI run's CPU time, and two finds in the logic bench and the RTL. It reads:
 
 ```
-review-S4                        the six crossing runs that train at one end of supply and temperature and run at the other fail on the trained codes, the delay line and receive buffers moving 38 to 80 ps (make drift, runs/drift.md); the replica-ring tracker (ring_osc, putik_rx) holds the ss pair in the model with the logic (bench drift) and held the tt and ff pairs on the design before the clock amplifier's loop; the lane at ss_hot on the tracker's codes (trims 32 / 5, delay codes 2 / 1) reads 0 errors in 144 bits with a pulse of 85.7 mV and margins 76.5 / 93.1 mV, within 10.1 % of the model (runs/drift.md), against 62 errors in 133 bits on the codes trained at ss_high_cold without the tracker (finding L4 is the same case); it stays open because the ring is not in the transistor receive slice, the tracker's codes leave 1 to 2 codes of room at the line's end for this pair, and the tt and ff pairs were not run with the tracker on the final design
+review-S4                        the six crossing runs that train at one end of supply and temperature and run at the other fail on the trained codes, the delay line and receive buffers moving 38 to 80 ps (make drift, runs/drift.md); the replica-ring tracker (ring_osc, putik_rx) holds the ss pair in the model with the logic (bench drift) and held the tt and ff pairs on the design before the clock amplifier's loop; the lane at ss_hot on the tracker's codes (trims 32 / 5, delay codes 2 / 1) reads 0 errors in 144 bits with a pulse of 85.7 mV and margins 76.5 / 93.1 mV, within 10.1 % of the model (runs/drift.md), against 62 errors in 133 bits on the codes trained at ss_high_cold without the tracker (finding L4 is the same case); those lane figures are from the clock path before it moved to slvt; on run 18's design (slvt line, buffers and ring copy) the drift bench's tracker holds 14 / 13 at ss_hot, 13 codes from the line's end, with 0 errors in 10^6 model bits and 0 of 44,459 words wrong, and the lane on those codes was not run; it stays open because the ring is not in the transistor receive slice and the tt and ff pairs were not run with the tracker on the final design
 review-R10                       the trim DAC's step is 2.065 mV at ff_hot (target 2 mV or less) and its range 59.6 mV at ss_cold (target 60 mV or more), a weakest range over strongest step of 28.9 against 30; three recorded attempts (runs/rx.md, section on the trim DAC over corners) reached 29.0, 29.7 and 29.8 and were undone; the offset after trim stays 2.4 mV or less
 rx-offset-first-decision         the sa_offset bench and the model's trim table take every threshold on the first decision out of a DC operating point; on the third decision of a running clock the DAC's step and range read 3 to 5 % higher at the cold corners (doc/failures/rx-dac-first-decision.md), which no bench or row covers yet
-review-R9                        run 17 took 14,927 CPU s (249 CPU minutes, 57 minutes of wall time) on 8 cores (runs/ci.md), over the 200-minute budget, so a 2-core machine would need at least 125 minutes against the 120 allowed; the stock flow takes 2,551 CPU s in the spec stage and 2,879 s again in the fault stage, where the planted SDC fault reruns the whole flow bench, most of it in the detailed router on putik_rx; the logic harness and the block runs were cut by about 1,300 CPU s with identical results, and placements at 22, 30 and 50 % utilisation and a higher global-routing layer adjustment did not make the router cheaper (runs/flow.md); the CI run under taskset -c 0,1 is not made
+review-R9                        run 18 took 14,047 CPU s (234 CPU minutes, 48 minutes of wall time) on 8 cores (runs/ci.md), over the 200-minute budget and the 180 minutes that finding T5 asks for, so a 2-core machine would need at least 117 minutes against the 120 allowed; the planted SDC fault is now caught by the flow on putik_tx alone (about 2,100 CPU s less than run 17) and the detailed router skips its second pin access, while the lane now costs 1,048 to 1,102 CPU s a corner and the flow bench 2,494 s, most of it in the detailed router on putik_rx, whose first pass leaves 821 markers (runs/flow.md); the CI run under taskset -c 0,1 is not made
 test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times below the FEM inductances of the coil paper's Table II on all seven coils (strict xfail in tests/test_coil.py); it agrees with the paper's equation 6 within 8 %, and the cause is not found
 model-capture-timing             the model's capture timing (amplifier resolve 35 ps, setup 8 ps, clock to output 20 ps) is fixed at every corner, where the lane's latches settle 37 to 59 ps after their clock at ss_hot; it only frames words in the model, and the capture keeps about 40 ps of room there
 crossing-trim-dac                the trim DAC misses its step (2.136 mV at ss_high_cold) or its range (58.2 mV at ss_hot_rc_fast) at all nine crossings, because its ladder follows vdd_rx (doc/failures/crossing-trim-step-supply.md); the offset after trim stays 2.4 mV or less
 logic-synthetic-cases            benches/logic.py --synthetic fails 1 of 61 cases, even_odd_20ps (align_timeout at codes 24 / 33): on the model's made-up parameters the bench's eyes_apart settles the odd pulse about 2 UI less 30 ps away instead of 20 ps, so the case tests no 20 ps skew there; it passes on block-run parameters (runs/logic.md, section on the wake wait); the bench's search for the shift is not mended
-crossing-ber-estimate            the stretch row's model estimate misses 1e-12 at two crossings on the halves delay table: ber_log10 -9.90 at ff_low_hot and -8.47 at ss_cold_r_high_c_low, with no error in 10^6 bits at either (runs/crossings.md, section on the halves delay table); the estimate takes 1.5 ps rms of random jitter and the clock path's supply sensitivity times 5 mV rms, 2.0 and 3.3 ps rms there
+crossing-ber-estimate            the stretch row's model estimate missed 1e-12 at two crossings on the halves delay table (ber_log10 -9.90 at ff_low_hot and -8.47 at ss_cold_r_high_c_low, no error in 10^6 bits at either, runs/crossings.md); that record was made with the model that carried jitter through the slope at the instant and with the clock path before it moved to slvt, and the crossings were not run again on the corrected model, which misses 1e-12 at ss_cold of the locked corners already (runs/model.md)
+ber-estimate-ss-cold             the stretch row's estimate reads 10^-11.53 at ss_cold in run 18 (odd amplifier 10^-11.23) against 1e-12, after three recorded attempts (runs/model.md, section on jitter as a shift of the instant): the phase search takes the middle of the odd line's codes with no error in 128 bits (14 to 23, so code 18), while the odd error rate falls more gently on the early side, and at code 20 the corner would read 10^-17.2; the other four corners read 10^-14.2 to 10^-24.6, and the model makes no error in 10^6 bits at any corner
 review-T1                        a stopped or shortened forwarded clock in data mode delivers wrong words with rx_valid high and no flag; the clock monitor, framing checks and their status bits are not built yet
 review-T2                        the model's clock-amplifier threshold comes from a start-up run before the duty-cycle loop settles; the settled threshold is not measured yet
 review-T4                        the lane compares from 3 ns, before the clock amplifier's loop settles, and saves no clock-path node, so the lobe margin and the capture's setup time are not printed yet
-review-T6                        the model carries jitter into voltage through the slope at the pulse peak; the instant is not moved by the drawn jitter yet, so the long run and the error-rate estimate understate jitter (the review's own calculation gives about 10^-5.6 at ss_cold and 10^-7.4 at ss_hot)
 review-C1                        the forwarded-clock monitor with a Gray-coded count and its 500 ppm case is not built yet
 review-C2                        the monitor's hold into rx_valid's output register and the guide's detection latency are not built yet
 review-C3                        the start word is not searched at every shift on each wake exit yet
@@ -182,9 +182,9 @@ logic-icarus-sensitivity         Icarus 13 reports that the always blocks at rtl
 - `doc/design_review.rst`: the findings of the plan's reviews, with the fix and the run that covers each.
 - `doc/failures/`: one short note for each design failure met on the way, with its cause and fix.
 - `doc/channel_loss.png`, `doc/coil_pair.png`: the channel's transfer and crosstalk, and the chosen coil pair with its drawn turns, both from the channel model (`doc/plot_channel.py`).
-- `doc/eye_tt.png`, `doc/eye_ss_hot.png`: the amplifier input over two UI in the PRBS run of run 15, schematic (`doc/plot_eye.py` on the lane's run folder).
+- `doc/eye_tt.png`, `doc/eye_ss_hot.png`: the amplifier input over two UI in the PRBS run of run 18, schematic (`doc/plot_eye.py` on the lane's run folder).
 - `doc/datasheet.md`: the slice's ports, modes, registers and results at every corner, with the doubled wire loads.
-- `doc/training_tt.png`: the logic's trim steps and delay sweep with the even and odd checkers' errors, on the model at tt in run 15 (`doc/plot_training.py` on the model bench's training trace).
-- `doc/layout.png`: both logic blocks as the stock flow routed them in flow run F5, whose figures equal run 17's, from the flow's own pictures (`doc/plot_layout.py` on the flow bench's folder).
+- `doc/training_tt.png`: the logic's trim steps and delay sweep with the even and odd checkers' errors, on the model at tt in run 18 (`doc/plot_training.py` on the lane bench's training trace).
+- `doc/layout.png`: both logic blocks as the stock flow routed them in flow run F5, whose figures equal run 18's, from the flow's own pictures (`doc/plot_layout.py` on the flow bench's folder).
 - `runs/flow.md`: the flow runs, their clocks and exceptions, slack, cells, area and CPU time.
-- `doc/bathtub.png`, `doc/margin_scan.png`: the model's error-rate estimate against sampling instant, and each amplifier's margin against delay code, from run 15's model bench runs (`doc/plot_bathtub.py`, `doc/plot_margin_scan.py`).
+- `doc/bathtub.png`, `doc/margin_scan.png`: the model's error-rate estimate against sampling instant, and each amplifier's margin against delay code, from run 18's model bench runs (`doc/plot_bathtub.py`, `doc/plot_margin_scan.py`).

@@ -109,7 +109,7 @@ Each block has its own supply pin, so that its share of the energy can be measur
 
 The replica ring is the leaf cell `ring_osc`, a copy of `dly_line` followed by a copy of the even path of `rx_clkbuf` into one amplifier's clock load, closed through a NAND with its enable `en`. Its code pins `code0` to `code5` take `ring_code`, `en` takes `ring_en`, and its output drives `ring_ck`. The ring is not yet in the transistor receive slice, so `putik_rx` has no ring pins, no lane run contains it, and the tracker has run only in the model with the logic (see Limitations).
 
-A user word taken at a `tx_word_clk` edge reaches `rx_word` within 4 word clocks (3.585 at the worst line delay and divider phase on the model in run 17).
+A user word taken at a `tx_word_clk` edge reaches `rx_word` within 4 word clocks (3.578 at the worst line delay and divider phase on the model in run 18).
 
 ## Modes
 
@@ -127,7 +127,7 @@ Neither die can talk back, so the transmitter follows a fixed schedule after eac
 | Wake | Eight words of all ones and the start word | 9 | Ungates on a whole word of ones, restores the codes, waits up to 12 words for the start word, and raises `rx_valid` with the word after it |
 | Tracking | Anything, from the end of training on | | Counts the replica ring about every 1.1 µs, in data and in idle, and steps both delay codes when the count leaves its band |
 
-The forwarded clock, `ck2_rx` and both gearboxes keep running in idle, and the trim codes are held, so leaving idle needs no training. The first valid word follows the first wake word within 32 word clocks (12.335 on the model in run 17).
+The forwarded clock, `ck2_rx` and both gearboxes keep running in idle, and the trim codes are held, so leaving idle needs no training. The first valid word follows the first wake word within 32 word clocks (12.328 on the model in run 18).
 
 ### Training steps
 
@@ -182,7 +182,7 @@ The receive logic drives the codes. It holds the trim codes while the link runs,
 | Code | Bits | Encoding | Step and range (schematic) |
 |---|---|---|---|
 | `trim_e`, `trim_o` | 5:0 | Sign in bit 5 (set raises the threshold), magnitude in bits 4:0. Code 31 lowers the threshold by 31 steps and code 63 raises it by 31 | Step 1.979 to 2.065 mV, range ±59.6 mV or more (offset bench at every corner, run 15) |
-| `dly_e`, `dly_o` | 5:0 | Binary, larger codes delay more | Largest step 5.50 ps or less, range 199.3 ps or more (delay bench at every corner, run 15) |
+| `dly_e`, `dly_o` | 5:0 | Binary, larger codes delay more | Largest step 5.84 ps or less, range 208.2 ps or more (delay bench at every corner, run 18) |
 
 ### Reserved words
 
@@ -223,29 +223,29 @@ The coils are the project's own, on an assumed stack, because ASAP7 defines no t
 
 ## Results
 
-Every result is from run 17, the sign-off run of record (`.ci/run` on a clean clone of commit dd58ec2), unless a table names another run. Run 17 ended `SIGNOFF PASS`, with every row met and the four planted faults caught. Every figure of the slice equals that of run 15, the run before the logic went through the stock flow. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The logic's slack comes from the stock flow's own extraction of its routed layout. The lane simulates 144 bits of PRBS7 at every corner and compares every bit from 3 ns into the run, once the receive clock runs steadily. A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
+Every result is from run 18, the sign-off run of record (`.ci/run` on a clean clone of commit e14fedb), unless a table names another run. Run 18 ended `SIGNOFF PASS`, with every row met and the four planted faults caught. The stretch estimate gates nothing and misses 10^−12 at ss_cold. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The logic's slack comes from the stock flow's own extraction of its routed layout. The lane simulates 144 bits of PRBS7 at every corner and compares every bit from 3 ns into the run, once the receive clock runs steadily. A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
 
 ### Against the specification's limits
 
 | Figure | Limit | tt | Worst over the corners | Source |
 |---|---|---|---|---|
-| PRBS7 errors at 8 Gb/s | 0 | 0 of 140 bits | 0 at every corner (140 to 143 bits) | Lane, schematic |
-| Pulse at the sampling instant | 50 mV or more | 152.2 mV | 98.0 mV at ss_hot | Lane, schematic |
-| Energy per bit | 1.2 pJ or less at tt | 0.402 pJ | | Lane, schematic |
-| Model against lane on sampling margin | 20 % or less | 3.9 % | 6.1 % at ss_cold | Lane and model |
+| PRBS7 errors at 8 Gb/s | 0 | 0 of 144 bits | 0 at every corner (140 to 144 bits) | Lane, schematic |
+| Pulse at the sampling instant | 50 mV or more | 120.6 mV | 70.4 mV at ss_hot | Lane, schematic |
+| Energy per bit | 1.2 pJ or less at tt | 0.396 pJ | | Lane, schematic |
+| Model against lane on sampling margin | 20 % or less | 2.9 % | 11.8 % at ff_hot | Lane and model |
 | Offset after trim, 24 mismatch seeds | 12 mV or less | 2.03 mV | 2.03 mV | Offset bench, schematic |
 | Offset before trim, 24 mismatch seeds | reported | 42.6 mV | 48.0 mV at ss_cold | Offset bench, schematic |
-| Largest delay step | 8 ps or less | 4.73 ps | 5.50 ps at ss_hot | Delay bench, schematic |
-| Smallest delay step | 0 or more | 1.68 ps | 0.93 ps at ff_cold | Delay bench, schematic |
-| Delay range | 130 ps or more | 216.0 ps | 199.3 ps at ff_cold | Delay bench, schematic |
+| Largest delay step | 8 ps or less | 5.11 ps | 5.84 ps at ss_hot | Delay bench, schematic |
+| Smallest delay step | 0 or more | 1.50 ps | 1.02 ps at ff_cold | Delay bench, schematic |
+| Delay range | 130 ps or more | 222.3 ps | 208.2 ps at ff_cold | Delay bench, schematic |
 | Receive coil self-resonance | 20 GHz or more | 28.6 GHz | 26.0 GHz at the slow corners | Channel model into the receive schematics |
 | Graduated pair over a uniform pair | reported | 0.69 % | 0.25 % at the fast corners | Channel model |
 | Errors in 10^6 bits after training | 0 | 0 | 0 at every corner | Model |
-| Bit error rate estimate, log10 | −12 or less (stretch) | −12.7 | −12.7 at tt | Model estimate |
+| Bit error rate estimate, log10 | −12 or less (stretch) | −24.6 | −11.5 at ss_cold, missed | Model estimate |
 | Errors in 10^6 bits at ss_hot after drift from ss at 0.735 V and 0 °C, with the tracker | 0 | 0 of 10^6 bits | | Model with logic |
 | Wrong or lost words during that drift and back | 0 | 0 of 44,459 words | | Model with logic |
-| Word clocks from transmit word to receive word | 4 or less | 3.585 | | Model with logic |
-| Word clocks from idle exit to error-free words | 32 or less | 12.335 | | Model with logic |
+| Word clocks from transmit word to receive word | 4 or less | 3.578 | | Model with logic |
+| Word clocks from idle exit to error-free words | 32 or less | 12.328 | | Model with logic |
 | Failed cases of the logic testbench | 0 | 0 of 61 | | Model with logic |
 | Weak coupling times out and flags | flagged | flagged | | Model with logic |
 | Unknown outputs after reset | 0 | 0 | | Icarus |
@@ -255,7 +255,7 @@ Every result is from run 17, the sign-off run of record (`.ci/run` on a clean cl
 | Hold slack at the fast library | 0 or more | | 0.025 ns (`putik_tx`) | Extracted layout of the logic |
 | Detailed-routing violations | 0 | | 0 | Router |
 
-The drift and logic benches run once, with their own block runs, and are listed under tt. The flow bench runs once and gives the worse of the two logic blocks at each library corner. The estimate integrates Gaussian tails over the ISI distribution. It takes the amplifier's input noise from an ngspice `.noise` run (2.24 to 3.00 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.28 to 0.75 ps/mV) times 5 mV rms of supply noise. The open items are described under Limitations.
+The drift and logic benches run once, with their own block runs, and are listed under tt. The flow bench runs once and gives the worse of the two logic blocks at each library corner. The estimate integrates Gaussian tails over the ISI distribution and the jitter's. It moves each decision's instant by its jitter and takes the amplifier's input noise from an ngspice `.noise` run (2.27 to 3.02 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.16 to 0.46 ps/mV) times 5 mV rms of supply noise. The open items are described under Limitations.
 
 ### Lane at each corner
 
@@ -263,38 +263,40 @@ The logic trained on the model at each corner, and the transistor lane then ran 
 
 | Corner | Errors / bits | Pulse (mV) | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Model against lane | Trim even / odd | Delay even / odd | Room even / odd | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 140 | 152.2 | 152.7 / 149.6 | 150.7 / 143.8 | 3.9 % | 3 / 4 | 26 / 26 | 26 / 26 | 0.402 |
-| ss_cold | 0 / 143 | 111.4 | 106.9 / 101.4 | 113.5 / 104.7 | 6.1 % | 10 / 32 | 40 / 40 | 23 / 23 | 0.348 |
-| ss_hot | 0 / 143 | 98.0 | 94.3 / 86.4 | 95.4 / 89.1 | 3.1 % | 11 / 33 | 33 / 32 | 30 / 31 | 0.338 |
-| ff_cold | 0 / 140 | 175.0 | 177.5 / 167.7 | 169.5 / 161.0 | 4.5 % | 8 / 1 | 43 / 43 | 20 / 20 | 0.477 |
-| ff_hot | 0 / 140 | 165.3 | 162.6 / 164.6 | 159.5 / 159.8 | 2.9 % | 6 / 1 | 38 / 37 | 25 / 26 | 0.477 |
+| tt | 0 / 144 | 120.6 | 113.5 / 123.5 | 110.2 / 120.4 | 2.9 % | 2 / 4 | 34 / 33 | 29 / 30 | 0.396 |
+| ss_cold | 0 / 144 | 91.6 | 83.9 / 81.4 | 85.0 / 89.3 | 9.7 % | 33 / 8 | 20 / 18 | 20 / 18 | 0.327 |
+| ss_hot | 0 / 143 | 70.4 | 69.2 / 62.1 | 70.4 / 62.9 | 1.7 % | 10 / 32 | 44 / 43 | 19 / 20 | 0.327 |
+| ff_cold | 0 / 140 | 129.0 | 144.3 / 132.6 | 133.8 / 123.7 | 7.3 % | 8 / 1 | 46 / 45 | 17 / 18 | 0.482 |
+| ff_hot | 0 / 140 | 126.5 | 134.6 / 126.6 | 132.9 / 111.6 | 11.8 % | 6 / 1 | 40 / 39 | 23 / 24 | 0.482 |
 
-The receive clock ran steadily from 0.49 to 1.15 ns into the lane, so every corner compares 140 bits or more. Every lane trained to the same codes as the model bench at its corner.
+The receive clock ran steadily from 0.49 to 1.16 ns into the lane, so every corner compares 140 bits or more. Every lane trained to the same codes as the model bench at its corner.
 
 ### Energy at tt
 
 | Group | Lane, tt (pJ/bit) | Budget (pJ/bit) |
 |---|---|---|
 | Serialiser and transmit clock buffers | 0.005 | 0.12 |
-| Data bridge with pulse generator | 0.107 | 0.25 |
-| Clock bridge, NRZ at full strength | 0.221 | 0.35 |
+| Data bridge with pulse generator | 0.088 | 0.25 |
+| Clock bridge, NRZ at full strength | 0.228 | 0.35 |
 | Bias, two amplifiers with DACs, SR latches, deserialiser | 0.010 | 0.15 |
-| Clock amplifier, two delay lines, receive clock buffers | 0.059 | 0.18 |
-| Total | 0.402 | 1.05 |
+| Clock amplifier, two delay lines, receive clock buffers | 0.065 | 0.18 |
+| Total | 0.396 | 1.05 |
 
 The clock bridge takes more than half of the energy. A later array of 16 lanes shares one forwarded clock, so that share per bit would fall sixteenfold. The replica ring is not in the lane, so its energy is not counted.
 
 ### Link model at each corner
 
-The model bench makes its own block runs on the schematics, trains the logic in Icarus on the model and sends 10^6 random bits through the model with its noise and jitter. The margins and the smallest pulse are those of the long run without noise.
+The model bench makes its own block runs on the schematics, trains the logic in Icarus on the model and sends 10^6 random bits through the model with its noise and jitter. Each decision's sampling instant moves by its own draw of the jitter, and the estimate integrates the noise's tail over every ISI pattern and over the jitter's distribution. The margins and the smallest pulse are those of the long run without noise or jitter. Each eye is the amplifier's worst-pattern eye about its trained instant, without noise or jitter, and the tolerance is the rms supply noise at which the estimate would reach 10^−12.
 
-| Corner | Errors / bits | log10 BER estimate | Margin even / odd (mV) | Smallest pulse (mV) | Noise (mV rms) | Supply sensitivity (ps/mV) | Supply jitter (ps rms) | Trim even / odd | Delay even / odd |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 10^6 | −12.74 | 150.7 / 143.8 | 145.7 | 2.49 | 0.466 | 2.33 | 3 / 4 | 26 / 26 |
-| ss_cold | 0 / 10^6 | −26.55 | 113.5 / 104.7 | 115.0 | 2.24 | 0.746 | 3.73 | 10 / 32 | 40 / 40 |
-| ss_hot | 0 / 10^6 | −49.78 | 95.4 / 89.1 | 102.2 | 2.76 | 0.719 | 3.59 | 11 / 33 | 33 / 32 |
-| ff_cold | 0 / 10^6 | −38.07 | 169.5 / 161.0 | 167.8 | 2.36 | 0.284 | 1.42 | 8 / 1 | 43 / 43 |
-| ff_hot | 0 / 10^6 | −31.02 | 159.5 / 159.8 | 162.7 | 3.00 | 0.287 | 1.43 | 6 / 1 | 38 / 37 |
+| Corner | Errors / bits | log10 BER estimate (even / odd) | Jitter (ps rms) | Supply sensitivity (ps/mV) | Eye even (ps) | Eye odd (ps) | Supply noise tolerance (mV rms) | Noise (mV rms) | Margin even / odd (mV) | Smallest pulse (mV) | Trim even / odd | Delay even / odd |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 10^6 | −24.64 (−24.35 / −26.12) | 2.06 | 0.283 | −21.4 to +21.3 | −24.7 to +22.4 | 9.51 | 2.52 | 110.2 / 120.4 | 117.3 | 2 / 4 | 34 / 33 |
+| ss_cold | 0 / 10^6 | −11.53 (−17.22 / −11.23) | 2.76 | 0.463 | −23.4 to +26.1 | −18.3 to +30.5 | 4.83 | 2.27 | 85.0 / 89.3 | 93.6 | 33 / 8 | 20 / 18 |
+| ss_hot | 0 / 10^6 | −14.20 (−13.89 / −17.88) | 2.73 | 0.455 | −20.8 to +30.2 | −24.4 to +29.5 | 5.77 | 2.83 | 70.4 / 62.9 | 70.9 | 10 / 32 | 44 / 43 |
+| ff_cold | 0 / 10^6 | −15.16 (−19.29 / −14.86) | 1.71 | 0.164 | −15.9 to +18.9 | −13.5 to +20.1 | 7.82 | 2.37 | 133.8 / 123.7 | 120.1 | 8 / 1 | 46 / 45 |
+| ff_hot | 0 / 10^6 | −14.92 (−23.06 / −14.62) | 1.72 | 0.167 | −20.3 to +17.0 | −13.8 to +22.1 | 7.68 | 3.02 | 132.9 / 111.6 | 108.1 | 6 / 1 | 40 / 39 |
+
+The jitter is 1.5 ps rms of random jitter and the clock path's supply sensitivity times 5 mV rms of supply noise. The timing margin, not the voltage margin, sets the estimate: the received pulse is about 34 ps wide at half height at ss_cold, and each worst-pattern eye is 34 to 54 ps wide. The stretch estimate misses 10^−12 at ss_cold, where the odd amplifier's instant sits 6 ps before the middle of its eye (Limitations). The delay line's chain and the receive buffers' clock stages are on slvt devices, which brought the supply sensitivity at the slow corners from 0.75 to 0.46 ps/mV, and the bridge's slow switch edges widen the received pulse at the cost of height (`runs/model.md`, section on jitter as a shift of the instant).
 
 The model's delay table scales the lower half's binary weights into the upper half, which puts the training at ff_hot on the lane's even eye (failure note "Model's delay table from six binary weights"). Run 12, on the earlier table, read 26.0 % against the lane at ff_hot and 1 error in 10^6 bits at ss_cold.
 
@@ -302,11 +304,11 @@ The model's delay table scales the lower half's binary weights into the upper ha
 
 The logic bench makes its own block runs at tt and runs 61 cocotb cases of both logic blocks around the model in Icarus, and the reset test.
 
-| Figure | Limit | Run 17 | Source |
+| Figure | Limit | Run 18 | Source |
 |---|---|---|---|
 | Failed cases | 0 | 0 of 61 | Model with logic |
-| Word clocks from transmit word to receive word, worst over 16 line delays and both divider phases | 4 or less | 3.585 | Model with logic |
-| Word clocks from idle exit to the first valid word, worst over every idle case | 32 or less | 12.335 | Model with logic |
+| Word clocks from transmit word to receive word, worst over 16 line delays and both divider phases | 4 or less | 3.578 | Model with logic |
+| Word clocks from idle exit to the first valid word, worst over every idle case | 32 or less | 12.328 | Model with logic |
 | Weak coupling ends untrained with `trim_timeout` | flagged | flagged | Model with logic |
 | Unknown outputs after reset | 0 | 0 | Icarus |
 
@@ -314,7 +316,7 @@ A receiver released 600 word clocks after the transmitter, inside PRBS7, and a r
 
 ### Logic implementation
 
-Both logic blocks go through the kit's stock OpenROAD flow (`flow/run.sh`, bench `flow`). The constraints are in ps with a 5 % derate, the flow repairs timing at the slow and fast libraries, and OpenSTA reads the flow's own extraction of the routed block, so these are extracted-layout figures of the logic. `doc/layout.png` shows both routed blocks. The figures are those of run 17, equal to flow runs F4 and F5 (`runs/flow.md`).
+Both logic blocks go through the kit's stock OpenROAD flow (`flow/run.sh`, bench `flow`). The constraints are in ps with a 5 % derate, the flow repairs timing at the slow and fast libraries, and OpenSTA reads the flow's own extraction of the routed block, so these are extracted-layout figures of the logic. `doc/layout.png` shows both routed blocks. The figures are those of run 18, equal to run 17 and flow runs F4 and F5 (`runs/flow.md`).
 
 | Figure | Limit | `putik_tx` | `putik_rx` | Source |
 |---|---|---|---|---|
@@ -332,17 +334,17 @@ The receive block's tightest path runs from the word register through the checke
 
 The drift bench makes block runs on the slow process at 0.735 V and 0 °C and at ss_hot, with the replica ring's own block run at both. It trains the logic on the model at the first corner, moves the model to ss_hot in 40 steps while data flows, holds it there, moves it back while the link idles, and then leaves idle. It then sends 10^6 bits through the model at ss_hot on the delay codes that the tracker held there.
 
-| Figure | Run 17 |
+| Figure | Run 18 |
 |---|---|
-| Trained codes, trim even / odd | 32 / 5 |
-| Delay codes even / odd, trained, held at ss_hot, back at the first corner | 16 / 15, 2 / 1, 16 / 15 |
+| Trained codes, trim even / odd | 33 / 8 |
+| Delay codes even / odd, trained, held at ss_hot, back at the first corner | 25 / 24, 14 / 13, 25 / 24 |
 | Wrong or lost words | 0 of 44,459 |
 | Word clocks from idle exit to the first valid word | 11.60 |
 | Errors at ss_hot on the held codes | 0 of 10^6 |
-| Margin even / odd at ss_hot on the held codes (mV) | 84.3 / 98.8 |
-| Smallest pulse at ss_hot on the held codes (mV) | 94.1 |
+| Margin even / odd at ss_hot on the held codes (mV) | 61.4 / 71.3 |
+| Smallest pulse at ss_hot on the held codes (mV) | 72.0 |
 | Errors at ss_hot on the trained codes, without the tracker | 500,418 of 10^6 |
-| Move of the sampling instant against its pulse, even / odd (ps) | 55.8 / 56.3 |
+| Move of the sampling instant against its pulse, even / odd (ps) | 46.7 / 49.8 |
 
 All figures are from the model and the logic on block runs of the schematics.
 
@@ -350,13 +352,13 @@ All figures are from the model and the logic on block runs of the schematics.
 
 | Corner | Largest step (ps) | Smallest step (ps) | Range (ps) | Delay at code 0 (ps) |
 |---|---|---|---|---|
-| tt | 4.73 | 1.68 | 216.0 | 136.7 |
-| ss_cold | 5.05 | 1.96 | 230.5 | 185.1 |
-| ss_hot | 5.50 | 2.45 | 247.7 | 200.8 |
-| ff_cold | 4.82 | 0.93 | 199.3 | 99.7 |
-| ff_hot | 5.14 | 1.61 | 213.6 | 108.5 |
+| tt | 5.11 | 1.50 | 222.3 | 120.1 |
+| ss_cold | 5.42 | 1.74 | 232.0 | 156.8 |
+| ss_hot | 5.84 | 2.20 | 253.3 | 172.3 |
+| ff_cold | 5.05 | 1.02 | 208.2 | 90.6 |
+| ff_hot | 5.17 | 1.51 | 225.5 | 98.8 |
 
-The delay bench steps one line over all 64 codes in one transient on the schematic, with the line's own wire loads at `wire_dly` 1.
+The delay bench steps one line over all 64 codes in one transient on the schematic, with the line's own wire loads at `wire_dly` 1. The line's chain is on slvt devices, with load units of 16 fins, which keeps the step of the earlier lvt chain and halves its delay per mV of supply.
 
 ### Offset and trim DAC at each corner
 
@@ -386,12 +388,12 @@ The coil bench runs the solver at the corner's spread and an AC run of the chann
 |---|---|---|
 | Channel transfer and crosstalk | AC run of the coil bench deck at tt on the chosen pair | Channel model |
 | Chosen coil pair | The chosen pair's record | Channel model |
-| Amplifier input over two UI at tt and ss_hot | Run 15, lane at tt and ss_hot | Schematic |
-| Training trace | Run 15, model bench at tt | Model with logic |
-| Bathtub | Run 15, model bench at tt, ss_cold and ss_hot | Model estimate on schematic block runs |
-| Margin scan | Run 15, model bench at tt and ss_hot | Model on schematic block runs |
+| Amplifier input over two UI at tt and ss_hot | Run 18, lane at tt and ss_hot | Schematic |
+| Training trace | Run 18, lane bench at tt | Model with logic |
+| Bathtub | Run 18, model bench at tt, ss_cold and ss_hot | Model estimate on schematic block runs |
+| Margin scan | Run 18, model bench at tt and ss_hot | Model on schematic block runs |
 
-The bathtub moves one amplifier's sampling instant at a time and repeats the model's estimate there. The estimate carries the jitter through the slope of the input, so away from the pulse peak the jitter dominates the 2.25 to 2.77 mV of amplifier noise at these corners. Each curve's legend gives the width over which it stays below 10^−12 around its lowest point, 5.0 to 7.2 ps. Every trained instant sits within 3 ps of its lowest point. The odd amplifier at tt sits 3 ps after its lowest point, at 10^−12.4, which sets that corner's estimate of 10^−12.7. The margin scan holds the trims at their trained codes and steps both lines together. In both corners plotted, each trained code is one code from the largest margin of its eye, or holds a margin within 3 mV of the largest anywhere on the line, which can lie in the eye one UI away.
+The bathtub moves one amplifier's sampling instant at a time and repeats the model's estimate there, with each decision's instant moved again by the jitter about it. Each curve's legend gives the width over which it stays below 10^−12, 10.7 to 16.4 ps. The tt instants sit on their curves' lowest points. At ss_cold the odd amplifier's instant sits 6.0 ps before its lowest point, at 10^−11.2, which sets that corner's estimate of 10^−11.5, and at ss_hot the even instant sits 4.5 ps early, at 10^−13.9. The margin scan holds the trims at their trained codes and steps both lines together. At ss_hot each trained code is one code from the largest margin of its eye, within 1.1 mV of it. The amplifier input plots show the slower bridge edges: the sampling instants lie on the broad part of each pulse, about 75 mV high at ss_hot, where the eye is widest in time.
 
 You can draw the plots again from any model or lane run folder, for example those that sign-off writes under `build/signoff/putik/spec/BENCH/CORNER`:
 
@@ -401,7 +403,7 @@ You can draw the plots again from any model or lane run folder, for example thos
 | Training trace | `python3 doc/plot_training.py RUN/train/train_trace.csv --label "..."` |
 | Bathtub | `python3 doc/plot_bathtub.py RUN_TT/blocks/params.json RUN_SS_COLD/blocks/params.json RUN_SS_HOT/blocks/params.json --label "..."` |
 | Margin scan | `python3 doc/plot_margin_scan.py RUN_TT/blocks/params.json RUN_SS_HOT/blocks/params.json --label "..."` |
-| Amplifier input | `python3 doc/plot_eye.py RUN --vdd V --centroid-ps C --label "..." --out doc/eye_CORNER.png` on a lane run folder, with the corner's supply and the run's `aperture_centroid_ps` (2.74 ps at tt and 3.51 ps at ss_hot in run 15) |
+| Amplifier input | `python3 doc/plot_eye.py RUN --vdd V --centroid-ps C --label "..." --out doc/eye_CORNER.png` on a lane run folder, with the corner's supply and the run's `aperture_centroid_ps` (3.04 ps at tt and 3.72 ps at ss_hot in run 18) |
 
 ![Amplifier input at tt](eye_tt.png)
 
@@ -415,52 +417,52 @@ You can draw the plots again from any model or lane run folder, for example thos
 
 ### Doubled wire loads
 
-This table shows how each margin moves when the internal wire loads of both sense amplifiers and both delay lines double (`wire_sa` and `wire_dly` at 2). The logic is trained on the model at the same loads, and the whole lane runs again at every corner (the command of `make lane-wire2`). The normal column is run 15. The doubled column is the five-corner run of the doubled-loads record ("Lane at doubled wire loads", section "Five corners on the halves delay table"), on the same model, training and circuits with 144 bits of PRBS7 a corner. Its delay row comes from the delay bench's deck at `wire_dly` 2, which the same lane runs stepped over all 64 codes. The offset row is the offset of the lane's own amplifiers at their trained trim codes. It holds the share of the trim that cancels the clock crosstalk at the chosen delay code (about 12 mV at ss_hot), so it is larger than the residual of the offset bench.
+This table shows how each margin moves when the internal wire loads of both sense amplifiers and both delay lines double (`wire_sa` and `wire_dly` at 2). The logic is trained on the model at the same loads, and the whole lane runs again at every corner (the command of `make lane-wire2`). The normal column is run 18. The doubled column is `make lane-wire2` on commit 71d9d8d ("Lane at doubled wire loads", section on the slvt clock path and slower bridge edges), on the same circuits, model and training with 144 bits of PRBS7 a corner. Its delay row comes from the delay bench's deck at `wire_dly` 2, which the same lane runs stepped over all 64 codes. The offset row is the offset of the lane's own amplifiers at their trained trim codes. It holds the share of the trim that cancels the clock crosstalk at the chosen delay code, so it is larger than the residual of the offset bench.
 
 | Corner | Figure | Normal loads | Doubled loads |
 |---|---|---|---|
-| tt | Errors / bits | 0 / 140 | 0 / 140 |
-| tt | Pulse at the sampling instant (mV) | 152.2 | 146.2 |
-| tt | Margin even / odd (mV) | 152.7 / 149.6 | 151.0 / 143.4 |
-| tt | Offset at the trained trim code, even / odd (mV) | 2.8 / −0.7 | 2.8 / −0.5 |
-| tt | Delay codes even / odd | 26 / 26 | 12 / 12 |
-| tt | Largest delay step / range (ps) | 4.73 / 216.0 | 4.76 / 186.0 |
-| tt | Energy (pJ/bit) | 0.402 | 0.402 |
-| tt | Model against lane (%) | 3.9 | 2.1 |
-| ss_cold | Errors / bits | 0 / 143 | 0 / 143 |
-| ss_cold | Pulse at the sampling instant (mV) | 111.4 | 106.2 |
-| ss_cold | Margin even / odd (mV) | 106.9 / 101.4 | 114.2 / 93.4 |
-| ss_cold | Offset at the trained trim code, even / odd (mV) | −8.6 / 7.9 | −9.6 / 10.3 |
-| ss_cold | Delay codes even / odd | 40 / 40 | 23 / 23 |
-| ss_cold | Largest delay step / range (ps) | 5.05 / 230.5 | 5.21 / 188.5 |
-| ss_cold | Energy (pJ/bit) | 0.348 | 0.348 |
-| ss_cold | Model against lane (%) | 6.1 | 6.9 |
+| tt | Errors / bits | 0 / 144 | 0 / 140 |
+| tt | Pulse at the sampling instant (mV) | 120.6 | 113.1 |
+| tt | Margin even / odd (mV) | 113.5 / 123.5 | 114.0 / 110.0 |
+| tt | Offset at the trained trim code, even / odd (mV) | 5.2 / −0.7 | 2.8 / −1.1 |
+| tt | Delay codes even / odd | 34 / 33 | 23 / 22 |
+| tt | Largest delay step / range (ps) | 5.11 / 222.3 | 4.71 / 196.6 |
+| tt | Energy (pJ/bit) | 0.396 | 0.396 |
+| tt | Model against lane (%) | 2.9 | 4.6 |
+| ss_cold | Errors / bits | 0 / 144 | 0 / 143 |
+| ss_cold | Pulse at the sampling instant (mV) | 91.6 | 91.6 |
+| ss_cold | Margin even / odd (mV) | 83.9 / 81.4 | 86.4 / 79.7 |
+| ss_cold | Offset at the trained trim code, even / odd (mV) | 11.2 / −9.1 | −10.7 / 10.3 |
+| ss_cold | Delay codes even / odd | 20 / 18 | 42 / 42 |
+| ss_cold | Largest delay step / range (ps) | 5.42 / 232.0 | 5.46 / 196.7 |
+| ss_cold | Energy (pJ/bit) | 0.327 | 0.334 |
+| ss_cold | Model against lane (%) | 9.7 | 4.7 |
 | ss_hot | Errors / bits | 0 / 143 | 0 / 143 |
-| ss_hot | Pulse at the sampling instant (mV) | 98.0 | 87.6 |
-| ss_hot | Margin even / odd (mV) | 94.3 / 86.4 | 85.1 / 85.5 |
-| ss_hot | Offset at the trained trim code, even / odd (mV) | −11.6 / 11.4 | −11.8 / 10.8 |
-| ss_hot | Delay codes even / odd | 33 / 32 | 15 / 13 |
-| ss_hot | Largest delay step / range (ps) | 5.50 / 247.7 | 5.57 / 203.1 |
-| ss_hot | Energy (pJ/bit) | 0.338 | 0.338 |
-| ss_hot | Model against lane (%) | 3.1 | 12.2 |
+| ss_hot | Pulse at the sampling instant (mV) | 70.4 | 70.8 |
+| ss_hot | Margin even / odd (mV) | 69.2 / 62.1 | 69.2 / 59.1 |
+| ss_hot | Offset at the trained trim code, even / odd (mV) | −9.4 / 8.1 | −8.7 / 10.8 |
+| ss_hot | Delay codes even / odd | 44 / 43 | 31 / 30 |
+| ss_hot | Largest delay step / range (ps) | 5.83 / 253.3 | 5.61 / 214.7 |
+| ss_hot | Energy (pJ/bit) | 0.327 | 0.327 |
+| ss_hot | Model against lane (%) | 1.7 | 2.3 |
 | ff_cold | Errors / bits | 0 / 140 | 0 / 140 |
-| ff_cold | Pulse at the sampling instant (mV) | 175.0 | 175.3 |
-| ff_cold | Margin even / odd (mV) | 177.5 / 167.7 | 175.0 / 167.3 |
-| ff_cold | Offset at the trained trim code, even / odd (mV) | −3.3 / 4.7 | −1.4 / 4.9 |
-| ff_cold | Delay codes even / odd | 43 / 43 | 36 / 36 |
-| ff_cold | Largest delay step / range (ps) | 4.82 / 199.3 | 4.51 / 180.6 |
-| ff_cold | Energy (pJ/bit) | 0.477 | 0.477 |
-| ff_cold | Model against lane (%) | 4.5 | 4.6 |
+| ff_cold | Pulse at the sampling instant (mV) | 129.0 | 130.1 |
+| ff_cold | Margin even / odd (mV) | 144.3 / 132.6 | 125.3 / 153.0 |
+| ff_cold | Offset at the trained trim code, even / odd (mV) | −3.3 / 4.7 | −3.8 / 3.0 |
+| ff_cold | Delay codes even / odd | 46 / 45 | 40 / 41 |
+| ff_cold | Largest delay step / range (ps) | 5.05 / 208.2 | 5.01 / 192.0 |
+| ff_cold | Energy (pJ/bit) | 0.482 | 0.482 |
+| ff_cold | Model against lane (%) | 7.3 | 6.2 |
 | ff_hot | Errors / bits | 0 / 140 | 0 / 140 |
-| ff_hot | Pulse at the sampling instant (mV) | 165.3 | 167.5 |
-| ff_hot | Margin even / odd (mV) | 162.6 / 164.6 | 164.9 / 164.0 |
-| ff_hot | Offset at the trained trim code, even / odd (mV) | −0.5 / 4.5 | −1.6 / 4.9 |
-| ff_hot | Delay codes even / odd | 38 / 37 | 30 / 29 |
-| ff_hot | Largest delay step / range (ps) | 5.14 / 213.6 | 4.38 / 192.5 |
-| ff_hot | Energy (pJ/bit) | 0.477 | 0.477 |
-| ff_hot | Model against lane (%) | 2.9 | 4.4 |
+| ff_hot | Pulse at the sampling instant (mV) | 126.5 | 131.8 |
+| ff_hot | Margin even / odd (mV) | 134.6 / 126.6 | 135.1 / 131.1 |
+| ff_hot | Offset at the trained trim code, even / odd (mV) | −0.5 / 4.5 | −1.6 / 2.9 |
+| ff_hot | Delay codes even / odd | 40 / 39 | 34 / 33 |
+| ff_hot | Largest delay step / range (ps) | 5.17 / 225.5 | 4.79 / 207.9 |
+| ff_hot | Energy (pJ/bit) | 0.482 | 0.481 |
+| ff_hot | Model against lane (%) | 11.8 | 3.9 |
 
-Every row with a limit is met at doubled loads, with a pulse of 87.6 mV or more and the model within 12.2 % of the lane. The smallest margin falls from 86.4 to 85.1 mV, both at ss_hot. The doubled loads slow the delay line's fixed part (189.2 ps at code 0 at tt, against 136.7 ps) and shorten its range by 19 to 45 ps, so the logic trains to smaller delay codes. At tt and ss_hot the trained codes then sit 12 to 15 codes from the start of the line. That is about the 14 codes that the tracker stepped down in the drift bench at normal loads, and the tracker stops at code 0. Energy is within 0.001 pJ/bit of the normal loads' at every corner.
+Every row with a limit is met at doubled loads, with a pulse of 70.8 mV or more and the model within 6.2 % of the lane. The smallest margin falls from 62.1 to 59.1 mV, both at ss_hot. The normal-load column is run 18, and the doubled loads come from `make lane-wire2` on commit 71d9d8d, whose aperture block run still copied the receive buffers' earlier lvt devices (`runs/wire2.md`). The doubled loads slow the delay line, so the trained codes move (at ss_cold the training lands one UI later, at codes 42 / 42), and the range shrinks by up to 39 ps at ss_hot, which still meets its limit.
 
 ## Limitations
 
@@ -468,8 +470,8 @@ These items are open at this revision.
 
 | Item | State |
 |---|---|
-| Bit error rate estimate | The stretch estimate lies below 10^−12 at every corner in run 15, closest at tt (10^−12.7). At two crossings of the crossings record it does not (10^−9.9 at the fast process, 0.665 V and 105 °C, and 10^−8.5 at the slow process, 0 °C, 0.665 V, R high and C low), with no error in 10^6 model bits at either. The estimate carries jitter into voltage through the input's slope at the sampling instant, which sits near the pulse peak where the slope is small. The design review (finding T6) moved the model's own cursors over the jitter's distribution instead and found about 10^−5.6 at ss_cold, 10^−7.4 at ss_hot and 10^−11.6 at tt, so the estimate is optimistic by many decades at the slow corners. That correction is not built yet |
+| Bit error rate estimate | The stretch estimate meets 10^−12 at four corners in run 18 (10^−14.2 at ss_hot to 10^−24.6 at tt) and reads 10^−11.5 at ss_cold. There the phase search took the middle of the odd line's codes with no error in 128 bits, which left the odd amplifier's instant 6 ps before the middle of its worst-pattern eye, because its error rate falls more gently on the early side. Two codes later the corner would read 10^−17.2. A search that centres on equal error counts either side is the next step and is not built. The estimate moves each decision's instant by its jitter (1.5 ps rms random, and the clock path's supply sensitivity times 5 mV rms of supply noise). The crossings record was made before that correction and before the clock path moved to slvt, and was not run again |
 | Drift after training | Without the tracker, a link trained at one end of supply and temperature fails at the other, because the delay line and receive buffers move the sampling instant against a pulse about 26 ps wide at half height. The move was 38 to 80 ps over the six crossings of the drift record ("Drift after training"), made before the clock amplifier's loop, and 56 ps for the slow-process pair in run 15. With the tracker, the model with the logic holds the slow-process pair from 0.735 V and 0 °C to ss_hot and back (no word lost in 44,460 and no error in 10^6 bits at ss_hot in run 15). The tracker stepped both codes down by 14 on that drift, to 2 and 1, which leaves one or two codes before the line's start. The reverse direction and the typical and fast pairs have not run with the tracker on this design. The transistor lane at ss_hot on the tracker's codes (delay 2 / 1, trims 32 / 5) reads no error in 144 bits, with a pulse of 85.7 mV and the model within 10.1 % (drift record, section "Transistor lane at the worst pair"). The ring is not in the transistor receive slice |
-| Crossed corners | At nine crossings of supply, temperature, process and passives, the clock path passes everywhere, and on the model's present delay table the model bench makes no error in 10^6 bits at any of them (crossings record, section "Model bench at the crossings on the halves delay table"). The stretch estimate misses 10^−12 at two crossings (10^−9.9 and 10^−8.5). The trim DAC misses its own step or range target at all nine, because its ladder follows the receive supply, while the offset after trim stays at 2.4 mV or less |
+| Crossed corners | At nine crossings of supply, temperature, process and passives, the clock path passes everywhere, and on the model's present delay table the model bench makes no error in 10^6 bits at any of them (crossings record, section "Model bench at the crossings on the halves delay table"). The stretch estimate missed 10^−12 at two crossings (10^−9.9 and 10^−8.5) on the model before its jitter correction and on the clock path before slvt, and the crossings were not run again since. The trim DAC misses its own step or range target at all nine, because its ladder follows the receive supply, while the offset after trim stays at 2.4 mV or less |
 | Trim DAC targets | The step is 2.065 mV at ff_hot against a target of 2 mV, and the range 59.6 mV at ss_cold against a target of 60 mV. Both limits of the specification are met. The offset bench takes every threshold on the first decision after a DC operating point, and on the third decision of a running clock the step and range read 3 to 5 % higher at the cold corners |
 | Layout | No analog block is drawn, so no figure of the slice comes from an extracted layout. The logic blocks are placed and routed by the stock flow, and their slack comes from its extraction. Their layouts are checked by the router's own design-rule count only. No LVS is run on them, because the flow's LVS target fails as installed |

@@ -110,3 +110,25 @@ The logic harness and the model's block runs now do the same work in less CPU ti
 `make lane` on a fresh clone of the same commit with an empty HOME, as a new user would run it: 958 s wall and 946 CPU s. It printed the netlisting and channel steps, the block runs, the training, the trained codes and the lane's simulated time every 2 ns, and ended with `lane at tt: met prbs_errors_typical prbs_errors prbs_bits pulse_at_sample energy_per_bit model_agreement; missed none; not measured none`, exit 0.
 
 After run 17, `benches/flow.py` prints its figures through one small `report` function in place of two inline loops, and a comment in `putik/spice.py` was corrected. Read again with `--read-only` on run 17's flow folder, the bench printed the same figures, and pytest passed (368 passed, 7 listed misses). No whole `.ci/run` was made on that commit.
+
+## Run 18, the sign-off run of record
+
+`.ci/run` on a clean clone of commit e14fedb with a copy of the shared folder beside it, an empty HOME and no standard input, on 8 cores with nothing else heavy running: `make test` took 2,868 s wall, 13,830 s user and 217 s system (14,047 CPU s, 234 CPU minutes), exit 0, `SIGNOFF PASS`. pytest 380 passed with 7 listed misses, lock passed, spec 26 of 26 items passed in 2,187 s, faults 4 of 4 caught in 634 s. The design is that of run 17 with the delay line's chain and the receive buffers' clock stages on slvt and the bridge's gate drivers at nfin=1/2, and the model moves each decision's instant by its jitter (`runs/model.md`, section on jitter as a shift of the instant).
+
+| Bench | CPU s a corner, run 18 | Run 17 |
+|---|---|---|
+| `lane` | 1,048 to 1,102 (block runs, training and the transistor lane of 778 to 827) | 882 to 989 |
+| `model` | 255 to 273 | 213 to 248 |
+| `logic`, once | 942 | 842 |
+| `drift`, once | 937 | 905 |
+| `flow`, once | 2,494 | 2,551 |
+
+| Fault stage | CPU s |
+|---|---|
+| `make check-flow-tx`, clean copy and planted SDC fault | 372 and 400 |
+| `make check-model`, clean copy and planted window load | 224 and a training that did not finish |
+| `make check-search`, clean copy and planted first-code search | 113 and 86 |
+| Delay bench at five corners on the swapped code pins | not printed by the deck |
+| Whole `flow` bench again on the planted SDC fault (run 17) | 2,879 |
+
+The benches that print their CPU time add up to 11,080 CPU s in the spec stage. The rest of the 14,047 s is the fault stage (about 1,900 s), the coil, delay and offset benches, netlisting, the channel and pytest. The planted SDC fault is now caught by the flow bench on `putik_tx` alone, which saves about 2,100 CPU s against run 17, and the detailed router's second pin access is gone (`runs/flow.md`). The lane costs about 700 CPU s more over five corners than in run 17, and the model about 100, with slower bridge edges and a different delay line. The run is still over the 200 CPU minutes that a CI run may use and over the 180 that finding T5 asks for. A machine of 2 cores would need at least 117 minutes of wall time, so review R9 and finding T5 stay pending. No run under `taskset -c 0,1` was made, because the session had no room for a run of two hours.

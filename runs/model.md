@@ -423,5 +423,19 @@ The stretch row asks for 10⁻¹² or less at every corner with the stated noise
 
 In attempt 1 the training already places each instant within 1 ps of the middle of the even eye at ss_cold, so the phase search has nothing left to give there. The ff_hot figure of attempt 2 is `python3 benches/model.py --corner ff_hot` on commit 405e59b. In attempt 2 the odd amplifier at ss_cold limits the corner. Its worst-pattern eye runs from −22.7 to +17.2 ps about its trained instant (code 18), and one code earlier (code 17, about 3.7 ps) it would read −11.7. The delay line's step at ss_cold is too coarse to centre the instant within 1 ps.
 
-Attempt 3 takes the voltage margin, which is about 100 mV against 2.2 mV rms of amplifier noise at ss_cold, and spends it on width. The received voltage follows the coil current's rate of change, so slower bridge switch edges give a lower and wider pulse: at ss_cold the lone pulse's peak falls from 131.5 to 102.0 mV and its width at half height grows from 27.0 to 34.0 ps, and the narrower worst-pattern eye widens from 39.9 to 48.8 ps. The turn-on edge carries most of the gain. A window of 13 stages in place of 11 was not kept, because the window's close at ss_hot had only 19.1 ps of room in the transmit path's runs. With attempt 3 the estimate meets 10⁻¹² at every corner. The tt, ss_cold, ss_hot and ff_cold figures come from the trial's own model bench runs on the bridge change alone (`runs/tx.md`), and ff_hot from `python3 benches/model.py --corner ff_hot` after the merge. At ff_cold the eye narrows from 36.2 to 33.6 ps, because the later pulse meets the window's closing lobe, and the estimate stays at −14.93.
+Attempt 3 takes the voltage margin, which is about 100 mV against 2.2 mV rms of amplifier noise at ss_cold, and spends it on width. The received voltage follows the coil current's rate of change, so slower bridge switch edges give a lower and wider pulse: at ss_cold the lone pulse's peak falls from 131.5 to 102.0 mV and its width at half height grows from 27.0 to 34.0 ps, and the narrower worst-pattern eye widens from 39.9 to 48.8 ps. The turn-on edge carries most of the gain. A window of 13 stages in place of 11 was not kept, because the window's close at ss_hot had only 19.1 ps of room in the transmit path's runs. In the trial's own model bench runs on the bridge change (`runs/tx.md`, the tt, ss_cold, ss_hot and ff_cold figures above) and in `python3 benches/model.py --corner ff_hot` after the merge, the estimate met 10⁻¹² at every corner. Those runs still took the aperture from a copy of the receive buffers with their earlier lvt devices, which commit e14fedb corrected. At ff_cold the eye narrows from 36.2 to 33.6 ps, because the later pulse meets the window's closing lobe, and the estimate stays at −14.93.
+
+### Run 18, the run of record
+
+Run 18 (`runs/ci.md`) made the model bench at every corner on commit e14fedb, the three attempts together with the corrected aperture copy. Model on block runs of the schematics.
+
+| Corner | errors / bits | ber_log10 (even / odd) | Jitter (ps rms) | Supply sensitivity (ps/mV) | Eye even (ps) | Eye odd (ps) | Supply noise tolerance (mV rms) | trim e / o | dly e / o | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 10⁶ | −24.64 (−24.35 / −26.12) | 2.06 | 0.283 | −21.4 to +21.3 | −24.7 to +22.4 | 9.51 | 2 / 4 | 34 / 33 | 273 |
+| ss_cold | 0 / 10⁶ | −11.53 (−17.22 / −11.23) | 2.76 | 0.463 | −23.4 to +26.1 | −18.3 to +30.5 | 4.83 | 33 / 8 | 20 / 18 | 266 |
+| ss_hot | 0 / 10⁶ | −14.20 (−13.89 / −17.88) | 2.73 | 0.455 | −20.8 to +30.2 | −24.4 to +29.5 | 5.77 | 10 / 32 | 44 / 43 | 267 |
+| ff_cold | 0 / 10⁶ | −15.16 (−19.29 / −14.86) | 1.71 | 0.164 | −15.9 to +18.9 | −13.5 to +20.1 | 7.82 | 8 / 1 | 46 / 45 | 268 |
+| ff_hot | 0 / 10⁶ | −14.92 (−23.06 / −14.62) | 1.72 | 0.167 | −20.3 to +17.0 | −13.8 to +22.1 | 7.68 | 6 / 1 | 40 / 39 | 255 |
+
+`model_errors` holds at every corner, and the stretch estimate meets 10⁻¹² at four of the five. At ss_cold it reads 10^−11.53, set by the odd amplifier, whose instant sits 6 ps before the middle of its worst-pattern eye. The phase search took the middle of the odd line's run of codes with no error in 128 bits, codes 14 to 23, which is code 18. The odd amplifier's error rate falls more gently on the early side of that run than on the late side, so the middle of the error-free run is not the middle of the eye at 10⁻¹². At code 20 the odd estimate would read 10^−18.1 and the corner 10^−17.2, set by the even amplifier. Attempt 3's own run at ss_cold read 10^−14.85 on the same circuits with the earlier aperture copy, so where the search lands moves the figure by several decades. A search that centres on equal error counts, or counts more bits near the run's ends, is the next lever, and it is a change of the receive logic that was not made.
 

@@ -52,13 +52,13 @@ Each cell with an arrow gives run 11's figure at normal loads, then the figure a
 
 Every row with a limit is met at doubled loads, with a pulse of 87.6 mV or more and the model within 12.2 % of the lane. Against the normal loads of the same design (run 15 in `doc/datasheet.md`), the doubled loads train to delay codes 12 to 30 codes lower, since the line's fixed delay grows and its range shrinks.
 
-## Five corners on the final design
+## Five corners on the slvt clock path and slower bridge edges
 
-`make lane-wire2` ran on the design of commit 1c58798: `clk_hyst_amp` with its duty-cycle loop, clock amplifier seed 131, the model with the data coil's level while the driver is on, the odd phase search that takes the run nearest the even code, and the lane's sampling instants taken from the receive clock's steady start. The lane bench then had 40 words, so every corner simulated 160 bits. The five corners ran side by side while other runs shared the machine, with a load of about 16 on its 8 cores, so the CPU seconds run high. Every lane exited 0, and the table script read all five outputs.
+`make lane-wire2` ran on commit 71d9d8d: the delay line's chain and the receive buffers' clock stages on slvt, the bridge's gate drivers at nfin=1/2, and the model that moves each decision's instant by its jitter. The five corners ran side by side with three lanes and a model bench on the machine, so the CPU seconds run high. Every lane exited 0, and the table script read all five outputs. Note that the aperture block run of that commit still copied the receive buffers' earlier lvt devices, which commit e14fedb corrected. That copy shapes only the model's aperture weights, so the lanes' own transistor figures are those of the design, and the model margins may move slightly.
 
-Every corner is free of errors over 156 to 159 compared bits. The pulse at the sampling instant is 87.6 mV or more (ss_hot), and the model agrees with the transistors on margin within 12.4 % (ss_hot). Every row that has a limit is met at doubled loads. The receive clock ran steadily from 1.15 ns at the latest, so the gap that misled the trial at ss_hot does not appear.
+Every corner is free of errors over 140 to 143 compared bits. The pulse at the sampling instant is 70.8 mV or more (ss_hot), and the model agrees with the transistors on margin within 6.2 % (ff_cold). Every row that has a limit is met at doubled loads. The pulse is about 30 mV lower than before at every corner, because the slower bridge edges trade height for width.
 
-The arrow tables compare with run 11, the design before these changes, so each arrow mixes the effect of the doubled loads with that of the design changes. Run 11's figures come from "Lane runs" and the README, and run 11 kept its delay figures only at tt and as the worst corner. The figures of the final design at normal loads are those of run 12 in "Lane runs" (`runs/lane.md`) and in the datasheet's table of doubled wire loads. The first table gives the lane's outcome and margins, the second the trained codes, the offsets at the trained trim codes, the delay line's sweep at `wire_dly` 2 and the CPU seconds, and the third each row's worst over the corners against its limit.
+The arrow tables compare with run 11, so each arrow mixes the effect of the doubled loads with that of every design change since. The first table gives the lane's outcome and margins, the second the trained codes, the offsets at the trained trim codes, the delay line's sweep at `wire_dly` 2 and the CPU seconds, and the third each row's worst over the corners against its limit. The tables of the previous design at doubled loads (commit 1c58798) are in this file's history, at commit dbd3101.
 
 <!-- wire2 table -->
 Each cell with an arrow gives run 11's figure at normal loads, then the figure at doubled loads. Where run 11 kept no figure for the corner, the cell holds the doubled loads' figure alone.
