@@ -110,8 +110,8 @@ def worst(per_block):
 
 def misses(figures):
     """Rows that the figures miss: any negative slack, any violation left."""
-    missed = [f"{key} {figures[key]:.5f} ns" for key in sorted(figures)
-              if key.endswith("_slack_slow_ns") or key.endswith("_slack_fast_ns") if figures[key] < 0]
+    keys = sorted(f"{check}_slack_{corner}_ns" for corner in CORNERS for check in CHECKS)
+    missed = [f"{key} {figures[key]:.5f} ns" for key in keys if figures[key] < 0]
     if figures["route_violations"] > 0:
         missed.append(f"route_violations {figures['route_violations']}")
     return missed

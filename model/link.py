@@ -697,6 +697,7 @@ class LinkModel:
             return 1 if volts > 0 else 0
 
         # input at the instant moved by this decision's own jitter
+        # The row and weight are ShiftGrid.at's, worked in plain floats for one decision.
         grid = self.moved(amplifier)
         noise = self.noise_v * self.rng.standard_normal()
         place = (jitter * self.rng.standard_normal() - grid["first_shift"]) / SHIFT_STEP

@@ -300,6 +300,37 @@ def test_run_on_the_made_up_parameters_follows_the_estimate():
     assert abs(errors - expected) <= 4 * np.sqrt(expected) + 1
 
 
+# Cases written for the slope model, which charged no jitter on a flat pulse or at a peak. The
+# corrected model charges the jitter's reach past a narrow pulse, so they fail and stay in as
+# listed misses (signoff/pending, test-jitter-free-cases); the wide-pulse cases above and the
+# triangle cases below hold the known answers.
+JITTER_FREE = "written for the slope model: the jitter reaches past the 20 ps plateau or the made-up pulse"
+
+
+@pytest.mark.xfail(strict=True, reason=JITTER_FREE)
+def test_ber_of_a_gaussian_case_on_a_20ps_plateau():
+    pulse = plateaus(EVEN_EDGE, [0.010])
+    model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, noise_v_rms=1e-3))
+    assert model.ber_log10(CODES)["ber_log10"] == pytest.approx(np.log10(norm.sf(10)), abs=1e-3)
+
+
+@pytest.mark.xfail(strict=True, reason=JITTER_FREE)
+def test_driven_level_moves_the_ber_like_an_offset_on_a_20ps_plateau():
+    pulse = plateaus(EVEN_EDGE, [0.010])
+    model = LinkModel(aligned(pulse={"even": pulse, "odd": pulse}, noise_v_rms=1e-3,
+                              driven=driven_table(0.002, 0.002)))
+    expected = np.log10((norm.sf(8) + norm.sf(12)) / 2)
+    assert model.ber_log10(CODES)["ber_log10"] == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.xfail(strict=True, reason=JITTER_FREE)
+def test_run_is_fast_and_error_free_when_placed():
+    model = LinkModel(model_params.synthetic(), seed=2)
+    bits = np.random.default_rng(5).integers(0, 2, 10 ** 6)
+    decisions = model.run(bits, Codes(12, 9, 31, 30))
+    assert np.count_nonzero(decisions != bits) == 0
+
+
 # jitter as a shift of the sampling instant
 
 def test_triangle_at_its_peak_gives_the_closed_form_rate():

@@ -77,6 +77,29 @@ def test_bathtub_moves_the_named_amplifier_the_right_way():
     assert odd[0] < -6 and odd[1] == pytest.approx(np.log10(0.5), abs=0.01)
 
 
+# The same two cases on the 10 ps plateaus they were written with, for the slope model, which
+# charged no jitter on a plateau. They fail on the corrected model and stay in as listed misses
+# (signoff/pending, test-jitter-free-cases).
+JITTER_FREE = "written for the slope model: 1.5 ps rms of jitter reaches past a 10 ps plateau"
+
+
+@pytest.mark.xfail(strict=True, reason=JITTER_FREE)
+def test_bathtub_reads_the_gaussian_tail_at_a_10ps_plateau():
+    codes = Codes(0, 0, 20, 20)
+    link = plot_bathtub.PhaseLink(params(even_instant(20), odd_pulse_time(20), width=10 * PS))
+    curve = plot_bathtub.bathtub(link, "even", codes, [0.0, 30 * PS])
+    assert curve[0] == pytest.approx(np.log10(norm.sf(0.100 / NOISE)), abs=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason=JITTER_FREE)
+def test_bathtub_moves_the_named_amplifier_on_a_10ps_plateau():
+    codes = Codes(0, 0, 20, 20)
+    link = plot_bathtub.PhaseLink(params(even_instant(20) + 8 * PS, odd_pulse_time(20) - 8 * PS, width=10 * PS))
+    even = plot_bathtub.bathtub(link, "even", codes, [-8 * PS, 8 * PS])
+    odd = plot_bathtub.bathtub(link, "odd", codes, [-8 * PS, 8 * PS])
+    assert even[1] < -6 and odd[0] < -6
+
+
 def test_bathtub_leaves_the_trained_instant_alone_at_zero_shift():
     codes = Codes(0, 0, 20, 20)
     link = plot_bathtub.PhaseLink(params(even_instant(20), odd_pulse_time(20), offset_even=0.005))

@@ -159,6 +159,7 @@ review-R10                       the trim DAC's step is 2.065 mV at ff_hot (targ
 rx-offset-first-decision         the sa_offset bench and the model's trim table take every threshold on the first decision out of a DC operating point; on the third decision of a running clock the DAC's step and range read 3 to 5 % higher at the cold corners (doc/failures/rx-dac-first-decision.md), which no bench or row covers yet
 review-R9                        run 18 took 14,047 CPU s (234 CPU minutes, 48 minutes of wall time) on 8 cores (runs/ci.md), over the 200-minute budget and the 180 minutes that finding T5 asks for, so a 2-core machine would need at least 117 minutes against the 120 allowed; the planted SDC fault is now caught by the flow on putik_tx alone (about 2,100 CPU s less than run 17) and the detailed router skips its second pin access, while the lane now costs 1,048 to 1,102 CPU s a corner and the flow bench 2,494 s, most of it in the detailed router on putik_rx, whose first pass leaves 821 markers (runs/flow.md); the CI run under taskset -c 0,1 is not made
 test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times below the FEM inductances of the coil paper's Table II on all seven coils (strict xfail in tests/test_coil.py); it agrees with the paper's equation 6 within 8 %, and the cause is not found
+test-jitter-free-cases           listed misses: five pytest cases written for the slope model expect no jitter penalty (three in tests/test_model_link.py on a 20 ps plateau and on the made-up parameters at fixed codes, two in tests/test_plots.py on a 10 ps plateau); the corrected model charges the jitter's reach past those pulses (10^-4.6 against 10^-15.5 on the 20 ps plateau, 2 errors in 10^6 bits on the made-up parameters, whose estimate is 10^-5.5), so they fail as strict xfails; wide-plateau and triangle cases hold the known answers
 model-capture-timing             the model's capture timing (amplifier resolve 35 ps, setup 8 ps, clock to output 20 ps) is fixed at every corner, where the lane's latches settle 37 to 59 ps after their clock at ss_hot; it only frames words in the model, and the capture keeps about 40 ps of room there
 crossing-trim-dac                the trim DAC misses its step (2.136 mV at ss_high_cold) or its range (58.2 mV at ss_hot_rc_fast) at all nine crossings, because its ladder follows vdd_rx (doc/failures/crossing-trim-step-supply.md); the offset after trim stays 2.4 mV or less
 logic-synthetic-cases            benches/logic.py --synthetic fails 1 of 61 cases, even_odd_20ps (align_timeout at codes 24 / 33): on the model's made-up parameters the bench's eyes_apart settles the odd pulse about 2 UI less 30 ps away instead of 20 ps, so the case tests no 20 ps skew there; it passes on block-run parameters (runs/logic.md, section on the wake wait); the bench's search for the shift is not mended

@@ -132,3 +132,5 @@ After run 17, `benches/flow.py` prints its figures through one small `report` fu
 | Whole `flow` bench again on the planted SDC fault (run 17) | 2,879 |
 
 The benches that print their CPU time add up to 11,080 CPU s in the spec stage. The rest of the 14,047 s is the fault stage (about 1,900 s), the coil, delay and offset benches, netlisting, the channel and pytest. The planted SDC fault is now caught by the flow bench on `putik_tx` alone, which saves about 2,100 CPU s against run 17, and the detailed router's second pin access is gone (`runs/flow.md`). The lane costs about 700 CPU s more over five corners than in run 17, and the model about 100, with slower bridge edges and a different delay line. The run is still over the 200 CPU minutes that a CI run may use and over the 180 that finding T5 asks for. A machine of 2 cores would need at least 117 minutes of wall time, so review R9 and finding T5 stay pending. No run under `taskset -c 0,1` was made, because the session had no room for a run of two hours.
+
+After run 18, five pytest cases written for the slope model were put back in their first form as strict xfails, each listed in `signoff/pending` (`test-jitter-free-cases`), beside the wide-plateau and triangle cases that replaced them. `benches/flow.py` now picks the slack rows by their known keys. On that commit pytest gives 380 passed and 12 listed misses. No whole `.ci/run` was made on it.
