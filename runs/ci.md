@@ -133,4 +133,8 @@ After run 17, `benches/flow.py` prints its figures through one small `report` fu
 
 The benches that print their CPU time add up to 11,080 CPU s in the spec stage. The rest of the 14,047 s is the fault stage (about 1,900 s), the coil, delay and offset benches, netlisting, the channel and pytest. The planted SDC fault is now caught by the flow bench on `putik_tx` alone, which saves about 2,100 CPU s against run 17, and the detailed router's second pin access is gone (`runs/flow.md`). The lane costs about 700 CPU s more over five corners than in run 17, and the model about 100, with slower bridge edges and a different delay line. The run is still over the 200 CPU minutes that a CI run may use and over the 180 that finding T5 asks for. A machine of 2 cores would need at least 117 minutes of wall time, so review R9 and finding T5 stay pending. No run under `taskset -c 0,1` was made, because the session had no room for a run of two hours.
 
-After run 18, five pytest cases written for the slope model were put back in their first form as strict xfails, each listed in `signoff/pending` (`test-jitter-free-cases`), beside the wide-plateau and triangle cases that replaced them. `benches/flow.py` now picks the slack rows by their known keys. On that commit pytest gives 380 passed and 12 listed misses. No whole `.ci/run` was made on it.
+After run 18, five pytest cases written for the slope model were put back in their first form as strict xfails, each listed in `signoff/pending` (`test-jitter-free-cases`), beside the wide-plateau and triangle cases that replaced them. `benches/flow.py` now picks the slack rows by their known keys. On that commit pytest gives 380 passed and 12 listed misses.
+
+## Run 19, on the final commit
+
+`.ci/run` on a clean clone of commit 0e34ed9 under the same conditions, with nothing else heavy on the machine: `make test` took 2,811 s wall, 12,804 s user and 221 s system (13,025 CPU s, 217 CPU minutes), exit 0, `SIGNOFF PASS`. pytest 380 passed with 12 listed misses, spec 26 of 26 in 2,109 s, faults 4 of 4 in 662 s. Every one of the 29 figures in `report.json` equals run 18's. The benches printed 889 to 923 CPU s a lane corner, 219 to 234 a model corner, 924 for logic, 956 for drift and 2,675 for the flow, so the same work cost about 1,000 CPU s less than in run 18. This is the spread that CPU time shows on this machine from one run to the next. Both runs are over the 200 CPU minutes that a CI run may use and the 180 that finding T5 asks for, and a machine of 2 cores would need at least 109 minutes of wall time for run 19's work.
