@@ -33,6 +33,14 @@ CROSSTALK_V = 8e-3
 RESIDUAL_V = 1e-3
 DAC_STEP_V = 2e-3
 SKEW_PS = 20
+# a stop of 100 ns inside a 512 ns window of the drift tracker
+TRACKER_STOP_WORDS = 50
+# during the sweep: a loss of three 4 GHz cycles, which the monitor cannot see, and a stop of four
+# words, which it sees
+SWEEP_LOSS_CYCLES = 3
+SWEEP_STOP_WORDS = 4
+# 20 µs of data with clk_local 500 ppm off, five beats of the two clocks
+PPM_WORDS = 10000
 
 
 def log(message):
@@ -190,6 +198,20 @@ def case_list(params, params_path):
     leaning = -(10 * DAC_STEP_V + RESIDUAL_V)
     cases.append(dict(base, name="idle_no_false_wake", kind="false_wake", noise_mv=1.0, idle_words=1000,
                       overrides={"offset": offsets_with(leaning, leaning), **quiet_crosstalk(params)}))
+
+    # a lost forwarded clock: cycles that the clock amplifier misses
+    for phase in range(4):
+        cases.append(dict(base, name=f"clock_stop_phase{phase}", kind="stops", phase=phase,
+                          stop_words=list(range(1, 11))))
+    cases.append(dict(base, name="clock_drop_data", kind="drop", where="data", lobe="positive"))
+    cases.append(dict(base, name="clock_drop_idle", kind="drop", where="idle", lobe="negative"))
+    cases.append(dict(base, name="clock_stop_tracker", kind="track_stop", stop_words=TRACKER_STOP_WORDS,
+                      idle_after_return=True))
+    centre, _ = eye_centre(params)
+    cases.append(dict(base, name="clock_stop_sweep", kind="sweep_stop",
+                      hits=[[centre - 2, SWEEP_LOSS_CYCLES], [centre + 2, 8 * SWEEP_STOP_WORDS]]))
+    for name, local_ps in (("plus", 1999), ("minus", 2001)):
+        cases.append(dict(base, name=f"clock_ppm_{name}500", kind="ppm", local_ps=local_ps, words=PPM_WORDS))
     return cases
 
 

@@ -214,8 +214,8 @@ Review of the trained lane
 
 The sign-off run of record was rerun on a clean clone and read again, lane decks, waveforms and
 the receive logic on the model, and a later section of the plan on the loss of the forwarded
-clock was reviewed by reading. T3 is closed by text, T6 is built, and T5 is worked on. The
-others are not built yet, and each stands in the pending list under its ID.
+clock was reviewed by reading. T3 is closed by text, T1, T6 and C1 to C5 are built, and T5 is
+worked on. The others are not built yet, and each stands in the pending list under its ID.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +232,13 @@ others are not built yet, and each stands in the pending list under its ID.
      - Wrong data
      - A monitor of the forwarded clock on ``clk_local``, framing checked on every idle and
        wake, and a status bit for each.
-     - Not built yet (pending ``review-T1``).
+     - Logic bench (``logic_bench``, cases ``clock_stop_phase0`` to ``3``, ``clock_drop_data``,
+       ``clock_drop_idle``; ``doc/logic.md``, section on the loss of the forwarded clock): stops
+       of 1 to 10 words at each of the four nibble phases, one 4 GHz cycle missed in data and one
+       in idle, each flagged, with no wrong word valid after the flag and words in order within
+       32 word clocks of the next wake. The cycles are missed at the model's clock amplifier.
+       ``tests/test_model_link.py``: a missed cycle removes 2 bits, in either lobe, and delays
+       the later ``ck2_rx`` toggles.
    * - T2
      - The model reads the clock amplifier's threshold from a start-up run, before its
        duty-cycle loop settles, 10 to 20 % off a settled cell.
@@ -274,24 +280,33 @@ others are not built yet, and each stands in the pending list under its ID.
      - A count monitor that flags any short window alarms every 4 µs at 500 ppm.
      - Loses data
      - Count in the word domain, Gray code across, flag at N−3 or fewer.
-     - Not built yet (pending ``review-C1``).
+     - Built with the count of ``ck2_rx`` periods in the gearbox, four to a word, in a Johnson
+       code (one bit changing a step), over 8 ``clk_local`` cycles, flagged at 29 of 32, so a stop
+       of one word is seen. Cases ``clock_ppm_plus500`` and ``clock_ppm_minus500``: 20 µs of
+       data each with ``clk_local`` at 1999 and 2001 ps, no flag.
    * - C2
      - Short stops go unseen, and an asynchronous hold changes ``rx_valid`` mid-cycle.
      - Wrong data
      - The hold enters ``rx_valid``'s register as a synchronous input.
-     - Not built yet (pending ``review-C2``).
+     - Cases ``clock_stop_phase0`` to ``3`` count the wrong words before and after each flag;
+       ``doc/logic.md`` gives the detection latency (8.0 to 10.0 ns in those cases) and the
+       stops that the monitor cannot see.
    * - C3
      - A lost lobe moves the boundary by 2 bits, and a slip in idle is never corrected.
      - Loses the next burst
      - The start word searched at every shift on every wake exit.
-     - Not built yet (pending ``review-C3``).
+     - Case ``clock_drop_idle``: one cycle missed in idle, ``start_shift`` set, the burst after
+       the wake delivered whole.
    * - C4
      - The drift tracker times its window on the clock that was lost.
      - Misplaces both sampling phases
      - Each window also timed on ``clk_local`` and discarded when off.
-     - Not built yet (pending ``review-C4``).
+     - Case ``clock_stop_tracker``: a 100 ns stop inside a 512 ns window, ``track_discard`` set
+       and both delay codes unchanged.
    * - C5
      - A clock loss during the phase sweep splits the error-free run.
      - Trains off centre
      - A monitor flag fails the step, and a failing code between passing ones is measured again.
-     - Not built yet (pending ``review-C5``).
+     - Case ``clock_stop_sweep``: three cycles lost at one sweep code (measured again) and a stop
+       of four words at another (``step_repeated``), trained on the codes the sweep's counts call
+       for. ``tests/test_logic.py``: the second measurements and repeated steps in the trace.

@@ -190,6 +190,8 @@ class LinkModel:
         self.clock_strength = 4
         self.load_tables(self.params)
 
+        self.missed_falls = []
+
         # word framing: the divider has no reset, so take the phase that puts ck2_rx near the
         # middle of the ck2_tx cycle at mid code; the edge that presents a call keeps its index
         self.divider_phase = 0
@@ -279,8 +281,50 @@ class LinkModel:
         return self.even_line_rise(j, codes.dly_e) + self.params["buffer"]["ck_des"]
 
     def word_edge(self, r, dly_e):
-        """ck2_rx rising edge r: the divider toggles on the even line's falling edges."""
-        return self.even_line_fall(2 * r + self.divider_phase, dly_e) + self.params["buffer"]["ck2_rx"]
+        """ck2_rx rising edge r: the divider toggles on the even line's falling edges, and only on
+        those that the clock amplifier did not miss."""
+        return self.even_line_fall(self.surviving_fall(2 * r + self.divider_phase), dly_e) + self.params["buffer"]["ck2_rx"]
+
+    # lobes that the clock amplifier misses
+
+    def surviving_fall(self, k):
+        """Index of the clock amplifier's k-th falling edge that was not missed, counted from 0."""
+        if not self.missed_falls:
+            return k
+        fall = k
+        while True:
+            moved = k + bisect.bisect_right(self.missed_falls, fall)
+            if moved == fall:
+                return fall
+            fall = moved
+
+    def toggle_delay(self, k):
+        """Periods that ck2_rx toggle k comes late by, one for each missed falling edge before it."""
+        return self.surviving_fall(k) - k
+
+    def first_free_period(self):
+        """The first period whose edges neither the decisions taken so far nor the ck2_rx toggles
+        already handed to the test bench have used."""
+        scheduled = self.surviving_fall(2 * (self.calls + self.word_offset) + self.divider_phase + 1)
+        return max(scheduled, *self.next_event.values()) + 2
+
+    def miss_cycles(self, count, after=0, lobe="positive"):
+        """Miss count whole cycles of the 4 GHz clock at the clock amplifier, from after periods past
+        the first free one. A hysteretic amplifier that misses a lobe also ignores the next, which
+        has the sign it already holds, so a missed positive lobe removes a rising edge and the
+        falling edge after it, and a missed negative lobe a falling edge and the rising edge after
+        it. Return the first period missed."""
+        if int(count) < 1 or int(after) < 0:
+            raise ValueError("count must be 1 or more and after 0 or more")
+        if lobe not in ("positive", "negative"):
+            raise ValueError(f"lobe must be positive or negative, not {lobe}")
+        first = self.first_free_period() + int(after)
+        periods = range(first, first + int(count))
+        rises = [j + (lobe == "negative") for j in periods]
+        self.missed_rises.update(rises)
+        self.missed_fall_set.update(periods)
+        self.missed_falls = sorted(self.missed_fall_set)
+        return first
 
     def centroid(self, name):
         offsets, weights = self.apertures[name]
@@ -611,6 +655,10 @@ class LinkModel:
         self.gate_times, self.gate_levels = [-1.0], [False]
         self.ungated_from = -1.0
         self.step_codes = None
+        self.missed_rises = set()
+        self.missed_falls = []
+        self.missed_fall_set = set()
+        self.next_edge = max(self.word_offset, 0) if hasattr(self, "word_offset") else 0
 
     def send(self, txd, driver_on):
         """Append one word's symbols, txd0 first; a bridge that is off sends nothing."""
@@ -712,6 +760,25 @@ class LinkModel:
         return 1 if volts > 0 else 0
 
     def nibble(self, txd, driver_on, codes, gated):
+        """The deserialiser's word as it stands after this ck2_tx edge, rxd0 earliest."""
+        self.receive(txd, driver_on, codes, gated)
+        return list(self.word)
+
+    def edge_due(self, edge):
+        """The call that presents ck2_rx edge `edge`: each missed falling edge before it makes it a
+        period late, so an odd count of them presents it half a ck2_tx period early in its call."""
+        return edge - self.word_offset + (self.toggle_delay(2 * edge + self.divider_phase) + 1) // 2
+
+    def toggle_lags(self):
+        """Periods late of the ck2_rx toggles that follow this call's ck2_tx falling edge: the
+        rising one half a ck2_tx period on, and the falling one a whole period on."""
+        k = 2 * (self.calls - 1 + self.word_offset) + self.divider_phase
+        return self.toggle_delay(k), self.toggle_delay(k + 1)
+
+    def receive(self, txd, driver_on, codes, gated):
+        """Take one ck2_tx edge's nibble. Return the word of the ck2_rx edge that this call
+        presents, with the count of periods (0 or 1) by which it comes half a ck2_tx period
+        early, or None where no ck2_rx edge falls due, as while the clock amplifier misses."""
         # check the codes only when they change
         if not (isinstance(codes, tuple) and codes == self.step_codes):
             self.step_codes = as_codes(codes)
@@ -728,10 +795,14 @@ class LinkModel:
         elif self.ungated_from == math.inf:
             self.ungated_from = gate_time
         if not self.clock_runs:
-            return list(self.word)
-        edge = call + self.word_offset
-        if edge < 0:
-            return list(self.word)
+            return None
+        while self.edge_due(self.next_edge) < call:
+            self.next_edge += 1
+        edge = self.next_edge
+        if self.edge_due(edge) > call:
+            return None
+        self.next_edge += 1
+        early = self.toggle_delay(2 * edge + self.divider_phase) % 2
         word_sample = float(self.word_edge(edge, codes.dly_e)) - timing["setup"]
 
         # edge times summed in the same order as the clock path methods sum them
@@ -744,6 +815,7 @@ class LinkModel:
         resolve, setup, clock_to_q = timing["resolve"], timing["setup"], timing["clock_to_q"]
         even_first, odd_first = plan["even"], plan["odd"]
         captures, evens, odds = self.next_event["capture"], self.next_event["even"], self.next_event["odd"]
+        missed_rises, missed_falls = self.missed_rises, self.missed_fall_set
 
         # decisions and captures in time order, up to the last capture the word edge sees
         # At equal times the capture goes first, then the even amplifier, as a sort on (time, kind) would.
@@ -756,15 +828,21 @@ class LinkModel:
             even_when, odd_when, capture_when = even_edge + resolve, odd_edge + resolve, capture - setup
             if capture_when <= even_when and capture_when <= odd_when:
                 captures += 1
+                if missed_rises and captures - 1 in missed_rises:
+                    continue
                 if self.enabled(capture - ck_des, retime["capture"]):
                     ae, ao = self.captured[0], self.captured[1]
                     self.captured = [self.latch["even"], self.latch["odd"], ae, ao]
             elif even_when <= odd_when:
                 evens += 1
+                if missed_rises and evens - 1 in missed_rises:
+                    continue
                 if self.enabled(even_edge - ck_e, retime["even"]):
                     self.latch["even"] = self.decide(evens - 1, even, jitter)
             else:
                 odds += 1
+                if missed_falls and odds - 1 in missed_falls:
+                    continue
                 if self.enabled(odd_edge - ck_o, retime["odd"]):
                     self.latch["odd"] = self.decide(odds - 1, odd, jitter)
         self.next_event = {"even": evens, "odd": odds, "capture": captures}
@@ -772,7 +850,7 @@ class LinkModel:
         # word register: rxd0 earliest
         ae, ao, be, bo = self.captured
         self.word = [be, bo, ae, ao]
-        return list(self.word)
+        return list(self.word), early
 
 
 # drift between two corners

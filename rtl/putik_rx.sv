@@ -19,7 +19,11 @@ module putik_rx #(
   parameter int ALIGN_LIMIT = 1024,
   parameter int RING_WINDOW_WORDS = 256,
   parameter int RING_SETTLE_WORDS = 2,
-  parameter int TRACK_INTERVAL = 256
+  parameter int TRACK_INTERVAL = 256,
+  // The monitor counts ck2_rx periods over this many clk_local cycles, four a cycle.
+  parameter int MONITOR_WINDOW = 8,
+  // A ring window timed on clk_local may differ from its length in word clocks by this much.
+  parameter int RING_TOLERANCE = 2
 ) (
   input  logic        ck2_rx,
   input  logic [3:0]  rxd,
@@ -39,7 +43,7 @@ module putik_rx #(
 
   input  logic        clk_local,
   input  logic        rst_n,
-  output logic [7:0]  status
+  output logic [15:0] status
 );
 
   localparam logic [2:0] CMD_MEASURE = 3'd1;
@@ -58,6 +62,24 @@ module putik_rx #(
   localparam int NO_EYE         = 5;
   localparam int RETRIM_TIMEOUT = 6;
   localparam int ALIGN_TIMEOUT  = 7;
+  localparam int CLOCK_LOST     = 8;
+  localparam int IDLE_SHIFT     = 9;
+  localparam int START_SHIFT    = 10;
+  localparam int STEP_REPEATED  = 11;
+  localparam int TRACK_DISCARD  = 12;
+  localparam int RESYNC         = 13;
+
+  // A window of the monitor normally holds 4 * MONITOR_WINDOW periods of ck2_rx, one fewer or
+  // one more near the beat of the two clocks, and one more either way from the synchroniser at
+  // each end. It flags at three fewer, so 500 ppm between the clocks never fires it.
+  localparam int MONITOR_FLAG_AT = 4 * MONITOR_WINDOW - 3;
+
+  // position of a Johnson state in its cycle of eight
+  function automatic logic [2:0] johnson_value(input logic [3:0] code);
+    logic [2:0] ones;
+    ones = 3'(code[0]) + 3'(code[1]) + 3'(code[2]) + 3'(code[3]);
+    johnson_value = code[3] ? 3'(4'd8 - {1'b0, ones}) : ones;
+  endfunction
 
   // handshake between control and datapath
   logic        request;
@@ -80,6 +102,7 @@ module putik_rx #(
   logic        slip_sample, slip_seen;
   logic [1:0]  slip_count_sample, slips_left;
   logic        word_clock_n;
+  logic [3:0]  ck2_periods;
 
   always_ff @(posedge ck2_rx or negedge rst_n)
     if (!rst_n) {ck2_rst_n, ck2_sync} <= 2'b00;
@@ -97,8 +120,14 @@ module putik_rx #(
       slip_seen    <= 1'b0;
       slips_left   <= '0;
       word_clock_n <= 1'b1;
+      ck2_periods  <= '0;
     end else begin
       assemble  <= {rxd, assemble[11:4]};
+
+      // Count every period of ck2_rx for the clock monitor in a Johnson code, whose states differ
+      // in one bit from each to the next, so clk_local can sample it through two flops. Slips
+      // stop the nibble counter but not this count.
+      ck2_periods <= {ck2_periods[2:0], !ck2_periods[3]};
 
       // Sample the slip request before it is used, because the word clock reaches its
       // registers late through the divider and its tree, which leaves no time for logic.
@@ -127,7 +156,8 @@ module putik_rx #(
 
   logic        word_rst_n, word_sync;
   logic [15:0] previous;
-  logic [1:0]  shift;
+  logic [47:0] earlier;
+  logic [3:0]  offset;
   logic [15:0] aligned;
   logic [7:0]  even_bits, odd_bits;
   logic [3:0]  even_ones, odd_ones;
@@ -194,12 +224,60 @@ module putik_rx #(
     check_bits(odd_bits, history_o, zeros_o, history_o_next, zeros_o_next, fails_o);
   end
 
-  // shift by 0 to 3 bits into the previous word
+  // Shift by 0 to 15 bits into the previous word. Training and every idle bring the offset back
+  // to 0 to 3 by slipping the gearbox, which keeps the latency; a larger offset lasts only from a
+  // wake whose start word came at a new place to the next idle.
   always_comb begin
     logic [31:0] stream;
     stream  = {word_hold, previous};
-    aligned = stream[16 - shift +: 16];
+    aligned = stream[16 - offset +: 16];
   end
+
+  // Find the idle sequence at every bit shift of the last five raw words. At offset k its last
+  // word is the word aligned at offset k, so the sequence at the present offset is found on the
+  // same edge as the aligned word that ends it.
+  logic        idle_found;
+  logic [3:0]  idle_offset;
+
+  always_comb begin
+    logic [79:0] stream;
+    stream      = {word_hold, previous, earlier};
+    idle_found  = 1'b0;
+    idle_offset = '0;
+    for (int j = 16; j >= 1; j--)
+      if (stream[j +: 64] == IDLE_SEQUENCE) begin
+        idle_found  = 1'b1;
+        idle_offset = 4'(16 - j);
+      end
+  end
+
+  // Find the start word at every bit shift across the last word of ones and the word after it.
+  // It begins with 0, so among ones it can only match at its own place, the lowest one.
+  logic        start_found;
+  logic [3:0]  start_offset;
+
+  always_comb begin
+    logic [31:0] stream;
+    stream       = {word_hold, previous};
+    start_found  = 1'b0;
+    start_offset = '0;
+    for (int j = 16; j >= 1; j--)
+      if (stream[j +: 16] == START_WORD) begin
+        start_found  = 1'b1;
+        start_offset = 4'(16 - j);
+      end
+  end
+
+  // The monitor's hold, set at once by clock_hold even while the word clock is stopped, so the
+  // first word after a long stop already sees it, and released through two flops. It enters
+  // rx_valid's register as a synchronous input, so rx_valid changes only on a word clock edge.
+  // clock_hold is high in reset, which sets these flops while the word clock is held still.
+  logic        hold_meta, hold_word;
+  logic        clock_hold;
+
+  always_ff @(posedge rx_word_clk or posedge clock_hold)
+    if (clock_hold) {hold_word, hold_meta} <= 2'b11;
+    else            {hold_word, hold_meta} <= {hold_meta, 1'b0};
 
   // find the alignment word at any of 16 places
   always_comb begin
@@ -214,10 +292,6 @@ module putik_rx #(
       end
   end
 
-  function automatic logic is_idle(input logic [15:0] word, input logic [1:0] index);
-    is_idle = (word == IDLE_SEQUENCE[16 * index +: 16]);
-  endfunction
-
   typedef enum logic [3:0] {
     W_READY, W_SETTLE, W_MEASURE, W_CHECK, W_WATCH, W_QUIET,
     W_SEARCH, W_SLIP, W_VERIFY, W_LOCKED, W_DATA, W_SLEEP, W_WAKE
@@ -229,8 +303,9 @@ module putik_rx #(
   logic [5:0]  words;
   logic [3:0]  lock_at;
   logic [1:0]  lock_count;
-  logic [1:0]  idle_match;
   logic [1:0]  sniff;
+  logic        lost;
+  logic        idle_shifted, start_shifted;
 
   // take a command
   always_ff @(posedge rx_word_clk or negedge word_rst_n)
@@ -243,7 +318,8 @@ module putik_rx #(
       active      <= '0;
       words       <= '0;
       previous    <= '0;
-      shift       <= '0;
+      earlier     <= '0;
+      offset      <= '0;
       history_e   <= '0;
       history_o   <= '0;
       zeros_e     <= '0;
@@ -257,14 +333,17 @@ module putik_rx #(
       slip_count  <= '0;
       lock_at     <= '0;
       lock_count  <= '0;
-      idle_match  <= '0;
       sniff       <= '0;
+      lost        <= 1'b0;
+      idle_shifted  <= 1'b0;
+      start_shifted <= 1'b0;
       rx_word     <= '0;
       rx_valid    <= 1'b0;
       gate        <= 1'b0;
       wake_offset <= 1'b0;
     end else begin
       previous  <= word_hold;
+      earlier   <= {previous, earlier[47:16]};
       history_e <= history_e_next;
       history_o <= history_o_next;
       zeros_e   <= zeros_e_next;
@@ -293,7 +372,7 @@ module putik_rx #(
               CMD_WATCH:   word_state <= W_WATCH;
               CMD_QUIET:   word_state <= W_QUIET;
               CMD_ALIGN: begin
-                shift      <= '0;
+                offset     <= '0;
                 lock_count <= '0;
                 word_state <= W_SEARCH;
               end
@@ -345,7 +424,7 @@ module putik_rx #(
             lock_count <= 2'd1;
           end else if (lock_count == 2'd2) begin
             slip_count  <= 2'((5'(match_at) + 5'd3) >> 2);
-            shift       <= 2'(4'd4 - match_at);
+            offset      <= {2'b00, 2'(4'd4 - match_at)};
             slip_toggle <= !slip_toggle;
             words       <= '0;
             word_state  <= W_SLIP;
@@ -363,7 +442,7 @@ module putik_rx #(
         W_VERIFY:
           if (aligned != ALIGN_WORD) begin
             lock_count <= '0;
-            shift      <= '0;
+            offset     <= '0;
             word_state <= W_SEARCH;
           end else if (words == 6'd1)
             word_state <= W_LOCKED;
@@ -371,33 +450,51 @@ module putik_rx #(
         // the first word that is not the alignment word is data
         W_LOCKED:
           if (aligned != ALIGN_WORD) begin
-            rx_valid    <= 1'b1;
-            idle_match  <= is_idle(aligned, 2'd0) ? 2'd1 : 2'd0;
+            rx_valid    <= !hold_word;
+            lost        <= hold_word;
             acknowledge <= !acknowledge;
             word_state  <= W_DATA;
           end
 
-        // drop valid on the fourth idle word in a row
+        // Drop valid with the last word of the idle sequence, found at any bit shift. A sequence
+        // at another shift than the present one means that the forwarded clock lost cycles since
+        // the last idle: flag it, and take the new offset. While the monitor's hold stands, the
+        // words are not valid.
         W_DATA: begin
-          rx_valid <= 1'b1;
-          if (is_idle(aligned, idle_match)) begin
-            idle_match <= idle_match + 1'b1;
-            if (idle_match == 2'd3) begin
-              rx_valid    <= 1'b0;
-              gate        <= 1'b1;
-              wake_offset <= 1'b1;
-              sniff       <= '0;
-              words       <= '0;
-              word_state  <= W_SLEEP;
+          rx_valid <= !lost && !hold_word;
+          if (hold_word) lost <= 1'b1;
+
+          // With the framing lost, an idle sequence cut by the stop is never found, so take a
+          // whole word of ones as the wake and look for the start word.
+          if (lost && !idle_found && aligned == 16'hFFFF) begin
+            words      <= '0;
+            word_state <= W_WAKE;
+          end
+          if (idle_found) begin
+            if (idle_offset != offset) idle_shifted <= 1'b1;
+            offset      <= idle_offset;
+            rx_valid    <= 1'b0;
+            gate        <= 1'b1;
+            wake_offset <= 1'b1;
+            sniff       <= '0;
+            words       <= '0;
+            word_state  <= W_SLEEP;
+
+            // Bring an offset of 4 or more back to 0 to 3 by slipping the gearbox 1 to 3 nibbles,
+            // while the channel is quiet.
+            if (idle_offset > 4'd3) begin
+              slip_count  <= 2'((5'd19 - 5'(idle_offset)) >> 2);
+              offset      <= 4'(idle_offset + 4'(((5'd19 - 5'(idle_offset)) >> 2) << 2));
+              slip_toggle <= !slip_toggle;
             end
-          end else
-            idle_match <= is_idle(aligned, 2'd0) ? 2'd1 : 2'd0;
+          end
         end
 
         // Open the clocks for two words in every four. The word boundary can fall anywhere in
         // the ungated span, and two words hold one whole aligned word wherever it falls.
         W_SLEEP: begin
           rx_valid <= 1'b0;
+          if (hold_word) lost <= 1'b1;
           sniff    <= sniff + 1'b1;
           if (words == 6'h3F) words <= words;
           gate <= (words < GATE_HOLD_WORDS) || !(sniff == 2'd3 || sniff == 2'd0);
@@ -412,12 +509,17 @@ module putik_rx #(
           end
         end
 
-        // Wait for the start word, and sleep again if it has not come within the limit. The first
-        // wake words are still decided with the wake offset, so a stray zero among them is no reason to sleep.
+        // Wait for the start word at any shift, and sleep again if it has not come within the
+        // limit. The first wake words are still decided with the wake offset, so a stray zero
+        // among them is no reason to sleep. The start word re-establishes the framing: its place
+        // sets the offset, a new place is flagged, and the monitor's hold ends here.
         W_WAKE: begin
           rx_valid <= 1'b0;
-          if (aligned == START_WORD) begin
-            idle_match <= '0;
+          if (hold_word) lost <= 1'b1;
+          if (start_found) begin
+            if (start_offset != offset) start_shifted <= 1'b1;
+            offset     <= start_offset;
+            lost       <= hold_word;
             word_state <= W_DATA;
           end else if (words == 6'(WAKE_LIMIT_WORDS - 1)) begin
             gate        <= 1'b1;
@@ -474,34 +576,50 @@ module putik_rx #(
       end
     end
 
-  // Count ring edges, the low three bits at the ring's rate and the rest on a registered carry,
-  // because a 12-bit ripple of half adders is slower than the ring. The upper bits then change
-  // on one ring edge in eight, which the constraints allow for.
-  logic [2:0] ring_low;
-  logic [8:0] ring_high;
-  logic       ring_carry;
+  // Count ring edges, the low three bits at the ring's rate and the rest on registered carries,
+  // because a 12-bit ripple of half adders is slower than the ring. The low bits run as a
+  // Johnson count of eight states, which needs no logic between its flops. In state 6 (1100) a
+  // carry is registered for the middle three bits, and, when those read 7, a second one for the
+  // top six, so that both step on the same edge out of state 7 and each carry drives few flops.
+  // The upper bits then change on one ring edge in eight, which the constraints allow for.
+  logic [3:0] ring_low;
+  logic [2:0] ring_high_mid;
+  logic [5:0] ring_high_top;
+  logic       ring_carry, ring_carry_top;
 
   always_ff @(posedge ring_ck or posedge ring_clear)
     if (ring_clear) begin
-      ring_low   <= '0;
-      ring_high  <= '0;
-      ring_carry <= 1'b0;
+      ring_low       <= '0;
+      ring_high_mid  <= '0;
+      ring_high_top  <= '0;
+      ring_carry     <= 1'b0;
+      ring_carry_top <= 1'b0;
     end else begin
-      ring_low   <= ring_low + 1'b1;
-      ring_carry <= ring_low == 3'd6;
-      if (ring_carry) ring_high <= ring_high + 1'b1;
+      ring_low       <= {ring_low[2:0], !ring_low[3]};
+      ring_carry     <= ring_low[2] && !ring_low[1];
+      ring_carry_top <= ring_low[2] && !ring_low[1] && ring_high_mid == 3'd7;
+      if (ring_carry) ring_high_mid <= ring_high_mid + 1'b1;
+      if (ring_carry_top) ring_high_top <= ring_high_top + 1'b1;
     end
 
-  assign ring_count = {ring_high, ring_low};
+  assign ring_count = {ring_high_top, ring_high_mid, johnson_value(ring_low)};
 
   // control on clk_local
 
+  typedef enum logic [4:0] {
+    C_START, C_HIGH, C_LOW, C_SAR, C_WAIT_PRBS, C_SWEEP, C_SEARCH,
+    C_QUIET, C_RETRIM, C_ALIGN, C_TRAINED, C_HALT, C_RECHECK
+  } control_state_t;
+
+  control_state_t control_state;
   logic        local_rst_n, local_sync;
   logic        ack_meta, ack_sync, ack_seen;
   logic        ring_ack_meta, ring_ack_sync, ring_ack_seen;
   logic        ring_done;
   logic        offset_meta, offset_sync;
   logic        done;
+  logic        lost_meta, lost_sync;
+  logic [1:0]  shifted_meta, shifted_sync;
 
   always_ff @(posedge clk_local or negedge rst_n)
     if (!rst_n) {local_rst_n, local_sync} <= 2'b00;
@@ -511,14 +629,57 @@ module putik_rx #(
     if (!local_rst_n) begin
       {ack_seen, ack_sync, ack_meta, offset_sync, offset_meta} <= '0;
       {ring_ack_seen, ring_ack_sync, ring_ack_meta} <= '0;
+      {lost_sync, lost_meta, shifted_sync, shifted_meta} <= '0;
     end else begin
       {ack_seen, ack_sync, ack_meta} <= {ack_sync, ack_meta, acknowledge};
       {offset_sync, offset_meta}     <= {offset_meta, wake_offset};
       {ring_ack_seen, ring_ack_sync, ring_ack_meta} <= {ring_ack_sync, ring_ack_meta, ring_acknowledge};
+      {lost_sync, lost_meta}         <= {lost_meta, lost};
+      {shifted_sync, shifted_meta}   <= {shifted_meta, {start_shifted, idle_shifted}};
     end
 
   assign done      = ack_sync != ack_seen;
   assign ring_done = ring_ack_sync != ring_ack_seen;
+
+  // forwarded-clock monitor
+
+  logic [3:0]  periods_meta, periods_sync;
+  logic [2:0]  periods_last, periods_step;
+  logic [3 * MONITOR_WINDOW - 1:0] steps;
+  logic [6:0]  window_periods, window_next;
+  logic [4:0]  monitor_fill;
+  logic        monitor_fire;
+
+  assign periods_step = johnson_value(periods_sync) - periods_last;
+  assign window_next  = window_periods + 7'(periods_step) - 7'(steps[3 * MONITOR_WINDOW - 1 -: 3]);
+
+  // Sum the periods counted in each of the last MONITOR_WINDOW cycles, and fire while the sum
+  // is at the flag level or below, once the window has filled after reset.
+  always_ff @(posedge clk_local or negedge local_rst_n)
+    if (!local_rst_n) begin
+      {periods_sync, periods_meta} <= '0;
+      periods_last   <= '0;
+      steps          <= '0;
+      window_periods <= '0;
+      monitor_fill   <= '0;
+      monitor_fire   <= 1'b0;
+    end else begin
+      {periods_sync, periods_meta} <= {periods_meta, ck2_periods};
+      periods_last   <= johnson_value(periods_sync);
+      steps          <= {steps[3 * MONITOR_WINDOW - 4:0], periods_step};
+      window_periods <= window_next;
+      if (monitor_fill != 5'(MONITOR_WINDOW + 3)) monitor_fill <= monitor_fill + 1'b1;
+      monitor_fire   <= monitor_fill == 5'(MONITOR_WINDOW + 3) && window_next <= 7'(MONITOR_FLAG_AT);
+    end
+
+  // Hold rx_valid from the monitor's flag until the datapath has taken it, which it keeps until
+  // the next start word re-establishes the framing. Before alignment the control repeats the
+  // step under way instead.
+  always_ff @(posedge clk_local or negedge local_rst_n)
+    if (!local_rst_n) clock_hold <= 1'b1;
+    else if (control_state != C_ALIGN && control_state != C_TRAINED) clock_hold <= 1'b0;
+    else if (monitor_fire) clock_hold <= 1'b1;
+    else if (lost_sync)    clock_hold <= 1'b0;
 
   function automatic logic [5:0] toward_zero(input logic [5:0] code);
     logic signed [6:0] value;
@@ -528,12 +689,6 @@ module putik_rx #(
     toward_zero = (value < 0) ? {1'b1, 5'(-value)} : {1'b0, 5'(value)};
   endfunction
 
-  typedef enum logic [4:0] {
-    C_START, C_HIGH, C_LOW, C_SAR, C_WAIT_PRBS, C_SWEEP, C_SEARCH,
-    C_QUIET, C_RETRIM, C_ALIGN, C_TRAINED, C_HALT
-  } control_state_t;
-
-  control_state_t control_state;
   logic [12:0] timer;
   logic [12:0] limit;
   logic [5:0]  held_e, held_o;
@@ -543,7 +698,11 @@ module putik_rx #(
   logic [2:0]  step_wait;
   logic [63:0] bad_e, bad_o;
   logic [6:0]  code;
-  logic [7:0]  flags;
+  logic [12:0] flags;
+  logic        step_flagged, repeatable;
+  logic        recheck_busy, recheck_e, recheck_o;
+  logic        lonely_e, lonely_o;
+  logic        track_discarded;
 
   // search state
   logic        search_odd, search_choose;
@@ -558,7 +717,9 @@ module putik_rx #(
   logic        failing;
   logic [5:0]  next_e, next_o, probe;
 
-  assign status = flags;
+  // Bits 9 and 10 come from the datapath, bit 13 is live, and the rest hold until reset.
+  assign status = {2'b00, clock_hold || lost_sync, track_discarded, flags[STEP_REPEATED], shifted_sync,
+                   flags[CLOCK_LOST:0]};
 
   // drift tracker on the replica ring
 
@@ -568,6 +729,16 @@ module putik_rx #(
   logic [11:0] ring_reference, ring_step, ring_band, ring_difference;
   logic [11:0] track_wait;
   logic        track_up, track_down;
+  logic        ring_en_meta, ring_en_sync;
+  logic [9:0]  ring_local;
+  logic        ring_flagged, window_kept, ring_request_last;
+
+  // A window is kept only if it lasted its length in word clocks, within the tolerance, timed
+  // on clk_local, and the monitor did not flag during it: a stopped forwarded clock stretches
+  // the window and would read as a faster clock path.
+  assign window_kept = !ring_flagged && !monitor_fire
+                       && ring_local >= 10'(RING_WINDOW_WORDS - RING_TOLERANCE)
+                       && ring_local <= 10'(RING_WINDOW_WORDS + RING_TOLERANCE);
 
   assign ring_difference = (ring_count > ring_step) ? ring_count - ring_step : ring_step - ring_count;
 
@@ -585,9 +756,27 @@ module putik_rx #(
       track_wait     <= '0;
       track_up       <= 1'b0;
       track_down     <= 1'b0;
+      {ring_en_sync, ring_en_meta} <= 2'b00;
+      ring_request_last <= 1'b0;
+      ring_local      <= '0;
+      ring_flagged    <= 1'b0;
+      track_discarded <= 1'b0;
     end else begin
       track_up   <= 1'b0;
       track_down <= 1'b0;
+      {ring_en_sync, ring_en_meta} <= {ring_en_meta, ring_en};
+      if (ring_en_sync && ring_local != 10'h3FF) ring_local <= ring_local + 1'b1;
+      if (monitor_fire) ring_flagged <= 1'b1;
+
+      // every new request starts the window's timing afresh, long before ring_en rises
+      ring_request_last <= ring_request;
+      if (ring_request != ring_request_last) begin
+        ring_local   <= '0;
+        ring_flagged <= 1'b0;
+      end
+      if (ring_done && !window_kept && track_state != T_OFF && track_state != T_WAIT)
+        track_discarded <= 1'b1;
+
       case (track_state)
         T_OFF: begin
           ring_code <= dly_e;
@@ -598,8 +787,11 @@ module putik_rx #(
           end
         end
 
+        // a discarded window is counted again
         T_STEP:
-          if (ring_done) begin
+          if (ring_done && !window_kept)
+            ring_request <= !ring_request;
+          else if (ring_done) begin
             ring_step    <= ring_count;
             ring_code    <= dly_e;
             ring_request <= !ring_request;
@@ -607,7 +799,9 @@ module putik_rx #(
           end
 
         T_REFERENCE:
-          if (ring_done) begin
+          if (ring_done && !window_kept)
+            ring_request <= !ring_request;
+          else if (ring_done) begin
             ring_reference <= ring_count;
             ring_band      <= (ring_difference < 12'd2) ? 12'd1 : ring_difference >> 1;
             track_wait     <= '0;
@@ -623,9 +817,11 @@ module putik_rx #(
           end
         end
 
+        // a discarded window leaves the codes and waits for the next one
         T_MEASURE:
           if (ring_done) begin
-            if (ring_count > ring_reference + ring_band && dly_e != 6'd63 && dly_o != 6'd63)
+            if (!window_kept) ;
+            else if (ring_count > ring_reference + ring_band && dly_e != 6'd63 && dly_o != 6'd63)
               track_up <= 1'b1;
             else if (ring_count + ring_band < ring_reference && dly_e != 6'd0 && dly_o != 6'd0)
               track_down <= 1'b1;
@@ -643,7 +839,7 @@ module putik_rx #(
       C_START, C_HIGH, C_LOW: limit = 13'(TRIM_LIMIT);
       C_SAR:                  limit = second_trim ? 13'(RETRIM_LIMIT) : 13'(TRIM_LIMIT);
       C_WAIT_PRBS:            limit = 13'(PRBS_LIMIT);
-      C_SWEEP, C_SEARCH:      limit = 13'(SWEEP_LIMIT);
+      C_SWEEP, C_RECHECK, C_SEARCH: limit = 13'(SWEEP_LIMIT);
       C_QUIET, C_RETRIM:      limit = 13'(RETRIM_LIMIT);
       C_ALIGN:                limit = 13'(ALIGN_LIMIT);
       default:                limit = '1;
@@ -662,6 +858,15 @@ module putik_rx #(
     end
     probe = (sar_bit == 3'd0) ? 6'd0 : 6'd1 << (sar_bit - 1'b1);
   end
+
+  // a failing code between two passing ones, for codes 1 to 62
+  assign lonely_e = bad_e[code[5:0]] && !bad_e[code[5:0] - 1'b1] && !bad_e[code[5:0] + 1'b1];
+  assign lonely_o = bad_o[code[5:0]] && !bad_o[code[5:0] - 1'b1] && !bad_o[code[5:0] + 1'b1];
+
+  // steps that a monitor flag fails and that are measured again
+  assign repeatable = control_state == C_HIGH || control_state == C_LOW || control_state == C_SAR
+                      || control_state == C_WAIT_PRBS || control_state == C_SWEEP
+                      || control_state == C_RECHECK || control_state == C_QUIET;
 
   // run of error-free codes ending here
   always_comb begin
@@ -705,19 +910,33 @@ module putik_rx #(
       best_score    <= '0;
       even_centre   <= '0;
       best_found    <= 1'b0;
+      step_flagged  <= 1'b0;
+      recheck_busy  <= 1'b0;
+      recheck_e     <= 1'b0;
+      recheck_o     <= 1'b0;
     end else begin
       timer <= timer + 1'b1;
+      if (monitor_fire) flags[CLOCK_LOST] <= 1'b1;
+
+      // A monitor flag while a step is under way fails the step: it is asked for again with the
+      // same codes, and its own status bit is set.
+      if (monitor_fire && request != ack_seen) step_flagged <= 1'b1;
+      if (done) step_flagged <= 1'b0;
+
       if (timer == limit && control_state != C_TRAINED && control_state != C_HALT) begin
         case (control_state)
           C_START, C_HIGH, C_LOW: flags[TRIM_TIMEOUT] <= 1'b1;
           C_SAR:       flags[second_trim ? RETRIM_TIMEOUT : TRIM_TIMEOUT] <= 1'b1;
           C_WAIT_PRBS: flags[PRBS_TIMEOUT] <= 1'b1;
-          C_SWEEP, C_SEARCH: flags[SWEEP_TIMEOUT] <= 1'b1;
+          C_SWEEP, C_RECHECK, C_SEARCH: flags[SWEEP_TIMEOUT] <= 1'b1;
           C_QUIET, C_RETRIM: flags[RETRIM_TIMEOUT] <= 1'b1;
           C_ALIGN:     flags[ALIGN_TIMEOUT] <= 1'b1;
           default: ;
         endcase
         control_state <= C_HALT;
+      end else if (done && repeatable && (step_flagged || monitor_fire)) begin
+        flags[STEP_REPEATED] <= 1'b1;
+        request <= !request;
       end else
       case (control_state)
         // Check that the extreme trims read all ones and all zeros while both lines step 4 codes
@@ -833,6 +1052,23 @@ module putik_rx #(
             bad_e[code[5:0]] <= errors_e != 0;
             bad_o[code[5:0]] <= errors_o != 0;
             if (code == 7'd63) begin
+              code          <= 7'd1;
+              recheck_busy  <= 1'b0;
+              control_state <= C_RECHECK;
+            end else begin
+              code    <= code + 1'b1;
+              dly_e   <= code[5:0] + 1'b1;
+              dly_o   <= code[5:0] + 1'b1;
+              request <= !request;
+            end
+          end
+
+        // Measure again each code that failed between two passing codes of the same line, because
+        // a few cycles lost by the forwarded clock throw both checkers out of step for about seven
+        // bits, and one such code would split an error-free run.
+        C_RECHECK:
+          if (!recheck_busy) begin
+            if (code == 7'd63) begin
               code          <= '0;
               search_odd    <= 1'b0;
               search_choose <= 1'b0;
@@ -840,12 +1076,20 @@ module putik_rx #(
               longest       <= '0;
               best_found    <= 1'b0;
               control_state <= C_SEARCH;
-            end else begin
-              code    <= code + 1'b1;
-              dly_e   <= code[5:0] + 1'b1;
-              dly_o   <= code[5:0] + 1'b1;
-              request <= !request;
-            end
+            end else if (lonely_e || lonely_o) begin
+              dly_e        <= code[5:0];
+              dly_o        <= code[5:0];
+              recheck_e    <= lonely_e;
+              recheck_o    <= lonely_o;
+              recheck_busy <= 1'b1;
+              request      <= !request;
+            end else
+              code <= code + 1'b1;
+          end else if (done) begin
+            if (recheck_e) bad_e[code[5:0]] <= errors_e != 0;
+            if (recheck_o) bad_o[code[5:0]] <= errors_o != 0;
+            recheck_busy <= 1'b0;
+            code         <= code + 1'b1;
           end
 
         // Walk the codes twice for each amplifier, first for the longest run with a failing code

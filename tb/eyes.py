@@ -43,13 +43,53 @@ def choose(bad):
     return even_code, odd_code
 
 
+def check_groups(rows):
+    """The checks of the sweep and its second measurements, one row a step: rows of one code in
+    a row are one step measured again after a monitor flag, and the last of them counts."""
+    groups = []
+    for row in (row for row in rows if row["step"] == "check"):
+        if groups and groups[-1]["dly_e"] == row["dly_e"]:
+            groups[-1] = row
+        else:
+            groups.append(row)
+    return groups
+
+
+def second_measurements(rows):
+    """Codes measured again after the sweep, in order."""
+    return [row["dly_e"] for row in check_groups(rows)[64:]]
+
+
+def sweep_flags(rows):
+    """Failing-code flags of both lines after the sweep and its second measurements. Rows of one
+    code in a row are one step measured again after a monitor flag, and the last of them counts.
+    After code 63, each check measures again a code that failed between two passing codes of a
+    line, and replaces that line's flag."""
+    groups = check_groups(rows)
+    if [row["dly_e"] for row in groups[:64]] != list(range(64)):
+        raise ValueError("the trace does not hold a check at each of the 64 codes in order")
+    bad = {"even": [row["errors_e"] > 0 for row in groups[:64]],
+           "odd": [row["errors_o"] > 0 for row in groups[:64]]}
+    for row in groups[64:]:
+        code = row["dly_e"]
+        if not 1 <= code <= 62:
+            raise ValueError(f"a second measurement at code {code}, outside 1 to 62")
+        for name, key in (("even", "errors_e"), ("odd", "errors_o")):
+            flags = bad[name]
+            if flags[code] and not flags[code - 1] and not flags[code + 1]:
+                flags[code] = row[key] > 0
+    return bad
+
+
+def lonely_codes(bad):
+    """Codes 1 to 62 that fail between two passing codes, for each line."""
+    return {name: [c for c in range(1, 63) if flags[c] and not flags[c - 1] and not flags[c + 1]]
+            for name, flags in bad.items()}
+
+
 def choice_from_trace(rows):
     """The choice the sweep's own error counts call for."""
-    checks = [row for row in rows if row["step"] == "check"]
-    if [row["dly_e"] for row in checks] != list(range(64)):
-        raise ValueError("the trace does not hold one check at each of the 64 codes")
-    return choose({"even": [row["errors_e"] > 0 for row in checks],
-                   "odd": [row["errors_o"] > 0 for row in checks]})
+    return choose(sweep_flags(rows))
 
 
 def model_bad(model, trims, bits_per_code=128):

@@ -18,12 +18,16 @@ from model.link import LinkModel  # noqa: E402
 
 WORD_PS = 2000
 CK2_PS = 500
+PERIOD_PS = 250
 # clk_local runs 0.05 % slow against the word clocks, so its phase walks through theirs
 LOCAL_PS = 2001
 IDLE_WORDS = (0x5A3C, 0xC3A5, 0x96E1, 0x0E1B)
 START_WORD = 0xD2B4
 FLAGS = ("trained", "restart", "trim_timeout", "prbs_timeout", "sweep_timeout", "no_eye",
-         "retrim_timeout", "align_timeout")
+         "retrim_timeout", "align_timeout", "clock_lost", "idle_shift", "start_shift", "step_repeated",
+         "track_discard", "resync")
+# the status bits that end a bring-up: trained, or a flag that stops calibration
+BRING_UP_BITS = 0xFF
 COMMANDS = {1: "measure", 2: "check", 3: "watch", 4: "quiet", 5: "align", 6: "scan"}
 # word clocks from release to trained or flagged, with room for a receiver released 600 late
 BRING_UP_WORDS = 9000
@@ -59,19 +63,27 @@ class Link:
         self.ring_half_ps = None
         self.ring_code = None
         self.ring_params = None
+        # After a lost forwarded clock, words go missing: a tolerant scoreboard takes a valid word
+        # found further on in the words sent, counts the words before it as lost, and records
+        # every valid word that was never sent with its time.
+        self.tolerant = False
+        self.lost_words = 0
+        self.wrong = []
+        self.call0_ps = None
 
     # clocks, resets and the model
 
-    async def start(self, divider_start=0, rx_release_words=0, local_phase_ps=0):
+    async def start(self, divider_start=0, rx_release_words=0, local_phase_ps=0, local_ps=LOCAL_PS):
         dut = self.dut
         dut.rst_tx_n.value = 0
         dut.rst_rx_n.value = 0
         dut.divider_start.value = divider_start
         dut.rx_lag_ps.value = float(self.model.rx_clock_lag_ps)
+        self.set_lags((0, 0), 0)
         dut.rx_clock_run.value = int(self.model.clock_runs)
         cocotb.start_soon(Clock(dut.ck2_tx, CK2_PS, unit="ps", impl="gpi").start())
         await Timer(local_phase_ps + 1, unit="ps")
-        cocotb.start_soon(Clock(dut.clk_local, LOCAL_PS, unit="ps", impl="gpi").start())
+        cocotb.start_soon(Clock(dut.clk_local, local_ps, unit="ps", impl="gpi").start())
         cocotb.start_soon(self.drive())
         cocotb.start_soon(self.watch_handshake())
         await Timer(20, unit="ns")
@@ -91,6 +103,8 @@ class Link:
         falling = FallingEdge(dut.ck2_tx)
         while True:
             await falling
+            if self.call0_ps is None:
+                self.call0_ps = cocotb.utils.get_sim_time("ps")
             state = int(link_state.value)
             txd = [state >> i & 1 for i in range(4)]
             codes = (state >> 4 & 63, state >> 10 & 63, state >> 16 & 63, state >> 22 & 63)
@@ -105,14 +119,36 @@ class Link:
                 model.data_strength, model.clock_strength = strengths
                 dut.rx_clock_run.value = int(model.clock_runs)
 
-            rxd = model.nibble(txd, bool(data_on), codes, bool(gated))
+            received = model.receive(txd, bool(data_on), codes, bool(gated))
             self.set_ring(ring_code)
+            if model.missed_falls:
+                self.set_lags(model.toggle_lags(), self.early)
+            if received is None:
+                continue
+            rxd, early = received
+            if early != self.early:
+                self.set_lags(self.lags, early)
             if self.zero_channel:
                 rxd = [0, 0, 0, 0]
 
             # Write rxd_early at once rather than in the ReadWrite phase, to save a callback on
             # every edge. Only a delayed assignment reads it, so the nibble reaches rxd as before.
             rxd_early.value = Immediate(rxd[0] | rxd[1] << 1 | rxd[2] << 2 | rxd[3] << 3)
+
+    def set_lags(self, lags, early):
+        """Hand the test bench the lags of the next two ck2_rx toggles, in 4 GHz periods late, and
+        the delay of the nibble that this edge presents, half a ck2_tx period less when it comes
+        early."""
+        base = float(self.model.rx_clock_lag_ps)
+        if lags != getattr(self, "lags", None):
+            self.lags = lags
+            self.dut.ck2_lag_rise_ps.value = Immediate(base + PERIOD_PS * lags[0])
+            self.dut.ck2_lag_fall_ps.value = Immediate(base + PERIOD_PS * lags[1])
+            if not hasattr(self, "early"):
+                self.dut.ck2_lag_fall_now.value = Immediate(base + PERIOD_PS * lags[1])
+        if early != getattr(self, "early", None):
+            self.early = early
+            self.dut.rxd_delay_ps.value = Immediate(base + CK2_PS - CK2_PS / 2 * early)
 
     def set_ring(self, code):
         """Run the replica ring at the model's period for its code."""
@@ -154,6 +190,21 @@ class Link:
     def status(self):
         return int(self.dut.status.value)
 
+    def flag(self, name):
+        return bool(self.status() >> FLAGS.index(name) & 1)
+
+    def model_time_ps(self, seconds):
+        """The test bench's time of a model time, from the first call's ck2_tx falling edge."""
+        return self.call0_ps + (seconds - self.model.params["ck2_tx"]) * 1e12
+
+    def miss_cycles(self, count, after=0, lobe="positive"):
+        """Make the clock amplifier miss count 4 GHz cycles, and return the bench time of the
+        first missed edge."""
+        model = self.model
+        first = model.miss_cycles(count, after=after, lobe=lobe)
+        edge = model.even_line_rise(first, 0) if lobe == "positive" else model.even_line_fall(first, 0)
+        return self.model_time_ps(edge)
+
     def codes(self):
         dut = self.dut
         return {name: int(getattr(dut, name).value) for name in ("trim_e", "trim_o", "dly_e", "dly_o")}
@@ -163,7 +214,7 @@ class Link:
         for _ in range(words // 64):
             await Timer(64 * WORD_PS, unit="ps")
             status = self.status()
-            if status:
+            if status & BRING_UP_BITS:
                 return status
         return self.status()
 
@@ -223,6 +274,18 @@ class Link:
         if idle_run < 3 and word == IDLE_WORDS[idle_run]:
             self.stale_idle += 1
             return idle_run + 1
+
+        if self.tolerant:
+            for index, (sent, _) in enumerate(self.expected[:256]):
+                if sent == word:
+                    del self.expected[:index]
+                    self.lost_words += index
+                    _, taken = self.expected.pop(0)
+                    self.received.append((word, taken, now))
+                    return 0
+            self.wrong.append((now, word))
+            log(f"wrong word at {now / 1000:.1f} ns: {word:04x}")
+            return 0
 
         self.mismatches += 1
         if self.mismatches <= 5:

@@ -32,7 +32,7 @@ module tb_top;
   wire  [15:0] rx_word;
   wire         rx_valid, gate;
   wire  [5:0]  trim_e, trim_o, dly_e, dly_o;
-  wire  [7:0]  status;
+  wire  [15:0] status;
   wire         ring_en;
   wire  [5:0]  ring_code;
   real         ring_half_ps = 270.0;
@@ -48,9 +48,22 @@ module tb_top;
     else           divider <= divider + 1'b1;
 
   // The forwarded clock and the deserialiser's nibbles follow ck2_tx by the model's lag, and
-  // each nibble is driven half a ck2_rx period after the edge that presents it.
-  always @(ck2_tx) ck2_rx_delayed <= #(rx_lag_ps) ck2_tx;
-  always @(rxd_early) rxd <= #(rx_lag_ps + 500.0) rxd_early;
+  // each nibble is driven half a ck2_rx period after the edge that presents it. Each cycle that
+  // the clock amplifier misses makes every later ck2_rx toggle a 4 GHz period later, so the model
+  // hands over the lag of each toggle at the ck2_tx falling edge before it: the rising toggle's
+  // lag is read half a period later, and the falling toggle's is taken at that rising edge, so
+  // that neither is read in the step where it is written.
+  real         ck2_lag_rise_ps = 0.0;
+  real         ck2_lag_fall_ps = 0.0;
+  real         ck2_lag_fall_now = 0.0;
+  real         rxd_delay_ps = 500.0;
+
+  always @(posedge ck2_tx) begin
+    ck2_rx_delayed <= #(ck2_lag_rise_ps) 1'b1;
+    ck2_lag_fall_now = ck2_lag_fall_ps;
+  end
+  always @(negedge ck2_tx) ck2_rx_delayed <= #(ck2_lag_fall_now) 1'b0;
+  always @(rxd_early) rxd <= #(rxd_delay_ps) rxd_early;
 
   // replica ring at the half period that the model sets, running while enabled
   always begin

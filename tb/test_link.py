@@ -10,8 +10,8 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from eyes import PRBS7, centre_near, choice_from_trace, expected_codes, model_bad  # noqa: E402
-from harness import IDLE_WORDS, WORD_PS, Link, flags_of, log  # noqa: E402
+from eyes import PRBS7, centre_near, choice_from_trace, expected_codes, model_bad, second_measurements  # noqa: E402
+from harness import IDLE_WORDS, LOCAL_PS, WORD_PS, Link, flags_of, log  # noqa: E402
 from model import params as model_params  # noqa: E402
 from model.link import blended  # noqa: E402
 
@@ -79,7 +79,8 @@ async def train(link, spec):
 async def start_with_data(link, spec):
     await link.start(divider_start=spec.get("divider_start", 0),
                      rx_release_words=spec.get("rx_release_words", 0),
-                     local_phase_ps=spec.get("local_phase_ps", 0))
+                     local_phase_ps=spec.get("local_phase_ps", 0),
+                     local_ps=spec.get("local_ps", LOCAL_PS))
     cocotb.start_soon(link.source())
     cocotb.start_soon(link.sink())
     status = await link.bring_up()
@@ -402,6 +403,224 @@ async def drift(link, spec):
     return result
 
 
+# a lost forwarded clock: cycles that the clock amplifier misses
+
+SWEEP_CODE_STATE = 5
+FLAG_WAIT_WORDS = 40
+RECOVER_WORDS = 32
+
+
+async def flag_rise(link, name, since_ps, words=FLAG_WAIT_WORDS):
+    """Wait for a status bit to be high, polling on the bench's time (the word clock may be stopped),
+    and return the bench time at which it was first seen, or None."""
+    for _ in range(4 * words):
+        if link.flag(name):
+            return cocotb.utils.get_sim_time("ps")
+        await Timer(WORD_PS // 4, unit="ps")
+    return None
+
+
+def wrong_between(link, start_ps, end_ps=None):
+    return [(t, w) for t, w in link.wrong if t >= start_ps and (end_ps is None or t < end_ps)]
+
+
+async def recover(link, spec, flag_ps):
+    """Idle and wake after a flagged event, and judge the words: none wrong after the flag, and
+    valid words again within RECOVER_WORDS word clocks of the wake."""
+    idle_index = len(link.wake_times)
+    await link.idle(spec.get("idle_words", 6))
+    await words(link, spec.get("gap_words", 48))
+    exits = link.exit_words()
+    exit_words = exits[idle_index] if idle_index < len(exits) else None
+    wrong_after = wrong_between(link, flag_ps) if flag_ps is not None else None
+    return exit_words, wrong_after
+
+
+def judge_event(result, row):
+    row["passed"] = bool(row["flag_ps"] is not None and row["wrong_after_flag"] == 0
+                         and row["exit_words"] is not None and row["exit_words"] <= RECOVER_WORDS)
+    result.setdefault("events", []).append(row)
+    log(f"{row['what']}: {'pass' if row['passed'] else 'FAIL'}, nibble count {row.get('nibble_count_at_stop')} at "
+        f"the first missed edge, flag {row['flag_latency_ns']} ns after it, "
+        f"{row['wrong_before_flag']} wrong words before it and {row['wrong_after_flag']} "
+        f"after, {row['lost_words']} words lost, first valid word {row['exit_words']} words after the wake")
+
+
+async def stop_event(link, spec, result, what, cycles, after, lobe, flag):
+    """Miss cycles of the forwarded clock after the next word clock edge, wait for the flag, idle
+    and wake, and record the verdict."""
+    await RisingEdge(link.dut.rx_word_clk)
+    lost_before = link.lost_words
+    stop_ps = link.miss_cycles(cycles, after=after, lobe=lobe)
+    await Timer(max(0, int(stop_ps - cocotb.utils.get_sim_time("ps"))) + 1, unit="ps")
+    nibble = int(link.dut.rx.nibble_count.value)
+    flag_ps = await flag_rise(link, flag, stop_ps, spec.get("flag_wait_words", FLAG_WAIT_WORDS) + cycles // 8)
+    row = {"what": what, "cycles": cycles, "lobe": lobe, "stop_ns": round(stop_ps / 1000, 1),
+           "flag_ps": flag_ps, "flag_latency_ns": None if flag_ps is None else round((flag_ps - stop_ps) / 1000, 1),
+           "nibble_count_at_stop": nibble}
+
+    # A stop longer than the idle and wake would swallow them whole, and the receiver waits for
+    # a wake it can see, so such a case idles once the clock is back.
+    if spec.get("idle_after_return"):
+        back_ps = stop_ps + cycles * 250 + 2 * WORD_PS
+        await Timer(max(0, int(back_ps - cocotb.utils.get_sim_time("ps"))) + 1, unit="ps")
+    exit_words, wrong_after = await recover(link, spec, flag_ps)
+    row.update(exit_words=exit_words, wrong_after_flag=None if wrong_after is None else len(wrong_after),
+               wrong_before_flag=len(wrong_between(link, stop_ps, flag_ps)), lost_words=link.lost_words - lost_before)
+    judge_event(result, row)
+
+
+async def stops(link, spec):
+    """Stops of whole words at one nibble phase, each flagged by the monitor and recovered at the
+    next wake."""
+    link.tolerant = True
+    result = await start_with_data(link, spec)
+    if result["trained"]:
+        for length in spec["stop_words"]:
+            await stop_event(link, spec, result, f"stop of {length} words at phase {spec['phase']}", 8 * length,
+                             2 * spec["phase"], "positive", "resync")
+    return await finish_events(link, result, ["clock_lost"])
+
+
+async def drop(link, spec):
+    """One 4 GHz cycle missed in data or in idle: the framing moves by two bits, and the next
+    idle or the wake's start word finds it at its new shift."""
+    link.tolerant = True
+    result = await start_with_data(link, spec)
+    if result["trained"] and spec["where"] == "data":
+        # The monitor cannot see one cycle: the words are wrong until the next idle, which is found
+        # at the new shift and flagged.
+        await RisingEdge(link.dut.rx_word_clk)
+        stop_ps = link.miss_cycles(1, lobe=spec.get("lobe", "positive"))
+        await words(link, spec.get("slipped_words", 20))
+        idle = cocotb.start_soon(recover(link, spec, None))
+        flag_ps = await flag_rise(link, "idle_shift", stop_ps, 60)
+        exit_words, _ = await idle
+        row = {"what": "one cycle dropped in data", "cycles": 1, "lobe": spec.get("lobe", "positive"),
+               "stop_ns": round(stop_ps / 1000, 1), "flag_ps": flag_ps,
+               "flag_latency_ns": None if flag_ps is None else round((flag_ps - stop_ps) / 1000, 1),
+               "exit_words": exit_words,
+               "wrong_after_flag": None if flag_ps is None else len(wrong_between(link, flag_ps)),
+               "wrong_before_flag": len(wrong_between(link, stop_ps, flag_ps)), "lost_words": link.lost_words}
+        judge_event(result, row)
+    elif result["trained"]:
+        await link.request_idle()
+        while int(link.dut.rx.word_state.value) != SLEEP_STATE:
+            await RisingEdge(link.dut.rx_word_clk)
+        await words(link, 8)
+        idle_index = len(link.wake_times)
+        stop_ps = link.miss_cycles(1, lobe=spec.get("lobe", "negative"))
+        await words(link, 8)
+        link.dut.tx_idle.value = 0
+        await RisingEdge(link.dut.tx.tx_word_clk)
+        await RisingEdge(link.dut.tx.tx_word_clk)
+        link.wake_times.append(cocotb.utils.get_sim_time("ps"))
+        flag_ps = await flag_rise(link, "start_shift", stop_ps, 60)
+        await words(link, spec.get("gap_words", 48))
+        exits = link.exit_words()
+        row = {"what": "one cycle dropped in idle", "cycles": 1, "lobe": spec.get("lobe", "negative"),
+               "stop_ns": round(stop_ps / 1000, 1), "flag_ps": flag_ps,
+               "flag_latency_ns": None if flag_ps is None else round((flag_ps - stop_ps) / 1000, 1),
+               "exit_words": exits[idle_index] if idle_index < len(exits) else None,
+               "wrong_after_flag": len(wrong_between(link, stop_ps)), "wrong_before_flag": 0,
+               "lost_words": link.lost_words}
+        judge_event(result, row)
+    flag = "idle_shift" if spec["where"] == "data" else "start_shift"
+    return await finish_events(link, result, [flag])
+
+
+async def finish_events(link, result, flags):
+    """Drain, and pass when every event passed, the flags stand, and every word after the last
+    event is in order."""
+    await Timer(8 * WORD_PS, unit="ps")
+    events = result.get("events", [])
+    status = link.status()
+    result.update(status=status, flags=flags_of(status), received=len(link.received), wrong=len(link.wrong),
+                  lost_words=link.lost_words, **link.codes())
+    raised = all(result["flags"][name] for name in flags)
+    result["passed"] = bool(result["trained"] and events and all(e["passed"] for e in events) and raised
+                            and len(link.received) >= 100)
+    result["why"] = (f"{sum(e['passed'] for e in events)} of {len(events)} events passed, flags "
+                     f"{', '.join(flags)} {'raised' if raised else 'NOT raised'}, status {status:#06x}, "
+                     f"{len(link.wrong)} wrong words in all, {len(link.received)} words")
+    return result
+
+
+async def track_stop(link, spec):
+    """A stop inside a window of the drift tracker: the window is discarded and the codes stay."""
+    link.tolerant = True
+    result = await start_with_data(link, spec)
+    if result["trained"]:
+        rx = link.dut.rx
+        # wait for a measuring window to be under way, a quarter of the way in
+        while not (int(rx.track_state.value) == 4 and int(rx.ring_en.value)):
+            await Timer(16 * WORD_PS, unit="ps")
+        await words(link, 64)
+        codes = link.codes()
+        await stop_event(link, spec, result, f"stop of {spec['stop_words']} words in a tracker window",
+                         8 * spec["stop_words"], 0, "positive", "resync")
+        # the tracker steps one code a window and would walk back after a wrong step, so the
+        # codes are read on every word from the stop to three windows on
+        seen = [dict(codes)]
+        for _ in range(3 * 512):
+            await FallingEdge(link.dut.tx.tx_word_clk)
+            if link.codes() != seen[-1]:
+                seen.append(link.codes())
+        result["codes_before"], result["codes_after"] = codes, link.codes()
+        result["codes_seen"] = seen
+        result["events"][-1]["passed"] = bool(result["events"][-1]["passed"] and len(seen) == 1)
+    result = await finish_events(link, result, ["clock_lost", "track_discard"])
+    result["why"] += (f", codes {result.get('codes_before')} before, {len(result.get('codes_seen', [])) - 1} "
+                      f"changes after")
+    return result
+
+
+async def sweep_stop(link, spec):
+    """Cycles lost during the phase sweep: a loss the monitor cannot see makes one code fail, which
+    is measured again, and a stop that it sees fails the step, which is repeated."""
+    await link.start(divider_start=spec.get("divider_start", 0))
+    cocotb.start_soon(link.source())
+    cocotb.start_soon(link.sink())
+    rx = link.dut.rx
+    hits = []
+    for code, cycles in spec["hits"]:
+        while not (int(rx.control_state.value) == SWEEP_CODE_STATE and int(rx.code.value) == code):
+            await Timer(4 * WORD_PS, unit="ps")
+        await words(link, 10)
+        link.miss_cycles(cycles)
+        hits.append({"code": code, "cycles": cycles})
+        log(f"{cycles} cycles missed at sweep code {code}")
+    status = await link.bring_up()
+    result = trained_result(link, status)
+    if result["trained"]:
+        await words(link, spec.get("words", DATA_WORDS))
+    clean = await drain(link, result)
+    placed = result["trained"] and placement(link, result, sweep_trims(link))
+    rechecked = second_measurements(link.trace)
+    result.update(hits=hits, rechecked=rechecked)
+    repeated = result["flags"]["step_repeated"]
+    result["passed"] = bool(result["trained"] and clean and placed and repeated
+                            and all(hit["code"] in rechecked or hit["cycles"] >= 8 for hit in hits))
+    result["why"] = (f"chosen {result['dly_e']}/{result['dly_o']}, by the rules {result.get('rule_dly_e')}/"
+                     f"{result.get('rule_dly_o')}, model {result.get('expected_dly_e')}/{result.get('expected_dly_o')}, "
+                     f"codes measured again {rechecked}, step repeated {repeated}, {link.mismatches} mismatches")
+    return result
+
+
+async def ppm(link, spec):
+    """clk_local off the forwarded clock by a given ppm over a long run of data: no flag."""
+    result = await start_with_data(link, spec)
+    clean = await drain(link, result)
+    status = link.status()
+    clock_flags = status & 0xFF00
+    result.update(status=status, flags=flags_of(status), local_ps=spec["local_ps"])
+    result["passed"] = bool(result["trained"] and clean and clock_flags == 0)
+    result["why"] = (f"clk_local period {spec['local_ps']} ps, status {status:#06x}, {link.mismatches} mismatches, "
+                     f"{len(link.received)} words")
+    return result
+
+
 CASES = {"train": train, "data": data, "weak": weak, "rx_reset": rx_reset, "zero_channel": zero_channel,
          "eye": eye, "skew": skew, "retrim": retrim, "idles": idles, "idle_words": idle_words,
-         "false_wake": false_wake, "drift": drift}
+         "false_wake": false_wake, "drift": drift, "stops": stops, "drop": drop, "track_stop": track_stop,
+         "sweep_stop": sweep_stop, "ppm": ppm}

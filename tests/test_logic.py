@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches import logic  # noqa: E402
 from model import params as model_params  # noqa: E402
-from tb.eyes import PRBS7, centre_near, choice_from_trace, choose, runs_of  # noqa: E402
+from tb.eyes import (PRBS7, centre_near, choice_from_trace, choose, lonely_codes, runs_of,  # noqa: E402
+                     second_measurements, sweep_flags)
 
 
 def sar(offsets, volts=0.0):
@@ -137,3 +138,37 @@ def test_weak_coupling_times_out_and_flags(tmp_path):
     result = run_case(spec, tmp_path / "weak", build(tmp_path))
     assert result["passed"] and result["weak_coupling_flagged"] == 1
     assert result["flags"]["trim_timeout"] and not result["trained"]
+
+
+def test_sweep_flags_take_the_second_measurements():
+    # codes 20 to 30 pass on both lines, except a lonely failure at 25 on the even line that
+    # passes when measured again, and at 27 on the odd line that fails again
+    rows = [{"step": "check", "dly_e": code, "errors_e": int(not 20 <= code <= 30 or code == 25),
+             "errors_o": int(not 20 <= code <= 30 or code == 27)} for code in range(64)]
+    assert lonely_codes(sweep_flags(rows)) == {"even": [25], "odd": [27]}
+    rows.append({"step": "check", "dly_e": 25, "errors_e": 0, "errors_o": 3})
+    rows.append({"step": "check", "dly_e": 27, "errors_e": 5, "errors_o": 1})
+    bad = sweep_flags(rows)
+    assert not bad["even"][25] and bad["odd"][27]
+
+    # a line whose code did not fail alone keeps its first flag
+    assert not bad["odd"][25] and not bad["even"][27]
+    assert choice_from_trace(rows) == (25, 23)
+    assert second_measurements(rows) == [25, 27]
+
+
+def test_sweep_flags_keep_the_last_of_a_repeated_step():
+    rows = [{"step": "check", "dly_e": code, "errors_e": int(not 20 <= code <= 30),
+             "errors_o": int(not 20 <= code <= 30)} for code in range(64)]
+    # code 24 was measured during a stop and then again after it
+    rows.insert(24, {"step": "check", "dly_e": 24, "errors_e": 40, "errors_o": 40})
+    assert not sweep_flags(rows)["even"][24]
+    assert second_measurements(rows) == []
+
+
+def test_sweep_flags_refuse_a_garbled_trace():
+    rows = [{"step": "check", "dly_e": code, "errors_e": 0, "errors_o": 0} for code in range(64)]
+    with pytest.raises(ValueError):
+        sweep_flags(rows + [{"step": "check", "dly_e": 0, "errors_e": 0, "errors_o": 0}])
+    with pytest.raises(ValueError):
+        sweep_flags(rows[:30] + rows[31:])

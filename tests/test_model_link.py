@@ -501,3 +501,65 @@ def test_aperture_matches_the_lane_s_weighting():
     lane = aperture_weighted(time, ramp, [instant], handed["offsets_s"], handed["weights"])[0]
     path = model.paths(CODES)["even"]
     assert lane == pytest.approx(path.volts[path.taps == 0][0], abs=1e-6)
+
+
+# cycles that the clock amplifier misses
+
+def received_stream(model, stream, codes, miss_at=None, miss=None):
+    """Delivered nibbles in order, with the call of each; miss=(count, lobe) at call miss_at."""
+    bits, earlies = [], []
+    for k in range(len(stream) // 4):
+        if k == miss_at:
+            model.miss_cycles(miss[0], lobe=miss[1])
+        out = model.receive(list(stream[4 * k:4 * k + 4]), True, codes, False)
+        if out is not None:
+            bits.extend(out[0])
+            earlies.append(out[1])
+    return np.array(bits), earlies
+
+
+def lag_of(received, stream, start, length=120):
+    """The lag in bits of a stretch of the received stream behind the sent one."""
+    part = received[start:start + length]
+    lags = [s for s in range(-64, 256) if 0 <= start - s and start - s + length <= len(stream)
+            and np.array_equal(stream[start - s:start - s + length], part)]
+    assert len(lags) == 1, lags
+    return lags[0]
+
+
+@pytest.mark.parametrize("count, lobe", [(1, "positive"), (1, "negative"), (3, "positive"), (8, "negative")])
+def test_missed_cycles_remove_two_bits_each(count, lobe):
+    # A missed lobe loses a whole 4 GHz cycle: one even and one odd decision, so the received
+    # stream falls 2 bits a cycle further behind and each amplifier keeps its own bits.
+    codes = Codes(12, 9, 31, 30)
+    stream = np.random.default_rng(5).integers(0, 2, 4 * 300)
+    plain, _ = received_stream(LinkModel(model_params.synthetic(), noise_mv=0), stream, codes)
+    missed, earlies = received_stream(LinkModel(model_params.synthetic(), noise_mv=0), stream, codes,
+                                      miss_at=150, miss=(count, lobe))
+    before = lag_of(plain, stream, 300)
+    assert lag_of(missed, stream, 300) == before
+    assert lag_of(missed, stream, 700) == before - 2 * count
+
+    # an odd count presents each later word half a ck2_tx period early in its call
+    assert earlies[-1] == count % 2 and earlies[0] == 0
+
+
+def test_missed_cycles_delay_the_later_ck2_rx_toggles():
+    model = LinkModel(model_params.synthetic(), noise_mv=0)
+    stream = prbs7(4 * 100)
+    for k in range(40):
+        model.receive(list(stream[4 * k:4 * k + 4]), True, CODES, False)
+    assert model.toggle_lags() == (0, 0)
+    first = model.miss_cycles(5)
+    # falls first to first + 4 are gone, so toggle first rides on fall first + 5
+    late = [model.toggle_delay(k) for k in range(first - 8, first + 8)]
+    assert late == [0] * 8 + [5] * 8
+    edge = model.word_edge(80, 32)
+    assert edge - LinkModel(model_params.synthetic(), noise_mv=0).word_edge(80, 32) == pytest.approx(5 * PERIOD)
+
+
+@pytest.mark.parametrize("count, after, lobe", [(0, 0, "positive"), (2, -1, "positive"), (2, 0, "sideways")])
+def test_missed_cycles_refuse_a_garbled_request(count, after, lobe):
+    model = LinkModel(model_params.synthetic(), noise_mv=0)
+    with pytest.raises(ValueError):
+        model.miss_cycles(count, after=after, lobe=lobe)

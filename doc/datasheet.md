@@ -105,7 +105,7 @@ Each block has its own supply pin, so that its share of the energy can be measur
 | `ring_code[5:0]` | out | `clk_local` | Delay code of the ring's line, `dly_e` except during the first count |
 | `clk_local` | in | | Control clock, 500 MHz |
 | `rst_n` | in | | Stack reset, asserted low |
-| `status[7:0]` | out | `clk_local` | Status bits |
+| `status[15:0]` | out | `clk_local` | Status bits |
 
 The replica ring is the leaf cell `ring_osc`, a copy of `dly_line` followed by a copy of the even path of `rx_clkbuf` into one amplifier's clock load, closed through a NAND with its enable `en`. Its code pins `code0` to `code5` take `ring_code`, `en` takes `ring_en`, and its output drives `ring_ck`. The ring is not yet in the transistor receive slice, so `putik_rx` has no ring pins, no lane run contains it, and the tracker has run only in the model with the logic (see Limitations).
 
@@ -174,6 +174,19 @@ Keep both strengths at 4. Every result below was taken at full strength, and at 
 | 5 | `no_eye` | An amplifier has no error-free run with a failing code at each end |
 | 6 | `retrim_timeout` | The second quiet window or its trim did not finish |
 | 7 | `align_timeout` | No alignment was found |
+| 8 | `clock_lost` | The forwarded-clock monitor saw the clock stop |
+| 9 | `idle_shift` | In data, the idle sequence came at another bit shift: cycles were lost since the last idle, and the words between were wrong |
+| 10 | `start_shift` | A wake's start word came at another bit shift: cycles were lost in idle, and the new shift was taken |
+| 11 | `step_repeated` | A monitor flag failed a calibration step, which was measured again |
+| 12 | `track_discard` | The drift tracker discarded a window that the clock's loss had stretched |
+| 13 | `resync` | Live: `rx_valid` is held low until the next wake's start word |
+| 15:14 | | Read 0 |
+
+Bits 0 to 12 hold until the next stack reset. Bits 1 to 7 stop calibration; bits 8 to 12 do not stop the link.
+
+### Loss of the forwarded clock
+
+The receiver counts the forwarded clock's `ck2_rx` periods on `clk_local` and flags a stop of one word (2 ns) or more; a stop of up to three `ck2_rx` periods (1.5 ns) it cannot see. From the flag `rx_valid` stays low until the next wake's start word, and the words sent in between are lost. The flag rose 8.0 to 10.0 ns after the first missed edge in the logic bench's cases (model with logic, tt block runs, run K4 in `runs/logic.md`), so a stop that ends before it can leave up to one spliced word valid. A lost 4 GHz cycle moves the word boundary by two bits and shows no count error: the receiver finds the idle sequence and each wake's start word at every bit shift and takes the new shift without training, but the words between the loss and the next idle are wrong. Idle the link at the interval that bounds that.
 
 ### Codes
 
@@ -186,7 +199,7 @@ The receive logic drives the codes. It holds the trim codes while the link runs,
 
 ### Reserved words
 
-User data must not contain the alignment word as its first word, nor the four idle words in order. Random data matches the idle sequence once in 2^64 words.
+User data must not contain the alignment word as its first word, nor the idle sequence (the four idle words in order, 64 bits) at any bit offset of its bit stream, where it spans five words. The receiver looks for it at all 16 shifts, so random data matches about once in 2^60 words.
 
 | Word | Value |
 |---|---|

@@ -63,9 +63,9 @@ The alignment word has 16 distinct rotations, so it marks one bit place. The fir
 | `ring_code[5:0]` | out | `clk_local` | Delay code of the ring's line, `dly_e` except during the first count |
 | `clk_local` | in | | Control clock, 500 MHz |
 | `rst_n` | in | | Stack reset, asserted low |
-| `status[7:0]` | out | `clk_local` | Trained, and one flag for each failure or time-out |
+| `status[15:0]` | out | `clk_local` | Trained, one flag for each failure or time-out, and the forwarded clock's flags (bits 8 to 13) |
 
-The datapath contains the 4:16 gearbox, the word alignment, the calibration counters, one PRBS7 checker for each amplifier, the idle detection and the sniff. The control contains the sequencer, the step time-outs and the status register. Control and datapath meet through a request and acknowledge pair of toggles, each synchronised by two flops, and the command and its results are held still while a toggle crosses. The wake offset request from the datapath is a level with its own two-flop synchroniser. Received words never cross to `clk_local`, so no FIFO can slip.
+The datapath contains the 4:16 gearbox, the word alignment, the calibration counters, one PRBS7 checker for each amplifier, the idle detection and the sniff. The control contains the sequencer, the step time-outs, the monitor of the forwarded clock and the status register. Control and datapath meet through a request and acknowledge pair of toggles, each synchronised by two flops, and the command and its results are held still while a toggle crosses. The wake offset request from the datapath is a level with its own two-flop synchroniser. Received words never cross to `clk_local`, so no FIFO can slip.
 
 ### Calibration
 
@@ -74,12 +74,12 @@ Every trim decision is a majority of 64 decisions of each amplifier (eight words
 1. The receiver sets both trims to their extremes (code 31 pulls the threshold down by 31 steps, code 63 pushes it up by 31 steps) and scans: while the datapath counts 16 words (128 decisions of each amplifier), both delay codes step by 4 codes every clock cycle, the odd line 2 codes behind the even one, so the scan crosses the whole line. The decisions must read all ones and then all zeros, or else the channel was not quiet and `restart` is set. A check at one delay code is not enough: at mid code both amplifiers can sample between the pulses of PRBS7, where the input stays inside the trims' ±62 mV (doc/failures/logic-restart-check-between-pulses.md). Both lines then return to code 32 for the trim. Note that a delay code changed while the line carries the clock, here and in step 3, is simulated only in the model, where the change is instant; no transistor run has stepped the line's code under a running clock.
 2. Both trims are found by SAR, the sign from the zero code and then each magnitude bit from the most significant down, kept while the decision still matches the sign.
 3. Both trims are moved 15 codes towards deciding 0, which is about 30 mV at the DAC's step of about 2 mV. A quiet channel then reads constant zeros whatever the residuals' signs. Both delay codes step by 4 codes every 8 clock cycles over the whole line while the datapath waits for the first decision of 1, which marks PRBS7.
-4. The trims are restored, and both delay codes sweep 0 to 63 together. At each code the two checkers count errors over 16 words (128 decisions of each amplifier). A checker runs x^7 + x^6 + 1 over its own amplifier's bits, since every second bit of PRBS7 is PRBS7 again, and counts a run of seven zeros as an error to reject the all-zero lock.
+4. The trims are restored, and both delay codes sweep 0 to 63 together. At each code the two checkers count errors over 16 words (128 decisions of each amplifier). A checker runs x^7 + x^6 + 1 over its own amplifier's bits, since every second bit of PRBS7 is PRBS7 again, and counts a run of seven zeros as an error to reject the all-zero lock. After code 63, each code of 1 to 62 that failed between two passing codes of a line is measured again, and the new count replaces that line's flag: a few cycles lost by the forwarded clock throw both checkers out of step for about seven bits, and one such code would split an error-free run (finding C5).
 5. For each amplifier the search keeps the error-free runs with a failing code at each end. The even amplifier keeps those at least three quarters as long as its longest run and takes the centre of the one that lies furthest from both ends of the line. The odd amplifier keeps those at least half as long as its longest run and takes the centre of the one nearest the even code, which puts its instant nearest one UI after the even one. A run one UI away would break the deserialiser's framing, and noise near the edge of a narrow eye can split the near run into pieces shorter than the far one, so the odd amplifier's bar is lower. With no such run, `no_eye` is set.
 6. With the chosen delay codes set and the trims moved towards 0 again, the datapath waits for four words of zeros (the second quiet window), and both amplifiers are trimmed again by SAR.
 7. The datapath looks for the alignment word at all 16 places of the last two raw words. After the same place is seen in three words in a row, it slips the gearbox's nibble counter by 0 to 3 nibbles and shifts the word by 0 to 3 bits into the previous word, checks two aligned words, and raises `rx_valid` with the first word that is not the alignment word.
 
-Each step has a time-out on `clk_local`. With the forwarded clock absent, or too weak to flip the clock amplifier, no receive word arrives, and the first step times out.
+Each step has a time-out on `clk_local`. With the forwarded clock absent, or too weak to flip the clock amplifier, no receive word arrives, and the first step times out. A step during which the clock monitor flags (section on the loss of the forwarded clock) fails: it is asked for again with the same codes, within the same time-out, and `step_repeated` is set. The alignment step is the exception, because the datapath leaves it for data; a flag during it holds `rx_valid` low until the first wake's start word.
 
 | Status bit | Name | Set when |
 |---|---|---|
@@ -91,12 +91,21 @@ Each step has a time-out on `clk_local`. With the forwarded clock absent, or too
 | 5 | `no_eye` | An amplifier has no error-free run with a failing code at each end |
 | 6 | `retrim_timeout` | The second quiet window or its trim did not finish within 6144 cycles |
 | 7 | `align_timeout` | No alignment within 1024 cycles of the second trim |
+| 8 | `clock_lost` | The monitor saw the forwarded clock stop (in training, data or idle) |
+| 9 | `idle_shift` | In data, the idle sequence came at another bit shift than the words: the forwarded clock lost cycles since the last idle, and the words between were wrong |
+| 10 | `start_shift` | A wake's start word came at another bit shift than the framing held: cycles were lost in idle, and the new shift was taken |
+| 11 | `step_repeated` | A calibration step was failed by a monitor flag and measured again |
+| 12 | `track_discard` | The drift tracker discarded a window: its length timed on `clk_local` was off by more than two cycles, or the monitor flagged during it |
+| 13 | `resync` | Live, not held: `rx_valid` is held low after a monitor flag until the next wake's start word re-establishes the framing |
+| 15:14 | | Read 0 |
 
-Calibration stops at the first flag. You restart it with a stack reset.
+Bits 0 to 12 hold until the next stack reset. Calibration stops at the first flag of bits 1 to 7, and you restart it with a stack reset. Bits 8 to 12 do not stop the link.
 
 ### Drift tracking
 
 Once the link is trained, the tracker counts the replica ring over 256 word clocks (512 ns) one code above the trained `dly_e` (below it at code 63) and then at `dly_e`. The second count is the reference, and half the difference of the two is the dead band. From then on the ring is counted at the present `dly_e` every 256 `clk_local` cycles, in data and in idle. A count above the reference by more than the band means that the delay line and buffers have sped up, and both `dly_e` and `dly_o` step up by one code. A count below it steps both down. The codes stop at 0 and 63. The window is timed on `rx_word_clk`, which comes from the transmit die's clock, so its length does not change with the receive die's supply and temperature. The count crosses to `clk_local` by a toggle handshake and is read while the ring is stopped. The parameters `RING_WINDOW_WORDS`, `RING_SETTLE_WORDS` and `TRACK_INTERVAL` set the window, the hand-over delay and the interval.
+
+Because the window is counted on `rx_word_clk`, a stopped forwarded clock stretches it and would read as a faster clock path (finding C4): a 100 ns stop in a 512 ns window adds about 20 % to the count. Each window is therefore also timed on `clk_local`, from `ring_en` through two flops, and the tracker discards a window that lasted more than `RING_TOLERANCE` (2) cycles more or less than `RING_WINDOW_WORDS`, or during which the monitor flagged, and sets `track_discard`. A discarded reference window is counted again; a discarded measuring window leaves the codes and waits for the next one. At 500 ppm a window reads 255 to 257 cycles.
 
 ## Idle and wake
 
@@ -106,9 +115,37 @@ Once the link is trained, the tracker counts the replica ring over 256 word cloc
 | Wake | `0xFFFF`, eight times | Sent when `tx_idle` falls |
 | Start | `0xD2B4` | Follows the wake, then user data resumes |
 
-User data must not contain the four idle words in order. Random data matches them once in 2^64 words. The receiver only enters idle on the fourth word of the sequence, so the first three idle words leave `rx_valid` high as ordinary words, and `rx_valid` drops on the fourth.
+User data must not contain the idle sequence at any bit offset: the 64 bits of the four idle words in order, first bit first, may not appear anywhere in the bit stream of the user's words, where at an offset they span five words. The receiver looks for them at every one of the 16 bit shifts, so random data matches about once in 2^60 words. At the words' own shift the receiver enters idle on the fourth word of the sequence, so the first three idle words leave `rx_valid` high as ordinary words, and `rx_valid` drops on the fourth.
 
-In idle the receiver raises `gate` and asks the control to move each held trim code 15 codes towards deciding 0 (the wake offset), because trimmed amplifiers with residuals leaning to 1 read a quiet channel as ones. For its first two words `gate` stays high while the offset reaches the DACs. After that the clocks run for two words in every four (the sniff). Two words are needed because the word boundary can fall anywhere in the ungated span, and two words always hold one whole aligned word. Words are judged from the sixth word after entry. A whole aligned word of ones lowers `gate` and restores the held codes. The receiver then waits for the start word, and `rx_valid` rises with the word after it. If the start word has not come within 12 words, the receiver goes back to idle. A stray decision among the wake ones therefore does not lose the burst that follows, because the first wake words are still decided with the wake offset on (doc/failures/logic-wake-stray-zero.md). The forwarded clock, `ck2_rx` and both gearboxes keep running, so idle exit needs no training.
+In idle the receiver raises `gate` and asks the control to move each held trim code 15 codes towards deciding 0 (the wake offset), because trimmed amplifiers with residuals leaning to 1 read a quiet channel as ones. For its first two words `gate` stays high while the offset reaches the DACs. After that the clocks run for two words in every four (the sniff). Two words are needed because the word boundary can fall anywhere in the ungated span, and two words always hold one whole aligned word. Words are judged from the sixth word after entry. A whole aligned word of ones lowers `gate` and restores the held codes. The receiver then waits for the start word, and `rx_valid` rises with the word after it. If the start word has not come within 12 words, the receiver goes back to idle. A stray decision among the wake ones therefore does not lose the burst that follows, because the first wake words are still decided with the wake offset on (doc/failures/logic-wake-stray-zero.md). The forwarded clock, `ck2_rx` and both gearboxes keep running, so idle exit needs no training. The start word is looked for at every bit shift across the last word of ones and the word after it; it begins with 0, so among the ones it can only match at its own place, and the receiver takes the lowest place that matches. Its place sets the word's offset, 0 to 15 bits into the previous word.
+
+## Loss of the forwarded clock
+
+Every receive clock is the forwarded clock, so the datapath alone cannot tell a stopped clock or a lost cycle from data (finding T1). The hysteretic clock amplifier, when it misses one lobe, also ignores the next, which has the sign it already holds, so a whole 4 GHz cycle is lost: one decision of each amplifier, and the word boundary moves by two bits. A stop of whole words leaves the boundary where it was but removes the words and can splice one word from the halves on either side of the stop.
+
+### Monitor
+
+The gearbox counts every period of `ck2_rx` in a Johnson code of four flops (eight states, one bit changing from each state to the next), which `clk_local` samples through two flops. Each `clk_local` cycle the control decodes the count, takes the periods since the last cycle, and sums them over the last `MONITOR_WINDOW` (8) cycles. A window normally holds N = 32 periods; near the beat of the two clocks one fewer or one more, and the synchroniser at each end can read one count late. The monitor therefore flags at N − 3 = 29 or fewer (finding C1), sets `clock_lost`, and sets a hold. At 500 ppm either way no window reads below 30 in the cases of the logic bench (20 µs of data each, five beats).
+
+The plan counts word clock edges; this monitor counts the periods of `ck2_rx`, four to each word, which the gearbox's nibble slips do not stop. The same threshold then sees a stop four times shorter: a stop of one word removes four counts from every window that holds it.
+
+| Stop of the forwarded clock | Seen by |
+|---|---|
+| 1 to 3 `ck2_rx` periods (2 to 6 4 GHz cycles, up to 1.5 ns) | Never by the monitor. The boundary moves by 4 to 12 bits (a lost 4 GHz cycle alone by 2), and the framing checks find it at the next idle or wake |
+| 4 periods (one word, 2 ns) | The monitor, unless in every window that holds the stop the beat reads high and the synchroniser reads the window's start late; in the logic bench's cases every such stop was flagged |
+| 5 periods or more | Always the monitor |
+
+The detection latency, from the first missed edge to the monitor's flag and the `resync` bit, was 8.0 to 10.0 ns in the logic bench's cases of stops of one to ten words (run K4, `runs/logic.md`): up to one cycle to sample the first missing period, two through the synchroniser, one to the window's sum and one to the flag. A stop that ends before its flag lets the words in between leave valid: in those cases a stop of one or two words left one spliced word valid before the flag at three of the four nibble phases, and the other words that left before the flag were words sent, some lost between them. A stop still running when the flag rises leaves no word valid after it.
+
+The hold is set at once, even while the word clock is stopped, into two flops on `rx_word_clk` that release it synchronously, and it enters `rx_valid`'s output register as a synchronous input, so `rx_valid` only changes on a word clock edge (finding C2). The datapath keeps the hold until the next wake's start word: from the flag, no word is valid until the start word, and the words sent in between are lost. The receiver recovers on the next idle and wake. The idle sequence is looked for at every bit shift, and while the hold stands a whole aligned word of ones is also taken as the wake, because a stop can cut the idle sequence itself.
+
+### Framing
+
+A lost cycle that does not stop the clock for a word shows no count error. In data the receiver looks for the idle sequence at every bit shift of the last five raw words; found at another shift than the words', it sets `idle_shift` and takes the new shift. On every wake it looks for the start word at every shift (finding C3); found at another shift than the one held, it sets `start_shift` and takes the new shift. Neither needs training: each amplifier keeps its own bits, because every lost cycle removes one decision of each, so the held codes stay valid.
+
+Between two idles a slip delivers wrong words with `rx_valid` high until the next idle, and the receiver cannot see it. A user who needs to bound this idles the link at the interval that bounds it.
+
+An offset of 4 to 15 bits adds up to 12 UI (0.75 word clocks) of latency for the burst after the wake that found it. At the next idle the receiver slips the gearbox by one to three nibbles while the channel is quiet, which brings the offset back to 0 to 3 bits and the latency back to its trained range.
 
 ## Implementation
 
@@ -139,8 +176,20 @@ python3 benches/logic.py --params params.json --dir build/logic --only idle
 | `latency_words` | From the `tx_word_clk` edge that takes a user word to the `rx_word_clk` edge that presents it, worst over 16 slip offsets (0 to 15 extra bits of line delay in the model) and both start phases of the transmit word divider |
 | `idle_exit_words` | From the `tx_word_clk` edge that takes the first wake word to the `rx_word_clk` edge of the first valid word after it, worst over every idle case |
 | `weak_coupling_flagged` | 1 when the case with the clock lobe below the clock amplifier's threshold ends untrained with `trim_timeout` |
+| `cases`, `failures` | Every case below, each judged by its own checks and printed as it ends |
 | `reset_unknown_outputs` | Outputs of both blocks that hold X or Z at any check during the held reset or the 200 `clk_local` cycles after its release |
 
 The idle cases with idles of 1 to 9 word clocks run at eight line delays two bits apart, which moves the wake's arrival over eight 4 GHz phases of the receive word clock.
+
+The cases of a lost forwarded clock drop cycles where the circuit would lose them: the model's clock amplifier misses whole 4 GHz cycles (`LinkModel.miss_cycles`), ahead of the dividers, so the decisions and captures of those cycles are not made and every later `ck2_rx` toggle comes 250 ps later for each cycle missed. The test bench's `ck2_rx` takes each toggle's lag from the model, and each nibble's delay follows it. Each event prints its line as it ends.
+
+| Case | Event | Passes when |
+|---|---|---|
+| `clock_stop_phase0` to `3` | Stops of 1 to 10 words, one after another, each starting at one nibble phase of the receive word (the four cases cover the four) | For each stop: `resync` rises, no wrong word is valid after it, and valid words come in order within 32 word clocks of the next wake; `clock_lost` is set |
+| `clock_drop_data` | One 4 GHz cycle missed (a positive lobe) in data | The next idle sets `idle_shift`, no wrong word is valid after it, and words come in order within 32 word clocks of the wake |
+| `clock_drop_idle` | One 4 GHz cycle missed (a negative lobe) in idle | The wake sets `start_shift`, no wrong word at all, and words within 32 word clocks |
+| `clock_stop_tracker` | A stop of 50 words (100 ns) inside a measuring window of the drift tracker | As for a stop, with `track_discard` set and the codes unchanged for three windows after |
+| `clock_stop_sweep` | Three 4 GHz cycles lost at sweep code centre − 2, a stop of 4 words at centre + 2 | Trained with the codes that the sweep's own counts call for after the second measurements, within 2 codes of the model's, the lost code measured again, `step_repeated` set, and the data clean |
+| `clock_ppm_plus500`, `clock_ppm_minus500` | `clk_local` at 1999 and 2001 ps, 10,000 words (20 µs) of data | Trained, clean data, and bits 8 to 15 of `status` all 0 |
 
 The results of each run are recorded in `runs/logic.md`.

@@ -128,3 +128,20 @@ Every run below used `params_tt.json`, the parameter file of one tt block run of
 | H8 | the same | after | 1 | 0 | 16.4 | 17 |
 
 All four bench runs printed `latency_words = 3.585`, `idle_exit_words = 12.335`, `weak_coupling_flagged = 1` and `reset_unknown_outputs = 0`. The results were compared and were identical: every case's `results.json` entry, `trace.csv` and logged lines in H2 and H4 against H1, and the printed figures and per-case lines of the bench. Training trained in both runs to codes 3, 4, 26, 26 with an identical trace. The drift case returned identical results, track and trace (codes 26 / 26 trained, 24 / 24 after the drift). `python3 -m pytest -q tests/test_logic.py tests/test_model_link.py` passed its 40 tests before and after.
+
+## Loss of the forwarded clock (issue on a lost forwarded clock, findings T1 and C1 to C5)
+
+Every run below used the parameter file of run 19's tt block runs of the logic bench (`build/signoff/putik/spec/logic/tt/blocks/params.json` of that run, model with logic), with `python3 benches/logic.py --params FILE`, and the RTL of the named step. The machine ran one or two flow runs of `putik_rx` beside them, so CPU seconds read high.
+
+| Run | RTL | Cases | Outcome | CPU s |
+|---|---|---|---|---|
+| K1 | monitor, hold, idle and start at every shift, second measurements, tracker window timing, 16-bit status | the 61 present cases | 61 passed; `latency_words` 3.578, `idle_exit_words` 12.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0, as in run 19; `weak_coupling` now also ends with `clock_lost` (status 0x104) | 619 |
+| K2 | K1's | the 10 new cases (`--only clock_`) | 5 failed: at each nibble phase the stops of 7 or 8 words and longer found the receiver still held after the wake, and so did the stop in a tracker window (doc/failures/logic-stop-swallows-idle.md); the drop in data, the drop in idle, the stop in the sweep and both ppm cases passed | about 620 |
+| K3 | a whole word of ones taken as the wake while the hold stands | `--only clock_stop` | 6 passed, the stop in a tracker window after its case idles once the clock is back | about 100 |
+| K4 | K3's, with the replica ring's low count in a Johnson code | all 71 | 0 failed; `latency_words` 3.578, `idle_exit_words` 12.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0 | 963 |
+
+In run K4 every stop of 1 to 10 words at the four nibble phases was flagged 8.0 to 10.0 ns after its first missed edge (the bench polls every 0.5 ns); the receive nibble counter read 3, 0, 1 and 2 at the first missed edge in the four cases, so the four phases were covered. A stop of one or two words left one spliced word valid before the flag at three of the four phases, and no stop left a wrong word valid after its flag. The first valid word came 12.58 word clocks after each wake. The missed cycle in data gave 25 wrong words before the next idle found the new shift; the missed cycle in idle gave none. The stop during the sweep was measured again at code 32 and repeated at code 36, and training took 34 / 32, the codes that the sweep's counts call for (the model's own 33 / 33). Both ppm cases ran 10,067 words with no flag and no error.
+
+The case of a stop in a tracker window first compared the codes only three windows after the stop, which missed a wrong step that the tracker walks back. Run on a copy of the RTL that keeps every window (a check of the case, not kept), the codes went 34 / 33, 35 / 34 and back to 34 / 33, and the case passed; it now reads the codes on every word and fails on that copy, and passes on the design (runs K5 and K6, one case each).
+
+The planted search fault (`tests/faults/putik_rx_search_takes_first_code.patch`, its line numbers moved to the new RTL) still fails all 7 eye cases of `make check-search` on a copy, and the unpatched design passes them (synthetic parameters).
