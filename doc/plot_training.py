@@ -12,6 +12,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from tb.eyes import check_groups  # noqa: E402
+
 FIELDS = ("time_ns", "step", "trim_e", "trim_o", "dly_e", "dly_o", "ones_e", "ones_o", "errors_e", "errors_o")
 AMPLIFIERS = (("e", "even", "o", "C0"), ("o", "odd", "s", "C1"))
 PHASES = ("extreme checks", "first trim at code 32", "second trim at the chosen codes")
@@ -73,11 +78,16 @@ def main(argv=None):
     except TraceError as exc:
         print(f"plot_training: {exc}", file=sys.stderr)
         return 1
-    sweep = [row for row in rows if row["step"] == "check"]
+    # one row a step: a step repeated after a monitor flag counts once, and the checks after the
+    # 64 codes are the second measurements of codes that failed between passing ones
+    groups = check_groups(rows)
+    sweep, second = groups[:64], groups[64:]
     last = rows[-1]
-    print(f"plotting {len(steps)} trim steps and {len(sweep)} sweep codes from {args.trace}")
-    if len(sweep) != 64:
-        print(f"plot_training: the sweep holds {len(sweep)} codes, not 64", file=sys.stderr)
+    print(f"plotting {len(steps)} trim steps, {len(sweep)} sweep codes and {len(second)} second measurements "
+          f"from {args.trace}")
+    if [int(row["dly_e"]) for row in sweep] != list(range(64)):
+        print(f"plot_training: the sweep holds {len(sweep)} steps, not one at each of the 64 codes in order",
+              file=sys.stderr)
         return 1
 
     figure, (codes_axis, ones_axis, sweep_axis) = plt.subplots(
@@ -120,6 +130,10 @@ def main(argv=None):
                         marker=marker, markersize=3, color=colour, linewidth=1,
                         label=f"{name} checker, chosen code {chosen}")
         sweep_axis.axvline(chosen, linestyle="--", linewidth=0.8, color=colour)
+        if second:
+            sweep_axis.plot([row[f"dly_{key}"] for row in second], [row[f"errors_{key}"] for row in second],
+                            linestyle="none", marker="x", markersize=5, color=colour,
+                            label=f"{name} checker, measured again")
     sweep_axis.set_xlabel("delay code, both lines")
     sweep_axis.set_ylabel("errors in 128 decisions")
     sweep_axis.legend(fontsize=7, loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=2, frameon=False)

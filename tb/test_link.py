@@ -440,6 +440,8 @@ def judge_event(result, row):
     row["passed"] = bool(row["flag_ps"] is not None and row["wrong_after_flag"] == 0
                          and row["exit_words"] is not None and row["exit_words"] <= RECOVER_WORDS)
     result.setdefault("events", []).append(row)
+    if "offset_before" in row:
+        log(f"{row['what']}: word offset {row['offset_before']} bits before, {row['offset_after']} after the wake")
     log(f"{row['what']}: {'pass' if row['passed'] else 'FAIL'}, nibble count {row.get('nibble_count_at_stop')} at "
         f"the first missed edge, flag {row['flag_latency_ns']} ns after it, "
         f"{row['wrong_before_flag']} wrong words before it and {row['wrong_after_flag']} "
@@ -491,7 +493,8 @@ async def drop(link, spec):
         # The monitor cannot see one cycle: the words are wrong until the next idle, which is found
         # at the new shift and flagged.
         await RisingEdge(link.dut.rx_word_clk)
-        stop_ps = link.miss_cycles(1, lobe=spec.get("lobe", "positive"))
+        offset_before = int(link.dut.rx.offset.value)
+        stop_ps = link.miss_cycles(spec.get("cycles", 1), lobe=spec.get("lobe", "positive"))
         await words(link, spec.get("slipped_words", 20))
         idle = cocotb.start_soon(recover(link, spec, None))
         flag_ps = await flag_rise(link, "idle_shift", stop_ps, 60)
@@ -501,7 +504,8 @@ async def drop(link, spec):
                "flag_latency_ns": None if flag_ps is None else round((flag_ps - stop_ps) / 1000, 1),
                "exit_words": exit_words,
                "wrong_after_flag": None if flag_ps is None else len(wrong_between(link, flag_ps)),
-               "wrong_before_flag": len(wrong_between(link, stop_ps, flag_ps)), "lost_words": link.lost_words}
+               "wrong_before_flag": len(wrong_between(link, stop_ps, flag_ps)), "lost_words": link.lost_words,
+               "offset_before": offset_before, "offset_after": int(link.dut.rx.offset.value)}
         judge_event(result, row)
     elif result["trained"]:
         await link.request_idle()
@@ -509,7 +513,8 @@ async def drop(link, spec):
             await RisingEdge(link.dut.rx_word_clk)
         await words(link, 8)
         idle_index = len(link.wake_times)
-        stop_ps = link.miss_cycles(1, lobe=spec.get("lobe", "negative"))
+        offset_before = int(link.dut.rx.offset.value)
+        stop_ps = link.miss_cycles(spec.get("cycles", 1), lobe=spec.get("lobe", "negative"))
         await words(link, 8)
         link.dut.tx_idle.value = 0
         await RisingEdge(link.dut.tx.tx_word_clk)
@@ -523,7 +528,8 @@ async def drop(link, spec):
                "flag_latency_ns": None if flag_ps is None else round((flag_ps - stop_ps) / 1000, 1),
                "exit_words": exits[idle_index] if idle_index < len(exits) else None,
                "wrong_after_flag": len(wrong_between(link, stop_ps)), "wrong_before_flag": 0,
-               "lost_words": link.lost_words}
+               "lost_words": link.lost_words, "offset_before": offset_before,
+               "offset_after": int(link.dut.rx.offset.value)}
         judge_event(result, row)
     flag = "idle_shift" if spec["where"] == "data" else "start_shift"
     return await finish_events(link, result, [flag])

@@ -8,6 +8,8 @@ The link trains itself. After one stack reset, `putik_tx` sends quiet, PRBS7, qu
 
 The clock amplifier holds its own duty cycle with a slow loop on its output, which takes out most of its threshold offset and frees an output that mismatch has left stuck. After training, the receiver counts a replica ring of the delay line's and receive buffers' cells on the receive word clock about every microsecond, in data and in idle, and steps both delay codes when the count leaves its band, so the sampling instant can follow supply and temperature (`runs/drift.md`).
 
+Every receive clock is the forwarded clock, so the receiver also watches it from its own `clk_local`. A stop of one word or more is flagged, and `rx_valid` stays low from the flag until the next wake's start word. A lost 4 GHz cycle, which moves the word boundary by two bits, is found at the next idle or wake, whose words the receiver looks for at every bit shift, and the link takes the new shift without training; the words between the loss and that idle are wrong, and the receiver cannot see them (`doc/logic.md`, section on the loss of the forwarded clock).
+
 ```
  logic die (transmit)                                          SRAM die (receive)
 

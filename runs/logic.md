@@ -145,3 +145,7 @@ In run K4 every stop of 1 to 10 words at the four nibble phases was flagged 8.0 
 The case of a stop in a tracker window first compared the codes only three windows after the stop, which missed a wrong step that the tracker walks back. Run on a copy of the RTL that keeps every window (a check of the case, not kept), the codes went 34 / 33, 35 / 34 and back to 34 / 33, and the case passed; it now reads the codes on every word and fails on that copy, and passes on the design (runs K5 and K6, one case each).
 
 The planted search fault (`tests/faults/putik_rx_search_takes_first_code.patch`, its line numbers moved to the new RTL) still fails all 7 eye cases of `make check-search` on a copy, and the unpatched design passes them (synthetic parameters).
+
+Run K7, `python3 benches/logic.py --synthetic --only clock_` on K4's RTL: the ten cases of a lost forwarded clock pass on the model's made-up parameters as well (stops flagged 8 to 10 ns after the first missed edge, training at 35 / 33 in the sweep case with code 29 measured again). The other 61 cases were not run on the made-up parameters with this RTL.
+
+Run K8, the two drop cases again with each printing the word's offset (bits into the previous word): with the cycle missed in data the idle sequence came at offset 4 against 2, the receiver slipped the gearbox three nibbles while asleep, and the wake found the start word at offset 0, where it expected it (no `start_shift`); with the cycle missed in idle the wake found the start word at offset 4 against 2, set `start_shift` and took it, and the burst after it came whole at the longer latency of that offset.
