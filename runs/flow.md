@@ -70,3 +70,15 @@ The trials below were made from run 17's design and settings, one stage at a tim
 Each block's pin access runs twice in the stock flow, once in global routing and again in detailed routing, and the second finds the same access points when nothing has moved in between. `flow/common.mk` now passes `-no_pin_access` to the detailed router with the stock flow's other router arguments, which saves about 150 CPU s on `putik_rx` and 50 on `putik_tx` where the results are identical (T1 against T3). Note that setting the router's arguments replaces the stock list, so any router variable set later must be added to that line. A buffer that timing repair adds after global routing has no stored access points. In T4 two were added and the block still routed to 0 violations.
 
 The rx router's first pass makes 821 markers spread over about 100 routing tiles: 302 connectivity rechecks on M2 to M4, 291 end-of-line keep-outs mostly on M2 where pins are reached, 104 spacing, 72 shorts and 48 end-of-line spacing. The next two passes reroute every net in a tile with a marker, so they cost about as much as the first. The earlier trial that raised the global router's layer adjustment from 0.25 to 0.5 (above) may not have taken effect, because the platform's global-routing script sets the adjustment itself. Per-layer adjustments, aspect ratio and port placement were not tried.
+
+## The receive block with the logic for a lost forwarded clock
+
+The receive logic for a lost forwarded clock (the forwarded-clock monitor, the hold into `rx_valid`, the idle sequence and the start word at every bit shift, the second measurements of the sweep, the tracker's window timed on `clk_local` and a 16-bit status) was taken through the flow bench alone, `python3 benches/flow.py --blocks putik_rx --dir DIR` on a copy of the working tree, beside the logic bench and each other on 8 cores. `putik_tx` did not change.
+
+| Run | Receive logic | Outcome | Cells | Area (µm²) | CPU s | Wall s |
+|---|---|---|---|---|---|---|
+| F6 | first build, ring counter as before | Setup at the slow library −7.75 ps, from `ring_low[0]` to `ring_low[2]`, the ring counter's binary low bits at 250 ps (doc/failures/flow-ring-counter-grown-block.md); hold 25.4 ps slow and 21.0 ps fast, setup fast 130.1 ps, 0 routing violations | 6,547 | 760.8 | 3,181 | 1,793 |
+| F7 | low bits as a Johnson count | After global routing the carry into the nine upper bits missed by 3.6 ps on 6 endpoints; stopped in detailed routing once F8 had begun | | | | |
+| F8 | upper bits on two carries, the middle bits' state 7 held in its own flop | Every flow row met: setup 20.11 ps slow and 143.55 ps fast, hold 36.94 ps slow and 19.54 ps fast, 0 routing violations. The worst setup path runs from the second carry into the top bits | 6,477 | 753.1 | 2,586 | 1,463 |
+
+A first try of F8 with the middle bits' state 7 taken straight into the second carry missed by 0.3 ps after clock-tree synthesis and was stopped there. The block grew by 1,823 cells and 199 µm² against run 19's 4,654 cells and 554.0 µm², mostly in the comparisons of the idle sequence and the start word at 16 shifts, the word's 16-way shift and the 80 bits of raw words behind them, and the three 64-way selections a line of the second measurements. The bench printed 2,586 CPU s for `putik_rx` alone in F8, on a loaded machine, where run 19's flow bench printed 2,675 CPU s for both blocks, so the receive block's flow now costs several hundred CPU s more; the CI run below gives the like-for-like figure.
