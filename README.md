@@ -164,19 +164,13 @@ test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times
 test-jitter-free-cases           listed misses: five pytest cases written for the slope model expect no jitter penalty (three in tests/test_model_link.py on a 20 ps plateau and on the made-up parameters at fixed codes, two in tests/test_plots.py on a 10 ps plateau); the corrected model charges the jitter's reach past those pulses (10^-4.6 against 10^-15.5 on the 20 ps plateau, 2 errors in 10^6 bits on the made-up parameters, whose estimate is 10^-5.5), so they fail as strict xfails; wide-plateau and triangle cases hold the known answers
 model-capture-timing             the model's capture timing (amplifier resolve 35 ps, setup 8 ps, clock to output 20 ps) is fixed at every corner, where the lane's latches settle 37 to 59 ps after their clock at ss_hot; it only frames words in the model, and the capture keeps about 40 ps of room there
 crossing-trim-dac                the trim DAC misses its step (2.136 mV at ss_high_cold) or its range (58.2 mV at ss_hot_rc_fast) at all nine crossings, because its ladder follows vdd_rx (doc/failures/crossing-trim-step-supply.md); the offset after trim stays 2.4 mV or less
-logic-synthetic-cases            benches/logic.py --synthetic fails 1 of 61 cases, even_odd_20ps (align_timeout at codes 24 / 33): on the model's made-up parameters the bench's eyes_apart settles the odd pulse about 2 UI less 30 ps away instead of 20 ps, so the case tests no 20 ps skew there; it passes on block-run parameters (runs/logic.md, section on the wake wait); the bench's search for the shift is not mended
+logic-synthetic-cases            benches/logic.py --synthetic fails 1 of 61 cases, even_odd_20ps (align_timeout at codes 24 / 33): on the model's made-up parameters the bench's eyes_apart settles the odd pulse about 2 UI less 30 ps away instead of 20 ps, so the case tests no 20 ps skew there; it passes on block-run parameters (runs/logic.md, section on the wake wait); the bench's search for the shift is not mended; the ten cases of a lost forwarded clock pass on the made-up parameters (run K7, runs/logic.md), and the 61 others were not run there again on the new receive logic
 crossing-ber-estimate            the stretch row's model estimate missed 1e-12 at two crossings on the halves delay table (ber_log10 -9.90 at ff_low_hot and -8.47 at ss_cold_r_high_c_low, no error in 10^6 bits at either, runs/crossings.md); that record was made with the model that carried jitter through the slope at the instant and with the clock path before it moved to slvt, and the crossings were not run again on the corrected model, which misses 1e-12 at ss_cold of the locked corners already (runs/model.md)
 ber-estimate-ss-cold             the stretch row's estimate reads 10^-11.53 at ss_cold in run 18 (odd amplifier 10^-11.23) against 1e-12, after three recorded attempts (runs/model.md, section on jitter as a shift of the instant): the phase search takes the middle of the odd line's codes with no error in 128 bits (14 to 23, so code 18), while the odd error rate falls more gently on the early side, and at code 20 the corner would read 10^-17.2; the other four corners read 10^-14.2 to 10^-24.6, and the model makes no error in 10^6 bits at any corner
-review-T1                        a stopped or shortened forwarded clock in data mode delivers wrong words with rx_valid high and no flag; the clock monitor, framing checks and their status bits are not built yet
 review-T2                        the model's clock-amplifier threshold comes from a start-up run before the duty-cycle loop settles; the settled threshold is not measured yet
 review-T4                        the lane compares from 3 ns, before the clock amplifier's loop settles, and saves no clock-path node, so the lobe margin and the capture's setup time are not printed yet
-review-C1                        the forwarded-clock monitor with a Gray-coded count and its 500 ppm case is not built yet
-review-C2                        the monitor's hold into rx_valid's output register and the guide's detection latency are not built yet
-review-C3                        the start word is not searched at every shift on each wake exit yet
-review-C4                        the drift tracker does not yet time its window on clk_local or discard a window with a monitor flag
-review-C5                        a monitor flag does not yet fail a training step, and a failing delay code between passing ones is not measured again
 logic-even-odd-skew              on the tt block-run parameters the case even_odd_20ps puts the eye centres 15.5 ps apart, not 20 ps, because eyes_apart in benches/logic.py returns its last move after three tries without converging; the case passes (codes 17.2 ps apart), but tests no 20 ps skew there (found while the harness's CPU time was cut, runs/logic.md)
-logic-icarus-sensitivity         Icarus 13 reports that the always blocks at rtl/putik_tx.sv lines 92 and 93 and rtl/putik_rx.sv lines 213, 660, 661 and 668 are sensitive to all bits of a vector that they select from with a loop index, so they run again on any change of it; this costs simulation time only and is not mended
+logic-icarus-sensitivity         Icarus 13 reports that the always blocks at rtl/putik_tx.sv lines 92 and 93 and rtl/putik_rx.sv lines 291, 850, 851 and 867 are sensitive to all bits of a vector that they select from with a loop index or a variable, so they run again on any change of it; this costs simulation time only and is not mended
 ```
 
 ## Design documents

@@ -186,7 +186,7 @@ Bits 0 to 12 hold until the next stack reset. Bits 1 to 7 stop calibration; bits
 
 ### Loss of the forwarded clock
 
-The receiver counts the forwarded clock's `ck2_rx` periods on `clk_local`. It always flags a stop of five periods (2.5 ns) or more, and it flagged every stop of one word (four periods, 2 ns) in the logic bench's cases, which a rare alignment of the clocks' beat and the synchroniser could hide; a stop of up to three periods (1.5 ns) it cannot see. From the flag `rx_valid` stays low until the next wake's start word, and the words sent in between are lost. The flag rose 8.0 to 10.0 ns after the first missed edge in the logic bench's cases (model with logic, tt block runs, run K4 in `runs/logic.md`), so a stop that ends before it can leave up to one spliced word valid. A lost 4 GHz cycle moves the word boundary by two bits and shows no count error: the receiver finds the idle sequence and each wake's start word at every bit shift and takes the new shift without training, but the words between the loss and the next idle are wrong. Idle the link at the interval that bounds that.
+The receiver counts the forwarded clock's `ck2_rx` periods on `clk_local`. It always flags a stop of five periods (2.5 ns) or more, and it flagged every stop of one word (four periods, 2 ns) in the logic bench's cases, which a rare alignment of the clocks' beat and the synchroniser could hide; a stop of up to three periods (1.5 ns) it cannot see. From the flag `rx_valid` stays low until the next wake's start word, and the words sent in between are lost. The flag rose 8.0 to 10.0 ns after the first missed edge in the logic bench's cases (model with logic, tt block runs, run K9 in `runs/logic.md`), so a stop that ends before it can leave up to one spliced word valid. A lost 4 GHz cycle moves the word boundary by two bits and shows no count error: the receiver finds the idle sequence and each wake's start word at every bit shift and takes the new shift without training, but the words between the loss and the next idle are wrong. Idle the link at the interval that bounds that.
 
 ### Codes
 

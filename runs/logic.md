@@ -149,3 +149,5 @@ The planted search fault (`tests/faults/putik_rx_search_takes_first_code.patch`,
 Run K7, `python3 benches/logic.py --synthetic --only clock_` on K4's RTL: the ten cases of a lost forwarded clock pass on the model's made-up parameters as well (stops flagged 8 to 10 ns after the first missed edge, training at 35 / 33 in the sweep case with code 29 measured again). The other 61 cases were not run on the made-up parameters with this RTL.
 
 Run K8, the two drop cases again with each printing the word's offset (bits into the previous word): with the cycle missed in data the idle sequence came at offset 4 against 2, the receiver slipped the gearbox three nibbles while asleep, and the wake found the start word at offset 0, where it expected it (no `start_shift`); with the cycle missed in idle the wake found the start word at offset 4 against 2, set `start_shift` and took it, and the burst after it came whole at the longer latency of that offset.
+
+Run K9, all 71 cases on the final RTL (the replica ring's upper count on two carries, flow run F8 in `runs/flow.md`), on a less loaded machine: 0 failed, `latency_words` 3.578, `idle_exit_words` 12.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0, in 729 CPU s and 378 s of wall time. The stops were flagged 8.0 to 10.0 ns after their first missed edge, and every case gave the same verdict and figures as in K4.
