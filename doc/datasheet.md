@@ -109,7 +109,7 @@ Each block has its own supply pin, so that its share of the energy can be measur
 
 The replica ring is the leaf cell `ring_osc`, a copy of `dly_line` followed by a copy of the even path of `rx_clkbuf` into one amplifier's clock load, closed through a NAND with its enable `en`. Its code pins `code0` to `code5` take `ring_code`, `en` takes `ring_en`, and its output drives `ring_ck`. The ring is not yet in the transistor receive slice, so `putik_rx` has no ring pins, no lane run contains it, and the tracker has run only in the model with the logic (see Limitations).
 
-A user word taken at a `tx_word_clk` edge reaches `rx_word` within 4 word clocks (3.578 at the worst line delay and divider phase on the model in run 18).
+A user word taken at a `tx_word_clk` edge reaches `rx_word` within 4 word clocks (3.578 at the worst line delay and divider phase on the model in runs 18 and 20). Each 4 GHz cycle that the forwarded clock loses makes the words after it 0.125 word clocks later until the next idle, where the receiver brings the word's offset back to the range that the latency row covers (section on the loss of the forwarded clock; measured once, 2.578 to 2.703 word clocks, run K10 in `runs/logic.md`).
 
 ## Modes
 
@@ -236,7 +236,7 @@ The coils are the project's own, on an assumed stack, because ASAP7 defines no t
 
 ## Results
 
-Every result is from run 18, the sign-off run of record (`.ci/run` on a clean clone of commit e14fedb), unless a table names another run. Run 18 ended `SIGNOFF PASS`, with every row met and the four planted faults caught. The stretch estimate gates nothing and misses 10^−12 at ss_cold. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The logic's slack comes from the stock flow's own extraction of its routed layout. The lane simulates 144 bits of PRBS7 at every corner and compares every bit from 3 ns into the run, once the receive clock runs steadily. A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
+Every result is from run 20, the sign-off run of record (`.ci/run` on a clean clone of commit 0b60a6b), unless a table names another run. Run 20 ended `SIGNOFF PASS`, with every row met and the four planted faults caught. Every figure of its report equals run 18's (`.ci/run` on commit e14fedb) except the four slacks of the logic, which moved with the receive logic for a lost forwarded clock, so the tables that name run 18 hold figures that run 20 gave again. The stretch estimate gates nothing and misses 10^−12 at ss_cold. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The logic's slack comes from the stock flow's own extraction of its routed layout. The lane simulates 144 bits of PRBS7 at every corner and compares every bit from 3 ns into the run, once the receive clock runs steadily. A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
 
 ### Against the specification's limits
 
@@ -259,13 +259,13 @@ Every result is from run 18, the sign-off run of record (`.ci/run` on a clean cl
 | Wrong or lost words during that drift and back | 0 | 0 of 44,459 words | | Model with logic |
 | Word clocks from transmit word to receive word | 4 or less | 3.578 | | Model with logic |
 | Word clocks from idle exit to error-free words | 32 or less | 12.328 | | Model with logic |
-| Failed cases of the logic testbench | 0 | 0 of 61 | | Model with logic |
+| Failed cases of the logic testbench | 0 | 0 of 71 | | Model with logic |
 | Weak coupling times out and flags | flagged | flagged | | Model with logic |
 | Unknown outputs after reset | 0 | 0 | | Icarus |
-| Setup slack at the slow library, 5 % derate | 0 or more | | 0.007 ns (`putik_rx`) | Extracted layout of the logic |
-| Hold slack at the slow library | 0 or more | | 0.031 ns (`putik_rx`) | Extracted layout of the logic |
-| Setup slack at the fast library | 0 or more | | 0.137 ns (`putik_rx`) | Extracted layout of the logic |
-| Hold slack at the fast library | 0 or more | | 0.025 ns (`putik_tx`) | Extracted layout of the logic |
+| Setup slack at the slow library, 5 % derate | 0 or more | | 0.020 ns (`putik_rx`) | Extracted layout of the logic |
+| Hold slack at the slow library | 0 or more | | 0.037 ns (`putik_rx`) | Extracted layout of the logic |
+| Setup slack at the fast library | 0 or more | | 0.144 ns (`putik_rx`) | Extracted layout of the logic |
+| Hold slack at the fast library | 0 or more | | 0.020 ns (`putik_rx`) | Extracted layout of the logic |
 | Detailed-routing violations | 0 | | 0 | Router |
 
 The drift and logic benches run once, with their own block runs, and are listed under tt. The flow bench runs once and gives the worse of the two logic blocks at each library corner. The estimate integrates Gaussian tails over the ISI distribution and the jitter's. It moves each decision's instant by its jitter and takes the amplifier's input noise from an ngspice `.noise` run (2.27 to 3.02 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.16 to 0.46 ps/mV) times 5 mV rms of supply noise. The open items are described under Limitations.
@@ -315,11 +315,11 @@ The model's delay table scales the lower half's binary weights into the upper ha
 
 ### Logic
 
-The logic bench makes its own block runs at tt and runs 61 cocotb cases of both logic blocks around the model in Icarus, and the reset test.
+The logic bench makes its own block runs at tt and runs 71 cocotb cases of both logic blocks around the model in Icarus, ten of them on a lost forwarded clock, and the reset test.
 
-| Figure | Limit | Run 18 | Source |
+| Figure | Limit | Run 20 | Source |
 |---|---|---|---|
-| Failed cases | 0 | 0 of 61 | Model with logic |
+| Failed cases | 0 | 0 of 71 | Model with logic |
 | Word clocks from transmit word to receive word, worst over 16 line delays and both divider phases | 4 or less | 3.578 | Model with logic |
 | Word clocks from idle exit to the first valid word, worst over every idle case | 32 or less | 12.328 | Model with logic |
 | Weak coupling ends untrained with `trim_timeout` | flagged | flagged | Model with logic |
@@ -329,19 +329,19 @@ A receiver released 600 word clocks after the transmitter, inside PRBS7, and a r
 
 ### Logic implementation
 
-Both logic blocks go through the kit's stock OpenROAD flow (`flow/run.sh`, bench `flow`). The constraints are in ps with a 5 % derate, the flow repairs timing at the slow and fast libraries, and OpenSTA reads the flow's own extraction of the routed block, so these are extracted-layout figures of the logic. `doc/layout.png` shows both routed blocks. The figures are those of run 18, equal to run 17 and flow runs F4 and F5 (`runs/flow.md`).
+Both logic blocks go through the kit's stock OpenROAD flow (`flow/run.sh`, bench `flow`). The constraints are in ps with a 5 % derate, the flow repairs timing at the slow and fast libraries, and OpenSTA reads the flow's own extraction of the routed block, so these are extracted-layout figures of the logic. `doc/layout.png` shows both routed blocks. The figures are those of run 20: `putik_tx`'s equal run 18's, and `putik_rx`'s equal flow run F8 (`runs/flow.md`), made on the receive logic for a lost forwarded clock.
 
 | Figure | Limit | `putik_tx` | `putik_rx` | Source |
 |---|---|---|---|---|
-| Setup slack, slow library (ns) | 0 or more | 0.145 | 0.007 | Extracted layout |
-| Hold slack, slow library (ns) | 0 or more | 0.054 | 0.031 | Extracted layout |
-| Setup slack, fast library (ns) | 0 or more | 0.292 | 0.137 | Extracted layout |
-| Hold slack, fast library (ns) | 0 or more | 0.025 | 0.028 | Extracted layout |
+| Setup slack, slow library (ns) | 0 or more | 0.145 | 0.020 | Extracted layout |
+| Hold slack, slow library (ns) | 0 or more | 0.054 | 0.037 | Extracted layout |
+| Setup slack, fast library (ns) | 0 or more | 0.292 | 0.144 | Extracted layout |
+| Hold slack, fast library (ns) | 0 or more | 0.025 | 0.020 | Extracted layout |
 | Detailed-routing violations | 0 | 0 | 0 | Router |
-| Cells | | 584 | 4,654 | Flow |
-| Cell area (µm²) | | 68.2 | 554.0 | Flow |
+| Cells | | 584 | 6,477 | Flow |
+| Cell area (µm²) | | 68.2 | 753.1 | Flow |
 
-The receive block's tightest path runs from the word register through the checkers into their error counts, within the two `ck2_rx` periods that the gearbox gives it (see the logic guide, section on the implementation).
+The receive block's tightest path at the slow library runs from the replica ring counter's second carry into its top bits, within one 250 ps period of `ring_ck` (`runs/flow.md`, run F8).
 
 ### Drift tracking
 

@@ -145,7 +145,7 @@ A lost cycle that does not stop the clock for a word shows no count error. In da
 
 Between two idles a slip delivers wrong words with `rx_valid` high until the next idle, and the receiver cannot see it. A user who needs to bound this idles the link at the interval that bounds it.
 
-An offset of 4 to 15 bits adds up to 12 UI (0.75 word clocks) of latency for the burst after the wake that found it. At the next idle the receiver slips the gearbox by one to three nibbles while the channel is quiet, which brings the offset back to 0 to 3 bits and the latency back to its trained range.
+Each lost 4 GHz cycle makes the receive word clock 250 ps (0.125 word clocks) later, and the words after it arrive that much later: with the cycle missed in idle the worst latency went from 2.578 to 2.703 word clocks and the offset from 2 to 4 bits (run K10, `runs/logic.md`). An offset of 4 or more is brought back to 0 to 3 bits at the next idle, where the receiver slips the gearbox by one to three nibbles while the channel is quiet, as the alignment does in training; 0 to 3 bits is the range over which the latency row is measured, at 16 line delays.
 
 ## Implementation
 

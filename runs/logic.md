@@ -151,3 +151,5 @@ Run K7, `python3 benches/logic.py --synthetic --only clock_` on K4's RTL: the te
 Run K8, the two drop cases again with each printing the word's offset (bits into the previous word): with the cycle missed in data the idle sequence came at offset 4 against 2, the receiver slipped the gearbox three nibbles while asleep, and the wake found the start word at offset 0, where it expected it (no `start_shift`); with the cycle missed in idle the wake found the start word at offset 4 against 2, set `start_shift` and took it, and the burst after it came whole at the longer latency of that offset.
 
 Run K9, all 71 cases on the final RTL (the replica ring's upper count on two carries, flow run F8 in `runs/flow.md`), on a less loaded machine: 0 failed, `latency_words` 3.578, `idle_exit_words` 12.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0, in 729 CPU s and 378 s of wall time. The stops were flagged 8.0 to 10.0 ns after their first missed edge, and every case printed the same line as in K4, except the case of a stop in a tracker window, whose check of the codes was changed between the two runs (above).
+
+Run K10, the case of a cycle missed in idle again, printing the worst latency of the words before the missed cycle and after the wake: 2.578 and 2.703 word clocks, so the words after the wake came 0.125 word clocks (250 ps, one 4 GHz cycle) later, with the offset at 4 bits against 2. Runs K8 and K10 added printed lines to those cases; their checks did not change.
