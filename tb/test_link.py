@@ -523,18 +523,13 @@ async def drop(link, spec):
         flag_ps = await flag_rise(link, "start_shift", stop_ps, 60)
         await words(link, spec.get("gap_words", 48))
         exits = link.exit_words()
-        before = [(seen - taken) / WORD_PS for _, taken, seen in link.received if seen < stop_ps]
-        after = [(seen - taken) / WORD_PS for _, taken, seen in link.received if seen > stop_ps]
         row = {"what": "one cycle dropped in idle", "cycles": 1, "lobe": spec.get("lobe", "negative"),
                "stop_ns": round(stop_ps / 1000, 1), "flag_ps": flag_ps,
                "flag_latency_ns": None if flag_ps is None else round((flag_ps - stop_ps) / 1000, 1),
                "exit_words": exits[idle_index] if idle_index < len(exits) else None,
                "wrong_after_flag": len(wrong_between(link, stop_ps)), "wrong_before_flag": 0,
                "lost_words": link.lost_words, "offset_before": offset_before,
-               "offset_after": int(link.dut.rx.offset.value),
-               "latency_before": max(before) if before else None, "latency_after": max(after) if after else None}
-        log(f"one cycle dropped in idle: latency {row['latency_before']} word clocks before, "
-            f"{row['latency_after']} after the wake")
+               "offset_after": int(link.dut.rx.offset.value)}
         judge_event(result, row)
     flag = "idle_shift" if spec["where"] == "data" else "start_shift"
     return await finish_events(link, result, [flag])

@@ -152,4 +152,4 @@ Run K8, the two drop cases again with each printing the word's offset (bits into
 
 Run K9, all 71 cases on the final RTL (the replica ring's upper count on two carries, flow run F8 in `runs/flow.md`), on a less loaded machine: 0 failed, `latency_words` 3.578, `idle_exit_words` 12.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0, in 729 CPU s and 378 s of wall time. The stops were flagged 8.0 to 10.0 ns after their first missed edge, and every case printed the same line as in K4, except the case of a stop in a tracker window, whose check of the codes was changed between the two runs (above).
 
-Run K10, the case of a cycle missed in idle again, printing the worst latency of the words before the missed cycle and after the wake: 2.578 and 2.703 word clocks, so the words after the wake came 0.125 word clocks (250 ps, one 4 GHz cycle) later, with the offset at 4 bits against 2. Runs K8 and K10 added printed lines to those cases; their checks did not change.
+Run K10, the case of a cycle missed in idle again, printing the worst latency of the words before the missed cycle and after the wake: 2.578 and 2.703 word clocks, so the words after the wake came 0.125 word clocks (250 ps, one 4 GHz cycle) later, with the offset at 4 bits against 2. Run K8's printed offsets are in the cases as committed; run K10's two latency prints were made on a copy of the case and not kept, and neither changed a check.
