@@ -81,7 +81,7 @@ First review
      - Blocks CI on 2 cores
      - Block runs near 2 CPU minutes a corner, the long model run in the model bench only, faults
        aimed at short benches.
-     - CPU seconds of every bench run are in ``runs/``, and the whole CI run's in ``runs/ci.md``: 189 CPU minutes and 38 minutes of wall time in run 15, after the aperture block run went to 13 pulse delays (run 12 took 206), and 212 CPU minutes for the same work in run 16. Run 17 added the stock flow and its planted fault and took 249 CPU minutes and 57 minutes of wall time. The model bench now costs 213 to 248 CPU s a corner against 240. The run is over the budget, and the CI run under ``taskset -c 0,1`` is not made yet (pending).
+     - CPU seconds of every bench run are in ``runs/``, and the whole CI run's in ``runs/ci.md``: 189 CPU minutes and 38 minutes of wall time in run 15, after the aperture block run went to 13 pulse delays (run 12 took 206), and 212 CPU minutes for the same work in run 16. Run 17 added the stock flow and its planted fault and took 249 CPU minutes and 57 minutes of wall time. The model bench now costs 213 to 248 CPU s a corner against 240. Runs 18, 19 and 20 took 234, 217 and 218 CPU minutes (run 20 with the larger receive logic, 53 minutes of wall time). The run is over the budget, and the CI run under ``taskset -c 0,1`` is not made yet (pending).
    * - R10
      - A DAC step of 2 mV over ±60 mV leaves only 3.3 % of drift across corners.
      - Minor
@@ -262,7 +262,7 @@ worked on. The others are not built yet, and each stands in the pending list und
      - The logic harness and the model's block runs do the same work in less CPU time with
        identical results, the flow runs both blocks side by side, and the SDC fault reruns the
        transmit block's flow alone.
-     - Whole CI run's CPU and wall time and each bench's split in ``runs/ci.md``: run 18 took 234 CPU minutes and 48 minutes of wall time, 42 CPU minutes of it in the flow bench and 90 in the five lanes, and run 19, the same work on the final commit, 217 CPU minutes. The planted SDC fault is now caught by the flow on ``putik_tx`` alone, and the detailed router skips its second pin access. Still over the 180 CPU minutes asked, so it stays pending with R9 (``review-R9``); no run under ``taskset -c 0,1`` was made.
+     - Whole CI run's CPU and wall time and each bench's split in ``runs/ci.md``: run 18 took 234 CPU minutes and 48 minutes of wall time, 42 CPU minutes of it in the flow bench and 90 in the five lanes, and run 19, the same work on the final commit, 217 CPU minutes. The planted SDC fault is now caught by the flow on ``putik_tx`` alone, and the detailed router skips its second pin access. Run 20, with the larger receive logic for a lost forwarded clock, took 218 CPU minutes and 53 minutes of wall time, its flow bench 61 CPU minutes. Still over the 180 CPU minutes asked, so it stays pending with R9 (``review-R9``); no run under ``taskset -c 0,1`` was made.
    * - T6
      - The model turns jitter into voltage through the slope at the pulse peak, so its long run
        and its error-rate estimate hardly see jitter.

@@ -159,7 +159,7 @@ Four planted faults come with the parts they guard, each a patch in `tests/fault
 review-S4                        the six crossing runs that train at one end of supply and temperature and run at the other fail on the trained codes, the delay line and receive buffers moving 38 to 80 ps (make drift, runs/drift.md); the replica-ring tracker (ring_osc, putik_rx) holds the ss pair in the model with the logic (bench drift) and held the tt and ff pairs on the design before the clock amplifier's loop; the lane at ss_hot on the tracker's codes (trims 32 / 5, delay codes 2 / 1) reads 0 errors in 144 bits with a pulse of 85.7 mV and margins 76.5 / 93.1 mV, within 10.1 % of the model (runs/drift.md), against 62 errors in 133 bits on the codes trained at ss_high_cold without the tracker (finding L4 is the same case); those lane figures are from the clock path before it moved to slvt; on run 18's design (slvt line, buffers and ring copy) the drift bench's tracker holds 14 / 13 at ss_hot, 13 codes from the line's end, with 0 errors in 10^6 model bits and 0 of 44,459 words wrong, and the lane on those codes was not run; it stays open because the ring is not in the transistor receive slice and the tt and ff pairs were not run with the tracker on the final design
 review-R10                       the trim DAC's step is 2.065 mV at ff_hot (target 2 mV or less) and its range 59.6 mV at ss_cold (target 60 mV or more), a weakest range over strongest step of 28.9 against 30; three recorded attempts (runs/rx.md, section on the trim DAC over corners) reached 29.0, 29.7 and 29.8 and were undone; the offset after trim stays 2.4 mV or less
 rx-offset-first-decision         the sa_offset bench and the model's trim table take every threshold on the first decision out of a DC operating point; on the third decision of a running clock the DAC's step and range read 3 to 5 % higher at the cold corners (doc/failures/rx-dac-first-decision.md), which no bench or row covers yet
-review-R9                        run 18 took 14,047 CPU s (234 CPU minutes, 48 minutes of wall time) and run 19, the same work on the final commit, 13,025 CPU s (217 CPU minutes, 47 minutes) on 8 cores (runs/ci.md), over the 200-minute budget and the 180 minutes that finding T5 asks for, so a 2-core machine would need at least 109 to 117 minutes against the 120 allowed; the planted SDC fault is now caught by the flow on putik_tx alone (about 2,100 CPU s less than run 17) and the detailed router skips its second pin access, while the lane costs 889 to 1,102 CPU s a corner and the flow bench 2,494 to 2,675 s, most of it in the detailed router on putik_rx, whose first pass leaves 821 markers (runs/flow.md); the CI run under taskset -c 0,1 is not made
+review-R9                        run 20, the sign-off run of record, took 13,092 CPU s (218 CPU minutes, 53 minutes of wall time) on 8 cores, after 14,047 CPU s in run 18 and 13,025 in run 19 (runs/ci.md), over the 200-minute budget and the 180 minutes that finding T5 asks for, so a 2-core machine would need at least 109 to 117 minutes against the 120 allowed; the planted SDC fault is caught by the flow on putik_tx alone and the detailed router skips its second pin access, while the lane costs 806 to 1,102 CPU s a corner and the flow bench 2,494 to 3,632 s, most of it in the detailed router on putik_rx, which grew from 4,654 to 6,477 cells with the logic for a lost forwarded clock and now takes 32 minutes of wall time, longer than a lane (runs/flow.md); the CI run under taskset -c 0,1 is not made
 test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times below the FEM inductances of the coil paper's Table II on all seven coils (strict xfail in tests/test_coil.py); it agrees with the paper's equation 6 within 8 %, and the cause is not found
 test-jitter-free-cases           listed misses: five pytest cases written for the slope model expect no jitter penalty (three in tests/test_model_link.py on a 20 ps plateau and on the made-up parameters at fixed codes, two in tests/test_plots.py on a 10 ps plateau); the corrected model charges the jitter's reach past those pulses (10^-4.6 against 10^-15.5 on the 20 ps plateau, 2 errors in 10^6 bits on the made-up parameters, whose estimate is 10^-5.5), so they fail as strict xfails; wide-plateau and triangle cases hold the known answers
 model-capture-timing             the model's capture timing (amplifier resolve 35 ps, setup 8 ps, clock to output 20 ps) is fixed at every corner, where the lane's latches settle 37 to 59 ps after their clock at ss_hot; it only frames words in the model, and the capture keeps about 40 ps of room there

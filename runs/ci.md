@@ -138,3 +138,23 @@ After run 18, five pytest cases written for the slope model were put back in the
 ## Run 19, on the final commit
 
 `.ci/run` on a clean clone of commit 0e34ed9 under the same conditions, with nothing else heavy on the machine: `make test` took 2,811 s wall, 12,804 s user and 221 s system (13,025 CPU s, 217 CPU minutes), exit 0, `SIGNOFF PASS`. pytest 380 passed with 12 listed misses, spec 26 of 26 in 2,109 s, faults 4 of 4 in 662 s. Every one of the 29 figures in `report.json` equals run 18's. The benches printed 889 to 923 CPU s a lane corner, 219 to 234 a model corner, 924 for logic, 956 for drift and 2,675 for the flow, so the same work cost about 1,000 CPU s less than in run 18. This is the spread that CPU time shows on this machine from one run to the next. Both runs are over the 200 CPU minutes that a CI run may use and the 180 that finding T5 asks for, and a machine of 2 cores would need at least 109 minutes of wall time for run 19's work.
+
+## Run 20, the sign-off run of record (issue on a lost forwarded clock)
+
+`.ci/run` on a clean clone of commit 0b60a6b with a copy of the shared folder beside it, an empty HOME and no standard input, on 8 cores with nothing else heavy on the machine: `make test` took 3,186 s wall, 12,863 s user and 229 s system (13,092 CPU s, 218 CPU minutes), exit 0, `SIGNOFF PASS`. pytest 391 passed with 12 listed misses, lock passed, spec 26 of 26 in 2,547 s, faults 4 of 4 in 596 s. Of the 29 figures in `report.json`, 25 equal run 19's and run 18's; the four slacks of the logic moved with the receive logic for a lost forwarded clock (`putik_rx` setup 0.020 ns slow and 0.144 ns fast, hold 0.037 ns slow and 0.020 ns fast, flow run F8 in `runs/flow.md`). The logic bench ran 71 cases with 0 failed, `latency_words` 3.578 and `idle_exit_words` 12.328 as before.
+
+| Bench | CPU s | Run 19 |
+|---|---|---|
+| `lane`, five corners | 806 to 838 a corner | 889 to 923 |
+| `model`, five corners | 183 to 203 a corner | 219 to 234 |
+| `logic` (own tt block runs, 71 cases, reset test) | 1,014 | 924 |
+| `drift` | 789 | 956 |
+| `flow`, both blocks | 3,632 (1,896 s wall) | 2,675 |
+
+| Fault stage | CPU s |
+|---|---|
+| `make check-flow-tx`, clean copy and planted SDC fault | 349 and 378 |
+| `make check-model`, clean copy | 206 |
+| `make check-search`, clean copy and planted first-code search | 103 and 97 |
+
+The receive block grew from 4,654 to 6,477 cells, and its flow now costs about 950 CPU s more than in run 19 and takes 32 minutes of wall time, longer than a lane, so the flow now sets the spec stage's wall time: the whole run took 53 minutes against 47. The other benches cost about as much as in run 19, within the spread of this machine, so the total is 218 CPU minutes against 217. The run is still over the 200 CPU minutes that a CI run may use and the 180 that finding T5 asks for, and a machine of 2 cores would need at least 109 minutes of wall time for its work. No run under `taskset -c 0,1` was made.

@@ -81,4 +81,4 @@ The receive logic for a lost forwarded clock (the forwarded-clock monitor, the h
 | F7 | low bits as a Johnson count | After global routing the carry into the nine upper bits missed by 3.6 ps on 6 endpoints; stopped in detailed routing once F8 had begun | | | | |
 | F8 | upper bits on two carries, the middle bits' state 7 held in its own flop | Every flow row met: setup 20.11 ps slow and 143.55 ps fast, hold 36.94 ps slow and 19.54 ps fast, 0 routing violations. The worst setup path runs from the second carry into the top bits | 6,477 | 753.1 | 2,586 | 1,463 |
 
-A first try of F8 with the middle bits' state 7 taken straight into the second carry missed by 0.3 ps after clock-tree synthesis and was stopped there. The block grew by 1,823 cells and 199 µm² against run 19's 4,654 cells and 554.0 µm², mostly in the comparisons of the idle sequence and the start word at 16 shifts, the word's 16-way shift and the 80 bits of raw words behind them, and the three 64-way selections a line of the second measurements. The bench printed 2,586 CPU s for `putik_rx` alone in F8, on a loaded machine, where run 19's flow bench printed 2,675 CPU s for both blocks, so the receive block's flow now costs several hundred CPU s more; the CI run below gives the like-for-like figure.
+A first try of F8 with the middle bits' state 7 taken straight into the second carry missed by 0.3 ps after clock-tree synthesis and was stopped there. The block grew by 1,823 cells and 199 µm² against run 19's 4,654 cells and 554.0 µm², mostly in the comparisons of the idle sequence and the start word at 16 shifts, the word's 16-way shift and the 80 bits of raw words behind them, and the three 64-way selections a line of the second measurements. The bench printed 2,586 CPU s for `putik_rx` alone in F8, on a loaded machine, where run 19's flow bench printed 2,675 CPU s for both blocks, so the receive block's flow now costs several hundred CPU s more. Run 20 (`runs/ci.md`) gives the figure beside the other benches: 3,632 CPU s for both blocks against 2,675 in run 19, with `putik_rx`'s figures equal to F8's.
