@@ -405,6 +405,7 @@ The coil bench runs the solver at the corner's spread and an AC run of the chann
 | Training trace | Run 18, lane bench at tt | Model with logic |
 | Bathtub | Run 18, model bench at tt, ss_cold and ss_hot | Model estimate on schematic block runs |
 | Margin scan | Run 18, model bench at tt and ss_hot | Model on schematic block runs |
+| Routed logic | Run 20, flow bench | Layout of the logic, from the flow's own picture |
 
 The bathtub moves one amplifier's sampling instant at a time and repeats the model's estimate there, with each decision's instant moved again by the jitter about it. Each curve's legend gives the width over which it stays below 10^−12, 10.7 to 16.4 ps. The tt instants sit on their curves' lowest points. At ss_cold the odd amplifier's instant sits 6.0 ps before its lowest point, at 10^−11.2, which sets that corner's estimate of 10^−11.5, and at ss_hot the even instant sits 4.5 ps early, at 10^−13.9. The margin scan holds the trims at their trained codes and steps both lines together. At ss_hot each trained code is one code from the largest margin of its eye, within 1.1 mV of it. The amplifier input plots show the slower bridge edges: the sampling instants lie on the broad part of each pulse, about 75 mV high at ss_hot, where the eye is widest in time.
 
@@ -416,6 +417,7 @@ You can draw the plots again from any model or lane run folder, for example thos
 | Training trace | `python3 doc/plot_training.py RUN/train/train_trace.csv --label "..."` |
 | Bathtub | `python3 doc/plot_bathtub.py RUN_TT/blocks/params.json RUN_SS_COLD/blocks/params.json RUN_SS_HOT/blocks/params.json --label "..."` |
 | Margin scan | `python3 doc/plot_margin_scan.py RUN_TT/blocks/params.json RUN_SS_HOT/blocks/params.json --label "..."` |
+| Routed logic | `python3 doc/plot_layout.py RUN/flow --run "..."` on a flow bench's run folder |
 | Amplifier input | `python3 doc/plot_eye.py RUN --vdd V --centroid-ps C --label "..." --out doc/eye_CORNER.png` on a lane run folder, with the corner's supply and the run's `aperture_centroid_ps` (3.04 ps at tt and 3.72 ps at ss_hot in run 18) |
 
 ![Amplifier input at tt](eye_tt.png)
