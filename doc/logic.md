@@ -135,7 +135,7 @@ The plan counts word clock edges; this monitor counts the periods of `ck2_rx`, f
 | 4 periods (one word, 2 ns) | The monitor, unless in every window that holds the stop the beat reads high and the synchroniser reads the window's start late; in the logic bench's cases every such stop was flagged |
 | 5 periods or more | Always the monitor |
 
-The detection latency, from the first missed edge to the monitor's flag and the `resync` bit, was 8.0 to 10.0 ns in the logic bench's cases of stops of one to ten words (runs K4 and K9, `runs/logic.md`): up to one cycle to sample the first missing period, two through the synchroniser, one to the window's sum and one to the flag. A stop that ends before its flag lets the words in between leave valid: in those cases a stop of one or two words left one spliced word valid before the flag at three of the four nibble phases, and the other words that left before the flag were words sent, some lost between them. A stop still running when the flag rises leaves no word valid after it.
+The detection latency, from the first missed edge to the monitor's flag and the `resync` bit, was 8.0 to 10.0 ns in the logic bench's cases of stops of one to ten words (runs K4 and K9, `runs/logic.md`): the fourth missing period is due 1.5 to 2 ns after the first missed edge, and then come up to one cycle to sample it, one through the synchroniser's second flop, one to the flag and one to the hold that `resync` shows. A stop that ends before its flag lets the words in between leave valid: in those cases a stop of one or two words left one spliced word valid before the flag at three of the four nibble phases, and the other words that left before the flag were words sent, some lost between them. A stop still running when the flag rises leaves no word valid after it.
 
 The hold is set at once, even while the word clock is stopped, into two flops on `rx_word_clk` that release it synchronously, and it enters `rx_valid`'s output register as a synchronous input, so `rx_valid` only changes on a word clock edge (finding C2). The datapath keeps the hold until the next wake's start word: from the flag, no word is valid until the start word, and the words sent in between are lost. The receiver recovers on the next idle and wake. The idle sequence is looked for at every bit shift, and while the hold stands a whole aligned word of ones is also taken as the wake, because a stop can cut the idle sequence itself.
 
