@@ -283,13 +283,13 @@ worked on. The others are not built yet, and each stands in the pending list und
      - Built with the count of ``ck2_rx`` periods in the gearbox, four to a word, in a Johnson
        code (one bit changing a step), over 8 ``clk_local`` cycles, flagged at 29 of 32, so a stop
        of one word is seen. Cases ``clock_ppm_plus500`` and ``clock_ppm_minus500``: 20 µs of
-       data each with ``clk_local`` at 1999 and 2001 ps, no flag.
+       data each with ``clk_local`` at 1999 and 2001 ps, no flag (runs K4 and K9 and run 20, model with logic).
    * - C2
      - Short stops go unseen, and an asynchronous hold changes ``rx_valid`` mid-cycle.
      - Wrong data
      - The hold enters ``rx_valid``'s register as a synchronous input.
      - Cases ``clock_stop_phase0`` to ``3`` count the wrong words before and after each flag;
-       ``doc/logic.md`` gives the detection latency (8.0 to 10.0 ns in those cases) and the
+       ``doc/logic.md`` gives the detection latency (8.0 to 10.0 ns in those cases, runs K4 and K9, model with logic) and the
        stops that the monitor cannot see.
    * - C3
      - A lost lobe moves the boundary by 2 bits, and a slip in idle is never corrected.

@@ -109,7 +109,7 @@ Each block has its own supply pin, so that its share of the energy can be measur
 
 The replica ring is the leaf cell `ring_osc`, a copy of `dly_line` followed by a copy of the even path of `rx_clkbuf` into one amplifier's clock load, closed through a NAND with its enable `en`. Its code pins `code0` to `code5` take `ring_code`, `en` takes `ring_en`, and its output drives `ring_ck`. The ring is not yet in the transistor receive slice, so `putik_rx` has no ring pins, no lane run contains it, and the tracker has run only in the model with the logic (see Limitations).
 
-A user word taken at a `tx_word_clk` edge reaches `rx_word` within 4 word clocks (3.578 at the worst line delay and divider phase on the model in runs 18 and 20). Each 4 GHz cycle that the forwarded clock loses makes the words after it 0.125 word clocks later until the next idle, where the receiver brings the word's offset back to the range that the latency row covers (section on the loss of the forwarded clock; measured once, 2.578 to 2.703 word clocks, run K10 in `runs/logic.md`).
+A user word taken at a `tx_word_clk` edge reaches `rx_word` within 4 word clocks (3.578 at the worst line delay and divider phase on the model in runs 18 and 20). Each 4 GHz cycle that the forwarded clock loses makes the words after it 0.125 word clocks later until the next idle, where the receiver brings the word's offset back to the range that the latency row covers (section on the loss of the forwarded clock; measured once, 2.578 to 2.703 word clocks, run K10 in `runs/logic.md`, model with logic).
 
 ## Modes
 

@@ -105,7 +105,7 @@ Bits 0 to 12 hold until the next stack reset. Calibration stops at the first fla
 
 Once the link is trained, the tracker counts the replica ring over 256 word clocks (512 ns) one code above the trained `dly_e` (below it at code 63) and then at `dly_e`. The second count is the reference, and half the difference of the two is the dead band. From then on the ring is counted at the present `dly_e` every 256 `clk_local` cycles, in data and in idle. A count above the reference by more than the band means that the delay line and buffers have sped up, and both `dly_e` and `dly_o` step up by one code. A count below it steps both down. The codes stop at 0 and 63. The window is timed on `rx_word_clk`, which comes from the transmit die's clock, so its length does not change with the receive die's supply and temperature. The count crosses to `clk_local` by a toggle handshake and is read while the ring is stopped. The parameters `RING_WINDOW_WORDS`, `RING_SETTLE_WORDS` and `TRACK_INTERVAL` set the window, the hand-over delay and the interval.
 
-Because the window is counted on `rx_word_clk`, a stopped forwarded clock stretches it and would read as a faster clock path (finding C4): a 100 ns stop in a 512 ns window adds about 20 % to the count. Each window is therefore also timed on `clk_local`, from `ring_en` through two flops, and the tracker discards a window that lasted more than `RING_TOLERANCE` (2) cycles more or less than `RING_WINDOW_WORDS`, or during which the monitor flagged, and sets `track_discard`. A discarded reference window is counted again; a discarded measuring window leaves the codes and waits for the next one. At 500 ppm a window reads 255 to 257 cycles.
+Because the window is counted on `rx_word_clk`, a stopped forwarded clock stretches it and would read as a faster clock path (finding C4): a 100 ns stop in a 512 ns window adds about 20 % to the count (612 ns of ring edges counted against 512). Each window is therefore also timed on `clk_local`, from `ring_en` through two flops, and the tracker discards a window that lasted more than `RING_TOLERANCE` (2) cycles more or less than `RING_WINDOW_WORDS`, or during which the monitor flagged, and sets `track_discard`. A discarded reference window is counted again; a discarded measuring window leaves the codes and waits for the next one. At 500 ppm a window lasts 255.9 or 256.1 `clk_local` cycles, so it reads 254 to 258 with a count of synchroniser either way (arithmetic), inside the tolerance; the tracker discarded no window in the two ppm cases (runs K4 and K9, model with logic).
 
 ## Idle and wake
 
@@ -125,17 +125,17 @@ Every receive clock is the forwarded clock, so the datapath alone cannot tell a 
 
 ### Monitor
 
-The gearbox counts every period of `ck2_rx` in a Johnson code of four flops (eight states, one bit changing from each state to the next), which `clk_local` samples through two flops. Each `clk_local` cycle the control decodes the count, takes the periods since the last cycle, and sums them over the last `MONITOR_WINDOW` (8) cycles. A window normally holds N = 32 periods; near the beat of the two clocks one fewer or one more, and the synchroniser at each end can read one count late. The monitor therefore flags at N − 3 = 29 or fewer (finding C1), sets `clock_lost`, and sets a hold. At 500 ppm either way no window reads below 30 in the cases of the logic bench (20 µs of data each, five beats).
+The gearbox counts every period of `ck2_rx` in a Johnson code of four flops (eight states, one bit changing from each state to the next), which `clk_local` samples through two flops. Each `clk_local` cycle the control decodes the count, takes the periods since the last cycle, and sums them over the last `MONITOR_WINDOW` (8) cycles. A window normally holds N = 32 periods; near the beat of the two clocks one fewer or one more, and the synchroniser at each end can read one count late. The monitor therefore flags at N − 3 = 29 or fewer (finding C1), sets `clock_lost`, and sets a hold. At 500 ppm either way no window read below 30 in the two ppm cases of the logic bench (20 µs of data each, five beats; runs K4 and K9 in `runs/logic.md`, model with logic).
 
 The plan counts word clock edges; this monitor counts the periods of `ck2_rx`, four to each word, which the gearbox's nibble slips do not stop. The same threshold then sees a stop four times shorter: a stop of one word removes four counts from every window that holds it.
 
 | Stop of the forwarded clock | Seen by |
 |---|---|
 | 1 to 3 `ck2_rx` periods (2 to 6 4 GHz cycles, up to 1.5 ns) | Never by the monitor. The boundary moves by 4 to 12 bits (a lost 4 GHz cycle alone by 2), and the framing checks find it at the next idle or wake |
-| 4 periods (one word, 2 ns) | The monitor, unless in every window that holds the stop the beat reads high and the synchroniser reads the window's start late; in the logic bench's cases every such stop was flagged |
+| 4 periods (one word, 2 ns) | The monitor, unless in every window that holds the stop the beat reads high and the synchroniser reads the window's start late; in the logic bench's cases every such stop was flagged (runs K4, K7 and K9, model with logic) |
 | 5 periods or more | Always the monitor |
 
-The detection latency, from the first missed edge to the monitor's flag and the `resync` bit, was 8.0 to 10.0 ns in the logic bench's cases of stops of one to ten words (runs K4 and K9, `runs/logic.md`): the fourth missing period is due 1.5 to 2 ns after the first missed edge, and then come up to one cycle to sample it, one through the synchroniser's second flop, one to the flag and one to the hold that `resync` shows. A stop that ends before its flag lets the words in between leave valid: in those cases a stop of one or two words left one spliced word valid before the flag at three of the four nibble phases, and the other words that left before the flag were words sent, some lost between them. A stop still running when the flag rises leaves no word valid after it.
+The detection latency, from the first missed edge to the monitor's flag and the `resync` bit, was 8.0 to 10.0 ns in the logic bench's cases of stops of one to ten words (runs K4 and K9, `runs/logic.md`, model with logic): the fourth missing period is due 1.5 to 2 ns after the first missed edge, and then come up to one cycle to sample it, one through the synchroniser's second flop, one to the flag and one to the hold that `resync` shows. A stop that ends before its flag lets the words in between leave valid: in those cases a stop of one or two words left one spliced word valid before the flag at three of the four nibble phases, and the other words that left before the flag were words sent, some lost between them. A stop still running when the flag rises leaves no word valid after it.
 
 The hold is set at once, even while the word clock is stopped, into two flops on `rx_word_clk` that release it synchronously, and it enters `rx_valid`'s output register as a synchronous input, so `rx_valid` only changes on a word clock edge (finding C2). The datapath keeps the hold until the next wake's start word: from the flag, no word is valid until the start word, and the words sent in between are lost. The receiver recovers on the next idle and wake. The idle sequence is looked for at every bit shift, and while the hold stands a whole aligned word of ones is also taken as the wake, because a stop can cut the idle sequence itself.
 
@@ -145,7 +145,7 @@ A lost cycle that does not stop the clock for a word shows no count error. In da
 
 Between two idles a slip delivers wrong words with `rx_valid` high until the next idle, and the receiver cannot see it. A user who needs to bound this idles the link at the interval that bounds it.
 
-Each lost 4 GHz cycle makes the receive word clock 250 ps (0.125 word clocks) later, and the words after it arrive that much later: with the cycle missed in idle the worst latency went from 2.578 to 2.703 word clocks and the offset from 2 to 4 bits (run K10, `runs/logic.md`). An offset of 4 or more is brought back to 0 to 3 bits at the next idle, where the receiver slips the gearbox by one to three nibbles while the channel is quiet, as the alignment does in training; 0 to 3 bits is the range over which the latency row is measured, at 16 line delays.
+Each lost 4 GHz cycle makes the receive word clock 250 ps (0.125 word clocks) later, and the words after it arrive that much later: with the cycle missed in idle the worst latency went from 2.578 to 2.703 word clocks and the offset from 2 to 4 bits (run K10, `runs/logic.md`, model with logic). An offset of 4 or more is brought back to 0 to 3 bits at the next idle, where the receiver slips the gearbox by one to three nibbles while the channel is quiet, as the alignment does in training; 0 to 3 bits is the range over which the latency row is measured, at 16 line delays.
 
 ## Implementation
 
