@@ -24,14 +24,16 @@ TX_CELLS = ("tx_clkbuf", "pulse_gen", "hbridge", "rx_bias")
 AMP = "clk_hyst_amp"
 NAMES = ["ck4_in", "vdiff", "ck_out", "duty_hi", "duty_lo"]
 LOOP_NODES = ("duty_hi", "duty_lo")
-# the duty-cycle loop starts saturated from the operating point, and its filters settle within about 3 ns
+# The duty-cycle loop starts saturated from the operating point. Its filters settle within about
+# 3 ns, from where every lobe is checked, but the input gates that hold the thresholds take about
+# 6 ns, so the loop's levels are read after that.
 SETTLE = 3e-9
-CHECK_PERIODS = 6
-# test lobes at the source, 30 to 435 mV, reach about 0.55 of that at the pins
-STEP_MV = 15.0
+LOOP_SETTLE = 6e-9
+LEVEL_PERIODS = 6
+# test lobes at the pins, 16 to 264 mV
+STEP_MV = 8.0
 FIRST_STEP = 2
-STEPS = 28
-BIG_MV = 400.0
+STEPS = 32
 
 
 def pwl(points, scale="vdd"):
@@ -108,7 +110,7 @@ def parse_seeds(text):
 
 
 def path_cycles():
-    return int(np.ceil((SETTLE + CHECK_PERIODS * PERIOD) / PERIOD)) + 1
+    return int(np.ceil((LOOP_SETTLE + LEVEL_PERIODS * PERIOD) / PERIOD)) + 1
 
 
 def path_deck(header, cells, bits):
@@ -185,17 +187,24 @@ wrdata clock_path.txt v(ck4_in) v(rxk_p)-v(rxk_n) v(ck_out) v(xamp.duty_hi) v(xa
 """
 
 
-def threshold_deck(header, cells, shape_t, shape_v):
-    """Amplifier alone, fed the measured lobe shape at stepped amplitudes of both signs."""
+def threshold_deck(header, cells, shape_t, shapes, forcing_mv):
+    """Amplifier alone, its pins driven with the measured lobe shapes at stepped amplitudes of both
+    signs, each test lobe behind a forcing lobe of the other sign.
+
+    shapes and forcing_mv are keyed by sign. The pins are driven directly, because the shapes were
+    taken at the pins, and a source resistance would widen each lobe a second time. Each slot is
+    (amplitude in mV, whether it is a test lobe).
+    """
     slots = []
     for sign in (1, -1):
-        slots += [sign * BIG_MV, -sign * BIG_MV]
+        slots += [(sign * forcing_mv[sign], False), (-sign * forcing_mv[-sign], False)]
         for step in range(STEPS):
-            slots += [-sign * BIG_MV, sign * STEP_MV * (step + FIRST_STEP)]
+            slots += [(-sign * forcing_mv[-sign], False), (sign * STEP_MV * (step + FIRST_STEP), True)]
     t = np.arange(0, (len(slots) + 2) * UI, 1e-12)
     v = np.zeros_like(t)
-    for index, amplitude in enumerate(slots):
-        v += amplitude * 1e-3 * np.interp(t - (index + 1) * UI, shape_t, shape_v, left=0, right=0)
+    for index, (amplitude, _) in enumerate(slots):
+        shape = shapes[1 if amplitude > 0 else -1]
+        v += amplitude * 1e-3 * np.interp(t - (index + 1) * UI, shape_t, shape, left=0, right=0)
     keep = np.concatenate([[0], np.where(np.abs(np.diff(v, 2)) > 1e-6)[0] + 1, [len(t) - 1]])
     plus = " ".join(f"{t[i]:.5e} {0.5 * v[i]:.6f}" for i in keep)
     minus = " ".join(f"{t[i]:.5e} {-0.5 * v[i]:.6f}" for i in keep)
@@ -204,12 +213,8 @@ def threshold_deck(header, cells, shape_t, shape_v):
 {cells}
 Vrxck vdd_rxck 0 'vdd'
 Vcm cm 0 'vdd/2'
-Vp sp cm PWL({plus})
-Vn sn cm PWL({minus})
-Rp sp inp '1k*rscale'
-Rn sn inn '1k*rscale'
-Cp inp 0 '10f*cscale'
-Cn inn 0 '10f*cscale'
+Vp inp cm PWL({plus})
+Vn inn cm PWL({minus})
 Xamp inp inn ck_out vdd_rxck 0 clk_hyst_amp
 Nlp ld ck_out vdd_rxck vdd_rxck pmos_slvt nfin=2 l=20n
 Nln ld ck_out 0 0 nmos_slvt nfin=2 l=20n
@@ -346,8 +351,8 @@ def thresholds(t, vin, out, slots, mid):
     if t[0] > UI or t[-1] < (len(slots) + 1) * UI:
         raise MeasureError("the threshold run does not cover every amplitude slot")
     levels = {1: [], -1: []}
-    for index, amplitude in enumerate(slots):
-        if abs(amplitude) == BIG_MV:
+    for index, (amplitude, test) in enumerate(slots):
+        if not test:
             continue
         sign = 1 if amplitude > 0 else -1
         end = (index + 2) * UI - 2e-12
@@ -388,9 +393,11 @@ def margins(lobe, opposite, signs, threshold):
     return float(lobe_margin), float(hold_margin)
 
 
-def threshold_run(header, cells, seed, folder, grid, shape, mid, levels):
-    """Lobe-peak thresholds in mV of one mismatch sample with its loop held at levels."""
-    deck, slots = threshold_deck(header, sampled(cells, seed, folder, levels=levels), grid + 60e-12, shape)
+def threshold_run(header, cells, seed, folder, path, mid):
+    """Lobe-peak thresholds in mV of one mismatch sample with its loop held at the path run's levels."""
+    forcing = {sign: float(np.mean(path["lobe"][path["signs"] == sign]) * 1e3) for sign in (1, -1)}
+    deck, slots = threshold_deck(header, sampled(cells, seed, folder, levels=path["levels"]), path["grid"] + 60e-12,
+                                 path["shapes"], forcing)
     run(deck, folder, "thresholds")
     tt, wt = read_wrdata(folder / "thresholds.txt", ["vin", "out"])
     return thresholds(tt, wt["vin"], wt["out"], slots, mid)
@@ -410,22 +417,25 @@ def path_run(header, cells, channel, seed, folder, mid):
     peaks, lobe, opposite = lobes(t, w["vdiff"], edges_t, edges_sign)
     out_rises, out_falls = crossings(t, w["ck_out"], mid, "rise"), crossings(t, w["ck_out"], mid, "fall")
 
-    # Check only the lobes after the loop has settled
+    # Check the lobes after the filters have settled, and read the loop's levels once the gates have
     steady = steady_from(t[peaks], edges_sign, out_rises, out_falls)
     checked = t[peaks] > SETTLE
-    if np.sum(checked) < 2 * CHECK_PERIODS - 2:
-        raise MeasureError("too few lobes after the settling time")
+    settled = t[peaks] > LOOP_SETTLE
+    if np.sum(settled) < 2 * LEVEL_PERIODS - 2:
+        raise MeasureError("too few lobes after the loop's settling time")
     ok, matched = edges_per_lobe(t[peaks][checked], edges_sign[checked], out_rises, out_falls)
-    window = (t[peaks][checked][0], t[peaks][checked][-1])
+    window = (t[peaks][settled][0], t[peaks][settled][-1])
     levels = {node: loop_level(t, w[node], *window) for node in LOOP_NODES}
     high = high_time(out_rises, out_falls, *window) if ok else np.nan
 
-    # Take the mean shape of the checked positive lobes
+    # Take the mean shape of each sign's settled lobes
     grid = np.arange(-60e-12, 60e-12, 1e-12)
-    shape = np.mean([np.interp(grid, t - t[p], w["vdiff"]) / w["vdiff"][p]
-                     for p, s, c in zip(peaks, edges_sign, checked) if s > 0 and c], axis=0)
-    shape = np.clip(shape, 0, None) * (np.abs(grid) < 60e-12)
-    return dict(ok=ok, matched=matched, steady=steady, levels=levels, high=high, grid=grid, shape=shape,
+    shapes = {}
+    for sign in (1, -1):
+        shape = np.mean([np.interp(grid, t - t[p], w["vdiff"]) / w["vdiff"][p]
+                         for p, s, c in zip(peaks, edges_sign, settled) if s == sign and c], axis=0)
+        shapes[sign] = np.clip(shape, 0, None) * (np.abs(grid) < 60e-12)
+    return dict(ok=ok, matched=matched, steady=steady, levels=levels, high=high, grid=grid, shapes=shapes,
                 lobe=lobe[checked], opposite=opposite[checked], signs=edges_sign[checked])
 
 
@@ -440,7 +450,7 @@ def one_seed(header, cells, channel, seed, folder, mid):
                        opposite_max_mv=float(np.max(path["opposite"]) * 1e3), lobes_checked=len(path["lobe"]),
                        amp_delay_ps=float(np.median(path["matched"]) * 1e12), high_time_ps=path["high"] * 1e12,
                        duty_hi_v=path["levels"]["duty_hi"], duty_lo_v=path["levels"]["duty_lo"])
-        threshold = threshold_run(header, cells, seed, folder, path["grid"], path["shape"], mid, path["levels"])
+        threshold = threshold_run(header, cells, seed, folder, path, mid)
         lobe_margin, hold_margin = margins(path["lobe"], path["opposite"], path["signs"], threshold)
         figures.update(threshold_upper_mv=threshold[1], threshold_lower_mv=-threshold[-1],
                        lobe_margin_mv=lobe_margin, hold_margin_mv=hold_margin)

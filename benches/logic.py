@@ -153,10 +153,10 @@ def case_list(params, params_path):
             cases.append(dict(base, name=f"latency_bits{extra:02d}_divider{start}", kind="data", extra_bits=extra,
                               divider_start=start, local_phase_ps=250 * (extra % 8)))
 
-    # coupling too weak for the clock amplifier
+    # coupling too weak for the clock amplifier to start, as calibration starts from rest
     clock = params["clock"]
     cases.append(dict(base, name="weak_coupling", kind="weak",
-                      overrides={"coupling": 0.5 * clock["threshold"] / clock["lobe"]}))
+                      overrides={"coupling": 0.5 * clock["startup_threshold"] / clock["lobe"]}))
 
     # receiver released apart from the transmitter
     for words in (-300, 0, 300, 600):

@@ -233,11 +233,47 @@ def clock_arrival(time, waves, vdd):
     return arrival, (low - high) / (2 * SUPPLY_STEP)
 
 
-def clock_lobe(time, waves):
-    """The smaller of the clock coil's positive and negative peaks over the steady stretch."""
-    keep = (time > FRAME - 2 * PERIOD) & (time < FRAME + STEP_START)
+def clock_peaks(time, waves):
+    """The clock coil's positive and negative differential peaks over the settled stretch after
+    the supply steps, the stretch that the threshold runs repeat, in volts."""
+    keep = (time >= settled_periods(time)[0] * PERIOD + FRAME)
     vdiff = waves["v(rxk_p)"][keep] - waves["v(rxk_n)"][keep]
-    return float(min(vdiff.max(), -vdiff.min()))
+    if vdiff.size < 10 or not np.all(np.isfinite(vdiff)):
+        raise measure.MeasureError("the clock coil's settled stretch is short or garbled")
+    positive, negative = float(vdiff.max()), float(-vdiff.min())
+    if positive <= 0 or negative <= 0:
+        raise measure.MeasureError("the clock coil shows no lobe of one sign")
+    return positive, negative
+
+
+def settled_periods(time):
+    """The first and the one past the last whole clock period of the link run after ARRIVAL_START."""
+    first = int(np.ceil((ARRIVAL_START - FRAME) / PERIOD - 1e-9))
+    last = int(np.floor((time[-1] - FRAME) / PERIOD + 1e-9))
+    if last - first < 2:
+        raise measure.MeasureError("the link run holds fewer than two settled clock periods")
+    return first, last
+
+
+def clock_period(time, waves, step=0.5e-12):
+    """One period of the clock coil's mode and half difference, folded from the settled stretch
+    after the supply steps, from a ck4_in rising edge."""
+    first, last = settled_periods(time)
+    grid = np.arange(round(PERIOD / step)) * step
+    folds = {}
+    for name in ("v(rxk_p)", "v(rxk_n)"):
+        folds[name] = np.array([measure.sample(time, waves[name], FRAME + k * PERIOD + grid)
+                                for k in range(first, last)])
+    half = 0.5 * (folds["v(rxk_p)"] - folds["v(rxk_n)"])
+    mode = 0.5 * (folds["v(rxk_p)"] + folds["v(rxk_n)"])
+    size = 2 * float(np.min([half.mean(axis=0).max(), -half.mean(axis=0).min()]))
+    if size <= 0:
+        raise measure.MeasureError("the settled clock period shows no lobe of one sign")
+    spread = 2 * float(np.max(np.abs(half - half.mean(axis=0))))
+    if spread > PERIOD_REPEAT * size:
+        raise measure.MeasureError(f"the settled clock period does not repeat: {spread * 1e3:.1f} mV "
+                                   f"against a {size * 1e3:.0f} mV lobe")
+    return {"step": step, "mode": mode.mean(axis=0).tolist(), "half": half.mean(axis=0).tolist()}
 
 
 def run_link(header, cells, channel, vdd, folder):
@@ -253,8 +289,8 @@ def run_link(header, cells, channel, vdd, folder):
     undriven = crosstalk(time, vdiff)
     return {"pulse": pulses, "crosstalk": undriven, "driven": driven_level(time, vdiff, pulses, undriven),
             "arrival": arrival,
-            "clock_slope": clock_slope, "lobe": clock_lobe(time, waves), "ck2_tx": float(ck2[0] - FRAME),
-            "time": time, "waves": waves}
+            "clock_slope": clock_slope, "peaks": clock_peaks(time, waves), "period": clock_period(time, waves),
+            "ck2_tx": float(ck2[0] - FRAME), "time": time, "waves": waves}
 
 
 # delay lines and receive clock buffers
@@ -576,54 +612,190 @@ def run_noise(header, cells, vdd, aperture, folder):
     return input_noise(data[:, 0], data[:, 1], aperture["offsets"], aperture["weights"])
 
 
-# clock amplifier threshold against the lobe
+# clock amplifier thresholds against the lobe
 
-def threshold_deck(header, cells, vdd, time, vp, vn, scale, index):
-    """The clock amplifier alone on the measured clock coil voltages, their difference scaled."""
-    keep = (time > FRAME - 2 * PERIOD) & (time < FRAME + 4 * PERIOD)
-    start = time[keep][0]
-    points = [(t - start, p, n) for t, p, n in zip(time[keep], vp[keep], vn[keep])][::2]
+# Each share of the lobe is placed within this, from a bracket whose ends were both run.
+SHARE_TOLERANCE = 0.02
+SHARE_FIRST_LOW = 0.5
+SHARE_FLOOR = 0.1
+# the folded clock period must repeat within this share of the lobe
+PERIOD_REPEAT = 0.03
+HARMONICS = 24
+RAMP_PERIODS = 2
+STARTUP_PERIODS = 4
+SETTLE_TIME = 6e-9
+HOLD_TIME = 3e-9
+# an output edge belongs to a lobe from this long before its peak to as long before the next peak
+EDGE_LEAD = 60e-12
+SIGNS = {1: "positive", -1: "negative"}
 
-    # The lobes ramp up over two periods from the operating point, and the solver options are
-    # those of the clock-path bench, since with gear and KLU the operating point failed at ss_hot.
-    mode = " ".join(f"{t:.4e} {(p + n) / 2:.5f}" for t, p, n in points)
-    half = " ".join(f"{t:.4e} {min(t / (2 * PERIOD), 1.0) * (p - n) / 2:.5f}" for t, p, n in points)
-    control = [f"alterparam lobe = {scale:.4f}", "reset", f"tran 1p {points[-1][0]:.4e} 0 2p",
-               f"wrdata threshold{index}.txt v(ck_rx)", "destroy all"]
+
+def series(values, harmonics=HARMONICS):
+    """A periodic table as a sum of PERIOD's harmonics in ngspice's expression syntax, and the
+    largest miss of that sum on the table."""
+    values = np.asarray(values, dtype=float)
+    count = len(values)
+    spectrum = np.fft.rfft(values) / count
+    phase = 2 * np.pi * np.arange(count) / count
+    rebuilt = np.full(count, spectrum[0].real)
+    terms = [f"{spectrum[0].real:.6g}"]
+    for k in range(1, harmonics + 1):
+        a, b = 2 * spectrum[k].real, -2 * spectrum[k].imag
+        rebuilt += a * np.cos(k * phase) + b * np.sin(k * phase)
+        omega = 2 * np.pi * k / PERIOD
+        terms.append(f"{a:+.6g}*cos({omega:.6e}*time){b:+.6g}*sin({omega:.6e}*time)")
+    return "".join(terms), float(np.max(np.abs(rebuilt - values)))
+
+
+def lobe_peaks(period, start, stop):
+    """(time, sign) of every lobe peak of the repeated period from start to stop."""
+    half = np.asarray(period["half"])
+    phases = {1: np.argmax(half) * period["step"], -1: np.argmin(half) * period["step"]}
+    peaks = []
+    for k in range(int(np.floor(start / PERIOD)) - 1, int(np.ceil(stop / PERIOD)) + 1):
+        for sign, phase in phases.items():
+            at = k * PERIOD + phase
+            if start <= at <= stop:
+                peaks.append((at, sign))
+    return sorted(peaks)
+
+
+def quiet_phase(period):
+    """Phase within the period where the difference is smallest, for a step of the lobe's size."""
+    return float(np.argmin(np.abs(period["half"])) * period["step"])
+
+
+def startup_plan(share):
+    """Envelope points and stop time of a start from rest: the lobes ramp up from the operating
+    point over RAMP_PERIODS and then hold the share."""
+    ramp = RAMP_PERIODS * PERIOD
+    stop = ramp + STARTUP_PERIODS * PERIOD + EDGE_LEAD
+    return [(0.0, 0.0), (ramp, share), (stop, share)], stop, ramp
+
+
+def settled_plan(share, period):
+    """Envelope points, stop time and step time of a settled run: the full lobe for at least
+    SETTLE_TIME after the ramp, then the share from a quiet instant for at least HOLD_TIME."""
+    ramp = RAMP_PERIODS * PERIOD
+    step = ramp + np.ceil(SETTLE_TIME / PERIOD) * PERIOD + quiet_phase(period)
+    stop = step + np.ceil(HOLD_TIME / PERIOD) * PERIOD + EDGE_LEAD
+    edge = 2e-12
+    return [(0.0, 0.0), (ramp, 1.0), (step - edge, 1.0), (step + edge, share), (stop, share)], stop, step
+
+
+def threshold_deck(header, cells, vdd, period, envelope, stop, index):
+    """The clock amplifier alone on the repeated clock coil period, its difference scaled by an envelope."""
+    mode, mode_miss = series(period["mode"])
+    half, half_miss = series(period["half"])
+    size = float(np.max(np.abs(period["half"])))
+    if max(mode_miss, half_miss) > 0.01 * size:
+        raise measure.MeasureError(f"{HARMONICS} harmonics miss the clock period by "
+                                   f"{max(mode_miss, half_miss) * 1e3:.2f} mV")
+    points = " ".join(f"{t:.5e} {v:.5f}" for t, v in envelope)
+
+    # The harmonic sums set no breakpoints, where a table of the period would cut the time step
+    # at each of its points. The solver options are those of the clock-path bench, since with
+    # gear and KLU the operating point failed at ss_hot.
     return "\n".join([
         "putik model block run: clock amplifier against the lobe", header, cells, BENCH_LOAD,
-        ".param lobe=1",
-        f"vmode mode 0 pwl({mode})", f"vhalf half 0 pwl({half})",
-        "einp inp mode half 0 {lobe}", "einn inn mode half 0 {-lobe}",
+        f"venv envelope 0 pwl({points})",
+        f"bmode mode 0 v = {mode}",
+        f"bhalf half 0 v = v(envelope) * ({half})",
+        "einp inp mode half 0 1", "einn inn mode half 0 -1",
         f"vsup vdd_ckamp 0 {vdd}",
         "xckamp inp inn ck_rx vdd_ckamp 0 clk_hyst_amp_mm", "cw ck_rx 0 '1f*cscale'",
         "xlde ck_rx vdd_ckamp 0 bench_load", "xldo ck_rx vdd_ckamp 0 bench_load",
-        ".options rshunt=1e9", ".control"] + control + [".endc", ".end"]) + "\n"
+        ".options rshunt=1e9", ".control", f"tran 1p {stop:.4e} 0 2p",
+        f"wrdata threshold{index}.txt v(ck_rx)", ".endc", ".end"]) + "\n"
 
 
-def lobe_threshold(header, cells, vdd, time, waves, folder):
-    """Smallest share of the measured lobe at which the clock amplifier still toggles on every lobe."""
-    scales = [1.0, 0.8, 0.6, 0.45, 0.3]
-    running = []
+def lobe_hits(time, out, peaks, vdd):
+    """Whether each lobe gets exactly one output edge of its own sign, rising for a positive lobe."""
+    if len(peaks) < 2:
+        raise measure.MeasureError("too few lobes to check")
+    ends = [at for at, _ in peaks[1:]] + [peaks[-1][0] + UI]
+    if time[0] > peaks[0][0] - EDGE_LEAD or time[-1] < ends[-1] - EDGE_LEAD:
+        raise measure.MeasureError("the clock amplifier's record does not cover every checked lobe")
+    edges = sorted([(t, 1) for t in measure.crossings(time, out, vdd / 2, "rise")]
+                   + [(t, -1) for t in measure.crossings(time, out, vdd / 2, "fall")])
+    hits = []
+    for (at, sign), end in zip(peaks, ends):
+        inside = [edge for t, edge in edges if at - EDGE_LEAD < t < end - EDGE_LEAD]
+        hits.append(inside == [sign])
+    return np.array(hits)
 
-    # run the shares one at a time and stop at the first that does not toggle, since smaller
-    # shares cannot move the threshold
-    for index, scale in enumerate(scales):
-        spice.run(threshold_deck(header, cells, vdd, time, waves["v(rxk_p)"], waves["v(rxk_n)"], scale, index),
-                  folder, f"threshold{index}")
-        t, out = spice.read_wrdata(Path(folder) / f"threshold{index}.txt", ["ck_rx"])
-        rises = measure.crossings(t, out["ck_rx"], vdd / 2, "rise")
-        falls = measure.crossings(t, out["ck_rx"], vdd / 2, "fall")
-        late = t[-1] - 4 * PERIOD
-        running.append(np.sum(rises > late) >= 3 and np.sum(falls > late) >= 3)
-        if not running[-1]:
+
+def missed_sign(peaks, hits):
+    """The sign of the first lobe that misses its edge, or "both" when lobes of both signs miss
+    their own edges, each after the lobe before it got its edge. None when every lobe hits."""
+    own = {peaks[j][1] for j in range(len(peaks)) if not hits[j] and (j == 0 or hits[j - 1])}
+    if not own:
+        return None
+    if len(own) == 2:
+        return "both"
+    first = next(j for j in range(len(peaks)) if not hits[j])
+    return SIGNS[peaks[first][1]]
+
+
+def search_share(trial, what, tolerance=SHARE_TOLERANCE, low=SHARE_FIRST_LOW, floor=SHARE_FLOOR):
+    """Smallest share of the lobe at which trial(share) runs, within tolerance.
+
+    trial returns (runs, missed sign). The full lobe must run and a lower share must fail, so
+    both ends of the bracket are run. Returns the share, the missed sign just below it and the
+    bracket.
+    """
+    if not trial(1.0)[0]:
+        raise measure.MeasureError(f"the clock amplifier's {what} run fails on the full lobe")
+    high = 1.0
+    while True:
+        runs, missed = trial(low)
+        if not runs:
             break
-    if not running[0]:
-        raise measure.MeasureError("the clock amplifier does not toggle on the full lobe")
-    # the threshold lies between the last share that toggles and the first that does not
-    last = max(i for i, ok in enumerate(running) if all(running[:i + 1]))
-    below = scales[last + 1] if last + 1 < len(scales) else 0.0
-    return 0.5 * (scales[last] + below)
+        if low <= floor:
+            raise measure.MeasureError(f"the clock amplifier's {what} run still passes at {low:.2f} of the lobe")
+        high, low = low, max(floor, 0.5 * low)
+    while high - low > 2 * tolerance:
+        middle = 0.5 * (high + low)
+        runs, found = trial(middle)
+        if runs:
+            high = middle
+        else:
+            low, missed = middle, found
+    return 0.5 * (high + low), missed, (low, high)
+
+
+def share_trial(header, cells, vdd, period, folder, kind, log_line=None):
+    """A trial function for search_share: one run of the amplifier at a share of the lobe."""
+    count = []
+
+    def trial(share):
+        index = f"_{kind}{len(count)}"
+        count.append(share)
+        if kind == "startup":
+            envelope, stop, checked = startup_plan(share)
+        else:
+            envelope, stop, checked = settled_plan(share, period)
+        spice.run(threshold_deck(header, cells, vdd, period, envelope, stop, index), folder, f"threshold{index}")
+        time, out = spice.read_wrdata(Path(folder) / f"threshold{index}.txt", ["ck_rx"])
+        peaks = lobe_peaks(period, checked, stop - EDGE_LEAD)
+        hits = lobe_hits(time, out["ck_rx"], peaks, vdd)
+        missed = missed_sign(peaks, hits)
+        if log_line:
+            log_line(f"{kind} share {share:.3f}: {int(hits.sum())} of {len(hits)} lobes"
+                     + (f", {missed} missed first" if missed else ""))
+        return missed is None, missed
+
+    return trial
+
+
+def lobe_thresholds(header, cells, vdd, period, folder):
+    """Start-up and settled shares of the lobe, and the sign missed first just below the settled share."""
+    startup, _, startup_bracket = search_share(share_trial(header, cells, vdd, period, folder, "startup", log),
+                                               "start-up")
+    settled, missed, settled_bracket = search_share(share_trial(header, cells, vdd, period, folder, "settled", log),
+                                                    "settled")
+    return {"startup_share": startup, "settled_share": settled, "settled_missed_sign": missed,
+            "startup_bracket": list(startup_bracket), "settled_bracket": list(settled_bracket)}
 
 
 # all block runs at one corner
@@ -648,12 +820,15 @@ def measure_blocks(header, cells, channel, corner, folder, seeds=None, wire=None
         f"{max(link['pulse']['odd']['volts']) * 1e3:.1f} mV, ck_rx rises {link['arrival']['rise'] * 1e12:.1f} ps "
         f"after ck4_in, {cpu['link']:.0f} CPU s")
 
-    # clock amplifier's threshold share of the lobe
+    # clock amplifier's start-up and settled shares of the lobe
     start = spice_cpu()
-    share = lobe_threshold(header, cells_mm, vdd, link["time"], link["waves"], folder)
+    positive, negative = link["peaks"]
+    lobe = min(positive, negative)
+    shares = lobe_thresholds(header, cells_mm, vdd, link["period"], folder)
     cpu["threshold"] = spice_cpu() - start
-    log(f"clock amplifier threshold at {share:.2f} of the {link['lobe'] * 1e3:.0f} mV lobe, "
-        f"{cpu['threshold']:.0f} CPU s")
+    log(f"clock amplifier starts at {shares['startup_share']:.3f} and keeps running at "
+        f"{shares['settled_share']:.3f} of the {lobe * 1e3:.0f} mV lobe ({shares['settled_missed_sign']} "
+        f"missed first below), {cpu['threshold']:.0f} CPU s")
 
     # delay lines and buffers
     start = spice_cpu()
@@ -689,7 +864,10 @@ def measure_blocks(header, cells, channel, corner, folder, seeds=None, wire=None
         "crosstalk": link["crosstalk"],
         "driven": link["driven"],
         "clock": {"rise": link["arrival"]["rise"], "fall": link["arrival"]["fall"],
-                  "lobe": link["lobe"], "threshold": link["lobe"] * share},
+                  "lobe": lobe, "peak_positive": positive, "peak_negative": negative,
+                  "threshold": shares["settled_share"] * lobe, "startup_threshold": shares["startup_share"] * lobe,
+                  "settled_share": shares["settled_share"], "startup_share": shares["startup_share"],
+                  "settled_missed_sign": shares["settled_missed_sign"]},
         "delay": tables,
         "buffer": buffer,
         "aperture": {name: shared for name in AMPLIFIERS},

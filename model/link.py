@@ -253,8 +253,11 @@ class LinkModel:
 
     @property
     def clock_runs(self):
-        lobe = self.params["clock"]["lobe"] * self.gain(self.clock_strength)
-        return bool(lobe >= self.params["clock"]["threshold"])
+        # The clock must start from rest and then keep running once the amplifier's loop has
+        # settled, so the lobe must clear both thresholds.
+        clock = self.params["clock"]
+        lobe = clock["lobe"] * self.gain(self.clock_strength)
+        return bool(lobe >= max(clock["threshold"], clock["startup_threshold"]))
 
     # receive clock path
 

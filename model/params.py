@@ -71,6 +71,31 @@ def _table(entry, where):
         raise ParamsError(f"{where}.volts needs at least two points")
 
 
+CLOCK_NUMBERS = ("rise", "fall", "lobe", "peak_positive", "peak_negative", "threshold", "startup_threshold",
+                 "settled_share", "startup_share")
+MISSED_SIGNS = ("positive", "negative", "both")
+
+
+def clock_params(clock):
+    """Check the clock's arrival, lobe and the clock amplifier's two thresholds."""
+    for key in CLOCK_NUMBERS:
+        _number(clock.get(key), f"clock.{key}")
+    for key in ("lobe", "peak_positive", "peak_negative", "threshold", "startup_threshold"):
+        if clock[key] <= 0:
+            raise ParamsError(f"clock.{key} must be positive")
+    if abs(clock["lobe"] - min(clock["peak_positive"], clock["peak_negative"])) > 1e-6:
+        raise ParamsError("clock.lobe must be the smaller of the two peaks")
+    for kind in ("settled", "startup"):
+        share = clock[f"{kind}_share"]
+        if not 0 < share <= 1:
+            raise ParamsError(f"clock.{kind}_share must lie above 0 and at most 1, not {share}")
+    for key, share in (("threshold", "settled_share"), ("startup_threshold", "startup_share")):
+        if abs(clock[key] - clock[share] * clock["lobe"]) > 1e-6:
+            raise ParamsError(f"clock.{key} must be clock.{share} times clock.lobe")
+    if clock.get("settled_missed_sign") not in MISSED_SIGNS:
+        raise ParamsError(f"clock.settled_missed_sign must be one of {', '.join(MISSED_SIGNS)}")
+
+
 def validate(params):
     """Raise ParamsError unless params hold one whole corner's parameters."""
     if not isinstance(params, dict):
@@ -98,8 +123,7 @@ def validate(params):
         span = len(params[key]["volts"]) * params[key]["step"]
         if abs(span - PERIOD) > 0.01 * params[key]["step"]:
             raise ParamsError(f"{key} must cover exactly one 4 GHz period, not {span * 1e12:.2f} ps")
-    for key in ("rise", "fall", "lobe", "threshold"):
-        _number(params["clock"].get(key), f"clock.{key}")
+    clock_params(params["clock"])
 
     # receive clock path
     for name in AMPLIFIERS:
@@ -247,7 +271,10 @@ def synthetic(**overrides):
         "crosstalk": {"start": 0.0, "step": step, "volts": crosstalk.tolist()},
         # no driven level: the made-up pulses are exact mirrors and the clock does not load the data coil
         "driven": {"start": 0.0, "step": step, "volts": [0.0] * len(period_time)},
-        "clock": {"rise": 149e-12, "fall": 143e-12, "lobe": 0.22, "threshold": 0.09},
+        # a settled threshold of 0.41 of the lobe, missing the negative lobe first, and a start-up one of 0.55
+        "clock": {"rise": 149e-12, "fall": 143e-12, "lobe": 0.22, "peak_positive": 0.22, "peak_negative": 0.231,
+                  "threshold": 0.41 * 0.22, "startup_threshold": 0.55 * 0.22, "settled_share": 0.41,
+                  "startup_share": 0.55, "settled_missed_sign": "negative"},
         "delay": delay,
         "buffer": {"ck_e": 40e-12, "ck_o": 42e-12, "ck_des": 22e-12, "ck2_rx": 55e-12},
         "aperture": aperture,

@@ -126,14 +126,24 @@ def test_margins_reject_garbled_input(lobe, opposite, signs, threshold):
 
 # thresholds from the stepped run
 
+FORCING = {1: 221.0, -1: 228.0}
+
+
+def triangles(grid):
+    """A wide triangle lobe for the positive sign and a narrower one for the negative sign."""
+    return {1: np.clip(1 - np.abs(grid - 60e-12) / 60e-12, 0, None),
+            -1: np.clip(1 - np.abs(grid - 60e-12) / 30e-12, 0, None)}
+
+
 def stepped_run(upper_mv, lower_mv):
     """The slots of the threshold deck, a triangle lobe in each and a comparator with hysteresis."""
     grid = np.arange(0, 120e-12, STEP)
-    shape = 1 - np.abs(grid - 60e-12) / 60e-12
-    _, slots = clock_path.threshold_deck("", "", grid, shape)
+    shapes = triangles(grid)
+    _, slots = clock_path.threshold_deck("", "", grid, shapes, FORCING)
     time = np.arange(0, (len(slots) + 2) * UI, STEP)
     vin = np.zeros_like(time)
-    for index, amplitude in enumerate(slots):
+    for index, (amplitude, _) in enumerate(slots):
+        shape = shapes[1 if amplitude > 0 else -1]
         vin += amplitude * 1e-3 * np.interp(time - (index + 1) * UI, grid, shape, left=0, right=0)
     out = np.zeros_like(time)
     state = 0.0
@@ -146,10 +156,10 @@ def stepped_run(upper_mv, lower_mv):
     return time, vin, out, slots
 
 
-@pytest.mark.parametrize("upper, lower, expected_upper, expected_lower", [(88.0, 97.0, 82.5, 97.5),
-                                                                          (97.0, 88.0, 97.5, 82.5)])
+@pytest.mark.parametrize("upper, lower, expected_upper, expected_lower", [(190.0, 97.0, 188.0, 100.0),
+                                                                          (97.0, 190.0, 100.0, 188.0)])
 def test_thresholds_of_known_comparator(upper, lower, expected_upper, expected_lower):
-    print(f"comparator flipping above {upper} mV and below -{lower} mV, lobes stepped by 15 mV from 30 mV")
+    print(f"comparator flipping above {upper} mV and below -{lower} mV, lobes stepped by 8 mV from 16 mV")
     time, vin, out, slots = stepped_run(upper, lower)
     threshold = clock_path.thresholds(time, vin, out, slots, 0.35)
     assert threshold[1] == pytest.approx(expected_upper, abs=1e-6)
@@ -380,3 +390,40 @@ def test_summary_counts_failed_and_stuck_seeds():
     assert figures["seeds_failed"] == 4
     assert figures["seeds_stuck"] == 2
     assert figures["worst_seed"] == 4
+
+
+# threshold deck
+
+def test_threshold_deck_drives_the_pins_with_each_sign_behind_a_real_forcing_lobe():
+    grid = np.arange(0, 120e-12, STEP)
+    deck, slots = clock_path.threshold_deck("", "", grid, triangles(grid), FORCING)
+    print(f"{len(slots)} slots, test lobes {min(a for a, t in slots if t):.0f} to {max(a for a, t in slots if t):.0f} mV")
+    assert "Vp inp cm PWL(" in deck and "Vn inn cm PWL(" in deck
+    assert not any(line.split()[0].lower().startswith(("rp", "rn")) for line in deck.splitlines() if line.strip())
+    tests = [amplitude for amplitude, test in slots if test]
+    assert sorted(a for a in tests if a > 0) == pytest.approx(clock_path.STEP_MV * (np.arange(clock_path.STEPS)
+                                                                                     + clock_path.FIRST_STEP))
+    for (before, forcing), (amplitude, test) in zip(slots, slots[1:]):
+        if test:
+            assert not forcing and before == pytest.approx(-np.sign(amplitude) * FORCING[-int(np.sign(amplitude))])
+
+
+def test_threshold_deck_gives_each_sign_its_own_shape():
+    grid = np.arange(0, 120e-12, STEP)
+    deck, slots = clock_path.threshold_deck("", "", grid, triangles(grid), FORCING)
+    line = next(line for line in deck.splitlines() if line.startswith("Vp inp cm PWL("))
+    points = np.array(line[len("Vp inp cm PWL("):-1].split(), dtype=float).reshape(-1, 2)
+    for index, (amplitude, _) in enumerate(slots[:4]):
+        peak = (index + 1) * UI + 60e-12
+        at_peak, early = np.interp([peak, peak - 20e-12], points[:, 0], 2 * points[:, 1]) * 1e3
+        print(f"slot {index}: {amplitude:.0f} mV, {at_peak:.1f} mV at the peak, {early:.1f} mV 20 ps before")
+        assert at_peak == pytest.approx(amplitude, abs=0.1)
+        assert early == pytest.approx(amplitude * (2 / 3 if amplitude > 0 else 1 / 3), abs=0.1)
+
+
+def test_path_run_reads_the_loop_after_its_gates_settle():
+    # the input gates take about 6 ns from the operating point; a 4.8 ns run held the loop 15 mV short
+    stop = clock_path.path_cycles() * clock_path.PERIOD
+    print(f"path run {stop * 1e9:.2f} ns, levels from {clock_path.LOOP_SETTLE * 1e9:.1f} ns")
+    assert clock_path.LOOP_SETTLE >= 6e-9
+    assert stop >= clock_path.LOOP_SETTLE + clock_path.LEVEL_PERIODS * clock_path.PERIOD

@@ -133,7 +133,7 @@ def test_weak_coupling_times_out_and_flags(tmp_path):
     params = model_params.synthetic()
     path = tmp_path / "synthetic.json"
     model_params.save(params, path)
-    weak = 0.5 * params["clock"]["threshold"] / params["clock"]["lobe"]
+    weak = 0.5 * params["clock"]["startup_threshold"] / params["clock"]["lobe"]
     spec = {"name": "weak", "kind": "weak", "params": str(path), "overrides": {"coupling": weak}}
     result = run_case(spec, tmp_path / "weak", build(tmp_path))
     assert result["passed"] and result["weak_coupling_flagged"] == 1

@@ -1,6 +1,7 @@
 """Block-run reader tests"""
 
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -311,3 +312,186 @@ def test_input_noise_rejects_a_garbled_spectrum():
         blocks.input_noise(frequency, density, [0.0, 1 * PS], [1.0, 1.0])
     with pytest.raises(MeasureError):
         blocks.input_noise(frequency[:5], density[:5], [0.0, 1 * PS], [1.0, 1.0])
+
+
+# clock amplifier thresholds
+
+def clock_waves(positive=0.220, negative=0.230, drift=0.0, stop=7e-9):
+    """Clock coil voltages: a lobe of each sign every period, rising edges at the frame's phase."""
+    time = np.arange(0, stop, 0.5 * PS)
+
+    def distance(at):
+        return (time - blocks.FRAME - at + PERIOD / 2) % PERIOD - PERIOD / 2
+
+    half = 0.5 * (lobe(distance(95 * PS), 0, positive, 12 * PS) - lobe(distance(220 * PS), 0, negative, 12 * PS))
+    half *= 1 + drift * time / stop
+    return time, {"v(rxk_p)": 0.45 + half, "v(rxk_n)": 0.45 - half}
+
+
+def test_clock_peaks_and_period_read_both_signs():
+    time, waves = clock_waves()
+    positive, negative = blocks.clock_peaks(time, waves)
+    period = blocks.clock_period(time, waves)
+    half = np.array(period["half"])
+    print(f"peaks {positive * 1e3:.1f} / {negative * 1e3:.1f} mV, period {2 * half.max() * 1e3:.1f} / "
+          f"{-2 * half.min() * 1e3:.1f} mV")
+    assert positive == pytest.approx(0.220, rel=1e-3) and negative == pytest.approx(0.230, rel=1e-3)
+    assert len(half) * period["step"] == pytest.approx(PERIOD)
+    assert np.argmax(half) * period["step"] == pytest.approx(95 * PS, abs=1 * PS)
+    assert -2 * half.min() == pytest.approx(0.230, rel=1e-3)
+    assert np.mean(period["mode"]) == pytest.approx(0.45)
+
+
+def test_clock_period_rejects_a_drift_or_a_short_record():
+    with pytest.raises(MeasureError):
+        blocks.clock_period(*clock_waves(drift=1.0))
+    with pytest.raises(MeasureError):
+        blocks.clock_period(*clock_waves(stop=blocks.ARRIVAL_START + 1.5 * PERIOD))
+    time, waves = clock_waves()
+    waves["v(rxk_p)"][len(time) - 100] = np.nan
+    with pytest.raises(MeasureError):
+        blocks.clock_peaks(time, waves)
+
+
+def test_series_rebuilds_the_period():
+    period = blocks.clock_period(*clock_waves())
+    text, miss = blocks.series(period["half"])
+    print(f"{blocks.HARMONICS} harmonics miss the period by {miss * 1e6:.1f} uV")
+    assert miss < 1e-3
+    assert text.count("sin(") == blocks.HARMONICS
+
+
+def edges_wave(peaks, hit, stop, vdd=0.7, delay=25 * PS):
+    """An output that starts low and, for each lobe with hit true, moves to its sign 25 ps after its peak."""
+    time = np.arange(0, stop, 1 * PS)
+    out = np.zeros_like(time)
+    state = 0.0
+    last = 0.0
+    for (at, sign), ok in zip(peaks, hit):
+        if ok:
+            out[(time >= last)] = state
+            last = at + delay
+            state = vdd if sign > 0 else 0.0
+    out[time >= last] = state
+    return time, out
+
+
+def period_table():
+    return blocks.clock_period(*clock_waves())
+
+
+def test_lobe_hits_and_missed_sign_in_both_orders():
+    period = period_table()
+    peaks = blocks.lobe_peaks(period, 1e-9, 3e-9)
+    signs = [sign for _, sign in peaks]
+    assert signs[0] == 1 and all(a != b for a, b in zip(signs, signs[1:]))
+    every = blocks.lobe_hits(*edges_wave(peaks, [True] * len(peaks), 3.2e-9), peaks, 0.7)
+    assert every.all() and blocks.missed_sign(peaks, every) is None
+
+    # a negative lobe missed first leaves the next positive lobe without its edge too
+    hit = [not (j == 3) for j in range(len(peaks))]
+    found = blocks.lobe_hits(*edges_wave(peaks, hit, 3.2e-9), peaks, 0.7)
+    assert list(np.nonzero(~found)[0]) == [3, 4]
+    assert blocks.missed_sign(peaks, found) == "negative"
+
+    # a positive lobe missed first
+    hit = [not (j == 4) for j in range(len(peaks))]
+    found = blocks.lobe_hits(*edges_wave(peaks, hit, 3.2e-9), peaks, 0.7)
+    assert blocks.missed_sign(peaks, found) == "positive"
+
+    # each sign missed on its own
+    hit = [j not in (2, 5) for j in range(len(peaks))]
+    found = blocks.lobe_hits(*edges_wave(peaks, hit, 3.2e-9), peaks, 0.7)
+    assert blocks.missed_sign(peaks, found) == "both"
+
+
+def test_lobe_hits_rejects_a_swapped_edge_and_a_garbled_or_short_record():
+    period = period_table()
+    peaks = blocks.lobe_peaks(period, 1e-9, 3e-9)
+    time, out = edges_wave(peaks, [True] * len(peaks), 3.2e-9)
+    assert not blocks.lobe_hits(time, 0.7 - out, peaks, 0.7).any()
+    garbled = out.copy()
+    garbled[1500] = np.nan
+    with pytest.raises(MeasureError):
+        blocks.lobe_hits(time, garbled, peaks, 0.7)
+    keep = time < 2.5e-9
+    with pytest.raises(MeasureError):
+        blocks.lobe_hits(time[keep], out[keep], peaks, 0.7)
+
+
+def known_trial(positive, negative, calls):
+    """A stand-in run that toggles on a lobe of each sign at or above its own share."""
+    def trial(share):
+        calls.append(share)
+        if share >= max(positive, negative):
+            return True, None
+        return False, "negative" if negative > positive and share >= positive else (
+            "positive" if share >= negative else "both")
+    return trial
+
+
+@pytest.mark.parametrize("positive, negative, sign", [(0.62, 0.733, "negative"), (0.733, 0.62, "positive")])
+def test_search_share_places_the_worse_sign_within_the_tolerance(positive, negative, sign):
+    calls = []
+    share, missed, (low, high) = blocks.search_share(known_trial(positive, negative, calls), "settled")
+    print(f"share {share:.4f} from {len(calls)} runs, bracket {low:.4f} to {high:.4f}, {missed} missed first")
+    assert share == pytest.approx(0.733, abs=blocks.SHARE_TOLERANCE)
+    assert missed == sign
+    assert calls[0] == 1.0 and low in calls and high in calls and low < 0.733 <= high
+    assert len(calls) <= 7
+
+
+def test_search_share_brackets_a_low_threshold_and_fails_without_a_bracket():
+    calls = []
+    share, missed, _ = blocks.search_share(known_trial(0.13, 0.16, calls), "start-up")
+    assert share == pytest.approx(0.16, abs=blocks.SHARE_TOLERANCE) and missed == "negative"
+    with pytest.raises(MeasureError):
+        blocks.search_share(lambda share: (False, "both"), "settled")
+    with pytest.raises(MeasureError):
+        blocks.search_share(lambda share: (True, None), "settled")
+
+
+def stand_in_amplifier(folder, positive, negative, vdd, period, write=True, garble=False):
+    """A stand-in for ngspice on the threshold decks: ck_rx follows each lobe whose envelope is at or
+    above its sign's share, read from the deck's envelope source and stop time."""
+    def run(deck, run_folder, name):
+        points = re.search(r"^venv envelope 0 pwl\((.*)\)$", deck, flags=re.M).group(1).split()
+        envelope = np.array(points, dtype=float).reshape(-1, 2)
+        stop = float(re.search(r"^tran 1p (\S+) 0 2p$", deck, flags=re.M).group(1))
+        table = re.search(r"^wrdata (\S+) v\(ck_rx\)$", deck, flags=re.M).group(1)
+        peaks = blocks.lobe_peaks(period, 0.0, stop)
+        share = np.interp([at for at, _ in peaks], envelope[:, 0], envelope[:, 1])
+        hit = [level >= (positive if sign > 0 else negative) - 1e-9 for (_, sign), level in zip(peaks, share)]
+        time, out = edges_wave(peaks, hit, stop, vdd)
+        if garble:
+            out[len(out) // 2] = np.nan
+        Path(run_folder).mkdir(parents=True, exist_ok=True)
+        if write:
+            np.savetxt(Path(run_folder) / table, np.column_stack([time, out]))
+        return ""
+    return run
+
+
+@pytest.mark.parametrize("positive, negative, sign", [(0.55, 0.71, "negative"), (0.71, 0.55, "positive")])
+def test_lobe_thresholds_on_a_stand_in_amplifier(tmp_path, monkeypatch, positive, negative, sign):
+    period = period_table()
+    monkeypatch.setattr(blocks.spice, "run", stand_in_amplifier(tmp_path, positive, negative, 0.7, period))
+    shares = blocks.lobe_thresholds("", "", 0.7, period, tmp_path)
+    print(shares)
+    assert shares["settled_share"] == pytest.approx(0.71, abs=blocks.SHARE_TOLERANCE)
+    assert shares["startup_share"] == pytest.approx(0.71, abs=blocks.SHARE_TOLERANCE)
+    assert shares["settled_missed_sign"] == sign
+
+
+def test_lobe_thresholds_fail_on_a_missing_or_garbled_output_or_a_dead_amplifier(tmp_path, monkeypatch):
+    from putik.spice import SpiceError
+    period = period_table()
+    monkeypatch.setattr(blocks.spice, "run", stand_in_amplifier(tmp_path, 0.5, 0.5, 0.7, period, write=False))
+    with pytest.raises(SpiceError):
+        blocks.lobe_thresholds("", "", 0.7, period, tmp_path / "missing")
+    monkeypatch.setattr(blocks.spice, "run", stand_in_amplifier(tmp_path, 0.5, 0.5, 0.7, period, garble=True))
+    with pytest.raises(MeasureError):
+        blocks.lobe_thresholds("", "", 0.7, period, tmp_path / "garbled")
+    monkeypatch.setattr(blocks.spice, "run", stand_in_amplifier(tmp_path, 1.2, 0.5, 0.7, period))
+    with pytest.raises(MeasureError):
+        blocks.lobe_thresholds("", "", 0.7, period, tmp_path / "dead")
