@@ -290,6 +290,35 @@ def test_clock_runs_only_with_enough_lobe():
     assert not model.clock_runs
 
 
+def shares(settled, startup):
+    lobe = model_params.synthetic()["clock"]["lobe"]
+    return {"clock": {"settled_share": settled, "startup_share": startup,
+                      "threshold": settled * lobe, "startup_threshold": startup * lobe}}
+
+
+@pytest.mark.parametrize("settled, startup", [(0.42, 0.61), (0.61, 0.42)])
+def test_clock_runs_needs_the_lobe_to_clear_both_thresholds(settled, startup):
+    # at full strength the lobe scales with the coupling, so the clock runs from the larger share up
+    for coupling, runs in ((0.63, True), (0.59, False), (0.50, False), (0.40, False)):
+        model = LinkModel(model_params.synthetic(coupling=coupling, **shares(settled, startup)))
+        print(f"settled {settled}, start-up {startup}, coupling {coupling}: runs {model.clock_runs}")
+        assert model.clock_runs == runs
+
+
+@pytest.mark.parametrize("change", [{"startup_threshold": None}, {"settled_missed_sign": "sideways"},
+                                    {"settled_share": 1.2, "threshold": 1.2 * 0.22},
+                                    {"threshold": 0.2}, {"lobe": 0.231}, {"peak_negative": -0.231}])
+def test_params_refuse_a_missing_or_garbled_clock_threshold(change):
+    clock = dict(model_params.synthetic()["clock"])
+    for key, value in change.items():
+        if value is None:
+            del clock[key]
+        else:
+            clock[key] = value
+    with pytest.raises(model_params.ParamsError):
+        model_params.validate(dict(model_params.synthetic(), clock=clock))
+
+
 def test_run_on_the_made_up_parameters_follows_the_estimate():
     model = LinkModel(model_params.synthetic(), seed=2)
     codes = Codes(12, 9, 31, 30)
