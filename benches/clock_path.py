@@ -177,7 +177,10 @@ Crkn rxk_n 0 '10f*cscale'
 Cvd vcm_d 0 '1f*cscale'
 Cvk vcm_k 0 '1f*cscale'
 Cout ck_out 0 '1f*cscale'
-.options method=gear reltol=1e-3 rshunt=1e9 klu
+* Go straight to source stepping with the model's link-run shunts. Since the bridges' gate drivers
+* were slowed, gmin stepping and source stepping with 1e9 shunts both fail here at ss_cold.
+.options method=gear reltol=1e-3 rshunt=1e8 klu
+.options noopiter gminsteps=0
 .tran 1p {stop:.5e} 0 2p
 .control
 run

@@ -399,3 +399,47 @@ The chain comparison took about 1.4 CPU s a run (4.2 CPU s for one chain's three
 ### Not run
 
 The lane, the drift bench with the replica ring, `clock_path`, `sa_offset` and the crossings were not run on the trials. The trials move the trained delay codes (by 9 and 10 at ss_hot, to about one UI earlier at ss_cold), so the room to the line's ends and the drift tracker's steps change, and the drift bench should run on them before they are adopted.
+
+## Start-up and settled thresholds in the model (review T2)
+
+The link model needs the clock coil lobe below which the clock amplifier stops, as a share of the lobe that the model's link run measures. The amplifier's duty-cycle loop starts saturated from the operating point and settles in about 6 ns, so the model's block run (`lobe_thresholds` in `model/blocks.py`) now finds two shares, each by bisection within 2 % of the lobe, with both ends of each bracket run:
+
+| Share | Run | Passes when |
+|---|---|---|
+| `startup_share` | The amplifier alone from its operating point, the lobes ramping up to the share over two periods, 1.5 ns | every lobe of the four periods after the ramp gets exactly one output edge of its own sign |
+| `settled_share` | The full lobe for 6 ns after the same ramp, then the share from a quiet instant between lobes for 3 ns, 9.5 ns | every lobe after the step gets exactly one output edge of its own sign |
+
+Both runs repeat one period of the link run's clock coil voltages, folded from its last four periods after the supply steps, where the loop has settled. The period is given to ngspice as a sum of 24 harmonics of 4 GHz (it misses the folded period by 0.23 mV at ss_hot), so no table point cuts the time step. The first trial below the full lobe is 0.5, then the bracket is halved, six runs for each share. The lobe, `peak_positive` and `peak_negative` are read over the same settled stretch, so each threshold in volts is a share of the waveform the amplifier was run on. Just below the settled share, `settled_missed_sign` names the sign of the first lobe that misses its edge, or "both" when lobes of both signs miss their edge on their own. `LinkModel.clock_runs` needs the lobe to clear the larger of the two thresholds, and the weak-coupling case of the logic bench sets the coupling to half the start-up share.
+
+Every figure below is from ngspice on the schematics with the clock amplifier's mismatch seed 131, run outside `signoff` from the worktree's root.
+
+### Model bench at ss_hot
+
+`python3 benches/model.py --corner ss_hot --dir build/helpers/thresholds/model_ss_hot` (model on block runs of the schematics).
+
+| Figure | ss_hot |
+|---|---|
+| Lobe, positive / negative peak (mV) | 221.7 / 227.7 |
+| `startup_share`, bracket | 0.984 (0.969 to 1.000), 218.2 mV |
+| `settled_share`, bracket | 0.828 (0.812 to 0.844), 183.6 mV |
+| `settled_missed_sign` | negative |
+| Trained codes, trim e / o, delay e / o | 10 / 32, 44 / 43 |
+| Errors in the long run | 0 in 10⁶ bits |
+| Margin even / odd (mV) | 70.4 / 62.9 |
+| `ber_log10` | −14.20 |
+| CPU s (link run, both thresholds, delay, aperture, offsets, noise; training; all) | 103.2, 27.6, 57.3, 40.7, 15.4, 0.1; 10.5; 259.5 |
+
+The trained codes, margins and estimate equal run 18's at ss_hot, because the thresholds enter the model only through `clock_runs`. Both thresholds took 27.6 CPU s, against a few CPU s for the single threshold before. The old run put the threshold at 0.90 of its lobe (227 mV, read before the supply steps). The settled share is 0.83, and from rest the amplifier toggles on every lobe of the first four periods only from 0.98 of the lobe. With the full lobe, at nominal coupling, the start-up share leaves 1.6 % to spare at ss_hot.
+
+### Scratch runs on the same link record
+
+The link run alone (`run_link`, 119.7 CPU s) gave the record for these runs, `build/helpers/thresholds/link_ss_hot`.
+
+| Run | Result | CPU s |
+|---|---|---|
+| Start-up, shares 1.0 and 0.9 | 8 of 8 lobes; 2 of 8, positive missed first | 1.6, 1.5 |
+| Settled, shares 1.0, 0.8 and 0.7 | 24 of 24; 20 of 24, negative missed first, every lobe again from 7.2 ns; 3 of 24, both | 3.5, 3.6, 4.1 |
+| Both searches, as in the model bench | start-up 0.984, settled 0.828, negative | 33.6 |
+| From rest for 5 ns, shares 0.95, 0.90, 0.85 and 0.80 | every lobe from 1.22, 1.22, 3.09 and 3.09 ns to the end | not recorded |
+
+From rest the loop first pulls the input gates about 18 mV apart, and at 0.97 of the lobe the output glitches back within 45 ps of a rising edge before the loop has let go. At 0.80 to 0.95 of the lobe the clock does start, after 1.2 to 3.1 ns, and lower shares were not run this way. The start-up share therefore says from which lobe the clock runs at once, not whether it runs at all.
