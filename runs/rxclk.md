@@ -443,3 +443,26 @@ The link run alone (`run_link`, 119.7 CPU s) gave the record for these runs, `bu
 | From rest for 5 ns, shares 0.95, 0.90, 0.85 and 0.80 | every lobe from 1.22, 1.22, 3.09 and 3.09 ns to the end | not recorded |
 
 From rest the loop first pulls the input gates about 18 mV apart, and at 0.97 of the lobe the output glitches back within 45 ps of a rising edge before the loop has let go. At 0.80 to 0.95 of the lobe the clock does start, after 1.2 to 3.1 ns, and lower shares were not run this way. The start-up share therefore says from which lobe the clock runs at once, not whether it runs at all.
+
+## Thresholds of seed 131: the settled run against the clock_path bench
+
+At ss_hot the model's settled run put seed 131's negative threshold near 189 mV (0.83 of the 227.6 mV negative lobe, all lobes scaled together), while the `clock_path` bench read at most 146.3 mV over seeds 1 to 24. These runs separate the possible causes. The settled-run variants are scratch decks built from `threshold_deck` and the link record above, in which the positive and negative lobes of the period can be scaled apart and the loop's filter nodes held as `clock_path` holds them. Their thresholds are the bisected share (1 % steps) times the period's peak of that sign (221.6 and 227.6 mV). The `clock_path` variants rerun the bench's threshold run from the path record of `SIGNOFF_SEED=131 python3 benches/clock_path.py --corner ss_hot` with one change each. Every run is at ss_hot on the schematics.
+
+| Run | Loop | Lobes | Positive (mV) | Negative (mV) | CPU s |
+|---|---|---|---|---|---|
+| `clock_path` as it was: path run of 4.8 ns, test lobe through 1.2 kohm behind 400 mV at the source | held at 0.3345 / 0.3195 V | each sign behind a forcing lobe | 66.7 | −151.7 | 68.8 |
+| Same threshold run, loop held at the settled run's levels | held at 0.3433 / 0.3112 V | as above | 80.8 | −137.5 | 15.3 |
+| Same, pins driven directly, forcing lobe 220 mV at the pins | held at 0.3345 / 0.3195 V | as above | 100.0 | −203.9 | 17.4 |
+| Pins driven directly, settled run's levels | held at 0.3433 / 0.3112 V | as above | 116.0 | −187.9 | 21.0 |
+| Pins driven directly, loop live | live | as above | 92.0 | −100.0 | 23.8 |
+| Settled run, all lobes scaled | live | all scaled | | −189.0 (0.830, negative missed first) | 46.4 |
+| Settled run, one sign scaled, the other at full | live | forcing lobe of full size | 130.7 | −186.5 | 42.1, 41.0 |
+| Settled run, all lobes scaled | held at 0.3433 / 0.3112 V | all scaled | | −194.0 (0.852, negative missed first) | 41.4 |
+| Settled run, one sign scaled, the other at full | held at 0.3433 / 0.3112 V | forcing lobe of full size | 125.8 | −191.5 | 37.8, 38.3 |
+| `clock_path` as mended (below), `rshunt=1e9` | held at 0.3482 / 0.3065 V | behind a forcing lobe of the real size | 124.0 | −180.0 | 119.7 |
+
+The loop levels are the filter nodes `duty_hi` / `duty_lo`. A run with the forcing lobe equal to the test lobe was also made in the `clock_path` framework (132.0 and −211.9 mV, 18.9 CPU s), but there a forcing lobe below threshold does not set the output, so that figure does not judge the forcing lobe. The settled-run variants judge it instead.
+
+The settled run against three seeds of the sweep, all lobes scaled with the loop live, gives shares of 0.776 (seed 1), 0.852 (seed 7) and 0.754 (seed 18), each with both signs missed just below, against 0.830 for seed 131 (42.0, 41.5 and 40.0 CPU s). The mended bench reads 188.0 and −172.0 mV for seed 7 (95.1 CPU s, `rshunt=1e9`).
+
+The `clock_path` threshold run was the wrong one. Its test lobe was the path run's mean lobe at the pins, driven into the pins again through 1.2 kohm, so it reached them wider than any real lobe, and a lower peak flipped the amplifier. That alone lowered seed 131's thresholds by 33 and 52 mV. Its loop levels came from a path run of 4.8 ns, in which the filter nodes were still moving from 3 to 29 mV apart (the settled run holds them 38 mV apart from 7 ns), and they split the thresholds between the signs by another 14 mV either way. Between the settled run's variants, the forcing lobe's size moves the thresholds by 3 mV or less, and holding the loop against leaving it live by about 5 mV. Seed 131 is no outlier under either method: the bench as it was read −151.7 mV for it against −146.3 mV for the worst of 24 seeds, and the settled run places seeds 1, 7 and 18 on both sides of it. `doc/failures/rxclk-threshold-widened-lobe.md` gives the cause and the change.
