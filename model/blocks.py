@@ -744,9 +744,12 @@ def search_share(trial, what, tolerance=SHARE_TOLERANCE, low=SHARE_FIRST_LOW, fl
     both ends of the bracket are run. Returns the share, the missed sign just below it and the
     bracket.
     """
+    # prove the upper end at the full lobe
     if not trial(1.0)[0]:
         raise measure.MeasureError(f"the clock amplifier's {what} run fails on the full lobe")
     high = 1.0
+
+    # halve the lower end until it fails
     while True:
         runs, missed = trial(low)
         if not runs:
@@ -754,6 +757,8 @@ def search_share(trial, what, tolerance=SHARE_TOLERANCE, low=SHARE_FIRST_LOW, fl
         if low <= floor:
             raise measure.MeasureError(f"the clock amplifier's {what} run still passes at {low:.2f} of the lobe")
         high, low = low, max(floor, 0.5 * low)
+
+    # bisect until the midpoint lies within the tolerance of either end
     while high - low > 2 * tolerance:
         middle = 0.5 * (high + low)
         runs, found = trial(middle)
@@ -776,8 +781,10 @@ def share_trial(header, cells, vdd, period, folder, kind, log_line=None):
         else:
             envelope, stop, checked = settled_plan(share, period)
         spice.run(threshold_deck(header, cells, vdd, period, envelope, stop, index), folder, f"threshold{index}")
+
+        # check every lobe whose window ends inside the record
         time, out = spice.read_wrdata(Path(folder) / f"threshold{index}.txt", ["ck_rx"])
-        peaks = lobe_peaks(period, checked, stop - EDGE_LEAD)
+        peaks = lobe_peaks(period, checked, stop - UI)
         hits = lobe_hits(time, out["ck_rx"], peaks, vdd)
         missed = missed_sign(peaks, hits)
         if log_line:
