@@ -466,3 +466,23 @@ The loop levels are the filter nodes `duty_hi` / `duty_lo`. A run with the forci
 The settled run against three seeds of the sweep, all lobes scaled with the loop live, gives shares of 0.776 (seed 1), 0.852 (seed 7) and 0.754 (seed 18), each with both signs missed just below, against 0.830 for seed 131 (42.0, 41.5 and 40.0 CPU s). The mended bench reads 188.0 and −172.0 mV for seed 7 (95.1 CPU s, `rshunt=1e9`).
 
 The `clock_path` threshold run was the wrong one. Its test lobe was the path run's mean lobe at the pins, driven into the pins again through 1.2 kohm, so it reached them wider than any real lobe, and a lower peak flipped the amplifier. That alone lowered seed 131's thresholds by 33 and 52 mV. Its loop levels came from a path run of 4.8 ns, in which the filter nodes were still moving from 3 to 29 mV apart (the settled run holds them 38 mV apart from 7 ns), and they split the thresholds between the signs by another 14 mV either way. Between the settled run's variants, the forcing lobe's size moves the thresholds by 3 mV or less, and holding the loop against leaving it live by about 5 mV. Seed 131 is no outlier under either method: the bench as it was read −151.7 mV for it against −146.3 mV for the worst of 24 seeds, and the settled run places seeds 1, 7 and 18 on both sides of it. `doc/failures/rxclk-threshold-widened-lobe.md` gives the cause and the change.
+
+## Bench clock_path with the pins driven and the loop settled
+
+`clock_path` now reads the thresholds as the settled run does. The path run lasts 7.8 ns. Every lobe from 3 ns is still checked for its own output edge (39 lobes), and `high_time_ps` and the loop's levels are read over the lobes after 6 ns, once the input gates have settled. The threshold run drives the amplifier's pins directly with each sign's own mean lobe shape from the path run, and puts a forcing lobe of the path run's mean size of the other sign before each test lobe. The test lobes run from 16 to 264 mV at the pins in 8 mV steps, so each threshold is known within 4 mV, and a threshold above about 260 mV cannot be bracketed and counts as a failure. The path run takes the model's link-run shunts (`rshunt=1e8`) and goes straight to source stepping, because on the present bridge drivers its operating point failed at ss_cold (`doc/failures/rxclk-clock-path-operating-point.md`). The margins are defined as before.
+
+### Sweep over 24 seeds, mended bench
+
+Each corner ran on its own, five at once, `SIGNOFF_DIR=build/clock-seeds/C python3 benches/clock_path.py --corner C --seeds 1-24`, the command of `make clock-seeds` for one corner, on a machine under a load of about 10. CPU seconds are those of the ngspice children, summed over the seeds.
+
+| Corner | Seeds run | Failed | Stuck | threshold_upper_mv | threshold_lower_mv | lobe_margin_min_mv | hold_margin_min_mv | Worst seed (lobe, hold) | high_time_ps | amp_delay_ps | steady_ns, largest | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 to 24 (24) | 0 | 0 | 116.0 to 156.0 | −100.0 to −164.0 | 121.3 | 72.4 | 16 (143.0, 72.4) | 120.4 to 127.7 | 12.5 to 17.7 | 0.3 | 2587 |
+| ss_cold | 1 to 24 (24) | 0 | 0 | 124.0 to 180.0 | −116.0 to −196.0 | 46.7 | 75.8 | 17 (46.7, 111.9) | 118.9 to 128.5 | 22.0 to 29.8 | 1.1 | 2599 |
+| ss_hot | 1 to 24 (24) | 1 | 1 | 148.0 to 196.0 | −140.0 to −204.0 | 16.8 | 96.1 | 17 (16.8, 132.4) | 119.6 to 129.2 | 25.2 to 32.7 | 3.3 | 2425 |
+| ff_cold | 1 to 24 (24) | 0 | 0 | 84.0 to 132.0 | −84.0 to −140.0 | 184.9 | 92.5 | 2 (230.9, 92.5) | 120.7 to 127.4 | 6.1 to 9.6 | 0.2 | 2631 |
+| ff_hot | 1 to 24 (24) | 0 | 0 | 108.0 to 148.0 | −100.0 to −156.0 | 155.8 | 96.9 | 18 (196.9, 96.9) | 121.0 to 127.1 | 8.0 to 11.5 | 0.2 | 2656 |
+
+The smallest lobes were 283.5, 242.1, 220.4, 322.1 and 309.8 mV. The thresholds rose by 30 to 60 mV at every corner against the sweep of the first loop, so the smallest lobe margin at ss_hot fell from 77.4 to 16.8 mV and at ss_cold from 100.2 to 46.7 mV, while the hold margins rose (96.1 mV at ss_hot, against 39.8). Seed 17 is the worst lobe margin at every corner, through its negative threshold (−204.0 mV at ss_hot against a negative lobe of at least 220.8 mV).
+
+At ss_hot seed 17 fails the check. Its output glitched on the positive lobe near 2.8 ns and then skipped the next negative and positive lobes, while the loop's filter nodes swung from 56 mV one way to 261 mV the other, and it gave every lobe its edge from 3.3 ns to the end of the run. The old path run checked the same stretch from 3 ns and passed this seed on the earlier bridge drivers. Its thresholds (164.0 and −204.0 mV) come from the settled levels and are in the table. The 120 seed runs cost 12,898 CPU s.
