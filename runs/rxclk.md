@@ -483,6 +483,6 @@ Each corner ran on its own, five at once, `SIGNOFF_DIR=build/clock-seeds/C pytho
 | ff_cold | 1 to 24 (24) | 0 | 0 | 84.0 to 132.0 | −84.0 to −140.0 | 184.9 | 92.5 | 2 (230.9, 92.5) | 120.7 to 127.4 | 6.1 to 9.6 | 0.2 | 2631 |
 | ff_hot | 1 to 24 (24) | 0 | 0 | 108.0 to 148.0 | −100.0 to −156.0 | 155.8 | 96.9 | 18 (196.9, 96.9) | 121.0 to 127.1 | 8.0 to 11.5 | 0.2 | 2656 |
 
-The smallest lobes were 283.5, 242.1, 220.4, 322.1 and 309.8 mV. The thresholds rose by 30 to 60 mV at every corner against the sweep of the first loop, so the smallest lobe margin at ss_hot fell from 77.4 to 16.8 mV and at ss_cold from 100.2 to 46.7 mV, while the hold margins rose (96.1 mV at ss_hot, against 39.8). Seed 17 is the worst lobe margin at every corner, through its negative threshold (−204.0 mV at ss_hot against a negative lobe of at least 220.8 mV).
+The smallest lobes were 283.5, 242.1, 220.4, 322.1 and 309.8 mV. The thresholds rose by 20 to 60 mV at every corner against the earlier sweep (section on the duty-cycle loop), so the smallest lobe margin at ss_hot fell from 77.4 to 16.8 mV and at ss_cold from 100.2 to 46.7 mV, while the hold margins rose (96.1 mV at ss_hot, against 39.8). Seed 17 is the worst lobe margin at every corner, through its negative threshold (−204.0 mV at ss_hot against a negative lobe of at least 220.8 mV).
 
 At ss_hot seed 17 fails the check. Its output glitched on the positive lobe near 2.8 ns and then skipped the next negative and positive lobes, while the loop's filter nodes swung from 56 mV one way to 261 mV the other, and it gave every lobe its edge from 3.3 ns to the end of the run. The old path run checked the same stretch from 3 ns and passed this seed on the earlier bridge drivers. Its thresholds (164.0 and −204.0 mV) come from the settled levels and are in the table. The 120 seed runs cost 12,898 CPU s.
