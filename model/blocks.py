@@ -669,7 +669,7 @@ def startup_plan(share):
     """Envelope points and stop time of a start from rest: the lobes ramp up from the operating
     point over RAMP_PERIODS and then hold the share."""
     ramp = RAMP_PERIODS * PERIOD
-    stop = ramp + STARTUP_PERIODS * PERIOD + EDGE_LEAD
+    stop = ramp + STARTUP_PERIODS * PERIOD + UI
     return [(0.0, 0.0), (ramp, share), (stop, share)], stop, ramp
 
 
@@ -678,7 +678,7 @@ def settled_plan(share, period):
     SETTLE_TIME after the ramp, then the share from a quiet instant for at least HOLD_TIME."""
     ramp = RAMP_PERIODS * PERIOD
     step = ramp + np.ceil(SETTLE_TIME / PERIOD) * PERIOD + quiet_phase(period)
-    stop = step + np.ceil(HOLD_TIME / PERIOD) * PERIOD + EDGE_LEAD
+    stop = step + np.ceil(HOLD_TIME / PERIOD) * PERIOD + UI
     edge = 2e-12
     return [(0.0, 0.0), (ramp, 1.0), (step - edge, 1.0), (step + edge, share), (stop, share)], stop, step
 
@@ -782,7 +782,7 @@ def share_trial(header, cells, vdd, period, folder, kind, log_line=None):
             envelope, stop, checked = settled_plan(share, period)
         spice.run(threshold_deck(header, cells, vdd, period, envelope, stop, index), folder, f"threshold{index}")
 
-        # check every lobe whose window ends inside the record
+        # check every lobe from the ramp or the step, the last one's window ending inside the record
         time, out = spice.read_wrdata(Path(folder) / f"threshold{index}.txt", ["ck_rx"])
         peaks = lobe_peaks(period, checked, stop - UI)
         hits = lobe_hits(time, out["ck_rx"], peaks, vdd)

@@ -495,3 +495,21 @@ def test_lobe_thresholds_fail_on_a_missing_or_garbled_output_or_a_dead_amplifier
     monkeypatch.setattr(blocks.spice, "run", stand_in_amplifier(tmp_path, 1.2, 0.5, 0.7, period))
     with pytest.raises(MeasureError):
         blocks.lobe_thresholds("", "", 0.7, period, tmp_path / "dead")
+
+
+def test_plans_settle_hold_and_check_every_lobe():
+    period = period_table()
+    envelope, stop, ramp = blocks.startup_plan(0.7)
+    peaks = blocks.lobe_peaks(period, ramp, stop - blocks.UI)
+    print(f"start-up: {len(peaks)} lobes from {ramp / PS:.0f} ps")
+    assert len(peaks) == 2 * blocks.STARTUP_PERIODS
+    assert np.interp(ramp / 2, *np.array(envelope).T) == pytest.approx(0.35)
+
+    envelope, stop, step = blocks.settled_plan(0.7, period)
+    peaks = blocks.lobe_peaks(period, step, stop - blocks.UI)
+    print(f"settled: step at {step * 1e9:.3f} ns, {len(peaks)} lobes after it")
+    assert step - blocks.RAMP_PERIODS * PERIOD >= 6e-9 and stop - step >= 3e-9
+    assert len(peaks) == round(2 * 3e-9 / PERIOD)
+    times, levels = np.array(envelope).T
+    assert np.interp(step - 5 * PS, times, levels) == 1.0 and np.interp(step + 5 * PS, times, levels) == 0.7
+    assert abs(np.interp(step % PERIOD, np.arange(len(period["half"])) * period["step"], period["half"])) < 0.01
