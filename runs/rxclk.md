@@ -413,23 +413,28 @@ Both runs repeat one period of the link run's clock coil voltages, folded from i
 
 Every figure below is from ngspice on the schematics with the clock amplifier's mismatch seed 131, run outside `signoff` from the worktree's root.
 
-### Model bench at ss_hot
+### Model bench at tt, ss_cold and ss_hot
 
-`python3 benches/model.py --corner ss_hot --dir build/helpers/thresholds/model_ss_hot` (model on block runs of the schematics).
+`python3 benches/model.py --corner C --dir build/helpers/thresholds/model_last_C`, the three corners side by side on a machine under a load of about 10 (model on block runs of the schematics).
 
-| Figure | ss_hot |
-|---|---|
-| Lobe, positive / negative peak (mV) | 221.7 / 227.7 |
-| `startup_share`, bracket | 0.984 (0.969 to 1.000), 218.2 mV |
-| `settled_share`, bracket | 0.828 (0.812 to 0.844), 183.6 mV |
-| `settled_missed_sign` | negative |
-| Trained codes, trim e / o, delay e / o | 10 / 32, 44 / 43 |
-| Errors in the long run | 0 in 10⁶ bits |
-| Margin even / odd (mV) | 70.4 / 62.9 |
-| `ber_log10` | −14.20 |
-| CPU s (link run, both thresholds, delay, aperture, offsets, noise; training; all) | 103.2, 27.6, 57.3, 40.7, 15.4, 0.1; 10.5; 259.5 |
+| Figure | tt | ss_cold | ss_hot |
+|---|---|---|---|
+| Lobe, positive / negative peak (mV) | 289.4 / 286.5 | 244.1 / 248.5 | 221.7 / 227.7 |
+| `startup_share`, bracket | 0.641 (0.625 to 0.656) | 0.797 (0.781 to 0.812) | 0.984 (0.969 to 1.000) |
+| `startup_threshold` (mV) | 183.6 | 194.5 | 218.2 |
+| `settled_share`, bracket | 0.547 (0.531 to 0.562) | 0.703 (0.688 to 0.719) | 0.828 (0.812 to 0.844) |
+| `threshold` (mV) | 156.7 | 171.6 | 183.6 |
+| `settled_missed_sign` | negative | negative | negative |
+| Trained codes, trim e / o, delay e / o | 2 / 4, 34 / 33 | 33 / 8, 20 / 18 | 10 / 32, 44 / 43 |
+| Errors in the long run | 0 in 10⁶ bits | 0 in 10⁶ bits | 0 in 10⁶ bits |
+| Margin even / odd (mV) | 110.2 / 120.4 | 85.0 / 89.3 | 70.4 / 62.9 |
+| `ber_log10` | −24.64 | −11.53 | −14.20 |
+| CPU s, both thresholds | 41.0 | 40.9 | 41.3 |
+| CPU s, blocks, training, all | 309.8, 12.6, 326.5 | 315.0, 13.1, 332.9 | 310.2, 12.5, 326.8 |
 
-The trained codes, margins and estimate equal run 18's at ss_hot, because the thresholds enter the model only through `clock_runs`. Both thresholds took 27.6 CPU s, against a few CPU s for the single threshold before. The old run put the threshold at 0.90 of its lobe (227 mV, read before the supply steps). The settled share is 0.83, and from rest the amplifier toggles on every lobe of the first four periods only from 0.98 of the lobe. With the full lobe, at nominal coupling, the start-up share leaves 1.6 % to spare at ss_hot.
+The trained codes, margins and estimates equal run 18's at all three corners, because the thresholds enter the model only through `clock_runs`. Both thresholds took about 41 CPU s under that load and 27.6 CPU s in an earlier ss_hot run under a load of about 4, against a few CPU s for the single threshold before. The old run put the threshold at ss_hot at 0.90 of its lobe (227 mV, read before the supply steps). Settled, the amplifier keeps running down to 0.83 of the lobe at ss_hot and 0.55 at tt, and it misses a negative lobe first at each corner. From rest it toggles on every lobe of the first four periods only from 0.98 of the lobe at ss_hot, so at nominal coupling the start-up threshold leaves 1.6 % to spare there, 20 % at ss_cold and 36 % at tt.
+
+Two earlier sets of these runs gave the same shares and model figures. The first, at ss_hot only (259.5 CPU s, both thresholds 27.6), and the second, at all three corners (321 to 333 CPU s), ran before the threshold runs were lengthened by 65 ps. The second set's start-up runs therefore checked 7 lobes instead of 8.
 
 ### Scratch runs on the same link record
 
