@@ -406,8 +406,8 @@ The link model needs the clock coil lobe below which the clock amplifier stops, 
 
 | Share | Run | Passes when |
 |---|---|---|
-| `startup_share` | The amplifier alone from its operating point, the lobes ramping up to the share over two periods, 1.5 ns | every lobe of the four periods after the ramp gets exactly one output edge of its own sign |
-| `settled_share` | The full lobe for 6 ns after the same ramp, then the share from a quiet instant between lobes for 3 ns, 9.5 ns | every lobe after the step gets exactly one output edge of its own sign |
+| `startup_share` | The amplifier alone from its operating point, the lobes ramping up to the share over two periods, 1.6 ns | every lobe of the four periods after the ramp gets exactly one output edge of its own sign |
+| `settled_share` | The full lobe for 6 ns after the same ramp, then the share from a quiet instant between lobes for 3 ns, 9.7 ns | every lobe after the step gets exactly one output edge of its own sign |
 
 Both runs repeat one period of the link run's clock coil voltages, folded from its last four periods after the supply steps, where the loop has settled. The period is given to ngspice as a sum of 24 harmonics of 4 GHz (it misses the folded period by 0.23 mV at ss_hot), so no table point cuts the time step. The first trial below the full lobe is 0.5, then the bracket is halved, six runs for each share. The lobe, `peak_positive` and `peak_negative` are read over the same settled stretch, so each threshold in volts is a share of the waveform the amplifier was run on. Just below the settled share, `settled_missed_sign` names the sign of the first lobe that misses its edge, or "both" when lobes of both signs miss their edge on their own. `LinkModel.clock_runs` needs the lobe to clear the larger of the two thresholds, and the weak-coupling case of the logic bench sets the coupling to half the start-up share.
 
@@ -434,7 +434,7 @@ Every figure below is from ngspice on the schematics with the clock amplifier's 
 
 The trained codes, margins and estimates equal run 18's at all three corners, because the thresholds enter the model only through `clock_runs`. Both thresholds took about 41 CPU s under that load and 27.6 CPU s in an earlier ss_hot run under a load of about 4, against a few CPU s for the single threshold before. The old run put the threshold at ss_hot at 0.90 of its lobe (227 mV, read before the supply steps). Settled, the amplifier keeps running down to 0.83 of the lobe at ss_hot and 0.55 at tt, and it misses a negative lobe first at each corner. From rest it toggles on every lobe of the first four periods only from 0.98 of the lobe at ss_hot, so at nominal coupling the start-up threshold leaves 1.6 % to spare there, 20 % at ss_cold and 36 % at tt.
 
-Two earlier sets of these runs gave the same shares and model figures. The first, at ss_hot only (259.5 CPU s, both thresholds 27.6), and the second, at all three corners (321 to 333 CPU s), ran before the threshold runs were lengthened by 65 ps. The second set's start-up runs therefore checked 7 lobes instead of 8.
+Two earlier sets of these runs gave the same shares and model figures. The first, at ss_hot only (259.5 CPU s, both thresholds 27.6), and the second, at all three corners (321 to 333 CPU s), ran before the threshold runs were lengthened by 65 ps, and the second set's start-up runs checked 7 lobes instead of 8.
 
 ### Scratch runs on the same link record
 
