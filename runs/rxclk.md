@@ -409,7 +409,7 @@ The link model needs the clock coil lobe below which the clock amplifier stops, 
 | `startup_share` | The amplifier alone from its operating point, the lobes ramping up to the share over two periods, 1.6 ns | every lobe of the four periods after the ramp gets exactly one output edge of its own sign |
 | `settled_share` | The full lobe for 6 ns after the same ramp, then the share from a quiet instant between lobes for 3 ns, 9.7 ns | every lobe after the step gets exactly one output edge of its own sign |
 
-Both runs repeat one period of the link run's clock coil voltages, folded from its last four periods after the supply steps, where the loop has settled. The period is given to ngspice as a sum of 24 harmonics of 4 GHz (it misses the folded period by 0.23 mV at ss_hot), so no table point cuts the time step. The first trial below the full lobe is 0.5, then the bracket is halved, six runs for each share. The lobe, `peak_positive` and `peak_negative` are read over the same settled stretch, so each threshold in volts is a share of the waveform the amplifier was run on. Just below the settled share, `settled_missed_sign` names the sign of the first lobe that misses its edge, or "both" when lobes of both signs miss their edge on their own. `LinkModel.clock_runs` needs the lobe to clear the larger of the two thresholds, and the weak-coupling case of the logic bench sets the coupling to half the start-up share.
+Both runs repeat one period of the link run's clock coil voltages, folded from its last four periods after the supply steps, where the loop has settled. The period is given to ngspice as a sum of 24 harmonics of 4 GHz (it misses the folded period by 0.23 mV at ss_hot), so no table point cuts the time step. The first trial below the full lobe is 0.5, then the bracket is halved, six runs for each share. The lobe, `peak_positive` and `peak_negative` are read over the same settled stretch, so each threshold in volts is a share of the waveform the amplifier was run on. Until now the lobe was read before the supply steps, 227.3 mV at ss_hot against 221.7 mV over the settled stretch. Just below the settled share, `settled_missed_sign` names the sign of the first lobe that misses its edge, or "both" when lobes of both signs miss their edge on their own. `LinkModel.clock_runs` needs the lobe to clear the larger of the two thresholds, and the weak-coupling case of the logic bench sets the coupling to half the start-up share.
 
 Every figure below is from ngspice on the schematics with the clock amplifier's mismatch seed 131, run outside `signoff` from the worktree's root.
 
@@ -490,4 +490,4 @@ Each corner ran on its own, five at once, `SIGNOFF_DIR=build/clock-seeds/C pytho
 
 The smallest lobes were 283.5, 242.1, 220.4, 322.1 and 309.8 mV. The thresholds rose by 20 to 60 mV at every corner against the earlier sweep (section on the duty-cycle loop), so the smallest lobe margin at ss_hot fell from 77.4 to 16.8 mV and at ss_cold from 100.2 to 46.7 mV, while the hold margins rose (96.1 mV at ss_hot, against 39.8). Seed 17 is the worst lobe margin at every corner, through its negative threshold (−204.0 mV at ss_hot against a negative lobe of at least 220.8 mV).
 
-At ss_hot seed 17 fails the check. Its output glitched on the positive lobe near 2.8 ns and then skipped the next negative and positive lobes, while the loop's filter nodes swung from 56 mV one way to 261 mV the other, and it gave every lobe its edge from 3.3 ns to the end of the run. The old path run checked the same stretch from 3 ns and passed this seed on the earlier bridge drivers. Its thresholds (164.0 and −204.0 mV) come from the settled levels and are in the table. The 120 seed runs cost 12,898 CPU s.
+At ss_hot seed 17 fails the check. Its output glitched on the positive lobe near 2.8 ns and then skipped the next negative and positive lobes, while `duty_hi` less `duty_lo` swung from −56 to +261 mV, and it gave every lobe its edge from 3.3 ns to the end of the run. The old path run checked the same stretch from 3 ns and passed this seed on the earlier bridge drivers. Its thresholds (164.0 and −204.0 mV) come from the settled levels and are in the table. The 120 seed runs cost 12,898 CPU s.
