@@ -622,7 +622,6 @@ SHARE_FLOOR = 0.1
 PERIOD_REPEAT = 0.03
 HARMONICS = 24
 RAMP_PERIODS = 2
-STARTUP_PERIODS = 4
 SETTLE_TIME = 6e-9
 HOLD_TIME = 3e-9
 # an output edge belongs to a lobe from this long before its peak to as long before the next peak
@@ -666,11 +665,17 @@ def quiet_phase(period):
 
 
 def startup_plan(share):
-    """Envelope points and stop time of a start from rest: the lobes ramp up from the operating
-    point over RAMP_PERIODS and then hold the share."""
+    """Envelope points, stop time and check time of a start from rest: the lobes ramp up from the
+    operating point over RAMP_PERIODS to the share and hold it, and every lobe after SETTLE_TIME
+    is checked for at least HOLD_TIME."""
+    # From rest the loop starts saturated and may skip lobes for a few ns while it pulls the
+    # clock in (at ss_hot 0.8 of the lobe ran steadily only from 3.1 ns). That is harmless,
+    # because the first quiet window of the training schedule lasts 512 words, so only a clock
+    # that still misses lobes once its loop has settled fails to start.
     ramp = RAMP_PERIODS * PERIOD
-    stop = ramp + STARTUP_PERIODS * PERIOD + EDGE_LEAD
-    return [(0.0, 0.0), (ramp, share), (stop, share)], stop, ramp
+    checked = ramp + np.ceil(SETTLE_TIME / PERIOD) * PERIOD
+    stop = checked + np.ceil(HOLD_TIME / PERIOD) * PERIOD + EDGE_LEAD
+    return [(0.0, 0.0), (ramp, share), (stop, share)], stop, checked
 
 
 def settled_plan(share, period):

@@ -495,3 +495,47 @@ def test_lobe_thresholds_fail_on_a_missing_or_garbled_output_or_a_dead_amplifier
     monkeypatch.setattr(blocks.spice, "run", stand_in_amplifier(tmp_path, 1.2, 0.5, 0.7, period))
     with pytest.raises(MeasureError):
         blocks.lobe_thresholds("", "", 0.7, period, tmp_path / "dead")
+
+
+def test_startup_plan_checks_only_after_the_loop_has_settled():
+    envelope, stop, checked = blocks.startup_plan(0.6)
+    assert envelope[0] == (0.0, 0.0) and envelope[1][1] == 0.6 and envelope[-1] == (stop, 0.6)
+    assert checked >= blocks.RAMP_PERIODS * PERIOD + blocks.SETTLE_TIME
+    assert stop - checked >= blocks.HOLD_TIME
+
+
+def slow_start_amplifier(folder, share_now, share_late, start_late, vdd, period):
+    """A stand-in that runs at once on lobes at or above share_now, and on lobes at or above
+    share_late only after start_late, as a loop that pulls a weak clock in from rest."""
+    def run(deck, run_folder, name):
+        points = re.search(r"^venv envelope 0 pwl\((.*)\)$", deck, flags=re.M).group(1).split()
+        envelope = np.array(points, dtype=float).reshape(-1, 2)
+        stop = float(re.search(r"^tran 1p (\S+) 0 2p$", deck, flags=re.M).group(1))
+        table = re.search(r"^wrdata (\S+) v\(ck_rx\)$", deck, flags=re.M).group(1)
+        peaks = blocks.lobe_peaks(period, 0.0, stop)
+        level = np.interp([at for at, _ in peaks], envelope[:, 0], envelope[:, 1])
+        hit = [value >= share_now - 1e-9 or (value >= share_late - 1e-9 and at > start_late)
+               for (at, _), value in zip(peaks, level)]
+        time, out = edges_wave(peaks, hit, stop, vdd)
+        Path(run_folder).mkdir(parents=True, exist_ok=True)
+        np.savetxt(Path(run_folder) / table, np.column_stack([time, out]))
+        return ""
+    return run
+
+
+def test_startup_share_counts_a_clock_that_starts_late_from_rest(tmp_path, monkeypatch):
+    period = period_table()
+    run = slow_start_amplifier(tmp_path, 0.98, 0.62, 3.1e-9, 0.7, period)
+    monkeypatch.setattr(blocks.spice, "run", run)
+    trial = blocks.share_trial("", "", 0.7, period, tmp_path, "startup")
+    assert trial(0.8)[0]
+    assert not trial(0.55)[0]
+    share, _, _ = blocks.search_share(trial, "start-up")
+    print(f"start-up share {share:.3f} against 0.62")
+    assert share == pytest.approx(0.62, abs=blocks.SHARE_TOLERANCE)
+
+    # a clock that only runs on the full lobe from rest is still placed at the full lobe
+    monkeypatch.setattr(blocks.spice, "run", slow_start_amplifier(tmp_path, 0.98, 0.98, 0.0, 0.7, period))
+    share, _, _ = blocks.search_share(blocks.share_trial("", "", 0.7, period, tmp_path / "full", "startup"),
+                                      "start-up")
+    assert share == pytest.approx(0.98, abs=blocks.SHARE_TOLERANCE)
