@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/putik.toml
 
-.PHONY: all cells channel lane lane-wire2 clock-seeds crossings r2-sweep test pytest signoff check-search check-model check-flow-tx clean
+.PHONY: all cells channel lane lane-wire2 coupling clock-seeds crossings r2-sweep test pytest signoff check-search check-model check-flow-tx clean
 
 all: cells channel
 
@@ -42,6 +42,20 @@ lane-wire2: all
 	    echo "lane exit status $$?" >> runs/wire2/$$corner.txt ) & \
 	done; wait
 	$(PYTHON) benches/wire2_table.py runs/wire2 --update runs/wire2.md
+
+# the lowest coupling scale at which the model still trains and carries 10^6 bits, at every corner
+# side by side, then its table
+# Each output ends with the bench's exit status, so that the table reads a failed corner as failed.
+COUPLING_DIR ?= build/coupling
+coupling: all
+	@mkdir -p runs/coupling
+	for corner in $(CORNERS); do \
+	  echo "coupling: $$corner"; \
+	  ( $(PYTHON) benches/coupling.py --corner $$corner --dir $(COUPLING_DIR)/$$corner \
+	    > runs/coupling/$$corner.txt 2>&1; \
+	    echo "coupling exit status $$?" >> runs/coupling/$$corner.txt ) & \
+	done; wait
+	$(PYTHON) benches/coupling.py --table runs/coupling
 
 # the forwarded clock path over 24 mismatch seeds of the clock amplifier at every corner
 clock-seeds: all

@@ -60,7 +60,11 @@ def setting():
     parser.add_argument("--codes", default=None,
                         help="trim_e,trim_o,dly_e,dly_o in place of the logic's training, for example the "
                              "codes that the drift tracker held")
+    parser.add_argument("--coupling", type=float, default=1.0,
+                        help="scale of every coupling between the two dies, for the channel and the model")
     args = parser.parse_args()
+    if not 0.0 < args.coupling <= 1.0:
+        parser.error(f"--coupling {args.coupling} lies outside 0 to 1")
     if args.codes is not None:
         args.codes = given_codes(args.codes, parser)
     if args.train_corner is not None and args.train_corner not in spice.ALL_CORNERS:
@@ -79,6 +83,56 @@ def given_codes(text, parser):
     if any(value > LINE_END for value in values):
         parser.error(f"--codes {text!r} holds a code above {LINE_END}")
     return dict(zip(("trim_e", "trim_o", "dly_e", "dly_o"), values))
+
+
+# coupling between the dies
+
+# Inductors by die. The eddy loops stand for the logic die's thinned substrate, which lies under
+# the transmit coils, so they stay with the logic die.
+LOGIC_DIE = re.compile(r"^L(txc|txk|eddy)\d", re.I)
+SRAM_DIE = re.compile(r"^L(rxc|rxk)\d", re.I)
+
+
+def die_of(inductor):
+    if LOGIC_DIE.match(inductor):
+        return "logic"
+    if SRAM_DIE.match(inductor):
+        return "sram"
+    raise spice.SpiceError(f"channel inductor {inductor} belongs to neither die")
+
+
+def coupled_channel(channel, scale):
+    """The channel netlist with every coupling between the two dies scaled: data to data, clock
+    to clock, and the clock coil into the data coil and back. Couplings within one die (turn to
+    turn, data coil to clock coil, coil to eddy loop) are left alone."""
+    lines, scaled = [], 0
+    for line in channel.splitlines():
+        if line[:1] not in ("K", "k"):
+            lines.append(line)
+            continue
+        fields = line.split()
+        try:
+            value = float(fields[3]) if len(fields) == 4 else None
+        except ValueError:
+            value = None
+        if value is None or not -1.0 < value < 1.0:
+            raise spice.SpiceError(f"garbled coupling line in the channel: {line!r}")
+        if die_of(fields[1]) != die_of(fields[2]):
+            fields[3] = f"{value * scale:.8f}"
+            scaled += 1
+        lines.append(" ".join(fields))
+    if scaled == 0:
+        raise spice.SpiceError("the channel holds no coupling between the two dies")
+    return "\n".join(lines) + "\n"
+
+
+def with_coupling(params, params_path, scale):
+    """The model's parameters at a coupling scale, and a parameter file that holds them."""
+    from model.params import load, save
+    scaled = dict(params, coupling=float(scale))
+    path = Path(params_path).with_name(f"params_coupling_{scale:.3f}.json")
+    save(dict(load(params_path), coupling=float(scale)), path)
+    return scaled, path
 
 
 def rx_top(mismatched):
@@ -422,6 +476,12 @@ def main():
         measure_blocks(train_header, cells, channel, train_corner, folder / "train_blocks")
         params_path = folder / "train_blocks" / "params.json"
     cpu["blocks"] = cpu_seconds()
+
+    # The block runs stay at full coupling, as the model's own scale takes them down.
+    if args.coupling != 1.0:
+        log(f"couplings between the dies scaled by {args.coupling:g}, in the channel and the model")
+        channel = coupled_channel(channel, args.coupling)
+        params, params_path = with_coupling(params, params_path, args.coupling)
 
     # training by the logic on the model
     if args.codes is not None:
