@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from model.blocks import measure_blocks  # noqa: E402
 from model.link import Codes, LinkModel  # noqa: E402
-from model.params import ParamsError, save  # noqa: E402
+from model.params import save  # noqa: E402
 from putik import measure, spice  # noqa: E402
 from putik.decks import bench_inputs  # noqa: E402
 from tb.run import SimulationError  # noqa: E402
@@ -27,6 +27,7 @@ RUN_SEED = 1
 # scales are searched in hundredths, from full coupling and a first guess at a failing scale
 RESOLUTION = 0.01
 FIRST_LOW = 0.5
+NO_THRESHOLD = 1e-6
 CELLS = ["tx_clkbuf", "ser_4to1", "pulse_gen", "hbridge", "rx_bias", "sa_strongarm", "trim_dac6",
          "sr_latch", "deser_2to4", "clk_hyst_amp", "dly_line", "rx_clkbuf"]
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -98,11 +99,7 @@ def clock_margins(link):
     """The clock lobe at the model's coupling over the start-up and the settled threshold, in volts."""
     clock_params = link.params["clock"]
     lobe = clock_params["lobe"] * link.gain(link.clock_strength)
-    thresholds = {"startup": clock_params.get("startup_threshold"), "settled": clock_params.get("threshold")}
-    for name, value in thresholds.items():
-        if not isinstance(value, (int, float)) or not np.isfinite(value):
-            raise ParamsError(f"the parameters hold no {name} threshold of the clock amplifier")
-    return {name: lobe - value for name, value in thresholds.items()}
+    return {"startup": lobe - clock_params["startup_threshold"], "settled": lobe - clock_params["threshold"]}
 
 
 def clock_scale_min(params):
@@ -181,10 +178,10 @@ def setting(argv=None):
     return parser.parse_args(argv)
 
 
-def margin(params, folder, bits):
-    """The coupling search on the model, with the outcome of every scale tried."""
+def margin(params, folder, bits, cpu):
+    """The coupling search on the model, with the outcome of every scale tried; adds the search's
+    CPU time to cpu."""
     outcomes = {}
-    cpu = {"train": 0.0, "run": 0.0}
 
     def passes(scale):
         outcome = evaluate(params, scale, folder, bits)
@@ -195,7 +192,17 @@ def margin(params, folder, bits):
         return outcome["passed"]
 
     lowest, failing = search(passes)
-    return lowest, failing, outcomes, cpu
+    return lowest, failing, outcomes
+
+
+def without_clock_limit(params):
+    """The parameters with both clock thresholds at a negligible share of the lobe, so the clock
+    runs at every scale of the grid. The parameters need a positive share."""
+    clock_params = dict(params["clock"])
+    for kind, key in (("settled", "threshold"), ("startup", "startup_threshold")):
+        clock_params[f"{kind}_share"] = NO_THRESHOLD
+        clock_params[key] = NO_THRESHOLD * clock_params["lobe"]
+    return dict(params, clock=clock_params)
 
 
 def main(argv=None):
@@ -213,14 +220,23 @@ def main(argv=None):
     # block runs at full coupling
     params = measure_blocks(header, cells, channel, corner, folder / "blocks")
     blocks_cpu = cpu_seconds() - start
-    log(f"block runs done, {blocks_cpu:.0f} CPU s")
+    clock_scale = clock_scale_min(params)
+    log(f"block runs done, {blocks_cpu:.0f} CPU s; the model's clock stops below a scale of {clock_scale:.3f}")
 
     # search on the model
     bits = np.random.default_rng(RUN_SEED).integers(0, 2, args.bits)
-    lowest, failing, outcomes, cpu = margin(params, folder / "search", bits)
+    cpu = {"train": 0.0, "run": 0.0}
+    lowest, failing, outcomes = margin(params, folder / "search", bits, cpu)
     limit = limit_of(outcomes[failing])
     log(f"lowest passing scale {lowest:.2f}, limited by the {'clock amplifier' if limit == 'clock' else 'data margin'} "
         f"at {failing:.2f}")
+
+    # the data margin alone, when the clock amplifier limits
+    data_lowest, data_failing = lowest, failing
+    if limit == "clock":
+        log("data margin alone, with the clock amplifier's thresholds at zero")
+        data_lowest, data_failing, _ = margin(without_clock_limit(params), folder / "search_data", bits, cpu)
+        log(f"data margin alone: lowest passing scale {data_lowest:.2f}")
 
     # figures at the lowest passing scale, and the clock's room just below it
     below = clock_margins(LinkModel(at_scale(params, failing), noise_mv=0.0))
@@ -228,10 +244,12 @@ def main(argv=None):
         "coupling_min": lowest,
         "coupling_fail": failing,
         "limit": limit,
-        "clock_scale_min": clock_scale_min(params),
+        "clock_scale_min": clock_scale,
         **figures_at(params, outcomes[lowest], bits),
         "fail_clock_margin_startup_mv": below["startup"] * 1e3,
         "fail_clock_margin_settled_mv": below["settled"] * 1e3,
+        "coupling_min_data": data_lowest,
+        "coupling_fail_data": data_failing,
         "errors": outcomes[lowest]["errors"],
         "bits": int(args.bits),
         "scales_tried": len(outcomes),
@@ -247,8 +265,8 @@ def main(argv=None):
 
 # table of the corners
 
-TABLE_KEYS = ("coupling_min", "limit", "ber_log10", "margin_even_mv", "margin_odd_mv", "clock_margin_startup_mv",
-              "clock_margin_settled_mv", "cpu_s")
+TABLE_KEYS = ("coupling_min", "limit", "coupling_min_data", "ber_log10", "margin_even_mv", "margin_odd_mv",
+              "clock_margin_startup_mv", "clock_margin_settled_mv", "cpu_s")
 
 
 def read_output(path):
@@ -281,7 +299,8 @@ def table_row(corner, status, figures):
             value[key] = float("nan")
         if not np.isfinite(value[key]):
             raise CouplingError(f"{corner}: {key} = {figures[key]} is no number")
-    return (f"| {corner} | {value['coupling_min']:.2f} | {figures['limit']} | {value['ber_log10']:.1f} | "
+    return (f"| {corner} | {value['coupling_min']:.2f} | {figures['limit']} | {value['coupling_min_data']:.2f} | "
+            f"{value['ber_log10']:.1f} | "
             f"{value['margin_even_mv']:.1f} / {value['margin_odd_mv']:.1f} | "
             f"{value['clock_margin_startup_mv']:.1f} / {value['clock_margin_settled_mv']:.1f} | "
             f"{value['cpu_s']:.0f} |")
@@ -289,9 +308,9 @@ def table_row(corner, status, figures):
 
 def table(folder):
     """The corners' table, and the corners whose bench failed."""
-    rows = ["| Corner | Lowest scale | Limit | ber_log10 | Margin even / odd (mV) | "
+    rows = ["| Corner | Lowest scale | Limit | Data margin alone | ber_log10 | Margin even / odd (mV) | "
             "Clock lobe over start-up / settled threshold (mV) | CPU s |",
-            "|---|---|---|---|---|---|---|"]
+            "|---|---|---|---|---|---|---|---|"]
     failed = []
     for corner in CORNERS:
         path = Path(folder) / f"{corner}.txt"
@@ -300,7 +319,7 @@ def table(folder):
         row = table_row(corner, *read_output(path))
         if row is None:
             failed.append(corner)
-            row = f"| {corner} | failed | | | | | |"
+            row = f"| {corner} | failed | | | | | | |"
         rows.append(row)
     return "\n".join(rows), failed
 

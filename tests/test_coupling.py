@@ -74,33 +74,51 @@ def test_a_passing_scale_has_no_limit():
 @pytest.fixture
 def bench(monkeypatch, tmp_path):
     params = model_params.synthetic()
-    params["clock"]["startup_threshold"] = 0.11
     monkeypatch.setattr(coupling, "bench_inputs", lambda args, cells, name: (
         {"name": "tt", "vdd": 0.7}, "", "", "", tmp_path))
     monkeypatch.setattr(coupling, "measure_blocks", lambda *args: params)
 
-    def use(lowest):
+    def use(data_lowest):
+        # the clock runs where the lobe clears both thresholds, the data passes above data_lowest
         def evaluate(params, scale, folder, bits):
-            passed = scale >= lowest
-            return {"scale": scale, "clock_runs": True, "trained": passed, "errors": 0 if passed else None,
+            clock = params["clock"]
+            clock_runs = scale * clock["lobe"] >= max(clock["threshold"], clock["startup_threshold"])
+            passed = clock_runs and scale >= data_lowest
+            return {"scale": scale, "clock_runs": clock_runs, "trained": passed, "errors": 0 if passed else None,
                     "codes": Codes(4, 4, 22, 26) if passed else None, "passed": passed,
                     "cpu_train_s": 1.0, "cpu_run_s": 0.5}
         monkeypatch.setattr(coupling, "evaluate", evaluate)
     return use
 
 
-def test_the_bench_prints_the_margin_and_its_figures(bench, capsys):
+def printed_figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def test_the_bench_prints_a_data_limit_and_its_figures(bench, capsys):
+    bench(0.62)
+    coupling.main(["--bits", "2000"])
+    printed = printed_figures(capsys)
+    assert float(printed["coupling_min"]) == pytest.approx(0.62)
+    assert float(printed["coupling_fail"]) == pytest.approx(0.61)
+    assert printed["limit"] == "data"
+    assert float(printed["coupling_min_data"]) == pytest.approx(0.62)
+    # synthetic lobe 220 mV against a settled threshold of 90.2 mV and a start-up one of 121 mV
+    assert float(printed["clock_scale_min"]) == pytest.approx(0.55)
+    assert float(printed["clock_margin_startup_mv"]) == pytest.approx(0.62 * 220 - 121, abs=0.01)
+    assert float(printed["clock_margin_settled_mv"]) == pytest.approx(0.62 * 220 - 90.2, abs=0.01)
+    assert np.isfinite(float(printed["margin_even_mv"])) and np.isfinite(float(printed["ber_log10"]))
+
+
+def test_the_bench_prints_a_clock_limit_and_the_data_margin_alone(bench, capsys):
     bench(0.43)
     coupling.main(["--bits", "2000"])
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["coupling_min"]) == pytest.approx(0.43)
-    assert float(printed["coupling_fail"]) == pytest.approx(0.42)
-    assert printed["limit"] == "data"
-    # synthetic lobe 0.22 V against thresholds of 0.09 and 0.11 V
-    assert float(printed["clock_scale_min"]) == pytest.approx(0.5)
-    assert float(printed["clock_margin_startup_mv"]) == pytest.approx(0.43 * 220 - 110, abs=0.01)
-    assert float(printed["clock_margin_settled_mv"]) == pytest.approx(0.43 * 220 - 90, abs=0.01)
-    assert np.isfinite(float(printed["margin_even_mv"])) and np.isfinite(float(printed["ber_log10"]))
+    printed = printed_figures(capsys)
+    assert float(printed["coupling_min"]) == pytest.approx(0.55)
+    assert printed["limit"] == "clock"
+    assert float(printed["fail_clock_margin_startup_mv"]) == pytest.approx(0.54 * 220 - 121, abs=0.01)
+    assert float(printed["coupling_min_data"]) == pytest.approx(0.43)
+    assert float(printed["coupling_fail_data"]) == pytest.approx(0.42)
 
 
 def test_a_link_that_fails_at_full_coupling_fails_the_bench(bench):
@@ -121,19 +139,25 @@ def test_the_bench_exits_non_zero_on_a_failed_search(bench, monkeypatch):
 
 def test_clock_margins_scale_the_lobe_and_need_both_thresholds():
     params = model_params.synthetic()
-    params["clock"]["startup_threshold"] = 0.15
     link = coupling.LinkModel(coupling.at_scale(params, 0.8), noise_mv=0.0)
     margins = coupling.clock_margins(link)
-    assert margins["startup"] == pytest.approx(0.8 * 0.22 - 0.15)
-    assert margins["settled"] == pytest.approx(0.8 * 0.22 - 0.09)
+    assert margins["startup"] == pytest.approx(0.8 * 0.22 - 0.55 * 0.22)
+    assert margins["settled"] == pytest.approx(0.8 * 0.22 - 0.41 * 0.22)
     del params["clock"]["startup_threshold"]
     with pytest.raises(model_params.ParamsError):
         coupling.clock_margins(coupling.LinkModel(params, noise_mv=0.0))
 
 
+def test_without_the_clock_limit_the_clock_runs_at_every_scale():
+    params = coupling.without_clock_limit(model_params.synthetic())
+    for scale in (0.01, 0.3, 1.0):
+        assert coupling.LinkModel(coupling.at_scale(params, scale), noise_mv=0.0).clock_runs
+    assert not coupling.LinkModel(coupling.at_scale(model_params.synthetic(), 0.54), noise_mv=0.0).clock_runs
+
+
 # table of the corners
 
-FIGURES = {"coupling_min": 0.74, "coupling_fail": 0.73, "limit": "clock", "ber_log10": -14.25,
+FIGURES = {"coupling_min": 0.74, "coupling_fail": 0.73, "limit": "clock", "coupling_min_data": 0.41, "ber_log10": -14.25,
            "margin_even_mv": 60.5, "margin_odd_mv": 58.25, "clock_margin_startup_mv": 1.5,
            "clock_margin_settled_mv": 20.0, "cpu_s": 612.0}
 
@@ -150,7 +174,7 @@ def test_the_table_holds_every_corner(tmp_path):
     write_outputs(tmp_path)
     text, failed = coupling.table(tmp_path)
     assert failed == []
-    assert "| ss_hot | 0.74 | clock | -14.2 | 60.5 / 58.2 | 1.5 / 20.0 | 612 |" in text
+    assert "| ss_hot | 0.74 | clock | 0.41 | -14.2 | 60.5 / 58.2 | 1.5 / 20.0 | 612 |" in text
 
 
 def test_the_table_reads_a_failed_corner_as_failed(tmp_path):
