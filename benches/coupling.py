@@ -234,7 +234,7 @@ def main(argv=None):
     # the data margin alone, when the clock amplifier limits
     data_lowest, data_failing = lowest, failing
     if limit == "clock":
-        log("data margin alone, with the clock amplifier's thresholds at zero")
+        log("data margin alone, with the clock amplifier's thresholds at a negligible share of the lobe")
         data_lowest, data_failing, _ = margin(without_clock_limit(params), folder / "search_data", bits, cpu)
         log(f"data margin alone: lowest passing scale {data_lowest:.2f}")
 

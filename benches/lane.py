@@ -63,8 +63,8 @@ def setting():
     parser.add_argument("--coupling", type=float, default=1.0,
                         help="scale of every coupling between the two dies, for the channel and the model")
     args = parser.parse_args()
-    if not 0.0 < args.coupling <= 1.0:
-        parser.error(f"--coupling {args.coupling} lies outside 0 to 1")
+    if not 0.0 < args.coupling <= 1.25:
+        parser.error(f"--coupling {args.coupling} lies outside 0 to 1.25")
     if args.codes is not None:
         args.codes = given_codes(args.codes, parser)
     if args.train_corner is not None and args.train_corner not in spice.ALL_CORNERS:
@@ -123,7 +123,38 @@ def coupled_channel(channel, scale):
         lines.append(" ".join(fields))
     if scaled == 0:
         raise spice.SpiceError("the channel holds no coupling between the two dies")
+    check_passive(lines)
     return "\n".join(lines) + "\n"
+
+
+def check_passive(lines):
+    """Raise unless the coupled inductors' matrix is positive definite, since a scale above 1 can
+    take a channel past what its self-inductances allow."""
+    inductance, pairs = {}, []
+    for line in lines:
+        fields = line.split()
+        if line[:1] in ("L", "l") and len(fields) == 4:
+            try:
+                inductance[fields[0]] = float(fields[3])
+            except ValueError:
+                raise spice.SpiceError(f"garbled inductor line in the channel: {line!r}") from None
+        elif line[:1] in ("K", "k"):
+            pairs.append((fields[1], fields[2], float(fields[3])))
+    names = sorted({name for first, second, _ in pairs for name in (first, second)})
+    missing = [name for name in names if name not in inductance]
+    if missing:
+        raise spice.SpiceError(f"the channel couples inductors it does not hold: {' '.join(missing)}")
+    index = {name: i for i, name in enumerate(names)}
+    matrix = np.diag([inductance[name] for name in names])
+    for first, second, value in pairs:
+        if abs(value) >= 1.0:
+            raise spice.SpiceError(f"coupling {value:.4f} between {first} and {second} is not below 1")
+        i, j = index[first], index[second]
+        matrix[i, j] = matrix[j, i] = value * np.sqrt(inductance[first] * inductance[second])
+    try:
+        np.linalg.cholesky(matrix)
+    except np.linalg.LinAlgError:
+        raise spice.SpiceError("the scaled channel's inductance matrix is not positive definite") from None
 
 
 def with_coupling(params, params_path, scale):

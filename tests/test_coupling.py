@@ -281,3 +281,19 @@ def test_the_lane_model_takes_the_scale(tmp_path):
     assert scaled["coupling"] == 0.8
     assert model_params.load(scaled_path)["coupling"] == 0.8
     assert model_params.load(path)["coupling"] == 1.0
+
+
+def test_a_scale_past_what_the_inductances_allow_fails():
+    tight = CHANNEL.replace("Ktxc1_eddy0r11 Ltxc1 Leddy0r11 0.54000000", "Ktxc1_eddy0r11 Ltxc1 Leddy0r11 0.97000000")
+    lane.coupled_channel(tight, 1.0)
+    with pytest.raises(SpiceError, match="not positive definite"):
+        lane.coupled_channel(tight, 3.0)
+    with pytest.raises(SpiceError, match="not below 1"):
+        lane.coupled_channel(CHANNEL, 4.0)
+
+
+def test_a_garbled_inductor_line_fails():
+    with pytest.raises(SpiceError):
+        lane.coupled_channel(CHANNEL.replace("Lrxc1 rxc_p rxc_n 1e-9", "Lrxc1 rxc_p rxc_n 1e-9x"), 0.8)
+    with pytest.raises(SpiceError):
+        lane.coupled_channel(CHANNEL.replace("Lrxk1 rxk_p rxk_n 1e-9\n", ""), 0.8)
