@@ -1,0 +1,20 @@
+# Coupling margin at ss_hot held by the clock's start-up
+
+The coupling bench (`make coupling`, `runs/coupling.md`, model on block runs of the schematics)
+found that the link stops below 0.99 of the design coupling at ss_hot, 0.80 at ss_cold, 0.65 at
+tt, 0.58 at ff_hot and 0.49 at ff_cold. At every corner the clock amplifier's start-up threshold
+sets the limit. With its thresholds taken away, the data alone holds down to 0.20 to 0.40. At
+ss_hot the start-up threshold lies at 0.984 of the 222 mV lobe, so a loss of 2 % of the coupling
+stops the model's clock.
+
+The start-up threshold comes from a block run that ramps the lobe up from zero over several
+periods. The model's link block run on a channel scaled by 0.90 at ss_hot (schematic) starts the
+same amplifier about 0.8 ns late and then runs on every lobe, and at 0.70 it stops after three
+edges. The link run drives full lobes from the clock bridge's first edge, as the lane does.
+
+Fix: none is made in the coupling bench, which reads the thresholds as the block runs give them.
+The start-up share is pessimistic for a clock that starts at full strength, so the start-up block
+run should be made with the lobe that the clock bridge gives from its first edge, or the clock
+amplifier's start-up should be made to need less of the lobe, before the coupling figure at the
+slow corners is quoted. The transistor lanes at ss_hot recorded in `runs/coupling.md` show what
+the lane does at 0.90 and 1.04 of the coupling.

@@ -1,0 +1,75 @@
+# Coupling margin
+
+The coupling margin says how much of the coils' coupling the slice can lose, to thicker silicon or to a lateral offset of the dies, before it stops. It is given as the lowest coupling scale S at which the link still trains and carries 10⁶ bits without error, where S = 1 is the coil pair of `build/coil/chosen.json` as stacked by the channel model.
+
+The link model (`model/link.py`) holds the scale in its `coupling` parameter. It scales the data pulses, the clock lobe, the clock's crosstalk into the data coil and the data coil's driven level together, and the clock runs only while the scaled lobe clears both the clock amplifier's start-up and settled thresholds. The block runs are made once at full coupling. The model's scale then stands for a weaker channel, so the clock's arrival and the pulses' shapes are taken as unchanged in time while their size shrinks. The check of that shortcut against a block run on a scaled channel is given below.
+
+## Running it
+
+| Command | What it does |
+|---|---|
+| `python3 benches/coupling.py --corner C --dir DIR` | The model's block runs at C, then the search on the model, printing the progress of each scale tried and the figures as `name = number` lines |
+| `make coupling` | The bench at all five corners side by side, each into `runs/coupling/CORNER.txt` ending with `coupling exit status N`, then the table of the five outputs; `COUPLING_DIR` sets the run folders (`build/coupling` unless given) |
+| `python3 benches/coupling.py --table runs/coupling` | The table again from the five outputs |
+| `python3 benches/lane.py --corner C --coupling S` | The transistor lane on a channel whose couplings between the dies are scaled by S, trained by the logic on the model at S |
+
+At each scale the bench writes the block runs' parameters with `coupling` = S, trains `putik_tx` and `putik_rx` in Icarus on that model (`tb/train.py`, seed 1) and runs 10⁶ random bits (seed 1) through the model on the trained codes, with the amplifier's noise and the clock path's jitter. A scale passes when the model's clock runs, training ends trained and the long run has no error. The search works on a grid of 0.01. It first runs S = 1, which must pass or the bench fails, then S = 0.5, halved until a scale fails, so both ends of the bracket are run before it is split. Bisection then narrows the bracket to 0.01. The bench exits non-zero when full coupling fails, when no scale fails, or when any block run, training or long run cannot run.
+
+Just below the lowest passing scale the bench names the limit: `clock` when the scaled lobe lies below the start-up or the settled threshold, so the clock does not run, or `data` when the clock runs and training fails or the long run has errors. When the clock limits, the bench searches again with both clock thresholds at 10⁻⁶ of the lobe, so that the clock runs at every scale, and prints the data margin alone as `coupling_min_data`. At the lowest passing scale it prints the stretch estimate `ber_log10`, each sense amplifier's smallest margin with no noise, the clock lobe over each clock threshold, the smallest pulse and the trained codes. `fail_clock_margin_*_mv` gives the lobe over each threshold at the failing scale just below. `clock_scale_min` is the scale at which the lobe meets the higher threshold.
+
+The search assumes that a scale which passes has every larger scale passing. The clock's limit is monotonic by the model's construction. The data limit was monotonic over every scale tried below.
+
+The lane's option scales every coupling between an inductor of the logic die and one of the SRAM die in the channel netlist: data coil to data coil, clock coil to clock coil, and each transmit coil into the other pair's receive coil, which holds the clock's crosstalk into the data coil. The eddy loops stand for the logic die's thinned substrate, which lies between the coil planes under the transmit coils, so their couplings to the receive coils are scaled and those to the transmit coils are not. Couplings within one die are left alone (turn to turn, data coil to clock coil on the same die, transmit coil to eddy loop). Scaling the whole block between the dies keeps the inductance matrix positive definite for S ≤ 1, and the option checks that matrix at any scale, so S up to 1.25 is accepted. With the built channel, 108 of the 276 couplings are scaled (60 between transmit and receive turns, 48 between eddy loops and receive turns). The lane's block runs stay at full coupling, and training and the lane's model comparison take the model at S.
+
+## Five corners in the model
+
+`make coupling COUPLING_DIR=build/helpers/coupling/make` on commit 2e805f0 plus the passivity check of the lane's channel (which the bench does not use), with the clock thresholds of the merged block runs. The five corners ran side by side in about 8 minutes of wall time, beside other benches on the machine. Every figure is from the model on block runs of the schematics at the corner, and the thresholds and pulses quoted are from those block runs.
+
+| Corner | Lowest scale | Limit | Data margin alone | ber_log10 | Margin even / odd (mV) | Clock lobe over start-up / settled threshold (mV) | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 0.65 | clock | 0.27 | -18.4 | 71.5 / 78.5 | 2.7 / 29.6 | 395 |
+| ss_cold | 0.80 | clock | 0.29 | -15.2 | 68.2 / 75.5 | 0.8 / 23.6 | 390 |
+| ss_hot | 0.99 | clock | 0.40 | -14.2 | 69.6 / 62.2 | 1.2 / 35.9 | 358 |
+| ff_cold | 0.49 | clock | 0.23 | -16.8 | 66.6 / 70.7 | 1.8 / 11.9 | 368 |
+| ff_hot | 0.58 | clock | 0.20 | -16.5 | 77.3 / 76.3 | 0.6 / 20.1 | 381 |
+
+The clock amplifier's start-up threshold limits the link at every corner. Its share of the lobe (the model's `clock_scale_min`) is 0.641 at tt, 0.797 at ss_cold, 0.984 at ss_hot, 0.484 at ff_cold and 0.578 at ff_hot, and the settled share lies 0.03 to 0.16 below it (0.547, 0.703, 0.828, 0.453 and 0.516). Each share comes from a bisection of the block run to within 0.02 of the lobe, so the lowest scale carries that uncertainty, twice the search's grid. The data margin alone reaches 0.20 to 0.40. So in the model the slice keeps 35 % of its coupling in hand at tt and 1 % at ss_hot, and it is the clock, not the data, that stops first.
+
+| Corner | Trained codes at the lowest scale (trim e / o, dly e / o) | Smallest pulse (mV) | Lobe over start-up / settled just below (mV) | Data margin alone fails at | CPU s (blocks, training, long runs) |
+|---|---|---|---|---|---|
+| tt | 4 / 4, 33 / 33 | 74.6 | -0.2 / 26.7 | 0.26 | 246, 140, 6 |
+| ss_cold | 32 / 6, 20 / 19 | 77.6 | -1.7 / 21.2 | 0.28 | 256, 126, 5 |
+| ss_hot | 10 / 32, 44 / 43 | 70.2 | -1.0 / 33.7 | 0.39 | 238, 113, 4 |
+| ff_cold | 6 / 2, 46 / 46 | 67.1 | -1.4 / 8.7 | 0.22 | 241, 120, 4 |
+| ff_hot | 6 / 2, 40 / 40 | 78.0 | -2.5 / 17.0 | 0.19 | 232, 140, 6 |
+
+Each corner tried 8 scales in the main search and 7 or 8 in the search of the data margin alone. A scale at which the model's clock does not run fails in about 1 CPU s of Icarus, with status 0x104 (`trim_timeout` and `clock_lost`). Below the data margin alone, training ends with status 0x80 (`align_timeout`), or at 0.12 with 0x08 (`prbs_timeout`). Every scale that trained carried its 10⁶ bits without error, so the data limit is where the logic's training gives up, not where the long run starts to err.
+
+## Transistor lane at ss_hot
+
+LANE_SECTION
+
+## Check of the model's shortcut
+
+The model takes the block runs at full coupling and scales them, so the clock's arrival and the data pulses' shapes stay fixed in time while the lobe shrinks. The model's link block run (`model/blocks.link_deck`, the transmit slice, the channel and the receive coils with both sense amplifiers held and the mismatched clock amplifier) was run at ss_hot on the channel scaled by `coupled_channel` and compared with the same run at full coupling. The run at 0.99, the model's ss_hot limit, compares with the ss_hot block run of `make coupling`. The runs at 0.90 and 0.70 compare with the link run of a model bench at ss_hot made before the merge of the two clock thresholds, whose link deck is the same. Schematic, ngspice.
+
+| Scale | Pulse peak over S, even / odd (mV) | Peak time moved (ps) | Largest difference of the pulse over S (mV) | `ck_rx` rising / falling after `ck4_in` moved (ps) | Clock lobe over S (mV) | First `ck_rx` rise (ns) | CPU s |
+|---|---|---|---|---|---|---|---|
+| 1 (reference) | 82.34 / 82.29 | | | 116.50 / 123.19 (absolute) | 221.7 | 0.38 | |
+| 0.99 | 82.39 / 82.34 (+0.06 %) | 0.00 | 0.24 | +0.19 / +0.29 | 221.9 | 0.38 | 127 |
+| 0.90 | 82.85 / 82.77 (+0.6 %) | +0.04 | 2.2 | +2.46 / +2.96 | 223.7 | 1.14 | 98 |
+| 0.70 | 83.64 / 83.54 (+1.6 %) | +0.10 | 5.8 | clock stops | 226.9 | 1.90, 3 rises only | 108 |
+
+The pulse keeps its peak time and grows slightly faster than S, since the eddy loops' load on the receive coil falls with the square of the scale. The clock's arrival moves late by about 0.3 ps at 0.99 and 3 ps at 0.90, because the smaller lobe crosses the amplifier's threshold later. At the ss_hot limit these moves are far inside the 51 ps eye and the 0.02 uncertainty of the threshold, so they cannot move the coupling figure, which the clock's start-up sets. They would move the data margin alone by a little, as a late clock moves both sampling instants late, but at those scales the clock does not run.
+
+The link run shows something that does move the figure. On the channel scaled by 0.90 the clock amplifier starts, about 0.8 ns later than at full coupling, and then runs on every lobe, while the model's start-up threshold at ss_hot is 0.984 of the lobe. At 0.70 it gives three rising edges and stops. The start-up threshold comes from a block run that ramps the lobe up from zero over several periods, while in the link run, as in the lane, the clock bridge drives full lobes from its first edge. The model's start-up limit is therefore pessimistic for a clock that starts at full strength, and the real start-up limit at ss_hot lies between 0.70 and 0.90 for that start.
+
+## Runs that gave no figure of the record, and failed attempts
+
+| Run | Command | Corner | CPU s | Outcome |
+|---|---|---|---|---|
+| Model bench before the merge | `python3 benches/model.py --corner ss_hot --dir build/helpers/coupling/dev_model_ss_hot` | ss_hot | 257 | 0 errors in 10⁶ bits, `ber_log10` −14.20, margins 70.4 / 62.9 mV, the clock threshold at 0.90 of the lobe (one start-up share between 0.8 and 1.0), model |
+| Search before the merge | The bench's search on that model, with the one threshold standing for both | ss_hot | 42 | Lowest scale 0.90, limit clock, set by the old threshold's midpoint between 0.8 and 1.0 of the lobe, model |
+| Data margin alone before the merge | The search of the data margin alone on that model | ss_hot | 82 | 0.40, the same as after the merge, model |
+| Bench after the merge | `python3 benches/coupling.py --corner ss_hot --dir build/helpers/coupling/dev_bench_ss_hot` | ss_hot | 351 | The same figures as the record's ss_hot row, model |
+| First lane below the limit | `python3 benches/lane.py --corner ss_hot --coupling 0.90 --dir ...` | ss_hot | about 60 | Stopped during its block runs: the model's clock does not run at 0.90, so training on the model would fail before the transistor lane. Rerun with `--codes`, below |
