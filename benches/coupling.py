@@ -171,7 +171,6 @@ def setting(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
     parser.add_argument("--bits", type=int, default=BITS)
-    parser.add_argument("--low", type=float, default=FIRST_LOW, help="first scale tried below full coupling")
     parser.add_argument("--cells", default=str(ROOT / "build" / "cells"), help="cell netlists outside signoff")
     parser.add_argument("--dir", default=None, help="run folder outside signoff")
     parser.add_argument("--table", default=None, help="print the table of the corners' outputs in this folder")

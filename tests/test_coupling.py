@@ -297,3 +297,10 @@ def test_a_garbled_inductor_line_fails():
         lane.coupled_channel(CHANNEL.replace("Lrxc1 rxc_p rxc_n 1e-9", "Lrxc1 rxc_p rxc_n 1e-9x"), 0.8)
     with pytest.raises(SpiceError):
         lane.coupled_channel(CHANNEL.replace("Lrxk1 rxk_p rxk_n 1e-9\n", ""), 0.8)
+
+
+@pytest.mark.parametrize("value", ["0", "-0.5", "1.3", "abc"])
+def test_the_lane_refuses_a_coupling_outside_its_range(monkeypatch, value):
+    monkeypatch.setattr("sys.argv", ["lane.py", "--coupling", value])
+    with pytest.raises(SystemExit):
+        lane.setting()

@@ -23,7 +23,7 @@ The lane's option scales every coupling between an inductor of the logic die and
 
 ## Five corners in the model
 
-`make coupling COUPLING_DIR=build/helpers/coupling/make` on commit 2e805f0 plus the passivity check of the lane's channel (which the bench does not use), with the clock thresholds of the merged block runs. The five corners ran side by side in about 8 minutes of wall time, beside other benches on the machine. Every figure is from the model on block runs of the schematics at the corner, and the thresholds and pulses quoted are from those block runs.
+`make coupling COUPLING_DIR=build/helpers/coupling/make` on commit 7b521a1, whose block runs measure both clock thresholds. The five corners ran side by side in about 8 minutes of wall time, beside other benches on the machine. Every figure is from the model on block runs of the schematics at the corner, and the thresholds and pulses quoted are from those block runs.
 
 | Corner | Lowest scale | Limit | Data margin alone | ber_log10 | Margin even / odd (mV) | Clock lobe over start-up / settled threshold (mV) | CPU s |
 |---|---|---|---|---|---|---|---|
@@ -47,7 +47,15 @@ Each corner tried 8 scales in the main search and 7 or 8 in the search of the da
 
 ## Transistor lane at ss_hot
 
-LANE_SECTION
+The lane of record ran at 5 % above the model's ss_hot limit, `python3 benches/lane.py --corner ss_hot --coupling 1.04 --dir build/helpers/coupling/lane_ss_hot`. Because the model puts the ss_hot limit at 0.99, that scale lies above the design coupling, so two more lanes ran below the model's limit to see where the transistor lane stops. The model's clock does not run at those scales, so training on the model cannot finish there, and they take the codes that the logic trained on the model at 0.99 and 1.00 in the `make coupling` run at ss_hot (`--codes 10,32,44,43`). Every lane ran on commit 7b521a1 with its channel scaled by `coupled_channel` and its block runs at full coupling. Lane figures are from ngspice on the schematics, and model margins from the model at the same scale on the lane's own block runs.
+
+| Scale | Codes (trim e / o, dly e / o) | errors / bits | pulse_min_mv | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | margin_error_pct | Receive clock steady from (ns) | CPU s (blocks, training, lane) |
+|---|---|---|---|---|---|---|---|---|
+| 1.04 | 10 / 33, 44 / 43, trained on the model at 1.04 | 0 / 143 | 72.9 | 71.6 / 61.4 | 73.6 / 62.4 | 2.75 | 1.16 | 1,077 (276, 12, 786) |
+| 0.90 | 10 / 32, 44 / 43, given | 0 / 141 | 62.8 | 62.3 / 53.8 | 62.4 / 55.8 | 3.71 | 1.92 | 1,065 (262, 0, 801) |
+LANE_080
+
+The lane at 1.04 carries every bit, and its margins sit within 3 % of the model's. At 0.90 the transistor lane still carries every bit, with its receive clock steady from 1.92 ns instead of 1.16 ns, while the model holds that its clock cannot start below 0.984. The model's margins at 0.90 still agree with the lane's within 3.7 %, so the scaling of the pulses holds; the start-up threshold does not (`doc/failures/coupling-clock-startup.md`).
 
 ## Check of the model's shortcut
 
