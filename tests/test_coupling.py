@@ -135,6 +135,16 @@ def test_the_bench_exits_non_zero_on_a_failed_search(bench, monkeypatch):
     assert exit_info.value.code == 1
 
 
+def test_a_training_that_cannot_run_fails_the_bench(bench, monkeypatch):
+    def broken(params, scale, folder, bits):
+        raise coupling.SimulationError("case train wrote no result")
+    monkeypatch.setattr(coupling, "evaluate", broken)
+    monkeypatch.setattr("sys.argv", ["coupling.py", "--bits", "2000"])
+    with pytest.raises(SystemExit) as exit_info:
+        coupling.run()
+    assert exit_info.value.code == 1
+
+
 # clock margins
 
 def test_clock_margins_scale_the_lobe_and_need_both_thresholds():
@@ -157,8 +167,8 @@ def test_without_the_clock_limit_the_clock_runs_at_every_scale():
 
 # table of the corners
 
-FIGURES = {"coupling_min": 0.74, "coupling_fail": 0.73, "limit": "clock", "coupling_min_data": 0.41, "ber_log10": -14.25,
-           "margin_even_mv": 60.5, "margin_odd_mv": 58.25, "clock_margin_startup_mv": 1.5,
+FIGURES = {"coupling_min": 0.74, "coupling_fail": 0.73, "limit": "clock", "coupling_min_data": 0.41,
+           "ber_log10": -14.25, "margin_even_mv": 60.5, "margin_odd_mv": 58.25, "clock_margin_startup_mv": 1.5,
            "clock_margin_settled_mv": 20.0, "cpu_s": 612.0}
 
 

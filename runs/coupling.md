@@ -17,13 +17,13 @@ At each scale the bench writes the block runs' parameters with `coupling` = S, t
 
 Just below the lowest passing scale the bench names the limit: `clock` when the scaled lobe lies below the start-up or the settled threshold, so the clock does not run, or `data` when the clock runs and training fails or the long run has errors. When the clock limits, the bench searches again with both clock thresholds at 10⁻⁶ of the lobe, so that the clock runs at every scale, and prints the data margin alone as `coupling_min_data`. At the lowest passing scale it prints the stretch estimate `ber_log10`, each sense amplifier's smallest margin with no noise, the clock lobe over each clock threshold, the smallest pulse and the trained codes. `fail_clock_margin_*_mv` gives the lobe over each threshold at the failing scale just below. `clock_scale_min` is the scale at which the lobe meets the higher threshold.
 
-The search assumes that a scale which passes has every larger scale passing. The clock's limit is monotonic by the model's construction. The data limit was monotonic over every scale tried below.
+The search assumes that a scale which passes has every larger scale passing. The clock's limit is so by the model's construction, and in every search of the record each passing scale lay above each failing one. A corner costs 360 to 395 CPU s: 230 to 260 for the block runs, 110 to 140 for training at about 16 scales and 4 to 6 for the long runs.
 
 The lane's option scales every coupling between an inductor of the logic die and one of the SRAM die in the channel netlist: data coil to data coil, clock coil to clock coil, and each transmit coil into the other pair's receive coil, which holds the clock's crosstalk into the data coil. The eddy loops stand for the logic die's thinned substrate, which lies between the coil planes under the transmit coils, so their couplings to the receive coils are scaled and those to the transmit coils are not. Couplings within one die are left alone (turn to turn, data coil to clock coil on the same die, transmit coil to eddy loop). Scaling the whole block between the dies keeps the inductance matrix positive definite for S ≤ 1, and the option checks that matrix at any scale, so S up to 1.25 is accepted. With the built channel, 108 of the 276 couplings are scaled (60 between transmit and receive turns, 48 between eddy loops and receive turns). The lane's block runs stay at full coupling, and training and the lane's model comparison take the model at S.
 
 ## Five corners in the model
 
-`make coupling COUPLING_DIR=build/helpers/coupling/make` on commit 7b521a1, whose block runs measure both clock thresholds. The five corners ran side by side in about 8 minutes of wall time, beside other benches on the machine. Every figure is from the model on block runs of the schematics at the corner, and the thresholds and pulses quoted are from those block runs.
+`make coupling COUPLING_DIR=build/helpers/coupling/make` on commit 7b521a1, whose block runs measure both clock thresholds. The five corners ran side by side in about 8 minutes of wall time, beside other benches on the machine. The commit after it only removed an option that the bench parsed and never used, so the figures stand for the final code. Every figure is from the model on block runs of the schematics at the corner, and the thresholds and pulses quoted are from those block runs.
 
 | Corner | Lowest scale | Limit | Data margin alone | ber_log10 | Margin even / odd (mV) | Clock lobe over start-up / settled threshold (mV) | CPU s |
 |---|---|---|---|---|---|---|---|
@@ -59,25 +59,26 @@ The lane at 1.04 carries every bit, and its margins sit within 3 % of the model'
 
 ## Check of the model's shortcut
 
-The model takes the block runs at full coupling and scales them, so the clock's arrival and the data pulses' shapes stay fixed in time while the lobe shrinks. The model's link block run (`model/blocks.link_deck`, the transmit slice, the channel and the receive coils with both sense amplifiers held and the mismatched clock amplifier) was run at ss_hot on the channel scaled by `coupled_channel` and compared with the same run at full coupling. The run at 0.99, the model's ss_hot limit, compares with the ss_hot block run of `make coupling`. The runs at 0.90 and 0.70 compare with the link run of a model bench at ss_hot made before the merge of the two clock thresholds, whose link deck is the same. Schematic, ngspice.
+The model takes the block runs at full coupling and scales them, so the clock's arrival and the data pulses' shapes stay fixed in time while the lobe shrinks. The model's link block run (`model/blocks.link_deck`, the transmit slice, the channel and the receive coils with both sense amplifiers held and the mismatched clock amplifier) was run at ss_hot on the channel scaled by `coupled_channel` and compared with the same run at full coupling, by a script in the run folder `build/helpers/coupling` that calls the block run's own deck and readers. The runs at 0.99, the model's ss_hot limit, and at 0.80 compare with the ss_hot block run of `make coupling`. The runs at 0.90 and 0.70 compare with the link run of a model bench at ss_hot made before the merge of the two clock thresholds, whose link deck and pulses are the same. Schematic, ngspice.
 
 | Scale | Pulse peak over S, even / odd (mV) | Peak time moved (ps) | Largest difference of the pulse over S (mV) | `ck_rx` rising / falling after `ck4_in` moved (ps) | Clock lobe over S (mV) | First `ck_rx` rise (ns) | CPU s |
 |---|---|---|---|---|---|---|---|
 | 1 (reference) | 82.34 / 82.29 | | | 116.50 / 123.19 (absolute) | 221.7 | 0.38 | |
 | 0.99 | 82.39 / 82.34 (+0.06 %) | 0.00 | 0.24 | +0.19 / +0.29 | 221.9 | 0.38 | 127 |
 | 0.90 | 82.85 / 82.77 (+0.6 %) | +0.04 | 2.2 | +2.46 / +2.96 | 223.7 | 1.14 | 98 |
+| 0.80 | 83.27 / 83.20 (+1.1 %) | +0.08 | 4.1 | not read, see below | 225.3 | 1.39 | 111 |
 | 0.70 | 83.64 / 83.54 (+1.6 %) | +0.10 | 5.8 | clock stops | 226.9 | 1.90, 3 rises only | 108 |
 
 The pulse keeps its peak time and grows slightly faster than S, since the eddy loops' load on the receive coil falls with the square of the scale. The clock's arrival moves late by about 0.3 ps at 0.99 and 3 ps at 0.90, because the smaller lobe crosses the amplifier's threshold later. At the ss_hot limit these moves are far inside the 51 ps eye and the 0.02 uncertainty of the threshold, so they cannot move the coupling figure, which the clock's start-up sets. They would move the data margin alone by a little, as a late clock moves both sampling instants late, but at those scales the clock does not run.
 
-The link run shows something that does move the figure. On the channel scaled by 0.90 the clock amplifier starts, about 0.8 ns later than at full coupling, and then runs on every lobe, while the model's start-up threshold at ss_hot is 0.984 of the lobe. At 0.70 it gives three rising edges and stops. The start-up threshold comes from a block run that ramps the lobe up from zero over several periods, while in the link run, as in the lane, the clock bridge drives full lobes from its first edge. The model's start-up limit is therefore pessimistic for a clock that starts at full strength, and the real start-up limit at ss_hot lies between 0.70 and 0.90 for that start.
+The link run shows something that does move the figure. On the channel scaled by 0.90 the clock amplifier starts, about 0.8 ns later than at full coupling, and then runs on every lobe, while the model's start-up threshold at ss_hot is 0.984 of the lobe. At 0.80 it starts at 1.39 ns and misses two cycles while the run holds its supply 35 mV low (2.0 to 2.75 ns), then runs again, and the block run's arrival reader rejects the run because one edge delay in its window differs from the others by a whole period. At 0.70 it gives three rising edges and stops. These runs place the amplifier's own limit between 0.70 and 0.90, near the settled share of 0.828. The start-up threshold comes from a block run that ramps the lobe up from zero over several periods, while in the link run, as in the lane, the clock bridge drives full lobes from its first edge. The model's start-up limit is therefore pessimistic for a clock that starts at full strength.
 
 ## Runs that gave no figure of the record, and failed attempts
 
 | Run | Command | Corner | CPU s | Outcome |
 |---|---|---|---|---|
-| Model bench before the merge | `python3 benches/model.py --corner ss_hot --dir build/helpers/coupling/dev_model_ss_hot` | ss_hot | 257 | 0 errors in 10⁶ bits, `ber_log10` −14.20, margins 70.4 / 62.9 mV, the clock threshold at 0.90 of the lobe (one start-up share between 0.8 and 1.0), model |
+| Model bench before the merge | `python3 benches/model.py --corner ss_hot --dir build/helpers/coupling/dev_model_ss_hot` | ss_hot | 257 | 0 errors in 10⁶ bits, `ber_log10` −14.20, margins 70.4 / 62.9 mV, its one clock threshold at 0.90 of the lobe, midway between the shares 1.0 and 0.8, model |
 | Search before the merge | The bench's search on that model, with the one threshold standing for both | ss_hot | 42 | Lowest scale 0.90, limit clock, set by the old threshold's midpoint between 0.8 and 1.0 of the lobe, model |
 | Data margin alone before the merge | The search of the data margin alone on that model | ss_hot | 82 | 0.40, the same as after the merge, model |
 | Bench after the merge | `python3 benches/coupling.py --corner ss_hot --dir build/helpers/coupling/dev_bench_ss_hot` | ss_hot | 351 | The same figures as the record's ss_hot row, model |
-| First lane below the limit | `python3 benches/lane.py --corner ss_hot --coupling 0.90 --dir ...` | ss_hot | about 60 | Stopped during its block runs: the model's clock does not run at 0.90, so training on the model would fail before the transistor lane. Rerun with `--codes`, below |
+| First lane below the limit | `python3 benches/lane.py --corner ss_hot --coupling 0.90 --dir ...` | ss_hot | about 60 | Stopped during its block runs: the model's clock does not run at 0.90, so training on the model would fail before the transistor lane. Rerun with `--codes` in the lane table |
