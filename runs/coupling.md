@@ -53,9 +53,12 @@ The lane of record ran at 5 % above the model's ss_hot limit, `python3 benches/l
 |---|---|---|---|---|---|---|---|---|
 | 1.04 | 10 / 33, 44 / 43, trained on the model at 1.04 | 0 / 143 | 72.9 | 71.6 / 61.4 | 73.6 / 62.4 | 2.75 | 1.16 | 1,077 (276, 12, 786) |
 | 0.90 | 10 / 32, 44 / 43, given | 0 / 141 | 62.8 | 62.3 / 53.8 | 62.4 / 55.8 | 3.71 | 1.92 | 1,065 (262, 0, 801) |
-LANE_080
+| 0.80 | 10 / 32, 44 / 43, given | 0 / 135 | 45.6 | 48.1 / 38.9 | 54.5 / 48.7 | 25.2 | 3.18 | 1,002 (243, 0, 757) |
+LANE_075
 
-The lane at 1.04 carries every bit, and its margins sit within 3 % of the model's. At 0.90 the transistor lane still carries every bit, with its receive clock steady from 1.92 ns instead of 1.16 ns, while the model holds that its clock cannot start below 0.984. The model's margins at 0.90 still agree with the lane's within 3.7 %, so the scaling of the pulses holds; the start-up threshold does not (`doc/failures/coupling-clock-startup.md`).
+The lane at 1.04 carries every bit, and its margins sit within 3 % of the model's. At 0.90 the transistor lane still carries every bit, with its receive clock steady from 1.92 ns instead of 1.16 ns, while the model holds that its clock cannot start below 0.984 (`doc/failures/coupling-clock-startup.md`). The model's margins at 0.90 agree with the lane's within 3.7 %. At 0.80, below the settled share of 0.828 as well, the lane still carries every bit it compares, but its receive clock has gaps until 3.18 ns, and its margins fall 6 and 10 mV below the model's (25 %), more than the 20 % that the agreement row allows at full coupling.
+
+The sampling clocks explain most of that loss. Read from the lanes' own waveforms after 6 ns (schematic), the amplifiers' clock edges `ck_e` and `ck_o` come late against the lane at 1.04 by 3.2 and 4.5 ps at 0.90 and by 6.7 and 10.4 ps at 0.80, and at 0.80 the odd clock's edges spread over 6 ps from period to period. The model holds the clock's arrival fixed, and the lanes below the limit sample on codes trained at full coupling, so the odd amplifier, whose clock moves most, loses the most.
 
 ## Check of the model's shortcut
 
@@ -69,7 +72,7 @@ The model takes the block runs at full coupling and scales them, so the clock's 
 | 0.80 | 83.27 / 83.20 (+1.1 %) | +0.08 | 4.1 | not read, see below | 225.3 | 1.39 | 111 |
 | 0.70 | 83.64 / 83.54 (+1.6 %) | +0.10 | 5.8 | clock stops | 226.9 | 1.90, 3 rises only | 108 |
 
-The pulse keeps its peak time and grows slightly faster than S, since the eddy loops' load on the receive coil falls with the square of the scale. The clock's arrival moves late by about 0.3 ps at 0.99 and 3 ps at 0.90, because the smaller lobe crosses the amplifier's threshold later. At the ss_hot limit these moves are far inside the 51 ps eye and the 0.02 uncertainty of the threshold, so they cannot move the coupling figure, which the clock's start-up sets. They would move the data margin alone by a little, as a late clock moves both sampling instants late, but at those scales the clock does not run.
+The pulse keeps its peak time and grows slightly faster than S, since the eddy loops' load on the receive coil falls with the square of the scale. The clock's arrival moves late by about 0.3 ps at 0.99 and 3 ps at 0.90, because the smaller lobe crosses the amplifier's threshold later. At the ss_hot limit these moves are far inside the 51 ps eye and the 0.02 uncertainty of the threshold, so they cannot move the coupling figure, which the clock's start-up sets. Further down they grow: the lanes above show the sampling clocks 7 to 10 ps late at 0.80, and the model's data margin alone (0.40 at ss_hot), which assumes the clock's full-coupling arrival at every scale, is optimistic by that much timing. Training on the real link would move the delay codes after the late clock and win part of it back.
 
 The link run shows something that does move the figure. On the channel scaled by 0.90 the clock amplifier starts, about 0.8 ns later than at full coupling, and then runs on every lobe, while the model's start-up threshold at ss_hot is 0.984 of the lobe. At 0.80 it starts at 1.39 ns and misses two cycles while the run holds its supply 35 mV low (2.0 to 2.75 ns), then runs again, and the block run's arrival reader rejects the run because one edge delay in its window differs from the others by a whole period. At 0.70 it gives three rising edges and stops. These runs place the amplifier's own limit between 0.70 and 0.90, near the settled share of 0.828. The start-up threshold comes from a block run that ramps the lobe up from zero over several periods, while in the link run, as in the lane, the clock bridge drives full lobes from its first edge. The model's start-up limit is therefore pessimistic for a clock that starts at full strength.
 
