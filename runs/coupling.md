@@ -47,18 +47,20 @@ Each corner tried 8 scales in the main search and 7 or 8 in the search of the da
 
 ## Transistor lane at ss_hot
 
-The lane of record ran at 5 % above the model's ss_hot limit, `python3 benches/lane.py --corner ss_hot --coupling 1.04 --dir build/helpers/coupling/lane_ss_hot`. Because the model puts the ss_hot limit at 0.99, that scale lies above the design coupling, so two more lanes ran below the model's limit to see where the transistor lane stops. The model's clock does not run at those scales, so training on the model cannot finish there, and they take the codes that the logic trained on the model at 0.99 and 1.00 in the `make coupling` run at ss_hot (`--codes 10,32,44,43`). Every lane ran on commit 7b521a1 with its channel scaled by `coupled_channel` and its block runs at full coupling. Lane figures are from ngspice on the schematics, and model margins from the model at the same scale on the lane's own block runs.
+The lane of record ran at 5 % above the model's ss_hot limit, `python3 benches/lane.py --corner ss_hot --coupling 1.04 --dir build/helpers/coupling/lane_ss_hot`. Because the model puts the ss_hot limit at 0.99, that scale lies above the design coupling, so three more lanes ran below the model's limit to see where the transistor lane stops. The model's clock does not run at those scales, so training on the model cannot finish there, and they take the codes that the logic trained on the model at 0.99 and 1.00 in the `make coupling` run at ss_hot (`--codes 10,32,44,43`). Every lane ran on commit 7b521a1 with its channel scaled by `coupled_channel` and its block runs at full coupling. Lane figures are from ngspice on the schematics, and model margins from the model at the same scale on the lane's own block runs.
 
 | Scale | Codes (trim e / o, dly e / o) | errors / bits | pulse_min_mv | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | margin_error_pct | Receive clock steady from (ns) | CPU s (blocks, training, lane) |
 |---|---|---|---|---|---|---|---|---|
 | 1.04 | 10 / 33, 44 / 43, trained on the model at 1.04 | 0 / 143 | 72.9 | 71.6 / 61.4 | 73.6 / 62.4 | 2.75 | 1.16 | 1,077 (276, 12, 786) |
 | 0.90 | 10 / 32, 44 / 43, given | 0 / 141 | 62.8 | 62.3 / 53.8 | 62.4 / 55.8 | 3.71 | 1.92 | 1,065 (262, 0, 801) |
 | 0.80 | 10 / 32, 44 / 43, given | 0 / 135 | 45.6 | 48.1 / 38.9 | 54.5 / 48.7 | 25.2 | 3.18 | 1,002 (243, 0, 757) |
-LANE_075
+| 0.75 | 10 / 32, 44 / 43, given | failed | | | | | never steady | about 1,000, not printed |
 
 The lane at 1.04 carries every bit, and its margins sit within 3 % of the model's. At 0.90 the transistor lane still carries every bit, with its receive clock steady from 1.92 ns instead of 1.16 ns, while the model holds that its clock cannot start below 0.984 (`doc/failures/coupling-clock-startup.md`). The model's margins at 0.90 agree with the lane's within 3.7 %. At 0.80, below the settled share of 0.828 as well, the lane still carries every bit it compares, but its receive clock has gaps until 3.18 ns, and its margins fall 6 and 10 mV below the model's (25 %), more than the 20 % that the agreement row allows at full coupling.
 
-The sampling clocks explain most of that loss. Read from the lanes' own waveforms after 6 ns (schematic), the amplifiers' clock edges `ck_e` and `ck_o` come late against the lane at 1.04 by 3.2 and 4.5 ps at 0.90 and by 6.7 and 10.4 ps at 0.80, and at 0.80 the odd clock's edges spread over 6 ps from period to period. The model holds the clock's arrival fixed, and the lanes below the limit sample on codes trained at full coupling, so the odd amplifier, whose clock moves most, loses the most.
+At 0.75 the lane fails (`lane bench failed: ck2_rx has too few edges in the lane run`, exit status 1). Its clock amplifier keeps missing cycles to the end of the run, with 46 rising edges of `ck_e` in 21.6 ns where a running clock gives about 80, so the transistor lane at ss_hot stops between 0.75 and 0.80 of the coupling, just below the model's settled share of 0.828 and well below its start-up share of 0.984.
+
+The sampling clocks explain most of the margin lost at 0.80. Read from the lanes' own waveforms after 6 ns (schematic), the amplifiers' clock edges `ck_e` and `ck_o` come late against the lane at 1.04 by 3.2 and 4.5 ps at 0.90 and by 6.7 and 10.4 ps at 0.80, and at 0.80 the odd clock's edges spread over 6 ps from period to period. The model holds the clock's arrival fixed, and the lanes below the limit sample on codes trained at full coupling, so the odd amplifier, whose clock moves most, loses the most.
 
 ## Check of the model's shortcut
 

@@ -12,9 +12,12 @@ periods. The model's link block run on a channel scaled by 0.90 at ss_hot (schem
 same amplifier about 0.8 ns late and then runs on every lobe, and at 0.70 it stops after three
 edges. The link run drives full lobes from the clock bridge's first edge, as the lane does.
 
+The transistor lanes at ss_hot (schematic, `runs/coupling.md`) carry every bit at 1.04, 0.90 and
+0.80 of the coupling, the last two on codes trained at full coupling, and fail at 0.75, where the
+clock amplifier misses cycles to the end of the run. The lane's own limit therefore lies between
+0.75 and 0.80, near the model's settled share of 0.828 and well below its start-up share.
+
 Fix: none is made in the coupling bench, which reads the thresholds as the block runs give them.
-The start-up share is pessimistic for a clock that starts at full strength, so the start-up block
-run should be made with the lobe that the clock bridge gives from its first edge, or the clock
-amplifier's start-up should be made to need less of the lobe, before the coupling figure at the
-slow corners is quoted. The transistor lanes at ss_hot recorded in `runs/coupling.md` show what
-the lane does at 0.90 and 1.04 of the coupling.
+The start-up block run should drive the lobe that the clock bridge gives from its first edge, or
+the clock amplifier's start-up should need less of the lobe, before a coupling figure of the slow
+corners is quoted from the model.
