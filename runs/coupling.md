@@ -60,7 +60,7 @@ The lane at 1.04 carries every bit, and its margins sit within 3 % of the model'
 
 At 0.75 the lane fails (`lane bench failed: ck2_rx has too few edges in the lane run`, exit status 1). Its clock amplifier keeps missing cycles to the end of the run, with 46 rising edges of `ck_e` in 21.6 ns where a running clock gives about 80, so the transistor lane at ss_hot stops between 0.75 and 0.80 of the coupling, just below the model's settled share of 0.828 and well below its start-up share of 0.984.
 
-The sampling clocks explain most of the margin lost at 0.80. Read from the lanes' own waveforms after 6 ns (schematic), the amplifiers' clock edges `ck_e` and `ck_o` come late against the lane at 1.04 by 3.2 and 4.5 ps at 0.90 and by 6.7 and 10.4 ps at 0.80, and at 0.80 the odd clock's edges spread over 6 ps from period to period. The model holds the clock's arrival fixed, and the lanes below the limit sample on codes trained at full coupling, so the odd amplifier, whose clock moves most, loses the most.
+The sampling clocks move late as the coupling falls. Read from the lanes' own waveforms after 6 ns (schematic), the amplifiers' clock edges `ck_e` and `ck_o` come late against the lane at 1.04 by 3.2 and 4.5 ps at 0.90 and by 6.7 and 10.4 ps at 0.80, and at 0.80 the odd clock's edges spread over 6 ps from period to period. The model holds the clock's arrival fixed, and the lanes below the limit sample on codes trained at full coupling, so the lane at 0.80 takes a timing loss that the model does not see, largest on the odd amplifier, whose clock moves most. How much of the 6 and 10 mV it accounts for was not separated.
 
 ## Check of the model's shortcut
 
