@@ -60,7 +60,11 @@ def setting():
     parser.add_argument("--codes", default=None,
                         help="trim_e,trim_o,dly_e,dly_o in place of the logic's training, for example the "
                              "codes that the drift tracker held")
+    parser.add_argument("--coupling", type=float, default=1.0,
+                        help="scale of every coupling between the two dies, for the channel and the model")
     args = parser.parse_args()
+    if not 0.0 < args.coupling <= 1.25:
+        parser.error(f"--coupling {args.coupling} lies outside 0 to 1.25")
     if args.codes is not None:
         args.codes = given_codes(args.codes, parser)
     if args.train_corner is not None and args.train_corner not in spice.ALL_CORNERS:
@@ -79,6 +83,87 @@ def given_codes(text, parser):
     if any(value > LINE_END for value in values):
         parser.error(f"--codes {text!r} holds a code above {LINE_END}")
     return dict(zip(("trim_e", "trim_o", "dly_e", "dly_o"), values))
+
+
+# coupling between the dies
+
+# Inductors by die. The eddy loops stand for the logic die's thinned substrate, which lies under
+# the transmit coils, so they stay with the logic die.
+LOGIC_DIE = re.compile(r"^L(txc|txk|eddy)\d", re.I)
+SRAM_DIE = re.compile(r"^L(rxc|rxk)\d", re.I)
+
+
+def die_of(inductor):
+    if LOGIC_DIE.match(inductor):
+        return "logic"
+    if SRAM_DIE.match(inductor):
+        return "sram"
+    raise spice.SpiceError(f"channel inductor {inductor} belongs to neither die")
+
+
+def coupled_channel(channel, scale):
+    """The channel netlist with every coupling between the two dies scaled: data to data, clock
+    to clock, and the clock coil into the data coil and back. Couplings within one die (turn to
+    turn, data coil to clock coil, coil to eddy loop) are left alone."""
+    lines, scaled = [], 0
+    for line in channel.splitlines():
+        if line[:1] not in ("K", "k"):
+            lines.append(line)
+            continue
+        fields = line.split()
+        try:
+            value = float(fields[3]) if len(fields) == 4 else None
+        except ValueError:
+            value = None
+        if value is None or not -1.0 < value < 1.0:
+            raise spice.SpiceError(f"garbled coupling line in the channel: {line!r}")
+        if die_of(fields[1]) != die_of(fields[2]):
+            fields[3] = f"{value * scale:.8f}"
+            scaled += 1
+        lines.append(" ".join(fields))
+    if scaled == 0:
+        raise spice.SpiceError("the channel holds no coupling between the two dies")
+    check_passive(lines)
+    return "\n".join(lines) + "\n"
+
+
+def check_passive(lines):
+    """Raise unless the coupled inductors' matrix is positive definite, since a scale above 1 can
+    take a channel past what its self-inductances allow."""
+    inductance, pairs = {}, []
+    for line in lines:
+        fields = line.split()
+        if line[:1] in ("L", "l") and len(fields) == 4:
+            try:
+                inductance[fields[0]] = float(fields[3])
+            except ValueError:
+                raise spice.SpiceError(f"garbled inductor line in the channel: {line!r}") from None
+        elif line[:1] in ("K", "k"):
+            pairs.append((fields[1], fields[2], float(fields[3])))
+    names = sorted({name for first, second, _ in pairs for name in (first, second)})
+    missing = [name for name in names if name not in inductance]
+    if missing:
+        raise spice.SpiceError(f"the channel couples inductors it does not hold: {' '.join(missing)}")
+    index = {name: i for i, name in enumerate(names)}
+    matrix = np.diag([inductance[name] for name in names])
+    for first, second, value in pairs:
+        if abs(value) >= 1.0:
+            raise spice.SpiceError(f"coupling {value:.4f} between {first} and {second} is not below 1")
+        i, j = index[first], index[second]
+        matrix[i, j] = matrix[j, i] = value * np.sqrt(inductance[first] * inductance[second])
+    try:
+        np.linalg.cholesky(matrix)
+    except np.linalg.LinAlgError:
+        raise spice.SpiceError("the scaled channel's inductance matrix is not positive definite") from None
+
+
+def with_coupling(params, params_path, scale):
+    """The model's parameters at a coupling scale, and a parameter file that holds them."""
+    from model.params import load, save
+    scaled = dict(params, coupling=float(scale))
+    path = Path(params_path).with_name(f"params_coupling_{scale:.3f}.json")
+    save(dict(load(params_path), coupling=float(scale)), path)
+    return scaled, path
 
 
 def rx_top(mismatched):
@@ -422,6 +507,12 @@ def main():
         measure_blocks(train_header, cells, channel, train_corner, folder / "train_blocks")
         params_path = folder / "train_blocks" / "params.json"
     cpu["blocks"] = cpu_seconds()
+
+    # The block runs stay at full coupling, as the model's own scale takes them down.
+    if args.coupling != 1.0:
+        log(f"couplings between the dies scaled by {args.coupling:g}, in the channel and the model")
+        channel = coupled_channel(channel, args.coupling)
+        params, params_path = with_coupling(params, params_path, args.coupling)
 
     # training by the logic on the model
     if args.codes is not None:
