@@ -451,6 +451,11 @@ class LinkModel:
         decision's instant moved by its own draw of the clock path's jitter; -1 where neither
         amplifier takes the bit."""
         codes = as_codes(codes)
+
+        # no receive clock, no decision
+        if not self.clock_runs:
+            return np.full(len(as_bits(bits)), -1, dtype=int)
+
         if not self.random:
             decisions = np.full(len(as_bits(bits)), -1, dtype=int)
             for name, (decided, volts) in self.amplifier_inputs(bits, codes).items():

@@ -290,6 +290,15 @@ def test_clock_runs_only_with_enough_lobe():
     assert not model.clock_runs
 
 
+def test_long_run_makes_no_decision_without_a_clock():
+    bits = np.random.default_rng(1).integers(0, 2, 4096)
+    codes = Codes(0, 0, 32, 32)
+    running = LinkModel(model_params.synthetic(), noise_mv=0.0, seed=1).run(bits, codes)
+    assert (running >= 0).all()
+    stopped = LinkModel(model_params.synthetic(coupling=0.3), noise_mv=0.0, seed=1).run(bits, codes)
+    assert (stopped == -1).all() and np.count_nonzero(stopped != bits) == len(bits)
+
+
 def shares(settled, startup):
     lobe = model_params.synthetic()["clock"]["lobe"]
     return {"clock": {"settled_share": settled, "startup_share": startup,
