@@ -4,4 +4,4 @@ The model's block run gave the clock amplifier one threshold, as a share of the 
 
 The two thresholds differ in both directions from the old figure (seed 131, ss_hot, schematic). From rest, with the loop saturated, the amplifier toggles on every lobe of the first four periods only from 0.98 of the lobe. At 0.80 to 0.95 it glitches or sticks for the first 1.2 to 3.1 ns and then runs. Settled at the full lobe for 6 ns and then stepped down, it keeps toggling on every lobe down to 0.83 and misses a negative lobe first below that.
 
-Fix: the block run now finds both shares by bisection within 2 % of the lobe, and both ends of each bracket are run. The start-up run is the old one with every lobe checked for its own edge. The settled run repeats one period of the link run's clock coil voltages, taken after the supply steps, at the full lobe for 6 ns and then at the share for 3 ns. `params.json` keeps both (`threshold` for the settled share, `startup_threshold`), `clock_runs` needs the lobe to clear the larger of the two, and the weak-coupling case takes the start-up threshold, because calibration starts from rest.
+Fix: the block run now finds both shares by bisection within 2 % of the lobe, and both ends of each bracket are run. Both runs repeat one period of the link run's clock coil voltages, taken after the supply steps. The settled run holds the full lobe for 6 ns and then the share for 3 ns. The start-up run ramps the lobes up to the share from rest and checks every lobe after 6 ns for 3 ns, so a clock that skips lobes while its loop pulls it in still counts as started (the first quiet window of training lasts 512 words). A first version checked the first four periods after the ramp and put the start-up share at 0.984 at ss_hot, which made the start-up limit every coupling margin of the model (`doc/failures/coupling-clock-startup.md`). `params.json` keeps both (`threshold` for the settled share, `startup_threshold`), `clock_runs` needs the lobe to clear the larger of the two, and the weak-coupling case takes the start-up threshold, because calibration starts from rest.
