@@ -28,6 +28,8 @@ LOG_HIGH = -1.4
 LOG_TOLERANCE = 1e-3
 AMPLITUDE_STEPS = 8
 RESOLVE_INPUT = 5e-3
+# the smallest pulse at the sampling instant that the lane must deliver (pulse_at_sample)
+LATCH_INPUT = 50e-3
 # Pulse delays 2.5 ps apart, each pulse 5 ps wide, so neighbouring pulses overlap. Taking every
 # second delay of the 1.25 ps grid moved the model's margins by 0.3 mV or less and its input
 # noise by 0.6 % or less at five corners, and halves the sweep's CPU (runs/model.md).
@@ -101,10 +103,11 @@ Cw9 ne5 vss '0.15f*cscale'
 .ends even_clock_replica
 """
 
-def deck(header, cells, control, vdd, shift=0.0):
+def deck(header, cells, control, vdd, shift=0.0, steps=None):
     """Amplifier at mid code clocked through rx_clkbuf's even path, a DC input and one short pulse at delay tau.
 
-    The pulse sits at the measured source edge plus shift plus tau.
+    The pulse sits at the measured source edge plus shift plus tau. Given steps, a list of
+    (time, volts), the differential input follows them in place of vin.
     """
     edge_mid = MEASURED_EDGE + EDGE / 2 + shift
     start = f"{{{edge_mid:.4e}+tau-{PULSE / 2:.4e}}}"
@@ -138,8 +141,8 @@ cse ck 0 '3f*cscale'
 vinp inp_src 0 {source('+')}
 vinn inn_src 0 {source('-')}
 * the offset search moves vin, the pulse runs ride on vdc
-vsp inp_dc inp_src 'vin/2'
-vsn inn_dc inn_src '-vin/2'
+vsp inp_dc inp_src {stepped(steps, 0.5) if steps else "'vin/2'"}
+vsn inn_dc inn_src {stepped(steps, -0.5) if steps else "'-vin/2'"}
 rinp inp_dc inp '1k*rscale'
 rinn inn_dc inn '1k*rscale'
 cinp inp 0 '1f*cscale'
@@ -153,6 +156,16 @@ quit
 .endc
 .end
 """
+
+
+def stepped(steps, share):
+    """A PWL source at share of each step's volts, each change taking one clock edge's time."""
+    points = []
+    for index, (when, volts) in enumerate(steps):
+        if index:
+            points.append(f"{when:.4e} {share * steps[index - 1][1]:.5f}")
+        points.append(f"{when + (EDGE if index else 0.0):.4e} {share * volts:.5f}")
+    return f"pwl({' '.join(points)})"
 
 
 def amplitude_search(tag):
@@ -230,6 +243,39 @@ def resolve_time(header, cells, folder):
     return max(values["resolve_n"], values["resolve_p"])
 
 
+def latch_settling(time, ck, q, vdd, edges, signs):
+    """Time from each given rising edge of the amplifier's clock to the SR latch's q crossing
+    half the supply in the direction of that decision's sign, before the next edge."""
+    delays = []
+    for edge, sign in zip(edges, signs):
+        clock = rising_crossing(time, ck, vdd / 2, edge - 5e-12)
+        window = (time > clock) & (time < clock + PERIOD)
+        wave = q[window] if sign > 0 else vdd - q[window]
+        crossed = np.flatnonzero((wave[1:] >= vdd / 2) & (wave[:-1] < vdd / 2))
+        if len(crossed) == 0:
+            raise spice.SpiceError(f"the latch does not follow the {'positive' if sign > 0 else 'negative'} "
+                                   f"decision of the edge at {edge * 1e12:.0f} ps")
+        delays.append(rising_crossing(time[window], wave, vdd / 2, time[window][0]) - clock)
+    if not delays:
+        raise spice.SpiceError("no clock edge to time the latch against")
+    return np.array(delays)
+
+
+def latch_resolve(header, cells, folder, vdd, offset, clock_delay):
+    """Slowest time from the amplifier's clock pin to its SR latch's q settling, for an input of
+    LATCH_INPUT either side of the amplifier's threshold, alternating from one decision to the next."""
+    signs = [1, -1, 1]
+    edges = [MEASURED_EDGE + EDGE / 2 + k * PERIOD + clock_delay for k in range(len(signs))]
+    steps = [(0.0, offset + LATCH_INPUT)] + [(edge - PERIOD / 2, offset + sign * LATCH_INPUT)
+                                             for edge, sign in zip(edges[1:], signs[1:])]
+    control = set_code(MID_CODE) + ["reset", f"tran 0.25p {edges[-1] + PERIOD / 2:.4e}",
+                                    "wrdata latch.txt v(ck) v(q)"]
+    spice.run(deck(header, cells, control, vdd, steps=steps), folder, "aperture_latch")
+    time, waves = spice.read_wrdata(Path(folder) / "latch.txt", ["ck", "q"])
+    # the first decision may find the latch already set, so it is not timed
+    return float(latch_settling(time, waves["ck"], waves["q"], vdd, edges[1:], signs[1:]).max())
+
+
 def measure_aperture(header, cells, folder):
     """Aperture of the amplifier at mid code with its SR latch load, clocked through rx_clkbuf's even path.
 
@@ -268,7 +314,13 @@ def measure_aperture(header, cells, folder):
     step_ps = (DELAYS[1] - DELAYS[0]) * 1e12
     log(f"aperture weights sum to {weights.sum() * step_ps:.3f} of the DC input")
     offsets_ps = (DELAYS + shift + pulse_delay - clock_delay) * 1e12
-    return summarise(offsets_ps, weights)
+    result = summarise(offsets_ps, weights)
+
+    # latch settling about the threshold found above
+    offset = threshold(output, "offset", -OFFSET_SPAN, OFFSET_SPAN)
+    result["latch_resolve_ps"] = latch_resolve(header, cells, folder, vdd, offset, clock_delay) * 1e12
+    log(f"latch settles {result['latch_resolve_ps']:.1f} ps after the amplifier's clock")
+    return result
 
 
 def pulse_weights(output, count):
@@ -341,6 +393,7 @@ def main():
     print(f"aperture_centroid_ps = {result['centroid_ps']:.2f}")
     print(f"aperture_width_ps = {result['width_ps']:.2f}")
     print(f"resolve_ps = {resolve * 1e12:.2f}")
+    print(f"latch_resolve_ps = {result['latch_resolve_ps']:.2f}")
 
 
 if __name__ == "__main__":

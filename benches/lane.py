@@ -22,10 +22,11 @@ TIME_MAX = "2p"
 # rshunt stays: the receive slice's operating point fails at tt, ss_cold and ff_cold without it,
 # even with the delay lines' switched-off loads held by leakers (the cause is not found)
 OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e8 klu"
-SETTLE = 3.0e-9
-# 144 bits leave about 142 to compare once the clock amplifier's loop starts the receive clock
-# within 1.6 ns, more than one PRBS7 period and the 136 bits of the CPU budget
-WORDS = 36
+# the clock amplifier's duty-cycle loop moves the receive clock's edges for about 5 ns after the start
+SETTLE = 5.5e-9
+# 152 bits leave 128 to compare from the settled loop at the fast corners and 132 at tt, at least one
+# PRBS7 period
+WORDS = 38
 WIRE = {"sa": 1.0, "dly": 1.0}
 LINE_END = 63
 # driver strengths: both bridges at full strength, since the clock lobes at two of four
@@ -140,6 +141,8 @@ RX_PORTS = ("rxc_p rxc_n rxk_p rxk_n gate trime0 trime1 trime2 trime3 trime4 tri
             "vdd_ckbias vdd_ckamp vdd_dly vdd_ckbuf 0")
 SAVED = ["v(rxc_p)", "v(rxc_n)", "v(xrx.ck_e)", "v(xrx.ck_o)", "v(ck2_rx)", "v(rxd0)", "v(rxd1)",
          "v(rxd2)", "v(rxd3)", "v(xrx.qe)", "v(xrx.qo)", "v(ck2_tx)", "v(txc_p)", "v(txc_n)"]
+CLOCK_PATH = ["v(rxk_p)", "v(rxk_n)", "v(xrx.ck_rx)", "v(xrx.ck_des)", "v(xrx.xckamp.duty_hi)",
+              "v(xrx.xckamp.duty_lo)", "v(xrx.xdes.ae)", "v(xrx.xdes.ao)"]
 
 
 def lane_deck(header, cells, channel, vdd, codes, words, word_times, stop, mismatched=True):
@@ -166,7 +169,7 @@ def lane_deck(header, cells, channel, vdd, codes, words, word_times, stop, misma
     parts.append(f"vdd_load vdd_load 0 {vdd}")
 
     parts.append(sources(vdd, codes, words, word_times))
-    saved = SAVED + [f"i(v{supply})" for supply in SUPPLIES]
+    saved = SAVED + CLOCK_PATH + [f"i(v{supply})" for supply in SUPPLIES]
     parts += [
         OPTIONS,
         ".save " + " ".join(saved),
@@ -323,6 +326,64 @@ def energies(time, waves, vdd, start, stop):
     bits = (stop - start) / UI
     return {supply: measure.energy_per_bit(time, -waves[f"i(v{supply})"], vdd, start, stop, bits)
             for supply in SUPPLIES}
+
+
+def clock_lobe_figures(time, waves, start, stop, clock):
+    """The clock coil's smallest lobes against the clock amplifier's settled thresholds, in mV."""
+    missing = [key for key in ("settled_share", "peak_positive", "peak_negative") if key not in clock]
+    if missing:
+        raise measure.MeasureError(f"the block runs give no settled clock threshold ({', '.join(missing)})")
+    vdiff = waves["v(rxk_p)"] - waves["v(rxk_n)"]
+    positive, negative = measure.lobe_peaks(time, vdiff, start, stop, PERIOD)
+    result = measure.lobe_margin(positive, negative, clock["settled_share"], clock["peak_positive"],
+                                 clock["peak_negative"])
+    return {
+        "clock_lobe_margin_mv": result["margin"] * 1e3,
+        "clock_lobe_margin_positive_mv": result["margins"]["positive"] * 1e3,
+        "clock_lobe_margin_negative_mv": result["margins"]["negative"] * 1e3,
+        "clock_lobe_min_positive_mv": result["smallest"]["positive"] * 1e3,
+        "clock_lobe_min_negative_mv": result["smallest"]["negative"] * 1e3,
+        "clock_threshold_positive_mv": result["thresholds"]["positive"] * 1e3,
+        "clock_threshold_negative_mv": result["thresholds"]["negative"] * 1e3,
+        "clock_lobes": len(positive) + len(negative),
+    }
+
+
+def capture_figures(time, waves, vdd, start, stop):
+    """Each latch's settling after its amplifier's clock, the deserialiser's setup to the next
+    rising ck_des, and its clock to output, over the decisions between start and stop, in ps."""
+    level = vdd / 2
+    ck_des = waves["v(xrx.ck_des)"]
+    figures = {}
+    for name, latch, clock_name, stage in (("even", "v(xrx.qe)", "v(xrx.ck_e)", "v(xrx.xdes.ae)"),
+                                           ("odd", "v(xrx.qo)", "v(xrx.ck_o)", "v(xrx.xdes.ao)")):
+        resolve = measure.output_delays(time, waves[clock_name], waves[latch], level, start, stop)
+        setup = measure.setup_times(time, waves[latch], ck_des, level, start, stop)
+        clock_to_q = measure.output_delays(time, ck_des, waves[stage], level, start, stop)
+        figures[name] = {"resolve": resolve.max(), "setup": setup.min(), "clock_to_q": clock_to_q.max(),
+                         "changes": len(setup)}
+    return {
+        "capture_setup_ps": figures["odd"]["setup"] * 1e12,
+        "capture_setup_even_ps": figures["even"]["setup"] * 1e12,
+        "capture_changes_odd": figures["odd"]["changes"],
+        "capture_changes_even": figures["even"]["changes"],
+        "lane_resolve_even_ps": figures["even"]["resolve"] * 1e12,
+        "lane_resolve_odd_ps": figures["odd"]["resolve"] * 1e12,
+        "lane_clock_to_q_ps": max(figures[name]["clock_to_q"] for name in ("even", "odd")) * 1e12,
+    }
+
+
+def duty_figures(time, waves, start, stop):
+    """The duty-cycle loop's largest move over the settled stretch, in mV."""
+    drift = [measure.period_mean_drift(time, waves[node], start, stop, PERIOD)
+             for node in ("v(xrx.xckamp.duty_hi)", "v(xrx.xckamp.duty_lo)")]
+    return {"duty_drift_mv": max(drift) * 1e3}
+
+
+def timing_figures(params):
+    """The model's capture timing from the block runs, in ps."""
+    timing = params["timing"]
+    return {f"timing_{key}_ps": float(timing[key]) * 1e12 for key in ("resolve", "setup", "clock_to_q")}
 
 
 # one lane run
@@ -507,6 +568,12 @@ def main():
         "cpu_s": cpu_seconds() - cpu["start"],
     })
     report(figures)
+
+    # clock path and capture over the settled stretch
+    decided = (instants[0] - PERIOD / 2, instants[span[1] - 1] + PERIOD)
+    report({**capture_figures(time, waves, vdd, *decided), **timing_figures(params),
+            **duty_figures(time, waves, window, word_times[-1])})
+    report(clock_lobe_figures(time, waves, window, word_times[-1], params["clock"]))
 
     # Sweep the delay line's 64 codes when its wire loads differ from the delay bench's own, so
     # the step and range are printed at the loads that the lane ran on. The lane's figures are

@@ -38,6 +38,13 @@ DELAY_FIRST = 0.5e-9
 SUPERPOSITION_LIMIT = 10e-12
 CHECK_CODES = (33, 35, 39)
 
+# capture run: one cycle that sets the flops, then the data moves later before each ck_des edge
+CAPTURE_FIRST = 0.25e-9
+CAPTURE_OFFSETS = np.concatenate([[60e-12], np.arange(32e-12, -17e-12, -4e-12)])
+# the deserialiser's setup is the data lead at which its clock to output grows by this share
+CAPTURE_PUSHOUT = 0.10
+LATCH_LOW = 80e-12
+
 # amplifier runs
 VCM_RATIO = 2 / 3
 NOISE_BAND = (1e6, 1e12)
@@ -466,6 +473,101 @@ def run_delay(header, cells, vdd, wire_dly, folder):
     return delay_tables(time, waves, vdd, wire_dly)
 
 
+# deserialiser capture
+
+def capture_deck(header, cells, vdd):
+    """The deserialiser fed by two SR latches whose decisions move later before each ck_des edge,
+    clocked through the drive stage that rx_clkbuf gives ck_des."""
+    parts = ["putik model block run: deserialiser capture", header, cells,
+             f"vck ck_src 0 pulse(0 {vdd} {CAPTURE_FIRST:.4e} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+             "rck ck_src ck_in '1k*rscale'",
+             "Nc1p nd1 ck_in vdd_rx vdd_rx pmos_slvt nfin=2 l=20n",
+             "Nc1n nd1 ck_in 0 0 nmos_slvt nfin=2 l=20n",
+             "Nc2p ck_des nd1 vdd_rx vdd_rx pmos_slvt nfin=4 l=20n",
+             "Nc2n ck_des nd1 0 0 nmos_slvt nfin=3 l=20n",
+             "cs_ck_des ck_des 0 '3f*cscale'",
+             "xsre se_n re_n qe qe_n vdd_rx 0 sr_latch",
+             "xsro so_n ro_n qo qo_n vdd_rx 0 sr_latch",
+             "xdes qe qo ck_des ck2_rx rxd0 rxd1 rxd2 rxd3 vdd_rx 0 deser_2to4",
+             driven("ck2", "ck2_rx", 0, vdd), f"vvdd_rx vdd_rx 0 {vdd}"]
+
+    # the slice's dummies and wire loads on the latch outputs
+    for node in ("qe_n", "qo_n"):
+        parts += [f"Nd_{node} {node} 0 0 0 nmos_lvt nfin=1 l=20n",
+                  f"Nu_{node} {node} vdd_rx vdd_rx vdd_rx pmos_lvt nfin=1 l=20n"]
+    for node in ("qe", "qo", "qe_n", "qo_n", "nd1", "ck_in"):
+        parts.append(f"cw_{node} {node} 0 '1f*cscale'")
+
+    # Each latch input falls like an amplifier's output, LATCH_LOW long. The even latch toggles
+    # every cycle and the odd one takes the opposite value, so each lead is tried on both edges.
+    inputs = {name: [(0.0, vdd)] for name in ("se_n", "re_n", "so_n", "ro_n")}
+    for k, lead in enumerate(CAPTURE_OFFSETS):
+        fall = CAPTURE_FIRST + EDGE / 2 + k * PERIOD - lead
+        for name in (("se_n", "ro_n") if k % 2 == 0 else ("re_n", "so_n")):
+            inputs[name] += [(fall - 5e-12, vdd), (fall + 5e-12, 0.0), (fall + LATCH_LOW, 0.0),
+                             (fall + LATCH_LOW + 10e-12, vdd)]
+    for name, points in inputs.items():
+        parts.append(f"v{name} {name} 0 pwl({' '.join(f'{t:.4e} {v:.4f}' for t, v in points)})")
+    stop = CAPTURE_FIRST + len(CAPTURE_OFFSETS) * PERIOD + PERIOD / 2
+    saved = ["v(ck_des)", "v(qe)", "v(qo)", "v(xdes.ae)", "v(xdes.ao)"]
+    return "\n".join(parts + transient(stop, saved, "capture.txt")) + "\n"
+
+
+def capture_timing(time, waves, vdd):
+    """The deserialiser's setup and clock to output, the slower of the data's two edges.
+
+    Each data crossing is paired with the nearest rising ck_des, so data that comes after its
+    edge has a negative lead and is not taken. The clock to output at the largest
+    leads is the reference, and the setup is the lead, interpolated, at which it grows by
+    CAPTURE_PUSHOUT, or the smallest lead still captured where the capture fails outright.
+    """
+    level = vdd / 2
+    edges = measure.crossings(time, waves["v(ck_des)"], level, "rise")
+    if len(edges) < 4:
+        raise measure.MeasureError("ck_des does not run in the capture run")
+    trials = {"rise": [], "fall": []}
+    for data, output in (("v(qe)", "v(xdes.ae)"), ("v(qo)", "v(xdes.ao)")):
+        for edge in ("rise", "fall"):
+            outputs = measure.crossings(time, waves[output], level, edge)
+            for change in measure.crossings(time, waves[data], level, edge):
+                clock = float(edges[np.argmin(np.abs(edges - change))])
+                lead = clock - change
+                if abs(lead) > PERIOD / 2 or clock + 0.6 * PERIOD > time[-1]:
+                    continue
+                taken = outputs[(outputs > clock) & (outputs < clock + 0.6 * PERIOD)]
+                trials[edge].append((lead, float(taken[0] - clock) if len(taken) else None))
+
+    setups, delays = [], []
+    for edge, rows in trials.items():
+        rows.sort(key=lambda row: -row[0])
+        if len(rows) < 4 or any(delay is None for _, delay in rows[:2]):
+            raise measure.MeasureError(f"the deserialiser does not take the {edge} data at the largest leads")
+        reference = float(np.median([delay for _, delay in rows[:2]]))
+        limit = (1 + CAPTURE_PUSHOUT) * reference
+        passed = None
+        for lead, delay in rows:
+            if delay is not None and delay <= limit:
+                passed = (lead, delay)
+                continue
+            if passed is None:
+                raise measure.MeasureError(f"the {edge} data's clock to output grows at the largest lead")
+            if delay is None:
+                setups.append(passed[0])
+            else:
+                setups.append(passed[0] + (limit - passed[1]) * (lead - passed[0]) / (delay - passed[1]))
+            break
+        else:
+            raise measure.MeasureError(f"the {edge} data is taken at every lead tried, down to {rows[-1][0] * 1e12:.1f} ps")
+        delays.append(reference)
+    return max(setups), max(delays)
+
+
+def run_capture(header, cells, vdd, folder):
+    spice.run(capture_deck(header, cells, vdd), folder, "capture")
+    time, waves = spice.read_table(Path(folder) / "capture.txt")
+    return capture_timing(time, waves, vdd)
+
+
 # amplifier offset against trim code, the DAC at its binary weights
 
 def offset_plan():
@@ -669,6 +771,11 @@ def measure_blocks(header, cells, channel, corner, folder, seeds=None, wire=None
               "weights": np.asarray(aperture["weights"]).tolist()}
     cpu["aperture"] = spice_cpu() - start
     start = spice_cpu()
+    setup, clock_to_q = run_capture(header, cells, vdd, folder)
+    cpu["capture"] = spice_cpu() - start
+    log(f"latch settles {aperture['latch_resolve_ps']:.1f} ps after its clock, deserialiser setup "
+        f"{setup * 1e12:.1f} ps and clock to output {clock_to_q * 1e12:.1f} ps, {cpu['capture']:.0f} CPU s")
+    start = spice_cpu()
     offsets = {name: run_offsets(header, cells, corner, seeds[name], folder) for name in AMPLIFIERS}
     cpu["offset"] = spice_cpu() - start
     start = spice_cpu()
@@ -694,7 +801,11 @@ def measure_blocks(header, cells, channel, corner, folder, seeds=None, wire=None
         "buffer": buffer,
         "aperture": {name: shared for name in AMPLIFIERS},
         "offset": offsets,
-        "timing": {"resolve": 35e-12, "setup": 8e-12, "clock_to_q": 20e-12},
+        # resolve: the amplifier's clock pin to its SR latch's q at half the supply, for 50 mV
+        # either side of the threshold (aperture run); setup: the lead of q over ck_des at which
+        # the deserialiser's clock to output grows by 10 %; clock_to_q: ck_des to the first
+        # flop's output at large leads (capture run); each the slower of the two edges
+        "timing": {"resolve": aperture["latch_resolve_ps"] * 1e-12, "setup": setup, "clock_to_q": clock_to_q},
         "noise_v_rms": noise,
         "supply_s_per_v": link["clock_slope"] + line_slope,
         "checks": {"delay_weighted_sum_miss_s": miss},

@@ -125,8 +125,12 @@ def validate(params):
         if any(b <= a for a, b in zip(offsets, offsets[1:])):
             raise ParamsError(f"aperture.{name} offsets must rise")
         _numbers(params["offset"].get(name), f"offset.{name}", CODES)
-    for key in ("resolve", "setup", "clock_to_q"):
-        _number(params["timing"].get(key), f"timing.{key}")
+    # The capture's times are measured, so each lies within one 4 GHz period. The setup may be
+    # negative, since the deserialiser's flops close a few inverters after ck_des.
+    for key, low in (("resolve", 0.0), ("setup", -125e-12), ("clock_to_q", 0.0)):
+        value = _number(params["timing"].get(key), f"timing.{key}")
+        if not low < value < 250e-12:
+            raise ParamsError(f"timing.{key} of {value * 1e12:.1f} ps lies outside {low * 1e12:.0f} to 250 ps")
     if params["noise_v_rms"] < 0:
         raise ParamsError("noise_v_rms must not be negative")
     if params["supply_s_per_v"] < 0:

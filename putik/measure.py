@@ -179,3 +179,90 @@ def worst(values, pick):
     chooser = min if pick == "min" else max
     name = chooser(values, key=lambda key: values[key])
     return name, values[name]
+
+
+def lobe_peaks(time, vdiff, start, stop, period):
+    """Each lobe's peak of either sign between start and stop, one of each sign every period.
+
+    A window of half a period is centred on each expected peak, stepped by the period from the
+    first stretch's largest value of that sign, so a weak or missing lobe reads low rather than
+    being skipped. Returns (positive peaks, negative peaks as magnitudes).
+    """
+    time, (vdiff,) = _check_wave(time, vdiff)
+    if period <= 0 or not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("the lobe stretch lies outside the waveform")
+    if stop - start < 3 * period:
+        raise MeasureError("the lobe stretch holds fewer than three periods")
+    peaks = []
+    for sign in (1.0, -1.0):
+        signed = sign * vdiff
+        first = (time >= start + period / 4) & (time < start + 5 * period / 4)
+        anchor = time[first][int(np.argmax(signed[first]))]
+        centres = anchor + period * np.arange(-int((anchor - start) // period), int((stop - anchor) // period) + 1)
+        centres = centres[(centres - period / 4 >= start) & (centres + period / 4 <= stop)]
+        values = []
+        for centre in centres:
+            inside = (time >= centre - period / 4) & (time <= centre + period / 4)
+            values.append(float(signed[inside].max()))
+        peaks.append(np.array(values))
+    return peaks[0], peaks[1]
+
+
+def lobe_margin(positive, negative, share, peak_positive, peak_negative):
+    """Margin of the smallest lobe of each sign over the amplifier's settled threshold of that
+    sign (share times the block run's peak of the sign), and the smaller of the two, in volts."""
+    positive = np.asarray(positive, dtype=float)
+    negative = np.asarray(negative, dtype=float)
+    if positive.size == 0 or negative.size == 0:
+        raise MeasureError("no lobe of one sign to compare with its threshold")
+    for name, value in (("settled share", share), ("positive peak", peak_positive),
+                        ("negative peak", peak_negative)):
+        if not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
+            raise MeasureError(f"the clock amplifier's {name} must be a positive number, not {value!r}")
+    if share >= 1:
+        raise MeasureError(f"the settled share {share} is not below the lobe")
+    thresholds = {"positive": share * peak_positive, "negative": share * peak_negative}
+    smallest = {"positive": float(positive.min()), "negative": float(negative.min())}
+    margins = {sign: smallest[sign] - thresholds[sign] for sign in ("positive", "negative")}
+    return {"margin": min(margins.values()), "margins": margins, "smallest": smallest, "thresholds": thresholds}
+
+
+def setup_times(time, data, clock, level, start, stop):
+    """Time from each data crossing between start and stop to the next rising clock edge."""
+    time, (data, clock) = _check_wave(time, data, clock)
+    changes = np.sort(np.concatenate([crossings(time, data, level, "rise"), crossings(time, data, level, "fall")]))
+    changes = changes[(changes > start) & (changes < stop)]
+    if changes.size == 0:
+        raise MeasureError("the data input does not change in the stretch")
+    edges = crossings(time, clock, level, "rise")
+    index = np.searchsorted(edges, changes)
+    if index[-1] >= len(edges):
+        raise MeasureError("a data change has no rising clock edge after it")
+    return edges[index] - changes
+
+
+def output_delays(time, clock, output, level, start, stop):
+    """Time from the last rising clock edge before each output crossing between start and stop
+    to that crossing."""
+    time, (clock, output) = _check_wave(time, clock, output)
+    changes = np.sort(np.concatenate([crossings(time, output, level, "rise"),
+                                      crossings(time, output, level, "fall")]))
+    changes = changes[(changes > start) & (changes < stop)]
+    if changes.size == 0:
+        raise MeasureError("the output does not change in the stretch")
+    edges = crossings(time, clock, level, "rise")
+    index = np.searchsorted(edges, changes) - 1
+    if index[0] < 0:
+        raise MeasureError("an output change has no rising clock edge before it")
+    return changes - edges[index]
+
+
+def period_mean_drift(time, wave, start, stop, period):
+    """Largest move of the wave's mean over one period from its first period in the stretch."""
+    time, (wave,) = _check_wave(time, wave)
+    count = int((stop - start) // period)
+    if count < 2 or not (time[0] <= start and start + count * period <= time[-1]):
+        raise MeasureError("the stretch holds fewer than two whole periods of the waveform")
+    grid = np.linspace(0.0, period, 64, endpoint=False)
+    means = [float(np.interp(start + k * period + grid, time, wave).mean()) for k in range(count)]
+    return float(max(abs(value - means[0]) for value in means))
