@@ -202,3 +202,192 @@ def test_given_codes_keep_their_order():
 def test_given_codes_refuse_a_garbled_list(text):
     with pytest.raises(SystemExit):
         lane.given_codes(text, argparse.ArgumentParser())
+
+
+# clock lobes against the clock amplifier's settled thresholds
+
+def lobes(time, positive, negative, period=250 * PS):
+    """A clock coil of one positive lobe at 100 ps and one negative lobe at 225 ps each period."""
+    vdiff = np.zeros_like(time)
+    for k, (high, low) in enumerate(zip(positive, negative)):
+        vdiff += high * np.exp(-((time - (100 * PS + k * period)) / (15 * PS)) ** 2)
+        vdiff -= low * np.exp(-((time - (225 * PS + k * period)) / (15 * PS)) ** 2)
+    return {"v(rxk_p)": 0.35 + vdiff / 2, "v(rxk_n)": 0.35 - vdiff / 2}
+
+
+SETTLED = {"settled_share": 0.5, "peak_positive": 0.100, "peak_negative": 0.080}
+
+
+def test_lobe_margin_takes_the_weaker_positive_lobe():
+    print("one positive lobe of 70 mV against a threshold of 50 mV: 20 mV, the negative side has 50 mV")
+    time = np.arange(0, 3000, 0.5) * PS
+    waves = lobes(time, [0.1] * 5 + [0.07] + [0.1] * 6, [0.09] * 12)
+    figures = lane.clock_lobe_figures(time, waves, 200 * PS, 2800 * PS, SETTLED)
+    assert figures["clock_threshold_positive_mv"] == pytest.approx(50.0)
+    assert figures["clock_threshold_negative_mv"] == pytest.approx(40.0)
+    assert figures["clock_lobe_min_positive_mv"] == pytest.approx(70.0, abs=0.01)
+    assert figures["clock_lobe_margin_positive_mv"] == pytest.approx(20.0, abs=0.01)
+    assert figures["clock_lobe_margin_negative_mv"] == pytest.approx(50.0, abs=0.01)
+    assert figures["clock_lobe_margin_mv"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_lobe_margin_takes_the_weaker_negative_lobe():
+    print("one negative lobe of 50 mV against a threshold of 40 mV: 10 mV, the positive side has 50 mV")
+    time = np.arange(0, 3000, 0.5) * PS
+    waves = lobes(time, [0.1] * 12, [0.09] * 7 + [0.05] + [0.09] * 4)
+    figures = lane.clock_lobe_figures(time, waves, 200 * PS, 2800 * PS, SETTLED)
+    assert figures["clock_lobe_min_negative_mv"] == pytest.approx(50.0, abs=0.01)
+    assert figures["clock_lobe_margin_negative_mv"] == pytest.approx(10.0, abs=0.01)
+    assert figures["clock_lobe_margin_positive_mv"] == pytest.approx(50.0, abs=0.01)
+    assert figures["clock_lobe_margin_mv"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_lobe_margin_sees_swapped_coil_terminals():
+    print("with the coil's terminals swapped, the weak positive lobe is measured on the negative side")
+    time = np.arange(0, 3000, 0.5) * PS
+    waves = lobes(time, [0.1] * 5 + [0.07] + [0.1] * 6, [0.09] * 12)
+    swapped = {"v(rxk_p)": waves["v(rxk_n)"], "v(rxk_n)": waves["v(rxk_p)"]}
+    figures = lane.clock_lobe_figures(time, swapped, 200 * PS, 2800 * PS, SETTLED)
+    assert figures["clock_lobe_min_negative_mv"] == pytest.approx(70.0, abs=0.01)
+    assert figures["clock_lobe_margin_negative_mv"] == pytest.approx(30.0, abs=0.01)
+
+
+def test_lobe_margin_reads_a_missing_lobe_as_none():
+    print("a lobe that does not come leaves no peak of its sign, so the margin falls below zero")
+    time = np.arange(0, 3000, 0.5) * PS
+    waves = lobes(time, [0.1] * 4 + [0.0] + [0.1] * 7, [0.09] * 12)
+    figures = lane.clock_lobe_figures(time, waves, 200 * PS, 2800 * PS, SETTLED)
+    assert figures["clock_lobe_min_positive_mv"] < 1.0
+    assert figures["clock_lobe_margin_mv"] < -49.0
+
+
+@pytest.mark.parametrize("clock", [
+    {"peak_positive": 0.1, "peak_negative": 0.08},
+    {"settled_share": 0.5, "peak_positive": float("nan"), "peak_negative": 0.08},
+    {"settled_share": 0.5, "peak_positive": 0.1, "peak_negative": -0.08},
+    {"settled_share": 1.2, "peak_positive": 0.1, "peak_negative": 0.08},
+])
+def test_lobe_margin_needs_settled_thresholds(clock):
+    time = np.arange(0, 3000, 0.5) * PS
+    with pytest.raises(MeasureError):
+        lane.clock_lobe_figures(time, lobes(time, [0.1] * 12, [0.09] * 12), 200 * PS, 2800 * PS, clock)
+
+
+def test_lobe_margin_needs_the_coil_and_a_long_stretch():
+    time = np.arange(0, 3000, 0.5) * PS
+    waves = lobes(time, [0.1] * 12, [0.09] * 12)
+    with pytest.raises(MeasureError):
+        lane.clock_lobe_figures(time, {"v(rxk_p)": waves["v(rxk_p)"]}, 200 * PS, 2800 * PS, SETTLED)
+    with pytest.raises(MeasureError):
+        lane.clock_lobe_figures(time, waves, 200 * PS, 600 * PS, SETTLED)
+    garbled = dict(waves, **{"v(rxk_n)": np.where(time > 1000 * PS, np.nan, waves["v(rxk_n)"])})
+    with pytest.raises(MeasureError):
+        lane.clock_lobe_figures(time, garbled, 200 * PS, 2800 * PS, SETTLED)
+
+
+# capture in the deserialiser
+
+def digital(time, changes, start=0, vdd=0.7, ramp=2 * PS):
+    """A logic level from start that moves to each given level, crossing half the supply at its time."""
+    points_t, points_v = [time[0]], [start * vdd]
+    for when, level in changes:
+        points_t += [when - ramp / 2, when + ramp / 2]
+        points_v += [points_v[-1], level * vdd]
+    points_t.append(time[-1])
+    points_v.append(points_v[-1])
+    return np.interp(time, points_t, points_v)
+
+
+def capture_waves(time, even_resolve, odd_resolve, even_to_q=20 * PS, odd_to_q=20 * PS):
+    """Amplifier clocks, latches and flops: ck_e at 10 ps, ck_o at 135 ps and ck_des at 200 ps
+    each period, the latches settling after their own clock and each flop after ck_des.
+
+    Both latches toggle every period, so each period holds one change of each."""
+    period = 250 * PS
+    count = int(time[-1] // period) - 1
+    ck_e = [(10 * PS + k * period, 1) for k in range(count)] + [(135 * PS + k * period, 0) for k in range(count)]
+    ck_o = [(135 * PS + k * period, 1) for k in range(count)] + [(260 * PS + k * period, 0) for k in range(count)]
+    ck_des = [(200 * PS + k * period, 1) for k in range(count)] + [(75 * PS + k * period, 0) for k in range(count)]
+    waves = {"v(xrx.ck_e)": digital(time, sorted(ck_e)), "v(xrx.ck_o)": digital(time, sorted(ck_o)),
+             "v(xrx.ck_des)": digital(time, sorted(ck_des))}
+    qe = [(10 * PS + k * period + even_resolve[k % len(even_resolve)], (k + 1) % 2) for k in range(count)]
+    qo = [(135 * PS + k * period + odd_resolve[k % len(odd_resolve)], (k + 1) % 2) for k in range(count)]
+    waves["v(xrx.qe)"], waves["v(xrx.qo)"] = digital(time, qe), digital(time, qo)
+    # each flop takes its latch at the next ck_des
+    ae = [(200 * PS + k * period + even_to_q, (k + 1) % 2) for k in range(count)]
+    ao = [(200 * PS + (k + 1) * period + odd_to_q, (k + 1) % 2) for k in range(count - 1)]
+    waves["v(xrx.xdes.ae)"], waves["v(xrx.xdes.ao)"] = digital(time, ae), digital(time, ao)
+    return waves
+
+
+def test_capture_setup_is_the_latest_latch_to_the_next_ck_des():
+    print("the odd latch settles 50 ps after ck_o, once 90 ps: setup 15 ps to the ck_des 65 ps after ck_o")
+    time = np.arange(0, 3000, 0.25) * PS
+    waves = capture_waves(time, [40 * PS], [50 * PS, 50 * PS, 90 * PS, 50 * PS])
+    figures = lane.capture_figures(time, waves, 0.7, 300 * PS, 2500 * PS)
+    assert figures["capture_setup_ps"] == pytest.approx(15.0, abs=0.1)
+    assert figures["capture_setup_even_ps"] == pytest.approx(150.0, abs=0.1)
+    assert figures["lane_resolve_odd_ps"] == pytest.approx(90.0, abs=0.1)
+    assert figures["lane_resolve_even_ps"] == pytest.approx(40.0, abs=0.1)
+    assert figures["lane_clock_to_q_ps"] == pytest.approx(20.0, abs=0.1)
+
+
+def test_capture_setup_keeps_the_even_and_odd_apart():
+    print("the even latch once settles 180 ps after ck_e: its setup 10 ps, the odd one's 65 ps")
+    time = np.arange(0, 3000, 0.25) * PS
+    waves = capture_waves(time, [40 * PS, 180 * PS, 40 * PS], [0 * PS])
+    figures = lane.capture_figures(time, waves, 0.7, 300 * PS, 2500 * PS)
+    assert figures["capture_setup_even_ps"] == pytest.approx(10.0, abs=0.1)
+    assert figures["capture_setup_ps"] == pytest.approx(65.0, abs=0.1)
+    assert figures["lane_resolve_even_ps"] == pytest.approx(180.0, abs=0.1)
+
+
+def test_capture_clock_to_output_takes_the_slower_flop():
+    time = np.arange(0, 3000, 0.25) * PS
+    slow_odd = lane.capture_figures(time, capture_waves(time, [40 * PS], [50 * PS], 20 * PS, 31 * PS),
+                                    0.7, 300 * PS, 2500 * PS)
+    slow_even = lane.capture_figures(time, capture_waves(time, [40 * PS], [50 * PS], 27 * PS, 20 * PS),
+                                     0.7, 300 * PS, 2500 * PS)
+    assert slow_odd["lane_clock_to_q_ps"] == pytest.approx(31.0, abs=0.1)
+    assert slow_even["lane_clock_to_q_ps"] == pytest.approx(27.0, abs=0.1)
+
+
+def test_capture_setup_counts_to_the_rising_ck_des():
+    print("with ck_des inverted its rising edges come 125 ps earlier, so both setups move by 125 ps")
+    time = np.arange(0, 3000, 0.25) * PS
+    waves = capture_waves(time, [40 * PS], [50 * PS])
+    inverted = dict(waves, **{"v(xrx.ck_des)": 0.7 - waves["v(xrx.ck_des)"]})
+    figures = lane.capture_figures(time, inverted, 0.7, 300 * PS, 2300 * PS)
+    assert figures["capture_setup_ps"] == pytest.approx(140.0, abs=0.1)
+    assert figures["capture_setup_even_ps"] == pytest.approx(25.0, abs=0.1)
+
+
+def test_capture_figures_need_every_node_and_a_change():
+    time = np.arange(0, 3000, 0.25) * PS
+    waves = capture_waves(time, [40 * PS], [50 * PS])
+    for node in ("v(xrx.ck_des)", "v(xrx.qo)", "v(xrx.xdes.ae)"):
+        with pytest.raises(MeasureError):
+            lane.capture_figures(time, {key: value for key, value in waves.items() if key != node},
+                                 0.7, 300 * PS, 2500 * PS)
+    still = dict(waves, **{"v(xrx.qo)": np.zeros_like(time)})
+    with pytest.raises(MeasureError):
+        lane.capture_figures(time, still, 0.7, 300 * PS, 2500 * PS)
+    garbled = dict(waves, **{"v(xrx.qe)": waves["v(xrx.qe)"][:-1]})
+    with pytest.raises(MeasureError):
+        lane.capture_figures(time, garbled, 0.7, 300 * PS, 2500 * PS)
+
+
+def test_duty_drift_is_the_largest_move_of_the_period_mean():
+    time = np.arange(0, 3000, 0.5) * PS
+    ripple = 0.02 * np.sin(2 * np.pi * time / (250 * PS))
+    waves = {"v(xrx.xckamp.duty_hi)": 0.30 + ripple + 0.004 * (time > 1500 * PS),
+             "v(xrx.xckamp.duty_lo)": 0.40 + ripple - 0.001 * time / (3000 * PS)}
+    assert lane.duty_figures(time, waves, 500 * PS, 2500 * PS)["duty_drift_mv"] == pytest.approx(4.0, abs=0.05)
+    with pytest.raises(MeasureError):
+        lane.duty_figures(time, {"v(xrx.xckamp.duty_hi)": waves["v(xrx.xckamp.duty_hi)"]}, 500 * PS, 2500 * PS)
+
+
+def test_timing_figures_print_the_models_capture_in_ps():
+    figures = lane.timing_figures({"timing": {"resolve": 58e-12, "setup": 21e-12, "clock_to_q": 42e-12}})
+    assert figures == pytest.approx({"timing_resolve_ps": 58.0, "timing_setup_ps": 21.0,
+                                     "timing_clock_to_q_ps": 42.0})

@@ -311,3 +311,113 @@ def test_input_noise_rejects_a_garbled_spectrum():
         blocks.input_noise(frequency, density, [0.0, 1 * PS], [1.0, 1.0])
     with pytest.raises(MeasureError):
         blocks.input_noise(frequency[:5], density[:5], [0.0, 1 * PS], [1.0, 1.0])
+
+
+# deserialiser capture
+
+def flop_run(leads, rise, fall, vdd=0.7):
+    """A capture run on made-up flops: ck_des rises at 300 ps and every period after, each
+    latch changes lead ahead of its edge, the even one toggling and the odd one opposite, and
+    each flop takes its latch after the clock to output that rise(lead) or fall(lead) gives,
+    None where the capture fails."""
+    time = np.arange(0, (len(leads) + 2) * 250, 0.25) * PS
+    ramp = 2 * PS
+
+    def wave(changes, start):
+        points_t, points_v = [time[0]], [start * vdd]
+        for when, level in sorted(changes):
+            points_t += [when - ramp / 2, when + ramp / 2]
+            points_v += [points_v[-1], level * vdd]
+        return np.interp(time, points_t + [time[-1]], points_v + [points_v[-1]])
+
+    edges = 300 * PS + PERIOD * np.arange(len(leads) + 1)
+    clock = [(edge, 1) for edge in edges] + [(edge - PERIOD / 2, 0) for edge in edges]
+    waves = {"v(ck_des)": wave(clock, 0)}
+    for data, output, first in (("v(qe)", "v(xdes.ae)", 1), ("v(qo)", "v(xdes.ao)", 0)):
+        latch, flop, held, changes = 1 - first, 1 - first, [], []
+        for k, lead in enumerate(leads):
+            value = first if k % 2 == 0 else 1 - first
+            changes.append((edges[k] - lead, value))
+            delay = (rise if value else fall)(lead)
+            if delay is not None and value != flop:
+                held.append((edges[k] + delay, value))
+                flop = value
+            latch = value
+        waves[data], waves[output] = wave(changes, 1 - first), wave(held, 1 - first)
+    return time, waves
+
+
+LEADS = [60 * PS] + [lead * PS for lead in range(32, -17, -4) for _ in (0, 1)]
+
+
+def test_capture_setup_takes_the_smallest_lead_captured():
+    print("rising data taken down to a 10 ps lead at 30 ps, falling down to 2 ps at 25 ps: setup 12 ps")
+    rise = lambda lead: 30 * PS if lead >= 10 * PS else None
+    fall = lambda lead: 25 * PS if lead >= 2 * PS else None
+    time, waves = flop_run(LEADS, rise, fall)
+    setup, clock_to_q = blocks.capture_timing(time, waves, 0.7)
+    assert setup == pytest.approx(12 * PS, abs=0.1 * PS)
+    assert clock_to_q == pytest.approx(30 * PS, abs=0.1 * PS)
+
+
+def test_capture_setup_interpolates_the_pushout_of_the_slower_edge():
+    print("falling data 30 ps down to 16 ps, 36 ps at 12 ps, then failing: 10 % pushout at 14 ps")
+    rise = lambda lead: 25 * PS if lead >= 4 * PS else None
+    fall = lambda lead: 30 * PS if lead >= 16 * PS else (36 * PS if lead >= 12 * PS else None)
+    time, waves = flop_run(LEADS, rise, fall)
+    setup, clock_to_q = blocks.capture_timing(time, waves, 0.7)
+    assert setup == pytest.approx(14 * PS, abs=0.1 * PS)
+    assert clock_to_q == pytest.approx(30 * PS, abs=0.1 * PS)
+
+
+def test_capture_setup_may_be_negative():
+    print("data taken up to 4 ps after its edge: setup -4 ps")
+    rise = lambda lead: 20 * PS if lead >= -4 * PS else None
+    fall = lambda lead: 20 * PS if lead >= -8 * PS else None
+    time, waves = flop_run(LEADS, rise, fall)
+    setup, _ = blocks.capture_timing(time, waves, 0.7)
+    assert setup == pytest.approx(-4 * PS, abs=0.1 * PS)
+
+
+def test_capture_timing_needs_a_failure_a_capture_and_every_node():
+    always = lambda lead: 20 * PS
+    time, waves = flop_run(LEADS, always, always)
+    with pytest.raises(MeasureError):
+        blocks.capture_timing(time, waves, 0.7)
+    never = lambda lead: None
+    time, waves = flop_run(LEADS, never, always)
+    with pytest.raises(MeasureError):
+        blocks.capture_timing(time, waves, 0.7)
+    time, waves = flop_run(LEADS, lambda lead: 20 * PS if lead > 0 else None, always)
+    with pytest.raises(MeasureError):
+        blocks.capture_timing(time, {key: value for key, value in waves.items() if key != "v(xdes.ao)"}, 0.7)
+    with pytest.raises(MeasureError):
+        blocks.capture_timing(time, dict(waves, **{"v(ck_des)": np.zeros_like(time)}), 0.7)
+
+
+def test_capture_deck_moves_the_data_later_at_each_edge():
+    print("the capture run's latch inputs fall one step later before each ck_des edge")
+    deck = blocks.capture_deck("* header", "* cells", 0.7)
+    assert "xdes qe qo ck_des ck2_rx rxd0 rxd1 rxd2 rxd3 vdd_rx 0 deser_2to4" in deck
+    falls = {}
+    for name in ("se_n", "re_n", "so_n", "ro_n"):
+        points = re.search(rf"^v{name} {name} 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+        times = np.array(points[0::2], dtype=float)
+        levels = np.array(points[1::2], dtype=float)
+        falls[name] = times[1:][(levels[:-1] > 0.35) & (levels[1:] < 0.35)]
+    edges = blocks.CAPTURE_FIRST + blocks.EDGE / 2 + PERIOD * np.arange(len(blocks.CAPTURE_OFFSETS))
+    even = np.sort(np.concatenate([falls["se_n"], falls["re_n"]])) - 5 * PS
+    assert np.allclose(edges - even, blocks.CAPTURE_OFFSETS, atol=0.01 * PS)
+    assert np.allclose(np.sort(np.concatenate([falls["so_n"], falls["ro_n"]])), even + 5 * PS)
+    assert len(falls["se_n"]) == len(falls["ro_n"])
+
+
+def test_params_reject_capture_timing_outside_a_period():
+    from model.params import ParamsError, synthetic
+    assert synthetic(timing={"resolve": 58e-12, "setup": -3e-12, "clock_to_q": 42e-12})["timing"]["setup"] == -3e-12
+    for timing in ({"resolve": 0.0, "setup": 8e-12, "clock_to_q": 20e-12},
+                   {"resolve": 35e-12, "setup": 8e-12, "clock_to_q": 300e-12},
+                   {"resolve": 35e-12, "setup": -200e-12, "clock_to_q": 20e-12},
+                   {"resolve": 35e-12, "setup": "8 ps", "clock_to_q": 20e-12}):
+        with pytest.raises(ParamsError):
+            synthetic(timing=timing)

@@ -174,3 +174,52 @@ def test_aperture_clock_copy_matches_rx_clkbuf():
         name = device[0]
         assert name in cell, name
         assert device[5:] == cell[name][5:], name
+
+
+# latch settling after the amplifier's clock
+
+def latch_waves(settle, vdd=0.7):
+    """The amplifier's clock rising at 100 ps and every 250 ps, and q following +, -, + decisions
+    settle[k] after each rise; q starts high, so the first decision leaves it there."""
+    time = np.arange(0, 1000, 0.25) * 1e-12
+    clock = vdd * (((time - 100e-12) % 250e-12) < 125e-12) * (time >= 100e-12)
+    clock = np.convolve(clock, np.ones(8) / 8, mode="same")
+    q_points = [(0.0, vdd)]
+    for k, (delay, level) in enumerate(zip(settle, (0.0, vdd))):
+        when = 100e-12 + (k + 1) * 250e-12 + delay
+        q_points += [(when - 2e-12, q_points[-1][1]), (when + 2e-12, level)]
+    q_points.append((time[-1], q_points[-1][1]))
+    q = np.interp(time, [t for t, _ in q_points], [v for _, v in q_points])
+    return time, clock, q
+
+
+def test_latch_settling_times_each_decision_from_its_clock():
+    print("q falls 50 ps and rises 62 ps after the clock: both read, the slower one is 62 ps")
+    time, clock, q = latch_waves([50e-12, 62e-12])
+    edges = [350e-12, 600e-12]
+    delays = aperture.latch_settling(time, clock, q, 0.7, edges, [-1, 1])
+    assert delays[0] == pytest.approx(50e-12, abs=0.6e-12)
+    assert delays[1] == pytest.approx(62e-12, abs=0.6e-12)
+    time, clock, q = latch_waves([70e-12, 40e-12])
+    delays = aperture.latch_settling(time, clock, q, 0.7, edges, [-1, 1])
+    assert delays.max() == pytest.approx(70e-12, abs=0.6e-12)
+
+
+def test_latch_settling_fails_on_the_wrong_sign_or_no_change():
+    time, clock, q = latch_waves([50e-12, 62e-12])
+    with pytest.raises(SpiceError):
+        aperture.latch_settling(time, clock, q, 0.7, [350e-12, 600e-12], [1, -1])
+    with pytest.raises(SpiceError):
+        aperture.latch_settling(time, clock, np.full_like(q, 0.7), 0.7, [350e-12], [-1])
+    with pytest.raises(SpiceError):
+        aperture.latch_settling(time, clock, q, 0.7, [], [])
+
+
+def test_stepped_input_changes_in_one_edge():
+    print("the differential steps reach each pin at half their size, each change taking one clock edge")
+    text = aperture.stepped([(0.0, 0.05), (200e-12, -0.05)], 0.5)
+    assert text == f"pwl(0.0000e+00 0.02500 2.0000e-10 0.02500 {200e-12 + aperture.EDGE:.4e} -0.02500)"
+    deck = aperture.deck("* header", "* cells", ["echo"], 0.7, steps=[(0.0, 0.05), (200e-12, -0.05)])
+    assert "vsp inp_dc inp_src pwl(0.0000e+00 0.02500" in deck
+    assert "vsn inn_dc inn_src pwl(0.0000e+00 -0.02500" in deck
+    assert "vsp inp_dc inp_src 'vin/2'" in aperture.deck("* header", "* cells", ["echo"], 0.7)
