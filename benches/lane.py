@@ -328,8 +328,15 @@ def energies(time, waves, vdd, start, stop):
             for supply in SUPPLIES}
 
 
+def needed(waves, names):
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise measure.MeasureError(f"the lane run saved no {', '.join(missing)}")
+
+
 def clock_lobe_figures(time, waves, start, stop, clock):
     """The clock coil's smallest lobes against the clock amplifier's settled thresholds, in mV."""
+    needed(waves, ["v(rxk_p)", "v(rxk_n)"])
     missing = [key for key in ("settled_share", "peak_positive", "peak_negative") if key not in clock]
     if missing:
         raise measure.MeasureError(f"the block runs give no settled clock threshold ({', '.join(missing)})")
@@ -352,6 +359,8 @@ def clock_lobe_figures(time, waves, start, stop, clock):
 def capture_figures(time, waves, vdd, start, stop):
     """Each latch's settling after its amplifier's clock, the deserialiser's setup to the next
     rising ck_des, and its clock to output, over the decisions between start and stop, in ps."""
+    needed(waves, ["v(xrx.ck_des)", "v(xrx.qe)", "v(xrx.qo)", "v(xrx.ck_e)", "v(xrx.ck_o)", "v(xrx.xdes.ae)",
+                   "v(xrx.xdes.ao)"])
     level = vdd / 2
     ck_des = waves["v(xrx.ck_des)"]
     figures = {}
@@ -375,6 +384,7 @@ def capture_figures(time, waves, vdd, start, stop):
 
 def duty_figures(time, waves, start, stop):
     """The duty-cycle loop's largest move over the settled stretch, in mV."""
+    needed(waves, ["v(xrx.xckamp.duty_hi)", "v(xrx.xckamp.duty_lo)"])
     drift = [measure.period_mean_drift(time, waves[node], start, stop, PERIOD)
              for node in ("v(xrx.xckamp.duty_hi)", "v(xrx.xckamp.duty_lo)")]
     return {"duty_drift_mv": max(drift) * 1e3}

@@ -520,7 +520,14 @@ def capture_timing(time, waves, vdd):
     edge has a negative lead and is not taken. The clock to output at the largest
     leads is the reference, and the setup is the lead, interpolated, at which it grows by
     CAPTURE_PUSHOUT, or the smallest lead still captured where the capture fails outright.
+
+    A failed capture leaves its flop one value behind, so that flop's next trial, of the other
+    edge at a smaller lead, can read as failed too. It always follows a real failure of the
+    first edge at a larger lead, so the slower edge's setup, which is returned, stands.
     """
+    missing = [name for name in ("v(ck_des)", "v(qe)", "v(qo)", "v(xdes.ae)", "v(xdes.ao)") if name not in waves]
+    if missing:
+        raise measure.MeasureError(f"the capture run saved no {', '.join(missing)}")
     level = vdd / 2
     edges = measure.crossings(time, waves["v(ck_des)"], level, "rise")
     if len(edges) < 4:
