@@ -268,7 +268,8 @@ def latch_resolve(header, cells, folder, vdd, offset, clock_delay):
     edges = [MEASURED_EDGE + EDGE / 2 + k * PERIOD + clock_delay for k in range(len(signs))]
     steps = [(0.0, offset + LATCH_INPUT)] + [(edge - PERIOD / 2, offset + sign * LATCH_INPUT)
                                              for edge, sign in zip(edges[1:], signs[1:])]
-    control = set_code(MID_CODE) + ["reset", f"tran 0.25p {edges[-1] + PERIOD / 2:.4e}",
+    # A 1 ps step limit read the settling within 0.1 ps of a 0.25 ps step at ss_hot, at a third of the CPU time.
+    control = set_code(MID_CODE) + ["reset", f"tran 1p {edges[-1] + PERIOD / 2:.4e} 0 1p",
                                     "wrdata latch.txt v(ck) v(q)"]
     spice.run(deck(header, cells, control, vdd, steps=steps), folder, "aperture_latch")
     time, waves = spice.read_wrdata(Path(folder) / "latch.txt", ["ck", "q"])
