@@ -159,3 +159,51 @@ The lane bench in run 12 (`.ci/run` on a clean clone of commit 1c58798, `runs/ci
 | ff_hot | 0 / 140 | 127.0 | 125.5 / 159.4 | 158.1 / 155.5 | 26.0 | 6/1, 36/36 | 27 / 27 | 0.476 | 294, 796, 1,105 |
 
 At ff_hot the lane's even margin sits 32.6 mV under the model's, which misses `model_agreement` (listed); the odd amplifier agrees within 2.5 %. The same corner at doubled wire loads, on other codes (29 / 28), agreed within 2.2 % (`runs/wire2.md`). The cause is not found.
+
+## Settled comparison, clock path and capture timing
+
+The lane now compares bits and measures its margins from 5.5 ns, or three periods after the receive clock runs steadily if that is later, since the clock amplifier's duty-cycle loop moves the receive clock for about 5 ns after the start. It sends 152 bits (38 words) so that at least 127 are still compared. It also saves the clock coil (`rxk_p`, `rxk_n`), `ck_rx`, `ck_des`, the duty loop's `duty_hi` and `duty_lo`, and the first flops' outputs of the deserialiser, and prints the figures below over the same settled stretch. The model's capture timing is no longer fixed. The block runs measure it at each corner, and the lane prints it beside its own figures.
+
+| Figure | How it is measured |
+|---|---|
+| `clock_lobe_margin_mv` | smallest lobe of each sign at `rxk_p - rxk_n` less the clock amplifier's settled threshold of that sign (`settled_share` times the block run's peak of the sign), the smaller of the two signs |
+| `capture_setup_ps`, `capture_setup_even_ps` | smallest time from the odd (even) SR latch's `q` crossing half the supply to the next rising `ck_des`, over the compared decisions |
+| `lane_resolve_even_ps`, `lane_resolve_odd_ps` | largest time from the amplifier's clock rising to its latch's `q` crossing half the supply |
+| `lane_clock_to_q_ps` | largest time from `ck_des` rising to the deserialiser's first flop output, both parities |
+| `duty_drift_mv` | largest move of the one-period mean of `duty_hi` or `duty_lo` over the settled stretch |
+| `timing_resolve_ps` | the model's resolve: aperture block run, the amplifier's clock pin to its latch's `q`, for 50 mV either side of the threshold, alternating, the slower edge |
+| `timing_setup_ps` | the model's setup: capture block run, the lead of the latch's `q` over `ck_des` at which the deserialiser's clock to output grows by 10 %, the slower edge |
+| `timing_clock_to_q_ps` | the model's clock to output: capture block run, `ck_des` to the first flop's output at large leads, the slower edge |
+
+Each row below is `python3 benches/lane.py --corner C --dir build/helpers/lanefig/lane_C`, with its own block runs and training on the model, then the transistor lane on the trained codes. Lane figures are schematic, and model figures come from the model on block runs of the schematics. At most two lanes ran side by side.
+
+| Run | Corner | Code | errors / bits | pulse_min_mv | margins even / odd, lane (mV) | margins even / odd, model (mV) | margin_error_pct | trim e/o, dly e/o | CPU s (blocks, train, lane, all) |
+|---|---|---|---|---|---|---|---|---|---|
+| L1 | ss_hot | before the settled thresholds were merged | 0 / 131 | 70.4 | 69.2 / 62.1 | 70.4 / 62.9 | 1.7 | 10/32, 44/43 | 252, 13, 797, 1,063 |
+| L1 | ff_cold | same | 0 / 128 | 129.5 | 143.5 / 133.1 | 133.8 / 123.7 | 7.1 | 8/1, 46/45 | 266, 11, 787, 1,066 |
+| L2 | ss_hot | settled thresholds merged, latch run at a 0.25 ps step | 0 / 131 | 70.4 | 69.2 / 62.1 | 70.4 / 62.9 | 1.7 | 10/32, 44/43 | 258, 10, 753, 1,022 |
+| L2 | ff_cold | same | 0 / 128 | 129.5 | 143.5 / 133.1 | 133.8 / 123.7 | 7.1 | 8/1, 46/45 | 257, 14, 774, 1,047 |
+| L2 | tt | same | 0 / 132 | 120.6 | 113.5 / 124.2 | 110.2 / 120.4 | 3.1 | 2/4, 34/33 | 324, 13, 750, 1,089 |
+| L2 | ff_hot | same | 0 / 128 | 127.4 | 134.6 / 126.6 | 132.9 / 111.6 | 11.8 | 6/1, 40/39 | 314, 13, 767, 1,097 |
+
+Run L1 printed every figure but the lobe margin and then failed, as it should, because its block runs gave no settled clock threshold. Every compared bit and margin of L2 equals L1's. The training took the same codes, because the full lobe clears both the start-up run's threshold and the settled one. Every corner met every row of the lane: no errors, 128 bits or more compared, `pulse_min_mv` 70.4 at worst and `margin_error_pct` 11.8 at worst.
+
+| Run | Corner | clock_lobe_margin_mv (positive / negative) | smallest lobe positive / negative (mV) | settled threshold positive / negative (mV) | duty_drift_mv | capture_setup_ps, odd / even | lane resolve even / odd (ps) | timing_resolve_ps | lane clock to q (ps) | timing_clock_to_q_ps | timing_setup_ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| L2 | ss_hot | 31.3 (37.7 / 31.3) | 221.2 / 219.9 | 183.6 / 188.6 | 1.6 | 40.8 / 168.0 | 59.3 / 59.7 | 58.2 | 42.6 | 42.3 | 20.6 |
+| L2 | ff_cold | 176.3 (182.0 / 176.3) | 332.9 / 322.9 | 150.9 / 146.6 | 0.7 | 87.3 / 210.6 | 27.3 / 28.0 | 27.0 | 22.5 | 22.2 | 7.3 |
+| L2 | tt | 127.7 (131.0 / 127.7) | 289.3 / 284.4 | 158.3 / 156.7 | 0.9 | 70.9 / 195.6 | 38.6 / 39.4 | 38.4 | 29.8 | 29.6 | 15.0 |
+| L2 | ff_hot | 150.8 (154.5 / 150.8) | 319.2 / 311.7 | 164.7 / 160.9 | 0.8 | 83.4 / 206.8 | 29.8 / 30.7 | 29.9 | 24.4 | 24.1 | 7.8 |
+
+The block runs' resolve and clock to output agree with the lane's own within 1.5 ps at every corner. The odd latch is the late one: at ss_hot it settles 40.8 ps before the `ck_des` edge that captures it, which leaves 20.2 ps over the deserialiser's setup of 20.6 ps. The clock lobe's margin is smallest at ss_hot, 31.3 mV on the negative lobe, whose threshold is 0.828 of the block run's 227.7 mV negative peak.
+
+The block runs' CPU time, in seconds, with the two new runs:
+
+| Corner | link | clock thresholds | delay | aperture (latch run in it) | capture | offsets | all |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 99 | 32 | 61 | 40 | 9 | 17 | 258 |
+| ff_cold | 102 | 33 | 67 | 29 | 10 | 15 | 257 |
+| tt | 133 | 38 | 75 | 43 | 15 | 18 | 324 |
+| ff_hot | 136 | 33 | 77 | 35 | 16 | 17 | 314 |
+
+The capture run costs 9 to 16 CPU s a corner. The latch run in L2 took 8.0 CPU s at ss_hot at a 0.25 ps step, and 2.4 s at a 1 ps step limit, which read the settling within 0.1 ps of it (58.21 against 58.16 ps), so the final code runs it at 1 ps. Together they add about 12 to 19 CPU s to each set of block runs, which one CI run makes 14 times.
