@@ -185,8 +185,10 @@ Each row below is `python3 benches/lane.py --corner C --dir build/helpers/lanefi
 | L2 | ff_cold | same | 0 / 128 | 129.5 | 143.5 / 133.1 | 133.8 / 123.7 | 7.1 | 8/1, 46/45 | 257, 14, 774, 1,047 |
 | L2 | tt | same | 0 / 132 | 120.6 | 113.5 / 124.2 | 110.2 / 120.4 | 3.1 | 2/4, 34/33 | 324, 13, 750, 1,089 |
 | L2 | ff_hot | same | 0 / 128 | 127.4 | 134.6 / 126.6 | 132.9 / 111.6 | 11.8 | 6/1, 40/39 | 314, 13, 767, 1,097 |
+| L2 | ss_cold | same | 0 / 132 | 93.5 | 83.9 / 89.3 | 85.0 / 89.3 | 1.3 | 33/8, 20/18 | 297, 11, 814, 1,124 |
+| L3 | ss_hot | final code: latch run at a 1 ps step limit | 0 / 131 | 70.4 | 69.2 / 62.1 | 70.4 / 62.9 | 1.7 | 10/32, 44/43 | 293, 12, 837, 1,145 |
 
-Run L1 printed every figure but the lobe margin and then failed, as it should, because its block runs gave no settled clock threshold. Every compared bit and margin of L2 equals L1's. The training took the same codes, because the full lobe clears both the start-up run's threshold and the settled one. Every corner met every row of the lane: no errors, 128 bits or more compared, `pulse_min_mv` 70.4 at worst and `margin_error_pct` 11.8 at worst.
+Run L1 printed every figure but the lobe margin and then failed, as it should, because its block runs gave no settled clock threshold. Every compared bit and margin of L2 equals L1's. The training took the same codes, because the full lobe clears both the start-up run's threshold and the settled one. Every corner met every row of the lane: no errors, 128 bits or more compared (128 at both fast corners, 131 and 132 at the others), `pulse_min_mv` 70.4 at worst (ss_hot) and `margin_error_pct` 11.8 at worst (ff_hot). The energy per bit is 0.396 pJ at tt, read from 5.5 ns on. Run L3 is the final code at ss_hot. It gave every figure of L2 again, except `timing_resolve_ps` (58.21 against 58.16 ps), and its CPU time is higher because it ran beside another lane on a busier machine.
 
 | Run | Corner | clock_lobe_margin_mv (positive / negative) | smallest lobe positive / negative (mV) | settled threshold positive / negative (mV) | duty_drift_mv | capture_setup_ps, odd / even | lane resolve even / odd (ps) | timing_resolve_ps | lane clock to q (ps) | timing_clock_to_q_ps | timing_setup_ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -194,8 +196,10 @@ Run L1 printed every figure but the lobe margin and then failed, as it should, b
 | L2 | ff_cold | 176.3 (182.0 / 176.3) | 332.9 / 322.9 | 150.9 / 146.6 | 0.7 | 87.3 / 210.6 | 27.3 / 28.0 | 27.0 | 22.5 | 22.2 | 7.3 |
 | L2 | tt | 127.7 (131.0 / 127.7) | 289.3 / 284.4 | 158.3 / 156.7 | 0.9 | 70.9 / 195.6 | 38.6 / 39.4 | 38.4 | 29.8 | 29.6 | 15.0 |
 | L2 | ff_hot | 150.8 (154.5 / 150.8) | 319.2 / 311.7 | 164.7 / 160.9 | 0.8 | 83.4 / 206.8 | 29.8 / 30.7 | 29.9 | 24.4 | 24.1 | 7.8 |
+| L2 | ss_cold | 67.9 (71.6 / 67.9) | 243.3 / 242.7 | 171.6 / 174.8 | 3.1 | 52.4 / 175.8 | 54.1 / 54.7 | 53.4 | 39.5 | 39.2 | 19.9 |
+| L3 | ss_hot | 31.3 (37.7 / 31.3) | 221.2 / 219.9 | 183.6 / 188.6 | 1.6 | 40.8 / 168.0 | 59.3 / 59.7 | 58.2 | 42.6 | 42.3 | 20.6 |
 
-The block runs' resolve and clock to output agree with the lane's own within 1.5 ps at every corner. The odd latch is the late one: at ss_hot it settles 40.8 ps before the `ck_des` edge that captures it, which leaves 20.2 ps over the deserialiser's setup of 20.6 ps. The clock lobe's margin is smallest at ss_hot, 31.3 mV on the negative lobe, whose threshold is 0.828 of the block run's 227.7 mV negative peak.
+The block runs' resolve and clock to output agree with the lane's own within 1.5 ps at every corner. The odd latch is the late one: at ss_hot it settles 40.8 ps before the `ck_des` edge that captures it, which leaves 20.2 ps over the deserialiser's setup of 20.6 ps. The clock lobe's margin is smallest at ss_hot, 31.3 mV on the negative lobe, whose threshold is 0.828 of the block run's 227.7 mV negative peak. At ss_cold the duty loop's nodes still move by 3.1 mV over the settled stretch, against 0.7 to 1.6 mV at the other corners. The lane at ss_cold still met every row.
 
 The block runs' CPU time, in seconds, with the two new runs:
 
@@ -205,5 +209,7 @@ The block runs' CPU time, in seconds, with the two new runs:
 | ff_cold | 102 | 33 | 67 | 29 | 10 | 15 | 257 |
 | tt | 133 | 38 | 75 | 43 | 15 | 18 | 324 |
 | ff_hot | 136 | 33 | 77 | 35 | 16 | 17 | 314 |
+| ss_cold | 120 | 35 | 66 | 45 | 13 | 17 | 297 |
+| ss_hot (L3) | 125 | 38 | 69 | 37 | 11 | 11 | 293 |
 
-The capture run costs 9 to 16 CPU s a corner. The latch run in L2 took 8.0 CPU s at ss_hot at a 0.25 ps step, and 2.4 s at a 1 ps step limit, which read the settling within 0.1 ps of it (58.21 against 58.16 ps), so the final code runs it at 1 ps. Together they add about 12 to 19 CPU s to each set of block runs, which one CI run makes 14 times.
+The capture run costs 9 to 16 CPU s a corner. The latch run in L2 took 8.0 CPU s at ss_hot at a 0.25 ps step, and 2.4 s at a 1 ps step limit, which read the settling within 0.1 ps of it (58.21 against 58.16 ps), so the final code runs it at 1 ps. Together they add about 11 to 20 CPU s to each set of block runs, which one CI run makes 14 times.
