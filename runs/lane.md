@@ -213,3 +213,7 @@ The block runs' CPU time, in seconds, with the two new runs:
 | ss_hot (L3) | 125 | 38 | 69 | 37 | 11 | 11 | 293 |
 
 The capture run costs 9 to 16 CPU s a corner. The latch run in L2 took 8.0 CPU s at ss_hot at a 0.25 ps step, and 2.4 s at a 1 ps step limit, which read the settling within 0.1 ps of it (58.21 against 58.16 ps), so the final code runs it at 1 ps. Together they add about 11 to 20 CPU s to each set of block runs, which one CI run makes 14 times.
+
+The capture run and the latch run were first tried alone on the schematics, through short scripts that call `capture_deck` and `latch_resolve` with the corner's header. With the first staircase of leads (44 to −12 ps after two cycles at 60 ps), the capture run read a setup of 20.6 ps and a clock to output of 42.4 ps at ss_hot in 13.3 CPU s. The rising data failed between leads of 20.6 and 16.6 ps, and the falling data only grew slower, to 46.6 ps at a lead of 5.3 ps. At ff_cold the staircase from 32 ps read 7.3 and 22.2 ps in 9.2 CPU s, and its last trial lead was 2.5 ps, so the staircase was taken down to −16 ps with one cycle at 60 ps, and a lead is now counted to the nearest `ck_des` edge so that data after its edge reads as not taken. That staircase read the same figures at both corners (13.9 and 14.4 CPU s, side by side). The latch run alone at ss_hot, with four decisions at a 0.25 ps step, read 58.2 ps in 7.3 CPU s together with the aperture's timing run.
+
+`python3 benches/aperture.py --corner tt` on the final code, with its run folder under `build/helpers/lanefig/`, printed `aperture_centroid_ps` 3.04, `aperture_width_ps` 6.24, `resolve_ps` 20.85 and the new `latch_resolve_ps` 38.49 in 42.5 CPU s of ngspice (schematic).
