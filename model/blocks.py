@@ -553,9 +553,9 @@ def capture_timing(time, waves, vdd):
     """The deserialiser's setup and clock to output, the slower of the data's two edges.
 
     Each data crossing is paired with the nearest rising ck_des, so data that comes after its
-    edge has a negative lead and is not taken. The clock to output at the largest
-    leads is the reference, and the setup is the lead, interpolated, at which it grows by
-    CAPTURE_PUSHOUT, or the smallest lead still captured where the capture fails outright.
+    edge has a negative lead and is not taken. The clock to output at the largest leads is the
+    reference, and the setup is the lead, interpolated, at which it grows by CAPTURE_PUSHOUT,
+    or the smallest lead still captured where the capture fails outright.
 
     A failed capture leaves its flop one value behind, so that flop's next trial, of the other
     edge at a smaller lead, can read as failed too. It always follows a real failure of the
@@ -600,7 +600,8 @@ def capture_timing(time, waves, vdd):
                 setups.append(passed[0] + (limit - passed[1]) * (lead - passed[0]) / (delay - passed[1]))
             break
         else:
-            raise measure.MeasureError(f"the {edge} data is taken at every lead tried, down to {rows[-1][0] * 1e12:.1f} ps")
+            raise measure.MeasureError(f"the {edge} data is taken at every lead tried, down to "
+                                       f"{rows[-1][0] * 1e12:.1f} ps")
         delays.append(reference)
     return max(setups), max(delays)
 

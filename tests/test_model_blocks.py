@@ -335,7 +335,7 @@ def flop_run(leads, rise, fall, vdd=0.7):
     clock = [(edge, 1) for edge in edges] + [(edge - PERIOD / 2, 0) for edge in edges]
     waves = {"v(ck_des)": wave(clock, 0)}
     for data, output, first in (("v(qe)", "v(xdes.ae)", 1), ("v(qo)", "v(xdes.ao)", 0)):
-        latch, flop, held, changes = 1 - first, 1 - first, [], []
+        flop, held, changes = 1 - first, [], []
         for k, lead in enumerate(leads):
             value = first if k % 2 == 0 else 1 - first
             changes.append((edges[k] - lead, value))
@@ -343,7 +343,6 @@ def flop_run(leads, rise, fall, vdd=0.7):
             if delay is not None and value != flop:
                 held.append((edges[k] + delay, value))
                 flop = value
-            latch = value
         waves[data], waves[output] = wave(changes, 1 - first), wave(held, 1 - first)
     return time, waves
 
