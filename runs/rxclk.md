@@ -399,3 +399,90 @@ The chain comparison took about 1.4 CPU s a run (4.2 CPU s for one chain's three
 ### Not run
 
 The lane, the drift bench with the replica ring, `clock_path`, `sa_offset` and the crossings were not run on the trials. The trials move the trained delay codes (by 9 and 10 at ss_hot, to about one UI earlier at ss_cold), so the room to the line's ends and the drift tracker's steps change, and the drift bench should run on them before they are adopted.
+
+## Start-up and settled thresholds in the model (review T2)
+
+The link model needs the clock coil lobe below which the clock amplifier stops, as a share of the lobe that the model's link run measures. The amplifier's duty-cycle loop starts saturated from the operating point and settles in about 6 ns, so the model's block run (`lobe_thresholds` in `model/blocks.py`) now finds two shares, each by bisection within 2 % of the lobe, with both ends of each bracket run:
+
+| Share | Run | Passes when |
+|---|---|---|
+| `startup_share` | The amplifier alone from its operating point, the lobes ramping up to the share over two periods, 1.5 ns | every lobe of the four periods after the ramp gets exactly one output edge of its own sign |
+| `settled_share` | The full lobe for 6 ns after the same ramp, then the share from a quiet instant between lobes for 3 ns, 9.5 ns | every lobe after the step gets exactly one output edge of its own sign |
+
+Both runs repeat one period of the link run's clock coil voltages, folded from its last four periods after the supply steps, where the loop has settled. The period is given to ngspice as a sum of 24 harmonics of 4 GHz (it misses the folded period by 0.23 mV at ss_hot), so no table point cuts the time step. The first trial below the full lobe is 0.5, then the bracket is halved, six runs for each share. The lobe, `peak_positive` and `peak_negative` are read over the same settled stretch, so each threshold in volts is a share of the waveform the amplifier was run on. Just below the settled share, `settled_missed_sign` names the sign of the first lobe that misses its edge, or "both" when lobes of both signs miss their edge on their own. `LinkModel.clock_runs` needs the lobe to clear the larger of the two thresholds, and the weak-coupling case of the logic bench sets the coupling to half the start-up share.
+
+Every figure below is from ngspice on the schematics with the clock amplifier's mismatch seed 131, run outside `signoff` from the worktree's root.
+
+### Model bench at ss_hot
+
+`python3 benches/model.py --corner ss_hot --dir build/helpers/thresholds/model_ss_hot` (model on block runs of the schematics).
+
+| Figure | ss_hot |
+|---|---|
+| Lobe, positive / negative peak (mV) | 221.7 / 227.7 |
+| `startup_share`, bracket | 0.984 (0.969 to 1.000), 218.2 mV |
+| `settled_share`, bracket | 0.828 (0.812 to 0.844), 183.6 mV |
+| `settled_missed_sign` | negative |
+| Trained codes, trim e / o, delay e / o | 10 / 32, 44 / 43 |
+| Errors in the long run | 0 in 10⁶ bits |
+| Margin even / odd (mV) | 70.4 / 62.9 |
+| `ber_log10` | −14.20 |
+| CPU s (link run, both thresholds, delay, aperture, offsets, noise; training; all) | 103.2, 27.6, 57.3, 40.7, 15.4, 0.1; 10.5; 259.5 |
+
+The trained codes, margins and estimate equal run 18's at ss_hot, because the thresholds enter the model only through `clock_runs`. Both thresholds took 27.6 CPU s, against a few CPU s for the single threshold before. The old run put the threshold at 0.90 of its lobe (227 mV, read before the supply steps). The settled share is 0.83, and from rest the amplifier toggles on every lobe of the first four periods only from 0.98 of the lobe. With the full lobe, at nominal coupling, the start-up share leaves 1.6 % to spare at ss_hot.
+
+### Scratch runs on the same link record
+
+The link run alone (`run_link`, 119.7 CPU s) gave the record for these runs, `build/helpers/thresholds/link_ss_hot`.
+
+| Run | Result | CPU s |
+|---|---|---|
+| Start-up, shares 1.0 and 0.9 | 8 of 8 lobes; 2 of 8, positive missed first | 1.6, 1.5 |
+| Settled, shares 1.0, 0.8 and 0.7 | 24 of 24; 20 of 24, negative missed first, every lobe again from 7.2 ns; 3 of 24, both | 3.5, 3.6, 4.1 |
+| Both searches, as in the model bench | start-up 0.984, settled 0.828, negative | 33.6 |
+| From rest for 5 ns, shares 0.95, 0.90, 0.85 and 0.80 | every lobe from 1.22, 1.22, 3.09 and 3.09 ns to the end | not recorded |
+
+From rest the loop first pulls the input gates about 18 mV apart, and at 0.97 of the lobe the output glitches back within 45 ps of a rising edge before the loop has let go. At 0.80 to 0.95 of the lobe the clock does start, after 1.2 to 3.1 ns, and lower shares were not run this way. The start-up share therefore says from which lobe the clock runs at once, not whether it runs at all.
+
+## Thresholds of seed 131: the settled run against the clock_path bench
+
+At ss_hot the model's settled run put seed 131's negative threshold near 189 mV (0.83 of the 227.6 mV negative lobe, all lobes scaled together), while the `clock_path` bench read at most 146.3 mV over seeds 1 to 24. These runs separate the possible causes. The settled-run variants are scratch decks built from `threshold_deck` and the link record above, in which the positive and negative lobes of the period can be scaled apart and the loop's filter nodes held as `clock_path` holds them. Their thresholds are the bisected share (1 % steps) times the period's peak of that sign (221.6 and 227.6 mV). The `clock_path` variants rerun the bench's threshold run from the path record of `SIGNOFF_SEED=131 python3 benches/clock_path.py --corner ss_hot` with one change each. Every run is at ss_hot on the schematics.
+
+| Run | Loop | Lobes | Positive (mV) | Negative (mV) | CPU s |
+|---|---|---|---|---|---|
+| `clock_path` as it was: path run of 4.8 ns, test lobe through 1.2 kohm behind 400 mV at the source | held at 0.3345 / 0.3195 V | each sign behind a forcing lobe | 66.7 | −151.7 | 68.8 |
+| Same threshold run, loop held at the settled run's levels | held at 0.3433 / 0.3112 V | as above | 80.8 | −137.5 | 15.3 |
+| Same, pins driven directly, forcing lobe 220 mV at the pins | held at 0.3345 / 0.3195 V | as above | 100.0 | −203.9 | 17.4 |
+| Pins driven directly, settled run's levels | held at 0.3433 / 0.3112 V | as above | 116.0 | −187.9 | 21.0 |
+| Pins driven directly, loop live | live | as above | 92.0 | −100.0 | 23.8 |
+| Settled run, all lobes scaled | live | all scaled | | −189.0 (0.830, negative missed first) | 46.4 |
+| Settled run, one sign scaled, the other at full | live | forcing lobe of full size | 130.7 | −186.5 | 42.1, 41.0 |
+| Settled run, all lobes scaled | held at 0.3433 / 0.3112 V | all scaled | | −194.0 (0.852, negative missed first) | 41.4 |
+| Settled run, one sign scaled, the other at full | held at 0.3433 / 0.3112 V | forcing lobe of full size | 125.8 | −191.5 | 37.8, 38.3 |
+| `clock_path` as mended (below), `rshunt=1e9` | held at 0.3482 / 0.3065 V | behind a forcing lobe of the real size | 124.0 | −180.0 | 119.7 |
+
+The loop levels are the filter nodes `duty_hi` / `duty_lo`. A run with the forcing lobe equal to the test lobe was also made in the `clock_path` framework (132.0 and −211.9 mV, 18.9 CPU s), but there a forcing lobe below threshold does not set the output, so that figure does not judge the forcing lobe. The settled-run variants judge it instead.
+
+The settled run against three seeds of the sweep, all lobes scaled with the loop live, gives shares of 0.776 (seed 1), 0.852 (seed 7) and 0.754 (seed 18), each with both signs missed just below, against 0.830 for seed 131 (42.0, 41.5 and 40.0 CPU s). The mended bench reads 188.0 and −172.0 mV for seed 7 (95.1 CPU s, `rshunt=1e9`).
+
+The `clock_path` threshold run was the wrong one. Its test lobe was the path run's mean lobe at the pins, driven into the pins again through 1.2 kohm, so it reached them wider than any real lobe, and a lower peak flipped the amplifier. That alone lowered seed 131's thresholds by 33 and 52 mV. Its loop levels came from a path run of 4.8 ns, in which the filter nodes were still moving from 3 to 29 mV apart (the settled run holds them 38 mV apart from 7 ns), and they split the thresholds between the signs by another 14 mV either way. Between the settled run's variants, the forcing lobe's size moves the thresholds by 3 mV or less, and holding the loop against leaving it live by about 5 mV. Seed 131 is no outlier under either method: the bench as it was read −151.7 mV for it against −146.3 mV for the worst of 24 seeds, and the settled run places seeds 1, 7 and 18 on both sides of it. `doc/failures/rxclk-threshold-widened-lobe.md` gives the cause and the change.
+
+## Bench clock_path with the pins driven and the loop settled
+
+`clock_path` now reads the thresholds as the settled run does. The path run lasts 7.8 ns. Every lobe from 3 ns is still checked for its own output edge (39 lobes), and `high_time_ps` and the loop's levels are read over the lobes after 6 ns, once the input gates have settled. The threshold run drives the amplifier's pins directly with each sign's own mean lobe shape from the path run, and puts a forcing lobe of the path run's mean size of the other sign before each test lobe. The test lobes run from 16 to 264 mV at the pins in 8 mV steps, so each threshold is known within 4 mV, and a threshold above about 260 mV cannot be bracketed and counts as a failure. The path run takes the model's link-run shunts (`rshunt=1e8`) and goes straight to source stepping, because on the present bridge drivers its operating point failed at ss_cold (`doc/failures/rxclk-clock-path-operating-point.md`). The margins are defined as before.
+
+### Sweep over 24 seeds, mended bench
+
+Each corner ran on its own, five at once, `SIGNOFF_DIR=build/clock-seeds/C python3 benches/clock_path.py --corner C --seeds 1-24`, the command of `make clock-seeds` for one corner, on a machine under a load of about 10. CPU seconds are those of the ngspice children, summed over the seeds.
+
+| Corner | Seeds run | Failed | Stuck | threshold_upper_mv | threshold_lower_mv | lobe_margin_min_mv | hold_margin_min_mv | Worst seed (lobe, hold) | high_time_ps | amp_delay_ps | steady_ns, largest | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 to 24 (24) | 0 | 0 | 116.0 to 156.0 | −100.0 to −164.0 | 121.3 | 72.4 | 16 (143.0, 72.4) | 120.4 to 127.7 | 12.5 to 17.7 | 0.3 | 2587 |
+| ss_cold | 1 to 24 (24) | 0 | 0 | 124.0 to 180.0 | −116.0 to −196.0 | 46.7 | 75.8 | 17 (46.7, 111.9) | 118.9 to 128.5 | 22.0 to 29.8 | 1.1 | 2599 |
+| ss_hot | 1 to 24 (24) | 1 | 1 | 148.0 to 196.0 | −140.0 to −204.0 | 16.8 | 96.1 | 17 (16.8, 132.4) | 119.6 to 129.2 | 25.2 to 32.7 | 3.3 | 2425 |
+| ff_cold | 1 to 24 (24) | 0 | 0 | 84.0 to 132.0 | −84.0 to −140.0 | 184.9 | 92.5 | 2 (230.9, 92.5) | 120.7 to 127.4 | 6.1 to 9.6 | 0.2 | 2631 |
+| ff_hot | 1 to 24 (24) | 0 | 0 | 108.0 to 148.0 | −100.0 to −156.0 | 155.8 | 96.9 | 18 (196.9, 96.9) | 121.0 to 127.1 | 8.0 to 11.5 | 0.2 | 2656 |
+
+The smallest lobes were 283.5, 242.1, 220.4, 322.1 and 309.8 mV. The thresholds rose by 20 to 60 mV at every corner against the earlier sweep (section on the duty-cycle loop), so the smallest lobe margin at ss_hot fell from 77.4 to 16.8 mV and at ss_cold from 100.2 to 46.7 mV, while the hold margins rose (96.1 mV at ss_hot, against 39.8). Seed 17 is the worst lobe margin at every corner, through its negative threshold (−204.0 mV at ss_hot against a negative lobe of at least 220.8 mV).
+
+At ss_hot seed 17 fails the check. Its output glitched on the positive lobe near 2.8 ns and then skipped the next negative and positive lobes, while the loop's filter nodes swung from 56 mV one way to 261 mV the other, and it gave every lobe its edge from 3.3 ns to the end of the run. The old path run checked the same stretch from 3 ns and passed this seed on the earlier bridge drivers. Its thresholds (164.0 and −204.0 mV) come from the settled levels and are in the table. The 120 seed runs cost 12,898 CPU s.
