@@ -175,7 +175,7 @@ The lane now compares bits and measures its margins from 5.5 ns, or three period
 | `timing_setup_ps` | the model's setup: capture block run, the lead of the latch's `q` over `ck_des` at which the deserialiser's clock to output grows by 10 %, the slower edge |
 | `timing_clock_to_q_ps` | the model's clock to output: capture block run, `ck_des` to the first flop's output at large leads, the slower edge |
 
-Each row below is `python3 benches/lane.py --corner C --dir build/helpers/lanefig/lane_C`, with its own block runs and training on the model, then the transistor lane on the trained codes. Lane figures are schematic, and model figures come from the model on block runs of the schematics. At most two lanes ran side by side.
+Each row below is `python3 benches/lane.py --corner C --dir build/helpers/lanefig/lane_C`, with its own block runs and training on the model, then the transistor lane on the trained codes. Lane figures are schematic, and model figures come from the model on block runs of the schematics. At most two lanes ran side by side. The earlier runs' folders were renamed after them (`lane1_C` and so on).
 
 | Run | Corner | Code | errors / bits | pulse_min_mv | margins even / odd, lane (mV) | margins even / odd, model (mV) | margin_error_pct | trim e/o, dly e/o | CPU s (blocks, train, lane, all) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -186,9 +186,11 @@ Each row below is `python3 benches/lane.py --corner C --dir build/helpers/lanefi
 | L2 | tt | same | 0 / 132 | 120.6 | 113.5 / 124.2 | 110.2 / 120.4 | 3.1 | 2/4, 34/33 | 324, 13, 750, 1,089 |
 | L2 | ff_hot | same | 0 / 128 | 127.4 | 134.6 / 126.6 | 132.9 / 111.6 | 11.8 | 6/1, 40/39 | 314, 13, 767, 1,097 |
 | L2 | ss_cold | same | 0 / 132 | 93.5 | 83.9 / 89.3 | 85.0 / 89.3 | 1.3 | 33/8, 20/18 | 297, 11, 814, 1,124 |
-| L3 | ss_hot | final code: latch run at a 1 ps step limit | 0 / 131 | 70.4 | 69.2 / 62.1 | 70.4 / 62.9 | 1.7 | 10/32, 44/43 | 293, 12, 837, 1,145 |
+| L3 | ss_hot | latch run at a 1 ps step limit | 0 / 131 | 70.4 | 69.2 / 62.1 | 70.4 / 62.9 | 1.7 | 10/32, 44/43 | 293, 12, 837, 1,145 |
+| L4 | ss_hot | final code: threshold runs that check every lobe of the hold merged | 0 / 131 | 70.4 | 69.2 / 62.1 | 70.4 / 62.9 | 1.7 | 10/32, 44/43 | 349, 13, 865, 1,230 |
+| L4 | ff_cold | same | 0 / 128 | 129.5 | 143.5 / 133.1 | 133.8 / 123.7 | 7.1 | 8/1, 46/45 | 345, 12, 902, 1,261 |
 
-Run L1 printed every figure but the lobe margin and then failed, as it should, because its block runs gave no settled clock threshold. Every compared bit and margin of L2 equals L1's. The training took the same codes, because the full lobe clears both the start-up run's threshold and the settled one. Every corner met every row of the lane: no errors, 128 bits or more compared (128 at both fast corners, 131 and 132 at the others), `pulse_min_mv` 70.4 at worst (ss_hot) and `margin_error_pct` 11.8 at worst (ff_hot). The energy per bit is 0.396 pJ at tt, read from 5.5 ns on. Run L3 is the final code at ss_hot. It gave every figure of L2 again, except `timing_resolve_ps` (58.21 against 58.16 ps), and its CPU time is higher because it ran beside another lane on a busier machine.
+Run L1 printed every figure but the lobe margin and then failed, as it should, because its block runs gave no settled clock threshold. Every compared bit and margin of L2 equals L1's. The training took the same codes, because the full lobe clears both the start-up run's threshold and the settled one. Every corner met every row of the lane: no errors, 128 bits or more compared (128 at both fast corners, 131 and 132 at the others), `pulse_min_mv` 70.4 at worst (ss_hot) and `margin_error_pct` 11.8 at worst (ff_hot). The energy per bit is 0.396 pJ at tt, read from 5.5 ns on. Run L3 gave every figure of L2 again, except `timing_resolve_ps` (58.21 against 58.16 ps). Runs L4 are the final code at ss_hot and ff_cold. They gave every figure of L3 and L2 again, the settled shares too (0.828 and 0.453), except `timing_resolve_ps` at ff_cold (27.11 against 27.03 ps at the 0.25 ps step). The CPU time of L3 and L4 is higher because they ran beside another lane on a busier machine.
 
 | Run | Corner | clock_lobe_margin_mv (positive / negative) | smallest lobe positive / negative (mV) | settled threshold positive / negative (mV) | duty_drift_mv | capture_setup_ps, odd / even | lane resolve even / odd (ps) | timing_resolve_ps | lane clock to q (ps) | timing_clock_to_q_ps | timing_setup_ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -198,6 +200,8 @@ Run L1 printed every figure but the lobe margin and then failed, as it should, b
 | L2 | ff_hot | 150.8 (154.5 / 150.8) | 319.2 / 311.7 | 164.7 / 160.9 | 0.8 | 83.4 / 206.8 | 29.8 / 30.7 | 29.9 | 24.4 | 24.1 | 7.8 |
 | L2 | ss_cold | 67.9 (71.6 / 67.9) | 243.3 / 242.7 | 171.6 / 174.8 | 3.1 | 52.4 / 175.8 | 54.1 / 54.7 | 53.4 | 39.5 | 39.2 | 19.9 |
 | L3 | ss_hot | 31.3 (37.7 / 31.3) | 221.2 / 219.9 | 183.6 / 188.6 | 1.6 | 40.8 / 168.0 | 59.3 / 59.7 | 58.2 | 42.6 | 42.3 | 20.6 |
+| L4 | ss_hot | 31.3 (37.7 / 31.3) | 221.2 / 219.9 | 183.6 / 188.6 | 1.6 | 40.8 / 168.0 | 59.3 / 59.7 | 58.2 | 42.6 | 42.3 | 20.6 |
+| L4 | ff_cold | 176.3 (182.0 / 176.3) | 332.9 / 322.9 | 150.9 / 146.6 | 0.7 | 87.3 / 210.6 | 27.3 / 28.0 | 27.1 | 22.5 | 22.2 | 7.3 |
 
 The block runs' resolve and clock to output agree with the lane's own within 1.5 ps at every corner. The odd latch is the late one: at ss_hot it settles 40.8 ps before the `ck_des` edge that captures it, which leaves 20.2 ps over the deserialiser's setup of 20.6 ps. The clock lobe's margin is smallest at ss_hot, 31.3 mV on the negative lobe, whose threshold is 0.828 of the block run's 227.7 mV negative peak. At ss_cold the duty loop's nodes still move by 3.1 mV over the settled stretch, against 0.7 to 1.6 mV at the other corners. The lane at ss_cold still met every row.
 
@@ -211,8 +215,10 @@ The block runs' CPU time, in seconds, with the two new runs:
 | ff_hot | 136 | 33 | 77 | 35 | 16 | 17 | 314 |
 | ss_cold | 120 | 35 | 66 | 45 | 13 | 17 | 297 |
 | ss_hot (L3) | 125 | 38 | 69 | 37 | 11 | 11 | 293 |
+| ss_hot (L4) | 136 | 43 | 85 | 49 | 15 | 20 | 349 |
+| ff_cold (L4) | 140 | 44 | 92 | 34 | 15 | 19 | 345 |
 
-The capture run costs 9 to 16 CPU s a corner. The latch run in L2 took 8.0 CPU s at ss_hot at a 0.25 ps step, and 2.4 s at a 1 ps step limit, which read the settling within 0.1 ps of it (58.21 against 58.16 ps), so the final code runs it at 1 ps. Together they add about 11 to 20 CPU s to each set of block runs, which one CI run makes 14 times.
+The capture run costs 9 to 16 CPU s a corner on a quiet machine. The latch run in L2 took 8.0 CPU s at ss_hot at a 0.25 ps step, and 2.4 s at a 1 ps step limit, which read the settling within 0.1 ps of it (58.21 against 58.16 ps), so the final code runs it at 1 ps. Together they add about 11 to 20 CPU s to each set of block runs, which one CI run makes 14 times.
 
 The capture run and the latch run were first tried alone on the schematics, through short scripts that call `capture_deck` and `latch_resolve` with the corner's header. With the first staircase of leads (44 to −12 ps after two cycles at 60 ps), the capture run read a setup of 20.6 ps and a clock to output of 42.4 ps at ss_hot in 13.3 CPU s. The rising data failed between leads of 20.6 and 16.6 ps, and the falling data only grew slower, to 46.6 ps at a lead of 5.3 ps. At ff_cold the staircase from 32 ps read 7.3 and 22.2 ps in 9.2 CPU s, and its last trial lead was 2.5 ps, so the staircase was taken down to −16 ps with one cycle at 60 ps, and a lead is now counted to the nearest `ck_des` edge so that data after its edge reads as not taken. That staircase read the same figures at both corners (13.9 and 14.4 CPU s, side by side). The latch run alone at ss_hot, with four decisions at a 0.25 ps step, read 58.2 ps in 7.3 CPU s together with the aperture's timing run.
 
