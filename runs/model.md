@@ -13,7 +13,8 @@ its ngspice and Icarus children.
 | Block run | What it gives the model | Deck |
 |---|---|---|
 | Link | Each parity's pulse response from its nominal launch, the clock crosstalk over one period, `ck_rx` after the `ck4_in` edges, the clock lobe, the clock amplifier's delay per volt | `putik_tx`, channel, data-coil bias with both amplifiers held in precharge, clock-coil bias and `clk_hyst_amp_mm`, one lone 1 of each parity |
-| Threshold | The share of the lobe below which the clock amplifier stops toggling | `clk_hyst_amp_mm` alone on the link run's clock coil voltages, scaled |
+| Thresholds | The start-up and settled shares of the clock lobe, each within 2 % of the lobe, and the sign missed first below the settled one (before the runs of `runs/rxclk.md`, section on start-up and settled thresholds, one share from runs of 1.5 ns) | `clk_hyst_amp_mm` alone on one settled period of the link run's clock coil voltages, repeated and scaled: from rest for 6 ns then checked for 3 ns (start-up), or 6 ns at the full lobe then 3 ns at the share (settled) |
+| Capture | The deserialiser's setup and clock to output, the amplifier's clock to its SR latch's output (added with the lane's clock-path figures, `runs/lane.md`) | `deser_2to4` fed by two `sr_latch` copies with the data lead stepped before each `ck_des` edge, and a short latch run in the aperture bench |
 | Delay | Both lines' rising and falling delays at every code from the lower half's binary weights and the upper half's ends (six dwells; before run 14 from six binary weights, doc/failures/model-delay-table-superposition.md), the receive buffers' delays, the lines' and buffers' delay per volt | Two `dly_line` copies into `rx_clkbuf`, its outputs on the amplifiers' and deserialiser's clock inputs |
 | Aperture | Aperture weights and centroid | `benches/aperture.measure_aperture` |
 | Offset | Each amplifier's offset at every trim code from the DAC's binary weights | `benches/sa_offset` deck on seeds 101 and 102 (DAC seeds 1101 and 1102) |
