@@ -214,8 +214,8 @@ Review of the trained lane
 
 The sign-off run of record was rerun on a clean clone and read again, lane decks, waveforms and
 the receive logic on the model, and a later section of the plan on the loss of the forwarded
-clock was reviewed by reading. T3 is closed by text, T1, T6 and C1 to C5 are built, and T5 is
-worked on. The others are not built yet, and each stands in the pending list under its ID.
+clock was reviewed by reading. T3 is closed by text, T1, T2, T4, T6 and C1 to C5 are built, and
+T5 is worked on and stands in the pending list with R9.
 
 .. list-table::
    :header-rows: 1
@@ -243,8 +243,16 @@ worked on. The others are not built yet, and each stands in the pending list und
      - The model reads the clock amplifier's threshold from a start-up run, before its
        duty-cycle loop settles, 10 to 20 % off a settled cell.
      - Misjudges weak coupling
-     - A settled threshold beside the start-up one in the block runs.
-     - Not built yet (pending ``review-T2``).
+     - A settled threshold beside the start-up one in the block runs, each within 2 % of the
+       lobe; the clock runs in the model only above both. The clock-path bench's threshold run,
+       which read 33 to 52 mV low, drives the pins directly and reads the settled loop.
+     - ``tests/test_model_blocks.py`` and ``tests/test_model_link.py``: both searches on a
+       stand-in amplifier with known shares, the missed sign in both orders, a clock that starts
+       late from rest, a dead, missing or garbled run, ``clock_runs`` against both thresholds in
+       both orders. Model bench at tt, ss_cold and ss_hot (``runs/rxclk.md``, section on start-up
+       and settled thresholds), ``make clock-seeds`` on the mended bench (seed 17 fails at ss_hot,
+       pending ``clock-seeds-ss_hot``), and ``make coupling`` at every corner with one lane at
+       ss_hot 5 % above the model's limit (``runs/coupling.md``, model and schematic).
    * - T3
      - The lane's margin takes the amplifier's threshold from the block run, so the agreement
        row compares waveform and timing only.
@@ -254,8 +262,14 @@ worked on. The others are not built yet, and each stands in the pending list und
    * - T4
      - The lane compares before the clock amplifier's loop settles and saves no clock-path node.
      - Minor
-     - Compare from the settled loop, print the lobe margin and the capture's setup time.
-     - Not built yet (pending ``review-T4``).
+     - Compare from the settled loop, print the lobe margin and the capture's setup time, and
+       give the model the capture timing that its block runs measure.
+     - Bench ``lane`` at every corner: bits compared from 5.5 ns (128 to 132 of 152),
+       ``clock_lobe_margin_mv`` and ``capture_setup_ps`` beside the model's ``timing_*_ps``
+       (``runs/lane.md``, runs L2 to L4 and the run of record in ``runs/ci.md``).
+       ``tests/test_lane_measure.py``: lobe margin and setup time on waveforms with known
+       answers, both signs and both amplifiers in either order, swapped terminals, an inverted
+       ``ck_des`` and missing or garbled nodes.
    * - T5
      - The CI run cost 166 to 212 CPU minutes before the stock flow was added.
      - May break CI on 2 cores
