@@ -100,6 +100,7 @@ Longer sweeps are make targets whose results are recorded in `runs/`:
 | `make crossings` | Each block's shortest bench at nine crossings of supply, temperature, process and passives | `runs/crossings.md` |
 | `make drift` | Training on the model at one end of supply and temperature and a long model run at the other, for each process | `runs/drift.md` |
 | `make r2-sweep` | The phase search with the clock path's fixed delay swept over one UI at ff_hot | `runs/logic.md` |
+| `make coupling` | The coupling of the data and clock coil pairs scaled together in the model at every corner, with training by the logic and 10⁶ bits at each scale, for the lowest scale that still trains without error and what limits it there | `runs/coupling.md` |
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with OSDI, xschem, Icarus Verilog 13, Yosys with `read_slang`, OpenROAD and KLayout, the kit's stock OpenROAD flow scripts at `$FLOW_HOME`, and Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb 2.1 (`.ci/run` installs the Python packages). The ASAP7 kit is read from `$PDK_ROOT/asap7`.
 
