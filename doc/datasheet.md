@@ -313,6 +313,20 @@ The jitter is 1.5 ps rms of random jitter and the clock path's supply sensitivit
 
 The model's delay table scales the lower half's binary weights into the upper half, which puts the training at ff_hot on the lane's even eye (failure note "Model's delay table from six binary weights"). Run 12, on the earlier table, read 26.0 % against the lane at ff_hot and 1 error in 10^6 bits at ss_cold.
 
+### Coupling margin
+
+The coupling margin tells you how much of the coil pairs' coupling the slice can lose, to thicker silicon or to a lateral offset of the dies, before it stops. `make coupling` scales the coupling of the data and clock coil pairs together in the model at each corner, lets the logic train at each scale and sends 10^6 bits on the trained codes. The table gives the lowest scale at which the link still trains and makes no error, with the model's figures there (`make coupling` on commit 4b93f41, model on block runs of the schematics, `runs/coupling.md`).
+
+| Corner | Lowest coupling | Limited by | Clock amplifier start-up / settled share of the lobe | log10 BER estimate there | Margin even / odd there (mV) |
+|---|---|---|---|---|---|
+| tt | 0.55 | Clock amplifier, settled threshold | 0.516 / 0.547 | −21.6 | 61.5 / 66.5 |
+| ss_cold | 0.71 | Clock amplifier, settled threshold | 0.641 / 0.703 | −14.9 | 59.5 / 66.3 |
+| ss_hot | 0.83 | Clock amplifier, settled threshold | 0.766 / 0.828 | −14.0 | 58.5 / 50.8 |
+| ff_cold | 0.46 | Clock amplifier, settled threshold | 0.391 / 0.453 | −13.7 | 62.5 / 57.4 |
+| ff_hot | 0.52 | Clock amplifier, settled threshold | 0.484 / 0.516 | −12.9 | 69.4 / 58.2 |
+
+The clock amplifier stops the link first at every corner, so the slice keeps 17 % of its coupling in hand at ss_hot and 45 % at tt. The settled share is the smallest lobe on which the amplifier, settled at the full lobe, keeps one edge per lobe, and the start-up share the smallest on which it starts from rest and runs once its duty-cycle loop has settled. Each share is placed within 0.02 of the lobe. A transistor lane at ss_hot at 0.87 of the coupling, 5 % above the model's limit and trained by the logic on the model at that coupling, carried 131 of 131 compared bits with a pulse of 60.0 mV, the model within 5.2 %, and a clock lobe 5.1 mV above the settled threshold (schematic, `runs/coupling.md`). Earlier lanes on codes trained at full coupling carried every bit at 0.80 and failed at 0.75, where the clock amplifier misses cycles, so the transistor lane at ss_hot stops between 0.75 and 0.80. The model keeps the clock's full-coupling arrival at every scale, and at 0.80 the lane's sampling clocks come 7 to 10 ps later than the model's.
+
 ### Logic
 
 The logic bench makes its own block runs at tt and runs 71 cocotb cases of both logic blocks around the model in Icarus, ten of them on a lost forwarded clock, and the reset test.
