@@ -4,9 +4,7 @@
 import argparse
 import json
 import re
-import resource
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.model import cpu_seconds, report  # noqa: E402
 from model.blocks import measure_blocks  # noqa: E402
 from model.link import Codes, LinkModel  # noqa: E402
 from model.params import save  # noqa: E402
@@ -39,16 +38,6 @@ class CouplingError(RuntimeError):
 
 def log(message):
     print(f"# coupling: {message}", flush=True)
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime + clock.process_time()
-
-
-def report(figures):
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}", flush=True)
 
 
 # search
