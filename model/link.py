@@ -895,6 +895,13 @@ def blended(first, second, fraction):
         raise ParamsError("only one of the two corners has the replica ring's periods")
     out = {**first, **out, "corner": f"{first['corner']} to {second['corner']} at {fraction:.3f}"}
 
+    # The lobe is the smaller peak and each threshold a share of it, so take them again from the
+    # blended peaks and shares; blended apart they need not agree.
+    clock = out["clock"]
+    clock["lobe"] = min(clock["peak_positive"], clock["peak_negative"])
+    clock["threshold"] = clock["settled_share"] * clock["lobe"]
+    clock["startup_threshold"] = clock["startup_share"] * clock["lobe"]
+
     # pulses on the first corner's grid, each shape moved to the blended peak
     out["pulse"] = {}
     for name in AMPLIFIERS:

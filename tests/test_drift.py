@@ -176,6 +176,33 @@ def test_blend_ends_are_the_corners_and_the_middle_lies_between():
         blended(first, second, 1.5)
 
 
+def clock_entry(positive, negative, settled, startup):
+    lobe = min(positive, negative)
+    return {"peak_positive": positive, "peak_negative": negative, "lobe": lobe, "settled_share": settled,
+            "startup_share": startup, "threshold": settled * lobe, "startup_threshold": startup * lobe}
+
+
+@pytest.mark.parametrize("smaller_first, smaller_second", [("positive", "negative"), ("negative", "positive")])
+def test_blend_keeps_the_clock_lobe_and_thresholds_consistent(smaller_first, smaller_second):
+    from model.link import blended
+    first = model_params.synthetic()
+    second = copy.deepcopy(first)
+    low, high = 0.200, 0.260
+    first["clock"].update(clock_entry(*((low, high) if smaller_first == "positive" else (high, low)), 0.40, 0.50))
+    second["clock"].update(clock_entry(*((low, high) if smaller_second == "positive" else (high, low)), 0.60, 0.70))
+    middle = blended(first, second, 0.5)["clock"]
+    print(f"blended clock: lobe {middle['lobe']:.4f}, thresholds {middle['threshold']:.4f} / "
+          f"{middle['startup_threshold']:.4f}")
+
+    # both peaks blend to 0.230, the smaller of them is the lobe, and the shares set the thresholds
+    assert middle["peak_positive"] == pytest.approx(0.230) and middle["peak_negative"] == pytest.approx(0.230)
+    assert middle["lobe"] == pytest.approx(0.230)
+    assert middle["threshold"] == pytest.approx(0.50 * 0.230)
+    assert middle["startup_threshold"] == pytest.approx(0.60 * 0.230)
+    ends = [blended(first, second, f)["clock"] for f in (0.0, 1.0)]
+    assert ends[0]["lobe"] == pytest.approx(low) and ends[1]["threshold"] == pytest.approx(0.60 * low)
+
+
 def test_move_parts_add_up_to_the_move():
     base = model_params.synthetic()
     other = copy.deepcopy(base)
