@@ -28,12 +28,12 @@ Every transistor figure below comes from ngspice on the schematics (xschem netli
 
 | Row | Limit | Typical | Worst over the corners | Bench | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors at 8 Gb/s, typical (`prbs_errors_typical`) | 0 | 0 of 144 bits | | lane | schematic |
-| PRBS7 errors at 8 Gb/s, every corner (`prbs_errors`) | 0 | 0 of 144 bits | 0 at every corner (140 to 144 bits) | lane | schematic |
-| PRBS7 bits compared (`prbs_bits`) | 127 or more | 144 | 140 at the fast corners | lane | schematic |
+| PRBS7 errors at 8 Gb/s, typical (`prbs_errors_typical`) | 0 | 0 of 132 bits | | lane | schematic |
+| PRBS7 errors at 8 Gb/s, every corner (`prbs_errors`) | 0 | 0 of 132 bits | 0 at every corner (128 to 132 bits) | lane | schematic |
+| PRBS7 bits compared (`prbs_bits`) | 127 or more | 132 | 128 at the fast corners | lane | schematic |
 | Pulse at the sampling instant (`pulse_at_sample`) | 50 mV or more | 120.6 mV | 70.4 mV at ss_hot | lane | schematic |
 | Energy per bit, typical (`energy_per_bit`) | 1.2 pJ or less | 0.396 pJ | | lane | schematic |
-| Model against transistors on sampling margin (`model_agreement`) | 20 % or less | 2.9 % | 11.8 % at ff_hot | lane | model and schematic |
+| Model against transistors on sampling margin (`model_agreement`) | 20 % or less | 3.1 % | 11.8 % at ff_hot | lane | model and schematic |
 | Errors in the long model run after training (`model_errors`) | 0 | 0 | 0 at every corner | model | model |
 | Bits in the long model run (`model_bits`) | 10⁶ or more | 10⁶ | 10⁶ | model | model |
 | Bit error rate estimate, log10 (`ber_estimate`, stretch) | −12 or less | −24.6 | −11.5 at ss_cold, missed (pending) | model | model estimate |
@@ -57,17 +57,19 @@ Every transistor figure below comes from ngspice on the schematics (xschem netli
 | Hold slack at the fast library (`hold_slack_fast`) | 0 or more | | 0.020 ns (`putik_rx`; `putik_tx` 0.025 ns) | flow | extracted layout of the logic |
 | Detailed-routing violations (`route_violations`) | 0 | | 0 in both blocks | flow | router |
 
-The lane carries 144 bits of PRBS7 at every corner, more than one whole period, and compares at least 140 of them without error. The short run proves no low error rate, because ngspice's devices are silent in transient. The bit error rate is a model estimate. Each decision's sampling instant moves by its own draw of the clock path's jitter, and the estimate integrates the amplifier noise's tail over every ISI pattern and over the jitter's distribution. It takes the amplifier's input noise from an ngspice `.noise` run (2.3 to 3.0 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.16 to 0.46 ps/mV) times 5 mV rms of supply noise, 1.7 to 2.8 ps rms in all. The timing margin sets it: each amplifier's worst-pattern eye is 34 to 54 ps wide about its trained instant. In run 18 the estimate reads 10^−24.6 at tt, 10^−11.5 at ss_cold, 10^−14.2 at ss_hot, 10^−15.2 at ff_cold and 10^−14.9 at ff_hot, with 2.06, 2.76, 2.73, 1.71 and 1.72 ps rms of jitter and 2.52, 2.27, 2.83, 2.37 and 3.02 mV rms of amplifier noise (model). It misses 10^−12 at ss_cold, where the phase search left the odd amplifier's instant 6 ps before the middle of its eye (pending list). The supply noise at which the estimate would reach 10^−12 is 4.8 mV rms at ss_cold and 5.8 to 9.5 mV rms elsewhere. The delay line's chain and the receive buffers' clock stages are on slvt devices, and the bridge's switch edges are slowed to widen the received pulse, both for timing margin (`runs/model.md`, section on jitter as a shift of the instant).
+The lane simulates 152 bits of PRBS7 at every corner and compares, without error, the 128 to 132 of them that are decided once the clock amplifier's duty-cycle loop has settled, from 5.5 ns into the run, more than one whole period. The short run proves no low error rate, because ngspice's devices are silent in transient. The bit error rate is a model estimate. Each decision's sampling instant moves by its own draw of the clock path's jitter, and the estimate integrates the amplifier noise's tail over every ISI pattern and over the jitter's distribution. It takes the amplifier's input noise from an ngspice `.noise` run (2.3 to 3.0 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.16 to 0.46 ps/mV) times 5 mV rms of supply noise, 1.7 to 2.8 ps rms in all. The timing margin sets it: each amplifier's worst-pattern eye is 34 to 54 ps wide about its trained instant. In run 18 the estimate reads 10^−24.6 at tt, 10^−11.5 at ss_cold, 10^−14.2 at ss_hot, 10^−15.2 at ff_cold and 10^−14.9 at ff_hot, with 2.06, 2.76, 2.73, 1.71 and 1.72 ps rms of jitter and 2.52, 2.27, 2.83, 2.37 and 3.02 mV rms of amplifier noise (model). It misses 10^−12 at ss_cold, where the phase search left the odd amplifier's instant 6 ps before the middle of its eye (pending list). The supply noise at which the estimate would reach 10^−12 is 4.8 mV rms at ss_cold and 5.8 to 9.5 mV rms elsewhere. The delay line's chain and the receive buffers' clock stages are on slvt devices, and the bridge's switch edges are slowed to widen the received pulse, both for timing margin (`runs/model.md`, section on jitter as a shift of the instant).
 
-The trained codes and the margins at each corner (run 18):
+The trained codes and the margins at each corner (run 22). The clock lobe margin is the lane's smallest clock lobe less the clock amplifier's settled threshold of the same sign, the smaller of the two signs, and the capture's setup is the time from the odd SR latch's output settling to the `ck_des` edge that captures it, the smallest over the compared bits:
 
-| Corner | trim even / odd | delay even / odd | Room to the line's end | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Energy (pJ/bit) |
-|---|---|---|---|---|---|---|
-| tt | 2 / 4 | 34 / 33 | 29 / 30 | 113.5 / 123.5 | 110.2 / 120.4 | 0.396 |
-| ss_cold | 33 / 8 | 20 / 18 | 20 / 18 | 83.9 / 81.4 | 85.0 / 89.3 | 0.327 |
-| ss_hot | 10 / 32 | 44 / 43 | 19 / 20 | 69.2 / 62.1 | 70.4 / 62.9 | 0.327 |
-| ff_cold | 8 / 1 | 46 / 45 | 17 / 18 | 144.3 / 132.6 | 133.8 / 123.7 | 0.482 |
-| ff_hot | 6 / 1 | 40 / 39 | 23 / 24 | 134.6 / 126.6 | 132.9 / 111.6 | 0.482 |
+| Corner | trim even / odd | delay even / odd | Room to the line's end | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Clock lobe margin (mV) | Capture setup, lane / needed (ps) | Energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2 / 4 | 34 / 33 | 29 / 30 | 113.5 / 124.2 | 110.2 / 120.4 | 127.7 | 70.9 / 15.0 | 0.396 |
+| ss_cold | 33 / 8 | 20 / 18 | 20 / 18 | 83.9 / 89.3 | 85.0 / 89.3 | 67.9 | 52.4 / 19.9 | 0.327 |
+| ss_hot | 10 / 32 | 44 / 43 | 19 / 20 | 69.2 / 62.1 | 70.4 / 62.9 | 31.3 | 40.8 / 20.6 | 0.327 |
+| ff_cold | 8 / 1 | 46 / 45 | 17 / 18 | 143.5 / 133.1 | 133.8 / 123.7 | 176.3 | 87.3 / 7.3 | 0.482 |
+| ff_hot | 6 / 1 | 40 / 39 | 23 / 24 | 134.6 / 126.6 | 132.9 / 111.6 | 150.8 | 83.4 / 7.8 | 0.482 |
+
+The needed setup is the deserialiser's own, from the model's capture block run at the corner, which also gives the model the amplifier's and latch's resolve time and the deserialiser's clock to output in place of fixed constants. The block runs' resolve time and clock to output agree with the lane's own within 1.5 ps at every corner (`runs/lane.md`). The clock amplifier's thresholds come from its own block runs, settled at the full lobe and then stepped down, and from rest (`runs/rxclk.md`).
 
 The plan's energy budgets against the lane at the typical corner (run 18):
 
@@ -146,11 +148,11 @@ A whole `.ci/run` on 8 cores took 48 minutes of wall time and 234 CPU minutes in
 | `sa_offset` | command, every corner | 24 fixed mismatch seeds on the amplifier and its DAC, raw offset, SAR trim and residual: `raw_max_mv`, `trimmed_max_mv`, `samples`, DAC step and range |
 | `model` | command, every corner | The model's block runs, training by the logic in Icarus on the model, then 10⁶ bits in the model: `errors`, `bits`, `ber_log10` with its assumed noise and jitter, each amplifier's margin, its worst-pattern eye (`eye_width_ps` and each edge) and `supply_noise_tolerance_mv` |
 | `logic` | command, no corners | Its own tt block runs, 61 cocotb cases of the logic around the model and the Icarus reset test: `failures`, `latency_words`, `idle_exit_words`, `weak_coupling_flagged`, `reset_unknown_outputs` |
-| `lane` | command, every corner | The model's block runs, training by the logic on the model, then the whole transistor lane with 144 bits of PRBS7 on the trained codes and the bit comparison |
+| `lane` | command, every corner | The model's block runs, training by the logic on the model, then the whole transistor lane with 152 bits of PRBS7 on the trained codes and the bit comparison from 5.5 ns, with the clock lobe margin and the capture's setup time |
 | `drift` | command, no corners | Block runs at ss with 0.735 V and 0 °C and at ss_hot, training at the first, the logic's drift case with the replica-ring tracker from the first to the second during data and back during idle, then 10⁶ model bits at the second on the tracked codes: `tracked_errors`, `tracked_word_mismatches` |
 | `flow` | command, no corners | `flow/run.sh` on `putik_tx` and `putik_rx` side by side, then the flow's own reports: `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns` (worst of both blocks at each library corner, OpenSTA on the flow's extraction), `route_violations`, and each block's cells, cell area and slack |
 
-The lane bench prints `errors`, `bits`, `pulse_min_mv` (the smallest value of the sent bit's sign times the differential input at each amplifier's aperture centroid), the even and odd sampling margins (the input weighted by the amplifier's aperture, less its offset at the trained trim code) beside the model's over the same bits, `margin_error_pct` (the worse amplifier's model margin against its transistor margin), the trained codes and each delay code's room to the nearer end of its line, `energy_pj_per_bit` and each block's share of it, the model's eye widths and supply noise tolerance at the trained codes, and its CPU time split into block runs, training and lane. The offset in the margin is the one that the model's block run measured for the lane's own mismatch sample at the trained trim code, and the model uses the same offset, so `margin_error_pct` compares the input waveform and its timing, not the amplifier's threshold on a running clock.
+The lane bench prints `errors`, `bits`, `pulse_min_mv` (the smallest value of the sent bit's sign times the differential input at each amplifier's aperture centroid), the even and odd sampling margins (the input weighted by the amplifier's aperture, less its offset at the trained trim code) beside the model's over the same bits, `margin_error_pct` (the worse amplifier's model margin against its transistor margin), the trained codes and each delay code's room to the nearer end of its line, `energy_pj_per_bit` and each block's share of it, the model's eye widths and supply noise tolerance at the trained codes, and its CPU time split into block runs, training and lane. From the clock path it prints `clock_lobe_margin_mv` (the smallest clock lobe at the clock coil's terminals less the clock amplifier's settled threshold of the same sign, the smaller of the two signs), `capture_setup_ps` (from the odd SR latch's output settling to the `ck_des` edge that captures it, the smallest over the compared bits), the latches' own resolve time and the deserialiser's clock to output beside the model's `timing_*_ps`, and `duty_drift_mv`, how far the duty-cycle loop's nodes move over the compared stretch. Every figure is taken from 5.5 ns, or three periods after the receive clock starts if that is later. The offset in the margin is the one that the model's block run measured for the lane's own mismatch sample at the trained trim code, and the model uses the same offset, so `margin_error_pct` compares the input waveform and its timing, not the amplifier's threshold on a running clock.
 
 Four planted faults come with the parts they guard, each a patch in `tests/faults/` that sign-off applies to a copy of the project. The delay line's swapped code pins fail `delay_monotonic`. A 3 fF load on the chain that closes the even data window is caught by `make check-model` (the model bench at ss_hot), whose training finds no eye in run 18 (errors in the long model run in earlier runs). A phase search that keeps the first error-free code is caught by `make check-search` (the logic's eye cases on the model's made-up parameters). The serialiser clock's period written in ns in `flow/putik_tx.sdc`, where the kit's constraints are in ps, is caught by `make check-flow-tx`, the flow bench on `putik_tx` alone, which fails on its negative setup slack at the slow library. The fault touches only the transmit block's constraints, so the receive block's flow, the dearer of the two, is not run again for it.
 

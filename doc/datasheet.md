@@ -236,16 +236,16 @@ The coils are the project's own, on an assumed stack, because ASAP7 defines no t
 
 ## Results
 
-Every result is from run 20, the sign-off run of record (`.ci/run` on a clean clone of commit 0b60a6b), unless a table names another run. Run 20 ended `SIGNOFF PASS`, with every row met and the four planted faults caught. Every figure of its report equals run 18's (`.ci/run` on commit e14fedb) except the four slacks of the logic, which moved with the receive logic for a lost forwarded clock, so the tables that name run 18 hold figures that run 20 gave again. The stretch estimate gates nothing and misses 10^−12 at ss_cold. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The logic's slack comes from the stock flow's own extraction of its routed layout. The lane simulates 144 bits of PRBS7 at every corner and compares every bit from 3 ns into the run, once the receive clock runs steadily. A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
+Every result is from run 20, the sign-off run of record (`.ci/run` on a clean clone of commit 0b60a6b), unless a table names another run. Run 20 ended `SIGNOFF PASS`, with every row met and the four planted faults caught. Every figure of its report equals run 18's (`.ci/run` on commit e14fedb) except the four slacks of the logic, which moved with the receive logic for a lost forwarded clock, so the tables that name run 18 hold figures that run 20 gave again. The stretch estimate gates nothing and misses 10^−12 at ss_cold. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The logic's slack comes from the stock flow's own extraction of its routed layout. The lane simulates 152 bits of PRBS7 at every corner and compares every bit decided from 5.5 ns into the run, once the clock amplifier's duty-cycle loop has settled (or from three periods after the receive clock starts, if that is later). A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
 
 ### Against the specification's limits
 
 | Figure | Limit | tt | Worst over the corners | Source |
 |---|---|---|---|---|
-| PRBS7 errors at 8 Gb/s | 0 | 0 of 144 bits | 0 at every corner (140 to 144 bits) | Lane, schematic |
+| PRBS7 errors at 8 Gb/s | 0 | 0 of 132 bits | 0 at every corner (128 to 132 bits) | Lane, schematic |
 | Pulse at the sampling instant | 50 mV or more | 120.6 mV | 70.4 mV at ss_hot | Lane, schematic |
 | Energy per bit | 1.2 pJ or less at tt | 0.396 pJ | | Lane, schematic |
-| Model against lane on sampling margin | 20 % or less | 2.9 % | 11.8 % at ff_hot | Lane and model |
+| Model against lane on sampling margin | 20 % or less | 3.1 % | 11.8 % at ff_hot | Lane and model |
 | Offset after trim, 24 mismatch seeds | 12 mV or less | 2.03 mV | 2.03 mV | Offset bench, schematic |
 | Offset before trim, 24 mismatch seeds | reported | 42.6 mV | 48.0 mV at ss_cold | Offset bench, schematic |
 | Largest delay step | 8 ps or less | 5.11 ps | 5.84 ps at ss_hot | Delay bench, schematic |
@@ -276,13 +276,27 @@ The logic trained on the model at each corner, and the transistor lane then ran 
 
 | Corner | Errors / bits | Pulse (mV) | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Model against lane | Trim even / odd | Delay even / odd | Room even / odd | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 144 | 120.6 | 113.5 / 123.5 | 110.2 / 120.4 | 2.9 % | 2 / 4 | 34 / 33 | 29 / 30 | 0.396 |
-| ss_cold | 0 / 144 | 91.6 | 83.9 / 81.4 | 85.0 / 89.3 | 9.7 % | 33 / 8 | 20 / 18 | 20 / 18 | 0.327 |
-| ss_hot | 0 / 143 | 70.4 | 69.2 / 62.1 | 70.4 / 62.9 | 1.7 % | 10 / 32 | 44 / 43 | 19 / 20 | 0.327 |
-| ff_cold | 0 / 140 | 129.0 | 144.3 / 132.6 | 133.8 / 123.7 | 7.3 % | 8 / 1 | 46 / 45 | 17 / 18 | 0.482 |
-| ff_hot | 0 / 140 | 126.5 | 134.6 / 126.6 | 132.9 / 111.6 | 11.8 % | 6 / 1 | 40 / 39 | 23 / 24 | 0.482 |
+| tt | 0 / 132 | 120.6 | 113.5 / 124.2 | 110.2 / 120.4 | 3.1 % | 2 / 4 | 34 / 33 | 29 / 30 | 0.396 |
+| ss_cold | 0 / 132 | 93.5 | 83.9 / 89.3 | 85.0 / 89.3 | 1.3 % | 33 / 8 | 20 / 18 | 20 / 18 | 0.327 |
+| ss_hot | 0 / 131 | 70.4 | 69.2 / 62.1 | 70.4 / 62.9 | 1.7 % | 10 / 32 | 44 / 43 | 19 / 20 | 0.327 |
+| ff_cold | 0 / 128 | 129.5 | 143.5 / 133.1 | 133.8 / 123.7 | 7.1 % | 8 / 1 | 46 / 45 | 17 / 18 | 0.482 |
+| ff_hot | 0 / 128 | 127.4 | 134.6 / 126.6 | 132.9 / 111.6 | 11.8 % | 6 / 1 | 40 / 39 | 23 / 24 | 0.482 |
 
-The receive clock ran steadily from 0.49 to 1.16 ns into the lane, so every corner compares 140 bits or more. Every lane trained to the same codes as the model bench at its corner.
+The receive clock ran steadily from 0.49 to 1.17 ns into the lane, and every corner compares from 5.5 ns, so 128 bits or more. Every lane trained to the same codes as the model bench at its corner. Against run 20, which compared from 3 ns, the ss_cold odd margin rises from 81.4 to 89.3 mV and the agreement there from 9.7 to 1.3 %, so run 20's worst odd bit at ss_cold was one decided between 3 and 5.5 ns, before the duty-cycle loop had settled.
+
+### Clock path in the lane
+
+The lane saves the clock coil's terminals, `ck_rx`, `ck_des` and the duty-cycle loop's nodes. The clock lobe margin is the smallest lobe of each sign at the clock coil's terminals less the clock amplifier's settled threshold of that sign (its settled share of the lobe, from the model's block run, times that sign's peak), and the table gives the smaller of the two signs. The capture's setup is the time from the odd SR latch's output settling to the `ck_des` edge that captures it, the smallest over the compared bits. The needed setup, the resolve time and the clock to output come from the model's capture block run at the same corner, which the model now uses in place of fixed constants.
+
+| Corner | Clock lobe margin, positive / negative (mV) | Capture setup, odd / even (ps) | Needed setup (ps) | Resolve, lane / block run (ps) | Clock to output, lane / block run (ps) | Duty loop's drift (mV) |
+|---|---|---|---|---|---|---|
+| tt | 131.0 / 127.7 | 70.9 / 195.6 | 15.0 | 39.4 / 38.5 | 29.8 / 29.7 | 0.9 |
+| ss_cold | 71.6 / 67.9 | 52.4 / 175.8 | 19.9 | 54.7 / 53.4 | 39.5 / 39.2 | 3.1 |
+| ss_hot | 37.7 / 31.3 | 40.8 / 168.0 | 20.6 | 59.7 / 58.2 | 42.6 / 42.3 | 1.6 |
+| ff_cold | 182.0 / 176.3 | 87.3 / 210.6 | 7.3 | 28.0 / 27.1 | 22.5 / 22.2 | 0.7 |
+| ff_hot | 154.5 / 150.8 | 83.4 / 206.8 | 7.8 | 30.7 / 29.9 | 24.4 / 24.1 | 0.8 |
+
+The clock lobe's margin is thinnest at ss_hot, 31.3 mV on the negative lobe, 14 % of the lobe, which is the coupling margin of the next section seen from the lane. The odd latch is the capture's tight side, with 20.2 ps to spare at ss_hot. The lane's resolve time is that of the odd latch.
 
 ### Energy at tt
 
@@ -503,4 +517,6 @@ These items are open at this revision.
 | Drift after training | Without the tracker, a link trained at one end of supply and temperature fails at the other, because the delay line and receive buffers move the sampling instant against a pulse about 26 ps wide at half height. The move was 38 to 80 ps over the six crossings of the drift record ("Drift after training"), made before the clock amplifier's loop, and 56 ps for the slow-process pair in run 15. With the tracker, the model with the logic holds the slow-process pair from 0.735 V and 0 °C to ss_hot and back (no word lost in 44,460 and no error in 10^6 bits at ss_hot in run 15). The tracker stepped both codes down by 14 on that drift, to 2 and 1, which leaves one or two codes before the line's start. The reverse direction and the typical and fast pairs have not run with the tracker on this design. The transistor lane at ss_hot on the tracker's codes (delay 2 / 1, trims 32 / 5) reads no error in 144 bits, with a pulse of 85.7 mV and the model within 10.1 % (drift record, section "Transistor lane at the worst pair"). The ring is not in the transistor receive slice |
 | Crossed corners | At nine crossings of supply, temperature, process and passives, the clock path passes everywhere, and on the model's present delay table the model bench makes no error in 10^6 bits at any of them (crossings record, section "Model bench at the crossings on the halves delay table"). The stretch estimate missed 10^−12 at two crossings (10^−9.9 and 10^−8.5) on the model before its jitter correction and on the clock path before slvt, and the crossings were not run again since. The trim DAC misses its own step or range target at all nine, because its ladder follows the receive supply, while the offset after trim stays at 2.4 mV or less |
 | Trim DAC targets | The step is 2.065 mV at ff_hot against a target of 2 mV, and the range 59.6 mV at ss_cold against a target of 60 mV. Both limits of the specification are met. The offset bench takes every threshold on the first decision after a DC operating point, and on the third decision of a running clock the step and range read 3 to 5 % higher at the cold corners |
+| Clock amplifier over mismatch | Over 24 mismatch seeds of the clock amplifier (`make clock-seeds`, schematic, `runs/rxclk.md`), seed 17 at ss_hot skips one cycle near 2.8 ns while the duty-cycle loop swings and then runs on every lobe, and its settled lobe margin is 16.8 mV, the smallest of the 120 seed runs. The lane's own seed keeps 31.3 mV there. The cell was not changed. |
+| Coupling margin | The model keeps the clock's full-coupling arrival at every scale. Below the clock's limit the lane's sampling clocks come late (7 to 10 ps at 0.80 of the coupling at ss_hot), so the data margin alone that `make coupling` prints (0.20 to 0.40) is optimistic and is not given as a margin. |
 | Layout | No analog block is drawn, so no figure of the slice comes from an extracted layout. The logic blocks are placed and routed by the stock flow, and their slack comes from its extraction. Their layouts are checked by the router's own design-rule count only. No LVS is run on them, because the flow's LVS target fails as installed |

@@ -158,3 +158,15 @@ After run 18, five pytest cases written for the slope model were put back in the
 | `make check-search`, clean copy and planted first-code search | 103 and 97 |
 
 The receive block grew from 4,654 to 6,477 cells, and its flow now costs about 950 CPU s more than in run 19 and takes 32 minutes of wall time, longer than a lane, so the flow now sets the spec stage's wall time: the whole run took 53 minutes against 47. The other benches cost about as much as in run 19, within the spread of this machine, so the total is 218 CPU minutes against 217. The run is still over the 200 CPU minutes that a CI run may use and the 180 that finding T5 asks for, and a machine of 2 cores would need at least 109 minutes of wall time for its work. No run under `taskset -c 0,1` was made.
+
+## Run 21, stopped (issue on the clock path's thresholds and coupling margin)
+
+`.ci/run` on a clean clone of commit e0b6576, in the same way as run 20, while one lane at ss_hot with its coupling scaled to 0.87 ran beside it. pytest 482 passed with 12 listed misses, lock passed. In the spec stage every lane, model, logic, delay, offset and coil run finished, but the drift bench failed: its drift case blends the two corners' parameters step by step, and the blend mixed the clock's lobe and each threshold apart from the two peaks and shares that they are made of, so the model refused the blend (`clock.lobe must be the smaller of the two peaks`). The run was stopped by hand after 2,696 s of the spec stage, which also ended the flow bench in detailed routing, so the run has no verdict. Commit 2bdbd82 takes the lobe and thresholds again from the blended peaks and shares, with a test of both orders of the smaller peak.
+
+| Bench | CPU s |
+|---|---|
+| `lane`, five corners | 1,211 to 1,265 a corner (block runs 343 to 356, lane 843 to 900) |
+| `model`, five corners | 334 to 368 a corner |
+| `logic` (own tt block runs, 71 cases, reset test) | 1,365 |
+
+Each set of block runs costs about 150 CPU s more than in run 20: the two clock thresholds take about 60 CPU s at the slow corners against a few, the capture run 10 to 30 and the latch run 2 to 3, and the machine carried a ninth run. Each lane compares from 5.5 ns and simulates 152 bits in place of 144, about 50 CPU s more.
