@@ -276,7 +276,7 @@ T5 is worked on and stands in the pending list with R9.
      - The logic harness and the model's block runs do the same work in less CPU time with
        identical results, the flow runs both blocks side by side, and the SDC fault reruns the
        transmit block's flow alone.
-     - Whole CI run's CPU and wall time and each bench's split in ``runs/ci.md``: run 18 took 234 CPU minutes and 48 minutes of wall time, 42 CPU minutes of it in the flow bench and 90 in the five lanes, and run 19, the same work on the final commit, 217 CPU minutes. The planted SDC fault is now caught by the flow on ``putik_tx`` alone, and the detailed router skips its second pin access. Run 20, with the larger receive logic for a lost forwarded clock, took 218 CPU minutes and 53 minutes of wall time, its flow bench 61 CPU minutes. Still over the 180 CPU minutes asked, so it stays pending with R9 (``review-R9``); no run under ``taskset -c 0,1`` was made.
+     - Whole CI run's CPU and wall time and each bench's split in ``runs/ci.md``: run 18 took 234 CPU minutes and 48 minutes of wall time, 42 CPU minutes of it in the flow bench and 90 in the five lanes, and run 19, the same work on the final commit, 217 CPU minutes. The planted SDC fault is now caught by the flow on ``putik_tx`` alone, and the detailed router skips its second pin access. Run 20, with the larger receive logic for a lost forwarded clock, took 218 CPU minutes and 53 minutes of wall time, its flow bench 61 CPU minutes. Run 22, with the clock amplifier's two thresholds and the capture block run in every set of block runs and the lane compared from the settled loop, took 307 CPU minutes and 73 minutes of wall time. Still over the 180 CPU minutes asked, so it stays pending with R9 (``review-R9``); no run under ``taskset -c 0,1`` was made.
    * - T6
      - The model turns jitter into voltage through the slope at the pulse peak, so its long run
        and its error-rate estimate hardly see jitter.

@@ -24,7 +24,7 @@ Every receive clock is the forwarded clock, so the receiver also watches it from
 
 ## Results
 
-Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. No analog block is drawn, so no figure of the slice comes from an extracted layout. The logic's slack comes from the stock flow's own extraction of its routed layout. The figures come from one sign-off run, run 20 in `runs/ci.md`: `.ci/run` on a clean clone of commit 0b60a6b, whose `build/signoff/putik/report.json` holds every figure at every corner. Run 20 ended `SIGNOFF PASS`, with every row met and faults 4 of 4 caught. Every figure of its report equals run 18's except the four slacks of the logic, which moved with the receive block's logic for a lost forwarded clock; where the text below names run 18, run 20 gave the same figure. The stretch row `ber_estimate` gates nothing and misses at ss_cold. The pending list below holds the project's own open items.
+Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. No analog block is drawn, so no figure of the slice comes from an extracted layout. The logic's slack comes from the stock flow's own extraction of its routed layout. The figures come from one sign-off run, run 22 in `runs/ci.md`: `.ci/run` on a clean clone of commit 2bdbd82, whose `build/signoff/putik/report.json` holds every figure at every corner. Run 22 ended `SIGNOFF PASS`, with every row met and faults 4 of 4 caught. Its model, logic, drift and flow figures equal run 20's and run 18's, and the lane, which now compares from 5.5 ns, trained to the same codes with the same energy and the same worst pulse (70.4 mV at ss_hot); where the text below names run 18, run 22 gave the same figure. The stretch row `ber_estimate` gates nothing and misses at ss_cold. The pending list below holds the project's own open items.
 
 | Row | Limit | Typical | Worst over the corners | Bench | Source |
 |---|---|---|---|---|---|
@@ -119,7 +119,7 @@ python3 benches/model.py --corner ss_hot      # block runs, training and 10^6 bi
 python3 benches/logic.py --params build/model/tt/blocks/params.json --only idle
 ```
 
-A whole `.ci/run` on 8 cores took 48 minutes of wall time and 234 CPU minutes in run 18 (`runs/ci.md`), of which the five lanes took 90 CPU minutes and the stock flow 42, 47 minutes and 217 CPU minutes in run 19, the same work, and 53 minutes and 218 CPU minutes in run 20, with the larger receive logic, whose flow (61 CPU minutes for both blocks) now sets the wall time. That is over the 200 CPU minutes that a CI run on 2 cores can afford, and stands in the pending list as review R9.
+A whole `.ci/run` on 8 cores took 73 minutes of wall time and 307 CPU minutes in run 22 (`runs/ci.md`), against 53 minutes and 218 CPU minutes in run 20. The five lanes took 103 CPU minutes and the stock flow 69, and the flow, which starts about 20 minutes into the spec stage, sets the wall time. The clock amplifier's two thresholds and the capture block run added about 150 CPU s to each of the 14 sets of block runs in a CI run. That is far over the 200 CPU minutes that a CI run on 2 cores can afford, and stands in the pending list as review R9.
 
 ## Folders
 
@@ -158,24 +158,24 @@ Four planted faults come with the parts they guard, each a patch in `tests/fault
 
 ## Pending
 
-`signoff/pending` holds every row not yet met and every part of the specification or its reviews not built yet. CI prints it at the end of every run. At this revision every row of the specification is met and every part of it is built. The list holds the project's own open items: the review findings still open, the crossing and trim DAC findings, the CI run's CPU time, and two finds in the logic bench and the RTL. It reads:
+`signoff/pending` holds every row not yet met and every part of the specification or its reviews not built yet. CI prints it at the end of every run. At this revision every row of the specification is met and every part of it is built. The list holds the project's own open items: the review findings still open, the crossing and trim DAC findings, the CI run's CPU time, two finds in the logic bench and the RTL, the clock amplifier's weakest mismatch seed at ss_hot, and what the coupling margin's model leaves out. It reads:
 
 ```
 review-S4                        the six crossing runs that train at one end of supply and temperature and run at the other fail on the trained codes, the delay line and receive buffers moving 38 to 80 ps (make drift, runs/drift.md); the replica-ring tracker (ring_osc, putik_rx) holds the ss pair in the model with the logic (bench drift) and held the tt and ff pairs on the design before the clock amplifier's loop; the lane at ss_hot on the tracker's codes (trims 32 / 5, delay codes 2 / 1) reads 0 errors in 144 bits with a pulse of 85.7 mV and margins 76.5 / 93.1 mV, within 10.1 % of the model (runs/drift.md), against 62 errors in 133 bits on the codes trained at ss_high_cold without the tracker (finding L4 is the same case); those lane figures are from the clock path before it moved to slvt; on run 18's design (slvt line, buffers and ring copy) the drift bench's tracker holds 14 / 13 at ss_hot, 13 codes from the line's end, with 0 errors in 10^6 model bits and 0 of 44,459 words wrong, and the lane on those codes was not run; it stays open because the ring is not in the transistor receive slice and the tt and ff pairs were not run with the tracker on the final design
 review-R10                       the trim DAC's step is 2.065 mV at ff_hot (target 2 mV or less) and its range 59.6 mV at ss_cold (target 60 mV or more), a weakest range over strongest step of 28.9 against 30; three recorded attempts (runs/rx.md, section on the trim DAC over corners) reached 29.0, 29.7 and 29.8 and were undone; the offset after trim stays 2.4 mV or less
 rx-offset-first-decision         the sa_offset bench and the model's trim table take every threshold on the first decision out of a DC operating point; on the third decision of a running clock the DAC's step and range read 3 to 5 % higher at the cold corners (doc/failures/rx-dac-first-decision.md), which no bench or row covers yet
-review-R9                        run 20, the sign-off run of record, took 13,092 CPU s (218 CPU minutes, 53 minutes of wall time) on 8 cores, after 14,047 CPU s in run 18 and 13,025 in run 19 (runs/ci.md), over the 200-minute budget and the 180 minutes that finding T5 asks for, so a 2-core machine would need at least 109 to 117 minutes against the 120 allowed; the planted SDC fault is caught by the flow on putik_tx alone and the detailed router skips its second pin access, while the lane costs 806 to 1,102 CPU s a corner and the flow bench 2,494 to 3,632 s, most of it in the detailed router on putik_rx, which grew from 4,654 to 6,477 cells with the logic for a lost forwarded clock and now takes 32 minutes of wall time, longer than a lane (runs/flow.md); the CI run under taskset -c 0,1 is not made
+review-R9                        run 22, the sign-off run of record, took 18,450 CPU s (307 CPU minutes, 73 minutes of wall time) on 8 cores, after 13,092 CPU s (218 CPU minutes, 53 minutes) in run 20 (runs/ci.md), far over the 200-minute budget and the 180 minutes that finding T5 asks for, so a 2-core machine would need at least 154 minutes against the 120 allowed; each set of block runs (14 a CI run) grew by about 150 CPU s with the clock amplifier's two thresholds and the capture run, each lane by about 400 CPU s (152 bits, larger block runs), and the flow bench (4,155 CPU s, 36 minutes of wall time) starts about 20 minutes into the spec stage and sets its wall time; the CI run under taskset -c 0,1 is not made
 test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times below the FEM inductances of the coil paper's Table II on all seven coils (strict xfail in tests/test_coil.py); it agrees with the paper's equation 6 within 8 %, and the cause is not found
 test-jitter-free-cases           listed misses: five pytest cases written for the slope model expect no jitter penalty (three in tests/test_model_link.py on a 20 ps plateau and on the made-up parameters at fixed codes, two in tests/test_plots.py on a 10 ps plateau); the corrected model charges the jitter's reach past those pulses (10^-4.6 against 10^-15.5 on the 20 ps plateau, 2 errors in 10^6 bits on the made-up parameters, whose estimate is 10^-5.5), so they fail as strict xfails; wide-plateau and triangle cases hold the known answers
-model-capture-timing             the model's capture timing (amplifier resolve 35 ps, setup 8 ps, clock to output 20 ps) is fixed at every corner, where the lane's latches settle 37 to 59 ps after their clock at ss_hot; it only frames words in the model, and the capture keeps about 40 ps of room there
 crossing-trim-dac                the trim DAC misses its step (2.136 mV at ss_high_cold) or its range (58.2 mV at ss_hot_rc_fast) at all nine crossings, because its ladder follows vdd_rx (doc/failures/crossing-trim-step-supply.md); the offset after trim stays 2.4 mV or less
 logic-synthetic-cases            benches/logic.py --synthetic fails 1 of 61 cases, even_odd_20ps (align_timeout at codes 24 / 33): on the model's made-up parameters the bench's eyes_apart settles the odd pulse about 2 UI less 30 ps away instead of 20 ps, so the case tests no 20 ps skew there; it passes on block-run parameters (runs/logic.md, section on the wake wait); the bench's search for the shift is not mended; the ten cases of a lost forwarded clock pass on the made-up parameters (run K7, runs/logic.md), and the 61 others were not run there again on the new receive logic
 crossing-ber-estimate            the stretch row's model estimate missed 1e-12 at two crossings on the halves delay table (ber_log10 -9.90 at ff_low_hot and -8.47 at ss_cold_r_high_c_low, no error in 10^6 bits at either, runs/crossings.md); that record was made with the model that carried jitter through the slope at the instant and with the clock path before it moved to slvt, and the crossings were not run again on the corrected model, which misses 1e-12 at ss_cold of the locked corners already (runs/model.md)
 ber-estimate-ss-cold             the stretch row's estimate reads 10^-11.53 at ss_cold in run 18 (odd amplifier 10^-11.23) against 1e-12, after three recorded attempts (runs/model.md, section on jitter as a shift of the instant): the phase search takes the middle of the odd line's codes with no error in 128 bits (14 to 23, so code 18), while the odd error rate falls more gently on the early side, and at code 20 the corner would read 10^-17.2; the other four corners read 10^-14.2 to 10^-24.6, and the model makes no error in 10^6 bits at any corner
-review-T2                        the model's clock-amplifier threshold comes from a start-up run before the duty-cycle loop settles; the settled threshold is not measured yet
-review-T4                        the lane compares from 3 ns, before the clock amplifier's loop settles, and saves no clock-path node, so the lobe margin and the capture's setup time are not printed yet
 logic-even-odd-skew              on the tt block-run parameters the case even_odd_20ps puts the eye centres 15.5 ps apart, not 20 ps, because eyes_apart in benches/logic.py returns its last move after three tries without converging; the case passes (codes 17.2 ps apart), but tests no 20 ps skew there (found while the harness's CPU time was cut, runs/logic.md)
 logic-icarus-sensitivity         Icarus 13 reports that the always blocks at rtl/putik_tx.sv lines 92 and 93 and rtl/putik_rx.sv lines 291, 850, 851 and 867 are sensitive to all bits of a vector that they select from with a loop index or a variable, so they run again on any change of it; this costs simulation time only and is not mended
+clock-seeds-ss_hot               the clock path's sweep over 24 mismatch seeds of the clock amplifier (make clock-seeds, runs/rxclk.md, schematic), rerun with the mended threshold run, fails seed 17 at ss_hot: its output skips one cycle near 2.8 ns while the duty-cycle loop swings and then runs on every lobe from 3.3 ns, and its settled lobe margin is 16.8 mV, the smallest of the 120 seed runs (77.4 mV with the earlier method); the clock amplifier cell was not changed, and the lane's own seed (131) keeps 31.3 mV at ss_hot
+crossing-clock-path              the clock_path rows of runs/crossings.md come from the bench's earlier threshold run, which drove the test lobe into the amplifier's pins through 1.2 kohm and read the loop before it settled, and so read seed 131's thresholds 33 to 52 mV low at ss_hot (runs/rxclk.md); the crossings were not run again with the mended bench
+coupling-data-alone              make coupling prints the data margin alone (coupling_min_data, 0.20 to 0.40 of the coupling) with the clock's arrival and the pulse shapes of the full-coupling block runs; at 0.80 of the coupling at ss_hot the lane's sampling clocks come 7 to 10 ps later than the model's and its margins fall 6 to 10 mV short of them (margin_error_pct 25.2, runs/coupling.md), so that figure is optimistic and is not given as a margin; the coupling margin itself is set by the clock amplifier's settled threshold at every corner
 ```
 
 ## Design documents

@@ -236,7 +236,7 @@ The coils are the project's own, on an assumed stack, because ASAP7 defines no t
 
 ## Results
 
-Every result is from run 20, the sign-off run of record (`.ci/run` on a clean clone of commit 0b60a6b), unless a table names another run. Run 20 ended `SIGNOFF PASS`, with every row met and the four planted faults caught. Every figure of its report equals run 18's (`.ci/run` on commit e14fedb) except the four slacks of the logic, which moved with the receive logic for a lost forwarded clock, so the tables that name run 18 hold figures that run 20 gave again. The stretch estimate gates nothing and misses 10^−12 at ss_cold. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The logic's slack comes from the stock flow's own extraction of its routed layout. The lane simulates 152 bits of PRBS7 at every corner and compares every bit decided from 5.5 ns into the run, once the clock amplifier's duty-cycle loop has settled (or from three periods after the receive clock starts, if that is later). A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
+Every result is from run 22, the sign-off run of record (`.ci/run` on a clean clone of commit 2bdbd82), unless a table names another run. Run 22 ended `SIGNOFF PASS`, with every row met and the four planted faults caught. Its model, logic, drift and flow figures equal run 20's and run 18's, so the tables that name run 18 or run 20 hold figures that run 22 gave again. The lane now compares from 5.5 ns and gave the figures of its table below. The stretch estimate gates nothing and misses 10^−12 at ss_cold. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The logic's slack comes from the stock flow's own extraction of its routed layout. The lane simulates 152 bits of PRBS7 at every corner and compares every bit decided from 5.5 ns into the run, once the clock amplifier's duty-cycle loop has settled (or from three periods after the receive clock starts, if that is later). A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
 
 ### Against the specification's limits
 

@@ -170,3 +170,17 @@ The receive block grew from 4,654 to 6,477 cells, and its flow now costs about 9
 | `logic` (own tt block runs, 71 cases, reset test) | 1,365 |
 
 Each set of block runs costs about 150 CPU s more than in run 20: the two clock thresholds take about 60 CPU s at the slow corners against a few, the capture run 10 to 30 and the latch run 2 to 3, and the machine carried a ninth run. Each lane compares from 5.5 ns and simulates 152 bits in place of 144, about 50 CPU s more.
+
+## Run 22, the sign-off run of record (issue on the clock path's thresholds and coupling margin)
+
+`.ci/run` on a clean clone of commit 2bdbd82 with a copy of the shared folder beside it, an empty HOME and no standard input, on 8 cores; for its first minutes the drift bench's tracker case ran beside it on run 21's block runs (about 200 CPU s, not counted here). `make test` took 4,369 s wall, 18,132 s user and 317 s system (18,450 CPU s, 307 CPU minutes), exit 0, `SIGNOFF PASS`. pytest 484 passed with 12 listed misses, lock passed, spec 26 of 26 in 3,467 s, faults 4 of 4 in 837 s. The lanes' figures equal run 21's, the model benches' equal run 18's and run 20's, the logic bench ran 71 cases with 0 failed, `latency_words` 3.578 and `idle_exit_words` 12.328 as before, the drift bench read 0 errors and 0 of 44,459 words, and the flow's slacks equal run 20's.
+
+| Bench | CPU s | Run 20 |
+|---|---|---|
+| `lane`, five corners | 1,206 to 1,273 a corner | 806 to 838 |
+| `model`, five corners | 354 to 362 a corner | 183 to 203 |
+| `logic` (own tt block runs, 71 cases, reset test) | 1,373 | 1,014 |
+| `drift` | 1,209 | 789 |
+| `flow`, both blocks | 4,155 (2,183 s wall) | 3,632 (1,896 s wall) |
+
+Against run 20 the run costs 89 CPU minutes more and 20 minutes more of wall time. Each set of block runs, which CI makes 14 times, costs about 150 CPU s more (the two clock thresholds about 60 CPU s against a few, the capture and latch runs 12 to 30), each lane simulates 152 bits in place of 144, and the flow bench started about 20 minutes into the spec stage, behind the lanes and model benches, so it set the stage's wall time. Those account for about 200 of the 400 CPU s that each lane grew by; the rest, in the transistor run, which now also saves the clock path's nodes, was not separated. Run 21's lanes, under a ninth run, read within 3 % of these. The run is far over the 200 CPU minutes that a CI run may use, and a machine of 2 cores would need at least 154 minutes of wall time, more than the 120 allowed; no run under `taskset -c 0,1` was made (review R9, pending).
