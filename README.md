@@ -59,7 +59,7 @@ Every transistor figure below comes from ngspice on the schematics (xschem netli
 
 The lane simulates 152 bits of PRBS7 at every corner and compares, without error, the 128 to 132 of them that are decided once the clock amplifier's duty-cycle loop has settled, from 5.5 ns into the run, more than one whole period. The short run proves no low error rate, because ngspice's devices are silent in transient. The bit error rate is a model estimate. Each decision's sampling instant moves by its own draw of the clock path's jitter, and the estimate integrates the amplifier noise's tail over every ISI pattern and over the jitter's distribution. It takes the amplifier's input noise from an ngspice `.noise` run (2.3 to 3.0 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.16 to 0.46 ps/mV) times 5 mV rms of supply noise, 1.7 to 2.8 ps rms in all. The timing margin sets it: each amplifier's worst-pattern eye is 34 to 54 ps wide about its trained instant. In run 18 the estimate reads 10^−24.6 at tt, 10^−11.5 at ss_cold, 10^−14.2 at ss_hot, 10^−15.2 at ff_cold and 10^−14.9 at ff_hot, with 2.06, 2.76, 2.73, 1.71 and 1.72 ps rms of jitter and 2.52, 2.27, 2.83, 2.37 and 3.02 mV rms of amplifier noise (model). It misses 10^−12 at ss_cold, where the phase search left the odd amplifier's instant 6 ps before the middle of its eye (pending list). The supply noise at which the estimate would reach 10^−12 is 4.8 mV rms at ss_cold and 5.8 to 9.5 mV rms elsewhere. The delay line's chain and the receive buffers' clock stages are on slvt devices, and the bridge's switch edges are slowed to widen the received pulse, both for timing margin (`runs/model.md`, section on jitter as a shift of the instant).
 
-The trained codes and the margins at each corner (run 22). The clock lobe margin is the lane's smallest clock lobe less the clock amplifier's settled threshold of the same sign, the smaller of the two signs, and the capture's setup is the time from the odd SR latch's output settling to the `ck_des` edge that captures it, the smallest over the compared bits:
+The trained codes and the margins at each corner (run 22; lane columns from the schematic, model columns and the needed setup from the model and its block runs). The clock lobe margin is the lane's smallest clock lobe less the clock amplifier's settled threshold of the same sign, the smaller of the two signs, and the capture's setup is the time from the odd SR latch's output settling to the `ck_des` edge that captures it, the smallest over the compared bits:
 
 | Corner | trim even / odd | delay even / odd | Room to the line's end | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Clock lobe margin (mV) | Capture setup, lane / needed (ps) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|

@@ -286,7 +286,7 @@ The receive clock ran steadily from 0.49 to 1.17 ns into the lane, and every cor
 
 ### Clock path in the lane
 
-The lane saves the clock coil's terminals, `ck_rx`, `ck_des` and the duty-cycle loop's nodes. The clock lobe margin is the smallest lobe of each sign at the clock coil's terminals less the clock amplifier's settled threshold of that sign (its settled share of the lobe, from the model's block run, times that sign's peak), and the table gives the smaller of the two signs. The capture's setup is the time from the odd SR latch's output settling to the `ck_des` edge that captures it, the smallest over the compared bits. The needed setup, the resolve time and the clock to output come from the model's capture block run at the same corner, which the model now uses in place of fixed constants.
+The figures are from run 22: the lane's columns from the schematic, the needed setup and the block-run columns from the model's block runs of the schematics at the same corner. The lane saves the clock coil's terminals, `ck_rx`, `ck_des` and the duty-cycle loop's nodes. The clock lobe margin is the smallest lobe of each sign at the clock coil's terminals less the clock amplifier's settled threshold of that sign (its settled share of the lobe, from the model's block run, times that sign's peak), and the table gives the smaller of the two signs. The capture's setup is the time from the odd SR latch's output settling to the `ck_des` edge that captures it, the smallest over the compared bits. The needed setup, the resolve time and the clock to output come from the model's capture block run at the same corner, which the model now uses in place of fixed constants.
 
 | Corner | Clock lobe margin, positive / negative (mV) | Capture setup, odd / even (ps) | Needed setup (ps) | Resolve, lane / block run (ps) | Clock to output, lane / block run (ps) | Duty loop's drift (mV) |
 |---|---|---|---|---|---|---|
