@@ -82,7 +82,7 @@ The plan's energy budgets against the lane at the typical corner (run 18):
 | Clock amplifier with its loop, two delay lines, receive clock buffers | 0.18 pJ/bit | 0.065 pJ/bit |
 | Total (limit 1.2) | 1.05 pJ/bit | 0.396 pJ/bit |
 
-The slice still trains and carries 10⁶ bits without error in the model with the coupling of both coil pairs scaled down to 0.55 at tt, 0.71 at ss_cold, 0.83 at ss_hot, 0.46 at ff_cold and 0.52 at ff_hot, and at every corner it is the clock amplifier's settled threshold that stops it first (`make coupling`, `runs/coupling.md`, model). A transistor lane at ss_hot at 0.87 of the coupling, trained by the logic at that coupling, carried every compared bit with a pulse of 60.0 mV and a clock lobe 5.1 mV above that threshold (schematic). The datasheet gives the figure at each corner.
+The slice still trains and carries 10⁶ bits without error in the model with the coupling of both coil pairs scaled down to 0.55 at tt, 0.71 at ss_cold, 0.83 at ss_hot, 0.46 at ff_cold and 0.52 at ff_hot, and at every corner it is the clock amplifier's settled threshold that stops it first (`make coupling` on commit 4b93f41, `runs/coupling.md`, model). A transistor lane at ss_hot at 0.87 of the coupling, trained by the logic at that coupling, carried every compared bit with a pulse of 60.0 mV and a clock lobe 5.1 mV above that threshold (schematic, commit a47dd03, `runs/coupling.md`). The datasheet gives the figure at each corner.
 
 With the sense amplifiers' and delay lines' wire loads doubled, the lane still carries every bit at every corner, with a pulse of 87.6 mV or more and the model within 12.2 % (`make lane-wire2`'s command, `runs/wire2.md`, section on the halves delay table, schematic). `doc/datasheet.md` gives every margin at both loads.
 
