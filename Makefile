@@ -6,9 +6,14 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/putik.toml
 
-.PHONY: all cells channel lane lane-wire2 coupling clock-seeds crossings r2-sweep test pytest signoff check-search check-model check-flow-tx clean
+.PHONY: all packages cells channel lane lane-wire2 coupling clock-seeds crossings r2-sweep test pytest signoff check-search check-model check-flow-tx clean
 
 all: cells channel
+
+# install the pinned Python packages into the Python that runs the benches
+# pip leaves a package that already has its pinned version alone, so a second run costs a few seconds.
+packages:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # netlist each leaf schematic
 cells: $(CELL_NETLISTS)
@@ -26,7 +31,7 @@ build/coil/chosen.json build/coil_channel.spice &: $(wildcard coil/*.py)
 	$(PYTHON) -m coil.optimise --out build/coil/chosen.json --spice build/coil_channel.spice
 
 # the lane at the typical corner through signoff, its progress shown as it runs
-lane: all
+lane: packages all
 	@benches/follow_sim.sh $(CONFIG) lane tt
 
 # the lane at every corner with the amplifiers' and delay line's wire loads doubled, corners side by side, then its tables
@@ -104,7 +109,7 @@ crossed-clock-%: | $(CROSSING_CORNERS:%=crossed-blocks-%)
 	@$(PYTHON) benches/crossings.py run --corner $* --bench clock_path --dir build/crossings/$* \
 	  || echo "crossings: clock_path failed at $*, going on"
 
-test: all pytest signoff
+test: packages all pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
