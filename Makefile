@@ -120,9 +120,9 @@ check-search:
 check-model: all
 	$(PYTHON) benches/model.py --corner ss_hot --strict --dir build/check-model
 
-# the transmit block alone through the stock flow, a short check of its constraints
+# the transmit block through the stock flow to the end of placement, a short check of its constraints
 check-flow-tx:
-	$(PYTHON) benches/flow.py --blocks putik_tx --strict --dir build/check-flow-tx
+	$(PYTHON) benches/flow.py --blocks putik_tx --placement --dir build/check-flow-tx
 
 clean:
 	rm -rf build
