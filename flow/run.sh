@@ -7,27 +7,15 @@ target=${FLOW_TARGET:-all}
 blocks=(${*:-putik_tx putik_rx})
 
 # Signoff gives each bench one thread through OMP_NUM_THREADS, which nproc honours, so count
-# the machine's cores. Each block takes up to two of them until global routing ends.
+# the machine's cores.
 cores=${FLOW_CORES:-$(nproc --all)}
-share=$(( cores / ${#blocks[@]} ))
-[ "$share" -gt 2 ] && share=2
-[ "$share" -lt 1 ] && share=1
 
-# threads of one block before and after global routing
-declare -A early late
-for block in "${blocks[@]}"; do
-  early[$block]=$share
-  late[$block]=$share
-done
-last=${blocks[-1]}
-spare=$(( cores - share * (${#blocks[@]} - 1) ))
-[ "$spare" -gt 2 ] && spare=2
-[ "$spare" -gt "$share" ] && early[$last]=$spare && late[$last]=$spare
-
-# putik_rx's detailed router takes every core. It starts after putik_tx has ended, and in the
-# sign-off run the other benches have ended too. The router's result does not depend on its
-# thread count (runs/flow.md, section on the router's threads).
-[ -n "${early[putik_rx]:-}" ] && late[putik_rx]=$cores
+# Route putik_rx on every core once it is routed globally. Its detailed router then runs after
+# putik_tx has ended, and in the sign-off run after the other benches too, and its result does
+# not depend on its thread count. putik_tx keeps one thread, which costs less CPU time than two
+# and still ends first.
+declare -A early=([putik_tx]=1 [putik_rx]=2) late=([putik_tx]=1 [putik_rx]=$cores)
+[ "$cores" -lt 2 ] && early[putik_rx]=1
 
 # take one block to the target, the stages after global routing on their own thread count
 run_block() {
@@ -40,15 +28,15 @@ run_block() {
     return
   fi
   "${flow[@]}" NUM_CORES="${early[$block]}" grt > "$log" 2>&1 || return 1
-  echo "flow: $block routed globally, detailed routing on ${late[$block]} cores"
+  echo "flow: $block routed globally, detailed routing on ${late[$block]} threads"
   "${flow[@]}" NUM_CORES="${late[$block]}" >> "$log" 2>&1
 }
 
 # run the blocks side by side, each into its own folder
 declare -A jobs
 for block in "${blocks[@]}"; do
-  [ -f "$root/flow/$block.mk" ] || { echo "flow: no configuration for $block"; exit 1; }
-  echo "flow: $block to $target on ${early[$block]} cores into $work/$block"
+  [ -f "$root/flow/$block.mk" ] && [ -n "${early[$block]:-}" ] || { echo "flow: no configuration for $block"; exit 1; }
+  echo "flow: $block to $target on ${early[$block]} threads into $work/$block"
   mkdir -p "$work/$block"
   run_block "$block" &
   jobs[$block]=$!

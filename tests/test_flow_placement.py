@@ -176,18 +176,26 @@ def run_script(tmp_path, cores, blocks=(), target=None, fail=""):
 
 
 def test_receive_router_takes_every_core(tmp_path):
-    assert run_script(tmp_path, 8) == (0, ["putik_rx 2 grt", "putik_rx 8 all", "putik_tx 2 all", "putik_tx 2 grt"])
+    assert run_script(tmp_path, 8) == (0, ["putik_rx 2 grt", "putik_rx 8 all", "putik_tx 1 all", "putik_tx 1 grt"])
 
 
 def test_three_cores_are_never_exceeded_before_routing(tmp_path):
     assert run_script(tmp_path, 3) == (0, ["putik_rx 2 grt", "putik_rx 3 all", "putik_tx 1 all", "putik_tx 1 grt"])
 
 
+def test_one_core(tmp_path):
+    assert run_script(tmp_path, 1) == (0, ["putik_rx 1 all", "putik_rx 1 grt", "putik_tx 1 all", "putik_tx 1 grt"])
+
+
 def test_transmit_to_placement(tmp_path):
-    assert run_script(tmp_path, 8, ["putik_tx"], target="place") == (0, ["putik_tx 2 place"])
+    assert run_script(tmp_path, 8, ["putik_tx"], target="place") == (0, ["putik_tx 1 place"])
 
 
 def test_failed_stage_fails_the_script(tmp_path):
-    code, calls = run_script(tmp_path, 8, target=None, fail="grt")
+    code, calls = run_script(tmp_path, 8, fail="grt")
     assert code != 0
-    assert calls == ["putik_rx 2 grt", "putik_tx 2 grt"]
+    assert calls == ["putik_rx 2 grt", "putik_tx 1 grt"]
+
+
+def test_unknown_block_fails(tmp_path):
+    assert run_script(tmp_path, 8, ["putik_ser"]) == (1, [])
