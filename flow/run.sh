@@ -28,7 +28,7 @@ run_block() {
     return
   fi
   "${flow[@]}" NUM_CORES="${early[$block]}" grt > "$log" 2>&1 || return 1
-  echo "flow: $block routed globally, detailed routing on ${late[$block]} threads"
+  echo "flow: $block routed globally, the rest with NUM_CORES=${late[$block]}"
   "${flow[@]}" NUM_CORES="${late[$block]}" >> "$log" 2>&1
 }
 
@@ -36,7 +36,7 @@ run_block() {
 declare -A jobs
 for block in "${blocks[@]}"; do
   [ -f "$root/flow/$block.mk" ] && [ -n "${early[$block]:-}" ] || { echo "flow: no configuration for $block"; exit 1; }
-  echo "flow: $block to $target on ${early[$block]} threads into $work/$block"
+  echo "flow: $block to $target with NUM_CORES=${early[$block]} into $work/$block"
   mkdir -p "$work/$block"
   run_block "$block" &
   jobs[$block]=$!

@@ -82,3 +82,38 @@ The receive logic for a lost forwarded clock (the forwarded-clock monitor, the h
 | F8 | upper bits on two carries, the middle bits' state 7 held in its own flop | Every flow row met: setup 20.11 ps slow and 143.55 ps fast, hold 36.94 ps slow and 19.54 ps fast, 0 routing violations. The worst setup path runs from the second carry into the top bits | 6,477 | 753.1 | 2,586 | 1,463 |
 
 A first try of F8 with the middle bits' state 7 taken straight into the second carry missed by 0.3 ps after clock-tree synthesis and was stopped there. The block grew by 1,823 cells and 199 µm² against run 19's 4,654 cells and 554.0 µm², mostly in the comparisons of the idle sequence and the start word at 16 shifts, the word's 16-way shift and the 80 bits of raw words behind them, and the three 64-way selections a line of the second measurements. The bench printed 2,586 CPU s for `putik_rx` alone in F8, on a loaded machine, where run 19's flow bench printed 2,675 CPU s for both blocks, so the receive block's flow now costs several hundred CPU s more. Run 20 (`runs/ci.md`) gives the figure beside the other benches: 3,632 CPU s for both blocks against 2,675 in run 19, with `putik_rx`'s figures equal to F8's.
+
+## Transmit check after placement and the receive router's threads
+
+`make check-flow-tx` takes `putik_tx` through the stock flow only to the end of placement (the stock target `place`, which ends with detailed placement) and reads the flow's own report of that stage, `3_detailed_place.rpt`. The check takes the report's worst setup slack and the library of the worst setup path that it lists, and it prints "flow check failed" on a negative slack, on a missing report or one that it cannot read, and on a flow that stopped short of `3_place.odb`. The stock report gives one worst slack over both libraries, not one for each, so the check holds the worst of the two. On the clean block and on the planted fault that path is at the slow library. The check also confirms that the report's times are in ps, from each clock's shortest period times its fmax in MHz. After placement the clocks are still ideal and no timing repair has run, so this slack is no routed figure and the flow bench keeps reading the routed block. The same check would not serve `putik_rx`, whose worst setup slack after placement is −83.25 ps at the slow library in run 22, closed later by the repair after clock-tree synthesis and global routing.
+
+`flow/run.sh` now takes each block through the stock flow in two calls of its Makefile: up to global routing (`grt`) and then the rest. `putik_tx` runs on one thread throughout and `putik_rx` on two up to global routing, then on every core of the machine (`NUM_CORES` from `nproc --all`, or `FLOW_CORES`). In run 22 the receive block's detailed router started 10.4 minutes into the flow bench, when `putik_tx` had ended, and ran 24.3 minutes, more than 20 of them with every other bench of the spec stage ended.
+
+| Run | Command | Threads | Outcome | CPU s | Wall s |
+|---|---|---|---|---|---|
+| P1 | `python3 benches/flow.py --blocks putik_tx --placement --dir build/helpers/flowci/check_clean` | 2 | 166.36 ps at the slow library, passed | 140 | 147 |
+| P2 | `make check-flow-tx` in a copy with `tests/faults/putik_tx_sdc_period_in_ns.patch` applied | 2 | −300.47 ps at the slow library, "flow check failed", exit 2 | 131 | 130 |
+| P3 | As P1 into `check_clean1` | 1 | 166.36 ps at the slow library, passed | 128 | 131 |
+| P4 | As P2 | 1 | −300.47 ps at the slow library, "flow check failed", exit 2 | 129 | 131 |
+| F9 | `FLOW_CORES=3 python3 benches/flow.py --dir build/helpers/flowci/bench3` | tx 1, rx 2 then 3 | Every figure equal to run 22's (below) | 3,812 | 1,547 |
+
+CPU and wall seconds are the bench's own, and `/usr/bin/time` agreed within 1 s. Every run was made beside other jobs on the same 8 cores, with a load average of up to 6 including its own. The clean report of P1 and P3 is identical to run 22's report of the same stage. P3 and P4 are the check as committed, and they replace two whole flows of `putik_tx` that took 484 and 481 CPU s and 436 and 398 s of wall time in run 22's fault stage.
+
+Run F9 met every flow row with run 22's figures for both blocks, every one of them equal to the last digit:
+
+| Block | Setup slow (ps) | Hold slow (ps) | Setup fast (ps) | Hold fast (ps) | Route violations | Cells | Cell area (µm²) | CPU s, stage logs |
+|---|---|---|---|---|---|---|---|---|
+| `putik_tx` | 145.16 | 54.01 | 291.72 | 24.76 | 0 | 584 | 68.2 | 331 |
+| `putik_rx` | 20.11 | 36.94 | 143.55 | 19.54 | 0 | 6,477 | 753.1 | 3,407 |
+
+`putik_tx` on one thread took 331 CPU s and ended after 6.1 minutes, against 434 CPU s and 7.5 minutes on two threads in run 22, and its router's passes left the same 87, 4, 1 and 0 violations. The metrics of detailed placement, clock-tree synthesis and global routing of both blocks equal run 22's. The receive router's passes on three threads against two:
+
+| Router pass | Violations after it, F9 and run 22 | CPU s, F9 (3 threads) | Wall s, F9 | CPU s, run 22 (2 threads) | Wall s, run 22 |
+|---|---|---|---|---|---|
+| 0 | 1,526 | 929 | 384 | 990 | 508 |
+| 1 | 181 | 1,045 | 357 | 946 | 481 |
+| 2 | 129 | 508 | 186 | 582 | 304 |
+| 3 | 0 | 201 | 79 | 230 | 128 |
+| Whole router | 0 | 2,684 | 1,007 | 2,750 | 1,422 |
+
+The router's result did not change with its thread count (one thread against two in T1, two against three here), and three threads did not cost more CPU time than two. Eight threads were not run, because this work had at most three. Fitted to a fixed part and a part that divides over the threads, the two runs give 177 s and 2,490 s, so eight threads would take about 490 s of wall time for the router (estimate). The two runs were made under different loads, so this figure is rough, and it holds only while the router has the cores to itself. The flow bench's fixed stages took 10.4 minutes up to global routing and 1.6 minutes after the router in run 22, so in the sign-off run the bench would take about 20 minutes in place of 36 (estimate, `runs/ci.md`, section on the split of the CI run).
