@@ -184,3 +184,39 @@ Each set of block runs costs about 150 CPU s more than in run 20: the two clock 
 | `flow`, both blocks | 4,155 (2,183 s wall) | 3,632 (1,896 s wall) |
 
 Against run 20 the run costs 89 CPU minutes more and 20 minutes more of wall time. Each set of block runs, which CI makes 14 times, costs about 150 CPU s more (the two clock thresholds about 60 CPU s against a few, the capture and latch runs 12 to 30), each lane simulates 152 bits in place of 144, and the flow bench started about 20 minutes into the spec stage, behind the lanes and model benches, so it set the stage's wall time. Those account for about 200 of the 400 CPU s that each lane grew by; the rest, in the transistor run, which now also saves the clock path's nodes, was not separated. Run 21's lanes, under a ninth run, read within 3 % of these. The run is far over the 200 CPU minutes that a CI run may use, and a machine of 2 cores would need at least 154 minutes of wall time, more than the 120 allowed; no run under `taskset -c 0,1` was made (review R9, pending).
+
+## Split of the CI run
+
+Run 22's logs give when each bench ran. Times are minutes and seconds from the start of the spec stage, read from the times of each run folder's command log and its command file. Before the spec stage, the cells, the channel, pytest and the lock took about 65 s.
+
+| Spec stage bench | Start | End | CPU s |
+|---|---|---|---|
+| `lane`, five corners | 0:00 | 24:08 to 25:49 | 1,206 to 1,273 a corner |
+| `sa_offset`, five corners | 0:00 and 2:51 | 2:51 to 5:29 | not printed |
+| `delay`, five corners | 2:54 to 7:45 | 5:24 to 10:12 | not printed |
+| `coil`, five corners | 7:53 | 8:12 | about 2 a corner |
+| `model`, five corners | 8:09 to 15:21 | 15:18 to 21:30 | 354 to 361 a corner |
+| `logic` | 16:46 | 32:23 | 1,373 |
+| `flow`, both blocks | 21:23 | 57:47 | 4,155 |
+| `drift` | 21:30 | 34:17 | 1,209 |
+
+Inside the flow bench, `putik_tx` ended at 28:52, `putik_rx` was routed globally at 31:49, and its detailed router ran from there to 56:09 (2,802 CPU s on two threads), alone on the machine from 34:17. The spec stage took 3,467 s.
+
+The fault stage ran four chains side by side and took 835 s, from its start to the end of the longest:
+
+| Fault stage chain | Wall | CPU s |
+|---|---|---|
+| `make check-model` on the clean copy, `make cells` and `make check-model` on the planted window load | 12:26 | 372 and not printed |
+| `make check-flow-tx` on the clean copy, then on the planted SDC fault | 13:55 | 484 and 481 |
+| Delay bench at five corners on the swapped code pins | 5:50 | not printed |
+| `make check-search` on the clean copy, then on the planted first-code search | 2:51 | 122 and not printed |
+
+The changes in `runs/flow.md` (section on the transmit check after placement) remove the following. These figures are estimates from run 22's logs and runs P3, P4 and F9. No whole `.ci/run` was made with them.
+
+| Change | Wall time removed | CPU s removed |
+|---|---|---|
+| `make check-flow-tx` stops after placement (P3 and P4, 131 s and 129 CPU s each) | about 85 s of the fault stage, which the check-model chain then sets at about 750 s | about 700 |
+| `putik_tx` on one thread (F9) | none, it still ends before `putik_rx` is routed globally | about 100 |
+| `putik_rx`'s detailed router on the machine's 8 cores | about 930 s of the spec stage: the router about 490 s in place of 1,422, the bench about 21 minutes in place of 36, ending about 42:15 into the stage | not known, three threads cost no more than two |
+
+With these changes the run would take about 65 + 2,535 + 750 = 3,350 s, 56 minutes, against 4,369 s, and about 17,600 CPU s, 294 CPU minutes, against 18,450. Both remain over the 45 minutes of wall time and the 200 CPU minutes that a CI run on 8 cores may use. After the changes the flow bench still sets the spec stage: it starts only when the lanes and model benches free a slot (21:23 in run 22), and it needs about 10.4 minutes to global routing and about 10 after it. The lanes (about 6,200 CPU s), the model benches (about 1,800), the logic (1,373), the drift bench (1,209) and the flow (about 4,000) make up most of the CPU time, so the 200 CPU minutes can only be met with cheaper benches. The fault stage is then set by the model check's two runs.

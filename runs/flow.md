@@ -116,4 +116,4 @@ Run F9 met every flow row with run 22's figures for both blocks, every one of th
 | 3 | 0 | 201 | 79 | 230 | 128 |
 | Whole router | 0 | 2,684 | 1,007 | 2,750 | 1,422 |
 
-The router's result did not change with its thread count (one thread against two in T1, two against three here), and three threads did not cost more CPU time than two. Eight threads were not run, because this work had at most three. Fitted to a fixed part and a part that divides over the threads, the two runs give 177 s and 2,490 s, so eight threads would take about 490 s of wall time for the router (estimate). The two runs were made under different loads, so this figure is rough, and it holds only while the router has the cores to itself. The flow bench's fixed stages took 10.4 minutes up to global routing and 1.6 minutes after the router in run 22, so in the sign-off run the bench would take about 20 minutes in place of 36 (estimate, `runs/ci.md`, section on the split of the CI run).
+The router's result did not change with its thread count (one thread against two in T1, two against three here), and three threads did not cost more CPU time than two. Eight threads were not run, because this work had at most three. Fitted to a fixed part and a part that divides over the threads, the two runs give 177 s and 2,490 s, so eight threads would take about 490 s of wall time for the router (estimate). The two runs were made under different loads, so this figure is rough, and it holds only while the router has the cores to itself. The flow bench's fixed stages took 10.4 minutes up to global routing and 1.6 minutes after the router in run 22, so in the sign-off run the bench would take about 21 minutes in place of 36 (estimate, `runs/ci.md`, section on the split of the CI run).
