@@ -77,7 +77,7 @@ def report_sections(path):
             lines.pop(0)
         if len(lines) < 2 or not re.fullmatch(r"-+", lines[1]):
             raise FlowError(f"{path}: section without a title {lines[:1]}")
-        title = lines[0].split(" report_", 1)[-1] if " report_" in lines[0] else lines[0]
+        title = lines[0].partition(" report_")[2] or lines[0]
         if title in sections:
             raise FlowError(f"{path}: section {title!r} given twice")
         sections[title] = lines[2:]
@@ -85,6 +85,7 @@ def report_sections(path):
 
 
 def section(sections, title, path):
+    """One section of a stage report, which must be there."""
     if title not in sections:
         raise FlowError(f"{path}: no section {title!r}")
     return sections[title]
@@ -110,7 +111,7 @@ def check_picoseconds(lines, path):
 
 
 def setup_paths(lines, path):
-    """Library and slack of each worst setup path that the report lists."""
+    """Slack and library of each worst setup path that the report lists."""
     paths = []
     corner = None
     for line in lines:
