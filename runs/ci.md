@@ -215,7 +215,7 @@ The changes in `runs/flow.md` (section on the transmit check after placement) re
 
 | Change | Wall time removed | CPU s removed |
 |---|---|---|
-| `make check-flow-tx` stops after placement (P3 and P4, 131 s and 129 CPU s each) | about 85 s of the fault stage, which the check-model chain then sets at about 750 s | about 700 |
+| `make check-flow-tx` stops after placement (P3 and P4, 131 s and about 129 CPU s each) | about 85 s of the fault stage, which the check-model chain then sets at about 750 s | about 700 |
 | `putik_tx` on one thread (F9) | none, it still ends before `putik_rx` is routed globally | about 100 |
 | `putik_rx`'s detailed router on the machine's 8 cores | about 930 s of the spec stage: the router about 490 s in place of 1,422, the bench about 21 minutes in place of 36, ending about 42:15 into the stage | not known, three threads cost no more than two |
 
