@@ -154,7 +154,7 @@ A whole `.ci/run` on 8 cores took 73 minutes of wall time and 307 CPU minutes in
 
 The lane bench prints `errors`, `bits`, `pulse_min_mv` (the smallest value of the sent bit's sign times the differential input at each amplifier's aperture centroid), the even and odd sampling margins (the input weighted by the amplifier's aperture, less its offset at the trained trim code) beside the model's over the same bits, `margin_error_pct` (the worse amplifier's model margin against its transistor margin), the trained codes and each delay code's room to the nearer end of its line, `energy_pj_per_bit` and each block's share of it, the model's eye widths and supply noise tolerance at the trained codes, and its CPU time split into block runs, training and lane. From the clock path it prints `clock_lobe_margin_mv` (the smallest clock lobe at the clock coil's terminals less the clock amplifier's settled threshold of the same sign, the smaller of the two signs), `capture_setup_ps` (from the odd SR latch's output settling to the `ck_des` edge that captures it, the smallest over the compared bits), the latches' own resolve time and the deserialiser's clock to output beside the model's `timing_*_ps`, and `duty_drift_mv`, how far the duty-cycle loop's nodes move over the compared stretch. Every figure is taken from 5.5 ns, or three periods after the receive clock starts if that is later. The offset in the margin is the one that the model's block run measured for the lane's own mismatch sample at the trained trim code, and the model uses the same offset, so `margin_error_pct` compares the input waveform and its timing, not the amplifier's threshold on a running clock.
 
-Four planted faults come with the parts they guard, each a patch in `tests/faults/` that sign-off applies to a copy of the project. The delay line's swapped code pins fail `delay_monotonic`. A 3 fF load on the chain that closes the even data window is caught by `make check-model` (the model bench at ss_hot), whose training finds no eye in run 18 (errors in the long model run in earlier runs). A phase search that keeps the first error-free code is caught by `make check-search` (the logic's eye cases on the model's made-up parameters). The serialiser clock's period written in ns in `flow/putik_tx.sdc`, where the kit's constraints are in ps, is caught by `make check-flow-tx`, the flow bench on `putik_tx` alone, which fails on its negative setup slack at the slow library. The fault touches only the transmit block's constraints, so the receive block's flow, the dearer of the two, is not run again for it.
+Four planted faults come with the parts they guard, each a patch in `tests/faults/` that sign-off applies to a copy of the project. The delay line's swapped code pins fail `delay_monotonic`. A 3 fF load on the chain that closes the even data window is caught by `make check-model` (the model bench at ss_hot), whose training finds no eye in run 18 (errors in the long model run in earlier runs). A phase search that keeps the first error-free code is caught by `make check-search` (the logic's eye cases on the model's made-up parameters). The serialiser clock's period written in ns in `flow/putik_tx.sdc`, where the kit's constraints are in ps, is caught by `make check-flow-tx`, which takes `putik_tx` alone through the stock flow to the end of placement and fails on the negative worst setup slack in the flow's own report of that stage (−300.5 ps with the fault, +166.4 ps without it, runs P1 to P4 in `runs/flow.md`). The fault touches only the transmit block's constraints, so the receive block's flow, the dearer of the two, is not run again for it.
 
 ## Pending
 
