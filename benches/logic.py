@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 from model import params as model_params  # noqa: E402
 from model.link import UI, Codes, LinkModel  # noqa: E402
 from tb.eyes import PRBS7, centre_near, choose, model_bad  # noqa: E402
-from tb.run import build, child_cpu_s, run_case  # noqa: E402
+from tb.run import RX_SOURCES, build, child_cpu_s, run_case  # noqa: E402
 
 CELLS = ["tx_clkbuf", "ser_4to1", "pulse_gen", "hbridge", "rx_bias", "sa_strongarm", "trim_dac6",
          "sr_latch", "deser_2to4", "clk_hyst_amp", "dly_line", "rx_clkbuf"]
@@ -242,7 +242,7 @@ def run_one(spec, folder, build_dir):
 
 def reset_test(folder, sources=None):
     """Hold reset, release it, and count the outputs that were X or Z."""
-    sources = sources or [ROOT / "rtl" / "putik_tx.sv", ROOT / "rtl" / "putik_rx.sv", ROOT / "tb" / "reset_test.sv"]
+    sources = sources or [ROOT / "rtl" / "putik_tx.sv", *RX_SOURCES, ROOT / "tb" / "reset_test.sv"]
     image = folder / "reset_test.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True,
                    capture_output=True, text=True)

@@ -168,12 +168,12 @@ class Link:
             await ReadOnly()
             row = {
                 "time_ns": round(cocotb.utils.get_sim_time("ps") / 1000, 1),
-                "step": COMMANDS.get(int(rx.active.value), "?"),
+                "step": COMMANDS.get(int(rx.framing.active.value), "?"),
                 "trim_e": int(rx.trim_e.value), "trim_o": int(rx.trim_o.value),
                 "dly_e": int(rx.dly_e.value), "dly_o": int(rx.dly_o.value),
                 "ones_e": int(rx.ones_e.value), "ones_o": int(rx.ones_o.value),
                 "errors_e": int(rx.errors_e.value), "errors_o": int(rx.errors_o.value),
-                "held_e": int(rx.held_e.value), "held_o": int(rx.held_o.value),
+                "held_e": int(rx.control.held_e.value), "held_o": int(rx.control.held_o.value),
             }
             self.trace.append(row)
 
@@ -255,7 +255,7 @@ class Link:
         now = cocotb.utils.get_sim_time("ps")
         if self.verbose:
             log(f"{now / 1000:.1f} ns: rx {int(dut.rx_word.value):04x} valid {int(dut.rx_valid.value)} "
-                f"gate {int(dut.gate.value)} state {int(dut.rx.word_state.value)} "
+                f"gate {int(dut.gate.value)} state {int(dut.rx.framing.word_state.value)} "
                 f"trims {int(dut.trim_e.value)}/{int(dut.trim_o.value)} tx state {int(dut.tx.state.value)}")
         if not int(dut.rx_valid.value):
             return idle_run

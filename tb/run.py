@@ -14,7 +14,10 @@ for path in (ROOT, ROOT / "tb"):
     if str(path) not in sys.path:
         sys.path.insert(0, str(path))
 
-SOURCES = [ROOT / "rtl" / "putik_tx.sv", ROOT / "rtl" / "putik_rx.sv", ROOT / "tb" / "tb_top.sv"]
+# Icarus reads a package only ahead of the modules that import it.
+RX_SOURCES = [ROOT / "rtl" / "putik_rx_pkg.sv"] + sorted(
+    path for path in (ROOT / "rtl").glob("putik_rx*.sv") if path.name != "putik_rx_pkg.sv")
+SOURCES = [ROOT / "rtl" / "putik_tx.sv", *RX_SOURCES, ROOT / "tb" / "tb_top.sv"]
 
 
 class SimulationError(RuntimeError):

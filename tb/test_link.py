@@ -146,7 +146,7 @@ async def rx_reset(link, spec):
 
 async def zero_channel(link, spec):
     await link.start()
-    while int(link.dut.rx.control_state.value) != SWEEP_STATE:
+    while int(link.dut.rx.control.control_state.value) != SWEEP_STATE:
         await Timer(16 * WORD_PS, unit="ps")
     link.zero_channel = True
     status = await link.bring_up()
@@ -255,10 +255,10 @@ async def retrim(link, spec):
 async def sleep_count(link, counts):
     """Count entries into sleep and wake."""
     rx = link.dut.rx
-    last = int(rx.word_state.value)
+    last = int(rx.framing.word_state.value)
     while True:
         await RisingEdge(link.dut.rx_word_clk)
-        state = int(rx.word_state.value)
+        state = int(rx.framing.word_state.value)
         if state != last:
             if state == SLEEP_STATE:
                 counts["sleep"] += 1
@@ -295,7 +295,7 @@ async def late_sniff_idle(link, length):
     """Idle, then leave it just as a sniff closes, so the wake meets the longest gated span."""
     dut = link.dut
     await link.request_idle()
-    while int(dut.rx.word_state.value) != SLEEP_STATE:
+    while int(dut.rx.framing.word_state.value) != SLEEP_STATE:
         await RisingEdge(dut.rx_word_clk)
     for _ in range(length):
         await RisingEdge(dut.rx_word_clk)
@@ -333,7 +333,7 @@ async def false_wake(link, spec):
     quiet = spec["idle_words"]
     if result["trained"]:
         await link.request_idle()
-        while int(link.dut.rx.word_state.value) != SLEEP_STATE:
+        while int(link.dut.rx.framing.word_state.value) != SLEEP_STATE:
             await RisingEdge(link.dut.rx_word_clk)
         await words(link, quiet)
         woke_early = counts["wake"]
@@ -455,7 +455,7 @@ async def stop_event(link, spec, result, what, cycles, after, lobe, flag):
     lost_before = link.lost_words
     stop_ps = link.miss_cycles(cycles, after=after, lobe=lobe)
     await Timer(max(0, int(stop_ps - cocotb.utils.get_sim_time("ps"))) + 1, unit="ps")
-    nibble = int(link.dut.rx.nibble_count.value)
+    nibble = int(link.dut.rx.gearbox.nibble_count.value)
     flag_ps = await flag_rise(link, flag, stop_ps, spec.get("flag_wait_words", FLAG_WAIT_WORDS) + cycles // 8)
     row = {"what": what, "cycles": cycles, "lobe": lobe, "stop_ns": round(stop_ps / 1000, 1),
            "flag_ps": flag_ps, "flag_latency_ns": None if flag_ps is None else round((flag_ps - stop_ps) / 1000, 1),
@@ -493,7 +493,7 @@ async def drop(link, spec):
         # The monitor cannot see one cycle: the words are wrong until the next idle, which is found
         # at the new shift and flagged.
         await RisingEdge(link.dut.rx_word_clk)
-        offset_before = int(link.dut.rx.offset.value)
+        offset_before = int(link.dut.rx.framing.offset.value)
         stop_ps = link.miss_cycles(spec.get("cycles", 1), lobe=spec.get("lobe", "positive"))
         await words(link, spec.get("slipped_words", 20))
         idle = cocotb.start_soon(recover(link, spec, None))
@@ -505,15 +505,15 @@ async def drop(link, spec):
                "exit_words": exit_words,
                "wrong_after_flag": None if flag_ps is None else len(wrong_between(link, flag_ps)),
                "wrong_before_flag": len(wrong_between(link, stop_ps, flag_ps)), "lost_words": link.lost_words,
-               "offset_before": offset_before, "offset_after": int(link.dut.rx.offset.value)}
+               "offset_before": offset_before, "offset_after": int(link.dut.rx.framing.offset.value)}
         judge_event(result, row)
     elif result["trained"]:
         await link.request_idle()
-        while int(link.dut.rx.word_state.value) != SLEEP_STATE:
+        while int(link.dut.rx.framing.word_state.value) != SLEEP_STATE:
             await RisingEdge(link.dut.rx_word_clk)
         await words(link, 8)
         idle_index = len(link.wake_times)
-        offset_before = int(link.dut.rx.offset.value)
+        offset_before = int(link.dut.rx.framing.offset.value)
         stop_ps = link.miss_cycles(spec.get("cycles", 1), lobe=spec.get("lobe", "negative"))
         await words(link, 8)
         link.dut.tx_idle.value = 0
@@ -529,7 +529,7 @@ async def drop(link, spec):
                "exit_words": exits[idle_index] if idle_index < len(exits) else None,
                "wrong_after_flag": len(wrong_between(link, stop_ps)), "wrong_before_flag": 0,
                "lost_words": link.lost_words, "offset_before": offset_before,
-               "offset_after": int(link.dut.rx.offset.value)}
+               "offset_after": int(link.dut.rx.framing.offset.value)}
         judge_event(result, row)
     flag = "idle_shift" if spec["where"] == "data" else "start_shift"
     return await finish_events(link, result, [flag])
@@ -559,7 +559,7 @@ async def track_stop(link, spec):
     if result["trained"]:
         rx = link.dut.rx
         # wait for a measuring window to be under way, a quarter of the way in
-        while not (int(rx.track_state.value) == 4 and int(rx.ring_en.value)):
+        while not (int(rx.tracker.track_state.value) == 4 and int(rx.ring_en.value)):
             await Timer(16 * WORD_PS, unit="ps")
         await words(link, 64)
         codes = link.codes()
@@ -590,7 +590,7 @@ async def sweep_stop(link, spec):
     rx = link.dut.rx
     hits = []
     for code, cycles in spec["hits"]:
-        while not (int(rx.control_state.value) == SWEEP_CODE_STATE and int(rx.code.value) == code):
+        while not (int(rx.control.control_state.value) == SWEEP_CODE_STATE and int(rx.control.code.value) == code):
             await Timer(4 * WORD_PS, unit="ps")
         await words(link, 10)
         link.miss_cycles(cycles)

@@ -14,6 +14,7 @@ from benches import logic  # noqa: E402
 from model import params as model_params  # noqa: E402
 from tb.eyes import (PRBS7, centre_near, choice_from_trace, choose, lonely_codes, runs_of,  # noqa: E402
                      second_measurements, sweep_flags)
+from tb.run import RX_SOURCES  # noqa: E402
 
 
 def sar(offsets, volts=0.0):
@@ -100,14 +101,16 @@ def test_eye_moves_to_the_code_asked():
 
 
 def reset_sources(tmp_path, drop_reset):
-    rx = (ROOT / "rtl" / "putik_rx.sv").read_text()
+    framing = ROOT / "rtl" / "putik_rx_framing.sv"
+    rx = framing.read_text()
     if drop_reset:
         line = "      rx_valid    <= 1'b0;\n      gate        <= 1'b0;\n"
         assert line in rx
         rx = rx.replace(line, "      gate        <= 1'b0;\n", 1)
-    path = tmp_path / "putik_rx.sv"
+    path = tmp_path / framing.name
     path.write_text(rx)
-    return [ROOT / "rtl" / "putik_tx.sv", path, ROOT / "tb" / "reset_test.sv"]
+    sources = [path if source == framing else source for source in RX_SOURCES]
+    return [ROOT / "rtl" / "putik_tx.sv", *sources, ROOT / "tb" / "reset_test.sv"]
 
 
 def test_reset_test_counts_unknown_outputs(tmp_path):

@@ -1,13 +1,15 @@
 # Transmit and receive logic
 
-The logic of the slice is two SystemVerilog blocks. `putik_tx` (`rtl/putik_tx.sv`) sits on the logic die and runs on `tx_word_clk`, which the serialiser divides from the 4 GHz clock, so the transmit side has no clock crossing. `putik_rx` (`rtl/putik_rx.sv`) sits on the SRAM die. Its datapath runs on the receive word clock `rx_word_clk` (`ck2_rx`/4), and its control runs on the die's own 500 MHz `clk_local`, which shares no reference with the word clocks. Neither die can talk back, so the transmitter keeps a fixed schedule after each stack reset and the receiver follows it from what it sees.
+The logic of the slice is two SystemVerilog blocks. `putik_tx` (`rtl/putik_tx.sv`) sits on the logic die and runs on `tx_word_clk`, which the serialiser divides from the 4 GHz clock, so the transmit side has no clock crossing. `putik_rx` (`rtl/putik_rx.sv` and the blocks it instantiates, `rtl/putik_rx_*.sv`) sits on the SRAM die. Its datapath runs on the receive word clock `rx_word_clk` (`ck2_rx`/4), and its control runs on the die's own 500 MHz `clk_local`, which shares no reference with the word clocks. Neither die can talk back, so the transmitter keeps a fixed schedule after each stack reset and the receiver follows it from what it sees.
 
 Both blocks are synthesisable. You can check them with Yosys:
 
 ```
 yosys -p "read_slang rtl/putik_tx.sv; synth -top putik_tx"
-yosys -p "read_slang rtl/putik_rx.sv; synth -top putik_rx"
+yosys -p "read_slang rtl/putik_rx_pkg.sv $(ls rtl/putik_rx*.sv | grep -v _pkg); synth -top putik_rx"
 ```
+
+The receive package `rtl/putik_rx_pkg.sv` must come first wherever a tool reads the files in order, as Icarus does. `tb/run.py` (`RX_SOURCES`) and `flow/putik_rx.mk` list them so.
 
 Bit 0 of every 16-bit word is the first bit on the line, and `txd[0]` and `rxd[0]` are the first bits of their nibbles.
 
@@ -66,6 +68,31 @@ The alignment word has 16 distinct rotations, so it marks one bit place. The fir
 | `status[15:0]` | out | `clk_local` | Trained, one flag for each failure or time-out, and the forwarded clock's flags (bits 8 to 13) |
 
 The datapath contains the 4:16 gearbox, the word alignment, the calibration counters, one PRBS7 checker for each amplifier, the idle detection and the sniff. The control contains the sequencer, the step time-outs, the monitor of the forwarded clock and the status register. Control and datapath meet through a request and acknowledge pair of toggles, each synchronised by two flops, and the command and its results are held still while a toggle crosses. The wake offset request from the datapath is a level with its own two-flop synchroniser. Received words never cross to `clk_local`, so no FIFO can slip.
+
+### Blocks
+
+`putik_rx` only instantiates and connects its blocks, one module a file. Each synchroniser between clock domains is a block of its own, instantiated in `putik_rx`. The command, the counts and the ring's count that a handshake carries are held still while its toggle crosses, and are read as they are.
+
+| File | Module | Clock | What it holds |
+|---|---|---|---|
+| `putik_rx.sv` | `putik_rx` | | The ports and parameters, and the connections |
+| `putik_rx_pkg.sv` | `putik_rx_pkg` | | Command codes, status bit numbers, the Johnson decode |
+| `putik_rx_gearbox.sv` | `putik_rx_gearbox` | `ck2_rx` | Nibble counter and word register (`word_hold`), nibble slips, the word clock's divider, the Johnson count of `ck2_rx` periods for the monitor |
+| `putik_rx_prbs7_check.sv` | `putik_rx_prbs7_check` | `rx_word_clk` | One amplifier's PRBS7 checker and its ones count, instantiated for each amplifier (`PARITY`) |
+| `putik_rx_framing.sv` | `putik_rx_framing` | `rx_word_clk` | Word state machine: calibration counters, alignment, idle, sniff and wake, the offset and the search for the idle sequence and the start word at every shift, `lost`, `rx_word`, `rx_valid`, `gate` |
+| `putik_rx_ring_window.sv` | `putik_rx_ring_window` | `rx_word_clk` | The replica ring's count window and `ring_en` |
+| `putik_rx_ring_counter.sv` | `putik_rx_ring_counter` | `ring_ck` | The ring's edge count |
+| `putik_rx_monitor.sv` | `putik_rx_monitor` | `clk_local` | The forwarded-clock monitor's window sum and flag, and the hold |
+| `putik_rx_control.sv` | `putik_rx_control` | `clk_local` | Training sequencer, step time-outs, SAR, sweep and phase search, the held codes, the status events |
+| `putik_rx_tracker.sv` | `putik_rx_tracker` | `clk_local` | Drift tracker: the ring's reference, band and window timing, the code steps |
+| `putik_rx_status.sv` | `putik_rx_status` | `clk_local` | The held status bits and the `status` word |
+| `putik_rx_reset_sync.sv` | `putik_rx_reset_sync` | each domain | Reset released through two flops, one for `ck2_rx`, `rx_word_clk` and `clk_local` |
+| `putik_rx_toggle_sync.sv` | `putik_rx_toggle_sync` | receiving domain | Toggle synchroniser: request, acknowledge, ring request and ring acknowledge |
+| `putik_rx_level_sync.sv` | `putik_rx_level_sync` | receiving domain | Two-flop level synchroniser: wake offset, `lost`, the shift flags, `ring_en` |
+| `putik_rx_count_sync.sv` | `putik_rx_count_sync` | `clk_local` | The Johnson count of `ck2_rx` periods through two flops, decoded |
+| `putik_rx_hold_sync.sv` | `putik_rx_hold_sync` | `rx_word_clk` | The monitor's hold, set at once and released through two flops |
+
+The control hands each status event to the status block as a one-cycle set (`flag_set`, and `track_discard` from the tracker), and the status block holds it. The split into blocks kept every register and its cycle timing. The logic bench gave every case the same result line before and after it (run B1 in `runs/logic.md`, model with logic), and the split block and the single module drove identical outputs, `status` included, on every edge in eight cases run side by side.
 
 ### Calibration
 

@@ -153,3 +153,16 @@ Run K8, the two drop cases again with each printing the word's offset (bits into
 Run K9, all 71 cases on the final RTL (the replica ring's upper count on two carries, flow run F8 in `runs/flow.md`), on a less loaded machine: 0 failed, `latency_words` 3.578, `idle_exit_words` 12.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0, in 729 CPU s and 378 s of wall time. The stops were flagged 8.0 to 10.0 ns after their first missed edge, and every case printed the same line as in K4, except the case of a stop in a tracker window, whose check of the codes was changed between the two runs (above).
 
 Run K10, the case of a cycle missed in idle again, printing the worst latency of the words before the missed cycle and after the wake: 2.578 and 2.703 word clocks, so the words after the wake came 0.125 word clocks (250 ps, one 4 GHz cycle) later, with the offset at 4 bits against 2. Run K8's printed offsets are in the cases as committed; run K10's two latency prints were made on a copy of the case and not kept, and neither changed a check.
+
+## Receive logic in blocks
+
+`putik_rx` was split into a module a file (`doc/logic.md`, section on the blocks), with the same ports, parameters, registers and cycle timing. Every run below used the parameter file of run 22's tt block runs (`params_tt.json`, model with logic). Two simulations ran at a time, on a machine shared with other jobs.
+
+| Run | Command | Cases | Outcome | CPU s |
+|---|---|---|---|---|
+| B1 | `python3 benches/logic.py --params params_tt.json --dir build/helpers/rxsplit/split` | 71 | 0 failed; every case printed the same result line as in run 22 (status, wrong words, exit figures, codes); `latency_words` 3.578, `idle_exit_words` 12.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0 | 888 |
+| B2 | the split block and the single module side by side in one test bench, on the same inputs, every output compared 1 ps after each change | 8 (`clock_stop_phase0`, `idle_phase6`, `clock_stop_tracker`, `clock_stop_sweep`, `weak_coupling`, `zero_channel`, `rx_release_+600`, `clock_drop_idle`) | no output differed in any case, `status` included; each case passed with its run 22 line | about 130 |
+| B3 | `make check-search` on the split (synthetic parameters) | 7 | 0 failed | 96 |
+| B4 | the same on a copy with `tests/faults/putik_rx_search_takes_first_code.patch` applied (`patch -p1`), the patch now against `rtl/putik_rx_control.sv` | 7 | 7 failed, "logic check failed" | 111 |
+
+Yosys (`read_slang` of every file, `synth -flatten`) reads the split block without a warning and maps the same 435 flops as the single module (run B5, no timing). Its generic cell count grew from 5,159 to 5,355; the stock flow was not run on the split.
