@@ -43,6 +43,29 @@ SWEEP_STOP_WORDS = 4
 PPM_WORDS = 10000
 
 
+def loss(where, cycles, lobe="positive", **extra):
+    return dict(where=where, cycles=list(cycles), lobe=lobe, **extra)
+
+
+# repeated losses of the forwarded clock, in cycles of 4 GHz: two and three in idle and in data,
+# lengths off whole words, both lobes, a short miss after long ones, a second stop while the hold
+# of the first is released, and stops of about three words at each word of the wake ones
+LOSS_SEQUENCES = {
+    "idle_40_40": [loss("idle", [40]), loss("idle", [40])],
+    "idle_39_40": [loss("idle", [39], wake_at=4), loss("idle", [40], wake_at=1)],
+    "idle_40_39": [loss("idle", [40], "negative", wake_at=3), loss("idle", [39], "negative", wake_at=6)],
+    "idle_24_56_5": [loss("idle", [24]), loss("idle", [56], "negative", wake_at=5), loss("idle", [5], wake_at=0)],
+    "idle_40_40_3": [loss("idle", [40], wake_at=3), loss("idle", [40], wake_at=3), loss("idle", [3], "negative")],
+    "idle_40_40_late": [loss("idle", [40], wake_at=12), loss("idle", [40], wake_at=12)],
+    "idle_release": [loss("idle", [40, 21], "negative"), loss("idle", [40])],
+    "data_40_39": [loss("data", [40]), loss("data", [39], "negative")],
+    "data_idle_data": [loss("data", [13]), loss("idle", [56], "negative", wake_at=4), loss("data", [27])],
+    "data_44_3": [loss("data", [44]), loss("data", [3], "negative")],
+    "wake_even_words": [loss("wake", [24], into_ones=word) for word in (0, 2, 4, 6)],
+    "wake_odd_words": [loss("wake", [21], "negative", into_ones=word, after=3) for word in (1, 3, 5, 7)],
+}
+
+
 def log(message):
     print(f"# logic: {message}", flush=True)
 
@@ -212,6 +235,10 @@ def case_list(params, params_path):
                       hits=[[centre - 2, SWEEP_LOSS_CYCLES], [centre + 2, 8 * SWEEP_STOP_WORDS]]))
     for name, local_ps in (("plus", 1999), ("minus", 2001)):
         cases.append(dict(base, name=f"clock_ppm_{name}500", kind="ppm", local_ps=local_ps, words=PPM_WORDS))
+
+    # repeated losses of the forwarded clock
+    for name, events in LOSS_SEQUENCES.items():
+        cases.append(dict(base, name=f"loss_{name}", kind="losses", events=events))
     return cases
 
 

@@ -80,7 +80,7 @@ module putik_rx #(
   logic [2:0] command;
   logic       acknowledge;
   logic [7:0] ones_e, ones_o, errors_e, errors_o;
-  logic       hold_word, lost, idle_shifted, start_shifted, wake_offset;
+  logic       hold_word, lost, start_toggle, idle_shifted, start_shifted, wake_offset;
 
   putik_rx_framing #(
     .ALIGN_WORD(ALIGN_WORD), .START_WORD(START_WORD), .IDLE_SEQUENCE(IDLE_SEQUENCE),
@@ -91,7 +91,7 @@ module putik_rx #(
     .rx_word_clk, .word_rst_n, .word_hold,
     .request_changed, .command, .acknowledge, .even_ones, .odd_ones, .fails_e, .fails_o,
     .ones_e, .ones_o, .errors_e, .errors_o, .slip_toggle, .slip_count,
-    .hold_word, .lost, .idle_shifted, .start_shifted, .wake_offset, .rx_word, .rx_valid, .gate
+    .hold_word, .lost, .start_toggle, .idle_shifted, .start_shifted, .wake_offset, .rx_word, .rx_valid, .gate
   );
 
   // replica ring
@@ -119,7 +119,7 @@ module putik_rx #(
 
   // crossings into clk_local
 
-  logic       done, ack_seen, ring_done, offset_sync, lost_sync, ring_en_sync;
+  logic       done, ack_seen, ring_done, start_changed, offset_sync, lost_sync, ring_en_sync;
   logic [1:0] shifted_sync;
   logic [2:0] periods;
 
@@ -128,6 +128,9 @@ module putik_rx #(
   );
   putik_rx_toggle_sync ring_acknowledge_sync (
     .clk(clk_local), .rst_n(local_rst_n), .toggle(ring_acknowledge), .seen(), .changed(ring_done)
+  );
+  putik_rx_toggle_sync start_sync (
+    .clk(clk_local), .rst_n(local_rst_n), .toggle(start_toggle), .seen(), .changed(start_changed)
   );
   putik_rx_level_sync offset_level (
     .clk(clk_local), .rst_n(local_rst_n), .level(wake_offset), .level_sync(offset_sync)
@@ -147,7 +150,7 @@ module putik_rx #(
   logic [12:0] flag_set;
 
   putik_rx_monitor #(.MONITOR_WINDOW(MONITOR_WINDOW)) monitor (
-    .clk_local, .local_rst_n, .periods, .link_up, .lost_sync, .monitor_fire, .clock_hold
+    .clk_local, .local_rst_n, .periods, .link_up, .start_changed, .lost_sync, .monitor_fire, .clock_hold
   );
 
   putik_rx_control #(

@@ -11,7 +11,10 @@ module putik_rx_framing
   parameter int SCAN_WORDS = 16,
   parameter int GATE_HOLD_WORDS = 2,
   parameter int SNIFF_HOLDOFF_WORDS = 6,
-  parameter int WAKE_LIMIT_WORDS = 12
+  parameter int WAKE_LIMIT_WORDS = 12,
+  // Word clocks after a start word in which a standing hold is the one that the start word
+  // releases. The release crosses to clk_local and back in at most six.
+  parameter int RELEASE_WORDS = 8
 ) (
   input  logic        rx_word_clk,
   input  logic        word_rst_n,
@@ -34,6 +37,7 @@ module putik_rx_framing
 
   input  logic        hold_word,
   output logic        lost,
+  output logic        start_toggle,
   output logic        idle_shifted,
   output logic        start_shifted,
   output logic        wake_offset,
@@ -118,6 +122,11 @@ module putik_rx_framing
   logic [3:0]  lock_at;
   logic [1:0]  lock_count;
   logic [1:0]  sniff;
+  logic [3:0]  release_words;
+  logic        hold_new;
+
+  // A hold that still stands from before the last start word is being released, and is no new loss.
+  assign hold_new = hold_word && release_words == 0;
 
   always_ff @(posedge rx_word_clk or negedge word_rst_n)
     if (!word_rst_n) begin
@@ -138,6 +147,8 @@ module putik_rx_framing
       lock_count  <= '0;
       sniff       <= '0;
       lost        <= 1'b0;
+      start_toggle  <= 1'b0;
+      release_words <= '0;
       idle_shifted  <= 1'b0;
       start_shifted <= 1'b0;
       rx_word     <= '0;
@@ -149,6 +160,7 @@ module putik_rx_framing
       earlier   <= {previous, earlier[47:16]};
       rx_word   <= aligned;
       words     <= words + 1'b1;
+      if (release_words != 0) release_words <= release_words - 1'b1;
 
       case (word_state)
         W_READY:
@@ -261,7 +273,7 @@ module putik_rx_framing
         // words are not valid.
         W_DATA: begin
           rx_valid <= !lost && !hold_word;
-          if (hold_word) lost <= 1'b1;
+          if (hold_new) lost <= 1'b1;
 
           // With the framing lost, an idle sequence cut by the stop is never found, so take a
           // whole word of ones as the wake and look for the start word.
@@ -293,7 +305,7 @@ module putik_rx_framing
         // the ungated span, and two words hold one whole aligned word wherever it falls.
         W_SLEEP: begin
           rx_valid <= 1'b0;
-          if (hold_word) lost <= 1'b1;
+          if (hold_new) lost <= 1'b1;
           sniff    <= sniff + 1'b1;
           if (words == 6'h3F) words <= words;
           gate <= (words < GATE_HOLD_WORDS) || !(sniff == 2'd3 || sniff == 2'd0);
@@ -310,16 +322,19 @@ module putik_rx_framing
 
         // Wait for the start word at any shift, and sleep again if it has not come within the
         // limit. The first wake words are still decided with the wake offset, so a stray zero
-        // among them is no reason to sleep. The start word re-establishes the framing: its place
-        // sets the offset, a new place is flagged, and the monitor's hold ends here.
+        // among them is no reason to sleep. The start word re-establishes the framing, whatever
+        // was lost before it: its place sets the offset, a new place is flagged, and its toggle
+        // releases the monitor's hold on clk_local.
         W_WAKE: begin
           rx_valid <= 1'b0;
-          if (hold_word) lost <= 1'b1;
+          if (hold_new) lost <= 1'b1;
           if (start_found) begin
             if (start_offset != offset) start_shifted <= 1'b1;
-            offset     <= start_offset;
-            lost       <= hold_word;
-            word_state <= W_DATA;
+            offset        <= start_offset;
+            lost          <= 1'b0;
+            start_toggle  <= !start_toggle;
+            release_words <= 4'(RELEASE_WORDS);
+            word_state    <= W_DATA;
           end else if (words == 6'(WAKE_LIMIT_WORDS - 1)) begin
             gate        <= 1'b1;
             wake_offset <= 1'b1;

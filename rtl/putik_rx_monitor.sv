@@ -8,6 +8,7 @@ module putik_rx_monitor #(
   input  logic       local_rst_n,
   input  logic [2:0] periods,
   input  logic       link_up,
+  input  logic       start_changed,
   input  logic       lost_sync,
   output logic       monitor_fire,
   output logic       clock_hold
@@ -43,13 +44,43 @@ module putik_rx_monitor #(
       monitor_fire   <= monitor_fill == 5'(MONITOR_WINDOW + 3) && window_next <= 7'(MONITOR_FLAG_AT);
     end
 
-  // Hold rx_valid from the monitor's flag until the datapath has taken it, which it keeps until
-  // the next start word re-establishes the framing. Before alignment the control repeats the
-  // step under way instead.
+  // Hold rx_valid from the monitor's flag until the start word of the next wake has crossed
+  // from the word domain, whatever came before it. Before alignment the control repeats the step
+  // under way instead. Once the framing has marked itself lost and the flag has dropped, the hold
+  // is released early, because the framing then keeps rx_valid low until the start word. The
+  // framing's lost from before a start word still crosses for a while after it, so this early
+  // release waits out the window after each start word.
+  //
+  // The flag stays high for a window after the clock is back, so for a window after the start
+  // word only a new rise of the flag sets the hold again. The first window read after that began
+  // with the first count sampled after the match. A rise from two cycles before the start word
+  // crossed may belong to a stop after the match, so it keeps the hold, and the burst stays
+  // invalid until the next wake.
+  logic [1:0] fire_history;
+  logic [4:0] rearm;
+  logic       fire_rose, rose_since_match;
+
+  assign fire_rose        = monitor_fire && !fire_history[0];
+  assign rose_since_match = fire_rose || (fire_history[0] && !fire_history[1]);
+
   always_ff @(posedge clk_local or negedge local_rst_n)
-    if (!local_rst_n)      clock_hold <= 1'b1;
-    else if (!link_up)     clock_hold <= 1'b0;
-    else if (monitor_fire) clock_hold <= 1'b1;
-    else if (lost_sync)    clock_hold <= 1'b0;
+    if (!local_rst_n) begin
+      clock_hold   <= 1'b1;
+      fire_history <= '0;
+      rearm        <= '0;
+    end else begin
+      fire_history <= {fire_history[0], monitor_fire};
+      if (rearm != 0) rearm <= rearm - 1'b1;
+
+      if (!link_up)
+        clock_hold <= 1'b0;
+      else if (start_changed) begin
+        rearm <= 5'(MONITOR_WINDOW);
+        if (!rose_since_match) clock_hold <= 1'b0;
+      end else if (rearm != 0 ? fire_rose : monitor_fire)
+        clock_hold <= 1'b1;
+      else if (rearm == 0 && lost_sync && !monitor_fire)
+        clock_hold <= 1'b0;
+    end
 
 endmodule

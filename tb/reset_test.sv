@@ -19,7 +19,7 @@ module reset_test;
   wire  [15:0] rx_word;
   wire  [5:0]  trim_e, trim_o, dly_e, dly_o, ring_code;
   wire         ring_en;
-  wire  [7:0]  status;
+  wire  [15:0] status;
 
   always #250 ck2_tx = !ck2_tx;
   always @(ck2_tx) ck2_rx <= #137 ck2_tx;
@@ -65,7 +65,7 @@ module reset_test;
     check(11, "trim_o", {10'd0, trim_o});
     check(12, "dly_e", {10'd0, dly_e});
     check(13, "dly_o", {10'd0, dly_o});
-    check(14, "status", {8'd0, status});
+    check(14, "status", status);
     check(15, "ring_en", {15'd0, ring_en});
     check(16, "ring_code", {10'd0, ring_code});
   endtask

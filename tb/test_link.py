@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from eyes import PRBS7, centre_near, choice_from_trace, expected_codes, model_bad, second_measurements  # noqa: E402
 from harness import IDLE_WORDS, LOCAL_PS, WORD_PS, Link, flags_of, log  # noqa: E402
+from losses import FLAG_CYCLES, judged_wake, loss_recovered  # noqa: E402
 from model import params as model_params  # noqa: E402
 from model.link import blended  # noqa: E402
 
@@ -626,7 +627,166 @@ async def ppm(link, spec):
     return result
 
 
+# repeated losses of the forwarded clock, in idle, in data and during the wake ones
+
+TX_IDLE_STATE, TX_WAKE_STATE = 6, 7
+DATA_STATE = 10
+LOSS_FLAG_WORDS = 16
+
+
+async def flag_watch(link, since_ps, words=LOSS_FLAG_WORDS):
+    """Poll the live resync bit from a missed edge for some words, and return the bench time at which
+    it was first seen high, or None."""
+    await Timer(max(0, int(since_ps - cocotb.utils.get_sim_time("ps"))) + 1, unit="ps")
+    for _ in range(4 * words):
+        if link.flag("resync"):
+            return cocotb.utils.get_sim_time("ps")
+        await Timer(WORD_PS // 4, unit="ps")
+    return None
+
+
+async def until_asleep(link):
+    while int(link.dut.rx.framing.word_state.value) != SLEEP_STATE:
+        await RisingEdge(link.dut.rx_word_clk)
+
+
+async def wake(link):
+    """Leave idle at a word edge and record the exit."""
+    await FallingEdge(link.dut.tx.tx_word_clk)
+    link.dut.tx_idle.value = 0
+    await RisingEdge(link.dut.tx.tx_word_clk)
+    await RisingEdge(link.dut.tx.tx_word_clk)
+    link.wake_times.append(cocotb.utils.get_sim_time("ps"))
+    return len(link.wake_times) - 1
+
+
+async def clock_back(link, stop_ps, cycles):
+    """Wait until the clock has run again for two words after a stop."""
+    back_ps = stop_ps + cycles * 250 + 2 * WORD_PS
+    await Timer(max(0, int(back_ps - cocotb.utils.get_sim_time("ps"))) + 1, unit="ps")
+
+
+async def loss_in_idle(link, event):
+    """Miss cycles while the receiver sleeps, and wake a given count of words after the last stop
+    began, during it or after it; that wake must bring right words."""
+    await link.request_idle()
+    await until_asleep(link)
+    await words(link, event.get("before", 4))
+    stops, watch = [], None
+    for number, cycles in enumerate(event["cycles"]):
+        stop_ps = link.miss_cycles(cycles, lobe=event["lobe"])
+        stops.append(stop_ps)
+        watch = watch or cocotb.start_soon(flag_watch(link, stop_ps))
+        if number < len(event["cycles"]) - 1:
+            await clock_back(link, stop_ps, cycles)
+            await words(link, event.get("between", 2))
+    wake_ps = stops[-1] + event.get("wake_at", 2) * WORD_PS
+    await Timer(max(0, int(wake_ps - cocotb.utils.get_sim_time("ps"))) + 1, unit="ps")
+    index = await wake(link)
+    return stops[0], await watch, [index]
+
+
+async def loss_in_data(link, event):
+    """Miss cycles in data, then idle and wake; that wake must bring right words."""
+    await RisingEdge(link.dut.rx_word_clk)
+    stop_ps = link.miss_cycles(event["cycles"][0], lobe=event["lobe"])
+    watch = cocotb.start_soon(flag_watch(link, stop_ps))
+    await clock_back(link, stop_ps, event["cycles"][0])
+    await words(link, event.get("data_words", 12))
+    flag_ps = await watch
+    await link.request_idle()
+    while int(link.dut.tx.state.value) != TX_IDLE_STATE:
+        await FallingEdge(link.dut.tx.tx_word_clk)
+    await words(link, event.get("idle_words", 6))
+    return stop_ps, flag_ps, [await wake(link)]
+
+
+async def loss_in_wake(link, event):
+    """Miss cycles a given count of words into the wake ones, let the burst run, then idle and wake
+    again; the second wake must bring right words whatever the first one did."""
+    await link.request_idle()
+    await until_asleep(link)
+    await words(link, event.get("idle_words", 6))
+    first = await wake(link)
+    while int(link.dut.tx.state.value) != TX_WAKE_STATE:
+        await RisingEdge(link.dut.tx.tx_word_clk)
+    await words(link, event["into_ones"])
+    stop_ps = link.miss_cycles(event["cycles"][0], after=event.get("after", 0), lobe=event["lobe"])
+    flag_ps = await flag_watch(link, stop_ps)
+    await words(link, event.get("burst_words", 32))
+    await link.request_idle()
+    while int(link.dut.tx.state.value) != TX_IDLE_STATE:
+        await FallingEdge(link.dut.tx.tx_word_clk)
+    await words(link, event.get("idle_words", 6))
+    return stop_ps, flag_ps, [first, await wake(link)]
+
+
+async def start_matches(link, times):
+    """Record the time of every start word that the receiver matched."""
+    state = link.dut.rx.framing.word_state
+    last = int(state.value)
+    while True:
+        await RisingEdge(link.dut.rx_word_clk)
+        now = int(state.value)
+        if now == DATA_STATE and last == WAKE_STATE:
+            times.append(cocotb.utils.get_sim_time("ps"))
+        last = now
+
+
+LOSS_STEPS = {"idle": loss_in_idle, "data": loss_in_data, "wake": loss_in_wake}
+
+
+async def losses(link, spec):
+    """A sequence of losses, each judged at the first wake whose start word the receiver matched after
+    the loss's flag, or after the loss itself when the monitor could not see it: no wrong word valid
+    from the flag or that wake on, and right words within RECOVER_WORDS word clocks of the wake."""
+    link.tolerant = True
+    result = await start_with_data(link, spec)
+    matches = []
+    cocotb.start_soon(start_matches(link, matches))
+    rows = []
+    for number, event in enumerate(spec["events"] if result["trained"] else []):
+        lost_before = link.lost_words
+        stop_ps, flag_ps, indices = await LOSS_STEPS[event["where"]](link, event)
+        await words(link, spec.get("gap_words", 40))
+        exits = link.exit_words()
+        seen_ps = stop_ps if flag_ps is None else flag_ps
+        judged = judged_wake(link.wake_times, indices, matches, seen_ps)
+        wake_ps = link.wake_times[judged]
+        wrong = len(wrong_between(link, min(seen_ps if flag_ps is not None else wake_ps, wake_ps)))
+        flagged = flag_ps is not None
+        row = {"what": f"loss {number + 1}: {'+'.join(map(str, event['cycles']))} cycles in {event['where']}",
+               "cycles": event["cycles"], "lobe": event["lobe"], "where": event["where"],
+               "stop_ns": round(stop_ps / 1000, 1), "flag_ps": flag_ps,
+               "flag_latency_ns": round((flag_ps - stop_ps) / 1000, 1) if flagged else None,
+               "stop_after_wake_ns": round((stop_ps - link.wake_times[indices[0]]) / 1000, 1),
+               "judged_wake": indices.index(judged), "wrong_after": wrong,
+               "lost_words": link.lost_words - lost_before, "exit_words": exits[judged]}
+        needs_flag = max(event["cycles"]) >= FLAG_CYCLES
+        row["passed"] = loss_recovered(event["cycles"], flag_ps, wrong, row["exit_words"], RECOVER_WORDS)
+        rows.append(row)
+        where = ""
+        if len(indices) > 1:
+            where = (f", stop {row['stop_after_wake_ns']} ns after the wake began, judged at "
+                     f"{'that wake (flag before its start word)' if judged == indices[0] else 'the next wake'}")
+        log(f"{row['what']} ({event['lobe']} lobe) at {row['stop_ns']} ns: {'pass' if row['passed'] else 'FAIL'}, "
+            f"flag {row['flag_latency_ns']} ns after the first missed edge{' (needed)' if needs_flag else ''}"
+            f"{where}, {wrong} wrong valid words from the flag or wake on, {row['lost_words']} words lost, "
+            f"right words {row['exit_words']} word clocks after the wake")
+    await Timer(8 * WORD_PS, unit="ps")
+    status = link.status()
+    result.update(status=status, flags=flags_of(status), received=len(link.received), wrong=len(link.wrong),
+                  lost_words=link.lost_words, events=rows, **link.codes())
+    result["passed"] = bool(result["trained"] and rows and all(row["passed"] for row in rows)
+                            and len(link.received) >= 100)
+    result["why"] = (f"{sum(row['passed'] for row in rows)} of {len(rows)} losses recovered (no wrong word valid "
+                     f"from the flag or wake on, right words within {RECOVER_WORDS} word clocks of the first wake "
+                     f"matched after the flag), status {status:#06x}, {len(link.wrong)} wrong words in all, "
+                     f"{len(link.received)} words")
+    return result
+
+
 CASES = {"train": train, "data": data, "weak": weak, "rx_reset": rx_reset, "zero_channel": zero_channel,
          "eye": eye, "skew": skew, "retrim": retrim, "idles": idles, "idle_words": idle_words,
          "false_wake": false_wake, "drift": drift, "stops": stops, "drop": drop, "track_stop": track_stop,
-         "sweep_stop": sweep_stop, "ppm": ppm}
+         "sweep_stop": sweep_stop, "ppm": ppm, "losses": losses}

@@ -14,6 +14,7 @@ from benches import logic  # noqa: E402
 from model import params as model_params  # noqa: E402
 from tb.eyes import (PRBS7, centre_near, choice_from_trace, choose, lonely_codes, runs_of,  # noqa: E402
                      second_measurements, sweep_flags)
+from tb.losses import judged_wake, loss_recovered  # noqa: E402
 from tb.run import RX_SOURCES  # noqa: E402
 
 
@@ -175,3 +176,45 @@ def test_sweep_flags_refuse_a_garbled_trace():
         sweep_flags(rows + [{"step": "check", "dly_e": 0, "errors_e": 0, "errors_o": 0}])
     with pytest.raises(ValueError):
         sweep_flags(rows[:30] + rows[31:])
+
+
+def test_loss_judged_at_the_wake_whose_start_word_followed_the_flag():
+    wakes = [0, 1000, 5000, 9000]
+
+    # the start word of the stopped wake came after the flag, so that wake is judged
+    assert judged_wake(wakes, [1, 2], [1800, 5800], seen_ps=1500) == 1
+
+    # the flag came after that start word, so the next wake is judged
+    assert judged_wake(wakes, [1, 2], [1800, 5800], seen_ps=2500) == 2
+
+    # a start word of a later wake is no match of an earlier one, in either order of the matches
+    assert judged_wake(wakes, [1, 2], [5800], seen_ps=1500) == 2
+    assert judged_wake(wakes, [1, 2, 3], [9500, 5800], seen_ps=6000) == 3
+
+    # no start word after the flag at all leaves the last wake
+    assert judged_wake(wakes, [1, 2], [], seen_ps=1500) == 2
+
+
+def test_loss_judgement_refuses_missing_or_garbled_wakes():
+    with pytest.raises(ValueError):
+        judged_wake([0, 1000], [], [500], seen_ps=0)
+    with pytest.raises(IndexError):
+        judged_wake([0, 1000], [1, 2], [1500], seen_ps=0)
+    with pytest.raises(ValueError):
+        judged_wake([0, 5000, 1000], [1, 2], [1500], seen_ps=0)
+
+
+def test_loss_recovered_needs_right_words_in_time_and_a_flag():
+    assert loss_recovered([40], 100, 0, 16.6, 32)
+    assert not loss_recovered([40], 100, 0, 32.2, 32)
+    assert not loss_recovered([40], 100, 1, 16.6, 32)
+    assert not loss_recovered([40], 100, 0, None, 32)
+
+    # a stop of 8 cycles or more needs its flag, a miss of 3 does not
+    assert not loss_recovered([40], None, 0, 12.5, 32)
+    assert not loss_recovered([3, 8], None, 0, 12.5, 32)
+    assert loss_recovered([3], None, 0, 12.5, 32)
+    with pytest.raises(ValueError):
+        loss_recovered([], 100, 0, 12.5, 32)
+    with pytest.raises(ValueError):
+        loss_recovered([40], 100, -1, 12.5, 32)

@@ -82,12 +82,12 @@ The datapath contains the 4:16 gearbox, the word alignment, the calibration coun
 | `putik_rx_framing.sv` | `putik_rx_framing` | `rx_word_clk` | Word state machine: calibration counters, alignment, idle, sniff and wake, the offset and the search for the idle sequence and the start word at every shift, `lost`, `rx_word`, `rx_valid`, `gate` |
 | `putik_rx_ring_window.sv` | `putik_rx_ring_window` | `rx_word_clk` | The replica ring's count window and `ring_en` |
 | `putik_rx_ring_counter.sv` | `putik_rx_ring_counter` | `ring_ck` | The ring's edge count |
-| `putik_rx_monitor.sv` | `putik_rx_monitor` | `clk_local` | The forwarded-clock monitor's window sum and flag, and the hold |
+| `putik_rx_monitor.sv` | `putik_rx_monitor` | `clk_local` | The forwarded-clock monitor's window sum and flag, and the hold with its release by the start word |
 | `putik_rx_control.sv` | `putik_rx_control` | `clk_local` | Training sequencer, step time-outs, SAR, sweep and phase search, the held codes, the status events |
 | `putik_rx_tracker.sv` | `putik_rx_tracker` | `clk_local` | Drift tracker: the ring's reference, band and window timing, the code steps |
 | `putik_rx_status.sv` | `putik_rx_status` | `clk_local` | The held status bits and the `status` word |
 | `putik_rx_reset_sync.sv` | `putik_rx_reset_sync` | each domain | Reset released through two flops, one for `ck2_rx`, `rx_word_clk` and `clk_local` |
-| `putik_rx_toggle_sync.sv` | `putik_rx_toggle_sync` | receiving domain | Toggle synchroniser: request, acknowledge, ring request and ring acknowledge |
+| `putik_rx_toggle_sync.sv` | `putik_rx_toggle_sync` | receiving domain | Toggle synchroniser: request, acknowledge, ring request, ring acknowledge and the start word |
 | `putik_rx_level_sync.sv` | `putik_rx_level_sync` | receiving domain | Two-flop level synchroniser: wake offset, `lost`, the shift flags, `ring_en` |
 | `putik_rx_count_sync.sv` | `putik_rx_count_sync` | `clk_local` | The Johnson count of `ck2_rx` periods through two flops, decoded |
 | `putik_rx_hold_sync.sv` | `putik_rx_hold_sync` | `rx_word_clk` | The monitor's hold, set at once and released through two flops |
@@ -164,7 +164,25 @@ The plan counts word clock edges; this monitor counts the periods of `ck2_rx`, f
 
 The detection latency, from the first missed edge to the monitor's flag and the `resync` bit, was 8.0 to 10.0 ns in the logic bench's cases of stops of one to ten words (runs K4 and K9, `runs/logic.md`, model with logic): the fourth missing period is due 1.5 to 2 ns after the first missed edge, and then come up to one cycle to sample it, one through the synchroniser's second flop, one to the flag and one to the hold that `resync` shows. A stop that ends before its flag lets the words in between leave valid: in those cases a stop of one or two words left one spliced word valid before the flag at three of the four nibble phases, and the other words that left before the flag were words sent, some lost between them. A stop still running when the flag rises leaves no word valid after it.
 
-The hold is set at once, even while the word clock is stopped, into two flops on `rx_word_clk` that release it synchronously, and it enters `rx_valid`'s output register as a synchronous input, so `rx_valid` only changes on a word clock edge (finding C2). The datapath keeps the hold until the next wake's start word: from the flag, no word is valid until the start word, and the words sent in between are lost. The receiver recovers on the next idle and wake. The idle sequence is looked for at every bit shift, and while the hold stands a whole aligned word of ones is also taken as the wake, because a stop can cut the idle sequence itself.
+The hold is set at once, even while the word clock is stopped, into two flops on `rx_word_clk` that release it synchronously, and it enters `rx_valid`'s output register as a synchronous input, so `rx_valid` only changes on a word clock edge (finding C2). The framing takes the hold as a loss and keeps `lost` until the next wake's start word: from the flag, no word is valid until the start word, and the words sent in between are lost. The receiver recovers on the next idle and wake. The idle sequence is looked for at every bit shift, and while the framing is lost a whole aligned word of ones is also taken as the wake, because a stop can cut the idle sequence itself.
+
+### Repeated losses
+
+Every loss is handled alike, whatever came before it, and the start word of the next wake ends it. The start word clears `lost` and sends a toggle to `clk_local`, and the monitor releases the hold when the toggle arrives. The release needs no earlier event to have crossed, so a wake that follows a stop closely is taken like any other (finding H1, doc/failures/logic-start-word-kept-hold.md).
+
+| Event | Hold | `rx_valid` |
+|---|---|---|
+| Monitor flag, outside the window after a start word | Set | Low from the next word clock edge |
+| Flag dropped after the framing marked itself lost | Released early | Still low, the framing is lost |
+| Start word matched | Released when its toggle arrives, about three `clk_local` cycles later | High with the next word once the hold has fallen; a hold that stands in the 8 word clocks after the start word (`RELEASE_WORDS`) does not mark the framing lost |
+| Rise of the flag in the two cycles before the toggle arrives, or in the window after it | Kept, or set again | Low, and the framing is lost after those 8 word clocks, until the next wake |
+| Flag still high when the window after the start word ends | Set | Low until the next wake |
+
+The monitor's flag stays high for a window after the clock comes back, so in the `MONITOR_WINDOW` cycles after the toggle only a new rise of the flag sets the hold again. The first window that the monitor reads after those cycles began with the first count that `clk_local` sampled after the start word, and from then on the flag's level counts again. A rise in the two cycles before the toggle arrived may come from a stop after the start word, so it keeps the hold. A stop during the wake ones that the monitor flags before the start word is released by it, and its burst is valid. One that the monitor flags after the start word keeps its burst invalid until the next wake.
+
+When the hold still stands at the start word, the words until it has fallen are not valid, and the first valid word comes up to seven word clocks later than after a plain idle. In the cases of repeated losses the first right word came 11.5 to 19.6 word clocks after the wake that was judged (run R8 in `runs/logic.md`, model with logic). Idle exit without a loss is unchanged, 12.328 word clocks at worst over the idle cases (run R8, model with logic). Both are within the row of 32.
+
+The plan asks that `rx_valid` rise after a start word only once a monitor window that began after the match has closed without a flag. That rule is not built. The transmitter sends user words from the word after the start word, so holding `rx_valid` low for that window, about 14 word clocks with its synchronisers, would drop the first user words of every burst. It needs the transmitter to send no user word for that time after each start word.
 
 ### Framing
 
@@ -218,5 +236,10 @@ The cases of a lost forwarded clock drop cycles where the circuit would lose the
 | `clock_stop_tracker` | A stop of 50 words (100 ns) inside a measuring window of the drift tracker | As for a stop, with `track_discard` set and the codes unchanged for three windows after |
 | `clock_stop_sweep` | Three 4 GHz cycles lost at sweep code centre − 2, a stop of 4 words at centre + 2 | Trained with the codes that the sweep's own counts call for after the second measurements, within 2 codes of the model's, the lost code measured again, `step_repeated` set, and the data clean |
 | `clock_ppm_plus500`, `clock_ppm_minus500` | `clk_local` at 1999 and 2001 ps, 10,000 words (20 µs) of data | Trained, clean data, and bits 8 to 15 of `status` all 0 |
+| `loss_idle_*` | Two or three stops in successive idles, of 3 to 56 4 GHz cycles on either lobe, the transmitter leaving idle 0 to 12 words after each stop began, during it or after it; one idle holds two stops | For each loss: no wrong word valid from its flag or the wake on, and right words in order within 32 word clocks of that wake; a flag for every loss of 8 cycles or more |
+| `loss_data_*` | Two or three stops in data, or in data and idle, of 3 to 56 cycles, each followed by an idle and a wake | The same, at the wake after each loss |
+| `loss_wake_even_words`, `loss_wake_odd_words` | A stop of 24 cycles at words 0, 2, 4 and 6 of the wake ones, and of 21 cycles (negative lobe, 3 cycles later) at words 1, 3, 5 and 7, each followed by a burst, an idle and a wake | The same, judged at the first wake whose start word matched after the flag and before the next wake began, so a burst that the start word releases is judged on its own |
+
+A loss case prints a line for each loss as it ends, with the flag's latency, the wrong valid words, the words lost and the word clocks to the first right word after the judged wake, and for a stop in the wake ones where it fell and which wake was judged. `tb/test_link.py` times each wake from the stop, because a wake that comes after the hold has been released cannot show finding H1 (doc/failures/logic-loss-cases-missed-the-race.md).
 
 The results of each run are recorded in `runs/logic.md`.

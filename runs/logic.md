@@ -165,4 +165,24 @@ Run K10, the case of a cycle missed in idle again, printing the worst latency of
 | B3 | `make check-search` on the split (synthetic parameters) | 7 | 0 failed | 96 |
 | B4 | the same on a copy with `tests/faults/putik_rx_search_takes_first_code.patch` applied (`patch -p1`), the patch now against `rtl/putik_rx_control.sv` | 7 | 7 failed, "logic check failed" | 111 |
 
-Yosys (`read_slang` of every file, `synth -flatten`) reads the split block without a warning and maps the same 435 flops as the single module (run B5, no timing). Its generic cell count grew from 5,159 to 5,355; the stock flow was not run on the split.
+Yosys (`read_slang` of every file, `synth -flatten`) reads the split block without a warning and maps the same 652 flops as the single module (run B5, no timing). Its generic cell count grew from 5,159 to 5,355; the stock flow was not run on the split.
+
+## Repeated losses of the forwarded clock (findings H1, H2 and A2)
+
+Every run below used run 22's tt parameter file (`params_tt.json`, model with logic) with `python3 benches/logic.py --params params_tt.json --dir build/helpers/rxsplit/RUN`, adding `--only loss_` or the text given, and the split receive logic of commit 7e1b57e or the change named. Two simulations ran at a time on a machine shared with other jobs.
+
+| Run | RTL and cases | Cases | Outcome | CPU s |
+|---|---|---|---|---|
+| R1 | split, first 11 loss cases: each wake 4 words after the clock was back, each stop in the wake ones judged at the next wake | 11 | 0 failed, so the cases did not show the fault (doc/failures/logic-loss-cases-missed-the-race.md) | 143 |
+| R2 | split, 12 cases, a stop in the wake ones judged at the first wake matched after its flag | 12 | 2 failed: `loss_wake_even_words` (1 of 4 losses recovered) and `loss_wake_odd_words` (0 of 4); each burst whose start word followed the flag stayed dark until the next wake, 62 to 68 word clocks | 163 |
+| R3 | split, wakes timed from each stop (`--only loss_idle`) | 7 | 6 failed: after a stop of 24 to 56 cycles with the wake 0 to 6 words after it began, no valid word came after the wake, status 0x2101 or 0x2501 (finding H1, doc/failures/logic-start-word-kept-hold.md); `loss_idle_40_40_late`, waking 12 words after each stop, passed | 94 |
+| R4 | the start word releases the hold | 12 | 2 failed, both wake sequences: the bench took a start word of the following wake as a match of the stopped one | 155 |
+| R5 | R4's, the bench's rule mended (`--only loss_wake`) | 2 | 0 failed | 34 |
+| R6 | R4's, whole bench | 83 | 0 failed; `idle_exit_words` 12.328; the stop cases delivered 40 words fewer than in run 22 (766 against 806 at phase 0), four more lost after each stop's start word while its hold was released | 1,028 |
+| R7 | R4's, with the hold also released once the framing is lost and the flag has dropped | 12 | 0 failed | 159 |
+| R8 | R7's, whole bench | 83 | 0 failed; the 71 earlier cases printed the same lines as run 22; `latency_words` 3.578, `idle_exit_words` 12.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0 | 1,060 |
+| R9 | R8's, the cases' verdicts moved into `tb/losses.py` with its tests | 12 | 0 failed, every loss line as in R8 | 149 |
+
+In run R8 every loss of 8 cycles or more was flagged 7.5 to 9.5 ns after its first missed edge, no loss left a wrong word valid from its flag or from the judged wake on, and the first right word came 11.5 to 19.6 word clocks after the judged wake, 11.5 to 12.6 where the hold had been released before the start word. The misses of 3 and 5 cycles in idle raised no flag and the start word took the new shift, and the miss of 3 cycles in data after one of 44 left 18 words lost and 21 wrong before the next idle found it, as the guide states for a lost cycle in data. Of the eight stops of the two wake sequences, which began 0.9 to 30.5 ns after the transmitter left idle, three were flagged before their wake's start word, and that start word released the hold with 4 to 7 words lost after it. The other five were flagged after the start word or fell after it, and their bursts stayed invalid from the flag until the next wake.
+
+The sequence of finding H2 (two stops of 40 cycles in successive idles, then a miss of 3 cycles in the next idle, `loss_idle_40_40_3`) failed its first two losses in run R3 as finding H1, but its third loss recovered there with no wrong word, so the 80 wrong words of the finding were not reproduced; it passes every loss in run R8. The reset test now checks all 16 bits of `status` (it checked the low 8), and still counts 0 unknown outputs.
