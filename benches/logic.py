@@ -57,6 +57,8 @@ LOSS_SEQUENCES = {
     "idle_24_56_5": [loss("idle", [24]), loss("idle", [56], "negative", wake_at=5), loss("idle", [5], wake_at=0)],
     "idle_40_40_3": [loss("idle", [40], wake_at=3), loss("idle", [40], wake_at=3), loss("idle", [3], "negative")],
     "idle_40_40_late": [loss("idle", [40], wake_at=12), loss("idle", [40], wake_at=12)],
+    "idle_40_40_wake_3": [loss("idle", [40], wake_at=3), loss("idle", [40], wake_at=3),
+                          loss("wake", [3], into_ones=2)],
     "idle_release": [loss("idle", [40, 21], "negative"), loss("idle", [40])],
     "data_40_39": [loss("data", [40]), loss("data", [39], "negative")],
     "data_idle_data": [loss("data", [13]), loss("idle", [56], "negative", wake_at=4), loss("data", [27])],

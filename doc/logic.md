@@ -180,9 +180,9 @@ Every loss is handled alike, whatever came before it, and the start word of the 
 
 The monitor's flag stays high for a window after the clock comes back, so in the `MONITOR_WINDOW` cycles after the toggle only a new rise of the flag sets the hold again. The first window that the monitor reads after those cycles began with the first count that `clk_local` sampled after the start word, and from then on the flag's level counts again. A rise in the two cycles before the toggle arrived may come from a stop after the start word, so it keeps the hold. A stop during the wake ones that the monitor flags before the start word is released by it, and its burst is valid. One that the monitor flags after the start word keeps its burst invalid until the next wake.
 
-When the hold still stands at the start word, the words until it has fallen are not valid, and the first valid word comes up to seven word clocks later than after a plain idle. In the cases of repeated losses the first right word came 11.5 to 19.6 word clocks after the wake that was judged (run R8 in `runs/logic.md`, model with logic). Idle exit without a loss is unchanged, 12.328 word clocks at worst over the idle cases (run R8, model with logic). Both are within the row of 32.
+When the hold still stands at the start word, the words until it has fallen are not valid, and the first valid word comes up to seven word clocks later than after a plain idle. In the cases of repeated losses the first right word came 11.5 to 19.6 word clocks after the wake that was judged (run R13 in `runs/logic.md`, model with logic). Idle exit without a loss is unchanged, 12.328 word clocks at worst over the idle cases (run R13, model with logic). Both are within the row of 32.
 
-The plan asks that `rx_valid` rise after a start word only once a monitor window that began after the match has closed without a flag. That rule is not built. The transmitter sends user words from the word after the start word, so holding `rx_valid` low for that window, about 14 word clocks with its synchronisers, would drop the first user words of every burst. It needs the transmitter to send no user word for that time after each start word.
+`rx_valid` does not wait after a start word until a monitor window that began after the match has closed without a flag. The transmitter sends user words from the word after the start word, so such a wait, about 14 word clocks with its synchronisers (arithmetic), would drop the first user words of every burst. It needs a transmitter that sends no user word for that time after each start word. Until then a stop in the wake ones that the monitor flags after the start word leaves the words between the start word and the flag valid. They are right words, because the start word came after the stop, and the words from the flag to the next wake are lost.
 
 ### Framing
 
@@ -236,7 +236,7 @@ The cases of a lost forwarded clock drop cycles where the circuit would lose the
 | `clock_stop_tracker` | A stop of 50 words (100 ns) inside a measuring window of the drift tracker | As for a stop, with `track_discard` set and the codes unchanged for three windows after |
 | `clock_stop_sweep` | Three 4 GHz cycles lost at sweep code centre − 2, a stop of 4 words at centre + 2 | Trained with the codes that the sweep's own counts call for after the second measurements, within 2 codes of the model's, the lost code measured again, `step_repeated` set, and the data clean |
 | `clock_ppm_plus500`, `clock_ppm_minus500` | `clk_local` at 1999 and 2001 ps, 10,000 words (20 µs) of data | Trained, clean data, and bits 8 to 15 of `status` all 0 |
-| `loss_idle_*` | Two or three stops in successive idles, of 3 to 56 4 GHz cycles on either lobe, the transmitter leaving idle 0 to 12 words after each stop began, during it or after it; one idle holds two stops | For each loss: no wrong word valid from its flag or the wake on, and right words in order within 32 word clocks of that wake; a flag for every loss of 8 cycles or more |
+| `loss_idle_*` | Two or three stops in successive idles, of 3 to 56 4 GHz cycles on either lobe, the transmitter leaving idle 0 to 12 words after each stop began, during it or after it; one idle holds two stops, and one sequence ends with a miss of 3 cycles at the end of the wake ones | For each loss: no wrong word valid from its flag or the wake on, and right words in order within 32 word clocks of that wake; a flag for every loss of 8 cycles or more |
 | `loss_data_*` | Two or three stops in data, or in data and idle, of 3 to 56 cycles, each followed by an idle and a wake | The same, at the wake after each loss |
 | `loss_wake_even_words`, `loss_wake_odd_words` | A stop of 24 cycles at words 0, 2, 4 and 6 of the wake ones, and of 21 cycles (negative lobe, 3 cycles later) at words 1, 3, 5 and 7, each followed by a burst, an idle and a wake | The same, judged at the first wake whose start word matched after the flag and before the next wake began, so a burst that the start word releases is judged on its own |
 

@@ -185,4 +185,13 @@ Every run below used run 22's tt parameter file (`params_tt.json`, model with lo
 
 In run R8 every loss of 8 cycles or more was flagged 7.5 to 9.5 ns after its first missed edge, no loss left a wrong word valid from its flag or from the judged wake on, and the first right word came 11.5 to 19.6 word clocks after the judged wake, 11.5 to 12.6 where the hold had been released before the start word. The misses of 3 and 5 cycles in idle raised no flag and the start word took the new shift, and the miss of 3 cycles in data after one of 44 left 18 words lost and 21 wrong before the next idle found it, as the guide states for a lost cycle in data. Of the eight stops of the two wake sequences, which began 0.9 to 30.5 ns after the transmitter left idle, three were flagged before their wake's start word, and that start word released the hold with 4 to 7 words lost after it. The other five were flagged after the start word or fell after it, and their bursts stayed invalid from the flag until the next wake.
 
-The sequence of finding H2 (two stops of 40 cycles in successive idles, then a miss of 3 cycles in the next idle, `loss_idle_40_40_3`) failed its first two losses in run R3 as finding H1, but its third loss recovered there with no wrong word, so the 80 wrong words of the finding were not reproduced; it passes every loss in run R8. The reset test now checks all 16 bits of `status` (it checked the low 8), and still counts 0 unknown outputs.
+The sequence of finding H2 (two stops of 40 cycles in successive idles, then a miss of 3 cycles in the next idle, `loss_idle_40_40_3`) failed its first two losses in run R3 as finding H1, but its third loss recovered there with no wrong word. Four variants of it were run on a copy of the tree with the receive RTL of commit 7e1b57e (run R10) and on the mended RTL (run R11):
+
+| Run | RTL | Third loss, after two stops of 40 cycles with the wake 3 words after each began | Outcome | CPU s |
+|---|---|---|---|---|
+| R10 | 7e1b57e | 3 cycles in idle, waking 0 or 1 word after it; 3 cycles 2 words into the wake ones; 3 cycles in data | 4 failed: the first two losses stayed dark as finding H1; the miss placed in the wake ones landed after the start word and left 37 wrong words valid while `resync` still stood from the stops before | 49 |
+| R11 | mended | the same | 0 failed: every loss recovered; the miss after the start word raised no flag and left 53 wrong words valid until the next idle found the new shift, as for any lost cycle in data | 50 |
+
+The wrong words of finding H2 are therefore those of a short miss after the start word, which no flag can mark, seen while the hold of finding H1 still stood. The third of these variants is kept as `loss_idle_40_40_wake_3` (run R12, `--only loss_`, 13 cases, 0 failed, 166 CPU s).
+
+Run R13, the whole bench at the end on the same parameter file, with `tb/reset_test.sv` reading all 16 status bits: 84 cases, 0 failed, 1,058 CPU s and 537 s of wall time. The 71 earlier cases printed the same lines as run 22 and every loss line was as in run R12; `latency_words` 3.578, `idle_exit_words` 12.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0. The reset test now checks all 16 bits of `status` (it checked the low 8), and still counts 0 unknown outputs.
