@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 from model import params as model_params  # noqa: E402
 from model.link import UI, Codes, LinkModel  # noqa: E402
 from tb.eyes import PRBS7, centre_near, choose, model_bad  # noqa: E402
-from tb.run import build, child_cpu_s, run_case  # noqa: E402
+from tb.run import RX_SOURCES, build, child_cpu_s, run_case  # noqa: E402
 
 CELLS = ["tx_clkbuf", "ser_4to1", "pulse_gen", "hbridge", "rx_bias", "sa_strongarm", "trim_dac6",
          "sr_latch", "deser_2to4", "clk_hyst_amp", "dly_line", "rx_clkbuf"]
@@ -41,6 +41,31 @@ SWEEP_LOSS_CYCLES = 3
 SWEEP_STOP_WORDS = 4
 # 20 µs of data with clk_local 500 ppm off, five beats of the two clocks
 PPM_WORDS = 10000
+
+
+def loss(where, cycles, lobe="positive", **extra):
+    return dict(where=where, cycles=list(cycles), lobe=lobe, **extra)
+
+
+# repeated losses of the forwarded clock, in cycles of 4 GHz: two and three in idle and in data,
+# lengths off whole words, both lobes, a short miss after long ones, a second stop while the hold
+# of the first is released, and stops of about three words at each word of the wake ones
+LOSS_SEQUENCES = {
+    "idle_40_40": [loss("idle", [40]), loss("idle", [40])],
+    "idle_39_40": [loss("idle", [39], wake_at=4), loss("idle", [40], wake_at=1)],
+    "idle_40_39": [loss("idle", [40], "negative", wake_at=3), loss("idle", [39], "negative", wake_at=6)],
+    "idle_24_56_5": [loss("idle", [24]), loss("idle", [56], "negative", wake_at=5), loss("idle", [5], wake_at=0)],
+    "idle_40_40_3": [loss("idle", [40], wake_at=3), loss("idle", [40], wake_at=3), loss("idle", [3], "negative")],
+    "idle_40_40_late": [loss("idle", [40], wake_at=12), loss("idle", [40], wake_at=12)],
+    "idle_40_40_wake_3": [loss("idle", [40], wake_at=3), loss("idle", [40], wake_at=3),
+                          loss("wake", [3], into_ones=2)],
+    "idle_release": [loss("idle", [40, 21], "negative"), loss("idle", [40])],
+    "data_40_39": [loss("data", [40]), loss("data", [39], "negative")],
+    "data_idle_data": [loss("data", [13]), loss("idle", [56], "negative", wake_at=4), loss("data", [27])],
+    "data_44_3": [loss("data", [44]), loss("data", [3], "negative")],
+    "wake_even_words": [loss("wake", [24], into_ones=word) for word in (0, 2, 4, 6)],
+    "wake_odd_words": [loss("wake", [21], "negative", into_ones=word, after=3) for word in (1, 3, 5, 7)],
+}
 
 
 def log(message):
@@ -212,6 +237,10 @@ def case_list(params, params_path):
                       hits=[[centre - 2, SWEEP_LOSS_CYCLES], [centre + 2, 8 * SWEEP_STOP_WORDS]]))
     for name, local_ps in (("plus", 1999), ("minus", 2001)):
         cases.append(dict(base, name=f"clock_ppm_{name}500", kind="ppm", local_ps=local_ps, words=PPM_WORDS))
+
+    # repeated losses of the forwarded clock
+    for name, events in LOSS_SEQUENCES.items():
+        cases.append(dict(base, name=f"loss_{name}", kind="losses", events=events))
     return cases
 
 
@@ -242,7 +271,7 @@ def run_one(spec, folder, build_dir):
 
 def reset_test(folder, sources=None):
     """Hold reset, release it, and count the outputs that were X or Z."""
-    sources = sources or [ROOT / "rtl" / "putik_tx.sv", ROOT / "rtl" / "putik_rx.sv", ROOT / "tb" / "reset_test.sv"]
+    sources = sources or [ROOT / "rtl" / "putik_tx.sv", *RX_SOURCES, ROOT / "tb" / "reset_test.sv"]
     image = folder / "reset_test.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True,
                    capture_output=True, text=True)
