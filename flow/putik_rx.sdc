@@ -44,12 +44,19 @@ set_timing_derate -late 1.05
 
 # The word register loads on the ck2_rx edge two periods before the word clock rises, and
 # again two periods after it.
-set word_register [get_cells {word_hold*}]
+# Synthesis flattens the blocks, so each register's name starts with its instance's.
+set word_register [get_cells {*word_hold*}]
+if {[llength $word_register] == 0} {
+  error "putik_rx.sdc: no word register cells found"
+}
 set_multicycle_path 2 -setup -start -from $word_register -to [get_clocks rx_word_clk]
 set_multicycle_path 3 -hold -start -from $word_register -to [get_clocks rx_word_clk]
 
 # The ring counter's upper bits change on one ring edge in eight.
-set ring_high [get_cells {ring_high*}]
+set ring_high [get_cells {*ring_high*}]
+if {[llength $ring_high] == 0} {
+  error "putik_rx.sdc: no ring counter upper bits found"
+}
 set_multicycle_path 8 -setup -from $ring_high -to $ring_high
 set_multicycle_path 7 -hold -from $ring_high -to $ring_high
 
