@@ -66,6 +66,9 @@ set_input_delay 100 -clock ck2_rx [get_ports {rxd[*]}]
 # word outputs and the gate
 set_output_delay 400 -clock rx_word_clk [get_ports {rx_word[*] rx_valid gate ring_en}]
 
+# the user's status clear on the control clock
+set_input_delay 400 -clock clk_local [get_ports {status_clear[*]}]
+
 # held codes and status on the control clock
 set_output_delay 400 -clock clk_local [get_ports {trim_e[*] trim_o[*] dly_e[*] dly_o[*] ring_code[*] status[*]}]
 
