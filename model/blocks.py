@@ -1,6 +1,7 @@
 """Block runs for the link model"""
 
 import re
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,8 @@ from putik.decks import BENCH_LOAD, EDGE, PERIOD, UI, clock_and_reset, code_bits
 ROOT = Path(__file__).resolve().parent.parent
 OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e8 klu"
 TIME_MAX = "2p"
+# independent groups of block runs at once: the clock, the delay lines, the amplifiers
+BLOCK_GROUPS = 3
 
 # link run: the frame starts at the ck4_in rising edge before the first ck2_tx edge after reset
 FRAME = 1.25e-9 + EDGE / 2
@@ -922,54 +925,51 @@ def lobe_thresholds(header, cells, vdd, period, folder):
 
 # all block runs at one corner
 
-def measure_blocks(header, cells, channel, corner, folder, seeds=None, wire=None):
-    """Every block run at one corner; writes folder/params.json and returns the parameters."""
-    from benches.aperture import measure_aperture
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(corner["vdd"])
-    seeds = {"even": decks.SEED_E, "odd": decks.SEED_O, "clock": decks.SEED_CLOCK, **(seeds or {})}
-    header = with_wire(header, wire)
-    wire_dly = float(re.search(r"\bwire_dly\s*=\s*([0-9.eE+-]+)", header).group(1))
-    cells_mm = decks.with_mismatch(cells, seeds["even"], seeds["odd"], seeds["clock"])
-    cpu = {}
-
-    # driver into channel and the clock's arrival
+def clock_runs(header, cells, channel, vdd, folder):
+    """Link run, then the clock amplifier's two shares of the lobe that it gives."""
     start = spice_cpu()
-    link = run_link(header, cells_mm, channel, vdd, folder)
-    cpu["link"] = spice_cpu() - start
+    link = run_link(header, cells, channel, vdd, folder)
+    cpu = {"link": spice_cpu() - start}
     log(f"pulse peaks {max(link['pulse']['even']['volts']) * 1e3:.1f} / "
         f"{max(link['pulse']['odd']['volts']) * 1e3:.1f} mV, ck_rx rises {link['arrival']['rise'] * 1e12:.1f} ps "
         f"after ck4_in, {cpu['link']:.0f} CPU s")
 
-    # clock amplifier's start-up and settled shares of the lobe
     start = spice_cpu()
-    positive, negative = link["peaks"]
-    lobe = min(positive, negative)
-    shares = lobe_thresholds(header, cells_mm, vdd, link["period"], folder)
+    lobe = min(link["peaks"])
+    shares = lobe_thresholds(header, cells, vdd, link["period"], folder)
     cpu["threshold"] = spice_cpu() - start
     log(f"clock amplifier starts at {shares['startup_share']:.3f} and keeps running at "
         f"{shares['settled_share']:.3f} of the {lobe * 1e3:.0f} mV lobe ({shares['settled_missed_sign']} "
         f"missed first below), {cpu['threshold']:.0f} CPU s")
+    return link, shares, cpu
 
-    # delay lines and buffers
+
+def line_runs(header, cells, vdd, wire_dly, folder):
+    """Delay lines and buffers."""
     start = spice_cpu()
-    tables, buffer, line_slope, miss = run_delay(header, cells_mm, vdd, wire_dly, folder)
-    cpu["delay"] = spice_cpu() - start
+    tables, buffer, line_slope, miss = run_delay(header, cells, vdd, wire_dly, folder)
+    cpu = {"delay": spice_cpu() - start}
     log(f"even line rises {tables['even']['rise'][0] * 1e12:.1f} to {tables['even']['rise'][-1] * 1e12:.1f} ps, "
         f"table within {miss * 1e12:.2f} ps at codes 33, 35 and 39, {cpu['delay']:.0f} CPU s")
+    return tables, buffer, line_slope, miss, cpu
 
-    # aperture, offsets and noise
+
+def amplifier_runs(header, cells, cells_mm, corner, seeds, vdd, folder):
+    """Aperture, capture timing, offsets and input noise of the amplifiers."""
+    from benches.aperture import measure_aperture
+
     start = spice_cpu()
     aperture = measure_aperture(header, cells, folder / "aperture")
     shared = {"offsets": (np.asarray(aperture["offsets_ps"]) * 1e-12).tolist(),
               "weights": np.asarray(aperture["weights"]).tolist()}
-    cpu["aperture"] = spice_cpu() - start
+    cpu = {"aperture": spice_cpu() - start}
+
     start = spice_cpu()
     setup, clock_to_q = run_capture(header, cells, vdd, folder)
     cpu["capture"] = spice_cpu() - start
     log(f"latch settles {aperture['latch_resolve_ps']:.1f} ps after its clock, deserialiser setup "
         f"{setup * 1e12:.1f} ps and clock to output {clock_to_q * 1e12:.1f} ps, {cpu['capture']:.0f} CPU s")
+
     start = spice_cpu()
     offsets = {name: run_offsets(header, cells, corner, seeds[name], folder) for name in AMPLIFIERS}
     cpu["offset"] = spice_cpu() - start
@@ -978,6 +978,31 @@ def measure_blocks(header, cells, channel, corner, folder, seeds=None, wire=None
     cpu["noise"] = spice_cpu() - start
     log(f"aperture centroid {aperture['centroid_ps']:.1f} ps, noise {noise * 1e3:.2f} mV rms, "
         f"{cpu['aperture']:.0f} + {cpu['offset']:.0f} + {cpu['noise']:.0f} CPU s")
+    return aperture, shared, setup, clock_to_q, offsets, noise, cpu
+
+
+def measure_blocks(header, cells, channel, corner, folder, seeds=None, wire=None):
+    """Every block run at one corner; writes folder/params.json and returns the parameters."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(corner["vdd"])
+    seeds = {"even": decks.SEED_E, "odd": decks.SEED_O, "clock": decks.SEED_CLOCK, **(seeds or {})}
+    header = with_wire(header, wire)
+    wire_dly = float(re.search(r"\bwire_dly\s*=\s*([0-9.eE+-]+)", header).group(1))
+    cells_mm = decks.with_mismatch(cells, seeds["even"], seeds["odd"], seeds["clock"])
+
+    # Run the three independent groups in processes of their own, one ngspice run each, so that
+    # each group's CPU time is its own process's children and the set ends with its longest group.
+    with ProcessPoolExecutor(BLOCK_GROUPS) as pool:
+        clock = pool.submit(clock_runs, header, cells_mm, channel, vdd, folder)
+        line = pool.submit(line_runs, header, cells_mm, vdd, wire_dly, folder)
+        amplifier = pool.submit(amplifier_runs, header, cells, cells_mm, corner, seeds, vdd, folder)
+        link, shares, clock_cpu = clock.result()
+        tables, buffer, line_slope, miss, line_cpu = line.result()
+        aperture, shared, setup, clock_to_q, offsets, noise, amplifier_cpu = amplifier.result()
+    cpu = {**clock_cpu, **line_cpu, **amplifier_cpu}
+    positive, negative = link["peaks"]
+    lobe = min(positive, negative)
 
     params = {
         "corner": corner.get("name", "unnamed"),
