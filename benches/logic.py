@@ -35,6 +35,8 @@ DAC_STEP_V = 2e-3
 SKEW_PS = 20
 # a stop of 100 ns inside a 512 ns window of the drift tracker
 TRACKER_STOP_WORDS = 50
+# clk_local periods against 2000 ps, each with the clock path drifting slower or faster
+LOCAL_DRIFTS = ((1980, 1.03), (2020, 0.97), (1900, 0.97), (2100, 1.03))
 # during the sweep: a loss of three 4 GHz cycles, which the monitor cannot see, and a stop of four
 # words, which it sees
 SWEEP_LOSS_CYCLES = 3
@@ -212,6 +214,31 @@ def case_list(params, params_path):
                       hits=[[centre - 2, SWEEP_LOSS_CYCLES], [centre + 2, 8 * SWEEP_STOP_WORDS]]))
     for name, local_ps in (("plus", 1999), ("minus", 2001)):
         cases.append(dict(base, name=f"clock_ppm_{name}500", kind="ppm", local_ps=local_ps, words=PPM_WORDS))
+
+    cases += status_and_local_cases(params, base)
+    return cases
+
+
+def clock_path_scaled(params, factor):
+    """Overrides that scale both delay lines and the receive clock buffers, as a change of the
+    receive die's supply or temperature would."""
+    delay = {line: {edge: (np.asarray(params["delay"][line][edge]) * factor).tolist() for edge in ("rise", "fall")}
+             for line in ("even", "odd")}
+    return {"delay": delay, "buffer": {name: value * factor for name, value in params["buffer"].items()}}
+
+
+def status_and_local_cases(params, base):
+    """Cases of the status clear and of the tracker with clk_local off its nominal period."""
+    cases = [dict(base, name="status_clear_data", kind="status_in_data", stop_words=2),
+             dict(base, name="status_clear_training", kind="status_in_training", stop_words=4,
+                  stop_codes=[8, 44]),
+             dict(base, name="status_clear_tracker", kind="status_in_tracker", stop_words=TRACKER_STOP_WORDS,
+                  idle_after_return=True)]
+    for local_ps, factor in LOCAL_DRIFTS:
+        cases.append(dict(base, name=f"tracker_local_{local_ps}ps", kind="local_drift", local_ps=local_ps,
+                          drift_overrides=clock_path_scaled(params, factor)))
+    cases.append(dict(base, name="clock_stop_tracker_local_1980ps", kind="track_stop", local_ps=1980,
+                      stop_words=TRACKER_STOP_WORDS, idle_after_return=True))
     return cases
 
 

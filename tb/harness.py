@@ -26,6 +26,8 @@ START_WORD = 0xD2B4
 FLAGS = ("trained", "restart", "trim_timeout", "prbs_timeout", "sweep_timeout", "no_eye",
          "retrim_timeout", "align_timeout", "clock_lost", "idle_shift", "start_shift", "step_repeated",
          "track_discard", "resync")
+# status bits held until the user clears them
+HELD_FLAGS = ("clock_lost", "idle_shift", "start_shift", "step_repeated", "track_discard")
 # the status bits that end a bring-up: trained, or a flag that stops calibration
 BRING_UP_BITS = 0xFF
 COMMANDS = {1: "measure", 2: "check", 3: "watch", 4: "quiet", 5: "align", 6: "scan"}
@@ -35,6 +37,33 @@ BRING_UP_WORDS = 9000
 
 def flags_of(status):
     return {name: bool(status >> bit & 1) for bit, name in enumerate(FLAGS)}
+
+
+def status_wrong(status, expect):
+    """The status bits, by name, that differ from the values expected."""
+    if not isinstance(status, int) or not 0 <= status < 1 << 16:
+        raise ValueError(f"status {status!r} is not a 16-bit word")
+    unknown = set(expect) - set(FLAGS)
+    if unknown:
+        raise KeyError(f"no status bits named {sorted(unknown)}")
+    flags = flags_of(status)
+    return [name for name, value in expect.items() if flags[name] != bool(value)]
+
+
+def ring_target(model, second, code):
+    """The delay code at which the ring at the second corner runs at the period it had at code at
+    the model's present corner, nearest first."""
+    reference = model.ring_period(code)
+    moved = LinkModel(second, noise_mv=0)
+    return min(range(64), key=lambda other: abs(moved.ring_period(other) - reference))
+
+
+def tracker_followed(trained, final, target):
+    """Both delay codes stepped together, by at least one code towards the target and to within
+    one code of it."""
+    moves = [final[name] - trained[name] for name in ("dly_e", "dly_o")]
+    wanted = target - trained["dly_e"]
+    return moves[0] == moves[1] and moves[0] * wanted > 0 and abs(final["dly_e"] - target) <= 1
 
 
 def log(message):
@@ -315,6 +344,33 @@ class Link:
         """Raise tx_idle just after a word edge, so the source sees tx_ready fall before it offers."""
         await RisingEdge(self.dut.tx.tx_word_clk)
         self.dut.tx_idle.value = 1
+
+    # status clear
+
+    async def clear_status(self, mask):
+        """Write ones to status_clear for one clk_local cycle."""
+        dut = self.dut
+        await FallingEdge(dut.clk_local)
+        dut.status_clear.value = mask
+        await FallingEdge(dut.clk_local)
+        dut.status_clear.value = 0
+
+    async def clear_as_raised(self, mask, raised, cycles):
+        """Write ones to status_clear in the clk_local cycle whose edge sets one of the bits in mask,
+        and return the status read just after that edge, or None if no bit was raised in time.
+        raised is the status block's vector of set requests, which changes only on clk_local."""
+        dut = self.dut
+        for _ in range(cycles):
+            await FallingEdge(dut.clk_local)
+            if int(raised.value) & mask:
+                dut.status_clear.value = mask
+                await RisingEdge(dut.clk_local)
+                await ReadOnly()
+                status = self.status()
+                await FallingEdge(dut.clk_local)
+                dut.status_clear.value = 0
+                return status
+        return None
 
     def exit_words(self):
         return [(self.first_valid_after[i] - t) / WORD_PS if i in self.first_valid_after else None

@@ -18,6 +18,7 @@ module tb_top;
   logic        reg_write = 1'b0;
   logic [1:0]  reg_address = 2'd0;
   logic [2:0]  reg_data = 3'd0;
+  logic [15:0] status_clear = 16'd0;
 
   logic [1:0]  divider;
   logic        ck2_rx_delayed = 1'b0;

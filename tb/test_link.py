@@ -11,7 +11,8 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from eyes import PRBS7, centre_near, choice_from_trace, expected_codes, model_bad, second_measurements  # noqa: E402
-from harness import IDLE_WORDS, LOCAL_PS, WORD_PS, Link, flags_of, log  # noqa: E402
+from harness import (FLAGS, HELD_FLAGS, IDLE_WORDS, LOCAL_PS, WORD_PS, Link, flags_of, log, ring_target,  # noqa: E402
+                     status_wrong, tracker_followed)
 from model import params as model_params  # noqa: E402
 from model.link import blended  # noqa: E402
 
@@ -563,6 +564,7 @@ async def track_stop(link, spec):
             await Timer(16 * WORD_PS, unit="ps")
         await words(link, 64)
         codes = link.codes()
+        result["discarded_before_stop"] = link.flag("track_discard")
         await stop_event(link, spec, result, f"stop of {spec['stop_words']} words in a tracker window",
                          8 * spec["stop_words"], 0, "positive", "resync")
         # the tracker steps one code a window and would walk back after a wrong step, so the
@@ -574,10 +576,11 @@ async def track_stop(link, spec):
                 seen.append(link.codes())
         result["codes_before"], result["codes_after"] = codes, link.codes()
         result["codes_seen"] = seen
-        result["events"][-1]["passed"] = bool(result["events"][-1]["passed"] and len(seen) == 1)
+        result["events"][-1]["passed"] = bool(result["events"][-1]["passed"] and len(seen) == 1
+                                              and not result["discarded_before_stop"])
     result = await finish_events(link, result, ["clock_lost", "track_discard"])
     result["why"] += (f", codes {result.get('codes_before')} before, {len(result.get('codes_seen', [])) - 1} "
-                      f"changes after")
+                      f"changes after, windows discarded before the stop {result.get('discarded_before_stop')}")
     return result
 
 
@@ -626,7 +629,222 @@ async def ppm(link, spec):
     return result
 
 
+# status bits that the user clears (findings H3 and A1)
+
+HELD_BITS = sum(1 << FLAGS.index(name) for name in HELD_FLAGS)
+# the status block's set requests, one bit for each status bit
+RAISED_PATH = ("rx", "status_raised")
+
+
+def raised_handle(link):
+    """The status block's set requests, or None when the design has none."""
+    handle = link.dut
+    try:
+        for name in RAISED_PATH:
+            handle = getattr(handle, name)
+    except AttributeError:
+        return None
+    return handle
+
+
+def status_step(link, spec, result, what, expect, status=None):
+    """Compare status bits with what the step expects, and record and print the step."""
+    status = link.status() if status is None else status
+    wrong = status_wrong(status, expect)
+    result.setdefault("steps", []).append({"what": what, "status": status, "expected": expect, "passed": not wrong})
+    log(f"{spec['name']}: {what}: status {status:#06x}, {'pass' if not wrong else 'FAIL on ' + ', '.join(wrong)}")
+    return not wrong
+
+
+async def clear_read(link, spec, result, what):
+    """Read status as a user does, clear the held bits that read set, and expect them clear."""
+    read = link.status() & HELD_BITS
+    await link.clear_status(read)
+    status_step(link, spec, result, what, {name: False for name in FLAGS if read >> FLAGS.index(name) & 1})
+    return read
+
+
+async def slip_in_data(link, spec):
+    """One 4 GHz cycle missed in data, found at the next idle."""
+    await RisingEdge(link.dut.rx_word_clk)
+    link.miss_cycles(1, lobe="positive")
+    await words(link, spec.get("slipped_words", 20))
+    await recover(link, spec, None)
+
+
+async def slip_in_idle(link, spec):
+    """One 4 GHz cycle missed in idle, found at the wake's start word."""
+    dut = link.dut
+    await link.request_idle()
+    while int(dut.rx.word_state.value) != SLEEP_STATE:
+        await RisingEdge(dut.rx_word_clk)
+    await words(link, 8)
+    link.miss_cycles(1, lobe="negative")
+    await words(link, 8)
+    dut.tx_idle.value = 0
+    await RisingEdge(dut.tx.tx_word_clk)
+    await RisingEdge(dut.tx.tx_word_clk)
+    link.wake_times.append(cocotb.utils.get_sim_time("ps"))
+    await words(link, spec.get("gap_words", 48))
+
+
+async def stop_in_data(link, spec, result, what):
+    await stop_event(link, spec, result, what, 8 * spec.get("stop_words", 2), 0, "positive", "resync")
+
+
+async def status_in_data(link, spec):
+    """Each event bit of data mode raised, cleared and raised again, an event between the read and
+    the clear, and an event in the clearing cycle."""
+    link.tolerant = True
+    result = await start_with_data(link, spec)
+    if not result["trained"]:
+        return result
+
+    # a stop, cleared, and a stop again
+    await stop_in_data(link, spec, result, "first stop")
+    status_step(link, spec, result, "first stop", {"clock_lost": True})
+    await clear_read(link, spec, result, "clock_lost cleared")
+    await stop_in_data(link, spec, result, "second stop")
+    status_step(link, spec, result, "second stop", {"clock_lost": True, "idle_shift": False})
+
+    # The user reads clock_lost, a slip in data crosses in as idle_shift, and the user clears the
+    # bits it read: idle_shift stays.
+    read = link.status() & HELD_BITS
+    await slip_in_data(link, spec)
+    await link.clear_status(read)
+    status_step(link, spec, result, "slip between the read and the clear of clock_lost",
+                {"clock_lost": False, "idle_shift": True})
+
+    # the slip in data again after its clear
+    await clear_read(link, spec, result, "idle_shift cleared")
+    await slip_in_data(link, spec)
+    status_step(link, spec, result, "second slip in data", {"idle_shift": True})
+
+    # a slip in idle, cleared, and again
+    await slip_in_idle(link, spec)
+    status_step(link, spec, result, "slip in idle", {"start_shift": True})
+    await clear_read(link, spec, result, "start_shift and idle_shift cleared")
+    await slip_in_idle(link, spec)
+    status_step(link, spec, result, "second slip in idle", {"start_shift": True, "idle_shift": False})
+    await clear_read(link, spec, result, "start_shift cleared")
+
+    # a clear in the very cycle that sets the bit: the set wins
+    raised = raised_handle(link)
+    if raised is None:
+        result["steps"].append({"what": "set requests of the status block", "passed": False})
+        log(f"{spec['name']}: the design has no {'.'.join(RAISED_PATH)}: FAIL")
+    for name in ("clock_lost", "idle_shift") if raised is not None else ():
+        mask = 1 << FLAGS.index(name)
+        clearing = cocotb.start_soon(link.clear_as_raised(mask, raised, 400 * WORD_PS // LOCAL_PS))
+        if name == "clock_lost":
+            await stop_in_data(link, spec, result, "stop during a clear")
+        else:
+            await slip_in_data(link, spec)
+        seen = await clearing
+        if seen is None:
+            result["steps"].append({"what": f"{name} raised during its clear", "passed": False})
+            log(f"{spec['name']}: {name} was never raised while its clear waited: FAIL")
+        else:
+            status_step(link, spec, result, f"{name} raised in its clearing cycle, just after the edge",
+                        {name: True}, status=seen)
+            status_step(link, spec, result, f"{name} after the clearing cycle", {name: True})
+    return await finish_status(link, spec, result)
+
+
+async def status_in_training(link, spec):
+    """step_repeated and clock_lost raised by stops during the sweep, cleared in training and raised
+    again; after training a clear of every bit leaves the training bits."""
+    link.tolerant = True
+    await link.start()
+    cocotb.start_soon(link.source())
+    cocotb.start_soon(link.sink())
+    rx = link.dut.rx
+    result = {}
+    for index, code in enumerate(spec["stop_codes"]):
+        while not (int(rx.control_state.value) == SWEEP_CODE_STATE and int(rx.code.value) == code):
+            await Timer(4 * WORD_PS, unit="ps")
+        await words(link, 10)
+        stop_ps = link.miss_cycles(8 * spec["stop_words"])
+        await flag_rise(link, "step_repeated", stop_ps)
+        await words(link, 4)
+        status_step(link, spec, result, f"stop {index + 1} at sweep code {code}",
+                    {"step_repeated": True, "clock_lost": True, "trained": False})
+        await clear_read(link, spec, result, "step_repeated and clock_lost cleared in training")
+    status = await link.bring_up()
+    result.update(trained_result(link, status))
+    if result["trained"]:
+        await link.clear_status(0xFFFF)
+        status_step(link, spec, result, "every bit written to clear after training",
+                    {name: name == "trained" for name in FLAGS})
+        await words(link, spec.get("words", DATA_WORDS))
+    return await finish_status(link, spec, result)
+
+
+async def status_in_tracker(link, spec):
+    """track_discard and clock_lost raised by a stop in a tracker window, cleared, and raised again
+    by a stop in a later window."""
+    link.tolerant = True
+    result = await start_with_data(link, spec)
+    rx = link.dut.rx
+    for index in range(2 if result["trained"] else 0):
+        while not (int(rx.track_state.value) == 4 and int(rx.ring_en.value)):
+            await Timer(16 * WORD_PS, unit="ps")
+        await words(link, 64)
+        stop_ps = cocotb.utils.get_sim_time("ps")
+        await stop_event(link, spec, result, f"stop {index + 1} in a tracker window", 8 * spec["stop_words"], 0,
+                         "positive", "resync")
+        await flag_rise(link, "track_discard", stop_ps, 300)
+        status_step(link, spec, result, f"stop {index + 1} in a tracker window",
+                    {"track_discard": True, "clock_lost": True})
+        await clear_read(link, spec, result, "track_discard and clock_lost cleared")
+    return await finish_status(link, spec, result)
+
+
+async def finish_status(link, spec, result):
+    await Timer(8 * WORD_PS, unit="ps")
+    steps, events = result.get("steps", []), result.get("events", [])
+    status = link.status()
+    result.update(status=status, received=len(link.received), wrong=len(link.wrong), **link.codes())
+    result["passed"] = bool(result.get("trained") and steps and all(step["passed"] for step in steps)
+                            and all(event["passed"] for event in events) and len(link.received) >= 100)
+    result["why"] = (f"{sum(step['passed'] for step in steps)} of {len(steps)} status steps and "
+                     f"{sum(event['passed'] for event in events)} of {len(events)} events passed, status {status:#06x}, "
+                     f"{len(link.received)} words")
+    return result
+
+
+# the drift tracker with clk_local off its nominal period (finding H6)
+
+async def local_drift(link, spec):
+    """clk_local at another period while the clock path drifts: the tracker keeps its windows,
+    steps both codes to the one that brings the ring back to its reference period, and every word
+    arrives right."""
+    result = await start_with_data(link, spec)
+    first = link.model.params
+    second = model_params.merged(first, spec["drift_overrides"])
+    rows = []
+    if result["trained"]:
+        trained = link.codes()
+        target = ring_target(link.model, second, trained["dly_e"])
+        await words(link, spec.get("settle_words", 800))
+        await drift_steps(link, first, second, spec.get("steps", 4), spec.get("step_words", 250), rows)
+        await words(link, spec.get("hold_words", 1600))
+        result.update(trained_codes=trained, target_dly_e=target)
+    clean = await drain(link, result)
+    status = link.status()
+    result.update(status=status, flags=flags_of(status), local_ps=spec["local_ps"], track=rows, **link.codes())
+    followed = result["trained"] and tracker_followed(result["trained_codes"], result, result["target_dly_e"])
+    result["passed"] = bool(result["trained"] and clean and followed and status & 0xFF00 == 0)
+    result["why"] = (f"clk_local {spec['local_ps']} ps, codes {result.get('trained_codes', {}).get('dly_e')}/"
+                     f"{result.get('trained_codes', {}).get('dly_o')} trained, {result['dly_e']}/{result['dly_o']} after "
+                     f"the drift against {result.get('target_dly_e')} for the ring's reference period, status "
+                     f"{status:#06x}, {link.mismatches} mismatches, {len(link.received)} words")
+    return result
+
+
 CASES = {"train": train, "data": data, "weak": weak, "rx_reset": rx_reset, "zero_channel": zero_channel,
          "eye": eye, "skew": skew, "retrim": retrim, "idles": idles, "idle_words": idle_words,
          "false_wake": false_wake, "drift": drift, "stops": stops, "drop": drop, "track_stop": track_stop,
          "sweep_stop": sweep_stop, "ppm": ppm}
+CASES.update(status_in_data=status_in_data, status_in_training=status_in_training,
+             status_in_tracker=status_in_tracker, local_drift=local_drift)

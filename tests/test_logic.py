@@ -172,3 +172,72 @@ def test_sweep_flags_refuse_a_garbled_trace():
         sweep_flags(rows + [{"step": "check", "dly_e": 0, "errors_e": 0, "errors_o": 0}])
     with pytest.raises(ValueError):
         sweep_flags(rows[:30] + rows[31:])
+
+
+# status clear and the tracker with clk_local off its period
+
+def test_status_wrong_names_each_bit_that_differs():
+    from tb.harness import status_wrong
+    assert status_wrong(0x0301, {"clock_lost": True, "idle_shift": True, "start_shift": False}) == []
+    assert status_wrong(0x0501, {"idle_shift": True, "start_shift": False}) == ["idle_shift", "start_shift"]
+    assert status_wrong(0x0001, {"trained": True, "track_discard": False}) == []
+    assert status_wrong(0x1000, {"trained": True, "track_discard": False}) == ["trained", "track_discard"]
+
+
+def test_status_wrong_refuses_a_garbled_read():
+    from tb.harness import status_wrong
+    for status in (None, -1, 1 << 16, "0x0100"):
+        with pytest.raises(ValueError):
+            status_wrong(status, {"clock_lost": True})
+    with pytest.raises(KeyError):
+        status_wrong(0x0100, {"clock_gone": True})
+
+
+def test_clock_path_scaled_scales_lines_and_buffers():
+    params = model_params.synthetic()
+    slower = model_params.merged(params, logic.clock_path_scaled(params, 1.03))
+    for line in ("even", "odd"):
+        for edge in ("rise", "fall"):
+            assert np.allclose(slower["delay"][line][edge], 1.03 * np.asarray(params["delay"][line][edge]))
+    assert slower["buffer"]["ck_e"] == pytest.approx(1.03 * params["buffer"]["ck_e"])
+    assert slower["clock"] == params["clock"]
+
+
+def test_ring_target_moves_against_the_drift():
+    from model.link import LinkModel
+    from tb.harness import ring_target
+    params = model_params.synthetic()
+    model = LinkModel(params, noise_mv=0)
+    slower = model_params.merged(params, logic.clock_path_scaled(params, 1.03))
+    faster = model_params.merged(params, logic.clock_path_scaled(params, 0.97))
+    assert ring_target(model, params, 30) == 30
+    down, up = ring_target(model, slower, 30), ring_target(model, faster, 30)
+    assert 24 <= down < 30 < up <= 36
+
+    # twice the drift moves the code about twice as far
+    further = ring_target(model, model_params.merged(params, logic.clock_path_scaled(params, 1.06)), 30)
+    assert abs((30 - further) - 2 * (30 - down)) <= 1
+    with pytest.raises(ValueError):
+        ring_target(model, slower, 64)
+
+
+def test_tracker_followed_needs_both_codes_towards_the_target():
+    from tb.harness import tracker_followed
+    trained = {"dly_e": 34, "dly_o": 33}
+    assert tracker_followed(trained, {"dly_e": 32, "dly_o": 31}, 32)
+    assert tracker_followed(trained, {"dly_e": 36, "dly_o": 35}, 37)
+    assert not tracker_followed(trained, {"dly_e": 34, "dly_o": 33}, 37)
+    assert not tracker_followed(trained, {"dly_e": 36, "dly_o": 35}, 32)
+    assert not tracker_followed(trained, {"dly_e": 32, "dly_o": 33}, 32)
+    assert not tracker_followed(trained, {"dly_e": 35, "dly_o": 34}, 38)
+    with pytest.raises(KeyError):
+        tracker_followed(trained, {"dly_e": 32}, 32)
+
+
+def test_case_list_holds_the_status_and_clk_local_cases():
+    params = model_params.synthetic()
+    names = {case["name"]: case for case in logic.status_and_local_cases(params, {"params": "p.json"})}
+    assert {"status_clear_data", "status_clear_training", "status_clear_tracker",
+            "clock_stop_tracker_local_1980ps"} <= set(names)
+    periods = sorted(case["local_ps"] for case in names.values() if case["kind"] == "local_drift")
+    assert periods == [1900, 1980, 2020, 2100]
