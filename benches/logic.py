@@ -230,6 +230,7 @@ def clock_path_scaled(params, factor):
 def status_and_local_cases(params, base):
     """Cases of the status clear and of the tracker with clk_local off its nominal period."""
     cases = [dict(base, name="status_clear_data", kind="status_in_data", stop_words=2),
+             dict(base, name="status_clear_shifts", kind="status_shifts"),
              dict(base, name="status_clear_training", kind="status_in_training", stop_words=4,
                   stop_codes=[8, 44]),
              dict(base, name="status_clear_tracker", kind="status_in_tracker", stop_words=TRACKER_STOP_WORDS,

@@ -692,9 +692,30 @@ async def stop_in_data(link, spec, result, what):
     await stop_event(link, spec, result, what, 8 * spec.get("stop_words", 2), 0, "positive", "resync")
 
 
+async def clear_in_raising_cycle(link, spec, result, name, event):
+    """Clear a bit in the very clk_local cycle whose edge sets it, while event raises it: the set
+    wins, so the bit reads set just after that edge and stays set."""
+    raised = raised_handle(link)
+    if raised is None:
+        result.setdefault("steps", []).append({"what": "set requests of the status block", "passed": False})
+        log(f"{spec['name']}: the design has no {'.'.join(RAISED_PATH)}: FAIL")
+        return
+    mask = 1 << FLAGS.index(name)
+    clearing = cocotb.start_soon(link.clear_as_raised(mask, raised, 400 * WORD_PS // LOCAL_PS))
+    await event
+    seen = await clearing
+    if seen is None:
+        result.setdefault("steps", []).append({"what": f"{name} raised during its clear", "passed": False})
+        log(f"{spec['name']}: {name} was never raised while its clear waited: FAIL")
+        return
+    status_step(link, spec, result, f"{name} raised in its clearing cycle, just after the edge", {name: True},
+                status=seen)
+    status_step(link, spec, result, f"{name} after the clearing cycle", {name: True})
+
+
 async def status_in_data(link, spec):
-    """Each event bit of data mode raised, cleared and raised again, an event between the read and
-    the clear, and an event in the clearing cycle."""
+    """clock_lost raised, cleared and raised again, a slip that lands between the read of
+    clock_lost and its clear, and a stop in the clearing cycle of clock_lost."""
     link.tolerant = True
     result = await start_with_data(link, spec)
     if not result["trained"]:
@@ -715,39 +736,33 @@ async def status_in_data(link, spec):
     status_step(link, spec, result, "slip between the read and the clear of clock_lost",
                 {"clock_lost": False, "idle_shift": True})
 
-    # the slip in data again after its clear
+    # a stop in the clearing cycle of clock_lost
+    await clear_in_raising_cycle(link, spec, result, "clock_lost",
+                                 stop_in_data(link, spec, result, "stop during a clear"))
+    return await finish_status(link, spec, result)
+
+
+async def status_shifts(link, spec):
+    """idle_shift and start_shift each raised, cleared and raised again, the first idle_shift in
+    its clearing cycle."""
+    link.tolerant = True
+    result = await start_with_data(link, spec)
+    if not result["trained"]:
+        return result
+
+    # a slip in data in the clearing cycle of idle_shift, then cleared, and again
+    await clear_in_raising_cycle(link, spec, result, "idle_shift", slip_in_data(link, spec))
     await clear_read(link, spec, result, "idle_shift cleared")
     await slip_in_data(link, spec)
-    status_step(link, spec, result, "second slip in data", {"idle_shift": True})
+    status_step(link, spec, result, "second slip in data", {"idle_shift": True, "start_shift": False})
+    await clear_read(link, spec, result, "idle_shift cleared again")
 
     # a slip in idle, cleared, and again
     await slip_in_idle(link, spec)
-    status_step(link, spec, result, "slip in idle", {"start_shift": True})
-    await clear_read(link, spec, result, "start_shift and idle_shift cleared")
+    status_step(link, spec, result, "slip in idle", {"start_shift": True, "idle_shift": False})
+    await clear_read(link, spec, result, "start_shift cleared")
     await slip_in_idle(link, spec)
     status_step(link, spec, result, "second slip in idle", {"start_shift": True, "idle_shift": False})
-    await clear_read(link, spec, result, "start_shift cleared")
-
-    # a clear in the very cycle that sets the bit: the set wins
-    raised = raised_handle(link)
-    if raised is None:
-        result["steps"].append({"what": "set requests of the status block", "passed": False})
-        log(f"{spec['name']}: the design has no {'.'.join(RAISED_PATH)}: FAIL")
-    for name in ("clock_lost", "idle_shift") if raised is not None else ():
-        mask = 1 << FLAGS.index(name)
-        clearing = cocotb.start_soon(link.clear_as_raised(mask, raised, 400 * WORD_PS // LOCAL_PS))
-        if name == "clock_lost":
-            await stop_in_data(link, spec, result, "stop during a clear")
-        else:
-            await slip_in_data(link, spec)
-        seen = await clearing
-        if seen is None:
-            result["steps"].append({"what": f"{name} raised during its clear", "passed": False})
-            log(f"{spec['name']}: {name} was never raised while its clear waited: FAIL")
-        else:
-            status_step(link, spec, result, f"{name} raised in its clearing cycle, just after the edge",
-                        {name: True}, status=seen)
-            status_step(link, spec, result, f"{name} after the clearing cycle", {name: True})
     return await finish_status(link, spec, result)
 
 
@@ -846,5 +861,5 @@ CASES = {"train": train, "data": data, "weak": weak, "rx_reset": rx_reset, "zero
          "eye": eye, "skew": skew, "retrim": retrim, "idles": idles, "idle_words": idle_words,
          "false_wake": false_wake, "drift": drift, "stops": stops, "drop": drop, "track_stop": track_stop,
          "sweep_stop": sweep_stop, "ppm": ppm}
-CASES.update(status_in_data=status_in_data, status_in_training=status_in_training,
+CASES.update(status_in_data=status_in_data, status_shifts=status_shifts, status_in_training=status_in_training,
              status_in_tracker=status_in_tracker, local_drift=local_drift)

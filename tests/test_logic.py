@@ -237,7 +237,7 @@ def test_tracker_followed_needs_both_codes_towards_the_target():
 def test_case_list_holds_the_status_and_clk_local_cases():
     params = model_params.synthetic()
     names = {case["name"]: case for case in logic.status_and_local_cases(params, {"params": "p.json"})}
-    assert {"status_clear_data", "status_clear_training", "status_clear_tracker",
+    assert {"status_clear_data", "status_clear_shifts", "status_clear_training", "status_clear_tracker",
             "clock_stop_tracker_local_1980ps"} <= set(names)
     periods = sorted(case["local_ps"] for case in names.values() if case["kind"] == "local_drift")
     assert periods == [1900, 1980, 2020, 2100]
