@@ -22,7 +22,7 @@ module putik_rx #(
   parameter int TRACK_INTERVAL = 256,
   // The monitor counts ck2_rx periods over this many clk_local cycles, four a cycle.
   parameter int MONITOR_WINDOW = 8,
-  // A ring window timed on clk_local may differ from its length in word clocks by this much.
+  // A ring window timed on clk_local may differ from the reference window's length by this much.
   parameter int RING_TOLERANCE = 2
 ) (
   input  logic        ck2_rx,
@@ -43,6 +43,7 @@ module putik_rx #(
 
   input  logic        clk_local,
   input  logic        rst_n,
+  input  logic [15:0] status_clear,
   output logic [15:0] status
 );
 
@@ -160,14 +161,15 @@ module putik_rx #(
   );
 
   putik_rx_tracker #(
-    .RING_WINDOW_WORDS(RING_WINDOW_WORDS), .TRACK_INTERVAL(TRACK_INTERVAL), .RING_TOLERANCE(RING_TOLERANCE)
+    .TRACK_INTERVAL(TRACK_INTERVAL), .RING_TOLERANCE(RING_TOLERANCE)
   ) tracker (
     .clk_local, .local_rst_n, .trained, .dly_e, .dly_o, .monitor_fire, .ring_request, .ring_done,
     .ring_en_sync, .ring_count, .ring_code, .track_up, .track_down, .track_discard
   );
 
   putik_rx_status status_bits (
-    .clk_local, .local_rst_n, .flag_set, .track_discard, .shifted_sync, .clock_hold, .lost_sync, .status
+    .clk_local, .local_rst_n, .flag_set, .track_discard, .shifted_sync, .clock_hold, .lost_sync, .status_clear,
+    .status
   );
 
 endmodule

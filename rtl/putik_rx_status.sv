@@ -10,24 +10,38 @@ module putik_rx_status
   input  logic [1:0]  shifted_sync,
   input  logic        clock_hold,
   input  logic        lost_sync,
+  input  logic [15:0] status_clear,
   output logic [15:0] status
 );
 
-  logic [12:0] flags;
-  logic        track_discarded;
+  // events that hold until the user clears them
+  localparam logic [12:0] CLEARABLE = 13'(1 << CLOCK_LOST | 1 << IDLE_SHIFT | 1 << START_SHIFT
+                                          | 1 << STEP_REPEATED | 1 << TRACK_DISCARD);
 
-  // hold every event until reset
+  logic [12:0] flags, raised;
+  logic [1:0]  shifted_seen;
+
+  // Take a shift from the datapath on every change of its crossed level, so that a datapath that
+  // flips the level for each shift found raises the bit again after a clear.
+  always_comb begin
+    raised = flag_set;
+    raised[IDLE_SHIFT]    = shifted_sync[0] != shifted_seen[0];
+    raised[START_SHIFT]   = shifted_sync[1] != shifted_seen[1];
+    raised[TRACK_DISCARD] = track_discard;
+  end
+
+  // Clear each event bit alone on its own bit of status_clear. An event in the clearing cycle
+  // sets its bit, so a clear never loses an event that it did not read.
   always_ff @(posedge clk_local or negedge local_rst_n)
     if (!local_rst_n) begin
-      flags           <= '0;
-      track_discarded <= 1'b0;
+      flags        <= '0;
+      shifted_seen <= '0;
     end else begin
-      flags <= flags | flag_set;
-      if (track_discard) track_discarded <= 1'b1;
+      flags        <= (flags & ~(status_clear[12:0] & CLEARABLE)) | raised;
+      shifted_seen <= shifted_sync;
     end
 
-  // Bits 9 and 10 come from the datapath, bit 13 is live, and the rest hold until reset.
-  assign status = {2'b00, clock_hold || lost_sync, track_discarded, flags[STEP_REPEATED], shifted_sync,
-                   flags[CLOCK_LOST:0]};
+  // Bit 13 is live.
+  assign status = {2'b00, clock_hold || lost_sync, flags};
 
 endmodule

@@ -1,9 +1,8 @@
 // putik receive drift tracker
 
 module putik_rx_tracker #(
-  parameter int RING_WINDOW_WORDS = 256,
   parameter int TRACK_INTERVAL = 256,
-  // A ring window timed on clk_local may differ from its length in word clocks by this much.
+  // A ring window timed on clk_local may differ from the reference window's length by this much.
   parameter int RING_TOLERANCE = 2
 ) (
   input  logic        clk_local,
@@ -29,15 +28,19 @@ module putik_rx_tracker #(
   track_state_t track_state;
   logic [11:0] ring_reference, ring_step, ring_band, ring_difference;
   logic [11:0] track_wait;
-  logic [9:0]  ring_local;
+  logic [9:0]  ring_local, local_step, local_reference, local_expected;
   logic        ring_flagged, window_kept, ring_request_last;
 
-  // A window is kept only if it lasted its length in word clocks, within the tolerance, timed
-  // on clk_local, and the monitor did not flag during it: a stopped forwarded clock stretches
-  // the window and would read as a faster clock path.
+  // A window is kept only if the monitor did not flag during it and its length on clk_local lies
+  // within the tolerance of the reference window's, taken at training: a stopped forwarded clock
+  // stretches the window and would read as a faster clock path. A steady offset of clk_local from
+  // its nominal period changes every window alike. The first window has no length to compare
+  // with, and the reference window must agree with it.
+  assign local_expected = (track_state == T_REFERENCE) ? local_step : local_reference;
   assign window_kept = !ring_flagged && !monitor_fire
-                       && ring_local >= 10'(RING_WINDOW_WORDS - RING_TOLERANCE)
-                       && ring_local <= 10'(RING_WINDOW_WORDS + RING_TOLERANCE);
+                       && (track_state == T_STEP
+                           || ({1'b0, ring_local} + 11'(RING_TOLERANCE) >= {1'b0, local_expected}
+                               && {1'b0, ring_local} <= {1'b0, local_expected} + 11'(RING_TOLERANCE)));
 
   // a window discarded while the tracker waits on it
   assign track_discard = ring_done && !window_kept && track_state != T_OFF && track_state != T_WAIT;
@@ -60,6 +63,8 @@ module putik_rx_tracker #(
       track_down     <= 1'b0;
       ring_request_last <= 1'b0;
       ring_local      <= '0;
+      local_step      <= '0;
+      local_reference <= '0;
       ring_flagged    <= 1'b0;
     end else begin
       track_up   <= 1'b0;
@@ -90,15 +95,21 @@ module putik_rx_tracker #(
             ring_request <= !ring_request;
           else if (ring_done) begin
             ring_step    <= ring_count;
+            local_step   <= ring_local;
             ring_code    <= dly_e;
             ring_request <= !ring_request;
             track_state  <= T_REFERENCE;
           end
 
+        // A reference window that disagrees with the first may be either one's fault, so both
+        // are counted again.
         T_REFERENCE:
-          if (ring_done && !window_kept)
+          if (ring_done && !window_kept) begin
+            ring_code    <= (dly_e == 6'd63) ? dly_e - 1'b1 : dly_e + 1'b1;
             ring_request <= !ring_request;
-          else if (ring_done) begin
+            track_state  <= T_STEP;
+          end else if (ring_done) begin
+            local_reference <= ring_local;
             ring_reference <= ring_count;
             ring_band      <= (ring_difference < 12'd2) ? 12'd1 : ring_difference >> 1;
             track_wait     <= '0;

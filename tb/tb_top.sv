@@ -79,7 +79,7 @@ module tb_top;
 
   putik_rx rx (
     .ck2_rx, .rxd, .rx_word_clk, .rx_word, .rx_valid, .gate,
-    .trim_e, .trim_o, .dly_e, .dly_o, .ring_ck, .ring_en, .ring_code, .clk_local, .rst_n(rst_rx_n), .status
+    .trim_e, .trim_o, .dly_e, .dly_o, .ring_ck, .ring_en, .ring_code, .clk_local, .rst_n(rst_rx_n), .status_clear, .status
   );
 
 endmodule

@@ -633,7 +633,7 @@ async def ppm(link, spec):
 
 HELD_BITS = sum(1 << FLAGS.index(name) for name in HELD_FLAGS)
 # the status block's set requests, one bit for each status bit
-RAISED_PATH = ("rx", "status_raised")
+RAISED_PATH = ("rx", "status_bits", "raised")
 
 
 def raised_handle(link):
@@ -676,7 +676,7 @@ async def slip_in_idle(link, spec):
     """One 4 GHz cycle missed in idle, found at the wake's start word."""
     dut = link.dut
     await link.request_idle()
-    while int(dut.rx.word_state.value) != SLEEP_STATE:
+    while int(dut.rx.framing.word_state.value) != SLEEP_STATE:
         await RisingEdge(dut.rx_word_clk)
     await words(link, 8)
     link.miss_cycles(1, lobe="negative")
@@ -776,7 +776,7 @@ async def status_in_training(link, spec):
     rx = link.dut.rx
     result = {}
     for index, code in enumerate(spec["stop_codes"]):
-        while not (int(rx.control_state.value) == SWEEP_CODE_STATE and int(rx.code.value) == code):
+        while not (int(rx.control.control_state.value) == SWEEP_CODE_STATE and int(rx.control.code.value) == code):
             await Timer(4 * WORD_PS, unit="ps")
         await words(link, 10)
         stop_ps = link.miss_cycles(8 * spec["stop_words"])
@@ -802,7 +802,7 @@ async def status_in_tracker(link, spec):
     result = await start_with_data(link, spec)
     rx = link.dut.rx
     for index in range(2 if result["trained"] else 0):
-        while not (int(rx.track_state.value) == 4 and int(rx.ring_en.value)):
+        while not (int(rx.tracker.track_state.value) == 4 and int(rx.ring_en.value)):
             await Timer(16 * WORD_PS, unit="ps")
         await words(link, 64)
         stop_ps = cocotb.utils.get_sim_time("ps")
