@@ -240,6 +240,8 @@ def status_and_local_cases(params, base):
                           drift_overrides=clock_path_scaled(params, factor)))
     cases.append(dict(base, name="clock_stop_tracker_local_1980ps", kind="track_stop", local_ps=1980,
                       stop_words=TRACKER_STOP_WORDS, idle_after_return=True))
+    cases.append(dict(base, name="clock_stop_tracker_reference_1980ps", kind="track_stop", local_ps=1980,
+                      stop_words=TRACKER_STOP_WORDS, idle_after_return=True, track_state=2))
     return cases
 
 

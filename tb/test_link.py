@@ -559,8 +559,9 @@ async def track_stop(link, spec):
     result = await start_with_data(link, spec)
     if result["trained"]:
         rx = link.dut.rx
-        # wait for a measuring window to be under way, a quarter of the way in
-        while not (int(rx.tracker.track_state.value) == 4 and int(rx.ring_en.value)):
+        # wait for a window to be under way, a quarter of the way in: a measuring window, or the
+        # reference window at training
+        while not (int(rx.tracker.track_state.value) == spec.get("track_state", 4) and int(rx.ring_en.value)):
             await Timer(16 * WORD_PS, unit="ps")
         await words(link, 64)
         codes = link.codes()
