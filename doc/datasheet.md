@@ -103,8 +103,9 @@ Each block has its own supply pin, so that its share of the energy can be measur
 | `ring_ck` | in | | Replica ring output, counted on its rising edges |
 | `ring_en` | out | `rx_word_clk` | Runs the replica ring for one count window |
 | `ring_code[5:0]` | out | `clk_local` | Delay code of the ring's line, `dly_e` except during the first count |
-| `clk_local` | in | | Control clock, 500 MHz |
+| `clk_local` | in | | Control clock, 500 MHz (section on `clk_local`) |
 | `rst_n` | in | | Stack reset, asserted low |
+| `status_clear[15:0]` | in | `clk_local` | Clears each event bit of `status` whose bit is high (write one to clear) |
 | `status[15:0]` | out | `clk_local` | Status bits |
 
 The replica ring is the leaf cell `ring_osc`, a copy of `dly_line` followed by a copy of the even path of `rx_clkbuf` into one amplifier's clock load, closed through a NAND with its enable `en`. Its code pins `code0` to `code5` take `ring_code`, `en` takes `ring_en`, and its output drives `ring_ck`. The ring is not yet in the transistor receive slice, so `putik_rx` has no ring pins, no lane run contains it, and the tracker has run only in the model with the logic (see Limitations).
@@ -149,6 +150,12 @@ With the forwarded clock absent, or too weak to flip the clock amplifier, no rec
 
 Tracking starts when training ends and runs until the next stack reset. The tracker first counts the ring over 256 word clocks (512 ns) one code above the trained `dly_e` (one below at code 63) and then at `dly_e`. The second count is the reference, and half the difference of the two is the dead band. From then on the ring is counted at the present `dly_e` 256 `clk_local` cycles after the end of each count, which is about every 1.1 µs. A count above the reference by more than the band means that the delay line and buffers have sped up, so both `dly_e` and `dly_o` step up by one code, and a count below it steps both down. The codes stop at 0 and 63. The count window is timed on `rx_word_clk`, which comes from the transmit die, so its length does not change with the receive die's supply and temperature. The trim codes are not tracked.
 
+### clk_local
+
+`clk_local` is the SRAM die's own clock, nominally 500 MHz (2000 ps), and shares no reference with the forwarded clock. The drift tracker times each count window on it against the reference window that it timed at training, so it accepts a steady period of `clk_local` from 1900 to 2100 ps (about +5.3 % to −4.8 % in frequency). At 1900, 1980, 2020 and 2100 ps the link trained, the tracker kept every window and stepped both delay codes to follow a 3 % drift of the clock path, and every word arrived right (run S11 in `runs/logic.md`, model with logic). A stop of the forwarded clock inside a window still discards that window at 1980 ps.
+
+The forwarded-clock monitor sets a narrower bound on the fast side. Its window of 8 `clk_local` cycles holds 30.4 periods of `ck2_rx` at 1900 ps against its flag level of 29, so a synchroniser that reads one count late near the clocks' beat could flag a running clock. By arithmetic the monitor keeps its count of margin for periods of 1937.5 ps or more (up to 3.2 % fast); the simulated synchronisers never read late, so no case covers this. At 2100 ps its window holds 33.6 periods, and the stop that it always flags grows from five periods of `ck2_rx` (2.5 ns) to six (3 ns). Keep `clk_local` between 1937.5 and 2100 ps.
+
 ## Registers
 
 ### Transmit registers
@@ -164,25 +171,25 @@ Keep both strengths at 4. Every result below was taken at full strength, and at 
 
 ### Status
 
-| Bit | Name | Set when |
-|---|---|---|
-| 0 | `trained` | Alignment is found and data flows |
-| 1 | `restart` | The extreme trims did not read all ones and all zeros, because the receiver was released after PRBS7 began or was reset alone in data. The link needs a stack reset |
-| 2 | `trim_timeout` | The first trim did not finish, because no receive words arrive |
-| 3 | `prbs_timeout` | No decision of 1 came after the first trim |
-| 4 | `sweep_timeout` | The sweep and search did not finish |
-| 5 | `no_eye` | An amplifier has no error-free run with a failing code at each end |
-| 6 | `retrim_timeout` | The second quiet window or its trim did not finish |
-| 7 | `align_timeout` | No alignment was found |
-| 8 | `clock_lost` | The forwarded-clock monitor saw the clock stop |
-| 9 | `idle_shift` | In data, the idle sequence came at another bit shift: cycles were lost since the last idle, and the words between were wrong |
-| 10 | `start_shift` | A wake's start word came at another bit shift: cycles were lost in idle, and the new shift was taken |
-| 11 | `step_repeated` | A monitor flag failed a calibration step, which was measured again |
-| 12 | `track_discard` | The drift tracker discarded a window that the clock's loss had stretched |
-| 13 | `resync` | Live: `rx_valid` is held low until the next wake's start word |
-| 15:14 | | Read 0 |
+| Bit | Name | Set when | Cleared by |
+|---|---|---|---|
+| 0 | `trained` | Alignment is found and data flows | Stack reset |
+| 1 | `restart` | The extreme trims did not read all ones and all zeros, because the receiver was released after PRBS7 began or was reset alone in data. The link needs a stack reset | Stack reset |
+| 2 | `trim_timeout` | The first trim did not finish, because no receive words arrive | Stack reset |
+| 3 | `prbs_timeout` | No decision of 1 came after the first trim | Stack reset |
+| 4 | `sweep_timeout` | The sweep and search did not finish | Stack reset |
+| 5 | `no_eye` | An amplifier has no error-free run with a failing code at each end | Stack reset |
+| 6 | `retrim_timeout` | The second quiet window or its trim did not finish | Stack reset |
+| 7 | `align_timeout` | No alignment was found | Stack reset |
+| 8 | `clock_lost` | The forwarded-clock monitor saw the clock stop | `status_clear[8]`, stack reset |
+| 9 | `idle_shift` | In data, the idle sequence came at another bit shift: cycles were lost since the last idle, and the words between were wrong | `status_clear[9]`, stack reset |
+| 10 | `start_shift` | A wake's start word came at another bit shift: cycles were lost in idle, and the new shift was taken | `status_clear[10]`, stack reset |
+| 11 | `step_repeated` | A monitor flag failed a calibration step, which was measured again | `status_clear[11]`, stack reset |
+| 12 | `track_discard` | The drift tracker discarded a window that the clock's loss had stretched | `status_clear[12]`, stack reset |
+| 13 | `resync` | Live: `rx_valid` is held low until the next wake's start word | The next wake's start word |
+| 15:14 | | Read 0 | |
 
-Bits 0 to 12 hold until the next stack reset. Bits 1 to 7 stop calibration; bits 8 to 12 do not stop the link.
+Bits 0 to 7 hold until the next stack reset, and bits 1 to 7 stop calibration. Bits 8 to 12 are events that do not stop the link, and each holds until you clear it. A `clk_local` cycle with a bit of `status_clear` high clears that bit of `status` alone, and its bits for bits 0 to 7 and 13 to 15 are ignored. Read `status` and write back the event bits that you read as set: an event that arrives after your read, or in the very cycle of its clear, stays set. Hold `status_clear` at 0 if you never clear. In this revision a second shift of the same kind does not raise bit 9 or 10 again once it has been cleared, because the datapath holds its own shift flags until reset (`doc/logic.md`, section on the status).
 
 ### Loss of the forwarded clock
 

@@ -65,6 +65,7 @@ The alignment word has 16 distinct rotations, so it marks one bit place. The fir
 | `ring_code[5:0]` | out | `clk_local` | Delay code of the ring's line, `dly_e` except during the first count |
 | `clk_local` | in | | Control clock, 500 MHz |
 | `rst_n` | in | | Stack reset, asserted low |
+| `status_clear[15:0]` | in | `clk_local` | Clears each event bit of `status` whose bit is high (write one to clear) |
 | `status[15:0]` | out | `clk_local` | Trained, one flag for each failure or time-out, and the forwarded clock's flags (bits 8 to 13) |
 
 The datapath contains the 4:16 gearbox, the word alignment, the calibration counters, one PRBS7 checker for each amplifier, the idle detection and the sniff. The control contains the sequencer, the step time-outs, the monitor of the forwarded clock and the status register. Control and datapath meet through a request and acknowledge pair of toggles, each synchronised by two flops, and the command and its results are held still while a toggle crosses. The wake offset request from the datapath is a level with its own two-flop synchroniser. Received words never cross to `clk_local`, so no FIFO can slip.
@@ -108,31 +109,39 @@ Every trim decision is a majority of 64 decisions of each amplifier (eight words
 
 Each step has a time-out on `clk_local`. With the forwarded clock absent, or too weak to flip the clock amplifier, no receive word arrives, and the first step times out. A step during which the clock monitor flags (section on the loss of the forwarded clock) fails: it is asked for again with the same codes, within the same time-out, and `step_repeated` is set. The alignment step is the exception, because the datapath leaves it for data; a flag during it holds `rx_valid` low until the first wake's start word.
 
-| Status bit | Name | Set when |
-|---|---|---|
-| 0 | `trained` | Alignment found and data flowing |
-| 1 | `restart` | The extreme trims did not read all ones and all zeros (a receiver released after PRBS7 began, or reset alone in data mode). The link needs a stack reset |
-| 2 | `trim_timeout` | The first trim did not finish within 1024 cycles (no receive words) |
-| 3 | `prbs_timeout` | No decision of 1 within 4096 cycles of the first trim |
-| 4 | `sweep_timeout` | The sweep and search did not finish within 3072 cycles |
-| 5 | `no_eye` | An amplifier has no error-free run with a failing code at each end |
-| 6 | `retrim_timeout` | The second quiet window or its trim did not finish within 6144 cycles |
-| 7 | `align_timeout` | No alignment within 1024 cycles of the second trim |
-| 8 | `clock_lost` | The monitor saw the forwarded clock stop (in training, data or idle) |
-| 9 | `idle_shift` | In data, the idle sequence came at another bit shift than the words: the forwarded clock lost cycles since the last idle, and the words between were wrong |
-| 10 | `start_shift` | A wake's start word came at another bit shift than the framing held: cycles were lost in idle, and the new shift was taken |
-| 11 | `step_repeated` | A calibration step was failed by a monitor flag and measured again |
-| 12 | `track_discard` | The drift tracker discarded a window: its length timed on `clk_local` was off by more than two cycles, or the monitor flagged during it |
-| 13 | `resync` | Live, not held: `rx_valid` is held low after a monitor flag until the next wake's start word re-establishes the framing |
-| 15:14 | | Read 0 |
+### Status
 
-Bits 0 to 12 hold until the next stack reset. Calibration stops at the first flag of bits 1 to 7, and you restart it with a stack reset. Bits 8 to 12 do not stop the link.
+| Bit | Name | Set by | Cleared by |
+|---|---|---|---|
+| 0 | `trained` | Alignment found and data flowing | Stack reset |
+| 1 | `restart` | The extreme trims did not read all ones and all zeros (a receiver released after PRBS7 began, or reset alone in data mode). The link needs a stack reset | Stack reset |
+| 2 | `trim_timeout` | The first trim did not finish within 1024 cycles (no receive words) | Stack reset |
+| 3 | `prbs_timeout` | No decision of 1 within 4096 cycles of the first trim | Stack reset |
+| 4 | `sweep_timeout` | The sweep and search did not finish within 3072 cycles | Stack reset |
+| 5 | `no_eye` | An amplifier has no error-free run with a failing code at each end | Stack reset |
+| 6 | `retrim_timeout` | The second quiet window or its trim did not finish within 6144 cycles | Stack reset |
+| 7 | `align_timeout` | No alignment within 1024 cycles of the second trim | Stack reset |
+| 8 | `clock_lost` | The monitor saw the forwarded clock stop (in training, data or idle) | `status_clear[8]`, stack reset |
+| 9 | `idle_shift` | In data, the idle sequence came at another bit shift than the words: the forwarded clock lost cycles since the last idle, and the words between were wrong | `status_clear[9]`, stack reset |
+| 10 | `start_shift` | A wake's start word came at another bit shift than the framing held: cycles were lost in idle, and the new shift was taken | `status_clear[10]`, stack reset |
+| 11 | `step_repeated` | A calibration step was failed by a monitor flag and measured again | `status_clear[11]`, stack reset |
+| 12 | `track_discard` | The drift tracker discarded a window: its length timed on `clk_local` was more than two cycles off the reference window's, or the monitor flagged during it | `status_clear[12]`, stack reset |
+| 13 | `resync` | Live, not held: `rx_valid` is held low after a monitor flag until the next wake's start word re-establishes the framing | The next wake's start word |
+| 15:14 | | Read 0 | |
+
+Bits 0 to 7 report how training ended and hold until the next stack reset. Calibration stops at the first flag of bits 1 to 7, and you restart it with a stack reset. Bits 8 to 12 are events, which do not stop the link. Each holds until you clear it.
+
+`status_clear[15:0]` is an input on `clk_local` with one bit for each bit of `status`. A cycle with a bit of it high clears that bit of `status` alone (write one to clear), and its bits for bits 0 to 7 and 13 to 15 are ignored. Read `status`, then write back the event bits that you read as set, so that an event that arrives after your read stays set until your next read. An event in the very cycle of its clear also stays set, since a set wins over a clear. Hold `status_clear` at 0 if you never clear. The datapath's two shift bits cross to `clk_local` as levels through two flops, and the status block sets its bit on each change of the crossed level.
+
+The framing block holds `idle_shifted` and `start_shifted` high from their first shift until reset, so the crossed level changes only once. Bits 9 and 10 can therefore be cleared, but a second shift of the same kind does not raise them again. For that, the framing must flip each level at every shift it finds (the case `status_clear_shifts` fails two of its eight steps for this, run S11 in `runs/logic.md`, and passed all eight with both bits flipped on a copy of the framing block, run S8, model with logic).
 
 ### Drift tracking
 
 Once the link is trained, the tracker counts the replica ring over 256 word clocks (512 ns) one code above the trained `dly_e` (below it at code 63) and then at `dly_e`. The second count is the reference, and half the difference of the two is the dead band. From then on the ring is counted at the present `dly_e` every 256 `clk_local` cycles, in data and in idle. A count above the reference by more than the band means that the delay line and buffers have sped up, and both `dly_e` and `dly_o` step up by one code. A count below it steps both down. The codes stop at 0 and 63. The window is timed on `rx_word_clk`, which comes from the transmit die's clock, so its length does not change with the receive die's supply and temperature. The count crosses to `clk_local` by a toggle handshake and is read while the ring is stopped. The parameters `RING_WINDOW_WORDS`, `RING_SETTLE_WORDS` and `TRACK_INTERVAL` set the window, the hand-over delay and the interval.
 
-Because the window is counted on `rx_word_clk`, a stopped forwarded clock stretches it and would read as a faster clock path (finding C4): a 100 ns stop in a 512 ns window adds about 20 % to the count (612 ns of ring edges counted against 512). Each window is therefore also timed on `clk_local`, from `ring_en` through two flops, and the tracker discards a window that lasted more than `RING_TOLERANCE` (2) cycles more or less than `RING_WINDOW_WORDS`, or during which the monitor flagged, and sets `track_discard`. A discarded reference window is counted again; a discarded measuring window leaves the codes and waits for the next one. At 500 ppm a window lasts 255.9 or 256.1 `clk_local` cycles, so it reads 254 to 258 with a count of synchroniser either way (arithmetic), inside the tolerance; the tracker discarded no window in the two ppm cases (runs K4 and K9, model with logic).
+Because the window is counted on `rx_word_clk`, a stopped forwarded clock stretches it and would read as a faster clock path (finding C4): a 100 ns stop in a 512 ns window adds about 20 % to the count (612 ns of ring edges counted against 512). Each window is therefore also timed on `clk_local`, from `ring_en` through two flops, against the reference window's own length. The first window at training, one code off the trained code, is kept unless the monitor flagged during it, and the reference window must lie within `RING_TOLERANCE` (2) cycles of it, or else both are counted again. Its length becomes the reference length. From then on the tracker discards a window that lasted more than 2 cycles more or less than the reference window, or during which the monitor flagged, and sets `track_discard`; a discarded measuring window leaves the codes and waits for the next one.
+
+A steady offset of `clk_local` from its nominal period lengthens or shortens every window alike, so only a change within a window discards it. At 1900, 1980, 2020 and 2100 ps the tracker kept every window and followed a drift of the clock path to within one code of the ring's reference period (cases `tracker_local_*`, run S11, model with logic). Timed against its nominal 256 cycles, as before, a window at 1980 ps reads 258 or 259 and one at 1900 ps about 269, so the tracker dropped them (doc/failures/logic-tracker-local-period.md). The monitor flags every stop long enough to move a window's length by more than 2 cycles, so in the cases the two checks agree.
 
 ## Idle and wake
 
@@ -218,5 +227,17 @@ The cases of a lost forwarded clock drop cycles where the circuit would lose the
 | `clock_stop_tracker` | A stop of 50 words (100 ns) inside a measuring window of the drift tracker | As for a stop, with `track_discard` set and the codes unchanged for three windows after |
 | `clock_stop_sweep` | Three 4 GHz cycles lost at sweep code centre − 2, a stop of 4 words at centre + 2 | Trained with the codes that the sweep's own counts call for after the second measurements, within 2 codes of the model's, the lost code measured again, `step_repeated` set, and the data clean |
 | `clock_ppm_plus500`, `clock_ppm_minus500` | `clk_local` at 1999 and 2001 ps, 10,000 words (20 µs) of data | Trained, clean data, and bits 8 to 15 of `status` all 0 |
+
+The cases of the status clear and of `clk_local` off its nominal period each print every step as it ends. A user's read and clear is a read of `status` and a write of the event bits that it read as set to `status_clear` for one `clk_local` cycle. The clear in the setting cycle watches the status block's one-cycle sets and writes the clear in the cycle whose edge takes one.
+
+| Case | Events | Passes when |
+|---|---|---|
+| `status_clear_data` | Stops of 2 words in data, and one 4 GHz cycle missed in data | `clock_lost` set by a stop, clear after its clear, and set by the next stop; read as set, then a slip that raises `idle_shift` before the clear of the bits read, after which `clock_lost` is clear and `idle_shift` set; a stop whose set meets a clear of `clock_lost` in the same cycle leaves it set just after that edge and after |
+| `status_clear_shifts` | One 4 GHz cycle missed in data twice, and in idle twice | `idle_shift` set in the cycle of its clear and still set after it, then cleared and set again by the second slip; `start_shift` set, cleared and set again |
+| `status_clear_training` | Stops of 4 words at sweep codes 8 and 44 | After each stop `step_repeated` and `clock_lost` set, and clear after their clear, in training; trained, and a clear of all 16 bits leaves `trained` set and every other bit clear |
+| `status_clear_tracker` | Stops of 50 words in two measuring windows of the tracker | After each, `track_discard` and `clock_lost` set, and clear after their clear; every stop passes as in `clock_stop_tracker` |
+| `tracker_local_1980ps`, `_2020ps`, `_1900ps`, `_2100ps` | `clk_local` at that period; 800 words after training, both delay lines and the receive clock buffers scaled to 1.03 (1980 and 2100 ps) or 0.97 (2020 and 1900 ps) in four steps of 250 words, then 1,600 words held | Trained, clean data, bits 8 to 15 of `status` all 0, and both delay codes moved together towards the code at which the ring at the new delays runs at its reference period, to within one code of it |
+| `clock_stop_tracker_local_1980ps` | `clk_local` at 1980 ps, a stop of 50 words in a measuring window | As `clock_stop_tracker`, and no window discarded before the stop |
+| `clock_stop_tracker_reference_1980ps` | `clk_local` at 1980 ps, a stop of 50 words in the reference window at training | As `clock_stop_tracker_local_1980ps` |
 
 The results of each run are recorded in `runs/logic.md`.

@@ -166,3 +166,27 @@ Run K10, the case of a cycle missed in idle again, printing the worst latency of
 | B4 | the same on a copy with `tests/faults/putik_rx_search_takes_first_code.patch` applied (`patch -p1`), the patch now against `rtl/putik_rx_control.sv` | 7 | 7 failed, "logic check failed" | 111 |
 
 Yosys (`read_slang` of every file, `synth -flatten`) reads the split block without a warning and maps the same 435 flops as the single module (run B5, no timing). Its generic cell count grew from 5,159 to 5,355; the stock flow was not run on the split.
+
+## Status clear and clk_local off its period (findings H3, A1 and H6)
+
+The cases `status_clear_*`, `tracker_local_*`, `clock_stop_tracker_local_1980ps` and `clock_stop_tracker_reference_1980ps` (`doc/logic.md`, section on verification) were run first on the receive logic as it stood, then on a scratch copy of the single module with the change, and then on the split blocks with the change. Every run used `params_tt.json` (run 22's tt block runs, model with logic) and one simulation at a time, except S1, which ran its two cases side by side. Each command was `python3 benches/logic.py --params params_tt.json --dir FOLDER --only TEXT` with the bench's worker count set to 1, and each run also ran the reset test (0 unknown outputs every time). CPU seconds are user and system time of the whole command.
+
+| Run | Logic | Cases | Outcome | CPU s |
+|---|---|---|---|---|
+| S1 | single module before the change (commit 4e9fd1e) | `tracker_local_1980ps`, `clock_stop_tracker_local_1980ps` | both failed: `track_discard` set after training (status 0x1001), and windows discarded before the stop | 49 |
+| S2 | the same, `status_clear` driven by the test bench but no port | `status_clear_data` as first written (clears, slips and the clearing cycle in one case), `status_clear_training`, `status_clear_tracker` | all failed: no clear took effect (4 of 11, 2 of 5 and 2 of 4 steps passed) | 53 |
+| S3 | the same | the four `tracker_local_*`, `clock_stop_tracker_local_1980ps` | all failed with status 0x1001; codes 34 / 33 trained and, after the drift, 32 / 31 at 1980 ps (target 32), 35 / 34 at 2020 ps (target 37), 34 / 33 at 1900 ps (target 37) and 34 / 33 at 2100 ps (target 32) | 116 |
+| S4 | scratch copy of the single module: `status_clear`, shift flags flipped at each shift, windows against the reference window's length | the three status cases of S2 | all passed (14 of 14, 5 of 5, 4 of 4 steps) | 45 |
+| S5 | S4's copy | `--only tracker` (7 cases) | all passed; codes after the drift 32 / 31, 37 / 36, 37 / 36 and 32 / 31 at 1980, 2020, 1900 and 2100 ps, each the target | 131 |
+| S6 | S4's copy with the clear winning over a set in the same cycle (a check of the case, not kept) | `status_clear_data` | failed 3 of 14 steps, exactly the steps in the clearing cycle | 23 |
+| S7 | split blocks (commit 7e1b57e) with `status_clear` and the tracker change, framing block as split | `--only status_clear` (4 cases, the shifts now a case of their own) | `status_clear_shifts` failed 2 of 8 steps, the second slip in data and the second slip in idle, which did not raise `idle_shift` and `start_shift` again; the other three passed | 62 |
+| S8 | S7's, with a scratch copy of the framing block that flips `idle_shifted` and `start_shifted` at each shift (not kept) | `status_clear_shifts` | passed 8 of 8 steps | 22 |
+| S9 | S7's | `--only tracker` (7 cases) | all passed, with S5's codes and status 0x0001 in every `tracker_local_*` case | 147 |
+| S10 | S7's | `clock_stop_tracker_reference_1980ps` | passed: the stop in the reference window set `clock_lost` and `track_discard`, and the codes stayed 34 / 33 | 23 |
+| S11 | S7's (commit 3bbab6f), the whole bench: `python3 benches/logic.py --params params_tt.json --dir build/helpers/rxstatus/s11` with one worker | 81 | 1 failed, `status_clear_shifts` (2 of 8 steps, as in S7); `latency_words` 3.578, `idle_exit_words` 12.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0; 1,058 s of wall time | 1,055 |
+
+Run S11 is the run of record for these cases. The bench ran with one worker rather than its two, because this work was held to one simulation at a time; the worker count changes no result. Its 71 earlier cases printed the same line as in run 22, except two. `clock_drop_idle` counted 320 words against 319, since `start_shift` now reaches `status` one `clk_local` cycle later through the status block's own flop and the case waits from that bit. `clock_stop_tracker` now also prints whether a window was discarded before its stop (none was).
+
+The failure of `status_clear_shifts` is a listed miss. The framing block holds `idle_shifted` and `start_shifted` from their first shift until reset, so after a clear a second shift of the same kind cannot raise its bit again. S8 shows that flipping each at every shift makes the case pass with the status block as it is. The change belongs to the framing block and was not made here.
+
+In every `tracker_local_*` case of S11 the link trained at 34 / 33 and the scaled clock path called for a code 2 or 3 away (the code at which the ring's period at the new delays is nearest its period at training). The tracker reached that code on both lines with no window discarded and no word wrong or lost in 3,667.
