@@ -190,3 +190,5 @@ Run S11 is the run of record for these cases. The bench ran with one worker rath
 The failure of `status_clear_shifts` is a listed miss. The framing block holds `idle_shifted` and `start_shifted` from their first shift until reset, so after a clear a second shift of the same kind cannot raise its bit again. S8 shows that flipping each at every shift makes the case pass with the status block as it is. The change belongs to the framing block and was not made here.
 
 In every `tracker_local_*` case of S11 the link trained at 34 / 33 and the scaled clock path called for a code 2 or 3 away (the code at which the ring's period at the new delays is nearest its period at training). The tracker reached that code on both lines with no window discarded and no word wrong or lost in 3,667.
+
+Yosys (`read_slang` of every receive file, `synth -flatten`) reads the blocks with the status clear and the tracker change without a warning (no timing). The stock flow was not run on them, and `flow/putik_rx.sdc` gives `status_clear` no input delay yet.
