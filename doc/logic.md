@@ -139,7 +139,7 @@ The framing block holds `idle_shifted` and `start_shifted` high from their first
 
 Once the link is trained, the tracker counts the replica ring over 256 word clocks (512 ns) one code above the trained `dly_e` (below it at code 63) and then at `dly_e`. The second count is the reference, and half the difference of the two is the dead band. From then on the ring is counted at the present `dly_e` every 256 `clk_local` cycles, in data and in idle. A count above the reference by more than the band means that the delay line and buffers have sped up, and both `dly_e` and `dly_o` step up by one code. A count below it steps both down. The codes stop at 0 and 63. The window is timed on `rx_word_clk`, which comes from the transmit die's clock, so its length does not change with the receive die's supply and temperature. The count crosses to `clk_local` by a toggle handshake and is read while the ring is stopped. The parameters `RING_WINDOW_WORDS`, `RING_SETTLE_WORDS` and `TRACK_INTERVAL` set the window, the hand-over delay and the interval.
 
-Because the window is counted on `rx_word_clk`, a stopped forwarded clock stretches it and would read as a faster clock path (finding C4): a 100 ns stop in a 512 ns window adds about 20 % to the count (612 ns of ring edges counted against 512). Each window is therefore also timed on `clk_local`, from `ring_en` through two flops, against the reference window's own length. The first window at training, one code off the trained code, is kept unless the monitor flagged during it, and the reference window must lie within `RING_TOLERANCE` (2) cycles of it, or else both are counted again. Its length becomes the reference length. From then on the tracker discards a window that lasted more than 2 cycles more or less than the reference window, or during which the monitor flagged, and sets `track_discard`; a discarded measuring window leaves the codes and waits for the next one.
+Because the window is counted on `rx_word_clk`, a stopped forwarded clock stretches it and would read as a faster clock path (finding C4): a 100 ns stop in a 512 ns window adds about 20 % to the count (612 ns of ring edges counted against 512). Each window is therefore also timed on `clk_local`, from `ring_en` through two flops, against the reference window's own length. The first window at training, one code off the trained code, is kept unless the monitor flagged during it, and the reference window must lie within `RING_TOLERANCE` (2) cycles of it, or else both are counted again. Its length becomes the reference length. From then on the tracker discards a window that lasted more than 2 cycles more or less than the reference window, or during which the monitor flagged, and sets `track_discard`. A discarded measuring window leaves the codes and waits for the next one.
 
 A steady offset of `clk_local` from its nominal period lengthens or shortens every window alike, so only a change within a window discards it. At 1900, 1980, 2020 and 2100 ps the tracker kept every window and followed a drift of the clock path to within one code of the ring's reference period (cases `tracker_local_*`, run S11, model with logic). Timed against its nominal 256 cycles, as before, a window at 1980 ps reads 258 or 259 and one at 1900 ps about 269, so the tracker dropped them (doc/failures/logic-tracker-local-period.md). The monitor flags every stop long enough to move a window's length by more than 2 cycles, so in the cases the two checks agree.
 

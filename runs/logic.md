@@ -204,8 +204,9 @@ The cases `status_clear_*`, `tracker_local_*`, `clock_stop_tracker_local_1980ps`
 | S9 | S7's | `--only tracker` (7 cases) | all passed, with S5's codes and status 0x0001 in every `tracker_local_*` case | 147 |
 | S10 | S7's | `clock_stop_tracker_reference_1980ps` | passed: the stop in the reference window set `clock_lost` and `track_discard`, and the codes stayed 34 / 33 | 23 |
 | S11 | S7's (commit 3bbab6f), the whole bench: `python3 benches/logic.py --params params_tt.json --dir build/helpers/rxstatus/s11` with one worker | 81 | 1 failed, `status_clear_shifts` (2 of 8 steps, as in S7); `latency_words` 3.578, `idle_exit_words` 12.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0; 1,058 s of wall time | 1,055 |
+| S12 | S11's merged with the release of the hold at the start word (commit 2f6fede) | the three `_1980ps` cases, then the four `status_clear_*` | as in S11: the six passed with the same lines, `status_clear_shifts` failed the same 2 of 8 steps | 68 and 54 |
 
-Run S11 is the run of record for these cases. The bench ran with one worker rather than its two, because this work was held to one simulation at a time; the worker count changes no result. Its 71 earlier cases printed the same line as in run 22, except two. `clock_drop_idle` counted 320 words against 319, since `start_shift` now reaches `status` one `clk_local` cycle later through the status block's own flop and the case waits from that bit. `clock_stop_tracker` now also prints whether a window was discarded before its stop (none was).
+Run S11 is the run of record for these cases. The bench ran with one worker rather than its two, because this work was held to one simulation at a time. The worker count changes no result. Its 71 earlier cases printed the same line as in run 22, except two. `clock_drop_idle` counted 320 words against 319, since `start_shift` now reaches `status` one `clk_local` cycle later through the status block's own flop and the case waits from that bit. `clock_stop_tracker` now also prints whether a window was discarded before its stop (none was).
 
 The failure of `status_clear_shifts` is a listed miss. The framing block holds `idle_shifted` and `start_shifted` from their first shift until reset, so after a clear a second shift of the same kind cannot raise its bit again. S8 shows that flipping each at every shift makes the case pass with the status block as it is. The change belongs to the framing block and was not made here.
 
