@@ -69,6 +69,17 @@ LOSS_SEQUENCES = {
     "wake_odd_words": [loss("wake", [21], "negative", into_ones=word, after=3) for word in (1, 3, 5, 7)],
 }
 
+# stops about three words long that end before the start word, on it, or in the guard words after
+# it, moved in 4 GHz cycles over a monitor window and more from the third word of the wake ones
+GUARD_SEQUENCES = {
+    "wake_sweep_positive": [loss("wake", [21], into_ones=2 + at // 8, after=at % 8) for at in (0, 11, 22, 33)],
+    "wake_sweep_negative": [loss("wake", [27], "negative", into_ones=2 + at // 8, after=at % 8)
+                            for at in (6, 17, 28, 39)],
+    "stop_positive": [loss("guard", [19], into_guard=word, after=word % 8) for word in (0, 5, 10, 14)],
+    "stop_negative": [loss("guard", [5], "negative", into_guard=2), loss("guard", [45], "negative", into_guard=7),
+                       loss("guard", [30], "negative", into_guard=15, after=3)],
+}
+
 
 def log(message):
     print(f"# logic: {message}", flush=True)
@@ -243,6 +254,10 @@ def case_list(params, params_path):
     # repeated losses of the forwarded clock
     for name, events in LOSS_SEQUENCES.items():
         cases.append(dict(base, name=f"loss_{name}", kind="losses", events=events))
+
+    # stops in the wake ones and the guard words after the start word
+    for name, events in GUARD_SEQUENCES.items():
+        cases.append(dict(base, name=f"guard_{name}", kind="losses", events=events))
 
     cases += status_and_local_cases(params, base)
     return cases

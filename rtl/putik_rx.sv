@@ -12,6 +12,8 @@ module putik_rx #(
   parameter int GATE_HOLD_WORDS = 2,
   parameter int SNIFF_HOLDOFF_WORDS = 6,
   parameter int WAKE_LIMIT_WORDS = 12,
+  // putik_tx sends this many guard words after each start word.
+  parameter int GUARD_WORDS = 16,
   parameter int TRIM_LIMIT = 1024,
   parameter int PRBS_LIMIT = 4096,
   parameter int SWEEP_LIMIT = 3072,
@@ -81,18 +83,19 @@ module putik_rx #(
   logic [2:0] command;
   logic       acknowledge;
   logic [7:0] ones_e, ones_o, errors_e, errors_o;
-  logic       hold_word, lost, start_toggle, idle_shifted, start_shifted, wake_offset;
+  logic       hold_word, clean_changed, lost, start_toggle, idle_shift_toggle, start_shift_toggle, wake_offset;
 
   putik_rx_framing #(
     .ALIGN_WORD(ALIGN_WORD), .START_WORD(START_WORD), .IDLE_SEQUENCE(IDLE_SEQUENCE),
     .SETTLE_WORDS(SETTLE_WORDS), .CHECK_WORDS(CHECK_WORDS), .SCAN_WORDS(SCAN_WORDS),
     .GATE_HOLD_WORDS(GATE_HOLD_WORDS), .SNIFF_HOLDOFF_WORDS(SNIFF_HOLDOFF_WORDS),
-    .WAKE_LIMIT_WORDS(WAKE_LIMIT_WORDS)
+    .WAKE_LIMIT_WORDS(WAKE_LIMIT_WORDS), .GUARD_WORDS(GUARD_WORDS)
   ) framing (
     .rx_word_clk, .word_rst_n, .word_hold,
     .request_changed, .command, .acknowledge, .even_ones, .odd_ones, .fails_e, .fails_o,
     .ones_e, .ones_o, .errors_e, .errors_o, .slip_toggle, .slip_count,
-    .hold_word, .lost, .start_toggle, .idle_shifted, .start_shifted, .wake_offset, .rx_word, .rx_valid, .gate
+    .hold_word, .clean_changed, .lost, .start_toggle, .idle_shift_toggle, .start_shift_toggle, .wake_offset,
+    .rx_word, .rx_valid, .gate
   );
 
   // replica ring
@@ -108,7 +111,7 @@ module putik_rx #(
 
   // crossings into rx_word_clk
 
-  logic clock_hold;
+  logic clock_hold, clean_toggle;
 
   putik_rx_toggle_sync request_sync (
     .clk(rx_word_clk), .rst_n(word_rst_n), .toggle(request), .seen(), .changed(request_changed)
@@ -117,6 +120,9 @@ module putik_rx #(
     .clk(rx_word_clk), .rst_n(word_rst_n), .toggle(ring_request), .seen(), .changed(ring_request_changed)
   );
   putik_rx_hold_sync hold_sync (.clk(rx_word_clk), .hold(clock_hold), .hold_sync(hold_word));
+  putik_rx_toggle_sync clean_sync (
+    .clk(rx_word_clk), .rst_n(word_rst_n), .toggle(clean_toggle), .seen(), .changed(clean_changed)
+  );
 
   // crossings into clk_local
 
@@ -138,7 +144,7 @@ module putik_rx #(
   );
   putik_rx_level_sync lost_level (.clk(clk_local), .rst_n(local_rst_n), .level(lost), .level_sync(lost_sync));
   putik_rx_level_sync #(.WIDTH(2)) shifted_level (
-    .clk(clk_local), .rst_n(local_rst_n), .level({start_shifted, idle_shifted}), .level_sync(shifted_sync)
+    .clk(clk_local), .rst_n(local_rst_n), .level({start_shift_toggle, idle_shift_toggle}), .level_sync(shifted_sync)
   );
   putik_rx_level_sync ring_en_level (
     .clk(clk_local), .rst_n(local_rst_n), .level(ring_en), .level_sync(ring_en_sync)
@@ -151,7 +157,7 @@ module putik_rx #(
   logic [12:0] flag_set;
 
   putik_rx_monitor #(.MONITOR_WINDOW(MONITOR_WINDOW)) monitor (
-    .clk_local, .local_rst_n, .periods, .link_up, .start_changed, .lost_sync, .monitor_fire, .clock_hold
+    .clk_local, .local_rst_n, .periods, .link_up, .start_changed, .lost_sync, .monitor_fire, .clock_hold, .clean_toggle
   );
 
   putik_rx_control #(

@@ -12,9 +12,10 @@ module putik_rx_framing
   parameter int GATE_HOLD_WORDS = 2,
   parameter int SNIFF_HOLDOFF_WORDS = 6,
   parameter int WAKE_LIMIT_WORDS = 12,
-  // Word clocks after a start word in which a standing hold is the one that the start word
-  // releases. The release crosses to clk_local and back in at most six.
-  parameter int RELEASE_WORDS = 8
+  // The transmitter's guard words after each start word. The monitor's clean window and its
+  // crossings reach the word domain at most 15 word clocks after the match, one before the
+  // last guard word.
+  parameter int GUARD_WORDS = 16
 ) (
   input  logic        rx_word_clk,
   input  logic        word_rst_n,
@@ -36,10 +37,11 @@ module putik_rx_framing
   output logic [1:0]  slip_count,
 
   input  logic        hold_word,
+  input  logic        clean_changed,
   output logic        lost,
   output logic        start_toggle,
-  output logic        idle_shifted,
-  output logic        start_shifted,
+  output logic        idle_shift_toggle,
+  output logic        start_shift_toggle,
   output logic        wake_offset,
 
   output logic [15:0] rx_word,
@@ -113,7 +115,7 @@ module putik_rx_framing
 
   typedef enum logic [3:0] {
     W_READY, W_SETTLE, W_MEASURE, W_CHECK, W_WATCH, W_QUIET,
-    W_SEARCH, W_SLIP, W_VERIFY, W_LOCKED, W_DATA, W_SLEEP, W_WAKE
+    W_SEARCH, W_SLIP, W_VERIFY, W_LOCKED, W_DATA, W_SLEEP, W_WAKE, W_GUARD
   } word_state_t;
 
   word_state_t word_state;
@@ -122,11 +124,7 @@ module putik_rx_framing
   logic [3:0]  lock_at;
   logic [1:0]  lock_count;
   logic [1:0]  sniff;
-  logic [3:0]  release_words;
-  logic        hold_new;
-
-  // A hold that still stands from before the last start word is being released, and is no new loss.
-  assign hold_new = hold_word && release_words == 0;
+  logic        clean, guard_wrong;
 
   always_ff @(posedge rx_word_clk or negedge word_rst_n)
     if (!word_rst_n) begin
@@ -148,9 +146,10 @@ module putik_rx_framing
       sniff       <= '0;
       lost        <= 1'b0;
       start_toggle  <= 1'b0;
-      release_words <= '0;
-      idle_shifted  <= 1'b0;
-      start_shifted <= 1'b0;
+      clean         <= 1'b0;
+      guard_wrong   <= 1'b0;
+      idle_shift_toggle  <= 1'b0;
+      start_shift_toggle <= 1'b0;
       rx_word     <= '0;
       rx_valid    <= 1'b0;
       gate        <= 1'b0;
@@ -160,7 +159,6 @@ module putik_rx_framing
       earlier   <= {previous, earlier[47:16]};
       rx_word   <= aligned;
       words     <= words + 1'b1;
-      if (release_words != 0) release_words <= release_words - 1'b1;
 
       case (word_state)
         W_READY:
@@ -273,7 +271,7 @@ module putik_rx_framing
         // words are not valid.
         W_DATA: begin
           rx_valid <= !lost && !hold_word;
-          if (hold_new) lost <= 1'b1;
+          if (hold_word) lost <= 1'b1;
 
           // With the framing lost, an idle sequence cut by the stop is never found, so take a
           // whole word of ones as the wake and look for the start word.
@@ -282,7 +280,7 @@ module putik_rx_framing
             word_state <= W_WAKE;
           end
           if (idle_found) begin
-            if (idle_offset != offset) idle_shifted <= 1'b1;
+            if (idle_offset != offset) idle_shift_toggle <= !idle_shift_toggle;
             offset      <= idle_offset;
             rx_valid    <= 1'b0;
             gate        <= 1'b1;
@@ -305,7 +303,7 @@ module putik_rx_framing
         // the ungated span, and two words hold one whole aligned word wherever it falls.
         W_SLEEP: begin
           rx_valid <= 1'b0;
-          if (hold_new) lost <= 1'b1;
+          if (hold_word) lost <= 1'b1;
           sniff    <= sniff + 1'b1;
           if (words == 6'h3F) words <= words;
           gate <= (words < GATE_HOLD_WORDS) || !(sniff == 2'd3 || sniff == 2'd0);
@@ -324,23 +322,39 @@ module putik_rx_framing
         // limit. The first wake words are still decided with the wake offset, so a stray zero
         // among them is no reason to sleep. The start word re-establishes the framing, whatever
         // was lost before it: its place sets the offset, a new place is flagged, and its toggle
-        // releases the monitor's hold on clk_local.
+        // releases the monitor's hold on clk_local and starts its clean window.
         W_WAKE: begin
           rx_valid <= 1'b0;
-          if (hold_new) lost <= 1'b1;
+          if (hold_word) lost <= 1'b1;
           if (start_found) begin
-            if (start_offset != offset) start_shifted <= 1'b1;
-            offset        <= start_offset;
-            lost          <= 1'b0;
-            start_toggle  <= !start_toggle;
-            release_words <= 4'(RELEASE_WORDS);
-            word_state    <= W_DATA;
+            if (start_offset != offset) start_shift_toggle <= !start_shift_toggle;
+            offset       <= start_offset;
+            lost         <= 1'b0;
+            start_toggle <= !start_toggle;
+            clean        <= 1'b0;
+            guard_wrong  <= 1'b0;
+            words        <= '0;
+            word_state   <= W_GUARD;
           end else if (words == 6'(WAKE_LIMIT_WORDS - 1)) begin
             gate        <= 1'b1;
             wake_offset <= 1'b1;
             sniff       <= '0;
             words       <= '0;
             word_state  <= W_SLEEP;
+          end
+        end
+
+        // Take the guard words as framing. The first user word is valid only when the monitor
+        // has reported a clean window since the match, every guard word was the alignment word
+        // at the new offset, and no hold stands. Otherwise the burst stays invalid until the
+        // next wake. A hold that the start word releases falls within the guard words.
+        W_GUARD: begin
+          rx_valid <= 1'b0;
+          if (clean_changed) clean <= 1'b1;
+          if (aligned != ALIGN_WORD) guard_wrong <= 1'b1;
+          if (words == 6'(GUARD_WORDS - 1)) begin
+            lost       <= !(clean || clean_changed) || guard_wrong || aligned != ALIGN_WORD || hold_word;
+            word_state <= W_DATA;
           end
         end
 

@@ -11,7 +11,8 @@ module putik_rx_monitor #(
   input  logic       start_changed,
   input  logic       lost_sync,
   output logic       monitor_fire,
-  output logic       clock_hold
+  output logic       clock_hold,
+  output logic       clean_toggle
 );
 
   // A window of the monitor normally holds 4 * MONITOR_WINDOW periods of ck2_rx, one fewer or
@@ -58,7 +59,7 @@ module putik_rx_monitor #(
   // invalid until the next wake.
   logic [1:0] fire_history;
   logic [4:0] rearm;
-  logic       fire_rose, rose_since_match;
+  logic       fire_rose, rose_since_match, broken;
 
   assign fire_rose        = monitor_fire && !fire_history[0];
   assign rose_since_match = fire_rose || (fire_history[0] && !fire_history[1]);
@@ -68,9 +69,21 @@ module putik_rx_monitor #(
       clock_hold   <= 1'b1;
       fire_history <= '0;
       rearm        <= '0;
+      broken       <= 1'b0;
+      clean_toggle <= 1'b0;
     end else begin
       fire_history <= {fire_history[0], monitor_fire};
       if (rearm != 0) rearm <= rearm - 1'b1;
+
+      // Report a clean window after each start word. The flag read on the last cycle of rearm
+      // covers the counts sampled from the last clk_local edge before the match, because the
+      // toggle and the counts each cross through two flops.
+      if (start_changed)
+        broken <= rose_since_match;
+      else if (rearm != 0 && fire_rose)
+        broken <= 1'b1;
+      if (!start_changed && rearm == 5'd1 && !broken && !monitor_fire)
+        clean_toggle <= !clean_toggle;
 
       if (!link_up)
         clock_hold <= 1'b0;

@@ -7,6 +7,8 @@ module putik_tx #(
   parameter int ALIGN_WORDS   = 64,
   parameter int IDLE_WORDS    = 4,
   parameter int WAKE_WORDS    = 8,
+  // The receiver needs 15 word clocks after the start word to see a clean monitor window.
+  parameter int GUARD_WORDS   = 16,
   parameter logic [15:0] ALIGN_WORD = 16'h0B3D,
   parameter logic [15:0] START_WORD = 16'hD2B4,
   parameter logic [63:0] IDLE_SEQUENCE = 64'h0E1B_96E1_C3A5_5A3C
@@ -31,7 +33,7 @@ module putik_tx #(
 );
 
   typedef enum logic [3:0] {
-    QUIET, PRBS, RETRIM, ALIGN, DATA, IDLE_SEND, IDLE, WAKE, START
+    QUIET, PRBS, RETRIM, ALIGN, DATA, IDLE_SEND, IDLE, WAKE, START, GUARD
   } state_t;
 
   state_t      state;
@@ -192,8 +194,19 @@ module putik_tx #(
         START: begin
           word   <= START_WORD;
           driven <= 1'b1;
-          state  <= DATA;
+          state  <= GUARD;
           count  <= '0;
+        end
+
+        // Send the alignment word while the receiver checks the monitor after the start word.
+        // tx_idle waits until the guard words are out.
+        GUARD: begin
+          word   <= ALIGN_WORD;
+          driven <= 1'b1;
+          if (count == GUARD_WORDS - 1) begin
+            state <= DATA;
+            count <= '0;
+          end
         end
 
         default: state <= QUIET;

@@ -23,6 +23,8 @@ PERIOD_PS = 250
 LOCAL_PS = 2001
 IDLE_WORDS = (0x5A3C, 0xC3A5, 0x96E1, 0x0E1B)
 START_WORD = 0xD2B4
+# putik_tx sends the alignment word as its guard words after each start word
+GUARD_WORD = 0x0B3D
 FLAGS = ("trained", "restart", "trim_timeout", "prbs_timeout", "sweep_timeout", "no_eye",
          "retrim_timeout", "align_timeout", "clock_lost", "idle_shift", "start_shift", "step_repeated",
          "track_discard", "resync")
@@ -98,6 +100,7 @@ class Link:
         self.tolerant = False
         self.lost_words = 0
         self.wrong = []
+        self.guard_valid = 0
         self.call0_ps = None
 
     # clocks, resets and the model
@@ -303,6 +306,11 @@ class Link:
         if idle_run < 3 and word == IDLE_WORDS[idle_run]:
             self.stale_idle += 1
             return idle_run + 1
+
+        # a guard word is framing, never a user word
+        if word == GUARD_WORD:
+            self.guard_valid += 1
+            log(f"guard word valid at {now / 1000:.1f} ns")
 
         if self.tolerant:
             for index, (sent, _) in enumerate(self.expected[:256]):

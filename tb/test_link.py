@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -18,7 +18,7 @@ from model import params as model_params  # noqa: E402
 from model.link import blended  # noqa: E402
 
 DATA_WORDS = 200
-SWEEP_STATE, SLEEP_STATE, WAKE_STATE = 5, 11, 12
+SWEEP_STATE, SLEEP_STATE, WAKE_STATE, GUARD_STATE = 5, 11, 12, 13
 
 
 
@@ -832,8 +832,7 @@ async def finish_status(link, spec, result):
 
 # repeated losses of the forwarded clock, in idle, in data and during the wake ones
 
-TX_IDLE_STATE, TX_WAKE_STATE = 6, 7
-DATA_STATE = 10
+TX_IDLE_STATE, TX_WAKE_STATE, TX_GUARD_STATE = 6, 7, 9
 LOSS_FLAG_WORDS = 16
 
 
@@ -904,16 +903,16 @@ async def loss_in_data(link, event):
     return stop_ps, flag_ps, [await wake(link)]
 
 
-async def loss_in_wake(link, event):
+async def loss_in_wake(link, event, tx_state=TX_WAKE_STATE, into="into_ones"):
     """Miss cycles a given count of words into the wake ones, let the burst run, then idle and wake
     again; the second wake must bring right words whatever the first one did."""
     await link.request_idle()
     await until_asleep(link)
     await words(link, event.get("idle_words", 6))
     first = await wake(link)
-    while int(link.dut.tx.state.value) != TX_WAKE_STATE:
+    while int(link.dut.tx.state.value) != tx_state:
         await RisingEdge(link.dut.tx.tx_word_clk)
-    await words(link, event["into_ones"])
+    await words(link, event[into])
     stop_ps = link.miss_cycles(event["cycles"][0], after=event.get("after", 0), lobe=event["lobe"])
     flag_ps = await flag_watch(link, stop_ps)
     await words(link, event.get("burst_words", 32))
@@ -924,19 +923,27 @@ async def loss_in_wake(link, event):
     return stop_ps, flag_ps, [first, await wake(link)]
 
 
+async def loss_in_guard(link, event):
+    """Miss cycles a given count of words into the guard words after the start word, and judge as
+    for a loss in the wake ones."""
+    return await loss_in_wake(link, event, TX_GUARD_STATE, "into_guard")
+
+
 async def start_matches(link, times):
     """Record the time of every start word that the receiver matched."""
     state = link.dut.rx.framing.word_state
     last = int(state.value)
     while True:
+        # read the state that this edge set, so that the time is the match's own edge
         await RisingEdge(link.dut.rx_word_clk)
+        await ReadOnly()
         now = int(state.value)
-        if now == DATA_STATE and last == WAKE_STATE:
+        if now == GUARD_STATE and last == WAKE_STATE:
             times.append(cocotb.utils.get_sim_time("ps"))
         last = now
 
 
-LOSS_STEPS = {"idle": loss_in_idle, "data": loss_in_data, "wake": loss_in_wake}
+LOSS_STEPS = {"idle": loss_in_idle, "data": loss_in_data, "wake": loss_in_wake, "guard": loss_in_guard}
 
 
 async def losses(link, spec):
@@ -949,7 +956,7 @@ async def losses(link, spec):
     cocotb.start_soon(start_matches(link, matches))
     rows = []
     for number, event in enumerate(spec["events"] if result["trained"] else []):
-        lost_before = link.lost_words
+        lost_before, guard_before = link.lost_words, link.guard_valid
         stop_ps, flag_ps, indices = await LOSS_STEPS[event["where"]](link, event)
         await words(link, spec.get("gap_words", 40))
         exits = link.exit_words()
@@ -964,9 +971,11 @@ async def losses(link, spec):
                "flag_latency_ns": round((flag_ps - stop_ps) / 1000, 1) if flagged else None,
                "stop_after_wake_ns": round((stop_ps - link.wake_times[indices[0]]) / 1000, 1),
                "judged_wake": indices.index(judged), "wrong_after": wrong,
-               "lost_words": link.lost_words - lost_before, "exit_words": exits[judged]}
+               "lost_words": link.lost_words - lost_before, "exit_words": exits[judged],
+               "guard_valid": link.guard_valid - guard_before}
         needs_flag = max(event["cycles"]) >= FLAG_CYCLES
-        row["passed"] = loss_recovered(event["cycles"], flag_ps, wrong, row["exit_words"], RECOVER_WORDS)
+        row["passed"] = (loss_recovered(event["cycles"], flag_ps, wrong, row["exit_words"], RECOVER_WORDS)
+                         and row["guard_valid"] == 0)
         rows.append(row)
         where = ""
         if len(indices) > 1:
@@ -974,7 +983,8 @@ async def losses(link, spec):
                      f"{'that wake (flag before its start word)' if judged == indices[0] else 'the next wake'}")
         log(f"{row['what']} ({event['lobe']} lobe) at {row['stop_ns']} ns: {'pass' if row['passed'] else 'FAIL'}, "
             f"flag {row['flag_latency_ns']} ns after the first missed edge{' (needed)' if needs_flag else ''}"
-            f"{where}, {wrong} wrong valid words from the flag or wake on, {row['lost_words']} words lost, "
+            f"{where}, {wrong} wrong valid words from the flag or wake on, {row['guard_valid']} guard words "
+            f"valid, {row['lost_words']} words lost, "
             f"right words {row['exit_words']} word clocks after the wake")
     await Timer(8 * WORD_PS, unit="ps")
     status = link.status()
@@ -984,7 +994,8 @@ async def losses(link, spec):
                             and len(link.received) >= 100)
     result["why"] = (f"{sum(row['passed'] for row in rows)} of {len(rows)} losses recovered (no wrong word valid "
                      f"from the flag or wake on, right words within {RECOVER_WORDS} word clocks of the first wake "
-                     f"matched after the flag), status {status:#06x}, {len(link.wrong)} wrong words in all, "
+                     f"matched after the flag), status {status:#06x}, {len(link.wrong)} wrong words and "
+                     f"{link.guard_valid} guard words valid in all, "
                      f"{len(link.received)} words")
     return result
 
