@@ -72,13 +72,16 @@ LOSS_SEQUENCES = {
 # stops about three words long that end before the start word, on it, or in the guard words after
 # it, moved in 4 GHz cycles over a monitor window and more from the third word of the wake ones
 GUARD_SEQUENCES = {
-    "wake_sweep_positive": [loss("wake", [21], into_ones=2 + at // 8, after=at % 8) for at in (0, 11, 22, 33)],
+    "wake_sweep_positive": [loss("wake", [21], into_ones=2 + at // 8, after=at % 8)
+                            for at in (0, 5, 11, 16, 22, 27, 33)],
     "wake_sweep_negative": [loss("wake", [27], "negative", into_ones=2 + at // 8, after=at % 8)
-                            for at in (6, 17, 28, 39)],
+                            for at in (3, 9, 14, 20, 25, 31, 36)],
     "stop_positive": [loss("guard", [19], into_guard=word, after=word % 8) for word in (0, 5, 10, 14)],
     "stop_negative": [loss("guard", [5], "negative", into_guard=2), loss("guard", [45], "negative", into_guard=7),
-                       loss("guard", [30], "negative", into_guard=15, after=3)],
+                      loss("guard", [30], "negative", into_guard=15, after=3)],
 }
+# clk_local 5 % slow and fast, against which the guard words are sized
+GUARD_LOCAL_PS = (1900, 2100)
 
 
 def log(message):
@@ -258,6 +261,9 @@ def case_list(params, params_path):
     # stops in the wake ones and the guard words after the start word
     for name, events in GUARD_SEQUENCES.items():
         cases.append(dict(base, name=f"guard_{name}", kind="losses", events=events))
+    for local_ps in GUARD_LOCAL_PS:
+        cases.append(dict(base, name=f"idle_local_{local_ps}ps", kind="idles", local_ps=local_ps,
+                          idle_lengths=list(range(1, 10))))
 
     cases += status_and_local_cases(params, base)
     return cases
