@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from eyes import PRBS7, centre_near, choice_from_trace, expected_codes, model_bad, second_measurements  # noqa: E402
 from harness import (FLAGS, HELD_FLAGS, IDLE_WORDS, LOCAL_PS, WORD_PS, Link, flags_of, log, ring_target,  # noqa: E402
                      status_wrong, tracker_followed)
-from losses import FLAG_CYCLES, judged_wake, loss_recovered  # noqa: E402
+from tb.losses import FLAG_CYCLES, judged_wake, loss_recovered  # noqa: E402
 from model import params as model_params  # noqa: E402
 from model.link import blended  # noqa: E402
 

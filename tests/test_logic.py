@@ -287,3 +287,67 @@ def test_loss_recovered_needs_right_words_in_time_and_a_flag():
         loss_recovered([], 100, 0, 12.5, 32)
     with pytest.raises(ValueError):
         loss_recovered([40], 100, -1, 12.5, 32)
+
+
+def test_guard_cases_sweep_the_wake_ones_on_both_lobes():
+    cases = {case["name"]: case for case in logic.case_list(model_params.synthetic(), "p.json")}
+    sweeps = [cases[f"guard_wake_sweep_{lobe}"] for lobe in ("positive", "negative")]
+    for sweep in sweeps:
+        places = {8 * event["into_ones"] + event.get("after", 0) for event in sweep["events"]}
+        assert len(places) >= 6
+        assert all(cycles % 8 for event in sweep["events"] for cycles in event["cycles"])
+    assert {event["lobe"] for sweep in sweeps for event in sweep["events"]} == {"positive", "negative"}
+
+    # stops inside the guard words, and idles with clk_local 5 % off
+    guard = [event for name in ("guard_stop_positive", "guard_stop_negative") for event in cases[name]["events"]]
+    assert guard and all(event["where"] == "guard" for event in guard)
+    assert {cases[f"idle_local_{ps}ps"]["local_ps"] for ps in (1900, 2100)} == {1900, 2100}
+
+
+class Signal:
+    def __init__(self, value):
+        self.value = value
+
+
+class Garbled:
+    def __int__(self):
+        raise ValueError("x")
+
+
+def scoreboard(monkeypatch, sent):
+    from tb import harness
+    monkeypatch.setattr(harness.cocotb.utils, "get_sim_time", lambda unit="ps": 5000)
+    dut = type("Dut", (), {})()
+    link = harness.Link(dut, model_params.synthetic())
+    link.tolerant = True
+    link.expected = [(word, 1000) for word in sent]
+    return link, dut
+
+
+def test_scoreboard_counts_a_guard_word_delivered_as_data(monkeypatch):
+    from tb.harness import GUARD_WORD
+
+    # a guard word where a user word was due
+    link, dut = scoreboard(monkeypatch, [0x1234, GUARD_WORD])
+    dut.rx_valid, dut.rx_word = Signal(1), Signal(GUARD_WORD)
+    link.check_word(0)
+    assert link.guard_valid == 1 and link.lost_words == 1
+
+    # a user word equal to the guard word, in its place, is data
+    link, dut = scoreboard(monkeypatch, [GUARD_WORD, 0x1234])
+    dut.rx_valid, dut.rx_word = Signal(1), Signal(GUARD_WORD)
+    link.check_word(0)
+    assert link.guard_valid == 0 and len(link.received) == 1
+
+    # a guard word not valid is no word at all
+    link, dut = scoreboard(monkeypatch, [0x1234])
+    dut.rx_valid, dut.rx_word = Signal(0), Signal(GUARD_WORD)
+    link.check_word(0)
+    assert link.guard_valid == 0 and not link.wrong
+
+
+def test_scoreboard_refuses_an_unknown_word(monkeypatch):
+    link, dut = scoreboard(monkeypatch, [0x1234])
+    dut.rx_valid, dut.rx_word = Signal(1), Signal(Garbled())
+    with pytest.raises(ValueError):
+        link.check_word(0)

@@ -81,7 +81,7 @@ Each block has its own supply pin, so that its share of the energy can be measur
 | `rst_n` | in | | Stack reset, asserted low |
 | `tx_data[15:0]` | in | `tx_word_clk` | User word, taken at each edge where `tx_ready` is high |
 | `tx_idle` | in | `tx_word_clk` | Requests idle while high |
-| `tx_ready` | out | `tx_word_clk` | The next edge takes `tx_data` |
+| `tx_ready` | out | `tx_word_clk` | The next edge takes `tx_data`. Low in training, idle, wake, the start word and the 16 guard words after it |
 | `reg_write`, `reg_address[1:0]`, `reg_data[2:0]` | in | `tx_word_clk` | Register write port |
 | `txd[3:0]` | out | `ck2_tx` | Nibble to the serialiser |
 | `data_en` | out | `ck2_tx` | Data bridge enable |
@@ -125,10 +125,10 @@ Neither die can talk back, so the transmitter follows a fixed schedule after eac
 | Alignment | Alignment word `0x0B3D` | 64 | Finds the word boundary |
 | Data | User words | | `rx_valid` high from the first word that is not the alignment word |
 | Idle | The four idle words, then the data bridge off | while `tx_idle` is high | Drops `rx_valid` on the fourth idle word and gates its clocks, listening for a wake in two words of every four |
-| Wake | Eight words of all ones and the start word | 9 | Ungates on a whole word of ones, restores the codes, waits up to 12 words for the start word, and raises `rx_valid` with the word after it |
+| Wake | Eight words of all ones, the start word and 16 guard words (the alignment word) | 25 | Ungates on a whole word of ones, restores the codes, waits up to 12 words for the start word, takes the guard words as framing, and raises `rx_valid` with the first user word if the clock monitor saw no stop after the start word and every guard word was right |
 | Tracking | Anything, from the end of training on | | Counts the replica ring about every 1.1 µs, in data and in idle, and steps both delay codes when the count leaves its band |
 
-The forwarded clock, `ck2_rx` and both gearboxes keep running in idle, and the trim codes are held, so leaving idle needs no training. The first valid word follows the first wake word within 32 word clocks (12.328 on the model in run 18).
+The forwarded clock, `ck2_rx` and both gearboxes keep running in idle, and the trim codes are held, so leaving idle needs no training. The first valid word follows the first wake word within 32 word clocks (28.328 on the model with logic, run G6 of the logic record). A `tx_idle` raised during the wake or the guard words is taken once the guard words are out.
 
 ### Training steps
 
@@ -214,6 +214,7 @@ User data must not contain the alignment word as its first word, nor the idle se
 | Idle sequence | `0x5A3C`, `0xC3A5`, `0x96E1`, `0x0E1B`, in this order |
 | Wake | `0xFFFF`, sent 8 times |
 | Start | `0xD2B4` |
+| Guard | `0x0B3D`, sent 16 times after each start word |
 
 ## Channel
 

@@ -22,7 +22,7 @@ Bit 0 of every 16-bit word is the first bit on the line, and `txd[0]` and `rxd[0
 | `rst_n` | in | | Stack reset, asserted low |
 | `tx_data[15:0]` | in | `tx_word_clk` | User word, taken at each edge where `tx_ready` is high |
 | `tx_idle` | in | `tx_word_clk` | Asks for idle while high |
-| `tx_ready` | out | `tx_word_clk` | The next edge takes `tx_data` |
+| `tx_ready` | out | `tx_word_clk` | The next edge takes `tx_data`. Low in training, idle, wake, the start word and the guard words after it |
 | `reg_write`, `reg_address[1:0]`, `reg_data[2:0]` | in | `tx_word_clk` | Register write port |
 | `txd[3:0]` | out | `ck2_tx` | Nibble to the serialiser |
 | `data_en` | out | `ck2_tx` | Data bridge enable, changes with the first nibble of a word |
@@ -37,6 +37,8 @@ Bit 0 of every 16-bit word is the first bit on the line, and `txd[0]` and `rxd[0
 | | | 1 | 1 | Clock bridge enable |
 
 The 16:4 gearbox loads a word on the first `ck2_tx` edge after each `tx_word_clk` edge and then shifts out the other three nibbles. A user word taken at a `tx_word_clk` edge therefore reaches `txd` half a word clock later.
+
+`tx_ready` is high in data mode while `tx_idle` is low. When `tx_idle` falls, the transmitter sends the eight wake words, the start word and sixteen guard words with `tx_ready` low, 25 word clocks, and `tx_ready` rises for the first user word after them. A `tx_idle` raised during the wake or the guard words is taken once the guard words are out.
 
 ## Schedule
 
@@ -80,16 +82,16 @@ The datapath contains the 4:16 gearbox, the word alignment, the calibration coun
 | `putik_rx_pkg.sv` | `putik_rx_pkg` | | Command codes, status bit numbers, the Johnson decode |
 | `putik_rx_gearbox.sv` | `putik_rx_gearbox` | `ck2_rx` | Nibble counter and word register (`word_hold`), nibble slips, the word clock's divider, the Johnson count of `ck2_rx` periods for the monitor |
 | `putik_rx_prbs7_check.sv` | `putik_rx_prbs7_check` | `rx_word_clk` | One amplifier's PRBS7 checker and its ones count, instantiated for each amplifier (`PARITY`) |
-| `putik_rx_framing.sv` | `putik_rx_framing` | `rx_word_clk` | Word state machine: calibration counters, alignment, idle, sniff and wake, the offset and the search for the idle sequence and the start word at every shift, `lost`, `rx_word`, `rx_valid`, `gate` |
+| `putik_rx_framing.sv` | `putik_rx_framing` | `rx_word_clk` | Word state machine: calibration counters, alignment, idle, sniff and wake, the offset and the search for the idle sequence and the start word at every shift, the guard words, `lost`, `rx_word`, `rx_valid`, `gate` |
 | `putik_rx_ring_window.sv` | `putik_rx_ring_window` | `rx_word_clk` | The replica ring's count window and `ring_en` |
 | `putik_rx_ring_counter.sv` | `putik_rx_ring_counter` | `ring_ck` | The ring's edge count |
-| `putik_rx_monitor.sv` | `putik_rx_monitor` | `clk_local` | The forwarded-clock monitor's window sum and flag, and the hold with its release by the start word |
+| `putik_rx_monitor.sv` | `putik_rx_monitor` | `clk_local` | The forwarded-clock monitor's window sum and flag, the hold with its release by the start word, and the clean window after each start word |
 | `putik_rx_control.sv` | `putik_rx_control` | `clk_local` | Training sequencer, step time-outs, SAR, sweep and phase search, the held codes, the status events |
 | `putik_rx_tracker.sv` | `putik_rx_tracker` | `clk_local` | Drift tracker: the ring's reference, band and window timing, the code steps |
 | `putik_rx_status.sv` | `putik_rx_status` | `clk_local` | The held status bits and the `status` word |
 | `putik_rx_reset_sync.sv` | `putik_rx_reset_sync` | each domain | Reset released through two flops, one for `ck2_rx`, `rx_word_clk` and `clk_local` |
-| `putik_rx_toggle_sync.sv` | `putik_rx_toggle_sync` | receiving domain | Toggle synchroniser: request, acknowledge, ring request, ring acknowledge and the start word |
-| `putik_rx_level_sync.sv` | `putik_rx_level_sync` | receiving domain | Two-flop level synchroniser: wake offset, `lost`, the shift flags, `ring_en` |
+| `putik_rx_toggle_sync.sv` | `putik_rx_toggle_sync` | receiving domain | Toggle synchroniser: request, acknowledge, ring request, ring acknowledge, the start word and the clean window |
+| `putik_rx_level_sync.sv` | `putik_rx_level_sync` | receiving domain | Two-flop level synchroniser: wake offset, `lost`, the shift toggles, `ring_en` |
 | `putik_rx_count_sync.sv` | `putik_rx_count_sync` | `clk_local` | The Johnson count of `ck2_rx` periods through two flops, decoded |
 | `putik_rx_hold_sync.sv` | `putik_rx_hold_sync` | `rx_word_clk` | The monitor's hold, set at once and released through two flops |
 
@@ -126,14 +128,14 @@ Each step has a time-out on `clk_local`. With the forwarded clock absent, or too
 | 10 | `start_shift` | A wake's start word came at another bit shift than the framing held: cycles were lost in idle, and the new shift was taken | `status_clear[10]`, stack reset |
 | 11 | `step_repeated` | A calibration step was failed by a monitor flag and measured again | `status_clear[11]`, stack reset |
 | 12 | `track_discard` | The drift tracker discarded a window: its length timed on `clk_local` was more than two cycles off the reference window's, or the monitor flagged during it | `status_clear[12]`, stack reset |
-| 13 | `resync` | Live, not held: `rx_valid` is held low after a monitor flag until the next wake's start word re-establishes the framing | The next wake's start word |
+| 13 | `resync` | Live, not held: `rx_valid` is held low after a monitor flag, or after guard words without a clean window, until the next wake's start word re-establishes the framing | The next wake's start word |
 | 15:14 | | Read 0 | |
 
 Bits 0 to 7 report how training ended and hold until the next stack reset. Calibration stops at the first flag of bits 1 to 7, and you restart it with a stack reset. Bits 8 to 12 are events, which do not stop the link. Each holds until you clear it.
 
 `status_clear[15:0]` is an input on `clk_local` with one bit for each bit of `status`. A cycle with a bit of it high clears that bit of `status` alone (write one to clear), and its bits for bits 0 to 7 and 13 to 15 are ignored. Read `status`, then write back the event bits that you read as set, so that an event that arrives after your read stays set until your next read. An event in the very cycle of its clear also stays set, since a set wins over a clear. Hold `status_clear` at 0 if you never clear. The datapath's two shift bits cross to `clk_local` as levels through two flops, and the status block sets its bit on each change of the crossed level.
 
-The framing block holds `idle_shifted` and `start_shifted` high from their first shift until reset, so the crossed level changes only once. Bits 9 and 10 can therefore be cleared, but a second shift of the same kind does not raise them again. For that, the framing must flip each level at every shift it finds (the case `status_clear_shifts` fails two of its eight steps for this, run S11 in `runs/logic.md`, and passed all eight with both bits flipped on a copy of the framing block, run S8, model with logic).
+The framing block flips `idle_shift_toggle` or `start_shift_toggle` at every shift it finds, so every shift raises its bit again after a clear. Two shifts of one kind are at least an idle apart, far longer than the two `clk_local` cycles that the crossing needs, so none is missed. The case `status_clear_shifts` passed all eight steps (run G6 in `runs/logic.md`, model with logic).
 
 ### Drift tracking
 
@@ -149,11 +151,12 @@ A steady offset of `clk_local` from its nominal period lengthens or shortens eve
 |---|---|---|
 | Idle sequence | `0x5A3C`, `0xC3A5`, `0x96E1`, `0x0E1B` | Sent in this order when `tx_idle` rises, then the data driver turns off |
 | Wake | `0xFFFF`, eight times | Sent when `tx_idle` falls |
-| Start | `0xD2B4` | Follows the wake, then user data resumes |
+| Start | `0xD2B4` | Follows the wake |
+| Guard | `0x0B3D` (the alignment word), sixteen times | Follows the start word, then user data resumes |
 
 User data must not contain the idle sequence at any bit offset: the 64 bits of the four idle words in order, first bit first, may not appear anywhere in the bit stream of the user's words, where at an offset they span five words. The receiver looks for them at every one of the 16 bit shifts, so random data matches about once in 2^60 words. At the words' own shift the receiver enters idle on the fourth word of the sequence, so the first three idle words leave `rx_valid` high as ordinary words, and `rx_valid` drops on the fourth.
 
-In idle the receiver raises `gate` and asks the control to move each held trim code 15 codes towards deciding 0 (the wake offset), because trimmed amplifiers with residuals leaning to 1 read a quiet channel as ones. For its first two words `gate` stays high while the offset reaches the DACs. After that the clocks run for two words in every four (the sniff). Two words are needed because the word boundary can fall anywhere in the ungated span, and two words always hold one whole aligned word. Words are judged from the sixth word after entry. A whole aligned word of ones lowers `gate` and restores the held codes. The receiver then waits for the start word, and `rx_valid` rises with the word after it. If the start word has not come within 12 words, the receiver goes back to idle. A stray decision among the wake ones therefore does not lose the burst that follows, because the first wake words are still decided with the wake offset on (doc/failures/logic-wake-stray-zero.md). The forwarded clock, `ck2_rx` and both gearboxes keep running, so idle exit needs no training. The start word is looked for at every bit shift across the last word of ones and the word after it; it begins with 0, so among the ones it can only match at its own place, and the receiver takes the lowest place that matches. Its place sets the word's offset, 0 to 15 bits into the previous word.
+In idle the receiver raises `gate` and asks the control to move each held trim code 15 codes towards deciding 0 (the wake offset), because trimmed amplifiers with residuals leaning to 1 read a quiet channel as ones. For its first two words `gate` stays high while the offset reaches the DACs. After that the clocks run for two words in every four (the sniff). Two words are needed because the word boundary can fall anywhere in the ungated span, and two words always hold one whole aligned word. Words are judged from the sixth word after entry. A whole aligned word of ones lowers `gate` and restores the held codes. The receiver then waits for the start word, takes the sixteen guard words after it as framing, and raises `rx_valid` with the first user word after them if the clock monitor reported a clean window after the start word (section on the loss of the forwarded clock). If the start word has not come within 12 words, the receiver goes back to idle. A stray decision among the wake ones therefore does not lose the burst that follows, because the first wake words are still decided with the wake offset on (doc/failures/logic-wake-stray-zero.md). The forwarded clock, `ck2_rx` and both gearboxes keep running, so idle exit needs no training. The start word is looked for at every bit shift across the last word of ones and the word after it; it begins with 0, so among the ones it can only match at its own place, and the receiver takes the lowest place that matches. Its place sets the word's offset, 0 to 15 bits into the previous word.
 
 ## Loss of the forwarded clock
 
@@ -173,25 +176,36 @@ The plan counts word clock edges; this monitor counts the periods of `ck2_rx`, f
 
 The detection latency, from the first missed edge to the monitor's flag and the `resync` bit, was 8.0 to 10.0 ns in the logic bench's cases of stops of one to ten words (runs K4 and K9, `runs/logic.md`, model with logic): the fourth missing period is due 1.5 to 2 ns after the first missed edge, and then come up to one cycle to sample it, one through the synchroniser's second flop, one to the flag and one to the hold that `resync` shows. A stop that ends before its flag lets the words in between leave valid: in those cases a stop of one or two words left one spliced word valid before the flag at three of the four nibble phases, and the other words that left before the flag were words sent, some lost between them. A stop still running when the flag rises leaves no word valid after it.
 
-The hold is set at once, even while the word clock is stopped, into two flops on `rx_word_clk` that release it synchronously, and it enters `rx_valid`'s output register as a synchronous input, so `rx_valid` only changes on a word clock edge (finding C2). The framing takes the hold as a loss and keeps `lost` until the next wake's start word: from the flag, no word is valid until the start word, and the words sent in between are lost. The receiver recovers on the next idle and wake. The idle sequence is looked for at every bit shift, and while the framing is lost a whole aligned word of ones is also taken as the wake, because a stop can cut the idle sequence itself.
+The hold is set at once, even while the word clock is stopped, into two flops on `rx_word_clk` that release it synchronously, and it enters `rx_valid`'s output register as a synchronous input, so `rx_valid` only changes on a word clock edge (finding C2). The framing takes the hold as a loss and keeps `lost` until the next wake's start word. From the flag, no word is valid until the first user word after that wake's guard words, and the words sent in between are lost. The receiver recovers on the next idle and wake. The idle sequence is looked for at every bit shift, and while the framing is lost a whole aligned word of ones is also taken as the wake, because a stop can cut the idle sequence itself.
 
 ### Repeated losses
 
 Every loss is handled alike, whatever came before it, and the start word of the next wake ends it. The start word clears `lost` and sends a toggle to `clk_local`, and the monitor releases the hold when the toggle arrives. The release needs no earlier event to have crossed, so a wake that follows a stop closely is taken like any other (finding H1, doc/failures/logic-start-word-kept-hold.md).
 
+The monitor flags a stop up to about five word clocks after it begins, so a stop in the wake ones can be flagged after the start word has matched. The start word therefore does not make the burst valid alone. The transmitter sends sixteen guard words after it, and the receiver takes them as framing and decides at the last of them whether the burst is valid:
+
+| At the last guard word | `rx_valid` from the first user word |
+|---|---|
+| The monitor reported a clean window after the start word, every guard word was the alignment word at the start word's offset, and no hold stands | High |
+| No clean window reported (the flag rose after the match, or was high when the window closed) | Low until the next wake |
+| A guard word differed from the alignment word | Low until the next wake |
+| A hold stands | Low until the next wake |
+
+The monitor's clean window is the first one that it reads `MONITOR_WINDOW` cycles after the start word's toggle arrives. Its counts were sampled from the last `clk_local` edge before the match on, because the toggle and the counts each cross through two flops. The window is clean when the flag is low at its end and no new rise of the flag came in the two cycles before the toggle or in the window. The monitor then flips a toggle, which reaches the word domain through two flops. The flag stays high for a window after the clock comes back, so a flag already high at the match that falls within the window does not spoil it, and a stop that the monitor flagged before the start word is released by it with a valid burst.
+
+A stop can also fall in the bit stream after the start word but delay the word clock edge that matches it, so that its missing periods lie before the clean window. Such a stop removes guard words or moves their boundary, so at least one of the sixteen is not the alignment word at the start word's offset, and the burst stays invalid. The alignment word serves as the guard because its 16 rotations are all distinct, so a guard word shifted by any number of bits never reads as itself, and because it is balanced (eight ones) and cannot be taken for the wake ones, the start word or part of the idle sequence.
+
 | Event | Hold | `rx_valid` |
 |---|---|---|
-| Monitor flag, outside the window after a start word | Set | Low from the next word clock edge |
+| Monitor flag in data | Set | Low from the next word clock edge, and the framing is lost until the next wake |
 | Flag dropped after the framing marked itself lost | Released early | Still low, the framing is lost |
-| Start word matched | Released when its toggle arrives, about three `clk_local` cycles later | High with the next word once the hold has fallen; a hold that stands in the 8 word clocks after the start word (`RELEASE_WORDS`) does not mark the framing lost |
-| Rise of the flag in the two cycles before the toggle arrives, or in the window after it | Kept, or set again | Low, and the framing is lost after those 8 word clocks, until the next wake |
+| Start word matched | Released when its toggle arrives, about three `clk_local` cycles later | Low for the sixteen guard words, then as the table above |
+| Rise of the flag in the two cycles before the toggle arrives, or in the window after it | Kept, or set again | Low until the next wake |
 | Flag still high when the window after the start word ends | Set | Low until the next wake |
 
-The monitor's flag stays high for a window after the clock comes back, so in the `MONITOR_WINDOW` cycles after the toggle only a new rise of the flag sets the hold again. The first window that the monitor reads after those cycles began with the first count that `clk_local` sampled after the start word, and from then on the flag's level counts again. A rise in the two cycles before the toggle arrived may come from a stop after the start word, so it keeps the hold. A stop during the wake ones that the monitor flags before the start word is released by it, and its burst is valid. One that the monitor flags after the start word keeps its burst invalid until the next wake.
+The guard words are sized from the slowest path of the clean report. From the match, the start word's toggle is taken by the first `clk_local` edge, up to one cycle later, and crosses two flops, the clean window ends `MONITOR_WINDOW` (8) cycles after that, and the toggle is flipped there: 11 cycles of `clk_local` in all, 23.1 ns with `clk_local` 5 % slow (2100 ps). The first word clock edge after that, 12 word clocks after the match, or 13 when the first flop misses it, takes the toggle, and two more edges make it seen, at most 15 word clocks after the match. The framing decides at the last guard word, 16 word clocks after the match, which leaves one word clock spare. Idle exit grows by the sixteen guard words, to 28.328 word clocks at worst over the idle cases, `clk_local` at 1900 and 2100 ps included (run G6 in `runs/logic.md`, model with logic), within the row of 32.
 
-When the hold still stands at the start word, the words until it has fallen are not valid, and the first valid word comes up to seven word clocks later than after a plain idle. In the cases of repeated losses the first right word came 11.5 to 19.6 word clocks after the wake that was judged (run R13 in `runs/logic.md`, model with logic). Idle exit without a loss is unchanged, 12.328 word clocks at worst over the idle cases (run R13, model with logic). Both are within the row of 32.
-
-`rx_valid` does not wait after a start word until a monitor window that began after the match has closed without a flag. The transmitter sends user words from the word after the start word, so such a wait, about 14 word clocks with its synchronisers (arithmetic), would drop the first user words of every burst. It needs a transmitter that sends no user word for that time after each start word. Until then a stop in the wake ones that the monitor flags after the start word leaves the words between the start word and the flag valid. They are right words, because the start word came after the stop, and the words from the flag to the next wake are lost.
+In the cases of stops in the wake ones and in the guard words, no wrong word and no guard word was valid after a flag, and right words came in order after the judged wake (run G6, model with logic).
 
 ### Framing
 
@@ -248,8 +262,11 @@ The cases of a lost forwarded clock drop cycles where the circuit would lose the
 | `loss_idle_*` | Two or three stops in successive idles, of 3 to 56 4 GHz cycles on either lobe, the transmitter leaving idle 0 to 12 words after each stop began, during it or after it; one idle holds two stops, and one sequence ends with a miss of 3 cycles at the end of the wake ones | For each loss: no wrong word valid from its flag or the wake on, and right words in order within 32 word clocks of that wake; a flag for every loss of 8 cycles or more |
 | `loss_data_*` | Two or three stops in data, or in data and idle, of 3 to 56 cycles, each followed by an idle and a wake | The same, at the wake after each loss |
 | `loss_wake_even_words`, `loss_wake_odd_words` | A stop of 24 cycles at words 0, 2, 4 and 6 of the wake ones, and of 21 cycles (negative lobe, 3 cycles later) at words 1, 3, 5 and 7, each followed by a burst, an idle and a wake | The same, judged at the first wake whose start word matched after the flag and before the next wake began, so a burst that the start word releases is judged on its own |
+| `guard_wake_sweep_positive`, `guard_wake_sweep_negative` | Stops of 21 cycles (positive lobe) and 27 cycles (negative lobe) starting 0 to 39 cycles after the third wake word in seven places each, so that they end before the start word, on it or in the guard words, each followed by a burst, an idle and a wake | The same, and no guard word valid |
+| `guard_stop_positive`, `guard_stop_negative` | Stops of 19 cycles at guard words 0, 5, 10 and 14, and misses of 5, 45 and 30 cycles (negative lobe) at guard words 2, 7 and 15 | The same, and no guard word valid |
+| `idle_local_1900ps`, `idle_local_2100ps` | The idles of 1 to 9 word clocks with `clk_local` 5 % fast and slow | As for the other idle cases |
 
-A loss case prints a line for each loss as it ends, with the flag's latency, the wrong valid words, the words lost and the word clocks to the first right word after the judged wake, and for a stop in the wake ones where it fell and which wake was judged. `tb/test_link.py` times each wake from the stop, because a wake that comes after the hold has been released cannot show finding H1 (doc/failures/logic-loss-cases-missed-the-race.md).
+A loss case prints a line for each loss as it ends, with the flag's latency, the wrong valid words, the guard words valid, the words lost and the word clocks to the first right word after the judged wake, and for a stop in the wake ones where it fell and which wake was judged. `tb/test_link.py` times each wake from the stop, because a wake that comes after the hold has been released cannot show finding H1 (doc/failures/logic-loss-cases-missed-the-race.md).
 
 The cases of the status clear and of `clk_local` off its nominal period each print every step as it ends. A user's read and clear is a read of `status` and a write of the event bits that it read as set to `status_clear` for one `clk_local` cycle. The clear in the setting cycle watches the status block's one-cycle sets and writes the clear in the cycle whose edge takes one.
 

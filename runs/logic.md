@@ -222,3 +222,24 @@ The failure of `status_clear_shifts` is a listed miss. The framing block holds `
 In every `tracker_local_*` case of S11 the link trained at 34 / 33 and the scaled clock path called for a code 2 or 3 away (the code at which the ring's period at the new delays is nearest its period at training). The tracker reached that code on both lines with no window discarded and no word wrong or lost in 3,667.
 
 Yosys (`read_slang` of every receive file, `synth -flatten`) reads the blocks with the status clear and the tracker change without a warning (no timing). The stock flow was not run on them, and `flow/putik_rx.sdc` gives `status_clear` no input delay yet.
+
+## Guard words after the start word and shift toggles (finding A2)
+
+These runs are of the guard words (`putik_tx` sends sixteen alignment words after each start word with `tx_ready` low, and `putik_rx` raises `rx_valid` on the first user word only after the monitor's clean window since the match and right guard words) and of the shift flags flipped at every shift. Every run used `params_tt.json` (run 22's tt block runs, model with logic), and each bench run also ran the reset test (0 unknown outputs every time). Each bench command was `python3 benches/logic.py --params params_tt.json --dir build/helpers/a2guard/FOLDER --only TEXT` with the bench's two workers. CPU seconds are the bench's `cpu_s`, or the simulator's real time for the scratch runs, which ran one process.
+
+| Run | Logic and bench | Cases | Outcome | CPU s |
+|---|---|---|---|---|
+| G0 | the guard logic before commit dac0305, with the case recording each match one word clock late | `idle_phase3` and `loss_wake_even_words`, started together and stopped by hand in the reset test, to keep to two simulations | no figure | |
+| G1 | G0's | `idle_phase3` | passed, worst exit 27.828 word clocks against 12.328 in run R13 | 20 |
+| G2 | G0's | `loss_wake_even_words` | failed 1 of 4 losses: the burst after the third stop, which fell after the start word, stayed invalid, and the case judged it at the wrong wake (doc/failures/logic-stop-before-match-edge.md) | 18 |
+| G3 | G2's, scratch test module printing the monitor and the framing each cycle | the stop of the third loss of `loss_wake_even_words` alone, which then fell 7.9 ns after the wake began | passed | 11 |
+| G4 | G3's, run twice (the monitor on `clk_local`, then the framing on `rx_word_clk`) | the first three losses of `loss_wake_even_words` | failed the third as in G2 both times. The clean window was reported, but only 13 of the 16 guard words arrived at the start word's offset, so the guard check kept the burst invalid, and the case recorded the match one word clock late | 13 and 13 |
+| G5 | the logic and cases of commit dac0305 (the case reading the framing's state after each edge), its guard cases then named `guard_guard_positive` and `guard_guard_negative` for `guard_stop_*` | `--only guard_` (4 cases, four places in each sweep) | all passed | 58 |
+| G6 | commit 8324774, with seven places in each sweep and the idles at 1900 and 2100 ps, the whole bench: `python3 benches/logic.py --params params_tt.json --dir build/helpers/a2guard/full1` | 100 | 0 failed; `latency_words` 3.578, `idle_exit_words` 28.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0; 685 s of wall time | 1,348 |
+| G7 | G6's, with `tb/test_link.py` importing `tb.losses` by its package | `guard_stop_negative` | passed as in G6 | 20 |
+
+Run G6 is the run of record for these changes. The 94 cases that the bench held before these changes all passed again, and every idle exit grew by 15.25 to 16 word clocks: 27.578 to 28.328 word clocks at worst over the idle cases against 11.578 to 12.328 in run R13. With `clk_local` at 1900 and 2100 ps the idles of 1 to 9 word clocks left idle in 27.578 word clocks at worst, so the clean report reached the word domain before the last guard word at both ends of `clk_local`'s tolerance. `status_clear_shifts` passed all 8 of its steps, where run S11 failed 2.
+
+In the two sweeps of stops in the wake ones (21 cycles on the positive lobe and 27 on the negative, seven places each, 3.9 to 53.5 ns after the transmitter left idle) every stop was flagged 7.5 to 9.5 ns after its first missed edge. The three earliest (3.9, 10.4 and 4.8 ns) were flagged before their start word, and that start word made their burst valid with no word lost. The eleven others, flagged after the start word or falling after it, left their burst invalid until the next wake, with no wrong word and no guard word valid. The first right word came 27.95 to 29.20 word clocks after the judged wake. The seven stops placed in the guard words (19 cycles at four places, and 5, 45 and 30 cycles on the negative lobe) ended the same way. The last of the 19-cycle stops fell on the first user words and left one spliced word valid 0.9 ns before its flag, as any stop in data can (section on the monitor in `doc/logic.md`), and none after it.
+
+Yosys 0.69 with `read_slang` read both blocks with 0 warnings (`yosys -p "read_slang rtl/putik_tx.sv; synth -flatten -top putik_tx"`, 348 cells, and the same with `rtl/putik_rx_pkg.sv` and every other receive file, `synth -flatten -top putik_rx`, 5,388 cells), no latch. The stock flow was not run on them. The drift bench, whose case idles and wakes through the same scoreboard, was not run, so its `tracked_idle_exit_words` (11.60 in run 18) has not been measured with the guard words and should grow by about 16 word clocks. The lane and model benches use the harness for training alone, which the guard words do not touch.
