@@ -205,7 +205,7 @@ A stop can also fall in the bit stream after the start word but delay the word c
 
 The guard words are sized from the slowest path of the clean report. From the match, the start word's toggle is taken by the first `clk_local` edge, up to one cycle later, and crosses two flops, the clean window ends `MONITOR_WINDOW` (8) cycles after that, and the toggle is flipped there: 11 cycles of `clk_local` in all, 23.1 ns with `clk_local` 5 % slow (2100 ps). The first word clock edge after that, 12 word clocks after the match, or 13 when the first flop misses it, takes the toggle, and two more edges make it seen, at most 15 word clocks after the match. The framing decides at the last guard word, 16 word clocks after the match, which leaves one word clock spare. Idle exit grows by the sixteen guard words, to 28.328 word clocks at worst over the idle cases, `clk_local` at 1900 and 2100 ps included (run G6 in `runs/logic.md`, model with logic), within the row of 32.
 
-In the cases of stops in the wake ones and in the guard words, no wrong word and no guard word was valid after a flag, and right words came in order after the judged wake (run G6, model with logic).
+In the cases of stops in the wake ones and in the guard words, no wrong word and no guard word was valid after a flag. A stop flagged before its start word left that burst valid, and one flagged after it left the burst invalid until the next wake. Over every case of losses the first right word came 27.45 to 29.08 word clocks after the judged wake (run G6, model with logic).
 
 ### Framing
 
