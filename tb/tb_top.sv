@@ -18,6 +18,7 @@ module tb_top;
   logic        reg_write = 1'b0;
   logic [1:0]  reg_address = 2'd0;
   logic [2:0]  reg_data = 3'd0;
+  logic [15:0] status_clear = 16'd0;
 
   logic [1:0]  divider;
   logic        ck2_rx_delayed = 1'b0;
@@ -78,7 +79,7 @@ module tb_top;
 
   putik_rx rx (
     .ck2_rx, .rxd, .rx_word_clk, .rx_word, .rx_valid, .gate,
-    .trim_e, .trim_o, .dly_e, .dly_o, .ring_ck, .ring_en, .ring_code, .clk_local, .rst_n(rst_rx_n), .status
+    .trim_e, .trim_o, .dly_e, .dly_o, .ring_ck, .ring_en, .ring_code, .clk_local, .rst_n(rst_rx_n), .status_clear, .status
   );
 
 endmodule

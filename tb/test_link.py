@@ -6,18 +6,19 @@ import sys
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from eyes import PRBS7, centre_near, choice_from_trace, expected_codes, model_bad, second_measurements  # noqa: E402
-from harness import IDLE_WORDS, LOCAL_PS, WORD_PS, Link, flags_of, log  # noqa: E402
-from losses import FLAG_CYCLES, judged_wake, loss_recovered  # noqa: E402
+from harness import (FLAGS, HELD_FLAGS, IDLE_WORDS, LOCAL_PS, WORD_PS, Link, flags_of, log, ring_target,  # noqa: E402
+                     status_wrong, tracker_followed)
+from tb.losses import FLAG_CYCLES, judged_wake, loss_recovered  # noqa: E402
 from model import params as model_params  # noqa: E402
 from model.link import blended  # noqa: E402
 
 DATA_WORDS = 200
-SWEEP_STATE, SLEEP_STATE, WAKE_STATE = 5, 11, 12
+SWEEP_STATE, SLEEP_STATE, WAKE_STATE, GUARD_STATE = 5, 11, 12, 13
 
 
 
@@ -559,11 +560,13 @@ async def track_stop(link, spec):
     result = await start_with_data(link, spec)
     if result["trained"]:
         rx = link.dut.rx
-        # wait for a measuring window to be under way, a quarter of the way in
-        while not (int(rx.tracker.track_state.value) == 4 and int(rx.ring_en.value)):
+        # wait for a window to be under way, a quarter of the way in: a measuring window, or the
+        # reference window at training
+        while not (int(rx.tracker.track_state.value) == spec.get("track_state", 4) and int(rx.ring_en.value)):
             await Timer(16 * WORD_PS, unit="ps")
         await words(link, 64)
         codes = link.codes()
+        result["discarded_before_stop"] = link.flag("track_discard")
         await stop_event(link, spec, result, f"stop of {spec['stop_words']} words in a tracker window",
                          8 * spec["stop_words"], 0, "positive", "resync")
         # the tracker steps one code a window and would walk back after a wrong step, so the
@@ -575,10 +578,11 @@ async def track_stop(link, spec):
                 seen.append(link.codes())
         result["codes_before"], result["codes_after"] = codes, link.codes()
         result["codes_seen"] = seen
-        result["events"][-1]["passed"] = bool(result["events"][-1]["passed"] and len(seen) == 1)
+        result["events"][-1]["passed"] = bool(result["events"][-1]["passed"] and len(seen) == 1
+                                              and not result["discarded_before_stop"])
     result = await finish_events(link, result, ["clock_lost", "track_discard"])
     result["why"] += (f", codes {result.get('codes_before')} before, {len(result.get('codes_seen', [])) - 1} "
-                      f"changes after")
+                      f"changes after, windows discarded before the stop {result.get('discarded_before_stop')}")
     return result
 
 
@@ -627,10 +631,208 @@ async def ppm(link, spec):
     return result
 
 
+# status bits that the user clears (findings H3 and A1)
+
+HELD_BITS = sum(1 << FLAGS.index(name) for name in HELD_FLAGS)
+# the status block's set requests, one bit for each status bit
+RAISED_PATH = ("rx", "status_bits", "raised")
+
+
+def raised_handle(link):
+    """The status block's set requests, or None when the design has none."""
+    handle = link.dut
+    try:
+        for name in RAISED_PATH:
+            handle = getattr(handle, name)
+    except AttributeError:
+        return None
+    return handle
+
+
+def status_step(link, spec, result, what, expect, status=None):
+    """Compare status bits with what the step expects, and record and print the step."""
+    status = link.status() if status is None else status
+    wrong = status_wrong(status, expect)
+    result.setdefault("steps", []).append({"what": what, "status": status, "expected": expect, "passed": not wrong})
+    log(f"{spec['name']}: {what}: status {status:#06x}, {'pass' if not wrong else 'FAIL on ' + ', '.join(wrong)}")
+    return not wrong
+
+
+async def clear_read(link, spec, result, what):
+    """Read status as a user does, clear the held bits that read set, and expect them clear."""
+    read = link.status() & HELD_BITS
+    await link.clear_status(read)
+    status_step(link, spec, result, what, {name: False for name in FLAGS if read >> FLAGS.index(name) & 1})
+    return read
+
+
+async def slip_in_data(link, spec):
+    """One 4 GHz cycle missed in data, found at the next idle."""
+    await RisingEdge(link.dut.rx_word_clk)
+    link.miss_cycles(1, lobe="positive")
+    await words(link, spec.get("slipped_words", 20))
+    await recover(link, spec, None)
+
+
+async def slip_in_idle(link, spec):
+    """One 4 GHz cycle missed in idle, found at the wake's start word."""
+    dut = link.dut
+    await link.request_idle()
+    while int(dut.rx.framing.word_state.value) != SLEEP_STATE:
+        await RisingEdge(dut.rx_word_clk)
+    await words(link, 8)
+    link.miss_cycles(1, lobe="negative")
+    await words(link, 8)
+    dut.tx_idle.value = 0
+    await RisingEdge(dut.tx.tx_word_clk)
+    await RisingEdge(dut.tx.tx_word_clk)
+    link.wake_times.append(cocotb.utils.get_sim_time("ps"))
+    await words(link, spec.get("gap_words", 48))
+
+
+async def stop_in_data(link, spec, result, what):
+    await stop_event(link, spec, result, what, 8 * spec.get("stop_words", 2), 0, "positive", "resync")
+
+
+async def clear_in_raising_cycle(link, spec, result, name, event):
+    """Clear a bit in the very clk_local cycle whose edge sets it, while event raises it: the set
+    wins, so the bit reads set just after that edge and stays set."""
+    raised = raised_handle(link)
+    if raised is None:
+        result.setdefault("steps", []).append({"what": "set requests of the status block", "passed": False})
+        log(f"{spec['name']}: the design has no {'.'.join(RAISED_PATH)}: FAIL")
+        return
+    mask = 1 << FLAGS.index(name)
+    clearing = cocotb.start_soon(link.clear_as_raised(mask, raised, 400 * WORD_PS // LOCAL_PS))
+    await event
+    seen = await clearing
+    if seen is None:
+        result.setdefault("steps", []).append({"what": f"{name} raised during its clear", "passed": False})
+        log(f"{spec['name']}: {name} was never raised while its clear waited: FAIL")
+        return
+    status_step(link, spec, result, f"{name} raised in its clearing cycle, just after the edge", {name: True},
+                status=seen)
+    status_step(link, spec, result, f"{name} after the clearing cycle", {name: True})
+
+
+async def status_in_data(link, spec):
+    """clock_lost raised, cleared and raised again, a slip that lands between the read of
+    clock_lost and its clear, and a stop in the clearing cycle of clock_lost."""
+    link.tolerant = True
+    result = await start_with_data(link, spec)
+    if not result["trained"]:
+        return result
+
+    # a stop, cleared, and a stop again
+    await stop_in_data(link, spec, result, "first stop")
+    status_step(link, spec, result, "first stop", {"clock_lost": True})
+    await clear_read(link, spec, result, "clock_lost cleared")
+    await stop_in_data(link, spec, result, "second stop")
+    status_step(link, spec, result, "second stop", {"clock_lost": True, "idle_shift": False})
+
+    # The user reads clock_lost, a slip in data crosses in as idle_shift, and the user clears the
+    # bits it read: idle_shift stays.
+    read = link.status() & HELD_BITS
+    await slip_in_data(link, spec)
+    await link.clear_status(read)
+    status_step(link, spec, result, "slip between the read and the clear of clock_lost",
+                {"clock_lost": False, "idle_shift": True})
+
+    # a stop in the clearing cycle of clock_lost
+    await clear_in_raising_cycle(link, spec, result, "clock_lost",
+                                 stop_in_data(link, spec, result, "stop during a clear"))
+    return await finish_status(link, spec, result)
+
+
+async def status_shifts(link, spec):
+    """idle_shift and start_shift each raised, cleared and raised again, the first idle_shift in
+    its clearing cycle."""
+    link.tolerant = True
+    result = await start_with_data(link, spec)
+    if not result["trained"]:
+        return result
+
+    # a slip in data in the clearing cycle of idle_shift, then cleared, and again
+    await clear_in_raising_cycle(link, spec, result, "idle_shift", slip_in_data(link, spec))
+    await clear_read(link, spec, result, "idle_shift cleared")
+    await slip_in_data(link, spec)
+    status_step(link, spec, result, "second slip in data", {"idle_shift": True, "start_shift": False})
+    await clear_read(link, spec, result, "idle_shift cleared again")
+
+    # a slip in idle, cleared, and again
+    await slip_in_idle(link, spec)
+    status_step(link, spec, result, "slip in idle", {"start_shift": True, "idle_shift": False})
+    await clear_read(link, spec, result, "start_shift cleared")
+    await slip_in_idle(link, spec)
+    status_step(link, spec, result, "second slip in idle", {"start_shift": True, "idle_shift": False})
+    return await finish_status(link, spec, result)
+
+
+async def status_in_training(link, spec):
+    """step_repeated and clock_lost raised by stops during the sweep, cleared in training and raised
+    again; after training a clear of every bit leaves the training bits."""
+    link.tolerant = True
+    await link.start()
+    cocotb.start_soon(link.source())
+    cocotb.start_soon(link.sink())
+    rx = link.dut.rx
+    result = {}
+    for index, code in enumerate(spec["stop_codes"]):
+        while not (int(rx.control.control_state.value) == SWEEP_CODE_STATE and int(rx.control.code.value) == code):
+            await Timer(4 * WORD_PS, unit="ps")
+        await words(link, 10)
+        stop_ps = link.miss_cycles(8 * spec["stop_words"])
+        await flag_rise(link, "step_repeated", stop_ps)
+        await words(link, 4)
+        status_step(link, spec, result, f"stop {index + 1} at sweep code {code}",
+                    {"step_repeated": True, "clock_lost": True, "trained": False})
+        await clear_read(link, spec, result, "step_repeated and clock_lost cleared in training")
+    status = await link.bring_up()
+    result.update(trained_result(link, status))
+    if result["trained"]:
+        await link.clear_status(0xFFFF)
+        status_step(link, spec, result, "every bit written to clear after training",
+                    {name: name == "trained" for name in FLAGS})
+        await words(link, spec.get("words", DATA_WORDS))
+    return await finish_status(link, spec, result)
+
+
+async def status_in_tracker(link, spec):
+    """track_discard and clock_lost raised by a stop in a tracker window, cleared, and raised again
+    by a stop in a later window."""
+    link.tolerant = True
+    result = await start_with_data(link, spec)
+    rx = link.dut.rx
+    for index in range(2 if result["trained"] else 0):
+        while not (int(rx.tracker.track_state.value) == 4 and int(rx.ring_en.value)):
+            await Timer(16 * WORD_PS, unit="ps")
+        await words(link, 64)
+        stop_ps = cocotb.utils.get_sim_time("ps")
+        await stop_event(link, spec, result, f"stop {index + 1} in a tracker window", 8 * spec["stop_words"], 0,
+                         "positive", "resync")
+        await flag_rise(link, "track_discard", stop_ps, 300)
+        status_step(link, spec, result, f"stop {index + 1} in a tracker window",
+                    {"track_discard": True, "clock_lost": True})
+        await clear_read(link, spec, result, "track_discard and clock_lost cleared")
+    return await finish_status(link, spec, result)
+
+
+async def finish_status(link, spec, result):
+    await Timer(8 * WORD_PS, unit="ps")
+    steps, events = result.get("steps", []), result.get("events", [])
+    status = link.status()
+    result.update(status=status, received=len(link.received), wrong=len(link.wrong), **link.codes())
+    result["passed"] = bool(result.get("trained") and steps and all(step["passed"] for step in steps)
+                            and all(event["passed"] for event in events) and len(link.received) >= 100)
+    result["why"] = (f"{sum(step['passed'] for step in steps)} of {len(steps)} status steps and "
+                     f"{sum(event['passed'] for event in events)} of {len(events)} events passed, status {status:#06x}, "
+                     f"{len(link.received)} words")
+    return result
+
+
 # repeated losses of the forwarded clock, in idle, in data and during the wake ones
 
-TX_IDLE_STATE, TX_WAKE_STATE = 6, 7
-DATA_STATE = 10
+TX_IDLE_STATE, TX_WAKE_STATE, TX_GUARD_STATE = 6, 7, 9
 LOSS_FLAG_WORDS = 16
 
 
@@ -701,16 +903,16 @@ async def loss_in_data(link, event):
     return stop_ps, flag_ps, [await wake(link)]
 
 
-async def loss_in_wake(link, event):
+async def loss_in_wake(link, event, tx_state=TX_WAKE_STATE, into="into_ones"):
     """Miss cycles a given count of words into the wake ones, let the burst run, then idle and wake
     again; the second wake must bring right words whatever the first one did."""
     await link.request_idle()
     await until_asleep(link)
     await words(link, event.get("idle_words", 6))
     first = await wake(link)
-    while int(link.dut.tx.state.value) != TX_WAKE_STATE:
+    while int(link.dut.tx.state.value) != tx_state:
         await RisingEdge(link.dut.tx.tx_word_clk)
-    await words(link, event["into_ones"])
+    await words(link, event[into])
     stop_ps = link.miss_cycles(event["cycles"][0], after=event.get("after", 0), lobe=event["lobe"])
     flag_ps = await flag_watch(link, stop_ps)
     await words(link, event.get("burst_words", 32))
@@ -721,19 +923,27 @@ async def loss_in_wake(link, event):
     return stop_ps, flag_ps, [first, await wake(link)]
 
 
+async def loss_in_guard(link, event):
+    """Miss cycles a given count of words into the guard words after the start word, and judge as
+    for a loss in the wake ones."""
+    return await loss_in_wake(link, event, TX_GUARD_STATE, "into_guard")
+
+
 async def start_matches(link, times):
     """Record the time of every start word that the receiver matched."""
     state = link.dut.rx.framing.word_state
     last = int(state.value)
     while True:
+        # read the state that this edge set, so that the time is the match's own edge
         await RisingEdge(link.dut.rx_word_clk)
+        await ReadOnly()
         now = int(state.value)
-        if now == DATA_STATE and last == WAKE_STATE:
+        if now == GUARD_STATE and last == WAKE_STATE:
             times.append(cocotb.utils.get_sim_time("ps"))
         last = now
 
 
-LOSS_STEPS = {"idle": loss_in_idle, "data": loss_in_data, "wake": loss_in_wake}
+LOSS_STEPS = {"idle": loss_in_idle, "data": loss_in_data, "wake": loss_in_wake, "guard": loss_in_guard}
 
 
 async def losses(link, spec):
@@ -746,7 +956,7 @@ async def losses(link, spec):
     cocotb.start_soon(start_matches(link, matches))
     rows = []
     for number, event in enumerate(spec["events"] if result["trained"] else []):
-        lost_before = link.lost_words
+        lost_before, guard_before = link.lost_words, link.guard_valid
         stop_ps, flag_ps, indices = await LOSS_STEPS[event["where"]](link, event)
         await words(link, spec.get("gap_words", 40))
         exits = link.exit_words()
@@ -761,9 +971,11 @@ async def losses(link, spec):
                "flag_latency_ns": round((flag_ps - stop_ps) / 1000, 1) if flagged else None,
                "stop_after_wake_ns": round((stop_ps - link.wake_times[indices[0]]) / 1000, 1),
                "judged_wake": indices.index(judged), "wrong_after": wrong,
-               "lost_words": link.lost_words - lost_before, "exit_words": exits[judged]}
+               "lost_words": link.lost_words - lost_before, "exit_words": exits[judged],
+               "guard_valid": link.guard_valid - guard_before}
         needs_flag = max(event["cycles"]) >= FLAG_CYCLES
-        row["passed"] = loss_recovered(event["cycles"], flag_ps, wrong, row["exit_words"], RECOVER_WORDS)
+        row["passed"] = (loss_recovered(event["cycles"], flag_ps, wrong, row["exit_words"], RECOVER_WORDS)
+                         and row["guard_valid"] == 0)
         rows.append(row)
         where = ""
         if len(indices) > 1:
@@ -771,7 +983,8 @@ async def losses(link, spec):
                      f"{'that wake (flag before its start word)' if judged == indices[0] else 'the next wake'}")
         log(f"{row['what']} ({event['lobe']} lobe) at {row['stop_ns']} ns: {'pass' if row['passed'] else 'FAIL'}, "
             f"flag {row['flag_latency_ns']} ns after the first missed edge{' (needed)' if needs_flag else ''}"
-            f"{where}, {wrong} wrong valid words from the flag or wake on, {row['lost_words']} words lost, "
+            f"{where}, {wrong} wrong valid words from the flag or wake on, {row['guard_valid']} guard words "
+            f"valid, {row['lost_words']} words lost, "
             f"right words {row['exit_words']} word clocks after the wake")
     await Timer(8 * WORD_PS, unit="ps")
     status = link.status()
@@ -781,8 +994,38 @@ async def losses(link, spec):
                             and len(link.received) >= 100)
     result["why"] = (f"{sum(row['passed'] for row in rows)} of {len(rows)} losses recovered (no wrong word valid "
                      f"from the flag or wake on, right words within {RECOVER_WORDS} word clocks of the first wake "
-                     f"matched after the flag), status {status:#06x}, {len(link.wrong)} wrong words in all, "
+                     f"matched after the flag), status {status:#06x}, {len(link.wrong)} wrong words and "
+                     f"{link.guard_valid} guard words valid in all, "
                      f"{len(link.received)} words")
+    return result
+
+
+# the drift tracker with clk_local off its nominal period (finding H6)
+
+async def local_drift(link, spec):
+    """clk_local at another period while the clock path drifts: the tracker keeps its windows,
+    steps both codes to the one that brings the ring back to its reference period, and every word
+    arrives right."""
+    result = await start_with_data(link, spec)
+    first = link.model.params
+    second = model_params.merged(first, spec["drift_overrides"])
+    rows = []
+    if result["trained"]:
+        trained = link.codes()
+        target = ring_target(link.model, second, trained["dly_e"])
+        await words(link, spec.get("settle_words", 800))
+        await drift_steps(link, first, second, spec.get("steps", 4), spec.get("step_words", 250), rows)
+        await words(link, spec.get("hold_words", 1600))
+        result.update(trained_codes=trained, target_dly_e=target)
+    clean = await drain(link, result)
+    status = link.status()
+    result.update(status=status, flags=flags_of(status), local_ps=spec["local_ps"], track=rows, **link.codes())
+    followed = result["trained"] and tracker_followed(result["trained_codes"], result, result["target_dly_e"])
+    result["passed"] = bool(result["trained"] and clean and followed and status & 0xFF00 == 0)
+    result["why"] = (f"clk_local {spec['local_ps']} ps, codes {result.get('trained_codes', {}).get('dly_e')}/"
+                     f"{result.get('trained_codes', {}).get('dly_o')} trained, {result['dly_e']}/{result['dly_o']} after "
+                     f"the drift against {result.get('target_dly_e')} for the ring's reference period, status "
+                     f"{status:#06x}, {link.mismatches} mismatches, {len(link.received)} words")
     return result
 
 
@@ -790,3 +1033,5 @@ CASES = {"train": train, "data": data, "weak": weak, "rx_reset": rx_reset, "zero
          "eye": eye, "skew": skew, "retrim": retrim, "idles": idles, "idle_words": idle_words,
          "false_wake": false_wake, "drift": drift, "stops": stops, "drop": drop, "track_stop": track_stop,
          "sweep_stop": sweep_stop, "ppm": ppm, "losses": losses}
+CASES.update(status_in_data=status_in_data, status_shifts=status_shifts, status_in_training=status_in_training,
+             status_in_tracker=status_in_tracker, local_drift=local_drift)

@@ -195,3 +195,51 @@ The sequence of finding H2 (two stops of 40 cycles in successive idles, then a m
 The wrong words of finding H2 are therefore those of a short miss after the start word, which no flag can mark, seen while the hold of finding H1 still stood. The third of these variants is kept as `loss_idle_40_40_wake_3` (run R12, `--only loss_`, 13 cases, 0 failed, 166 CPU s).
 
 Run R13, the whole bench at the end on the same parameter file, with `tb/reset_test.sv` reading all 16 status bits: 84 cases, 0 failed, 1,058 CPU s and 537 s of wall time. The 71 earlier cases printed the same lines as run 22 and every loss line was as in run R12; `latency_words` 3.578, `idle_exit_words` 12.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0. The reset test now checks all 16 bits of `status` (it checked the low 8), and still counts 0 unknown outputs.
+
+## Status clear and clk_local off its period (findings H3, A1 and H6)
+
+The cases `status_clear_*`, `tracker_local_*`, `clock_stop_tracker_local_1980ps` and `clock_stop_tracker_reference_1980ps` (`doc/logic.md`, section on verification) were run first on the receive logic as it stood, then on a scratch copy of the single module with the change, and then on the split blocks with the change. Every run used `params_tt.json` (run 22's tt block runs, model with logic) and one simulation at a time, except S1, which ran its two cases side by side. Each command was `python3 benches/logic.py --params params_tt.json --dir FOLDER --only TEXT` with the bench's worker count set to 1, and each run also ran the reset test (0 unknown outputs every time). CPU seconds are user and system time of the whole command.
+
+| Run | Logic | Cases | Outcome | CPU s |
+|---|---|---|---|---|
+| S1 | single module before the change (commit 4e9fd1e) | `tracker_local_1980ps`, `clock_stop_tracker_local_1980ps` | both failed: `track_discard` set after training (status 0x1001), and windows discarded before the stop | 49 |
+| S2 | the same, `status_clear` driven by the test bench but no port | `status_clear_data` as first written (clears, slips and the clearing cycle in one case), `status_clear_training`, `status_clear_tracker` | all failed: no clear took effect (4 of 11, 2 of 5 and 2 of 4 steps passed) | 53 |
+| S3 | the same | the four `tracker_local_*`, `clock_stop_tracker_local_1980ps` | all failed with status 0x1001; codes 34 / 33 trained and, after the drift, 32 / 31 at 1980 ps (target 32), 35 / 34 at 2020 ps (target 37), 34 / 33 at 1900 ps (target 37) and 34 / 33 at 2100 ps (target 32) | 116 |
+| S4 | scratch copy of the single module: `status_clear`, shift flags flipped at each shift, windows against the reference window's length | the three status cases of S2 | all passed (14 of 14, 5 of 5, 4 of 4 steps) | 45 |
+| S5 | S4's copy | `--only tracker` (7 cases) | all passed; codes after the drift 32 / 31, 37 / 36, 37 / 36 and 32 / 31 at 1980, 2020, 1900 and 2100 ps, each the target | 131 |
+| S6 | S4's copy with the clear winning over a set in the same cycle (a check of the case, not kept) | `status_clear_data` | failed 3 of 14 steps, exactly the steps in the clearing cycle | 23 |
+| S7 | split blocks (commit 7e1b57e) with `status_clear` and the tracker change, framing block as split | `--only status_clear` (4 cases, the shifts now a case of their own) | `status_clear_shifts` failed 2 of 8 steps, the second slip in data and the second slip in idle, which did not raise `idle_shift` and `start_shift` again; the other three passed | 62 |
+| S8 | S7's, with a scratch copy of the framing block that flips `idle_shifted` and `start_shifted` at each shift (not kept) | `status_clear_shifts` | passed 8 of 8 steps | 22 |
+| S9 | S7's | `--only tracker` (7 cases) | all passed, with S5's codes and status 0x0001 in every `tracker_local_*` case | 147 |
+| S10 | S7's | `clock_stop_tracker_reference_1980ps` | passed: the stop in the reference window set `clock_lost` and `track_discard`, and the codes stayed 34 / 33 | 23 |
+| S11 | S7's (commit 3bbab6f), the whole bench: `python3 benches/logic.py --params params_tt.json --dir build/helpers/rxstatus/s11` with one worker | 81 | 1 failed, `status_clear_shifts` (2 of 8 steps, as in S7); `latency_words` 3.578, `idle_exit_words` 12.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0; 1,058 s of wall time | 1,055 |
+| S12 | S11's merged with the release of the hold at the start word (commit 2f6fede) | the three `_1980ps` cases, then the four `status_clear_*` | as in S11: the six passed with the same lines, `status_clear_shifts` failed the same 2 of 8 steps | 68 and 54 |
+
+Run S11 is the run of record for these cases. The bench ran with one worker rather than its two, because this work was held to one simulation at a time. The worker count changes no result. Its 71 earlier cases printed the same line as in run 22, except two. `clock_drop_idle` counted 320 words against 319, since `start_shift` now reaches `status` one `clk_local` cycle later through the status block's own flop and the case waits from that bit. `clock_stop_tracker` now also prints whether a window was discarded before its stop (none was).
+
+The failure of `status_clear_shifts` is a listed miss. The framing block holds `idle_shifted` and `start_shifted` from their first shift until reset, so after a clear a second shift of the same kind cannot raise its bit again. S8 shows that flipping each at every shift makes the case pass with the status block as it is. The change belongs to the framing block and was not made here.
+
+In every `tracker_local_*` case of S11 the link trained at 34 / 33 and the scaled clock path called for a code 2 or 3 away (the code at which the ring's period at the new delays is nearest its period at training). The tracker reached that code on both lines with no window discarded and no word wrong or lost in 3,667.
+
+Yosys (`read_slang` of every receive file, `synth -flatten`) reads the blocks with the status clear and the tracker change without a warning (no timing). The stock flow was not run on them, and `flow/putik_rx.sdc` gives `status_clear` no input delay yet.
+
+## Guard words after the start word and shift toggles (finding A2)
+
+These runs are of the guard words (`putik_tx` sends sixteen alignment words after each start word with `tx_ready` low, and `putik_rx` raises `rx_valid` on the first user word only after the monitor's clean window since the match and right guard words) and of the shift flags flipped at every shift. Every run used `params_tt.json` (run 22's tt block runs, model with logic), and each bench run also ran the reset test (0 unknown outputs every time). Each bench command was `python3 benches/logic.py --params params_tt.json --dir build/helpers/a2guard/FOLDER --only TEXT` with the bench's two workers. CPU seconds are the bench's `cpu_s`, or the simulator's real time for the scratch runs, which ran one process.
+
+| Run | Logic and bench | Cases | Outcome | CPU s |
+|---|---|---|---|---|
+| G0 | the guard logic before commit dac0305, with the case recording each match one word clock late | `idle_phase3` and `loss_wake_even_words`, started together and stopped by hand in the reset test, to keep to two simulations | no figure | |
+| G1 | G0's | `idle_phase3` | passed, worst exit 27.828 word clocks against 12.328 in run R13 | 20 |
+| G2 | G0's | `loss_wake_even_words` | failed 1 of 4 losses: the burst after the third stop, which fell after the start word, stayed invalid, and the case judged it at the wrong wake (doc/failures/logic-stop-before-match-edge.md) | 18 |
+| G3 | G2's, scratch test module printing the monitor and the framing each cycle | the stop of the third loss of `loss_wake_even_words` alone, which then fell 7.9 ns after the wake began | passed | 11 |
+| G4 | G3's, run twice (the monitor on `clk_local`, then the framing on `rx_word_clk`) | the first three losses of `loss_wake_even_words` | failed the third as in G2 both times. The clean window was reported, but only 13 of the 16 guard words arrived at the start word's offset, so the guard check kept the burst invalid, and the case recorded the match one word clock late | 13 and 13 |
+| G5 | the logic and cases of commit dac0305 (the case reading the framing's state after each edge), its guard cases then named `guard_guard_positive` and `guard_guard_negative` for `guard_stop_*` | `--only guard_` (4 cases, four places in each sweep) | all passed | 58 |
+| G6 | commit 8324774, with seven places in each sweep and the idles at 1900 and 2100 ps, the whole bench: `python3 benches/logic.py --params params_tt.json --dir build/helpers/a2guard/full1` | 100 | 0 failed; `latency_words` 3.578, `idle_exit_words` 28.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0; 685 s of wall time | 1,348 |
+| G7 | G6's, with `tb/test_link.py` importing `tb.losses` by its package | `guard_stop_negative` | passed as in G6 | 20 |
+
+Run G6 is the run of record for these changes. The 94 cases that the bench held before these changes all passed again, and every idle exit grew by 15.25 to 16 word clocks: 27.578 to 28.328 word clocks at worst over the idle cases against 11.578 to 12.328 in run R13. With `clk_local` at 1900 and 2100 ps the idles of 1 to 9 word clocks left idle in 27.578 word clocks at worst, so the clean report reached the word domain before the last guard word at both ends of `clk_local`'s tolerance. `status_clear_shifts` passed all 8 of its steps, where run S11 failed 2.
+
+In the two sweeps of stops in the wake ones (21 cycles on the positive lobe and 27 on the negative, seven places each, 3.9 to 53.5 ns after the transmitter left idle) every stop was flagged 7.5 to 9.5 ns after its first missed edge. The three earliest (3.9, 10.4 and 4.8 ns) were flagged before their start word, and that start word made their burst valid with no word lost. The eleven others, flagged after the start word or falling after it, left their burst invalid until the next wake, with no wrong word and no guard word valid. The first right word came 27.95 to 29.20 word clocks after the judged wake. The seven stops placed in the guard words (19 cycles at four places, and 5, 45 and 30 cycles on the negative lobe) ended the same way. The last of the 19-cycle stops fell on the first user words and left one spliced word valid 0.9 ns before its flag, as any stop in data can (section on the monitor in `doc/logic.md`), and none after it.
+
+Yosys 0.69 with `read_slang` read both blocks with 0 warnings (`yosys -p "read_slang rtl/putik_tx.sv; synth -flatten -top putik_tx"`, 348 cells, and the same with `rtl/putik_rx_pkg.sv` and every other receive file, `synth -flatten -top putik_rx`, 5,388 cells), no latch. The stock flow was not run on them. The drift bench, whose case idles and wakes through the same scoreboard, was not run, so its `tracked_idle_exit_words` (11.60 in run 18) has not been measured with the guard words and should grow by about 16 word clocks. The lane and model benches use the harness for training alone, which the guard words do not touch.
