@@ -1,5 +1,6 @@
 """Block runs for the link model"""
 
+import multiprocessing
 import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -993,7 +994,8 @@ def measure_blocks(header, cells, channel, corner, folder, seeds=None, wire=None
 
     # Run the three independent groups in processes of their own, one ngspice run each, so that
     # each group's CPU time is its own process's children and the set ends with its longest group.
-    with ProcessPoolExecutor(BLOCK_GROUPS) as pool:
+    # The processes are spawned, not forked, because the drift bench calls this from two threads.
+    with ProcessPoolExecutor(BLOCK_GROUPS, mp_context=multiprocessing.get_context("spawn")) as pool:
         clock = pool.submit(clock_runs, header, cells_mm, channel, vdd, folder)
         line = pool.submit(line_runs, header, cells_mm, vdd, wire_dly, folder)
         amplifier = pool.submit(amplifier_runs, header, cells, cells_mm, corner, seeds, vdd, folder)
