@@ -152,7 +152,7 @@ Tracking starts when training ends and runs until the next stack reset. The trac
 
 ### clk_local
 
-`clk_local` is the SRAM die's own clock, nominally 500 MHz (2000 ps), and shares no reference with the forwarded clock. The drift tracker times each count window on it against the reference window that it timed at training, so it accepts a steady period of `clk_local` from 1900 to 2100 ps (about +5.3 % to −4.8 % in frequency). At 1900, 1980, 2020 and 2100 ps the link trained, the tracker kept every window and stepped both delay codes to follow a 3 % drift of the clock path, and every word arrived right (run S11 in `runs/logic.md`, model with logic). A stop of the forwarded clock inside a window still discards that window at 1980 ps.
+`clk_local` is the SRAM die's own clock, nominally 500 MHz (2000 ps), and shares no reference with the forwarded clock. The drift tracker times each count window on it against the reference window that it timed at training, so it accepts a steady period of `clk_local` from 1900 to 2100 ps (about +5.3 % to −4.8 % in frequency). At 1900, 1980, 2020 and 2100 ps the link trained, the tracker kept every window and stepped both delay codes to follow a 3 % drift of the clock path, and every word arrived right (run S13 in `runs/logic.md`, model with logic). A stop of the forwarded clock inside a window still discards that window at 1980 ps.
 
 The forwarded-clock monitor sets a narrower bound on the fast side. Its window of 8 `clk_local` cycles holds 30.4 periods of `ck2_rx` at 1900 ps against its flag level of 29, so a synchroniser that reads one count late near the clocks' beat could flag a running clock. By arithmetic the monitor keeps its count of margin for periods of 1937.5 ps or more (up to 3.2 % fast). The simulated synchronisers never read late, so no case covers this. At 2100 ps its window holds 33.6 periods, and the stop that it always flags grows from five periods of `ck2_rx` (2.5 ns) to six (3 ns). Keep `clk_local` between 1937.5 and 2100 ps.
 

@@ -133,7 +133,7 @@ Bits 0 to 7 report how training ended and hold until the next stack reset. Calib
 
 `status_clear[15:0]` is an input on `clk_local` with one bit for each bit of `status`. A cycle with a bit of it high clears that bit of `status` alone (write one to clear), and its bits for bits 0 to 7 and 13 to 15 are ignored. Read `status`, then write back the event bits that you read as set, so that an event that arrives after your read stays set until your next read. An event in the very cycle of its clear also stays set, since a set wins over a clear. Hold `status_clear` at 0 if you never clear. The datapath's two shift bits cross to `clk_local` as levels through two flops, and the status block sets its bit on each change of the crossed level.
 
-The framing block holds `idle_shifted` and `start_shifted` high from their first shift until reset, so the crossed level changes only once. Bits 9 and 10 can therefore be cleared, but a second shift of the same kind does not raise them again. For that, the framing must flip each level at every shift it finds (the case `status_clear_shifts` fails two of its eight steps for this, run S11 in `runs/logic.md`, and passed all eight with both bits flipped on a copy of the framing block, run S8, model with logic).
+The framing block holds `idle_shifted` and `start_shifted` high from their first shift until reset, so the crossed level changes only once. Bits 9 and 10 can therefore be cleared, but a second shift of the same kind does not raise them again. For that, the framing must flip each level at every shift it finds (the case `status_clear_shifts` fails two of its eight steps for this, run S13 in `runs/logic.md`, and passed all eight with both bits flipped on a copy of the framing block, run S8, model with logic).
 
 ### Drift tracking
 
@@ -141,7 +141,7 @@ Once the link is trained, the tracker counts the replica ring over 256 word cloc
 
 Because the window is counted on `rx_word_clk`, a stopped forwarded clock stretches it and would read as a faster clock path (finding C4): a 100 ns stop in a 512 ns window adds about 20 % to the count (612 ns of ring edges counted against 512). Each window is therefore also timed on `clk_local`, from `ring_en` through two flops, against the reference window's own length. The first window at training, one code off the trained code, is kept unless the monitor flagged during it, and the reference window must lie within `RING_TOLERANCE` (2) cycles of it, or else both are counted again. Its length becomes the reference length. From then on the tracker discards a window that lasted more than 2 cycles more or less than the reference window, or during which the monitor flagged, and sets `track_discard`. A discarded measuring window leaves the codes and waits for the next one.
 
-A steady offset of `clk_local` from its nominal period lengthens or shortens every window alike, so only a change within a window discards it. At 1900, 1980, 2020 and 2100 ps the tracker kept every window and followed a drift of the clock path to within one code of the ring's reference period (cases `tracker_local_*`, run S11, model with logic). Timed against its nominal 256 cycles, as before, a window at 1980 ps reads 258 or 259 and one at 1900 ps about 269, so the tracker dropped them (doc/failures/logic-tracker-local-period.md). The monitor flags every stop long enough to move a window's length by more than 2 cycles, so in the cases the two checks agree.
+A steady offset of `clk_local` from its nominal period lengthens or shortens every window alike, so only a change within a window discards it. At 1900, 1980, 2020 and 2100 ps the tracker kept every window and followed a drift of the clock path to within one code of the ring's reference period (cases `tracker_local_*`, run S13, model with logic). Timed against its nominal 256 cycles, as before, a window at 1980 ps reads 258 or 259 and one at 1900 ps about 269, so the tracker dropped them (doc/failures/logic-tracker-local-period.md). The monitor flags every stop long enough to move a window's length by more than 2 cycles, so in the cases the two checks agree.
 
 ## Idle and wake
 

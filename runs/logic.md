@@ -198,7 +198,7 @@ Run R13, the whole bench at the end on the same parameter file, with `tb/reset_t
 
 ## Status clear and clk_local off its period (findings H3, A1 and H6)
 
-The cases `status_clear_*`, `tracker_local_*`, `clock_stop_tracker_local_1980ps` and `clock_stop_tracker_reference_1980ps` (`doc/logic.md`, section on verification) were run first on the receive logic as it stood, then on a scratch copy of the single module with the change, and then on the split blocks with the change. Every run used `params_tt.json` (run 22's tt block runs, model with logic) and one simulation at a time, except S1, which ran its two cases side by side. Each command was `python3 benches/logic.py --params params_tt.json --dir FOLDER --only TEXT` with the bench's worker count set to 1, and each run also ran the reset test (0 unknown outputs every time). CPU seconds are user and system time of the whole command.
+The cases `status_clear_*`, `tracker_local_*`, `clock_stop_tracker_local_1980ps` and `clock_stop_tracker_reference_1980ps` (`doc/logic.md`, section on verification) were run first on the receive logic as it stood, then on a scratch copy of the single module with the change, and then on the split blocks with the change. Every run used `params_tt.json` (run 22's tt block runs, model with logic) and one simulation at a time, except S1, which ran its two cases side by side, and S13, which ran two at a time. Each command was `python3 benches/logic.py --params params_tt.json --dir FOLDER --only TEXT` with the bench's worker count set to 1, and each run also ran the reset test (0 unknown outputs every time). CPU seconds are user and system time of the whole command.
 
 | Run | Logic | Cases | Outcome | CPU s |
 |---|---|---|---|---|
@@ -214,11 +214,12 @@ The cases `status_clear_*`, `tracker_local_*`, `clock_stop_tracker_local_1980ps`
 | S10 | S7's | `clock_stop_tracker_reference_1980ps` | passed: the stop in the reference window set `clock_lost` and `track_discard`, and the codes stayed 34 / 33 | 23 |
 | S11 | S7's (commit 3bbab6f), the whole bench: `python3 benches/logic.py --params params_tt.json --dir build/helpers/rxstatus/s11` with one worker | 81 | 1 failed, `status_clear_shifts` (2 of 8 steps, as in S7); `latency_words` 3.578, `idle_exit_words` 12.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0; 1,058 s of wall time | 1,055 |
 | S12 | S11's merged with the release of the hold at the start word (commit 2f6fede) | the three `_1980ps` cases, then the four `status_clear_*` | as in S11: the six passed with the same lines, `status_clear_shifts` failed the same 2 of 8 steps | 68 and 54 |
+| S13 | S12's merged with the case of a short miss after the start word (commit 5aac16d), the whole bench at the end: `python3 benches/logic.py --params params_tt.json --dir build/helpers/rxstatus/s13`, two workers | 94 | 1 failed, `status_clear_shifts` (2 of 8 steps, as in S7); `latency_words` 3.578, `idle_exit_words` 12.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0; every case of S11 printed the same line, and the 13 cases of repeated losses passed; 603 s of wall time | 1,188 |
 
-Run S11 is the run of record for these cases. The bench ran with one worker rather than its two, because this work was held to one simulation at a time. The worker count changes no result. Its 71 earlier cases printed the same line as in run 22, except two. `clock_drop_idle` counted 320 words against 319, since `start_shift` now reaches `status` one `clk_local` cycle later through the status block's own flop and the case waits from that bit. `clock_stop_tracker` now also prints whether a window was discarded before its stop (none was).
+Run S13 is the run of record for these cases. S11 ran with one worker rather than the bench's two, because this work was then held to one simulation at a time, and S13 with two. S11's 71 earlier cases printed the same line as in run 22, except two. `clock_drop_idle` counted 320 words against 319, since `start_shift` now reaches `status` one `clk_local` cycle later through the status block's own flop and the case waits from that bit. `clock_stop_tracker` now also prints whether a window was discarded before its stop (none was).
 
 The failure of `status_clear_shifts` is a listed miss. The framing block holds `idle_shifted` and `start_shifted` from their first shift until reset, so after a clear a second shift of the same kind cannot raise its bit again. S8 shows that flipping each at every shift makes the case pass with the status block as it is. The change belongs to the framing block and was not made here.
 
-In every `tracker_local_*` case of S11 the link trained at 34 / 33 and the scaled clock path called for a code 2 or 3 away (the code at which the ring's period at the new delays is nearest its period at training). The tracker reached that code on both lines with no window discarded and no word wrong or lost in 3,667.
+In every `tracker_local_*` case of S11 and S13 the link trained at 34 / 33 and the scaled clock path called for a code 2 or 3 away (the code at which the ring's period at the new delays is nearest its period at training). The tracker reached that code on both lines with no window discarded and no word wrong or lost in 3,667.
 
 Yosys (`read_slang` of every receive file, `synth -flatten`) reads the blocks with the status clear and the tracker change without a warning (no timing). The stock flow was not run on them, and `flow/putik_rx.sdc` gives `status_clear` no input delay yet.
