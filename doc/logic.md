@@ -143,7 +143,7 @@ Once the link is trained, the tracker counts the replica ring over 256 word cloc
 
 Because the window is counted on `rx_word_clk`, a stopped forwarded clock stretches it and would read as a faster clock path (finding C4): a 100 ns stop in a 512 ns window adds about 20 % to the count (612 ns of ring edges counted against 512). Each window is therefore also timed on `clk_local`, from `ring_en` through two flops, against the reference window's own length. The first window at training, one code off the trained code, is kept unless the monitor flagged during it, and the reference window must lie within `RING_TOLERANCE` (2) cycles of it, or else both are counted again. Its length becomes the reference length. From then on the tracker discards a window that lasted more than 2 cycles more or less than the reference window, or during which the monitor flagged, and sets `track_discard`. A discarded measuring window leaves the codes and waits for the next one.
 
-A steady offset of `clk_local` from its nominal period lengthens or shortens every window alike, so only a change within a window discards it. At 1900, 1980, 2020 and 2100 ps the tracker kept every window and followed a drift of the clock path to within one code of the ring's reference period (cases `tracker_local_*`, run S11, model with logic). Timed against its nominal 256 cycles, as before, a window at 1980 ps reads 258 or 259 and one at 1900 ps about 269, so the tracker dropped them (doc/failures/logic-tracker-local-period.md). The monitor flags every stop long enough to move a window's length by more than 2 cycles, so in the cases the two checks agree.
+A steady offset of `clk_local` from its nominal period lengthens or shortens every window alike, so only a change within a window discards it. At 1900, 1980, 2020 and 2100 ps the tracker kept every window and followed a drift of the clock path to within one code of the ring's reference period (cases `tracker_local_*`, run S13, model with logic). Timed against its nominal 256 cycles, as before, a window at 1980 ps reads 258 or 259 and one at 1900 ps about 269, so the tracker dropped them (doc/failures/logic-tracker-local-period.md). The monitor flags every stop long enough to move a window's length by more than 2 cycles, so in the cases the two checks agree.
 
 ## Idle and wake
 
