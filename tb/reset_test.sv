@@ -38,7 +38,7 @@ module reset_test;
 
   putik_rx rx (
     .ck2_rx, .rxd, .rx_word_clk, .rx_word, .rx_valid, .gate,
-    .trim_e, .trim_o, .dly_e, .dly_o, .ring_ck, .ring_en, .ring_code, .clk_local, .rst_n, .status
+    .trim_e, .trim_o, .dly_e, .dly_o, .ring_ck, .ring_en, .ring_code, .clk_local, .rst_n, .status_clear(16'h0000), .status
   );
 
   // note each output that holds X or Z, once
