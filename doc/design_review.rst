@@ -324,3 +324,87 @@ T5 is worked on and stands in the pending list with R9.
      - Case ``clock_stop_sweep``: three cycles lost at one sweep code (measured again) and a stop
        of four words at another (``step_repeated``), trained on the codes the sweep's counts call
        for. ``tests/test_logic.py``: the second measurements and repeated steps in the trace.
+
+Review of the self-protecting lane
+----------------------------------
+
+The landed lane was checked on a clean clone and the receive logic was run through the project's
+own test bench and model, the forwarded clock missing cycles through the model's own mechanism
+and the words judged by an in-order scoreboard. The plan's new parts were then reviewed by
+arithmetic. H1 to H3, H6, A1 and A2 are built. H4, H5 and A3 to A7 belong to the scrambler, the
+transmitter reset and the 16-lane array, which are not built yet, and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Two flagged stops of 40 cycles in successive idles leave the receiver in data mode with
+       ``lost`` set and ``rx_valid`` low after the second wake (status 0x3101), and 39 then 40,
+       40 then 39 and 24, 56 then 5 cycles fail alike.
+     - Loses every word of the burst
+     - The start word clears ``lost`` and its toggle releases the monitor's hold in
+       ``clk_local``, whatever came before (``doc/failures/logic-start-word-kept-hold.md``).
+     - Logic bench, cases ``loss_idle_40_40``, ``loss_idle_39_40``, ``loss_idle_40_39``,
+       ``loss_idle_24_56_5``, ``loss_idle_40_40_late``, ``loss_idle_release``, ``loss_data_40_39``,
+       ``loss_data_idle_data`` and ``loss_data_44_3``. Before the fix six of the seven idle
+       sequences failed as H1 (run R3; the one that waked 12 words after each stop passed) and the
+       sequences in data passed, as the review found. After it every one passes, with no wrong word
+       valid after a flag and right words within 32 word clocks of the next wake (runs R13 and G6,
+       model with logic).
+   * - H2
+     - After H1, a miss of 3 cycles in the next idle delivers 80 wrong words with ``rx_valid``
+       high and no new status bit.
+     - Wrong data
+     - As H1, and the status clear of H3. The wrong words came from a short miss just after the
+       start word while the hold of H1 still stood; after the fix such a miss is that of any lost
+       cycle in data, which the guide states.
+     - Cases ``loss_idle_40_40_3`` and ``loss_idle_40_40_wake_3``: four variants fail before the
+       fix (run R10) and pass after it (runs R11 and G6, model with logic).
+   * - H3
+     - ``clock_lost``, ``idle_shift``, ``start_shift``, ``step_repeated`` and ``track_discard``
+       clear only at reset, so a second event is invisible.
+     - A fault is invisible
+     - ``status_clear`` on ``clk_local``, a mask with a bit for each held bit (write one to
+       clear, a set wins), and the framing flips each shift flag at every shift
+       (``doc/failures/logic-status-held-until-reset.md``).
+     - Cases ``status_clear_data``, ``status_clear_shifts``, ``status_clear_training`` and
+       ``status_clear_tracker``: each held bit raised, cleared and raised again; they fail before
+       the fix (run S2) and pass after it (run G6, model with logic).
+   * - H6
+     - With ``clk_local`` 1 % or 5 % off 500 MHz the tracker discards every window from 0.5 to
+       1 µs after training.
+     - Drift tracking stops
+     - Each window timed against the reference window's own ``clk_local`` length taken at
+       training (``doc/failures/logic-tracker-local-period.md``). The datasheet states
+       ``clk_local``'s tolerance.
+     - Cases ``tracker_local_1980ps``, ``_2020ps``, ``_1900ps`` and ``_2100ps`` with a drift
+       that the tracker follows, ``clock_stop_tracker_local_1980ps`` and
+       ``clock_stop_tracker_reference_1980ps``: they fail before the fix (runs S1 and S3) and pass
+       after it (runs S13 and G6, model with logic).
+   * - A1
+     - An event that lands between the user's read and a clear of every bit is wiped.
+     - A fault is lost
+     - The clear is a mask, one bit for each held bit.
+     - Case ``status_clear_data``: ``idle_shift`` crosses in after the read of ``clock_lost`` and
+       stays set through the clear of ``clock_lost`` alone, and an event in the clearing cycle
+       stays set (runs S13 and G6, model with logic). Run S6 shows that the case fails if the
+       clear wins.
+   * - A2
+     - A stop in the wake ones flagged after the start word has matched drops ``rx_valid`` for
+       the whole burst after some words were delivered.
+     - Loses the burst
+     - ``putik_tx`` sends sixteen guard words (the alignment word) after the start word with
+       ``tx_ready`` low. ``putik_rx`` raises ``rx_valid`` on the first user word only when a
+       monitor window begun after the match closed clean and crossed back and every guard word was
+       right (``doc/failures/logic-stop-before-match-edge.md``). Idle exit grows to 28.328 word
+       clocks, within the row of 32.
+     - Cases ``guard_wake_sweep_positive`` and ``guard_wake_sweep_negative`` (seven places each
+       across a monitor window), ``guard_stop_positive``, ``guard_stop_negative``,
+       ``loss_wake_even_words``, ``loss_wake_odd_words``, ``idle_local_1900ps`` and
+       ``idle_local_2100ps`` (run G6, model with logic).
