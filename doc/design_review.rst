@@ -374,8 +374,9 @@ transmitter reset and the 16-lane array, which are not built yet, and stand in t
        clear, a set wins), and the framing flips each shift flag at every shift
        (``doc/failures/logic-status-held-until-reset.md``).
      - Cases ``status_clear_data``, ``status_clear_shifts``, ``status_clear_training`` and
-       ``status_clear_tracker``: each held bit raised, cleared and raised again; they fail before
-       the fix (run S2) and pass after it (run G6, model with logic).
+       ``status_clear_tracker``: each held bit raised, cleared and raised again. The first, third and
+       fourth fail with no clear (run S2), and ``status_clear_shifts`` failed until the framing
+       flipped its shift flags (run S11). All four pass in run G6 (model with logic).
    * - H6
      - With ``clk_local`` 1 % or 5 % off 500 MHz the tracker discards every window from 0.5 to
        1 µs after training.
