@@ -22,6 +22,10 @@ TIME_MAX = "2p"
 # rshunt stays: the receive slice's operating point fails at tt, ss_cold and ff_cold without it,
 # even with the delay lines' switched-off loads held by leakers (the cause is not found)
 OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e8 klu"
+# The lane's operating point fails in direct Newton and in both gmin methods at every corner
+# before source stepping finds it, so the lane goes straight to source stepping. That gave the
+# same node voltages at all five corners in 1.7 to 4.8 CPU s instead of 10 to 27 (runs/lane.md).
+STRAIGHT_TO_SOURCE_STEPPING = ".options noopiter gminsteps=0"
 # the clock amplifier's duty-cycle loop moves the receive clock's edges for about 5 ns after the start
 SETTLE = 5.5e-9
 # 152 bits leave 128 to compare from the settled loop at the fast corners and 132 at tt, at least one
@@ -257,6 +261,7 @@ def lane_deck(header, cells, channel, vdd, codes, words, word_times, stop, misma
     saved = SAVED + CLOCK_PATH + [f"i(v{supply})" for supply in SUPPLIES]
     parts += [
         OPTIONS,
+        STRAIGHT_TO_SOURCE_STEPPING,
         ".save " + " ".join(saved),
         ".control",
         "set wr_singlescale",

@@ -391,3 +391,25 @@ def test_timing_figures_print_the_models_capture_in_ps():
     figures = lane.timing_figures({"timing": {"resolve": 58e-12, "setup": 21e-12, "clock_to_q": 42e-12}})
     assert figures == pytest.approx({"timing_resolve_ps": 58.0, "timing_setup_ps": 21.0,
                                      "timing_clock_to_q_ps": 42.0})
+
+
+# decks and run length
+
+def lane_run_deck(tmp_path, monkeypatch, first_rise=1863.4 * PS, period=500 * PS):
+    """The deck that run_lane hands to ngspice, with ngspice and the table stood in."""
+    decks = []
+    monkeypatch.setattr(lane.spice, "run", lambda deck, folder, name, progress=None: decks.append(deck))
+    monkeypatch.setattr(lane.spice, "read_table", lambda path: (np.zeros(2), {}))
+    (tmp_path / "lane.txt").write_text("")
+    words, _ = lane.prbs_words(lane.WORDS)
+    corner = {"vdd": 0.665}
+    _, _, word_times, stop = lane.run_lane("", "", "", corner, tmp_path, {"trim_e": 1, "trim_o": 2, "dly_e": 3,
+                                           "dly_o": 4}, words, "prbs", (first_rise, period))
+    return decks[0], word_times, stop
+
+
+def test_lane_goes_straight_to_source_stepping_and_the_word_clock_run_does_not(tmp_path, monkeypatch):
+    deck, _, _ = lane_run_deck(tmp_path, monkeypatch)
+    assert lane.STRAIGHT_TO_SOURCE_STEPPING in deck.splitlines()
+    assert "noopiter" not in lane.tx_clock_deck("", "", 0.7, 4e-9)
+
