@@ -32,6 +32,9 @@ SETTLE = 5.5e-9
 # PRBS7 period
 WORDS = 38
 WIRE = {"sa": 1.0, "dly": 1.0}
+# The run ends this long after the last word changes. Its four bits reached rxd and were
+# strobed at most 1.56 ns after that change in run 22 (ss_hot), which leaves 0.4 ns to spare.
+LAST_WORD_TAIL = 2.0e-9
 LINE_END = 63
 # driver strengths: both bridges at full strength, since the clock lobes at two of four
 # segments fall to the clock amplifier's upper threshold at the slow corners
@@ -505,7 +508,7 @@ def run_lane(header, cells, channel, corner, folder, codes, words, name, word_cl
     first_rise, period = word_clock
     # each word changes half a word clock before the ck2_tx edge that takes it
     word_times = first_rise - period / 2 + period * np.arange(len(words))
-    stop = word_times[-1] + period + 2.0e-9
+    stop = word_times[-1] + LAST_WORD_TAIL
     deck = lane_deck(header, cells, channel, vdd, codes, words, word_times, stop)
     spice.run(deck, folder, name, progress=simulated_time(name, stop))
     log(f"{name}: {len(words) * 4} bits simulated")

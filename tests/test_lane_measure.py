@@ -413,3 +413,13 @@ def test_lane_goes_straight_to_source_stepping_and_the_word_clock_run_does_not(t
     assert lane.STRAIGHT_TO_SOURCE_STEPPING in deck.splitlines()
     assert "noopiter" not in lane.tx_clock_deck("", "", 0.7, 4e-9)
 
+
+def test_lane_run_ends_two_ns_after_its_last_word(tmp_path, monkeypatch):
+    deck, word_times, stop = lane_run_deck(tmp_path, monkeypatch)
+    print(f"last word at {word_times[-1] / PS:.1f} ps, run ends at {stop / PS:.1f} ps")
+    assert len(word_times) == 38
+    assert word_times[0] / PS == pytest.approx(1863.4 - 250)
+    assert (stop - word_times[-1]) / PS == pytest.approx(2000)
+    # run 22's latest strobe of a compared bit, 1.56 ns after the last word, plus 20 ps
+    assert stop - word_times[-1] > 1.58e-9
+    assert f"tran 1p {stop:.4e} 0 {lane.TIME_MAX}" in deck.splitlines()
