@@ -728,6 +728,9 @@ def run_noise(header, cells, vdd, aperture, folder):
 SHARE_TOLERANCE = 0.02
 SHARE_FIRST_LOW = 0.5
 SHARE_FLOOR = 0.1
+# The settled search starts one bracket above the start-up share, where it ended at every
+# locked corner in run 22 (1 or 2 brackets above), and moves at most this many brackets from it.
+GUESS_MOVES = 3
 # the folded clock period must repeat within this share of the lobe
 PERIOD_REPEAT = 0.03
 HARMONICS = 24
@@ -852,23 +855,13 @@ def missed_sign(peaks, hits):
     return SIGNS[peaks[first][1]]
 
 
-def search_share(trial, what, tolerance=SHARE_TOLERANCE, low=SHARE_FIRST_LOW, floor=SHARE_FLOOR):
-    """Smallest share of the lobe at which trial(share) runs, within tolerance.
-
-    trial returns (runs, missed sign). The full lobe must run and a lower share must fail, so
-    both ends of the bracket are run. Returns the share, the missed sign just below it and the
-    bracket.
-    """
-    # prove the upper end at the full lobe
-    if not trial(1.0)[0]:
-        raise measure.MeasureError(f"the clock amplifier's {what} run fails on the full lobe")
+def bracket(runs, what, tolerance, low, floor):
+    """The bisection on the lobe's share: (low, high) within twice the tolerance, with runs(low)
+    false and runs(high) true, from the full lobe down."""
     high = 1.0
 
     # halve the lower end until it fails
-    while True:
-        runs, missed = trial(low)
-        if not runs:
-            break
+    while runs(low):
         if low <= floor:
             raise measure.MeasureError(f"the clock amplifier's {what} run still passes at {low:.2f} of the lobe")
         high, low = low, max(floor, 0.5 * low)
@@ -876,12 +869,65 @@ def search_share(trial, what, tolerance=SHARE_TOLERANCE, low=SHARE_FIRST_LOW, fl
     # bisect until the midpoint lies within the tolerance of either end
     while high - low > 2 * tolerance:
         middle = 0.5 * (high + low)
-        runs, found = trial(middle)
-        if runs:
+        if runs(middle):
             high = middle
         else:
-            low, missed = middle, found
-    return 0.5 * (high + low), missed, (low, high)
+            low = middle
+    return low, high
+
+
+def search_share(trial, what, tolerance=SHARE_TOLERANCE, low=SHARE_FIRST_LOW, floor=SHARE_FLOOR, guess=None):
+    """Smallest share of the lobe at which trial(share) runs, within tolerance.
+
+    trial returns (runs, missed sign). The full lobe must run and a lower share must fail, so
+    both ends of the bracket are run. Returns the share, the missed sign just below it and the
+    bracket.
+
+    With a guess, the bisection's own bracket about it is run first, and moved up or down by
+    one bracket at a time until one end runs and the other fails. The bisection then takes a
+    share at or above one that ran as running, and one at or below a failure as failing, as it
+    already assumes, so it ends on the same bracket with fewer runs.
+    """
+    outcomes = {}
+
+    def ran(share):
+        if share not in outcomes:
+            outcomes[share] = trial(share)
+        return outcomes[share]
+
+    def runs(share):
+        if share in outcomes:
+            return outcomes[share][0]
+        if any(result[0] and known <= share for known, result in outcomes.items()):
+            return True
+        if any(not result[0] and known >= share for known, result in outcomes.items()):
+            return False
+        return ran(share)[0]
+
+    # prove the upper end at the full lobe
+    if not ran(1.0)[0]:
+        raise measure.MeasureError(f"the clock amplifier's {what} run fails on the full lobe")
+
+    # try the guess's bracket and its neighbours
+    if guess is not None:
+        def cell(share):
+            return bracket(lambda trial_share: trial_share >= share, what, tolerance, low, floor)
+        try:
+            lower, upper = cell(guess)
+            for _ in range(GUESS_MOVES):
+                if not ran(upper)[0]:
+                    if upper >= 1.0:
+                        break
+                    lower, upper = cell(np.nextafter(upper, 2.0))
+                elif ran(lower)[0]:
+                    lower, upper = cell(lower)
+                else:
+                    break
+        except measure.MeasureError:
+            pass
+
+    low, high = bracket(runs, what, tolerance, low, floor)
+    return 0.5 * (high + low), ran(low)[1], (low, high)
 
 
 def share_trial(header, cells, vdd, period, folder, kind, log_line=None):
@@ -914,8 +960,9 @@ def lobe_thresholds(header, cells, vdd, period, folder):
     """Start-up and settled shares of the lobe, and the sign missed first just below the settled share."""
     startup, _, startup_bracket = search_share(share_trial(header, cells, vdd, period, folder, "startup", log),
                                                "start-up")
+    above = startup + startup_bracket[1] - startup_bracket[0]
     settled, missed, settled_bracket = search_share(share_trial(header, cells, vdd, period, folder, "settled", log),
-                                                    "settled")
+                                                    "settled", guess=above)
     return {"startup_share": startup, "settled_share": settled, "settled_missed_sign": missed,
             "startup_bracket": list(startup_bracket), "settled_bracket": list(settled_bracket)}
 

@@ -560,6 +560,36 @@ def test_search_share_brackets_a_low_threshold_and_fails_without_a_bracket():
         blocks.search_share(lambda share: (True, None), "settled")
 
 
+@pytest.mark.parametrize("positive, negative", [(0.62, 0.733), (0.733, 0.62), (0.13, 0.16), (0.16, 0.13)])
+@pytest.mark.parametrize("guess", [0.05, 0.3, 0.6, 0.72, 0.75, 0.8, 0.99, 1.2])
+def test_search_share_with_a_guess_ends_on_the_bisections_bracket(positive, negative, guess):
+    plain, guessed = [], []
+    expected = blocks.search_share(known_trial(positive, negative, plain), "settled")
+    found = blocks.search_share(known_trial(positive, negative, guessed), "settled", guess=guess)
+    print(f"guess {guess}: {len(guessed)} runs against {len(plain)}, bracket {found[2]}")
+    assert found == expected
+    assert guessed[0] == 1.0 and found[2][0] in guessed and found[2][1] in guessed
+
+
+@pytest.mark.parametrize("positive, negative, sign", [(0.62, 0.733, "negative"), (0.733, 0.62, "positive")])
+def test_search_share_from_the_bracket_below_runs_three_times(positive, negative, sign):
+    calls = []
+    share, missed, (low, high) = blocks.search_share(known_trial(positive, negative, calls), "settled",
+                                                     guess=0.733 - 0.03125)
+    print(f"runs at {calls}")
+    assert calls == [1.0, high, low] or calls == [1.0, low, high]
+    assert low < 0.733 <= high and high - low == pytest.approx(0.03125) and missed == sign
+
+
+def test_search_share_with_a_guess_fails_on_a_dead_or_unmoved_amplifier():
+    with pytest.raises(MeasureError):
+        blocks.search_share(lambda share: (False, "both"), "settled", guess=0.7)
+    with pytest.raises(MeasureError):
+        blocks.search_share(lambda share: (True, None), "settled", guess=0.7)
+    with pytest.raises(MeasureError):
+        blocks.search_share(lambda share: (True, None), "settled", guess=0.05)
+
+
 def stand_in_amplifier(folder, positive, negative, vdd, period, write=True, garble=False):
     """A stand-in for ngspice on the threshold decks: ck_rx follows each lobe whose envelope is at or
     above its sign's share, read from the deck's envelope source and stop time."""
