@@ -396,6 +396,61 @@ The whole bench took 191.9 CPU s before (row 8) and 177.7 CPU s after (row 9), a
 on the final commit (row 12). `python3 -m pytest -q tests/test_model_blocks.py` passed (24 tests)
 on commit 2e6955a.
 
+### Second cut, on run 22's design
+
+Run 22 made a set of block runs 14 times, 340 to 356 CPU s a set (`runs/ci.md`). Run 22's own
+ss_hot decks were run again alone, each with `rusage all`, to see where the time goes. Every
+transient sits at the 2 ps step limit except after a source's breakpoint, and 90 % of its time
+is device evaluation.
+
+| Deck (ss_hot, run 22) | Time points | Newton iterations | Operating point CPU s | Transient CPU s |
+|---|---|---|---|---|
+| Link, 6.625 ns | 3,772 (3,312 at 2 ps) | 13,459 | under 2 | 123.6 (load 113.0) |
+| Delay, 7.06 ns | 3,886 (3,531 at 2 ps) | 14,079 | 0.7 | 54.2 |
+| Capture, 3.875 ns | 2,283 (1,937 at 2 ps) | 6,812 | 0.4 | 9.0 |
+| One threshold run, 9.68 ns | 4,856 | 13,560 | 1.0 | 4.4 |
+| One aperture decision, 182.5 ps | 126 | 378 | 0.06 | 0.37 |
+
+Every stretch of simulated time is read or is needed for the state that is read. The link run
+ends 1.1 ns after the arrival window that starts at 5.5 ns, when the clock amplifier's loop has
+settled, and the delay run's plateaus hold exactly two measured edges each. The trials below
+were made on copies of run 22's decks, CPU s of ngspice alone, one thread, at most three at once
+on a machine that other jobs loaded.
+
+| Trial | Corner | CPU s before / after | What moved | Kept |
+|---|---|---|---|---|
+| `abstol=1e-9`, `vntol=1e-4`, both, `chgtol=1e-11` and `reltol=3e-3` on the capture deck; `reltol=1e-2` on one aperture decision | ss_hot | iterations 6,812 to 6,380 at best, 378 to 341 | the iterations hardly fall, since ngspice takes at least two a time point and the devices report no convergence of their own | no |
+| The link deck's `ck4_in` pulse source written as a B source of the same trapezoid, which sets no breakpoints | ss_hot | 123.6 / 115.3 (3,772 / 3,456 time points) | the lone pulses by up to 2.3 mV (peaks 82.34 / 82.29 to 82.20 / 82.12 mV), `ck_rx` 0.22 ps later, clock slope 95.5 to 96.8 ps/V | no |
+| Threshold runs straight to source stepping (`noopiter gminsteps=0`) | ss_hot | 4.5 / 5.0 | `ck_rx` by up to 53 nV, since the operating point's path sets the amplifier's state | no |
+| Threshold runs at a 4 ps step limit, all 12 runs of the set | ss_hot, tt | about 5 / 2.5 each | every run passed or failed as before, but two failing runs changed: settled 0.500 at ss_hot from 0 to 1 of 24 lobes with "both" in place of "positive" missed first, start-up 0.750 at ss_hot from 10 to 8 lobes | no |
+| The settled threshold search starts one bracket above the start-up share (commit 8b02773) | ss_hot, tt | 59.4 / 41.1, 60.5 / 43.1 | nothing | yes |
+
+The settled share ended one bracket (tt, ff_hot) or two (ss_cold, ss_hot, ff_cold) above the
+start-up share in run 22. The settled search now runs the bracket above the start-up share
+first and moves it one bracket at a time, and the bisection takes a share at or above one that
+ran as running and one at or below a failure as failing, which it already assumes. It ends on
+the same bracket, with the same missed sign, in 3 runs instead of 6 at both corners.
+
+Each row below is `python3 benches/model.py --corner C --dir build/helpers/simcpu/<folder>`,
+the two corners of a commit side by side, with a lane of another bench on the machine. CPU s of
+ngspice by block run (link / threshold / delay / aperture / capture / offset / noise).
+
+| Commit | Corner | CPU s by run | Block runs | Bench |
+|---|---|---|---|---|
+| 4e9fd1e (run 22's design) | ss_hot | 122.0 / 59.4 / 75.7 / 38.7 / 13.5 / 18.8 / 0.1 | 329.0 | 344.3 |
+| 4e9fd1e | tt | 129.4 / 60.5 / 76.7 / 32.9 / 13.8 / 17.4 / 0.2 | 331.8 | 346.7 |
+| 8b02773 | ss_hot | 111.0 / 41.1 / 68.4 / 41.2 / 12.1 / 17.0 / 0.1 | 291.9 | 307.3 |
+| 8b02773 | tt | 114.5 / 43.1 / 69.9 / 35.5 / 12.2 / 15.7 / 0.2 | 292.0 | 307.2 |
+
+Both commits gave `params.json` equal in all 55 fields but `cpu_s`, and the model bench printed
+the same figures: at ss_hot 0 errors in 10⁶ bits, `ber_log10` −14.20, margins 70.41 / 62.89 mV,
+codes 10 / 32 and 44 / 43; at tt 0 errors, −24.64, codes 2 / 4 and 34 / 33. The set fell by
+about 37 CPU s (11 %), of which the threshold runs give 17 to 18 s and the rest is the spread of
+a loaded machine, against the 40 % asked for. No other change that leaves the figures as they
+are was found. The link and delay runs make up 60 % of a set, and each is bounded by what it
+reads, so a larger cut would take a coarser step or a smaller circuit, and either moves the
+figures that the lane compares against.
+
 ## Jitter as a shift of the sampling instant (review T6)
 
 Up to run 17 the model carried the clock path's jitter through the input's slope at the sampling instant (`doc/failures/model-jitter-slope-at-peak.md`). Each decision of the long run and of the training now takes the cursors at its own drawn instant, and the estimate integrates over the jitter's distribution. The assumed noise and jitter are unchanged: the amplifier's `.noise` figure, 1.5 ps rms of random jitter, and the measured supply sensitivity times 5 mV rms of supply noise.
