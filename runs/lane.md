@@ -223,3 +223,46 @@ The capture run costs 9 to 16 CPU s a corner on a quiet machine. The latch run i
 The capture run and the latch run were first tried alone on the schematics, through short scripts that call `capture_deck` and `latch_resolve` with the corner's header. With the first staircase of leads (44 to −12 ps after two cycles at 60 ps), the capture run read a setup of 20.6 ps and a clock to output of 42.4 ps at ss_hot in 13.3 CPU s. The rising data failed between leads of 20.6 and 16.6 ps, and the falling data only grew slower, to 46.6 ps at a lead of 5.3 ps. At ff_cold the staircase from 32 ps read 7.3 and 22.2 ps in 9.2 CPU s, and its last trial lead was 2.5 ps, so the staircase was taken down to −16 ps with one cycle at 60 ps, and a lead is now counted to the nearest `ck_des` edge so that data after its edge reads as not taken. That staircase read the same figures at both corners (13.9 and 14.4 CPU s, side by side). The latch run alone at ss_hot, with four decisions at a 0.25 ps step, read 58.2 ps in 7.3 CPU s together with the aperture's timing run.
 
 `python3 benches/aperture.py --corner tt` on the final code, with its run folder under `build/helpers/lanefig/`, printed `aperture_centroid_ps` 3.04, `aperture_width_ps` 6.24, `resolve_ps` 20.85 and the new `latch_resolve_ps` 38.49 in 42.5 CPU s of ngspice (schematic).
+
+## CPU time of the lane run
+
+Run 22's lane run cost 843 to 900 CPU s a corner, 880.8 at ss_hot (`runs/ci.md`). Its deck keeps
+the lane's gear integration, KLU, 2 ps step limit and every saved vector. Two changes leave
+every figure as it was.
+
+The lane's operating point failed in direct Newton and in dynamic and true gmin stepping at
+every corner before source stepping found it. Run 22's lane decks were run with `op` alone,
+with the stock sequence and with `.options noopiter gminsteps=0`, and all 3,424 node voltages
+that ngspice prints were equal at every corner (commit c1a1ded).
+
+| Corner | Operating point, stock (CPU s, iterations) | Straight to source stepping (CPU s, iterations) |
+|---|---|---|
+| tt | 13.4, 1,101 | 3.5, 242 |
+| ss_cold | 13.4, 887 | 4.8, 297 |
+| ss_hot | 27.0, 1,904 | 3.2, 234 |
+| ff_cold | 15.0, 1,080 | 1.7, 148 |
+| ff_hot | 10.0, 589 | 2.5, 228 |
+
+The run ended 2.5 ns after the last word's change, and the latest strobe of a compared bit came
+1.42 (ff_cold) to 1.56 ns (ss_hot) after it. Run 22's five lane records were cut short and
+measured again with the bench's own functions: at 0.5 and 0.75 ns shorter every corner kept its
+compared bits, errors, margins, pulse and capture figures, and at 1.0 ns ss_hot lost a word
+(128 in place of 131 bits). The run now ends 2.0 ns after the last word (commit ad7c8a1).
+
+A short trial at ss_hot ran the lane deck on 14 words with run 22's codes (trims 10 / 32, delay
+codes 44 / 43), through `run_lane` from a script, side by side with other jobs. Schematic.
+
+| Trial | Stop (ns) | Time points | Decisions from 5.5 ns | Margin even / odd (mV) | CPU s |
+|---|---|---|---|---|---|
+| Before (stock operating point, 2.5 ns tail) | 10.613 | 5,974 | 29, 0 errors | 69.812 / 62.160 | 362.7 |
+| After (commits c1a1ded and ad7c8a1) | 10.113 | 5,697 | 29, 0 errors | 69.812 / 62.160 | 364.9 |
+
+Every saved vector of the two runs is equal on a 0.1 ps grid over the shorter run, and `rxd`
+carried the same bits. The CPU times do not show the 24 s of the operating point and the 5 %
+fewer time points, because the two ran beside different loads.
+
+`python3 benches/lane.py --corner ss_hot --dir build/helpers/simcpu/lane_ss_hot` on commit
+8b02773 (with the settled threshold search of `runs/model.md`) printed every figure of run 22's
+ss_hot lane, all 55 apart from CPU time, the energy of 0.326812 pJ per bit included. It took
+310.1 CPU s of block runs, 12.1 of training and 735.5 of lane run, 1,059.6 in all, against
+350.0, 13.3, 880.8 and 1,245.8 in run 22 on a fully loaded machine.
