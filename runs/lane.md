@@ -265,4 +265,16 @@ fewer time points, because the two ran beside different loads.
 8b02773 (with the settled threshold search of `runs/model.md`) printed every figure of run 22's
 ss_hot lane, all 55 apart from CPU time, the energy of 0.326812 pJ per bit included. It took
 310.1 CPU s of block runs, 12.1 of training and 735.5 of lane run, 1,059.6 in all, against
-350.0, 13.3, 880.8 and 1,245.8 in run 22 on a fully loaded machine.
+350.0, 13.3, 880.8 and 1,245.8 in run 22 on a fully loaded machine. The same at tt
+(`--dir build/helpers/simcpu/lane_tt`), beside the ss_hot lane, printed every figure of run
+22's tt lane, and took 264.0, 12.1, 729.3 and 1,006.9 CPU s against 349.2, 12.7, 842.3 and
+1,205.9.
+
+| Corner | Lane run CPU s, run 22 / cut | Lane bench CPU s, run 22 / cut | Saving of the lane run / bench |
+|---|---|---|---|
+| ss_hot | 880.8 / 735.5 | 1,245.8 / 1,059.6 | 16.5 % / 14.9 % |
+| tt | 842.3 / 729.3 | 1,205.9 / 1,006.9 | 13.4 % / 16.5 % |
+
+Part of these savings is the lighter load of this machine against CI's, so the cut itself is
+best read from what it removes: the operating point's 10 to 24 CPU s and 0.5 of 22.6 ns of
+simulated time, about 4 % of the lane run.
