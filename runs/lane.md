@@ -278,3 +278,36 @@ ss_hot lane, all 55 apart from CPU time, the energy of 0.326812 pJ per bit inclu
 Part of these savings is the lighter load of this machine against CI's, so the cut itself is
 best read from what it removes: the operating point's 10 to 24 CPU s and 0.5 of 22.6 ns of
 simulated time, about 4 % of the lane run.
+
+### Trapezoidal integration, not kept
+
+The lane's gear integration at a 2 ps step limit was compared with a gear run at 1 ps and with
+trapezoidal integration at 2.5 and 3 ps, on the same 14-word trial at ss_hot (run 22's codes,
+commit ad7c8a1's operating point and tail). Schematic; CPU s beside different loads.
+
+| Trial | Time points | Decisions from 5.5 ns | Margin even / odd (mV) | Largest edge shift of `ck_e` from the 1 ps run (ps) | Largest data-coil difference from the 1 ps run (mV) | CPU s |
+|---|---|---|---|---|---|---|
+| Gear, 1 ps (reference) | 10,682 | 29, 0 errors | 70.286 / 65.970 | 0 | 0 | 478.9 |
+| Gear, 2 ps (the lane as it is) | 5,697 | 29, 0 errors | 69.812 / 62.160 | 2.145 | 18.7 | 364.9 |
+| Trap, 2.5 ps | 4,631 | 29, 0 errors | 70.160 / 64.806 | 0.696 | 6.2 | 231.3 |
+| Trap, 3 ps | 4,001 | 29, 0 errors | 69.982 / 63.689 | 1.343 | 12.3 | 217.6 |
+
+Both trapezoidal settings come nearer the 1 ps run than the lane's own setting, with 19 and
+30 % fewer time points, but they move the odd margin by 2.6 and 1.5 mV against the lane as it
+is, more than the 1 mV that a change of settings may move it. The block runs' link and delay
+decks show the same order (`runs/model.md`). Trapezoidal integration at 2.5 ps in both the
+block runs and the lane was then run as a whole at every corner, on a copy of commit 5ea05ad
+with only those two settings changed (`python3 benches/lane.py --corner C`, three at a time):
+
+| Corner | errors / bits | pulse_min_mv, run 22 / trap | Margins even / odd, lane (mV) | margin_error_pct, run 22 / trap | Codes that moved | Clock lobe margin (mV), run 22 / trap | Lane time points, run 22 / trap | CPU s of the lane run, trap |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 132 | 120.6 / 119.7 | 115.2 / 123.2 | 3.13 / 3.43 | trim even 2 to 3 | 127.7 / 120.7 | 12,205 (cut run) / 10,134 | 654.1 |
+| ss_cold | 0 / 132 | 93.5 / 101.2 | 87.8 / 91.8 | 1.28 / 1.79 | delay odd 18 to 19 | 67.9 / 68.7 | 12,557 / 10,221 | 655.1 |
+| ss_hot | 0 / 131 | 70.4 / 72.3 | 69.4 / 64.6 | 1.67 / 2.56 | none | 31.3 / 32.2 | 12,498 (cut run) / 10,168 | 632.1 |
+| ff_cold | 0 / 128 | 129.5 / 149.1 | 144.3 / 153.4 | 7.07 / 5.73 | delay odd 45 to 46 | 176.3 / 189.4 | 12,475 / 10,128 | 633.3 |
+| ff_hot | 0 / 128 | 127.4 / 124.9 | 136.0 / 126.6 | 11.84 / 13.81 | none | 150.8 / 152.6 | 12,484 / 10,127 | 618.1 |
+
+Every row is met at every corner, and the lane run takes about 19 % fewer time points, but the
+model agrees less well with the lane at four corners of five, so the lane keeps gear at 2 ps.
+At tt the settled clock threshold moved up by one bracket of 1/32 (0.547 to 0.578 of the lobe),
+because the link run's clock lobe came out 4 mV larger.

@@ -424,6 +424,19 @@ on a machine that other jobs loaded.
 | Threshold runs straight to source stepping (`noopiter gminsteps=0`) | ss_hot | 4.5 / 5.0 | `ck_rx` by up to 53 nV, since the operating point's path sets the amplifier's state | no |
 | Threshold runs at a 4 ps step limit, all 12 runs of the set | ss_hot, tt | about 5 / 2.5 each | every run passed or failed as before, but two failing runs changed: settled 0.500 at ss_hot from 0 to 1 of 24 lobes with "both" in place of "positive" missed first, start-up 0.750 at ss_hot from 10 to 8 lobes | no |
 | The settled threshold search starts one bracket above the start-up share (commit 8b02773) | ss_hot, tt | 59.4 / 41.1, 60.5 / 43.1 | nothing | yes |
+| Link deck in trapezoidal integration at 3 ps and 2.5 ps step limits, against the lane's gear at 2 ps and a gear run at 1 ps as the reference | ss_hot | 123.6 / 85.4 (trap, 3 ps) and 85.0 (trap, 2.5 ps), 3,772 / 2,727 and 3,092 time points | every figure, toward the 1 ps run (table below) | no, see `runs/lane.md` |
+| Delay deck in the same ways, the gear at 2 ps and the trap at 3 ps side by side | ss_hot | 61.7 / 47.8 (3,886 / 2,758 time points, 14,079 / 10,427 iterations) | the table by up to 1.0 ps and the buffers by up to 0.4 ps, toward the 1 ps run | no |
+
+Against a gear run at 1 ps, run 22's own gear at 2 ps is the farthest of the settings tried.
+Largest difference from the 1 ps run, link and delay decks at ss_hot, schematic:
+
+| Setting | Lone pulse peaks (mV) | Lone pulse, any point (mV) | `ck_rx` rise after `ck4_in` (ps) | Clock peaks (mV) | Delay table (ps) | Buffers (ps) |
+|---|---|---|---|---|---|---|
+| Gear, 1 ps (reference) | 84.07 / 83.91 | 0 | 115.93 | 225.3 / 231.3 | 0 | 0 |
+| Gear, 2 ps (run 22) | 82.34 / 82.29 | 14.6 | 116.50 | 221.7 / 227.7 | 1.41 | 0.60 |
+| Trap, 3 ps | 83.02 / 82.94 | 9.3 | 116.34 | 223.3 / 229.6 | 0.97 | 0.40 |
+| Trap, 2.5 ps | 83.51 / 83.35 | 5.0 | 116.14 | 224.5 / 231.0 | not run | not run |
+| Trap, 2 ps | not run | not run | not run | not run | 0.14 | 0.06 |
 
 The settled share ended one bracket (tt, ff_hot) or two (ss_cold, ss_hot, ff_cold) above the
 start-up share in run 22. The settled search now runs the bracket above the start-up share
