@@ -728,8 +728,8 @@ def run_noise(header, cells, vdd, aperture, folder):
 SHARE_TOLERANCE = 0.02
 SHARE_FIRST_LOW = 0.5
 SHARE_FLOOR = 0.1
-# The settled search starts one bracket above the start-up share, where it ended at every
-# locked corner in run 22 (1 or 2 brackets above), and moves at most this many brackets from it.
+# The settled share lay one or two brackets above the start-up share at every locked corner in
+# run 22, so its search starts one bracket above and moves at most this many brackets from there.
 GUESS_MOVES = 3
 # the folded clock period must repeat within this share of the lobe
 PERIOD_REPEAT = 0.03
@@ -813,7 +813,9 @@ def threshold_deck(header, cells, vdd, period, envelope, stop, index):
 
     # The harmonic sums set no breakpoints, where a table of the period would cut the time step
     # at each of its points. The solver options are those of the clock-path bench, since with
-    # gear and KLU the operating point failed at ss_hot.
+    # gear and KLU the operating point failed at ss_hot. Both gmin methods fail here before
+    # source stepping finds the operating point, so the run goes straight to source stepping,
+    # which left every run's lobes and missed sign as they were at ss_hot and tt.
     return "\n".join([
         "putik model block run: clock amplifier against the lobe", header, cells, BENCH_LOAD,
         f"venv envelope 0 pwl({points})",
@@ -823,7 +825,7 @@ def threshold_deck(header, cells, vdd, period, envelope, stop, index):
         f"vsup vdd_ckamp 0 {vdd}",
         "xckamp inp inn ck_rx vdd_ckamp 0 clk_hyst_amp_mm", "cw ck_rx 0 '1f*cscale'",
         "xlde ck_rx vdd_ckamp 0 bench_load", "xldo ck_rx vdd_ckamp 0 bench_load",
-        ".options rshunt=1e9", ".control", f"tran 1p {stop:.4e} 0 2p",
+        ".options rshunt=1e9 noopiter gminsteps=0", ".control", f"tran 1p {stop:.4e} 0 2p",
         f"wrdata threshold{index}.txt v(ck_rx)", ".endc", ".end"]) + "\n"
 
 

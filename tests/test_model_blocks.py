@@ -489,6 +489,15 @@ def period_table():
     return blocks.clock_period(*clock_waves())
 
 
+def test_threshold_deck_goes_straight_to_source_stepping_without_klu():
+    envelope, stop, _ = blocks.startup_plan(0.7)
+    lines = blocks.threshold_deck("", "", 0.7, period_table(), envelope, stop, "_startup0").splitlines()
+    options = [line for line in lines if line.startswith(".options")]
+    print(options)
+    assert options == [".options rshunt=1e9 noopiter gminsteps=0"]
+    assert f"tran 1p {stop:.4e} 0 2p" in lines
+
+
 def test_lobe_hits_and_missed_sign_in_both_orders():
     period = period_table()
     peaks = blocks.lobe_peaks(period, 1e-9, 3e-9)
