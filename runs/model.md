@@ -421,11 +421,12 @@ on a machine that other jobs loaded.
 |---|---|---|---|---|
 | `abstol=1e-9`, `vntol=1e-4`, both, `chgtol=1e-11` and `reltol=3e-3` on the capture deck; `reltol=1e-2` on one aperture decision | ss_hot | iterations 6,812 to 6,380 at best, 378 to 341 | the iterations hardly fall, since ngspice takes at least two a time point and the devices report no convergence of their own | no |
 | The link deck's `ck4_in` pulse source written as a B source of the same trapezoid, which sets no breakpoints | ss_hot | 123.6 / 115.3 (3,772 / 3,456 time points) | the lone pulses by up to 2.3 mV (peaks 82.34 / 82.29 to 82.20 / 82.12 mV), `ck_rx` 0.22 ps later, clock slope 95.5 to 96.8 ps/V | no |
-| Threshold runs straight to source stepping (`noopiter gminsteps=0`) | ss_hot | 4.5 / 5.0 | `ck_rx` by up to 53 nV, since the operating point's path sets the amplifier's state | no |
+| Threshold runs straight to source stepping (`noopiter gminsteps=0`), first try on one run | ss_hot | 4.5 / 5.0 | `ck_rx` by up to 53 nV | see the next row |
+| The same on all 24 threshold runs of run 22's ss_hot and tt sets, each beside its stock copy | ss_hot, tt | 105.5 / 91.0 in all (54.8 / 43.5 at ss_hot, 50.7 / 47.5 at tt), 16,629 / 13,717 iterations in one run | `ck_rx` by up to 3.2 µV on the same time points, every run's lobe count and missed sign as before | yes |
 | Threshold runs at a 4 ps step limit, all 12 runs of the set | ss_hot, tt | about 5 / 2.5 each | every run passed or failed as before, but two failing runs changed: settled 0.500 at ss_hot from 0 to 1 of 24 lobes with "both" in place of "positive" missed first, start-up 0.750 at ss_hot from 10 to 8 lobes | no |
 | The settled threshold search starts one bracket above the start-up share (commit 8b02773) | ss_hot, tt | 59.4 / 41.1, 60.5 / 43.1 | nothing | yes |
 | Link deck in trapezoidal integration at 3 ps and 2.5 ps step limits, against the lane's gear at 2 ps and a gear run at 1 ps as the reference | ss_hot | 123.6 / 85.4 (trap, 3 ps) and 85.0 (trap, 2.5 ps), 3,772 / 2,727 and 3,092 time points | every figure, toward the 1 ps run (table below) | no, see `runs/lane.md` |
-| Delay deck in the same ways, the gear at 2 ps and the trap at 3 ps side by side | ss_hot | 61.7 / 47.8 (3,886 / 2,758 time points, 14,079 / 10,427 iterations) | the table by up to 1.0 ps and the buffers by up to 0.4 ps, toward the 1 ps run | no |
+| Delay deck in the same ways (trap at 2, 2.5 and 3 ps), the gear at 2 ps and the trap at 3 ps side by side | ss_hot | 61.7 / 47.8 (3,886 / 2,758 time points, 14,079 / 10,427 iterations) | the table by up to 1.0 ps and the buffers by up to 0.4 ps, toward the 1 ps run | no |
 
 Against a gear run at 1 ps, run 22's own gear at 2 ps is the farthest of the settings tried.
 Largest difference from the 1 ps run, link and delay decks at ss_hot, schematic:
@@ -433,9 +434,9 @@ Largest difference from the 1 ps run, link and delay decks at ss_hot, schematic:
 | Setting | Lone pulse peaks (mV) | Lone pulse, any point (mV) | `ck_rx` rise after `ck4_in` (ps) | Clock peaks (mV) | Delay table (ps) | Buffers (ps) |
 |---|---|---|---|---|---|---|
 | Gear, 1 ps (reference) | 84.07 / 83.91 | 0 | 115.93 | 225.3 / 231.3 | 0 | 0 |
-| Gear, 2 ps (run 22) | 82.34 / 82.29 | 14.6 | 116.50 | 221.7 / 227.7 | 1.41 | 0.60 |
+| Gear, 2 ps (run 22) | 82.34 / 82.29 | 14.6 | 116.50 | 221.7 / 227.7 | 1.41 | 0.63 |
 | Trap, 3 ps | 83.02 / 82.94 | 9.3 | 116.34 | 223.3 / 229.6 | 0.97 | 0.40 |
-| Trap, 2.5 ps | 83.51 / 83.35 | 5.0 | 116.14 | 224.5 / 231.0 | not run | not run |
+| Trap, 2.5 ps | 83.51 / 83.35 | 5.0 | 116.14 | 224.5 / 231.0 | 0.49 | 0.23 |
 | Trap, 2 ps | not run | not run | not run | not run | 0.14 | 0.06 |
 
 The settled share ended one bracket (tt, ff_hot) or two (ss_cold, ss_hot, ff_cold) above the
@@ -454,15 +455,21 @@ ngspice by block run (link / threshold / delay / aperture / capture / offset / n
 | 4e9fd1e | tt | 129.4 / 60.5 / 76.7 / 32.9 / 13.8 / 17.4 / 0.2 | 331.8 | 346.7 |
 | 8b02773 | ss_hot | 111.0 / 41.1 / 68.4 / 41.2 / 12.1 / 17.0 / 0.1 | 291.9 | 307.3 |
 | 8b02773 | tt | 114.5 / 43.1 / 69.9 / 35.5 / 12.2 / 15.7 / 0.2 | 292.0 | 307.2 |
+| c582b54 | ss_hot | 118.3 / 35.0 / 55.7 / 30.0 / 7.2 / 10.5 / 0.1 | 257.7 | 275.2 |
+| c582b54 | tt | 101.8 / 33.2 / 61.9 / 33.9 / 13.4 / 15.7 / 0.2 | 260.9 | 276.4 |
 
-Both commits gave `params.json` equal in all 55 fields but `cpu_s`, and the model bench printed
+All three commits gave `params.json` equal in all 55 fields but `cpu_s`, and the model bench printed
 the same figures: at ss_hot 0 errors in 10⁶ bits, `ber_log10` −14.20, margins 70.41 / 62.89 mV,
-codes 10 / 32 and 44 / 43; at tt 0 errors, −24.64, codes 2 / 4 and 34 / 33. The set fell by
-about 37 CPU s (11 %), of which the threshold runs give 17 to 18 s and the rest is the spread of
-a loaded machine, against the 40 % asked for. No other change that leaves the figures as they
-are was found. The link and delay runs make up 60 % of a set, and each is bounded by what it
-reads, so a larger cut would take a coarser step or a smaller circuit, and either moves the
-figures that the lane compares against.
+codes 10 / 32 and 44 / 43; at tt 0 errors, −24.64, codes 2 / 4 and 34 / 33. Commit c582b54's
+rows ran beside three lanes and after them, on a machine less loaded than before, so the link,
+aperture and offset runs read lower than their decks explain. The two kept changes take about
+25 CPU s off a set (the threshold runs from about 60 to 34 CPU s), about 8 % of its 330, against
+the 40 % asked for. No other change that leaves the figures as they are was found. The link and
+delay runs make up 60 % of a set and each is bounded by what it reads, so a larger cut takes a
+coarser step, another integration method or a smaller circuit, and each moves the figures that
+the lane compares against. Trapezoidal integration at 2.5 ps comes nearer a 1 ps run than the
+lane's gear at 2 ps and takes about 20 % off the link and delay runs, but it was not kept
+(`runs/lane.md`, section on trapezoidal integration).
 
 ## Jitter as a shift of the sampling instant (review T6)
 
