@@ -17,7 +17,9 @@ from putik import measure, spice  # noqa: E402
 from putik.decks import (BENCH_LOAD, EDGE, PERIOD, RESET_END, UI, bench_inputs, clock_and_reset, code_bits,  # noqa: E402
                          driven, pwl_bits, with_mismatch)
 
-# a 2 ps step limit moved edges by under 1 ps against 1 ps steps, at half the CPU time
+# Against 1 ps steps, a 2 ps step limit moved edges by under 1 ps at tt, and the amplifiers' clock
+# edges by up to 2.1 ps and the odd margin by 3.8 mV at ss_hot, at half the CPU time. The block runs
+# step alike, so the model sees the lane's own error.
 TIME_MAX = "2p"
 # rshunt stays: the receive slice's operating point fails at tt, ss_cold and ff_cold without it,
 # even with the delay lines' switched-off loads held by leakers (the cause is not found)
