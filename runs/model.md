@@ -457,7 +457,11 @@ ngspice by block run (link / threshold / delay / aperture / capture / offset / n
 | 8b02773 | tt | 114.5 / 43.1 / 69.9 / 35.5 / 12.2 / 15.7 / 0.2 | 292.0 | 307.2 |
 | c582b54 | ss_hot | 118.3 / 35.0 / 55.7 / 30.0 / 7.2 / 10.5 / 0.1 | 257.7 | 275.2 |
 | c582b54 | tt | 101.8 / 33.2 / 61.9 / 33.9 / 13.4 / 15.7 / 0.2 | 260.9 | 276.4 |
+| e502a24 | ss_cold | 112.2 / 33.2 / 65.5 / 36.3 / 13.4 / 15.1 / 0.2 | 276.5 | 292.4 |
+| e502a24 | ff_cold | 114.9 / 38.2 / 55.6 / 29.8 / 7.9 / 11.0 / 0.2 | 258.3 | 274.7 |
 
+The ss_cold and ff_cold rows ran beside two lanes, and their `params.json` and model bench figures
+equal run 22's at those corners, where the threshold runs had taken 60 CPU s.
 All three commits gave `params.json` equal in all 55 fields but `cpu_s`, and the model bench printed
 the same figures: at ss_hot 0 errors in 10⁶ bits, `ber_log10` −14.20, margins 70.41 / 62.89 mV,
 codes 10 / 32 and 44 / 43; at tt 0 errors, −24.64, codes 2 / 4 and 34 / 33. Commit c582b54's
