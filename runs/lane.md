@@ -279,6 +279,13 @@ Part of these savings is the lighter load of this machine against CI's, so the c
 best read from what it removes: the operating point's 10 to 24 CPU s and 0.5 of 22.6 ns of
 simulated time, about 4 % of the lane run.
 
+On commit e502a24, with the threshold runs of `runs/model.md` going straight to source stepping
+too, `python3 benches/lane.py --corner C --dir build/helpers/simcpu/final_lane_C` at ss_hot and
+tt, side by side, again printed every figure of run 22's lanes at those corners. CPU s (block
+runs, training, lane run, all): ss_hot 277.6, 12.1, 705.3, 997.5 and tt 278.4, 11.7, 722.4,
+1,015.1, against run 22's 1,245.8 and 1,205.9 for the whole bench, the threshold runs 34 and
+36 CPU s of it against 62 and 60.
+
 ### Trapezoidal integration, not kept
 
 The lane's gear integration at a 2 ps step limit was compared with a gear run at 1 ps and with
