@@ -17,17 +17,26 @@ from putik import measure, spice  # noqa: E402
 from putik.decks import (BENCH_LOAD, EDGE, PERIOD, RESET_END, UI, bench_inputs, clock_and_reset, code_bits,  # noqa: E402
                          driven, pwl_bits, with_mismatch)
 
-# a 2 ps step limit moved edges by under 1 ps against 1 ps steps, at half the CPU time
+# Against 1 ps steps, a 2 ps step limit moved edges by under 1 ps at tt, and the amplifiers' clock
+# edges by up to 2.1 ps and the odd margin by 3.8 mV at ss_hot, at half the CPU time. The block runs
+# step alike, so the model sees the lane's own error.
 TIME_MAX = "2p"
 # rshunt stays: the receive slice's operating point fails at tt, ss_cold and ff_cold without it,
 # even with the delay lines' switched-off loads held by leakers (the cause is not found)
 OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e8 klu"
+# The lane's operating point fails in direct Newton and in both gmin methods at every corner
+# before source stepping finds it, so the lane goes straight to source stepping. That gave the
+# same node voltages at all five corners in 1.7 to 4.8 CPU s instead of 10 to 27 (runs/lane.md).
+STRAIGHT_TO_SOURCE_STEPPING = ".options noopiter gminsteps=0"
 # the clock amplifier's duty-cycle loop moves the receive clock's edges for about 5 ns after the start
 SETTLE = 5.5e-9
 # 152 bits leave 128 to compare from the settled loop at the fast corners and 132 at tt, at least one
 # PRBS7 period
 WORDS = 38
 WIRE = {"sa": 1.0, "dly": 1.0}
+# The run ends this long after the last word changes. Its four bits reached rxd and were
+# strobed at most 1.56 ns after that change in run 22 (ss_hot), which leaves 0.4 ns to spare.
+LAST_WORD_TAIL = 2.0e-9
 LINE_END = 63
 # driver strengths: both bridges at full strength, since the clock lobes at two of four
 # segments fall to the clock amplifier's upper threshold at the slow corners
@@ -257,6 +266,7 @@ def lane_deck(header, cells, channel, vdd, codes, words, word_times, stop, misma
     saved = SAVED + CLOCK_PATH + [f"i(v{supply})" for supply in SUPPLIES]
     parts += [
         OPTIONS,
+        STRAIGHT_TO_SOURCE_STEPPING,
         ".save " + " ".join(saved),
         ".control",
         "set wr_singlescale",
@@ -500,7 +510,7 @@ def run_lane(header, cells, channel, corner, folder, codes, words, name, word_cl
     first_rise, period = word_clock
     # each word changes half a word clock before the ck2_tx edge that takes it
     word_times = first_rise - period / 2 + period * np.arange(len(words))
-    stop = word_times[-1] + period + 2.0e-9
+    stop = word_times[-1] + LAST_WORD_TAIL
     deck = lane_deck(header, cells, channel, vdd, codes, words, word_times, stop)
     spice.run(deck, folder, name, progress=simulated_time(name, stop))
     log(f"{name}: {len(words) * 4} bits simulated")

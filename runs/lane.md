@@ -223,3 +223,98 @@ The capture run costs 9 to 16 CPU s a corner on a quiet machine. The latch run i
 The capture run and the latch run were first tried alone on the schematics, through short scripts that call `capture_deck` and `latch_resolve` with the corner's header. With the first staircase of leads (44 to −12 ps after two cycles at 60 ps), the capture run read a setup of 20.6 ps and a clock to output of 42.4 ps at ss_hot in 13.3 CPU s. The rising data failed between leads of 20.6 and 16.6 ps, and the falling data only grew slower, to 46.6 ps at a lead of 5.3 ps. At ff_cold the staircase from 32 ps read 7.3 and 22.2 ps in 9.2 CPU s, and its last trial lead was 2.5 ps, so the staircase was taken down to −16 ps with one cycle at 60 ps, and a lead is now counted to the nearest `ck_des` edge so that data after its edge reads as not taken. That staircase read the same figures at both corners (13.9 and 14.4 CPU s, side by side). The latch run alone at ss_hot, with four decisions at a 0.25 ps step, read 58.2 ps in 7.3 CPU s together with the aperture's timing run.
 
 `python3 benches/aperture.py --corner tt` on the final code, with its run folder under `build/helpers/lanefig/`, printed `aperture_centroid_ps` 3.04, `aperture_width_ps` 6.24, `resolve_ps` 20.85 and the new `latch_resolve_ps` 38.49 in 42.5 CPU s of ngspice (schematic).
+
+## CPU time of the lane run
+
+Run 22's lane run cost 843 to 900 CPU s a corner, 880.8 at ss_hot (`runs/ci.md`). Its deck keeps
+the lane's gear integration, KLU, 2 ps step limit and every saved vector. Two changes leave
+every figure as it was.
+
+The lane's operating point failed in direct Newton and in dynamic and true gmin stepping at
+every corner before source stepping found it. Run 22's lane decks were run with `op` alone,
+with the stock sequence and with `.options noopiter gminsteps=0`, and all 3,424 node voltages
+that ngspice prints were equal at every corner (commit c1a1ded).
+
+| Corner | Operating point, stock (CPU s, iterations) | Straight to source stepping (CPU s, iterations) |
+|---|---|---|
+| tt | 13.4, 1,101 | 3.5, 242 |
+| ss_cold | 13.4, 887 | 4.8, 297 |
+| ss_hot | 27.0, 1,904 | 3.2, 234 |
+| ff_cold | 15.0, 1,080 | 1.7, 148 |
+| ff_hot | 10.0, 589 | 2.5, 228 |
+
+The run ended 2.5 ns after the last word's change, and the latest strobe of a compared bit came
+1.42 (ff_cold) to 1.56 ns (ss_hot) after it. Run 22's five lane records were cut short and
+measured again with the bench's own functions: at 0.5 and 0.75 ns shorter every corner kept its
+compared bits, errors, margins, pulse and capture figures, and at 1.0 ns ss_hot lost a word
+(128 in place of 131 bits). The run now ends 2.0 ns after the last word (commit ad7c8a1).
+
+A short trial at ss_hot ran the lane deck on 14 words with run 22's codes (trims 10 / 32, delay
+codes 44 / 43), through `run_lane` from a script, side by side with other jobs. Schematic.
+
+| Trial | Stop (ns) | Time points | Decisions from 5.5 ns | Margin even / odd (mV) | CPU s |
+|---|---|---|---|---|---|
+| Before (stock operating point, 2.5 ns tail) | 10.613 | 5,974 | 29, 0 errors | 69.812 / 62.160 | 362.7 |
+| After (commits c1a1ded and ad7c8a1) | 10.113 | 5,697 | 29, 0 errors | 69.812 / 62.160 | 364.9 |
+
+Every saved vector of the two runs is equal on a 0.1 ps grid over the shorter run, and `rxd`
+carried the same bits. The CPU times do not show the 24 s of the operating point and the 5 %
+fewer time points, because the two ran beside different loads.
+
+`python3 benches/lane.py --corner ss_hot --dir build/helpers/simcpu/lane_ss_hot` on commit
+8b02773 (with the settled threshold search of `runs/model.md`) printed every figure of run 22's
+ss_hot lane, all 55 apart from CPU time, the energy of 0.326812 pJ per bit included. It took
+310.1 CPU s of block runs, 12.1 of training and 735.5 of lane run, 1,059.6 in all, against
+350.0, 13.3, 880.8 and 1,245.8 in run 22 on a fully loaded machine. The same at tt
+(`--dir build/helpers/simcpu/lane_tt`), beside the ss_hot lane, printed every figure of run
+22's tt lane, and took 264.0, 12.1, 729.3 and 1,006.9 CPU s against 349.2, 12.7, 842.3 and
+1,205.9.
+
+| Corner | Lane run CPU s, run 22 / cut | Lane bench CPU s, run 22 / cut | Saving of the lane run / bench |
+|---|---|---|---|
+| ss_hot | 880.8 / 735.5 | 1,245.8 / 1,059.6 | 16.5 % / 14.9 % |
+| tt | 842.3 / 729.3 | 1,205.9 / 1,006.9 | 13.4 % / 16.5 % |
+
+Part of these savings is the lighter load of this machine against CI's, so the cut itself is
+best read from what it removes: the operating point's 10 to 24 CPU s and 0.5 of 22.6 ns of
+simulated time, about 4 % of the lane run.
+
+On commit e502a24, with the threshold runs of `runs/model.md` going straight to source stepping
+too, `python3 benches/lane.py --corner C --dir build/helpers/simcpu/final_lane_C` at ss_hot and
+tt, side by side, again printed every figure of run 22's lanes at those corners. CPU s (block
+runs, training, lane run, all): ss_hot 277.6, 12.1, 705.3, 997.5 and tt 278.4, 11.7, 722.4,
+1,015.1, against run 22's 1,245.8 and 1,205.9 for the whole bench, the threshold runs 34 and
+36 CPU s of it against 62 and 60.
+
+### Trapezoidal integration, not kept
+
+The lane's gear integration at a 2 ps step limit was compared with a gear run at 1 ps and with
+trapezoidal integration at 2.5 and 3 ps, on the same 14-word trial at ss_hot (run 22's codes,
+commit ad7c8a1's operating point and tail). Schematic; CPU s beside different loads.
+
+| Trial | Time points | Decisions from 5.5 ns | Margin even / odd (mV) | Largest edge shift of `ck_e` from the 1 ps run (ps) | Largest data-coil difference from the 1 ps run (mV) | CPU s |
+|---|---|---|---|---|---|---|
+| Gear, 1 ps (reference) | 10,682 | 29, 0 errors | 70.286 / 65.970 | 0 | 0 | 478.9 |
+| Gear, 2 ps (the lane as it is) | 5,697 | 29, 0 errors | 69.812 / 62.160 | 2.145 | 18.7 | 364.9 |
+| Trap, 2.5 ps | 4,631 | 29, 0 errors | 70.160 / 64.806 | 0.696 | 6.2 | 231.3 |
+| Trap, 3 ps | 4,001 | 29, 0 errors | 69.982 / 63.689 | 1.343 | 12.3 | 217.6 |
+
+Both trapezoidal settings come nearer the 1 ps run than the lane's own setting, with 19 and
+30 % fewer time points, but they move the odd margin by 2.6 and 1.5 mV against the lane as it
+is, more than the 1 mV that a change of settings may move it. The block runs' link and delay
+decks show the same order (`runs/model.md`). Trapezoidal integration at 2.5 ps in both the
+block runs and the lane was then run as a whole at every corner, on a copy of commit 5ea05ad
+with only those two settings changed (`python3 benches/lane.py --corner C`, three at a time):
+
+| Corner | errors / bits | pulse_min_mv, run 22 / trap | Margins even / odd, lane (mV) | margin_error_pct, run 22 / trap | Codes that moved | Clock lobe margin (mV), run 22 / trap | Lane time points, run 22 / trap | CPU s of the lane run, trap |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 132 | 120.6 / 119.7 | 115.2 / 123.2 | 3.13 / 3.43 | trim even 2 to 3 | 127.7 / 120.7 | 12,205 (cut run) / 10,134 | 654.1 |
+| ss_cold | 0 / 132 | 93.5 / 101.2 | 87.8 / 91.8 | 1.28 / 1.79 | delay odd 18 to 19 | 67.9 / 68.7 | 12,557 / 10,221 | 655.1 |
+| ss_hot | 0 / 131 | 70.4 / 72.3 | 69.4 / 64.6 | 1.67 / 2.56 | none | 31.3 / 32.2 | 12,498 (cut run) / 10,168 | 632.1 |
+| ff_cold | 0 / 128 | 129.5 / 149.1 | 144.3 / 153.4 | 7.07 / 5.73 | delay odd 45 to 46 | 176.3 / 189.4 | 12,475 / 10,128 | 633.3 |
+| ff_hot | 0 / 128 | 127.4 / 124.9 | 136.0 / 126.6 | 11.84 / 13.81 | none | 150.8 / 152.6 | 12,484 / 10,127 | 618.1 |
+
+Every row is met at every corner, and the lane run takes about 19 % fewer time points, but the
+model agrees less well with the lane at four corners of five, so the lane keeps gear at 2 ps.
+At tt the settled clock threshold moved up by one bracket of 1/32 (0.547 to 0.578 of the lobe),
+because the link run's clock lobe came out 4 mV larger.
