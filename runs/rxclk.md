@@ -409,7 +409,7 @@ The link model needs the clock coil lobe below which the clock amplifier stops, 
 | `startup_share` | The amplifier alone from its operating point, the lobes ramping up to the share over two periods, 1.6 ns | every lobe of the four periods after the ramp gets exactly one output edge of its own sign |
 | `settled_share` | The full lobe for 6 ns after the same ramp, then the share from a quiet instant between lobes for 3 ns, 9.7 ns | every lobe after the step gets exactly one output edge of its own sign |
 
-Both runs repeat one period of the link run's clock coil voltages, folded from its last four periods after the supply steps, where the loop has settled. The period is given to ngspice as a sum of 24 harmonics of 4 GHz (it misses the folded period by 0.23 mV at ss_hot), so no table point cuts the time step. The first trial below the full lobe is 0.5, then the bracket is halved, six runs for each share. The lobe, `peak_positive` and `peak_negative` are read over the same settled stretch, so each threshold in volts is a share of the waveform the amplifier was run on. Until now the lobe was read before the supply steps, 227.3 mV at ss_hot against 221.7 mV over the settled stretch. Just below the settled share, `settled_missed_sign` names the sign of the first lobe that misses its edge, or "both" when lobes of both signs miss their edge on their own. `LinkModel.clock_runs` needs the lobe to clear the larger of the two thresholds, and the weak-coupling case of the logic bench sets the coupling to half the start-up share.
+Both runs repeat one period of the link run's clock coil voltages, folded from its last four periods after the supply steps, where the loop has settled. The period is given to ngspice as a sum of 24 harmonics of 4 GHz (it misses the folded period by 0.23 mV at ss_hot), so no table point cuts the time step. The start-up search tries 0.5 below the full lobe and then halves the bracket, six runs. The settled search starts one bracket above the start-up share and moves one bracket at a time to the same bracket, three runs where the settled share lies one or two brackets above the start-up share (`runs/model.md`, section on the block runs' CPU time). The lobe, `peak_positive` and `peak_negative` are read over the same settled stretch, so each threshold in volts is a share of the waveform the amplifier was run on. Until now the lobe was read before the supply steps, 227.3 mV at ss_hot against 221.7 mV over the settled stretch. Just below the settled share, `settled_missed_sign` names the sign of the first lobe that misses its edge, or "both" when lobes of both signs miss their edge on their own. `LinkModel.clock_runs` needs the lobe to clear the larger of the two thresholds, and the weak-coupling case of the logic bench sets the coupling to half the start-up share.
 
 Every figure below is from ngspice on the schematics with the clock amplifier's mismatch seed 131, run outside `signoff` from the worktree's root.
 
