@@ -164,7 +164,7 @@ Four planted faults come with the parts they guard, each a patch in `tests/fault
 review-S4                        the six crossing runs that train at one end of supply and temperature and run at the other fail on the trained codes, the delay line and receive buffers moving 38 to 80 ps (make drift, runs/drift.md); the replica-ring tracker (ring_osc, putik_rx) holds the ss pair in the model with the logic (bench drift) and held the tt and ff pairs on the design before the clock amplifier's loop; the lane at ss_hot on the tracker's codes (trims 32 / 5, delay codes 2 / 1) reads 0 errors in 144 bits with a pulse of 85.7 mV and margins 76.5 / 93.1 mV, within 10.1 % of the model (runs/drift.md), against 62 errors in 133 bits on the codes trained at ss_high_cold without the tracker (finding L4 is the same case); those lane figures are from the clock path before it moved to slvt; on run 18's design (slvt line, buffers and ring copy) the drift bench's tracker holds 14 / 13 at ss_hot, 13 codes from the line's end, with 0 errors in 10^6 model bits and 0 of 44,459 words wrong, and the lane on those codes was not run; it stays open because the ring is not in the transistor receive slice and the tt and ff pairs were not run with the tracker on the final design
 review-R10                       the trim DAC's step is 2.065 mV at ff_hot (target 2 mV or less) and its range 59.6 mV at ss_cold (target 60 mV or more), a weakest range over strongest step of 28.9 against 30; three recorded attempts (runs/rx.md, section on the trim DAC over corners) reached 29.0, 29.7 and 29.8 and were undone; the offset after trim stays 2.4 mV or less
 rx-offset-first-decision         the sa_offset bench and the model's trim table take every threshold on the first decision out of a DC operating point; on the third decision of a running clock the DAC's step and range read 3 to 5 % higher at the cold corners (doc/failures/rx-dac-first-decision.md), which no bench or row covers yet
-review-R9                        run 22, the sign-off run of record, took 18,450 CPU s (307 CPU minutes, 73 minutes of wall time) on 8 cores, after 13,092 CPU s (218 CPU minutes, 53 minutes) in run 20 (runs/ci.md), far over the 200-minute budget and the 180 minutes that finding T5 asks for, so a 2-core machine would need at least 154 minutes against the 120 allowed; each set of block runs (14 a CI run) grew by about 150 CPU s with the clock amplifier's two thresholds and the capture run, each lane by about 400 CPU s (152 bits, larger block runs), and the flow bench (4,155 CPU s, 36 minutes of wall time) starts about 20 minutes into the spec stage and sets its wall time; the CI run under taskset -c 0,1 is not made
+review-R9                        run 22 took 18,450 CPU s (307 CPU minutes, 73 minutes of wall time) on 8 cores against the 200-minute budget (runs/ci.md); three attempts since (runs/ci.md, section on the split of the CI run): the flow fault caught after placement (258 CPU s in place of 965) and the receive router on every core after global routing, the block runs in three groups side by side (the model bench at ss_hot in 182 s of wall time against about 360), and the settled threshold search and the lane's operating point and tail (about 8 % of a set of block runs and 4 % of a lane, every figure equal); every stretch that the block runs and the lane simulate is read, 90 % of their time is device evaluation at the 2 ps step limit, and trapezoidal integration at 2.5 ps, closer to a 1 ps reference and 19 % cheaper in the lane, moves every figure and was not taken; the whole run with these changes is run 23, and the CI run under taskset -c 0,1 is not made
 test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times below the FEM inductances of the coil paper's Table II on all seven coils (strict xfail in tests/test_coil.py); it agrees with the paper's equation 6 within 8 %, and the cause is not found
 test-jitter-free-cases           listed misses: five pytest cases written for the slope model expect no jitter penalty (three in tests/test_model_link.py on a 20 ps plateau and on the made-up parameters at fixed codes, two in tests/test_plots.py on a 10 ps plateau); the corrected model charges the jitter's reach past those pulses (10^-4.6 against 10^-15.5 on the 20 ps plateau, 2 errors in 10^6 bits on the made-up parameters, whose estimate is 10^-5.5), so they fail as strict xfails; wide-plateau and triangle cases hold the known answers
 crossing-trim-dac                the trim DAC misses its step (2.136 mV at ss_high_cold) or its range (58.2 mV at ss_hot_rc_fast) at all nine crossings, because its ladder follows vdd_rx (doc/failures/crossing-trim-step-supply.md); the offset after trim stays 2.4 mV or less
@@ -172,10 +172,17 @@ logic-synthetic-cases            benches/logic.py --synthetic fails 1 of 61 case
 crossing-ber-estimate            the stretch row's model estimate missed 1e-12 at two crossings on the halves delay table (ber_log10 -9.90 at ff_low_hot and -8.47 at ss_cold_r_high_c_low, no error in 10^6 bits at either, runs/crossings.md); that record was made with the model that carried jitter through the slope at the instant and with the clock path before it moved to slvt, and the crossings were not run again on the corrected model, which misses 1e-12 at ss_cold of the locked corners already (runs/model.md)
 ber-estimate-ss-cold             the stretch row's estimate reads 10^-11.53 at ss_cold in run 18 (odd amplifier 10^-11.23) against 1e-12, after three recorded attempts (runs/model.md, section on jitter as a shift of the instant): the phase search takes the middle of the odd line's codes with no error in 128 bits (14 to 23, so code 18), while the odd error rate falls more gently on the early side, and at code 20 the corner would read 10^-17.2; the other four corners read 10^-14.2 to 10^-24.6, and the model makes no error in 10^6 bits at any corner
 logic-even-odd-skew              on the tt block-run parameters the case even_odd_20ps puts the eye centres 15.5 ps apart, not 20 ps, because eyes_apart in benches/logic.py returns its last move after three tries without converging; the case passes (codes 17.2 ps apart), but tests no 20 ps skew there (found while the harness's CPU time was cut, runs/logic.md)
-logic-icarus-sensitivity         Icarus 13 reports that the always blocks at rtl/putik_tx.sv lines 92 and 93 and rtl/putik_rx.sv lines 291, 850, 851 and 867 are sensitive to all bits of a vector that they select from with a loop index or a variable, so they run again on any change of it; this costs simulation time only and is not mended
+logic-icarus-sensitivity         Icarus 13 reports that the always blocks at rtl/putik_tx.sv lines 94 and 95, rtl/putik_rx_framing.sv line 112, rtl/putik_rx_control.sv lines 103, 104 and 120 and rtl/putik_rx_status.sv lines 28 and 29 are sensitive to all bits of a vector that they select from with a loop index or a variable, so they run again on any change of it; this costs simulation time only and is not mended
 clock-seeds-ss_hot               the clock path's sweep over 24 mismatch seeds of the clock amplifier (make clock-seeds, runs/rxclk.md, schematic), rerun with the mended threshold run, fails seed 17 at ss_hot: its output skips one cycle near 2.8 ns while the duty-cycle loop swings and then runs on every lobe from 3.3 ns, and its settled lobe margin is 16.8 mV, the smallest of the 120 seed runs (77.4 mV with the earlier method); the clock amplifier cell was not changed, and the lane's own seed (131) keeps 31.3 mV at ss_hot
 crossing-clock-path              the clock_path rows of runs/crossings.md come from the bench's earlier threshold run, which drove the test lobe into the amplifier's pins through 1.2 kohm and read the loop before it settled, and so read seed 131's thresholds 33 to 52 mV low at ss_hot (runs/rxclk.md); the crossings were not run again with the mended bench
 coupling-data-alone              make coupling prints the data margin alone (coupling_min_data, 0.20 to 0.40 of the coupling) with the clock's arrival and the pulse shapes of the full-coupling block runs; at 0.80 of the coupling at ss_hot the lane's sampling clocks come 7 to 10 ps later than the model's and its margins fall 6 to 10 mV short of them (margin_error_pct 25.2, runs/coupling.md), so that figure is optimistic and is not given as a margin; the coupling margin itself is set by the clock amplifier's settled threshold at every corner
+review-H4                        user data that holds the idle sequence at a bit shift puts the receiver to sleep in the middle of data; the additive scrambler of user words that the plan gives (section on user data and status) is not built yet
+review-H5                        a transmitter reset alone in data mode delivers its whole training schedule as valid user words; the receiver's handling of a whole quiet word in scrambled data is not built yet
+review-A3                        the phase search centres on the middle of the error-free run at 128 bits, which cannot move ss_cold's sampling code the two codes that the stretch estimate needs (see ber-estimate-ss-cold); the second sweep with thresholds moved by a fixed margin is not built yet
+review-A4                        the clock coil at least 300 um from every data coil of the 16-lane array, and the lanes beside it trained in the array's model run, are not built yet
+review-A5                        the array's model run inside the model bench at 10^5 bits within one CPU minute a corner is not built yet
+review-A6                        the scrambler's restart after the alignment words and after each wake is not built yet (with review-H4)
+review-A7                        the stagger of alternate lanes chosen on the worst corner of the worst lane, with each victim's crosstalk printed for each stagger, is not built yet
 ```
 
 ## Design documents
