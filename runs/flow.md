@@ -117,3 +117,14 @@ Run F9 met every flow row with run 22's figures for both blocks, every one of th
 | Whole router | 0 | 2,684 | 1,007 | 2,750 | 1,422 |
 
 The router's result did not change with its thread count (one thread against two in T1, two against three here), and three threads did not cost more CPU time than two. Eight threads were not run, because this work had at most three. Fitted to a fixed part and a part that divides over the threads, the two runs give 177 s and 2,490 s, so eight threads would take about 490 s of wall time for the router (estimate). The two runs were made under different loads, so this figure is rough, and it holds only while the router has the cores to itself. The flow bench's fixed stages took 10.4 minutes up to global routing and 1.6 minutes after the router in run 22, so in the sign-off run the bench would take about 21 minutes in place of 36 (estimate, `runs/ci.md`, section on the split of the CI run).
+
+## The receive block in blocks, with the clock-loss fixes
+
+Run F10 took both blocks through the flow bench on commit 7a6c417: the receive logic split into one block a file, the hold released by the start word, `status_clear`, the tracker's windows against the reference window, the guard words after each start word in both blocks and the clean monitor window, with `flow/putik_rx.sdc` finding the word register and the ring counter's upper bits inside their blocks (synthesis flattens them, so each register's name begins with its instance's) and giving `status_clear` an input delay on `clk_local`. Command `FLOW_CORES=4 python3 benches/flow.py --dir build/flow3`, beside two other jobs.
+
+| Block | Setup slow (ps) | Hold slow (ps) | Setup fast (ps) | Hold fast (ps) | Route violations | Cells | Cell area (µm²) |
+|---|---|---|---|---|---|---|---|
+| `putik_tx` | 160.53 | 61.72 | 291.37 | 28.12 | 0 | 593 | 68.4 |
+| `putik_rx` | 14.01 | 43.89 | 143.53 | 21.06 | 0 | 6,896 | 808.5 |
+
+The bench took 3,949 CPU s and 1,425 s of wall time for both blocks. The receive block grew by 419 cells and 55 µm² against run F8, and its worst setup slack at the slow library after global routing was 1.23 ps, repaired to 14.01 ps by the end. An earlier start of the same bench on the split alone was stopped in detailed routing and gave no figure, because the constraints' patterns for the word register and the ring counter no longer matched.
