@@ -127,4 +127,4 @@ Run F10 took both blocks through the flow bench on commit 7a6c417: the receive l
 | `putik_tx` | 160.53 | 61.72 | 291.37 | 28.12 | 0 | 593 | 68.4 |
 | `putik_rx` | 14.01 | 43.89 | 143.53 | 21.06 | 0 | 6,896 | 808.5 |
 
-The bench took 3,949 CPU s and 1,425 s of wall time for both blocks. The receive block grew by 419 cells and 55 µm² against run F8, and its worst setup slack at the slow library after global routing was 1.23 ps, repaired to 14.01 ps by the end. An earlier start of the same bench on the split alone was stopped in detailed routing and gave no figure, because the constraints' patterns for the word register and the ring counter no longer matched.
+The bench took 3,949 CPU s and 1,425 s of wall time for both blocks. The receive block grew by 419 cells and 55 µm² against run F8, and its worst setup slack at the slow library after global routing was 1.23 ps, repaired to 14.01 ps by the end. Two earlier starts of the receive block gave no figure. The first, on the split with `status_clear` and the tracker change, was stopped in its first stages once the constraints' patterns for the word register and the ring counter were found not to match the blocks' register names. The second, with the patterns mended but before the guard words, was stopped in detailed routing to make room for F10, with 3.71 ps of setup slack at the slow library after global routing.
