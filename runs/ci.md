@@ -220,3 +220,9 @@ The changes in `runs/flow.md` (section on the transmit check after placement) re
 | `putik_rx`'s detailed router on the machine's 8 cores | about 930 s of the spec stage: the router about 490 s in place of 1,422, the bench about 21 minutes in place of 36, ending about 42:15 into the stage | not known, three threads cost no more than two |
 
 With these changes the run would take about 65 + 2,535 + 750 = 3,350 s, 56 minutes, against 4,369 s, and about 17,600 CPU s, 294 CPU minutes, against 18,450. Both remain over the 45 minutes of wall time and the 200 CPU minutes that a CI run on 8 cores may use. After the changes the flow bench still sets the spec stage: it starts only when the lanes and model benches free a slot (21:23 in run 22), and it needs about 10.4 minutes to global routing and about 10 after it. The lanes (about 6,200 CPU s), the model benches (about 1,800), the logic (1,373), the drift bench (1,209) and the flow (about 4,000) make up most of the CPU time, so the 200 CPU minutes can only be met with cheaper benches. The fault stage is then set by the model check's two runs.
+
+## `make lane` on a fresh machine
+
+`make lane` and `make test` install the Python packages from `requirements.txt`, the one pinned list that `.ci/run` also reads (numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2, pillow 13.0.0, pytest 9.2.0, cocotb 2.1.0), through their `packages` step, `python3 -m pip install -q --disable-pip-version-check -r requirements.txt`. pip leaves a package alone that already has its pinned version, so the step costs a few seconds when nothing is missing. `tests/test_requirements.py` checks that the list pins every package that the project imports outside the standard library, and nothing else, and that `.ci/run`, `make lane` and `make test` read it.
+
+It was tried as a new user would, on a clean clone of commit 4af8e17 in a fresh virtual environment (`python3 -m venv`) where `import cocotb` failed with `ModuleNotFoundError`, with an empty HOME, the kit's variables and nothing else in the environment: `make lane` printed the pip step, the netlisting of the 13 leaf cells, the coil optimiser's stages, the block runs, the training (codes trim 2 / 4, delay 34 / 33), the lane's simulated time every 2.3 ns and its last line `lane at tt: met prbs_errors_typical prbs_errors prbs_bits pulse_at_sample energy_per_bit model_agreement; missed none; not measured none`, exit 0, in 1,170 s of wall time and 1,164 CPU s. The environment then held the pinned versions of all five packages that it lacked.
