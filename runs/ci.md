@@ -225,4 +225,4 @@ With these changes the run would take about 65 + 2,535 + 750 = 3,350 s, 56 minut
 
 `make lane` and `make test` install the Python packages from `requirements.txt`, the one pinned list that `.ci/run` also reads (numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2, pillow 13.0.0, pytest 9.2.0, cocotb 2.1.0), through their `packages` step, `python3 -m pip install -q --disable-pip-version-check -r requirements.txt`. pip leaves a package alone that already has its pinned version, so the step costs a few seconds when nothing is missing. `tests/test_requirements.py` checks that the list pins every package that the project imports outside the standard library, and nothing else, and that `.ci/run`, `make lane` and `make test` read it.
 
-It was tried as a new user would, on a clean clone of commit 4af8e17 in a fresh virtual environment (`python3 -m venv`) where `import cocotb` failed with `ModuleNotFoundError`, with an empty HOME, the kit's variables and nothing else in the environment: `make lane` printed the pip step, the netlisting of the 13 leaf cells, the coil optimiser's stages, the block runs, the training (codes trim 2 / 4, delay 34 / 33), the lane's simulated time every 2.3 ns and its last line `lane at tt: met prbs_errors_typical prbs_errors prbs_bits pulse_at_sample energy_per_bit model_agreement; missed none; not measured none`, exit 0, in 1,170 s of wall time and 1,164 CPU s. The environment then held the pinned versions of all five packages that it lacked.
+It was tried as a new user would, on a clean clone of commit 4af8e17 in a fresh virtual environment (`python3 -m venv`) where `import cocotb` failed with `ModuleNotFoundError`, with an empty HOME, the kit's variables and nothing else in the environment: `make lane` printed the pip step, the netlisting of the 13 leaf cells, the coil optimiser's stages, the block runs, the training (codes trim 2 / 4, delay 34 / 33), the lane's simulated time every 2.3 ns and its last line `lane at tt: met prbs_errors_typical prbs_errors prbs_bits pulse_at_sample energy_per_bit model_agreement; missed none; not measured none`, exit 0, in 1,170 s of wall time and 1,164 CPU s. The environment then held the pinned versions of the five packages that the list held at that commit. Pillow, which `doc/plot_layout.py` imports, came in as a dependency of matplotlib there, and the list pins it since commit 783b00e.
