@@ -8,7 +8,7 @@ The link trains itself. After one stack reset, `putik_tx` sends quiet, PRBS7, qu
 
 The clock amplifier holds its own duty cycle with a slow loop on its output, which takes out most of its threshold offset and frees an output that mismatch has left stuck. After training, the receiver counts a replica ring of the delay line's and receive buffers' cells on the receive word clock about every microsecond, in data and in idle, and steps both delay codes when the count leaves its band, so the sampling instant can follow supply and temperature (`runs/drift.md`).
 
-Every receive clock is the forwarded clock, so the receiver also watches it from its own `clk_local`. A stop of one word or more is flagged, and `rx_valid` stays low from the flag until the next wake's start word. A lost 4 GHz cycle, which moves the word boundary by two bits, is found at the next idle or wake, whose words the receiver looks for at every bit shift, and the link takes the new shift without training; the words between the loss and that idle are wrong, and the receiver cannot see them (`doc/logic.md`, section on the loss of the forwarded clock).
+Every receive clock is the forwarded clock, so the receiver also watches it from its own `clk_local`. A stop of one word or more is flagged, and `rx_valid` stays low from the flag until the next wake. Every loss is handled alike, however many came before it: the next wake's start word re-establishes the framing and releases the hold, the transmitter then sends sixteen guard words with `tx_ready` low, and `rx_valid` rises on the first user word only once a monitor window begun after the start word has closed clean, so a stop during the wake that the monitor flags late keeps that burst invalid. Each event sets its own status bit, which holds until you clear it through the write-one-to-clear mask `status_clear`. A lost 4 GHz cycle, which moves the word boundary by two bits, is found at the next idle or wake, whose words the receiver looks for at every bit shift, and the link takes the new shift without training; the words between the loss and that idle are wrong, and the receiver cannot see them (`doc/logic.md`, section on the loss of the forwarded clock).
 
 ```
  logic die (transmit)                                          SRAM die (receive)
@@ -106,7 +106,7 @@ Longer sweeps are make targets whose results are recorded in `runs/`:
 | `make r2-sweep` | The phase search with the clock path's fixed delay swept over one UI at ff_hot | `runs/logic.md` |
 | `make coupling` | The coupling of the data and clock coil pairs scaled together in the model at every corner, with training by the logic and 10⁶ bits at each scale, for the lowest scale that still trains without error and what limits it there | `runs/coupling.md` |
 
-The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with OSDI, xschem, Icarus Verilog 13, Yosys with `read_slang`, OpenROAD and KLayout, the kit's stock OpenROAD flow scripts at `$FLOW_HOME`, and Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb 2.1 (`.ci/run` installs the Python packages). The ASAP7 kit is read from `$PDK_ROOT/asap7`.
+The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with OSDI, xschem, Icarus Verilog 13, Yosys with `read_slang`, OpenROAD and KLayout, the kit's stock OpenROAD flow scripts at `$FLOW_HOME`, and Python 3.11. `make lane`, `make test` and `.ci/run` install the Python packages that the project imports (numpy, scipy, matplotlib, pillow, pytest and cocotb 2.1) from one pinned list, `requirements.txt`, into the Python that runs them, so use a virtual environment if you want them kept apart. The ASAP7 kit is read from `$PDK_ROOT/asap7`.
 
 `signoff` is the project's sign-off. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in the pending list below, and `SIGNOFF FAIL` means a check failed that is not listed.
 
@@ -127,7 +127,7 @@ A whole `.ci/run` on 8 cores took 73 minutes of wall time and 307 CPU minutes in
 |---|---|
 | `cells/` | Leaf cells as xschem schematics, one block a file, with the project's device symbols in `cells/sym/` |
 | `spice/` | Hand-written levels above the leaf cells (`putik_tx`, `putik_rx`) |
-| `rtl/` | Transmit and receive logic in SystemVerilog (`putik_tx`, `putik_rx`) |
+| `rtl/` | Transmit and receive logic in SystemVerilog, one module a file: `putik_tx`, and `putik_rx` with its blocks and synchronisers (`putik_rx_*.sv`, `doc/logic.md`) |
 | `flow/` | The stock-flow script, each block's flow configuration and constraints, and the flow's per-corner slack report |
 | `model/` | Bit-by-bit link model and the block runs that give its parameters |
 | `tb/` | cocotb testbench of the logic around the model, the training run and the reset test |
@@ -147,7 +147,7 @@ A whole `.ci/run` on 8 cores took 73 minutes of wall time and 307 CPU minutes in
 | `delay` | deck, every corner | `dly_line` over all 64 codes in one stepped transient: `step_max_ps`, `step_min_ps`, `range_ps` |
 | `sa_offset` | command, every corner | 24 fixed mismatch seeds on the amplifier and its DAC, raw offset, SAR trim and residual: `raw_max_mv`, `trimmed_max_mv`, `samples`, DAC step and range |
 | `model` | command, every corner | The model's block runs, training by the logic in Icarus on the model, then 10⁶ bits in the model: `errors`, `bits`, `ber_log10` with its assumed noise and jitter, each amplifier's margin, its worst-pattern eye (`eye_width_ps` and each edge) and `supply_noise_tolerance_mv` |
-| `logic` | command, no corners | Its own tt block runs, 61 cocotb cases of the logic around the model and the Icarus reset test: `failures`, `latency_words`, `idle_exit_words`, `weak_coupling_flagged`, `reset_unknown_outputs` |
+| `logic` | command, no corners | Its own tt block runs, 100 cocotb cases of the logic around the model and the Icarus reset test: `failures`, `latency_words`, `idle_exit_words`, `weak_coupling_flagged`, `reset_unknown_outputs` |
 | `lane` | command, every corner | The model's block runs, training by the logic on the model, then the whole transistor lane with 152 bits of PRBS7 on the trained codes and the bit comparison from 5.5 ns, with the clock lobe margin and the capture's setup time |
 | `drift` | command, no corners | Block runs at ss with 0.735 V and 0 °C and at ss_hot, training at the first, the logic's drift case with the replica-ring tracker from the first to the second during data and back during idle, then 10⁶ model bits at the second on the tracked codes: `tracked_errors`, `tracked_word_mismatches` |
 | `flow` | command, no corners | `flow/run.sh` on `putik_tx` and `putik_rx` side by side, then the flow's own reports: `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns` (worst of both blocks at each library corner, OpenSTA on the flow's extraction), `route_violations`, and each block's cells, cell area and slack |
