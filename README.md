@@ -92,8 +92,8 @@ Two commands do all the set-up and work on a fresh machine, from the project's r
 
 | Command | What it does |
 |---|---|
-| `make lane` | Netlists the cells, optimises the coils and writes the channel, then runs the lane bench through `signoff sim` at the typical corner: the model's block runs, the logic's training on the model and the transistor lane, whose simulated time it reports as it goes. It ends with one line naming the rows met, missed or not measured, and fails when the bench failed or a row was missed or not measured |
-| `make test` | The project's own tests (pytest), then `signoff run signoff/putik.toml`, whole |
+| `make lane` | Installs the pinned Python packages, netlists the cells, optimises the coils and writes the channel, then runs the lane bench through `signoff sim` at the typical corner: the model's block runs, the logic's training on the model and the transistor lane, whose simulated time it reports as it goes. It ends with one line naming the rows met, missed or not measured, and fails when the bench failed or a row was missed or not measured |
+| `make test` | Installs the pinned Python packages, then the project's own tests (pytest) and `signoff run signoff/putik.toml`, whole |
 
 Longer sweeps are make targets whose results are recorded in `runs/`:
 
