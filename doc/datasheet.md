@@ -244,7 +244,7 @@ The coils are the project's own, on an assumed stack, because ASAP7 defines no t
 
 ## Results
 
-Every result is from run 22, the sign-off run of record (`.ci/run` on a clean clone of commit 2bdbd82), unless a table names another run. Run 22 ended `SIGNOFF PASS`, with every row met and the four planted faults caught. Its model, logic, drift and flow figures equal run 20's and run 18's, so the tables that name run 18 or run 20 hold figures that run 22 gave again. The lane now compares from 5.5 ns and gave the figures of its table below. The stretch estimate gates nothing and misses 10^−12 at ss_cold. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The logic's slack comes from the stock flow's own extraction of its routed layout. The lane simulates 152 bits of PRBS7 at every corner and compares every bit decided from 5.5 ns into the run, once the clock amplifier's duty-cycle loop has settled (or from three periods after the receive clock starts, if that is later). A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
+Every result is from run 23, the sign-off run of record (`.ci/run` on a clean clone of commit 6f931f7), unless a table names another run. Run 23 ended `SIGNOFF PASS`, with every row met and the four planted faults caught. Its lane, model, offset, delay and coil figures equal run 22's to the last digit, and run 22's model and drift figures equal run 20's and run 18's, so the tables that name run 18, 20 or 22 hold figures that run 23 gave again. The logic, the drift case's words and idle exit and the flow's figures changed with the receive logic in blocks, the clock-loss fixes and the guard words, and their tables name run 23. The stretch estimate gates nothing and misses 10^−12 at ss_cold. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The logic's slack comes from the stock flow's own extraction of its routed layout. The lane simulates 152 bits of PRBS7 at every corner and compares every bit decided from 5.5 ns into the run, once the clock amplifier's duty-cycle loop has settled (or from three periods after the receive clock starts, if that is later). A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
 
 ### Against the specification's limits
 
@@ -264,16 +264,16 @@ Every result is from run 22, the sign-off run of record (`.ci/run` on a clean cl
 | Errors in 10^6 bits after training | 0 | 0 | 0 at every corner | Model |
 | Bit error rate estimate, log10 | −12 or less (stretch) | −24.6 | −11.5 at ss_cold, missed | Model estimate |
 | Errors in 10^6 bits at ss_hot after drift from ss at 0.735 V and 0 °C, with the tracker | 0 | 0 of 10^6 bits | | Model with logic |
-| Wrong or lost words during that drift and back | 0 | 0 of 44,459 words | | Model with logic |
+| Wrong or lost words during that drift and back | 0 | 0 of 44,443 words | | Model with logic |
 | Word clocks from transmit word to receive word | 4 or less | 3.578 | | Model with logic |
-| Word clocks from idle exit to error-free words | 32 or less | 12.328 | | Model with logic |
-| Failed cases of the logic testbench | 0 | 0 of 71 | | Model with logic |
+| Word clocks from idle exit to error-free words | 32 or less | 28.328 | | Model with logic |
+| Failed cases of the logic testbench | 0 | 0 of 100 | | Model with logic |
 | Weak coupling times out and flags | flagged | flagged | | Model with logic |
 | Unknown outputs after reset | 0 | 0 | | Icarus |
-| Setup slack at the slow library, 5 % derate | 0 or more | | 0.020 ns (`putik_rx`) | Extracted layout of the logic |
-| Hold slack at the slow library | 0 or more | | 0.037 ns (`putik_rx`) | Extracted layout of the logic |
+| Setup slack at the slow library, 5 % derate | 0 or more | | 0.014 ns (`putik_rx`) | Extracted layout of the logic |
+| Hold slack at the slow library | 0 or more | | 0.044 ns (`putik_rx`) | Extracted layout of the logic |
 | Setup slack at the fast library | 0 or more | | 0.144 ns (`putik_rx`) | Extracted layout of the logic |
-| Hold slack at the fast library | 0 or more | | 0.020 ns (`putik_rx`) | Extracted layout of the logic |
+| Hold slack at the fast library | 0 or more | | 0.021 ns (`putik_rx`) | Extracted layout of the logic |
 | Detailed-routing violations | 0 | | 0 | Router |
 
 The drift and logic benches run once, with their own block runs, and are listed under tt. The flow bench runs once and gives the worse of the two logic blocks at each library corner. The estimate integrates Gaussian tails over the ISI distribution and the jitter's. It moves each decision's instant by its jitter and takes the amplifier's input noise from an ngspice `.noise` run (2.27 to 3.02 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.16 to 0.46 ps/mV) times 5 mV rms of supply noise. The open items are described under Limitations.
@@ -351,44 +351,44 @@ The clock amplifier stops the link first at every corner, so the slice keeps 17 
 
 ### Logic
 
-The logic bench makes its own block runs at tt and runs 71 cocotb cases of both logic blocks around the model in Icarus, ten of them on a lost forwarded clock, and the reset test.
+The logic bench makes its own block runs at tt and runs 100 cocotb cases of both logic blocks around the model in Icarus, and the reset test. Of the cases, ten are single losses of the forwarded clock, 13 are sequences of two or three losses in idle, in data and in the wake, 4 sweep stops over the wake ones and the guard words, 2 are idles with `clk_local` 5 % off, 4 clear and raise each held status bit, and 6 run the tracker with `clk_local` 1 % and 5 % off.
 
-| Figure | Limit | Run 20 | Source |
+| Figure | Limit | Run 23 | Source |
 |---|---|---|---|
-| Failed cases | 0 | 0 of 71 | Model with logic |
+| Failed cases | 0 | 0 of 100 | Model with logic |
 | Word clocks from transmit word to receive word, worst over 16 line delays and both divider phases | 4 or less | 3.578 | Model with logic |
-| Word clocks from idle exit to the first valid word, worst over every idle case | 32 or less | 12.328 | Model with logic |
+| Word clocks from idle exit to the first valid word, worst over every idle case | 32 or less | 28.328 | Model with logic |
 | Weak coupling ends untrained with `trim_timeout` | flagged | flagged | Model with logic |
 | Unknown outputs after reset | 0 | 0 | Icarus |
+
+Idle exit grew from 12.328 word clocks (run 22) by the sixteen guard words that follow each start word. In every case of repeated losses no wrong word was valid after a flag, and the first right word came 27.45 to 29.08 word clocks after the wake (run G6 in `runs/logic.md`, model with logic, with the same cases and logic as run 23).
 
 A receiver released 600 word clocks after the transmitter, inside PRBS7, and a receiver reset alone while data flows both set `restart`, because the check at the extreme trims scans both delay lines and so samples on the pulses of an active channel (run 12 missed both cases with a check at one delay code). A receiver released 300 word clocks before or after the transmitter trains.
 
 ### Logic implementation
 
-Both logic blocks go through the kit's stock OpenROAD flow (`flow/run.sh`, bench `flow`). The constraints are in ps with a 5 % derate, the flow repairs timing at the slow and fast libraries, and OpenSTA reads the flow's own extraction of the routed block, so these are extracted-layout figures of the logic. `doc/layout.png` shows both routed blocks. The figures are those of run 20: `putik_tx`'s equal run 18's, and `putik_rx`'s equal flow run F8 (`runs/flow.md`), made on the receive logic for a lost forwarded clock.
+Both logic blocks go through the kit's stock OpenROAD flow (`flow/run.sh`, bench `flow`). The constraints are in ps with a 5 % derate, the flow repairs timing at the slow and fast libraries, and OpenSTA reads the flow's own extraction of the routed block, so these are extracted-layout figures of the logic. `doc/layout.png` shows both routed blocks as they were in run 20. The figures are those of run 23, on the receive logic in blocks with the clock-loss fixes and the guard words in both blocks.
 
 | Figure | Limit | `putik_tx` | `putik_rx` | Source |
 |---|---|---|---|---|
-| Setup slack, slow library (ns) | 0 or more | 0.145 | 0.020 | Extracted layout |
-| Hold slack, slow library (ns) | 0 or more | 0.054 | 0.037 | Extracted layout |
-| Setup slack, fast library (ns) | 0 or more | 0.292 | 0.144 | Extracted layout |
-| Hold slack, fast library (ns) | 0 or more | 0.025 | 0.020 | Extracted layout |
+| Setup slack, slow library (ns) | 0 or more | 0.161 | 0.014 | Extracted layout |
+| Hold slack, slow library (ns) | 0 or more | 0.062 | 0.044 | Extracted layout |
+| Setup slack, fast library (ns) | 0 or more | 0.291 | 0.144 | Extracted layout |
+| Hold slack, fast library (ns) | 0 or more | 0.028 | 0.021 | Extracted layout |
 | Detailed-routing violations | 0 | 0 | 0 | Router |
-| Cells | | 584 | 6,477 | Flow |
-| Cell area (µm²) | | 68.2 | 753.1 | Flow |
-
-The receive block's tightest path at the slow library runs from the replica ring counter's second carry into its top bits, within one 250 ps period of `ring_ck` (`runs/flow.md`, run F8).
+| Cells | | 593 | 6,896 | Flow |
+| Cell area (µm²) | | 68.4 | 808.5 | Flow |
 
 ### Drift tracking
 
 The drift bench makes block runs on the slow process at 0.735 V and 0 °C and at ss_hot, with the replica ring's own block run at both. It trains the logic on the model at the first corner, moves the model to ss_hot in 40 steps while data flows, holds it there, moves it back while the link idles, and then leaves idle. It then sends 10^6 bits through the model at ss_hot on the delay codes that the tracker held there.
 
-| Figure | Run 18 |
+| Figure | Run 23 |
 |---|---|
 | Trained codes, trim even / odd | 33 / 8 |
 | Delay codes even / odd, trained, held at ss_hot, back at the first corner | 25 / 24, 14 / 13, 25 / 24 |
-| Wrong or lost words | 0 of 44,459 |
-| Word clocks from idle exit to the first valid word | 11.60 |
+| Wrong or lost words | 0 of 44,443 |
+| Word clocks from idle exit to the first valid word | 27.60 |
 | Errors at ss_hot on the held codes | 0 of 10^6 |
 | Margin even / odd at ss_hot on the held codes (mV) | 61.4 / 71.3 |
 | Smallest pulse at ss_hot on the held codes (mV) | 72.0 |

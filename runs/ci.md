@@ -226,3 +226,36 @@ With these changes the run would take about 65 + 2,535 + 750 = 3,350 s, 56 minut
 `make lane` and `make test` install the Python packages from `requirements.txt`, the one pinned list that `.ci/run` also reads (numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2, pillow 13.0.0, pytest 9.2.0, cocotb 2.1.0), through their `packages` step, `python3 -m pip install -q --disable-pip-version-check -r requirements.txt`. pip leaves a package alone that already has its pinned version, so the step costs a few seconds when nothing is missing. `tests/test_requirements.py` checks that the list pins every package that the project imports outside the standard library, and nothing else, and that `.ci/run`, `make lane` and `make test` read it.
 
 It was tried as a new user would, on a clean clone of commit 4af8e17 in a fresh virtual environment (`python3 -m venv`) where `import cocotb` failed with `ModuleNotFoundError`, with an empty HOME, the kit's variables and nothing else in the environment: `make lane` printed the pip step, the netlisting of the 13 leaf cells, the coil optimiser's stages, the block runs, the training (codes trim 2 / 4, delay 34 / 33), the lane's simulated time every 2.3 ns and its last line `lane at tt: met prbs_errors_typical prbs_errors prbs_bits pulse_at_sample energy_per_bit model_agreement; missed none; not measured none`, exit 0, in 1,170 s of wall time and 1,164 CPU s. The environment then held the pinned versions of the five packages that the list held at that commit. Pillow, which `doc/plot_layout.py` imports, came in as a dependency of matplotlib there, and the list pins it since commit 783b00e.
+
+## Run 23, the sign-off run of record (issue on the receive logic in blocks and repeated clock losses)
+
+`.ci/run` on a clean clone of commit 6f931f7 with a copy of the shared folder beside it, an empty HOME and no standard input, on 8 cores with nothing else running: `make test` took 2,329 s wall (39 minutes), 15,043 s user and 236 s system (15,279 CPU s, 255 CPU minutes), exit 0, `SIGNOFF PASS`. pytest 570 passed with 12 listed misses, lock passed, spec 26 of 26 in 1,934 s, faults 4 of 4 in 336 s. Every lane, model, offset, delay and coil figure equals run 22's to the last digit. The logic bench ran 100 cases with 0 failed, `latency_words` 3.578 and `idle_exit_words` 28.328 (12.328 before the guard words). The drift bench read 0 errors and 0 wrong of 44,443 words, with its idle exit at 27.60 word clocks. The flow's figures equal run F10's (`runs/flow.md`): `putik_rx` setup 0.014 ns slow and 0.144 ns fast, hold 0.044 and 0.021 ns, 6,896 cells, 0 routing violations.
+
+| Spec stage bench | Start (min) | End (min) | CPU s | Run 22 |
+|---|---|---|---|---|
+| `lane`, five corners | 0.0 | 19.7 to 20.6 | 999 to 1,040 a corner (block runs 262 to 290, lane run 716 to 750) | 1,206 to 1,273 |
+| `sa_offset`, five corners | 0.0 and 3.0 | 3.0 to 4.8 | not printed | |
+| `coil`, five corners | 6.1 | 6.2 | about 2 a corner | |
+| `model`, five corners | 6.2 to 9.8 | 9.7 to 13.2 | 267 to 291 a corner | 354 to 361 |
+| `logic` (own tt block runs, 100 cases, reset test) | 10.9 | 26.1 | 1,449 | 1,373 (71 cases) |
+| `flow`, both blocks | 13.1 | 32.2 | 3,826 (1,151 s wall) | 4,155 (2,183 s wall) |
+| `drift` | 13.2 | 22.2 | 954 | 1,209 |
+
+The delay bench's deck runs print no folder times of their own and ran between the offset and coil benches. The fault stage took 336 s:
+
+| Fault stage chain | Wall (s) | CPU s |
+|---|---|---|
+| `make check-model` on the clean copy, then on the planted window load | 163 and 171 | 289 of block runs in the second |
+| `make check-flow-tx` after placement, clean copy and planted SDC fault | 131 and 130 | 130 and 110 |
+| `make check-search`, clean copy and planted first-code search | 68 and 61 | 102 and not printed |
+| Delay bench at five corners on the swapped code pins | 266 | not printed |
+
+Against run 22 the run is 34 minutes and 3,171 CPU s shorter. Four changes made it so, each with its figures unchanged:
+
+| Attempt | Change | Where recorded | Effect |
+|---|---|---|---|
+| 1 | `make check-flow-tx` stops after placement and reads the flow's own timing there; `putik_tx` on one thread; `putik_rx`'s detailed router on every core after global routing | `runs/flow.md`, runs P1 to P4 and F9 | The fault stage's longest chain 834 to 334 s; the flow bench 36 to 19 minutes; about 1,000 CPU s |
+| 2 | The block runs in three independent groups side by side (the link and clock thresholds, the delay lines, the amplifiers) | `model/blocks.py`, and the model bench at ss_hot in 182 s of wall time against about 360 with `params.json` equal to run 22's | Each model bench 3.5 minutes in place of 7, so the flow starts 13 minutes into the spec stage in place of 21, and the model check's two runs take 334 s in place of 746 |
+| 3 | The settled clock threshold search from one bracket above the start-up share, the threshold runs and the lane straight to source stepping, the lane ending 2.0 ns after its last word | `runs/model.md` and `runs/lane.md`, sections on the CPU time | About 8 % of a set of block runs and 4 % of a lane |
+
+The wall time is within the 45 minutes asked for. The CPU time, 255 minutes, is still over the 200 that a CI run may use, after these three attempts, and a 2-core machine would need at least 128 minutes of wall time for it (run R9 in the pending list). The profile in `runs/model.md` shows why: every stretch that the block runs and the lane simulate is read, and 90 % of their time is device evaluation at the 2 ps step limit. The five lanes (5,090 CPU s), the flow (3,826), the 14 sets of block runs (about 3,800, inside the lanes, models, logic, drift and model check), the logic's cases (about 1,160) and the offset and delay benches make up most of it. Trapezoidal integration at 2.5 ps would cut about 19 % of each lane's time points and lands nearer a 1 ps reference than the present gear at 2 ps, but it moves every figure and was not taken in this issue (`runs/lane.md`). No run under `taskset -c 0,1` was made.
