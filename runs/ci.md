@@ -245,9 +245,9 @@ The delay bench's deck runs print no folder times of their own and ran between t
 
 | Fault stage chain | Wall (s) | CPU s |
 |---|---|---|
-| `make check-model` on the clean copy, then on the planted window load | 163 and 171 | 289 of block runs in the second |
-| `make check-flow-tx` after placement, clean copy and planted SDC fault | 131 and 130 | 130 and 110 |
-| `make check-search`, clean copy and planted first-code search | 68 and 61 | 102 and not printed |
+| `make check-model` on the clean copy, then on the planted window load | 163 and 171 | 290 and not printed (289 of block runs) |
+| `make check-flow-tx` after placement, clean copy and planted SDC fault | 131 and 130 | 131 and 130 |
+| `make check-search`, clean copy and planted first-code search | 68 and 61 | 110 and 102 |
 | Delay bench at five corners on the swapped code pins | 266 | not printed |
 
 Against run 22 the run is 34 minutes and 3,171 CPU s shorter. Four changes made it so, each with its figures unchanged:
