@@ -164,7 +164,7 @@ Four planted faults come with the parts they guard, each a patch in `tests/fault
 review-S4                        the six crossing runs that train at one end of supply and temperature and run at the other fail on the trained codes, the delay line and receive buffers moving 38 to 80 ps (make drift, runs/drift.md); the replica-ring tracker (ring_osc, putik_rx) holds the ss pair in the model with the logic (bench drift) and held the tt and ff pairs on the design before the clock amplifier's loop; the lane at ss_hot on the tracker's codes (trims 32 / 5, delay codes 2 / 1) reads 0 errors in 144 bits with a pulse of 85.7 mV and margins 76.5 / 93.1 mV, within 10.1 % of the model (runs/drift.md), against 62 errors in 133 bits on the codes trained at ss_high_cold without the tracker (finding L4 is the same case); those lane figures are from the clock path before it moved to slvt; on run 18's design (slvt line, buffers and ring copy) the drift bench's tracker holds 14 / 13 at ss_hot, 13 codes from the line's end, with 0 errors in 10^6 model bits and 0 of 44,459 words wrong, and the lane on those codes was not run; it stays open because the ring is not in the transistor receive slice and the tt and ff pairs were not run with the tracker on the final design
 review-R10                       the trim DAC's step is 2.065 mV at ff_hot (target 2 mV or less) and its range 59.6 mV at ss_cold (target 60 mV or more), a weakest range over strongest step of 28.9 against 30; three recorded attempts (runs/rx.md, section on the trim DAC over corners) reached 29.0, 29.7 and 29.8 and were undone; the offset after trim stays 2.4 mV or less
 rx-offset-first-decision         the sa_offset bench and the model's trim table take every threshold on the first decision out of a DC operating point; on the third decision of a running clock the DAC's step and range read 3 to 5 % higher at the cold corners (doc/failures/rx-dac-first-decision.md), which no bench or row covers yet
-review-R9                        run 22 took 18,450 CPU s (307 CPU minutes, 73 minutes of wall time) on 8 cores against the 200-minute budget (runs/ci.md); three attempts since (runs/ci.md, section on the split of the CI run): the flow fault caught after placement (258 CPU s in place of 965) and the receive router on every core after global routing, the block runs in three groups side by side (the model bench at ss_hot in 182 s of wall time against about 360), and the settled threshold search and the lane's operating point and tail (about 8 % of a set of block runs and 4 % of a lane, every figure equal); every stretch that the block runs and the lane simulate is read, 90 % of their time is device evaluation at the 2 ps step limit, and trapezoidal integration at 2.5 ps, closer to a 1 ps reference and 19 % cheaper in the lane, moves every figure and was not taken; the whole run with these changes is run 23, and the CI run under taskset -c 0,1 is not made
+review-R9                        run 23, the sign-off run of record, took 15,279 CPU s (255 CPU minutes) and 39 minutes of wall time on 8 cores (runs/ci.md), against 18,450 CPU s and 73 minutes in run 22, so the wall time is within the 45 minutes asked for and the CPU time is still over the 200-minute budget; a 2-core machine would need at least 128 minutes against the 120 allowed; three attempts are recorded (runs/ci.md, section on run 23): the flow fault caught after placement and the receive router on every core, the block runs in three groups side by side, and the settled threshold search with the lane's operating point and tail; every stretch that the block runs and the lane simulate is read and 90 % of their time is device evaluation at the 2 ps step limit (runs/model.md), and trapezoidal integration at 2.5 ps, nearer a 1 ps reference and 19 % cheaper in the lane, moves every figure and was not taken; the CI run under taskset -c 0,1 is not made
 test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times below the FEM inductances of the coil paper's Table II on all seven coils (strict xfail in tests/test_coil.py); it agrees with the paper's equation 6 within 8 %, and the cause is not found
 test-jitter-free-cases           listed misses: five pytest cases written for the slope model expect no jitter penalty (three in tests/test_model_link.py on a 20 ps plateau and on the made-up parameters at fixed codes, two in tests/test_plots.py on a 10 ps plateau); the corrected model charges the jitter's reach past those pulses (10^-4.6 against 10^-15.5 on the 20 ps plateau, 2 errors in 10^6 bits on the made-up parameters, whose estimate is 10^-5.5), so they fail as strict xfails; wide-plateau and triangle cases hold the known answers
 crossing-trim-dac                the trim DAC misses its step (2.136 mV at ss_high_cold) or its range (58.2 mV at ss_hot_rc_fast) at all nine crossings, because its ladder follows vdd_rx (doc/failures/crossing-trim-step-supply.md); the offset after trim stays 2.4 mV or less
