@@ -24,7 +24,7 @@ Every receive clock is the forwarded clock, so the receiver also watches it from
 
 ## Results
 
-Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. No analog block is drawn, so no figure of the slice comes from an extracted layout. The logic's slack comes from the stock flow's own extraction of its routed layout. The figures come from one sign-off run, run 22 in `runs/ci.md`: `.ci/run` on a clean clone of commit 2bdbd82, whose `build/signoff/putik/report.json` holds every figure at every corner. Run 22 ended `SIGNOFF PASS`, with every row met and faults 4 of 4 caught. Its model, logic, drift and flow figures equal run 20's and run 18's, and the lane, which now compares from 5.5 ns, trained to the same codes with the same energy and the same worst pulse (70.4 mV at ss_hot); where the text below names run 18, run 22 gave the same figure. The stretch row `ber_estimate` gates nothing and misses at ss_cold. The pending list below holds the project's own open items.
+Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. No analog block is drawn, so no figure of the slice comes from an extracted layout. The logic's slack comes from the stock flow's own extraction of its routed layout. The figures come from one sign-off run, run 23 in `runs/ci.md`: `.ci/run` on a clean clone of commit 6f931f7, whose `build/signoff/putik/report.json` holds every figure at every corner. Run 23 ended `SIGNOFF PASS`, with every row met and faults 4 of 4 caught. Its lane, model, offset, delay and coil figures equal run 22's to the last digit, and run 22's model figures equal run 18's, so where the text below names run 18 or run 22, run 23 gave the same figure. The logic, the drift case's words and the flow's figures changed with the receive logic in blocks, the clock-loss fixes and the guard words. The stretch row `ber_estimate` gates nothing and misses at ss_cold. The pending list below holds the project's own open items.
 
 | Row | Limit | Typical | Worst over the corners | Bench | Source |
 |---|---|---|---|---|---|
@@ -45,21 +45,21 @@ Every transistor figure below comes from ngspice on the schematics (xschem netli
 | Receive coil self-resonance with the receiver (`coil_self_resonance`) | 20 GHz or more | 28.6 GHz | 26.0 GHz at the slow corners | coil | channel model into the receive schematics |
 | Graduated pair over a uniform pair (`coil_graduation_gain`, reported) | | 0.69 % | 0.25 % at the fast corners | coil | channel model |
 | Word clocks from transmit word to receive word (`latency`) | 4 or less | 3.578 | | logic | model with logic |
-| Word clocks from idle exit to error-free words (`idle_exit`) | 32 or less | 12.328 | | logic | model with logic |
-| Failed cases of the logic bench (`logic_bench`) | 0 | 0 of 71 | | logic | model with logic |
+| Word clocks from idle exit to error-free words (`idle_exit`) | 32 or less | 28.328 | | logic | model with logic |
+| Failed cases of the logic bench (`logic_bench`) | 0 | 0 of 100 | | logic | model with logic |
 | Weak coupling times out and flags (`weak_coupling_flag`) | 1 | 1 | | logic | model with logic |
 | Unknown outputs after reset (`reset_unknowns`) | 0 | 0 | | logic | Icarus |
 | Tracked drift from ss at 0.735 V, 0 °C to ss_hot, errors (`drift_tracked_errors`, own row) | 0 | 0 of 10⁶ | | drift | model with logic |
-| Tracked drift, wrong or lost words (`drift_tracked_words`, own row) | 0 | 0 of 44,459 | | drift | model with logic |
-| Setup slack at the slow library, 5 % derate (`setup_slack_slow`) | 0 or more | | 0.020 ns (`putik_rx`; `putik_tx` 0.145 ns) | flow | extracted layout of the logic |
-| Hold slack at the slow library (`hold_slack_slow`) | 0 or more | | 0.037 ns (`putik_rx`; `putik_tx` 0.054 ns) | flow | extracted layout of the logic |
-| Setup slack at the fast library (`setup_slack_fast`) | 0 or more | | 0.144 ns (`putik_rx`; `putik_tx` 0.292 ns) | flow | extracted layout of the logic |
-| Hold slack at the fast library (`hold_slack_fast`) | 0 or more | | 0.020 ns (`putik_rx`; `putik_tx` 0.025 ns) | flow | extracted layout of the logic |
+| Tracked drift, wrong or lost words (`drift_tracked_words`, own row) | 0 | 0 of 44,443 | | drift | model with logic |
+| Setup slack at the slow library, 5 % derate (`setup_slack_slow`) | 0 or more | | 0.014 ns (`putik_rx`; `putik_tx` 0.161 ns) | flow | extracted layout of the logic |
+| Hold slack at the slow library (`hold_slack_slow`) | 0 or more | | 0.044 ns (`putik_rx`; `putik_tx` 0.062 ns) | flow | extracted layout of the logic |
+| Setup slack at the fast library (`setup_slack_fast`) | 0 or more | | 0.144 ns (`putik_rx`; `putik_tx` 0.291 ns) | flow | extracted layout of the logic |
+| Hold slack at the fast library (`hold_slack_fast`) | 0 or more | | 0.021 ns (`putik_rx`; `putik_tx` 0.028 ns) | flow | extracted layout of the logic |
 | Detailed-routing violations (`route_violations`) | 0 | | 0 in both blocks | flow | router |
 
 The lane simulates 152 bits of PRBS7 at every corner and compares, without error, the 128 to 132 of them that are decided once the clock amplifier's duty-cycle loop has settled, from 5.5 ns into the run, more than one whole period. The short run proves no low error rate, because ngspice's devices are silent in transient. The bit error rate is a model estimate. Each decision's sampling instant moves by its own draw of the clock path's jitter, and the estimate integrates the amplifier noise's tail over every ISI pattern and over the jitter's distribution. It takes the amplifier's input noise from an ngspice `.noise` run (2.3 to 3.0 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.16 to 0.46 ps/mV) times 5 mV rms of supply noise, 1.7 to 2.8 ps rms in all. The timing margin sets it: each amplifier's worst-pattern eye is 34 to 54 ps wide about its trained instant. In run 18 the estimate reads 10^−24.6 at tt, 10^−11.5 at ss_cold, 10^−14.2 at ss_hot, 10^−15.2 at ff_cold and 10^−14.9 at ff_hot, with 2.06, 2.76, 2.73, 1.71 and 1.72 ps rms of jitter and 2.52, 2.27, 2.83, 2.37 and 3.02 mV rms of amplifier noise (model). It misses 10^−12 at ss_cold, where the phase search left the odd amplifier's instant 6 ps before the middle of its eye (pending list). The supply noise at which the estimate would reach 10^−12 is 4.8 mV rms at ss_cold and 5.8 to 9.5 mV rms elsewhere. The delay line's chain and the receive buffers' clock stages are on slvt devices, and the bridge's switch edges are slowed to widen the received pulse, both for timing margin (`runs/model.md`, section on jitter as a shift of the instant).
 
-The trained codes and the margins at each corner (run 22; lane columns from the schematic, model columns and the needed setup from the model and its block runs). The clock lobe margin is the lane's smallest clock lobe less the clock amplifier's settled threshold of the same sign, the smaller of the two signs, and the capture's setup is the time from the odd SR latch's output settling to the `ck_des` edge that captures it, the smallest over the compared bits:
+The trained codes and the margins at each corner (runs 22 and 23; lane columns from the schematic, model columns and the needed setup from the model and its block runs). The clock lobe margin is the lane's smallest clock lobe less the clock amplifier's settled threshold of the same sign, the smaller of the two signs, and the capture's setup is the time from the odd SR latch's output settling to the `ck_des` edge that captures it, the smallest over the compared bits:
 
 | Corner | trim even / odd | delay even / odd | Room to the line's end | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Clock lobe margin (mV) | Capture setup, lane / needed (ps) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|
@@ -119,7 +119,7 @@ python3 benches/model.py --corner ss_hot      # block runs, training and 10^6 bi
 python3 benches/logic.py --params build/model/tt/blocks/params.json --only idle
 ```
 
-A whole `.ci/run` on 8 cores took 73 minutes of wall time and 307 CPU minutes in run 22 (`runs/ci.md`), against 53 minutes and 218 CPU minutes in run 20. The five lanes took 103 CPU minutes and the stock flow 69, and the flow, which starts about 20 minutes into the spec stage, sets the wall time. The clock amplifier's two thresholds and the capture block run added about 150 CPU s to each of the 14 sets of block runs in a CI run. That is far over the 200 CPU minutes that a CI run on 2 cores can afford, and stands in the pending list as review R9.
+A whole `.ci/run` on 8 cores took 39 minutes of wall time and 255 CPU minutes in run 23 (`runs/ci.md`), against 73 minutes and 307 CPU minutes in run 22. Each set of block runs runs its three independent groups side by side, the receive block's detailed router takes every core once the other benches have ended, and the flow fault is caught after placement. The five lanes took 85 CPU minutes and the stock flow 64, and the flow, which starts 13 minutes into the spec stage, still sets the wall time. The CPU time is over the 200 CPU minutes that a CI run on 2 cores can afford, and stands in the pending list as review R9.
 
 ## Folders
 
