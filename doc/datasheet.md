@@ -367,7 +367,7 @@ A receiver released 600 word clocks after the transmitter, inside PRBS7, and a r
 
 ### Logic implementation
 
-Both logic blocks go through the kit's stock OpenROAD flow (`flow/run.sh`, bench `flow`). The constraints are in ps with a 5 % derate, the flow repairs timing at the slow and fast libraries, and OpenSTA reads the flow's own extraction of the routed block, so these are extracted-layout figures of the logic. `doc/layout.png` shows both routed blocks as they were in run 20. The figures are those of run 23, on the receive logic in blocks with the clock-loss fixes and the guard words in both blocks.
+Both logic blocks go through the kit's stock OpenROAD flow (`flow/run.sh`, bench `flow`). The constraints are in ps with a 5 % derate, the flow repairs timing at the slow and fast libraries, and OpenSTA reads the flow's own extraction of the routed block, so these are extracted-layout figures of the logic. `doc/layout.png` shows both routed blocks of run 23. The figures are those of run 23, on the receive logic in blocks with the clock-loss fixes and the guard words in both blocks.
 
 | Figure | Limit | `putik_tx` | `putik_rx` | Source |
 |---|---|---|---|---|
