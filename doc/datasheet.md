@@ -90,13 +90,13 @@ Each block has its own supply pin, so that its share of the energy can be measur
 
 ### Receive logic
 
-`putik_rx` has a datapath on the receive word clock `rx_word_clk` (`ck2_rx`/4) and a control part on the SRAM die's own 500 MHz `clk_local`, which keeps the time-outs running when the forwarded clock is absent. Received words leave on `rx_word_clk`, which is the transmitter's clock forwarded, so no word crosses to another clock.
+`putik_rx` has a datapath on the receive word clock `rx_word_clk` (`ck2_rx`/4) and a control part on the SRAM die's own 500 MHz `clk_local`, which keeps the time-outs running when the forwarded clock is absent. Received words leave on `rx_word_clk`, which is the transmitter's clock forwarded, so no word crosses to another clock. The block is written one module a file (`rtl/putik_rx_*.sv`): the gearbox, the framing, two PRBS7 checkers, the replica ring's window and counter, the forwarded-clock monitor, the training control, the drift tracker and the status register, with each clock crossing in a synchroniser block of its own (`doc/logic.md`, section on the blocks).
 
 | Port | Direction | Clock | Function |
 |---|---|---|---|
 | `ck2_rx`, `rxd[3:0]` | in | `ck2_rx` | Clock and nibbles from the slice |
 | `rx_word_clk` | out | | Receive word clock, `ck2_rx`/4 |
-| `rx_word[15:0]`, `rx_valid` | out | `rx_word_clk` | User words, valid after alignment and after each wake's start word |
+| `rx_word[15:0]`, `rx_valid` | out | `rx_word_clk` | User words, valid after alignment and after each wake's start word and guard words |
 | `gate` | out | `rx_word_clk` | Gates the amplifier and capture clocks in idle |
 | `trim_e[5:0]`, `trim_o[5:0]` | out | held | Trim DAC codes |
 | `dly_e[5:0]`, `dly_o[5:0]` | out | held | Delay line codes, stepped by the drift tracker after training |
