@@ -58,7 +58,7 @@ The alignment word has 16 distinct rotations, so it marks one bit place. The fir
 |---|---|---|---|
 | `rxd[3:0]`, `ck2_rx` | in | `ck2_rx` | Deserialiser nibbles and the ungated divided clock |
 | `rx_word_clk` | out | | Receive word clock, `ck2_rx`/4 |
-| `rx_word[15:0]`, `rx_valid` | out | `rx_word_clk` | User words, valid after alignment and after each wake's start word |
+| `rx_word[15:0]`, `rx_valid` | out | `rx_word_clk` | User words, valid after alignment and after each wake's start word and guard words |
 | `gate` | out | `rx_word_clk` | High to stop the amplifier and capture clocks |
 | `trim_e[5:0]`, `trim_o[5:0]` | out | held | Trim DAC codes, sign in bit 5 (set raises the threshold), magnitude in bits 4 to 0 |
 | `dly_e[5:0]`, `dly_o[5:0]` | out | held | Delay line codes of the even and odd amplifiers, moved by the drift tracker after training |
