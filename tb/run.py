@@ -17,7 +17,9 @@ for path in (ROOT, ROOT / "tb"):
 # Icarus reads a package only ahead of the modules that import it.
 RX_SOURCES = [ROOT / "rtl" / "putik_rx_pkg.sv"] + sorted(
     path for path in (ROOT / "rtl").glob("putik_rx*.sv") if path.name != "putik_rx_pkg.sv")
-SOURCES = [ROOT / "rtl" / "putik_tx.sv", *RX_SOURCES, ROOT / "tb" / "tb_top.sv"]
+# the scrambler that both blocks use
+SHARED_SOURCES = [ROOT / "rtl" / "putik_scrambler.sv"]
+SOURCES = [*SHARED_SOURCES, ROOT / "rtl" / "putik_tx.sv", *RX_SOURCES, ROOT / "tb" / "tb_top.sv"]
 
 
 class SimulationError(RuntimeError):
