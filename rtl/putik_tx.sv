@@ -9,6 +9,8 @@ module putik_tx #(
   parameter int WAKE_WORDS    = 8,
   // The receiver needs 15 word clocks after the start word to see a clean monitor window.
   parameter int GUARD_WORDS   = 16,
+  // The forwarded clock stays off this long after reset, so the receiver's monitor flags a restart.
+  parameter int CLOCK_HOLD_WORDS = 16,
   parameter logic [15:0] ALIGN_WORD = 16'h0B3D,
   parameter logic [15:0] START_WORD = 16'hD2B4,
   parameter logic [63:0] IDLE_SEQUENCE = 64'h0E1B_96E1_C3A5_5A3C
@@ -48,6 +50,8 @@ module putik_tx #(
   logic [2:0]  data_strength;
   logic [2:0]  clock_strength;
   logic        data_enable;
+  logic        clock_enable;
+  logic [15:0] mask;
 
   logic        word_rst_n, word_sync;
   logic        ck2_rst_n, ck2_sync;
@@ -67,12 +71,12 @@ module putik_tx #(
       data_strength  <= 3'd4;
       clock_strength <= 3'd4;
       data_enable    <= 1'b1;
-      clock_en       <= 1'b1;
+      clock_enable   <= 1'b1;
     end else if (reg_write) begin
       case (reg_address)
         2'd0: data_strength  <= (reg_data > 3'd4) ? 3'd4 : reg_data;
         2'd1: clock_strength <= (reg_data > 3'd4) ? 3'd4 : reg_data;
-        2'd2: {clock_en, data_enable} <= reg_data[1:0];
+        2'd2: {clock_enable, data_enable} <= reg_data[1:0];
         default: ;
       endcase
     end
@@ -102,6 +106,17 @@ module putik_tx #(
   endfunction
 
   assign tx_ready = (state == DATA) && !tx_idle;
+
+  // Hold the forwarded clock off in reset and for CLOCK_HOLD_WORDS after it. The receiver's
+  // monitor then flags every restart of the schedule before its first quiet word arrives.
+  always_ff @(posedge tx_word_clk or negedge word_rst_n)
+    if (!word_rst_n) clock_en <= 1'b0;
+    else             clock_en <= clock_enable && !(state == QUIET && count < CLOCK_HOLD_WORDS - 1);
+
+  // scramble user words from the first one after each start word
+  putik_scrambler scrambler (
+    .clk(tx_word_clk), .rst_n(word_rst_n), .restart(state != DATA), .advance(tx_ready), .mask
+  );
 
   // schedule
   always_ff @(posedge tx_word_clk or negedge word_rst_n)
@@ -149,7 +164,7 @@ module putik_tx #(
           word   <= ALIGN_WORD;
           driven <= 1'b1;
           if (count == ALIGN_WORDS - 1) begin
-            state <= DATA;
+            state <= START;
             count <= '0;
           end
         end
@@ -162,7 +177,7 @@ module putik_tx #(
             state <= IDLE_SEND;
             count <= 13'd1;
           end else begin
-            word <= tx_data;
+            word <= tx_data ^ mask;
           end
         end
 
