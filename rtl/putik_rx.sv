@@ -84,6 +84,7 @@ module putik_rx #(
   logic       acknowledge;
   logic [7:0] ones_e, ones_o, errors_e, errors_o;
   logic       hold_word, clean_changed, lost, start_toggle, idle_shift_toggle, start_shift_toggle, wake_offset;
+  logic       tx_restart_toggle;
 
   putik_rx_framing #(
     .ALIGN_WORD(ALIGN_WORD), .START_WORD(START_WORD), .IDLE_SEQUENCE(IDLE_SEQUENCE),
@@ -94,7 +95,8 @@ module putik_rx #(
     .rx_word_clk, .word_rst_n, .word_hold,
     .request_changed, .command, .acknowledge, .even_ones, .odd_ones, .fails_e, .fails_o,
     .ones_e, .ones_o, .errors_e, .errors_o, .slip_toggle, .slip_count,
-    .hold_word, .clean_changed, .lost, .start_toggle, .idle_shift_toggle, .start_shift_toggle, .wake_offset,
+    .hold_word, .clean_changed, .lost, .start_toggle, .idle_shift_toggle, .start_shift_toggle, .tx_restart_toggle,
+    .wake_offset,
     .rx_word, .rx_valid, .gate
   );
 
@@ -127,7 +129,7 @@ module putik_rx #(
   // crossings into clk_local
 
   logic       done, ack_seen, ring_done, start_changed, offset_sync, lost_sync, ring_en_sync;
-  logic [1:0] shifted_sync;
+  logic [2:0] shifted_sync;
   logic [2:0] periods;
 
   putik_rx_toggle_sync acknowledge_sync (
@@ -143,8 +145,9 @@ module putik_rx #(
     .clk(clk_local), .rst_n(local_rst_n), .level(wake_offset), .level_sync(offset_sync)
   );
   putik_rx_level_sync lost_level (.clk(clk_local), .rst_n(local_rst_n), .level(lost), .level_sync(lost_sync));
-  putik_rx_level_sync #(.WIDTH(2)) shifted_level (
-    .clk(clk_local), .rst_n(local_rst_n), .level({start_shift_toggle, idle_shift_toggle}), .level_sync(shifted_sync)
+  putik_rx_level_sync #(.WIDTH(3)) shifted_level (
+    .clk(clk_local), .rst_n(local_rst_n), .level({tx_restart_toggle, start_shift_toggle, idle_shift_toggle}),
+    .level_sync(shifted_sync)
   );
   putik_rx_level_sync ring_en_level (
     .clk(clk_local), .rst_n(local_rst_n), .level(ring_en), .level_sync(ring_en_sync)

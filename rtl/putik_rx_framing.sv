@@ -42,6 +42,7 @@ module putik_rx_framing
   output logic        start_toggle,
   output logic        idle_shift_toggle,
   output logic        start_shift_toggle,
+  output logic        tx_restart_toggle,
   output logic        wake_offset,
 
   output logic [15:0] rx_word,
@@ -113,6 +114,12 @@ module putik_rx_framing
       end
   end
 
+  // A word with a one below a zero, bit 0 first: neither all zeros, all ones, nor the zeros and
+  // ones of a wake's edge. A quiet channel at the wake offset never reads one.
+  function automatic logic scheduled(input logic [15:0] word);
+    scheduled = |(word[14:0] & ~word[15:1]);
+  endfunction
+
   typedef enum logic [3:0] {
     W_READY, W_SETTLE, W_MEASURE, W_CHECK, W_WATCH, W_QUIET,
     W_SEARCH, W_SLIP, W_VERIFY, W_LOCKED, W_DATA, W_SLEEP, W_WAKE, W_GUARD
@@ -125,6 +132,16 @@ module putik_rx_framing
   logic [1:0]  lock_count;
   logic [1:0]  sniff;
   logic        clean, guard_wrong;
+  logic [15:0] raw_word, mask;
+  logic        data_run, relocking, match_last, scheduled_last;
+
+  // Remove the scrambler from the registered word, so the XOR adds no register and stays off
+  // the path from word_hold. The mask restarts with the first user word after each start word.
+  putik_scrambler descrambler (
+    .clk(rx_word_clk), .rst_n(word_rst_n), .restart(!data_run), .advance(1'b1), .mask
+  );
+
+  assign rx_word = raw_word ^ mask;
 
   always_ff @(posedge rx_word_clk or negedge word_rst_n)
     if (!word_rst_n) begin
@@ -150,15 +167,23 @@ module putik_rx_framing
       guard_wrong   <= 1'b0;
       idle_shift_toggle  <= 1'b0;
       start_shift_toggle <= 1'b0;
-      rx_word     <= '0;
+      tx_restart_toggle  <= 1'b0;
+      raw_word    <= '0;
+      data_run    <= 1'b0;
+      relocking   <= 1'b0;
+      match_last  <= 1'b0;
+      scheduled_last <= 1'b0;
       rx_valid    <= 1'b0;
       gate        <= 1'b0;
       wake_offset <= 1'b0;
     end else begin
       previous  <= word_hold;
       earlier   <= {previous, earlier[47:16]};
-      rx_word   <= aligned;
+      raw_word  <= aligned;
       words     <= words + 1'b1;
+      data_run  <= word_state == W_DATA;
+      match_last <= match_found;
+      scheduled_last <= scheduled(raw_word);
 
       case (word_state)
         W_READY:
@@ -227,7 +252,13 @@ module putik_rx_framing
 
         // hold one place of the alignment word for three words
         W_SEARCH: begin
-          if (!match_found) lock_count <= '0;
+          if (!match_found) begin
+            lock_count <= '0;
+            if (relocking) begin
+              relocking  <= 1'b0;
+              word_state <= W_DATA;
+            end
+          end
           else if (lock_count == 0 || match_at != lock_at) begin
             lock_at    <= match_at;
             lock_count <= 2'd1;
@@ -252,17 +283,31 @@ module putik_rx_framing
           if (aligned != ALIGN_WORD) begin
             lock_count <= '0;
             offset     <= '0;
-            word_state <= W_SEARCH;
+            relocking  <= 1'b0;
+            if (relocking) word_state <= W_DATA;
+            else           word_state <= W_SEARCH;
           end else if (words == 6'd1)
             word_state <= W_LOCKED;
 
-        // the first word that is not the alignment word is data
+        // Take the start word at the locked offset and the guard words after it, as after a
+        // wake. Any other word restarts the search, so the align step's time-out catches a
+        // missing start word. A relock after a transmitter restart acknowledges nothing.
         W_LOCKED:
-          if (aligned != ALIGN_WORD) begin
-            rx_valid    <= !hold_word;
-            lost        <= hold_word;
-            acknowledge <= !acknowledge;
-            word_state  <= W_DATA;
+          if (aligned == START_WORD) begin
+            if (relocking) tx_restart_toggle <= !tx_restart_toggle;
+            else           acknowledge <= !acknowledge;
+            relocking    <= 1'b0;
+            start_toggle <= !start_toggle;
+            clean        <= 1'b0;
+            guard_wrong  <= 1'b0;
+            words        <= '0;
+            word_state   <= W_GUARD;
+          end else if (aligned != ALIGN_WORD) begin
+            lock_count <= '0;
+            offset     <= relocking ? offset : '0;
+            relocking  <= 1'b0;
+            if (relocking) word_state <= W_DATA;
+            else           word_state <= W_SEARCH;
           end
 
         // Drop valid with the last word of the idle sequence, found at any bit shift. A sequence
@@ -275,7 +320,15 @@ module putik_rx_framing
 
           // With the framing lost, an idle sequence cut by the stop is never found, so take a
           // whole word of ones as the wake and look for the start word.
+          // Look for the alignment words too, because a restarted transmitter sends them
+          // after its schedule. The match of the last word keeps the comparators off this path.
+          if (lost && !idle_found && match_last) begin
+            lock_count <= '0;
+            relocking  <= 1'b1;
+            word_state <= W_SEARCH;
+          end
           if (lost && !idle_found && aligned == 16'hFFFF) begin
+            relocking  <= 1'b0;
             words      <= '0;
             word_state <= W_WAKE;
           end
@@ -307,6 +360,17 @@ module putik_rx_framing
           sniff    <= sniff + 1'b1;
           if (words == 6'h3F) words <= words;
           gate <= (words < GATE_HOLD_WORDS) || !(sniff == 2'd3 || sniff == 2'd0);
+
+          // Two words in a row of the restarted transmitter's schedule ungate the receiver with
+          // the held codes, with the framing lost. A wake's edge may show here too, and its ones
+          // then take the framing to the wake.
+          if (words >= SNIFF_HOLDOFF_WORDS + 2 && scheduled_last && scheduled(raw_word)) begin
+            gate        <= 1'b0;
+            wake_offset <= 1'b0;
+            lost        <= 1'b1;
+            words       <= '0;
+            word_state  <= W_DATA;
+          end
 
           // Judge words only once the wake offset and a fresh sniff have reached them, because a
           // word sampled before the offset lands can read a quiet channel as ones.

@@ -24,12 +24,15 @@ module putik_rx_monitor #(
   logic [3 * MONITOR_WINDOW - 1:0] steps;
   logic [6:0]  window_periods, window_next;
   logic [4:0]  monitor_fill;
+  logic        clock_seen;
 
   assign periods_step = periods - periods_last;
   assign window_next  = window_periods + 7'(periods_step) - 7'(steps[3 * MONITOR_WINDOW - 1 -: 3]);
 
   // Sum the periods counted in each of the last MONITOR_WINDOW cycles, and fire while the sum
-  // is at the flag level or below, once the window has filled after reset.
+  // is at the flag level or below, once the window has filled after reset. The window starts
+  // filling with the first period counted, because the transmitter holds the clock off for a
+  // while after its reset, and that start is no loss.
   always_ff @(posedge clk_local or negedge local_rst_n)
     if (!local_rst_n) begin
       periods_last   <= '0;
@@ -37,11 +40,13 @@ module putik_rx_monitor #(
       window_periods <= '0;
       monitor_fill   <= '0;
       monitor_fire   <= 1'b0;
+      clock_seen     <= 1'b0;
     end else begin
+      if (periods_step != 0) clock_seen <= 1'b1;
       periods_last   <= periods;
       steps          <= {steps[3 * MONITOR_WINDOW - 4:0], periods_step};
       window_periods <= window_next;
-      if (monitor_fill != 5'(MONITOR_WINDOW + 3)) monitor_fill <= monitor_fill + 1'b1;
+      if (clock_seen && monitor_fill != 5'(MONITOR_WINDOW + 3)) monitor_fill <= monitor_fill + 1'b1;
       monitor_fire   <= monitor_fill == 5'(MONITOR_WINDOW + 3) && window_next <= 7'(MONITOR_FLAG_AT);
     end
 

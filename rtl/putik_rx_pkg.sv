@@ -25,6 +25,7 @@ package putik_rx_pkg;
   localparam int STEP_REPEATED  = 11;
   localparam int TRACK_DISCARD  = 12;
   localparam int RESYNC         = 13;
+  localparam int TX_RESTART     = 14;
 
   // position of a Johnson state in its cycle of eight
   function automatic logic [2:0] johnson_value(input logic [3:0] code);

@@ -7,7 +7,7 @@ module putik_rx_status
   input  logic        local_rst_n,
   input  logic [12:0] flag_set,
   input  logic        track_discard,
-  input  logic [1:0]  shifted_sync,
+  input  logic [2:0]  shifted_sync,
   input  logic        clock_hold,
   input  logic        lost_sync,
   input  logic [15:0] status_clear,
@@ -15,18 +15,19 @@ module putik_rx_status
 );
 
   // events that hold until the user clears them
-  localparam logic [12:0] CLEARABLE = 13'(1 << CLOCK_LOST | 1 << IDLE_SHIFT | 1 << START_SHIFT
-                                          | 1 << STEP_REPEATED | 1 << TRACK_DISCARD);
+  localparam logic [14:0] CLEARABLE = 15'(1 << CLOCK_LOST | 1 << IDLE_SHIFT | 1 << START_SHIFT
+                                          | 1 << STEP_REPEATED | 1 << TRACK_DISCARD | 1 << TX_RESTART);
 
-  logic [12:0] flags, raised;
-  logic [1:0]  shifted_seen;
+  logic [14:0] flags, raised;
+  logic [2:0]  shifted_seen;
 
   // Take a shift from the datapath on every change of its crossed level, so that a datapath that
   // flips the level for each shift found raises the bit again after a clear.
   always_comb begin
-    raised = flag_set;
+    raised = 15'(flag_set);
     raised[IDLE_SHIFT]    = shifted_sync[0] != shifted_seen[0];
     raised[START_SHIFT]   = shifted_sync[1] != shifted_seen[1];
+    raised[TX_RESTART]    = shifted_sync[2] != shifted_seen[2];
     raised[TRACK_DISCARD] = track_discard;
   end
 
@@ -37,11 +38,11 @@ module putik_rx_status
       flags        <= '0;
       shifted_seen <= '0;
     end else begin
-      flags        <= (flags & ~(status_clear[12:0] & CLEARABLE)) | raised;
+      flags        <= (flags & ~(status_clear[14:0] & CLEARABLE)) | raised;
       shifted_seen <= shifted_sync;
     end
 
   // Bit 13 is live.
-  assign status = {2'b00, clock_hold || lost_sync, flags};
+  assign status = {1'b0, flags[TX_RESTART], clock_hold || lost_sync, flags[12:0]};
 
 endmodule
