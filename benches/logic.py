@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 from model import params as model_params  # noqa: E402
 from model.link import UI, Codes, LinkModel  # noqa: E402
 from tb.eyes import PRBS7, centre_near, choose, model_bad  # noqa: E402
-from tb.run import RX_SOURCES, build, child_cpu_s, run_case  # noqa: E402
+from tb.run import RX_SOURCES, SHARED_SOURCES, build, child_cpu_s, run_case  # noqa: E402
 
 CELLS = ["tx_clkbuf", "ser_4to1", "pulse_gen", "hbridge", "rx_bias", "sa_strongarm", "trim_dac6",
          "sr_latch", "deser_2to4", "clk_hyst_amp", "dly_line", "rx_clkbuf"]
@@ -82,6 +82,11 @@ GUARD_SEQUENCES = {
 }
 # clk_local 5 % slow and fast, against which the guard words are sized
 GUARD_LOCAL_PS = (1900, 2100)
+# words in each run of all-zero and all-one user data
+USER_RUN_WORDS = 256
+TX_RESETS = [dict(what="reset of 10 word clocks in data", where="data", reset_words=10),
+             dict(what="reset of 10 word clocks in idle", where="idle", reset_words=10),
+             dict(what="reset of one word clock in data", where="data", reset_words=1)]
 
 
 def log(message):
@@ -235,7 +240,8 @@ def case_list(params, params_path):
                           idle_lengths=list(range(1, 10))))
     cases.append(dict(base, name="idle_late_sniff", kind="idles", late_sniff=True, idle_lengths=[4, 9, 14, 19]))
     cases.append(dict(base, name="idle_sniff_phases", kind="idles", idle_lengths=list(range(10, 18))))
-    cases.append(dict(base, name="idle_words_in_data", kind="idle_words"))
+    cases.append(dict(base, name="idle_words_in_data", kind="idle_words", patterns=True, run_words=USER_RUN_WORDS,
+                      idle_lengths=[3, 8]))
     leaning = -(10 * DAC_STEP_V + RESIDUAL_V)
     cases.append(dict(base, name="idle_no_false_wake", kind="false_wake", noise_mv=1.0, idle_words=1000,
                       overrides={"offset": offsets_with(leaning, leaning), **quiet_crosstalk(params)}))
@@ -264,6 +270,9 @@ def case_list(params, params_path):
     for local_ps in GUARD_LOCAL_PS:
         cases.append(dict(base, name=f"idle_local_{local_ps}ps", kind="idles", local_ps=local_ps,
                           idle_lengths=list(range(1, 10))))
+
+    # a transmitter reset alone: 10 word clocks in data, one in idle, one word clock in data
+    cases.append(dict(base, name="tx_reset_alone", kind="tx_resets", events=TX_RESETS))
 
     cases += status_and_local_cases(params, base)
     return cases
@@ -322,7 +331,7 @@ def run_one(spec, folder, build_dir):
 
 def reset_test(folder, sources=None):
     """Hold reset, release it, and count the outputs that were X or Z."""
-    sources = sources or [ROOT / "rtl" / "putik_tx.sv", *RX_SOURCES, ROOT / "tb" / "reset_test.sv"]
+    sources = sources or [*SHARED_SOURCES, ROOT / "rtl" / "putik_tx.sv", *RX_SOURCES, ROOT / "tb" / "reset_test.sv"]
     image = folder / "reset_test.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True,
                    capture_output=True, text=True)

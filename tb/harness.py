@@ -27,9 +27,9 @@ START_WORD = 0xD2B4
 GUARD_WORD = 0x0B3D
 FLAGS = ("trained", "restart", "trim_timeout", "prbs_timeout", "sweep_timeout", "no_eye",
          "retrim_timeout", "align_timeout", "clock_lost", "idle_shift", "start_shift", "step_repeated",
-         "track_discard", "resync")
+         "track_discard", "resync", "tx_restart")
 # status bits held until the user clears them
-HELD_FLAGS = ("clock_lost", "idle_shift", "start_shift", "step_repeated", "track_discard")
+HELD_FLAGS = ("clock_lost", "idle_shift", "start_shift", "step_repeated", "track_discard", "tx_restart")
 # the status bits that end a bring-up: trained, or a flag that stops calibration
 BRING_UP_BITS = 0xFF
 COMMANDS = {1: "measure", 2: "check", 3: "watch", 4: "quiet", 5: "align", 6: "scan"}
@@ -50,6 +50,23 @@ def status_wrong(status, expect):
         raise KeyError(f"no status bits named {sorted(unknown)}")
     flags = flags_of(status)
     return [name for name, value in expect.items() if flags[name] != bool(value)]
+
+
+def schedule_word(word):
+    """A word with a one below a zero, bit 0 first: neither all zeros, all ones, nor zeros then
+    ones. The receiver's sniff takes two such words in a row for a restarted transmitter."""
+    if isinstance(word, bool) or not isinstance(word, int) or not 0 <= word < 1 << 16:
+        raise ValueError(f"word {word!r} is not a 16-bit word")
+    return bool(word & 0x7FFF & ~(word >> 1))
+
+
+def idle_at_shift(shift, rng):
+    """Five user words that hold the idle sequence from bit shift on, random bits around it."""
+    if isinstance(shift, bool) or not isinstance(shift, int) or not 0 <= shift < 16:
+        raise ValueError(f"shift {shift!r} lies outside 0 to 15")
+    sequence = sum(word << 16 * index for index, word in enumerate(IDLE_WORDS))
+    stream = rng.getrandbits(80) & ~(((1 << 64) - 1) << shift) | sequence << shift
+    return [stream >> 16 * index & 0xFFFF for index in range(5)]
 
 
 def ring_target(model, second, code):
@@ -302,8 +319,9 @@ class Link:
                     self.first_valid_after[index] = now
             return 0
 
-        # the first three words of the idle sequence leave valid before the fourth is seen
-        if idle_run < 3 and word == IDLE_WORDS[idle_run]:
+        # The first three words of the idle sequence leave valid before the fourth is seen, and
+        # leave descrambled, so they are known by the receiver's raw word.
+        if idle_run < 3 and int(dut.rx.framing.raw_word.value) == IDLE_WORDS[idle_run]:
             self.stale_idle += 1
             return idle_run + 1
 

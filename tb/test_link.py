@@ -11,8 +11,8 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from eyes import PRBS7, centre_near, choice_from_trace, expected_codes, model_bad, second_measurements  # noqa: E402
-from harness import (FLAGS, HELD_FLAGS, IDLE_WORDS, LOCAL_PS, WORD_PS, Link, flags_of, log, ring_target,  # noqa: E402
-                     status_wrong, tracker_followed)
+from harness import (FLAGS, HELD_FLAGS, IDLE_WORDS, LOCAL_PS, WORD_PS, Link, flags_of, idle_at_shift, log,  # noqa: E402
+                     ring_target, schedule_word, status_wrong, tracker_followed)
 from tb.losses import FLAG_CYCLES, judged_wake, loss_recovered  # noqa: E402
 from model import params as model_params  # noqa: E402
 from model.link import blended  # noqa: E402
@@ -310,21 +310,49 @@ async def late_sniff_idle(link, length):
     link.wake_times.append(cocotb.utils.get_sim_time("ps"))
 
 
+def user_patterns(rng, run_words):
+    """The idle sequence at each of the 16 bit shifts among random words, then runs of all-zero
+    and all-one words."""
+    planned = []
+    for shift in range(16):
+        planned += [rng.getrandbits(16)] + idle_at_shift(shift, rng) + [rng.getrandbits(16)]
+    return planned + [0x0000] * run_words + [0xFFFF] * run_words
+
+
 async def idle_words(link, spec):
+    """User words that hold the idle words and the idle sequence, and runs of zeros and ones,
+    carried right across idles, and no idle entered in data."""
     link.planned = []
     filler = [0x1234, 0xABCD, 0x0F0F]
     for word in IDLE_WORDS:
         link.planned += [word] + filler
     link.planned += list(IDLE_WORDS[:3]) + filler + list(IDLE_WORDS[1:]) + filler
     link.planned += list(IDLE_WORDS[:2]) + [IDLE_WORDS[3]] + filler
+    link.planned += user_patterns(link.random, spec.get("run_words", 0)) if spec.get("patterns") else []
+    repeat = user_patterns(link.random, 0) if spec.get("patterns") else []
+    link.planned += repeat
     result = await start_with_data(link, spec)
     counts = {"sleep": 0, "wake": 0}
     cocotb.start_soon(sleep_count(link, counts))
-    await words(link, 40)
+    lengths = spec.get("idle_lengths", []) if result["trained"] else []
+
+    # idle while the repeated patterns are being sent
+    while result["trained"] and len(link.planned) > len(repeat) - 20:
+        await words(link, 1)
+    for length in lengths:
+        await link.idle(length)
+        await words(link, spec.get("gap_words", 40))
+    for _ in range(len(link.planned) if result["trained"] else 0):
+        await words(link, 1)
+    await words(link, 8)
     clean = await drain(link, result)
-    result["sleeps"] = counts["sleep"]
-    result["passed"] = bool(result["trained"] and clean and counts["sleep"] == 0 and not link.planned)
-    result["why"] = f"{counts['sleep']} entries to idle, {link.mismatches} mismatches"
+    status = link.status()
+    result.update(sleeps=counts["sleep"], wakes=counts["wake"], idle_count=len(lengths), status=status)
+    result["passed"] = bool(result["trained"] and clean and counts["sleep"] == len(lengths)
+                            and counts["wake"] == len(lengths) and not link.planned
+                            and not flags_of(status)["idle_shift"])
+    result["why"] = (f"{counts['sleep']} entries to idle for {len(lengths)} idles, {link.mismatches} mismatches, "
+                     f"{len(link.received)} words, {len(link.planned)} planned words unsent, status {status:#06x}")
     return result
 
 
@@ -1029,9 +1057,132 @@ async def local_drift(link, spec):
     return result
 
 
+# the words that a quiet channel reads in data mode at the trained codes
+
+async def write_register(link, address, value):
+    """Write one transmit register for one tx_word_clk cycle."""
+    dut = link.dut
+    await FallingEdge(dut.tx.tx_word_clk)
+    dut.reg_address.value = address
+    dut.reg_data.value = value
+    dut.reg_write.value = 1
+    await FallingEdge(dut.tx.tx_word_clk)
+    dut.reg_write.value = 0
+
+
+async def quiet_read(link, spec):
+    """Turn the data driver off in data mode, clock left on, and record the raw words read."""
+    link.tolerant = True
+    result = await start_with_data(link, spec)
+    raw = []
+    if result["trained"]:
+        link.source_on = False
+        await write_register(link, 2, 0b10)
+        await words(link, 8)
+        for _ in range(spec.get("quiet_words", 400)):
+            await RisingEdge(link.dut.rx_word_clk)
+            await ReadOnly()
+            raw.append(int(link.dut.rx.framing.raw_word.value) if hasattr(link.dut.rx.framing, "raw_word")
+                       else int(link.dut.rx_word.value))
+    ones = sum(bin(word).count("1") for word in raw)
+    zero_or_one = sum(1 for word in raw if word in (0, 0xFFFF))
+    edges = sum(1 for word in raw if not schedule_word(word))
+    log("quiet words: " + " ".join(f"{word:04x}" for word in raw))
+    result.update(quiet_words=len(raw), ones_share=ones / (16 * len(raw)) if raw else None,
+                  whole_zero_or_one=zero_or_one, monotone_words=edges, noise_v_rms=link.model.noise_v)
+    result["passed"] = bool(raw)
+    result["why"] = (f"{len(raw)} quiet words at codes {link.codes()}, ones {result['ones_share']}, "
+                     f"{zero_or_one} all zeros or all ones, {edges} zeros then ones")
+    return result
+
+
+# a transmitter reset alone, in data and in idle (finding H5)
+
+TX_RESTART_WAIT_WORDS = 6000
+
+
+async def reset_transmitter(link, reset_words):
+    """Hold the transmitter's reset for a count of word clocks, and return the bench time of
+    its assertion."""
+    dut = link.dut
+    await FallingEdge(dut.ck2_tx)
+    dut.rst_tx_n.value = 0
+    dut.tx_idle.value = 0
+    reset_ps = cocotb.utils.get_sim_time("ps")
+    await Timer(reset_words * WORD_PS, unit="ps")
+    await FallingEdge(dut.ck2_tx)
+    dut.rst_tx_n.value = 1
+    return reset_ps
+
+
+async def transmitter_reset(link, spec, result, event):
+    """Reset the transmitter alone and judge the receiver through the restarted schedule."""
+    dut = link.dut
+    if event["where"] == "idle":
+        await link.request_idle()
+        await until_asleep(link)
+        await words(link, event.get("before", 20))
+    else:
+        await words(link, event.get("before", 10))
+    wrong_before, guard_before = len(link.wrong), link.guard_valid
+    reset_ps = await reset_transmitter(link, event["reset_words"])
+    log(f"{event['what']}: transmitter reset for {event['reset_words']} word clocks at {reset_ps / 1000:.1f} ns")
+
+    # the schedule again, then tx_ready, before any new word can arrive
+    ready_ps = None
+    for _ in range(TX_RESTART_WAIT_WORDS):
+        await Timer(WORD_PS, unit="ps")
+        if int(dut.tx_ready.value):
+            ready_ps = cocotb.utils.get_sim_time("ps")
+            break
+
+    # Words sent before the reset never arrive, so count them lost before judging the order.
+    stale = sum(1 for _, taken in link.expected if taken < reset_ps)
+    del link.expected[:stale]
+    link.lost_words += stale
+    lost_before, received_before = link.lost_words, len(link.received)
+    await words(link, event.get("after", 220))
+    await Timer(8 * WORD_PS, unit="ps")
+    status = link.status()
+    flags = flags_of(status)
+    row = {"what": event["what"], "reset_words": event["reset_words"], "reset_ns": round(reset_ps / 1000, 1),
+           "tx_ready_ns": None if ready_ps is None else round(ready_ps / 1000, 1),
+           "wrong_after_reset": len(link.wrong) - wrong_before, "guard_valid": link.guard_valid - guard_before,
+           "lost_before_relock": stale, "lost_after_relock": link.lost_words - lost_before,
+           "right_after_relock": len(link.received) - received_before, "status": status}
+    row["passed"] = bool(ready_ps is not None and row["wrong_after_reset"] == 0 and row["guard_valid"] == 0
+                         and row["lost_after_relock"] == 0 and row["right_after_relock"] >= 200
+                         and flags["tx_restart"] and flags["clock_lost"] and flags["trained"])
+    log(f"{event['what']}: {'pass' if row['passed'] else 'FAIL'}, tx_ready back at {row['tx_ready_ns']} ns, "
+        f"{row['wrong_after_reset']} wrong words valid, {stale} words lost at the reset, "
+        f"{row['right_after_relock']} right words after the relock and {row['lost_after_relock']} lost, "
+        f"status {status:#06x}")
+    result.setdefault("events", []).append(row)
+
+    # clear the restart's bits for the next event
+    await link.clear_status(1 << FLAGS.index("tx_restart") | 1 << FLAGS.index("clock_lost"))
+
+
+async def tx_resets(link, spec):
+    link.tolerant = True
+    result = await start_with_data(link, spec)
+    for event in spec["events"] if result["trained"] else []:
+        await transmitter_reset(link, spec, result, event)
+    await Timer(8 * WORD_PS, unit="ps")
+    rows = result.get("events", [])
+    status = link.status()
+    result.update(status=status, flags=flags_of(status), received=len(link.received), wrong=len(link.wrong),
+                  lost_words=link.lost_words, **link.codes())
+    result["passed"] = bool(result["trained"] and rows and all(row["passed"] for row in rows))
+    result["why"] = (f"{sum(row['passed'] for row in rows)} of {len(rows)} transmitter resets recovered, "
+                     f"{len(link.wrong)} wrong words valid in all, {len(link.received)} words, status {status:#06x}")
+    return result
+
+
 CASES = {"train": train, "data": data, "weak": weak, "rx_reset": rx_reset, "zero_channel": zero_channel,
          "eye": eye, "skew": skew, "retrim": retrim, "idles": idles, "idle_words": idle_words,
          "false_wake": false_wake, "drift": drift, "stops": stops, "drop": drop, "track_stop": track_stop,
-         "sweep_stop": sweep_stop, "ppm": ppm, "losses": losses}
+         "sweep_stop": sweep_stop, "ppm": ppm, "losses": losses, "quiet_read": quiet_read,
+         "tx_resets": tx_resets}
 CASES.update(status_in_data=status_in_data, status_shifts=status_shifts, status_in_training=status_in_training,
              status_in_tracker=status_in_tracker, local_drift=local_drift)

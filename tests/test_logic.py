@@ -15,7 +15,7 @@ from model import params as model_params  # noqa: E402
 from tb.eyes import (PRBS7, centre_near, choice_from_trace, choose, lonely_codes, runs_of,  # noqa: E402
                      second_measurements, sweep_flags)
 from tb.losses import judged_wake, loss_recovered  # noqa: E402
-from tb.run import RX_SOURCES  # noqa: E402
+from tb.run import RX_SOURCES, SHARED_SOURCES  # noqa: E402
 
 
 def sar(offsets, volts=0.0):
@@ -111,7 +111,7 @@ def reset_sources(tmp_path, drop_reset):
     path = tmp_path / framing.name
     path.write_text(rx)
     sources = [path if source == framing else source for source in RX_SOURCES]
-    return [ROOT / "rtl" / "putik_tx.sv", *sources, ROOT / "tb" / "reset_test.sv"]
+    return [*SHARED_SOURCES, ROOT / "rtl" / "putik_tx.sv", *sources, ROOT / "tb" / "reset_test.sv"]
 
 
 def test_reset_test_counts_unknown_outputs(tmp_path):
@@ -318,6 +318,9 @@ def scoreboard(monkeypatch, sent):
     from tb import harness
     monkeypatch.setattr(harness.cocotb.utils, "get_sim_time", lambda unit="ps": 5000)
     dut = type("Dut", (), {})()
+    dut.rx = type("Rx", (), {})()
+    dut.rx.framing = type("Framing", (), {})()
+    dut.rx.framing.raw_word = Signal(0)
     link = harness.Link(dut, model_params.synthetic())
     link.tolerant = True
     link.expected = [(word, 1000) for word in sent]
@@ -351,3 +354,33 @@ def test_scoreboard_refuses_an_unknown_word(monkeypatch):
     dut.rx_valid, dut.rx_word = Signal(1), Signal(Garbled())
     with pytest.raises(ValueError):
         link.check_word(0)
+
+
+def test_scoreboard_knows_stale_idle_words_by_the_raw_word(monkeypatch):
+    from tb.harness import IDLE_WORDS
+
+    # the first idle words leave descrambled, so only the raw word shows them
+    link, dut = scoreboard(monkeypatch, [0x1234])
+    dut.rx_valid, dut.rx_word = Signal(1), Signal(0x9C41)
+    for run, word in enumerate(IDLE_WORDS[:3]):
+        dut.rx.framing.raw_word = Signal(word)
+        assert link.check_word(run) == run + 1
+    assert link.stale_idle == 3 and not link.wrong
+
+    # an idle word in the descrambled word alone is a wrong word, and a fourth is never stale
+    link, dut = scoreboard(monkeypatch, [0x1234])
+    dut.rx_valid, dut.rx_word = Signal(1), Signal(IDLE_WORDS[0])
+    dut.rx.framing.raw_word = Signal(0x9C41)
+    link.check_word(0)
+    dut.rx.framing.raw_word = Signal(IDLE_WORDS[3])
+    link.check_word(3)
+    assert link.stale_idle == 0 and len(link.wrong) == 2
+
+
+def test_case_list_holds_the_user_data_and_transmitter_reset_cases():
+    cases = {case["name"]: case for case in logic.case_list(model_params.synthetic(), "p.json")}
+    data = cases["idle_words_in_data"]
+    assert data["patterns"] and data["run_words"] >= 200 and len(data["idle_lengths"]) >= 2
+    resets = cases["tx_reset_alone"]["events"]
+    assert [(event["where"], event["reset_words"]) for event in resets] == [("data", 10), ("idle", 10), ("data", 1)]
+    assert len(cases) == 101
