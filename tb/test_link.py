@@ -1136,8 +1136,9 @@ async def transmitter_reset(link, spec, result, event):
             ready_ps = cocotb.utils.get_sim_time("ps")
             break
 
-    # Words sent before the reset never arrive, so count them lost before judging the order.
-    stale = sum(1 for _, taken in link.expected if taken < reset_ps)
+    # Words taken before the reset never arrive, and a word offered as the reset fell was never
+    # taken, so count them lost before judging the order.
+    stale = sum(1 for _, taken in link.expected if ready_ps is not None and taken < ready_ps)
     del link.expected[:stale]
     link.lost_words += stale
     lost_before, received_before = link.lost_words, len(link.received)
