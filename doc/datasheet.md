@@ -79,14 +79,14 @@ Each block has its own supply pin, so that its share of the energy can be measur
 | `tx_word_clk` | in | | Word clock from the slice |
 | `ck2_tx` | in | | 2 GHz clock from the slice |
 | `rst_n` | in | | Stack reset, asserted low |
-| `tx_data[15:0]` | in | `tx_word_clk` | User word, taken at each edge where `tx_ready` is high |
+| `tx_data[15:0]` | in | `tx_word_clk` | User word, taken at each edge where `tx_ready` is high, and scrambled |
 | `tx_idle` | in | `tx_word_clk` | Requests idle while high |
-| `tx_ready` | out | `tx_word_clk` | The next edge takes `tx_data`. Low in training, idle, wake, the start word and the 16 guard words after it |
+| `tx_ready` | out | `tx_word_clk` | The next edge takes `tx_data`. Low in training, idle, wake, and the start word and 16 guard words that end training and each wake |
 | `reg_write`, `reg_address[1:0]`, `reg_data[2:0]` | in | `tx_word_clk` | Register write port |
 | `txd[3:0]` | out | `ck2_tx` | Nibble to the serialiser |
 | `data_en` | out | `ck2_tx` | Data bridge enable |
 | `data_seg[3:0]`, `clock_seg[3:0]` | out | `tx_word_clk` | Segment enables of the data and clock bridges |
-| `clock_en` | out | `tx_word_clk` | Clock bridge enable |
+| `clock_en` | out | `tx_word_clk` | Clock bridge enable, low in reset and for 16 word clocks after it |
 
 ### Receive logic
 
@@ -96,7 +96,7 @@ Each block has its own supply pin, so that its share of the energy can be measur
 |---|---|---|---|
 | `ck2_rx`, `rxd[3:0]` | in | `ck2_rx` | Clock and nibbles from the slice |
 | `rx_word_clk` | out | | Receive word clock, `ck2_rx`/4 |
-| `rx_word[15:0]`, `rx_valid` | out | `rx_word_clk` | User words, valid after alignment and after each wake's start word and guard words |
+| `rx_word[15:0]`, `rx_valid` | out | `rx_word_clk` | User words, descrambled, valid after the start word and guard words that end training and each wake |
 | `gate` | out | `rx_word_clk` | Gates the amplifier and capture clocks in idle |
 | `trim_e[5:0]`, `trim_o[5:0]` | out | held | Trim DAC codes |
 | `dly_e[5:0]`, `dly_o[5:0]` | out | held | Delay line codes, stepped by the drift tracker after training |
@@ -118,15 +118,18 @@ Neither die can talk back, so the transmitter follows a fixed schedule after eac
 
 | Mode | Transmitter sends | Word clocks | Receiver |
 |---|---|---|---|
-| Reset | Nothing, data bridge off, clock bridge on | | Holds every output at its reset value |
-| Quiet | Nothing, clock bridge on | 512 | Checks the extreme trims, then trims both amplifiers at delay code 32 |
+| Reset | Nothing, data and clock bridges off | | Holds every output at its reset value |
+| Quiet | Nothing, clock bridge on from the 17th word clock | 512 | Checks the extreme trims, then trims both amplifiers at delay code 32 |
 | PRBS7 | x^7 + x^6 + 1, seeded with all ones | 4096 | Waits for the first decision of 1, then sweeps all 64 delay codes and picks each amplifier's code |
 | Quiet | Nothing | 256 | Trims both amplifiers again at their chosen delay codes |
 | Alignment | Alignment word `0x0B3D` | 64 | Finds the word boundary |
-| Data | User words | | `rx_valid` high from the first word that is not the alignment word |
+| Start and guard | The start word and 16 guard words (the alignment word) | 17 | Takes the start word at the found boundary and the guard words as after a wake |
+| Data | User words, scrambled | | `rx_valid` high from the first user word |
 | Idle | The four idle words, then the data bridge off | while `tx_idle` is high | Drops `rx_valid` on the fourth idle word and gates its clocks, listening for a wake in two words of every four |
 | Wake | Eight words of all ones, the start word and 16 guard words (the alignment word) | 25 | Ungates on a whole word of ones, restores the codes, waits up to 12 words for the start word, takes the guard words as framing, and raises `rx_valid` with the first user word if the clock monitor saw no stop after the start word and every guard word was right |
 | Tracking | Anything, from the end of training on | | Counts the replica ring about every 1.1 µs, in data and in idle, and steps both delay codes when the count leaves its band |
+
+Every run of user data begins after a start word and 16 guard words, where both scramblers restart. The user words are scrambled with the PRBS of x^23 + x^18 + 1, 16 bits a word clock, and descrambled at `rx_word`; every other word is sent as it is.
 
 The forwarded clock, `ck2_rx` and both gearboxes keep running in idle, and the trim codes are held, so leaving idle needs no training. The first valid word follows the first wake word within 32 word clocks (28.328 on the model with logic, run G6 of the logic record). A `tx_idle` raised during the wake or the guard words is taken once the guard words are out.
 
@@ -165,7 +168,7 @@ The forwarded-clock monitor sets a narrower bound on the fast side. Its window o
 | Data strength | 0 | 2:0 | 4 | Data bridge segments on, 0 to 4 (larger values read as 4) |
 | Clock strength | 1 | 2:0 | 4 | Clock bridge segments on, 0 to 4 |
 | Enables | 2 | 0 | 1 | Data bridge enable, ANDed with the schedule's own enable |
-| | | 1 | 1 | Clock bridge enable |
+| | | 1 | 1 | Clock bridge enable, ANDed with the schedule's hold for 16 word clocks after reset |
 
 Keep both strengths at 4. Every result below was taken at full strength, and at two clock segments the clock lobes fall to the clock amplifier's upper threshold at the slow corners.
 
@@ -186,14 +189,19 @@ Keep both strengths at 4. Every result below was taken at full strength, and at 
 | 10 | `start_shift` | A wake's start word came at another bit shift: cycles were lost in idle, and the new shift was taken | `status_clear[10]`, stack reset |
 | 11 | `step_repeated` | A monitor flag failed a calibration step, which was measured again | `status_clear[11]`, stack reset |
 | 12 | `track_discard` | The drift tracker discarded a window that the clock's loss had stretched | `status_clear[12]`, stack reset |
-| 13 | `resync` | Live: `rx_valid` is held low until the next wake's start word | The next wake's start word |
-| 15:14 | | Read 0 | |
+| 13 | `resync` | Live: `rx_valid` is held low until the next wake's start word | The next wake's start word, or a relock's start word |
+| 14 | `tx_restart` | The transmitter was reset alone after training, and the receiver relocked on its restarted schedule with the held codes | `status_clear[14]`, stack reset |
+| 15 | | Read 0 | |
 
-Bits 0 to 7 hold until the next stack reset, and bits 1 to 7 stop calibration. Bits 8 to 12 are events that do not stop the link, and each holds until you clear it. A `clk_local` cycle with a bit of `status_clear` high clears that bit of `status` alone, and its bits for bits 0 to 7 and 13 to 15 are ignored. Read `status` and write back the event bits that you read as set: an event that arrives after your read, or in the very cycle of its clear, stays set. Hold `status_clear` at 0 if you never clear. In this revision a second shift of the same kind does not raise bit 9 or 10 again once it has been cleared, because the datapath holds its own shift flags until reset (`doc/logic.md`, section on the status).
+Bits 0 to 7 hold until the next stack reset, and bits 1 to 7 stop calibration. Bits 8 to 12 and 14 are events that do not stop the link, and each holds until you clear it. A `clk_local` cycle with a bit of `status_clear` high clears that bit of `status` alone, and its bits for bits 0 to 7, 13 and 15 are ignored. Read `status` and write back the event bits that you read as set: an event that arrives after your read, or in the very cycle of its clear, stays set. Hold `status_clear` at 0 if you never clear. In this revision a second shift of the same kind does not raise bit 9 or 10 again once it has been cleared, because the datapath holds its own shift flags until reset (`doc/logic.md`, section on the status).
 
 ### Loss of the forwarded clock
 
 The receiver counts the forwarded clock's `ck2_rx` periods on `clk_local`. It always flags a stop of five periods (2.5 ns) or more, and it flagged every stop of one word (four periods, 2 ns) in the logic bench's cases, which a rare alignment of the clocks' beat and the synchroniser could hide; a stop of up to three periods (1.5 ns) it cannot see. From the flag `rx_valid` stays low until the next wake's start word, and the words sent in between are lost. The flag rose 8.0 to 10.0 ns after the first missed edge in the logic bench's cases (model with logic, tt block runs, run K9 in `runs/logic.md`), so a stop that ends before it can leave up to one spliced word valid. A lost 4 GHz cycle moves the word boundary by two bits and shows no count error: the receiver finds the idle sequence and each wake's start word at every bit shift and takes the new shift without training, but the words between the loss and the next idle are wrong. Idle the link at the interval that bounds that.
+
+### Transmitter reset alone
+
+The transmitter holds its clock bridge off while its reset stands and for 16 word clocks after the release, so the receiver's monitor flags every restart of the schedule and `rx_valid` falls before the restarted schedule's first quiet word arrives. The receiver keeps its trained codes. In data it looks for the alignment words as well as for a wake, and in idle its sniff takes two words in a row of the schedule for a restart. It then takes the alignment words, the start word and the guard words with the held codes, sets `clock_lost` and `tx_restart`, and `rx_valid` rises with the first user word, about 4,950 word clocks after the release. No word is valid from the reset to that word, and the words sent before the reset are lost.
 
 ### Codes
 
@@ -206,14 +214,14 @@ The receive logic drives the codes. It holds the trim codes while the link runs,
 
 ### Reserved words
 
-User data must not contain the alignment word as its first word, nor the idle sequence (the four idle words in order, 64 bits) at any bit offset of its bit stream, where it spans five words. The receiver looks for it at all 16 shifts, so random data matches about once in 2^60 words.
+User data may hold any pattern, because every user word is scrambled. The receiver looks for the idle sequence (the four idle words in order, 64 bits) at all 16 shifts, and scrambled data matches it about once in 2^60 words. The first three idle words leave with `rx_valid` high and descrambled, so the last three valid words before `rx_valid` falls for an idle carry no user data. Discard them.
 
 | Word | Value |
 |---|---|
 | Alignment | `0x0B3D`, sent 64 times |
 | Idle sequence | `0x5A3C`, `0xC3A5`, `0x96E1`, `0x0E1B`, in this order |
 | Wake | `0xFFFF`, sent 8 times |
-| Start | `0xD2B4` |
+| Start | `0xD2B4`, after the alignment words and after each wake |
 | Guard | `0x0B3D`, sent 16 times after each start word |
 
 ## Channel

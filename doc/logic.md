@@ -5,11 +5,11 @@ The logic of the slice is two SystemVerilog blocks. `putik_tx` (`rtl/putik_tx.sv
 Both blocks are synthesisable. You can check them with Yosys:
 
 ```
-yosys -p "read_slang rtl/putik_tx.sv; synth -top putik_tx"
-yosys -p "read_slang rtl/putik_rx_pkg.sv $(ls rtl/putik_rx*.sv | grep -v _pkg); synth -top putik_rx"
+yosys -p "read_slang rtl/putik_scrambler.sv rtl/putik_tx.sv; synth -top putik_tx"
+yosys -p "read_slang rtl/putik_rx_pkg.sv $(ls rtl/putik_rx*.sv | grep -v _pkg) rtl/putik_scrambler.sv; synth -top putik_rx"
 ```
 
-The receive package `rtl/putik_rx_pkg.sv` must come first wherever a tool reads the files in order, as Icarus does. `tb/run.py` (`RX_SOURCES`) and `flow/putik_rx.mk` list them so.
+The receive package `rtl/putik_rx_pkg.sv` must come first wherever a tool reads the files in order, as Icarus does. `tb/run.py` (`RX_SOURCES`) and `flow/putik_rx.mk` list them so. Both blocks use the scrambler `rtl/putik_scrambler.sv`, which `tb/run.py` (`SHARED_SOURCES`) and both flow configurations add.
 
 Bit 0 of every 16-bit word is the first bit on the line, and `txd[0]` and `rxd[0]` are the first bits of their nibbles.
 
@@ -20,37 +20,49 @@ Bit 0 of every 16-bit word is the first bit on the line, and `txd[0]` and `rxd[0
 | `tx_word_clk` | in | | Word clock from the serialiser (`ck2_tx`/4) |
 | `ck2_tx` | in | | 2 GHz clock from the serialiser |
 | `rst_n` | in | | Stack reset, asserted low |
-| `tx_data[15:0]` | in | `tx_word_clk` | User word, taken at each edge where `tx_ready` is high |
+| `tx_data[15:0]` | in | `tx_word_clk` | User word, taken at each edge where `tx_ready` is high and scrambled before it is sent |
 | `tx_idle` | in | `tx_word_clk` | Asks for idle while high |
-| `tx_ready` | out | `tx_word_clk` | The next edge takes `tx_data`. Low in training, idle, wake, the start word and the guard words after it |
+| `tx_ready` | out | `tx_word_clk` | The next edge takes `tx_data`. Low in training, idle, wake, and the start word and guard words that end training and each wake |
 | `reg_write`, `reg_address[1:0]`, `reg_data[2:0]` | in | `tx_word_clk` | Register write port |
 | `txd[3:0]` | out | `ck2_tx` | Nibble to the serialiser |
 | `data_en` | out | `ck2_tx` | Data bridge enable, changes with the first nibble of a word |
 | `data_seg[3:0]`, `clock_seg[3:0]` | out | `tx_word_clk` | Segment enables of the data and clock bridges (thermometer) |
-| `clock_en` | out | `tx_word_clk` | Clock bridge enable |
+| `clock_en` | out | `tx_word_clk` | Clock bridge enable, low in reset and for 16 word clocks after it |
 
 | Register | Address | Bits | Reset | Meaning |
 |---|---|---|---|---|
 | Data strength | 0 | 2:0 | 4 | Data bridge segments on, 0 to 4 (larger values read as 4) |
 | Clock strength | 1 | 2:0 | 4 | Clock bridge segments on, 0 to 4 |
 | Enables | 2 | 0 | 1 | Data bridge enable (ANDed with the schedule's own enable) |
-| | | 1 | 1 | Clock bridge enable |
+| | | 1 | 1 | Clock bridge enable (ANDed with the schedule's hold after reset) |
 
 The 16:4 gearbox loads a word on the first `ck2_tx` edge after each `tx_word_clk` edge and then shifts out the other three nibbles. A user word taken at a `tx_word_clk` edge therefore reaches `txd` half a word clock later.
 
-`tx_ready` is high in data mode while `tx_idle` is low. When `tx_idle` falls, the transmitter sends the eight wake words, the start word and sixteen guard words with `tx_ready` low, 25 word clocks, and `tx_ready` rises for the first user word after them. A `tx_idle` raised during the wake or the guard words is taken once the guard words are out.
+`tx_ready` is high in data mode while `tx_idle` is low. When `tx_idle` falls, the transmitter sends the eight wake words, the start word and sixteen guard words with `tx_ready` low, 25 word clocks, and `tx_ready` rises for the first user word after them. Training ends the same way: the 64 alignment words are followed by the start word and the sixteen guard words, then data. A `tx_idle` raised during the wake or the guard words is taken once the guard words are out.
+
+The transmitter keeps `clock_en` low while its reset stands and for 16 word clocks after the release (`CLOCK_HOLD_WORDS`), then follows the clock enable register. The stop marks every restart of the schedule to the receiver (section on a transmitter reset alone).
+
+## Scrambler
+
+Every user word is scrambled by an additive scrambler, the PRBS of x^23 + x^18 + 1 stepped 16 bits a word clock, bit 0 of a word first. `putik_scrambler` holds the last 23 bits of the sequence with the present word in its top 16, so each bit of the next word is one XOR of two state bits. It restarts from the seed `0x3A6C5B`, whose first word is `0x74D8`. Its first 64 words are none of `0x0000`, `0xFFFF`, the alignment word, the start word or an idle word, and the sequence has the full period of 2^23 − 1 bits (`tests/test_scrambler.py`, which also compares the module's first 64 words in Icarus with the reference in `tb/scrambler.py`).
+
+The transmitter holds its scrambler at the seed in every state but data and steps it with each word that it takes, so the first user word after each start word is scrambled with the seed's word. The idle, wake, start, alignment and guard words and the training PRBS7 are sent as they are. The receiver restarts its own copy in the framing at the same word, which it finds anyway, and XORs the mask onto its registered raw word at the output. The XOR adds no register and keeps off the path from `word_hold`, so the latency stays at 3.578 word clocks.
+
+Scrambled user data may hold any pattern. The idle sequence at one of the 16 shifts in scrambled data has a chance of about 1 in 2^60 a word, whatever the user sends, and data that holds the idle sequence at every shift, runs of all zeros and all ones, and data across idles all arrive right (section on verification).
 
 ## Schedule
 
 | Step | Word clocks | Line | Receiver |
 |---|---|---|---|
-| Quiet | 512 | Driver off, clock running | Scans the extreme trims over both delay lines, then trims both amplifiers at delay code 32 |
+| Quiet | 512 | Driver off, the forwarded clock running from the 17th | Scans the extreme trims over both delay lines, then trims both amplifiers at delay code 32 |
 | PRBS7 | 4096 | x^7 + x^6 + 1, seeded with all ones | Waits for the first decisions of 1, then sweeps all 64 delay codes |
 | Quiet | 256 | Driver off | Trims both amplifiers again at the chosen delay codes |
-| Alignment | 64 | Alignment word `0x0B3D` | Finds the word boundary, then waits for the first other word |
-| Data | | User words | `rx_valid` high |
+| Alignment | 64 | Alignment word `0x0B3D` | Finds the word boundary |
+| Start | 1 | Start word `0xD2B4` | Takes it at the locked offset and acknowledges the step |
+| Guard | 16 | Alignment word | Takes them as framing, as after a wake |
+| Data | | User words, scrambled | `rx_valid` high from the first user word |
 
-The alignment word has 16 distinct rotations, so it marks one bit place. The first user word must not equal it, because the receiver takes the first word that differs as data.
+The alignment word has 16 distinct rotations, so it marks one bit place. Every run of user data begins alike, after a start word and sixteen guard words, so both scramblers start it from the seed.
 
 ## Receive block
 
@@ -58,7 +70,7 @@ The alignment word has 16 distinct rotations, so it marks one bit place. The fir
 |---|---|---|---|
 | `rxd[3:0]`, `ck2_rx` | in | `ck2_rx` | Deserialiser nibbles and the ungated divided clock |
 | `rx_word_clk` | out | | Receive word clock, `ck2_rx`/4 |
-| `rx_word[15:0]`, `rx_valid` | out | `rx_word_clk` | User words, valid after alignment and after each wake's start word and guard words |
+| `rx_word[15:0]`, `rx_valid` | out | `rx_word_clk` | User words, descrambled, valid after the start word and guard words that end training and each wake |
 | `gate` | out | `rx_word_clk` | High to stop the amplifier and capture clocks |
 | `trim_e[5:0]`, `trim_o[5:0]` | out | held | Trim DAC codes, sign in bit 5 (set raises the threshold), magnitude in bits 4 to 0 |
 | `dly_e[5:0]`, `dly_o[5:0]` | out | held | Delay line codes of the even and odd amplifiers, moved by the drift tracker after training |
@@ -68,7 +80,7 @@ The alignment word has 16 distinct rotations, so it marks one bit place. The fir
 | `clk_local` | in | | Control clock, 500 MHz |
 | `rst_n` | in | | Stack reset, asserted low |
 | `status_clear[15:0]` | in | `clk_local` | Clears each event bit of `status` whose bit is high (write one to clear) |
-| `status[15:0]` | out | `clk_local` | Trained, one flag for each failure or time-out, and the forwarded clock's flags (bits 8 to 13) |
+| `status[15:0]` | out | `clk_local` | Trained, one flag for each failure or time-out, the forwarded clock's flags (bits 8 to 13) and `tx_restart` (bit 14) |
 
 The datapath contains the 4:16 gearbox, the word alignment, the calibration counters, one PRBS7 checker for each amplifier, the idle detection and the sniff. The control contains the sequencer, the step time-outs, the monitor of the forwarded clock and the status register. Control and datapath meet through a request and acknowledge pair of toggles, each synchronised by two flops, and the command and its results are held still while a toggle crosses. The wake offset request from the datapath is a level with its own two-flop synchroniser. Received words never cross to `clk_local`, so no FIFO can slip.
 
@@ -82,16 +94,17 @@ The datapath contains the 4:16 gearbox, the word alignment, the calibration coun
 | `putik_rx_pkg.sv` | `putik_rx_pkg` | | Command codes, status bit numbers, the Johnson decode |
 | `putik_rx_gearbox.sv` | `putik_rx_gearbox` | `ck2_rx` | Nibble counter and word register (`word_hold`), nibble slips, the word clock's divider, the Johnson count of `ck2_rx` periods for the monitor |
 | `putik_rx_prbs7_check.sv` | `putik_rx_prbs7_check` | `rx_word_clk` | One amplifier's PRBS7 checker and its ones count, instantiated for each amplifier (`PARITY`) |
-| `putik_rx_framing.sv` | `putik_rx_framing` | `rx_word_clk` | Word state machine: calibration counters, alignment, idle, sniff and wake, the offset and the search for the idle sequence and the start word at every shift, the guard words, `lost`, `rx_word`, `rx_valid`, `gate` |
+| `putik_rx_framing.sv` | `putik_rx_framing` | `rx_word_clk` | Word state machine: calibration counters, alignment, idle, sniff and wake, the offset and the search for the idle sequence and the start word at every shift, the guard words, the relock after a transmitter restart, `lost`, the raw word and its descrambling into `rx_word`, `rx_valid`, `gate` |
+| `putik_scrambler.sv` | `putik_scrambler` | `rx_word_clk` | The scrambler's mask, instantiated in the framing (and in `putik_tx` on `tx_word_clk`) |
 | `putik_rx_ring_window.sv` | `putik_rx_ring_window` | `rx_word_clk` | The replica ring's count window and `ring_en` |
 | `putik_rx_ring_counter.sv` | `putik_rx_ring_counter` | `ring_ck` | The ring's edge count |
-| `putik_rx_monitor.sv` | `putik_rx_monitor` | `clk_local` | The forwarded-clock monitor's window sum and flag, the hold with its release by the start word, and the clean window after each start word |
+| `putik_rx_monitor.sv` | `putik_rx_monitor` | `clk_local` | The forwarded-clock monitor's window sum and flag, armed by the first period counted after reset, the hold with its release by the start word, and the clean window after each start word |
 | `putik_rx_control.sv` | `putik_rx_control` | `clk_local` | Training sequencer, step time-outs, SAR, sweep and phase search, the held codes, the status events |
 | `putik_rx_tracker.sv` | `putik_rx_tracker` | `clk_local` | Drift tracker: the ring's reference, band and window timing, the code steps |
 | `putik_rx_status.sv` | `putik_rx_status` | `clk_local` | The held status bits and the `status` word |
 | `putik_rx_reset_sync.sv` | `putik_rx_reset_sync` | each domain | Reset released through two flops, one for `ck2_rx`, `rx_word_clk` and `clk_local` |
 | `putik_rx_toggle_sync.sv` | `putik_rx_toggle_sync` | receiving domain | Toggle synchroniser: request, acknowledge, ring request, ring acknowledge, the start word and the clean window |
-| `putik_rx_level_sync.sv` | `putik_rx_level_sync` | receiving domain | Two-flop level synchroniser: wake offset, `lost`, the shift toggles, `ring_en` |
+| `putik_rx_level_sync.sv` | `putik_rx_level_sync` | receiving domain | Two-flop level synchroniser: wake offset, `lost`, the shift and restart toggles, `ring_en` |
 | `putik_rx_count_sync.sv` | `putik_rx_count_sync` | `clk_local` | The Johnson count of `ck2_rx` periods through two flops, decoded |
 | `putik_rx_hold_sync.sv` | `putik_rx_hold_sync` | `rx_word_clk` | The monitor's hold, set at once and released through two flops |
 
@@ -107,9 +120,9 @@ Every trim decision is a majority of 64 decisions of each amplifier (eight words
 4. The trims are restored, and both delay codes sweep 0 to 63 together. At each code the two checkers count errors over 16 words (128 decisions of each amplifier). A checker runs x^7 + x^6 + 1 over its own amplifier's bits, since every second bit of PRBS7 is PRBS7 again, and counts a run of seven zeros as an error to reject the all-zero lock. After code 63, each code of 1 to 62 that failed between two passing codes of a line is measured again, and the new count replaces that line's flag: a few cycles lost by the forwarded clock throw both checkers out of step for about seven bits, and one such code would split an error-free run (finding C5).
 5. For each amplifier the search keeps the error-free runs with a failing code at each end. The even amplifier keeps those at least three quarters as long as its longest run and takes the centre of the one that lies furthest from both ends of the line. The odd amplifier keeps those at least half as long as its longest run and takes the centre of the one nearest the even code, which puts its instant nearest one UI after the even one. A run one UI away would break the deserialiser's framing, and noise near the edge of a narrow eye can split the near run into pieces shorter than the far one, so the odd amplifier's bar is lower. With no such run, `no_eye` is set.
 6. With the chosen delay codes set and the trims moved towards 0 again, the datapath waits for four words of zeros (the second quiet window), and both amplifiers are trimmed again by SAR.
-7. The datapath looks for the alignment word at all 16 places of the last two raw words. After the same place is seen in three words in a row, it slips the gearbox's nibble counter by 0 to 3 nibbles and shifts the word by 0 to 3 bits into the previous word, checks two aligned words, and raises `rx_valid` with the first word that is not the alignment word.
+7. The datapath looks for the alignment word at all 16 places of the last two raw words. After the same place is seen in three words in a row, it slips the gearbox's nibble counter by 0 to 3 nibbles and shifts the word by 0 to 3 bits into the previous word, and checks two aligned words. It then takes the start word at that offset, acknowledges the step, and takes the sixteen guard words as after a wake (section on repeated losses), and `rx_valid` rises with the first user word after them. Any word in place of the start word other than the alignment word restarts the search, so a missing start word ends in the step's time-out.
 
-Each step has a time-out on `clk_local`. With the forwarded clock absent, or too weak to flip the clock amplifier, no receive word arrives, and the first step times out. A step during which the clock monitor flags (section on the loss of the forwarded clock) fails: it is asked for again with the same codes, within the same time-out, and `step_repeated` is set. The alignment step is the exception, because the datapath leaves it for data; a flag during it holds `rx_valid` low until the first wake's start word.
+Each step has a time-out on `clk_local`. With the forwarded clock absent, or too weak to flip the clock amplifier, no receive word arrives, and the first step times out. A step during which the clock monitor flags (section on the loss of the forwarded clock) fails: it is asked for again with the same codes, within the same time-out, and `step_repeated` is set. The alignment step is the exception, because the datapath leaves it at the start word. A flag before the start word is released by it, as at a wake, and a flag after it keeps the first burst invalid until the first wake.
 
 ### Status
 
@@ -128,12 +141,13 @@ Each step has a time-out on `clk_local`. With the forwarded clock absent, or too
 | 10 | `start_shift` | A wake's start word came at another bit shift than the framing held: cycles were lost in idle, and the new shift was taken | `status_clear[10]`, stack reset |
 | 11 | `step_repeated` | A calibration step was failed by a monitor flag and measured again | `status_clear[11]`, stack reset |
 | 12 | `track_discard` | The drift tracker discarded a window: its length timed on `clk_local` was more than two cycles off the reference window's, or the monitor flagged during it | `status_clear[12]`, stack reset |
-| 13 | `resync` | Live, not held: `rx_valid` is held low after a monitor flag, or after guard words without a clean window, until the next wake's start word re-establishes the framing | The next wake's start word |
-| 15:14 | | Read 0 | |
+| 13 | `resync` | Live, not held: `rx_valid` is held low after a monitor flag, or after guard words without a clean window, until the next wake's start word re-establishes the framing | The next wake's start word, or the start word of a relock |
+| 14 | `tx_restart` | The transmitter restarted its schedule alone (a transmitter reset after training), and the receiver relocked on its alignment words, start word and guard words with the held codes | `status_clear[14]`, stack reset |
+| 15 | | Read 0 | |
 
-Bits 0 to 7 report how training ended and hold until the next stack reset. Calibration stops at the first flag of bits 1 to 7, and you restart it with a stack reset. Bits 8 to 12 are events, which do not stop the link. Each holds until you clear it.
+Bits 0 to 7 report how training ended and hold until the next stack reset. Calibration stops at the first flag of bits 1 to 7, and you restart it with a stack reset. Bits 8 to 12 and 14 are events, which do not stop the link. Each holds until you clear it.
 
-`status_clear[15:0]` is an input on `clk_local` with one bit for each bit of `status`. A cycle with a bit of it high clears that bit of `status` alone (write one to clear), and its bits for bits 0 to 7 and 13 to 15 are ignored. Read `status`, then write back the event bits that you read as set, so that an event that arrives after your read stays set until your next read. An event in the very cycle of its clear also stays set, since a set wins over a clear. Hold `status_clear` at 0 if you never clear. The datapath's two shift bits cross to `clk_local` as levels through two flops, and the status block sets its bit on each change of the crossed level.
+`status_clear[15:0]` is an input on `clk_local` with one bit for each bit of `status`. A cycle with a bit of it high clears that bit of `status` alone (write one to clear), and its bits for bits 0 to 7, 13 and 15 are ignored. Read `status`, then write back the event bits that you read as set, so that an event that arrives after your read stays set until your next read. An event in the very cycle of its clear also stays set, since a set wins over a clear. Hold `status_clear` at 0 if you never clear. The datapath's two shift toggles and its restart toggle cross to `clk_local` as levels through two flops, and the status block sets each bit on each change of its crossed level.
 
 The framing block flips `idle_shift_toggle` or `start_shift_toggle` at every shift it finds, so every shift raises its bit again after a clear. Two shifts of one kind are at least an idle apart, far longer than the two `clk_local` cycles that the crossing needs, so none is missed. The case `status_clear_shifts` passed all eight steps (run G6 in `runs/logic.md`, model with logic).
 
@@ -154,9 +168,9 @@ A steady offset of `clk_local` from its nominal period lengthens or shortens eve
 | Start | `0xD2B4` | Follows the wake |
 | Guard | `0x0B3D` (the alignment word), sixteen times | Follows the start word, then user data resumes |
 
-User data must not contain the idle sequence at any bit offset: the 64 bits of the four idle words in order, first bit first, may not appear anywhere in the bit stream of the user's words, where at an offset they span five words. The receiver looks for them at every one of the 16 bit shifts, so random data matches about once in 2^60 words. At the words' own shift the receiver enters idle on the fourth word of the sequence, so the first three idle words leave `rx_valid` high as ordinary words, and `rx_valid` drops on the fourth.
+The receiver looks for the idle sequence at every one of the 16 bit shifts. User words are scrambled, so user data may hold the sequence at any shift. At the words' own shift the receiver enters idle on the fourth word of the sequence, so the first three idle words leave with `rx_valid` high, and `rx_valid` drops on the fourth. Those three leave descrambled and read as random words. The last three valid words before `rx_valid` falls for an idle therefore carry no user data, and you discard them. Holding every word back by three word clocks would hide them, which the latency row does not allow.
 
-In idle the receiver raises `gate` and asks the control to move each held trim code 15 codes towards deciding 0 (the wake offset), because trimmed amplifiers with residuals leaning to 1 read a quiet channel as ones. For its first two words `gate` stays high while the offset reaches the DACs. After that the clocks run for two words in every four (the sniff). Two words are needed because the word boundary can fall anywhere in the ungated span, and two words always hold one whole aligned word. Words are judged from the sixth word after entry. A whole aligned word of ones lowers `gate` and restores the held codes. The receiver then waits for the start word, takes the sixteen guard words after it as framing, and raises `rx_valid` with the first user word after them if the clock monitor reported a clean window after the start word (section on the loss of the forwarded clock). If the start word has not come within 12 words, the receiver goes back to idle. A stray decision among the wake ones therefore does not lose the burst that follows, because the first wake words are still decided with the wake offset on (doc/failures/logic-wake-stray-zero.md). The forwarded clock, `ck2_rx` and both gearboxes keep running, so idle exit needs no training. The start word is looked for at every bit shift across the last word of ones and the word after it; it begins with 0, so among the ones it can only match at its own place, and the receiver takes the lowest place that matches. Its place sets the word's offset, 0 to 15 bits into the previous word.
+In idle the receiver raises `gate` and asks the control to move each held trim code 15 codes towards deciding 0 (the wake offset), because trimmed amplifiers with residuals leaning to 1 read a quiet channel as ones. For its first two words `gate` stays high while the offset reaches the DACs. After that the clocks run for two words in every four (the sniff). Two words are needed because the word boundary can fall anywhere in the ungated span, and two words always hold one whole aligned word. Words are judged from the sixth word after entry. A whole aligned word of ones lowers `gate` and restores the held codes. Two raw words in a row that each hold a one below a zero (neither all zeros, all ones, nor zeros then ones, the edge of a wake) also lower `gate` and restore the held codes, from the eighth word after entry, and put the receiver in data mode with the framing lost (section on a transmitter reset alone). The receiver then waits for the start word, takes the sixteen guard words after it as framing, and raises `rx_valid` with the first user word after them if the clock monitor reported a clean window after the start word (section on the loss of the forwarded clock). If the start word has not come within 12 words, the receiver goes back to idle. A stray decision among the wake ones therefore does not lose the burst that follows, because the first wake words are still decided with the wake offset on (doc/failures/logic-wake-stray-zero.md). The forwarded clock, `ck2_rx` and both gearboxes keep running, so idle exit needs no training. The start word is looked for at every bit shift across the last word of ones and the word after it; it begins with 0, so among the ones it can only match at its own place, and the receiver takes the lowest place that matches. Its place sets the word's offset, 0 to 15 bits into the previous word.
 
 ## Loss of the forwarded clock
 
@@ -214,6 +228,21 @@ A lost cycle that does not stop the clock for a word shows no count error. In da
 Between two idles a slip delivers wrong words with `rx_valid` high until the next idle, and the receiver cannot see it. A user who needs to bound this idles the link at the interval that bounds it.
 
 Each lost 4 GHz cycle makes the receive word clock 250 ps (0.125 word clocks) later, and the words after it arrive that much later: with the cycle missed in idle the worst latency went from 2.578 to 2.703 word clocks and the offset from 2 to 4 bits (run K10, `runs/logic.md`, model with logic). An offset of 4 or more is brought back to 0 to 3 bits at the next idle, where the receiver slips the gearbox by one to three nibbles while the channel is quiet, as the alignment does in training; 0 to 3 bits is the range over which the latency row is measured, at 16 line delays.
+
+## Transmitter reset alone
+
+A reset of the transmitter alone after training restarts its schedule while the receiver is in data mode or asleep. The receiver cannot tell the restarted schedule's quiet words from user data by their bits: at the trained codes each amplifier compares its own noise (2.5 mV rms at tt) with a residual offset within one DAC step, so a quiet channel reads random words (21 % ones, 8 of 400 words all zeros, run Q1 in `runs/logic.md`, model with logic, doc/failures/logic-quiet-word-reads-noise.md). The transmitter therefore marks the restart with its clock. It holds `clock_en` low while its reset stands and for 16 word clocks after the release, a stop that the monitor always flags, within about 10 ns. The hold drops `rx_valid` while the clock is still stopped, so no quiet word is ever valid.
+
+The receiver follows the restarted schedule with its held codes:
+
+| Where the reset finds the receiver | What the receiver does |
+|---|---|
+| Data | The framing is lost from the flag. Besides the wake ones, it looks for the alignment word at all 16 places (on the last raw word, which keeps the comparators off the word path), and then, as in training, holds the place for three words in a row, slips, checks two aligned words, takes the start word at that offset and the sixteen guard words, and resumes data |
+| Idle | The monitor's flag marks the framing lost. Two sniffed words in a row that each hold a one below a zero ungate the receiver, restore the held codes and put it in data mode with the framing lost, where the row above takes over. A quiet channel at the wake offset reads zeros at about 12 sigma of its noise, no 16-bit window of PRBS7 is all zeros, all ones or zeros then ones, and the alignment word holds a one below a zero. The edge of a real wake can show as such a word while the gate freezes the captures, and the wake's ones then take the framing to the wake as before |
+
+The relock's start word releases the monitor's hold and sets `tx_restart`, and it acknowledges nothing to the control, which stays trained. During the relock a word in place of the alignment word or the start word sends the framing back to data mode with the framing lost, where it again looks for alignment words and for the wake ones. The first user word after the guard words is valid under the same rule as after a wake, about 4,950 word clocks after the release.
+
+The monitor's window starts filling only at the first `ck2_rx` period counted after the receiver's reset, because the transmitter now starts its clock 16 word clocks after its own release, and a receiver released first would otherwise flag `clock_lost` at every power-up.
 
 ## Implementation
 
