@@ -318,15 +318,17 @@ module putik_rx_framing
           rx_valid <= !lost && !hold_word;
           if (hold_word) lost <= 1'b1;
 
-          // With the framing lost, an idle sequence cut by the stop is never found, so take a
-          // whole word of ones as the wake and look for the start word.
-          // Look for the alignment words too, because a restarted transmitter sends them
-          // after its schedule. The match of the last word keeps the comparators off this path.
+          // With the framing lost, look for the alignment words, because a restarted
+          // transmitter sends them after its schedule. The last word's match keeps the
+          // comparators off this path.
           if (lost && !idle_found && match_last) begin
             lock_count <= '0;
             relocking  <= 1'b1;
             word_state <= W_SEARCH;
           end
+
+          // With the framing lost, an idle sequence cut by the stop is never found, so take a
+          // whole word of ones as the wake and look for the start word.
           if (lost && !idle_found && aligned == 16'hFFFF) begin
             relocking  <= 1'b0;
             words      <= '0;

@@ -18,7 +18,7 @@ from model import params as model_params  # noqa: E402
 from model.link import blended  # noqa: E402
 
 DATA_WORDS = 200
-SWEEP_STATE, SLEEP_STATE, WAKE_STATE, GUARD_STATE = 5, 11, 12, 13
+SWEEP_STATE, DATA_STATE, SLEEP_STATE, WAKE_STATE, GUARD_STATE = 5, 10, 11, 12, 13
 
 
 
@@ -266,12 +266,14 @@ async def sleep_count(link, counts):
                 counts["sleep"] += 1
             if state == WAKE_STATE:
                 counts["wake"] += 1
+            if state == DATA_STATE and last == SLEEP_STATE and "schedule" in counts:
+                counts["schedule"] += 1
         last = state
 
 
 async def idles(link, spec):
     result = await start_with_data(link, spec)
-    counts = {"sleep": 0, "wake": 0}
+    counts = {"sleep": 0, "wake": 0, "schedule": 0}
     cocotb.start_soon(sleep_count(link, counts))
     lengths = spec["idle_lengths"] if result["trained"] else []
     for length in lengths:
@@ -284,12 +286,13 @@ async def idles(link, spec):
     exits = link.exit_words()
     worst = max((e for e in exits if e is not None), default=None)
     result.update(idle_count=len(lengths), sleeps=counts["sleep"], wakes=counts["wake"], exits=exits,
-                  idle_exit_words=worst)
+                  idle_exit_words=worst, schedule_exits=counts["schedule"])
     every = bool(exits) and all(e is not None for e in exits)
     result["passed"] = bool(result["trained"] and clean and every and counts["sleep"] == len(lengths)
                             and counts["wake"] == len(lengths) and worst is not None and worst <= 32)
-    result["why"] = (f"{len(lengths)} idles, {counts['sleep']} sleeps, {counts['wake']} wakes, "
-                     f"worst exit {worst} words, {link.mismatches} mismatches")
+    result["why"] = (f"{len(lengths)} idles, {counts['sleep']} sleeps, {counts['wake']} wakes "
+                     f"({counts['schedule']} through the sniff's schedule words), worst exit {worst} words, "
+                     f"{link.mismatches} mismatches")
     return result
 
 
@@ -358,7 +361,7 @@ async def idle_words(link, spec):
 
 async def false_wake(link, spec):
     result = await start_with_data(link, spec)
-    counts = {"sleep": 0, "wake": 0}
+    counts = {"sleep": 0, "wake": 0, "schedule": 0}
     cocotb.start_soon(sleep_count(link, counts))
     quiet = spec["idle_words"]
     if result["trained"]:
@@ -372,9 +375,12 @@ async def false_wake(link, spec):
     else:
         woke_early = None
     clean = await drain(link, result)
-    result.update(false_wakes=woke_early, sleeps=counts["sleep"], wakes=counts["wake"])
-    result["passed"] = bool(result["trained"] and clean and woke_early == 0 and counts["wake"] == 1)
-    result["why"] = f"{woke_early} wakes in {quiet} idle words, {link.mismatches} mismatches"
+    result.update(false_wakes=woke_early, sleeps=counts["sleep"], wakes=counts["wake"],
+                  schedule_exits=counts["schedule"])
+    result["passed"] = bool(result["trained"] and clean and woke_early == 0 and counts["wake"] == 1
+                            and counts["schedule"] == 0)
+    result["why"] = (f"{woke_early} wakes and {counts['schedule']} exits through the sniff's schedule words in "
+                     f"{quiet} idle words, {link.mismatches} mismatches")
     return result
 
 

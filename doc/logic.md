@@ -309,4 +309,11 @@ The cases of the status clear and of `clk_local` off its nominal period each pri
 | `clock_stop_tracker_local_1980ps` | `clk_local` at 1980 ps, a stop of 50 words in a measuring window | As `clock_stop_tracker`, and no window discarded before the stop |
 | `clock_stop_tracker_reference_1980ps` | `clk_local` at 1980 ps, a stop of 50 words in the reference window at training | As `clock_stop_tracker_local_1980ps` |
 
+The cases of user data and of a transmitter reset alone print each event as it ends. The scoreboard knows the three idle words that leave valid before each idle by the receiver's raw word (`raw_word` in the framing), because at `rx_word` they leave descrambled.
+
+| Case | Events | Passes when |
+|---|---|---|
+| `idle_words_in_data` | User words that hold the idle words singly and in part, the idle sequence at each of the 16 bit shifts (five words each, random words around), 256 all-zero and 256 all-one words, then the shifts again across idles of 3 and 8 word clocks | Every word right and in order, exactly one sleep and one wake for each idle asked, and `idle_shift` clear |
+| `tx_reset_alone` | The transmitter's reset held for 10 word clocks in data, for 10 in idle and for one in data, each after training or the last relock, with the data source running | For each reset: no wrong word valid from the reset on, `tx_ready` back, at least 200 words right and in order after the new start and guard words with none lost, `clock_lost` and `tx_restart` set; both are cleared before the next reset |
+
 The results of each run are recorded in `runs/logic.md`.
