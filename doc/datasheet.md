@@ -201,7 +201,7 @@ The receiver counts the forwarded clock's `ck2_rx` periods on `clk_local`. It al
 
 ### Transmitter reset alone
 
-The transmitter holds its clock bridge off while its reset stands and for 16 word clocks after the release, so the receiver's monitor flags every restart of the schedule and `rx_valid` falls before the restarted schedule's first quiet word arrives. The receiver keeps its trained codes. In data it looks for the alignment words as well as for a wake, and in idle its sniff takes two words in a row of the schedule for a restart. It then takes the alignment words, the start word and the guard words with the held codes, sets `clock_lost` and `tx_restart`, and `rx_valid` rises with the first user word, about 4,950 word clocks after the release. No word is valid from the reset to that word, and the words sent before the reset are lost.
+The transmitter holds its clock bridge off while its reset stands and for 16 word clocks after the release, so the receiver's monitor flags every restart of the schedule and `rx_valid` falls before the restarted schedule's first quiet word arrives. The receiver keeps its trained codes. In data it looks for the alignment words as well as for a wake, and in idle its sniff takes two words in a row of the schedule for a restart. It then takes the alignment words, the start word and the guard words with the held codes, sets `clock_lost` and `tx_restart`, and `rx_valid` rises with the first user word. In the logic bench's case `tx_ready` came back 4,947 word clocks after the release in all three resets, no word was valid from the reset to the first user word after the relock, and the up to three words in flight at the reset were lost (run U8 in `runs/logic.md`, model with logic).
 
 ### Codes
 

@@ -240,7 +240,7 @@ The receiver follows the restarted schedule with its held codes:
 | Data | The framing is lost from the flag. Besides the wake ones, it looks for the alignment word at all 16 places (on the last raw word, which keeps the comparators off the word path), and then, as in training, holds the place for three words in a row, slips, checks two aligned words, takes the start word at that offset and the sixteen guard words, and resumes data |
 | Idle | The monitor's flag marks the framing lost. Two sniffed words in a row that each hold a one below a zero ungate the receiver, restore the held codes and put it in data mode with the framing lost, where the row above takes over. A quiet channel at the wake offset reads zeros at about 12 sigma of its noise, no 16-bit window of PRBS7 is all zeros, all ones or zeros then ones, and the alignment word holds a one below a zero. The edge of a real wake can show as such a word while the gate freezes the captures, and the wake's ones then take the framing to the wake as before |
 
-The relock's start word releases the monitor's hold and sets `tx_restart`, and it acknowledges nothing to the control, which stays trained. During the relock a word in place of the alignment word or the start word sends the framing back to data mode with the framing lost, where it again looks for alignment words and for the wake ones. The first user word after the guard words is valid under the same rule as after a wake, about 4,950 word clocks after the release.
+The relock's start word releases the monitor's hold and sets `tx_restart`, and it acknowledges nothing to the control, which stays trained. During the relock a word in place of the alignment word or the start word sends the framing back to data mode with the framing lost, where it again looks for alignment words and for the wake ones. The first user word after the guard words is valid under the same rule as after a wake. In the case `tx_reset_alone`, `tx_ready` came back 4,947 word clocks after the release in all three resets, no wrong word was valid, and the words in flight at the reset (up to three) were lost (run U8 in `runs/logic.md`, model with logic).
 
 The monitor's window starts filling only at the first `ck2_rx` period counted after the receiver's reset, because the transmitter now starts its clock 16 word clocks after its own release, and a receiver released first would otherwise flag `clock_lost` at every power-up.
 

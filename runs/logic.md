@@ -244,3 +244,22 @@ Run G6 is the run of record for these changes. The 94 cases that the bench held 
 In the two sweeps of stops in the wake ones (21 cycles on the positive lobe and 27 on the negative, seven places each, 3.9 to 53.5 ns after the transmitter left idle) every stop was flagged 7.5 to 9.5 ns after its first missed edge. The three earliest (3.9, 10.4 and 4.8 ns) were flagged before their start word, and that start word made their burst valid with no word lost. The eleven others, flagged after the start word or falling after it, left their burst invalid until the next wake, with no wrong word and no guard word valid. The first right word came 27.95 to 29.20 word clocks after the judged wake. The seven stops placed in the guard words (19 cycles at four places, and 5, 45 and 30 cycles on the negative lobe) ended the same way. The last of the 19-cycle stops fell on the first user words and left one spliced word valid 0.9 ns before its flag, as any stop in data can (section on the monitor in `doc/logic.md`), and none after it.
 
 Yosys 0.69 with `read_slang` read both blocks with 0 warnings (`yosys -p "read_slang rtl/putik_tx.sv; synth -flatten -top putik_tx"`, 348 cells, and the same with `rtl/putik_rx_pkg.sv` and every other receive file, `synth -flatten -top putik_rx`, 5,388 cells), no latch. The stock flow was not run on them. The drift bench, whose case idles and wakes through the same scoreboard, was not run, so its `tracked_idle_exit_words` (11.60 in run 18) has not been measured with the guard words and should grow by about 16 word clocks. The lane and model benches use the harness for training alone, which the guard words do not touch.
+
+## Scrambled user data and a transmitter reset alone (findings H4, H5 and A6)
+
+These runs are of the scrambler on user words, the start word and guard words after the alignment words, and the handling of a transmitter reset alone (the clock held off after the reset, the relock on the restarted schedule, `tx_restart`). Every run used `params_tt.json` (run 22's tt block runs, model with logic), and each bench run also ran the reset test (0 unknown outputs every time). Bench commands were `python3 benches/logic.py --params params_tt.json --dir build/helpers/scramble/FOLDER --only TEXT` with the bench's two workers. The single cases outside the bench ran through `tb/run.py`'s `run_case` from a scratch script, one process, and their CPU seconds are the script's child CPU.
+
+| Run | Logic and bench | Cases | Outcome | CPU s |
+|---|---|---|---|---|
+| Q1 | commit 87ad10a (before these changes), scratch case `quiet_read`: after training and 200 words, register 2 written to 0b10 (data driver off, clock on), 400 raw words read | 1 | trained at 2 / 4 / 34 / 33. The quiet channel read 21 % ones, 8 of 400 words all zeros, none all ones, 13 zeros then ones, at 2.52 mV rms of amplifier noise: no whole quiet word can be told from scrambled data (doc/failures/logic-quiet-word-reads-noise.md) | 13 |
+| U0 | commit 87ad10a with the new user data case (the idle sequence at every shift, runs of zeros and ones, idles of 3 and 8 word clocks) | `idle_words_in_data` | failed as finding H4 says: 16 entries to idle for 2 idles, 9 mismatches, only 38 words delivered, status 0x0601 (`idle_shift` and `start_shift` set) | 15 |
+| U1 | the logic of commits 0dbfea0 to ae10a30 (scrambler, start word after alignment, relock, clock held 16 words), before the case changes | `latency_bits03_divider1` | passed, latency 2.828, status 0x01 (no `clock_lost` at power-up with the monitor armed by the first period) | 17 |
+| U2 | U1's | `--only rx_re` (the four `rx_release_*` and `rx_reset_in_data`) | all passed; status 0x01 for the three that train and 0x02 for the two that must flag `restart` | 60 |
+| U3 | U1's with the first user data case | `idle_words_in_data` | failed: the case ended with 13 planned words unsent; 2 entries to idle for 2 idles, 0 mismatches, status 0x0001 | 21 |
+| U4 | U1's with the first transmitter reset case | `tx_reset_alone` | passed 3 of 3, but the case polled `tx_ready` every 64 words and so judged less than it said (doc/failures/logic-reset-case-stale-words.md) | 55 |
+| U5 | U4's, scratch run printing every receive word | one reset of 10 word clocks in data | `rx_valid` low on every word from the clock's return (28 word clocks after the reset) on; judged on 30 words only, so failed its count of 200 | 25 |
+| U6 | U3's case waiting for every planned word | `idle_words_in_data` | passed: 782 words right, 2 sleeps and 2 wakes for 2 idles, status 0x0001 | 21 |
+| U7 | U4's case polling `tx_ready` every word clock | `tx_reset_alone` | failed 2 of 3: the resets in data counted one word lost after the relock, a word offered as the reset fell and never taken | 58 |
+| U8 | U7's case counting words taken before `tx_ready`'s return as lost at the reset (commit 0fcf142) | `tx_reset_alone` | passed 3 of 3: `tx_ready` back 4,957, 4,957 and 4,948 word clocks after the reset, 0 wrong words valid, 3, 0 and 3 words lost at the reset, 225 right words after each relock and none lost, status 0x5101 after each | 65 |
+| U9 | commit 344f1d7, the whole bench (`--dir build/helpers/scramble/f1`); `tx_reset_alone` started after U8's case change and ran with it | 101 | 0 failed; `latency_words` 3.578, `idle_exit_words` 28.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0; 686 s of wall time | 1,354 |
+| U10 | the idle cases counting exits through the sniff's schedule words, the false-wake case failing on one | `--only idle_` (14 cases) | all passed; no idle exit went through the schedule words, and none in 1,000 idle words of `idle_no_false_wake` | 287 |
