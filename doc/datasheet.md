@@ -197,7 +197,7 @@ Bits 0 to 7 hold until the next stack reset, and bits 1 to 7 stop calibration. B
 
 ### Loss of the forwarded clock
 
-The receiver counts the forwarded clock's `ck2_rx` periods on `clk_local`. It always flags a stop of five periods (2.5 ns) or more, and it flagged every stop of one word (four periods, 2 ns) in the logic bench's cases, which a rare alignment of the clocks' beat and the synchroniser could hide; a stop of up to three periods (1.5 ns) it cannot see. From the flag `rx_valid` stays low until the next wake's start word, and the words sent in between are lost. The flag rose 8.0 to 10.0 ns after the first missed edge in the logic bench's cases (model with logic, tt block runs, run K9 in `runs/logic.md`), so a stop that ends before it can leave up to one spliced word valid. A lost 4 GHz cycle moves the word boundary by two bits and shows no count error: the receiver finds the idle sequence and each wake's start word at every bit shift and takes the new shift without training, but the words between the loss and the next idle are wrong. Idle the link at the interval that bounds that.
+The receiver counts the forwarded clock's `ck2_rx` periods on `clk_local`. It always flags a stop of five periods (2.5 ns) or more, and it flagged every stop of one word (four periods, 2 ns) in the logic bench's cases, which a rare alignment of the clocks' beat and the synchroniser could hide; a stop of up to three periods (1.5 ns) it cannot see. From the flag `rx_valid` stays low until the next wake's start word, and the words sent in between are lost. The flag rose 8.0 to 10.0 ns after the first missed edge in the logic bench's cases (model with logic, tt block runs, run K9 in `runs/logic.md`), so a stop that ends before it can leave wrong words valid: two after a stop of one word, one after a stop of two, because the receiver's descrambler stops with the clock while the transmitter's steps on (run U12 in `runs/logic.md`, model with logic). A lost 4 GHz cycle moves the word boundary by two bits and shows no count error: the receiver finds the idle sequence and each wake's start word at every bit shift and takes the new shift without training, but the words between the loss and the next idle are wrong. Idle the link at the interval that bounds that.
 
 ### Transmitter reset alone
 
@@ -370,6 +370,8 @@ The logic bench makes its own block runs at tt and runs 100 cocotb cases of both
 | Unknown outputs after reset | 0 | 0 | Icarus |
 
 Idle exit grew from 12.328 word clocks (run 22) by the sixteen guard words that follow each start word. In every case of repeated losses no wrong word was valid after a flag, and the first right word came 27.45 to 29.08 word clocks after the wake (run G6 in `runs/logic.md`, model with logic, with the same cases and logic as run 23).
+
+With the scrambler, the start word after the alignment words and the handling of a transmitter reset alone, the bench holds 101 cases, and all passed with the figures of the table, a latency of 3.578 word clocks and an idle exit of 28.328 (run U12 in `runs/logic.md`, model with logic). The stock flow and sign-off have not run on this logic. The added case resets the transmitter alone for 10 word clocks in data, for 10 in idle and for one in data, and the user data case carries the idle sequence at all 16 shifts, runs of zeros and ones, and idles.
 
 A receiver released 600 word clocks after the transmitter, inside PRBS7, and a receiver reset alone while data flows both set `restart`, because the check at the extreme trims scans both delay lines and so samples on the pulses of an active channel (run 12 missed both cases with a check at one delay code). A receiver released 300 word clocks before or after the transmitter trains.
 

@@ -46,9 +46,9 @@ The transmitter keeps `clock_en` low while its reset stands and for 16 word cloc
 
 Every user word is scrambled by an additive scrambler, the PRBS of x^23 + x^18 + 1 stepped 16 bits a word clock, bit 0 of a word first. `putik_scrambler` holds the last 23 bits of the sequence with the present word in its top 16, so each bit of the next word is one XOR of two state bits. It restarts from the seed `0x3A6C5B`, whose first word is `0x74D8`. Its first 64 words are none of `0x0000`, `0xFFFF`, the alignment word, the start word or an idle word, and the sequence has the full period of 2^23 − 1 bits (`tests/test_scrambler.py`, which also compares the module's first 64 words in Icarus with the reference in `tb/scrambler.py`).
 
-The transmitter holds its scrambler at the seed in every state but data and steps it with each word that it takes, so the first user word after each start word is scrambled with the seed's word. The idle, wake, start, alignment and guard words and the training PRBS7 are sent as they are. The receiver restarts its own copy in the framing at the same word, which it finds anyway, and XORs the mask onto its registered raw word at the output. The XOR adds no register and keeps off the path from `word_hold`, so the latency stays at 3.578 word clocks.
+The transmitter holds its scrambler at the seed in every state but data and steps it with each word that it takes, so the first user word after each start word is scrambled with the seed's word. The idle, wake, start, alignment and guard words and the training PRBS7 are sent as they are. The receiver restarts its own copy in the framing at the same word, which it finds anyway, and XORs the mask onto its registered raw word at the output. The XOR adds no register and keeps off the path from `word_hold`, and the latency stayed at 3.578 word clocks (run U12 in `runs/logic.md`, model with logic).
 
-Scrambled user data may hold any pattern. The idle sequence at one of the 16 shifts in scrambled data has a chance of about 1 in 2^60 a word, whatever the user sends, and data that holds the idle sequence at every shift, runs of all zeros and all ones, and data across idles all arrive right (section on verification).
+Scrambled user data may hold any pattern. The idle sequence at one of the 16 shifts in scrambled data has a chance of about 1 in 2^60 a word, whatever the user sends, and data that holds the idle sequence at every shift, runs of all zeros and all ones, and data across idles all arrived right in the case `idle_words_in_data` (run U12, model with logic). The same case failed on the receiver without the scrambler, which slept 16 times in data for 2 idles asked (run U0).
 
 ## Schedule
 
@@ -188,7 +188,7 @@ The plan counts word clock edges; this monitor counts the periods of `ck2_rx`, f
 | 4 periods (one word, 2 ns) | The monitor, unless in every window that holds the stop the beat reads high and the synchroniser reads the window's start late; in the logic bench's cases every such stop was flagged (runs K4, K7 and K9, model with logic) |
 | 5 periods or more | Always the monitor |
 
-The detection latency, from the first missed edge to the monitor's flag and the `resync` bit, was 8.0 to 10.0 ns in the logic bench's cases of stops of one to ten words (runs K4 and K9, `runs/logic.md`, model with logic): the fourth missing period is due 1.5 to 2 ns after the first missed edge, and then come up to one cycle to sample it, one through the synchroniser's second flop, one to the flag and one to the hold that `resync` shows. A stop that ends before its flag lets the words in between leave valid: in those cases a stop of one or two words left one spliced word valid before the flag at three of the four nibble phases, and the other words that left before the flag were words sent, some lost between them. A stop still running when the flag rises leaves no word valid after it.
+The detection latency, from the first missed edge to the monitor's flag and the `resync` bit, was 8.0 to 10.0 ns in the logic bench's cases of stops of one to ten words (runs K4 and K9, `runs/logic.md`, model with logic): the fourth missing period is due 1.5 to 2 ns after the first missed edge, and then come up to one cycle to sample it, one through the synchroniser's second flop, one to the flag and one to the hold that `resync` shows. A stop that ends before its flag lets the words in between leave valid. The receiver's descrambler steps on `rx_word_clk`, which the stop halts, while the transmitter's steps on, so every word after such a stop leaves with the mask of a word that many places earlier and is wrong until the flag. In the cases a stop of one word left two wrong words valid before its flag at every nibble phase, and a stop of two words one (run U12 in `runs/logic.md`, model with logic). Before the scrambler the same stops left one spliced word valid at three of the four phases, and the other words before the flag were right (run U11). A stop still running when the flag rises leaves no word valid after it.
 
 The hold is set at once, even while the word clock is stopped, into two flops on `rx_word_clk` that release it synchronously, and it enters `rx_valid`'s output register as a synchronous input, so `rx_valid` only changes on a word clock edge (finding C2). The framing takes the hold as a loss and keeps `lost` until the next wake's start word. From the flag, no word is valid until the first user word after that wake's guard words, and the words sent in between are lost. The receiver recovers on the next idle and wake. The idle sequence is looked for at every bit shift, and while the framing is lost a whole aligned word of ones is also taken as the wake, because a stop can cut the idle sequence itself.
 

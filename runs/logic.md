@@ -263,3 +263,15 @@ These runs are of the scrambler on user words, the start word and guard words af
 | U8 | U7's case counting words taken before `tx_ready`'s return as lost at the reset (commit 0fcf142) | `tx_reset_alone` | passed 3 of 3: `tx_ready` back 4,957, 4,957 and 4,948 word clocks after the reset, 0 wrong words valid, 3, 0 and 3 words lost at the reset, 225 right words after each relock and none lost, status 0x5101 after each | 65 |
 | U9 | commit 344f1d7, the whole bench (`--dir build/helpers/scramble/f1`); `tx_reset_alone` started after U8's case change and ran with it | 101 | 0 failed; `latency_words` 3.578, `idle_exit_words` 28.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0; 686 s of wall time | 1,354 |
 | U10 | the idle cases counting exits through the sniff's schedule words, the false-wake case failing on one | `--only idle_` (14 cases) | all passed; no idle exit went through the schedule words, and none in 1,000 idle words of `idle_no_false_wake` | 287 |
+| U11 | commit 87ad10a (before these changes), the whole bench in a clean copy (`--dir build/helpers/scramble/u12`), the old case set | 100 | 0 failed; `latency_words` 3.578, `idle_exit_words` 28.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0; 573 s of wall time | 1,132 |
+| U12 | commit e66e48b, the whole bench (`--dir build/helpers/scramble/final`) | 101 | 0 failed; `latency_words` 3.578, `idle_exit_words` 28.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0; 677 s of wall time | 1,345 |
+| U13 | commit 87ad10a and commit e66e48b side by side, one case each, run twice | `clock_ppm_minus500` (10,000 words of data) | passed in all four; 35 and 38 CPU s before the changes, 44 and 39 after | 156 |
+| U14 | commit 87ad10a, then commit e66e48b, one after the other, twice | `latency_bits12` (2 cases) | passed in all four; 27 and 25 CPU s before the changes, 22 and 27 after | 101 |
+
+Run U12 is the run of record for these changes. Every case of U11 passed again in U12. Their lines changed in these ways. Every case with data counts 17 words fewer, the start word and guard words that now end training. The idle cases also count the exits through the sniff's schedule words (none in any case). `weak_coupling` ends with status 0x04 against 0x104, because the monitor now arms at the first period counted and the clock never started, so `clock_lost` is no longer set beside `trim_timeout`. `clock_stop_sweep` chose 34 / 33 against 34 / 32, both the codes that the sweep's own counts call for and within 2 codes of the model's 33 / 33. In `clock_stop_phase0` to `3` a stop of one word left two wrong words valid before its flag at every phase, and a stop of two words one, against one spliced word at three of the four phases in U11 (0 at phase 2). The words after a short stop that leave before its flag are now wrong, because the receiver's descrambler halts with `rx_word_clk` while the transmitter's steps on; no wrong word was valid after any flag. `idle_words_in_data` now carries the user data patterns and idles in its own training, so the scrambler's cases add no training.
+
+The bench's CPU went from 1,132 s for the old case set (U11) to 1,345 s for the new one (U12). The two runs shared the machine with other work, and the same cases run before and after the changes (U13 and U14) gave 35, 38, 27 and 25 CPU s against 44, 39, 22 and 27, so most of that difference is the machine's load. The cases added cost about 52 s of wall time a worker in U12: 49 s for `tx_reset_alone`, whose three restarted schedules of about 4,950 word clocks each dominate, and 3 s more for `idle_words_in_data`. The bench, and so the CI run, grows by about that much.
+
+In the three resets of `tx_reset_alone` the monitor's hold dropped `rx_valid` while the clock was still held off, so no quiet word was valid. `tx_ready` came back 4,947 word clocks after each release, and the receiver delivered every word after the new start and guard words right and in order (225 in each), with `clock_lost` and `tx_restart` set and cleared before the next reset. The reset in idle was found by the sniff's schedule words and relocked through data mode. Status read 0x5101 after each reset: `track_discard` was also set, because the stop fell in a window of the drift tracker.
+
+Yosys with `read_slang` read both blocks with the scrambler without a warning and without a latch (`synth -top putik_tx`, 447 cells against 348; `synth -top putik_rx`, 5,716 cells against 5,388). The stock flow was not run on them, so the setup slack of `putik_rx` at the slow library (0.014 ns on run 23) has not been measured with these changes. The receive XOR sits after the raw word register on the output, the new tests on the last raw word and on the last word's alignment match are registered, and the start word is compared on the aligned word in the locked state, beside the compares with the alignment word that were already there.
