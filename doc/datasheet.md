@@ -129,7 +129,7 @@ Neither die can talk back, so the transmitter follows a fixed schedule after eac
 | Wake | Eight words of all ones, the start word and 16 guard words (the alignment word) | 25 | Ungates on a whole word of ones, restores the codes, waits up to 12 words for the start word, takes the guard words as framing, and raises `rx_valid` with the first user word if the clock monitor saw no stop after the start word and every guard word was right |
 | Tracking | Anything, from the end of training on | | Counts the replica ring about every 1.1 µs, in data and in idle, and steps both delay codes when the count leaves its band |
 
-Every run of user data begins after a start word and 16 guard words, where both scramblers restart. The user words are scrambled with the PRBS of x^23 + x^18 + 1, 16 bits a word clock, and descrambled at `rx_word`; every other word is sent as it is.
+Every run of user data begins after a start word and 16 guard words, where both scramblers restart. The user words are scrambled with the PRBS of x^23 + x^18 + 1, 16 bits a word clock, and descrambled at `rx_word`. Every other word is sent as it is.
 
 The forwarded clock, `ck2_rx` and both gearboxes keep running in idle, and the trim codes are held, so leaving idle needs no training. The first valid word follows the first wake word within 32 word clocks (28.328 on the model with logic, run G6 of the logic record). A `tx_idle` raised during the wake or the guard words is taken once the guard words are out.
 
