@@ -1088,8 +1088,7 @@ async def quiet_read(link, spec):
         for _ in range(spec.get("quiet_words", 400)):
             await RisingEdge(link.dut.rx_word_clk)
             await ReadOnly()
-            raw.append(int(link.dut.rx.framing.raw_word.value) if hasattr(link.dut.rx.framing, "raw_word")
-                       else int(link.dut.rx_word.value))
+            raw.append(int(link.dut.rx.framing.raw_word.value))
     ones = sum(bin(word).count("1") for word in raw)
     zero_or_one = sum(1 for word in raw if word in (0, 0xFFFF))
     edges = sum(1 for word in raw if not schedule_word(word))
@@ -1098,7 +1097,7 @@ async def quiet_read(link, spec):
                   whole_zero_or_one=zero_or_one, monotone_words=edges, noise_v_rms=link.model.noise_v)
     result["passed"] = bool(raw)
     result["why"] = (f"{len(raw)} quiet words at codes {link.codes()}, ones {result['ones_share']}, "
-                     f"{zero_or_one} all zeros or all ones, {edges} zeros then ones")
+                     f"{zero_or_one} all zeros or all ones, {edges} with no one below a zero")
     return result
 
 

@@ -251,7 +251,7 @@ These runs are of the scrambler on user words, the start word and guard words af
 
 | Run | Logic and bench | Cases | Outcome | CPU s |
 |---|---|---|---|---|
-| Q1 | commit 87ad10a (before these changes), scratch case `quiet_read`: after training and 200 words, register 2 written to 0b10 (data driver off, clock on), 400 raw words read | 1 | trained at 2 / 4 / 34 / 33. The quiet channel read 21 % ones, 8 of 400 words all zeros, none all ones, 13 zeros then ones, at 2.52 mV rms of amplifier noise: no whole quiet word can be told from scrambled data (doc/failures/logic-quiet-word-reads-noise.md) | 13 |
+| Q1 | commit 87ad10a (before these changes), scratch case `quiet_read`: after training and 200 words, register 2 written to 0b10 (data driver off, clock on), 400 raw words read | 1 | trained at 2 / 4 / 34 / 33. The quiet channel read 21 % ones, 8 of 400 words all zeros, none all ones, 5 more zeros then ones, at 2.52 mV rms of amplifier noise: no whole quiet word can be told from scrambled data (doc/failures/logic-quiet-word-reads-noise.md) | 13 |
 | U0 | commit 87ad10a with the new user data case (the idle sequence at every shift, runs of zeros and ones, idles of 3 and 8 word clocks) | `idle_words_in_data` | failed as finding H4 says: 16 entries to idle for 2 idles, 9 mismatches, only 38 words delivered, status 0x0601 (`idle_shift` and `start_shift` set) | 15 |
 | U1 | the logic of commits 0dbfea0 to ae10a30 (scrambler, start word after alignment, relock, clock held 16 words), before the case changes | `latency_bits03_divider1` | passed, latency 2.828, status 0x01 (no `clock_lost` at power-up with the monitor armed by the first period) | 17 |
 | U2 | U1's | `--only rx_re` (the four `rx_release_*` and `rx_reset_in_data`) | all passed; status 0x01 for the three that train and 0x02 for the two that must flag `restart` | 60 |
