@@ -145,7 +145,7 @@ Every trim decision is a majority of 64 decisions of each amplifier. Each step h
 | 4 | Restores the trims and sweeps both lines over codes 0 to 63, counting each amplifier's PRBS7 errors over 128 decisions at each code | 3072, shared with step 5 | `sweep_timeout` |
 | 5 | Keeps each amplifier's error-free runs with a failing code at each end. The even amplifier takes the centre of the run furthest from the line's ends among those at least three quarters as long as its longest. The odd amplifier takes the centre of the run nearest the even code among those at least half as long as its longest | Shared with step 4 | `no_eye` |
 | 6 | Waits for the second quiet window and trims both amplifiers again at the chosen codes | 6144 | `retrim_timeout` |
-| 7 | Finds the alignment word at one of 16 places in three words in a row and slips the gearbox to it | 1024 | `align_timeout` |
+| 7 | Finds the alignment word at one of 16 places in three words in a row, slips the gearbox to it and takes the start word at that place | 1024 | `align_timeout` |
 
 With the forwarded clock absent, or too weak to flip the clock amplifier, no receive word arrives and step 2 times out. The odd amplifier's lower bar keeps its instant one UI after the even one. Noise near the edge of a narrow eye can split the near run into pieces shorter than a run one UI further on, and that far run would break the deserialiser's framing.
 
