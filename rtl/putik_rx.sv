@@ -6,6 +6,7 @@ module putik_rx #(
   parameter logic [63:0] IDLE_SEQUENCE = 64'h0E1B_96E1_C3A5_5A3C,
   // The DAC steps about 2 mV a code, so 15 codes move a threshold about 30 mV.
   parameter int WAKE_OFFSET_CODES = 15,
+  parameter int EYE_MARGIN_CODES = 7,
   parameter int SETTLE_WORDS = 4,
   parameter int CHECK_WORDS = 16,
   parameter int SCAN_WORDS = 16,
@@ -161,7 +162,8 @@ module putik_rx #(
   );
 
   putik_rx_control #(
-    .WAKE_OFFSET_CODES(WAKE_OFFSET_CODES), .SCAN_WORDS(SCAN_WORDS), .TRIM_LIMIT(TRIM_LIMIT),
+    .WAKE_OFFSET_CODES(WAKE_OFFSET_CODES), .EYE_MARGIN_CODES(EYE_MARGIN_CODES),
+    .SCAN_WORDS(SCAN_WORDS), .TRIM_LIMIT(TRIM_LIMIT),
     .PRBS_LIMIT(PRBS_LIMIT), .SWEEP_LIMIT(SWEEP_LIMIT), .RETRIM_LIMIT(RETRIM_LIMIT), .ALIGN_LIMIT(ALIGN_LIMIT)
   ) control (
     .clk_local, .local_rst_n, .request, .command, .done, .ack_seen, .ones_e, .ones_o, .errors_e, .errors_o,

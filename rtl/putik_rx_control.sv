@@ -5,6 +5,7 @@ module putik_rx_control
 #(
   // The DAC steps about 2 mV a code, so 15 codes move a threshold about 30 mV.
   parameter int WAKE_OFFSET_CODES = 15,
+  parameter int EYE_MARGIN_CODES = 7,
   parameter int SCAN_WORDS = 16,
   parameter int TRIM_LIMIT = 1024,
   parameter int PRBS_LIMIT = 4096,
@@ -40,17 +41,23 @@ module putik_rx_control
 
   typedef enum logic [4:0] {
     C_START, C_HIGH, C_LOW, C_SAR, C_WAIT_PRBS, C_SWEEP, C_SEARCH,
-    C_QUIET, C_RETRIM, C_ALIGN, C_TRAINED, C_HALT, C_RECHECK
+    C_QUIET, C_RETRIM, C_ALIGN, C_TRAINED, C_HALT, C_RECHECK, C_MARGIN
   } control_state_t;
 
   control_state_t control_state;
 
-  function automatic logic [5:0] toward_zero(input logic [5:0] code);
+  // A positive shift lowers the threshold, towards deciding 1.
+  function automatic logic [5:0] trim_shifted(input logic [5:0] code, input int shift);
     logic signed [6:0] value;
     value = code[5] ? -$signed({2'b00, code[4:0]}) : $signed({2'b00, code[4:0]});
-    value = value - $signed(7'(WAKE_OFFSET_CODES));
+    value = value + 7'(shift);
     if (value < -7'sd31) value = -7'sd31;
-    toward_zero = (value < 0) ? {1'b1, 5'(-value)} : {1'b0, 5'(value)};
+    if (value > 7'sd31) value = 7'sd31;
+    trim_shifted = (value < 0) ? {1'b1, 5'(-value)} : {1'b0, 5'(value)};
+  endfunction
+
+  function automatic logic [5:0] toward_zero(input logic [5:0] code);
+    toward_zero = trim_shifted(code, -WAKE_OFFSET_CODES);
   endfunction
 
   logic [12:0] timer;
@@ -72,7 +79,11 @@ module putik_rx_control
   logic        in_run, run_bounded;
   logic [5:0]  run_start;
   logic [6:0]  longest;
-  logic [5:0]  best_centre, best_score, even_centre;
+  logic [5:0]  best_centre, best_score, even_centre, odd_centre;
+  logic [5:0]  best_before, best_last, even_before, even_last;
+  logic [5:0]  margin_steps, moved_e, moved_o, eye_code;
+  int          trim_shift;
+  logic        eye_search, margin_low, margin_end, beyond_e, beyond_o;
   logic        best_found;
   logic [5:0]  centre;
   logic [5:0]  score;
@@ -86,7 +97,7 @@ module putik_rx_control
       C_START, C_HIGH, C_LOW: limit = 13'(TRIM_LIMIT);
       C_SAR:                  limit = second_trim ? 13'(RETRIM_LIMIT) : 13'(TRIM_LIMIT);
       C_WAIT_PRBS:            limit = 13'(PRBS_LIMIT);
-      C_SWEEP, C_RECHECK, C_SEARCH: limit = 13'(SWEEP_LIMIT);
+      C_SWEEP, C_RECHECK, C_SEARCH, C_MARGIN: limit = 13'(SWEEP_LIMIT);
       C_QUIET, C_RETRIM:      limit = 13'(RETRIM_LIMIT);
       C_ALIGN:                limit = 13'(ALIGN_LIMIT);
       default:                limit = '1;
@@ -106,6 +117,18 @@ module putik_rx_control
     probe = (sar_bit == 3'd0) ? 6'd0 : 6'd1 << (sar_bit - 1'b1);
   end
 
+  // held trims moved by the margin in the margin checks, and towards deciding 0 elsewhere
+  always_comb begin
+    if (control_state == C_MARGIN)
+      trim_shift = EYE_MARGIN_CODES;
+    else if (control_state == C_SEARCH && !eye_search)
+      trim_shift = -EYE_MARGIN_CODES;
+    else
+      trim_shift = -WAKE_OFFSET_CODES;
+    moved_e = trim_shifted(held_e, trim_shift);
+    moved_o = trim_shifted(held_o, trim_shift);
+  end
+
   // a failing code between two passing ones, for codes 1 to 62
   assign lonely_e = bad_e[code[5:0]] && !bad_e[code[5:0] - 1'b1] && !bad_e[code[5:0] + 1'b1];
   assign lonely_o = bad_o[code[5:0]] && !bad_o[code[5:0] - 1'b1] && !bad_o[code[5:0] + 1'b1];
@@ -113,18 +136,30 @@ module putik_rx_control
   // steps that a monitor flag fails and that are measured again
   assign repeatable = control_state == C_HIGH || control_state == C_LOW || control_state == C_SAR
                       || control_state == C_WAIT_PRBS || control_state == C_SWEEP
-                      || control_state == C_RECHECK || control_state == C_QUIET;
+                      || control_state == C_RECHECK || control_state == C_MARGIN
+                      || control_state == C_QUIET;
 
   // run of error-free codes ending here
   always_comb begin
-    failing    = (code == 7'd64) || (search_odd ? bad_o[code[5:0]] : bad_e[code[5:0]]);
+    failing    = (code == 7'd64) || (eye_search && code > {1'b0, margin_steps})
+                 || (search_odd ? bad_o[code[5:0]] : bad_e[code[5:0]]);
     run_length = code - {1'b0, run_start};
-    centre     = 6'((code - 7'd1 + {1'b0, run_start}) >> 1);
+    // The eye walk takes the later of two middle codes, because the error rate falls more gently
+    // on the early side of the eye at the slow corners.
+    centre     = 6'((code - 7'd1 + {1'b0, run_start} + 7'(eye_search)) >> 1);
     if (search_odd)
       score = (centre > even_centre) ? centre - even_centre : even_centre - centre;
     else
       score = (centre < 6'd63 - centre) ? centre : 6'd63 - centre;
+
+    // delay code of the eye walk's choice, or the first choice where no step passed
+    if (longest == 0)
+      eye_code = search_odd ? odd_centre : even_centre;
+    else
+      eye_code = (search_odd ? best_before : even_before) + best_centre;
   end
+
+  assign margin_end = dly_e > even_last && dly_o > best_last;
 
   // A step that runs out of time halts the control, and a step that a monitor flag failed is
   // asked for again. Either takes precedence over the state's own step.
@@ -140,7 +175,7 @@ module putik_rx_control
         C_START, C_HIGH, C_LOW: flag_set[TRIM_TIMEOUT] = 1'b1;
         C_SAR:       flag_set[second_trim ? RETRIM_TIMEOUT : TRIM_TIMEOUT] = 1'b1;
         C_WAIT_PRBS: flag_set[PRBS_TIMEOUT] = 1'b1;
-        C_SWEEP, C_RECHECK, C_SEARCH: flag_set[SWEEP_TIMEOUT] = 1'b1;
+        C_SWEEP, C_RECHECK, C_SEARCH, C_MARGIN: flag_set[SWEEP_TIMEOUT] = 1'b1;
         C_QUIET, C_RETRIM: flag_set[RETRIM_TIMEOUT] = 1'b1;
         C_ALIGN:     flag_set[ALIGN_TIMEOUT] = 1'b1;
         default: ;
@@ -151,7 +186,7 @@ module putik_rx_control
       case (control_state)
         C_HIGH:   flag_set[RESTART] = done && (ones_e != 8'(8 * SCAN_WORDS) || ones_o != 8'(8 * SCAN_WORDS));
         C_LOW:    flag_set[RESTART] = done && (ones_e != 8'd0 || ones_o != 8'd0);
-        C_SEARCH: flag_set[NO_EYE]  = code == 7'd64 && !search_choose && longest == 0;
+        C_SEARCH: flag_set[NO_EYE]  = code == 7'd64 && !search_choose && !eye_search && longest == 0;
         C_ALIGN:  flag_set[TRAINED] = done;
         default: ;
       endcase
@@ -189,6 +224,16 @@ module putik_rx_control
       best_centre   <= '0;
       best_score    <= '0;
       even_centre   <= '0;
+      odd_centre    <= '0;
+      best_before   <= '0;
+      best_last     <= '0;
+      even_before   <= '0;
+      even_last     <= '0;
+      eye_search    <= 1'b0;
+      margin_low    <= 1'b0;
+      beyond_e      <= 1'b0;
+      beyond_o      <= 1'b0;
+      margin_steps  <= '0;
       best_found    <= 1'b0;
       step_flagged  <= 1'b0;
       recheck_busy  <= 1'b0;
@@ -363,24 +408,31 @@ module putik_rx_control
         // at each end, then for the run to keep among those at least three quarters as long. The
         // odd amplifier keeps the run nearest the even code among those at least half as long,
         // because a run one UI away breaks the deserialiser's framing, and noise can split the
-        // near run into shorter pieces than the far one.
+        // near run into shorter pieces than the far one. After the margin checks one more walk for
+        // each amplifier takes the centre of the longest run of steps that passed at both margins,
+        // or keeps the first choice where none did.
         C_SEARCH: begin
           if (!failing) begin
             if (!in_run) begin
               in_run      <= 1'b1;
               run_start   <= code[5:0];
-              run_bounded <= code != 0;
+              run_bounded <= code != 0 || eye_search;
             end
           end else if (in_run) begin
             in_run <= 1'b0;
             if (run_bounded && code != 7'd64) begin
               if (!search_choose) begin
-                if (run_length > longest) longest <= run_length;
+                if (run_length > longest) begin
+                  longest     <= run_length;
+                  best_centre <= centre;
+                end
               end else if (search_odd ? {run_length, 1'b0} >= longest : {run_length, 2'b00} >= longest * 3) begin
                 if (!best_found || (search_odd ? score < best_score : score > best_score)) begin
                   best_found  <= 1'b1;
                   best_score  <= score;
                   best_centre <= centre;
+                  best_before <= run_start - 1'b1;
+                  best_last   <= 6'(code - 7'd1);
                 end
               end
             end
@@ -390,27 +442,82 @@ module putik_rx_control
           else begin
             code   <= '0;
             in_run <= 1'b0;
-            if (!search_choose) begin
+            if (eye_search && !search_odd) begin
+              dly_e      <= eye_code;
+              search_odd <= 1'b1;
+              longest    <= '0;
+            end else if (eye_search) begin
+              dly_o   <= eye_code;
+              trim_e  <= moved_e;
+              trim_o  <= moved_o;
+              command <= CMD_QUIET;
+              request <= !request;
+              timer   <= '0;
+              control_state <= C_QUIET;
+            end else if (!search_choose) begin
               if (longest == 0) control_state <= C_HALT;
               search_choose <= 1'b1;
               best_found    <= 1'b0;
             end else if (!search_odd) begin
               even_centre   <= best_centre;
+              even_before   <= best_before;
+              even_last     <= best_last;
               dly_e         <= best_centre;
               search_odd    <= 1'b1;
               search_choose <= 1'b0;
               longest       <= '0;
             end else begin
-              dly_o   <= best_centre;
-              trim_e  <= toward_zero(held_e);
-              trim_o  <= toward_zero(held_o);
-              command <= CMD_QUIET;
-              request <= !request;
-              timer   <= '0;
-              control_state <= C_QUIET;
+              odd_centre <= best_centre;
+              trim_e     <= moved_e;
+              trim_o     <= moved_o;
+              dly_e      <= even_before;
+              dly_o      <= best_before;
+              code       <= '0;
+              beyond_e   <= 1'b0;
+              beyond_o   <= 1'b0;
+              margin_low <= 1'b0;
+              request    <= !request;
+              control_state <= C_MARGIN;
             end
           end
         end
+
+        // Check each line again from one code before its chosen run to one code after it, with
+        // both thresholds raised and then lowered by the margin, the results kept by step so that
+        // both lines share one index. A line that has passed its last code holds it and records
+        // a failure until the other ends. A step passes where both checks are clean.
+        C_MARGIN:
+          if (done) begin
+            if (!margin_low || errors_e != 0 || beyond_e) bad_e[code[5:0]] <= errors_e != 0 || beyond_e;
+            if (!margin_low || errors_o != 0 || beyond_o) bad_o[code[5:0]] <= errors_o != 0 || beyond_o;
+            if (dly_e > even_last) beyond_e <= 1'b1;
+            if (dly_o > best_last) beyond_o <= 1'b1;
+            if (!margin_end) begin
+              if (dly_e <= even_last) dly_e <= dly_e + 1'b1;
+              if (dly_o <= best_last) dly_o <= dly_o + 1'b1;
+              code    <= code + 1'b1;
+              request <= !request;
+            end else if (!margin_low) begin
+              trim_e     <= moved_e;
+              trim_o     <= moved_o;
+              dly_e      <= even_before;
+              dly_o      <= best_before;
+              code       <= '0;
+              beyond_e   <= 1'b0;
+              beyond_o   <= 1'b0;
+              margin_low <= 1'b1;
+              request    <= !request;
+            end else begin
+              margin_steps  <= code[5:0];
+              code          <= '0;
+              search_odd    <= 1'b0;
+              search_choose <= 1'b0;
+              in_run        <= 1'b0;
+              longest       <= '0;
+              eye_search    <= 1'b1;
+              control_state <= C_SEARCH;
+            end
+          end
 
         // trim again at the chosen codes once the second quiet window starts
         C_QUIET:
@@ -431,8 +538,8 @@ module putik_rx_control
 
         // move the held codes towards 0 while the link idles, and follow the tracker
         C_TRAINED: begin
-          trim_e <= offset_sync ? toward_zero(held_e) : held_e;
-          trim_o <= offset_sync ? toward_zero(held_o) : held_o;
+          trim_e <= offset_sync ? moved_e : held_e;
+          trim_o <= offset_sync ? moved_o : held_o;
           if (track_up) begin
             dly_e <= dly_e + 1'b1;
             dly_o <= dly_o + 1'b1;
