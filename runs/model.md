@@ -519,3 +519,87 @@ Run 18 (`runs/ci.md`) made the model bench at every corner on commit e14fedb, th
 
 `model_errors` holds at every corner, and the stretch estimate meets 10⁻¹² at four of the five. At ss_cold it reads 10^−11.53, set by the odd amplifier, whose instant sits 6 ps before the middle of its worst-pattern eye. The phase search took the middle of the odd line's run of codes with no error in 128 bits, codes 14 to 23, which is code 18. The odd amplifier's error rate falls more gently on the early side of that run than on the late side, so the middle of the error-free run is not the middle of the eye at 10⁻¹². At code 20 the odd estimate would read 10^−18.1 and the corner 10^−17.2, set by the even amplifier. Attempt 3's own run at ss_cold read 10^−14.85 on the same circuits with the earlier aperture copy, so where the search lands moves the figure by several decades. A search that centres on equal error counts, or counts more bits near the run's ends, is the next lever, and it is a change of the receive logic that was not made.
 
+
+## Search centred on the eye (review A3)
+
+After the phase search has chosen each amplifier's run, the receiver now checks each run again from one code before it to one code after it with both trims moved by a margin of M codes from their held codes, once towards deciding 0 and once towards deciding 1, and takes the middle of the longest run of codes that pass at both (`doc/logic.md`, training step 6). These runs chose M. Every figure is model with logic: the model on block runs of the schematics, trained by the logic in Icarus, and the estimate `LinkModel(params).ber_log10(codes)` on the trained codes with the stated noise and jitter, as the model bench takes it.
+
+Run E1 made the block runs, one corner at a time with its three groups side by side: `python3 benches/model.py --corner C --dir build/helpers/search/base_C`. Its training ran on the first version of the margin checks (not committed), which kept the results by delay code and rounded the middle down, at M = 6. It reads 0 errors in 10^6 bits at every corner.
+
+| Corner | log10 BER estimate (even / odd) | Trim even / odd | Delay even / odd | CPU s (blocks, training) |
+|---|---|---|---|---|
+| tt | −24.64 (−24.35 / −26.12) | 2 / 4 | 34 / 33 | 254 (237, 12) |
+| ss_cold | −15.06 (−17.22 / −14.76) | 33 / 8 | 20 / 19 | 292 (277, 11) |
+| ss_hot | −14.20 (−13.89 / −17.88) | 10 / 32 | 44 / 43 | 310 (292, 13) |
+| ff_cold | −15.16 (−19.29 / −14.86) | 8 / 1 | 46 / 45 | 337 (319, 13) |
+| ff_hot | −14.92 (−23.06 / −14.62) | 6 / 1 | 40 / 39 | 305 (287, 13) |
+
+### Attempts at the margin (run E2)
+
+Run E2 trained the logic again on E1's `params.json` at each corner, with `tb/train.py`'s `train(params, folder, seed)` from a copy of the logic whose `EYE_MARGIN_CODES` was M, and took the estimate on the trained codes. "Earlier" rounds the middle of an even-length passing run down, as the first search does, and "later" takes the later of the two middle codes. These copies are the first version of E1. Seed 1 is the training's own seed, which the model bench uses. Each cell gives the delay codes even / odd and the corner's log10 estimate. The "before" rows are the logic before the margin checks (commit 87ad10a). CPU s is the five trainings' sum, each 9 to 17 CPU s with the estimate.
+
+| Seed | M, middle | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| 1 | before | 34 / 33, −24.64 | 20 / 18, −11.53 | 44 / 43, −14.20 | 46 / 45, −15.16 | 40 / 39, −14.92 | −11.53 | 69 |
+| 1 | 3, earlier | 33 / 32, −19.43 | 20 / 19, −15.06 | 44 / 43, −14.20 | 46 / 45, −15.16 | 40 / 40, −17.03 | −14.20 | 72 |
+| 1 | 4, earlier | 33 / 33, −19.45 | 20 / 19, −15.06 | 44 / 43, −14.20 | 46 / 45, −15.16 | 40 / 40, −17.03 | −14.20 | 68 |
+| 1 | 5, earlier | 33 / 33, −19.45 | 20 / 19, −15.06 | 44 / 43, −14.20 | 46 / 45, −15.16 | 40 / 40, −17.03 | −14.20 | 66 |
+| 1 | 6, earlier | 34 / 33, −24.64 | 20 / 19, −15.06 | 44 / 43, −14.20 | 46 / 45, −15.16 | 40 / 39, −14.92 | −14.20 | 70 |
+| 1 | 7, earlier | 34 / 33, −24.64 | 20 / 19, −15.06 | 44 / 43, −14.20 | 45 / 45, −14.57 | 40 / 40, −17.03 | −14.20 | 70 |
+| 1 | 8, earlier | 34 / 33, −24.64 | 20 / 19, −15.06 | 44 / 43, −14.20 | 45 / 45, −14.57 | 40 / 40, −17.03 | −14.20 | 67 |
+| 1 | 9, earlier | 33 / 33, −19.45 | 20 / 19, −15.06 | 44 / 43, −14.20 | 45 / 45, −14.57 | 40 / 40, −17.03 | −14.20 | 65 |
+| 1 | 10, earlier | 33 / 33, −19.45 | 20 / 19, −15.06 | 44 / 44, −14.20 | 45 / 45, −14.57 | 40 / 40, −17.03 | −14.20 | 70 |
+| 1 | 3, later | 34 / 33, −24.64 | 20 / 19, −15.06 | 44 / 44, −14.20 | 46 / 45, −15.16 | 41 / 40, −14.35 | −14.20 | 60 |
+| 1 | 4, later | 34 / 33, −24.64 | 20 / 19, −15.06 | 44 / 44, −14.20 | 46 / 45, −15.16 | 40 / 40, −17.03 | −14.20 | 66 |
+| 1 | 5, later | 34 / 34, −19.02 | 20 / 20, −17.47 | 44 / 44, −14.20 | 46 / 46, −19.59 | 40 / 40, −17.03 | −14.20 | 70 |
+| 1 | 6, later | 34 / 34, −19.02 | 20 / 20, −17.47 | 45 / 44, −19.26 | 46 / 45, −15.16 | 40 / 40, −17.03 | −15.16 | 62 |
+| 1 | 7, later | 34 / 34, −19.02 | 20 / 20, −17.47 | 45 / 44, −19.26 | 46 / 45, −15.16 | 40 / 40, −17.03 | −15.16 | 64 |
+| 1 | 8, later | 34 / 34, −19.02 | 20 / 20, −17.47 | 44 / 44, −14.20 | 46 / 45, −15.16 | 40 / 40, −17.03 | −14.20 | 66 |
+| 1 | 9, later | 34 / 34, −19.02 | 20 / 20, −17.47 | 44 / 44, −14.20 | 46 / 45, −15.16 | 41 / 40, −14.35 | −14.20 | 63 |
+| 1 | 10, later | 34 / 34, −19.02 | 20 / 20, −17.47 | 44 / 44, −14.20 | 46 / 45, −15.16 | 41 / 40, −14.35 | −14.20 | 65 |
+| 2 | before | 34 / 33, −25.25 | 20 / 19, −15.06 | 44 / 43, −14.20 | 45 / 45, −14.57 | 40 / 39, −14.25 | −14.20 | 63 |
+| 2 | 4, earlier | 33 / 32, −19.71 | 20 / 19, −15.06 | 44 / 43, −14.20 | 45 / 45, −14.57 | 40 / 40, −17.03 | −14.20 | 63 |
+| 2 | 5, earlier | 33 / 32, −19.71 | 20 / 19, −15.06 | 44 / 43, −14.20 | 45 / 45, −14.57 | 40 / 40, −17.03 | −14.20 | 61 |
+| 2 | 6, earlier | 34 / 33, −25.25 | 20 / 19, −15.06 | 44 / 43, −14.20 | 45 / 45, −14.57 | 40 / 40, −17.03 | −14.20 | 68 |
+| 2 | 7, earlier | 34 / 33, −25.25 | 20 / 19, −15.06 | 44 / 44, −14.20 | 45 / 45, −14.57 | 40 / 40, −17.03 | −14.20 | 62 |
+| 2 | 8, earlier | 34 / 33, −25.25 | 20 / 19, −15.06 | 44 / 44, −14.20 | 45 / 45, −14.57 | 40 / 40, −17.03 | −14.20 | 68 |
+| 2 | 9, earlier | 34 / 33, −25.25 | 20 / 19, −15.06 | 44 / 44, −14.20 | 45 / 45, −14.57 | 40 / 39, −14.25 | −14.20 | 62 |
+| 2 | 4, later | 34 / 33, −25.25 | 21 / 19, −15.04 | 44 / 44, −14.20 | 46 / 46, −19.59 | 40 / 40, −17.03 | −14.20 | 66 |
+| 2 | 5, later | 34 / 33, −25.25 | 21 / 20, −16.36 | 44 / 44, −14.20 | 46 / 46, −19.59 | 40 / 40, −17.03 | −14.20 | 64 |
+| 2 | 6, later | 34 / 33, −25.25 | 21 / 20, −16.36 | 44 / 44, −14.20 | 46 / 46, −19.59 | 40 / 40, −17.03 | −14.20 | 61 |
+| 2 | 7, later | 35 / 34, −17.83 | 21 / 20, −16.36 | 45 / 44, −19.26 | 46 / 46, −19.59 | 40 / 40, −17.03 | −16.36 | 65 |
+| 2 | 8, later | 35 / 34, −17.83 | 21 / 20, −16.36 | 44 / 44, −14.20 | 46 / 46, −19.59 | 40 / 40, −17.03 | −14.20 | 61 |
+| 2 | 9, later | 35 / 34, −17.83 | 21 / 20, −16.36 | 44 / 44, −14.20 | 46 / 46, −19.59 | 41 / 40, −14.35 | −14.20 | 65 |
+| 3 | before | 34 / 33, −25.38 | 20 / 19, −15.06 | 44 / 44, −14.20 | 45 / 45, −14.57 | 40 / 40, −17.03 | −14.20 | 55 |
+| 3 | 4, earlier | 34 / 33, −25.38 | 20 / 19, −15.06 | 44 / 43, −14.20 | 45 / 45, −14.57 | 40 / 40, −17.03 | −14.20 | 60 |
+| 3 | 5, earlier | 34 / 33, −25.38 | 20 / 19, −15.06 | 44 / 43, −14.20 | 45 / 45, −14.57 | 40 / 39, −14.92 | −14.20 | 61 |
+| 3 | 6, earlier | 34 / 33, −25.38 | 20 / 19, −15.06 | 44 / 43, −14.20 | 45 / 45, −14.57 | 40 / 39, −14.92 | −14.20 | 55 |
+| 3 | 7, earlier | 34 / 33, −25.38 | 20 / 19, −15.06 | 43 / 43, −10.79 | 45 / 45, −14.57 | 40 / 39, −14.92 | −10.79 | 56 |
+| 3 | 8, earlier | 34 / 33, −25.38 | 20 / 19, −15.06 | 44 / 43, −14.20 | 45 / 45, −14.57 | 40 / 39, −14.92 | −14.20 | 55 |
+| 3 | 9, earlier | 34 / 33, −25.38 | 20 / 19, −15.06 | 44 / 43, −14.20 | 45 / 45, −14.57 | 40 / 39, −14.92 | −14.20 | 57 |
+| 3 | 4, later | 34 / 33, −25.38 | 20 / 19, −15.06 | 44 / 44, −14.20 | 46 / 46, −19.59 | 40 / 40, −17.03 | −14.20 | 56 |
+| 3 | 5, later | 34 / 33, −25.38 | 20 / 20, −17.47 | 44 / 44, −14.20 | 46 / 46, −19.59 | 40 / 40, −17.03 | −14.20 | 59 |
+| 3 | 6, later | 34 / 34, −19.02 | 20 / 19, −15.06 | 44 / 44, −14.20 | 46 / 46, −19.59 | 40 / 40, −17.03 | −14.20 | 56 |
+| 3 | 7, later | 34 / 34, −19.02 | 20 / 19, −15.06 | 44 / 44, −14.20 | 46 / 46, −19.59 | 41 / 40, −14.35 | −14.20 | 60 |
+| 3 | 8, later | 34 / 34, −19.02 | 20 / 19, −15.06 | 44 / 44, −14.20 | 46 / 46, −19.59 | 41 / 40, −14.35 | −14.20 | 53 |
+| 3 | 9, later | 34 / 34, −19.02 | 21 / 19, −15.04 | 44 / 44, −14.20 | 46 / 46, −19.59 | 41 / 40, −14.35 | −14.20 | 54 |
+
+Every training trained, and every estimate is at or below 10^−12 except the "before" row on seed 1 (ss_cold, the review's figure) and M = 7 rounded down on seed 3 (ss_hot at 43 / 43, 10^−10.79). With the middle rounded down, no margin moved the worst corner: ss_hot's even code stayed at 44 (10^−14.20, where code 45 reads 10^−19.0), because its passing runs at both margins were 41 to 48 or 40 to 47, whose middles lie between two codes (failure note "Eye walk took the earlier of two middle codes"). Taking the later middle, M = 6 and M = 7 give the best worst corner on seed 1, 10^−15.16 at ff_cold, whose odd code 45 reads 10^−14.86 and 46 reads 10^−21.7. M = 7 is kept, because on seed 2 it also moves ss_hot and reads 10^−16.36 at worst where M = 6 reads 10^−14.20, and on seed 3 every later-middle margin reads 10^−14.20 at worst. Without the margin checks the three seeds read 10^−11.53, 10^−14.20 and 10^−14.20 at worst, so the gain at ss_cold on seed 1 is the margin checks', and the gain at ss_hot is the later middle's. At 3 to 5 codes the margin (6 to 10 mV against 2.3 to 3.0 mV rms of noise) moves each run's ends by less than the 128-bit check's own scatter, and at 8 to 10 codes it cuts ss_hot's even run on its late side as well.
+
+The same trainings on commit 746117e, whose margin checks keep their results by step (failure note "Margin checks kept by delay code grew the control"), gave the codes and estimates of the "7, later" rows on all three seeds at every corner (15 trainings, 57 to 62 CPU s a seed). The first start of tt on seed 3 gave no figure: three trainings copied the logic into the same scratch folder at once, and it found no compiled bench. Run alone, it gave the row's figures.
+
+### Model bench on the final logic (run E3)
+
+Run E3 is `python3 benches/model.py --corner C --dir build/helpers/search/final_C` at every corner on commit 746117e (M = 7, later middle), one corner at a time. Model on block runs of the schematics, and the block runs' figures equal E1's.
+
+| Corner | Errors / bits | log10 BER estimate (even / odd) | Eye even (ps) | Eye odd (ps) | Supply noise tolerance (mV rms) | Trim even / odd | Delay even / odd | CPU s (blocks, training) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 10^6 | −19.02 (−24.35 / −18.72) | −21.4 to +21.3 | −28.8 to +18.3 | 7.80 | 2 / 4 | 34 / 34 | 279 (263, 12) |
+| ss_cold | 0 / 10^6 | −17.47 (−17.22 / −18.14) | −23.4 to +26.1 | −24.6 to +24.2 | 6.68 | 33 / 8 | 20 / 20 | 236 (221, 10) |
+| ss_hot | 0 / 10^6 | −19.26 (−18.96 / −20.84) | −24.8 to +26.3 | −27.6 to +26.3 | 7.22 | 10 / 32 | 45 / 44 | 269 (252, 12) |
+| ff_cold | 0 / 10^6 | −15.16 (−19.29 / −14.86) | −15.9 to +18.9 | −13.5 to +20.1 | 7.82 | 8 / 1 | 46 / 45 | 288 (271, 12) |
+| ff_hot | 0 / 10^6 | −17.03 (−23.06 / −16.73) | −20.3 to +17.0 | −21.4 to +14.2 | 8.81 | 6 / 2 | 40 / 40 | 303 (288, 10) |
+
+`model_errors` holds and the stretch estimate meets 10^−12 at every corner, 10^−15.16 at worst (ff_cold), against 10^−11.53 at ss_cold before. ss_cold's odd instant now sits 0.2 ps from the middle of its worst-pattern eye, and ss_hot's even instant 0.8 ps. tt's odd code moved from 33 to 34, because its odd run passes at both margins from 30 to 37 and the later middle is taken, which costs that corner 5.6 decades and leaves it at 10^−19.02. ff_cold is unchanged: its odd run passes at both margins from 43 to 47, whose middle is 45, while the odd estimate is lowest at 46, because that run's late side is the steep one. The supply noise at which the estimate would reach 10^−12 is 6.7 to 8.8 mV rms over the corners, against 4.8 mV rms at ss_cold before.
+
+The training trace of E3 gives the time of each step. tt is the slowest corner, because its runs are the longest (11 codes, 26 margin checks). There the sweep starts at 1,068 ns, ends at 4,268 ns, and the margin checks end at 6,216 ns, after which the walk takes 130 `clk_local` cycles (0.26 µs). The transmitter's PRBS7 runs until about 9,236 ns (4,608 words after its release at about 20 ns), so the search ends about 2.76 µs (1,380 words) before it. From the sweep's start to the walk's end the step takes 2,704 of the 3,072 cycles of `SWEEP_LIMIT`. The margin checks took 500 to 650 words at the five corners.
