@@ -105,9 +105,27 @@ Every trim decision is a majority of 64 decisions of each amplifier (eight words
 2. Both trims are found by SAR, the sign from the zero code and then each magnitude bit from the most significant down, kept while the decision still matches the sign.
 3. Both trims are moved 15 codes towards deciding 0, which is about 30 mV at the DAC's step of about 2 mV. A quiet channel then reads constant zeros whatever the residuals' signs. Both delay codes step by 4 codes every 8 clock cycles over the whole line while the datapath waits for the first decision of 1, which marks PRBS7.
 4. The trims are restored, and both delay codes sweep 0 to 63 together. At each code the two checkers count errors over 16 words (128 decisions of each amplifier). A checker runs x^7 + x^6 + 1 over its own amplifier's bits, since every second bit of PRBS7 is PRBS7 again, and counts a run of seven zeros as an error to reject the all-zero lock. After code 63, each code of 1 to 62 that failed between two passing codes of a line is measured again, and the new count replaces that line's flag: a few cycles lost by the forwarded clock throw both checkers out of step for about seven bits, and one such code would split an error-free run (finding C5).
-5. For each amplifier the search keeps the error-free runs with a failing code at each end. The even amplifier keeps those at least three quarters as long as its longest run and takes the centre of the one that lies furthest from both ends of the line. The odd amplifier keeps those at least half as long as its longest run and takes the centre of the one nearest the even code, which puts its instant nearest one UI after the even one. A run one UI away would break the deserialiser's framing, and noise near the edge of a narrow eye can split the near run into pieces shorter than the far one, so the odd amplifier's bar is lower. With no such run, `no_eye` is set.
-6. With the chosen delay codes set and the trims moved towards 0 again, the datapath waits for four words of zeros (the second quiet window), and both amplifiers are trimmed again by SAR.
-7. The datapath looks for the alignment word at all 16 places of the last two raw words. After the same place is seen in three words in a row, it slips the gearbox's nibble counter by 0 to 3 nibbles and shifts the word by 0 to 3 bits into the previous word, checks two aligned words, and raises `rx_valid` with the first word that is not the alignment word.
+5. For each amplifier the search keeps the error-free runs with a failing code at each end. The even amplifier keeps those at least three quarters as long as its longest run and chooses the one that lies furthest from both ends of the line. The odd amplifier keeps those at least half as long as its longest run and chooses the one nearest the even code, which puts its instant nearest one UI after the even one. A run one UI away would break the deserialiser's framing, and noise near the edge of a narrow eye can split the near run into pieces shorter than the far one, so the odd amplifier's bar is lower. The centre of each chosen run, rounded down, is the first choice. With no such run, `no_eye` is set.
+6. Both lines step again over their chosen runs, each from one code before its run to one code after it, 16 words a code as in the sweep: first with both trims moved 7 codes (`EYE_MARGIN_CODES`, about 14 mV) from their held codes towards deciding 0, then 7 codes towards deciding 1. A trim code stops at ±31. The line with the shorter run holds the code after its run until the other ends, and those repeated steps count as failing. For each amplifier the receiver then takes the longest run of codes that read no error at both margins and sets the delay code to its middle, the later of the two middle codes when the run has an even length. Where no code passes at both, the amplifier keeps its first choice, and no flag is set.
+7. With the chosen delay codes set and the trims moved towards 0 again, the datapath waits for four words of zeros (the second quiet window), and both amplifiers are trimmed again by SAR.
+8. The datapath looks for the alignment word at all 16 places of the last two raw words. After the same place is seen in three words in a row, it slips the gearbox's nibble counter by 0 to 3 nibbles and shifts the word by 0 to 3 bits into the previous word, checks two aligned words, and raises `rx_valid` with the first word that is not the alignment word.
+
+The first choice takes the middle of the codes with no error in 128 decisions, where the error rate is about 1/128. The error rate falls more gently on one side of the eye than on the other, so that middle can lie a code or two from the middle of the eye at 10^-12, and counting more bits cannot move it far enough (finding A3). A threshold moved by a fixed margin checks the eye's inner contour at that margin, as an eye monitor moves its slicer, and both sides of the eye shrink by their own slope there, so the middle of the codes that pass at both margins lies nearer the middle of the eye at a low error rate. The later of two middle codes is taken because at the slow corners the early side is the gentle one (failure note "Eye walk took the earlier of two middle codes").
+
+The margin of 7 codes was chosen on the model. With each corner's block runs, the training was run with margins of 3 to 10 codes and the estimate taken on the trained codes, and with the later middle code 6 and 7 codes gave the best worst corner, 10^-15.16 at ff_cold, against 10^-14.20 with every other margin and with the middle rounded down (run E2 in `runs/model.md`, model with logic). On two more seeds of the training's noise, 7 codes kept every corner at 10^-14.20 or below and was the better of the two on the second seed. At 3 to 5 codes the margin moves the run's ends by less than the 128-bit check's own scatter, and at 8 to 10 codes it also cuts the even run at ss_hot on its late side, which leaves that code at 44 (10^-14.20) where 45 reads 10^-19.0.
+
+The steps of the PRBS7 window must end while the transmitter still sends PRBS7, 4096 words from its start, and within `SWEEP_LIMIT` (3072 cycles) from the sweep's start. Each sweep code takes 25 words on the model with logic (16 counted, four of settling and the handshake), so the sweep takes 1,600 words, the second measurements 25 words each, and the margin checks 2 × (L + 2) × 25 words for a longest chosen run of L codes. The searches take 323 `clk_local` cycles and the last walk 130. On the model with logic at the five corners (run E3 in `runs/model.md`), tt is the slowest, with runs of 11 codes:
+
+| Step | Ends at (ns) | `clk_local` cycles from the sweep's start |
+|---|---|---|
+| Wait for PRBS7 (step 3) | 1,068 | 0 |
+| Sweep (step 4) | 4,268 | 1,600 |
+| Search (step 5) | about 4,914 | about 1,923 |
+| Margin checks (step 6) | 6,216 | 2,574 |
+| Last walk (step 6) | about 6,476 | about 2,704 |
+| End of PRBS7 at the transmitter | about 9,236 | |
+
+The search thus ends about 1,380 words before PRBS7 does, and 368 cycles inside `SWEEP_LIMIT`, which leaves room for a longest run of 18 codes with no second measurement. The time-outs are unchanged. At ss_cold and ss_hot the wait for PRBS7 ended at 750 and 854 ns, before PRBS7 began at about 1,044 ns, so the first sweep codes there were counted on the quiet channel and failed.
 
 Each step has a time-out on `clk_local`. With the forwarded clock absent, or too weak to flip the clock amplifier, no receive word arrives, and the first step times out. A step during which the clock monitor flags (section on the loss of the forwarded clock) fails: it is asked for again with the same codes, within the same time-out, and `step_repeated` is set. The alignment step is the exception, because the datapath leaves it for data; a flag during it holds `rx_valid` low until the first wake's start word.
 
@@ -119,7 +137,7 @@ Each step has a time-out on `clk_local`. With the forwarded clock absent, or too
 | 1 | `restart` | The extreme trims did not read all ones and all zeros (a receiver released after PRBS7 began, or reset alone in data mode). The link needs a stack reset | Stack reset |
 | 2 | `trim_timeout` | The first trim did not finish within 1024 cycles (no receive words) | Stack reset |
 | 3 | `prbs_timeout` | No decision of 1 within 4096 cycles of the first trim | Stack reset |
-| 4 | `sweep_timeout` | The sweep and search did not finish within 3072 cycles | Stack reset |
+| 4 | `sweep_timeout` | The sweep, search and margin checks did not finish within 3072 cycles | Stack reset |
 | 5 | `no_eye` | An amplifier has no error-free run with a failing code at each end | Stack reset |
 | 6 | `retrim_timeout` | The second quiet window or its trim did not finish within 6144 cycles | Stack reset |
 | 7 | `align_timeout` | No alignment within 1024 cycles of the second trim | Stack reset |
