@@ -139,10 +139,11 @@ Every trim decision is a majority of 64 decisions of each amplifier. Each step h
 | 1 | Sets both trims to their extremes and expects all ones, then all zeros, over 128 decisions of each amplifier while both delay codes step by 4 every cycle across the line | Shared with step 2 | `restart` |
 | 2 | Finds both trims by successive approximation: the sign from code 0, then each magnitude bit from the top | 1024 | `trim_timeout` |
 | 3 | Moves both trims 15 codes (about 30 mV) towards deciding 0 and steps both delay codes by 4 every 8 cycles until a decision of 1 marks PRBS7 | 4096 | `prbs_timeout` |
-| 4 | Restores the trims and sweeps both lines over codes 0 to 63, counting each amplifier's PRBS7 errors over 128 decisions at each code | 3072, shared with step 5 | `sweep_timeout` |
-| 5 | Keeps each amplifier's error-free runs with a failing code at each end. The even amplifier takes the centre of the run furthest from the line's ends among those at least three quarters as long as its longest. The odd amplifier takes the centre of the run nearest the even code among those at least half as long as its longest | Shared with step 4 | `no_eye` |
-| 6 | Waits for the second quiet window and trims both amplifiers again at the chosen codes | 6144 | `retrim_timeout` |
-| 7 | Finds the alignment word at one of 16 places in three words in a row and slips the gearbox to it | 1024 | `align_timeout` |
+| 4 | Restores the trims and sweeps both lines over codes 0 to 63, counting each amplifier's PRBS7 errors over 128 decisions (16 words) at each code, 1,600 words in all | 3072, shared with steps 5 and 6 | `sweep_timeout` |
+| 5 | Keeps each amplifier's error-free runs with a failing code at each end. The even amplifier chooses the run furthest from the line's ends among those at least three quarters as long as its longest. The odd amplifier chooses the run nearest the even code among those at least half as long as its longest. The centre of each is the first choice | Shared with step 4 | `no_eye` |
+| 6 | Checks each chosen run again from one code before it to one code after it, 16 words a code, with both trims moved 7 codes (about 14 mV) towards 0 and then towards 1, and takes the middle of the longest run of codes that pass at both (the later middle code on a tie), or keeps the first choice. 500 to 650 words at the five corners | Shared with step 4 | None |
+| 7 | Waits for the second quiet window and trims both amplifiers again at the chosen codes | 6144 | `retrim_timeout` |
+| 8 | Finds the alignment word at one of 16 places in three words in a row and slips the gearbox to it | 1024 | `align_timeout` |
 
 With the forwarded clock absent, or too weak to flip the clock amplifier, no receive word arrives and step 2 times out. The odd amplifier's lower bar keeps its instant one UI after the even one. Noise near the edge of a narrow eye can split the near run into pieces shorter than a run one UI further on, and that far run would break the deserialiser's framing.
 
@@ -262,7 +263,7 @@ Every result is from run 23, the sign-off run of record (`.ci/run` on a clean cl
 | Receive coil self-resonance | 20 GHz or more | 28.6 GHz | 26.0 GHz at the slow corners | Channel model into the receive schematics |
 | Graduated pair over a uniform pair | reported | 0.69 % | 0.25 % at the fast corners | Channel model |
 | Errors in 10^6 bits after training | 0 | 0 | 0 at every corner | Model |
-| Bit error rate estimate, log10 | −12 or less (stretch) | −24.6 | −11.5 at ss_cold, missed | Model estimate |
+| Bit error rate estimate, log10 | −12 or less (stretch) | −19.0 | −15.2 at ff_cold (run E3 of the model record, commit 746117e) | Model estimate |
 | Errors in 10^6 bits at ss_hot after drift from ss at 0.735 V and 0 °C, with the tracker | 0 | 0 of 10^6 bits | | Model with logic |
 | Wrong or lost words during that drift and back | 0 | 0 of 44,443 words | | Model with logic |
 | Word clocks from transmit word to receive word | 4 or less | 3.578 | | Model with logic |
@@ -521,7 +522,7 @@ These items are open at this revision.
 
 | Item | State |
 |---|---|
-| Bit error rate estimate | The stretch estimate meets 10^−12 at four corners in run 18 (10^−14.2 at ss_hot to 10^−24.6 at tt) and reads 10^−11.5 at ss_cold. There the phase search took the middle of the odd line's codes with no error in 128 bits, which left the odd amplifier's instant 6 ps before the middle of its worst-pattern eye, because its error rate falls more gently on the early side. Two codes later the corner would read 10^−17.2. A search that centres on equal error counts either side is the next step and is not built. The estimate moves each decision's instant by its jitter (1.5 ps rms random, and the clock path's supply sensitivity times 5 mV rms of supply noise). The crossings record was made before that correction and before the clock path moved to slvt, and was not run again |
+| Bit error rate estimate | The stretch estimate meets 10^−12 at every corner on commit 746117e, from 10^−15.2 at ff_cold to 10^−19.3 at ss_hot (run E3 of the model record, model with logic), against 10^−11.5 at ss_cold in run 18. The phase search now checks each chosen run again with both thresholds moved 7 codes to each side and takes the middle of the codes that pass at both, which moved ss_cold's odd instant from 6 ps before the middle of its worst-pattern eye to within 0.2 ps of it. At ff_cold the odd instant still sits 3.3 ps early, one code before the estimate's best code. The figure depends on the training's noise: on two other seeds the worst corner read 10^−16.4 and 10^−14.2. These figures come from no sign-off run yet. The estimate moves each decision's instant by its jitter (1.5 ps rms random, and the clock path's supply sensitivity times 5 mV rms of supply noise). The crossings record was made before that correction and before the clock path moved to slvt, and was not run again |
 | Drift after training | Without the tracker, a link trained at one end of supply and temperature fails at the other, because the delay line and receive buffers move the sampling instant against a pulse about 26 ps wide at half height. The move was 38 to 80 ps over the six crossings of the drift record ("Drift after training"), made before the clock amplifier's loop, and 56 ps for the slow-process pair in run 15. With the tracker, the model with the logic holds the slow-process pair from 0.735 V and 0 °C to ss_hot and back (no word lost in 44,460 and no error in 10^6 bits at ss_hot in run 15). The tracker stepped both codes down by 14 on that drift, to 2 and 1, which leaves one or two codes before the line's start. The reverse direction and the typical and fast pairs have not run with the tracker on this design. The transistor lane at ss_hot on the tracker's codes (delay 2 / 1, trims 32 / 5) reads no error in 144 bits, with a pulse of 85.7 mV and the model within 10.1 % (drift record, section "Transistor lane at the worst pair"). The ring is not in the transistor receive slice |
 | Crossed corners | At nine crossings of supply, temperature, process and passives, the clock path passes everywhere, and on the model's present delay table the model bench makes no error in 10^6 bits at any of them (crossings record, section "Model bench at the crossings on the halves delay table"). The stretch estimate missed 10^−12 at two crossings (10^−9.9 and 10^−8.5) on the model before its jitter correction and on the clock path before slvt, and the crossings were not run again since. The trim DAC misses its own step or range target at all nine, because its ladder follows the receive supply, while the offset after trim stays at 2.4 mV or less |
 | Trim DAC targets | The step is 2.065 mV at ff_hot against a target of 2 mV, and the range 59.6 mV at ss_cold against a target of 60 mV. Both limits of the specification are met. The offset bench takes every threshold on the first decision after a DC operating point, and on the third decision of a running clock the step and range read 3 to 5 % higher at the cold corners |
