@@ -141,16 +141,20 @@ module putik_rx_control
 
   // run of error-free codes ending here
   always_comb begin
-    failing    = (code == 7'd64) || (eye_search && code > {1'b0, margin_steps})
-                 || (search_odd ? bad_o[code[5:0]] : bad_e[code[5:0]]);
+    failing    = (code == 7'd64) || (search_odd ? bad_o[code[5:0]] : bad_e[code[5:0]]);
     run_length = code - {1'b0, run_start};
-    // The eye walk takes the later of two middle codes, because the error rate falls more gently
-    // on the early side of the eye at the slow corners.
-    centre     = 6'((code - 7'd1 + {1'b0, run_start} + 7'(eye_search)) >> 1);
+    centre     = 6'((code - 7'd1 + {1'b0, run_start}) >> 1);
     if (search_odd)
       score = (centre > even_centre) ? centre - even_centre : even_centre - centre;
     else
       score = (centre < 6'd63 - centre) ? centre : 6'd63 - centre;
+
+    // The eye walk ends at the last margin step and takes the later of two middle codes, because
+    // the error rate falls more gently on the early side of the eye at the slow corners.
+    if (eye_search) begin
+      failing = failing || code > {1'b0, margin_steps};
+      centre  = centre + 6'(!run_length[0]);
+    end
 
     // delay code of the eye walk's choice, or the first choice where no step passed
     if (longest == 0)
