@@ -244,3 +244,31 @@ Run G6 is the run of record for these changes. The 94 cases that the bench held 
 In the two sweeps of stops in the wake ones (21 cycles on the positive lobe and 27 on the negative, seven places each, 3.9 to 53.5 ns after the transmitter left idle) every stop was flagged 7.5 to 9.5 ns after its first missed edge. The three earliest (3.9, 10.4 and 4.8 ns) were flagged before their start word, and that start word made their burst valid with no word lost. The eleven others, flagged after the start word or falling after it, left their burst invalid until the next wake, with no wrong word and no guard word valid. The first right word came 27.95 to 29.20 word clocks after the judged wake. The seven stops placed in the guard words (19 cycles at four places, and 5, 45 and 30 cycles on the negative lobe) ended the same way. The last of the 19-cycle stops fell on the first user words and left one spliced word valid 0.9 ns before its flag, as any stop in data can (section on the monitor in `doc/logic.md`), and none after it.
 
 Yosys 0.69 with `read_slang` read both blocks with 0 warnings (`yosys -p "read_slang rtl/putik_tx.sv; synth -flatten -top putik_tx"`, 348 cells, and the same with `rtl/putik_rx_pkg.sv` and every other receive file, `synth -flatten -top putik_rx`, 5,388 cells), no latch. The stock flow was not run on them. The drift bench, whose case idles and wakes through the same scoreboard, was not run, so its `tracked_idle_exit_words` (11.60 in run 18) has not been measured with the guard words and should grow by about 16 word clocks. The lane and model benches use the harness for training alone, which the guard words do not touch.
+
+## Margin checks after the phase search (review A3)
+
+These runs are of the margin checks that follow the phase search (`doc/logic.md`, training step 6, margin 7 codes, the later middle code on a tie). Every run used `/work/briefs/inputs/params_tt.json` (run 22's tt block runs, model with logic) and the bench's two workers, and each bench run also ran the reset test (0 unknown outputs every time). CPU seconds are the bench's `cpu_s`.
+
+| Run | Logic and bench | Cases | Outcome | CPU s |
+|---|---|---|---|---|
+| E4 | commit 746117e, the whole bench: `python3 benches/logic.py --params params_tt.json --dir build/helpers/search/logic` | 100 | 9 failed (below); `latency_words` 3.578, `idle_exit_words` 28.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0; 610 s of wall time | 1,205 |
+| E5 | commit 4c1d5fb, `--only eye` | 7 | the same 7 failures with the same lines as E4 | 92 |
+| E6 | commit 4c1d5fb, `--only even_odd` and then `--only clock_stop_sweep` | 2 | the same 2 failures with the same lines as E4 | 38 |
+
+Commit 4c1d5fb only moves the walk's bound and its later middle into lines of their own, and its training traces equal 746117e's in 15 trainings (`runs/model.md`, section on the search centred on the eye). The 91 other cases passed in E4 with the figures of run G6.
+
+Every failure is one of the cases that compare the chosen codes with the search rule rebuilt from the training trace (`placement` in `tb/test_link.py`). That rule is the first search's, the centre of the run of error-free codes, so any code that the margin checks move fails it. The trace also holds the margin checks as `check` rows, at trims other than the held ones, and `sweep_flags` in `tb/eyes.py` reads them as second measurements: `clock_stop_sweep` lists 24 of them as codes measured again, and a chosen run that starts at code 1 or ends at code 62 would put a margin check at code 0 or 63, which it refuses. Every chosen code was within two codes of the model's own choice, which is the cases' second condition. The table gives each case's codes and the model's estimate at them (`LinkModel(params with the case's overrides).ber_log10`, with the trims that the training found), log10 for the worse amplifier.
+
+| Case | Chosen even / odd | Estimate at the chosen codes | Rule even / odd | Estimate at the rule's codes | Model's choice |
+|---|---|---|---|---|---|
+| `eye_code00` | 35 / 36 | −16.2 | 34 / 34 | −20.5 | 34 / 34 |
+| `eye_code01` | 36 / 36 | −23.1 | 35 / 35 | −20.9 | 35 / 35 |
+| `eye_code31` | 31 / 30 | −23.8 | 31 / 29 | −19.4 | 30 / 29 |
+| `eye_code62` | 27 / 27 | −17.3 | 25 / 26 | −20.1 | 26 / 26 |
+| `eye_code63` | 28 / 28 | −18.6 | 27 / 27 | −24.4 | 27 / 27 |
+| `eye_near_end09` | 44 / 44 | −21.2 | 43 / 42 | −17.5 | 43 / 43 |
+| `eye_near_end54` | 19 / 19 | −17.4 | 18 / 18 | −22.9 | 18 / 18 |
+| `even_odd_20ps` | 34 / 41 | −16.8 | 34 / 39 | −16.1 | not printed |
+| `clock_stop_sweep` | 34 / 34 | −18.7 | 34 / 32 | −20.5 | 33 / 33 |
+
+In eight of the nine the case is wrong for this search, because its rule is the first search's. By the estimate the chosen codes are better than the rule's in four of the nine and worse in five, all at 10^−16.1 or below. `clock_stop_sweep` met its own conditions otherwise, with the lost code 32 measured again and `step_repeated` set. `even_odd_20ps` would also fail its own skew condition, and there the search is off: its odd run passed at both margins from 37 to 44, the later middle is 41, and the odd estimate is lowest at 40 (10^−22.4 against 10^−16.8), so the chosen codes lie 24.9 ps apart against 19.6 ps between the model's eye centres at 128 bits, more than the one step (3.56 ps) that the case allows. At tt the early side of the eye is the steeper one in several of these cases, so the later middle costs a code there, while at the slow corners it gains one (`doc/logic.md`, training step 6). The cases were not changed.
