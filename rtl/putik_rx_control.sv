@@ -488,8 +488,9 @@ module putik_rx_control
 
         // Check each line again from one code before its chosen run to one code after it, with
         // both thresholds raised and then lowered by the margin, the results kept by step so that
-        // both lines share one index. A line that has passed its last code holds it and records
-        // a failure until the other ends. A step passes where both checks are clean.
+        // both lines share one index. A line that has reached the code after its run holds it, and
+        // its later steps record a failure until the other line ends. A step passes where both
+        // checks are clean.
         C_MARGIN:
           if (done) begin
             if (!margin_low || errors_e != 0 || beyond_e) bad_e[code[5:0]] <= errors_e != 0 || beyond_e;
