@@ -99,8 +99,9 @@ def main():
 
     # report when each step ended
     if result["trained"]:
-        for step, end in step_ends(read_trace(result["trace"])).items():
-            print(f"step_end_{step}_ns = {end:.1f}")
+        ends = step_ends(read_trace(result["trace"]))
+        for step in STEPS:
+            print(f"step_end_{step}_ns = {ends[step]:.1f}")
 
 
 if __name__ == "__main__":
