@@ -586,11 +586,11 @@ Run E2 trained the logic again on E1's `params.json` at each corner, with `tb/tr
 
 Every training trained, and every estimate is at or below 10^−12 except the "before" row on seed 1 (ss_cold, the review's figure) and M = 7 rounded down on seed 3 (ss_hot at 43 / 43, 10^−10.79). With the middle rounded down, no margin moved the worst corner: ss_hot's even code stayed at 44 (10^−14.20, where code 45 reads 10^−19.0), because its passing runs at both margins were 41 to 48 or 40 to 47, whose middles lie between two codes (failure note "Eye walk took the earlier of two middle codes"). Taking the later middle, M = 6 and M = 7 give the best worst corner on seed 1, 10^−15.16 at ff_cold, whose odd code 45 reads 10^−14.86 and 46 reads 10^−21.7. M = 7 is kept, because on seed 2 it also moves ss_hot and reads 10^−16.36 at worst where M = 6 reads 10^−14.20, and on seed 3 every later-middle margin reads 10^−14.20 at worst. Without the margin checks the three seeds read 10^−11.53, 10^−14.20 and 10^−14.20 at worst, so the gain at ss_cold on seed 1 is the margin checks', and the gain at ss_hot is the later middle's. At 3 to 5 codes the margin (6 to 10 mV against 2.3 to 3.0 mV rms of noise) moves each run's ends by less than the 128-bit check's own scatter, and at 8 to 10 codes it cuts ss_hot's even run on its late side as well.
 
-The same trainings on commit 746117e, whose margin checks keep their results by step (failure note "Margin checks kept by delay code grew the control"), gave the codes and estimates of the "7, later" rows on all three seeds at every corner (15 trainings, 57 to 62 CPU s a seed). The first start of tt on seed 3 gave no figure: three trainings copied the logic into the same scratch folder at once, and it found no compiled bench. Run alone, it gave the row's figures.
+The same trainings on commit 746117e and again on commit 4c1d5fb, whose margin checks keep their results by step (failure note "Margin checks kept by delay code grew the control"), gave the codes and estimates of the "7, later" rows on all three seeds at every corner (15 trainings each, 57 to 62 CPU s a seed on 746117e), and 4c1d5fb wrote the same training traces as 746117e, row for row. The first start of tt on seed 3 gave no figure: three trainings copied the logic into the same scratch folder at once, and it found no compiled bench. Run alone, it gave the row's figures.
 
 ### Model bench on the final logic (run E3)
 
-Run E3 is `python3 benches/model.py --corner C --dir build/helpers/search/final_C` at every corner on commit 746117e (M = 7, later middle), one corner at a time. Model on block runs of the schematics, and the block runs' figures equal E1's.
+Run E3 is `python3 benches/model.py --corner C --dir build/helpers/search/final_C` at every corner on commit 746117e (M = 7, later middle), one corner at a time. Model on block runs of the schematics, and the block runs' figures equal E1's. Commit 4c1d5fb trains to the same codes (above), so these figures hold for it too.
 
 | Corner | Errors / bits | log10 BER estimate (even / odd) | Eye even (ps) | Eye odd (ps) | Supply noise tolerance (mV rms) | Trim even / odd | Delay even / odd | CPU s (blocks, training) |
 |---|---|---|---|---|---|---|---|---|
@@ -603,3 +603,5 @@ Run E3 is `python3 benches/model.py --corner C --dir build/helpers/search/final_
 `model_errors` holds and the stretch estimate meets 10^−12 at every corner, 10^−15.16 at worst (ff_cold), against 10^−11.53 at ss_cold before. ss_cold's odd instant now sits 0.2 ps from the middle of its worst-pattern eye, and ss_hot's even instant 0.8 ps. tt's odd code moved from 33 to 34, because its odd run passes at both margins from 30 to 37 and the later middle is taken, which costs that corner 5.6 decades and leaves it at 10^−19.02. ff_cold is unchanged: its odd run passes at both margins from 43 to 47, whose middle is 45, while the odd estimate is lowest at 46, because that run's late side is the steep one. The supply noise at which the estimate would reach 10^−12 is 6.7 to 8.8 mV rms over the corners, against 4.8 mV rms at ss_cold before.
 
 The training trace of E3 gives the time of each step. tt is the slowest corner, because its runs are the longest (11 codes, 26 margin checks). There the sweep starts at 1,068 ns, ends at 4,268 ns, and the margin checks end at 6,216 ns, after which the walk takes 130 `clk_local` cycles (0.26 µs). The transmitter's PRBS7 runs until about 9,236 ns (4,608 words after its release at about 20 ns), so the search ends about 2.76 µs (1,380 words) before it. From the sweep's start to the walk's end the step takes 2,704 of the 3,072 cycles of `SWEEP_LIMIT`. The margin checks took 500 to 650 words at the five corners.
+
+Run E7 is `python3 tb/train.py build/helpers/search/train_tt_final build/helpers/search/final_tt/blocks/params.json` on commit 10159be (the margin checks' comment changed), run twice, the second time printing the step ends in the schedule's order. Both trained to trims 2 / 4 and delay codes 34 / 34, E3's tt codes, and printed the step ends of E3's tt trace: watch 1,068.2 ns, sweep 4,268.2 ns, no second measurement, margin checks 6,216.2 ns, second quiet window 9,252.2 ns, second trim 9,456.2 ns and alignment 9,886.2 ns (model with logic, 13.7 and about 13 CPU s).
