@@ -271,4 +271,8 @@ Every failure is one of the cases that compare the chosen codes with the search 
 | `even_odd_20ps` | 34 / 41 | −16.8 | 34 / 39 | −16.1 | not printed |
 | `clock_stop_sweep` | 34 / 34 | −18.7 | 34 / 32 | −20.5 | 33 / 33 |
 
+The estimates were taken outside the bench on each case's parameters rebuilt with `benches/logic.py`'s `case_list`, about two CPU seconds a case, and the skew case's eye centres with `tb/eyes.py`'s `model_bad` and `centre_near` at its held trims.
+
+Yosys 0.69 with `read_slang` (`synth -top putik_rx_control`, and `synth -top putik_rx` with every receive file) read the changed control with 0 warnings and no latch: 2,785 cells for the control against 2,274 on commit 87ad10a, and 6,210 for `putik_rx` against 5,388. The stock flow was not run, so the setup slack of `putik_rx` at the slow library (0.014 ns in run 23, on a path in the `ck2_rx` domain) has not been measured with the margin checks, which run on `clk_local`.
+
 In eight of the nine the case is wrong for this search, because its rule is the first search's. By the estimate the chosen codes are better than the rule's in four of the nine and worse in five, all at 10^−16.1 or below. `clock_stop_sweep` met its own conditions otherwise, with the lost code 32 measured again and `step_repeated` set. `even_odd_20ps` would also fail its own skew condition, and there the search is off: its odd run passed at both margins from 37 to 44, the later middle is 41, and the odd estimate is lowest at 40 (10^−22.4 against 10^−16.8), so the chosen codes lie 24.9 ps apart against 19.6 ps between the model's eye centres at 128 bits, more than the one step (3.56 ps) that the case allows. At tt the early side of the eye is the steeper one in several of these cases, so the later middle costs a code there, while at the slow corners it gains one (`doc/logic.md`, training step 6). The cases were not changed.

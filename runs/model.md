@@ -588,6 +588,8 @@ Every training trained, and every estimate is at or below 10^−12 except the "b
 
 The same trainings on commit 746117e and again on commit 4c1d5fb, whose margin checks keep their results by step (failure note "Margin checks kept by delay code grew the control"), gave the codes and estimates of the "7, later" rows on all three seeds at every corner (15 trainings each, 57 to 62 CPU s a seed on 746117e), and 4c1d5fb wrote the same training traces as 746117e, row for row. The first start of tt on seed 3 gave no figure: three trainings copied the logic into the same scratch folder at once, and it found no compiled bench. Run alone, it gave the row's figures.
 
+The estimates quoted at codes that no training chose (ss_hot's even code 45 at 10^−19.0, ff_cold's odd code 46 at 10^−21.7, ss_cold's odd code 20 at 10^−18.1) are `LinkModel(params).ber_log10` on E1's parameters at the trained trims with that one delay code changed, about one CPU second each.
+
 ### Model bench on the final logic (run E3)
 
 Run E3 is `python3 benches/model.py --corner C --dir build/helpers/search/final_C` at every corner on commit 746117e (M = 7, later middle), one corner at a time. Model on block runs of the schematics, and the block runs' figures equal E1's. Commit 4c1d5fb trains to the same codes (above), so these figures hold for it too.
