@@ -114,7 +114,7 @@ The first choice takes the middle of the codes with no error in 128 decisions, w
 
 The margin of 7 codes was chosen on the model. With each corner's block runs, the training was run with margins of 3 to 10 codes and the estimate taken on the trained codes, and with the later middle code 6 and 7 codes gave the best worst corner, 10^-15.16 at ff_cold, against 10^-14.20 with every other margin and with the middle rounded down (run E2 in `runs/model.md`, model with logic). On two more seeds of the training's noise, 7 codes kept every corner at 10^-14.20 or below and was the better of the two on the second seed. At 3 to 5 codes the margin moves the run's ends by less than the 128-bit check's own scatter, and at 8 to 10 codes it also cuts the even run at ss_hot on its late side, which leaves that code at 44 (10^-14.20) where 45 reads 10^-19.0.
 
-The steps of the PRBS7 window must end while the transmitter still sends PRBS7, 4096 words from its start, and within `SWEEP_LIMIT` (3072 cycles) from the sweep's start. Each sweep code takes 25 words on the model with logic (16 counted, four of settling and the handshake), so the sweep takes 1,600 words, the second measurements 25 words each, and the margin checks 2 × (L + 2) × 25 words for a longest chosen run of L codes. The searches take 323 `clk_local` cycles and the last walk 130. On the model with logic at the five corners (run E3 in `runs/model.md`), tt is the slowest, with runs of 11 codes:
+The steps of the PRBS7 window must end while the transmitter still sends PRBS7, 4096 words from its start, and within `SWEEP_LIMIT` (3072 cycles) from the sweep's start. Each sweep code takes 25 words on the model with logic (16 counted, four of settling and the handshake), so the sweep takes 1,600 words, the second measurements 25 words each, and the margin checks 2 × (L + 2) × 25 words for a longest chosen run of L codes. The scan for second measurements and the search take 323 `clk_local` cycles, and the last walk 130. On the model with logic at the five corners (run E3 in `runs/model.md`), tt is the slowest, with runs of 11 codes:
 
 | Step | Ends at (ns) | `clk_local` cycles from the sweep's start |
 |---|---|---|
