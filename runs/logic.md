@@ -275,3 +275,35 @@ The bench's CPU went from 1,132 s for the old case set (U11) to 1,345 s for the 
 In the three resets of `tx_reset_alone` the monitor's hold dropped `rx_valid` while the clock was still held off, so no quiet word was valid. `tx_ready` came back 4,947 word clocks after each release, and the receiver delivered every word after the new start and guard words right and in order (225 in each), with `clock_lost` and `tx_restart` set and cleared before the next reset. The reset in idle was found by the sniff's schedule words and relocked through data mode. Status read 0x5101 after each reset: `track_discard` was also set, because the stop fell in a window of the drift tracker.
 
 Yosys with `read_slang` read both blocks with the scrambler without a warning and without a latch (`synth -top putik_tx`, 447 cells against 348; `synth -top putik_rx`, 5,716 cells against 5,388). The stock flow was not run on them, so the setup slack of `putik_rx` at the slow library (0.014 ns on run 23) has not been measured with these changes. The receive XOR sits after the raw word register on the output, the new tests on the last raw word and on the last word's alignment match are registered, and the start word is compared on the aligned word in the locked state, beside the compares with the alignment word that were already there.
+
+## Margin checks after the phase search (review A3)
+
+These runs are of the margin checks that follow the phase search (`doc/logic.md`, training step 6, margin 7 codes, the later middle code on a tie). Every run used `/work/briefs/inputs/params_tt.json` (run 22's tt block runs, model with logic) and the bench's two workers, and each bench run also ran the reset test (0 unknown outputs every time). CPU seconds are the bench's `cpu_s`.
+
+| Run | Logic and bench | Cases | Outcome | CPU s |
+|---|---|---|---|---|
+| E4 | commit 746117e, the whole bench: `python3 benches/logic.py --params params_tt.json --dir build/helpers/search/logic` | 100 | 9 failed (below); `latency_words` 3.578, `idle_exit_words` 28.328, `weak_coupling_flagged` 1, `reset_unknown_outputs` 0; 610 s of wall time | 1,205 |
+| E5 | commit 4c1d5fb, `--only eye` | 7 | the same 7 failures with the same lines as E4 | 92 |
+| E6 | commit 4c1d5fb, `--only even_odd` and then `--only clock_stop_sweep` | 2 | the same 2 failures with the same lines as E4 | 38 |
+
+Commit 4c1d5fb only moves the walk's bound and its later middle into lines of their own, and its training traces equal 746117e's in 15 trainings (`runs/model.md`, section on the search centred on the eye). The 91 other cases passed in E4 with the figures of run G6.
+
+Every failure is one of the cases that compare the chosen codes with the search rule rebuilt from the training trace (`placement` in `tb/test_link.py`). That rule is the first search's, the centre of the run of error-free codes, so any code that the margin checks move fails it. The trace also holds the margin checks as `check` rows, at trims other than the held ones, and `sweep_flags` in `tb/eyes.py` reads them as second measurements: `clock_stop_sweep` lists 24 of them as codes measured again, and a chosen run that starts at code 1 or ends at code 62 would put a margin check at code 0 or 63, which it refuses. Every chosen code was within two codes of the model's own choice, which is the cases' second condition. The table gives each case's codes and the model's estimate at them (`LinkModel(params with the case's overrides).ber_log10`, with the trims that the training found), log10 for the worse amplifier.
+
+| Case | Chosen even / odd | Estimate at the chosen codes | Rule even / odd | Estimate at the rule's codes | Model's choice |
+|---|---|---|---|---|---|
+| `eye_code00` | 35 / 36 | −16.2 | 34 / 34 | −20.5 | 34 / 34 |
+| `eye_code01` | 36 / 36 | −23.1 | 35 / 35 | −20.9 | 35 / 35 |
+| `eye_code31` | 31 / 30 | −23.8 | 31 / 29 | −19.4 | 30 / 29 |
+| `eye_code62` | 27 / 27 | −17.3 | 25 / 26 | −20.1 | 26 / 26 |
+| `eye_code63` | 28 / 28 | −18.6 | 27 / 27 | −24.4 | 27 / 27 |
+| `eye_near_end09` | 44 / 44 | −21.2 | 43 / 42 | −17.5 | 43 / 43 |
+| `eye_near_end54` | 19 / 19 | −17.4 | 18 / 18 | −22.9 | 18 / 18 |
+| `even_odd_20ps` | 34 / 41 | −16.8 | 34 / 39 | −16.1 | not printed |
+| `clock_stop_sweep` | 34 / 34 | −18.7 | 34 / 32 | −20.5 | 33 / 33 |
+
+The estimates were taken outside the bench on each case's parameters rebuilt with `benches/logic.py`'s `case_list`, about two CPU seconds a case, and the skew case's eye centres with `tb/eyes.py`'s `model_bad` and `centre_near` at its held trims.
+
+Yosys 0.69 with `read_slang` (`synth -top putik_rx_control`, and `synth -top putik_rx` with every receive file) read the changed control with 0 warnings and no latch: 2,785 cells for the control against 2,274 on commit 87ad10a, and 6,210 for `putik_rx` against 5,388. The stock flow was not run, so the setup slack of `putik_rx` at the slow library (0.014 ns in run 23, on a path in the `ck2_rx` domain) has not been measured with the margin checks, which run on `clk_local`.
+
+In eight of the nine the case is wrong for this search, because its rule is the first search's. By the estimate the chosen codes are better than the rule's in four of the nine and worse in five, all at 10^−16.1 or below. `clock_stop_sweep` met its own conditions otherwise, with the lost code 32 measured again and `step_repeated` set. `even_odd_20ps` would also fail its own skew condition, and there the search is off: its odd run passed at both margins from 37 to 44, the later middle is 41, and the odd estimate is lowest at 40 (10^−22.4 against 10^−16.8), so the chosen codes lie 24.9 ps apart against 19.6 ps between the model's eye centres at 128 bits, more than the one step (3.56 ps) that the case allows. At tt the early side of the eye is the steeper one in several of these cases, so the later middle costs a code there, while at the slow corners it gains one (`doc/logic.md`, training step 6). The cases were not changed.
