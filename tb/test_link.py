@@ -10,7 +10,10 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from eyes import PRBS7, centre_near, choice_from_trace, expected_codes, model_bad, second_measurements  # noqa: E402
+from eyes import (PRBS7, centre_near, choice_from_trace, chosen_runs, expected_codes, margin_centres,  # noqa: E402
+                  model_bad, rtl_parameter, second_measurements)
+
+EYE_MARGIN_CODES = rtl_parameter("EYE_MARGIN_CODES")
 from harness import (FLAGS, HELD_FLAGS, IDLE_WORDS, LOCAL_PS, WORD_PS, Link, flags_of, idle_at_shift, log,  # noqa: E402
                      ring_target, schedule_word, status_wrong, tracker_followed)
 from tb.losses import FLAG_CYCLES, judged_wake, loss_recovered  # noqa: E402
@@ -164,10 +167,10 @@ async def zero_channel(link, spec):
 # eye placement checked against the model's own error-free runs
 
 def placement(link, result, trims, tolerance=2):
-    """The chosen codes follow the search rules on the sweep's own counts, and sit within
-    tolerance of the model's own choice."""
-    rule = choice_from_trace(link.trace)
-    model = expected_codes(link.model, trims)
+    """The chosen codes follow the search rules on the sweep's and the margin checks' own
+    counts, and sit within tolerance of the model's own choice by the same rules."""
+    rule = choice_from_trace(link.trace, EYE_MARGIN_CODES)
+    model = expected_codes(link.model, trims, EYE_MARGIN_CODES)
     result["rule_dly_e"], result["rule_dly_o"] = rule or (None, None)
     result["expected_dly_e"], result["expected_dly_o"] = model or (None, None)
     if rule is None or model is None:
@@ -211,15 +214,17 @@ async def skew(link, spec):
     placed = result["trained"] and placement(link, result, trims)
     step_ps = spec["step_ps"]
     if placed:
-        # the chosen codes must lie as far apart as the model's eye centres, within one step
-        bad = model_bad(link.model, trims)
-        centres = [centre_near(bad[name], result[code]) for name, code in (("even", "dly_e"), ("odd", "dly_o"))]
+        # The chosen codes must lie as far apart as the middles of the model's eyes at the
+        # search's margin, within one step.
+        runs = chosen_runs(model_bad(link.model, trims))
+        centres = margin_centres(link.model, trims, runs, EYE_MARGIN_CODES) if runs else [None]
         if None in centres:
             placed = False
         else:
+            # compare in codes, where the half-code centres are exact
             result["eye_separation_ps"] = (centres[1] - centres[0]) * step_ps
             result["chosen_separation_ps"] = (result["dly_o"] - result["dly_e"]) * step_ps
-            placed = abs(result["chosen_separation_ps"] - result["eye_separation_ps"]) <= step_ps
+            placed = abs((result["dly_o"] - result["dly_e"]) - (centres[1] - centres[0])) <= 1
     result["passed"] = bool(result["trained"] and clean and placed)
     result["why"] = (f"chosen {result['dly_e']}/{result['dly_o']}, "
                      f"{result.get('chosen_separation_ps', float('nan')):.1f} ps apart against eye centres "

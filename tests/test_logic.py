@@ -12,8 +12,9 @@ sys.path.insert(0, str(ROOT))
 
 from benches import logic  # noqa: E402
 from model import params as model_params  # noqa: E402
-from tb.eyes import (PRBS7, centre_near, choice_from_trace, choose, lonely_codes, runs_of,  # noqa: E402
-                     second_measurements, sweep_flags)
+from tb.eyes import (PRBS7, centre_near, choice_from_trace, choose, chosen_runs, eye_walk,  # noqa: E402
+                     first_choice_from_trace, lonely_codes, margin_codes, margin_flags, rtl_parameter,
+                     runs_of, second_measurements, sweep_flags, trim_shifted)
 from tb.losses import judged_wake, loss_recovered  # noqa: E402
 from tb.run import RX_SOURCES, SHARED_SOURCES  # noqa: E402
 
@@ -75,9 +76,9 @@ def test_centre_of_the_run_nearest_a_code():
 def test_choice_from_a_trace_needs_every_code():
     rows = [{"step": "check", "dly_e": code, "errors_e": int(not 20 <= code <= 30),
              "errors_o": int(not 22 <= code <= 34)} for code in range(64)]
-    assert choice_from_trace(rows) == (25, 28)
+    assert first_choice_from_trace(rows) == (25, 28)
     with pytest.raises(ValueError):
-        choice_from_trace(rows[:-1])
+        first_choice_from_trace(rows[:-1])
 
 
 def test_residual_variants_land_one_millivolt_from_zero():
@@ -157,7 +158,7 @@ def test_sweep_flags_take_the_second_measurements():
 
     # a line whose code did not fail alone keeps its first flag
     assert not bad["odd"][25] and not bad["even"][27]
-    assert choice_from_trace(rows) == (25, 23)
+    assert first_choice_from_trace(rows) == (25, 23)
     assert second_measurements(rows) == [25, 27]
 
 
@@ -384,3 +385,101 @@ def test_case_list_holds_the_user_data_and_transmitter_reset_cases():
     resets = cases["tx_reset_alone"]["events"]
     assert [(event["where"], event["reset_words"]) for event in resets] == [("data", 10), ("idle", 10), ("data", 1)]
     assert len(cases) == 101
+
+
+def test_trim_shifted_moves_a_sign_magnitude_code_and_saturates():
+    # +5 down by 7 is -2, -5 up by 7 is +2, and each end saturates
+    assert trim_shifted(5, -7) == 32 | 2
+    assert trim_shifted(32 | 5, 7) == 2
+    assert trim_shifted(29, 7) == 31 and trim_shifted(32 | 29, -7) == 32 | 31
+    assert trim_shifted(0, -15) == 32 | 15
+    with pytest.raises(ValueError):
+        trim_shifted(64, 1)
+
+
+def test_margin_is_the_receivers_parameter(tmp_path):
+    assert rtl_parameter("EYE_MARGIN_CODES") == 7
+    path = tmp_path / "two.sv"
+    path.write_text("parameter int EYE_MARGIN_CODES = 7,\n  parameter int EYE_MARGIN_CODES = 5)\n")
+    with pytest.raises(ValueError):
+        rtl_parameter("EYE_MARGIN_CODES", path)
+    with pytest.raises(ValueError):
+        rtl_parameter("NO_SUCH_PARAMETER")
+
+
+def test_eye_walk_takes_the_later_middle_of_the_longest_stretch():
+    # run 20 to 30 visits 19 to 31; a stretch of 22 to 27 (six codes) has middles 24 and 25
+    passing = [19 < code < 28 and code >= 22 for code in margin_codes((20, 30))]
+    assert eye_walk([(20, 30), (20, 30)], [passing, passing]) == (25, 25)
+
+    # an odd stretch has one middle, and the first of two equal stretches is kept, in both orders
+    odd = [22 <= code <= 26 for code in margin_codes((20, 30))]
+    assert eye_walk([(20, 30), (20, 30)], [odd, odd]) == (24, 24)
+    early_first = [code in (21, 22, 23, 27, 28, 29) for code in margin_codes((20, 30))]
+    late_first = [code in (21, 22, 23, 25, 26, 27) for code in margin_codes((20, 30))]
+    assert eye_walk([(20, 30), (20, 30)], [early_first, late_first]) == (22, 22)
+
+    # no passing code keeps the first choice; a flag list of the wrong length fails
+    assert eye_walk([(20, 30), (10, 17)], [[False] * 13, [False] * 10]) == (25, 13)
+    with pytest.raises(ValueError):
+        eye_walk([(20, 30), (20, 30)], [[True] * 12, [True] * 13])
+
+
+def margin_rows(runs, held, failing, margin=7, repeat=None):
+    """Trace rows of the margin checks: both lines from one code before each run to one code after
+    it, a line past its end holding its last code, and a step failing for a line where its code
+    is in failing[line][pass] (pass 0 towards deciding 0, pass 1 towards deciding 1)."""
+    rows = []
+    visited = [margin_codes(run) for run in runs]
+    count = max(len(codes) for codes in visited)
+    for side, shift in enumerate((-margin, margin)):
+        trims = [trim_shifted(code, shift) for code in held]
+        for index in range(count):
+            codes = [c[min(index, len(c) - 1)] for c in visited]
+            row = {"step": "check", "trim_e": trims[0], "trim_o": trims[1], "held_e": held[0], "held_o": held[1],
+                   "dly_e": codes[0], "dly_o": codes[1],
+                   "errors_e": int(index >= len(visited[0]) or codes[0] in failing[0][side]),
+                   "errors_o": int(index >= len(visited[1]) or codes[1] in failing[1][side])}
+            if repeat == (side, index):
+                rows.append(dict(row, errors_e=50, errors_o=50))
+            rows.append(row)
+    return rows
+
+
+def sweep_rows(even_run, odd_run, held):
+    return [{"step": "check", "trim_e": held[0], "trim_o": held[1], "held_e": held[0], "held_o": held[1],
+             "dly_e": code, "dly_o": code, "errors_e": int(not even_run[0] <= code <= even_run[1]),
+             "errors_o": int(not odd_run[0] <= code <= odd_run[1])} for code in range(64)]
+
+
+def test_choice_from_trace_follows_the_margin_checks():
+    held = (3, 32 | 4)
+    runs = ((20, 30), (22, 34))
+    rows = sweep_rows(*runs, held)
+    assert first_choice_from_trace(rows) == (25, 28)
+
+    # towards 0 the even line fails early, towards 1 the odd line fails late
+    failing = [[set(range(19, 24)), {31}], [{21, 35}, set(range(31, 36))]]
+    trace = rows + margin_rows(runs, held, failing)
+    assert chosen_runs(sweep_flags(trace)) == runs
+    assert margin_flags(trace, runs, 7)[0] == [19 < c < 31 and c >= 24 for c in margin_codes(runs[0])]
+    assert choice_from_trace(trace, 7) == (27, 26)
+
+    # a step measured again after a monitor flag counts once, by its last row
+    assert choice_from_trace(rows + margin_rows(runs, held, failing, repeat=(0, 6)), 7) == (27, 26)
+
+
+def test_choice_from_trace_refuses_garbled_margin_checks():
+    held = (3, 32 | 4)
+    runs = ((20, 30), (22, 34))
+    rows = sweep_rows(*runs, held)
+    checks = margin_rows(runs, held, [[set(), set()], [set(), set()]])
+    with pytest.raises(ValueError):
+        choice_from_trace(rows, 7)
+    with pytest.raises(ValueError):
+        choice_from_trace(rows + checks[:-1], 7)
+    with pytest.raises(ValueError):
+        choice_from_trace(rows + checks, 6)
+    skipped = [dict(row, dly_e=row["dly_e"] + 1) if index == 3 else row for index, row in enumerate(checks)]
+    with pytest.raises(ValueError):
+        choice_from_trace(rows + skipped, 7)
