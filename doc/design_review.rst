@@ -331,10 +331,10 @@ Review of the self-protecting lane
 The landed lane was checked on a clean clone and the receive logic was run through the project's
 own test bench and model, the forwarded clock missing cycles through the model's own mechanism
 and the words judged by an in-order scoreboard. The plan's new parts were then reviewed by
-arithmetic. H1 to H3, H6, A1 and A2 are built. H4, H5 and A3 to A7 belong to the scrambler, the
-transmitter reset and the 16-lane array, which are not built yet, and stand in the pending list.
-Every case named below also ran in run 23, the sign-off run of record, whose logic bench passed
-all 100 cases with an idle exit of 28.328 word clocks (model with logic).
+arithmetic. H1 to H6, A1 to A3 and A6 are built. A4, A5 and A7 belong to the 16-lane array,
+which is not built yet, and stand in the pending list. Every case named below also ran in run 24,
+the sign-off run of record, whose logic bench passed all 101 cases with an idle exit of 28.328
+word clocks (model with logic).
 
 .. list-table::
    :header-rows: 1
@@ -379,6 +379,33 @@ all 100 cases with an idle exit of 28.328 word clocks (model with logic).
        ``status_clear_tracker``: each held bit raised, cleared and raised again. The first, third and
        fourth fail with no clear (run S2), and ``status_clear_shifts`` failed until the framing
        flipped its shift flags (run S11). All four pass in run G6 (model with logic).
+   * - H4
+     - User data holding the idle sequence at a bit shift across word boundaries is taken for
+       idle, and the receiver sleeps in the middle of data and loses 167 words.
+     - Loses data on a user's pattern
+     - An additive scrambler (PRBS23, x^23 + x^18 + 1, 16 bits a word clock) on every user word in
+       ``putik_tx``, removed in ``putik_rx`` from the same word. The idle, wake, start, alignment
+       and guard words and the training PRBS7 are sent as they are, and the XOR adds no register,
+       so ``latency`` stays 3.578 word clocks.
+     - Case ``idle_words_in_data``: the idle sequence at each of the 16 shifts, 256 all-zero and
+       256 all-one words, and the shifts again across idles. On the logic before the scrambler it
+       entered idle 16 times for 2 idles and delivered 38 words (run U0); with it every word is
+       delivered right and in order (runs U12 and 24, model with logic). ``tests/test_scrambler.py``:
+       the RTL's first words against the Python reference.
+   * - H5
+     - A transmitter reset alone in data mode makes the receiver deliver the restarted schedule as
+       4,941 valid user words.
+     - Wrong data
+     - The plan's rule, a whole quiet word marks the restart, does not hold: at the trained codes a
+       quiet channel reads each amplifier's noise, and 387 of 400 quiet words looked like scrambled
+       data (run Q1, ``doc/failures/logic-quiet-word-reads-noise.md``). ``putik_tx`` instead holds
+       the forwarded clock off in reset and for 16 word clocks after it, so the monitor's hold drops
+       ``rx_valid`` before the first quiet word. The receiver, with its framing lost, takes the
+       restarted schedule's alignment, start and guard words with the held codes (asleep, two
+       sniffed words with a one below a zero ungate it first) and sets ``tx_restart``.
+     - Case ``tx_reset_alone``: resets of 10 word clocks in data and in idle and of one word clock
+       in data, each with no wrong word valid, ``clock_lost`` and ``tx_restart`` set, and every word
+       after the new guard words right and in order (runs U12 and 24, model with logic).
    * - H6
      - With ``clk_local`` 1 % or 5 % off 500 MHz the tracker discards every window from 0.5 to
        1 µs after training.
@@ -411,3 +438,26 @@ all 100 cases with an idle exit of 28.328 word clocks (model with logic).
        across a monitor window), ``guard_stop_positive``, ``guard_stop_negative``,
        ``loss_wake_even_words``, ``loss_wake_odd_words``, ``idle_local_1900ps`` and
        ``idle_local_2100ps`` (run G6, model with logic).
+   * - A3
+     - Counting deeper cannot move ss_cold's odd sampling code the two codes the stretch estimate
+       needs (10^-11.53 in run 23).
+     - Stretch estimate missed
+     - After the first search, each chosen run is checked again with both trims moved 7 codes
+       (about 14 mV) towards 0 and towards 1, and each line takes the middle of the longest stretch
+       that passes at both, the later code of two middles (training step 6,
+       ``doc/failures/logic-eye-walk-earlier-middle.md``). The margin was chosen on the model over
+       margins of 3 to 10 codes and three seeds (run E2, ``runs/model.md``).
+     - ``ber_estimate`` at every corner on the codes the logic found: 10^-14.35 at worst (ff_hot),
+       10^-17.47 at ss_cold (runs M1 and 24, model). The eye cases and ``even_odd_20ps`` compare the
+       chosen codes with the rule rebuilt from the trace and with the model's own choice by the same
+       rule; ``tests/test_logic.py`` holds the rule's known answers.
+   * - A6
+     - Training ends in 64 alignment words and data with no start word, so a scrambler restarted
+       at start words begins data from an unknown state.
+     - Data scrambled from an unknown state
+     - ``putik_tx`` ends its alignment words with the start word and the sixteen guard words, as
+       after a wake, and both scramblers restart at the first user word after each start word's
+       guard words. This also ends the rule that the first user word must not be the alignment
+       word.
+     - Every case that carries data checks each word after training and after each wake against
+       the words sent (runs U12 and 24, model with logic).

@@ -4,11 +4,11 @@ putik is a through-die inductive-coupling data slice for a logic die stacked fac
 
 The transmitter serialises 4-bit words at 2 GHz and pushes one current pulse per bit, with the bit's polarity, into a graduated-width square spiral. The receive coil sees the derivative of that current, and two StrongARM sense amplifiers sample it at half rate on the forwarded clock, each through its own delay line. The coils are the project's own: turn width and spacing change from turn to turn, and the optimiser in `coil/` picks them for the largest transfer efficiency under a 20 GHz self-resonance bound.
 
-The link trains itself. After one stack reset, `putik_tx` sends quiet, PRBS7, quiet and alignment words on a fixed schedule, and `putik_rx` trims both amplifiers' offsets, finds each amplifier's sampling phase on its own PRBS7 checker, trims again at the chosen phases and aligns the words (`doc/logic.md`). The bit-by-bit link model in `model/` takes its parameters from block runs of the transistor cells at the same corner, and the logic is trained on it in Icarus. The transistor lane then runs on the codes that the logic found. Both logic blocks go through the kit's stock OpenROAD flow to a routed layout (`flow/`, `doc/layout.png`), timed at the slow and fast libraries with a 5 % derate.
+The link trains itself. After one stack reset, `putik_tx` sends quiet, PRBS7, quiet and alignment words on a fixed schedule, then a start word and sixteen guard words, and `putik_rx` trims both amplifiers' offsets, finds each amplifier's run of error-free sampling phases on its own PRBS7 checker, checks each run again with its threshold moved by a margin to either side and takes the middle of the phases that pass at both, trims again at the chosen phases and aligns the words (`doc/logic.md`). User words are scrambled by an additive PRBS23 from the first word after each start word, so user data matches the idle sequence only by chance, about once in 2^60 words, unless it copies the scrambler's own sequence. The bit-by-bit link model in `model/` takes its parameters from block runs of the transistor cells at the same corner, and the logic is trained on it in Icarus. The transistor lane then runs on the codes that the logic found. Both logic blocks go through the kit's stock OpenROAD flow to a routed layout (`flow/`, `doc/layout.png`), timed at the slow and fast libraries with a 5 % derate.
 
 The clock amplifier holds its own duty cycle with a slow loop on its output, which takes out most of its threshold offset and frees an output that mismatch has left stuck. After training, the receiver counts a replica ring of the delay line's and receive buffers' cells on the receive word clock about every microsecond, in data and in idle, and steps both delay codes when the count leaves its band, so the sampling instant can follow supply and temperature (`runs/drift.md`).
 
-Every receive clock is the forwarded clock, so the receiver also watches it from its own `clk_local`. A stop of one word or more is flagged, and `rx_valid` stays low from the flag until the next wake. Every loss is handled alike, however many came before it: the next wake's start word re-establishes the framing and releases the hold, the transmitter then sends sixteen guard words with `tx_ready` low, and `rx_valid` rises on the first user word only once a monitor window begun after the start word has closed clean, so a stop during the wake that the monitor flags late keeps that burst invalid. Each event sets its own status bit, which holds until you clear it through the write-one-to-clear mask `status_clear`. A lost 4 GHz cycle, which moves the word boundary by two bits, is found at the next idle or wake, whose words the receiver looks for at every bit shift, and the link takes the new shift without training; the words between the loss and that idle are wrong, and the receiver cannot see them (`doc/logic.md`, section on the loss of the forwarded clock).
+Every receive clock is the forwarded clock, so the receiver also watches it from its own `clk_local`. A stop of one word or more is flagged, and `rx_valid` stays low from the flag until the next wake, or until the alignment words of a restarted transmitter. A transmitter reset alone holds the forwarded clock off for the reset and 16 word clocks after it, so the receiver flags it before any word of the new schedule arrives, takes the new alignment and start words with the codes it holds, and sets `tx_restart`. Every loss is handled alike, however many came before it: the next wake's start word re-establishes the framing and releases the hold, the transmitter then sends sixteen guard words with `tx_ready` low, and `rx_valid` rises on the first user word only once a monitor window begun after the start word has closed clean, so a stop during the wake that the monitor flags late keeps that burst invalid. Each event sets its own status bit, which holds until you clear it through the write-one-to-clear mask `status_clear`. A lost 4 GHz cycle, which moves the word boundary by two bits, is found at the next idle or wake, whose words the receiver looks for at every bit shift, and the link takes the new shift without training; the words between the loss and that idle are wrong, and the receiver cannot see them (`doc/logic.md`, section on the loss of the forwarded clock).
 
 ```
  logic die (transmit)                                          SRAM die (receive)
@@ -169,20 +169,16 @@ test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times
 test-jitter-free-cases           listed misses: five pytest cases written for the slope model expect no jitter penalty (three in tests/test_model_link.py on a 20 ps plateau and on the made-up parameters at fixed codes, two in tests/test_plots.py on a 10 ps plateau); the corrected model charges the jitter's reach past those pulses (10^-4.6 against 10^-15.5 on the 20 ps plateau, 2 errors in 10^6 bits on the made-up parameters, whose estimate is 10^-5.5), so they fail as strict xfails; wide-plateau and triangle cases hold the known answers
 crossing-trim-dac                the trim DAC misses its step (2.136 mV at ss_high_cold) or its range (58.2 mV at ss_hot_rc_fast) at all nine crossings, because its ladder follows vdd_rx (doc/failures/crossing-trim-step-supply.md); the offset after trim stays 2.4 mV or less
 logic-synthetic-cases            benches/logic.py --synthetic fails 1 of 61 cases, even_odd_20ps (align_timeout at codes 24 / 33): on the model's made-up parameters the bench's eyes_apart settles the odd pulse about 2 UI less 30 ps away instead of 20 ps, so the case tests no 20 ps skew there; it passes on block-run parameters (runs/logic.md, section on the wake wait); the bench's search for the shift is not mended; the ten cases of a lost forwarded clock pass on the made-up parameters (run K7, runs/logic.md), and the 61 others were not run there again on the new receive logic
-crossing-ber-estimate            the stretch row's model estimate missed 1e-12 at two crossings on the halves delay table (ber_log10 -9.90 at ff_low_hot and -8.47 at ss_cold_r_high_c_low, no error in 10^6 bits at either, runs/crossings.md); that record was made with the model that carried jitter through the slope at the instant and with the clock path before it moved to slvt, and the crossings were not run again on the corrected model, which misses 1e-12 at ss_cold of the locked corners already (runs/model.md)
-ber-estimate-ss-cold             the stretch row's estimate reads 10^-11.53 at ss_cold in run 18 (odd amplifier 10^-11.23) against 1e-12, after three recorded attempts (runs/model.md, section on jitter as a shift of the instant): the phase search takes the middle of the odd line's codes with no error in 128 bits (14 to 23, so code 18), while the odd error rate falls more gently on the early side, and at code 20 the corner would read 10^-17.2; the other four corners read 10^-14.2 to 10^-24.6, and the model makes no error in 10^6 bits at any corner
+crossing-ber-estimate            the stretch row's model estimate missed 1e-12 at two crossings on the halves delay table (ber_log10 -9.90 at ff_low_hot and -8.47 at ss_cold_r_high_c_low, no error in 10^6 bits at either, runs/crossings.md); that record was made with the model that carried jitter through the slope at the instant, with the clock path before it moved to slvt and with the phase search before its margin checks, and the crossings were not run again; the locked corners now meet 1e-12 with the margin checks (runs/model.md, section on the search centred on the eye)
 logic-even-odd-skew              on the tt block-run parameters the case even_odd_20ps puts the eye centres 15.5 ps apart, not 20 ps, because eyes_apart in benches/logic.py returns its last move after three tries without converging; the case passes (codes 17.2 ps apart), but tests no 20 ps skew there (found while the harness's CPU time was cut, runs/logic.md)
-logic-icarus-sensitivity         Icarus 13 reports that the always blocks at rtl/putik_tx.sv lines 94 and 95, rtl/putik_rx_framing.sv line 112, rtl/putik_rx_control.sv lines 103, 104 and 120 and rtl/putik_rx_status.sv lines 28 and 29 are sensitive to all bits of a vector that they select from with a loop index or a variable, so they run again on any change of it; this costs simulation time only and is not mended
+logic-icarus-sensitivity         Icarus 13 reports that the always blocks at rtl/putik_tx.sv lines 98 and 99, rtl/putik_rx_framing.sv line 113, rtl/putik_rx_control.sv lines 52, 114, 115, 144 and 156 and rtl/putik_rx_status.sv lines 28 to 30 are sensitive to all bits of a vector that they select from with a loop index or a variable, so they run again on any change of it; this costs simulation time only and is not mended
 clock-seeds-ss_hot               the clock path's sweep over 24 mismatch seeds of the clock amplifier (make clock-seeds, runs/rxclk.md, schematic), rerun with the mended threshold run, fails seed 17 at ss_hot: its output skips one cycle near 2.8 ns while the duty-cycle loop swings and then runs on every lobe from 3.3 ns, and its settled lobe margin is 16.8 mV, the smallest of the 120 seed runs (77.4 mV with the earlier method); the clock amplifier cell was not changed, and the lane's own seed (131) keeps 31.3 mV at ss_hot
 crossing-clock-path              the clock_path rows of runs/crossings.md come from the bench's earlier threshold run, which drove the test lobe into the amplifier's pins through 1.2 kohm and read the loop before it settled, and so read seed 131's thresholds 33 to 52 mV low at ss_hot (runs/rxclk.md); the crossings were not run again with the mended bench
 coupling-data-alone              make coupling prints the data margin alone (coupling_min_data, 0.20 to 0.40 of the coupling) with the clock's arrival and the pulse shapes of the full-coupling block runs; at 0.80 of the coupling at ss_hot the lane's sampling clocks come 7 to 10 ps later than the model's and its margins fall 6 to 10 mV short of them (margin_error_pct 25.2, runs/coupling.md), so that figure is optimistic and is not given as a margin; the coupling margin itself is set by the clock amplifier's settled threshold at every corner
-review-H4                        user data that holds the idle sequence at a bit shift puts the receiver to sleep in the middle of data; the additive scrambler of user words that the plan gives (section on user data and status) is not built yet
-review-H5                        a transmitter reset alone in data mode delivers its whole training schedule as valid user words; the receiver's handling of a whole quiet word in scrambled data is not built yet
-review-A3                        the phase search centres on the middle of the error-free run at 128 bits, which cannot move ss_cold's sampling code the two codes that the stretch estimate needs (see ber-estimate-ss-cold); the second sweep with thresholds moved by a fixed margin is not built yet
 review-A4                        the clock coil at least 300 um from every data coil of the 16-lane array, and the lanes beside it trained in the array's model run, are not built yet
 review-A5                        the array's model run inside the model bench at 10^5 bits within one CPU minute a corner is not built yet
-review-A6                        the scrambler's restart after the alignment words and after each wake is not built yet (with review-H4)
 review-A7                        the stagger of alternate lanes chosen on the worst corner of the worst lane, with each victim's crosstalk printed for each stagger, is not built yet
+training-prbs-watch-quiet        the wait for PRBS7 (training step 3) ends on the quiet channel at the slow corners: on the model bench's block runs with the logic of this issue the first decision of 1 came at 528.7 ns at ss_cold and 622.7 ns at ss_hot, while the transmitter's PRBS7 begins about 1,044 ns after release (tt, ff_cold and ff_hot waited until 1,052.7 to 1,054.9 ns), so the sweep's first codes are counted on a quiet channel and fail; the trained eyes there lie at codes 20 and 45, so no figure moved, but an eye at the lowest codes would be missed; found while the margin checks were timed (doc/logic.md, section on training), cause not found and not mended
 ```
 
 ## Design documents

@@ -607,3 +607,17 @@ Run E3 is `python3 benches/model.py --corner C --dir build/helpers/search/final_
 The training trace of E3 gives the time of each step. tt is the slowest corner, because its runs are the longest (11 codes, 26 margin checks). There the sweep starts at 1,068 ns, ends at 4,268 ns, and the margin checks end at 6,216 ns, after which the walk takes 130 `clk_local` cycles (0.26 µs). The transmitter's PRBS7 runs until about 9,236 ns (4,608 words after its release at about 20 ns), so the search ends about 2.76 µs (1,380 words) before it. From the sweep's start to the walk's end the step takes 2,704 of the 3,072 cycles of `SWEEP_LIMIT`. The margin checks took 500 to 650 words at the five corners.
 
 Run E7 is `python3 tb/train.py build/helpers/search/train_tt_final build/helpers/search/final_tt/blocks/params.json` on commit 10159be (the margin checks' comment changed), run twice, the second time printing the step ends in the schedule's order. Both trained to trims 2 / 4 and delay codes 34 / 34, E3's tt codes, and printed the step ends of E3's tt trace: watch 1,068.2 ns, sweep 4,268.2 ns, no second measurement, margin checks 6,216.2 ns, second quiet window 9,252.2 ns, second trim 9,456.2 ns and alignment 9,886.2 ns (model with logic, 13.7 and about 13 CPU s).
+
+### Model bench on the merged logic (run M1)
+
+Run M1 is `python3 benches/model.py --corner C --dir build/modelM/C` at every corner, one after the other, on commit 3606cd7: the margin checks of E3 together with the scrambler, the start and guard words after the alignment words, and the forwarded clock held off for 16 word clocks after the transmitter's reset. The clock's later start moves each training's noise draws against its steps, so ff_cold and ff_hot trained on other codes than in E3. Model on block runs of the schematics.
+
+| Corner | Errors / bits | log10 BER estimate (even / odd) | Eye even (ps) | Eye odd (ps) | Supply noise tolerance (mV rms) | Trim even / odd | Delay even / odd | CPU s (blocks, training) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 10^6 | −19.02 (−24.35 / −18.72) | −21.4 to +21.3 | −28.8 to +18.3 | 7.80 | 2 / 4 | 34 / 34 | 213 (200, 8) |
+| ss_cold | 0 / 10^6 | −17.47 (−17.22 / −18.14) | −23.4 to +26.1 | −24.6 to +24.2 | 6.68 | 33 / 8 | 20 / 20 | 217 (199, 13) |
+| ss_hot | 0 / 10^6 | −19.26 (−18.96 / −20.84) | −24.8 to +26.3 | −27.6 to +26.3 | 7.22 | 10 / 32 | 45 / 44 | 205 (193, 8) |
+| ff_cold | 0 / 10^6 | −19.59 (−19.29 / −21.67) | −15.9 to +18.9 | −17.3 to +16.2 | 10.55 | 8 / 1 | 46 / 46 | 184 (172, 9) |
+| ff_hot | 0 / 10^6 | −14.35 (−14.05 / −16.73) | −24.3 to +12.9 | −21.4 to +14.2 | 7.02 | 6 / 2 | 41 / 40 | 221 (203, 12) |
+
+`model_errors` holds and the stretch estimate meets 10^−12 at every corner, 10^−14.35 at worst (ff_hot, whose even code moved from 40 to 41). The spread between E3 and M1 at the fast corners is that of the training's own noise, as run E2's three seeds show.
