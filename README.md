@@ -24,19 +24,19 @@ Every receive clock is the forwarded clock, so the receiver also watches it from
 
 ## Results
 
-Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. No analog block is drawn, so no figure of the slice comes from an extracted layout. The logic's slack comes from the stock flow's own extraction of its routed layout. The figures come from one sign-off run, run 23 in `runs/ci.md`: `.ci/run` on a clean clone of commit 6f931f7, whose `build/signoff/putik/report.json` holds every figure at every corner. Run 23 ended `SIGNOFF PASS`, with every row met and faults 4 of 4 caught. Its lane, model, offset, delay and coil figures equal run 22's to the last digit, and run 22's model figures equal run 18's, so where the text below names run 18 or run 22, run 23 gave the same figure. The logic, the drift case's words and the flow's figures changed with the receive logic in blocks, the clock-loss fixes and the guard words. The stretch row `ber_estimate` gates nothing and misses at ss_cold. The pending list below holds the project's own open items.
+Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. No analog block is drawn, so no figure of the slice comes from an extracted layout. The logic's slack comes from the stock flow's own extraction of its routed layout. The figures come from one sign-off run, run 24 in `runs/ci.md`: `.ci/run` on a clean clone of commit 7dc8387, whose `build/signoff/putik/report.json` holds every figure at every corner. Run 24 ended `SIGNOFF PASS`, with every row met, the stretch row `ber_estimate` among them, and faults 4 of 4 caught. Its offset, delay and coil figures equal run 23's to the last digit, so where the text below names run 18 or run 22 for them, run 24 gave the same figure. The phase search's margin checks moved the trained codes, so the lane, model, logic, drift and flow figures are run 24's. The pending list below holds the project's own open items.
 
 | Row | Limit | Typical | Worst over the corners | Bench | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors at 8 Gb/s, typical (`prbs_errors_typical`) | 0 | 0 of 132 bits | | lane | schematic |
 | PRBS7 errors at 8 Gb/s, every corner (`prbs_errors`) | 0 | 0 of 132 bits | 0 at every corner (128 to 132 bits) | lane | schematic |
 | PRBS7 bits compared (`prbs_bits`) | 127 or more | 132 | 128 at the fast corners | lane | schematic |
-| Pulse at the sampling instant (`pulse_at_sample`) | 50 mV or more | 120.6 mV | 70.4 mV at ss_hot | lane | schematic |
-| Energy per bit, typical (`energy_per_bit`) | 1.2 pJ or less | 0.396 pJ | | lane | schematic |
-| Model against transistors on sampling margin (`model_agreement`) | 20 % or less | 3.1 % | 11.8 % at ff_hot | lane | model and schematic |
+| Pulse at the sampling instant (`pulse_at_sample`) | 50 mV or more | 112.9 mV | 70.3 mV at ss_hot | lane | schematic |
+| Energy per bit, typical (`energy_per_bit`) | 1.2 pJ or less | 0.397 pJ | | lane | schematic |
+| Model against transistors on sampling margin (`model_agreement`) | 20 % or less | 2.8 % | 6.8 % at ff_cold | lane | model and schematic |
 | Errors in the long model run after training (`model_errors`) | 0 | 0 | 0 at every corner | model | model |
 | Bits in the long model run (`model_bits`) | 10⁶ or more | 10⁶ | 10⁶ | model | model |
-| Bit error rate estimate, log10 (`ber_estimate`, stretch) | −12 or less | −24.6 | −11.5 at ss_cold, missed (pending) | model | model estimate |
+| Bit error rate estimate, log10 (`ber_estimate`, stretch) | −12 or less | −19.0 | −14.3 at ff_hot | model | model estimate |
 | Offset after trim (`sa_offset_trimmed`) | 12 mV or less | 2.03 mV | 2.03 mV | sa_offset, 24 seeds | schematic |
 | Offset before trim (`sa_offset_raw`, reported) | | 42.6 mV | 48.0 mV at ss_cold | sa_offset, 24 seeds | schematic |
 | Largest delay step (`delay_step`) | 8 ps or less | 5.11 ps | 5.84 ps at ss_hot | delay | schematic |
@@ -46,28 +46,28 @@ Every transistor figure below comes from ngspice on the schematics (xschem netli
 | Graduated pair over a uniform pair (`coil_graduation_gain`, reported) | | 0.69 % | 0.25 % at the fast corners | coil | channel model |
 | Word clocks from transmit word to receive word (`latency`) | 4 or less | 3.578 | | logic | model with logic |
 | Word clocks from idle exit to error-free words (`idle_exit`) | 32 or less | 28.328 | | logic | model with logic |
-| Failed cases of the logic bench (`logic_bench`) | 0 | 0 of 100 | | logic | model with logic |
+| Failed cases of the logic bench (`logic_bench`) | 0 | 0 of 101 | | logic | model with logic |
 | Weak coupling times out and flags (`weak_coupling_flag`) | 1 | 1 | | logic | model with logic |
 | Unknown outputs after reset (`reset_unknowns`) | 0 | 0 | | logic | Icarus |
 | Tracked drift from ss at 0.735 V, 0 °C to ss_hot, errors (`drift_tracked_errors`, own row) | 0 | 0 of 10⁶ | | drift | model with logic |
-| Tracked drift, wrong or lost words (`drift_tracked_words`, own row) | 0 | 0 of 44,443 | | drift | model with logic |
-| Setup slack at the slow library, 5 % derate (`setup_slack_slow`) | 0 or more | | 0.014 ns (`putik_rx`; `putik_tx` 0.161 ns) | flow | extracted layout of the logic |
-| Hold slack at the slow library (`hold_slack_slow`) | 0 or more | | 0.044 ns (`putik_rx`; `putik_tx` 0.062 ns) | flow | extracted layout of the logic |
-| Setup slack at the fast library (`setup_slack_fast`) | 0 or more | | 0.144 ns (`putik_rx`; `putik_tx` 0.291 ns) | flow | extracted layout of the logic |
-| Hold slack at the fast library (`hold_slack_fast`) | 0 or more | | 0.021 ns (`putik_rx`; `putik_tx` 0.028 ns) | flow | extracted layout of the logic |
+| Tracked drift, wrong or lost words (`drift_tracked_words`, own row) | 0 | 0 of 44,426 | | drift | model with logic |
+| Setup slack at the slow library, 5 % derate (`setup_slack_slow`) | 0 or more | | 0.018 ns (`putik_rx`; `putik_tx` 0.143 ns) | flow | extracted layout of the logic |
+| Hold slack at the slow library (`hold_slack_slow`) | 0 or more | | 0.045 ns (`putik_rx`; `putik_tx` 0.062 ns) | flow | extracted layout of the logic |
+| Setup slack at the fast library (`setup_slack_fast`) | 0 or more | | 0.141 ns (`putik_rx`; `putik_tx` 0.293 ns) | flow | extracted layout of the logic |
+| Hold slack at the fast library (`hold_slack_fast`) | 0 or more | | 0.024 ns (`putik_rx`; `putik_tx` 0.029 ns) | flow | extracted layout of the logic |
 | Detailed-routing violations (`route_violations`) | 0 | | 0 in both blocks | flow | router |
 
 The lane simulates 152 bits of PRBS7 at every corner and compares, without error, the 128 to 132 of them that are decided once the clock amplifier's duty-cycle loop has settled, from 5.5 ns into the run, more than one whole period. The short run proves no low error rate, because ngspice's devices are silent in transient. The bit error rate is a model estimate. Each decision's sampling instant moves by its own draw of the clock path's jitter, and the estimate integrates the amplifier noise's tail over every ISI pattern and over the jitter's distribution. It takes the amplifier's input noise from an ngspice `.noise` run (2.3 to 3.0 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.16 to 0.46 ps/mV) times 5 mV rms of supply noise, 1.7 to 2.8 ps rms in all. The timing margin sets it: each amplifier's worst-pattern eye is 34 to 54 ps wide about its trained instant. In run 18 the estimate reads 10^−24.6 at tt, 10^−11.5 at ss_cold, 10^−14.2 at ss_hot, 10^−15.2 at ff_cold and 10^−14.9 at ff_hot, with 2.06, 2.76, 2.73, 1.71 and 1.72 ps rms of jitter and 2.52, 2.27, 2.83, 2.37 and 3.02 mV rms of amplifier noise (model). It misses 10^−12 at ss_cold, where the phase search left the odd amplifier's instant 6 ps before the middle of its eye (pending list). The supply noise at which the estimate would reach 10^−12 is 4.8 mV rms at ss_cold and 5.8 to 9.5 mV rms elsewhere. The delay line's chain and the receive buffers' clock stages are on slvt devices, and the bridge's switch edges are slowed to widen the received pulse, both for timing margin (`runs/model.md`, section on jitter as a shift of the instant).
 
-The trained codes and the margins at each corner (runs 22 and 23; lane columns from the schematic, model columns and the needed setup from the model and its block runs). The clock lobe margin is the lane's smallest clock lobe less the clock amplifier's settled threshold of the same sign, the smaller of the two signs, and the capture's setup is the time from the odd SR latch's output settling to the `ck_des` edge that captures it, the smallest over the compared bits:
+The trained codes and the margins at each corner (run 24; lane columns from the schematic, model columns and the needed setup from the model and its block runs). The clock lobe margin is the lane's smallest clock lobe less the clock amplifier's settled threshold of the same sign, the smaller of the two signs, and the capture's setup is the time from the odd SR latch's output settling to the `ck_des` edge that captures it, the smallest over the compared bits:
 
 | Corner | trim even / odd | delay even / odd | Room to the line's end | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Clock lobe margin (mV) | Capture setup, lane / needed (ps) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2 / 4 | 34 / 33 | 29 / 30 | 113.5 / 124.2 | 110.2 / 120.4 | 127.7 | 70.9 / 15.0 | 0.396 |
-| ss_cold | 33 / 8 | 20 / 18 | 20 / 18 | 83.9 / 89.3 | 85.0 / 89.3 | 67.9 | 52.4 / 19.9 | 0.327 |
-| ss_hot | 10 / 32 | 44 / 43 | 19 / 20 | 69.2 / 62.1 | 70.4 / 62.9 | 31.3 | 40.8 / 20.6 | 0.327 |
-| ff_cold | 8 / 1 | 46 / 45 | 17 / 18 | 143.5 / 133.1 | 133.8 / 123.7 | 176.3 | 87.3 / 7.3 | 0.482 |
-| ff_hot | 6 / 1 | 40 / 39 | 23 / 24 | 134.6 / 126.6 | 132.9 / 111.6 | 150.8 | 83.4 / 7.8 | 0.482 |
+| tt | 2 / 4 | 34 / 34 | 29 / 29 | 113.4 / 113.6 | 110.2 / 114.6 | 127.7 | 66.6 / 15.0 | 0.397 |
+| ss_cold | 33 / 8 | 20 / 20 | 20 / 20 | 83.9 / 89.0 | 85.0 / 90.2 | 67.9 | 46.3 / 19.9 | 0.327 |
+| ss_hot | 10 / 32 | 45 / 44 | 18 / 19 | 69.0 / 61.5 | 70.7 / 64.0 | 31.3 | 42.0 / 20.6 | 0.327 |
+| ff_cold | 8 / 1 | 46 / 46 | 17 / 17 | 143.6 / 151.4 | 133.8 / 145.1 | 176.3 | 83.0 / 7.3 | 0.482 |
+| ff_hot | 6 / 2 | 41 / 40 | 22 / 23 | 134.1 / 139.9 | 129.2 / 133.4 | 150.8 | 83.3 / 7.8 | 0.482 |
 
 The needed setup is the deserialiser's own, from the model's capture block run at the corner, which also gives the model the amplifier's and latch's resolve time and the deserialiser's clock to output in place of fixed constants. The block runs' resolve time and clock to output agree with the lane's own within 1.5 ps at every corner (`runs/lane.md`). The clock amplifier's thresholds come from its own block runs, settled at the full lobe and then stepped down, and from rest (`runs/rxclk.md`).
 
@@ -119,7 +119,7 @@ python3 benches/model.py --corner ss_hot      # block runs, training and 10^6 bi
 python3 benches/logic.py --params build/model/tt/blocks/params.json --only idle
 ```
 
-A whole `.ci/run` on 8 cores took 39 minutes of wall time and 255 CPU minutes in run 23 (`runs/ci.md`), against 73 minutes and 307 CPU minutes in run 22. Each set of block runs runs its three independent groups side by side, the receive block's detailed router takes every core once the other benches have ended, and the flow fault is caught after placement. The five lanes took 85 CPU minutes and the stock flow 64, and the flow, which starts 13 minutes into the spec stage, still sets the wall time. The CPU time is over the 200 CPU minutes that a CI run on 2 cores can afford, and stands in the pending list as review R9.
+A whole `.ci/run` on 8 cores took 37 minutes of wall time and 238 CPU minutes in run 24 (`runs/ci.md`), against 39 minutes and 255 CPU minutes in run 23. Each set of block runs runs its three independent groups side by side, the receive block's detailed router takes every core once the other benches have ended, and the flow fault is caught after placement. The five lanes took 74 CPU minutes and the stock flow 65, and the flow still sets the wall time. The CPU time is over the 200 CPU minutes that a CI run on 2 cores can afford, and stands in the pending list as review R9.
 
 ## Folders
 
@@ -147,7 +147,7 @@ A whole `.ci/run` on 8 cores took 39 minutes of wall time and 255 CPU minutes in
 | `delay` | deck, every corner | `dly_line` over all 64 codes in one stepped transient: `step_max_ps`, `step_min_ps`, `range_ps` |
 | `sa_offset` | command, every corner | 24 fixed mismatch seeds on the amplifier and its DAC, raw offset, SAR trim and residual: `raw_max_mv`, `trimmed_max_mv`, `samples`, DAC step and range |
 | `model` | command, every corner | The model's block runs, training by the logic in Icarus on the model, then 10⁶ bits in the model: `errors`, `bits`, `ber_log10` with its assumed noise and jitter, each amplifier's margin, its worst-pattern eye (`eye_width_ps` and each edge) and `supply_noise_tolerance_mv` |
-| `logic` | command, no corners | Its own tt block runs, 100 cocotb cases of the logic around the model and the Icarus reset test: `failures`, `latency_words`, `idle_exit_words`, `weak_coupling_flagged`, `reset_unknown_outputs` |
+| `logic` | command, no corners | Its own tt block runs, 101 cocotb cases of the logic around the model and the Icarus reset test: `failures`, `latency_words`, `idle_exit_words`, `weak_coupling_flagged`, `reset_unknown_outputs` |
 | `lane` | command, every corner | The model's block runs, training by the logic on the model, then the whole transistor lane with 152 bits of PRBS7 on the trained codes and the bit comparison from 5.5 ns, with the clock lobe margin and the capture's setup time |
 | `drift` | command, no corners | Block runs at ss with 0.735 V and 0 °C and at ss_hot, training at the first, the logic's drift case with the replica-ring tracker from the first to the second during data and back during idle, then 10⁶ model bits at the second on the tracked codes: `tracked_errors`, `tracked_word_mismatches` |
 | `flow` | command, no corners | `flow/run.sh` on `putik_tx` and `putik_rx` side by side, then the flow's own reports: `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns` (worst of both blocks at each library corner, OpenSTA on the flow's extraction), `route_violations`, and each block's cells, cell area and slack |
@@ -164,7 +164,7 @@ Four planted faults come with the parts they guard, each a patch in `tests/fault
 review-S4                        the six crossing runs that train at one end of supply and temperature and run at the other fail on the trained codes, the delay line and receive buffers moving 38 to 80 ps (make drift, runs/drift.md); the replica-ring tracker (ring_osc, putik_rx) holds the ss pair in the model with the logic (bench drift) and held the tt and ff pairs on the design before the clock amplifier's loop; the lane at ss_hot on the tracker's codes (trims 32 / 5, delay codes 2 / 1) reads 0 errors in 144 bits with a pulse of 85.7 mV and margins 76.5 / 93.1 mV, within 10.1 % of the model (runs/drift.md), against 62 errors in 133 bits on the codes trained at ss_high_cold without the tracker (finding L4 is the same case); those lane figures are from the clock path before it moved to slvt; on run 18's design (slvt line, buffers and ring copy) the drift bench's tracker holds 14 / 13 at ss_hot, 13 codes from the line's end, with 0 errors in 10^6 model bits and 0 of 44,459 words wrong, and the lane on those codes was not run; it stays open because the ring is not in the transistor receive slice and the tt and ff pairs were not run with the tracker on the final design
 review-R10                       the trim DAC's step is 2.065 mV at ff_hot (target 2 mV or less) and its range 59.6 mV at ss_cold (target 60 mV or more), a weakest range over strongest step of 28.9 against 30; three recorded attempts (runs/rx.md, section on the trim DAC over corners) reached 29.0, 29.7 and 29.8 and were undone; the offset after trim stays 2.4 mV or less
 rx-offset-first-decision         the sa_offset bench and the model's trim table take every threshold on the first decision out of a DC operating point; on the third decision of a running clock the DAC's step and range read 3 to 5 % higher at the cold corners (doc/failures/rx-dac-first-decision.md), which no bench or row covers yet
-review-R9                        run 23, the sign-off run of record, took 15,279 CPU s (255 CPU minutes) and 39 minutes of wall time on 8 cores (runs/ci.md), against 18,450 CPU s and 73 minutes in run 22, so the wall time is within the 45 minutes asked for and the CPU time is still over the 200-minute budget; a 2-core machine would need at least 128 minutes against the 120 allowed; three attempts are recorded (runs/ci.md, section on run 23): the flow fault caught after placement and the receive router on every core, the block runs in three groups side by side, and the settled threshold search with the lane's operating point and tail; every stretch that the block runs and the lane simulate is read and 90 % of their time is device evaluation at the 2 ps step limit (runs/model.md), and trapezoidal integration at 2.5 ps, nearer a 1 ps reference and 19 % cheaper in the lane, moves every figure and was not taken; the CI run under taskset -c 0,1 is not made
+review-R9                        run 24, the sign-off run of record, took 14,290 CPU s (238 CPU minutes) and 37 minutes of wall time on 8 cores (runs/ci.md), against 15,279 CPU s and 39 minutes in run 23 and 18,450 CPU s and 73 minutes in run 22, so the wall time is within the 45 minutes asked for and the CPU time is still over the 200-minute budget; a 2-core machine would need at least 119 minutes by that CPU time, against the 120 allowed; three attempts are recorded (runs/ci.md, section on run 23): the flow fault caught after placement and the receive router on every core, the block runs in three groups side by side, and the settled threshold search with the lane's operating point and tail; every stretch that the block runs and the lane simulate is read and 90 % of their time is device evaluation at the 2 ps step limit (runs/model.md), and trapezoidal integration at 2.5 ps, nearer a 1 ps reference and 19 % cheaper in the lane, moves every figure and was not taken; the CI run under taskset -c 0,1 is not made
 test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times below the FEM inductances of the coil paper's Table II on all seven coils (strict xfail in tests/test_coil.py); it agrees with the paper's equation 6 within 8 %, and the cause is not found
 test-jitter-free-cases           listed misses: five pytest cases written for the slope model expect no jitter penalty (three in tests/test_model_link.py on a 20 ps plateau and on the made-up parameters at fixed codes, two in tests/test_plots.py on a 10 ps plateau); the corrected model charges the jitter's reach past those pulses (10^-4.6 against 10^-15.5 on the 20 ps plateau, 2 errors in 10^6 bits on the made-up parameters, whose estimate is 10^-5.5), so they fail as strict xfails; wide-plateau and triangle cases hold the known answers
 crossing-trim-dac                the trim DAC misses its step (2.136 mV at ss_high_cold) or its range (58.2 mV at ss_hot_rc_fast) at all nine crossings, because its ladder follows vdd_rx (doc/failures/crossing-trim-step-supply.md); the offset after trim stays 2.4 mV or less

@@ -253,16 +253,16 @@ The coils are the project's own, on an assumed stack, because ASAP7 defines no t
 
 ## Results
 
-Every result is from run 23, the sign-off run of record (`.ci/run` on a clean clone of commit 6f931f7), unless a table names another run. Run 23 ended `SIGNOFF PASS`, with every row met and the four planted faults caught. Its lane, model, offset, delay and coil figures equal run 22's to the last digit, and run 22's model and drift figures equal run 20's and run 18's, so the tables that name run 18, 20 or 22 hold figures that run 23 gave again. The logic, the drift case's words and idle exit and the flow's figures changed with the receive logic in blocks, the clock-loss fixes and the guard words, and their tables name run 23. The stretch estimate gates nothing and misses 10^−12 at ss_cold. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The logic's slack comes from the stock flow's own extraction of its routed layout. The lane simulates 152 bits of PRBS7 at every corner and compares every bit decided from 5.5 ns into the run, once the clock amplifier's duty-cycle loop has settled (or from three periods after the receive clock starts, if that is later). A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
+Every result is from run 24, the sign-off run of record (`.ci/run` on a clean clone of commit 7dc8387), unless a table names another run. Run 24 ended `SIGNOFF PASS`, with every row met, the stretch estimate among them, and the four planted faults caught. Its offset, delay and coil figures equal run 23's and run 22's to the last digit, so the tables that name run 18, 20 or 22 for them hold figures that run 24 gave again. The phase search's margin checks moved the trained codes at every corner but ss_cold's even one, so the lane's and the model's figures, the logic's, the drift case's and the flow's name run 24. The stretch estimate gates nothing. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The logic's slack comes from the stock flow's own extraction of its routed layout. The lane simulates 152 bits of PRBS7 at every corner and compares every bit decided from 5.5 ns into the run, once the clock amplifier's duty-cycle loop has settled (or from three periods after the receive clock starts, if that is later). A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
 
 ### Against the specification's limits
 
 | Figure | Limit | tt | Worst over the corners | Source |
 |---|---|---|---|---|
 | PRBS7 errors at 8 Gb/s | 0 | 0 of 132 bits | 0 at every corner (128 to 132 bits) | Lane, schematic |
-| Pulse at the sampling instant | 50 mV or more | 120.6 mV | 70.4 mV at ss_hot | Lane, schematic |
-| Energy per bit | 1.2 pJ or less at tt | 0.396 pJ | | Lane, schematic |
-| Model against lane on sampling margin | 20 % or less | 3.1 % | 11.8 % at ff_hot | Lane and model |
+| Pulse at the sampling instant | 50 mV or more | 112.9 mV | 70.3 mV at ss_hot | Lane, schematic |
+| Energy per bit | 1.2 pJ or less at tt | 0.397 pJ | | Lane, schematic |
+| Model against lane on sampling margin | 20 % or less | 2.8 % | 6.8 % at ff_cold | Lane and model |
 | Offset after trim, 24 mismatch seeds | 12 mV or less | 2.03 mV | 2.03 mV | Offset bench, schematic |
 | Offset before trim, 24 mismatch seeds | reported | 42.6 mV | 48.0 mV at ss_cold | Offset bench, schematic |
 | Largest delay step | 8 ps or less | 5.11 ps | 5.84 ps at ss_hot | Delay bench, schematic |
@@ -271,12 +271,12 @@ Every result is from run 23, the sign-off run of record (`.ci/run` on a clean cl
 | Receive coil self-resonance | 20 GHz or more | 28.6 GHz | 26.0 GHz at the slow corners | Channel model into the receive schematics |
 | Graduated pair over a uniform pair | reported | 0.69 % | 0.25 % at the fast corners | Channel model |
 | Errors in 10^6 bits after training | 0 | 0 | 0 at every corner | Model |
-| Bit error rate estimate, log10 | −12 or less (stretch) | −19.0 | −15.2 at ff_cold (run E3 of the model record, commit 746117e) | Model estimate |
+| Bit error rate estimate, log10 | −12 or less (stretch) | −19.0 | −14.3 at ff_hot | Model estimate |
 | Errors in 10^6 bits at ss_hot after drift from ss at 0.735 V and 0 °C, with the tracker | 0 | 0 of 10^6 bits | | Model with logic |
-| Wrong or lost words during that drift and back | 0 | 0 of 44,443 words | | Model with logic |
+| Wrong or lost words during that drift and back | 0 | 0 of 44,426 words | | Model with logic |
 | Word clocks from transmit word to receive word | 4 or less | 3.578 | | Model with logic |
 | Word clocks from idle exit to error-free words | 32 or less | 28.328 | | Model with logic |
-| Failed cases of the logic testbench | 0 | 0 of 100 | | Model with logic |
+| Failed cases of the logic testbench | 0 | 0 of 101 | | Model with logic |
 | Weak coupling times out and flags | flagged | flagged | | Model with logic |
 | Unknown outputs after reset | 0 | 0 | | Icarus |
 | Setup slack at the slow library, 5 % derate | 0 or more | | 0.014 ns (`putik_rx`) | Extracted layout of the logic |
@@ -293,13 +293,13 @@ The logic trained on the model at each corner, and the transistor lane then ran 
 
 | Corner | Errors / bits | Pulse (mV) | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Model against lane | Trim even / odd | Delay even / odd | Room even / odd | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 132 | 120.6 | 113.5 / 124.2 | 110.2 / 120.4 | 3.1 % | 2 / 4 | 34 / 33 | 29 / 30 | 0.396 |
-| ss_cold | 0 / 132 | 93.5 | 83.9 / 89.3 | 85.0 / 89.3 | 1.3 % | 33 / 8 | 20 / 18 | 20 / 18 | 0.327 |
-| ss_hot | 0 / 131 | 70.4 | 69.2 / 62.1 | 70.4 / 62.9 | 1.7 % | 10 / 32 | 44 / 43 | 19 / 20 | 0.327 |
-| ff_cold | 0 / 128 | 129.5 | 143.5 / 133.1 | 133.8 / 123.7 | 7.1 % | 8 / 1 | 46 / 45 | 17 / 18 | 0.482 |
-| ff_hot | 0 / 128 | 127.4 | 134.6 / 126.6 | 132.9 / 111.6 | 11.8 % | 6 / 1 | 40 / 39 | 23 / 24 | 0.482 |
+| tt | 0 / 132 | 112.9 | 113.4 / 113.6 | 110.2 / 114.6 | 2.8 % | 2 / 4 | 34 / 34 | 29 / 29 | 0.397 |
+| ss_cold | 0 / 132 | 94.1 | 83.9 / 89.0 | 85.0 / 90.2 | 1.2 % | 33 / 8 | 20 / 20 | 20 / 20 | 0.327 |
+| ss_hot | 0 / 131 | 70.3 | 69.0 / 61.5 | 70.7 / 64.0 | 4.0 % | 10 / 32 | 45 / 44 | 18 / 19 | 0.327 |
+| ff_cold | 0 / 128 | 145.2 | 143.6 / 151.4 | 133.8 / 145.1 | 6.8 % | 8 / 1 | 46 / 46 | 17 / 17 | 0.482 |
+| ff_hot | 0 / 128 | 135.5 | 134.1 / 139.9 | 129.2 / 133.4 | 4.6 % | 6 / 2 | 41 / 40 | 22 / 23 | 0.482 |
 
-The receive clock ran steadily from 0.49 to 1.17 ns into the lane, and every corner compares from 5.5 ns, so 128 bits or more. Every lane trained to the same codes as the model bench at its corner. Against run 20, which compared from 3 ns, the ss_cold odd margin rises from 81.4 to 89.3 mV and the agreement there from 9.7 to 1.3 %, so run 20's worst odd bit at ss_cold was one decided between 3 and 5.5 ns, before the duty-cycle loop had settled.
+The receive clock ran steadily from 0.49 to 1.17 ns into the lane, and every corner compares from 5.5 ns, so 128 bits or more. Every lane trained to the same codes as the model bench at its corner. With the margin checks the odd codes moved one code later at tt, two at ss_cold and one at ff_cold, and both codes one later at ss_hot and ff_hot, against run 23. The agreement is 6.8 % at worst (ff_cold), against 11.8 % at ff_hot in run 23, whose odd instant sat one code earlier.
 
 ### Clock path in the lane
 
@@ -334,13 +334,13 @@ The model bench makes its own block runs on the schematics, trains the logic in 
 
 | Corner | Errors / bits | log10 BER estimate (even / odd) | Jitter (ps rms) | Supply sensitivity (ps/mV) | Eye even (ps) | Eye odd (ps) | Supply noise tolerance (mV rms) | Noise (mV rms) | Margin even / odd (mV) | Smallest pulse (mV) | Trim even / odd | Delay even / odd |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 10^6 | −24.64 (−24.35 / −26.12) | 2.06 | 0.283 | −21.4 to +21.3 | −24.7 to +22.4 | 9.51 | 2.52 | 110.2 / 120.4 | 117.3 | 2 / 4 | 34 / 33 |
-| ss_cold | 0 / 10^6 | −11.53 (−17.22 / −11.23) | 2.76 | 0.463 | −23.4 to +26.1 | −18.3 to +30.5 | 4.83 | 2.27 | 85.0 / 89.3 | 93.6 | 33 / 8 | 20 / 18 |
-| ss_hot | 0 / 10^6 | −14.20 (−13.89 / −17.88) | 2.73 | 0.455 | −20.8 to +30.2 | −24.4 to +29.5 | 5.77 | 2.83 | 70.4 / 62.9 | 70.9 | 10 / 32 | 44 / 43 |
-| ff_cold | 0 / 10^6 | −15.16 (−19.29 / −14.86) | 1.71 | 0.164 | −15.9 to +18.9 | −13.5 to +20.1 | 7.82 | 2.37 | 133.8 / 123.7 | 120.1 | 8 / 1 | 46 / 45 |
-| ff_hot | 0 / 10^6 | −14.92 (−23.06 / −14.62) | 1.72 | 0.167 | −20.3 to +17.0 | −13.8 to +22.1 | 7.68 | 3.02 | 132.9 / 111.6 | 108.1 | 6 / 1 | 40 / 39 |
+| tt | 0 / 10^6 | −19.02 (−24.35 / −18.72) | 2.06 | 0.283 | −21.4 to +21.3 | −28.8 to +18.3 | 7.80 | 2.52 | 110.2 / 114.6 | 115.0 | 2 / 4 | 34 / 34 |
+| ss_cold | 0 / 10^6 | −17.47 (−17.22 / −18.14) | 2.76 | 0.463 | −23.4 to +26.1 | −24.6 to +24.2 | 6.68 | 2.27 | 85.0 / 90.2 | 93.7 | 33 / 8 | 20 / 20 |
+| ss_hot | 0 / 10^6 | −19.26 (−18.96 / −20.84) | 2.73 | 0.455 | −24.8 to +26.3 | −27.6 to +26.3 | 7.22 | 2.83 | 70.7 / 64.0 | 71.7 | 10 / 32 | 45 / 44 |
+| ff_cold | 0 / 10^6 | −19.59 (−19.29 / −21.67) | 1.71 | 0.164 | −15.9 to +18.9 | −17.3 to +16.2 | 10.55 | 2.37 | 133.8 / 145.1 | 136.8 | 8 / 1 | 46 / 46 |
+| ff_hot | 0 / 10^6 | −14.35 (−14.05 / −16.73) | 1.72 | 0.167 | −24.3 to +12.9 | −21.4 to +14.2 | 7.02 | 3.02 | 129.2 / 133.4 | 130.0 | 6 / 2 | 41 / 40 |
 
-The jitter is 1.5 ps rms of random jitter and the clock path's supply sensitivity times 5 mV rms of supply noise. The timing margin, not the voltage margin, sets the estimate: the received pulse is about 34 ps wide at half height at ss_cold, and each worst-pattern eye is 34 to 54 ps wide. The stretch estimate misses 10^−12 at ss_cold, where the odd amplifier's instant sits 6 ps before the middle of its eye (Limitations). The delay line's chain and the receive buffers' clock stages are on slvt devices, which brought the supply sensitivity at the slow corners from 0.75 to 0.46 ps/mV, and the bridge's slow switch edges widen the received pulse at the cost of height (`runs/model.md`, section on jitter as a shift of the instant).
+The jitter is 1.5 ps rms of random jitter and the clock path's supply sensitivity times 5 mV rms of supply noise. The timing margin, not the voltage margin, sets the estimate: the received pulse is about 34 ps wide at half height at ss_cold, and each worst-pattern eye is 34 to 54 ps wide. The stretch estimate meets 10^−12 at every corner, 10^−14.35 at worst (ff_hot). Before the margin checks it read 10^−11.53 at ss_cold, where the odd amplifier's instant sat 6 ps before the middle of its worst-pattern eye; now it sits within 0.2 ps of it (`runs/model.md`, section on the search centred on the eye). The delay line's chain and the receive buffers' clock stages are on slvt devices, which brought the supply sensitivity at the slow corners from 0.75 to 0.46 ps/mV, and the bridge's slow switch edges widen the received pulse at the cost of height (`runs/model.md`, section on jitter as a shift of the instant).
 
 The model's delay table scales the lower half's binary weights into the upper half, which puts the training at ff_hot on the lane's even eye (failure note "Model's delay table from six binary weights"). Run 12, on the earlier table, read 26.0 % against the lane at ff_hot and 1 error in 10^6 bits at ss_cold.
 
@@ -360,11 +360,11 @@ The clock amplifier stops the link first at every corner, so the slice keeps 17 
 
 ### Logic
 
-The logic bench makes its own block runs at tt and runs 100 cocotb cases of both logic blocks around the model in Icarus, and the reset test. Of the cases, ten are single losses of the forwarded clock, 13 are sequences of two or three losses in idle, in data and in the wake, 4 sweep stops over the wake ones and the guard words, 2 are idles with `clk_local` 5 % off, 4 clear and raise each held status bit, and 6 run the tracker with `clk_local` 1 % and 5 % off.
+The logic bench makes its own block runs at tt and runs 101 cocotb cases of both logic blocks around the model in Icarus, and the reset test. Of the cases, ten are single losses of the forwarded clock, 13 are sequences of two or three losses in idle, in data and in the wake, 4 sweep stops over the wake ones and the guard words, 2 are idles with `clk_local` 5 % off, 4 clear and raise each held status bit, 6 run the tracker with `clk_local` 1 % and 5 % off, one carries user data with the idle sequence at all 16 shifts, runs of zeros and ones and idles, and one resets the transmitter alone three times.
 
-| Figure | Limit | Run 23 | Source |
+| Figure | Limit | Run 24 | Source |
 |---|---|---|---|
-| Failed cases | 0 | 0 of 100 | Model with logic |
+| Failed cases | 0 | 0 of 101 | Model with logic |
 | Word clocks from transmit word to receive word, worst over 16 line delays and both divider phases | 4 or less | 3.578 | Model with logic |
 | Word clocks from idle exit to the first valid word, worst over every idle case | 32 or less | 28.328 | Model with logic |
 | Weak coupling ends untrained with `trim_timeout` | flagged | flagged | Model with logic |
@@ -372,39 +372,39 @@ The logic bench makes its own block runs at tt and runs 100 cocotb cases of both
 
 Idle exit grew from 12.328 word clocks (run 22) by the sixteen guard words that follow each start word. In every case of repeated losses no wrong word was valid after a flag, and the first right word came 27.45 to 29.08 word clocks after the wake (run G6 in `runs/logic.md`, model with logic, with the same cases and logic as run 23).
 
-With the scrambler, the start word after the alignment words and the handling of a transmitter reset alone, the bench holds 101 cases, and all passed with the figures of the table, a latency of 3.578 word clocks and an idle exit of 28.328 (run U12 in `runs/logic.md`, model with logic). The stock flow and sign-off have not run on this logic. The added case resets the transmitter alone for 10 word clocks in data, for 10 in idle and for one in data, and the user data case carries the idle sequence at all 16 shifts, runs of zeros and ones, and idles.
+The scrambler, the start and guard words after the alignment words and the handling of a transmitter reset alone left the latency and the idle exit as they were. The added case resets the transmitter alone for 10 word clocks in data, for 10 in idle and for one in data, and the user data case carries the idle sequence at all 16 shifts, runs of zeros and ones, and idles.
 
 A receiver released 600 word clocks after the transmitter, inside PRBS7, and a receiver reset alone while data flows both set `restart`, because the check at the extreme trims scans both delay lines and so samples on the pulses of an active channel (run 12 missed both cases with a check at one delay code). A receiver released 300 word clocks before or after the transmitter trains.
 
 ### Logic implementation
 
-Both logic blocks go through the kit's stock OpenROAD flow (`flow/run.sh`, bench `flow`). The constraints are in ps with a 5 % derate, the flow repairs timing at the slow and fast libraries, and OpenSTA reads the flow's own extraction of the routed block, so these are extracted-layout figures of the logic. `doc/layout.png` shows both routed blocks of run 23. The figures are those of run 23, on the receive logic in blocks with the clock-loss fixes and the guard words in both blocks.
+Both logic blocks go through the kit's stock OpenROAD flow (`flow/run.sh`, bench `flow`). The constraints are in ps with a 5 % derate, the flow repairs timing at the slow and fast libraries, and OpenSTA reads the flow's own extraction of the routed block, so these are extracted-layout figures of the logic. `doc/layout.png` shows both routed blocks of run 23. The figures are those of run 24, with the scrambler in both blocks, the relock after a transmitter restart and the phase search's margin checks (flow run F12 in `runs/flow.md` gave the same figures).
 
 | Figure | Limit | `putik_tx` | `putik_rx` | Source |
 |---|---|---|---|---|
-| Setup slack, slow library (ns) | 0 or more | 0.161 | 0.014 | Extracted layout |
-| Hold slack, slow library (ns) | 0 or more | 0.062 | 0.044 | Extracted layout |
-| Setup slack, fast library (ns) | 0 or more | 0.291 | 0.144 | Extracted layout |
-| Hold slack, fast library (ns) | 0 or more | 0.028 | 0.021 | Extracted layout |
+| Setup slack, slow library (ns) | 0 or more | 0.143 | 0.018 | Extracted layout |
+| Hold slack, slow library (ns) | 0 or more | 0.062 | 0.045 | Extracted layout |
+| Setup slack, fast library (ns) | 0 or more | 0.293 | 0.141 | Extracted layout |
+| Hold slack, fast library (ns) | 0 or more | 0.029 | 0.024 | Extracted layout |
 | Detailed-routing violations | 0 | 0 | 0 | Router |
-| Cells | | 593 | 6,896 | Flow |
-| Cell area (µm²) | | 68.4 | 808.5 | Flow |
+| Cells | | 746 | 7,654 | Flow |
+| Cell area (µm²) | | 90.5 | 901.9 | Flow |
 
 ### Drift tracking
 
 The drift bench makes block runs on the slow process at 0.735 V and 0 °C and at ss_hot, with the replica ring's own block run at both. It trains the logic on the model at the first corner, moves the model to ss_hot in 40 steps while data flows, holds it there, moves it back while the link idles, and then leaves idle. It then sends 10^6 bits through the model at ss_hot on the delay codes that the tracker held there.
 
-| Figure | Run 23 |
+| Figure | Run 24 |
 |---|---|
 | Trained codes, trim even / odd | 33 / 8 |
-| Delay codes even / odd, trained, held at ss_hot, back at the first corner | 25 / 24, 14 / 13, 25 / 24 |
-| Wrong or lost words | 0 of 44,443 |
+| Delay codes even / odd, trained, held at ss_hot, back at the first corner | 25 / 25, 14 / 14, 25 / 25 |
+| Wrong or lost words | 0 of 44,426 |
 | Word clocks from idle exit to the first valid word | 27.60 |
 | Errors at ss_hot on the held codes | 0 of 10^6 |
-| Margin even / odd at ss_hot on the held codes (mV) | 61.4 / 71.3 |
-| Smallest pulse at ss_hot on the held codes (mV) | 72.0 |
+| Margin even / odd at ss_hot on the held codes (mV) | 61.4 / 67.7 |
+| Smallest pulse at ss_hot on the held codes (mV) | 70.1 |
 | Errors at ss_hot on the trained codes, without the tracker | 500,418 of 10^6 |
-| Move of the sampling instant against its pulse, even / odd (ps) | 46.7 / 49.8 |
+| Move of the sampling instant against its pulse, even / odd (ps) | 46.7 / 50.1 |
 
 All figures are from the model and the logic on block runs of the schematics.
 

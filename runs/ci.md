@@ -259,3 +259,19 @@ Against run 22 the run is 34 minutes and 3,171 CPU s shorter. Four changes made 
 | 3 | The settled clock threshold search from one bracket above the start-up share, the threshold runs and the lane straight to source stepping, the lane ending 2.0 ns after its last word | `runs/model.md` and `runs/lane.md`, sections on the CPU time | About 8 % of a set of block runs and 4 % of a lane |
 
 The wall time is within the 45 minutes asked for. The CPU time, 255 minutes, is still over the 200 that a CI run may use, after these three attempts, and a 2-core machine would need at least 128 minutes of wall time for it (run R9 in the pending list). The profile in `runs/model.md` shows why: every stretch that the block runs and the lane simulate is read, and 90 % of their time is device evaluation at the 2 ps step limit. The five lanes (5,090 CPU s), the flow (3,826), the 14 sets of block runs (about 3,800, inside the lanes, models, logic, drift and model check), the logic's cases (about 1,160) and the offset and delay benches make up most of it. Trapezoidal integration at 2.5 ps would cut about 19 % of each lane's time points and lands nearer a 1 ps reference than the present gear at 2 ps, but it moves every figure and was not taken in this issue (`runs/lane.md`). No run under `taskset -c 0,1` was made.
+
+## Run 24, the sign-off run of record (issue on scrambled user data, a transmitter reset alone and the phase search centred on the eye)
+
+`.ci/run` on a clean clone of commit 7dc8387 with a copy of the shared folder beside it, an empty HOME and no standard input, on 8 cores with nothing else running: `make test` took 2,238 s wall (37 minutes), 14,064 s user and 226 s system (14,290 CPU s, 238 CPU minutes), exit 0, `SIGNOFF PASS`. pytest 598 passed with 12 listed misses, lock passed, spec 26 of 26 in 1,866 s, faults 4 of 4 in 314 s. The offset, delay and coil figures equal run 23's to the last digit. The margin checks of the phase search moved the trained codes at every corner, and the lane and model figures moved with them: `model_agreement` 6.8 % at worst (ff_cold), the smallest pulse 70.3 mV (ss_hot), energy 0.3965 pJ/bit, and the stretch row `ber_estimate` met at every corner, 10^−14.35 at worst (ff_hot). The model bench's figures equal run M1's (`runs/model.md`). The logic bench ran 101 cases with 0 failed, `latency_words` 3.578 and `idle_exit_words` 28.328. The drift bench read 0 errors and 0 wrong of 44,426 words, with its idle exit at 27.60 word clocks. The flow's figures equal run F12's (`runs/flow.md`): `putik_rx` setup 0.018 ns slow and 0.141 ns fast, hold 0.045 and 0.024 ns, 7,654 cells, 0 routing violations.
+
+| Spec stage bench | End (min) | CPU s | Run 23 |
+|---|---|---|---|
+| `lane`, five corners | 16.5 to 17.3 | 874 to 903 a corner (block runs 230 to 253, lane run 611 to 654) | 999 to 1,040 |
+| `model`, five corners | 8.2 to 11.5 | 245 to 272 a corner | 267 to 291 |
+| `logic` (own tt block runs, 101 cases, reset test) | 25.1 | 1,511 | 1,449 (100 cases) |
+| `drift` | 19.9 | 801 | 954 |
+| `flow`, both blocks | 30.9 | 3,891 (1,166 s wall) | 3,826 (1,151 s wall) |
+
+The end times count from about 22:26 UTC, when the spec stage began (1,866 s before it ended), to the time of each bench's output file. The fault stage took 314 s against 336.
+
+Against run 23 the run is 2 minutes and 989 CPU s shorter, within the CPU and wall time that run 23 recorded. The added work is one logic case whose three transmitter resets each replay the schedule (about 4,950 words each), the margin checks inside the training's PRBS7 window, and 795 more cells in the receive block's flow. The lanes and the drift bench took less CPU than in run 23 on the same circuits, which is the spread that CPU time shows on this machine from one run to the next. The run stays over the 200 CPU minutes that a CI run may use (review R9), and a 2-core machine would need at least 119 minutes of wall time for it. No run under `taskset -c 0,1` was made.

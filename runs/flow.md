@@ -128,3 +128,16 @@ Run F10 took both blocks through the flow bench on commit 7a6c417: the receive l
 | `putik_rx` | 14.01 | 43.89 | 143.53 | 21.06 | 0 | 6,896 | 808.5 |
 
 The bench took 3,949 CPU s and 1,425 s of wall time for both blocks. The receive block grew by 419 cells and 55 µm² against run F8, and its worst setup slack at the slow library after global routing was 1.23 ps, repaired to 14.01 ps by the end. Two earlier starts of the receive block gave no figure. The first, on the split with `status_clear` and the tracker change, was stopped in its first stages once the constraints' patterns for the word register and the ring counter were found not to match the blocks' register names. The second, with the patterns mended but before the guard words, was stopped in detailed routing to make room for F10, with 3.71 ps of setup slack at the slow library after global routing.
+
+## The scrambler, the transmitter reset and the margin checks
+
+Run F11 took the scrambler, the start and guard words after the alignment words, the forwarded clock held off after the transmitter's reset and the relock in `putik_rx` through the flow bench on commit fa25c8b (`FLOW_CORES=4 python3 benches/flow.py --dir build/flowA`), beside the model benches of run M1. Run F12 added the margin checks of the phase search in `putik_rx_control.sv`, on commit e7447a8 (`FLOW_CORES=3 python3 benches/flow.py --dir build/final/flow`), beside the logic bench of run V4 for its first ten minutes. Both blocks read `rtl/putik_scrambler.sv` (`flow/putik_tx.mk`, `flow/putik_rx.mk`).
+
+| Run | Block | Setup slow (ps) | Hold slow (ps) | Setup fast (ps) | Hold fast (ps) | Route violations | Cells | Cell area (µm²) |
+|---|---|---|---|---|---|---|---|---|
+| F11 | `putik_tx` | 142.93 | 62.36 | 292.62 | 28.54 | 0 | 746 | 90.5 |
+| F11 | `putik_rx` | 21.47 | 47.38 | 142.69 | 22.37 | 0 | 6,859 | 813.1 |
+| F12 | `putik_tx` | 142.93 | 62.36 | 292.62 | 28.54 | 0 | 746 | 90.5 |
+| F12 | `putik_rx` | 18.29 | 44.50 | 141.27 | 23.68 | 0 | 7,654 | 901.9 |
+
+F11 took 2,989 CPU s and 1,003 s of wall time, F12 3,490 CPU s and 1,350 s. The transmit block grew by 153 cells with the scrambler's 23 flops and the user clock enable apart from the clock's hold. The margin checks grew the receive block by 795 cells and 89 µm² against F11. Which paths set the slack was not read from the reports.
