@@ -190,6 +190,6 @@ training-prbs-watch-quiet        the wait for PRBS7 (training step 3) ends on th
 - `doc/eye_tt.png`, `doc/eye_ss_hot.png`: the amplifier input over two UI in the PRBS run of run 18, schematic (`doc/plot_eye.py` on the lane's run folder).
 - `doc/datasheet.md`: the slice's ports, modes, registers and results at every corner, with the doubled wire loads.
 - `doc/training_tt.png`: the logic's trim steps and delay sweep with the even and odd checkers' errors, on the model at tt in run 18 (`doc/plot_training.py` on the lane bench's training trace).
-- `doc/layout.png`: both logic blocks as the stock flow routed them in run 23, the receive block in blocks with the clock-loss fixes and the guard words, from the flow's own pictures (`doc/plot_layout.py` on the flow bench's folder of that run).
+- `doc/layout.png`: both logic blocks as the stock flow routed them in flow run F12 (commit e7447a8, the same logic and the same slack as run 24), with the scrambler, the relock after a transmitter restart and the phase search's margin checks, from the flow's own pictures (`doc/plot_layout.py` on the flow bench's folder of that run).
 - `runs/flow.md`: the flow runs, their clocks and exceptions, slack, cells, area and CPU time.
 - `doc/bathtub.png`, `doc/margin_scan.png`: the model's error-rate estimate against sampling instant, and each amplifier's margin against delay code, from run 18's model bench runs (`doc/plot_bathtub.py`, `doc/plot_margin_scan.py`).

@@ -378,7 +378,7 @@ A receiver released 600 word clocks after the transmitter, inside PRBS7, and a r
 
 ### Logic implementation
 
-Both logic blocks go through the kit's stock OpenROAD flow (`flow/run.sh`, bench `flow`). The constraints are in ps with a 5 % derate, the flow repairs timing at the slow and fast libraries, and OpenSTA reads the flow's own extraction of the routed block, so these are extracted-layout figures of the logic. `doc/layout.png` shows both routed blocks of run 23. The figures are those of run 24, with the scrambler in both blocks, the relock after a transmitter restart and the phase search's margin checks (flow run F12 in `runs/flow.md` gave the same figures).
+Both logic blocks go through the kit's stock OpenROAD flow (`flow/run.sh`, bench `flow`). The constraints are in ps with a 5 % derate, the flow repairs timing at the slow and fast libraries, and OpenSTA reads the flow's own extraction of the routed block, so these are extracted-layout figures of the logic. `doc/layout.png` shows both routed blocks of flow run F12, whose figures equal run 24's. The figures are those of run 24, with the scrambler in both blocks, the relock after a transmitter restart and the phase search's margin checks (flow run F12 in `runs/flow.md` gave the same figures).
 
 | Figure | Limit | `putik_tx` | `putik_rx` | Source |
 |---|---|---|---|---|
@@ -452,7 +452,7 @@ The coil bench runs the solver at the corner's spread and an AC run of the chann
 | Training trace | Run 18, lane bench at tt | Model with logic |
 | Bathtub | Run 18, model bench at tt, ss_cold and ss_hot | Model estimate on schematic block runs |
 | Margin scan | Run 18, model bench at tt and ss_hot | Model on schematic block runs |
-| Routed logic | Run 20, flow bench | Layout of the logic, from the flow's own picture |
+| Routed logic | Flow run F12 (commit e7447a8, the logic of run 24), flow bench | Layout of the logic, from the flow's own picture |
 
 The bathtub moves one amplifier's sampling instant at a time and repeats the model's estimate there, with each decision's instant moved again by the jitter about it. Each curve's legend gives the width over which it stays below 10^−12, 10.7 to 16.4 ps. The tt instants sit on their curves' lowest points. At ss_cold the odd amplifier's instant sits 6.0 ps before its lowest point, at 10^−11.2, which sets that corner's estimate of 10^−11.5, and at ss_hot the even instant sits 4.5 ps early, at 10^−13.9. The margin scan holds the trims at their trained codes and steps both lines together. At ss_hot each trained code is one code from the largest margin of its eye, within 1.1 mV of it. The amplifier input plots show the slower bridge edges: the sampling instants lie on the broad part of each pulse, about 75 mV high at ss_hot, where the eye is widest in time.
 
@@ -532,7 +532,7 @@ These items are open at this revision.
 
 | Item | State |
 |---|---|
-| Bit error rate estimate | The stretch estimate meets 10^−12 at every corner on commit 746117e, from 10^−15.2 at ff_cold to 10^−19.3 at ss_hot (run E3 of the model record, model with logic), against 10^−11.5 at ss_cold in run 18. The phase search now checks each chosen run again with both thresholds moved 7 codes to each side and takes the middle of the codes that pass at both, which moved ss_cold's odd instant from 6 ps before the middle of its worst-pattern eye to within 0.2 ps of it. At ff_cold the odd instant still sits 3.3 ps early, one code before the estimate's best code. The figure depends on the training's noise: on two other seeds the worst corner read 10^−16.4 and 10^−14.2. These figures come from no sign-off run yet. The estimate moves each decision's instant by its jitter (1.5 ps rms random, and the clock path's supply sensitivity times 5 mV rms of supply noise). The crossings record was made before that correction and before the clock path moved to slvt, and was not run again |
+| Bit error rate estimate | The stretch estimate meets 10^−12 at every corner in run 24, from 10^−14.35 at ff_hot to 10^−19.59 at ff_cold (model), against 10^−11.5 at ss_cold in run 23. The phase search now checks each chosen run again with both thresholds moved 7 codes to each side and takes the middle of the codes that pass at both, which moved ss_cold's odd instant from 6 ps before the middle of its worst-pattern eye to within 0.2 ps of it. The figure depends on the training's noise: on the same block runs with two other training seeds the worst corner read 10^−16.4 and 10^−14.2 (run E2 of the model record). The estimate moves each decision's instant by its jitter (1.5 ps rms random, and the clock path's supply sensitivity times 5 mV rms of supply noise). The crossings record was made before that correction, before the clock path moved to slvt and before the margin checks, and was not run again |
 | Drift after training | Without the tracker, a link trained at one end of supply and temperature fails at the other, because the delay line and receive buffers move the sampling instant against a pulse about 26 ps wide at half height. The move was 38 to 80 ps over the six crossings of the drift record ("Drift after training"), made before the clock amplifier's loop, and 56 ps for the slow-process pair in run 15. With the tracker, the model with the logic holds the slow-process pair from 0.735 V and 0 °C to ss_hot and back (no word lost in 44,460 and no error in 10^6 bits at ss_hot in run 15). The tracker stepped both codes down by 14 on that drift, to 2 and 1, which leaves one or two codes before the line's start. The reverse direction and the typical and fast pairs have not run with the tracker on this design. The transistor lane at ss_hot on the tracker's codes (delay 2 / 1, trims 32 / 5) reads no error in 144 bits, with a pulse of 85.7 mV and the model within 10.1 % (drift record, section "Transistor lane at the worst pair"). The ring is not in the transistor receive slice |
 | Crossed corners | At nine crossings of supply, temperature, process and passives, the clock path passes everywhere, and on the model's present delay table the model bench makes no error in 10^6 bits at any of them (crossings record, section "Model bench at the crossings on the halves delay table"). The stretch estimate missed 10^−12 at two crossings (10^−9.9 and 10^−8.5) on the model before its jitter correction and on the clock path before slvt, and the crossings were not run again since. The trim DAC misses its own step or range target at all nine, because its ladder follows the receive supply, while the offset after trim stays at 2.4 mV or less |
 | Trim DAC targets | The step is 2.065 mV at ff_hot against a target of 2 mV, and the range 59.6 mV at ss_cold against a target of 60 mV. Both limits of the specification are met. The offset bench takes every threshold on the first decision after a DC operating point, and on the third decision of a running clock the step and range read 3 to 5 % higher at the cold corners |

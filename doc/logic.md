@@ -125,7 +125,7 @@ Every trim decision is a majority of 64 decisions of each amplifier (eight words
 
 The first choice takes the middle of the codes with no error in 128 decisions, where the error rate is about 1/128. The error rate falls more gently on one side of the eye than on the other, so that middle can lie a code or two from the middle of the eye at 10^-12, and counting more bits cannot move it far enough (finding A3). A threshold moved by a fixed margin checks the eye's inner contour at that margin, as an eye monitor moves its slicer, and both sides of the eye shrink by their own slope there, so the middle of the codes that pass at both margins lies nearer the middle of the eye at a low error rate. The later of two middle codes is taken because at the slow corners the early side is the gentle one (failure note "Eye walk took the earlier of two middle codes").
 
-The margin of 7 codes was chosen on the model. With each corner's block runs, the training was run with margins of 3 to 10 codes and the estimate taken on the trained codes, and with the later middle code 6 and 7 codes gave the best worst corner, 10^-15.16 at ff_cold, against 10^-14.20 with every other margin and with the middle rounded down (run E2 in `runs/model.md`, model with logic). On two more seeds of the training's noise, 7 codes kept every corner at 10^-14.20 or below and was the better of the two on the second seed. At 3 to 5 codes the margin moves the run's ends by less than the 128-bit check's own scatter, and at 8 to 10 codes it also cuts the even run at ss_hot on its late side, which leaves that code at 44 (10^-14.20) where 45 reads 10^-19.0.
+The margin of 7 codes was chosen on the model. With each corner's block runs, the training was run with margins of 3 to 10 codes and the estimate taken on the trained codes, and with the later middle code 6 and 7 codes gave the best worst corner, 10^-15.16 at ff_cold, against 10^-14.20 with every other margin and with the middle rounded down (run E2 in `runs/model.md`, model with logic). On two more seeds of the training's noise, 7 codes kept every corner at 10^-14.20 or below and was the better of the two on the second seed. At 3 to 5 codes the margin moves the run's ends by less than the 128-bit check's own scatter, and at 8 to 10 codes it also cuts the even run at ss_hot on its late side, which leaves that code at 44 (10^-14.20) where 45 reads 10^-19.0. In run 24, the sign-off run of record, the estimate on the codes that the logic found is 10^-14.35 at worst (ff_hot) and 10^-17.47 at ss_cold (model).
 
 The steps of the PRBS7 window must end while the transmitter still sends PRBS7, 4096 words from its start, and within `SWEEP_LIMIT` (3072 cycles) from the sweep's start. Each sweep code takes 25 words on the model with logic (16 counted, four of settling and the handshake), so the sweep takes 1,600 words, the second measurements 25 words each, and the margin checks 2 × (L + 2) × 25 words for a longest chosen run of L codes. The scan for second measurements and the search take 323 `clk_local` cycles, and the last walk 130. On the model with logic at the five corners (run E3 in `runs/model.md`), tt is the slowest, with runs of 11 codes:
 
