@@ -324,7 +324,7 @@ The clock lobe's margin is thinnest at ss_hot, 31.3 mV on the negative lobe, 14 
 | Clock bridge, NRZ at full strength | 0.228 | 0.35 |
 | Bias, two amplifiers with DACs, SR latches, deserialiser | 0.010 | 0.15 |
 | Clock amplifier, two delay lines, receive clock buffers | 0.065 | 0.18 |
-| Total | 0.396 | 1.05 |
+| Total | 0.397 | 1.05 |
 
 The clock bridge takes more than half of the energy. A later array of 16 lanes shares one forwarded clock, so that share per bit would fall sixteenfold. The replica ring is not in the lane, so its energy is not counted.
 
