@@ -69,6 +69,12 @@ def main():
     blocks_cpu = cpu_seconds() - start
     log(f"block runs done, {blocks_cpu:.0f} CPU s")
 
+    # the data bridge's enable against the schedule, from its own transistor run
+    enable = params["enable"]
+    report({"enable_missed_bits": enable["missed_bits"], "enable_extra_bits": enable["extra_bits"],
+            "enable_bits": enable["slots"], "enable_on_lead_bits": enable["on_lead_bits"],
+            "enable_off_lead_bits": enable["off_lead_bits"]})
+
     # training by the logic on the model
     trained = train(params_path, folder / "train")
     if not trained.get("trained") and args.strict:

@@ -14,8 +14,8 @@ from putik.decks import BENCH_LOAD, EDGE, PERIOD, UI, clock_and_reset, code_bits
 ROOT = Path(__file__).resolve().parent.parent
 OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e8 klu"
 TIME_MAX = "2p"
-# independent groups of block runs at once: the clock, the delay lines, the amplifiers
-BLOCK_GROUPS = 3
+# independent groups of block runs at once: the clock, the delay lines, the amplifiers, the enable
+BLOCK_GROUPS = 4
 
 # link run: the frame starts at the ck4_in rising edge before the first ck2_tx edge after reset
 FRAME = 1.25e-9 + EDGE / 2
@@ -34,6 +34,15 @@ DRIVEN_REPEAT = 2e-3
 # clock's arrival is read after that, once the supply is back at its nominal value
 ARRIVAL_START = 5.5e-9
 ARRIVAL_PERIODS = 4
+
+# enable run: the last idle word, a quiet word and the first wake word, the D of each nibble's
+# gearbox flops set half a period after the ck2_tx edge before the one that launches it
+ENABLE_WORDS = ((0x0E1B, 1), (0x0000, 0), (0xFFFF, 1))
+ENABLE_RUN_IN = 2
+ENABLE_FLOP = "DFFHQNx1_ASAP7_75t_R"
+ENABLE_FIRST_D = FRAME + PERIOD
+ENABLE_FIRST_WINDOW = 150e-12
+ENABLE_TAIL = 0.6e-9
 
 # delay run: the code changes this long before the edge that measures it enters the line
 CODE_LEAD = 40e-12
@@ -302,6 +311,108 @@ def run_link(header, cells, channel, vdd, folder):
             "arrival": arrival,
             "clock_slope": clock_slope, "peaks": clock_peaks(time, waves), "period": clock_period(time, waves),
             "ck2_tx": float(ck2[0] - FRAME), "time": time, "waves": waves}
+
+
+# the data bridge's enable, launched with the words as the gearbox launches them
+
+def enable_nibbles(words=ENABLE_WORDS):
+    """The nibbles of the enable run, txd0 first in each, with the bridge's enable of each."""
+    nibbles = [([0, 0, 0, 0], 0)] * ENABLE_RUN_IN
+    for word, on in words:
+        for nibble in range(4):
+            nibbles.append(([word >> (4 * nibble + bit) & 1 for bit in range(4)], on))
+    return nibbles
+
+
+def enable_deck(header, cells, channel, vdd, words=ENABLE_WORDS):
+    """Transmit slice into the channel, its txd and en from kit flops on ck2_tx as the gearbox
+    launches them, through a quiet word between driven ones."""
+    nibbles = enable_nibbles(words)
+    parts = ["putik model block run: data bridge enable", header, cells, channel, BENCH_LOAD,
+             decks.kit_cells([ENABLE_FLOP]),
+             (ROOT / "spice" / "putik_tx.spice").read_text(),
+             f"xtx {TX_PORTS.replace('txc_p', 'drv_p', 1)} putik_tx",
+             "vitx drv_p txc_p 0",
+             "xch txc_p txc_n txk_p txk_n rxc_p rxc_n rxk_p rxk_n 0 coil_channel"]
+
+    # Receive coils on their bias networks. The amplifiers' inputs moved no slot peak by over
+    # 0.003 mA, so they are left out (runs/tx.md).
+    parts += ["xbiasd rxc_p rxc_n vcm_data vdd_rx 0 rx_bias", "xbiask rxk_p rxk_n vcm_clock vdd_rx 0 rx_bias",
+              "cw_vcm_data vcm_data 0 '1f*cscale'", "cw_vcm_clock vcm_clock 0 '1f*cscale'"]
+    for node in ("txc_p", "txc_n", "txk_p", "txk_n", "rxc_p", "rxc_n", "rxk_p", "rxk_n"):
+        parts.append(f"ct_{node} {node} 0 '10f*cscale'")
+    parts += ["cw_ck2 ck2_tx 0 '1f*cscale'", "cw_word tx_word_clk 0 '1f*cscale'",
+              "xlw tx_word_clk vdd_rx 0 bench_load"]
+    for supply in ("vdd_txck", "vdd_ser", "vdd_pg", "vdd_drv", "vdd_ckdrv", "vdd_rx", "vdd_logic"):
+        parts.append(f"v{supply} {supply} 0 {vdd}")
+
+    # gearbox flops on ck2_tx
+    # The flops give QN, so each D carries the inverse of the level launched.
+    times = [0.0] + [ENABLE_FIRST_D + k * 2 * PERIOD for k in range(len(nibbles) - 1)]
+    for index, name in enumerate(("txd0", "txd1", "txd2", "txd3", "en")):
+        levels = [1 - (on if name == "en" else bits[index]) for bits, on in nibbles]
+        parts.append(pwl_bits(f"d_{name}", f"d_{name}", times, levels, vdd))
+        parts.append(f"xff_{name} ck2_tx d_{name} {name} vdd_logic 0 {ENABLE_FLOP}")
+        parts.append(f"cw_{name} {name} 0 '1f*cscale'")
+        parts.append(f"cw_d_{name} d_{name} 0 '1f*cscale'")
+
+    # clock, reset and both bridges at full strength
+    parts += clock_and_reset(vdd)
+    parts.append(driven("cken", "cken", 1, vdd))
+    for seg in range(4):
+        parts.append(driven(f"seg{seg}", f"seg{seg}", 1, vdd))
+        parts.append(driven(f"ckseg{seg}", f"ckseg{seg}", 1, vdd))
+    parts.append(".options noopiter gminsteps=0")
+
+    stop = FRAME + (len(nibbles) + 1) * 2 * PERIOD + ENABLE_TAIL
+    saved = ["v(ck2_tx)", "v(xtx.win)", "i(vitx)"]
+    return "\n".join(parts + transient(stop, saved, "enable.txt")) + "\n"
+
+
+def enable_slots(time, waves, vdd, count):
+    """The window openings of each nibble's four bits: the serialiser takes a nibble on the
+    ck2_tx edge after the one that launched it and drives its first bit in the window that
+    opens next after ENABLE_FIRST_WINDOW."""
+    edges = measure.crossings(time, waves["v(ck2_tx)"], vdd / 2, "rise")
+    opens = measure.crossings(time, waves["v(xtx.win)"], vdd / 2, "rise")
+    if len(edges) < count + 1:
+        raise measure.MeasureError(f"ck2_tx rose {len(edges)} times, fewer than the {count + 1} the nibbles need")
+    slots = []
+    for nibble in range(count):
+        later = opens[opens > edges[nibble + 1] + ENABLE_FIRST_WINDOW]
+        if len(later) < 4:
+            raise measure.MeasureError(f"the record ends before the windows of nibble {nibble}")
+        if np.any(np.diff(later[:4]) > 1.5 * UI) or np.any(np.diff(later[:4]) < 0.5 * UI):
+            raise measure.MeasureError(f"the windows of nibble {nibble} are not one UI apart")
+        slots.extend(later[:4])
+    return np.array(slots)
+
+
+def run_enable(header, cells, channel, vdd, folder, words=ENABLE_WORDS):
+    """Slot by slot counts of the enable run and the enable's lead at each switch, in bits."""
+    spice.run(enable_deck(header, cells, channel, vdd, words), folder, "enable")
+    time, waves = spice.read_table(Path(folder) / "enable.txt")
+    nibbles = enable_nibbles(words)
+    opens = enable_slots(time, waves, vdd, len(nibbles))
+    bits = np.array([bit for nibble, _ in nibbles for bit in nibble])
+    on = np.array([enabled for _, enabled in nibbles for _ in range(4)], dtype=bool)
+    # The bridge's current peaks up to about a UI after its window opens, so each slot is read
+    # about its own pulse.
+    delay = measure.pulse_delay(time, waves["i(vitx)"], opens, bits, on, UI)
+    along, either = measure.slot_peaks(time, waves["i(vitx)"], opens, bits, UI, delay)
+
+    # The first nibble follows the flops' power-up state, so its slots are not judged.
+    judged = slice(4, None)
+    missed, extra, reference = measure.enable_errors(along[judged], either[judged], on[judged])
+    leads = measure.enable_leads(missed, extra, on[judged])
+    enable = {"missed_bits": int(missed.sum()), "extra_bits": int(extra.sum()), "slots": int(missed.size),
+              "reference_a": reference, "pulse_delay_s": delay}
+    for direction in ("on", "off"):
+        found = sorted(set(leads[direction]))
+        if len(found) != 1:
+            raise measure.MeasureError(f"the enable's switches {direction} give leads {found}, not one lead")
+        enable[f"{direction}_lead_bits"] = found[0]
+    return enable
 
 
 # delay lines and receive clock buffers
@@ -1004,6 +1115,17 @@ def line_runs(header, cells, vdd, wire_dly, folder):
     return tables, buffer, line_slope, miss, cpu
 
 
+def enable_runs(header, cells, channel, vdd, folder):
+    """The data bridge's enable against the schedule's words."""
+    start = spice_cpu()
+    enable = run_enable(header, cells, channel, vdd, folder)
+    cpu = {"enable": spice_cpu() - start}
+    log(f"enable: {enable['missed_bits']} driven bits missed and {enable['extra_bits']} quiet bits driven "
+        f"of {enable['slots']}, leads {enable['on_lead_bits']} on and {enable['off_lead_bits']} off, "
+        f"{cpu['enable']:.0f} CPU s")
+    return enable, cpu
+
+
 def amplifier_runs(header, cells, cells_mm, corner, seeds, vdd, folder):
     """Aperture, capture timing, offsets and input noise of the amplifiers."""
     from benches.aperture import measure_aperture
@@ -1048,10 +1170,12 @@ def measure_blocks(header, cells, channel, corner, folder, seeds=None, wire=None
         clock = pool.submit(clock_runs, header, cells_mm, channel, vdd, folder)
         line = pool.submit(line_runs, header, cells_mm, vdd, wire_dly, folder)
         amplifier = pool.submit(amplifier_runs, header, cells, cells_mm, corner, seeds, vdd, folder)
+        enable = pool.submit(enable_runs, header, cells, channel, vdd, folder)
         link, shares, clock_cpu = clock.result()
         tables, buffer, line_slope, miss, line_cpu = line.result()
         aperture, shared, setup, clock_to_q, offsets, noise, amplifier_cpu = amplifier.result()
-    cpu = {**clock_cpu, **line_cpu, **amplifier_cpu}
+        enable, enable_cpu = enable.result()
+    cpu = {**clock_cpu, **line_cpu, **amplifier_cpu, **enable_cpu}
     positive, negative = link["peaks"]
     lobe = min(positive, negative)
 
@@ -1082,6 +1206,7 @@ def measure_blocks(header, cells, channel, corner, folder, seeds=None, wire=None
         "timing": {"resolve": aperture["latch_resolve_ps"] * 1e-12, "setup": setup, "clock_to_q": clock_to_q},
         "noise_v_rms": noise,
         "supply_s_per_v": link["clock_slope"] + line_slope,
+        "enable": enable,
         "checks": {"delay_weighted_sum_miss_s": miss},
         "cpu_s": cpu,
     }

@@ -204,6 +204,8 @@ class LinkModel:
         self.reset_pipeline()
 
     def load_tables(self, params):
+        enable = params["enable"]
+        self.enable_lead = {True: int(enable["on_lead_bits"]), False: int(enable["off_lead_bits"])}
         self.pulse = {name: Table(params["pulse"][name]) for name in AMPLIFIERS}
         self.crosstalk_table = Table(params["crosstalk"], periodic=True)
         self.driven_table = Table(params["driven"], periodic=True)
@@ -655,7 +657,11 @@ class LinkModel:
         self.pad = 64
         self.symbols = np.zeros(4096)
         self.driving = np.zeros(4096)
+        self.polarity = np.zeros(4096)
         self.sent = 0
+        self.bridge_on = False
+        self.switch_at = 0
+        self.read_upto = -1
         self.next_event = {"even": 0, "odd": 0, "capture": 0}
         self.latch = {"even": 0, "odd": 0}
         self.captured = [0, 0, 0, 0]       # ae, ao, be, bo
@@ -669,21 +675,31 @@ class LinkModel:
         self.next_edge = max(self.word_offset, 0) if hasattr(self, "word_offset") else 0
 
     def send(self, txd, driver_on):
-        """Append one word's symbols, txd0 first; a bridge that is off sends nothing."""
+        """Append one word's symbols, txd0 first. The bridge's enable switches its measured lead
+        in bits before the first bit of the nibble that it came with, so a switch may reach back
+        into bits sent with earlier calls; a bridge that is off sends nothing."""
         need = self.pad + self.sent + 4 + 64
         if need > len(self.symbols):
-            self.symbols = np.concatenate([self.symbols, np.zeros(len(self.symbols))])
-            self.driving = np.concatenate([self.driving, np.zeros(len(self.driving))])
+            grow = np.zeros(len(self.symbols))
+            self.symbols = np.concatenate([self.symbols, grow])
+            self.driving = np.concatenate([self.driving, grow])
+            self.polarity = np.concatenate([self.polarity, grow])
         for bit in txd:
             if bit not in (0, 1):
                 raise ValueError(f"txd bits must be 0 or 1, not {txd}")
         start, stop = self.pad + self.sent, self.pad + self.sent + len(txd)
-        if driver_on:
-            self.symbols[start:stop] = [2.0 * bit - 1.0 for bit in txd]
-            self.driving[start:stop] = 1.0
-        else:
-            self.symbols[start:stop] = 0.0
-            self.driving[start:stop] = 0.0
+        self.polarity[start:stop] = [2.0 * bit - 1.0 for bit in txd]
+
+        # move the switch and redo the bits sent since it
+        on = bool(driver_on)
+        if on != self.bridge_on:
+            self.switch(on, start - self.enable_lead[on], start)
+
+        # this word's bits, the old state before a switch that falls inside it
+        for index in range(start, stop):
+            level = float(self.bridge_on if index >= self.switch_at else not self.bridge_on)
+            self.driving[index] = level
+            self.symbols[index] = self.polarity[index] * level
         self.sent += len(txd)
 
     def step_plan(self, codes):
@@ -725,6 +741,8 @@ class LinkModel:
     def window(self, j, first_tap, count):
         """Symbols and driver states of the bits from 2j + first_tap on."""
         start = self.pad + 2 * j + first_tap
+        if start + count - 1 > self.read_upto:
+            self.read_upto = start + count - 1
         if start >= 0:
             return self.symbols[start:start + count], self.driving[start:start + count]
         return (np.concatenate([np.zeros(-start), self.symbols[0:start + count]]),
@@ -767,9 +785,28 @@ class LinkModel:
         volts = early + weight * (late - early) + noise - amplifier["offset"]
         return 1 if volts > 0 else 0
 
-    def nibble(self, txd, driver_on, codes, gated):
+    def expect(self, next_on):
+        """Take the enable that comes with the next nibble. One that leads reaches back into the
+        bits sent so far, which the receiver has not decided yet."""
+        on = bool(next_on)
+        start = self.pad + self.sent
+        if on != self.bridge_on and self.enable_lead[on] > 0:
+            self.switch(on, start - self.enable_lead[on], start)
+
+    def switch(self, on, at, start):
+        """Switch the bridge at bit `at` and redo the bits sent since, up to `start`."""
+        at = max(at, self.switch_at)
+        if at <= self.read_upto:
+            raise ParamsError(f"the enable's lead of {self.enable_lead[on]} bits reaches a bit that the "
+                              f"receiver has already decided, so the model cannot place it")
+        self.bridge_on, self.switch_at = on, at
+        if at < start:
+            self.driving[at:start] = float(on)
+            self.symbols[at:start] = self.polarity[at:start] * float(on)
+
+    def nibble(self, txd, driver_on, codes, gated, next_on=None):
         """The deserialiser's word as it stands after this ck2_tx edge, rxd0 earliest."""
-        self.receive(txd, driver_on, codes, gated)
+        self.receive(txd, driver_on, codes, gated, next_on)
         return list(self.word)
 
     def edge_due(self, edge):
@@ -783,10 +820,11 @@ class LinkModel:
         k = 2 * (self.calls - 1 + self.word_offset) + self.divider_phase
         return self.toggle_delay(k), self.toggle_delay(k + 1)
 
-    def receive(self, txd, driver_on, codes, gated):
-        """Take one ck2_tx edge's nibble. Return the word of the ck2_rx edge that this call
-        presents, with the count of periods (0 or 1) by which it comes half a ck2_tx period
-        early, or None where no ck2_rx edge falls due, as while the clock amplifier misses."""
+    def receive(self, txd, driver_on, codes, gated, next_on=None):
+        """Take one ck2_tx edge's nibble, and where given the enable of the next one. Return the
+        word of the ck2_rx edge that this call presents, with the count of periods (0 or 1) by
+        which it comes half a ck2_tx period early, or None where no ck2_rx edge falls due, as
+        while the clock amplifier misses."""
         # check the codes only when they change
         if not (isinstance(codes, tuple) and codes == self.step_codes):
             self.step_codes = as_codes(codes)
@@ -795,6 +833,8 @@ class LinkModel:
         call = self.calls
         self.calls += 1
         self.send(txd, driver_on)
+        if next_on is not None:
+            self.expect(next_on)
         gate_time = call * 2 * PERIOD + self.params["ck2_tx"]
         self.gate_times.append(gate_time)
         self.gate_levels.append(bool(gated))
@@ -894,6 +934,9 @@ def blended(first, second, fraction):
     elif "ring" in first or "ring" in second:
         raise ParamsError("only one of the two corners has the replica ring's periods")
     out = {**first, **out, "corner": f"{first['corner']} to {second['corner']} at {fraction:.3f}"}
+
+    # whole-bit leads, from the nearer corner as other counts are
+    out["enable"] = dict(first["enable"] if fraction < 0.5 else second["enable"])
 
     # The lobe is the smaller peak and each threshold a share of it, so take them again from the
     # blended peaks and shares; blended apart they need not agree.

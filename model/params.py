@@ -17,7 +17,7 @@ class ParamsError(ValueError):
     """A parameter set that is missing, short or garbled."""
 
 
-# Every time is in seconds and every voltage in volts. Pulse times run from the bit's nominal
+# Every time is in seconds and every voltage in volts, and the enable's leads are in bits. Pulse times run from the bit's nominal
 # launch, which is the ck4_in rising edge of the word's ck2_tx edge plus the bit's place in
 # the word times one UI, so they hold the serialiser's and driver's latency. Clock times run
 # from the ck4_in edge of their own direction.
@@ -39,7 +39,11 @@ REQUIRED = {
     "timing": dict,
     "noise_v_rms": float,
     "supply_s_per_v": float,
+    "enable": dict,
 }
+
+# An enable lead at or beyond a whole word reaches the word before the one it came with.
+ENABLE_LEAD_LIMIT = 15
 
 
 def _number(value, where):
@@ -155,6 +159,11 @@ def validate(params):
         value = _number(params["timing"].get(key), f"timing.{key}")
         if not low < value < 250e-12:
             raise ParamsError(f"timing.{key} of {value * 1e12:.1f} ps lies outside {low * 1e12:.0f} to 250 ps")
+    # the bridge's enable: bits before its nibble's first bit at which it switches, negative when late
+    for key in ("on_lead_bits", "off_lead_bits"):
+        lead = params["enable"].get(key)
+        if isinstance(lead, bool) or not isinstance(lead, int) or abs(lead) > ENABLE_LEAD_LIMIT:
+            raise ParamsError(f"enable.{key} must be a whole count of bits within {ENABLE_LEAD_LIMIT}, not {lead!r}")
     if params["noise_v_rms"] < 0:
         raise ParamsError("noise_v_rms must not be negative")
     if params["supply_s_per_v"] < 0:
@@ -286,5 +295,7 @@ def synthetic(**overrides):
         "timing": {"resolve": 35e-12, "setup": 8e-12, "clock_to_q": 20e-12},
         "noise_v_rms": 0.9e-3,
         "supply_s_per_v": 0.4e-12 / 1e-3,
+        # the bridge's enable switching with the first bit of its own nibble
+        "enable": {"on_lead_bits": 0, "off_lead_bits": 0},
     }
     return validate(merged(params, overrides))

@@ -105,3 +105,28 @@ def bench_inputs(args, cell_names, bench):
     if not channel.exists():
         raise spice.SpiceError("no build/coil_channel.spice: run make channel")
     return corner, header, cells, channel.read_text(), folder
+
+
+KIT_CELLS = Path(spice.PDK_ROOT) / "asap7" / "netlist" / "asap7sc7p5t_28_R.cdl"
+
+
+def kit_cells(names, path=KIT_CELLS):
+    """The kit's standard cells by name, from its transistor netlist, with the devices renamed
+    for the OSDI models (M to N) and their widths dropped, since BSIM-CMG takes nfin."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SpiceError(f"no kit cell netlist {path}")
+    text = path.read_text()
+    out = []
+    for name in names:
+        hit = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*", text, re.S | re.M | re.I)
+        if not hit:
+            raise spice.SpiceError(f"no kit cell {name} in {path}")
+        lines = []
+        for line in hit.group(0).splitlines():
+            if re.match(r"^M", line, re.I):
+                line = "N" + line[1:]
+                line = re.sub(r"\s+w=\S+", "", line, flags=re.I)
+            lines.append(line)
+        out.append("\n".join(lines))
+    return "\n".join(out) + "\n"

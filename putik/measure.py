@@ -266,3 +266,111 @@ def period_mean_drift(time, wave, start, stop, period):
     grid = np.linspace(0.0, period, 64, endpoint=False)
     means = [float(np.interp(start + k * period + grid, time, wave).mean()) for k in range(count)]
     return float(max(abs(value - means[0]) for value in means))
+
+
+def pulse_delay(time, current, opens, bits, on, span, step=1e-12):
+    """The delay from a window's opening to its bit's current pulse: of the delays 0 to one and
+    a half spans, the one at which the current sampled a delay after each driven slot's opening agrees
+    best with the signs of their bits."""
+    time, (current,) = _check_wave(time, current)
+    opens = np.asarray(opens, dtype=float)
+    bits, on = np.asarray(bits), np.asarray(on, dtype=bool)
+    if opens.ndim != 1 or opens.shape != bits.shape or on.shape != bits.shape or not on.any():
+        raise MeasureError("every slot needs one window opening, one bit and its enable, and one slot must be driven")
+    if not np.isin(bits, (0, 1)).all():
+        raise MeasureError("slot bits must be 0 or 1")
+    if span <= 0 or opens[0] < time[0] or opens[on][-1] + 1.5 * span > time[-1]:
+        raise MeasureError("a slot's pulse lies outside the waveform")
+    delays = np.arange(0.0, 1.5 * span, step)
+    signs = np.where(bits[on] == 1, 1.0, -1.0)
+    agreement = [float(signs @ np.interp(opens[on] + delay, time, current)) for delay in delays]
+    return float(delays[int(np.argmax(agreement))])
+
+
+def slot_peaks(time, current, opens, bits, span, delay=None):
+    """Each bit slot's peak current over span centred a delay after its window's opening, half a
+    span when none is given: in the direction of its bit (a 1 drives positive current, a 0
+    negative) and of either sign."""
+    time, (current,) = _check_wave(time, current)
+    opens = np.asarray(opens, dtype=float)
+    bits = np.asarray(bits)
+    delay = 0.5 * span if delay is None else float(delay)
+    if opens.ndim != 1 or opens.shape != bits.shape or opens.size == 0:
+        raise MeasureError("every slot needs one window opening and one bit")
+    if not np.isin(bits, (0, 1)).all():
+        raise MeasureError("slot bits must be 0 or 1")
+    if span <= 0 or np.any(np.diff(opens) < span * 0.5):
+        raise MeasureError("the slots overlap or are out of order")
+    starts = opens + delay - 0.5 * span
+    if starts[0] < time[0] or starts[-1] + span > time[-1]:
+        raise MeasureError("a slot lies outside the waveform")
+    along, either = [], []
+    for start, bit in zip(starts, bits):
+        inside = (time >= start) & (time < start + span)
+        if np.count_nonzero(inside) < 3:
+            raise MeasureError("a slot holds fewer than three time points")
+        signed = current[inside] if bit else -current[inside]
+        along.append(float(signed.max()))
+        either.append(float(np.abs(current[inside]).max()))
+    return np.array(along), np.array(either)
+
+
+def enable_errors(along, either, on, share=0.5, floor=0.5e-3):
+    """Driven slots whose current in their bit's direction stays under share of the median
+    driven slot's, and quiet slots whose current of either sign reaches it."""
+    along, either = np.asarray(along, dtype=float), np.asarray(either, dtype=float)
+    on = np.asarray(on, dtype=bool)
+    if along.shape != on.shape or either.shape != on.shape or on.ndim != 1:
+        raise MeasureError("every slot needs its two peaks and its enable")
+    if not np.all(np.isfinite(along)) or not np.all(np.isfinite(either)):
+        raise MeasureError("a slot peak is not finite")
+    if not on.any() or on.all():
+        raise MeasureError("the schedule needs driven and quiet slots")
+    reference = float(np.median(along[on]))
+    if reference < floor:
+        raise MeasureError(f"the median driven slot peaks at {reference * 1e3:.3f} mA, "
+                           f"under the {floor * 1e3:.3f} mA that a driven bit must reach")
+    missed = on & (along < share * reference)
+    extra = ~on & (either >= share * reference)
+    return missed, extra, reference
+
+
+def enable_leads(missed, extra, on):
+    """The enable's lead at each switch of the schedule, in bits, positive when early: at a
+    switch on, quiet slots driven before it are early and driven slots missed after it late;
+    at a switch off, driven slots missed before it are early and quiet slots driven after it
+    late. Returns {'on': [...], 'off': [...]}. An early run that reaches the first slot leaves
+    that switch's lead unknown, and it is left out; a wrong slot that no switch explains, or a
+    lead that reaches the next switch, is an error."""
+    missed, extra, on = (np.asarray(a, dtype=bool) for a in (missed, extra, on))
+    if not (missed.shape == extra.shape == on.shape) or on.ndim != 1:
+        raise MeasureError("missed, extra and enable must be slot arrays of one length")
+    if np.any(missed & ~on) or np.any(extra & on):
+        raise MeasureError("a missed slot must be driven and an extra slot quiet")
+    wrong = missed | extra
+    switches = [index for index in range(1, on.size) if on[index] != on[index - 1]]
+    if not switches:
+        raise MeasureError("the schedule never switches the enable")
+    bounds = [0] + switches + [on.size]
+    explained = np.zeros(on.size, dtype=bool)
+    leads = {"on": [], "off": []}
+    for number, switch in enumerate(switches):
+        before_start, after_stop = bounds[number], bounds[number + 2]
+        early = 0
+        while switch - early - 1 >= before_start and wrong[switch - early - 1]:
+            early += 1
+        late = 0
+        while switch + late < after_stop and wrong[switch + late]:
+            late += 1
+        if early and late:
+            raise MeasureError(f"slots on both sides of the switch at slot {switch} are wrong")
+        explained[switch - early:switch + late] = True
+        if switch - early == 0:
+            continue
+        if switch - early <= before_start or switch + late >= after_stop:
+            raise MeasureError(f"the enable's lead at slot {switch} reaches the next switch")
+        leads["on" if on[switch] else "off"].append(early - late)
+    if np.any(wrong & ~explained):
+        first = int(np.nonzero(wrong & ~explained)[0][0])
+        raise MeasureError(f"slot {first} is wrong away from every switch of the enable")
+    return leads

@@ -160,6 +160,7 @@ class Link:
             data_seg, clock_seg = state >> 28 & 15, state >> 32 & 15
             data_on, clock_on, gated = state >> 36 & 1, state >> 37 & 1, state >> 38 & 1
             ring_code = state >> 39 & 63
+            next_on = state >> 45 & 1
 
             # map the segment enables onto the model's strengths
             strengths = (bin(data_seg).count("1"), bin(clock_seg).count("1") if clock_on else 0)
@@ -168,7 +169,7 @@ class Link:
                 model.data_strength, model.clock_strength = strengths
                 dut.rx_clock_run.value = int(model.clock_runs)
 
-            received = model.receive(txd, bool(data_on), codes, bool(gated))
+            received = model.receive(txd, bool(data_on), codes, bool(gated), bool(next_on))
             self.set_ring(ring_code)
             if model.missed_falls:
                 self.set_lags(model.toggle_lags(), self.early)

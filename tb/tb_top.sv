@@ -39,9 +39,14 @@ module tb_top;
   real         ring_half_ps = 270.0;
   logic        ring_ck = 1'b0;
 
+  // The enable that the gearbox launches at the next ck2_tx edge. An early enable reaches the
+  // bridge before the bits of the nibble that it comes with, so the model takes it one edge ahead.
+  wire         data_en_next = !tx.ck2_rst_n ? 1'b0 :
+                              (tx.word_toggle != tx.toggle_seen) ? (tx.driven && tx.data_enable) : data_en;
+
   // everything the link model reads at one ck2_tx edge
-  wire  [44:0] link_state = {ring_code, gate, clock_en, data_en, clock_seg, data_seg, dly_o, dly_e, trim_o, trim_e,
-                              txd};
+  wire  [45:0] link_state = {data_en_next, ring_code, gate, clock_en, data_en, clock_seg, data_seg, dly_o, dly_e,
+                              trim_o, trim_e, txd};
 
   // divide ck2_tx as the serialiser does from its reset
   always @(posedge ck2_tx or negedge rst_tx_n)
