@@ -133,18 +133,24 @@ def outcome(errors, pulse_min_mv):
 
 # replica ring
 
-def ring_deck(header, cells, vdd):
-    """The replica ring enabled after a short hold, its code stepped through RING_CODES."""
+def ring_deck(header, cells, vdd, codes=RING_CODES, tail=0.0):
+    """The replica ring enabled after a short hold, its code stepped through codes, the record
+    running on for tail after the last hold."""
     from putik.decks import BENCH_LOAD, code_bits, driven, pwl_bits
-    stop = RING_START + len(RING_CODES) * RING_HOLD
-    times = [0.0] + [RING_START + k * RING_HOLD - 0.1e-9 for k in range(1, len(RING_CODES))]
+    stop = RING_START + len(codes) * RING_HOLD + tail
+    times = [0.0] + [RING_START + k * RING_HOLD - 0.1e-9 for k in range(1, len(codes))]
     parts = ["putik drift block run: replica ring", header, cells, BENCH_LOAD,
              "xring code0 code1 code2 code3 code4 code5 vdd_ring 0 en ring_ck ring_osc",
              "cw_ring ring_ck 0 '1f*cscale'", "xload ring_ck vdd_ring 0 bench_load",
              f"vvdd_ring vdd_ring 0 {vdd}",
              pwl_bits("en", "en", [0.0, RING_START], [0, 1], vdd)]
+    # A one-point PWL source stops the transient at its end with a time step too small.
     for bit in range(6):
-        parts.append(pwl_bits(f"code{bit}", f"code{bit}", times, [code_bits(c)[bit] for c in RING_CODES], vdd))
+        levels = [code_bits(c)[bit] for c in codes]
+        if len(set(levels)) == 1:
+            parts.append(driven(f"code{bit}", f"code{bit}", levels[0], vdd))
+        else:
+            parts.append(pwl_bits(f"code{bit}", f"code{bit}", times, levels, vdd))
     parts.append(driven("unused", "unused", 0, vdd))
     parts += [".options method=gear reltol=1e-3 rshunt=1e8 klu", ".save v(ring_ck)", ".control",
               "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4e} 0 2p",
@@ -152,13 +158,13 @@ def ring_deck(header, cells, vdd):
     return "\n".join(parts) + "\n"
 
 
-def ring_periods(rises):
+def ring_periods(rises, codes=RING_CODES):
     """Median period of the ring in each code's hold, after its settling time."""
     rises = np.asarray(rises, dtype=float)
     if rises.ndim != 1 or rises.size < 4 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
         raise measure.MeasureError("the ring's edges are too few or garbled")
     periods = {}
-    for k, code in enumerate(RING_CODES):
+    for k, code in enumerate(codes):
         start = RING_START + k * RING_HOLD + RING_SETTLE
         inside = rises[(rises > start) & (rises < start - RING_SETTLE + RING_HOLD - 0.15e-9)]
         if inside.size < 4:
@@ -178,15 +184,19 @@ def ring_table(periods):
     return [float(value) for value in weighted_delays(periods)]
 
 
-def run_ring(header, cells, vdd, folder):
-    spice.run(ring_deck(header, cells, vdd), folder, "ring")
+def ring_rises(header, cells, vdd, folder, codes=RING_CODES, tail=0.0):
+    """Rising edges of ring_ck in the ring's block run."""
+    spice.run(ring_deck(header, cells, vdd, codes, tail), folder, "ring")
     time, waves = spice.read_table(Path(folder) / "ring.txt")
 
     # Drop repeated time points. The solver steps far below the print precision where a code
     # bit switches its loads, and the table then holds equal times.
     keep = np.concatenate(([True], np.diff(time) > 0))
-    rises = measure.crossings(time[keep], waves["v(ring_ck)"][keep], vdd / 2, "rise")
-    return ring_table(ring_periods(rises))
+    return measure.crossings(time[keep], waves["v(ring_ck)"][keep], vdd / 2, "rise")
+
+
+def run_ring(header, cells, vdd, folder):
+    return ring_table(ring_periods(ring_rises(header, cells, vdd, folder)))
 
 
 # set-up
