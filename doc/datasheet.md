@@ -422,7 +422,7 @@ The delay bench steps one line over all 64 codes in one transient on the schemat
 
 ### Offset and trim DAC at each corner
 
-The offset bench trims the amplifier with its DAC over 24 fixed mismatch seeds by successive approximation, as the logic does.
+The offset bench trims the amplifier with its DAC over 24 fixed mismatch seeds by successive approximation, as the logic does. Each seed gives every transistor of `sa_strongarm` and `trim_dac6` a Gaussian threshold offset with a sigma of 30 mV over the root of its fin count (nfin times nf), for seeds 1 to 24, the DAC drawn from the seed plus 1000.
 
 | Corner | Offset before trim (mV) | Offset after trim (mV) | DAC step (mV) | DAC range (mV) |
 |---|---|---|---|---|
