@@ -283,14 +283,16 @@ def tx_clock_deck(header, cells, vdd, stop):
     """Transmit clock buffers and serialiser alone, to find the word clock's phase after reset."""
     parts = ["putik lane word clock", header, cells, BENCH_LOAD,
              "xclk ck4_in ck4 ck4_b vdd_txck 0 tx_clkbuf",
-             "xser txd0 txd1 txd2 txd3 ck4 ck4_b rst ck2_tx tx_word_clk dout vdd_ser 0 ser_4to1",
+             "xser txd0 txd1 txd2 txd3 en ck4 ck4_b rst ck2_tx tx_word_clk dout dout_en vdd_ser 0 ser_4to1",
              "cw1 ck4 0 '1f*cscale'", "cw2 ck4_b 0 '1f*cscale'", "cw3 dout 0 '1f*cscale'",
-             "cw4 ck2_tx 0 '1f*cscale'", "cw5 tx_word_clk 0 '1f*cscale'",
+             "cw4 ck2_tx 0 '1f*cscale'", "cw5 tx_word_clk 0 '1f*cscale'", "cw6 dout_en 0 '1f*cscale'",
              "xl1 dout vdd_txck 0 bench_load", "xl2 ck2_tx vdd_txck 0 bench_load",
+             "xl4 dout_en vdd_txck 0 bench_load",
              "xl3 tx_word_clk vdd_txck 0 bench_load",
              f"vtxck vdd_txck 0 {vdd}", f"vser vdd_ser 0 {vdd}"] + clock_and_reset(vdd)
     for bit in range(4):
         parts.append(driven(f"txd{bit}", f"txd{bit}", 0, vdd))
+    parts.append(driven("en", "en", 0, vdd))
     parts += [OPTIONS, ".save v(ck2_tx) v(tx_word_clk)", ".control",
               "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4e} 0 {TIME_MAX}",
               "wrdata wordclock.txt v(ck2_tx) v(tx_word_clk)", ".endc", ".end"]

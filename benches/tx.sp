@@ -53,9 +53,9 @@ Vckoff ckoff_src vss 0
 
 * connect the transmit path
 xclkbuf ck4_in ck4 ck4_b vdd_txck vss tx_clkbuf
-xser txd0 txd1 txd2 txd3 ck4 ck4_b rst ck2_tx tx_word_clk dout vdd_ser vss ser_4to1
+xser txd0 txd1 txd2 txd3 en ck4 ck4_b rst ck2_tx tx_word_clk dout dout_en vdd_ser vss ser_4to1
 xpulse ck4 ck4_b win vdd_drv vss pulse_gen
-xdrv dout win en seg seg seg seg drv_p txc_n vdd_drv vss hbridge
+xdrv dout win dout_en seg seg seg seg drv_p txc_n vdd_drv vss hbridge
 xckdrv ck4 vdd_ckdrv cken ckon ckon ckoff ckoff ckdrv_p txk_n vdd_ckdrv vss hbridge
 
 * sense the coil currents
@@ -67,6 +67,7 @@ Cw_ck4_in ck4_in vss '1f*cscale'
 Cw_ck4 ck4 vss '1f*cscale'
 Cw_ck4_b ck4_b vss '1f*cscale'
 Cw_dout dout vss '1f*cscale'
+Cw_dout_en dout_en vss '1f*cscale'
 Cw_win win vss '1f*cscale'
 Cw_ck2_tx ck2_tx vss '1f*cscale'
 Cw_word tx_word_clk vss '1f*cscale'

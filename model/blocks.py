@@ -20,6 +20,8 @@ BLOCK_GROUPS = 4
 # link run: the frame starts at the ck4_in rising edge before the first ck2_tx edge after reset
 FRAME = 1.25e-9 + EDGE / 2
 WORD_LEAD = 170e-12
+# The serialiser holds the data bridge off in reset and turns it on with the first nibble that it
+# takes, so the bridge drives from the frame's first bit.
 DRIVER_ON = 0.0
 LONE = {"even": (3, 0), "odd": (5, 1)}
 LOOKBACK = 2 * PERIOD
@@ -124,7 +126,7 @@ def link_deck(header, cells, channel, vdd):
 
     # clock, reset, enables and words
     parts += clock_and_reset(vdd)
-    parts.append(pwl_bits("en", "en", [0.0, FRAME + DRIVER_ON], [0, 1], vdd))
+    parts.append(driven("en", "en", 1, vdd))
     parts.append(driven("cken", "cken", 1, vdd))
     for seg in range(4):
         parts.append(driven(f"seg{seg}", f"seg{seg}", 1, vdd))
@@ -365,7 +367,7 @@ def enable_deck(header, cells, channel, vdd, words=ENABLE_WORDS):
     parts.append(".options noopiter gminsteps=0")
 
     stop = FRAME + (len(nibbles) + 1) * 2 * PERIOD + ENABLE_TAIL
-    saved = ["v(ck2_tx)", "v(xtx.win)", "i(vitx)"]
+    saved = ["v(ck2_tx)", "v(xtx.win)", "i(vitx)", "v(rxc_p)", "v(rxc_n)"]
     return "\n".join(parts + transient(stop, saved, "enable.txt")) + "\n"
 
 

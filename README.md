@@ -2,7 +2,7 @@
 
 putik is a through-die inductive-coupling data slice for a logic die stacked face to back over an SRAM die. One coil pair carries 8 Gb/s from the logic die down to the SRAM die, 40 µm below, with no through-silicon via. A second coil pair forwards the 4 GHz half-rate clock. The slice is a pre-layout design on the ASAP7 predictive FinFET models at 0.7 V ±5 %, from 0 to 105 °C.
 
-The transmitter serialises 4-bit words at 2 GHz and pushes one current pulse per bit, with the bit's polarity, into a graduated-width square spiral. The receive coil sees the derivative of that current, and two StrongARM sense amplifiers sample it at half rate on the forwarded clock, each through its own delay line. The coils are the project's own: turn width and spacing change from turn to turn, and the optimiser in `coil/` picks them for the largest transfer efficiency under a 20 GHz self-resonance bound.
+The transmitter serialises 4-bit words at 2 GHz and pushes one current pulse per bit, with the bit's polarity, into a graduated-width square spiral. The serialiser takes the data bridge's enable with each nibble and retimes it with the nibble's bits, so the bridge turns on and off between the last bit of one word and the first bit of the next. The receive coil sees the derivative of that current, and two StrongARM sense amplifiers sample it at half rate on the forwarded clock, each through its own delay line. The coils are the project's own: turn width and spacing change from turn to turn, and the optimiser in `coil/` picks them for the largest transfer efficiency under a 20 GHz self-resonance bound.
 
 The link trains itself. After one stack reset, `putik_tx` sends quiet, PRBS7, quiet and alignment words on a fixed schedule, then a start word and sixteen guard words, and `putik_rx` trims both amplifiers' offsets, finds each amplifier's run of error-free sampling phases on its own PRBS7 checker, checks each run again with its threshold moved by a margin to either side and takes the middle of the phases that pass at both, trims again at the chosen phases and aligns the words (`doc/logic.md`). User words are scrambled by an additive PRBS23 from the first word after each start word, so user data matches the idle sequence only by chance, about once in 2^60 words, unless it copies the scrambler's own sequence. The bit-by-bit link model in `model/` takes its parameters from block runs of the transistor cells at the same corner, and the logic is trained on it in Icarus. The transistor lane then runs on the codes that the logic found. Both logic blocks go through the kit's stock OpenROAD flow to a routed layout (`flow/`, `doc/layout.png`), timed at the slow and fast libraries with a 5 % derate.
 
@@ -146,7 +146,7 @@ A whole `.ci/run` on 8 cores took 37 minutes of wall time and 238 CPU minutes in
 | `coil` | command, every corner | Solver at the corner's spread and an AC run of the channel into the real receive cells: `rx_fsr_ghz`, `eta_gain_pct`, loss and crosstalk at 4 GHz |
 | `delay` | deck, every corner | `dly_line` over all 64 codes in one stepped transient: `step_max_ps`, `step_min_ps`, `range_ps` |
 | `sa_offset` | command, every corner | 24 fixed mismatch seeds on the amplifier and its DAC, raw offset, SAR trim and residual: `raw_max_mv`, `trimmed_max_mv`, `samples`, DAC step and range |
-| `model` | command, every corner | The model's block runs, training by the logic in Icarus on the model, then 10⁶ bits in the model: `errors`, `bits`, `ber_log10` with its assumed noise and jitter, each amplifier's margin, its worst-pattern eye (`eye_width_ps` and each edge) and `supply_noise_tolerance_mv` |
+| `model` | command, every corner | The model's block runs, training by the logic in Icarus on the model, then 10⁶ bits in the model: `errors`, `bits`, `ber_log10` with its assumed noise and jitter, each amplifier's margin, its worst-pattern eye (`eye_width_ps` and each edge) and `supply_noise_tolerance_mv`. Its enable run on transistors gives `enable_missed_bits` and `enable_extra_bits`, the schedule's driven bits that the data bridge does not drive and its quiet bits that it does, and the enable's lead in bits that the model takes |
 | `logic` | command, no corners | Its own tt block runs, 101 cocotb cases of the logic around the model and the Icarus reset test: `failures`, `latency_words`, `idle_exit_words`, `weak_coupling_flagged`, `reset_unknown_outputs` |
 | `lane` | command, every corner | The model's block runs, training by the logic on the model, then the whole transistor lane with 152 bits of PRBS7 on the trained codes and the bit comparison from 5.5 ns, with the clock lobe margin and the capture's setup time |
 | `drift` | command, no corners | Block runs at ss with 0.735 V and 0 °C and at ss_hot, training at the first, the logic's drift case with the replica-ring tracker from the first to the second during data and back during idle, then 10⁶ model bits at the second on the tracked codes: `tracked_errors`, `tracked_word_mismatches` |

@@ -25,9 +25,9 @@ The analog slice is two SPICE subcircuits, `putik_tx` on the logic die and `puti
 | Pin | Direction | Function | Connect to |
 |---|---|---|---|
 | `ck4_in` | in | 4 GHz clock. It is buffered into true and complement phases | The die's clock source |
-| `rst` | in | Clears the serialiser's dividers while high | Stack reset, asserted high |
+| `rst` | in | Clears the serialiser's dividers and the data bridge's enable while high | Stack reset, asserted high |
 | `txd0` to `txd3` | in | Nibble retimed on `ck2_tx` and serialised, `txd0` first | `txd[3:0]` |
-| `en` | in | Data bridge enable | `data_en` |
+| `en` | in | Data bridge enable, taken with the nibble on `ck2_tx` like `txd0` to `txd3`. The bridge switches between the last bit of the nibble before and the first bit of this one | `data_en` |
 | `seg0` to `seg3` | in | Data bridge segment enables, thermometer coded | `data_seg[3:0]` |
 | `cken` | in | Clock bridge enable | `clock_en` |
 | `ckseg0` to `ckseg3` | in | Clock bridge segment enables, thermometer coded | `clock_seg[3:0]` |
@@ -84,7 +84,7 @@ Each block has its own supply pin, so that its share of the energy can be measur
 | `tx_ready` | out | `tx_word_clk` | The next edge takes `tx_data`. Low in training, idle, wake, and the start word and 16 guard words that end training and each wake |
 | `reg_write`, `reg_address[1:0]`, `reg_data[2:0]` | in | `tx_word_clk` | Register write port |
 | `txd[3:0]` | out | `ck2_tx` | Nibble to the serialiser |
-| `data_en` | out | `ck2_tx` | Data bridge enable |
+| `data_en` | out | `ck2_tx` | Data bridge enable, launched with the first nibble of a word. Connect it to `en` as `txd[3:0]` to `txd0` to `txd3`, so the serialiser takes both on the same edge |
 | `data_seg[3:0]`, `clock_seg[3:0]` | out | `tx_word_clk` | Segment enables of the data and clock bridges |
 | `clock_en` | out | `tx_word_clk` | Clock bridge enable, low in reset and for 16 word clocks after it |
 

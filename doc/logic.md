@@ -25,7 +25,7 @@ Bit 0 of every 16-bit word is the first bit on the line, and `txd[0]` and `rxd[0
 | `tx_ready` | out | `tx_word_clk` | The next edge takes `tx_data`. Low in training, idle, wake, and the start word and guard words that end training and each wake |
 | `reg_write`, `reg_address[1:0]`, `reg_data[2:0]` | in | `tx_word_clk` | Register write port |
 | `txd[3:0]` | out | `ck2_tx` | Nibble to the serialiser |
-| `data_en` | out | `ck2_tx` | Data bridge enable, changes with the first nibble of a word |
+| `data_en` | out | `ck2_tx` | Data bridge enable, changes with the first nibble of a word. The serialiser takes it with that nibble and switches the bridge at the nibble's first bit |
 | `data_seg[3:0]`, `clock_seg[3:0]` | out | `tx_word_clk` | Segment enables of the data and clock bridges (thermometer) |
 | `clock_en` | out | `tx_word_clk` | Clock bridge enable, low in reset and for 16 word clocks after it |
 

@@ -156,6 +156,23 @@ At ff_cold the window is only about 35 ps wide, and the slower turn-on moves the
 
 The pulse at the sampling instant falls most at ss_hot, to 70.8 mV in the model, and the lane's `pulse_at_sample` row needs 50 mV there. The lane was not run on B, so that row and `energy_per_bit` are not measured. Weaker gate drivers charge less of their own capacitance, but the slower switch gates can lengthen the time in which both switches of one bridge side conduct, and the clock bridge, which switches on every bit, carries the same change. The two bridges took 0.236 pJ/bit at tt in the transmit-path table above, so even a rise of half in both would keep the lane near 0.52 pJ/bit against the 1.2 pJ limit.
 
+## The data bridge's enable
+
+The model bench's block runs include a transistor run of the transmit slice (`model.blocks.run_enable`): `putik_tx` with `ck4_in` from the bench's 1 kohm source, `txd0` to `txd3` and `en` from kit flops (`DFFHQNx1_ASAP7_75t_R`, from the kit's transistor netlist) on `ck2_tx`, whose D inputs change half a period after each edge, into the channel with 10 fF on every coil terminal and the receive coils on `rx_bias`. Two quiet nibbles come first, then the last idle word (0x0E1B) with the enable high, a quiet word with it low and the first wake word (0xFFFF) with it high again, in 9.36 ns at the 2 ps step limit of the other block runs. The first nibble follows the flops' power-up state, so the 52 slots after it are judged. Each slot's current is read over one UI centred on the bridge's pulse, a delay after its window opens that the run finds as the one at which the current best agrees with the bits' signs (69 to 101 ps). A driven slot is missed when its current in its bit's direction stays under half the median driven slot's, and a quiet slot is driven when its current of either sign reaches that level. The lead is the count of wrong slots next to each switch of the enable, positive when early, and the model switches the bridge that many bits before the nibble that the enable comes with.
+
+| Run | Commit or cells | Corner | Result | CPU s |
+|---|---|---|---|---|
+| N1 | 87db781, enable still static in the bridge | tt | Model bench: 5 driven bits missed (the last five of the idle word), 9 quiet bits driven (the last five of the quiet word and the four judged run-in bits), the enable 5 bits early both ways; 0 errors in 10⁶ model bits, trained codes 2 / 4 / 34 / 34 as in run 24 | 312 |
+| N2 | as N1 | tt | `benches/logic.py --only idle_phase` on N1's parameters (model with logic): 8 of 8 cases failed. In `idle_phase0` the receiver never slept through 9 idles and 427 words were wrong | 81 |
+| N3 | first enable path, `ck2` buffers nfin=3 and nfin=3, 4 ps step | tt, ss_hot, ff_cold | tt read no wrong slot. At ss_hot the slot read from its window's opening took the previous bit's pulse, which peaks about 100 ps after its window opens there, and the retiming flop missed the first wake nibble's word0 (setup). ff_cold stopped with a time step too small at 1.35 ns. The run went back to the 2 ps limit and the reading to the pulse's delay | 106, 104, 26 |
+| N4 | as N3, 2 ps | ss_hot, ss_cold | No wrong slot. The word register's smallest setup into the retiming flops (`even_b` and `odd_b` settled to the `ck4` falling edge) is 19.5 ps at ss_hot, against 21.9 ps at ss_hot and 30.5 ps at ss_cold on the cells of run 24, because the enable flop loads `ck2` | 155, 151 |
+| N5 | `ck2` buffers (first and second inverter) 4 / 4, 5 / 5, 3 / 4, 3 / 5, 4 / 5 | ss_hot | Setup 20.7, 20.2, 21.0, 21.7 and 21.4 ps; at ss_cold 29.5 (4 / 4) and 29.2 ps (5 / 5). 3 / 5 was kept | about 150 each |
+| N6 | final cells | every corner | Model bench: 0 driven bits missed and 0 quiet bits driven of 52, leads 0 both ways, 132 to 140 CPU s for the enable run; trained codes equal to run 24's at every corner; 0 errors in 10⁶ model bits; `ber_log10` −19.28 (tt), −17.42 (ss_cold), −18.90 (ss_hot), −19.74 (ff_cold), −14.63 (ff_hot) | 387 to 397 a corner, five at once with other jobs |
+
+The enable flop and its two latches and mux add 46 devices to `ser_4to1`. `dout_en` changes 6.5 ps after `dout` at ss_hot (run N4), at the start of the first bit of its nibble, and the window opens 22 to 25 ps after that.
+
+The model takes whole bits: each driven bit as its lone-bit pulse and each undriven one as nothing. In run N9 (final cells, the enable run with the receive coil's voltage saved, tt and ss_hot, 155 and 147 CPU s) the input at each amplifier's aperture at the trained codes was read on the transistor run and in the model with the same bits and enables (a short script on the run's waveforms and the N6 parameters, schematic and model). On the driven bits, the last ones of the idle word and the first ones of the wake word among them, the two agree within 5.7 mV at tt and 3.3 mV at ss_hot. When the enable falls, the bridge's low switches open while the last bit's current still decays through them, and the first two quiet bits read up to 20.6 mV on transistors against 10.7 mV or less in the model, 25.6 mV apart at most. The receiver holds its clocks gated for its first two idle words and judges words from the sixth, so no judged decision sees them.
+
 ## Earlier attempts
 
 These runs used earlier versions of `pulse_gen` (and of the final mux in `ser_4to1`). They are kept because each one moved the design.
