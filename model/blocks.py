@@ -374,20 +374,24 @@ def enable_deck(header, cells, channel, vdd, words=ENABLE_WORDS):
 def enable_slots(time, waves, vdd, count):
     """The window openings of each nibble's four bits: the serialiser takes a nibble on the
     ck2_tx edge after the one that launched it and drives its first bit in the window that
-    opens next after ENABLE_FIRST_WINDOW."""
+    opens next after ENABLE_FIRST_WINDOW, and the others follow a UI apart. The first window
+    alone is read, since a window that closes late can run into the next."""
     edges = measure.crossings(time, waves["v(ck2_tx)"], vdd / 2, "rise")
     opens = measure.crossings(time, waves["v(xtx.win)"], vdd / 2, "rise")
     if len(edges) < count + 1:
         raise measure.MeasureError(f"ck2_tx rose {len(edges)} times, fewer than the {count + 1} the nibbles need")
-    slots = []
+    firsts = []
     for nibble in range(count):
         later = opens[opens > edges[nibble + 1] + ENABLE_FIRST_WINDOW]
-        if len(later) < 4:
+        if len(later) == 0:
             raise measure.MeasureError(f"the record ends before the windows of nibble {nibble}")
-        if np.any(np.diff(later[:4]) > 1.5 * UI) or np.any(np.diff(later[:4]) < 0.5 * UI):
-            raise measure.MeasureError(f"the windows of nibble {nibble} are not one UI apart")
-        slots.extend(later[:4])
-    return np.array(slots)
+        firsts.append(later[0])
+    firsts = np.array(firsts)
+    lags = firsts - edges[1:count + 1]
+    if np.ptp(lags) > 10e-12:
+        raise measure.MeasureError(f"the first window follows its ck2_tx edge by {np.ptp(lags) * 1e12:.1f} ps more "
+                                   f"in one nibble than in another")
+    return (firsts[:, None] + UI * np.arange(4)[None, :]).reshape(-1)
 
 
 def run_enable(header, cells, channel, vdd, folder, words=ENABLE_WORDS):

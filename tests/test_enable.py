@@ -276,3 +276,36 @@ def test_model_takes_a_leading_enable_one_nibble_ahead():
     link.send([0, 0, 0, 0], False)
     driving = link.driving[link.pad:link.pad + link.sent].astype(int).tolist()
     assert driving == [0] * 2 + [1] * 5 + [0] * 9
+
+
+# the enable run's bit slots
+
+def slot_waves(lag=210e-12, merged=False, count=3):
+    """ck2_tx edges every 500 ps and windows 125 ps apart, the first of each nibble lag after the edge."""
+    time = np.arange(0, 4e-9, 1e-12)
+    edges = 0.3e-9 + 500e-12 * np.arange(count + 2)
+    ck2 = ((time[:, None] >= edges) & (time[:, None] < edges + 250e-12)).any(axis=1) * 0.7
+    opens = (edges[1:, None] + lag + UI * np.arange(4)).reshape(-1)
+    if merged:
+        opens = opens[::2]
+    width = 2 * UI - 20e-12 if merged else 50e-12
+    win = ((time[:, None] >= opens) & (time[:, None] < opens + width)).any(axis=1) * 0.7
+    return time, {"v(ck2_tx)": ck2, "v(xtx.win)": win}
+
+
+@pytest.mark.parametrize("merged", [False, True])
+def test_enable_slots_take_each_nibbles_first_window_and_a_ui_after_it(merged):
+    time, waves = slot_waves(merged=merged)
+    slots = blocks.enable_slots(time, waves, 0.7, 3)
+    expected = (0.8e-9 + 500e-12 * np.arange(3)[:, None] + 210e-12 + UI * np.arange(4)).reshape(-1)
+    assert slots == pytest.approx(expected, abs=1.5e-12)
+
+
+def test_enable_slots_fail_on_a_short_record_or_a_wandering_window():
+    time, waves = slot_waves()
+    with pytest.raises(MeasureError):
+        blocks.enable_slots(time, waves, 0.7, 6)
+    win = waves["v(xtx.win)"].copy()
+    win[(time > 1.3e-9) & (time < 1.55e-9)] = 0.0
+    with pytest.raises(MeasureError):
+        blocks.enable_slots(time, {**waves, "v(xtx.win)": win}, 0.7, 3)
