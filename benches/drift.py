@@ -133,9 +133,9 @@ def outcome(errors, pulse_min_mv):
 
 # replica ring
 
-def ring_deck(header, cells, vdd, codes=RING_CODES, tail=0.0):
+def ring_deck(header, cells, vdd, codes=RING_CODES, tail=0.0, step="2p"):
     """The replica ring enabled after a short hold, its code stepped through codes, the record
-    running on for tail after the last hold."""
+    running on for tail after the last hold, at a time step of at most step."""
     from putik.decks import BENCH_LOAD, code_bits, driven, pwl_bits
     stop = RING_START + len(codes) * RING_HOLD + tail
     times = [0.0] + [RING_START + k * RING_HOLD - 0.1e-9 for k in range(1, len(codes))]
@@ -153,7 +153,7 @@ def ring_deck(header, cells, vdd, codes=RING_CODES, tail=0.0):
             parts.append(pwl_bits(f"code{bit}", f"code{bit}", times, levels, vdd))
     parts.append(driven("unused", "unused", 0, vdd))
     parts += [".options method=gear reltol=1e-3 rshunt=1e8 klu", ".save v(ring_ck)", ".control",
-              "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4e} 0 2p",
+              "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4e} 0 {step}",
               "wrdata ring.txt v(ring_ck)", ".endc", ".end"]
     return "\n".join(parts) + "\n"
 
@@ -184,9 +184,9 @@ def ring_table(periods):
     return [float(value) for value in weighted_delays(periods)]
 
 
-def ring_rises(header, cells, vdd, folder, codes=RING_CODES, tail=0.0):
+def ring_rises(header, cells, vdd, folder, codes=RING_CODES, tail=0.0, step="2p"):
     """Rising edges of ring_ck in the ring's block run."""
-    spice.run(ring_deck(header, cells, vdd, codes, tail), folder, "ring")
+    spice.run(ring_deck(header, cells, vdd, codes, tail, step), folder, "ring")
     time, waves = spice.read_table(Path(folder) / "ring.txt")
 
     # Drop repeated time points. The solver steps far below the print precision where a code

@@ -20,6 +20,9 @@ CLOCK = "ring_ck"
 # The code-0 run stopped at the end of its 6.7 ns record with a time step too small at ff_cold,
 # and ran to the end with the record 13.7 ps longer.
 TAIL = 13.7e-12
+# At ff_cold the ring's period reads 246.0 ps at the block runs' 2 ps step limit, 240.9 ps at
+# 1 ps, 238.5 ps at 0.5 ps and 237.7 ps at 0.25 ps, so the bench steps at 0.5 ps.
+STEP = "0.5p"
 
 
 def log(message):
@@ -52,7 +55,7 @@ def main():
 
     # the ring at code 0, its fastest
     constraint = constraint_period(CONSTRAINTS.read_text())
-    period = ring_periods(ring_rises(header, cells, corner["vdd"], folder, [0], TAIL), [0])[0] * 1e12
+    period = ring_periods(ring_rises(header, cells, corner["vdd"], folder, [0], TAIL, STEP), [0])[0] * 1e12
     log(f"ring period {period:.1f} ps at code 0, {CLOCK} timed at {constraint:g} ps")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {"ring_period_code0_ps": period, "ring_ck_period_ps": constraint,

@@ -461,3 +461,29 @@ word clocks (model with logic).
        word.
      - Every case that carries data checks each word after training and after each wake against
        the words sent (runs U12 and 24, model with logic).
+
+Review of the enable and the ring clock
+---------------------------------------
+
+A transistor run of the transmit slice through an idle entry and the ring cell's block run
+against the receive block's constraints found two faults. Both are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The bridge switched five bits before its nibble, dropping the idle sequence's last bits.
+     - Idle never entered
+     - ``ser_4to1`` retimes ``en`` with its nibble.
+     - Rows ``enable_missed_bits``, ``enable_extra_bits`` (run N6).
+   * - D2
+     - ``ring_ck`` was timed at 250 ps, the ring runs at 238.5 ps.
+     - Ring counter untimed
+     - ``ring_ck`` at 225 ps, a carry for each group of three bits.
+     - Row ``ring_period_margin``, flow run F19.

@@ -32,8 +32,8 @@ if {$inversions % 2} {
 # control clock of the receive die and the replica ring, asynchronous to the rest
 create_clock -name clk_local -period 2000 [get_ports clk_local]
 
-# The ring's shortest period is 274 ps, at code 0 at ff_cold (schematic), so time it at 250 ps.
-create_clock -name ring_ck -period 250 [get_ports ring_ck]
+# The ring's shortest period is 238.5 ps, at code 0 at ff_cold (schematic, 0.5 ps step), so time it at 225 ps.
+create_clock -name ring_ck -period 225 [get_ports ring_ck]
 
 # Every crossing goes through a toggle or level synchroniser whose data is held still.
 set_clock_groups -asynchronous -group {ck2_rx rx_word_clk} -group clk_local -group ring_ck

@@ -150,6 +150,7 @@ A whole `.ci/run` on 8 cores took 37 minutes of wall time and 238 CPU minutes in
 | `logic` | command, no corners | Its own tt block runs, 101 cocotb cases of the logic around the model and the Icarus reset test: `failures`, `latency_words`, `idle_exit_words`, `weak_coupling_flagged`, `reset_unknown_outputs` |
 | `lane` | command, every corner | The model's block runs, training by the logic on the model, then the whole transistor lane with 152 bits of PRBS7 on the trained codes and the bit comparison from 5.5 ns, with the clock lobe margin and the capture's setup time |
 | `drift` | command, no corners | Block runs at ss with 0.735 V and 0 °C and at ss_hot, training at the first, the logic's drift case with the replica-ring tracker from the first to the second during data and back during idle, then 10⁶ model bits at the second on the tracked codes: `tracked_errors`, `tracked_word_mismatches` |
+| `ring` | command, every corner | The replica ring's block run at code 0: `ring_period_code0_ps`, the `ring_ck` period of `flow/putik_rx.sdc` and `ring_period_margin_ps`, the first less the second |
 | `flow` | command, no corners | `flow/run.sh` on `putik_tx` and `putik_rx` side by side, then the flow's own reports: `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns` (worst of both blocks at each library corner, OpenSTA on the flow's extraction), `route_violations`, and each block's cells, cell area and slack |
 
 The lane bench prints `errors`, `bits`, `pulse_min_mv` (the smallest value of the sent bit's sign times the differential input at each amplifier's aperture centroid), the even and odd sampling margins (the input weighted by the amplifier's aperture, less its offset at the trained trim code) beside the model's over the same bits, `margin_error_pct` (the worse amplifier's model margin against its transistor margin), the trained codes and each delay code's room to the nearer end of its line, `energy_pj_per_bit` and each block's share of it, the model's eye widths and supply noise tolerance at the trained codes, and its CPU time split into block runs, training and lane. From the clock path it prints `clock_lobe_margin_mv` (the smallest clock lobe at the clock coil's terminals less the clock amplifier's settled threshold of the same sign, the smaller of the two signs), `capture_setup_ps` (from the odd SR latch's output settling to the `ck_des` edge that captures it, the smallest over the compared bits), the latches' own resolve time and the deserialiser's clock to output beside the model's `timing_*_ps`, and `duty_drift_mv`, how far the duty-cycle loop's nodes move over the compared stretch. Every figure is taken from 5.5 ns, or three periods after the receive clock starts if that is later. The offset in the margin is the one that the model's block run measured for the lane's own mismatch sample at the trained trim code, and the model uses the same offset, so `margin_error_pct` compares the input waveform and its timing, not the amplifier's threshold on a running clock.

@@ -272,9 +272,9 @@ Both blocks go through the kit's stock OpenROAD flow with `flow/run.sh`, which t
 | `putik_rx` | `ck2_rx` | 500 ps | From the deserialiser |
 | `putik_rx` | `rx_word_clk` | 2 ns | Generated from `ck2_rx` by the register `word_clock_n` |
 | `putik_rx` | `clk_local` | 2 ns | Asynchronous to the word clocks |
-| `putik_rx` | `ring_ck` | 250 ps | Asynchronous; the ring's shortest period is 274 ps (ring cell at code 0 at ff_cold, schematic, `runs/flow.md`) |
+| `putik_rx` | `ring_ck` | 225 ps | Asynchronous. The ring's shortest period is 238.5 ps, at code 0 at ff_cold (ring bench, schematic, `runs/flow.md`) |
 
-The gearbox loads `word_hold` two `ck2_rx` cycles before `rx_word_clk` rises and again two cycles after, so the checkers, counters and alignment behind it have two `ck2_rx` periods. The constraints say so with a multicycle path. The word clock is kept low-true in its own register, because a high-true divider would equal the nibble counter's top bit, and synthesis would merge the two into a clock that also feeds logic, which stops the clock tree builder. The slip request from the word domain is sampled in the `ck2_rx` domain before it is used. The replica ring's count runs its low three bits at the ring's rate, as a Johnson count of four flops with no logic between them, and the upper nine on two registered carries (three bits and six), which change on one ring edge in eight. Each of these was a failure of the first flow runs (doc/failures/flow-*.md).
+The gearbox loads `word_hold` two `ck2_rx` cycles before `rx_word_clk` rises and again two cycles after, so the checkers, counters and alignment behind it have two `ck2_rx` periods. The constraints say so with a multicycle path. The word clock is kept low-true in its own register, because a high-true divider would equal the nibble counter's top bit, and synthesis would merge the two into a clock that also feeds logic, which stops the clock tree builder. The slip request from the word domain is sampled in the `ck2_rx` domain before it is used. The replica ring's count runs its low three bits at the ring's rate, as a Johnson count of four flops with no logic between them, and the upper nine in three groups of three, each on its own registered carry, which change on one ring edge in eight. Each of these was a failure of the first flow runs (doc/failures/flow-*.md).
 
 ## Verification
 

@@ -13,11 +13,11 @@ CPU seconds are user plus system time of every stage, from the flow's own logs. 
 | `putik_rx` | `ck2_rx` | 500 | port, from the deserialiser |
 | `putik_rx` | `rx_word_clk` | 2000 | generated, divide by 4, on the divider register's output |
 | `putik_rx` | `clk_local` | 2000 | port, asynchronous |
-| `putik_rx` | `ring_ck` | 250 | port, asynchronous; the ring's shortest period is 274 ps |
+| `putik_rx` | `ring_ck` | 225 | port, asynchronous; the ring's shortest period is 238.5 ps |
 
 The receive block's three clock groups (`ck2_rx` with `rx_word_clk`, `clk_local`, `ring_ck`) are asynchronous, because every crossing between them goes through a toggle or level synchroniser whose data is held still while it crosses. Two multicycle exceptions follow the design: the word register `word_hold` has two `ck2_rx` periods of setup into the word domain and its hold check sits at the next load, and the ring counter's upper bits have eight ring periods. The stack reset is a false path.
 
-The replica ring's period at code 0 comes from the ring cell's block run at ff_cold (`drift.run_ring`, schematic, 7 codes held 6.5 ns each, about 160 CPU s): 274.1 ps at code 0 and 675.6 ps at code 63. The delay line is fastest at ff_cold of the five corners (101.1 ps at code 0 against 109.6 ps at ff_hot, block runs in `runs/model.md`), so no other corner gives a faster ring.
+The replica ring's period at code 0 comes from the ring bench (`benches/ring.py`): the ring cell's block run at code 0 held 6.5 ns into 1 fF and one bench-load inverter, at every corner, at a 0.5 ps step (schematic). It also reads the period that `flow/putik_rx.sdc` gives `ring_ck`, and row `ring_period_margin` holds the ring's period at or above it at every corner. The section on the ring clock below gives the runs.
 
 ## Design runs
 
@@ -141,3 +141,23 @@ Run F11 took the scrambler, the start and guard words after the alignment words,
 | F12 | `putik_rx` | 18.29 | 44.50 | 141.27 | 23.68 | 0 | 7,654 | 901.9 |
 
 F11 took 2,989 CPU s and 1,003 s of wall time, F12 3,490 CPU s and 1,350 s. The transmit block grew by 153 cells with the scrambler's 23 flops and the user clock enable apart from the clock's hold. The margin checks grew the receive block by 795 cells and 89 µm² against F11. Which paths set the slack was not read from the reports.
+
+## The ring clock
+
+The ring cell's line copy and buffer path moved to slvt devices with the delay line's chain after `ring_ck` was set at 250 ps on a ring period of 274.1 ps, and the period was not taken again (doc/failures/flow-ring-clock-after-slvt.md). Runs Y1 to Y4 are the ring bench or its deck at one corner (schematic), and runs F13 to F17 `benches/flow.py --blocks putik_rx` alone with up to four or six router threads, beside other jobs on the same 8 cores (extracted layout of the logic).
+
+| Run | What ran | Outcome | CPU s |
+|---|---|---|---|
+| Y1 | Ring bench at the block runs' 2 ps step, `ring_ck` at 250 ps, five corners | 246.0 ps at ff_cold, 269.1 at ff_hot, 329.1 at tt, 430.7 at ss_cold and 470.1 at ss_hot: the ring is 4.0 ps faster than `ring_ck` at ff_cold. The drift bench's run of seven codes gives 246.01 ps at code 0 there | 19 to 24 a corner |
+| Y2, Y3 | The same deck at ff_cold at 1, 0.5 and 0.25 ps | 240.9, 238.5 and 237.7 ps | 46 at 1 ps |
+| Y4 | Ring bench at 0.5 ps, five corners | 238.5 ps at ff_cold, 261.4 at ff_hot, 322.2 at tt, 424.7 at ss_cold and 464.3 at ss_hot | 57 to 64 a corner |
+| F13 | `ring_ck` at 225 ps, counter as in run 24 | Setup at the slow library −5.2 ps, from the top carry through a buffer to six enables of the upper bits; hold 42.7 ps slow and 21.3 ps fast, setup fast 116.3 ps, 0 routing violations | 3,356 |
+| F14 | `ring_ck` at 235 ps, counter as in run 24 | Setup at the slow library 0.9 ps, hold 44.1 and 23.6 ps, setup fast 125.7 ps, 0 violations: met, but 3.5 ps below the ring | 3,079 |
+| F15 | 225 ps, a carry for each group of three upper bits, the top group's from both lower groups' flags | Setup −38.9 ps, from the Johnson count into the third carry through four gates | 3,966 |
+| F16 | 225 ps, both lower groups' flag registered with the middle group | −26.3 ps after global routing, from the top carry into that flag; stopped | |
+| F17 | 225 ps, each group's flag registered alone on its carry | −12.7 ps after global routing, from the middle carry into its group's flag; stopped | |
+| F18 | 225 ps, each flag registered on every edge from its group | −21.5 ps after global routing, from the Johnson count through a half adder into the third carry; stopped | |
+| F19 | 225 ps, state 6 registered from state 5, so each carry's input is one gate | Setup at the slow library 1.9 ps, from the middle carry into its group's top bit; hold 38.6 ps slow and 18.4 ps fast, setup fast 124.1 ps, 0 routing violations, 7,434 cells, 879.2 µm². Kept | 3,084 on 8 cores |
+
+The counter of F19 counts every edge of `ring_ck` as the counter of run 24 did: `tests/test_ring_counter.py` runs both in Icarus through 4,100 edges, over the wrap of all twelve bits, and through a clear. The logic bench's eight tracker cases passed on it (run Y5, `benches/logic.py --only track` on the N6 parameters of `runs/tx.md`, model with logic, 159 CPU s). `ring_ck` at 225 ps lies 13.5 ps (5.7 %) below the ring's 238.5 ps at ff_cold, and the ring bench holds that margin at every corner.
+
