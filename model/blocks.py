@@ -14,8 +14,8 @@ from putik.decks import BENCH_LOAD, EDGE, PERIOD, UI, clock_and_reset, code_bits
 ROOT = Path(__file__).resolve().parent.parent
 OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e8 klu"
 TIME_MAX = "2p"
-# independent groups of block runs at once: the clock, the delay lines, the amplifiers, the enable
-BLOCK_GROUPS = 4
+# independent groups of block runs at once: the clock, the delay lines and the enable, the amplifiers
+BLOCK_GROUPS = 3
 
 # link run: the frame starts at the ck4_in rising edge before the first ck2_tx edge after reset
 FRAME = 1.25e-9 + EDGE / 2
@@ -45,6 +45,10 @@ ENABLE_FLOP = "DFFHQNx1_ASAP7_75t_R"
 ENABLE_FIRST_D = FRAME + PERIOD
 ENABLE_FIRST_WINDOW = 150e-12
 ENABLE_TAIL = 0.6e-9
+# Against 2 ps, a 3 ps step limit moved the window openings by 0.7 ps or less and the slot
+# peaks by 0.07 mA or less, at ff_cold and ss_hot, for 30 % less CPU time (run N11 in
+# runs/tx.md). At 4 ps the run stopped with a time step too small at ff_cold.
+ENABLE_STEP = "3p"
 
 # delay run: the code changes this long before the edge that measures it enters the line
 CODE_LEAD = 40e-12
@@ -364,11 +368,13 @@ def enable_deck(header, cells, channel, vdd, words=ENABLE_WORDS):
     for seg in range(4):
         parts.append(driven(f"seg{seg}", f"seg{seg}", 1, vdd))
         parts.append(driven(f"ckseg{seg}", f"ckseg{seg}", 1, vdd))
-    parts.append(".options noopiter gminsteps=0")
+
+    # The operating point keeps ngspice's own order of methods. Source stepping alone, as the
+    # link run takes it, failed on this deck at ss with 0.735 V and 0 C.
 
     stop = FRAME + (len(nibbles) + 1) * 2 * PERIOD + ENABLE_TAIL
     saved = ["v(ck2_tx)", "v(xtx.win)", "i(vitx)", "v(rxc_p)", "v(rxc_n)"]
-    return "\n".join(parts + transient(stop, saved, "enable.txt")) + "\n"
+    return "\n".join(parts + transient(stop, saved, "enable.txt", ENABLE_STEP)) + "\n"
 
 
 def enable_slots(time, waves, vdd, count):
@@ -1111,14 +1117,15 @@ def clock_runs(header, cells, channel, vdd, folder):
     return link, shares, cpu
 
 
-def line_runs(header, cells, vdd, wire_dly, folder):
-    """Delay lines and buffers."""
+def line_runs(header, cells, cells_mm, channel, vdd, wire_dly, folder):
+    """Delay lines and buffers, then the data bridge's enable, the shortest group's two runs."""
     start = spice_cpu()
-    tables, buffer, line_slope, miss = run_delay(header, cells, vdd, wire_dly, folder)
+    tables, buffer, line_slope, miss = run_delay(header, cells_mm, vdd, wire_dly, folder)
     cpu = {"delay": spice_cpu() - start}
     log(f"even line rises {tables['even']['rise'][0] * 1e12:.1f} to {tables['even']['rise'][-1] * 1e12:.1f} ps, "
         f"table within {miss * 1e12:.2f} ps at codes 33, 35 and 39, {cpu['delay']:.0f} CPU s")
-    return tables, buffer, line_slope, miss, cpu
+    enable, enable_cpu = enable_runs(header, cells, channel, vdd, folder)
+    return tables, buffer, line_slope, miss, enable, {**cpu, **enable_cpu}
 
 
 def enable_runs(header, cells, channel, vdd, folder):
@@ -1174,14 +1181,12 @@ def measure_blocks(header, cells, channel, corner, folder, seeds=None, wire=None
     # The processes are spawned, not forked, because the drift bench calls this from two threads.
     with ProcessPoolExecutor(BLOCK_GROUPS, mp_context=multiprocessing.get_context("spawn")) as pool:
         clock = pool.submit(clock_runs, header, cells_mm, channel, vdd, folder)
-        line = pool.submit(line_runs, header, cells_mm, vdd, wire_dly, folder)
+        line = pool.submit(line_runs, header, cells, cells_mm, channel, vdd, wire_dly, folder)
         amplifier = pool.submit(amplifier_runs, header, cells, cells_mm, corner, seeds, vdd, folder)
-        enable = pool.submit(enable_runs, header, cells, channel, vdd, folder)
         link, shares, clock_cpu = clock.result()
-        tables, buffer, line_slope, miss, line_cpu = line.result()
+        tables, buffer, line_slope, miss, enable, line_cpu = line.result()
         aperture, shared, setup, clock_to_q, offsets, noise, amplifier_cpu = amplifier.result()
-        enable, enable_cpu = enable.result()
-    cpu = {**clock_cpu, **line_cpu, **amplifier_cpu, **enable_cpu}
+    cpu = {**clock_cpu, **line_cpu, **amplifier_cpu}
     positive, negative = link["peaks"]
     lobe = min(positive, negative)
 

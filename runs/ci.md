@@ -275,3 +275,17 @@ The wall time is within the 45 minutes asked for. The CPU time, 255 minutes, is 
 The end times count from about 22:26 UTC, when the spec stage began (1,866 s before it ended), to the time of each bench's output file. The fault stage took 314 s against 336.
 
 Against run 23 the run is 2 minutes and 989 CPU s shorter, within the CPU and wall time that run 23 recorded. The added work is one logic case whose three transmitter resets each replay the schedule (about 4,950 words each), the margin checks inside the training's PRBS7 window, and 795 more cells in the receive block's flow. The lanes and the drift bench took less CPU than in run 23 on the same circuits, which is the spread that CPU time shows on this machine from one run to the next. The run stays over the 200 CPU minutes that a CI run may use (review R9), and a 2-core machine would need at least 119 minutes of wall time for it. No run under `taskset -c 0,1` was made.
+
+## Run 25, failed (issue on the data bridge's enable and the ring clock)
+
+`.ci/run` on a clean clone of commit 32dce30 with a copy of the shared folder beside it, an empty HOME and no standard input, on 8 cores with nothing else running: `make test` took 2,468 s wall, 16,569 s user and 239 s system (16,808 CPU s, 280 CPU minutes), and ended `SIGNOFF FAIL`. pytest 652 passed with 12 listed misses, lock passed, faults 4 of 4 in 276 s, spec 27 of 29 in 2,125 s. Both drift rows gave no value: the drift bench's enable run at ss with 0.735 V and 0 °C stopped in its operating point, where source stepping alone failed. The enable deck now keeps ngspice's own order of operating-point methods, and its step limit is 3 ps (run N11 in `runs/tx.md`). Every other row was met.
+
+| Spec stage bench | CPU s | Run 24 |
+|---|---|---|
+| `lane`, five corners | 1,110 to 1,151 a corner | 874 to 903 |
+| `model`, five corners | 413 to 435 a corner | 245 to 272 |
+| `logic` | 1,631 | 1,511 |
+| `ring`, five corners | 51 to 63 a corner | |
+| `flow`, both blocks | 3,890 | 3,891 |
+
+The enable run added about 130 CPU s to each of the 13 sets of block runs, and as a fourth process beside each set's three groups it loaded the machine, so the lanes' and model benches' other runs took more CPU time as well. It now runs after the delay run in the shortest group.

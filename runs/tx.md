@@ -170,6 +170,7 @@ The model bench's block runs include a transistor run of the transmit slice (`mo
 | N6 | final cells | every corner | Model bench: 0 driven bits missed and 0 quiet bits driven of 52, leads 0 both ways, 132 to 140 CPU s for the enable run; trained codes equal to run 24's at every corner; 0 errors in 10⁶ model bits; `ber_log10` −19.28 (tt), −17.42 (ss_cold), −18.90 (ss_hot), −19.74 (ff_cold), −14.63 (ff_hot) | 387 to 397 a corner, five at once with other jobs |
 | N7 | final cells, `benches/lane.py --corner ss_hot` | ss_hot | Lane (schematic): 0 errors in 131 bits, pulse 70.4 mV, margins 69.8 / 61.3 mV against the model's 71.3 / 63.6, `margin_error_pct` 3.7, 0.327 pJ/bit, trained codes 10 / 32 / 45 / 44 as in run 24 | 1,001, beside other jobs |
 | N8 | final cells, `benches/logic.py --params` on N6's tt parameters | tt | 101 cases, 0 failed, `latency_words` 3.578, `idle_exit_words` 28.328, weak coupling flagged, 0 unknown outputs after reset (model with logic) | 1,311 |
+| N11 | final cells, the enable run alone at 2, 3 and 4 ps with ngspice's own operating-point methods | every corner and ss with 0.735 V and 0 °C | At 2 ps every corner ran, where source stepping alone had failed at ss with 0.735 V and 0 °C in run 25 (`runs/ci.md`). At 3 ps every corner read 0 and 0 with leads of 0, and against 2 ps the window openings moved by 0.66 ps (ff_cold) and 0.49 ps (ss_hot), the slot peaks by 0.07 and 0.015 mA, the largest quiet slot read 0.511 against 0.460 mA and 0.165 against 0.167 mA. At 4 ps ff_cold stopped with a time step too small. The run keeps 3 ps | 111 to 115 at 3 ps, 150 to 164 at 2 ps, four at once |
 | N10 | final cells with the planted fault on `pulse_gen`'s even window, `make check-model` | ss_hot | The even window closes so late that it runs into the odd one, so the enable run first failed to find four windows a nibble. It now reads each nibble's first window and the others a UI after it, reads 0 and 0 there, and the model bench then failed as the fault must: training stopped with status 0x80 (alignment time-out) and printed `model check failed` | about 420 |
 
 The enable flop and its two latches and mux add 46 devices to `ser_4to1`. `dout_en` changes 6.5 ps after `dout` at ss_hot (run N4), at the start of the first bit of its nibble, and the window opens 22 to 25 ps after that.
