@@ -24,19 +24,19 @@ Every receive clock is the forwarded clock, so the receiver also watches it from
 
 ## Results
 
-Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. No analog block is drawn, so no figure of the slice comes from an extracted layout. The logic's slack comes from the stock flow's own extraction of its routed layout. The figures come from one sign-off run, run 24 in `runs/ci.md`: `.ci/run` on a clean clone of commit 7dc8387, whose `build/signoff/putik/report.json` holds every figure at every corner. Run 24 ended `SIGNOFF PASS`, with every row met, the stretch row `ber_estimate` among them, and faults 4 of 4 caught. Its offset, delay and coil figures equal run 23's to the last digit, so where the text below names run 18 or run 22 for them, run 24 gave the same figure. The phase search's margin checks moved the trained codes, so the lane, model, logic, drift and flow figures are run 24's. The pending list below holds the project's own open items.
+Every transistor figure below comes from ngspice on the schematics (xschem netlists of the leaf cells with their wire loads), and every model figure from the link model on block runs of those schematics at the same corner. No analog block is drawn, so no figure of the slice comes from an extracted layout. The logic's slack comes from the stock flow's own extraction of its routed layout. The figures come from one sign-off run, run 26 in `runs/ci.md`: `.ci/run` on a clean clone of commit bf5958b, whose `build/signoff/putik/report.json` holds every figure at every corner. Run 26 ended `SIGNOFF PASS`, with every row met, the stretch row `ber_estimate` among them, and faults 4 of 4 caught. Its offset, delay and coil figures equal run 24's and 23's to the last digit, so where the text below names run 18 or run 22 for them, run 26 gave the same figure. The serialiser's enable path left every trained code, the latency and the idle exit as in run 24. The pending list below holds the project's own open items.
 
 | Row | Limit | Typical | Worst over the corners | Bench | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors at 8 Gb/s, typical (`prbs_errors_typical`) | 0 | 0 of 132 bits | | lane | schematic |
 | PRBS7 errors at 8 Gb/s, every corner (`prbs_errors`) | 0 | 0 of 132 bits | 0 at every corner (128 to 132 bits) | lane | schematic |
 | PRBS7 bits compared (`prbs_bits`) | 127 or more | 132 | 128 at the fast corners | lane | schematic |
-| Pulse at the sampling instant (`pulse_at_sample`) | 50 mV or more | 112.9 mV | 70.3 mV at ss_hot | lane | schematic |
+| Pulse at the sampling instant (`pulse_at_sample`) | 50 mV or more | 113.6 mV | 70.4 mV at ss_hot | lane | schematic |
 | Energy per bit, typical (`energy_per_bit`) | 1.2 pJ or less | 0.397 pJ | | lane | schematic |
-| Model against transistors on sampling margin (`model_agreement`) | 20 % or less | 2.8 % | 6.8 % at ff_cold | lane | model and schematic |
+| Model against transistors on sampling margin (`model_agreement`) | 20 % or less | 2.6 % | 6.7 % at ff_cold | lane | model and schematic |
 | Errors in the long model run after training (`model_errors`) | 0 | 0 | 0 at every corner | model | model |
 | Bits in the long model run (`model_bits`) | 10⁶ or more | 10⁶ | 10⁶ | model | model |
-| Bit error rate estimate, log10 (`ber_estimate`, stretch) | −12 or less | −19.0 | −14.3 at ff_hot | model | model estimate |
+| Bit error rate estimate, log10 (`ber_estimate`, stretch) | −12 or less | −19.3 | −14.6 at ff_hot | model | model estimate |
 | Offset after trim (`sa_offset_trimmed`) | 12 mV or less | 2.03 mV | 2.03 mV | sa_offset, 24 seeds | schematic |
 | Offset before trim (`sa_offset_raw`, reported) | | 42.6 mV | 48.0 mV at ss_cold | sa_offset, 24 seeds | schematic |
 | Largest delay step (`delay_step`) | 8 ps or less | 5.11 ps | 5.84 ps at ss_hot | delay | schematic |
@@ -51,23 +51,26 @@ Every transistor figure below comes from ngspice on the schematics (xschem netli
 | Unknown outputs after reset (`reset_unknowns`) | 0 | 0 | | logic | Icarus |
 | Tracked drift from ss at 0.735 V, 0 °C to ss_hot, errors (`drift_tracked_errors`, own row) | 0 | 0 of 10⁶ | | drift | model with logic |
 | Tracked drift, wrong or lost words (`drift_tracked_words`, own row) | 0 | 0 of 44,426 | | drift | model with logic |
-| Setup slack at the slow library, 5 % derate (`setup_slack_slow`) | 0 or more | | 0.018 ns (`putik_rx`; `putik_tx` 0.143 ns) | flow | extracted layout of the logic |
-| Hold slack at the slow library (`hold_slack_slow`) | 0 or more | | 0.045 ns (`putik_rx`; `putik_tx` 0.062 ns) | flow | extracted layout of the logic |
-| Setup slack at the fast library (`setup_slack_fast`) | 0 or more | | 0.141 ns (`putik_rx`; `putik_tx` 0.293 ns) | flow | extracted layout of the logic |
-| Hold slack at the fast library (`hold_slack_fast`) | 0 or more | | 0.024 ns (`putik_rx`; `putik_tx` 0.029 ns) | flow | extracted layout of the logic |
+| Setup slack at the slow library, 5 % derate (`setup_slack_slow`) | 0 or more | | 0.002 ns (`putik_rx`; `putik_tx` 0.143 ns) | flow | extracted layout of the logic |
+| Hold slack at the slow library (`hold_slack_slow`) | 0 or more | | 0.039 ns (`putik_rx`; `putik_tx` 0.062 ns) | flow | extracted layout of the logic |
+| Setup slack at the fast library (`setup_slack_fast`) | 0 or more | | 0.124 ns (`putik_rx`; `putik_tx` 0.293 ns) | flow | extracted layout of the logic |
+| Hold slack at the fast library (`hold_slack_fast`) | 0 or more | | 0.018 ns (`putik_rx`; `putik_tx` 0.029 ns) | flow | extracted layout of the logic |
 | Detailed-routing violations (`route_violations`) | 0 | | 0 in both blocks | flow | router |
+| Driven bits that the data bridge does not drive (`enable_missed_bits`, own row) | 0 | 0 of 32 | 0 at every corner | model (enable run) | schematic |
+| Quiet bits that the data bridge drives (`enable_extra_bits`, own row) | 0 | 0 of 20 | 0 at every corner | model (enable run) | schematic |
+| Ring's period at code 0 less the `ring_ck` period (`ring_period_margin`, own row) | 0 or more | 97.2 ps | 13.5 ps at ff_cold | ring | schematic |
 
 The lane simulates 152 bits of PRBS7 at every corner and compares, without error, the 128 to 132 of them that are decided once the clock amplifier's duty-cycle loop has settled, from 5.5 ns into the run, more than one whole period. The short run proves no low error rate, because ngspice's devices are silent in transient. The bit error rate is a model estimate. Each decision's sampling instant moves by its own draw of the clock path's jitter, and the estimate integrates the amplifier noise's tail over every ISI pattern and over the jitter's distribution. It takes the amplifier's input noise from an ngspice `.noise` run (2.3 to 3.0 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.16 to 0.46 ps/mV) times 5 mV rms of supply noise, 1.7 to 2.8 ps rms in all. The timing margin sets it: each amplifier's worst-pattern eye is 34 to 54 ps wide about its trained instant. In run 18 the estimate reads 10^−24.6 at tt, 10^−11.5 at ss_cold, 10^−14.2 at ss_hot, 10^−15.2 at ff_cold and 10^−14.9 at ff_hot, with 2.06, 2.76, 2.73, 1.71 and 1.72 ps rms of jitter and 2.52, 2.27, 2.83, 2.37 and 3.02 mV rms of amplifier noise (model). It misses 10^−12 at ss_cold, where the phase search left the odd amplifier's instant 6 ps before the middle of its eye (pending list). The supply noise at which the estimate would reach 10^−12 is 4.8 mV rms at ss_cold and 5.8 to 9.5 mV rms elsewhere. The delay line's chain and the receive buffers' clock stages are on slvt devices, and the bridge's switch edges are slowed to widen the received pulse, both for timing margin (`runs/model.md`, section on jitter as a shift of the instant).
 
-The trained codes and the margins at each corner (run 24; lane columns from the schematic, model columns and the needed setup from the model and its block runs). The clock lobe margin is the lane's smallest clock lobe less the clock amplifier's settled threshold of the same sign, the smaller of the two signs, and the capture's setup is the time from the odd SR latch's output settling to the `ck_des` edge that captures it, the smallest over the compared bits:
+The trained codes and the margins at each corner (run 26; lane columns from the schematic, model columns and the needed setup from the model and its block runs). The clock lobe margin is the lane's smallest clock lobe less the clock amplifier's settled threshold of the same sign, the smaller of the two signs, and the capture's setup is the time from the odd SR latch's output settling to the `ck_des` edge that captures it, the smallest over the compared bits:
 
 | Corner | trim even / odd | delay even / odd | Room to the line's end | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Clock lobe margin (mV) | Capture setup, lane / needed (ps) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2 / 4 | 34 / 34 | 29 / 29 | 113.4 / 113.6 | 110.2 / 114.6 | 127.7 | 66.6 / 15.0 | 0.397 |
-| ss_cold | 33 / 8 | 20 / 20 | 20 / 20 | 83.9 / 89.0 | 85.0 / 90.2 | 67.9 | 46.3 / 19.9 | 0.327 |
-| ss_hot | 10 / 32 | 45 / 44 | 18 / 19 | 69.0 / 61.5 | 70.7 / 64.0 | 31.3 | 42.0 / 20.6 | 0.327 |
-| ff_cold | 8 / 1 | 46 / 46 | 17 / 17 | 143.6 / 151.4 | 133.8 / 145.1 | 176.3 | 83.0 / 7.3 | 0.482 |
-| ff_hot | 6 / 2 | 41 / 40 | 22 / 23 | 134.1 / 139.9 | 129.2 / 133.4 | 150.8 | 83.3 / 7.8 | 0.482 |
+| tt | 2 / 4 | 34 / 34 | 29 / 29 | 113.3 / 114.3 | 110.4 / 115.0 | 128.6 | 66.6 / 15.0 | 0.397 |
+| ss_cold | 33 / 8 | 20 / 20 | 20 / 20 | 83.6 / 89.3 | 85.0 / 90.5 | 67.9 | 46.2 / 19.9 | 0.327 |
+| ss_hot | 10 / 32 | 45 / 44 | 18 / 19 | 69.8 / 61.3 | 71.3 / 63.6 | 32.2 | 42.1 / 20.6 | 0.327 |
+| ff_cold | 8 / 1 | 46 / 46 | 17 / 17 | 144.3 / 151.5 | 134.6 / 144.8 | 176.4 | 82.9 / 7.3 | 0.482 |
+| ff_hot | 6 / 2 | 41 / 40 | 22 / 23 | 134.3 / 140.1 | 129.6 / 133.4 | 159.9 | 83.2 / 7.8 | 0.482 |
 
 The needed setup is the deserialiser's own, from the model's capture block run at the corner, which also gives the model the amplifier's and latch's resolve time and the deserialiser's clock to output in place of fixed constants. The block runs' resolve time and clock to output agree with the lane's own within 1.5 ps at every corner (`runs/lane.md`). The clock amplifier's thresholds come from its own block runs, settled at the full lobe and then stepped down, and from rest (`runs/rxclk.md`).
 
@@ -119,7 +122,7 @@ python3 benches/model.py --corner ss_hot      # block runs, training and 10^6 bi
 python3 benches/logic.py --params build/model/tt/blocks/params.json --only idle
 ```
 
-A whole `.ci/run` on 8 cores took 37 minutes of wall time and 238 CPU minutes in run 24 (`runs/ci.md`), against 39 minutes and 255 CPU minutes in run 23. Each set of block runs runs its three independent groups side by side, the receive block's detailed router takes every core once the other benches have ended, and the flow fault is caught after placement. The five lanes took 74 CPU minutes and the stock flow 65, and the flow still sets the wall time. The CPU time is over the 200 CPU minutes that a CI run on 2 cores can afford, and stands in the pending list as review R9.
+A whole `.ci/run` on 8 cores took 49 minutes of wall time and 315 CPU minutes in run 26 (`runs/ci.md`), against 37 minutes and 238 CPU minutes in run 24. Each set of block runs runs its three independent groups side by side, the receive block's detailed router takes every core once the other benches have ended, and the flow fault is caught after placement. The enable run adds 124 to 135 CPU s to each of the 13 sets of block runs and the ring bench about a minute a corner, and every bench of run 26 took more CPU time than in run 24 on the same work, which is the spread that CPU time shows on this machine. The five lanes took 98 CPU minutes and the stock flow 76, and the flow still sets the wall time. The CPU time is over the 200 CPU minutes that a CI run on 2 cores can afford, and stands in the pending list as review R9.
 
 ## Folders
 
@@ -155,7 +158,7 @@ A whole `.ci/run` on 8 cores took 37 minutes of wall time and 238 CPU minutes in
 
 The lane bench prints `errors`, `bits`, `pulse_min_mv` (the smallest value of the sent bit's sign times the differential input at each amplifier's aperture centroid), the even and odd sampling margins (the input weighted by the amplifier's aperture, less its offset at the trained trim code) beside the model's over the same bits, `margin_error_pct` (the worse amplifier's model margin against its transistor margin), the trained codes and each delay code's room to the nearer end of its line, `energy_pj_per_bit` and each block's share of it, the model's eye widths and supply noise tolerance at the trained codes, and its CPU time split into block runs, training and lane. From the clock path it prints `clock_lobe_margin_mv` (the smallest clock lobe at the clock coil's terminals less the clock amplifier's settled threshold of the same sign, the smaller of the two signs), `capture_setup_ps` (from the odd SR latch's output settling to the `ck_des` edge that captures it, the smallest over the compared bits), the latches' own resolve time and the deserialiser's clock to output beside the model's `timing_*_ps`, and `duty_drift_mv`, how far the duty-cycle loop's nodes move over the compared stretch. Every figure is taken from 5.5 ns, or three periods after the receive clock starts if that is later. The offset in the margin is the one that the model's block run measured for the lane's own mismatch sample at the trained trim code, and the model uses the same offset, so `margin_error_pct` compares the input waveform and its timing, not the amplifier's threshold on a running clock.
 
-Four planted faults come with the parts they guard, each a patch in `tests/faults/` that sign-off applies to a copy of the project. The delay line's swapped code pins fail `delay_monotonic`. A 3 fF load on the chain that closes the even data window is caught by `make check-model` (the model bench at ss_hot), whose training finds no eye in run 18 (errors in the long model run in earlier runs). A phase search that keeps the first error-free code is caught by `make check-search` (the logic's eye cases on the model's made-up parameters). The serialiser clock's period written in ns in `flow/putik_tx.sdc`, where the kit's constraints are in ps, is caught by `make check-flow-tx`, which takes `putik_tx` alone through the stock flow to the end of placement and fails on the negative worst setup slack in the flow's own report of that stage (−300.5 ps with the fault, +166.4 ps without it, runs P1 to P4 in `runs/flow.md`). The fault touches only the transmit block's constraints, so the receive block's flow, the dearer of the two, is not run again for it.
+Four planted faults come with the parts they guard, each a patch in `tests/faults/` that sign-off applies to a copy of the project. The delay line's swapped code pins fail `delay_monotonic`. A 3 fF load on the chain that closes the even data window is caught by `make check-model` (the model bench at ss_hot), whose training stops with an alignment time-out in run N10 (`runs/tx.md`), after no eye in run 18 and errors in the long model run in earlier runs. A phase search that keeps the first error-free code is caught by `make check-search` (the logic's eye cases on the model's made-up parameters). The serialiser clock's period written in ns in `flow/putik_tx.sdc`, where the kit's constraints are in ps, is caught by `make check-flow-tx`, which takes `putik_tx` alone through the stock flow to the end of placement and fails on the negative worst setup slack in the flow's own report of that stage (−300.5 ps with the fault, +166.4 ps without it, runs P1 to P4 in `runs/flow.md`). The fault touches only the transmit block's constraints, so the receive block's flow, the dearer of the two, is not run again for it.
 
 ## Pending
 
@@ -165,7 +168,7 @@ Four planted faults come with the parts they guard, each a patch in `tests/fault
 review-S4                        the six crossing runs that train at one end of supply and temperature and run at the other fail on the trained codes, the delay line and receive buffers moving 38 to 80 ps (make drift, runs/drift.md); the replica-ring tracker (ring_osc, putik_rx) holds the ss pair in the model with the logic (bench drift) and held the tt and ff pairs on the design before the clock amplifier's loop; the lane at ss_hot on the tracker's codes (trims 32 / 5, delay codes 2 / 1) reads 0 errors in 144 bits with a pulse of 85.7 mV and margins 76.5 / 93.1 mV, within 10.1 % of the model (runs/drift.md), against 62 errors in 133 bits on the codes trained at ss_high_cold without the tracker (finding L4 is the same case); those lane figures are from the clock path before it moved to slvt; on run 18's design (slvt line, buffers and ring copy) the drift bench's tracker holds 14 / 13 at ss_hot, 13 codes from the line's end, with 0 errors in 10^6 model bits and 0 of 44,459 words wrong, and the lane on those codes was not run; it stays open because the ring is not in the transistor receive slice and the tt and ff pairs were not run with the tracker on the final design
 review-R10                       the trim DAC's step is 2.065 mV at ff_hot (target 2 mV or less) and its range 59.6 mV at ss_cold (target 60 mV or more), a weakest range over strongest step of 28.9 against 30; three recorded attempts (runs/rx.md, section on the trim DAC over corners) reached 29.0, 29.7 and 29.8 and were undone; the offset after trim stays 2.4 mV or less
 rx-offset-first-decision         the sa_offset bench and the model's trim table take every threshold on the first decision out of a DC operating point; on the third decision of a running clock the DAC's step and range read 3 to 5 % higher at the cold corners (doc/failures/rx-dac-first-decision.md), which no bench or row covers yet
-review-R9                        run 24, the sign-off run of record, took 14,290 CPU s (238 CPU minutes) and 37 minutes of wall time on 8 cores (runs/ci.md), against 15,279 CPU s and 39 minutes in run 23 and 18,450 CPU s and 73 minutes in run 22, so the wall time is within the 45 minutes asked for and the CPU time is still over the 200-minute budget; a 2-core machine would need at least 119 minutes by that CPU time, against the 120 allowed; three attempts are recorded (runs/ci.md, section on run 23): the flow fault caught after placement and the receive router on every core, the block runs in three groups side by side, and the settled threshold search with the lane's operating point and tail; every stretch that the block runs and the lane simulate is read and 90 % of their time is device evaluation at the 2 ps step limit (runs/model.md), and trapezoidal integration at 2.5 ps, nearer a 1 ps reference and 19 % cheaper in the lane, moves every figure and was not taken; the CI run under taskset -c 0,1 is not made
+review-R9                        run 26, the sign-off run of record, took 18,873 CPU s (315 CPU minutes) and 49 minutes of wall time on 8 cores (runs/ci.md), against 14,290 CPU s and 37 minutes in run 24; the enable run adds 124 to 135 CPU s to each of the 13 sets of block runs and the ring bench 51 to 63 CPU s a corner, and every other bench also took more CPU time than in run 24 on the same work; the CPU time is over the 200-minute budget, and a 2-core machine would need at least 158 minutes by it, against the 120 allowed, so a CI machine with 2 cores would not finish; three attempts are recorded (runs/ci.md, section on run 23): the flow fault caught after placement and the receive router on every core, the block runs in three groups side by side, and the settled threshold search with the lane's operating point and tail; every stretch that the block runs and the lane simulate is read and 90 % of their time is device evaluation at the 2 ps step limit (runs/model.md), and trapezoidal integration at 2.5 ps, nearer a 1 ps reference and 19 % cheaper in the lane, moves every figure and was not taken; the CI run under taskset -c 0,1 is not made
 test-coil-table2-fem             listed miss: the solver sits 1.33 to 1.52 times below the FEM inductances of the coil paper's Table II on all seven coils (strict xfail in tests/test_coil.py); it agrees with the paper's equation 6 within 8 %, and the cause is not found
 test-jitter-free-cases           listed misses: five pytest cases written for the slope model expect no jitter penalty (three in tests/test_model_link.py on a 20 ps plateau and on the made-up parameters at fixed codes, two in tests/test_plots.py on a 10 ps plateau); the corrected model charges the jitter's reach past those pulses (10^-4.6 against 10^-15.5 on the 20 ps plateau, 2 errors in 10^6 bits on the made-up parameters, whose estimate is 10^-5.5), so they fail as strict xfails; wide-plateau and triangle cases hold the known answers
 crossing-trim-dac                the trim DAC misses its step (2.136 mV at ss_high_cold) or its range (58.2 mV at ss_hot_rc_fast) at all nine crossings, because its ladder follows vdd_rx (doc/failures/crossing-trim-step-supply.md); the offset after trim stays 2.4 mV or less
@@ -191,6 +194,6 @@ training-prbs-watch-quiet        the wait for PRBS7 (training step 3) ends on th
 - `doc/eye_tt.png`, `doc/eye_ss_hot.png`: the amplifier input over two UI in the PRBS run of run 18, schematic (`doc/plot_eye.py` on the lane's run folder).
 - `doc/datasheet.md`: the slice's ports, modes, registers and results at every corner, with the doubled wire loads.
 - `doc/training_tt.png`: the logic's trim steps and delay sweep with the even and odd checkers' errors, on the model at tt in run 18 (`doc/plot_training.py` on the lane bench's training trace).
-- `doc/layout.png`: both logic blocks as the stock flow routed them in flow run F12 (commit e7447a8, the same logic and the same slack as run 24), with the scrambler, the relock after a transmitter restart and the phase search's margin checks, from the flow's own pictures (`doc/plot_layout.py` on the flow bench's folder of that run).
+- `doc/layout.png`: both logic blocks as the stock flow routed them in run 26 (commit bf5958b), from the flow's own pictures (`doc/plot_layout.py` on the flow bench's folder of that run).
 - `runs/flow.md`: the flow runs, their clocks and exceptions, slack, cells, area and CPU time.
 - `doc/bathtub.png`, `doc/margin_scan.png`: the model's error-rate estimate against sampling instant, and each amplifier's margin against delay code, from run 18's model bench runs (`doc/plot_bathtub.py`, `doc/plot_margin_scan.py`).

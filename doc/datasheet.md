@@ -253,16 +253,16 @@ The coils are the project's own, on an assumed stack, because ASAP7 defines no t
 
 ## Results
 
-Every result is from run 24, the sign-off run of record (`.ci/run` on a clean clone of commit 7dc8387), unless a table names another run. Run 24 ended `SIGNOFF PASS`, with every row met, the stretch estimate among them, and the four planted faults caught. Its offset, delay and coil figures equal run 23's and run 22's to the last digit, so the tables that name run 18, 20 or 22 for them hold figures that run 24 gave again. The phase search's margin checks moved the trained codes at every corner but ss_cold's even one, so the lane's and the model's figures, the logic's, the drift case's and the flow's name run 24. The stretch estimate gates nothing. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The logic's slack comes from the stock flow's own extraction of its routed layout. The lane simulates 152 bits of PRBS7 at every corner and compares every bit decided from 5.5 ns into the run, once the clock amplifier's duty-cycle loop has settled (or from three periods after the receive clock starts, if that is later). A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
+Every result is from run 26, the sign-off run of record (`.ci/run` on a clean clone of commit bf5958b), unless a table names another run. Run 26 ended `SIGNOFF PASS`, with every row met, the stretch estimate among them, and the four planted faults caught. Its offset, delay and coil figures equal run 24's, 23's and 22's to the last digit, so the tables that name run 18, 20 or 22 for them hold figures that run 26 gave again. The enable path in the serialiser left the trained codes, the latency and the idle exit as run 24 had them, and moved the lane's and the model's margins by 1.2 mV or less. The stretch estimate gates nothing. Transistor figures come from ngspice on the schematics, that is, xschem netlists of the leaf cells with their wire loads. Model figures come from the link model on block runs of those schematics at the same corner. The logic's slack comes from the stock flow's own extraction of its routed layout. The lane simulates 152 bits of PRBS7 at every corner and compares every bit decided from 5.5 ns into the run, once the clock amplifier's duty-cycle loop has settled (or from three periods after the receive clock starts, if that is later). A short run proves no low error rate, because ngspice's devices are silent in transient, so the bit error rate is a model estimate with its assumed noise and jitter.
 
 ### Against the specification's limits
 
 | Figure | Limit | tt | Worst over the corners | Source |
 |---|---|---|---|---|
 | PRBS7 errors at 8 Gb/s | 0 | 0 of 132 bits | 0 at every corner (128 to 132 bits) | Lane, schematic |
-| Pulse at the sampling instant | 50 mV or more | 112.9 mV | 70.3 mV at ss_hot | Lane, schematic |
+| Pulse at the sampling instant | 50 mV or more | 113.6 mV | 70.4 mV at ss_hot | Lane, schematic |
 | Energy per bit | 1.2 pJ or less at tt | 0.397 pJ | | Lane, schematic |
-| Model against lane on sampling margin | 20 % or less | 2.8 % | 6.8 % at ff_cold | Lane and model |
+| Model against lane on sampling margin | 20 % or less | 2.6 % | 6.7 % at ff_cold | Lane and model |
 | Offset after trim, 24 mismatch seeds | 12 mV or less | 2.03 mV | 2.03 mV | Offset bench, schematic |
 | Offset before trim, 24 mismatch seeds | reported | 42.6 mV | 48.0 mV at ss_cold | Offset bench, schematic |
 | Largest delay step | 8 ps or less | 5.11 ps | 5.84 ps at ss_hot | Delay bench, schematic |
@@ -271,7 +271,10 @@ Every result is from run 24, the sign-off run of record (`.ci/run` on a clean cl
 | Receive coil self-resonance | 20 GHz or more | 28.6 GHz | 26.0 GHz at the slow corners | Channel model into the receive schematics |
 | Graduated pair over a uniform pair | reported | 0.69 % | 0.25 % at the fast corners | Channel model |
 | Errors in 10^6 bits after training | 0 | 0 | 0 at every corner | Model |
-| Bit error rate estimate, log10 | −12 or less (stretch) | −19.0 | −14.3 at ff_hot | Model estimate |
+| Bit error rate estimate, log10 | −12 or less (stretch) | −19.3 | −14.6 at ff_hot | Model estimate |
+| Driven bits of the last idle word and the first wake word that the data bridge does not drive | 0 | 0 of 32 | 0 at every corner | Enable run, schematic |
+| Bits of the quiet word between them that the data bridge drives | 0 | 0 of 20 | 0 at every corner | Enable run, schematic |
+| Replica ring's period at code 0 less the `ring_ck` period of the constraints | 0 or more | 97.2 ps | 13.5 ps at ff_cold | Ring bench, schematic |
 | Errors in 10^6 bits at ss_hot after drift from ss at 0.735 V and 0 °C, with the tracker | 0 | 0 of 10^6 bits | | Model with logic |
 | Wrong or lost words during that drift and back | 0 | 0 of 44,426 words | | Model with logic |
 | Word clocks from transmit word to receive word | 4 or less | 3.578 | | Model with logic |
@@ -279,10 +282,10 @@ Every result is from run 24, the sign-off run of record (`.ci/run` on a clean cl
 | Failed cases of the logic testbench | 0 | 0 of 101 | | Model with logic |
 | Weak coupling times out and flags | flagged | flagged | | Model with logic |
 | Unknown outputs after reset | 0 | 0 | | Icarus |
-| Setup slack at the slow library, 5 % derate | 0 or more | | 0.014 ns (`putik_rx`) | Extracted layout of the logic |
-| Hold slack at the slow library | 0 or more | | 0.044 ns (`putik_rx`) | Extracted layout of the logic |
-| Setup slack at the fast library | 0 or more | | 0.144 ns (`putik_rx`) | Extracted layout of the logic |
-| Hold slack at the fast library | 0 or more | | 0.021 ns (`putik_rx`) | Extracted layout of the logic |
+| Setup slack at the slow library, 5 % derate | 0 or more | | 0.002 ns (`putik_rx`) | Extracted layout of the logic |
+| Hold slack at the slow library | 0 or more | | 0.039 ns (`putik_rx`) | Extracted layout of the logic |
+| Setup slack at the fast library | 0 or more | | 0.124 ns (`putik_rx`) | Extracted layout of the logic |
+| Hold slack at the fast library | 0 or more | | 0.018 ns (`putik_rx`) | Extracted layout of the logic |
 | Detailed-routing violations | 0 | | 0 | Router |
 
 The drift and logic benches run once, with their own block runs, and are listed under tt. The flow bench runs once and gives the worse of the two logic blocks at each library corner. The estimate integrates Gaussian tails over the ISI distribution and the jitter's. It moves each decision's instant by its jitter and takes the amplifier's input noise from an ngspice `.noise` run (2.27 to 3.02 mV rms over the corners), 1.5 ps rms of random jitter, and the clock path's supply sensitivity (0.16 to 0.46 ps/mV) times 5 mV rms of supply noise. The open items are described under Limitations.
@@ -293,13 +296,13 @@ The logic trained on the model at each corner, and the transistor lane then ran 
 
 | Corner | Errors / bits | Pulse (mV) | Margin even / odd, lane (mV) | Margin even / odd, model (mV) | Model against lane | Trim even / odd | Delay even / odd | Room even / odd | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 132 | 112.9 | 113.4 / 113.6 | 110.2 / 114.6 | 2.8 % | 2 / 4 | 34 / 34 | 29 / 29 | 0.397 |
-| ss_cold | 0 / 132 | 94.1 | 83.9 / 89.0 | 85.0 / 90.2 | 1.2 % | 33 / 8 | 20 / 20 | 20 / 20 | 0.327 |
-| ss_hot | 0 / 131 | 70.3 | 69.0 / 61.5 | 70.7 / 64.0 | 4.0 % | 10 / 32 | 45 / 44 | 18 / 19 | 0.327 |
-| ff_cold | 0 / 128 | 145.2 | 143.6 / 151.4 | 133.8 / 145.1 | 6.8 % | 8 / 1 | 46 / 46 | 17 / 17 | 0.482 |
-| ff_hot | 0 / 128 | 135.5 | 134.1 / 139.9 | 129.2 / 133.4 | 4.6 % | 6 / 2 | 41 / 40 | 22 / 23 | 0.482 |
+| tt | 0 / 132 | 113.6 | 113.3 / 114.3 | 110.4 / 115.0 | 2.6 % | 2 / 4 | 34 / 34 | 29 / 29 | 0.397 |
+| ss_cold | 0 / 132 | 94.8 | 83.6 / 89.3 | 85.0 / 90.5 | 1.7 % | 33 / 8 | 20 / 20 | 20 / 20 | 0.327 |
+| ss_hot | 0 / 131 | 70.4 | 69.8 / 61.3 | 71.3 / 63.6 | 3.7 % | 10 / 32 | 45 / 44 | 18 / 19 | 0.327 |
+| ff_cold | 0 / 128 | 145.9 | 144.3 / 151.5 | 134.6 / 144.8 | 6.7 % | 8 / 1 | 46 / 46 | 17 / 17 | 0.482 |
+| ff_hot | 0 / 128 | 135.6 | 134.3 / 140.1 | 129.6 / 133.4 | 4.8 % | 6 / 2 | 41 / 40 | 22 / 23 | 0.482 |
 
-The receive clock ran steadily from 0.49 to 1.17 ns into the lane, and every corner compares from 5.5 ns, so 128 bits or more. Every lane trained to the same codes as the model bench at its corner. With the margin checks the odd codes moved one code later at tt, two at ss_cold and one at ff_cold, and both codes one later at ss_hot and ff_hot, against run 23. The agreement is 6.8 % at worst (ff_cold), against 11.8 % at ff_hot in run 23, whose odd instant sat one code earlier.
+The receive clock ran steadily from 0.49 to 1.17 ns into the lane, and every corner compares from 5.5 ns, so 128 bits or more. Every lane trained to the same codes as the model bench at its corner, and to run 24's codes. The agreement is 6.7 % at worst (ff_cold).
 
 ### Clock path in the lane
 
@@ -362,7 +365,7 @@ The clock amplifier stops the link first at every corner, so the slice keeps 17 
 
 The logic bench makes its own block runs at tt and runs 101 cocotb cases of both logic blocks around the model in Icarus, and the reset test. Of the cases, ten are single losses of the forwarded clock, 13 are sequences of two or three losses in idle, in data and in the wake, 4 sweep stops over the wake ones and the guard words, 2 are idles with `clk_local` 5 % off, 4 clear and raise each held status bit, 6 run the tracker with `clk_local` 1 % and 5 % off, one carries user data with the idle sequence at all 16 shifts, runs of zeros and ones and idles, and one resets the transmitter alone three times.
 
-| Figure | Limit | Run 24 | Source |
+| Figure | Limit | Run 26 | Source |
 |---|---|---|---|
 | Failed cases | 0 | 0 of 101 | Model with logic |
 | Word clocks from transmit word to receive word, worst over 16 line delays and both divider phases | 4 or less | 3.578 | Model with logic |
@@ -378,33 +381,35 @@ A receiver released 600 word clocks after the transmitter, inside PRBS7, and a r
 
 ### Logic implementation
 
-Both logic blocks go through the kit's stock OpenROAD flow (`flow/run.sh`, bench `flow`). The constraints are in ps with a 5 % derate, the flow repairs timing at the slow and fast libraries, and OpenSTA reads the flow's own extraction of the routed block, so these are extracted-layout figures of the logic. `doc/layout.png` shows both routed blocks of flow run F12, whose figures equal run 24's. The figures are those of run 24, with the scrambler in both blocks, the relock after a transmitter restart and the phase search's margin checks (flow run F12 in `runs/flow.md` gave the same figures).
+Both logic blocks go through the kit's stock OpenROAD flow (`flow/run.sh`, bench `flow`). The constraints are in ps with a 5 % derate, the flow repairs timing at the slow and fast libraries, and OpenSTA reads the flow's own extraction of the routed block, so these are extracted-layout figures of the logic. `doc/layout.png` shows both routed blocks of run 26. The figures are those of run 26, with `ring_ck` timed at 225 ps (flow run F19 in `runs/flow.md` gave the same `putik_rx` figures).
 
 | Figure | Limit | `putik_tx` | `putik_rx` | Source |
 |---|---|---|---|---|
-| Setup slack, slow library (ns) | 0 or more | 0.143 | 0.018 | Extracted layout |
-| Hold slack, slow library (ns) | 0 or more | 0.062 | 0.045 | Extracted layout |
-| Setup slack, fast library (ns) | 0 or more | 0.293 | 0.141 | Extracted layout |
-| Hold slack, fast library (ns) | 0 or more | 0.029 | 0.024 | Extracted layout |
+| Setup slack, slow library (ns) | 0 or more | 0.143 | 0.002 | Extracted layout |
+| Hold slack, slow library (ns) | 0 or more | 0.062 | 0.039 | Extracted layout |
+| Setup slack, fast library (ns) | 0 or more | 0.293 | 0.124 | Extracted layout |
+| Hold slack, fast library (ns) | 0 or more | 0.029 | 0.018 | Extracted layout |
 | Detailed-routing violations | 0 | 0 | 0 | Router |
-| Cells | | 746 | 7,654 | Flow |
-| Cell area (µm²) | | 90.5 | 901.9 | Flow |
+| Cells | | 746 | 7,434 | Flow |
+| Cell area (µm²) | | 90.5 | 879.2 | Flow |
+
+The slow setup slack of `putik_rx` is taken by the replica ring's counter, from a group's carry into its top bit, at the 225 ps at which `ring_ck` is timed, 13.5 ps below the ring's shortest period.
 
 ### Drift tracking
 
 The drift bench makes block runs on the slow process at 0.735 V and 0 °C and at ss_hot, with the replica ring's own block run at both. It trains the logic on the model at the first corner, moves the model to ss_hot in 40 steps while data flows, holds it there, moves it back while the link idles, and then leaves idle. It then sends 10^6 bits through the model at ss_hot on the delay codes that the tracker held there.
 
-| Figure | Run 24 |
+| Figure | Run 26 |
 |---|---|
 | Trained codes, trim even / odd | 33 / 8 |
 | Delay codes even / odd, trained, held at ss_hot, back at the first corner | 25 / 25, 14 / 14, 25 / 25 |
 | Wrong or lost words | 0 of 44,426 |
 | Word clocks from idle exit to the first valid word | 27.60 |
 | Errors at ss_hot on the held codes | 0 of 10^6 |
-| Margin even / odd at ss_hot on the held codes (mV) | 61.4 / 67.7 |
-| Smallest pulse at ss_hot on the held codes (mV) | 70.1 |
+| Margin even / odd at ss_hot on the held codes (mV) | 61.0 / 68.6 |
+| Smallest pulse at ss_hot on the held codes (mV) | 70.9 |
 | Errors at ss_hot on the trained codes, without the tracker | 500,418 of 10^6 |
-| Move of the sampling instant against its pulse, even / odd (ps) | 46.7 / 50.1 |
+| Move of the sampling instant against its pulse, even / odd (ps) | 45.4 / 48.7 |
 
 All figures are from the model and the logic on block runs of the schematics.
 
@@ -452,7 +457,7 @@ The coil bench runs the solver at the corner's spread and an AC run of the chann
 | Training trace | Run 18, lane bench at tt | Model with logic |
 | Bathtub | Run 18, model bench at tt, ss_cold and ss_hot | Model estimate on schematic block runs |
 | Margin scan | Run 18, model bench at tt and ss_hot | Model on schematic block runs |
-| Routed logic | Flow run F12 (commit e7447a8, the logic of run 24), flow bench | Layout of the logic, from the flow's own picture |
+| Routed logic | Run 26 (commit bf5958b), flow bench | Layout of the logic, from the flow's own picture |
 
 The bathtub moves one amplifier's sampling instant at a time and repeats the model's estimate there, with each decision's instant moved again by the jitter about it. Each curve's legend gives the width over which it stays below 10^−12, 10.7 to 16.4 ps. The tt instants sit on their curves' lowest points. At ss_cold the odd amplifier's instant sits 6.0 ps before its lowest point, at 10^−11.2, which sets that corner's estimate of 10^−11.5, and at ss_hot the even instant sits 4.5 ps early, at 10^−13.9. The margin scan holds the trims at their trained codes and steps both lines together. At ss_hot each trained code is one code from the largest margin of its eye, within 1.1 mV of it. The amplifier input plots show the slower bridge edges: the sampling instants lie on the broad part of each pulse, about 75 mV high at ss_hot, where the eye is widest in time.
 
@@ -532,7 +537,7 @@ These items are open at this revision.
 
 | Item | State |
 |---|---|
-| Bit error rate estimate | The stretch estimate meets 10^−12 at every corner in run 24, from 10^−14.35 at ff_hot to 10^−19.59 at ff_cold (model), against 10^−11.5 at ss_cold in run 23. The phase search now checks each chosen run again with both thresholds moved 7 codes to each side and takes the middle of the codes that pass at both, which moved ss_cold's odd instant from 6 ps before the middle of its worst-pattern eye to within 0.2 ps of it. The figure depends on the training's noise: on the same block runs with two other training seeds the worst corner read 10^−16.4 and 10^−14.2 (run E2 of the model record). The estimate moves each decision's instant by its jitter (1.5 ps rms random, and the clock path's supply sensitivity times 5 mV rms of supply noise). The crossings record was made before that correction, before the clock path moved to slvt and before the margin checks, and was not run again |
+| Bit error rate estimate | The stretch estimate meets 10^−12 at every corner in run 26, from 10^−14.63 at ff_hot to 10^−19.74 at ff_cold (model), against 10^−11.5 at ss_cold in run 23. The phase search now checks each chosen run again with both thresholds moved 7 codes to each side and takes the middle of the codes that pass at both, which moved ss_cold's odd instant from 6 ps before the middle of its worst-pattern eye to within 0.2 ps of it. The figure depends on the training's noise: on the same block runs with two other training seeds the worst corner read 10^−16.4 and 10^−14.2 (run E2 of the model record). The estimate moves each decision's instant by its jitter (1.5 ps rms random, and the clock path's supply sensitivity times 5 mV rms of supply noise). The crossings record was made before that correction, before the clock path moved to slvt and before the margin checks, and was not run again |
 | Drift after training | Without the tracker, a link trained at one end of supply and temperature fails at the other, because the delay line and receive buffers move the sampling instant against a pulse about 26 ps wide at half height. The move was 38 to 80 ps over the six crossings of the drift record ("Drift after training"), made before the clock amplifier's loop, and 56 ps for the slow-process pair in run 15. With the tracker, the model with the logic holds the slow-process pair from 0.735 V and 0 °C to ss_hot and back (no word lost in 44,460 and no error in 10^6 bits at ss_hot in run 15). The tracker stepped both codes down by 14 on that drift, to 2 and 1, which leaves one or two codes before the line's start. The reverse direction and the typical and fast pairs have not run with the tracker on this design. The transistor lane at ss_hot on the tracker's codes (delay 2 / 1, trims 32 / 5) reads no error in 144 bits, with a pulse of 85.7 mV and the model within 10.1 % (drift record, section "Transistor lane at the worst pair"). The ring is not in the transistor receive slice |
 | Crossed corners | At nine crossings of supply, temperature, process and passives, the clock path passes everywhere, and on the model's present delay table the model bench makes no error in 10^6 bits at any of them (crossings record, section "Model bench at the crossings on the halves delay table"). The stretch estimate missed 10^−12 at two crossings (10^−9.9 and 10^−8.5) on the model before its jitter correction and on the clock path before slvt, and the crossings were not run again since. The trim DAC misses its own step or range target at all nine, because its ladder follows the receive supply, while the offset after trim stays at 2.4 mV or less |
 | Trim DAC targets | The step is 2.065 mV at ff_hot against a target of 2 mV, and the range 59.6 mV at ss_cold against a target of 60 mV. Both limits of the specification are met. The offset bench takes every threshold on the first decision after a DC operating point, and on the third decision of a running clock the step and range read 3 to 5 % higher at the cold corners |

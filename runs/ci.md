@@ -289,3 +289,18 @@ Against run 23 the run is 2 minutes and 989 CPU s shorter, within the CPU and wa
 | `flow`, both blocks | 3,890 | 3,891 |
 
 The enable run added about 130 CPU s to each of the 13 sets of block runs, and as a fourth process beside each set's three groups it loaded the machine, so the lanes' and model benches' other runs took more CPU time as well. It now runs after the delay run in the shortest group.
+
+## Run 26, the sign-off run of record (issue on the data bridge's enable and the ring clock)
+
+`.ci/run` on a clean clone of commit bf5958b with a copy of the shared folder beside it, an empty HOME and no standard input, on 8 cores with nothing else running: `make test` took 2,927 s wall (49 minutes), 18,609 s user and 264 s system (18,873 CPU s, 315 CPU minutes), exit 0, `SIGNOFF PASS`. pytest 652 passed with 12 listed misses, lock passed, spec 29 of 29 in 2,449 s, faults 4 of 4 in 400 s. The offset, delay and coil figures equal run 24's to the last digit, and every trained code, `latency_words` (3.578), `idle_exit_words` (28.328) and the drift bench's 0 wrong of 44,426 words equal run 24's. The enable rows read 0 missed and 0 extra bits at every corner, and the ring's period stands 13.5 ps above `ring_ck` at ff_cold. The flow's figures equal flow run F19's (`runs/flow.md`): `putik_rx` setup 0.002 ns slow and 0.124 ns fast, hold 0.039 and 0.018 ns, 7,434 cells, 0 routing violations.
+
+| Spec stage bench | CPU s | Run 24 |
+|---|---|---|
+| `lane`, five corners | 1,171 to 1,213 a corner (block runs 401 to 408, lane run 756 to 790) | 874 to 903 |
+| `model`, five corners | 420 to 427 a corner (the enable run 124 to 135 of it) | 245 to 272 |
+| `logic` (own tt block runs, 101 cases, reset test) | 1,879 | 1,511 |
+| `drift` | 1,291 | 801 |
+| `ring`, five corners | 51 to 63 a corner | |
+| `flow`, both blocks | 4,555 | 3,891 |
+
+The enable run accounts for about 1,650 CPU s of the rise over run 24 and the ring bench for 280. The rest is spread over every bench, the flow's unchanged `putik_tx` among them, which is the spread that CPU time shows on this machine from one run to the next. The run is over the 200 CPU minutes that a CI run may use (review R9), and a 2-core machine would need at least 158 minutes of wall time for it. No run under `taskset -c 0,1` was made.

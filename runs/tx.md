@@ -158,7 +158,7 @@ The pulse at the sampling instant falls most at ss_hot, to 70.8 mV in the model,
 
 ## The data bridge's enable
 
-The model bench's block runs include a transistor run of the transmit slice (`model.blocks.run_enable`): `putik_tx` with `ck4_in` from the bench's 1 kohm source, `txd0` to `txd3` and `en` from kit flops (`DFFHQNx1_ASAP7_75t_R`, from the kit's transistor netlist) on `ck2_tx`, whose D inputs change half a period after each edge, into the channel with 10 fF on every coil terminal and the receive coils on `rx_bias`. Two quiet nibbles come first, then the last idle word (0x0E1B) with the enable high, a quiet word with it low and the first wake word (0xFFFF) with it high again, in 9.36 ns at the 2 ps step limit of the other block runs. The first nibble follows the flops' power-up state, so the 52 slots after it are judged. Each slot's current is read over one UI centred on the bridge's pulse, a delay after its window opens that the run finds as the one at which the current best agrees with the bits' signs (69 to 101 ps). A driven slot is missed when its current in its bit's direction stays under half the median driven slot's, and a quiet slot is driven when its current of either sign reaches that level. The lead is the count of wrong slots next to each switch of the enable, positive when early, and the model switches the bridge that many bits before the nibble that the enable comes with.
+The model bench's block runs include a transistor run of the transmit slice (`model.blocks.run_enable`): `putik_tx` with `ck4_in` from the bench's 1 kohm source, `txd0` to `txd3` and `en` from kit flops (`DFFHQNx1_ASAP7_75t_R`, from the kit's transistor netlist) on `ck2_tx`, whose D inputs change half a period after each edge, into the channel with 10 fF on every coil terminal and the receive coils on `rx_bias`. Two quiet nibbles come first, then the last idle word (0x0E1B) with the enable high, a quiet word with it low and the first wake word (0xFFFF) with it high again, in 9.36 ns at a 3 ps step limit (run N11), with ngspice's own order of operating-point methods. The first nibble follows the flops' power-up state, so the 52 slots after it are judged. Each slot's current is read over one UI centred on the bridge's pulse, a delay after its window opens that the run finds as the one at which the current best agrees with the bits' signs (69 to 101 ps). A driven slot is missed when its current in its bit's direction stays under half the median driven slot's, and a quiet slot is driven when its current of either sign reaches that level. The lead is the count of wrong slots next to each switch of the enable, positive when early, and the model switches the bridge that many bits before the nibble that the enable comes with.
 
 | Run | Commit or cells | Corner | Result | CPU s |
 |---|---|---|---|---|
@@ -170,8 +170,8 @@ The model bench's block runs include a transistor run of the transmit slice (`mo
 | N6 | final cells | every corner | Model bench: 0 driven bits missed and 0 quiet bits driven of 52, leads 0 both ways, 132 to 140 CPU s for the enable run; trained codes equal to run 24's at every corner; 0 errors in 10⁶ model bits; `ber_log10` −19.28 (tt), −17.42 (ss_cold), −18.90 (ss_hot), −19.74 (ff_cold), −14.63 (ff_hot) | 387 to 397 a corner, five at once with other jobs |
 | N7 | final cells, `benches/lane.py --corner ss_hot` | ss_hot | Lane (schematic): 0 errors in 131 bits, pulse 70.4 mV, margins 69.8 / 61.3 mV against the model's 71.3 / 63.6, `margin_error_pct` 3.7, 0.327 pJ/bit, trained codes 10 / 32 / 45 / 44 as in run 24 | 1,001, beside other jobs |
 | N8 | final cells, `benches/logic.py --params` on N6's tt parameters | tt | 101 cases, 0 failed, `latency_words` 3.578, `idle_exit_words` 28.328, weak coupling flagged, 0 unknown outputs after reset (model with logic) | 1,311 |
-| N11 | final cells, the enable run alone at 2, 3 and 4 ps with ngspice's own operating-point methods | every corner and ss with 0.735 V and 0 °C | At 2 ps every corner ran, where source stepping alone had failed at ss with 0.735 V and 0 °C in run 25 (`runs/ci.md`). At 3 ps every corner read 0 and 0 with leads of 0, and against 2 ps the window openings moved by 0.66 ps (ff_cold) and 0.49 ps (ss_hot), the slot peaks by 0.07 and 0.015 mA, the largest quiet slot read 0.511 against 0.460 mA and 0.165 against 0.167 mA. At 4 ps ff_cold stopped with a time step too small. The run keeps 3 ps | 111 to 115 at 3 ps, 150 to 164 at 2 ps, four at once |
 | N10 | final cells with the planted fault on `pulse_gen`'s even window, `make check-model` | ss_hot | The even window closes so late that it runs into the odd one, so the enable run first failed to find four windows a nibble. It now reads each nibble's first window and the others a UI after it, reads 0 and 0 there, and the model bench then failed as the fault must: training stopped with status 0x80 (alignment time-out) and printed `model check failed` | about 420 |
+| N11 | final cells, the enable run alone at 2, 3 and 4 ps with ngspice's own operating-point methods | every corner and ss with 0.735 V and 0 °C | At 2 ps every corner ran, where source stepping alone had failed at ss with 0.735 V and 0 °C in run 25 (`runs/ci.md`). At 3 ps every corner read 0 and 0 with leads of 0, and against 2 ps the window openings moved by 0.66 ps (ff_cold) and 0.49 ps (ss_hot), the slot peaks by 0.07 and 0.015 mA, the largest quiet slot read 0.511 against 0.460 mA and 0.165 against 0.167 mA. At 4 ps ff_cold stopped with a time step too small. The run keeps 3 ps | 111 to 115 at 3 ps, 150 to 164 at 2 ps, four at once |
 
 The enable flop and its two latches and mux add 46 devices to `ser_4to1`. `dout_en` changes 6.5 ps after `dout` at ss_hot (run N4), at the start of the first bit of its nibble, and the window opens 22 to 25 ps after that.
 
