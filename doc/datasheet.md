@@ -337,13 +337,13 @@ The model bench makes its own block runs on the schematics, trains the logic in 
 
 | Corner | Errors / bits | log10 BER estimate (even / odd) | Jitter (ps rms) | Supply sensitivity (ps/mV) | Eye even (ps) | Eye odd (ps) | Supply noise tolerance (mV rms) | Noise (mV rms) | Margin even / odd (mV) | Smallest pulse (mV) | Trim even / odd | Delay even / odd |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 10^6 | −19.02 (−24.35 / −18.72) | 2.06 | 0.283 | −21.4 to +21.3 | −28.8 to +18.3 | 7.80 | 2.52 | 110.2 / 114.6 | 115.0 | 2 / 4 | 34 / 34 |
-| ss_cold | 0 / 10^6 | −17.47 (−17.22 / −18.14) | 2.76 | 0.463 | −23.4 to +26.1 | −24.6 to +24.2 | 6.68 | 2.27 | 85.0 / 90.2 | 93.7 | 33 / 8 | 20 / 20 |
-| ss_hot | 0 / 10^6 | −19.26 (−18.96 / −20.84) | 2.73 | 0.455 | −24.8 to +26.3 | −27.6 to +26.3 | 7.22 | 2.83 | 70.7 / 64.0 | 71.7 | 10 / 32 | 45 / 44 |
-| ff_cold | 0 / 10^6 | −19.59 (−19.29 / −21.67) | 1.71 | 0.164 | −15.9 to +18.9 | −17.3 to +16.2 | 10.55 | 2.37 | 133.8 / 145.1 | 136.8 | 8 / 1 | 46 / 46 |
-| ff_hot | 0 / 10^6 | −14.35 (−14.05 / −16.73) | 1.72 | 0.167 | −24.3 to +12.9 | −21.4 to +14.2 | 7.02 | 3.02 | 129.2 / 133.4 | 130.0 | 6 / 2 | 41 / 40 |
+| tt | 0 / 10^6 | −19.28 (−24.38 / −18.98) | 2.06 | 0.282 | −21.5 to +21.3 | −28.5 to +18.4 | 7.90 | 2.52 | 110.4 / 115.0 | 115.4 | 2 / 4 | 34 / 34 |
+| ss_cold | 0 / 10^6 | −17.42 (−17.14 / −18.37) | 2.76 | 0.463 | −23.3 to +26.1 | −24.4 to +24.5 | 6.67 | 2.27 | 85.0 / 90.5 | 94.0 | 33 / 8 | 20 / 20 |
+| ss_hot | 0 / 10^6 | −18.90 (−18.60 / −20.92) | 2.73 | 0.455 | −24.5 to +26.6 | −27.5 to +26.3 | 7.14 | 2.83 | 71.3 / 63.6 | 72.5 | 10 / 32 | 45 / 44 |
+| ff_cold | 0 / 10^6 | −19.74 (−19.44 / −21.62) | 1.71 | 0.165 | −16.0 to +18.9 | −17.2 to +16.2 | 10.59 | 2.37 | 134.6 / 144.8 | 138.0 | 8 / 1 | 46 / 46 |
+| ff_hot | 0 / 10^6 | −14.63 (−14.33 / −16.41) | 1.72 | 0.168 | −24.3 to +13.1 | −21.3 to +14.0 | 7.21 | 3.02 | 129.6 / 133.4 | 130.4 | 6 / 2 | 41 / 40 |
 
-The jitter is 1.5 ps rms of random jitter and the clock path's supply sensitivity times 5 mV rms of supply noise. The timing margin, not the voltage margin, sets the estimate: the received pulse is about 34 ps wide at half height at ss_cold, and each worst-pattern eye is 34 to 54 ps wide. The stretch estimate meets 10^−12 at every corner, 10^−14.35 at worst (ff_hot). Before the margin checks it read 10^−11.53 at ss_cold, where the odd amplifier's instant sat 6 ps before the middle of its worst-pattern eye; now it sits within 0.2 ps of it (`runs/model.md`, section on the search centred on the eye). The delay line's chain and the receive buffers' clock stages are on slvt devices, which brought the supply sensitivity at the slow corners from 0.75 to 0.46 ps/mV, and the bridge's slow switch edges widen the received pulse at the cost of height (`runs/model.md`, section on jitter as a shift of the instant).
+The jitter is 1.5 ps rms of random jitter and the clock path's supply sensitivity times 5 mV rms of supply noise. The timing margin, not the voltage margin, sets the estimate: the received pulse is about 34 ps wide at half height at ss_cold, and each worst-pattern eye is 34 to 54 ps wide. The stretch estimate meets 10^−12 at every corner, 10^−14.63 at worst (ff_hot, run 26). Before the margin checks it read 10^−11.53 at ss_cold, where the odd amplifier's instant sat 6 ps before the middle of its worst-pattern eye; now it sits within 0.2 ps of it (`runs/model.md`, section on the search centred on the eye). The delay line's chain and the receive buffers' clock stages are on slvt devices, which brought the supply sensitivity at the slow corners from 0.75 to 0.46 ps/mV, and the bridge's slow switch edges widen the received pulse at the cost of height (`runs/model.md`, section on jitter as a shift of the instant).
 
 The model's delay table scales the lower half's binary weights into the upper half, which puts the training at ff_hot on the lane's even eye (failure note "Model's delay table from six binary weights"). Run 12, on the earlier table, read 26.0 % against the lane at ff_hot and 1 error in 10^6 bits at ss_cold.
 
